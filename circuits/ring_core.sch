@@ -1,0 +1,341 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -1200 -1000 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -1200 -980 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -1200 -960 0 0 {name=p3 lab=ITUNE_A}
+C {ipin.sym} -1200 -940 0 0 {name=p4 lab=ITUNE_L}
+C {ipin.sym} -1200 -920 0 0 {name=p5 lab=IB}
+C {opin.sym} -1200 -900 0 0 {name=p6 lab=PH0_P}
+C {opin.sym} -1200 -880 0 0 {name=p7 lab=PH0_N}
+C {opin.sym} -1200 -860 0 0 {name=p8 lab=PH1_P}
+C {opin.sym} -1200 -840 0 0 {name=p9 lab=PH1_N}
+C {opin.sym} -1200 -820 0 0 {name=p10 lab=PH2_P}
+C {opin.sym} -1200 -800 0 0 {name=p11 lab=PH2_N}
+C {opin.sym} -1200 -780 0 0 {name=p12 lab=PH3_P}
+C {opin.sym} -1200 -760 0 0 {name=p13 lab=PH3_N}
+C {opin.sym} -1200 -740 0 0 {name=p14 lab=PH4_P}
+C {opin.sym} -1200 -720 0 0 {name=p15 lab=PH4_N}
+C {opin.sym} -1200 -700 0 0 {name=p16 lab=PH5_P}
+C {opin.sym} -1200 -680 0 0 {name=p17 lab=PH5_N}
+C {opin.sym} -1200 -660 0 0 {name=p18 lab=PH6_P}
+C {opin.sym} -1200 -640 0 0 {name=p19 lab=PH6_N}
+C {opin.sym} -1200 -620 0 0 {name=p20 lab=PH7_P}
+C {opin.sym} -1200 -600 0 0 {name=p21 lab=PH7_N}
+C {opin.sym} -1200 -580 0 0 {name=p22 lab=DIV_P}
+C {opin.sym} -1200 -560 0 0 {name=p23 lab=DIV_N}
+C {sg13g2_pr/sg13_hv_nmos.sym} -800 -600 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=5u l=1u ng=1 m=4}
+C {lab_pin.sym} -780 -630 0 1 {name=l24 lab=ITUNE_A}
+C {lab_pin.sym} -820 -600 0 0 {name=l25 lab=ITUNE_A}
+C {lab_pin.sym} -780 -570 0 1 {name=l26 lab=VSS}
+C {lab_pin.sym} -780 -600 0 1 {name=l27 lab=VSS}
+T {ITUNE_A diode, stage amplifier tails run at x5} -770 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 -600 0 0 {name=M2 model=sg13_hv_nmos spiceprefix=X w=5u l=1u ng=1 m=4}
+C {lab_pin.sym} -580 -630 0 1 {name=l28 lab=ITUNE_L}
+C {lab_pin.sym} -620 -600 0 0 {name=l29 lab=ITUNE_L}
+C {lab_pin.sym} -580 -570 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} -580 -600 0 1 {name=l31 lab=VSS}
+T {ITUNE_L diode, stage latch tails run at x5} -570 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 -600 0 0 {name=M3 model=sg13_hv_nmos spiceprefix=X w=5u l=1u ng=1 m=1}
+C {lab_pin.sym} -380 -630 0 1 {name=l32 lab=IB}
+C {lab_pin.sym} -420 -600 0 0 {name=l33 lab=IB}
+C {lab_pin.sym} -380 -570 0 1 {name=l34 lab=VSS}
+C {lab_pin.sym} -380 -600 0 1 {name=l35 lab=VSS}
+T {IB diode, 20 uA PTAT} -370 -560 0 0 0.2 0.2 {}
+C {circuits/ring_stage.sym} 0 -300 0 0 {name=xstage0}
+C {lab_pin.sym} -80 -370 0 0 {name=l36 lab=VDDA}
+C {lab_pin.sym} -80 -350 0 0 {name=l37 lab=VSS}
+C {lab_pin.sym} -80 -330 0 0 {name=l38 lab=S3_N}
+C {lab_pin.sym} -80 -310 0 0 {name=l39 lab=S3_P}
+C {lab_pin.sym} -80 -290 0 0 {name=l40 lab=ITUNE_A}
+C {lab_pin.sym} -80 -270 0 0 {name=l41 lab=ITUNE_L}
+C {lab_pin.sym} 80 -370 0 1 {name=l42 lab=S0_P}
+C {lab_pin.sym} 80 -350 0 1 {name=l43 lab=S0_N}
+T {the ring closes through the crossed input of stage 0} 30 -260 0 0 0.2 0.2 {}
+C {capa.sym} 0 -100 0 0 {name=C1 value=20f}
+C {lab_pin.sym} 0 -130 0 0 {name=l44 lab=S0_P}
+C {lab_pin.sym} 0 -70 0 0 {name=l45 lab=VSS}
+T {wire estimate} 30 -60 0 0 0.2 0.2 {}
+C {capa.sym} 100 -100 0 0 {name=C2 value=20f}
+C {lab_pin.sym} 100 -130 0 0 {name=l46 lab=S0_N}
+C {lab_pin.sym} 100 -70 0 0 {name=l47 lab=VSS}
+T {wire estimate} 130 -60 0 0 0.2 0.2 {}
+C {circuits/ring_stage.sym} 400 -300 0 0 {name=xstage1}
+C {lab_pin.sym} 320 -370 0 0 {name=l48 lab=VDDA}
+C {lab_pin.sym} 320 -350 0 0 {name=l49 lab=VSS}
+C {lab_pin.sym} 320 -330 0 0 {name=l50 lab=S0_P}
+C {lab_pin.sym} 320 -310 0 0 {name=l51 lab=S0_N}
+C {lab_pin.sym} 320 -290 0 0 {name=l52 lab=ITUNE_A}
+C {lab_pin.sym} 320 -270 0 0 {name=l53 lab=ITUNE_L}
+C {lab_pin.sym} 480 -370 0 1 {name=l54 lab=S1_P}
+C {lab_pin.sym} 480 -350 0 1 {name=l55 lab=S1_N}
+C {capa.sym} 400 -100 0 0 {name=C3 value=20f}
+C {lab_pin.sym} 400 -130 0 0 {name=l56 lab=S1_P}
+C {lab_pin.sym} 400 -70 0 0 {name=l57 lab=VSS}
+T {wire estimate} 430 -60 0 0 0.2 0.2 {}
+C {capa.sym} 500 -100 0 0 {name=C4 value=20f}
+C {lab_pin.sym} 500 -130 0 0 {name=l58 lab=S1_N}
+C {lab_pin.sym} 500 -70 0 0 {name=l59 lab=VSS}
+T {wire estimate} 530 -60 0 0 0.2 0.2 {}
+C {circuits/ring_stage.sym} 800 -300 0 0 {name=xstage2}
+C {lab_pin.sym} 720 -370 0 0 {name=l60 lab=VDDA}
+C {lab_pin.sym} 720 -350 0 0 {name=l61 lab=VSS}
+C {lab_pin.sym} 720 -330 0 0 {name=l62 lab=S1_P}
+C {lab_pin.sym} 720 -310 0 0 {name=l63 lab=S1_N}
+C {lab_pin.sym} 720 -290 0 0 {name=l64 lab=ITUNE_A}
+C {lab_pin.sym} 720 -270 0 0 {name=l65 lab=ITUNE_L}
+C {lab_pin.sym} 880 -370 0 1 {name=l66 lab=S2_P}
+C {lab_pin.sym} 880 -350 0 1 {name=l67 lab=S2_N}
+C {capa.sym} 800 -100 0 0 {name=C5 value=20f}
+C {lab_pin.sym} 800 -130 0 0 {name=l68 lab=S2_P}
+C {lab_pin.sym} 800 -70 0 0 {name=l69 lab=VSS}
+T {wire estimate} 830 -60 0 0 0.2 0.2 {}
+C {capa.sym} 900 -100 0 0 {name=C6 value=20f}
+C {lab_pin.sym} 900 -130 0 0 {name=l70 lab=S2_N}
+C {lab_pin.sym} 900 -70 0 0 {name=l71 lab=VSS}
+T {wire estimate} 930 -60 0 0 0.2 0.2 {}
+C {circuits/ring_stage.sym} 1200 -300 0 0 {name=xstage3}
+C {lab_pin.sym} 1120 -370 0 0 {name=l72 lab=VDDA}
+C {lab_pin.sym} 1120 -350 0 0 {name=l73 lab=VSS}
+C {lab_pin.sym} 1120 -330 0 0 {name=l74 lab=S2_P}
+C {lab_pin.sym} 1120 -310 0 0 {name=l75 lab=S2_N}
+C {lab_pin.sym} 1120 -290 0 0 {name=l76 lab=ITUNE_A}
+C {lab_pin.sym} 1120 -270 0 0 {name=l77 lab=ITUNE_L}
+C {lab_pin.sym} 1280 -370 0 1 {name=l78 lab=S3_P}
+C {lab_pin.sym} 1280 -350 0 1 {name=l79 lab=S3_N}
+C {capa.sym} 1200 -100 0 0 {name=C7 value=20f}
+C {lab_pin.sym} 1200 -130 0 0 {name=l80 lab=S3_P}
+C {lab_pin.sym} 1200 -70 0 0 {name=l81 lab=VSS}
+T {wire estimate} 1230 -60 0 0 0.2 0.2 {}
+C {capa.sym} 1300 -100 0 0 {name=C8 value=20f}
+C {lab_pin.sym} 1300 -130 0 0 {name=l82 lab=S3_N}
+C {lab_pin.sym} 1300 -70 0 0 {name=l83 lab=VSS}
+T {wire estimate} 1330 -60 0 0 0.2 0.2 {}
+C {circuits/phase_buffer.sym} 0 100 0 0 {name=xbuf0}
+C {lab_pin.sym} -80 40 0 0 {name=l84 lab=VDDA}
+C {lab_pin.sym} -80 60 0 0 {name=l85 lab=VSS}
+C {lab_pin.sym} -80 80 0 0 {name=l86 lab=S0_P}
+C {lab_pin.sym} -80 100 0 0 {name=l87 lab=S0_N}
+C {lab_pin.sym} -80 120 0 0 {name=l88 lab=IB}
+C {lab_pin.sym} 80 40 0 1 {name=l89 lab=PH0_P}
+C {lab_pin.sym} 80 60 0 1 {name=l90 lab=PH0_N}
+C {circuits/phase_buffer.sym} 1600 100 0 0 {name=xbuf4}
+C {lab_pin.sym} 1520 40 0 0 {name=l91 lab=VDDA}
+C {lab_pin.sym} 1520 60 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 1520 80 0 0 {name=l93 lab=S0_N}
+C {lab_pin.sym} 1520 100 0 0 {name=l94 lab=S0_P}
+C {lab_pin.sym} 1520 120 0 0 {name=l95 lab=IB}
+C {lab_pin.sym} 1680 40 0 1 {name=l96 lab=PH4_P}
+C {lab_pin.sym} 1680 60 0 1 {name=l97 lab=PH4_N}
+C {circuits/phase_buffer.sym} 400 100 0 0 {name=xbuf1}
+C {lab_pin.sym} 320 40 0 0 {name=l98 lab=VDDA}
+C {lab_pin.sym} 320 60 0 0 {name=l99 lab=VSS}
+C {lab_pin.sym} 320 80 0 0 {name=l100 lab=S1_P}
+C {lab_pin.sym} 320 100 0 0 {name=l101 lab=S1_N}
+C {lab_pin.sym} 320 120 0 0 {name=l102 lab=IB}
+C {lab_pin.sym} 480 40 0 1 {name=l103 lab=PH1_P}
+C {lab_pin.sym} 480 60 0 1 {name=l104 lab=PH1_N}
+C {circuits/phase_buffer.sym} 2000 100 0 0 {name=xbuf5}
+C {lab_pin.sym} 1920 40 0 0 {name=l105 lab=VDDA}
+C {lab_pin.sym} 1920 60 0 0 {name=l106 lab=VSS}
+C {lab_pin.sym} 1920 80 0 0 {name=l107 lab=S1_N}
+C {lab_pin.sym} 1920 100 0 0 {name=l108 lab=S1_P}
+C {lab_pin.sym} 1920 120 0 0 {name=l109 lab=IB}
+C {lab_pin.sym} 2080 40 0 1 {name=l110 lab=PH5_P}
+C {lab_pin.sym} 2080 60 0 1 {name=l111 lab=PH5_N}
+C {circuits/phase_buffer.sym} 800 100 0 0 {name=xbuf2}
+C {lab_pin.sym} 720 40 0 0 {name=l112 lab=VDDA}
+C {lab_pin.sym} 720 60 0 0 {name=l113 lab=VSS}
+C {lab_pin.sym} 720 80 0 0 {name=l114 lab=S2_P}
+C {lab_pin.sym} 720 100 0 0 {name=l115 lab=S2_N}
+C {lab_pin.sym} 720 120 0 0 {name=l116 lab=IB}
+C {lab_pin.sym} 880 40 0 1 {name=l117 lab=PH2_P}
+C {lab_pin.sym} 880 60 0 1 {name=l118 lab=PH2_N}
+C {circuits/phase_buffer.sym} 2400 100 0 0 {name=xbuf6}
+C {lab_pin.sym} 2320 40 0 0 {name=l119 lab=VDDA}
+C {lab_pin.sym} 2320 60 0 0 {name=l120 lab=VSS}
+C {lab_pin.sym} 2320 80 0 0 {name=l121 lab=S2_N}
+C {lab_pin.sym} 2320 100 0 0 {name=l122 lab=S2_P}
+C {lab_pin.sym} 2320 120 0 0 {name=l123 lab=IB}
+C {lab_pin.sym} 2480 40 0 1 {name=l124 lab=PH6_P}
+C {lab_pin.sym} 2480 60 0 1 {name=l125 lab=PH6_N}
+C {circuits/phase_buffer.sym} 1200 100 0 0 {name=xbuf3}
+C {lab_pin.sym} 1120 40 0 0 {name=l126 lab=VDDA}
+C {lab_pin.sym} 1120 60 0 0 {name=l127 lab=VSS}
+C {lab_pin.sym} 1120 80 0 0 {name=l128 lab=S3_P}
+C {lab_pin.sym} 1120 100 0 0 {name=l129 lab=S3_N}
+C {lab_pin.sym} 1120 120 0 0 {name=l130 lab=IB}
+C {lab_pin.sym} 1280 40 0 1 {name=l131 lab=PH3_P}
+C {lab_pin.sym} 1280 60 0 1 {name=l132 lab=PH3_N}
+C {circuits/phase_buffer.sym} 2800 100 0 0 {name=xbuf7}
+C {lab_pin.sym} 2720 40 0 0 {name=l133 lab=VDDA}
+C {lab_pin.sym} 2720 60 0 0 {name=l134 lab=VSS}
+C {lab_pin.sym} 2720 80 0 0 {name=l135 lab=S3_N}
+C {lab_pin.sym} 2720 100 0 0 {name=l136 lab=S3_P}
+C {lab_pin.sym} 2720 120 0 0 {name=l137 lab=IB}
+C {lab_pin.sym} 2880 40 0 1 {name=l138 lab=PH7_P}
+C {lab_pin.sym} 2880 60 0 1 {name=l139 lab=PH7_N}
+C {sg13g2_pr/npn13G2.sym} 0 500 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 470 0 1 {name=l140 lab=DIV_N}
+C {lab_pin.sym} -20 500 0 0 {name=l141 lab=S0_P}
+C {lab_pin.sym} 20 530 0 1 {name=l142 lab=TAP0}
+C {lab_pin.sym} 20 500 0 1 {name=l143 lab=VSS}
+T {two instances a side: a load only, its offset does not reach the phases} 30 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 100 500 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 120 470 0 1 {name=l144 lab=DIV_N}
+C {lab_pin.sym} 80 500 0 0 {name=l145 lab=S0_P}
+C {lab_pin.sym} 120 530 0 1 {name=l146 lab=TAP0}
+C {lab_pin.sym} 120 500 0 1 {name=l147 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 200 500 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 470 0 1 {name=l148 lab=DIV_P}
+C {lab_pin.sym} 180 500 0 0 {name=l149 lab=S0_N}
+C {lab_pin.sym} 220 530 0 1 {name=l150 lab=TAP0}
+C {lab_pin.sym} 220 500 0 1 {name=l151 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 300 500 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 470 0 1 {name=l152 lab=DIV_P}
+C {lab_pin.sym} 280 500 0 0 {name=l153 lab=S0_N}
+C {lab_pin.sym} 320 530 0 1 {name=l154 lab=TAP0}
+C {lab_pin.sym} 320 500 0 1 {name=l155 lab=VSS}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 270 0 0 {name=l156 lab=VDDA}
+C {lab_pin.sym} 0 330 0 0 {name=l157 lab=DIV_P}
+T {about 580 ohm: 0.29 V swing into div2} 30 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=R2 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 270 0 0 {name=l158 lab=VDDA}
+C {lab_pin.sym} 100 330 0 0 {name=l159 lab=DIV_N}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=M4 model=sg13_hv_nmos spiceprefix=X w=5u l=1u ng=1 m=25}
+C {lab_pin.sym} 20 670 0 1 {name=l160 lab=TAP0}
+C {lab_pin.sym} -20 700 0 0 {name=l161 lab=IB}
+C {lab_pin.sym} 20 730 0 1 {name=l162 lab=VSS}
+C {lab_pin.sym} 20 700 0 1 {name=l163 lab=VSS}
+T {x25 of IB, 0.5 mA} 30 740 0 0 0.2 0.2 {}
+C {capa.sym} 400 700 0 0 {name=C9 value=10f}
+C {lab_pin.sym} 400 670 0 0 {name=l164 lab=DIV_P}
+C {lab_pin.sym} 400 730 0 0 {name=l165 lab=VSS}
+T {wire estimate} 430 740 0 0 0.2 0.2 {}
+C {capa.sym} 500 700 0 0 {name=C10 value=10f}
+C {lab_pin.sym} 500 670 0 0 {name=l166 lab=DIV_N}
+C {lab_pin.sym} 500 730 0 0 {name=l167 lab=VSS}
+T {wire estimate} 530 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 500 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 470 0 1 {name=l168 lab=DUMMY1_N}
+C {lab_pin.sym} 780 500 0 0 {name=l169 lab=S1_P}
+C {lab_pin.sym} 820 530 0 1 {name=l170 lab=TAP1}
+C {lab_pin.sym} 820 500 0 1 {name=l171 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 900 500 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 920 470 0 1 {name=l172 lab=DUMMY1_N}
+C {lab_pin.sym} 880 500 0 0 {name=l173 lab=S1_P}
+C {lab_pin.sym} 920 530 0 1 {name=l174 lab=TAP1}
+C {lab_pin.sym} 920 500 0 1 {name=l175 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1000 500 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1020 470 0 1 {name=l176 lab=DUMMY1_P}
+C {lab_pin.sym} 980 500 0 0 {name=l177 lab=S1_N}
+C {lab_pin.sym} 1020 530 0 1 {name=l178 lab=TAP1}
+C {lab_pin.sym} 1020 500 0 1 {name=l179 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1100 500 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1120 470 0 1 {name=l180 lab=DUMMY1_P}
+C {lab_pin.sym} 1080 500 0 0 {name=l181 lab=S1_N}
+C {lab_pin.sym} 1120 530 0 1 {name=l182 lab=TAP1}
+C {lab_pin.sym} 1120 500 0 1 {name=l183 lab=VSS}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R3 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 270 0 0 {name=l184 lab=VDDA}
+C {lab_pin.sym} 800 330 0 0 {name=l185 lab=DUMMY1_P}
+C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=R4 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 270 0 0 {name=l186 lab=VDDA}
+C {lab_pin.sym} 900 330 0 0 {name=l187 lab=DUMMY1_N}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 700 0 0 {name=M5 model=sg13_hv_nmos spiceprefix=X w=5u l=1u ng=1 m=25}
+C {lab_pin.sym} 820 670 0 1 {name=l188 lab=TAP1}
+C {lab_pin.sym} 780 700 0 0 {name=l189 lab=IB}
+C {lab_pin.sym} 820 730 0 1 {name=l190 lab=VSS}
+C {lab_pin.sym} 820 700 0 1 {name=l191 lab=VSS}
+C {capa.sym} 1200 700 0 0 {name=C11 value=10f}
+C {lab_pin.sym} 1200 670 0 0 {name=l192 lab=DUMMY1_P}
+C {lab_pin.sym} 1200 730 0 0 {name=l193 lab=VSS}
+T {wire estimate} 1230 740 0 0 0.2 0.2 {}
+C {capa.sym} 1300 700 0 0 {name=C12 value=10f}
+C {lab_pin.sym} 1300 670 0 0 {name=l194 lab=DUMMY1_N}
+C {lab_pin.sym} 1300 730 0 0 {name=l195 lab=VSS}
+T {wire estimate} 1330 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 500 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 470 0 1 {name=l196 lab=DUMMY2_N}
+C {lab_pin.sym} 1580 500 0 0 {name=l197 lab=S2_P}
+C {lab_pin.sym} 1620 530 0 1 {name=l198 lab=TAP2}
+C {lab_pin.sym} 1620 500 0 1 {name=l199 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1700 500 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1720 470 0 1 {name=l200 lab=DUMMY2_N}
+C {lab_pin.sym} 1680 500 0 0 {name=l201 lab=S2_P}
+C {lab_pin.sym} 1720 530 0 1 {name=l202 lab=TAP2}
+C {lab_pin.sym} 1720 500 0 1 {name=l203 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1800 500 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1820 470 0 1 {name=l204 lab=DUMMY2_P}
+C {lab_pin.sym} 1780 500 0 0 {name=l205 lab=S2_N}
+C {lab_pin.sym} 1820 530 0 1 {name=l206 lab=TAP2}
+C {lab_pin.sym} 1820 500 0 1 {name=l207 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1900 500 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1920 470 0 1 {name=l208 lab=DUMMY2_P}
+C {lab_pin.sym} 1880 500 0 0 {name=l209 lab=S2_N}
+C {lab_pin.sym} 1920 530 0 1 {name=l210 lab=TAP2}
+C {lab_pin.sym} 1920 500 0 1 {name=l211 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=R5 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 270 0 0 {name=l212 lab=VDDA}
+C {lab_pin.sym} 1600 330 0 0 {name=l213 lab=DUMMY2_P}
+C {sg13g2_pr/rppd.sym} 1700 300 0 0 {name=R6 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 270 0 0 {name=l214 lab=VDDA}
+C {lab_pin.sym} 1700 330 0 0 {name=l215 lab=DUMMY2_N}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 700 0 0 {name=M6 model=sg13_hv_nmos spiceprefix=X w=5u l=1u ng=1 m=25}
+C {lab_pin.sym} 1620 670 0 1 {name=l216 lab=TAP2}
+C {lab_pin.sym} 1580 700 0 0 {name=l217 lab=IB}
+C {lab_pin.sym} 1620 730 0 1 {name=l218 lab=VSS}
+C {lab_pin.sym} 1620 700 0 1 {name=l219 lab=VSS}
+C {capa.sym} 2000 700 0 0 {name=C13 value=10f}
+C {lab_pin.sym} 2000 670 0 0 {name=l220 lab=DUMMY2_P}
+C {lab_pin.sym} 2000 730 0 0 {name=l221 lab=VSS}
+T {wire estimate} 2030 740 0 0 0.2 0.2 {}
+C {capa.sym} 2100 700 0 0 {name=C14 value=10f}
+C {lab_pin.sym} 2100 670 0 0 {name=l222 lab=DUMMY2_N}
+C {lab_pin.sym} 2100 730 0 0 {name=l223 lab=VSS}
+T {wire estimate} 2130 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2400 500 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 470 0 1 {name=l224 lab=DUMMY3_N}
+C {lab_pin.sym} 2380 500 0 0 {name=l225 lab=S3_P}
+C {lab_pin.sym} 2420 530 0 1 {name=l226 lab=TAP3}
+C {lab_pin.sym} 2420 500 0 1 {name=l227 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2500 500 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2520 470 0 1 {name=l228 lab=DUMMY3_N}
+C {lab_pin.sym} 2480 500 0 0 {name=l229 lab=S3_P}
+C {lab_pin.sym} 2520 530 0 1 {name=l230 lab=TAP3}
+C {lab_pin.sym} 2520 500 0 1 {name=l231 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2600 500 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2620 470 0 1 {name=l232 lab=DUMMY3_P}
+C {lab_pin.sym} 2580 500 0 0 {name=l233 lab=S3_N}
+C {lab_pin.sym} 2620 530 0 1 {name=l234 lab=TAP3}
+C {lab_pin.sym} 2620 500 0 1 {name=l235 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2700 500 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2720 470 0 1 {name=l236 lab=DUMMY3_P}
+C {lab_pin.sym} 2680 500 0 0 {name=l237 lab=S3_N}
+C {lab_pin.sym} 2720 530 0 1 {name=l238 lab=TAP3}
+C {lab_pin.sym} 2720 500 0 1 {name=l239 lab=VSS}
+C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=R7 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 270 0 0 {name=l240 lab=VDDA}
+C {lab_pin.sym} 2400 330 0 0 {name=l241 lab=DUMMY3_P}
+C {sg13g2_pr/rppd.sym} 2500 300 0 0 {name=R8 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2500 270 0 0 {name=l242 lab=VDDA}
+C {lab_pin.sym} 2500 330 0 0 {name=l243 lab=DUMMY3_N}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 700 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=5u l=1u ng=1 m=25}
+C {lab_pin.sym} 2420 670 0 1 {name=l244 lab=TAP3}
+C {lab_pin.sym} 2380 700 0 0 {name=l245 lab=IB}
+C {lab_pin.sym} 2420 730 0 1 {name=l246 lab=VSS}
+C {lab_pin.sym} 2420 700 0 1 {name=l247 lab=VSS}
+C {capa.sym} 2800 700 0 0 {name=C15 value=10f}
+C {lab_pin.sym} 2800 670 0 0 {name=l248 lab=DUMMY3_P}
+C {lab_pin.sym} 2800 730 0 0 {name=l249 lab=VSS}
+T {wire estimate} 2830 740 0 0 0.2 0.2 {}
+C {capa.sym} 2900 700 0 0 {name=C16 value=10f}
+C {lab_pin.sym} 2900 670 0 0 {name=l250 lab=DUMMY3_N}
+C {lab_pin.sym} 2900 730 0 0 {name=l251 lab=VSS}
+T {wire estimate} 2930 740 0 0 0.2 0.2 {}
+T {Every stage sees two phase buffers and either the tap or a biased dummy tap.} -800 900 0 0 0.2 0.2 {}
+T {MOS junction areas come from the kit subcircuit, which computes them from w and ng.} -800 930 0 0 0.2 0.2 {}

@@ -1,0 +1,125 @@
+import argparse
+import csv
+import sys
+from collections import defaultdict
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+SIZE = (8, 5)   # inches, at 100 dpi
+DPI = 100
+
+
+# TUNING CURVES
+
+def read_bands(path):
+    curves = defaultdict(list)
+    with open(path, newline="") as table:
+        for row in csv.DictReader(table):
+            point = float(row["vtune_v"]), float(row["f_hz"]), row.get("source", "")
+            curves[int(row["band"])].append(point)
+    if not curves:
+        raise ValueError(f"{path} holds no bands")
+    return curves
+
+
+def plot_tuning(bands_csv, output):
+    curves = read_bands(bands_csv)
+    colors = plt.cm.viridis(np.linspace(0, 0.9, max(curves) + 1))
+    figure, axes = plt.subplots(figsize=SIZE)
+    for band, points in sorted(curves.items()):
+        sweep = sorted((v, f) for v, f, source in points if source == "sweep")
+        ends = sorted((v, f) for v, f, source in points if source != "sweep")
+        if len(sweep) >= 2:
+            vtune, f = zip(*sweep)
+            axes.plot(vtune, np.array(f) / 1e9, color=colors[band], lw=1.2)
+        if ends:
+            vtune, f = zip(*ends)
+            axes.plot(vtune, np.array(f) / 1e9, "o-", color=colors[band], ms=3, lw=1.2)
+        last = max(points)
+        axes.annotate(str(band), (last[0], last[1] / 1e9), xytext=(4, 0),
+                      textcoords="offset points", fontsize=7, va="center")
+
+    for f in (1.6, 3.0):
+        axes.axhline(f, color="grey", lw=0.8, ls="--")
+    axes.set_xlabel("VTUNE (V)")
+    axes.set_ylabel("f (GHz)")
+    axes.set_title("Ring tuning, every band")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+
+
+# LOCK TRANSIENT
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file, named by its header line or by the list given."""
+    with open(path) as data:
+        first = data.readline().split()
+    try:
+        [float(word) for word in first]
+        names = columns
+        rows = np.loadtxt(path, ndmin=2)
+    except ValueError:
+        names = first
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    if len(names) != rows.shape[1]:
+        raise ValueError(f"{path} has {rows.shape[1]} columns but {len(names)} names: {' '.join(names)}")
+    return [name.lower() for name in names], rows
+
+
+def trace(names, rows, wanted):
+    """Time and values of the first column whose name holds wanted, with the time column before it."""
+    for index, name in enumerate(names):
+        if wanted in name and name != "time":
+            times = [j for j in range(index) if names[j] == "time"]
+            return rows[:, times[-1] if times else 0], rows[:, index]
+    raise ValueError(f"no column named like {wanted!r} among {' '.join(names)}")
+
+
+def plot_lock(data, output, columns):
+    names, rows = read_wrdata(data, columns)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
+                                         gridspec_kw={"height_ratios": [3, 1]})
+    time, vtune = trace(names, rows, "vtune")
+    top.plot(time * 1e6, vtune, lw=1)
+    top.set_ylabel("VTUNE (V)")
+    top.set_title("Lock transient")
+    top.grid(alpha=0.3)
+
+    time, enable = trace(names, rows, "fll_en")
+    bottom.plot(time * 1e6, enable, color="tab:red", lw=1)
+    bottom.set_ylabel("FLL_EN (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="Plots for the datasheet.")
+    commands = parser.add_subparsers(dest="plot", required=True)
+    tuning = commands.add_parser("tuning", help="tuning curves from a ring bench bands.csv")
+    tuning.add_argument("bands_csv")
+    tuning.add_argument("output")
+    lock = commands.add_parser("lock", help="VTUNE and FLL_EN from an ngspice wrdata file")
+    lock.add_argument("data")
+    lock.add_argument("output")
+    lock.add_argument("--columns", default="time,vtune,time,fll_en",
+                      help="column names where the file has no header line")
+    options = parser.parse_args(arguments)
+
+    try:
+        if options.plot == "tuning":
+            plot_tuning(options.bands_csv, options.output)
+        else:
+            plot_lock(options.data, options.output, options.columns.split(","))
+    except (ValueError, OSError, KeyError) as error:
+        sys.exit(f"plots: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

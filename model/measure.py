@@ -1,0 +1,266 @@
+from typing import NamedTuple
+
+import numpy as np
+
+PHASES = 8
+BANDS = 16
+
+
+# INPUT CHECKS
+
+def _series(name, values, minimum=1):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be a 1-D sequence, got shape {array.shape}")
+    if array.size < minimum:
+        raise ValueError(f"{name} has {array.size} values, at least {minimum} needed")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _increasing(name, array, strict=True):
+    step = np.diff(array)
+    if np.any(step <= 0 if strict else step < 0):
+        raise ValueError(f"{name} must be {'strictly ' if strict else ''}increasing")
+    return array
+
+
+def _trace(name, value, size):
+    if np.ndim(value) == 0:
+        return np.full(size, float(_series(name, [value])[0]))
+    array = _series(name, value)
+    if array.size != size:
+        raise ValueError(f"{name} has {array.size} samples, the time axis {size}")
+    return array
+
+
+def _positive(name, value):
+    value = float(value)
+    if not np.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be a positive number, got {value}")
+    return value
+
+
+# EDGES AND FREQUENCY
+
+def crossings(time, signal, negative=None, level=0.0, edge="rise"):
+    """Times where signal (or signal - negative) crosses level, by linear interpolation."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    # wrdata prints eight digits, so close time points of a long run can come out
+    # equal. Equal times are accepted for that reason.
+    time = _increasing("time", _series("time", time, 2), strict=False)
+    value = _series("signal", signal, 2)
+    if negative is not None:
+        other = _series("negative", negative, 2)
+        if other.size != value.size:
+            raise ValueError("signal and negative differ in length")
+        value = value - other
+    if value.size != time.size:
+        raise ValueError(f"time has {time.size} samples but the signal has {value.size}")
+
+    offset = value - float(level)
+    if edge == "rise":
+        hit = (offset[:-1] < 0) & (offset[1:] >= 0)
+    else:
+        hit = (offset[:-1] > 0) & (offset[1:] <= 0)
+    index = np.flatnonzero(hit)
+    fraction = offset[index] / (offset[index] - offset[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(edges):
+    """Mean frequency in Hz from successive like edges."""
+    edges = _increasing("edges", _series("edges", edges, 2))
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# LOCK AND SPUR
+
+def drift_ps(reference_edges, output_edges, cycles=20, period=None):
+    """Peak-to-peak drift of the delay from each of the last reference edges to the next output edge."""
+    cycles = int(cycles)
+    if cycles < 2:
+        raise ValueError("at least 2 reference cycles are needed")
+    reference = _increasing("reference edges", _series("reference edges", reference_edges, cycles))
+    output = _increasing("output edges", _series("output edges", output_edges, 2))
+    if period is None:
+        period = np.median(np.diff(output))
+    period = _positive("period", period)
+
+    window = reference[-cycles:]
+    following = np.searchsorted(output, window, side="left")
+    if following[-1] >= output.size:
+        raise ValueError("no output edge follows the last reference edge")
+    delay = output[following] - window
+
+    # A delay near zero or near one period wraps between cycles, so fold
+    # every delay to within half a period of the circular mean first.
+    center = np.angle(np.mean(np.exp(2j * np.pi * delay / period))) * period / (2 * np.pi)
+    folded = (delay - center + period / 2) % period - period / 2
+    return float(np.ptp(folded) * 1e12)
+
+
+def spur_dbc(output_edges, f_ref, harmonics=3):
+    """Largest reference sideband in dBc, from output edge times.
+
+    The edge times are fitted by least squares to a straight line plus a sine and
+    cosine at each reference harmonic, and a phase modulation of beta radians at a
+    harmonic is a sideband of 20 log10(beta/2) dBc.
+    """
+    f_ref = _positive("f_ref", f_ref)
+    harmonics = int(harmonics)
+    if harmonics < 1:
+        raise ValueError("at least one reference harmonic is needed")
+    edges = _increasing("output edges", _series("output edges", output_edges, 2 * harmonics + 3))
+    if edges[-1] - edges[0] < 2 / f_ref:
+        raise ValueError("output edges must span at least two reference cycles")
+
+    count = np.arange(edges.size, dtype=float)
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    if period * 2 * harmonics * f_ref >= 1:
+        raise ValueError("too few output edges per reference cycle for the harmonics asked")
+
+    columns = [np.ones_like(count), count]
+    for harmonic in range(1, harmonics + 1):
+        angle = 2 * np.pi * harmonic * f_ref * edges
+        columns += [np.cos(angle), np.sin(angle)]
+    design = np.column_stack(columns)
+    scale = np.abs(design).max(axis=0)
+    solution, *_ = np.linalg.lstsq(design / scale, edges - edges[0], rcond=None)
+    solution /= scale
+
+    period = solution[1]
+    amplitude = np.hypot(solution[2::2], solution[3::2])
+    beta = 2 * np.pi * amplitude / period
+    return float(20 * np.log10(max(beta.max() / 2, 1e-15)))
+
+
+def spur_dbc_waveform(time, signal, f_ref, harmonics=3):
+    """Largest reference sideband in dBc from a plain FFT of the waveform.
+
+    The last whole reference cycles are resampled evenly without a window, so
+    every sideband of a carrier that sits on a reference harmonic falls on a bin.
+    """
+    f_ref = _positive("f_ref", f_ref)
+    time = _increasing("time", _series("time", time, 2), strict=False)
+    value = _series("signal", signal, 2)
+    if value.size != time.size:
+        raise ValueError(f"time has {time.size} samples but the signal has {value.size}")
+    cycles = int(np.floor((time[-1] - time[0]) * f_ref))
+    if cycles < 2:
+        raise ValueError("the waveform must span at least two reference cycles")
+
+    start = time[-1] - cycles / f_ref
+    count = cycles * max(1, -(-np.count_nonzero(time >= start) // cycles))
+    wave = np.interp(start + np.arange(count) * cycles / (count * f_ref), time, value)
+    spectrum = np.abs(np.fft.rfft(wave - wave.mean()))
+    carrier = int(np.argmax(spectrum))
+    offsets = cycles * np.arange(1, int(harmonics) + 1)
+    sides = np.concatenate([carrier - offsets, carrier + offsets])
+    sides = sides[(sides > 0) & (sides < spectrum.size)]
+    if sides.size == 0:
+        raise ValueError("no sideband falls inside the spectrum")
+    return float(20 * np.log10(max(spectrum[sides].max() / spectrum[carrier], 1e-15)))
+
+
+# POWER
+
+def power_mw(time, supplies, start=None, stop=None):
+    """Mean power in mW over [start, stop] of (voltage, current) pairs.
+
+    Each current is the one the supply delivers to the circuit, so pass
+    -i(Vsupply) from ngspice.
+    """
+    time = _increasing("time", _series("time", time, 2), strict=False)
+    start = time[0] if start is None else float(start)
+    stop = time[-1] if stop is None else float(stop)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"fewer than 2 samples between {start} and {stop} s")
+    if supplies is None or len(supplies) == 0:
+        raise ValueError("no supplies given")
+
+    span = time[window]
+    total = 0.0
+    for number, pair in enumerate(supplies):
+        if len(pair) != 2:
+            raise ValueError(f"supply {number} must be a (voltage, current) pair")
+        voltage, current = (_trace(f"supply {number} {kind}", value, time.size)
+                            for kind, value in zip(("voltage", "current"), pair))
+        power = np.trapezoid((voltage * current)[window], span) / (span[-1] - span[0])
+        if power < 0:
+            raise ValueError(f"supply {number} delivers negative power; check the sign of its current")
+        total += power
+    return float(total * 1e3)
+
+
+# TUNING RANGE
+
+class BandOverlap(NamedTuple):
+    f_low: float         # Hz, low end of band 0
+    f_high: float        # Hz, high end of the top band
+    overlap_pct: float   # smallest adjacent overlap, % of the wider band's span
+    worst_pair: int      # lower band of that pair
+    problems: list       # ordering faults, one message each
+
+
+def band_overlap(f_vtune_low, f_vtune_high, bands=BANDS):
+    """Range and overlap of the bands from each band's frequency at the two VTUNE ends."""
+    at_low = _series("band frequencies at low VTUNE", f_vtune_low)
+    at_high = _series("band frequencies at high VTUNE", f_vtune_high)
+    if at_low.size != bands or at_high.size != bands:
+        raise ValueError(f"expected {bands} bands, got {at_low.size} and {at_high.size}")
+    dead = np.flatnonzero((at_low <= 0) | (at_high <= 0))
+    if dead.size:
+        raise ValueError(f"band {dead[0]} has no positive frequency at one VTUNE end")
+    low = np.minimum(at_low, at_high)
+    high = np.maximum(at_low, at_high)
+    span = high - low
+    flat = np.flatnonzero(span <= 0)
+    if flat.size:
+        raise ValueError(f"band {flat[0]} does not tune: same frequency at both VTUNE ends")
+
+    problems = []
+    for band in np.flatnonzero(at_high < at_low):
+        problems.append(f"band {band} falls as VTUNE rises")
+    for band in range(bands - 1):
+        if low[band + 1] <= low[band] or high[band + 1] <= high[band]:
+            problems.append(f"band {band + 1} is not above band {band}")
+
+    overlap = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    share = 100 * overlap / np.maximum(span[:-1], span[1:])
+    worst = int(np.argmin(share))
+    return BandOverlap(float(low[0]), float(high[-1]), float(share[worst]), worst, problems)
+
+
+def monotonic(vtune, f):
+    """Smallest frequency step of a VTUNE sweep, negative where the frequency falls."""
+    vtune = _increasing("vtune", _series("vtune", vtune, 2))
+    f = _series("frequency", f, 2)
+    if f.size != vtune.size:
+        raise ValueError(f"{vtune.size} VTUNE points but {f.size} frequencies")
+    return float(np.diff(f).min())
+
+
+# PHASE SPACING
+
+class PhaseSpacing(NamedTuple):
+    spacing_deg: np.ndarray   # k to k+1, with 7 to 0 last
+    error_deg: float          # largest deviation from 45 deg
+
+
+def phase_spacing(crossing_times, period):
+    """Adjacent spacings of the eight phases from one rising crossing time of each."""
+    times = _series("crossing times", crossing_times)
+    if times.size != PHASES:
+        raise ValueError(f"expected {PHASES} crossing times, got {times.size}")
+    period = _positive("period", period)
+    spacing = (np.roll(times, -1) - times) % period * 360 / period
+    return PhaseSpacing(spacing, float(np.abs(spacing - 360 / PHASES).max()))

@@ -1,0 +1,360 @@
+import numpy as np
+import pytest
+
+from model.measure import (band_overlap, crossings, drift_ps, frequency, monotonic, phase_spacing,
+                           power_mw, spur_dbc, spur_dbc_waveform)
+
+F_REF = 100e6
+T_REF = 1 / F_REF
+
+
+# CROSSINGS AND FREQUENCY
+
+def sine(f=1e9, delay=0.123e-9, cycles=5, points=1000):
+    time = np.arange(cycles * points + 1) / (f * points)
+    return time, np.sin(2 * np.pi * f * (time - delay))
+
+
+def test_rising_and_falling_crossings():
+    time, value = sine()
+    rising = crossings(time, value)
+    falling = crossings(time, value, edge="fall")
+    assert rising == pytest.approx(0.123e-9 + np.arange(5) * 1e-9, abs=1e-15)
+    assert falling == pytest.approx(0.623e-9 + np.arange(5) * 1e-9, abs=1e-15)
+
+
+def test_crossing_level():
+    time = np.linspace(0, 1e-9, 11)
+    ramp = np.linspace(0, 2.5, 11)
+    assert crossings(time, ramp, level=1.0) == pytest.approx([0.4e-9], abs=1e-18)
+    assert crossings(time, ramp[::-1], level=1.0, edge="fall") == pytest.approx([0.6e-9], abs=1e-18)
+
+
+def test_differential_crossings_follow_the_pair_order():
+    time, value = sine()
+    positive, negative = 2.3 + 0.15 * value, 2.3 - 0.15 * value
+    assert crossings(time, positive, negative) == pytest.approx(0.123e-9 + np.arange(5) * 1e-9, abs=1e-15)
+    assert crossings(time, negative, positive) == pytest.approx(0.623e-9 + np.arange(5) * 1e-9, abs=1e-15)
+
+
+def test_crossings_accept_repeated_time_points():
+    time = np.array([0, 1, 1, 2, 3]) * 1e-9
+    assert crossings(time, [-1, -0.5, -0.5, 0.5, 1]) == pytest.approx([1.5e-9], abs=1e-18)
+
+
+def test_frequency_from_edges():
+    assert frequency(np.arange(31) / 3e9 + 7e-9) == pytest.approx(3e9, rel=1e-12)
+    time, value = sine(f=1.5e9)
+    assert frequency(crossings(time, value)) == pytest.approx(1.5e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("time, value, message", [
+    (None, [0, 1], "missing"),
+    ([0, 2, 1], [0, 1, 0], "increasing"),
+    ([0, 1, 2], [0, np.nan, 1], "NaN"),
+    ([0, 1, 2], [0, 1], "samples"),
+    ([0], [0], "at least 2"),
+    ([0, 1, 2], ["a", "b", "c"], "not numeric"),
+])
+def test_crossings_reject_bad_input(time, value, message):
+    with pytest.raises(ValueError, match=message):
+        crossings(time, value)
+
+
+def test_crossings_reject_unknown_edge():
+    with pytest.raises(ValueError, match="edge"):
+        crossings([0, 1], [0, 1], edge="up")
+
+
+def test_frequency_rejects_bad_edges():
+    with pytest.raises(ValueError, match="at least 2"):
+        frequency([1e-9])
+    with pytest.raises(ValueError, match="increasing"):
+        frequency([2e-9, 1e-9, 3e-9])
+
+
+# DRIFT
+
+def locked_edges(delay, wobble, cycles=60, per_cycle=30):
+    """Reference edges and output edges whose delay after reference edge k is delay + wobble[k]."""
+    reference = np.arange(cycles) * T_REF
+    period = T_REF / per_cycle
+    output = (np.arange(cycles * per_cycle + per_cycle) * period
+              + delay + np.repeat(np.append(wobble, 0), per_cycle)[: cycles * per_cycle + per_cycle])
+    return reference, np.sort(output), period
+
+
+def test_drift_of_a_known_wobble():
+    wobble = 0.6e-12 * np.sin(2 * np.pi * np.arange(60) / 7)
+    reference, output, _ = locked_edges(100e-12, wobble)
+    assert drift_ps(reference, output) == pytest.approx(np.ptp(wobble[-20:]) * 1e12, abs=1e-6)
+
+
+def test_drift_wraps_around_the_output_period():
+    wobble = 0.6e-12 * np.sin(2 * np.pi * np.arange(60) / 7)
+    reference, output, period = locked_edges(0.1e-12, wobble)
+    assert drift_ps(reference, output) == pytest.approx(np.ptp(wobble[-20:]) * 1e12, abs=1e-6)
+    assert drift_ps(reference, output, period=period) == pytest.approx(np.ptp(wobble[-20:]) * 1e12, abs=1e-6)
+
+
+def test_drift_uses_only_the_last_cycles():
+    wobble = np.zeros(60)
+    wobble[:30] = 5e-12
+    wobble[-20:] = np.linspace(0, 1.5e-12, 20)
+    reference, output, _ = locked_edges(100e-12, wobble)
+    assert drift_ps(reference, output) == pytest.approx(1.5, abs=1e-6)
+    assert drift_ps(reference, output, cycles=40) == pytest.approx(5.0, abs=1e-6)
+
+
+def test_drift_rejects_short_or_garbled_runs():
+    reference, output, _ = locked_edges(100e-12, np.zeros(60))
+    with pytest.raises(ValueError, match="at least 20"):
+        drift_ps(reference[:10], output)
+    with pytest.raises(ValueError, match="no output edge"):
+        drift_ps(reference, output[output < reference[-1]])
+    with pytest.raises(ValueError, match="increasing"):
+        drift_ps(reference[::-1], output)
+
+
+# SPUR
+
+def modulated_edges(betas, f_out=3e9, cycles=12.3, phase=0.7):
+    """Edge times of a carrier phase-modulated by betas[h-1] radians at harmonic h of the reference."""
+    count = np.arange(int(cycles * f_out / F_REF))
+    time = count / f_out
+    for _ in range(30):
+        deviation = sum(beta * np.sin(2 * np.pi * (h + 1) * F_REF * time + phase * h)
+                        for h, beta in enumerate(betas))
+        time = (count - deviation / (2 * np.pi)) / f_out
+    return time + 3.1e-9
+
+
+def dbc(beta):
+    return 20 * np.log10(beta / 2)
+
+
+def test_spur_of_a_known_modulation():
+    assert spur_dbc(modulated_edges([0.02]), F_REF) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_spur_picks_the_largest_harmonic_in_either_order():
+    low, high = 2 * 10 ** (-46 / 20), 2 * 10 ** (-38 / 20)
+    assert spur_dbc(modulated_edges([high, low]), F_REF) == pytest.approx(-38.0, abs=0.05)
+    assert spur_dbc(modulated_edges([low, high]), F_REF) == pytest.approx(-38.0, abs=0.05)
+    assert spur_dbc(modulated_edges([low, 0, high]), F_REF) == pytest.approx(-38.0, abs=0.05)
+
+
+def test_spur_of_a_clean_carrier_is_far_down():
+    assert spur_dbc(modulated_edges([0.0]), F_REF) < -150
+
+
+def test_spur_rejects_short_or_garbled_edges():
+    edges = modulated_edges([0.02])
+    with pytest.raises(ValueError, match="two reference cycles"):
+        spur_dbc(edges[:40], F_REF)
+    with pytest.raises(ValueError, match="at least"):
+        spur_dbc(edges[:5], F_REF)
+    with pytest.raises(ValueError, match="increasing"):
+        spur_dbc(edges[::-1], F_REF)
+    with pytest.raises(ValueError, match="too few output edges"):
+        spur_dbc(edges[::12], F_REF)
+    with pytest.raises(ValueError, match="f_ref"):
+        spur_dbc(edges, 0)
+
+
+def modulated_wave(betas, f_out=3e9, span=123e-9, points=50, seed=None):
+    """A limited carrier phase-modulated as in modulated_edges, on an even or a jittered time grid."""
+    time = np.arange(0, span, 1 / (f_out * points))
+    if seed is not None:
+        jitter = np.random.default_rng(seed).uniform(-0.3, 0.3, time.size)
+        time = np.sort(time + jitter / (f_out * points))
+    phase = 2 * np.pi * f_out * time + sum(beta * np.sin(2 * np.pi * (h + 1) * F_REF * time + 0.7 * h)
+                                           for h, beta in enumerate(betas))
+    return time, 1.2 + 0.2 * np.tanh(4 * np.sin(phase))
+
+
+def test_waveform_spur_of_a_known_modulation():
+    assert spur_dbc_waveform(*modulated_wave([0.02]), F_REF) == pytest.approx(-40.0, abs=0.05)
+    assert spur_dbc_waveform(*modulated_wave([0.02], seed=1), F_REF) == pytest.approx(-40.0, abs=0.2)
+
+
+def test_edge_spur_from_interpolated_crossings():
+    # At 50 points a cycle on a grid locked to the carrier, linear interpolation
+    # reads this 1 ps modulation 0.45 dB high, so the check uses 200 points.
+    time, wave = modulated_wave([0.02], points=200)
+    assert spur_dbc(crossings(time, wave, level=1.2), F_REF) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_waveform_spur_picks_the_largest_harmonic_in_either_order():
+    low, high = 2 * 10 ** (-46 / 20), 2 * 10 ** (-38 / 20)
+    assert spur_dbc_waveform(*modulated_wave([high, low]), F_REF) == pytest.approx(-38.0, abs=0.05)
+    assert spur_dbc_waveform(*modulated_wave([low, high]), F_REF) == pytest.approx(-38.0, abs=0.05)
+
+
+def test_waveform_spur_rejects_short_or_garbled_input():
+    time, wave = modulated_wave([0.02])
+    with pytest.raises(ValueError, match="two reference cycles"):
+        spur_dbc_waveform(time[time < 15e-9], wave[time < 15e-9], F_REF)
+    with pytest.raises(ValueError, match="samples"):
+        spur_dbc_waveform(time, wave[:-1], F_REF)
+    with pytest.raises(ValueError, match="NaN"):
+        spur_dbc_waveform(time, np.where(time > 50e-9, np.nan, wave), F_REF)
+
+
+# POWER
+
+def test_power_of_two_supplies():
+    time = np.linspace(0, 100e-9, 1001)
+    analog = np.where(time < 50e-9, 20e-3, 10e-3)
+    logic = 1e-3 + 0.5e-3 * np.sin(2 * np.pi * 1e9 * time)
+    assert power_mw(time, [(2.5, analog), (1.2, logic)], 60e-9, 100e-9) == pytest.approx(26.2, rel=1e-3)
+    assert power_mw(time, [(2.5, analog)], 0, 40e-9) == pytest.approx(50.0, rel=1e-9)
+
+
+def test_power_rejects_a_swapped_sign_and_bad_windows():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(ValueError, match="negative power"):
+        power_mw(time, [(2.5, -10e-3 * np.ones_like(time))])
+    with pytest.raises(ValueError, match="fewer than 2"):
+        power_mw(time, [(2.5, 1e-3)], 200e-9, 300e-9)
+    with pytest.raises(ValueError, match="no supplies"):
+        power_mw(time, [])
+    with pytest.raises(ValueError, match="samples"):
+        power_mw(time, [(2.5, np.ones(50))])
+
+
+# BANDS AND TUNING
+
+RATIO, WIDTH = 1.08, 1.22       # band spacing and width, as ratios of frequency
+SHARE = 100 * (WIDTH - RATIO) / ((WIDTH - 1) * RATIO)
+
+
+def bands(f0=1.15e9):
+    low = f0 * RATIO ** np.arange(16)
+    return low, low * WIDTH
+
+
+def test_band_range_and_overlap():
+    low, high = bands()
+    result = band_overlap(low, high)
+    assert result.f_low == pytest.approx(1.15e9)
+    assert result.f_high == pytest.approx(1.15e9 * RATIO**15 * WIDTH)
+    assert result.overlap_pct == pytest.approx(SHARE, abs=1e-9)
+    assert result.problems == []
+
+
+@pytest.mark.parametrize("pair", [0, 7, 14])
+def test_band_overlap_reports_the_worst_pair(pair):
+    low, high = bands()
+    high[pair] = low[pair + 1] + 0.1 * (high[pair + 1] - low[pair + 1])
+    result = band_overlap(low, high)
+    assert result.worst_pair == pair
+    assert result.overlap_pct == pytest.approx(10.0, abs=1e-9)
+
+
+def test_band_gap_gives_negative_overlap():
+    low, high = bands()
+    high[5] = low[6] - 0.05 * (high[6] - low[6])
+    assert band_overlap(low, high).overlap_pct == pytest.approx(-5.0, abs=1e-9)
+
+
+def test_band_ordering_problems_are_flagged():
+    low, high = bands()
+    low[[5, 9]], high[[5, 9]] = low[[9, 5]], high[[9, 5]]
+    problems = band_overlap(low, high).problems
+    assert "band 6 is not above band 5" in problems
+    assert "band 9 is not above band 8" in problems
+
+    low, high = bands()
+    falling = band_overlap(np.where(np.arange(16) == 2, high, low), np.where(np.arange(16) == 2, low, high))
+    assert falling.problems == ["band 2 falls as VTUNE rises"]
+    assert falling.overlap_pct == pytest.approx(SHARE, abs=1e-9)
+
+
+def test_band_overlap_rejects_bad_input():
+    low, high = bands()
+    with pytest.raises(ValueError, match="16 bands"):
+        band_overlap(low[:15], high[:15])
+    with pytest.raises(ValueError, match="NaN"):
+        band_overlap(np.where(np.arange(16) == 3, np.nan, low), high)
+    with pytest.raises(ValueError, match="band 6 has no positive frequency"):
+        band_overlap(low, np.where(np.arange(16) == 6, 0, high))
+    with pytest.raises(ValueError, match="does not tune"):
+        band_overlap(low, np.where(np.arange(16) == 4, low, high))
+
+
+def test_monotonic_step():
+    vtune = np.arange(0, 2.6, 0.1)
+    assert monotonic(vtune, 1e9 + 3e8 * vtune) == pytest.approx(3e7, rel=1e-9)
+    f = 1e9 + 3e8 * vtune
+    f[20] = f[19] - 1e6
+    assert monotonic(vtune, f) == pytest.approx(-1e6, rel=1e-6)
+
+
+def test_monotonic_rejects_bad_input():
+    with pytest.raises(ValueError, match="increasing"):
+        monotonic([0.0, 0.2, 0.1], [1, 2, 3])
+    with pytest.raises(ValueError, match="3 VTUNE points"):
+        monotonic([0.0, 0.1, 0.2], [1, 2])
+
+
+# PHASE SPACING
+
+PERIOD = 1 / 3e9
+
+
+def phases(offsets_deg, start=5e-9):
+    return start + (45 * np.arange(8) + np.asarray(offsets_deg)) / 360 * PERIOD
+
+
+def test_even_phases_have_no_error():
+    result = phase_spacing(phases(np.zeros(8)), PERIOD)
+    assert result.spacing_deg == pytest.approx(np.full(8, 45.0))
+    assert result.error_deg == pytest.approx(0.0, abs=1e-9)
+
+
+def test_phase_spacing_of_known_offsets():
+    result = phase_spacing(phases([0, 0, 0, 1.5, 0, 0, 0, 0]), PERIOD)
+    assert result.spacing_deg == pytest.approx([45, 45, 46.5, 43.5, 45, 45, 45, 45])
+    assert result.error_deg == pytest.approx(1.5)
+
+
+def test_phase_spacing_across_the_wrap():
+    result = phase_spacing(phases([-2, 0, 0, 0, 0, 0, 0, 0]), PERIOD)
+    assert result.spacing_deg[0] == pytest.approx(47)
+    assert result.spacing_deg[7] == pytest.approx(43)
+    assert result.error_deg == pytest.approx(2)
+
+
+def test_phase_spacing_worst_at_the_wrap():
+    result = phase_spacing(phases([-0.5, 0, 0, 0, 0, 0, 0, 2]), PERIOD)
+    assert result.spacing_deg[6:] == pytest.approx([47, 42.5])
+    assert result.error_deg == pytest.approx(2.5)
+
+
+def test_phase_spacing_takes_the_worst_in_either_order():
+    assert phase_spacing(phases([0, 0, 1, 0, 0, 0, 2.5, 0]), PERIOD).error_deg == pytest.approx(2.5)
+    assert phase_spacing(phases([0, 0, 2.5, 0, 0, 0, 1, 0]), PERIOD).error_deg == pytest.approx(2.5)
+
+
+def test_phase_spacing_ignores_whole_periods():
+    times = phases([0, 0.5, 0, 0, 0, 0, 0, 0])
+    times[5] += 3 * PERIOD
+    times[2] -= PERIOD
+    assert phase_spacing(times, PERIOD).error_deg == pytest.approx(0.5)
+
+
+def test_swapped_or_reversed_phases_fail():
+    times = phases(np.zeros(8))
+    times[[2, 3]] = times[[3, 2]]
+    assert phase_spacing(times, PERIOD).error_deg == pytest.approx(270)
+    assert phase_spacing(times[::-1], PERIOD).error_deg > 200
+
+
+def test_phase_spacing_rejects_bad_input():
+    with pytest.raises(ValueError, match="8 crossing times"):
+        phase_spacing(phases(np.zeros(8))[:7], PERIOD)
+    with pytest.raises(ValueError, match="NaN"):
+        phase_spacing(np.where(np.arange(8) == 4, np.nan, phases(np.zeros(8))), PERIOD)
+    with pytest.raises(ValueError, match="period"):
+        phase_spacing(phases(np.zeros(8)), 0)
