@@ -27,7 +27,10 @@ netlists: $(NETLISTS)
 build/netlist/%.spice: circuits/%.sch $(wildcard circuits/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/netlist $<
-	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	sed -i -e '/^\*\*\.subckt /{s/^\*\*//;:a;n;s/^\*+/+/;ta}' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+
+# ring_core is the one cell with sub-schematics
+build/netlist/ring_core.spice: circuits/ring_stage.sch circuits/phase_buffer.sch
 
 spiceinit: $(SPICEINIT)
 

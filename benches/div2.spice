@@ -5,14 +5,17 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include build/netlist/div2.spice
+.include build/netlist/prescaler.spice
 .param vdd=2.5 vddd=1.2
 .param fghz=3 amp=0.15
 
 * SUPPLIES AND BIAS
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-* PTAT bias current as the bias cell's mirror delivers it
-bib vdda ib i = 20u*(temper+273.15)/300.15
+* The bias cell makes IB as dVbe over an rppd resistor, so the bench current is PTAT and follows the rppd corner.
+vrr rr 0 1
+xrr rr 0 0 rppd w=1u l=10u m=1 b=0
+bib vdda ib i = 20u*(temper+273.15)/300.15 * (-i(vrr)) * 2662
 
 * RING TAP, sine at the CML common mode through 50 ohm
 * The sines start at their peak and the master is preset, so the first step does not sit at the latch's balance point, where trap loses the time step.
@@ -22,15 +25,20 @@ rinp srcp inp 50
 rinn srcn inn 50
 
 xdut vdda 0 inp inn outp outn ib div2
-.ic v(xdut.m_p)={vdd-0.05} v(xdut.m_n)={vdd-0.3}
+.ic v(xdut.m_p)={vdd-0.15} v(xdut.m_n)={vdd-0.17}
 
 * LOADS
 * sspd input, two PMOS switches and wiring, about 50 fF a side
 cspdp outp 0 50f
 cspdn outn 0 50f
-* prescaler input stage, one follower base a side
-cprep outp 0 8f
-cpren outn 0 8f
+* prescaler, dividing by 2, with a flip-flop clock pin and wiring on CLKO
+* own supply source, so that i(vdda) holds the divider alone
+vddap vddap 0 {vdd}
+bibp vddap ibp i = 20u*(temper+273.15)/300.15 * (-i(vrr)) * 2662
+vmc mcs 0 0
+rmc mcs mc 1k
+xpre vddap vddd 0 outp outn mc clko ibp prescaler
+cclko clko 0 15f
 
 .option method=trap
 .control
@@ -38,13 +46,18 @@ set fmax = 0
 set broken = 0
 
 * FREQUENCY SWEEP
+* Steps are capped at 5 ps because a latch flips in about 10 ps and trap loses the step on longer ones.
 * f_max_ghz is the highest input frequency below which every point divides by exactly 2
 foreach fg 1.2 1.6 2.0 2.5 3.0 3.4 3.7 4.0 4.4 4.7 5.0 5.4 5.8 6.2 6.6 7.0 7.5 8.0
   alterparam fghz = $fg
   reset
   let tstep = 1 / ($fg * 1e9) / 50
   let tstop = 30 / ($fg * 1e9)
-  tran $&tstep $&tstop
+  let tmax = tstep
+  if tmax gt 5e-12
+    let tmax = 5e-12
+  end
+  tran $&tstep $&tstop 0 $&tmax
   let outd = v(outp) - v(outn)
   let tskip = 8 / ($fg * 1e9)
   let t1 = -1
@@ -66,7 +79,7 @@ echo "f_max_ghz = $fmax"
 * OUTPUT AT 1.5 GHZ
 alterparam fghz = 3
 reset
-tran 6.6p 14n
+tran 6.6p 14n 0 5p
 let outd = v(outp) - v(outn)
 let slope = deriv(outd) / 1e12
 let t1 = 0
@@ -96,10 +109,12 @@ meas tran c5 max vce5 from=$&t1 to=$&t3
 meas tran c7 max vce7 from=$&t1 to=$&t3
 meas tran c11 max vce11 from=$&t1 to=$&t3
 meas tran c15 max vce15 from=$&t1 to=$&t3
-meas tran b5 max vbc5 from=$&t1 to=$&t3
-meas tran tailmin min v(xdut.tm) from=$&t1 to=$&t3
-let vce_max_v = max(c1, max(c3, max(c5, max(c7, max(c11, c15)))))
-print slope_rise_vps slope_fall_vps swing_v top_v i_vdda_ma vce_max_v b5 tailmin
+meas tran vbc_max_v max vbc5 from=$&t1 to=$&t3
+meas tran tail_min_v min v(xdut.tm) from=$&t1 to=$&t3
+meas tran v_ib_v avg v(ib) from=$&t1 to=$&t3
+compose vce values $&c1 $&c3 $&c5 $&c7 $&c11 $&c15
+let vce_max_v = vecmax(vce)
+print slope_rise_vps slope_fall_vps swing_v top_v i_vdda_ma vce_max_v vbc_max_v tail_min_v v_ib_v
 
 * SELF-OSCILLATION WITH NO INPUT
 alterparam amp = 0

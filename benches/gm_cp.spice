@@ -12,16 +12,16 @@ vdda vdda 0 {vdd}
 ibias vdda ib 20u
 
 * HOLD INPUTS
-* Each hold node is the sampler's 100 fF cap fed through 100 k, so it floats during a pulse
-* but settles between runs.
+* Each hold node is the sampler's 30 fF (cap and switch) fed through 300 k, so it floats
+* during a pulse but settles between runs.
 vcm cm 0 {vdd-0.2}
 vd vd 0 0
 ehp hp_src cm vd 0 0.5
 ehn hn_src cm vd 0 -0.5
-rhp hp_src hold_p 100k
-rhn hn_src hold_n 100k
-chp hold_p 0 100f
-chn hold_n 0 100f
+rhp hp_src hold_p 300k
+rhn hn_src hold_n 300k
+chp hold_p 0 30f
+chn hold_n 0 30f
 
 * PULSE from the pulser: 1 ns wide every 10 ns, 50 ps edges, through 50 ohm
 vpulse pulse_src 0 pulse(0 {vdd} 2n 50p 50p 0.95n 10n)
@@ -40,6 +40,7 @@ let comp_high_v = 2.5
 let leak_pa = 0
 let leak_rail_pa = 0
 let qlist = vector(7)
+let qends = vector(4)
 let hold_kick_mv = 0
 let k = 0
 
@@ -154,6 +155,25 @@ let q_p300_fc = qlist[6]*1e15
 let q_gain_fc_per_v = (qlist[4] - qlist[2])/0.2*1e15
 let q_offset_mv = -1e3*qlist[3]/(q_gain_fc_per_v*1e-15)
 print q_m300_fc q_m100_fc q_zero_fc q_p100_fc q_p300_fc q_gain_fc_per_v q_offset_mv hold_kick_mv
+
+* CHARGE GAIN AT THE ENDS OF THE VTUNE RANGE
+let k = 0
+foreach vtune 0.9 1.7
+  alter vout dc = $vtune
+  foreach vdiff -0.1 0.1
+    alter vd dc = $vdiff
+    tran 5p 22n
+    meas tran qk integ i(vout) from=11n to=21n
+    let qends[k] = qk
+    let k = k + 1
+  end
+end
+setplot const
+let q_gain_at_0v9_fc_per_v = (qends[1] - qends[0])/0.2*1e15
+let q_gain_at_1v7_fc_per_v = (qends[3] - qends[2])/0.2*1e15
+print q_gain_at_0v9_fc_per_v q_gain_at_1v7_fc_per_v
+alter vout dc = 1.3
+alter vd dc = 0
 
 * SUPPLY CURRENT
 op

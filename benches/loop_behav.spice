@@ -42,8 +42,8 @@ xb VDDD VSS UP_RAW DN_RAW REF WIN0 WIN1 WIN2 WIN3 WIDE LEAD window_comp_behav
 .subckt fll_cp VDDA VSS UP DN EN IB OUT
 xb VDDA VSS UP DN EN IB OUT fll_cp_behav
 .ends
-.subckt vtune_monitor VDDA VDDD VSS VTUNE VTH_HI VTH_LO VT_HIGH VT_LOW
-xb VDDA VDDD VSS VTUNE VTH_HI VTH_LO VT_HIGH VT_LOW vtune_monitor_behav
+.subckt vtune_monitor VDDA VDDD VSS VTUNE VTH_HI VTH_LO VT_HIGH VT_LOW IB
+xb VDDA VDDD VSS VTUNE VTH_HI VTH_LO VT_HIGH VT_LOW IB vtune_monitor_behav
 .ends
 .subckt pulser VDDA VSS REF_A PW0 PW1 PW2 PW3 SS_EN IB VREF PULSE
 xb VDDA VSS REF_A PW0 PW1 PW2 PW3 SS_EN IB VREF PULSE pulser_behav

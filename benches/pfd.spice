@@ -24,9 +24,9 @@ rdz dz_src dz_en 1k
 
 * DUT AND LOADS
 xdut vddd 0 ref fb sync dz_en up dn up_raw dn_raw pfd
-* level_up input gate on UP and DN, window_comp inputs on the raw outputs
-cup up 0 5f
-cdn dn 0 5f
+* level_up input (about 25 fF) on UP and DN, window_comp inputs on the raw outputs
+cup up 0 25f
+cdn dn 0 25f
 cupr up_raw 0 10f
 cdnr dn_raw 0 10f
 
@@ -45,7 +45,7 @@ foreach dz 1 0
   let wdn = vector(39)*0
   let wraw = vector(39)*0
   let j = 0
-  while j < 39
+  while j lt 39
     let t1 = 15n + j*10n
     let t2 = t1 + 10n
     meas tran aup integ v(up) from=$&t1 to=$&t2
@@ -62,8 +62,8 @@ foreach dz 1 0
     * dead zone as the offset of the width line between 2 and 4 ns
     let dz_up_ns = mean(e[27,35] - wup[27,35])
     let dz_dn_ns = mean(-e[3,11] - wdn[3,11])
-    let up_in_zone_ns = vecmax(wup[15,22])
-    let dn_in_zone_ns = vecmax(wdn[15,22])
+    let up_in_zone_ns = vecmax(wup[16,22])
+    let dn_in_zone_ns = vecmax(wdn[16,22])
     let w_up_dz_e1p5_ns = wup[25]
     let w_up_dz_e3_ns = wup[31]
     let w_dn_dz_em3_ns = wdn[7]

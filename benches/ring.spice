@@ -64,46 +64,109 @@ cdivn div_n 0 30f
 
 .option method=trap
 .control
-let fest = 1.5e9
+let fest = 1.2e9
+let vtune_lo = 0.9
+let vtune_hi = 1.7
+let flo = vector(16)
+let fhi = vector(16)
 
-* FREQUENCY OF ONE SETTING
-* Two nanoseconds of settling, then four periods of PH0 at about 50 steps a period.
-* The estimate is the last result, so it follows the band curves.
-define period_guard(x) x
-let band_list = vector(16)
-
+* BAND EDGES
+* Each run settles for 1.5 ns and two periods, then times three periods of PH0 at about 50 steps a period.
+* The estimate for the next run is the last result, so it follows the band curves;
+* a run that finds no period is repeated twice with the estimate halved.
 foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let code = $band
-  let b3 = floor(code/8)
-  let b2 = floor((code - 8*b3)/4)
-  let b1 = floor((code - 8*b3 - 4*b2)/2)
-  let b0 = code - 8*b3 - 4*b2 - 2*b1
-  alter vsel0 = $&b0
-  alter vsel1 = $&b1
-  alter vsel2 = $&b2
-  alter vsel3 = $&b3
-  foreach edge lo hi
-    if $edge eq lo
-      alter vtune = 0.9
+  let bit3 = floor(code/8)
+  let bit2 = floor((code - 8*bit3)/4)
+  let bit1 = floor((code - 8*bit3 - 4*bit2)/2)
+  let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
+  alter vsel0 = bit0
+  alter vsel1 = bit1
+  alter vsel2 = bit2
+  alter vsel3 = bit3
+  foreach edge 0 1
+    if $edge = 0
+      alter vtune = vtune_lo
     else
-      alter vtune = 1.7
+      alter vtune = vtune_hi
     end
-    let tstep = 1/(50*fest)
-    let tstop = 2n + 6/fest
-    tran $&tstep $&tstop
-    let d0 = v(ph0_p)-v(ph0_n)
-    let t1 = -1
-    let t2 = -1
-    meas tran t1 when d0=0 rise=1 from=2n
-    meas tran t2 when d0=0 rise=5 from=2n
-    if t1 > 0 & t2 > t1
-      let f = 4/(t2-t1)
-      let fest = f
+    let f = 0
+    let tries = 0
+    while f = 0 & tries < 3
+      let tstep = 1/(50*fest)
+      let tfrom = 1.5n + 2/fest
+      let tstop = tfrom + 6/fest
+      tran $&tstep $&tstop
+      let d0 = v(ph0_p)-v(ph0_n)
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when d0=0 rise=1 from=$&tfrom
+      meas tran t2 when d0=0 rise=4 from=$&tfrom
+      if t1 > 0 & t2 > t1
+        let f = 3/(t2-t1)
+        let fest = f
+      else
+        let fest = fest/2
+      end
+      let tries = tries + 1
+      destroy all
+    end
+    if $edge = 0
+      let flo[code] = f
+      echo "fband_lo_$band = $&f"
     else
-      let f = 0
+      let fhi[code] = f
+      echo "fband_hi_$band = $&f"
     end
-    echo "fband_$edge_$band = $&f"
-    destroy all
+  end
+end
+
+* VTUNE SWEEP
+* Rail to rail in 0.1 V steps at the lowest, a middle and the highest band, with one time step for
+* the whole sweep so that the step does not change the reading between neighbouring points.
+foreach band 00 08 15
+  let code = $band
+  let bit3 = floor(code/8)
+  let bit2 = floor((code - 8*bit3)/4)
+  let bit1 = floor((code - 8*bit3 - 4*bit2)/2)
+  let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
+  alter vsel0 = bit0
+  alter vsel1 = bit1
+  alter vsel2 = bit2
+  alter vsel3 = bit3
+  let fest = 0.8*flo[code]
+  if fest = 0
+    let fest = 0.8e9
+  end
+  let tstep_sweep = 1/(50*1.2*fhi[code])
+  if fhi[code] = 0
+    let tstep_sweep = 4p
+  end
+  foreach point 000 010 020 030 040 050 060 070 080 090 100 110 120 130 140 150 160 170 180 190 200 210 220 230 240 250
+    let vt = $point/100
+    alter vtune = vt
+    let f = 0
+    let tries = 0
+    while f = 0 & tries < 3
+      let tstep = tstep_sweep
+      let tfrom = 1.5n + 2/fest
+      let tstop = tfrom + 6/fest
+      tran $&tstep $&tstop
+      let d0 = v(ph0_p)-v(ph0_n)
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when d0=0 rise=1 from=$&tfrom
+      meas tran t2 when d0=0 rise=4 from=$&tfrom
+      if t1 > 0 & t2 > t1
+        let f = 3/(t2-t1)
+        let fest = f
+      else
+        let fest = fest/2
+      end
+      let tries = tries + 1
+      destroy all
+    end
+    echo "fsweep_{$band}_$point = $&f"
   end
 end
 .endc

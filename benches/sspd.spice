@@ -32,9 +32,9 @@ vclk clk_src 0 pulse(0 {vdd} 5n 80p 80p 4.92n 10n)
 rclk clk_src clk 50
 
 xdut vdda 0 in_p in_n clk hold_p hold_n sspd
-* gm_cp gate estimate
-chp hold_p 0 20f
-chn hold_n 0 20f
+* gm_cp input, 13 fF measured, plus wire
+chp hold_p 0 15f
+chn hold_n 0 15f
 
 * DC INPUT COPY FOR PEDESTAL, DROOP AND KICK
 * Inputs 0.1 and 0.3 V below VDDA through 400 ohm; CLK2 holds from 5 ns for 9.6 ns.
@@ -45,8 +45,8 @@ rdn dc_n_src dc_n 400
 vclk2 clk2_src 0 pulse(0 {vdd} 5n 80p 80p 9.6n 20n)
 rclk2 clk2_src clk2 50
 xdc vdda 0 dc_p dc_n clk2 dc_hold_p dc_hold_n sspd
-cdp dc_hold_p 0 20f
-cdn dc_hold_n 0 20f
+cdp dc_hold_p 0 15f
+cdn dc_hold_n 0 15f
 
 .csparam vdd={vdd}
 .csparam fin={fin}
@@ -54,6 +54,8 @@ cdn dc_hold_n 0 20f
 * differential probes
 ein vin 0 in_p in_n 1
 ehd hdiff 0 hold_p hold_n 1
+bdcm dc_cm 0 v=(v(dc_p)+v(dc_n))/2
+edd dc_diff 0 dc_p dc_n 1
 
 .control
 setplot const
@@ -95,23 +97,37 @@ let cycles = (5.04n + 10n - tx)*fin
 let theta0 = 2*pi*(cycles - floor(cycles))
 
 * S-CURVE
+* slopes are secants over three sample steps (17 deg) around each zero
 let s_pp_mv = 1e3*(vecmax(hold) - vecmin(hold))
 let slope_fall_v_per_rad = 0
 let slope_rise_v_per_rad = 0
 let zero_fall_deg = 0
 let zero_rise_deg = 0
+* the pair (last, first) is adjacent in phase too, because the curve is periodic
 let n = 0
-while n < nsamp - 1
+while n < nsamp
+  let m = n + 1
+  if m = nsamp
+    let m = 0
+  end
+  let before = n - 1
+  if before < 0
+    let before = nsamp - 1
+  end
+  let after = m + 1
+  if after = nsamp
+    let after = 0
+  end
   if hold[n] >= 0
-    if hold[n+1] < 0
-      let slope_fall_v_per_rad = (hold[n+1] - hold[n])/dtheta
-      let zero_fall_deg = 180/pi*(theta0 + dtheta*(n + hold[n]/(hold[n] - hold[n+1])))
+    if hold[m] < 0
+      let slope_fall_v_per_rad = (hold[after] - hold[before])/(3*dtheta)
+      let zero_fall_deg = 180/pi*(theta0 + dtheta*(n + hold[n]/(hold[n] - hold[m])))
     end
   end
   if hold[n] < 0
-    if hold[n+1] >= 0
-      let slope_rise_v_per_rad = (hold[n+1] - hold[n])/dtheta
-      let zero_rise_deg = 180/pi*(theta0 + dtheta*(n + hold[n]/(hold[n] - hold[n+1])))
+    if hold[m] >= 0
+      let slope_rise_v_per_rad = (hold[after] - hold[before])/(3*dtheta)
+      let zero_rise_deg = 180/pi*(theta0 + dtheta*(n + hold[n]/(hold[n] - hold[m])))
     end
   end
   let n = n + 1
@@ -123,11 +139,17 @@ let zero_rise_deg = zero_rise_deg - 360*floor(zero_rise_deg/360)
 meas tran in_hi max v(in_p) from=100n to=110n
 meas tran in_lo min v(in_p) from=100n to=110n
 let in_swing_mv = 1e3*(in_hi - in_lo)
-meas tran dc_in_hi max v(dc_p) from=1n to=20n
-meas tran dc_in_lo min v(dc_p) from=1n to=20n
-let kick_mv = 1e3*(dc_in_hi - (vdd - 0.1))
-if 1e3*((vdd - 0.1) - dc_in_lo) > kick_mv
-  let kick_mv = 1e3*((vdd - 0.1) - dc_in_lo)
+meas tran cm_hi max v(dc_cm) from=1n to=20n
+meas tran cm_lo min v(dc_cm) from=1n to=20n
+meas tran diff_hi max v(dc_diff) from=1n to=20n
+meas tran diff_lo min v(dc_diff) from=1n to=20n
+let kick_cm_mv = 1e3*(cm_hi - (vdd - 0.2))
+if 1e3*((vdd - 0.2) - cm_lo) > kick_cm_mv
+  let kick_cm_mv = 1e3*((vdd - 0.2) - cm_lo)
+end
+let kick_diff_mv = 1e3*(diff_hi - 0.2)
+if 1e3*(0.2 - diff_lo) > kick_diff_mv
+  let kick_diff_mv = 1e3*(0.2 - diff_lo)
 end
 
 * PEDESTAL AND DROOP
@@ -141,6 +163,6 @@ let droop_p_mv = 1e3*(late_p - ped_p)
 let droop_diff_mv = 1e3*((late_p - late_n) - (ped_p - ped_n))
 
 print in_swing_mv s_pp_mv slope_fall_v_per_rad slope_rise_v_per_rad zero_fall_deg zero_rise_deg
-print pedestal_cm_mv pedestal_diff_mv droop_p_mv droop_diff_mv kick_mv
+print pedestal_cm_mv pedestal_diff_mv droop_p_mv droop_diff_mv kick_cm_mv kick_diff_mv
 .endc
 .end

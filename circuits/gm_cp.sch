@@ -34,112 +34,112 @@ C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=R2 w=1e-6 l=58e-6 model=rppd body=VSS spi
 C {lab_pin.sym} 780 -30 0 0 {name=l20 lab=pgate}
 C {lab_pin.sym} 780 30 0 0 {name=l21 lab=pcas}
 T {15 k: cascode gate 0.3 V below the source gate} 820 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=N2 model=sg13_hv_nmos w=4e-6 l=2e-6 ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=N2 model=sg13_hv_nmos w=4e-6 l=2e-6 ng=1 m=2 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l22 lab=src_p}
 C {lab_pin.sym} -20 200 0 0 {name=l23 lab=IB}
 C {lab_pin.sym} 20 230 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l25 lab=VSS}
-T {tail 10 uA} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 200 0 0 {name=N3 model=sg13_hv_nmos w=4e-6 l=2e-6 ng=1 m=1 spiceprefix=X}
+T {tail 20 uA} 40 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 200 0 0 {name=N3 model=sg13_hv_nmos w=4e-6 l=2e-6 ng=1 m=2 spiceprefix=X}
 C {lab_pin.sym} 280 170 0 1 {name=l26 lab=src_n}
 C {lab_pin.sym} 240 200 0 0 {name=l27 lab=IB}
 C {lab_pin.sym} 280 230 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} 280 200 0 1 {name=l29 lab=VSS}
-T {tail 10 uA} 300 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=N4 model=sg13_hv_nmos w=24e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+T {tail 20 uA} 300 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=N4 model=sg13_hv_nmos w=10e-6 l=0.5e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l30 lab=fold_p}
 C {lab_pin.sym} 500 200 0 0 {name=l31 lab=HOLD_P}
 C {lab_pin.sym} 540 230 0 1 {name=l32 lab=src_p}
 C {lab_pin.sym} 540 200 0 1 {name=l33 lab=VSS}
-T {pair near weak inversion, 1/gm small against R1} 560 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 200 0 0 {name=N5 model=sg13_hv_nmos w=24e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+T {small pair: 13 fF on each hold node} 560 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 200 0 0 {name=N5 model=sg13_hv_nmos w=10e-6 l=0.5e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 1 {name=l34 lab=fold_n}
 C {lab_pin.sym} 760 200 0 0 {name=l35 lab=HOLD_N}
 C {lab_pin.sym} 800 230 0 1 {name=l36 lab=src_n}
 C {lab_pin.sym} 800 200 0 1 {name=l37 lab=VSS}
-T {pair} 820 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=R1 w=1e-6 l=183e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {same as N4} 820 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=R1 w=1e-6 l=49e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 170 0 0 {name=l38 lab=src_p}
 C {lab_pin.sym} 1040 230 0 0 {name=l39 lab=src_n}
-T {R1 sets gm = 2/(R1 + 2/gm_pair), about 27 uS} 1080 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=P1 model=sg13_hv_pmos w=16e-6 l=2e-6 ng=1 m=1 spiceprefix=X}
+T {R1 sets gm = 2/(R1 + 2/gm_pair), about 82 uS} 1080 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=P1 model=sg13_hv_pmos w=16e-6 l=2e-6 ng=1 m=2 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l40 lab=fold_p}
 C {lab_pin.sym} -20 400 0 0 {name=l41 lab=pgate}
 C {lab_pin.sym} 20 370 0 1 {name=l42 lab=VDDA}
 C {lab_pin.sym} 20 400 0 1 {name=l43 lab=VDDA}
-T {folding source 20 uA} 40 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 400 0 0 {name=P2 model=sg13_hv_pmos w=16e-6 l=2e-6 ng=1 m=1 spiceprefix=X}
+T {folding source 40 uA} 40 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 400 0 0 {name=P2 model=sg13_hv_pmos w=16e-6 l=2e-6 ng=1 m=2 spiceprefix=X}
 C {lab_pin.sym} 280 430 0 1 {name=l44 lab=fold_n}
 C {lab_pin.sym} 240 400 0 0 {name=l45 lab=pgate}
 C {lab_pin.sym} 280 370 0 1 {name=l46 lab=VDDA}
 C {lab_pin.sym} 280 400 0 1 {name=l47 lab=VDDA}
-T {folding source 20 uA} 300 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 400 0 0 {name=P3 model=sg13_hv_pmos w=8e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+T {folding source 40 uA} 300 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 400 0 0 {name=P3 model=sg13_hv_pmos w=16e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 540 430 0 1 {name=l48 lab=mirror}
 C {lab_pin.sym} 500 400 0 0 {name=l49 lab=pcas}
 C {lab_pin.sym} 540 370 0 1 {name=l50 lab=fold_p}
 C {lab_pin.sym} 540 400 0 1 {name=l51 lab=VDDA}
-T {cascode} 560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 400 0 0 {name=P4 model=sg13_hv_pmos w=8e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+T {wide cascode keeps the folding sources in saturation} 560 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 400 0 0 {name=P4 model=sg13_hv_pmos w=16e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 430 0 1 {name=l52 lab=x}
 C {lab_pin.sym} 760 400 0 0 {name=l53 lab=pcas}
 C {lab_pin.sym} 800 370 0 1 {name=l54 lab=fold_n}
 C {lab_pin.sym} 800 400 0 1 {name=l55 lab=VDDA}
-T {cascode} 820 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 400 0 0 {name=N6 model=sg13_hv_nmos w=4e-6 l=2e-6 ng=1 m=1 spiceprefix=X}
+T {cascode, as P3} 820 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 400 0 0 {name=N6 model=sg13_hv_nmos w=8e-6 l=2e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 1 {name=l56 lab=mirror}
 C {lab_pin.sym} 1020 400 0 0 {name=l57 lab=mirror}
 C {lab_pin.sym} 1060 430 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 1060 400 0 1 {name=l59 lab=VSS}
-T {mirror diode} 1080 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 400 0 0 {name=N7 model=sg13_hv_nmos w=4e-6 l=2e-6 ng=1 m=1 spiceprefix=X}
+T {long mirror for 5 to 35 uA} 1080 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 400 0 0 {name=N7 model=sg13_hv_nmos w=8e-6 l=2e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1320 370 0 1 {name=l60 lab=x}
 C {lab_pin.sym} 1280 400 0 0 {name=l61 lab=mirror}
 C {lab_pin.sym} 1320 430 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 1320 400 0 1 {name=l63 lab=VSS}
 T {mirror output, x carries i(HOLD_P) - i(HOLD_N)} 1340 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=P5 model=sg13_hv_pmos w=1e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=P5 model=sg13_hv_pmos w=3e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l64 lab=pulse_b}
 C {lab_pin.sym} -20 600 0 0 {name=l65 lab=PULSE}
 C {lab_pin.sym} 20 570 0 1 {name=l66 lab=VDDA}
 C {lab_pin.sym} 20 600 0 1 {name=l67 lab=VDDA}
 T {PULSE inverter} 40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 600 0 0 {name=N8 model=sg13_hv_nmos w=0.5e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 600 0 0 {name=N8 model=sg13_hv_nmos w=1.5e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 280 570 0 1 {name=l68 lab=pulse_b}
 C {lab_pin.sym} 240 600 0 0 {name=l69 lab=PULSE}
 C {lab_pin.sym} 280 630 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 280 600 0 1 {name=l71 lab=VSS}
 T {PULSE inverter} 300 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=N9 model=sg13_hv_nmos w=0.5e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=N9 model=sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 540 570 0 1 {name=l72 lab=OUT}
 C {lab_pin.sym} 500 600 0 0 {name=l73 lab=PULSE}
 C {lab_pin.sym} 540 630 0 1 {name=l74 lab=x}
 C {lab_pin.sym} 540 600 0 1 {name=l75 lab=VSS}
-T {minimum gate: 8 uA full scale} 560 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 600 0 0 {name=P6 model=sg13_hv_pmos w=0.5e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
+T {NMOS half of the gate to OUT, conducts at low VTUNE} 560 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 600 0 0 {name=P6 model=sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 630 0 1 {name=l76 lab=OUT}
 C {lab_pin.sym} 760 600 0 0 {name=l77 lab=pulse_b}
 C {lab_pin.sym} 800 570 0 1 {name=l78 lab=x}
 C {lab_pin.sym} 800 600 0 1 {name=l79 lab=VDDA}
-T {other half of the gate to OUT} 820 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 600 0 0 {name=N10 model=sg13_hv_nmos w=0.5e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
+T {2 um PMOS half carries VTUNE up to 1.7 V at the slow corner} 820 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 600 0 0 {name=N10 model=sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 570 0 1 {name=l80 lab=dump}
 C {lab_pin.sym} 1020 600 0 0 {name=l81 lab=pulse_b}
 C {lab_pin.sym} 1060 630 0 1 {name=l82 lab=x}
 C {lab_pin.sym} 1060 600 0 1 {name=l83 lab=VSS}
 T {x to dump between pulses} 1080 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 600 0 0 {name=P7 model=sg13_hv_pmos w=0.5e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 600 0 0 {name=P7 model=sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1320 630 0 1 {name=l84 lab=dump}
 C {lab_pin.sym} 1280 600 0 0 {name=l85 lab=PULSE}
 C {lab_pin.sym} 1320 570 0 1 {name=l86 lab=x}
 C {lab_pin.sym} 1320 600 0 1 {name=l87 lab=VDDA}
 T {x to dump between pulses} 1340 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=N11 model=sg13_hv_nmos w=4e-6 l=2e-6 ng=1 m=2 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=N11 model=sg13_hv_nmos w=4e-6 l=2e-6 ng=1 m=5 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l88 lab=buf_tail}
 C {lab_pin.sym} -20 800 0 0 {name=l89 lab=IB}
 C {lab_pin.sym} 20 830 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l91 lab=VSS}
-T {follower tail 20 uA} 40 840 0 0 0.2 0.2 {}
+T {follower tail 50 uA, above the largest dumped current} 40 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 800 0 0 {name=N12 model=sg13_hv_nmos w=20e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 280 770 0 1 {name=l92 lab=buf_mid}
 C {lab_pin.sym} 240 800 0 0 {name=l93 lab=OUT}
@@ -151,19 +151,19 @@ C {lab_pin.sym} 540 770 0 1 {name=l96 lab=dump}
 C {lab_pin.sym} 500 800 0 0 {name=l97 lab=dump}
 C {lab_pin.sym} 540 830 0 1 {name=l98 lab=buf_tail}
 C {lab_pin.sym} 540 800 0 1 {name=l99 lab=VSS}
-T {wide for low Vgs} 560 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 800 0 0 {name=P8 model=sg13_hv_pmos w=4e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+T {matched to N12} 560 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 800 0 0 {name=P8 model=sg13_hv_pmos w=10e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 830 0 1 {name=l100 lab=buf_mid}
 C {lab_pin.sym} 760 800 0 0 {name=l101 lab=buf_mid}
 C {lab_pin.sym} 800 770 0 1 {name=l102 lab=VDDA}
 C {lab_pin.sym} 800 800 0 1 {name=l103 lab=VDDA}
-T {load diode} 820 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 800 0 0 {name=P9 model=sg13_hv_pmos w=4e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+T {follower load, 50 uA} 820 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 800 0 0 {name=P9 model=sg13_hv_pmos w=10e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 830 0 1 {name=l104 lab=dump}
 C {lab_pin.sym} 1020 800 0 0 {name=l105 lab=buf_mid}
 C {lab_pin.sym} 1060 770 0 1 {name=l106 lab=VDDA}
 C {lab_pin.sym} 1060 800 0 1 {name=l107 lab=VDDA}
-T {load} 1080 840 0 0 0.2 0.2 {}
+T {follower output} 1080 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 800 0 0 {name=C1 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 770 0 0 {name=l108 lab=dump}
 C {lab_pin.sym} 1300 830 0 0 {name=l109 lab=VSS}

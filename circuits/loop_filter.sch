@@ -9,7 +9,7 @@ C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2e-6 l=19.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l3 lab=VTUNE}
 C {lab_pin.sym} 0 30 0 0 {name=l4 lab=zero}
-T {R1 2.58 k sets fz 1.5 MHz; 2 um wide for low 1/f noise} 40 40 0 0 0.2 0.2 {}
+T {R1 2.58 k puts fz near 1.5 MHz} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1 model=cap_cmim w=40.8e-6 l=40.8e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l5 lab=zero}
 C {lab_pin.sym} 0 230 0 0 {name=l6 lab=VSS}

@@ -45,7 +45,7 @@ C {lab_pin.sym} -20 250 0 0 {name=l28 lab=UP_RAW}
 C {lab_pin.sym} 20 220 0 1 {name=l29 lab=VDDD}
 C {lab_pin.sym} 20 250 0 1 {name=l30 lab=VDDD}
 T {fast precharge} -60 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=N1 model=sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=N1 model=sg13_lv_nmos w=2e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l31 lab=tail_up}
 C {lab_pin.sym} 380 250 0 0 {name=l32 lab=UP_RAW}
 C {lab_pin.sym} 420 280 0 1 {name=l33 lab=VSS}
@@ -55,7 +55,7 @@ C {sg13g2_pr/rppd.sym} 800 250 0 0 {name=R1 w=0.5e-6 l=20e-6 model=rppd body=VSS
 C {lab_pin.sym} 800 220 0 0 {name=l35 lab=ramp_up}
 C {lab_pin.sym} 800 280 0 0 {name=l36 lab=tail_up}
 T {R1 C1 set the dead zone} 740 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=C1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=C1 model=cap_cmim w=7.9e-6 l=7.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 220 0 0 {name=l37 lab=ramp_up}
 C {lab_pin.sym} 1200 280 0 0 {name=l38 lab=VSS}
 T {C1 with R1 about 1 ns} 1140 160 0 0 0.2 0.2 {}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 380 500 0 0 {name=l47 lab=DN_RAW}
 C {lab_pin.sym} 420 470 0 1 {name=l48 lab=VDDD}
 C {lab_pin.sym} 420 500 0 1 {name=l49 lab=VDDD}
 T {fast precharge} 340 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=N2 model=sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=N2 model=sg13_lv_nmos w=2e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 470 0 1 {name=l50 lab=tail_dn}
 C {lab_pin.sym} 780 500 0 0 {name=l51 lab=DN_RAW}
 C {lab_pin.sym} 820 530 0 1 {name=l52 lab=VSS}
@@ -86,7 +86,7 @@ C {sg13g2_pr/rppd.sym} 1200 500 0 0 {name=R2 w=0.5e-6 l=20e-6 model=rppd body=VS
 C {lab_pin.sym} 1200 470 0 0 {name=l54 lab=ramp_dn}
 C {lab_pin.sym} 1200 530 0 0 {name=l55 lab=tail_dn}
 T {matches R1} 1140 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 500 0 0 {name=C2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 500 0 0 {name=C2 model=cap_cmim w=7.9e-6 l=7.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 470 0 0 {name=l56 lab=ramp_dn}
 C {lab_pin.sym} 1600 530 0 0 {name=l57 lab=VSS}
 T {matches C1} 1540 410 0 0 0.2 0.2 {}

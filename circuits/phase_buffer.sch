@@ -11,66 +11,73 @@ C {ipin.sym} -1200 -940 0 0 {name=p4 lab=IN_N}
 C {ipin.sym} -1200 -920 0 0 {name=p5 lab=VGB}
 C {opin.sym} -1200 -900 0 0 {name=p6 lab=OUT_P}
 C {opin.sym} -1200 -880 0 0 {name=p7 lab=OUT_N}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=1e-6 l=1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=3e-6 l=6.16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 0 {name=l8 lab=VDDA}
 C {lab_pin.sym} 0 -370 0 0 {name=l9 lab=OUT_P}
-T {about 330 ohm: 0.33 V swing at 1 mA into a 40 fF lane} 30 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R2 w=1e-6 l=1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {555 ohm rppd in parallel with 555 ohm rhigh: 0.35 V swing at 1 mA into a 40 fF lane} 30 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R2 w=3e-6 l=6.16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -430 0 0 {name=l10 lab=VDDA}
 C {lab_pin.sym} 200 -370 0 0 {name=l11 lab=OUT_N}
+C {sg13g2_pr/rhigh.sym} 400 -400 0 0 {name=R3 w=4e-6 l=1.32e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -430 0 0 {name=l12 lab=VDDA}
+C {lab_pin.sym} 400 -370 0 0 {name=l13 lab=OUT_P}
+T {rhigh half flattens the swing of the PTAT tail over temperature} 430 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 -400 0 0 {name=R4 w=4e-6 l=1.32e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -430 0 0 {name=l14 lab=VDDA}
+C {lab_pin.sym} 600 -370 0 0 {name=l15 lab=OUT_N}
 C {sg13g2_pr/npn13G2.sym} 0 -200 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 -230 0 1 {name=l12 lab=OUT_N}
-C {lab_pin.sym} -20 -200 0 0 {name=l13 lab=IN_P}
-C {lab_pin.sym} 20 -170 0 1 {name=l14 lab=TAIL}
-C {lab_pin.sym} 20 -200 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 20 -230 0 1 {name=l16 lab=OUT_N}
+C {lab_pin.sym} -20 -200 0 0 {name=l17 lab=IN_P}
+C {lab_pin.sym} 20 -170 0 1 {name=l18 lab=TAIL}
+C {lab_pin.sym} 20 -200 0 1 {name=l19 lab=VSS}
 T {4 instances a side: crossing offset under 1 ps} 30 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1000 -200 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 -230 0 1 {name=l16 lab=OUT_P}
-C {lab_pin.sym} 980 -200 0 0 {name=l17 lab=IN_N}
-C {lab_pin.sym} 1020 -170 0 1 {name=l18 lab=TAIL}
-C {lab_pin.sym} 1020 -200 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 1020 -230 0 1 {name=l20 lab=OUT_P}
+C {lab_pin.sym} 980 -200 0 0 {name=l21 lab=IN_N}
+C {lab_pin.sym} 1020 -170 0 1 {name=l22 lab=TAIL}
+C {lab_pin.sym} 1020 -200 0 1 {name=l23 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 200 -200 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 220 -230 0 1 {name=l20 lab=OUT_N}
-C {lab_pin.sym} 180 -200 0 0 {name=l21 lab=IN_P}
-C {lab_pin.sym} 220 -170 0 1 {name=l22 lab=TAIL}
-C {lab_pin.sym} 220 -200 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 220 -230 0 1 {name=l24 lab=OUT_N}
+C {lab_pin.sym} 180 -200 0 0 {name=l25 lab=IN_P}
+C {lab_pin.sym} 220 -170 0 1 {name=l26 lab=TAIL}
+C {lab_pin.sym} 220 -200 0 1 {name=l27 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1200 -200 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 -230 0 1 {name=l24 lab=OUT_P}
-C {lab_pin.sym} 1180 -200 0 0 {name=l25 lab=IN_N}
-C {lab_pin.sym} 1220 -170 0 1 {name=l26 lab=TAIL}
-C {lab_pin.sym} 1220 -200 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 1220 -230 0 1 {name=l28 lab=OUT_P}
+C {lab_pin.sym} 1180 -200 0 0 {name=l29 lab=IN_N}
+C {lab_pin.sym} 1220 -170 0 1 {name=l30 lab=TAIL}
+C {lab_pin.sym} 1220 -200 0 1 {name=l31 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 400 -200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 -230 0 1 {name=l28 lab=OUT_N}
-C {lab_pin.sym} 380 -200 0 0 {name=l29 lab=IN_P}
-C {lab_pin.sym} 420 -170 0 1 {name=l30 lab=TAIL}
-C {lab_pin.sym} 420 -200 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 420 -230 0 1 {name=l32 lab=OUT_N}
+C {lab_pin.sym} 380 -200 0 0 {name=l33 lab=IN_P}
+C {lab_pin.sym} 420 -170 0 1 {name=l34 lab=TAIL}
+C {lab_pin.sym} 420 -200 0 1 {name=l35 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1400 -200 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1420 -230 0 1 {name=l32 lab=OUT_P}
-C {lab_pin.sym} 1380 -200 0 0 {name=l33 lab=IN_N}
-C {lab_pin.sym} 1420 -170 0 1 {name=l34 lab=TAIL}
-C {lab_pin.sym} 1420 -200 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 1420 -230 0 1 {name=l36 lab=OUT_P}
+C {lab_pin.sym} 1380 -200 0 0 {name=l37 lab=IN_N}
+C {lab_pin.sym} 1420 -170 0 1 {name=l38 lab=TAIL}
+C {lab_pin.sym} 1420 -200 0 1 {name=l39 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 600 -200 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 -230 0 1 {name=l36 lab=OUT_N}
-C {lab_pin.sym} 580 -200 0 0 {name=l37 lab=IN_P}
-C {lab_pin.sym} 620 -170 0 1 {name=l38 lab=TAIL}
-C {lab_pin.sym} 620 -200 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 620 -230 0 1 {name=l40 lab=OUT_N}
+C {lab_pin.sym} 580 -200 0 0 {name=l41 lab=IN_P}
+C {lab_pin.sym} 620 -170 0 1 {name=l42 lab=TAIL}
+C {lab_pin.sym} 620 -200 0 1 {name=l43 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1600 -200 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 -230 0 1 {name=l40 lab=OUT_P}
-C {lab_pin.sym} 1580 -200 0 0 {name=l41 lab=IN_N}
-C {lab_pin.sym} 1620 -170 0 1 {name=l42 lab=TAIL}
-C {lab_pin.sym} 1620 -200 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 1620 -230 0 1 {name=l44 lab=OUT_P}
+C {lab_pin.sym} 1580 -200 0 0 {name=l45 lab=IN_N}
+C {lab_pin.sym} 1620 -170 0 1 {name=l46 lab=TAIL}
+C {lab_pin.sym} 1620 -200 0 1 {name=l47 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=5u l=1u ng=1 m=50}
-C {lab_pin.sym} 20 170 0 1 {name=l44 lab=TAIL}
-C {lab_pin.sym} -20 200 0 0 {name=l45 lab=VGB}
-C {lab_pin.sym} 20 230 0 1 {name=l46 lab=VSS}
-C {lab_pin.sym} 20 200 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 20 170 0 1 {name=l48 lab=TAIL}
+C {lab_pin.sym} -20 200 0 0 {name=l49 lab=VGB}
+C {lab_pin.sym} 20 230 0 1 {name=l50 lab=VSS}
+C {lab_pin.sym} 20 200 0 1 {name=l51 lab=VSS}
 T {x50 of the IB diode, 1 mA} 30 240 0 0 0.2 0.2 {}
 C {capa.sym} 400 200 0 0 {name=C1 value=10f}
-C {lab_pin.sym} 400 170 0 0 {name=l48 lab=OUT_P}
-C {lab_pin.sym} 400 230 0 0 {name=l49 lab=VSS}
+C {lab_pin.sym} 400 170 0 0 {name=l52 lab=OUT_P}
+C {lab_pin.sym} 400 230 0 0 {name=l53 lab=VSS}
 T {wire estimate} 430 240 0 0 0.2 0.2 {}
 C {capa.sym} 600 200 0 0 {name=C2 value=10f}
-C {lab_pin.sym} 600 170 0 0 {name=l50 lab=OUT_N}
-C {lab_pin.sym} 600 230 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 600 170 0 0 {name=l54 lab=OUT_N}
+C {lab_pin.sym} 600 230 0 0 {name=l55 lab=VSS}
 T {wire estimate} 630 240 0 0 0.2 0.2 {}
 T {MOS junction areas come from the kit subcircuit, which computes them from w and ng.} 0 400 0 0 0.2 0.2 {}

@@ -259,83 +259,102 @@ C {capa.sym} 1300 700 0 0 {name=C12 value=10f}
 C {lab_pin.sym} 1300 670 0 0 {name=l194 lab=DUMMY1_N}
 C {lab_pin.sym} 1300 730 0 0 {name=l195 lab=VSS}
 T {wire estimate} 1330 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 700 0 0 {name=C17 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 670 0 0 {name=l196 lab=DUMMY1_P}
+C {lab_pin.sym} 1400 730 0 0 {name=l197 lab=VSS}
+T {30 fF in place of the div2 input, so the dummy taps load their stages like the tap} 1430 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 700 0 0 {name=C18 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 670 0 0 {name=l198 lab=DUMMY1_N}
+C {lab_pin.sym} 1500 730 0 0 {name=l199 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1600 500 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 470 0 1 {name=l196 lab=DUMMY2_N}
-C {lab_pin.sym} 1580 500 0 0 {name=l197 lab=S2_P}
-C {lab_pin.sym} 1620 530 0 1 {name=l198 lab=TAP2}
-C {lab_pin.sym} 1620 500 0 1 {name=l199 lab=VSS}
+C {lab_pin.sym} 1620 470 0 1 {name=l200 lab=DUMMY2_N}
+C {lab_pin.sym} 1580 500 0 0 {name=l201 lab=S2_P}
+C {lab_pin.sym} 1620 530 0 1 {name=l202 lab=TAP2}
+C {lab_pin.sym} 1620 500 0 1 {name=l203 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1700 500 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1720 470 0 1 {name=l200 lab=DUMMY2_N}
-C {lab_pin.sym} 1680 500 0 0 {name=l201 lab=S2_P}
-C {lab_pin.sym} 1720 530 0 1 {name=l202 lab=TAP2}
-C {lab_pin.sym} 1720 500 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 1720 470 0 1 {name=l204 lab=DUMMY2_N}
+C {lab_pin.sym} 1680 500 0 0 {name=l205 lab=S2_P}
+C {lab_pin.sym} 1720 530 0 1 {name=l206 lab=TAP2}
+C {lab_pin.sym} 1720 500 0 1 {name=l207 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1800 500 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1820 470 0 1 {name=l204 lab=DUMMY2_P}
-C {lab_pin.sym} 1780 500 0 0 {name=l205 lab=S2_N}
-C {lab_pin.sym} 1820 530 0 1 {name=l206 lab=TAP2}
-C {lab_pin.sym} 1820 500 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 1820 470 0 1 {name=l208 lab=DUMMY2_P}
+C {lab_pin.sym} 1780 500 0 0 {name=l209 lab=S2_N}
+C {lab_pin.sym} 1820 530 0 1 {name=l210 lab=TAP2}
+C {lab_pin.sym} 1820 500 0 1 {name=l211 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1900 500 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1920 470 0 1 {name=l208 lab=DUMMY2_P}
-C {lab_pin.sym} 1880 500 0 0 {name=l209 lab=S2_N}
-C {lab_pin.sym} 1920 530 0 1 {name=l210 lab=TAP2}
-C {lab_pin.sym} 1920 500 0 1 {name=l211 lab=VSS}
+C {lab_pin.sym} 1920 470 0 1 {name=l212 lab=DUMMY2_P}
+C {lab_pin.sym} 1880 500 0 0 {name=l213 lab=S2_N}
+C {lab_pin.sym} 1920 530 0 1 {name=l214 lab=TAP2}
+C {lab_pin.sym} 1920 500 0 1 {name=l215 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=R5 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 270 0 0 {name=l212 lab=VDDA}
-C {lab_pin.sym} 1600 330 0 0 {name=l213 lab=DUMMY2_P}
+C {lab_pin.sym} 1600 270 0 0 {name=l216 lab=VDDA}
+C {lab_pin.sym} 1600 330 0 0 {name=l217 lab=DUMMY2_P}
 C {sg13g2_pr/rppd.sym} 1700 300 0 0 {name=R6 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 270 0 0 {name=l214 lab=VDDA}
-C {lab_pin.sym} 1700 330 0 0 {name=l215 lab=DUMMY2_N}
+C {lab_pin.sym} 1700 270 0 0 {name=l218 lab=VDDA}
+C {lab_pin.sym} 1700 330 0 0 {name=l219 lab=DUMMY2_N}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 700 0 0 {name=M6 model=sg13_hv_nmos spiceprefix=X w=5u l=1u ng=1 m=25}
-C {lab_pin.sym} 1620 670 0 1 {name=l216 lab=TAP2}
-C {lab_pin.sym} 1580 700 0 0 {name=l217 lab=IB}
-C {lab_pin.sym} 1620 730 0 1 {name=l218 lab=VSS}
-C {lab_pin.sym} 1620 700 0 1 {name=l219 lab=VSS}
+C {lab_pin.sym} 1620 670 0 1 {name=l220 lab=TAP2}
+C {lab_pin.sym} 1580 700 0 0 {name=l221 lab=IB}
+C {lab_pin.sym} 1620 730 0 1 {name=l222 lab=VSS}
+C {lab_pin.sym} 1620 700 0 1 {name=l223 lab=VSS}
 C {capa.sym} 2000 700 0 0 {name=C13 value=10f}
-C {lab_pin.sym} 2000 670 0 0 {name=l220 lab=DUMMY2_P}
-C {lab_pin.sym} 2000 730 0 0 {name=l221 lab=VSS}
+C {lab_pin.sym} 2000 670 0 0 {name=l224 lab=DUMMY2_P}
+C {lab_pin.sym} 2000 730 0 0 {name=l225 lab=VSS}
 T {wire estimate} 2030 740 0 0 0.2 0.2 {}
 C {capa.sym} 2100 700 0 0 {name=C14 value=10f}
-C {lab_pin.sym} 2100 670 0 0 {name=l222 lab=DUMMY2_N}
-C {lab_pin.sym} 2100 730 0 0 {name=l223 lab=VSS}
+C {lab_pin.sym} 2100 670 0 0 {name=l226 lab=DUMMY2_N}
+C {lab_pin.sym} 2100 730 0 0 {name=l227 lab=VSS}
 T {wire estimate} 2130 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 700 0 0 {name=C19 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 670 0 0 {name=l228 lab=DUMMY2_P}
+C {lab_pin.sym} 2200 730 0 0 {name=l229 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2300 700 0 0 {name=C20 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 670 0 0 {name=l230 lab=DUMMY2_N}
+C {lab_pin.sym} 2300 730 0 0 {name=l231 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 2400 500 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2420 470 0 1 {name=l224 lab=DUMMY3_N}
-C {lab_pin.sym} 2380 500 0 0 {name=l225 lab=S3_P}
-C {lab_pin.sym} 2420 530 0 1 {name=l226 lab=TAP3}
-C {lab_pin.sym} 2420 500 0 1 {name=l227 lab=VSS}
+C {lab_pin.sym} 2420 470 0 1 {name=l232 lab=DUMMY3_N}
+C {lab_pin.sym} 2380 500 0 0 {name=l233 lab=S3_P}
+C {lab_pin.sym} 2420 530 0 1 {name=l234 lab=TAP3}
+C {lab_pin.sym} 2420 500 0 1 {name=l235 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 2500 500 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2520 470 0 1 {name=l228 lab=DUMMY3_N}
-C {lab_pin.sym} 2480 500 0 0 {name=l229 lab=S3_P}
-C {lab_pin.sym} 2520 530 0 1 {name=l230 lab=TAP3}
-C {lab_pin.sym} 2520 500 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 2520 470 0 1 {name=l236 lab=DUMMY3_N}
+C {lab_pin.sym} 2480 500 0 0 {name=l237 lab=S3_P}
+C {lab_pin.sym} 2520 530 0 1 {name=l238 lab=TAP3}
+C {lab_pin.sym} 2520 500 0 1 {name=l239 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 2600 500 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2620 470 0 1 {name=l232 lab=DUMMY3_P}
-C {lab_pin.sym} 2580 500 0 0 {name=l233 lab=S3_N}
-C {lab_pin.sym} 2620 530 0 1 {name=l234 lab=TAP3}
-C {lab_pin.sym} 2620 500 0 1 {name=l235 lab=VSS}
+C {lab_pin.sym} 2620 470 0 1 {name=l240 lab=DUMMY3_P}
+C {lab_pin.sym} 2580 500 0 0 {name=l241 lab=S3_N}
+C {lab_pin.sym} 2620 530 0 1 {name=l242 lab=TAP3}
+C {lab_pin.sym} 2620 500 0 1 {name=l243 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 2700 500 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2720 470 0 1 {name=l236 lab=DUMMY3_P}
-C {lab_pin.sym} 2680 500 0 0 {name=l237 lab=S3_N}
-C {lab_pin.sym} 2720 530 0 1 {name=l238 lab=TAP3}
-C {lab_pin.sym} 2720 500 0 1 {name=l239 lab=VSS}
+C {lab_pin.sym} 2720 470 0 1 {name=l244 lab=DUMMY3_P}
+C {lab_pin.sym} 2680 500 0 0 {name=l245 lab=S3_N}
+C {lab_pin.sym} 2720 530 0 1 {name=l246 lab=TAP3}
+C {lab_pin.sym} 2720 500 0 1 {name=l247 lab=VSS}
 C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=R7 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 270 0 0 {name=l240 lab=VDDA}
-C {lab_pin.sym} 2400 330 0 0 {name=l241 lab=DUMMY3_P}
+C {lab_pin.sym} 2400 270 0 0 {name=l248 lab=VDDA}
+C {lab_pin.sym} 2400 330 0 0 {name=l249 lab=DUMMY3_P}
 C {sg13g2_pr/rppd.sym} 2500 300 0 0 {name=R8 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2500 270 0 0 {name=l242 lab=VDDA}
-C {lab_pin.sym} 2500 330 0 0 {name=l243 lab=DUMMY3_N}
+C {lab_pin.sym} 2500 270 0 0 {name=l250 lab=VDDA}
+C {lab_pin.sym} 2500 330 0 0 {name=l251 lab=DUMMY3_N}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 700 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=5u l=1u ng=1 m=25}
-C {lab_pin.sym} 2420 670 0 1 {name=l244 lab=TAP3}
-C {lab_pin.sym} 2380 700 0 0 {name=l245 lab=IB}
-C {lab_pin.sym} 2420 730 0 1 {name=l246 lab=VSS}
-C {lab_pin.sym} 2420 700 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 2420 670 0 1 {name=l252 lab=TAP3}
+C {lab_pin.sym} 2380 700 0 0 {name=l253 lab=IB}
+C {lab_pin.sym} 2420 730 0 1 {name=l254 lab=VSS}
+C {lab_pin.sym} 2420 700 0 1 {name=l255 lab=VSS}
 C {capa.sym} 2800 700 0 0 {name=C15 value=10f}
-C {lab_pin.sym} 2800 670 0 0 {name=l248 lab=DUMMY3_P}
-C {lab_pin.sym} 2800 730 0 0 {name=l249 lab=VSS}
+C {lab_pin.sym} 2800 670 0 0 {name=l256 lab=DUMMY3_P}
+C {lab_pin.sym} 2800 730 0 0 {name=l257 lab=VSS}
 T {wire estimate} 2830 740 0 0 0.2 0.2 {}
 C {capa.sym} 2900 700 0 0 {name=C16 value=10f}
-C {lab_pin.sym} 2900 670 0 0 {name=l250 lab=DUMMY3_N}
-C {lab_pin.sym} 2900 730 0 0 {name=l251 lab=VSS}
+C {lab_pin.sym} 2900 670 0 0 {name=l258 lab=DUMMY3_N}
+C {lab_pin.sym} 2900 730 0 0 {name=l259 lab=VSS}
 T {wire estimate} 2930 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 700 0 0 {name=C21 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 670 0 0 {name=l260 lab=DUMMY3_P}
+C {lab_pin.sym} 3000 730 0 0 {name=l261 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 3100 700 0 0 {name=C22 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3100 670 0 0 {name=l262 lab=DUMMY3_N}
+C {lab_pin.sym} 3100 730 0 0 {name=l263 lab=VSS}
 T {Every stage sees two phase buffers and either the tap or a biased dummy tap.} -800 900 0 0 0.2 0.2 {}
 T {MOS junction areas come from the kit subcircuit, which computes them from w and ng.} -800 930 0 0 0.2 0.2 {}

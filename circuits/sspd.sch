@@ -17,44 +17,45 @@ C {lab_pin.sym} 20 30 0 1 {name=l8 lab=clk_b}
 C {lab_pin.sym} -20 0 0 0 {name=l9 lab=CLK}
 C {lab_pin.sym} 20 -30 0 1 {name=l10 lab=VDDA}
 C {lab_pin.sym} 20 0 0 1 {name=l11 lab=VDDA}
-T {drives both dummies with the CLK edge} 40 40 0 0 0.2 0.2 {}
+T {dummies turn on one gate delay after the switches open} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=N0 model=sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l12 lab=clk_b}
 C {lab_pin.sym} 240 0 0 0 {name=l13 lab=CLK}
 C {lab_pin.sym} 280 30 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 280 0 0 1 {name=l15 lab=VSS}
+T {inverter pull-down} 300 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=P1 model=sg13_hv_pmos w=8e-6 l=0.4e-6 ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l16 lab=HOLD_P}
 C {lab_pin.sym} -20 200 0 0 {name=l17 lab=CLK}
 C {lab_pin.sym} 20 170 0 1 {name=l18 lab=IN_P}
 C {lab_pin.sym} 20 200 0 1 {name=l19 lab=VDDA}
-T {sets the track bandwidth with the hold cap} 40 240 0 0 0.2 0.2 {}
+T {8 um: best S-curve slope, wider adds more charge and capacitance than it saves in resistance} 40 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 200 0 0 {name=P2 model=sg13_hv_pmos w=4e-6 l=0.4e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 280 230 0 1 {name=l20 lab=HOLD_P}
 C {lab_pin.sym} 240 200 0 0 {name=l21 lab=clk_b}
 C {lab_pin.sym} 280 170 0 1 {name=l22 lab=HOLD_P}
 C {lab_pin.sym} 280 200 0 1 {name=l23 lab=VDDA}
 T {half-size dummy takes the channel charge} 300 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 200 0 0 {name=C1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 200 0 0 {name=C1 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 170 0 0 {name=l24 lab=HOLD_P}
 C {lab_pin.sym} 520 230 0 0 {name=l25 lab=VSS}
-T {100 fF: kT/C 0.2 mV, droop small over a pulse} 560 240 0 0 0.2 0.2 {}
+T {10 fF: the 400 ohm source and this node set the S-curve slope, kT/C stays below 0.4 mV} 560 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 200 0 0 {name=P3 model=sg13_hv_pmos w=8e-6 l=0.4e-6 ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 230 0 1 {name=l26 lab=HOLD_N}
 C {lab_pin.sym} 760 200 0 0 {name=l27 lab=CLK}
 C {lab_pin.sym} 800 170 0 1 {name=l28 lab=IN_N}
 C {lab_pin.sym} 800 200 0 1 {name=l29 lab=VDDA}
-T {sampler} 820 240 0 0 0.2 0.2 {}
+T {as P1} 820 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 200 0 0 {name=P4 model=sg13_hv_pmos w=4e-6 l=0.4e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 1 {name=l30 lab=HOLD_N}
 C {lab_pin.sym} 1020 200 0 0 {name=l31 lab=clk_b}
 C {lab_pin.sym} 1060 170 0 1 {name=l32 lab=HOLD_N}
 C {lab_pin.sym} 1060 200 0 1 {name=l33 lab=VDDA}
-T {dummy} 1080 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 200 0 0 {name=C2 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+T {as P2} 1080 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 200 0 0 {name=C2 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 0 {name=l34 lab=HOLD_N}
 C {lab_pin.sym} 1300 230 0 0 {name=l35 lab=VSS}
-T {hold cap} 1340 240 0 0 0.2 0.2 {}
+T {as C1} 1340 240 0 0 0.2 0.2 {}
 C {capa.sym} 0 400 0 0 {name=C3 value=10f}
 C {lab_pin.sym} 0 370 0 0 {name=l36 lab=IN_P}
 C {lab_pin.sym} 0 430 0 0 {name=l37 lab=VSS}

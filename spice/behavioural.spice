@@ -36,16 +36,17 @@ Ion VDDA VSS 0.5m
 .ends
 
 * TUNING AND RING
-* The pair passes the frequency as the share x = IA/(IA+IL) of a 400 uA total, f = 5^x GHz.
+* The pair passes the frequency as the latch share x = IL/(IA+IL) of a 400 uA total, with
+* f = 5^(1-x) GHz. A fitted bh_fghz replaces this curve when the ring runs from the real vco_tune.
 * Bands are log-spaced by 7.47 % and Kvco is 27 % of f per volt, clamped outside 0.5 to 2.2 V.
-.func bh_fghz(x) {exp(1.6094379*x)}
+.func bh_fghz(x) {exp(1.6094379*(1-x))}
 .subckt vco_tune_behav VDDA VSS VTUNE BAND0 BAND1 BAND2 BAND3 VT_HOLD VMID IB ITUNE_A ITUNE_L
 Rib IB VSS 50k
 Bband band VSS V=u(v(BAND0,VSS)-1.25)+2*u(v(BAND1,VSS)-1.25)+4*u(v(BAND2,VSS)-1.25)+8*u(v(BAND3,VSS)-1.25)
 Bf fghz VSS V=1.28*exp(0.0721*v(band))*exp(0.27*(min(max(v(VTUNE,VSS),0.5),2.2)-1.3))
-Bx x VSS V=min(max(ln(v(fghz))/ln(5),0),1)
-Ba VDDA ITUNE_A I=400u*v(x)
-Bl VDDA ITUNE_L I=400u*(1-v(x))
+Bx x VSS V=1-min(max(ln(max(v(fghz),0.5))/ln(5),0),1)
+Ba VDDA ITUNE_A I=400u*(1-v(x))
+Bl VDDA ITUNE_L I=400u*v(x)
 Bhold VTUNE VSS I=(v(VTUNE,VSS)-v(VMID,VSS))/300*u(v(VT_HOLD,VSS)-1.25)
 Ivdd VDDA VSS 0.1m
 .ends
@@ -55,10 +56,10 @@ Ivdd VDDA VSS 0.1m
 .param fcentre=3.0
 Rib IB VSS 50k
 Va ITUNE_A da 0
-Ra da VSS 2k
+Ra da VSS 3.5k
 Vl ITUNE_L dl 0
-Rl dl VSS 2k
-Bx x VSS V=i(Va)/max(i(Va)+i(Vl),1u)
+Rl dl VSS 3.5k
+Bx x VSS V=i(Vl)/max(i(Va)+i(Vl),1u)
 
 * phase deviation in cycles against fcentre
 Bint VSS dphi I=(bh_fghz(v(x))-fcentre)*min(time*1e12,1)
@@ -88,9 +89,10 @@ Ivdd VDDA VSS 16.6m
 .ends
 
 * DIVIDE BY TWO
-* Master-slave latch pair with unit states, tau 8 ps. The kick starts the pair in a
+* Master-slave latch pair with unit states, tau 8 ps, and an output edge of time constant
+* edge (differential slope swing/edge at the crossing). The kick starts the pair in a
 * known state because the cross-coupled operating point is otherwise ambiguous.
-.subckt div2_behav VDDA VSS IN_P IN_N OUT_P OUT_N IB
+.subckt div2_behav VDDA VSS IN_P IN_N OUT_P OUT_N IB swing=0.37 edge=35p
 Rib IB VSS 50k
 Bclk clk VSS V=0.5*(1+tanh(v(IN_P,IN_N)/0.05))
 Bkick kick VSS V=2.5*max(0,1-time*1e11)
@@ -99,9 +101,9 @@ Cm m VSS 8f
 Bs VSS s I=1e-3*((1-v(clk))*tanh(5*v(m)) + v(clk)*tanh(5*v(s)-v(kick)) - v(s))
 Cs s VSS 8f
 Bo VSS o I=1e-3*(v(s)-v(o))
-Co o VSS 40f
-Bop OUT_P VSS V=v(VDDA,VSS)-0.2+0.2*v(o)
-Bon OUT_N VSS V=v(VDDA,VSS)-0.2-0.2*v(o)
+Co o VSS {edge*1e-3}
+Bop OUT_P VSS V=v(VDDA,VSS)-swing/2+swing/2*v(o)
+Bon OUT_N VSS V=v(VDDA,VSS)-swing/2-swing/2*v(o)
 Ivdd VDDA VSS 2m
 .ends
 
@@ -201,6 +203,7 @@ Bdr DN_RAW VSS V=v(VDDD,VSS)*v(dr1)
 Bh half VSS V=0.5*v(VDDD,VSS)
 Bdiff VSS ramp I=1e-3*(u(v(UP_RAW,half))-u(v(DN_RAW,half)))
 Cramp ramp VSS 1p
+Rramp ramp VSS 1e9
 Rdel REF refdel 1k
 Cdel refdel VSS 1.44p
 Bclr ramp VSS I=v(ramp)*10m*u(v(half,REF))*u(v(refdel,half))
@@ -227,7 +230,8 @@ Bcp VSS OUT I=0.55m*(u(v(UP,VSS)-1.25)-u(v(DN,VSS)-1.25))*u(v(EN,VSS)-1.25)
 .ends
 
 * VTUNE MONITOR
-.subckt vtune_monitor_behav VDDA VDDD VSS VTUNE VTH_HI VTH_LO VT_HIGH VT_LOW
+.subckt vtune_monitor_behav VDDA VDDD VSS VTUNE VTH_HI VTH_LO VT_HIGH VT_LOW IB
+Rib IB VSS 50k
 Bh VT_HIGH VSS V=v(VDDD,VSS)*0.5*(1+tanh((v(VTUNE)-v(VTH_HI))/0.01))
 Bl VT_LOW VSS V=v(VDDD,VSS)*0.5*(1+tanh((v(VTH_LO)-v(VTUNE))/0.01))
 .ends

@@ -31,7 +31,7 @@ xwin VDDD VSS up_raw dn_raw REF_D WIN0 WIN1 WIN2 WIN3 WIDE LEAD window_comp
 xupls VDDA VDDD VSS up up_a level_up
 xdnls VDDA VDDD VSS dn dn_a level_up
 xfcp VDDA VSS up_a dn_a FLL_EN ib_fcp VTUNE fll_cp
-xmon VDDA VDDD VSS VTUNE vth_hi vth_lo VT_HIGH VT_LOW vtune_monitor
+xmon VDDA VDDD VSS VTUNE vth_hi vth_lo VT_HIGH VT_LOW ib_mon vtune_monitor
 
 * SAMPLING LOOP
 xpul VDDA VSS ref_a PW0 PW1 PW2 PW3 SS_EN ib_pul vmid pulse pulser

@@ -122,6 +122,11 @@ let sync_end_ns = -1
 meas tran sync_end when v(sync)=0.6 fall=1
 let sync_end_ns = sync_end * 1e9
 
+* SUPPLY
+let i_vddd_ua = 0
+meas tran i_vddd_avg avg i(vvddd) from=120n to=500n
+let i_vddd_ua = -i_vddd_avg * 1e6
+
 * VERDICT
 let errors = (handoff_cycle ne 16) + (win_before ne 4) + (win_after ne 10)
 let errors = errors + (fll_delay_ns lt 0) + (fll_delay_ns gt 1) + (t_first lt 0)
@@ -135,6 +140,7 @@ echo "s_code = $&s_code"
 echo "band_code = $&band_code"
 echo "pw_code = $&pw_code"
 echo "sync_end_ns = $&sync_end_ns"
+echo "i_vddd_ua = $&i_vddd_ua"
 echo "errors = $&errors"
 .endc
 .end

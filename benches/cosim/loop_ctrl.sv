@@ -53,9 +53,9 @@ module loop_ctrl #(
     // RESET AND REGISTER LOAD
     // The co-simulation passes on output changes only, and Icarus raises no event for a
     // value set at time zero. Reset and the SYNC hold are therefore asserted 1 ps later.
-    logic start      = 1'b0;
-    logic released   = 1'b0;
-    logic loaded     = 1'b0;
+    logic       start      = 1'b0;
+    logic       released   = 1'b0;
+    logic       loaded     = 1'b0;
     logic [3:0] edge_count = 4'd0;
     logic [4:0] addr       = 5'h00;
     logic [7:0] wdata      = 8'h00;

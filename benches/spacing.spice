@@ -1,0 +1,168 @@
+* spacing bench: phase spacing of ring_core at 3.0 GHz with mismatch
+.lib cornerMOShv.lib mos_tt_mismatch
+.lib cornerHBT.lib hbt_typ_mismatch
+.lib cornerRES.lib res_typ_mismatch
+.lib cornerCAP.lib cap_typ_mismatch
+.include build/netlist/vco_tune.spice
+.include build/netlist/ring_core.spice
+.param vdd=2.5 vddd=1.2
+
+* SUPPLY AND BIAS
+* IB stands in for the bias cell: 20 uA PTAT sourced from VDDA, VMID through 1 kohm
+vdda vdda 0 {vdd}
+bibt vdda ibt i = 20u*(temper+273.15)/300.15
+bibr vdda ibr i = 20u*(temper+273.15)/300.15
+vmid vmid_src 0 1.3
+rmid vmid_src vmid 1k
+
+* CONTROLS
+* band 11, which reaches 3.0 GHz at the slow corner near VMID; BAND bits follow VDDA through 1 kohm
+vsel0 sel0 0 1
+vsel1 sel1 0 1
+vsel2 sel2 0 0
+vsel3 sel3 0 1
+bb0 b0 0 v = v(vdda)*v(sel0)
+bb1 b1 0 v = v(vdda)*v(sel1)
+bb2 b2 0 v = v(vdda)*v(sel2)
+bb3 b3 0 v = v(vdda)*v(sel3)
+rb0 b0 band0 1k
+rb1 b1 band1 1k
+rb2 b2 band2 1k
+rb3 b3 band3 1k
+vhold vt_hold 0 0
+vtune vtune_src 0 1.3
+rtune vtune_src vtune 1k
+
+xtune vdda 0 vtune band0 band1 band2 band3 vt_hold vmid ibt itune_a itune_l vco_tune
+xring vdda 0 itune_a itune_l ibr
++ ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
++ ph4_p ph4_n ph5_p ph5_n ph6_p ph6_n ph7_p ph7_n div_p div_n ring_core
+
+* LOADS
+* 40 fF lane on every phase node, 30 fF div2 input on each tap node
+cl0p ph0_p 0 40f
+cl0n ph0_n 0 40f
+cl1p ph1_p 0 40f
+cl1n ph1_n 0 40f
+cl2p ph2_p 0 40f
+cl2n ph2_n 0 40f
+cl3p ph3_p 0 40f
+cl3n ph3_n 0 40f
+cl4p ph4_p 0 40f
+cl4n ph4_n 0 40f
+cl5p ph5_p 0 40f
+cl5n ph5_n 0 40f
+cl6p ph6_p 0 40f
+cl6n ph6_n 0 40f
+cl7p ph7_p 0 40f
+cl7n ph7_n 0 40f
+cdivp div_p 0 30f
+cdivn div_n 0 30f
+
+* The ring has a symmetric balance point, so stage 0 is held apart for the operating point to start it.
+.ic v(xring.s0_p)=2.5 v(xring.s0_n)=2.1
+
+.option method=trap
+.control
+let ftarget = 3e9
+
+* TUNING
+* Two short runs at VTUNE 1.2 and 1.5 V, then one secant step to 3.0 GHz within the mismatch of this sample.
+let vt_a = 1.2
+let vt_b = 1.5
+let f_a = 0
+let f_b = 0
+foreach point 0 1
+  if $point = 0
+    alter vtune = vt_a
+  else
+    alter vtune = vt_b
+  end
+  tran 6p 5n
+  let d0 = v(ph0_p)-v(ph0_n)
+  let t1 = -1
+  let t2 = -1
+  meas tran t1 when d0=0 rise=1 from=1.5n
+  meas tran t2 when d0=0 rise=7 from=1.5n
+  if t1 > 0 & t2 > t1
+    if $point = 0
+      let f_a = 6/(t2-t1)
+    else
+      let f_b = 6/(t2-t1)
+    end
+  end
+  destroy all
+end
+if f_a > 0 & f_b > f_a
+  let vt = vt_a + (vt_b-vt_a)*(ftarget-f_a)/(f_b-f_a)
+else
+  let vt = 1.3
+end
+if vt < 0.5
+  let vt = 0.5
+end
+if vt > 2.1
+  let vt = 2.1
+end
+alter vtune = vt
+print vt
+
+* CROSSINGS
+* 200 steps a period; every phase is timed from the first PH0 rise after 3 ns.
+tran 1.5p 4.6n
+let d0 = v(ph0_p)-v(ph0_n)
+let d1 = v(ph1_p)-v(ph1_n)
+let d2 = v(ph2_p)-v(ph2_n)
+let d3 = v(ph3_p)-v(ph3_n)
+let d4 = v(ph4_p)-v(ph4_n)
+let d5 = v(ph5_p)-v(ph5_n)
+let d6 = v(ph6_p)-v(ph6_n)
+let d7 = v(ph7_p)-v(ph7_n)
+let tc0 = -1
+let tc0_next = -1
+meas tran tc0 when d0=0 rise=1 from=3n
+meas tran tc0_next when d0=0 rise=2 from=3n
+let valid = 0
+if tc0 > 0 & tc0_next > tc0
+  let valid = 1
+  let tperiod = tc0_next-tc0
+  let tstart = tc0
+  let tcross = vector(8)
+  let tcross[0] = tc0
+  foreach k 1 2 3 4 5 6 7
+    let tck = -1
+    meas tran tck when d$k=0 rise=1 from=$&tstart
+    if tck > tc0
+      let tcross[$k] = tck
+    else
+      let valid = 0
+    end
+  end
+end
+if valid = 1
+  let error_deg_est = 0
+  foreach k 0 1 2 3 4 5 6 7
+    let tk = tcross[$k]
+    echo "tcross_$k = $&tk"
+  end
+  echo "tperiod = $&tperiod"
+  foreach k 0 1 2 3 4 5 6
+    let spacing = (tcross[$k+1]-tcross[$k])*360/tperiod
+    let err = abs(spacing-45)
+    if err > error_deg_est
+      let error_deg_est = err
+    end
+  end
+  let spacing = (tcross[0]+tperiod-tcross[7])*360/tperiod
+  let err = abs(spacing-45)
+  if err > error_deg_est
+    let error_deg_est = err
+  end
+  let f_ghz = 1e-9/tperiod
+  print f_ghz
+  print error_deg_est
+else
+  echo "spacing: a crossing was not found, no figures"
+end
+.endc
+.end

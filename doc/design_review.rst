@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, with only the requirements and the plan in hand. They worked concrete cases through it by reading and arithmetic and reported the faults they could show. A second review of the plan added three cases. The table keeps each finding, its fix and the test or run that covers it. "Not built yet" means the covering test comes with a later part, and the part is on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - k = 15 with the band centre 2.7 % slow: without a common start, LEAD reads "fast" for up to 37 cycles, the 64-cycle vote ends one band low and VTUNE rails with nothing to recover.
+     - major
+     - SYNC restarts the counter and clears the PFD before each decision. A final comparison keeps whichever of the last band and its neighbour reaches WIDE later. Acquisition steps BAND when vtune_monitor trips or on the timeout.
+     - Not built yet (band search and its cocotb cases at 2 % and 2.7 % off a band centre over eight starting phases). SYNC clearing the PFD and restarting the counter is in the pfd and swallow_counter cells now.
+   * - 2
+     - k = 8: the search tests bands 8, 4, 2, 1 and ends in band 0 untested, and the old rule reported a false failure. At fast, band 0 at VMID was above 1.6 GHz while the channel was reachable.
+     - critical
+     - The final comparison tests bands 0 and 15 too. Failure is declared only when acquisition at band 0 or 15 rails VTUNE or times out.
+     - Not built yet (cocotb case with an unreachable channel, model cold start at k = 8, fast).
+   * - 3
+     - k = 8 locked on harmonic 7: WIDE never holds for K = 8 cycles in a row, so STATUS keeps "lock".
+     - major
+     - Loss of lock counts K WIDE cycles within any 2K cycles, restores FLL_EN, sets a sticky flag and counts the event.
+     - Not built yet (cocotb cases with the model forced to 1.4 and 1.8 GHz at k = 8 and 15 % slow at k = 15).
+   * - 4
+     - The kit moves R.C by x1.26 (slow) and x0.79 (fast), so the first plan's 1.3 to 3.7 GHz missed both range ends at the corners.
+     - major
+     - Bands span 1.15 to 4.2 GHz at typical on the schematic with wire estimates, with 10 % margin at slow and fast.
+     - Ring bench (rows range_low, range_high, band_overlap) at every corner in CI.
+   * - 5
+     - A slope-limited divide-by-2 edge makes the sampled gain fall as 1/k, so k = 8 had 1.88 times the gain of k = 15.
+     - major
+     - Bands evenly spaced in log frequency with Kvco proportional to f. The model fits S per channel.
+     - Not built yet (model bench, bandwidth and phase_margin rows at every channel and corner).
+   * - 6
+     - The loop-gain spread compounded to x1.82 and /2.04, and a correlated slow case crossed at 2.96 MHz.
+     - major
+     - Every current from one dVbe/R reference and the pulser threshold from a temperature-stable voltage, so gm, S, tau_pul and the V-to-I gain track. A start-up gain calibration is the fallback.
+     - Not built yet (bandwidth row at every corner and channel).
+   * - 7
+     - With the FLL silent in its dead zone, an error up to 0.84 % passes epsilon_L for M = 32 cycles, far outside the core loop's pull-in range.
+     - major
+     - M = 64 by default, with 2 epsilon_L / ((M - 1) Tref) inside the capture range at the lowest loop gain.
+     - Not built yet (model cold starts over eight phases, lock_time row). The transistor loop run hands off with M = 16 from near lock.
+   * - 8
+     - A 5 ns FLL pulse at 0.54 mA moves VTUNE by 0.8 V, so the blocks leave their window in the first cycles, and a ring that slows at a railed tail would latch the loop.
+     - major
+     - fll_cp about 0.55 mA and off with EN low. vco_tune monotonic and clamped for VTUNE from 0 V to VDDA.
+     - Ring bench sweep of VTUNE from 0 to 2.5 V (figure sweep_min_step_mhz) at every corner.
+   * - 9
+     - A PFD of kit cells has a minimum pulse of about 0.86 ns, so a 1.0 ns dead zone on pulse widths passes any error above 0.14 ns and vanishes at slow.
+     - minor
+     - The dead zone acts on abs(T_UP - T_DN).
+     - pfd block bench (dead-zone transfer, DZ_EN high and low).
+   * - 10
+     - Single-instance HBT pairs give a spacing sigma of 1.5 ps against the 2.8 ps limit, and ten samples of eight spacings pass with about 0.6 % probability.
+     - major
+     - Every switching pair in the stages and buffers is at least four separate instances, and every stage sees the same load.
+     - Spacing bench (row phase_spacing, 10 samples at slow), schematic for now, and ring.toml once drawn.
+   * - 11
+     - About 1,000 PSP and 130 VBIC devices at 50 steps a cycle put the loop run at the 30-minute rule, and a 2-core CI could pass 120 minutes.
+     - major
+     - Time a 20 ns slice first, shorten the run with FLD_M = 16, set minutes on the loop bench, aim faults at short benches and hold CI within 200 core-minutes.
+     - Slice timing (doc/loop_timing.md) and the CI wall time in the README.
