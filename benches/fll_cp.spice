@@ -37,7 +37,7 @@ xdut vdda 0 up dn en ib out fll_cp
 setplot const
 let q = vector(16)
 let comp_low_v = 0
-let comp_high_v = 2.5
+let comp_high_v = vdd
 let leak_na = 0
 let leak_rail_na = 0
 let i_up_ma = 0

@@ -16,14 +16,17 @@ from model import measure  # noqa: E402
 
 CELLS = ["bias", "vco_tune", "ring_core", "div2", "prescaler", "swallow_counter", "ref_buffer", "pfd",
          "window_comp", "fll_cp", "vtune_monitor", "pulser", "sspd", "gm_cp", "loop_filter", "level_up"]
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SETTLING_STAND_INS = ["ring_core", "div2", "prescaler", "swallow_counter"]
 RTL = ["benches/cosim/loop_ctrl.sv", "rtl/pll_fld.sv", "rtl/pll_ctrl.sv"]
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
 F_REF = 100e6
 T_REF = 1 / F_REF
+F_TARGET = 3.0e9
 LOCKED_CYCLES = 20
-
-# band for 3.0 GHz at each corner, from the ring bench
-BAND = {"tt": 12, "slow": 12, "fast": 12}
+SETTLING_CYCLES = 60
+TRANSISTOR_CYCLES = 10
+N_DIVIDE = 15
 
 CORNER_LIBS = {
     "tt": ("mos_tt", "hbt_typ", "res_typ", "cap_typ"),
@@ -32,18 +35,30 @@ CORNER_LIBS = {
 }
 CORNER_SUPPLY = {"tt": (2.5, 1.2, 27), "slow": (2.375, 1.14, 125), "fast": (2.625, 1.26, -40)}
 
+# first band tried for 3.0 GHz, from the ring bench
+BAND_GUESS = {"tt": 6, "slow": 6, "fast": 6}
 
-# divide-by-2 output swing (V) and edge (s), from the div2 bench figures
+# divide-by-2 output swing (V) and edge time constant (s), from the div2 bench figures
 DIV2_FIT = {"tt": (0.37, 35e-12), "slow": (0.50, 37e-12), "fast": (0.29, 33e-12)}
+
+# VTUNE points of the ring fit, each held for one window
+FIT_VTUNE = [0.9, 1.1, 1.3, 1.5, 1.7]
+FIT_WINDOW = 8e-9
+
+STATIC_BUS = ["band0", "band1", "band2", "band3", "pw0", "pw1", "pw2", "pw3", "win0", "win1", "win2", "win3",
+              "p0", "p1", "p2", "s", "sync", "fll_en", "ss_en", "dz_en", "vt_hold", "pd"]
 
 
 class LoopError(Exception):
     pass
 
 
-# DECK ASSEMBLY
+# DECK PARTS
 
-def hand_header(corner):
+def header_text(corner):
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        return Path(path).read_text() if Path(path).is_file() else path
     mos, hbt, res, cap = CORNER_LIBS[corner]
     vdd, vddd, temp = CORNER_SUPPLY[corner]
     return "\n".join([
@@ -56,83 +71,149 @@ def split_subckts(text):
     """Top-level .subckt blocks by name, nested children kept with their parent."""
     blocks, name, depth, lines = {}, None, 0, []
     for line in text.splitlines():
-        word = line.split()[0].lower() if line.split() else ""
+        words = line.split()
+        word = words[0].lower() if words else ""
         if word == ".subckt":
             if depth == 0:
-                name, lines = line.split()[1], []
+                name, lines = words[1], []
             depth += 1
         if depth:
             lines.append(line)
-        if word == ".ends":
+        if word == ".ends" and depth:
             depth -= 1
             if depth == 0:
                 blocks[name] = "\n".join(lines)
     return blocks
 
 
-def behavioural_wrappers(names, fitted):
-    text = (ROOT / "spice/behavioural.spice").read_text()
-    wrappers = []
-    for match in re.finditer(r"^\.subckt (\w+)_behav ((?:.*\n\+.*)*.*)$", text, re.M):
-        cell = match.group(1)
-        if cell in names:
-            ports = " ".join(word for word in match.group(2).replace("\n+", " ").split() if "=" not in word)
-            settings = " ".join(f"{key}={value}" for key, value in fitted.get(cell, {}).items())
-            wrappers.append(f".subckt {cell} {ports}\nxb {ports} {cell}_behav {settings}\n.ends")
-    missing = set(names) - {w.split()[1] for w in wrappers}
-    if missing:
-        raise LoopError(f"no behavioural stand-in for {', '.join(sorted(missing))}")
-    return "\n".join(wrappers)
-
-
-def fit_behavioural(corner):
-    swing, edge = DIV2_FIT[corner]
-    return {"div2": {"swing": swing, "edge": edge}}
-
-
-def netlist_text(behavioural):
-    """Transistor cells from the signoff netlist, or from build/netlist by hand."""
+def cell_text(transistor, allow_missing):
+    """Leaf cells from the signoff netlist (or build/netlist by hand), less the stand-ins."""
     path = os.environ.get("SIGNOFF_NETLIST")
     if path:
         text = Path(path).read_text() if Path(path).is_file() else path
     else:
         text = "\n".join((ROOT / f"build/netlist/{cell}.spice").read_text()
-                         for cell in CELLS if (ROOT / f"build/netlist/{cell}.spice").is_file()
-                         and cell not in behavioural)
+                         for cell in CELLS if (ROOT / f"build/netlist/{cell}.spice").is_file())
     blocks = split_subckts(text)
-    found = [cell for cell in CELLS if cell in blocks and cell not in behavioural]
-    missing = [cell for cell in CELLS if cell not in blocks and cell not in behavioural]
-    kept = "\n".join(blocks[cell] for cell in found)
-    # children of the leaf cells that xschem writes beside them
-    extra = "\n".join(block for name, block in blocks.items() if name not in CELLS)
-    return kept + "\n" + extra, found, missing
-
-
-def write_deck(run_dir, corner, behavioural, cycles, options):
-    header = os.environ.get("SIGNOFF_HEADER")
-    if header:
-        header_text = Path(header).read_text() if Path(header).is_file() else header
-    else:
-        header_text = hand_header(corner)
-    cells, found, missing = netlist_text(behavioural)
-    if missing and os.environ.get("SIGNOFF_DIR") and not options.allow_missing:
+    missing = [cell for cell in transistor if cell not in blocks]
+    if missing and not allow_missing:
         raise LoopError(f"no netlist for {', '.join(missing)}")
-    behavioural = sorted(set(behavioural) | set(missing))
+    found = [cell for cell in transistor if cell in blocks]
+    # sub-schematics that xschem writes beside their leaf
+    children = [block for name, block in blocks.items() if name not in CELLS]
+    return "\n".join([blocks[cell] for cell in found] + children), found, missing
+
+
+def behavioural_text(names, corner, ring_curve):
+    text = (ROOT / "spice/behavioural.spice").read_text()
+    if ring_curve is not None:
+        c0, c1, c2 = ring_curve
+        text = re.sub(r"^\.func bh_fghz\(x\).*$", f".func bh_fghz(x) {{{c0:.6g}+({c1:.6g})*x+({c2:.6g})*x*x}}",
+                      text, flags=re.M)
+    swing, edge = DIV2_FIT[corner]
+    settings = {"div2": f"swing={swing} edge={edge:.3g}"}
+    wrappers = []
+    for match in re.finditer(r"^\.subckt (\w+)_behav ((?:.*\n\+.*)*.*)$", text, re.M):
+        cell = match.group(1)
+        if cell in names:
+            ports = " ".join(word for word in match.group(2).replace("\n+", " ").split() if "=" not in word)
+            wrappers.append(f".subckt {cell} {ports}\nxb {ports} {cell}_behav {settings.get(cell, '')}\n.ends")
+    if len(wrappers) != len(names):
+        raise LoopError("a behavioural stand-in is missing from spice/behavioural.spice")
+    return text + "\n" + "\n".join(wrappers)
+
+
+def static_bus(text, band, vddd_name="vddd"):
+    """Control bus held at the locked state in place of the controller."""
+    start = text.index("* CONTROL LOGIC")
+    stop = text.index("* VTUNE PRESET")
+    levels = {name: 0 for name in STATIC_BUS}
+    for bit in range(4):
+        levels[f"band{bit}"] = (band >> bit) & 1
+        levels[f"pw{bit}"] = (8 >> bit) & 1
+        levels[f"win{bit}"] = (10 >> bit) & 1
+    levels.update({"p0": 1, "p1": 1, "p2": 1, "s": 1, "ss_en": 1, "dz_en": 1})
+    lines = ["* CONTROL BUS, LOCKED STATE", ".include sg13g2_stdcell.spice"]
+    for status in ["ref_d", "wide", "lead", "vt_high", "vt_low"]:
+        lines.append(f"xb{status} {status}_buf {status} vbus 0 sg13g2_buf_1")
+    for name, level in levels.items():
+        lines.append(f"vbus_{name} {name} 0 {{{vddd_name}*{level}}}")
+    return text[:start] + "\n".join(lines) + "\n\n" + text[stop:]
+
+
+def loop_deck(run_dir, name, corner, stand_ins, cycles, vtune, band, ring_curve, allow_missing,
+              controller=True, probes=""):
+    transistor = [cell for cell in CELLS if cell not in stand_ins]
+    cells, found, missing = cell_text(transistor, allow_missing)
+    stand_ins = sorted(set(stand_ins) | set(missing))
 
     bench = (ROOT / "benches/loop_top.spice").read_text()
-    bench = bench.replace('"+band=12"', f'"+band={BAND.get(corner, 12)}"')
-    bench = re.sub(r"^\.param ref_cycles=\S+", f".param ref_cycles={cycles}", bench, flags=re.M)
-    if options.vtune is not None:
-        bench = re.sub(r"^\.param vtune_start=\S+", f".param vtune_start={options.vtune}", bench, flags=re.M)
+    bench = bench.replace('"+band=12"', f'"+band={band}"')
+    bench = re.sub(r"^\.param ref_cycles=\S+", f".param ref_cycles={cycles:g}", bench, flags=re.M)
+    bench = re.sub(r"^\.param vtune_start=\S+", f".param vtune_start={vtune:.4f}", bench, flags=re.M)
+    bench = bench.replace("wrdata loop_run.txt", f"wrdata {name}_run.txt")
+    if probes:
+        bench = re.sub(rf"^(wrdata {name}_run.txt .*)$", rf"\1 {probes}", bench, flags=re.M)
+    if not controller:
+        bench = static_bus(bench, band)
+    # signoff's start-up file has no path to the kit's standard cells
+    bench = bench.replace(".include sg13g2_stdcell.spice", f".include {STDCELLS}")
 
-    parts = [f"* closed loop at k = 15, {corner} corner", header_text, cells]
-    if behavioural:
-        parts += [(ROOT / "spice/behavioural.spice").read_text(), behavioural_wrappers(behavioural, fit_behavioural(corner))]
+    parts = [f"* closed loop at k = 15, {corner} corner, {name} run", header_text(corner), cells]
+    if stand_ins:
+        parts.append(behavioural_text(stand_ins, corner, ring_curve))
     parts += [(ROOT / "spice/pll_analog.spice").read_text(), (ROOT / "spice/pll_top.spice").read_text(),
               bench, ".end"]
-    deck = run_dir / "loop.spice"
+    deck = run_dir / f"{name}.spice"
     deck.write_text("\n".join(parts) + "\n")
-    return deck, found, behavioural
+    return deck, found, stand_ins
+
+
+def fit_deck(run_dir, corner, band, allow_missing):
+    cells, _, missing = cell_text(["bias", "vco_tune", "ring_core", "div2"], allow_missing)
+    if missing:
+        raise LoopError(f"the ring fit needs {', '.join(missing)} on transistors")
+    bits = "\n".join(f"vband{bit} band{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(4))
+    points = []
+    for index, level in enumerate(FIT_VTUNE):
+        start = index * FIT_WINDOW
+        points += [f"{start + 50e-12 if index else 0:.4g} {level}", f"{start + FIT_WINDOW:.4g} {level}"]
+    loads = "\n".join(f"cl{k}{side} ph{k}_{side} 0 40f" for k in range(8) for side in "pn")
+    phases = " ".join(f"ph{k}_p ph{k}_n" for k in range(8))
+    bench = f"""
+vdda vdda 0 {{vdd}}
+vpd pd 0 0
+vhold hold 0 0
+{bits}
+vtune vtune 0 pwl({' '.join(points)})
+xbias vdda 0 pd ib_ring ib_vt ib_div ib_pre ib_fcp ib_pul ib_gm ib_mon vmid vth_hi vth_lo bias
+vsink1 ib_pre 0 0.9
+vsink2 ib_fcp 0 0.9
+vsink3 ib_pul 0 0.9
+vsink4 ib_gm 0 0.9
+vsink5 ib_mon 0 0.9
+xtune vdda 0 vtune band0 band1 band2 band3 hold vmid ib_vt itune_a itune_l vco_tune
+vsense_a itune_a ring_a 0
+vsense_l itune_l ring_l 0
+xring vdda 0 ring_a ring_l ib_ring {phases} tap_p tap_n ring_core
+xdiv vdda 0 tap_p tap_n half_p half_n ib_div div2
+{loads}
+* sampler and prescaler inputs
+chp half_p 0 50f
+chn half_n 0 50f
+.option method=trap rshunt=1e12
+.tran 6.6p {len(FIT_VTUNE) * FIT_WINDOW:.4g} 0 6.6p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata fit_run.txt v(ph0_p,ph0_n) i(vsense_a) i(vsense_l)
+.endc
+"""
+    deck = run_dir / "fit.spice"
+    deck.write_text("\n".join([f"* ring fit, band {band}, {corner} corner", header_text(corner), cells, bench,
+                               ".end"]) + "\n")
+    return deck
 
 
 def device_counts(deck):
@@ -163,6 +244,8 @@ def device_counts(deck):
     return count(top)
 
 
+# RUNNING
+
 def build_cosim(run_dir):
     target = run_dir / "build/cosim/loop_ctrl.vvp"
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -172,21 +255,33 @@ def build_cosim(run_dir):
         raise LoopError(f"iverilog failed: {result.stderr.strip()}")
 
 
+# The operating point of the whole deck sometimes ends in NaN in the bias core and
+# converges again after a small change of the solver's path, so it is retried.
+OPERATING_POINT_RETRIES = ["", "gmin=1e-15", "noopiter", "gmin=1e-13"]
+
+
 def run_spice(run_dir, deck):
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build/spiceinit"))
-    start = time.time()
-    with open(run_dir / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT,
-                                env=env)
-    wall = time.time() - start
-    text = (run_dir / "run.log").read_text(errors="replace")
-    if result.returncode or re.search(r"^\s*(Error|ERROR)\b", text, re.M) or "simulation(s) aborted" in text:
-        raise LoopError(f"ngspice failed (exit {result.returncode}), see {run_dir / 'run.log'}")
-    return wall
+    log_path = run_dir / f"{deck.stem}.log"
+    original = deck.read_text()
+    for extra in OPERATING_POINT_RETRIES:
+        deck.write_text(re.sub(r"^(\.option method=trap.*)$", rf"\1 {extra}", original, count=1, flags=re.M))
+        start = time.time()
+        with open(log_path, "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log,
+                                    stderr=subprocess.STDOUT, env=env)
+        wall = time.time() - start
+        text = log_path.read_text(errors="replace")
+        if "operating point could not be simulated" in text or "initial timepoint" in text:
+            print(f"{deck.stem}: no operating point with options '{extra}'", file=sys.stderr)
+            continue
+        if result.returncode or "simulation(s) aborted" in text or re.search(r"^Error:", text, re.M):
+            raise LoopError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log_path}")
+        print(f"{deck.stem}: {wall:.0f} s wall, options '{extra}'", file=sys.stderr)
+        return wall
+    raise LoopError(f"no operating point for {deck.name}, see {log_path}")
 
-
-# MEASUREMENTS
 
 def read_run(path):
     if not path.is_file():
@@ -199,14 +294,36 @@ def read_run(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def figures(run, vdd, vddd):
+# MEASUREMENTS
+
+def ring_fit(run):
+    """Quadratic f(x) of the ring against the latch share x, and the VTUNE of 3.0 GHz."""
+    t = run["time"]
+    edges = measure.crossings(t, run["v(ph0_p,ph0_n)"])
+    share, frequency = [], []
+    for index in range(len(FIT_VTUNE)):
+        start, stop = index * FIT_WINDOW + FIT_WINDOW / 2, (index + 1) * FIT_WINDOW
+        window = edges[(edges > start) & (edges < stop)]
+        if window.size < 4:
+            raise LoopError(f"the ring does not run at VTUNE = {FIT_VTUNE[index]} V")
+        inside = (t > start) & (t < stop)
+        amplifier, latch = run["i(vsense_a)"][inside].mean(), run["i(vsense_l)"][inside].mean()
+        share.append(latch / (amplifier + latch))
+        frequency.append(measure.frequency(window))
+    share, frequency = np.array(share), np.array(frequency)
+    if np.any(np.diff(frequency) <= 0):
+        raise LoopError(f"the ring does not rise with VTUNE: {np.round(frequency / 1e9, 3)} GHz")
+    curve = np.polyfit(share, frequency / 1e9, 2)[::-1]
+    return curve, frequency
+
+
+def settling_figures(run, vddd):
     t = run["time"]
     reference = measure.crossings(t, run["v(ref)"], level=vddd / 2)
     output = measure.crossings(t, run["v(ph0_p,ph0_n)"])
     if reference.size < LOCKED_CYCLES + 2:
-        raise LoopError("the run holds too few reference cycles")
+        raise LoopError("the settling run holds too few reference cycles")
 
-    # handoff and VTUNE step
     sync_end = measure.crossings(t, run["v(sync)"], level=vddd / 2, edge="fall")
     start = sync_end[0] if sync_end.size else t[0]
     handoff = measure.crossings(t, run["v(fll_en)"], level=vddd / 2, edge="fall")
@@ -214,62 +331,154 @@ def figures(run, vdd, vddd):
     if not handoff.size:
         raise LoopError("FLL_EN never fell, so the detector did not hand off")
     handoff = handoff[0]
-    if handoff > reference[-LOCKED_CYCLES - 1]:
+    window_start = reference[-LOCKED_CYCLES - 1]
+    if handoff > window_start:
         raise LoopError("the handoff came too late to leave 20 locked reference cycles")
+
     before = (t > handoff - T_REF) & (t <= handoff)
     after = (t > handoff) & (t <= handoff + T_REF)
-    vtune_step = (run["v(vtune)"][after].mean() - run["v(vtune)"][before].mean()) * 1e3
-
-    # locked window, the last 20 reference cycles
-    window_start = reference[-LOCKED_CYCLES - 1]
-    window_stop = reference[-1]
-    locked = output[(output >= window_start) & (output <= window_stop)]
-    drift = measure.drift_ps(reference, output, cycles=LOCKED_CYCLES)
-    spur = measure.spur_dbc(locked, F_REF)
-    power = measure.power_mw(t, [(vdd, -run["i(vdda)"]), (vddd, -run["i(vddd)"])], window_start, window_stop)
+    vtune = run["v(vtune)"]
+    locked = (t >= window_start) & (t <= reference[-1])
+    edges = output[(output >= window_start) & (output <= reference[-1])]
     return {
-        "drift_ps": drift,
-        "spur_dbc": spur,
-        "power_mw": power,
+        "drift_ps": measure.drift_ps(reference, output, cycles=LOCKED_CYCLES),
         "handoff_ns": handoff * 1e9,
-        "vtune_step_mv": vtune_step,
-        "f_ghz": measure.frequency(locked) / 1e9,
+        "vtune_step_mv": (vtune[after].mean() - vtune[before].mean()) * 1e3,
+        "settled_f_ghz": measure.frequency(edges) / 1e9,
+        "settled_spur_dbc": measure.spur_dbc(edges, F_REF),
+        "settled_vtune_v": vtune[locked].mean(),
     }
+
+
+def transistor_figures(run, vdd, vddd):
+    t = run["time"]
+    reference = measure.crossings(t, run["v(ref)"], level=vddd / 2)
+    output = measure.crossings(t, run["v(ph0_p,ph0_n)"])
+    half = measure.crossings(t, run["v(xpll.xcore.half_p,xpll.xcore.half_n)"])
+    divided = measure.crossings(t, run["v(xpll.xcore.fb)"], level=vddd / 2)
+    if reference.size < 4 or divided.size < 3:
+        raise LoopError("the transistor run shows too few reference or divider edges")
+
+    # every divider period holds N divide-by-2 cycles
+    counts = [np.count_nonzero((half >= a) & (half < b)) for a, b in zip(divided[:-1], divided[1:])]
+    if any(count != N_DIVIDE for count in counts):
+        raise LoopError(f"the divider counts {counts}, not {N_DIVIDE}")
+
+    # each sampler pulse moves VTUNE the way the held difference says
+    hold = run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"]
+    vtune = run["v(vtune)"]
+    agree = []
+    for edge in reference[1:-1]:
+        sample = hold[np.searchsorted(t, edge + 2.5e-9)]
+        step = vtune[np.searchsorted(t, edge + 4e-9)] - vtune[np.searchsorted(t, edge)]
+        if abs(sample) > 0.02:
+            agree.append(np.sign(step) == np.sign(sample))
+    if not agree:
+        raise LoopError("no sampler correction large enough to judge its sign")
+
+    window = (reference[2], reference[-1])
+    edges = output[(output >= window[0]) & (output <= window[1])]
+    return {
+        "spur_dbc": measure.spur_dbc(edges, F_REF),
+        "power_mw": measure.power_mw(t, [(vdd, -run["i(vdda)"]), (vddd, -run["i(vddd)"])], *window),
+        "divider_count": float(counts[-1]),
+        "correction_agree_pct": 100 * float(np.mean(agree)),
+        "transistor_f_ghz": measure.frequency(edges) / 1e9,
+    }
+
+
+# FORMS OF THE RUN
+
+def fit_ring(run_dir, corner, allow_missing):
+    """Find the band that holds 3.0 GHz inside the VTUNE window, and fit the ring there."""
+    band, tried = BAND_GUESS.get(corner, 8), {}
+    for _ in range(5):
+        deck = fit_deck(run_dir, corner, band, allow_missing)
+        run_spice(run_dir, deck)
+        curve, frequency = ring_fit(read_run(run_dir / "fit_run.txt"))
+        tried[band] = frequency
+        print(f"ring fit band {band}: {np.round(frequency / 1e9, 4)} GHz at VTUNE {FIT_VTUNE}", file=sys.stderr)
+        if frequency[0] <= F_TARGET <= frequency[-1]:
+            vtune = float(np.interp(F_TARGET, frequency, FIT_VTUNE))
+            return band, curve, vtune
+
+        # next band from the measured spacing of the bands, 3 % a band until two are known
+        centres = {code: np.sqrt(f[0] * f[-1]) for code, f in tried.items()}
+        codes = sorted(centres)
+        ratio = 1.03
+        if len(codes) > 1:
+            ratio = (centres[codes[-1]] / centres[codes[0]]) ** (1 / (codes[-1] - codes[0]))
+        step = int(round(np.log(F_TARGET / centres[band]) / np.log(ratio)))
+        step = step or (1 if frequency[-1] < F_TARGET else -1)
+        band = int(np.clip(band + step, 0, 15))
+        if band in tried:
+            break
+    raise LoopError("no band reaches 3.0 GHz inside the VTUNE window")
+
+
+def two_run_form(run_dir, corner, vdd, vddd, options):
+    band, curve, vtune = fit_ring(run_dir, corner, options.allow_missing)
+    print(f"band {band}, VTUNE for 3.0 GHz {vtune:.3f} V, f(x) = {curve} GHz", file=sys.stderr)
+
+    deck, _, stand_ins = loop_deck(run_dir, "settling", corner, SETTLING_STAND_INS, SETTLING_CYCLES,
+                                   vtune + options.vtune_offset, band, curve, options.allow_missing)
+    print(f"settling run: behavioural {' '.join(stand_ins)}; {'%d MOS, %d HBT' % device_counts(deck)}",
+          file=sys.stderr)
+    run_spice(run_dir, deck)
+    settled = settling_figures(read_run(run_dir / "settling_run.txt"), vddd)
+
+    probes = "v(xpll.xcore.half_p,xpll.xcore.half_n) v(xpll.xcore.fb) v(xpll.xcore.hold_p,xpll.xcore.hold_n)"
+    deck, _, stand_ins = loop_deck(run_dir, "transistor", corner, [], TRANSISTOR_CYCLES,
+                                   settled["settled_vtune_v"], band, None, options.allow_missing,
+                                   controller=False, probes=probes)
+    print(f"transistor run: behavioural {' '.join(stand_ins) or 'none'}; {'%d MOS, %d HBT' % device_counts(deck)}",
+          file=sys.stderr)
+    run_spice(run_dir, deck)
+    locked = transistor_figures(read_run(run_dir / "transistor_run.txt"), vdd, vddd)
+    return {**settled, **locked}
+
+
+def single_form(run_dir, corner, vdd, vddd, options):
+    band, curve, vtune = fit_ring(run_dir, corner, options.allow_missing)
+    deck, _, stand_ins = loop_deck(run_dir, "loop", corner, options.stand_ins, options.cycles,
+                                   vtune + options.vtune_offset, band, curve, options.allow_missing)
+    print(f"whole run: behavioural {' '.join(stand_ins) or 'none'}; {'%d MOS, %d HBT' % device_counts(deck)}",
+          file=sys.stderr)
+    wall = run_spice(run_dir, deck)
+    run = read_run(run_dir / "loop_run.txt")
+    if options.slice:
+        return {"slice_wall_s": wall, "slice_steps": float(run["time"].size),
+                "slice_ms_per_step": wall / run["time"].size * 1e3}
+    settled = settling_figures(run, vddd)
+    window = (run["time"] > run["time"][-1] - LOCKED_CYCLES * T_REF)
+    power = measure.power_mw(run["time"], [(vdd, -run["i(vdda)"]), (vddd, -run["i(vddd)"])],
+                             run["time"][window][0], run["time"][-1])
+    return {**settled, "spur_dbc": settled["settled_spur_dbc"], "power_mw": power}
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", default="", help="cells to run as behavioural stand-ins")
-    parser.add_argument("--cycles", type=float, default=90, help="reference cycles to simulate")
-    parser.add_argument("--vtune", type=float, default=None, help="VTUNE preset in V")
-    parser.add_argument("--allow-missing", action="store_true")
-    parser.add_argument("--deck-only", action="store_true")
-    parser.add_argument("--slice", action="store_true", help="time the run only, measure nothing")
+    parser.add_argument("--single", action="store_true", help="one run of the whole loop")
+    parser.add_argument("--slice", action="store_true", help="time a single run only")
+    parser.add_argument("--behavioural", default="", help="stand-ins for a single run")
+    parser.add_argument("--cycles", type=float, default=90, help="reference cycles of a single run")
+    parser.add_argument("--vtune-offset", type=float, default=0.01, help="VTUNE preset off lock, V")
+    parser.add_argument("--allow-missing", action="store_true", help="stand in for cells with no netlist")
     options = parser.parse_args()
+    options.stand_ins = [name for name in options.behavioural.split(",") if name]
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/run/loop/run"))
     run_dir.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_SUPPLY[corner][0]))
     vddd = float(os.environ.get("SIGNOFF_VDDD", CORNER_SUPPLY[corner][1]))
-    behavioural = [name for name in options.behavioural.split(",") if name]
 
     try:
-        deck, found, stand_ins = write_deck(run_dir, corner, behavioural, options.cycles, options)
-        print(f"transistor cells: {' '.join(found) or 'none'}", file=sys.stderr)
-        print(f"behavioural cells: {' '.join(stand_ins) or 'none'}", file=sys.stderr)
-        mos, hbt = device_counts(deck)
-        print(f"devices: {mos} MOS, {hbt} HBT", file=sys.stderr)
-        if options.deck_only:
-            return 0
         build_cosim(run_dir)
-        wall = run_spice(run_dir, deck)
-        print(f"wall time {wall:.0f} s", file=sys.stderr)
-        if options.slice:
-            steps = read_run(run_dir / "loop_run.txt")["time"].size
-            print(f"slice_wall_s = {wall:.1f}\nslice_steps = {steps}\nslice_ms_per_step = {wall / steps * 1e3:.2f}")
-            return 0
-        results = figures(read_run(run_dir / "loop_run.txt"), vdd, vddd)
+        if options.single or options.slice:
+            results = single_form(run_dir, corner, vdd, vddd, options)
+        else:
+            results = two_run_form(run_dir, corner, vdd, vddd, options)
     except (LoopError, ValueError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

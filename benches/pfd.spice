@@ -9,7 +9,8 @@
 .param vdd=2.5 vddd=1.2
 
 * SUPPLY
-vddd vddd 0 {vddd}
+* The supplies ramp up from 0 V because the operating point of the latches failed to converge at slow -40 C.
+vddd vddd 0 pwl(0 0 2n {vddd})
 
 * STIMULUS
 * FB runs 0.25 ns a cycle slower than REF, so e steps from -4.75 ns to +4.75 ns over 39 cycles.
@@ -39,7 +40,7 @@ foreach dz 1 0
   tran 20p 412n
 
   * width of each output in the cycle around the REF edge
-  let vs = mean(v(vddd))
+  meas tran vs find v(vddd) at=10n
   let e = vector(39)*0.25 - 4.75
   let wup = vector(39)*0
   let wdn = vector(39)*0

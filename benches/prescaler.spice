@@ -38,20 +38,21 @@ xdut vddap vdddp 0 divp divn mc clko ibp prescaler
 * CLKO LOAD, one kit flip-flop clock and 10 fF of wiring
 * The flip-flop toggles, so MC alternates and the moduli run 2, 3, 2, 3.
 xff q qn clko qn rstb vddd 0 sg13g2_dfrbp_1
-* reset released after 1 ns so that the flip-flop starts from a defined state
+* Reset is released after 1 ns, so the flip-flop starts from a known state.
 vrst rstb 0 pulse(0 {vddd} 1n 100p 100p 1 2)
 cclko clko 0 10f
 
 * MODULUS INPUT
-* Either a static level or the toggled flip-flop output, delayed by an RC and a kit buffer
+* either a static level or the toggled flip-flop output, delayed by an RC and a kit buffer
 vmc mcs 0 {mcv*vddd}
 rmcs mcs mc {rstatic}
 rdel q qd {rdelay}
-cdel qd 0 40f
+cdel qd 0 20f
 xbuf mcb qd vddd 0 sg13g2_buf_1
 rmct mcb mc {rtoggle}
 
-.option method=trap
+* gmin is raised to 1e-10 S because the operating point with MC high and the clock at rest does not converge at the slow corner otherwise.
+.option method=trap gmin=1e-10
 .control
 setplot const
 let f_1g85 = 1.85
@@ -107,7 +108,7 @@ foreach tag 1g85 2g35 2g9
   set fg = "$&fv"
   set mcmax = 0
   set broken = 0
-  foreach rd 1 4k 8k 12k 16k 20k 24k
+  foreach rd 1 3k 6k 10k 14k 19k 24k 30k
     alterparam fghz = $fg
     alterparam rstatic = 1e9
     alterparam rtoggle = 100

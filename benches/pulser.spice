@@ -40,7 +40,8 @@ rpw3 pw3_src pw3 1k
 ven en_src 0 pwl(0 {vdd} 168n {vdd} 168.05n 0)
 ren en_src ss_en 1k
 
-xdut vdda 0 ref_a pw0 pw1 pw2 pw3 ss_en ib_pul vmid pulse pulser
+vmeas vdda vdda_pulser 0
+xdut vdda_pulser 0 ref_a pw0 pw1 pw2 pw3 ss_en ib_pul vmid pulse pulser
 
 * LOAD
 * gm_cp pulse switches
@@ -92,7 +93,6 @@ cpulse pulse 0 30f
 .meas tran step_max_ps param='1000*max(max(max(max(max(max(max(max(max(max(max(max(max(max(tau1 - tau0, tau2 - tau1), tau3 - tau2), tau4 - tau3), tau5 - tau4), tau6 - tau5), tau7 - tau6), tau8 - tau7), tau9 - tau8), tau10 - tau9), tau11 - tau10), tau12 - tau11), tau13 - tau12), tau14 - tau13), tau15 - tau14)'
 .meas tran off_ps param='area16/vdd*1e12'
 .meas tran end_margin_ns param='5 - t_start*1e9 - tau15'
-.meas tran idda avg i(vdda) from=12n to=172n
-.meas tran ibias avg i(vt1) from=12n to=172n
-* The bias cell's own draw, estimated as four times one 20 uA branch less the eight outputs, is left out.
+.meas tran idd avg i(vmeas) from=12n to=172n
+.meas tran idd_ua param='idd*1e6'
 .end

@@ -59,10 +59,12 @@ cl7n ph7_n 0 40f
 cdivp div_p 0 30f
 cdivn div_n 0 30f
 
-* The ring has a symmetric balance point, so stage 0 is held apart for the operating point to start it.
-.ic v(xring.s0_p)=2.5 v(xring.s0_n)=2.1
+* The ring has a symmetric balance point, so stage 0 is held apart, inside the supply at every corner,
+* for the operating point that starts it.
+.ic v(xring.s0_p)=2.3 v(xring.s0_n)=2.0
 
-.option method=trap
+* A 1 Tohm conductance on every node lets the operating point converge at hot corners (ff at 125 C failed without it).
+.option method=trap rshunt=1e12
 .control
 let fest = 1.2e9
 let vtune_lo = 0.9
@@ -122,8 +124,8 @@ foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
 end
 
 * VTUNE SWEEP
-* Rail to rail in 0.1 V steps at the lowest, a middle and the highest band, with one time step for
-* the whole sweep so that the step does not change the reading between neighbouring points.
+* Rail to rail in 0.1 V steps at the lowest, a middle and the highest band. The first estimate is
+* close to the clamped frequency at 0 V, so that neighbouring points are timed alike.
 foreach band 00 08 15
   let code = $band
   let bit3 = floor(code/8)
@@ -134,13 +136,9 @@ foreach band 00 08 15
   alter vsel1 = bit1
   alter vsel2 = bit2
   alter vsel3 = bit3
-  let fest = 0.8*flo[code]
+  let fest = 0.92*flo[code]
   if fest = 0
     let fest = 0.8e9
-  end
-  let tstep_sweep = 1/(50*1.2*fhi[code])
-  if fhi[code] = 0
-    let tstep_sweep = 4p
   end
   foreach point 000 010 020 030 040 050 060 070 080 090 100 110 120 130 140 150 160 170 180 190 200 210 220 230 240 250
     let vt = $point/100
@@ -148,7 +146,7 @@ foreach band 00 08 15
     let f = 0
     let tries = 0
     while f = 0 & tries < 3
-      let tstep = tstep_sweep
+      let tstep = 1/(50*fest)
       let tfrom = 1.5n + 2/fest
       let tstop = tfrom + 6/fest
       tran $&tstep $&tstop

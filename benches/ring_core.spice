@@ -59,10 +59,12 @@ cl7n ph7_n 0 40f
 cdivp div_p 0 30f
 cdivn div_n 0 30f
 
-* The ring has a symmetric balance point, so stage 0 is held apart for the operating point to start it.
-.ic v(xring.s0_p)=2.5 v(xring.s0_n)=2.1
+* The ring has a symmetric balance point, so stage 0 is held apart, inside the supply at every corner,
+* for the operating point that starts it.
+.ic v(xring.s0_p)=2.3 v(xring.s0_n)=2.0
 
-.option method=trap
+* A 1 Tohm conductance on every node lets the operating point converge at hot corners (ff at 125 C failed without it).
+.option method=trap rshunt=1e12
 .control
 let f_ghz = 0
 let f_cold = 0

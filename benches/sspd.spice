@@ -32,12 +32,12 @@ vclk clk_src 0 pulse(0 {vdd} 5n 80p 80p 4.92n 10n)
 rclk clk_src clk 50
 
 xdut vdda 0 in_p in_n clk hold_p hold_n sspd
-* gm_cp input, 13 fF measured, plus wire
+* gm_cp input (14 fF) and wire
 chp hold_p 0 15f
 chn hold_n 0 15f
 
 * DC INPUT COPY FOR PEDESTAL, DROOP AND KICK
-* Inputs 0.1 and 0.3 V below VDDA through 400 ohm; CLK2 holds from 5 ns for 9.6 ns.
+* Inputs 0.1 and 0.3 V below VDDA through 400 ohm. CLK2 holds from 5 ns for 9.6 ns.
 vdp dc_p_src 0 {vdd-0.1}
 vdn dc_n_src 0 {vdd-0.3}
 rdp dc_p_src dc_p 400

@@ -12,8 +12,9 @@
 .param tdiv={1/fdiv}
 
 * SUPPLY
-vddd vddd 0 {vddd}
-vlogic vlogic 0 {vddd}
+* The supplies ramp up from 0 V because the operating point of the latches failed to converge at slow -40 C.
+vddd vddd 0 pwl(0 0 2n {vddd})
+vlogic vlogic 0 pwl(0 0 2n {vddd})
 
 * DIVIDE-BY-2 OUTPUT
 vdiv div2 0 pulse(0 {vddd} 1n 30p 30p {tdiv/2-30p} {tdiv})
@@ -65,7 +66,8 @@ cmc mc 0 5f
 .option method=trap
 .control
 tran 15p 240n
-let vh = mean(v(vddd))/2
+meas tran vsup find v(vddd) at=10n
+let vh = vsup/2
 let k = vector(8) + 8
 let n_period = vector(8)*0
 let n_restart = vector(8)*0

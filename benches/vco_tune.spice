@@ -41,7 +41,9 @@ cfilt vtune 0 45p
 vsa ia 0 0
 vsl il 0 0
 xda itune_a itune_a ia 0 sg13_hv_nmos w=5u l=1u ng=1 m=4
-xdl itune_l itune_l il 0 sg13_h.control
+xdl itune_l itune_l il 0 sg13_hv_nmos w=5u l=1u ng=1 m=4
+
+.control
 * TUNING CURRENTS
 * Bands 0, 8 and 15, VTUNE rail to rail; the difference ITUNE_A - ITUNE_L must rise everywhere.
 foreach band 0 8 15
@@ -72,16 +74,16 @@ foreach band 0 8 15
   let a_25 = ia[50]
   let l_25 = il[50]
   let i_vdda_13 = idd[26]
-  echo "ia_ua_b{$band}_v000 = $&a_0"
-  echo "il_ua_b{$band}_v000 = $&l_0"
-  echo "ia_ua_b{$band}_v090 = $&a_09"
-  echo "il_ua_b{$band}_v090 = $&l_09"
-  echo "ia_ua_b{$band}_v130 = $&a_13"
-  echo "il_ua_b{$band}_v130 = $&l_13"
-  echo "ia_ua_b{$band}_v170 = $&a_17"
-  echo "il_ua_b{$band}_v170 = $&l_17"
-  echo "ia_ua_b{$band}_v250 = $&a_25"
-  echo "il_ua_b{$band}_v250 = $&l_25"
+  echo "ia_ua_v000_b$band = $&a_0"
+  echo "il_ua_v000_b$band = $&l_0"
+  echo "ia_ua_v090_b$band = $&a_09"
+  echo "il_ua_v090_b$band = $&l_09"
+  echo "ia_ua_v130_b$band = $&a_13"
+  echo "il_ua_v130_b$band = $&l_13"
+  echo "ia_ua_v170_b$band = $&a_17"
+  echo "il_ua_v170_b$band = $&l_17"
+  echo "ia_ua_v250_b$band = $&a_25"
+  echo "il_ua_v250_b$band = $&l_25"
   echo "steer_min_step_na_b$band = $&min_step_na"
   echo "i_vdda_ua_b$band = $&i_vdda_13"
   destroy all

@@ -10,8 +10,9 @@
 .param vdd=2.5 vddd=1.2
 
 * SUPPLY
-vddd vddd 0 {vddd}
-vlogic vlogic 0 {vddd}
+* The supplies ramp up from 0 V because the operating point of the latches failed to converge at slow -40 C.
+vddd vddd 0 pwl(0 0 2n {vddd})
+vlogic vlogic 0 pwl(0 0 2n {vddd})
 
 * STIMULUS
 * FB runs 0.1 ns a cycle slower than REF, so e steps from -4.0 ns to +4.0 ns over 81 cycles.
@@ -49,7 +50,7 @@ foreach code 4 10
   tran 50p 840n
 
   * outputs read just before and just after the REF edge that follows each pair
-  let vs = mean(v(vddd))
+  meas tran vs find v(vddd) at=10n
   let e = vector(81)*0.1 - 4
   let wide_bit = vector(81)*0
   let lead_bit = vector(81)*0

@@ -12,37 +12,37 @@ C {opin.sym} -200 -320 0 0 {name=p5 lab=OUT_P}
 C {opin.sym} -200 -300 0 0 {name=p6 lab=OUT_N}
 C {ipin.sym} -200 -280 0 0 {name=p7 lab=IB}
 T {Junction areas of every MOS come from the kit subcircuit (as, ad, ps, pd computed from w and ng).} 200 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M0 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 220 170 0 1 {name=l1 lab=IB}
 C {lab_pin.sym} 180 200 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 220 230 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 200 0 1 {name=l4 lab=VSS}
 T {unit 2u/0.5u, small drain area on the tails} 140 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=10}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=M2 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=10}
 C {lab_pin.sym} 540 170 0 1 {name=l5 lab=CKT_P}
 C {lab_pin.sym} 500 200 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 540 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 540 200 0 1 {name=l8 lab=VSS}
 T {10 units: 0.2 mA follower} 460 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 200 0 0 {name=M2 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=10}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 200 0 0 {name=M3 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=10}
 C {lab_pin.sym} 860 170 0 1 {name=l9 lab=CKT_N}
 C {lab_pin.sym} 820 200 0 0 {name=l10 lab=IB}
 C {lab_pin.sym} 860 230 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 860 200 0 1 {name=l12 lab=VSS}
 T {10 units: 0.2 mA follower} 780 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1160 200 0 0 {name=M3 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=25}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 200 0 0 {name=M4 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=25}
 C {lab_pin.sym} 1180 170 0 1 {name=l13 lab=TM}
 C {lab_pin.sym} 1140 200 0 0 {name=l14 lab=IB}
 C {lab_pin.sym} 1180 230 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1180 200 0 1 {name=l16 lab=VSS}
 T {25 units: 0.5 mA latch tail} 1100 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1480 200 0 0 {name=M4 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=25}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 200 0 0 {name=M5 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=25}
 C {lab_pin.sym} 1500 170 0 1 {name=l17 lab=TS}
 C {lab_pin.sym} 1460 200 0 0 {name=l18 lab=IB}
 C {lab_pin.sym} 1500 230 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1500 200 0 1 {name=l20 lab=VSS}
 T {25 units: 0.5 mA latch tail} 1420 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 200 0 0 {name=M5 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=30}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 200 0 0 {name=M6 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=30}
 C {lab_pin.sym} 1820 170 0 1 {name=l21 lab=TB}
 C {lab_pin.sym} 1780 200 0 0 {name=l22 lab=IB}
 C {lab_pin.sym} 1820 230 0 1 {name=l23 lab=VSS}

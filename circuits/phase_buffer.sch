@@ -14,7 +14,7 @@ C {opin.sym} -1200 -880 0 0 {name=p7 lab=OUT_N}
 C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=3e-6 l=6.16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 0 {name=l8 lab=VDDA}
 C {lab_pin.sym} 0 -370 0 0 {name=l9 lab=OUT_P}
-T {555 ohm rppd in parallel with 555 ohm rhigh: 0.35 V swing at 1 mA into a 40 fF lane} 30 -360 0 0 0.2 0.2 {}
+T {555 ohm rppd parallel to 555 ohm rhigh gives 0.33 V swing at 1 mA into a 40 fF lane} 30 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R2 w=3e-6 l=6.16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -430 0 0 {name=l10 lab=VDDA}
 C {lab_pin.sym} 200 -370 0 0 {name=l11 lab=OUT_N}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=l16 lab=OUT_N}
 C {lab_pin.sym} -20 -200 0 0 {name=l17 lab=IN_P}
 C {lab_pin.sym} 20 -170 0 1 {name=l18 lab=TAIL}
 C {lab_pin.sym} 20 -200 0 1 {name=l19 lab=VSS}
-T {4 instances a side: crossing offset under 1 ps} 30 -160 0 0 0.2 0.2 {}
+T {4 instances a side for a crossing offset under 1 ps} 30 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1000 -200 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 -230 0 1 {name=l20 lab=OUT_P}
 C {lab_pin.sym} 980 -200 0 0 {name=l21 lab=IN_N}

@@ -13,49 +13,49 @@ C {ipin.sym} -200 -300 0 0 {name=p6 lab=MC}
 C {opin.sym} -200 -280 0 0 {name=p7 lab=CLKO}
 C {ipin.sym} -200 -260 0 0 {name=p8 lab=IB}
 T {Junction areas of every MOS come from the kit subcircuit (as, ad, ps, pd computed from w and ng).} 200 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M0 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 220 170 0 1 {name=l1 lab=IB}
 C {lab_pin.sym} 180 200 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 220 230 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 200 0 1 {name=l4 lab=VSS}
 T {unit 2u/0.5u, small drain area on the tails} 140 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=5}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=M2 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=5}
 C {lab_pin.sym} 540 170 0 1 {name=l5 lab=CKT_P}
 C {lab_pin.sym} 500 200 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 540 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 540 200 0 1 {name=l8 lab=VSS}
 T {5 units: 0.1 mA follower} 460 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 200 0 0 {name=M2 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=5}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 200 0 0 {name=M3 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=5}
 C {lab_pin.sym} 860 170 0 1 {name=l9 lab=CKT_N}
 C {lab_pin.sym} 820 200 0 0 {name=l10 lab=IB}
 C {lab_pin.sym} 860 230 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 860 200 0 1 {name=l12 lab=VSS}
 T {5 units: 0.1 mA follower} 780 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1160 200 0 0 {name=M3 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 200 0 0 {name=M4 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=8}
 C {lab_pin.sym} 1180 170 0 1 {name=l13 lab=TA1}
 C {lab_pin.sym} 1140 200 0 0 {name=l14 lab=IB}
 C {lab_pin.sym} 1180 230 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1180 200 0 1 {name=l16 lab=VSS}
 T {8 units: 0.16 mA latch tail} 1100 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1480 200 0 0 {name=M4 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 200 0 0 {name=M5 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=8}
 C {lab_pin.sym} 1500 170 0 1 {name=l17 lab=TA2}
 C {lab_pin.sym} 1460 200 0 0 {name=l18 lab=IB}
 C {lab_pin.sym} 1500 230 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1500 200 0 1 {name=l20 lab=VSS}
 T {8 units: 0.16 mA latch tail} 1420 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 200 0 0 {name=M5 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 200 0 0 {name=M6 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=8}
 C {lab_pin.sym} 1820 170 0 1 {name=l21 lab=TB1}
 C {lab_pin.sym} 1780 200 0 0 {name=l22 lab=IB}
 C {lab_pin.sym} 1820 230 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1820 200 0 1 {name=l24 lab=VSS}
 T {8 units: 0.16 mA latch tail} 1740 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 440 0 0 {name=M6 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 440 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=8}
 C {lab_pin.sym} 220 410 0 1 {name=l25 lab=TB2}
 C {lab_pin.sym} 180 440 0 0 {name=l26 lab=IB}
 C {lab_pin.sym} 220 470 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 220 440 0 1 {name=l28 lab=VSS}
 T {8 units: 0.16 mA latch tail} 140 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 440 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 440 0 0 {name=M8 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=3}
 C {lab_pin.sym} 540 410 0 1 {name=l29 lab=VREF}
 C {lab_pin.sym} 500 440 0 0 {name=l30 lab=IB}
 C {lab_pin.sym} 540 470 0 1 {name=l31 lab=VSS}
@@ -291,13 +291,13 @@ C {sg13g2_pr/rppd.sym} 520 2120 0 0 {name=R10 w=1u l=7.45u model=rppd body=VSS s
 C {lab_pin.sym} 520 2090 0 0 {name=l177 lab=VDDA}
 C {lab_pin.sym} 520 2150 0 0 {name=l178 lab=MCX}
 T {2 kohm at 0.16 mA: latch swing, fast MCX edge} 460 2165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2120 0 0 {name=M8 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2120 0 0 {name=M12 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=8}
 C {lab_pin.sym} 860 2090 0 1 {name=l179 lab=MCX}
 C {lab_pin.sym} 820 2120 0 0 {name=l180 lab=IB}
 C {lab_pin.sym} 860 2150 0 1 {name=l181 lab=MCS}
 C {lab_pin.sym} 860 2120 0 1 {name=l182 lab=VSS}
 T {8 units: 0.16 mA switched by MC} 780 2165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2120 0 0 {name=M12 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2120 0 0 {name=M13 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
 C {lab_pin.sym} 1180 2090 0 1 {name=l183 lab=MCS}
 C {lab_pin.sym} 1140 2120 0 0 {name=l184 lab=MC}
 C {lab_pin.sym} 1180 2150 0 1 {name=l185 lab=VSS}
@@ -327,127 +327,127 @@ C {lab_pin.sym} 500 2360 0 0 {name=l200 lab=LSE_N}
 C {lab_pin.sym} 540 2390 0 1 {name=l201 lab=LST_N}
 C {lab_pin.sym} 540 2360 0 1 {name=l202 lab=VSS}
 T {diode, second Vbe of shift} 460 2405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 2360 0 0 {name=M13 model=sg13_hv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2360 0 0 {name=M14 model=sg13_hv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 860 2330 0 1 {name=l203 lab=VDDA}
 C {lab_pin.sym} 820 2360 0 0 {name=l204 lab=PB}
 C {lab_pin.sym} 860 2390 0 1 {name=l205 lab=PB}
 C {lab_pin.sym} 860 2360 0 1 {name=l206 lab=VDDA}
 T {PMOS mirror diode, 20 uA} 780 2405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1160 2360 0 0 {name=M14 model=sg13_hv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=10}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 2360 0 0 {name=M15 model=sg13_hv_pmos spiceprefix=X w=4u l=0.5u ng=1 m=10}
 C {lab_pin.sym} 1180 2330 0 1 {name=l207 lab=VDDA}
 C {lab_pin.sym} 1140 2360 0 0 {name=l208 lab=PB}
 C {lab_pin.sym} 1180 2390 0 1 {name=l209 lab=PT}
 C {lab_pin.sym} 1180 2360 0 1 {name=l210 lab=VDDA}
 T {10 units: 0.2 mA comparator tail} 1100 2405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1480 2360 0 0 {name=M15 model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 2360 0 0 {name=M16 model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 1500 2330 0 1 {name=l211 lab=PT}
 C {lab_pin.sym} 1460 2360 0 0 {name=l212 lab=LST_P}
 C {lab_pin.sym} 1500 2390 0 1 {name=l213 lab=NA}
 C {lab_pin.sym} 1500 2360 0 1 {name=l214 lab=PT}
 T {input pair, wide so the 0.32 V input steers most of the tail} 1420 2405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2360 0 0 {name=M16 model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2360 0 0 {name=M17 model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 1820 2330 0 1 {name=l215 lab=PT}
 C {lab_pin.sym} 1780 2360 0 0 {name=l216 lab=LST_N}
 C {lab_pin.sym} 1820 2390 0 1 {name=l217 lab=NB}
 C {lab_pin.sym} 1820 2360 0 1 {name=l218 lab=PT}
 T {input pair} 1740 2405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2600 0 0 {name=M17 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2600 0 0 {name=M18 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1}
 C {lab_pin.sym} 220 2570 0 1 {name=l219 lab=NA}
 C {lab_pin.sym} 180 2600 0 0 {name=l220 lab=NA}
 C {lab_pin.sym} 220 2630 0 1 {name=l221 lab=VSS}
 C {lab_pin.sym} 220 2600 0 1 {name=l222 lab=VSS}
 T {diode} 140 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2600 0 0 {name=M18 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2600 0 0 {name=M19 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1}
 C {lab_pin.sym} 540 2570 0 1 {name=l223 lab=NB}
 C {lab_pin.sym} 500 2600 0 0 {name=l224 lab=NB}
 C {lab_pin.sym} 540 2630 0 1 {name=l225 lab=VSS}
 C {lab_pin.sym} 540 2600 0 1 {name=l226 lab=VSS}
 T {diode} 460 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2600 0 0 {name=M19 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2600 0 0 {name=M20 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=2}
 C {lab_pin.sym} 860 2570 0 1 {name=l227 lab=X}
 C {lab_pin.sym} 820 2600 0 0 {name=l228 lab=NA}
 C {lab_pin.sym} 860 2630 0 1 {name=l229 lab=VSS}
 C {lab_pin.sym} 860 2600 0 1 {name=l230 lab=VSS}
 T {1:2, fast edge on X} 780 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2600 0 0 {name=M20 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2600 0 0 {name=M21 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1}
 C {lab_pin.sym} 1180 2570 0 1 {name=l231 lab=PD}
 C {lab_pin.sym} 1140 2600 0 0 {name=l232 lab=NB}
 C {lab_pin.sym} 1180 2630 0 1 {name=l233 lab=VSS}
 C {lab_pin.sym} 1180 2600 0 1 {name=l234 lab=VSS}
 T {NB copy into the VDDD mirror} 1100 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2600 0 0 {name=M21 model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 2600 0 0 {name=M22 model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
 C {lab_pin.sym} 1500 2570 0 1 {name=l235 lab=VDDD}
 C {lab_pin.sym} 1460 2600 0 0 {name=l236 lab=PD}
 C {lab_pin.sym} 1500 2630 0 1 {name=l237 lab=PD}
 C {lab_pin.sym} 1500 2600 0 1 {name=l238 lab=VDDD}
 T {diode at VDDD} 1420 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2600 0 0 {name=M22 model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=1 m=2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2600 0 0 {name=M23 model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=1 m=2}
 C {lab_pin.sym} 1820 2570 0 1 {name=l239 lab=VDDD}
 C {lab_pin.sym} 1780 2600 0 0 {name=l240 lab=PD}
 C {lab_pin.sym} 1820 2630 0 1 {name=l241 lab=X}
 C {lab_pin.sym} 1820 2600 0 1 {name=l242 lab=VDDD}
 T {1:2, fast edge on X} 1740 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2840 0 0 {name=M23 model=sg13_lv_nmos spiceprefix=X w=0.7u l=0.13u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2840 0 0 {name=M24 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1}
 C {lab_pin.sym} 220 2810 0 1 {name=l243 lab=CLKO}
 C {lab_pin.sym} 180 2840 0 0 {name=l244 lab=X}
 C {lab_pin.sym} 220 2870 0 1 {name=l245 lab=VSS}
 C {lab_pin.sym} 220 2840 0 1 {name=l246 lab=VSS}
 T {weak pull-down, CLKO rises early} 140 2885 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2840 0 0 {name=M24 model=sg13_lv_pmos spiceprefix=X w=3u l=0.13u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2840 0 0 {name=M25 model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
 C {lab_pin.sym} 540 2810 0 1 {name=l247 lab=VDDD}
 C {lab_pin.sym} 500 2840 0 0 {name=l248 lab=X}
 C {lab_pin.sym} 540 2870 0 1 {name=l249 lab=CLKO}
 C {lab_pin.sym} 540 2840 0 1 {name=l250 lab=VDDD}
 T {strong pull-up for the rising edge the counter uses} 460 2885 0 0 0.2 0.2 {}
-C {capa.sym} 840 2840 0 0 {name=C4 m=1 value=4f}
+C {capa.sym} 840 2840 0 0 {name=C2 m=1 value=4f}
 C {lab_pin.sym} 840 2810 0 0 {name=l251 lab=CKT_P}
 C {lab_pin.sym} 840 2870 0 0 {name=l252 lab=VSS}
 T {wire estimate} 780 2885 0 0 0.2 0.2 {}
-C {capa.sym} 1160 2840 0 0 {name=C5 m=1 value=4f}
+C {capa.sym} 1160 2840 0 0 {name=C3 m=1 value=4f}
 C {lab_pin.sym} 1160 2810 0 0 {name=l253 lab=CKT_N}
 C {lab_pin.sym} 1160 2870 0 0 {name=l254 lab=VSS}
 T {wire estimate} 1100 2885 0 0 0.2 0.2 {}
-C {capa.sym} 1480 2840 0 0 {name=C6 m=1 value=4f}
+C {capa.sym} 1480 2840 0 0 {name=C4 m=1 value=4f}
 C {lab_pin.sym} 1480 2810 0 0 {name=l255 lab=DA_P}
 C {lab_pin.sym} 1480 2870 0 0 {name=l256 lab=VSS}
 T {wire estimate} 1420 2885 0 0 0.2 0.2 {}
-C {capa.sym} 1800 2840 0 0 {name=C7 m=1 value=4f}
+C {capa.sym} 1800 2840 0 0 {name=C5 m=1 value=4f}
 C {lab_pin.sym} 1800 2810 0 0 {name=l257 lab=DA_N}
 C {lab_pin.sym} 1800 2870 0 0 {name=l258 lab=VSS}
 T {wire estimate} 1740 2885 0 0 0.2 0.2 {}
-C {capa.sym} 200 3080 0 0 {name=C8 m=1 value=4f}
+C {capa.sym} 200 3080 0 0 {name=C6 m=1 value=4f}
 C {lab_pin.sym} 200 3050 0 0 {name=l259 lab=QA_P}
 C {lab_pin.sym} 200 3110 0 0 {name=l260 lab=VSS}
 T {wire estimate} 140 3125 0 0 0.2 0.2 {}
-C {capa.sym} 520 3080 0 0 {name=C9 m=1 value=4f}
+C {capa.sym} 520 3080 0 0 {name=C7 m=1 value=4f}
 C {lab_pin.sym} 520 3050 0 0 {name=l261 lab=QA_N}
 C {lab_pin.sym} 520 3110 0 0 {name=l262 lab=VSS}
 T {wire estimate} 460 3125 0 0 0.2 0.2 {}
-C {capa.sym} 840 3080 0 0 {name=C10 m=1 value=4f}
+C {capa.sym} 840 3080 0 0 {name=C8 m=1 value=4f}
 C {lab_pin.sym} 840 3050 0 0 {name=l263 lab=DB_P}
 C {lab_pin.sym} 840 3110 0 0 {name=l264 lab=VSS}
 T {wire estimate} 780 3125 0 0 0.2 0.2 {}
-C {capa.sym} 1160 3080 0 0 {name=C11 m=1 value=4f}
+C {capa.sym} 1160 3080 0 0 {name=C9 m=1 value=4f}
 C {lab_pin.sym} 1160 3050 0 0 {name=l265 lab=DB_N}
 C {lab_pin.sym} 1160 3110 0 0 {name=l266 lab=VSS}
 T {wire estimate} 1100 3125 0 0 0.2 0.2 {}
-C {capa.sym} 1480 3080 0 0 {name=C12 m=1 value=4f}
+C {capa.sym} 1480 3080 0 0 {name=C10 m=1 value=4f}
 C {lab_pin.sym} 1480 3050 0 0 {name=l267 lab=QB_P}
 C {lab_pin.sym} 1480 3110 0 0 {name=l268 lab=VSS}
 T {wire estimate} 1420 3125 0 0 0.2 0.2 {}
-C {capa.sym} 1800 3080 0 0 {name=C13 m=1 value=4f}
+C {capa.sym} 1800 3080 0 0 {name=C11 m=1 value=4f}
 C {lab_pin.sym} 1800 3050 0 0 {name=l269 lab=QB_N}
 C {lab_pin.sym} 1800 3110 0 0 {name=l270 lab=VSS}
 T {wire estimate} 1740 3125 0 0 0.2 0.2 {}
-C {capa.sym} 200 3320 0 0 {name=C14 m=1 value=4f}
+C {capa.sym} 200 3320 0 0 {name=C12 m=1 value=4f}
 C {lab_pin.sym} 200 3290 0 0 {name=l271 lab=MCX}
 C {lab_pin.sym} 200 3350 0 0 {name=l272 lab=VSS}
 T {wire estimate} 140 3365 0 0 0.2 0.2 {}
-C {capa.sym} 520 3320 0 0 {name=C15 m=1 value=4f}
+C {capa.sym} 520 3320 0 0 {name=C13 m=1 value=4f}
 C {lab_pin.sym} 520 3290 0 0 {name=l273 lab=X}
 C {lab_pin.sym} 520 3350 0 0 {name=l274 lab=VSS}
 T {wire estimate} 460 3365 0 0 0.2 0.2 {}
-C {capa.sym} 840 3320 0 0 {name=C16 m=1 value=5f}
+C {capa.sym} 840 3320 0 0 {name=C14 m=1 value=5f}
 C {lab_pin.sym} 840 3290 0 0 {name=l275 lab=CLKO}
 C {lab_pin.sym} 840 3350 0 0 {name=l276 lab=VSS}
 T {wire estimate} 780 3365 0 0 0.2 0.2 {}

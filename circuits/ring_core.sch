@@ -183,7 +183,7 @@ C {lab_pin.sym} 20 470 0 1 {name=l140 lab=DIV_N}
 C {lab_pin.sym} -20 500 0 0 {name=l141 lab=S0_P}
 C {lab_pin.sym} 20 530 0 1 {name=l142 lab=TAP0}
 C {lab_pin.sym} 20 500 0 1 {name=l143 lab=VSS}
-T {two instances a side: a load only, its offset does not reach the phases} 30 540 0 0 0.2 0.2 {}
+T {two instances a side, a load only whose offset does not reach the phases} 30 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 500 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 120 470 0 1 {name=l144 lab=DIV_N}
 C {lab_pin.sym} 80 500 0 0 {name=l145 lab=S0_P}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 320 500 0 1 {name=l155 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l156 lab=VDDA}
 C {lab_pin.sym} 0 330 0 0 {name=l157 lab=DIV_P}
-T {about 580 ohm: 0.29 V swing into div2} 30 340 0 0 0.2 0.2 {}
+T {about 580 ohm, 0.35 V swing into div2} 30 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=R2 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 270 0 0 {name=l158 lab=VDDA}
 C {lab_pin.sym} 100 330 0 0 {name=l159 lab=DIV_N}

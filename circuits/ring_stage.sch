@@ -15,7 +15,7 @@ C {opin.sym} -1200 -860 0 0 {name=p8 lab=OUT_N}
 C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=3e-6 l=4.77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 0 {name=l9 lab=VDDA}
 C {lab_pin.sym} 0 -370 0 0 {name=l10 lab=OUT_P}
-T {435 ohm rppd in parallel with 1 kohm rhigh: 303 ohm, 0.36 V swing at 1.2 mA} 30 -360 0 0 0.2 0.2 {}
+T {435 ohm rppd parallel to 1 kohm rhigh gives 303 ohm, 0.36 V swing at 1.2 mA} 30 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R2 w=3e-6 l=4.77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -430 0 0 {name=l11 lab=VDDA}
 C {lab_pin.sym} 200 -370 0 0 {name=l12 lab=OUT_N}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l81 lab=TAIL_A}
 C {lab_pin.sym} -20 200 0 0 {name=l82 lab=VGA}
 C {lab_pin.sym} 20 230 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l84 lab=VSS}
-T {x5 of the ITUNE_A diode, 1.2 mA peak; long for matching} 30 240 0 0 0.2 0.2 {}
+T {x5 of the ITUNE_A diode, 1.3 mA peak, long for matching} 30 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M2 model=sg13_hv_nmos spiceprefix=X w=5u l=1u ng=1 m=20}
 C {lab_pin.sym} 420 170 0 1 {name=l85 lab=TAIL_L}
 C {lab_pin.sym} 380 200 0 0 {name=l86 lab=VGL}

@@ -27,7 +27,7 @@ C {lab_pin.sym} 220 -630 0 1 {name=l17 lab=SUM_A}
 C {lab_pin.sym} 180 -600 0 0 {name=l18 lab=IB}
 C {lab_pin.sym} 220 -570 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 220 -600 0 1 {name=l20 lab=VSS}
-T {11 units always to the amplifier tails: sets band 0} 230 -560 0 0 0.2 0.2 {}
+T {11 units always to the amplifier tails, sets band 0} 230 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=M3 model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=4}
 C {lab_pin.sym} 20 -330 0 1 {name=l21 lab=BIT_A0}
 C {lab_pin.sym} -20 -300 0 0 {name=l22 lab=IB}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 220 200 0 1 {name=l132 lab=VSS}
 C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R1 w=0.5e-6 l=39e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 270 0 0 {name=l133 lab=FINE_A}
 C {lab_pin.sym} 400 330 0 0 {name=l134 lab=FINE_L}
-T {20 kohm: fully steered, and so clamped, beyond 0.5 V from VMID} 430 340 0 0 0.2 0.2 {}
+T {20 kohm, fully steered and so clamped beyond about 0.6 V from VMID} 430 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=M31 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=4}
 C {lab_pin.sym} 20 730 0 1 {name=l135 lab=SUM_A}
 C {lab_pin.sym} -20 700 0 0 {name=l136 lab=SUM_A}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 20 970 0 1 {name=l151 lab=VTUNE}
 C {lab_pin.sym} -20 1000 0 0 {name=l152 lab=VT_HOLD}
 C {lab_pin.sym} 20 1030 0 1 {name=l153 lab=VMID}
 C {lab_pin.sym} 20 1000 0 1 {name=l154 lab=VSS}
-T {transmission gate near 1 kohm: presets the loop filter to VMID} 30 1040 0 0 0.2 0.2 {}
+T {transmission gate of about 0.7 kohm presets the loop filter to VMID} 30 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 1000 0 0 {name=M36 model=sg13_hv_pmos spiceprefix=X w=20u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 220 1030 0 1 {name=l155 lab=VTUNE}
 C {lab_pin.sym} 180 1000 0 0 {name=l156 lab=VT_HOLD_B}
