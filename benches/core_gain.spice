@@ -39,13 +39,13 @@ xrefbuf vdda vddd 0 ref ref_d ref_a ref_buffer
 cref_d ref_d 0 20f
 
 * RING TAP, sine at the CML common mode through 50 ohm
-* The sines start at their peak and the master latch is preset, so the first steps do not sit at the latch balance point.
+* The divider starts from its balanced operating point, which the input resolves within a few cycles. A preset of
+* the master latch (as in the div2 bench) makes the transient operating point fail at -40 C.
 vinp srcp 0 dc {vdd-0.2} sin({vdd-0.2} 0.15 {fin} 0 0 90)
 vinn srcn 0 dc {vdd-0.2} sin({vdd-0.2} 0.15 {fin} 0 0 270)
 rinp srcp in_p 50
 rinn srcn in_n 50
 xdiv vdda 0 in_p in_n div_p div_n ib_div div2
-.ic v(xdiv.m_p)={vdd-0.15} v(xdiv.m_n)={vdd-0.17}
 
 * DIVIDER LOADS
 vmc mc_src 0 0
@@ -124,8 +124,8 @@ let cycles = (ts - tx)*fdiv
 let theta0 = 2*pi*(cycles - floor(cycles))
 
 * FALLING ZERO
-* Slopes are secants between the two samples either side of the zero (22.5 deg), which reads a
-* sine-like curve 0.6 % low. The last and first samples are neighbours in phase, because the curve is periodic.
+* The slope is the derivative, at the zero, of the cubic through the two samples either side.
+* The curve bends sharply near the zero, so a plain secant over 22.5 deg reads several percent off.
 let beta_cp_ua_per_rad = 0
 let slope_fall_v_per_rad = 0
 let zero_fall_deg = 0
@@ -135,15 +135,29 @@ while n < nsamp
   if m = nsamp
     let m = 0
   end
+  let before = n - 1
+  if before < 0
+    let before = nsamp - 1
+  end
+  let after = m + 1
+  if after = nsamp
+    let after = 0
+  end
   if charge[n] >= 0
     if charge[m] < 0
-      let beta_cp_ua_per_rad = 1e6*(charge[n] - charge[m])/dtheta/tref
-      let zero_fall_deg = 180/pi*(theta0 + dtheta*(n + charge[n]/(charge[n] - charge[m])))
+      let x = charge[n]/(charge[n] - charge[m])
+      let dq = -charge[before]*(3*x*x - 6*x + 2)/6 + charge[n]*(3*x*x - 4*x - 1)/2
+      let dq = dq - charge[m]*(3*x*x - 2*x - 2)/2 + charge[after]*(3*x*x - 1)/6
+      let beta_cp_ua_per_rad = -1e6*dq/dtheta/tref
+      let zero_fall_deg = 180/pi*(theta0 + dtheta*(n + x))
     end
   end
   if hold[n] >= 0
     if hold[m] < 0
-      let slope_fall_v_per_rad = (hold[n] - hold[m])/dtheta
+      let x = hold[n]/(hold[n] - hold[m])
+      let dh = -hold[before]*(3*x*x - 6*x + 2)/6 + hold[n]*(3*x*x - 4*x - 1)/2
+      let dh = dh - hold[m]*(3*x*x - 2*x - 2)/2 + hold[after]*(3*x*x - 1)/6
+      let slope_fall_v_per_rad = -dh/dtheta
     end
   end
   let n = n + 1

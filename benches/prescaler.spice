@@ -4,11 +4,10 @@
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include build/netlist/div2.spice
 .include build/netlist/prescaler.spice
 .include sg13g2_stdcell.spice
 .param vdd=2.5 vddd=1.2
-.param fghz=2 amp=0.15 mcv=0 rstatic=1k rtoggle=1e9 rdelay=1k
+.param fghz=2 mcv=0 rstatic=1k rtoggle=1e9 rdelay=1k
 
 * SUPPLIES AND BIAS
 * The prescaler has its own sources, so their currents hold the cell alone.
@@ -19,16 +18,13 @@ vdddp vdddp 0 {vddd}
 * The bias cell makes IB as dVbe over an rppd resistor, so the bench current is PTAT and follows the rppd corner.
 vrr rr 0 1
 xrr rr 0 0 rppd w=1u l=10u m=1 b=0
-bibd vdda ibd i = 20u*(temper+273.15)/300.15 * (-i(vrr)) * 2662
 bibp vddap ibp i = 20u*(temper+273.15)/300.15 * (-i(vrr)) * 2662
 
-* DIVIDE-BY-2 AS THE SOURCE, ring tap sine through 50 ohm
-* fghz is the prescaler input frequency, so the ring runs at twice that.
-vinp srcp 0 dc {vdd-0.2} sin({vdd-0.2} {amp} {2*fghz*1e9} 0 0 90)
-vinn srcn 0 dc {vdd-0.2} sin({vdd-0.2} {amp} {2*fghz*1e9} 0 0 270)
-rinp srcp inp 50
-rinn srcn inn 50
-xdiv vdda 0 inp inn divp divn ibd div2
+* DIVIDE-BY-2 OUTPUT, CML levels with 40 ps edges through the divider's own 530 ohm load
+vinp srcp 0 pulse({vdd} {vdd-0.37} {0.25/fghz*1n} 40p 40p {0.5/fghz*1n-40p} {1/fghz*1n})
+vinn srcn 0 pulse({vdd-0.37} {vdd} {0.25/fghz*1n} 40p 40p {0.5/fghz*1n-40p} {1/fghz*1n})
+rinp srcp divp 530
+rinn srcn divn 530
 * sspd input on the divider output, about 50 fF a side
 cspdp divp 0 50f
 cspdn divn 0 50f
@@ -51,8 +47,7 @@ cdel qd 0 20f
 xbuf mcb qd vddd 0 sg13g2_buf_1
 rmct mcb mc {rtoggle}
 
-* gmin is raised to 1e-10 S because the operating point with MC high and the clock at rest does not converge at the slow corner otherwise.
-.option method=trap gmin=1e-10
+.option method=trap
 .control
 setplot const
 let f_1g85 = 1.85
@@ -74,15 +69,18 @@ foreach n 2 3
     alterparam rstatic = 1k
     alterparam rtoggle = 1e9
     reset
-    let tstep = 1 / ($fg * 2e9) / 50
+    let tstep = 1 / ($fg * 1e9) / 100
     let tmax = tstep
     if tmax gt 5e-12
       let tmax = 5e-12
     end
-    let tstop = 26 / ($fg * 1e9)
-    tran $&tstep $&tstop 0 $&tmax
     let tskip = 10 / ($fg * 1e9)
-    let half = v(vddd)[0] / 2
+    if tskip lt 2e-9
+      let tskip = 2e-9
+    end
+    let tstop = tskip + 16 / ($fg * 1e9)
+    tran $&tstep $&tstop 0 $&tmax
+    let half = vecmax(v(vddd)) / 2
     let t1 = -1
     let t2 = -1
     meas tran t1 when v(clko)=$&half rise=1 td=$&tskip
@@ -114,15 +112,18 @@ foreach tag 1g85 2g35 2g9
     alterparam rtoggle = 100
     alterparam rdelay = $rd
     reset
-    let tstep = 1 / ($fg * 2e9) / 50
+    let tstep = 1 / ($fg * 1e9) / 100
     let tmax = tstep
     if tmax gt 5e-12
       let tmax = 5e-12
     end
-    let tstop = 28 / ($fg * 1e9)
-    tran $&tstep $&tstop 0 $&tmax
     let tskip = 12 / ($fg * 1e9)
-    let half = v(vddd)[0] / 2
+    if tskip lt 2e-9
+      let tskip = 2e-9
+    end
+    let tstop = tskip + 16 / ($fg * 1e9)
+    tran $&tstep $&tstop 0 $&tmax
+    let half = vecmax(v(vddd)) / 2
     let t1 = -1
     let t2 = -1
     let t3 = -1
@@ -163,7 +164,7 @@ alterparam rtoggle = 100
 alterparam rdelay = 1
 reset
 tran 4.2p 12n 0 4.2p
-let half = v(vddd)[0] / 2
+let half = vecmax(v(vddd)) / 2
 let t1 = 0
 let t2 = 0
 meas tran t1 when v(clko)=$&half rise=1 td=6n
@@ -172,8 +173,8 @@ meas tran ia avg i(vddap) from=$&t1 to=$&t2
 meas tran id avg i(vdddp) from=$&t1 to=$&t2
 let i_vdda_ma = -ia * 1000
 let i_vddd_ma = -id * 1000
-let lo = 0.1 * v(vddd)[0]
-let hi = 0.9 * v(vddd)[0]
+let lo = 0.1 * vecmax(v(vddd))
+let hi = 0.9 * vecmax(v(vddd))
 let tb = t1 - 100e-12
 meas tran t_rise_ps trig v(clko) val=$&lo rise=1 td=$&tb targ v(clko) val=$&hi rise=1 td=$&tb
 meas tran t_fall_ps trig v(clko) val=$&hi fall=1 td=$&t1 targ v(clko) val=$&lo fall=1 td=$&t1
@@ -193,7 +194,7 @@ compose vce values $&c1 $&c29 $&c3 $&c5 $&c12
 let vce_max_v = vecmax(vce)
 meas tran v_ib_v avg v(ibp) from=$&t1 to=$&t2
 meas tran pt_min_v min v(xdut.pt) from=$&t1 to=$&t2
-let tail_headroom_v = v(vddap)[0] - pt_min_v
+let tail_headroom_v = vecmax(v(vddap)) - pt_min_v
 print i_vdda_ma i_vddd_ma t_rise_ps t_fall_ps vce_max_v v_ib_v tail_headroom_v
 .endc
 .end

@@ -6,6 +6,7 @@
 .include build/netlist/vco_tune.spice
 .include build/netlist/ring_core.spice
 .param vdd=2.5 vddd=1.2
+.param band_bit0=0 band_bit1=0 band_bit2=0 band_bit3=0 vtune_set=1.3
 
 * SUPPLY AND BIAS
 * IB stands in for the bias cell: 20 uA PTAT sourced from VDDA, VMID through 1 kohm
@@ -16,21 +17,17 @@ vmid vmid_src 0 1.3
 rmid vmid_src vmid 1k
 
 * CONTROLS
-* BAND bits follow VDDA through 1 kohm; sel0..sel3 are set to 0 or 1 by the loop
-vsel0 sel0 0 0
-vsel1 sel1 0 0
-vsel2 sel2 0 0
-vsel3 sel3 0 0
-bb0 b0 0 v = v(vdda)*v(sel0)
-bb1 b1 0 v = v(vdda)*v(sel1)
-bb2 b2 0 v = v(vdda)*v(sel2)
-bb3 b3 0 v = v(vdda)*v(sel3)
+* BAND bits at VDDA or 0 V through 1 kohm
+vb0 b0 0 {band_bit0*vdd}
+vb1 b1 0 {band_bit1*vdd}
+vb2 b2 0 {band_bit2*vdd}
+vb3 b3 0 {band_bit3*vdd}
 rb0 b0 band0 1k
 rb1 b1 band1 1k
 rb2 b2 band2 1k
 rb3 b3 band3 1k
 vhold vt_hold 0 0
-vtune vtune_src 0 1.3
+vtune vtune_src 0 {vtune_set}
 rtune vtune_src vtune 1k
 
 xtune vdda 0 vtune band0 band1 band2 band3 vt_hold vmid ibt itune_a itune_l vco_tune
@@ -59,11 +56,12 @@ cl7n ph7_n 0 40f
 cdivp div_p 0 30f
 cdivn div_n 0 30f
 
-* The ring has a symmetric balance point, so stage 0 is held apart, inside the supply at every corner,
-* for the operating point that starts it.
-.ic v(xring.s0_p)=2.3 v(xring.s0_n)=2.0
+* START-UP KICK
+* The ring rests at its symmetric balance point after the operating point. A 2 mA, 40 ps pulse across
+* the tap output reaches stage 0 through the tap's collector-base capacitance and starts it.
+ikick div_p div_n pulse(0 2m 10p 10p 10p 40p 1)
 
-* A 1 Tohm conductance on every node lets the operating point converge at hot corners (ff at 125 C failed without it).
+* A 1 Tohm conductance on every node helps the operating point converge at the hot corners.
 .option method=trap rshunt=1e12
 .control
 let fest = 1.2e9
@@ -76,21 +74,22 @@ let fhi = vector(16)
 * Each run settles for 1.5 ns and two periods, then times three periods of PH0 at about 50 steps a period.
 * The estimate for the next run is the last result, so it follows the band curves;
 * a run that finds no period is repeated twice with the estimate halved.
+* Band and VTUNE are parameters, which take effect at each reset.
 foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let code = $band
   let bit3 = floor(code/8)
   let bit2 = floor((code - 8*bit3)/4)
   let bit1 = floor((code - 8*bit3 - 4*bit2)/2)
   let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
-  alter vsel0 = bit0
-  alter vsel1 = bit1
-  alter vsel2 = bit2
-  alter vsel3 = bit3
+  alterparam band_bit0 = $&bit0
+  alterparam band_bit1 = $&bit1
+  alterparam band_bit2 = $&bit2
+  alterparam band_bit3 = $&bit3
   foreach edge 0 1
     if $edge = 0
-      alter vtune = vtune_lo
+      alterparam vtune_set = $&vtune_lo
     else
-      alter vtune = vtune_hi
+      alterparam vtune_set = $&vtune_hi
     end
     let f = 0
     let tries = 0
@@ -98,6 +97,7 @@ foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
       let tstep = 1/(50*fest)
       let tfrom = 1.5n + 2/fest
       let tstop = tfrom + 6/fest
+      reset
       tran $&tstep $&tstop
       let d0 = v(ph0_p)-v(ph0_n)
       let t1 = -1
@@ -124,31 +124,33 @@ foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
 end
 
 * VTUNE SWEEP
-* Rail to rail in 0.1 V steps at the lowest, a middle and the highest band. The first estimate is
-* close to the clamped frequency at 0 V, so that neighbouring points are timed alike.
+* Rail to rail in 0.1 V steps at the lowest, a middle and the highest band. The 0 V point is run twice
+* and only the second is printed, so that every printed point is timed from a neighbour's result.
 foreach band 00 08 15
   let code = $band
   let bit3 = floor(code/8)
   let bit2 = floor((code - 8*bit3)/4)
   let bit1 = floor((code - 8*bit3 - 4*bit2)/2)
   let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
-  alter vsel0 = bit0
-  alter vsel1 = bit1
-  alter vsel2 = bit2
-  alter vsel3 = bit3
+  alterparam band_bit0 = $&bit0
+  alterparam band_bit1 = $&bit1
+  alterparam band_bit2 = $&bit2
+  alterparam band_bit3 = $&bit3
   let fest = 0.92*flo[code]
   if fest = 0
     let fest = 0.8e9
   end
-  foreach point 000 010 020 030 040 050 060 070 080 090 100 110 120 130 140 150 160 170 180 190 200 210 220 230 240 250
+  let warmup = 1
+  foreach point 000 000 010 020 030 040 050 060 070 080 090 100 110 120 130 140 150 160 170 180 190 200 210 220 230 240 250
     let vt = $point/100
-    alter vtune = vt
+    alterparam vtune_set = $&vt
     let f = 0
     let tries = 0
     while f = 0 & tries < 3
       let tstep = 1/(50*fest)
       let tfrom = 1.5n + 2/fest
       let tstop = tfrom + 6/fest
+      reset
       tran $&tstep $&tstop
       let d0 = v(ph0_p)-v(ph0_n)
       let t1 = -1
@@ -164,7 +166,10 @@ foreach band 00 08 15
       let tries = tries + 1
       destroy all
     end
-    echo "fsweep_{$band}_$point = $&f"
+    if warmup = 0
+      echo "fsweep_{$band}_$point = $&f"
+    end
+    let warmup = 0
   end
 end
 .endc

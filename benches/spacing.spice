@@ -59,11 +59,12 @@ cl7n ph7_n 0 40f
 cdivp div_p 0 30f
 cdivn div_n 0 30f
 
-* The ring has a symmetric balance point, so stage 0 is held apart, inside the supply at every corner,
-* for the operating point that starts it.
-.ic v(xring.s0_p)=2.3 v(xring.s0_n)=2.0
+* START-UP KICK
+* The ring rests at its symmetric balance point after the operating point. A 2 mA, 40 ps pulse across
+* the tap output reaches stage 0 through the tap's collector-base capacitance and starts it.
+ikick div_p div_n pulse(0 2m 10p 10p 10p 40p 1)
 
-* A 1 Tohm conductance on every node lets the operating point converge at hot corners (ff at 125 C failed without it).
+* A 1 Tohm conductance on every node helps the operating point converge at the hot corners.
 .option method=trap rshunt=1e12
 .control
 let ftarget = 3e9

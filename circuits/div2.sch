@@ -71,7 +71,7 @@ C {lab_pin.sym} 1180 410 0 1 {name=l37 lab=MH}
 C {lab_pin.sym} 1140 440 0 0 {name=l38 lab=CKT_P}
 C {lab_pin.sym} 1180 470 0 1 {name=l39 lab=TM}
 C {lab_pin.sym} 1180 440 0 1 {name=l40 lab=VSS}
-T {clock pair} 1100 485 0 0 0.2 0.2 {}
+T {clock pair, Nx=1 is ample at 0.5 mA} 1100 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1480 440 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1500 410 0 1 {name=l41 lab=M_N}
 C {lab_pin.sym} 1460 440 0 0 {name=l42 lab=S_N}
@@ -83,19 +83,19 @@ C {lab_pin.sym} 1820 410 0 1 {name=l45 lab=M_P}
 C {lab_pin.sym} 1780 440 0 0 {name=l46 lab=S_P}
 C {lab_pin.sym} 1820 470 0 1 {name=l47 lab=MT}
 C {lab_pin.sym} 1820 440 0 1 {name=l48 lab=VSS}
-T {track pair} 1740 485 0 0 0.2 0.2 {}
+T {track pair, Nx=1} 1740 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 680 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 650 0 1 {name=l49 lab=M_N}
 C {lab_pin.sym} 180 680 0 0 {name=l50 lab=M_P}
 C {lab_pin.sym} 220 710 0 1 {name=l51 lab=MH}
 C {lab_pin.sym} 220 680 0 1 {name=l52 lab=VSS}
-T {hold pair} 140 725 0 0 0.2 0.2 {}
+T {hold pair, Nx=1} 140 725 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 680 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 650 0 1 {name=l53 lab=M_P}
 C {lab_pin.sym} 500 680 0 0 {name=l54 lab=M_N}
 C {lab_pin.sym} 540 710 0 1 {name=l55 lab=MH}
 C {lab_pin.sym} 540 680 0 1 {name=l56 lab=VSS}
-T {hold pair} 460 725 0 0 0.2 0.2 {}
+T {hold pair, Nx=1} 460 725 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 680 0 0 {name=R1 w=1u l=1.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 650 0 0 {name=l57 lab=VDDA}
 C {lab_pin.sym} 840 710 0 0 {name=l58 lab=M_P}
@@ -109,37 +109,37 @@ C {lab_pin.sym} 1500 650 0 1 {name=l61 lab=ST}
 C {lab_pin.sym} 1460 680 0 0 {name=l62 lab=CKT_P}
 C {lab_pin.sym} 1500 710 0 1 {name=l63 lab=TS}
 C {lab_pin.sym} 1500 680 0 1 {name=l64 lab=VSS}
-T {clock pair} 1420 725 0 0 0.2 0.2 {}
+T {clock pair, Nx=1 is ample at 0.5 mA} 1420 725 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 680 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 650 0 1 {name=l65 lab=SH}
 C {lab_pin.sym} 1780 680 0 0 {name=l66 lab=CKT_N}
 C {lab_pin.sym} 1820 710 0 1 {name=l67 lab=TS}
 C {lab_pin.sym} 1820 680 0 1 {name=l68 lab=VSS}
-T {clock pair} 1740 725 0 0 0.2 0.2 {}
+T {clock pair, Nx=1 is ample at 0.5 mA} 1740 725 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 920 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 890 0 1 {name=l69 lab=S_N}
 C {lab_pin.sym} 180 920 0 0 {name=l70 lab=M_P}
 C {lab_pin.sym} 220 950 0 1 {name=l71 lab=ST}
 C {lab_pin.sym} 220 920 0 1 {name=l72 lab=VSS}
-T {track pair} 140 965 0 0 0.2 0.2 {}
+T {track pair, Nx=1} 140 965 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 920 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 890 0 1 {name=l73 lab=S_P}
 C {lab_pin.sym} 500 920 0 0 {name=l74 lab=M_N}
 C {lab_pin.sym} 540 950 0 1 {name=l75 lab=ST}
 C {lab_pin.sym} 540 920 0 1 {name=l76 lab=VSS}
-T {track pair} 460 965 0 0 0.2 0.2 {}
+T {track pair, Nx=1} 460 965 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 840 920 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 860 890 0 1 {name=l77 lab=S_N}
 C {lab_pin.sym} 820 920 0 0 {name=l78 lab=S_P}
 C {lab_pin.sym} 860 950 0 1 {name=l79 lab=SH}
 C {lab_pin.sym} 860 920 0 1 {name=l80 lab=VSS}
-T {hold pair} 780 965 0 0 0.2 0.2 {}
+T {hold pair, Nx=1} 780 965 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1160 920 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1180 890 0 1 {name=l81 lab=S_P}
 C {lab_pin.sym} 1140 920 0 0 {name=l82 lab=S_N}
 C {lab_pin.sym} 1180 950 0 1 {name=l83 lab=SH}
 C {lab_pin.sym} 1180 920 0 1 {name=l84 lab=VSS}
-T {hold pair} 1100 965 0 0 0.2 0.2 {}
+T {hold pair, Nx=1} 1100 965 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1480 920 0 0 {name=R3 w=1u l=1.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1480 890 0 0 {name=l85 lab=VDDA}
 C {lab_pin.sym} 1480 950 0 0 {name=l86 lab=S_P}

@@ -96,13 +96,13 @@ C {lab_pin.sym} 540 650 0 1 {name=l53 lab=AMT}
 C {lab_pin.sym} 500 680 0 0 {name=l54 lab=CKT_N}
 C {lab_pin.sym} 540 710 0 1 {name=l55 lab=TA1}
 C {lab_pin.sym} 540 680 0 1 {name=l56 lab=VSS}
-T {clock pair} 460 725 0 0 0.2 0.2 {}
+T {clock pair, Nx=1 is ample at 0.16 mA} 460 725 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 840 680 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 860 650 0 1 {name=l57 lab=AMH}
 C {lab_pin.sym} 820 680 0 0 {name=l58 lab=CKT_P}
 C {lab_pin.sym} 860 710 0 1 {name=l59 lab=TA1}
 C {lab_pin.sym} 860 680 0 1 {name=l60 lab=VSS}
-T {clock pair} 780 725 0 0 0.2 0.2 {}
+T {clock pair, Nx=1 is ample at 0.16 mA} 780 725 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1160 680 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1180 650 0 1 {name=l61 lab=DA_P}
 C {lab_pin.sym} 1140 680 0 0 {name=l62 lab=QA_P}
@@ -126,13 +126,13 @@ C {lab_pin.sym} 220 890 0 1 {name=l73 lab=DA_P}
 C {lab_pin.sym} 180 920 0 0 {name=l74 lab=DA_N}
 C {lab_pin.sym} 220 950 0 1 {name=l75 lab=AMH}
 C {lab_pin.sym} 220 920 0 1 {name=l76 lab=VSS}
-T {hold pair} 140 965 0 0 0.2 0.2 {}
+T {hold pair, Nx=1} 140 965 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 920 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 890 0 1 {name=l77 lab=DA_N}
 C {lab_pin.sym} 500 920 0 0 {name=l78 lab=DA_P}
 C {lab_pin.sym} 540 950 0 1 {name=l79 lab=AMH}
 C {lab_pin.sym} 540 920 0 1 {name=l80 lab=VSS}
-T {hold pair} 460 965 0 0 0.2 0.2 {}
+T {hold pair, Nx=1} 460 965 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 920 0 0 {name=R1 w=1u l=7.45u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 890 0 0 {name=l81 lab=VDDA}
 C {lab_pin.sym} 840 950 0 0 {name=l82 lab=DA_P}
@@ -146,37 +146,37 @@ C {lab_pin.sym} 1500 890 0 1 {name=l85 lab=AST}
 C {lab_pin.sym} 1460 920 0 0 {name=l86 lab=CKT_P}
 C {lab_pin.sym} 1500 950 0 1 {name=l87 lab=TA2}
 C {lab_pin.sym} 1500 920 0 1 {name=l88 lab=VSS}
-T {clock pair} 1420 965 0 0 0.2 0.2 {}
+T {clock pair, Nx=1 is ample at 0.16 mA} 1420 965 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 920 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 890 0 1 {name=l89 lab=ASH}
 C {lab_pin.sym} 1780 920 0 0 {name=l90 lab=CKT_N}
 C {lab_pin.sym} 1820 950 0 1 {name=l91 lab=TA2}
 C {lab_pin.sym} 1820 920 0 1 {name=l92 lab=VSS}
-T {clock pair} 1740 965 0 0 0.2 0.2 {}
+T {clock pair, Nx=1 is ample at 0.16 mA} 1740 965 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 1160 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 1130 0 1 {name=l93 lab=QA_N}
 C {lab_pin.sym} 180 1160 0 0 {name=l94 lab=DA_P}
 C {lab_pin.sym} 220 1190 0 1 {name=l95 lab=AST}
 C {lab_pin.sym} 220 1160 0 1 {name=l96 lab=VSS}
-T {track pair} 140 1205 0 0 0.2 0.2 {}
+T {track pair, Nx=1} 140 1205 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 1160 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 1130 0 1 {name=l97 lab=QA_P}
 C {lab_pin.sym} 500 1160 0 0 {name=l98 lab=DA_N}
 C {lab_pin.sym} 540 1190 0 1 {name=l99 lab=AST}
 C {lab_pin.sym} 540 1160 0 1 {name=l100 lab=VSS}
-T {track pair} 460 1205 0 0 0.2 0.2 {}
+T {track pair, Nx=1} 460 1205 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 840 1160 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 860 1130 0 1 {name=l101 lab=QA_N}
 C {lab_pin.sym} 820 1160 0 0 {name=l102 lab=QA_P}
 C {lab_pin.sym} 860 1190 0 1 {name=l103 lab=ASH}
 C {lab_pin.sym} 860 1160 0 1 {name=l104 lab=VSS}
-T {hold pair} 780 1205 0 0 0.2 0.2 {}
+T {hold pair, Nx=1} 780 1205 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1160 1160 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1180 1130 0 1 {name=l105 lab=QA_P}
 C {lab_pin.sym} 1140 1160 0 0 {name=l106 lab=QA_N}
 C {lab_pin.sym} 1180 1190 0 1 {name=l107 lab=ASH}
 C {lab_pin.sym} 1180 1160 0 1 {name=l108 lab=VSS}
-T {hold pair} 1100 1205 0 0 0.2 0.2 {}
+T {hold pair, Nx=1} 1100 1205 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1480 1160 0 0 {name=R3 w=1u l=7.45u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1480 1130 0 0 {name=l109 lab=VDDA}
 C {lab_pin.sym} 1480 1190 0 0 {name=l110 lab=QA_P}
@@ -190,13 +190,13 @@ C {lab_pin.sym} 220 1370 0 1 {name=l113 lab=BMT}
 C {lab_pin.sym} 180 1400 0 0 {name=l114 lab=CKT_N}
 C {lab_pin.sym} 220 1430 0 1 {name=l115 lab=TB1}
 C {lab_pin.sym} 220 1400 0 1 {name=l116 lab=VSS}
-T {clock pair} 140 1445 0 0 0.2 0.2 {}
+T {clock pair, Nx=1 is ample at 0.16 mA} 140 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 1400 0 0 {name=Q17 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 1370 0 1 {name=l117 lab=BMH}
 C {lab_pin.sym} 500 1400 0 0 {name=l118 lab=CKT_P}
 C {lab_pin.sym} 540 1430 0 1 {name=l119 lab=TB1}
 C {lab_pin.sym} 540 1400 0 1 {name=l120 lab=VSS}
-T {clock pair} 460 1445 0 0 0.2 0.2 {}
+T {clock pair, Nx=1 is ample at 0.16 mA} 460 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 840 1400 0 0 {name=Q18 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 860 1370 0 1 {name=l121 lab=DB_P}
 C {lab_pin.sym} 820 1400 0 0 {name=l122 lab=QA_N}
@@ -220,13 +220,13 @@ C {lab_pin.sym} 1820 1370 0 1 {name=l133 lab=DB_P}
 C {lab_pin.sym} 1780 1400 0 0 {name=l134 lab=DB_N}
 C {lab_pin.sym} 1820 1430 0 1 {name=l135 lab=BMH}
 C {lab_pin.sym} 1820 1400 0 1 {name=l136 lab=VSS}
-T {hold pair} 1740 1445 0 0 0.2 0.2 {}
+T {hold pair, Nx=1} 1740 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 1640 0 0 {name=Q22 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 1610 0 1 {name=l137 lab=DB_N}
 C {lab_pin.sym} 180 1640 0 0 {name=l138 lab=DB_P}
 C {lab_pin.sym} 220 1670 0 1 {name=l139 lab=BMH}
 C {lab_pin.sym} 220 1640 0 1 {name=l140 lab=VSS}
-T {hold pair} 140 1685 0 0 0.2 0.2 {}
+T {hold pair, Nx=1} 140 1685 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 1640 0 0 {name=R5 w=1u l=7.45u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1610 0 0 {name=l141 lab=VDDA}
 C {lab_pin.sym} 520 1670 0 0 {name=l142 lab=DB_P}
@@ -240,37 +240,37 @@ C {lab_pin.sym} 1180 1610 0 1 {name=l145 lab=BST}
 C {lab_pin.sym} 1140 1640 0 0 {name=l146 lab=CKT_P}
 C {lab_pin.sym} 1180 1670 0 1 {name=l147 lab=TB2}
 C {lab_pin.sym} 1180 1640 0 1 {name=l148 lab=VSS}
-T {clock pair} 1100 1685 0 0 0.2 0.2 {}
+T {clock pair, Nx=1 is ample at 0.16 mA} 1100 1685 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1480 1640 0 0 {name=Q24 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1500 1610 0 1 {name=l149 lab=BSH}
 C {lab_pin.sym} 1460 1640 0 0 {name=l150 lab=CKT_N}
 C {lab_pin.sym} 1500 1670 0 1 {name=l151 lab=TB2}
 C {lab_pin.sym} 1500 1640 0 1 {name=l152 lab=VSS}
-T {clock pair} 1420 1685 0 0 0.2 0.2 {}
+T {clock pair, Nx=1 is ample at 0.16 mA} 1420 1685 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 1640 0 0 {name=Q25 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 1610 0 1 {name=l153 lab=QB_N}
 C {lab_pin.sym} 1780 1640 0 0 {name=l154 lab=DB_P}
 C {lab_pin.sym} 1820 1670 0 1 {name=l155 lab=BST}
 C {lab_pin.sym} 1820 1640 0 1 {name=l156 lab=VSS}
-T {track pair} 1740 1685 0 0 0.2 0.2 {}
+T {track pair, Nx=1} 1740 1685 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 1880 0 0 {name=Q26 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 1850 0 1 {name=l157 lab=QB_P}
 C {lab_pin.sym} 180 1880 0 0 {name=l158 lab=DB_N}
 C {lab_pin.sym} 220 1910 0 1 {name=l159 lab=BST}
 C {lab_pin.sym} 220 1880 0 1 {name=l160 lab=VSS}
-T {track pair} 140 1925 0 0 0.2 0.2 {}
+T {track pair, Nx=1} 140 1925 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 1880 0 0 {name=Q27 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 1850 0 1 {name=l161 lab=QB_N}
 C {lab_pin.sym} 500 1880 0 0 {name=l162 lab=QB_P}
 C {lab_pin.sym} 540 1910 0 1 {name=l163 lab=BSH}
 C {lab_pin.sym} 540 1880 0 1 {name=l164 lab=VSS}
-T {hold pair} 460 1925 0 0 0.2 0.2 {}
+T {hold pair, Nx=1} 460 1925 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 840 1880 0 0 {name=Q28 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 860 1850 0 1 {name=l165 lab=QB_P}
 C {lab_pin.sym} 820 1880 0 0 {name=l166 lab=QB_N}
 C {lab_pin.sym} 860 1910 0 1 {name=l167 lab=BSH}
 C {lab_pin.sym} 860 1880 0 1 {name=l168 lab=VSS}
-T {hold pair} 780 1925 0 0 0.2 0.2 {}
+T {hold pair, Nx=1} 780 1925 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1160 1880 0 0 {name=R7 w=1u l=7.45u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 1850 0 0 {name=l169 lab=VDDA}
 C {lab_pin.sym} 1160 1910 0 0 {name=l170 lab=QB_P}
@@ -308,13 +308,13 @@ C {lab_pin.sym} 1500 2090 0 1 {name=l187 lab=VDDA}
 C {lab_pin.sym} 1460 2120 0 0 {name=l188 lab=QA_P}
 C {lab_pin.sym} 1500 2150 0 1 {name=l189 lab=LSE_P}
 C {lab_pin.sym} 1500 2120 0 1 {name=l190 lab=VSS}
-T {follower} 1420 2165 0 0 0.2 0.2 {}
+T {follower, Nx=1} 1420 2165 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 2120 0 0 {name=Q30 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1820 2090 0 1 {name=l191 lab=VDDA}
 C {lab_pin.sym} 1780 2120 0 0 {name=l192 lab=QA_N}
 C {lab_pin.sym} 1820 2150 0 1 {name=l193 lab=LSE_N}
 C {lab_pin.sym} 1820 2120 0 1 {name=l194 lab=VSS}
-T {follower} 1740 2165 0 0 0.2 0.2 {}
+T {follower, Nx=1} 1740 2165 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 2360 0 0 {name=Q31 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 2330 0 1 {name=l195 lab=LSE_P}
 C {lab_pin.sym} 180 2360 0 0 {name=l196 lab=LSE_P}

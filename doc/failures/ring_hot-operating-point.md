@@ -1,5 +1,5 @@
-# Operating point lost at hot corners
+# Operating point lost with the .ic start
 
-The ring benches start the ring by holding stage 0 apart for the operating point (.ic on S0_P and S0_N). At first the held levels were 2.5 V and 2.1 V. At the fast corner at 125 C (ff, bcs), and in two of fourteen mismatch samples at the slow corner, the operating point failed: gmin and source stepping both gave up and the transient stopped at its first point on a stage 0 HBT, so the run printed no figures.
+The ring benches first started the ring by holding stage 0 apart for the operating point (.ic on S0_P and S0_N, at 2.5 V and 2.1 V, later 2.3 V and 2.0 V). At 125 C this operating point sometimes ended in NaN from the first Newton iteration. Gmin and source stepping gave up and the transient stopped at its first point on a stage 0 HBT, so the run printed no figure. It was met at the fast process at 125 C, in two of fourteen mismatch samples at the slow corner, and at the slow corner for band 0 with VTUNE from 1.6 V upward, where it repeated exactly on every rerun. The same settings converged at once without the .ic, and neither noopiter nor a smaller gmin helped.
 
-Two changes were made. The held levels are now 2.3 V and 2.0 V, inside the supply at every corner (the first 2.5 V sat above VDDA at the slow corner). The benches also set rshunt=1e12, a 1 Tohm conductance on every node. The failing ff case at 125 C converged with rshunt alone, and the conductance is far too small to move a frequency or a crossing.
+The benches now let the operating point settle at the ring's symmetric balance point and start it with a 2 mA, 40 ps current pulse across the tap output (DIV_P to DIV_N), which reaches stage 0 through the tap's collector-base capacitance. The ring is at full swing within 1 ns. The failing slow-corner setting converged and oscillated with the pulse. The benches also set rshunt=1e12, which on its own had cured the fast-process case at 125 C with the .ic start.
