@@ -18,7 +18,7 @@ xrr rr 0 0 rppd w=1u l=10u m=1 b=0
 bib vdda ib i = 20u*(temper+273.15)/300.15 * (-i(vrr)) * 2662
 
 * RING TAP, sine at the CML common mode through 50 ohm
-* The sines start at their peak and the master is preset, so the first step does not sit at the latch's balance point, where trap loses the time step.
+* The sines start at their peak and the master is preset 20 mV off balance, because trap loses the time step when the first flip starts from the balanced point.
 vinp srcp 0 dc {vdd-0.2} sin({vdd-0.2} {amp} {fghz*1e9} 0 0 90)
 vinn srcn 0 dc {vdd-0.2} sin({vdd-0.2} {amp} {fghz*1e9} 0 0 270)
 rinp srcp inp 50
@@ -31,8 +31,8 @@ xdut vdda 0 inp inn outp outn ib div2
 * sspd input, two PMOS switches and wiring, about 50 fF a side
 cspdp outp 0 50f
 cspdn outn 0 50f
-* prescaler, dividing by 2, with a flip-flop clock pin and wiring on CLKO
-* own supply source, so that i(vdda) holds the divider alone
+* prescaler dividing by 2, with a flip-flop clock pin and wiring on CLKO
+* The prescaler has its own supply source, so i(vdda) holds the divider alone.
 vddap vddap 0 {vdd}
 bibp vddap ibp i = 20u*(temper+273.15)/300.15 * (-i(vrr)) * 2662
 vmc mcs 0 0
@@ -47,7 +47,7 @@ set broken = 0
 
 * FREQUENCY SWEEP
 * Steps are capped at 5 ps because a latch flips in about 10 ps and trap loses the step on longer ones.
-* f_max_ghz is the highest input frequency below which every point divides by exactly 2
+* f_max_ghz is the highest input frequency below which every point divides by exactly 2.
 foreach fg 1.2 1.6 2.0 2.5 3.0 3.4 3.7 4.0 4.4 4.7 5.0 5.4 5.8 6.2 6.6 7.0 7.5 8.0
   alterparam fghz = $fg
   reset

@@ -257,7 +257,7 @@ def build_cosim(run_dir):
 
 # The operating point of the whole deck sometimes ends in NaN in the bias core and
 # converges again after a small change of the solver's path, so it is retried.
-OPERATING_POINT_RETRIES = ["", "gmin=1e-15", "noopiter", "gmin=1e-13"]
+OPERATING_POINT_RETRIES = ["noopiter", "", "gmin=1e-15", "gmin=1e-13"]
 
 
 def run_spice(run_dir, deck):

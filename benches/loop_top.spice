@@ -89,7 +89,7 @@ spre vtune vpre vpctl 0 sw_preset
 * RUN
 * The run is set by its count of reference cycles, and steps at 50 a cycle of the ring.
 .param ref_cycles=90
-* The operating point of the whole deck fails in the bias core without a node shunt.
+* Every node gets a 1e12 ohm shunt because the operating point of the whole deck is fragile.
 .option method=trap rshunt=1e12
 .tran 6.6p {ref_cycles*10n} 0 6.6p
 .control

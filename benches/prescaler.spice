@@ -49,6 +49,7 @@ rmct mcb mc {rtoggle}
 
 .option method=trap
 .control
+* frequencies and MC levels, kept in the const plot so that every run can read them
 setplot const
 let f_1g85 = 1.85
 let f_2g35 = 2.35

@@ -57,9 +57,9 @@ cdivp div_p 0 30f
 cdivn div_n 0 30f
 
 * START-UP KICK
-* The ring rests at its symmetric balance point after the operating point. A 2 mA, 40 ps pulse across
+* The ring rests at its symmetric balance point after the operating point. A 0.5 mA, 40 ps pulse across
 * the tap output reaches stage 0 through the tap's collector-base capacitance and starts it.
-ikick div_p div_n pulse(0 2m 10p 10p 10p 40p 1)
+ikick div_p div_n pulse(0 0.5m 10p 10p 10p 40p 1)
 
 * A 1 Tohm conductance on every node helps the operating point converge at the hot corners.
 .option method=trap rshunt=1e12
@@ -72,8 +72,8 @@ let fhi = vector(16)
 
 * BAND EDGES
 * Each run settles for 1.5 ns and two periods, then times three periods of PH0 at about 50 steps a period.
-* The estimate for the next run is the last result, so it follows the band curves;
-* a run that finds no period is repeated twice with the estimate halved.
+* The estimate for the next run is the last result, so it follows the band curves.
+* A run that finds no period is repeated twice with the estimate halved.
 * Band and VTUNE are parameters, which take effect at each reset.
 foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let code = $band

@@ -60,9 +60,9 @@ cdivp div_p 0 30f
 cdivn div_n 0 30f
 
 * START-UP KICK
-* The ring rests at its symmetric balance point after the operating point. A 2 mA, 40 ps pulse across
+* The ring rests at its symmetric balance point after the operating point. A 0.5 mA, 40 ps pulse across
 * the tap output reaches stage 0 through the tap's collector-base capacitance and starts it.
-ikick div_p div_n pulse(0 2m 10p 10p 10p 40p 1)
+ikick div_p div_n pulse(0 0.5m 10p 10p 10p 40p 1)
 
 * A 1 Tohm conductance on every node helps the operating point converge at the hot corners.
 .option method=trap rshunt=1e12

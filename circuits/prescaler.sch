@@ -339,13 +339,13 @@ C {lab_pin.sym} 1140 2360 0 0 {name=l208 lab=PB}
 C {lab_pin.sym} 1180 2390 0 1 {name=l209 lab=PT}
 C {lab_pin.sym} 1180 2360 0 1 {name=l210 lab=VDDA}
 T {10 units: 0.2 mA comparator tail} 1100 2405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1480 2360 0 0 {name=M16 model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 2360 0 0 {name=M16 model=sg13_hv_pmos spiceprefix=X w=16u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 1500 2330 0 1 {name=l211 lab=PT}
 C {lab_pin.sym} 1460 2360 0 0 {name=l212 lab=LST_P}
 C {lab_pin.sym} 1500 2390 0 1 {name=l213 lab=NA}
 C {lab_pin.sym} 1500 2360 0 1 {name=l214 lab=PT}
 T {input pair, wide so the 0.32 V input steers most of the tail} 1420 2405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2360 0 0 {name=M17 model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2360 0 0 {name=M17 model=sg13_hv_pmos spiceprefix=X w=16u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 1820 2330 0 1 {name=l215 lab=PT}
 C {lab_pin.sym} 1780 2360 0 0 {name=l216 lab=LST_N}
 C {lab_pin.sym} 1820 2390 0 1 {name=l217 lab=NB}
@@ -387,7 +387,7 @@ C {lab_pin.sym} 1780 2600 0 0 {name=l240 lab=PD}
 C {lab_pin.sym} 1820 2630 0 1 {name=l241 lab=X}
 C {lab_pin.sym} 1820 2600 0 1 {name=l242 lab=VDDD}
 T {1:2, fast edge on X} 1740 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2840 0 0 {name=M24 model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2840 0 0 {name=M24 model=sg13_lv_nmos spiceprefix=X w=1.5u l=0.13u ng=1 m=1}
 C {lab_pin.sym} 220 2810 0 1 {name=l243 lab=CLKO}
 C {lab_pin.sym} 180 2840 0 0 {name=l244 lab=X}
 C {lab_pin.sym} 220 2870 0 1 {name=l245 lab=VSS}

@@ -15,10 +15,16 @@ The MOS counts include the 108 transistors of the 27 sg13g2_buf_1 around the d_c
 
 The whole loop takes about 150 time points a nanosecond. A run of 1.1 us is then about 165,000 steps, which at 48 ms a step projects to about 130 minutes a corner. That is far over the 30 minutes a corner that the single run may take, so the loop bench uses the two-run form at every corner.
 
-| run of the two-run form | length | projected wall time |
-|---|---|---|
-| ring fit (bias, vco_tune, ring_core, div2 on transistors) | 40 ns a band tried | about 45 s a band |
-| settling run | 60 reference cycles | about 38 min |
-| transistor run, started in lock | 10 reference cycles | about 12 min |
+| run of the two-run form | length | projected wall time | measured at tt |
+|---|---|---|---|
+| ring fit (bias, vco_tune, ring_core, div2 on transistors) | 40 ns a band tried | about 45 s a band | 43 s, one band |
+| settling run | 60 reference cycles | about 38 min | 37 min with two failed operating points, 112,080 time points |
+| transistor run, started in lock | 10 reference cycles | about 12 min | no operating point (see below) |
+
+The loop bench is allowed 40 minutes a corner, and the settling run alone takes nearly all of it, so the two runs together do not fit. The transistor run does not depend on the settling run except for its VTUNE preset, and it could run beside it on a second core.
 
 The settling run spends its first 105 ns with SYNC held by the loop wrapper, and the FLD needs 16 quiet cycles after that, so the handoff cannot come before about 270 ns. Most of its cost is the MOS count, because the behavioural ring and dividers cost little per step. The level shifters (140 MOS) and the bridge buffers (108 MOS) are over a third of it.
+
+## Transistor run
+
+At tt the transistor run stopped before its first time step, because the operating point of the whole deck ended in NaN with every retry. A start from zero with `uic` and a 2 ns supply ramp did not serve either. The bias core did not start for 25 ns, VTUNE drained from its preset to 0.14 V, and at 31 ns the time step collapsed on a prescaler HBT with the same NaN.

@@ -4,7 +4,7 @@ CLKO rises when QA falls, and FF B samples MC (through QA AND MC) at the input e
 
 We made these changes:
 - The converter level shift is a follower and a diode instead of a follower and a 10 kohm resistor with a speed-up capacitor, so the PMOS gates no longer settle through an RC tail.
-- The PMOS pair is swapped so that the falling QA pulls X down through the single NMOS mirror, and one skewed inverter (4u PMOS, 1u NMOS) drives CLKO. QA to CLKO is now 0.22 ns at tt.
+- The PMOS pair is swapped so that the falling QA pulls X down through the single NMOS mirror, and one skewed inverter (4u PMOS, 1u NMOS) drives CLKO. QA to CLKO is now about 0.22 ns at tt.
 - MCX uses the latch load at the latch current, so it swings 0.16 V either side of VREF and settles in about 50 ps.
 
 We also tried taking CLKO from the FF A master, which falls half an input period before QA. It gave 0.1 ns more setup time at 2.35 GHz but moved the sampling edge after CLKO at low input frequencies, where a fast counter would have its MC change sampled one cycle early. We went back to QA.
