@@ -11,7 +11,7 @@
 vdda vdda 0 {vdd}
 
 * BIAS
-* The bias cell supplies the PTAT ramp current and VREF, so tau_pul follows temperature as in the loop.
+* The bias cell supplies the PTAT IB and VREF, as in the loop.
 vpd pd 0 0
 xbias vdda 0 pd ib1 ib2 ib3 ib4 ib5 ib_pul ib7 ib8 vmid vth_hi vth_lo bias
 vt1 ib1 0 1.0

@@ -104,7 +104,7 @@ C {lab_pin.sym} 2120 300 0 1 {name=p64 lab=VSS}
 T {input pair, short for speed} 2130 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MA2 model=sg13_hv_nmos w=4u l=0.45u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=p65 lab=CO}
-C {lab_pin.sym} -20 600 0 0 {name=p66 lab=VREF}
+C {lab_pin.sym} -20 600 0 0 {name=p66 lab=VTH}
 C {lab_pin.sym} 20 630 0 1 {name=p67 lab=CT}
 C {lab_pin.sym} 20 600 0 1 {name=p68 lab=VSS}
 T {input pair, short for speed} 30 530 0 0 0.2 0.2 {}
@@ -188,3 +188,19 @@ C {capa.sym} 1800 900 0 0 {name=CW2 value=2f}
 C {lab_pin.sym} 1800 870 0 1 {name=p119 lab=CO}
 C {lab_pin.sym} 1800 930 0 1 {name=p120 lab=VSS}
 T {wire estimate} 1830 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MTH model=sg13_hv_pmos w=2u l=0.5u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=p121 lab=VDDA}
+C {lab_pin.sym} -20 1200 0 0 {name=p122 lab=PB}
+C {lab_pin.sym} 20 1230 0 1 {name=p123 lab=VTH}
+C {lab_pin.sym} 20 1200 0 1 {name=p124 lab=VDDA}
+T {IB copy for the threshold} 30 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=RTH w=1e-6 l=256e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1170 0 1 {name=p125 lab=VTH}
+C {lab_pin.sym} 300 1230 0 1 {name=p126 lab=VSS}
+T {IB x RTH, 1.3 V at 27 C. It rises with the ramp current, so tau_pul = C x RTH / 5 is flat over temperature.} 330 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=CTH model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1170 0 1 {name=p127 lab=VTH}
+C {lab_pin.sym} 600 1230 0 1 {name=p128 lab=VSS}
+T {holds VTH against the comparator kick} 630 1130 0 0 0.2 0.2 {}
+T {VREF is left unconnected. A VMID threshold made tau_pul fall as 1/T, which the core loop gain does not want,
+and the port stays for the fixed interface.} -400 -760 0 0 0.3 0.3 {}
