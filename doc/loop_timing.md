@@ -19,7 +19,7 @@ The whole loop takes about 150 time points a nanosecond. A run of 1.1 us is then
 |---|---|---|---|
 | ring fit (bias, vco_tune, ring_core, div2 on transistors) | 40 ns a band tried | about 45 s a band | 43 s, one band |
 | settling run | 60 reference cycles | about 38 min | 37 min with two failed operating points, 112,080 time points |
-| transistor run, started in lock | 10 reference cycles | about 12 min | no operating point (see below) |
+| transistor run, started in lock | 10 reference cycles | about 12 min | 11 min for 13 cycles with the prescaler behavioural, 20,969 time points |
 
 The loop bench is allowed 40 minutes a corner, and the settling run alone takes nearly all of it, so the two runs together do not fit. The transistor run does not depend on the settling run except for its VTUNE preset, and it could run beside it on a second core.
 
@@ -27,4 +27,4 @@ The settling run spends its first 105 ns with SYNC held by the loop wrapper, and
 
 ## Transistor run
 
-At tt the transistor run stopped before its first time step, because the operating point of the whole deck ended in NaN with every retry. A start from zero with `uic` and a 2 ns supply ramp did not serve either. The bias core did not start for 25 ns, VTUNE drained from its preset to 0.14 V, and at 31 ns the time step collapsed on a prescaler HBT with the same NaN.
+With every cell on transistors the run at tt stopped before its first time step, because the operating point ended in NaN with every retry. A start from zero with `uic` and a 2 ns supply ramp did not serve either. The bias core did not start for 25 ns, VTUNE drained from its preset to 0.14 V, and at 31 ns the time step collapsed on a prescaler HBT with the same NaN. With the prescaler behavioural (863 MOS, 164 HBT) the operating point converged with `noopiter`, and 13 reference cycles took 663 s, which is 32 ms a step.
