@@ -29,7 +29,9 @@ vring ib_ring 0 1.0
 vvt ib_vt 0 1.0
 vfcp ib_fcp 0 1.0
 vmon ib_mon 0 1.0
-.option itl1=400
+* From the all-zero start the bias cell needs several hundred Newton steps. With fewer, ngspice falls back to
+* gmin and source stepping, which fail at some corners.
+.option itl1=1000
 
 * REFERENCE, 1.2 V square through 50 ohm with 100 ps edges, rising at 2 ns + k x 10 ns
 vref ref_src 0 pulse(0 {vddd} 2n 100p 100p 4.9n 10n)

@@ -58,10 +58,10 @@ C {lab_pin.sym} 760 200 0 0 {name=l35 lab=HOLD_N}
 C {lab_pin.sym} 800 230 0 1 {name=l36 lab=src_n}
 C {lab_pin.sym} 800 200 0 1 {name=l37 lab=VSS}
 T {same as N4} 820 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=R1 w=1e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=R1 w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 170 0 0 {name=l38 lab=src_p}
 C {lab_pin.sym} 1040 230 0 0 {name=l39 lab=src_n}
-T {R1 sets gm = 2/(R1 + 2/gm_pair), about 95 uS} 1080 240 0 0 0.2 0.2 {}
+T {R1 sets gm = 2/(R1 + 2/gm_pair), about 150 uS for the core loop gain} 1080 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=P1 model=sg13_hv_pmos w=16e-6 l=2e-6 ng=1 m=2 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l40 lab=fold_p}
 C {lab_pin.sym} -20 400 0 0 {name=l41 lab=pgate}

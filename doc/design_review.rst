@@ -67,3 +67,26 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - major
      - Time a 20 ns slice first, shorten the run with FLD_M = 16, set minutes on the loop bench, aim faults at short benches and hold CI within 200 core-minutes.
      - Slice timing (doc/loop_timing.md) and the CI wall time in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Slow corner, 3.0 GHz, FLD_M = 128: acquisition takes 2.0 us and the FLD 1.28 us more, so the 3 us timer expires with VTUNE near 1.3 V. At band 15 that is reported as a search failure, and in a middle band the step "toward the rail" has no direction because neither VT flag is high.
+     - major
+     - The timer is held while the FLD counts quiet cycles. On a timeout with neither VT flag high the step direction comes from LEAD. Failure is reported only when the step would leave bands 0 to 15. The rule is in the datasheet (Operation, Start-up and acquisition).
+     - Not built yet (acquisition logic and a cocotb case with FLD_M = 128 at slow).
+   * - S2
+     - Lock at -40 C and warm to 125 C with BAND fixed. A band DAC fed only by the PTAT current moves every band by up to 71 %, far beyond the about 7 % of tuning left after the search.
+     - major
+     - The ring is tuned by the split of its tail current between amplifier and latch pairs, a ratio of like currents, so the PTAT rise of the bias moves the frequency far less than a current-tuned ring (a 5 % rise of IB moves band 8 by 0.8 %). What remains (junction capacitance and transit time rising when hot, about -6 % at 125 C) is cancelled by making 30 % of each stage load rhigh, whose resistance falls with temperature, in parallel with rppd. Measured drift at VTUNE = VMID is at most 1.07 % (tt), 1.52 % (slow) and 1.31 % (fast) over bands 0, 8 and 15.
+     - ring_drift bench with the project row band_drift (at most 7 % at every corner).

@@ -63,24 +63,36 @@ module loop_ctrl #(
     logic       rst_n;
     logic       loading;
 
-    initial #1 start = 1'b1;
+    initial begin
+        #1 start = 1'b1;
+        #1999 released = 1'b1;
+    end
 
     assign rst_n   = !start || released;
     assign loading = start && !loaded;
 
-    // The reset synchroniser needs two edges after rst_n rises, so the first write is
-    // presented on edge 6 and sampled on edge 7. CHANNEL goes last because its write
-    // restarts the dividers and the FLD, and SYNC stays high from reset to that restart.
+    // Reset is released at 2 ns, before the first REF edge, so the synchroniser is through
+    // by edge 1 and the first write is sampled on edge 2. CHANNEL goes last because its
+    // write restarts the dividers and the FLD, and SYNC stays high from reset to that
+    // restart. The PW override is skipped at code 8, the reset value, to end SYNC at 55 ns.
+    logic pw_write;
+
+    assign pw_write = (pw_code != 8);
+
     always_ff @(posedge ref_d) begin
         if (edge_count != 4'd15) edge_count <= edge_count + 4'd1;
         we <= 1'b0;
         case (edge_count)
-            4'd2:  released <= 1'b1;
-            4'd5:  begin addr <= 5'h06; wdata <= 8'(fld_m_code);              we <= 1'b1; end
-            4'd6:  begin addr <= 5'h02; wdata <= 8'h80 | 8'(band_code & 15); we <= 1'b1; end
-            4'd7:  begin addr <= 5'h03; wdata <= 8'h80 | 8'(pw_code & 15);   we <= 1'b1; end
-            4'd8:  begin addr <= 5'h01; wdata <= 8'(channel_code);            we <= 1'b1; end
-            4'd10: loaded <= 1'b1;
+            4'd1: begin addr <= 5'h06; wdata <= 8'(fld_m_code);              we <= 1'b1; end
+            4'd2: begin addr <= 5'h02; wdata <= 8'h80 | 8'(band_code & 15); we <= 1'b1; end
+            4'd3: begin
+                if (pw_write) begin addr <= 5'h03; wdata <= 8'h80 | 8'(pw_code & 15); end
+                else          begin addr <= 5'h01; wdata <= 8'(channel_code);          end
+                we <= 1'b1;
+            end
+            4'd4: if (pw_write) begin addr <= 5'h01; wdata <= 8'(channel_code); we <= 1'b1; end
+            4'd5: if (!pw_write) loaded <= 1'b1;
+            4'd6: loaded <= 1'b1;
             default: ;
         endcase
     end

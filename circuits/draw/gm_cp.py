@@ -19,7 +19,7 @@ sheet.mos('N2', 'hv_nmos', 'src_p', 'IB', S, S, '4e-6', '2e-6', m=2, note='tail 
 sheet.mos('N3', 'hv_nmos', 'src_n', 'IB', S, S, '4e-6', '2e-6', m=2, note='tail 20 uA')
 sheet.mos('N4', 'hv_nmos', 'fold_p', 'HOLD_P', 'src_p', S, '10e-6', '0.5e-6', note='small pair: 13 fF on each hold node')
 sheet.mos('N5', 'hv_nmos', 'fold_n', 'HOLD_N', 'src_n', S, '10e-6', '0.5e-6', note='same as N4')
-sheet.res('R1', 'src_p', 'src_n', '1e-6', '40e-6', note='R1 sets gm = 2/(R1 + 2/gm_pair), about 95 uS')
+sheet.res('R1', 'src_p', 'src_n', '1e-6', '10e-6', note='R1 sets gm = 2/(R1 + 2/gm_pair), about 150 uS for the core loop gain')
 sheet.newrow()
 
 # FOLDED CASCODE

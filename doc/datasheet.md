@@ -145,6 +145,16 @@ In the cosimulation check (benches/cosim/check.spice) with FLD_M = 16, the hando
 
 In normal mode the core loop is always active and the FLD decides whether the frequency loop acts with it. FLL-only mode turns the sampler's pulse off and runs the frequency loop alone without the dead zone. Power-down turns off the bias cell and with it every block that draws a bias current, and the registers keep their contents. A channel change is a write to CHANNEL in normal mode.
 
+### Start-up and acquisition (not built yet)
+
+The sequencer, band search and acquisition come with the rest of pll_ctrl. They must follow these rules, which include the fixes of the plan's reviews.
+
+- Each band-search decision starts with SYNC, so LEAD gives the sign of the frequency error from the first cycle. Four successive-approximation decisions on the majority of LEAD over 64 cycles are followed by a comparison of the final band with its neighbour, which keeps the band that takes longer to reach WIDE. Bands 0 and 15 are tested too.
+- Acquisition runs with FLL_EN high until the FLD hands off. If VT_HIGH or VT_LOW holds for 32 cycles, BAND steps by one toward that rail and acquisition restarts.
+- The 3 µs acquisition timer is held while the FLD is counting quiet cycles, so a large FLD_M (up to 255) never turns a good acquisition into a timeout. On a timeout with neither VT flag high, the step direction is taken from LEAD.
+- A search failure is reported only when the step would leave bands 0 to 15. The status then shows it and the loop holds FLL-only mode.
+- Loss of lock counts K cycles with WIDE within any 2K cycles, so a core loop locked on the wrong harmonic is caught. It restores FLL_EN, sets a sticky flag and counts the event in LOL_COUNT.
+
 ## Oscillator
 
 The ring has four interpolating CML stages. Each stage holds an amplifier pair and a latch pair on a shared load, and the frequency rises as current moves from the latch tail to the amplifier tail. vco_tune sets both tails. A 4-bit band DAC adds amplifier current and removes latch current with each step, and a degenerated pair steers a further share with VTUNE. The pair is fully steered below about 0.75 V and above about 1.95 V, so the tuning current is clamped and the frequency is monotonic for any VTUNE from 0 V to VDDA.
