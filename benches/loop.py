@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,9 +25,13 @@ F_REF = 100e6
 T_REF = 1 / F_REF
 F_TARGET = 3.0e9
 LOCKED_CYCLES = 20
-SETTLING_CYCLES = 60
+SETTLING_CYCLES = 80
 TRANSISTOR_CYCLES = 10
 N_DIVIDE = 15
+
+# max time step, 50 a cycle of the fastest transistor waveform in each run
+RING_STEP = 1 / F_TARGET / 50
+DIVIDED_STEP = 2 / F_TARGET / 50
 
 CORNER_LIBS = {
     "tt": ("mos_tt", "hbt_typ", "res_typ", "cap_typ"),
@@ -142,7 +147,7 @@ def static_bus(text, band, vddd_name="vddd"):
 
 
 def loop_deck(run_dir, name, corner, stand_ins, cycles, vtune, band, ring_curve, allow_missing,
-              controller=True, probes=""):
+              controller=True, probes="", step=RING_STEP):
     transistor = [cell for cell in CELLS if cell not in stand_ins]
     cells, found, missing = cell_text(transistor, allow_missing)
     stand_ins = sorted(set(stand_ins) | set(missing))
@@ -152,6 +157,7 @@ def loop_deck(run_dir, name, corner, stand_ins, cycles, vtune, band, ring_curve,
     bench = re.sub(r"^\.param ref_cycles=\S+", f".param ref_cycles={cycles:g}", bench, flags=re.M)
     bench = re.sub(r"^\.param vtune_start=\S+", f".param vtune_start={vtune:.4f}", bench, flags=re.M)
     bench = bench.replace("wrdata loop_run.txt", f"wrdata {name}_run.txt")
+    bench = re.sub(r"^\.tran \S+ (\S+) 0 \S+", rf".tran {step:.3g} \1 0 {step:.3g}", bench, flags=re.M)
     if probes:
         bench = re.sub(rf"^(wrdata {name}_run.txt .*)$", rf"\1 {probes}", bench, flags=re.M)
     if not controller:
@@ -201,13 +207,13 @@ xdiv vdda 0 tap_p tap_n half_p half_n ib_div div2
 * sampler and prescaler inputs
 chp half_p 0 50f
 chn half_n 0 50f
-.option method=trap rshunt=1e12
+.option method=trap klu rshunt=1e12
 .tran 6.6p {len(FIT_VTUNE) * FIT_WINDOW:.4g} 0 6.6p
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata fit_run.txt v(ph0_p,ph0_n) i(vsense_a) i(vsense_l)
+wrdata fit_run.txt v(ph0_p,ph0_n) i(vsense_a) i(vsense_l) v(vmid)
 .endc
 """
     deck = run_dir / "fit.spice"
@@ -257,7 +263,7 @@ def build_cosim(run_dir):
 
 # The operating point of the whole deck sometimes ends in NaN in the bias core and
 # converges again after a small change of the solver's path, so it is retried.
-OPERATING_POINT_RETRIES = ["noopiter", "", "gmin=1e-15", "gmin=1e-13"]
+OPERATING_POINT_RETRIES = ["itl1=400", "noopiter", "", "gmin=1e-13"]
 
 
 def run_spice(run_dir, deck):
@@ -314,7 +320,7 @@ def ring_fit(run):
     if np.any(np.diff(frequency) <= 0):
         raise LoopError(f"the ring does not rise with VTUNE: {np.round(frequency / 1e9, 3)} GHz")
     curve = np.polyfit(share, frequency / 1e9, 2)[::-1]
-    return curve, frequency
+    return curve, frequency, run["v(vmid)"][t > FIT_WINDOW / 2].mean()
 
 
 def settling_figures(run, vddd):
@@ -347,6 +353,7 @@ def settling_figures(run, vddd):
         "settled_f_ghz": measure.frequency(edges) / 1e9,
         "settled_spur_dbc": measure.spur_dbc(edges, F_REF),
         "settled_vtune_v": vtune[locked].mean(),
+        "settled_vmid_v": run["v(xpll.xcore.vmid)"][locked].mean(),
     }
 
 
@@ -384,6 +391,8 @@ def transistor_figures(run, vdd, vddd):
         "divider_count": float(counts[-1]),
         "correction_agree_pct": 100 * float(np.mean(agree)),
         "transistor_f_ghz": measure.frequency(edges) / 1e9,
+        "transistor_vtune_v": vtune[(t >= window[0]) & (t <= window[1])].mean(),
+        "transistor_vmid_v": run["v(xpll.xcore.vmid)"][(t >= window[0]) & (t <= window[1])].mean(),
     }
 
 
@@ -395,11 +404,12 @@ def fit_ring(run_dir, corner, allow_missing):
     for _ in range(5):
         deck = fit_deck(run_dir, corner, band, allow_missing)
         run_spice(run_dir, deck)
-        curve, frequency = ring_fit(read_run(run_dir / "fit_run.txt"))
+        curve, frequency, vmid = ring_fit(read_run(run_dir / "fit_run.txt"))
         tried[band] = frequency
         print(f"ring fit band {band}: {np.round(frequency / 1e9, 4)} GHz at VTUNE {FIT_VTUNE}", file=sys.stderr)
         if frequency[0] <= F_TARGET <= frequency[-1]:
             vtune = float(np.interp(F_TARGET, frequency, FIT_VTUNE))
+            print(f"fit_vmid_v = {vmid:.4g} (ring fit)", file=sys.stderr)
             return band, curve, vtune
 
         # next band from the measured spacing of the bands, 3 % a band until two are known
@@ -416,26 +426,61 @@ def fit_ring(run_dir, corner, allow_missing):
     raise LoopError("no band reaches 3.0 GHz inside the VTUNE window")
 
 
+def settling_run(run_dir, corner, vddd, band, curve, vtune, allow_missing):
+    deck, _, stand_ins = loop_deck(run_dir, "settling", corner, SETTLING_STAND_INS, SETTLING_CYCLES, vtune,
+                                   band, curve, allow_missing, probes="v(xpll.xcore.vmid)", step=DIVIDED_STEP)
+    print(f"settling run: behavioural {' '.join(stand_ins)}; {'%d MOS, %d HBT' % device_counts(deck)}",
+          file=sys.stderr)
+    run_spice(run_dir, deck)
+    return settling_figures(read_run(run_dir / "settling_run.txt"), vddd)
+
+
+def transistor_run(run_dir, corner, vdd, vddd, band, vtune, allow_missing):
+    """Every cell on transistors, and the prescaler behavioural if that deck does not run."""
+    probes = ("v(xpll.xcore.half_p,xpll.xcore.half_n) v(xpll.xcore.fb) v(xpll.xcore.hold_p,xpll.xcore.hold_n)"
+              " v(xpll.xcore.vmid)")
+    for stand_ins in [[], ["prescaler"]]:
+        deck, _, used = loop_deck(run_dir, "transistor", corner, stand_ins, TRANSISTOR_CYCLES, vtune, band, None,
+                                  allow_missing, controller=False, probes=probes)
+        print(f"transistor run: behavioural {' '.join(used) or 'none'}; {'%d MOS, %d HBT' % device_counts(deck)}",
+              file=sys.stderr)
+        try:
+            run_spice(run_dir, deck)
+            figures = transistor_figures(read_run(run_dir / "transistor_run.txt"), vdd, vddd)
+        except LoopError as error:
+            print(f"transistor run: {error}", file=sys.stderr)
+            continue
+        figures["transistor_behavioural_cells"] = float(len(used))
+        return figures
+    raise LoopError("the transistor run failed with and without the prescaler stand-in")
+
+
 def two_run_form(run_dir, corner, vdd, vddd, options):
     band, curve, vtune = fit_ring(run_dir, corner, options.allow_missing)
     print(f"band {band}, VTUNE for 3.0 GHz {vtune:.3f} V, f(x) = {curve} GHz", file=sys.stderr)
 
-    deck, _, stand_ins = loop_deck(run_dir, "settling", corner, SETTLING_STAND_INS, SETTLING_CYCLES,
-                                   vtune + options.vtune_offset, band, curve, options.allow_missing)
-    print(f"settling run: behavioural {' '.join(stand_ins)}; {'%d MOS, %d HBT' % device_counts(deck)}",
-          file=sys.stderr)
-    run_spice(run_dir, deck)
-    settled = settling_figures(read_run(run_dir / "settling_run.txt"), vddd)
+    # The transistor run starts from the fit's VTUNE, so it runs beside the settling run.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, run_dir, corner, vddd, band, curve, vtune + options.vtune_offset,
+                               options.allow_missing)
+        locked = pool.submit(transistor_run, run_dir, corner, vdd, vddd, band, vtune, options.allow_missing)
+        results, errors = {}, []
+        for name, future in [("transistor", locked), ("settling", settling)]:
+            try:
+                figures = future.result()
+            except LoopError as error:
+                errors.append(f"{name} run: {error}")
+                continue
+            for figure in figures:
+                print(f"{figure}: {name} run", file=sys.stderr)
+            results.update(figures)
 
-    probes = "v(xpll.xcore.half_p,xpll.xcore.half_n) v(xpll.xcore.fb) v(xpll.xcore.hold_p,xpll.xcore.hold_n)"
-    deck, _, stand_ins = loop_deck(run_dir, "transistor", corner, [], TRANSISTOR_CYCLES,
-                                   settled["settled_vtune_v"], band, None, options.allow_missing,
-                                   controller=False, probes=probes)
-    print(f"transistor run: behavioural {' '.join(stand_ins) or 'none'}; {'%d MOS, %d HBT' % device_counts(deck)}",
-          file=sys.stderr)
-    run_spice(run_dir, deck)
-    locked = transistor_figures(read_run(run_dir / "transistor_run.txt"), vdd, vddd)
-    return {**settled, **locked}
+    # figures of a run that passed are printed even when the other failed
+    if errors:
+        for name, value in results.items():
+            print(f"{name} = {value:.4g}")
+        raise LoopError("; ".join(errors))
+    return results
 
 
 def single_form(run_dir, corner, vdd, vddd, options):

@@ -87,10 +87,10 @@ spre vtune vpre vpctl 0 sw_preset
 .model sw_preset sw(vt=0.5 vh=0 ron=10 roff=1e13)
 
 * RUN
-* The run is set by its count of reference cycles, and steps at 50 a cycle of the ring.
+* The run is set by its count of reference cycles. The step limit is rewritten per run.
 .param ref_cycles=90
 * Every node gets a 1e12 ohm shunt because the operating point of the whole deck is fragile.
-.option method=trap rshunt=1e12
+.option method=trap klu rshunt=1e12
 .tran 6.6p {ref_cycles*10n} 0 6.6p
 .control
 set wr_singlescale

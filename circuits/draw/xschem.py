@@ -19,8 +19,12 @@ LAYOUTS = {
     'grid5': dict(ports=(-600, -800, 30), grid=(5, 400, 250), note=(-60, -90)),
     'placed': dict(ports=(-1200, -1000, 20), note=(30, 40),
                    mos_keys=('name', 'model', 'spiceprefix', 'w', 'l', 'ng', 'm')),
+    'grid6wide': dict(ports=(-200, -400, 20), grid=(6, 320, 240), origin=(200, 200), note=(-60, 45),
+                      numbering='separate', pmos_pins='SGDB', wire_props='name={name} m=1 value={value}',
+                      mos_keys=('name', 'model', 'spiceprefix', 'w', 'l', 'ng', 'm')),
 }
-DEFAULTS = dict(grid=(1, 0, 0), label='l', first=1, centre_flip=0, pmos_pins='DGSB',
+DEFAULTS = dict(grid=(1, 0, 0), origin=(0, 0), label='l', first=1, numbering='shared', centre_flip=0,
+                pmos_pins='DGSB', wire_props='name={name} value={value}',
                 mos_keys=('name', 'model', 'w', 'l', 'ng', 'm', 'spiceprefix'))
 
 
@@ -61,19 +65,24 @@ class Sheet:
         settings = dict(DEFAULTS, **LAYOUTS[layout])
         self.port_x, self.port_y, self.port_step = settings['ports']
         self.columns, self.pitch_x, self.pitch_y = settings['grid']
+        self.origin_x, self.origin_y = settings['origin']
         self.note_x, self.note_y = settings['note']
         self.label_prefix = settings['label']
-        self.count = settings['first'] - 1
+        self.first = settings['first']
+        self.separate = settings['numbering'] == 'separate'
+        self.counts = {}
         self.centre_flip = settings['centre_flip']
         self.pmos_pins = settings['pmos_pins']
         self.mos_keys = settings['mos_keys']
+        self.wire_props = settings['wire_props']
         self.port_count = 0
         self.column = 0
         self.row = 0
 
     # PLACEMENT
     def place(self):
-        x, y = self.column * self.pitch_x, self.row * self.pitch_y
+        x = self.origin_x + self.column * self.pitch_x
+        y = self.origin_y + self.row * self.pitch_y
         self.column += 1
         if self.column == self.columns:
             self.column, self.row = 0, self.row + 1
@@ -84,8 +93,9 @@ class Sheet:
             self.column, self.row = 0, self.row + 1
 
     def next_name(self, prefix):
-        self.count += 1
-        return f'{prefix}{self.count}'
+        key = prefix if self.separate else None
+        self.counts[key] = self.counts.get(key, self.first - 1) + 1
+        return f'{prefix}{self.counts[key]}'
 
     # ELEMENTS
     def ports(self, *ports):
@@ -135,7 +145,8 @@ class Sheet:
                   dict(c0=top, c1=bottom), note, at)
 
     def wire(self, name, net, value, at=None):
-        self.inst('capa.sym', f'name={name} value={value}', dict(p=net, m='VSS'), 'wire estimate', at)
+        self.inst('capa.sym', self.wire_props.format(name=name, value=value), dict(p=net, m='VSS'),
+                  'wire estimate', at)
 
     def cell(self, kind, name, nets, note=None):
         self.inst(f'sg13g2_stdcells/sg13g2_{kind}.sym', f'name={name} VDD=VDDD VSS=VSS prefix=sg13g2_',

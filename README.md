@@ -1,0 +1,49 @@
+# scout-phase
+
+scout-phase is a receive-clock PLL IP for eight-lane serial receivers on IHP SG13G2. A four-stage HBT CML ring gives eight phases at 45° from 1.6 to 3.0 GHz in channels of 200 MHz, one phase pair for each lane. It is a sub-sampling PLL with a frequency-locked helper loop: a 100 MHz reference samples the ring's divide-by-2 output, so the core loop locks where f/2 = k·100 MHz (k = 8 to 15). A divider loop with a dead-zone PFD brings the ring near the channel, and a hysteretic frequency-lock detector (FLD) in the logic hands the loop from the divider loop to the sampler once the error has stayed inside a window for M reference cycles. The analog part runs from 2.5 V and the logic from 1.2 V, both ±5 %, over −40 to 125 °C.
+
+The circuits are xschem leaf cells on the kit's devices (circuits/), with hand-written SPICE above them (spice/). The logic is SystemVerilog (rtl/), and the measurements and the loop model are Python (model/). The datasheet is doc/datasheet.md.
+
+## Block diagram
+
+```
+REF ─► ref_buffer ─┬─REF_A─► sspd ◄── div2 ◄── ring_core tap ─────► PH0..PH7 (8 × 40 fF)
+ (1.2 V)           │        │ hold            ▲     ▲
+                   ├─REF_A─►pulser─► gm_cp ───┼─────┼──► VTUNE ── loop_filter
+                   │                          │  vco_tune ◄─ VTUNE, BAND, VT_HOLD
+                   ├─REF_D─► pfd ─► fll_cp ───┘  vtune_monitor ◄─ VTUNE ─► VT_HIGH, VT_LOW ─┐
+                   │         ▲  └─► window_comp ─► WIDE, LEAD ─────────────────────────────┤
+                   │   swallow_counter ◄── prescaler ◄── div2        (SYNC restarts both)   │
+                   └─REF_D─► pll_ctrl (SystemVerilog, clk = REF_D) ◄─────────────────────────┘
+                             ─► BAND, PW, WIN, P, S, SYNC, FLL_EN, SS_EN, DZ_EN, VT_HOLD, PD
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with XSPICE and its Icarus co-simulation library, xschem, Icarus Verilog, Yosys and Python 3.11. It also needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending).
+
+On a fresh machine these two commands do all the set-up (Python packages from requirements.txt, netlists from the schematics):
+
+| command | what it does |
+|---|---|
+| `make lock` | the main job: the closed loop at k = 15 on the typical corner (`signoff sim signoff/pll.toml loop --corner tt`) and its plot, doc/lock_transient.png |
+| `make test` | the tests: pytest over tests/ (measurement code, loop model, bench reports, schematic writers, cocotb cases of the FLD and registers) |
+
+`.ci/run` runs `make test` and then `signoff run signoff/pll.toml` whole, and prints signoff/pending. Other targets: `make netlists`, `make rtl` (Yosys and Icarus read the logic), `make cosim` (the co-simulation image of pll_ctrl), `make cosim-check`, `make schematics` (rewrite every schematic from circuits/draw/), `make signoff`.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| circuits/ | xschem leaf cells, one block a file, and circuits/draw/, the scripts that write them |
+| spice/ | pll_analog.spice and pll_top.spice above the leaves, and the behavioural stand-ins of the settling run |
+| benches/ | one plain ngspice deck for each block, the sign-off benches (ring, ring_drift, spacing, loop) and the co-simulation wrapper |
+| rtl/ | pll_ctrl and its FLD |
+| model/ | measurements (drift, spur, frequency, band overlap, phase spacing), bench reports and the phase-domain loop |
+| tests/ | pytest and cocotb cases, with tests/cases/ for inputs the project writes |
+| signoff/ | pll.toml, the locked limits and the pending list |
+| doc/ | datasheet, design review table, loop timing, design failure notes (doc/failures/) and plots |
