@@ -59,6 +59,7 @@ cclko clko 0 15f
 vhi hi 0 {vdd}
 vlo lo 0 0
 xsspd vdda 0 div_p div_n ref_a hold_p hold_n sspd
+* pulser at PW 8, enabled
 xpulser vdda 0 ref_a lo lo lo hi hi ib_pul vmid pulse pulser
 xgm vdda 0 hold_p hold_n pulse ib_gm out gm_cp
 * OUT held at VTUNE, the filter being stiff against one charge packet

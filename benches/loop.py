@@ -147,7 +147,7 @@ def static_bus(text, band, vddd_name="vddd"):
 
 
 def loop_deck(run_dir, name, corner, stand_ins, cycles, vtune, band, ring_curve, allow_missing,
-              controller=True, probes="", step=RING_STEP):
+              controller=True, probes="", step=RING_STEP, klu=True):
     transistor = [cell for cell in CELLS if cell not in stand_ins]
     cells, found, missing = cell_text(transistor, allow_missing)
     stand_ins = sorted(set(stand_ins) | set(missing))
@@ -170,8 +170,11 @@ def loop_deck(run_dir, name, corner, stand_ins, cycles, vtune, band, ring_curve,
         parts.append(behavioural_text(stand_ins, corner, ring_curve))
     parts += [(ROOT / "spice/pll_analog.spice").read_text(), (ROOT / "spice/pll_top.spice").read_text(),
               bench, ".end"]
+    text = "\n".join(parts) + "\n"
+    if not klu:
+        text = re.sub(r"^(\.option\b.*?) klu\b", r"\1", text, flags=re.M | re.I)
     deck = run_dir / f"{name}.spice"
-    deck.write_text("\n".join(parts) + "\n")
+    deck.write_text(text)
     return deck, found, stand_ins
 
 
@@ -437,11 +440,13 @@ def settling_run(run_dir, corner, vddd, band, curve, vtune, allow_missing):
 
 def transistor_run(run_dir, corner, vdd, vddd, band, vtune, allow_missing):
     """Every cell on transistors, and the prescaler behavioural if that deck does not run."""
+    # The operating point of this deck ends in NaN with KLU under every retry, and converges
+    # with the default sparse solver, so KLU is taken out of it.
     probes = ("v(xpll.xcore.half_p,xpll.xcore.half_n) v(xpll.xcore.fb) v(xpll.xcore.hold_p,xpll.xcore.hold_n)"
               " v(xpll.xcore.vmid)")
     for stand_ins in [[], ["prescaler"]]:
         deck, _, used = loop_deck(run_dir, "transistor", corner, stand_ins, TRANSISTOR_CYCLES, vtune, band, None,
-                                  allow_missing, controller=False, probes=probes)
+                                  allow_missing, controller=False, probes=probes, klu=False)
         print(f"transistor run: behavioural {' '.join(used) or 'none'}; {'%d MOS, %d HBT' % device_counts(deck)}",
               file=sys.stderr)
         try:
@@ -486,7 +491,8 @@ def two_run_form(run_dir, corner, vdd, vddd, options):
 def single_form(run_dir, corner, vdd, vddd, options):
     band, curve, vtune = fit_ring(run_dir, corner, options.allow_missing)
     deck, _, stand_ins = loop_deck(run_dir, "loop", corner, options.stand_ins, options.cycles,
-                                   vtune + options.vtune_offset, band, curve, options.allow_missing)
+                                   vtune + options.vtune_offset, band, curve, options.allow_missing,
+                                   probes="v(xpll.xcore.vmid)")
     print(f"whole run: behavioural {' '.join(stand_ins) or 'none'}; {'%d MOS, %d HBT' % device_counts(deck)}",
           file=sys.stderr)
     wall = run_spice(run_dir, deck)

@@ -15,16 +15,26 @@ The MOS counts include the 108 transistors of the 27 sg13g2_buf_1 around the d_c
 
 The whole loop takes about 150 time points a nanosecond. A run of 1.1 us is then about 165,000 steps, which at 48 ms a step projects to about 130 minutes a corner. That is far over the 30 minutes a corner that the single run may take, so the loop bench uses the two-run form at every corner.
 
-| run of the two-run form | length | projected wall time | measured at tt |
-|---|---|---|---|
-| ring fit (bias, vco_tune, ring_core, div2 on transistors) | 40 ns a band tried | about 45 s a band | 43 s, one band |
-| settling run | 60 reference cycles | about 38 min | 37 min with two failed operating points, 112,080 time points |
-| transistor run, started in lock | 10 reference cycles | about 12 min | 11 min for 13 cycles with the prescaler behavioural, 20,969 time points |
+## Two-run form
 
-The loop bench is allowed 40 minutes a corner, and the settling run alone takes nearly all of it, so the two runs together do not fit. The transistor run does not depend on the settling run except for its VTUNE preset, and it could run beside it on a second core.
+The ring fit runs first. The settling run and the transistor run then start together on two cores, because the transistor run takes its VTUNE preset from the fit and not from the settling run. The wall time of a corner is the fit plus the longer of the other two.
 
-The settling run spends its first 105 ns with SYNC held by the loop wrapper, and the FLD needs 16 quiet cycles after that, so the handoff cannot come before about 270 ns. Most of its cost is the MOS count, because the behavioural ring and dividers cost little per step. The level shifters (140 MOS) and the bridge buffers (108 MOS) are over a third of it.
+| run | cells on transistors | length | step limit | solver | measured at tt |
+|---|---|---|---|---|---|
+| ring fit | bias, vco_tune, ring_core, div2 | 40 ns, one band | 6.6 ps (50 a ring cycle) | KLU | 26 s |
+| settling run | all but ring_core, div2, prescaler, swallow_counter (687 MOS, 4 HBT) | 80 reference cycles | 13.3 ps (50 a divide-by-2 cycle) | KLU | SETTLING_WALL |
+| transistor run | all (889 MOS, 196 HBT) | 10 reference cycles | 6.7 ps | sparse | 475 s, operating point on the second try |
+
+The settling run releases SYNC at 55 ns, and the FLD needs 16 quiet cycles after that, so the handoff cannot come before about 220 ns. The last 20 of its 80 cycles are the lock window. Most of its cost is the MOS count, because the behavioural ring and dividers cost little per step. The level shifters (140 MOS) and the bridge buffers (108 MOS) are over a third of it.
+
+The transistor run uses the default sparse solver because its operating point fails with KLU (see the failure note on KLU). Each failed operating point attempt costs about 15 s on this deck.
 
 ## Transistor run
 
-With every cell on transistors the run at tt stopped before its first time step, because the operating point ended in NaN with every retry. A start from zero with `uic` and a 2 ns supply ramp did not serve either. The bias core did not start for 25 ns, VTUNE drained from its preset to 0.14 V, and at 31 ns the time step collapsed on a prescaler HBT with the same NaN. With the prescaler behavioural (863 MOS, 164 HBT) the operating point converged with `noopiter`, and 13 reference cycles took 663 s, which is 32 ms a step.
+With every cell on transistors, including the prescaler, the run at tt converges with `noopiter` and runs its 10 cycles in 475 s, about 32 ms a step. FB holds exactly 15 divide-by-2 cycles in every period, and every sampler pulse moves VTUNE the way the held difference says.
+
+The run starts near lock, not in it. At the fit's VTUNE of 1.391 V the ring runs at 3.026 GHz, 0.9 % above the channel, so the divide-by-2 phase slips about 80 ps a reference cycle and the held difference beats between -0.29 and +0.30 V. Its spur_dbc is therefore a figure of this beat and not of lock. power_mw does not depend on it.
+
+## Ring fit offset
+
+The offset lies in the ring fit and not in the loop deck. VMID is 1.302 V in both decks. The fit deck alone, held at a constant VTUNE of 1.391 V, runs at 3.019 GHz from 2 to 6 ns and is still rising at 24 ns (3.022 GHz). The fit steps VTUNE upward every 8 ns and measures the second half of each step, so it reads the ring about 0.025 GHz low, which is 50 mV of VTUNE at band 6. A fit with longer windows, or one more point held at the found VTUNE, should remove most of it. The slow rise itself, with a time constant of some tens of nanoseconds, was not traced to its node.
