@@ -90,3 +90,8 @@ Second review
      - major
      - The ring is tuned by the split of its tail current between amplifier and latch pairs, a ratio of like currents, so the PTAT rise of the bias moves the frequency far less than a current-tuned ring (a 5 % rise of IB moves band 8 by 0.8 %). What remains (junction capacitance and transit time rising when hot, about -6 % at 125 C) is cancelled by making 30 % of each stage load rhigh, whose resistance falls with temperature, in parallel with rppd. Measured drift at VTUNE = VMID is at most 1.07 % (tt), 1.52 % (slow) and 1.31 % (fast) over bands 0, 8 and 15.
      - ring_drift bench with the project row band_drift (at most 7 % at every corner).
+   * - S3
+     - The sampler slope S was taken as I/C and so proportional to absolute temperature, with nothing to cancel it, so S.gm.tau_pul would move from 0.78 to 1.33 of its 27 C value and the worst loop gain would leave 0.57 to 1.70.
+     - major
+     - Built as suggested first (pulse width falling as 1/T), then measured on the real chain: the slope is set by the sampler's tracking bandwidth and stays at 0.44 to 0.51 V/rad from -40 to 125 C, so the 1/T pulse made the spread worse (0.52 to 1.30 over temperature at tt). The pulser's threshold is now a copy of IB through an rppd resistor, so the width tracks R.C, and beta_cp.Kvco spans 0.70 to 1.03 over temperature at tt. Over the corners it spans 0.60 to 1.74, set mostly by Kvco/f of the band that holds 3.0 GHz.
+     - core_gain bench (beta_cp over corners and temperature); bandwidth row at every corner and channel, not built yet (model bench).

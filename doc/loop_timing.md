@@ -22,10 +22,12 @@ The ring fit runs first. The settling run and the transistor run then start toge
 | run | cells on transistors | length | step limit | solver | measured at tt |
 |---|---|---|---|---|---|
 | ring fit | bias, vco_tune, ring_core, div2 | 40 ns, one band | 6.6 ps (50 a ring cycle) | KLU | 26 s |
-| settling run | all but ring_core, div2, prescaler, swallow_counter (687 MOS, 4 HBT) | 80 reference cycles | 13.3 ps (50 a divide-by-2 cycle) | KLU | SETTLING_WALL |
+| settling run | all but ring_core, div2, prescaler, swallow_counter (687 MOS, 4 HBT) | 80 reference cycles | 13.3 ps (50 a divide-by-2 cycle) | KLU | 2086 s, 105,043 time points |
 | transistor run | all (889 MOS, 196 HBT) | 10 reference cycles | 6.7 ps | sparse | 475 s, operating point on the second try |
 
-The settling run releases SYNC at 55 ns, and the FLD needs 16 quiet cycles after that, so the handoff cannot come before about 220 ns. The last 20 of its 80 cycles are the lock window. Most of its cost is the MOS count, because the behavioural ring and dividers cost little per step. The level shifters (140 MOS) and the bridge buffers (108 MOS) are over a third of it.
+The whole bench took 35 minutes of wall time at tt, with the settling run setting the pace. At 26 s a reference cycle it is about 30 % cheaper a cycle than with the 6.6 ps step limit.
+
+The settling run releases SYNC at 55 ns, and the FLD needs 16 quiet cycles after that, so the handoff cannot come before about 215 ns. At tt it came at 215.5 ns and the PH0 delay after each REF edge settled to within 1 ps by about 550 ns. The last 20 of its 80 cycles are the lock window. Most of its cost is the MOS count, because the behavioural ring and dividers cost little per step. The level shifters (140 MOS) and the bridge buffers (108 MOS) are over a third of it.
 
 The transistor run uses the default sparse solver because its operating point fails with KLU (see the failure note on KLU). Each failed operating point attempt costs about 15 s on this deck.
 
@@ -37,4 +39,4 @@ The run starts near lock, not in it. At the fit's VTUNE of 1.391 V the ring runs
 
 ## Ring fit offset
 
-The offset lies in the ring fit and not in the loop deck. VMID is 1.302 V in both decks. The fit deck alone, held at a constant VTUNE of 1.391 V, runs at 3.019 GHz from 2 to 6 ns and is still rising at 24 ns (3.022 GHz). The fit steps VTUNE upward every 8 ns and measures the second half of each step, so it reads the ring about 0.025 GHz low, which is 50 mV of VTUNE at band 6. A fit with longer windows, or one more point held at the found VTUNE, should remove most of it. The slow rise itself, with a time constant of some tens of nanoseconds, was not traced to its node.
+At the same VTUNE the ring in the transistor run is 0.9 % faster than the fit says. The offset lies in the ring fit and not in the loop deck. VMID is 1.302 V in both decks. The fit deck alone, held at a constant VTUNE of 1.391 V, runs at 3.019 GHz from 2 to 6 ns and is still rising at 24 ns (3.022 GHz). The fit steps VTUNE upward every 8 ns and measures the second half of each step, so it reads the ring about 0.025 GHz low, which is 50 mV of VTUNE at band 6. A fit with longer windows, or one more point held at the found VTUNE, should remove most of it. The slow rise itself, with a time constant of some tens of nanoseconds, was not traced to its node.
