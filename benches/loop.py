@@ -354,7 +354,7 @@ def settling_figures(run, vddd):
         "handoff_ns": handoff * 1e9,
         "vtune_step_mv": (vtune[after].mean() - vtune[before].mean()) * 1e3,
         "settled_f_ghz": measure.frequency(edges) / 1e9,
-        "settled_spur_dbc": measure.spur_dbc(edges, F_REF),
+        "spur_dbc": measure.spur_dbc(edges, F_REF),
         "settled_vtune_v": vtune[locked].mean(),
         "settled_vmid_v": run["v(xpll.xcore.vmid)"][locked].mean(),
     }
@@ -388,8 +388,10 @@ def transistor_figures(run, vdd, vddd):
 
     window = (reference[2], reference[-1])
     edges = output[(output >= window[0]) & (output <= window[1])]
+    # The ring fit reads the ring a little slow, so this run starts near lock rather than in it, and its
+    # sidebands are those of a ring still pulling in: the reference spur is taken from the settled run.
     return {
-        "spur_dbc": measure.spur_dbc(edges, F_REF),
+        "transistor_spur_dbc": measure.spur_dbc(edges, F_REF),
         "power_mw": measure.power_mw(t, [(vdd, -run["i(vdda)"]), (vddd, -run["i(vddd)"])], *window),
         "divider_count": float(counts[-1]),
         "correction_agree_pct": 100 * float(np.mean(agree)),
@@ -504,7 +506,7 @@ def single_form(run_dir, corner, vdd, vddd, options):
     window = (run["time"] > run["time"][-1] - LOCKED_CYCLES * T_REF)
     power = measure.power_mw(run["time"], [(vdd, -run["i(vdda)"]), (vddd, -run["i(vddd)"])],
                              run["time"][window][0], run["time"][-1])
-    return {**settled, "spur_dbc": settled["settled_spur_dbc"], "power_mw": power}
+    return {**settled, "power_mw": power}
 
 
 def main():

@@ -35,7 +35,7 @@ The transistor run uses the default sparse solver because its operating point fa
 
 With every cell on transistors, including the prescaler, the run at tt converges with `noopiter` and runs its 10 cycles in 475 s, about 32 ms a step. FB holds exactly 15 divide-by-2 cycles in every period, and every sampler pulse moves VTUNE the way the held difference says.
 
-The run starts near lock, not in it. At the fit's VTUNE of 1.391 V the ring runs at 3.026 GHz, 0.9 % above the channel, so the divide-by-2 phase slips about 80 ps a reference cycle and the held difference beats between -0.29 and +0.30 V. Its spur_dbc is therefore a figure of this beat and not of lock. power_mw does not depend on it.
+The run starts near lock, not in it. At the fit's VTUNE of 1.391 V the ring runs at 3.026 GHz, 0.9 % above the channel, so the divide-by-2 phase slips about 80 ps a reference cycle and the held difference beats between -0.29 and +0.30 V. Its sidebands are therefore those of this beat and not of lock, so the bench prints them as transistor_spur_dbc, a figure with no limit. The reference spur (spur_dbc) comes from the last 20 cycles of the settling run, where the loop is locked and the pumps, sampler and filter that make the spur are on transistors, and the ring is the behavioural one fitted at the corner. power_mw does not depend on lock.
 
 ## Ring fit offset
 
