@@ -49,7 +49,11 @@ test: setup netlists
 
 lock: setup netlists
 	signoff sim signoff/pll.toml loop --corner tt
-	$(PYTHON) doc/plots.py lock build/signoff/pll.sim.loop/spec/loop/tt/lock.txt doc/lock_transient.png
+	$(PYTHON) doc/plots.py lock build/signoff/pll.sim.loop/spec/loop/tt/settling_run.txt doc/lock_transient.png
+
+plots: setup netlists
+	signoff sim signoff/pll.toml ring --corner tt
+	$(PYTHON) doc/plots.py tuning build/signoff/pll.sim.ring/spec/ring/tt/bands.csv doc/tuning_curves.png
 
 signoff: setup netlists
 	signoff run signoff/pll.toml
