@@ -20,7 +20,41 @@ REF ─► ref_buffer ─┬─REF_A─► sspd ◄── div2 ◄── ring_co
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads (nothing is drawn yet), from the CI run of `signoff run signoff/pll.toml` on this commit unless the row says otherwise. The closed loop runs in the specification's two-run form at every corner, because a 20 ns slice of the whole transistor deck projected 130 minutes a corner (doc/loop_timing.md). The settling run has a behavioural ring and dividers fitted at the corner and every other block on transistors, with pll_ctrl in co-simulation; the transistor run has every block on transistors for ten reference cycles. Each loop figure names its run.
+
+| row (specification) | limit | tt | slow | fast | run | status |
+|---|---|---|---|---|---|---|
+| range_low, lowest band's low end | ≤ 1.6 GHz | 1.085 | 0.948 | 1.286 | ring bench | met |
+| range_high, highest band's high end | ≥ 3.0 GHz | 4.455 | 3.505 | 5.749 | ring bench | met |
+| band_overlap | ≥ 20 % | 47.8 | 33.2 | 54.3 | ring bench | met |
+| lock_typical, drift over the last 20 reference cycles | ≤ 2 ps at tt | 0.24 | | | loop, settling run | met |
+| lock_corners | ≤ 2 ps | 0.24 | 24.7 | 2.76 | loop, settling run | missed at slow and fast (pending) |
+| spur, largest reference sideband | ≤ −32 dBc | −68.3 | −52.5 | −76.1 | loop, settling run (ring behavioural) | met |
+| power, both supplies, eight buffers loaded | ≤ 75 mW at tt | 48.3 | | | loop, transistor run | met |
+| phase_spacing, worst of 10 mismatch samples | ≤ 3° at slow | | 2.39 | | spacing bench (schematic, not yet extracted) | met on the schematic |
+| lock_time, bandwidth, phase_margin, jitter | | | | | model bench | not built yet (pending) |
+| model_agreement | ≤ 20 % | | | | loop bench | not built yet (pending) |
+| logic_bench, logic_reset, slack, route violations | | | | | logic and flow benches | not built yet (pending) |
+
+Rows of the project's own configuration:
+
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| band_drift, band frequency change −40 to 125 °C at VMID | ≤ 7 % | 1.07 | 1.52 | 1.31 | ring_drift bench |
+| tuning_monotonic, smallest step over VTUNE 0 to 2.5 V | ≥ −1 MHz | −0.01 | −0.01 | −0.06 | ring bench |
+| band_order, bands out of order | 0 | 0 | 0 | 0 | ring bench |
+
+Other loop figures at tt: the FLD handed off at 215.5 ns with a VTUNE step of −0.06 mV (settling run). In the transistor run the divider counted 15 in every period and every sampler correction had the right sign, but that run starts 0.9 % above the channel, because the ring fit reads the ring slightly slow, so it is near lock and not in it (doc/loop_timing.md). At slow the transistor run needed the behavioural prescaler, because the all-transistor deck found no operating point.
+
+The tuning curves of every band at tt (ring bench) are in doc/tuning_curves.png, and the lock transient of the tt settling run is in doc/lock_transient.png.
+
+![tuning curves](doc/tuning_curves.png)
+
+![lock transient](doc/lock_transient.png)
+
+CI_WALL_TIME
+
+The verdict of the CI run is SIGNOFF OPEN: every row or part that is not met stands in signoff/pending with its reason. The model, the rest of the logic, the OpenROAD flow of pll_ctrl, the drawn ring and the four planted faults are not built yet.
 
 ## Set-up and use
 

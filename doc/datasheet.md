@@ -4,9 +4,9 @@ scout-phase is a receive-clock PLL for eight-lane serial receivers on IHP SG13G2
 
 The core loop samples the ring's divide-by-2 output with the 100 MHz reference and turns the held voltage into a short current pulse on VTUNE. A sampler of this kind locks at any multiple of the reference, so a frequency loop (divider, PFD and charge pump) first brings the ring close to the channel. The handoff between the two is qualified by a frequency-lock detector (FLD) in the logic. A window comparator measures the time difference between the reference and divider edges in every reference cycle, and the FLD turns the frequency loop off only after M consecutive cycles inside a narrow window (εL). It turns it back on after K consecutive cycles outside a wider window (εU). The PFD also has a dead zone of about 1 ns, so near lock the frequency pump stops pumping before the FLD removes it, and the charge pump goes to high impedance without a charge step. The core loop runs through the whole sequence.
 
-Every measured figure in this datasheet comes from a block bench on the schematic with estimated wire loads, and each table names its bench. Nothing has been drawn or extracted yet. Random jitter and phase noise have not been estimated, so they are not given here.
+Every measured figure in this datasheet comes from a bench on the schematic with estimated wire loads, and each table names its bench. Nothing has been drawn or extracted yet. Random jitter and phase noise have not been estimated, so they are not given here.
 
-Three corners are used throughout. Typical (tt) is typical MOS, HBT and passives at VDDA 2.5 V, VDDD 1.2 V and 27 °C. Slow is ss MOS with wcs HBT and passives at 2.375 V, 1.14 V and 125 °C, and fast is ff MOS with bcs HBT and passives at 2.625 V, 1.26 V and −40 °C. Runs at other combinations are named where they are quoted.
+Three corners are used throughout. Typical (tt) is typical MOS, HBT and passives at VDDA 2.5 V, VDDD 1.2 V and 27 °C. Slow is ss MOS with wcs HBT and passives at 2.375 V, 1.14 V and 125 °C, and fast is ff MOS with bcs HBT and passives at 2.625 V, 1.26 V and −40 °C. Runs at other combinations are named where they are quoted. The sign-off results are tabulated in the README under Results.
 
 ## Block diagram
 
@@ -221,15 +221,29 @@ The filter was sized for a crossover of 5 MHz and ζ = 0.9 at tt, with βcp·Kvc
 | C1 (pF) | 40.07 | 44.08 | 36.07 | benches/loop_filter.spice |
 | C2 (pF) | 2.536 | 2.787 | 2.286 | benches/loop_filter.spice |
 | fz / fp (MHz) | 1.54 / 25.8 | 1.25 / 21.0 | 1.91 / 32.0 | benches/loop_filter.spice |
-| gm of gm_cp (µS) | 94.0 | 77.5 | 109.0 | benches/gm_cp.spice |
-| charge per 1 ns pulse (fC/V) | 100.0 | 90.0 | 112.4 | benches/gm_cp.spice |
+| gm of gm_cp (µS) | 171.8 | 138.2 | 200.1 | benches/gm_cp.spice |
+| charge per 1 ns pulse (fC/V) | 178.9 | 156.7 | 200.3 | benches/gm_cp.spice |
 | sampler slope behind the real div2, 1.5 GHz (V/rad) | 0.47 | 0.44 | 0.48 | scratch runs of benches/sspd.spice |
-| βcp with a 1 ns pulse (µA/rad) | 4.7 | 4.0 | 5.4 | slope × charge / 10 ns |
-| τpul at PW = 8 (ns) | 1.040 | 0.849 | 1.153 | benches/pulser.spice |
+| βcp with a 1 ns pulse (µA/rad) | 8.4 | 6.9 | 9.6 | slope × charge / 10 ns |
+| τpul at PW = 8 (ns) | 1.036 | 1.044 | 1.020 | benches/pulser.spice |
 
 All are block benches on the schematic. The phase is that of the divide-by-2 output.
 
-We have not run the core loop on its own. From the figures above, with the charge taken in proportion to τpul and Kvco as the mean slope over the VTUNE window of the bands that hold 3.0 GHz, the product βcp·Kvco at 3.0 GHz and PW = 8 comes to about 0.62 to 0.68 of the design value at tt, 0.27 at slow and 1.4 to 1.7 at fast. At slow even PW = 15 reaches only about 0.37. This is an estimate from block figures, not a loop result.
+The chain from div2 to gm_cp was run as a whole on the core_gain bench on the schematic (benches/core_gain.spice). It holds the real bias, ref_buffer, div2 with the prescaler as its load, sspd, pulser at PW = 8 and gm_cp, with OUT held at 1.3 V. div2 is driven at 3.0 GHz plus 12.5 MHz, so the sampling edge walks once round the divide-by-2 cycle in 16 reference cycles, and βcp is the slope of the charge per reference cycle at its zero. Kvco/f is that of the band which holds 3.0 GHz at each point, from scratch runs of ring_core and vco_tune with the real bias. The product βcp·Kvco/f is given relative to tt at 27 °C.
+
+| point | band | Kvco/f (%/V) | βcp (µA/rad) | slope (V/rad) | τpul (ns) | product |
+|---|---|---|---|---|---|---|
+| tt, −40 °C | 7 | 20.8 | 2.64 | 0.44 | 1.26 | 1.03 |
+| tt, 27 °C | 7 | 16.4 | 3.26 | 0.46 | 1.09 | 1.00 |
+| tt, 125 °C | 7 | 12.6 | 2.95 | 0.51 | 0.97 | 0.70 |
+| slow | 10 | 11.4 | 2.82 | 0.43 | 1.14 | 0.60 |
+| fast | 4 | 29.1 | 3.19 | 0.51 | 1.05 | 1.74 |
+| slow, −40 °C | 10 | 19.7 | 2.71 | 0.31 | 1.51 | 1.00 |
+| fast, 125 °C, 2.375 V | 4 | 18.2 | 2.64 | 0.55 | 0.79 | 0.90 |
+
+In the chain βcp is about 0.4 of the 8.4 µA/rad taken from the block figures, because the gm_cp output is still settling during the pulse after the held input steps at the sampling edge. Its charge gain there is 70 fC/V at tt against 179 fC/V with static hold inputs. βcp stays within 0.81 to 1.00 of its tt value at every point, so the spread of the product comes mostly from Kvco/f, and its fast end from the low band that holds 3.0 GHz there. Read βcp to about 5 %, because the zero is fitted through samples 22.5° apart.
+
+In the settling run of the loop bench on the schematic (benches/loop.py), which has a behavioural ring and dividers and every other block on transistors, the loop at tt handed off at 215.5 ns and locked with a drift of 0.24 ps over the last 20 reference cycles. At the end of the 80-cycle run the drift was still 24.7 ps at slow, where the loop gain at the band that holds 3.0 GHz is about 0.6 of tt, and 2.76 ps at fast.
 
 ## Blocks
 
@@ -248,7 +262,7 @@ Supply currents are at tt. Currents of the blocks that take a bias input include
 | window_comp | WIDE and LEAD once per reference cycle | | 0.023 | 128 | 0 |
 | fll_cp | 0.55 mA frequency pump | 0.041 idle, 0.55 while pumping | | 24 | 0 |
 | vtune_monitor | VTUNE window comparators | 0.088 | below 0.001 | 25 | 0 |
-| pulser | pulse after the sampling edge, width set by PW | 0.151 | | 24 | 0 |
+| pulser | pulse after the sampling edge, width set by PW | 0.172 | | 25 | 0 |
 | sspd | track-and-hold phase detector | none static | | 6 | 0 |
 | gm_cp | differential gm onto VTUNE during PULSE | 0.168 | | 24 | 0 |
 | loop_filter | R1, C1 and C2 | | | 0 | 0 |
@@ -403,18 +417,18 @@ The cell has an IB port after VT_LOW, fed from the bias output IB_MON.
 
 ### pulser
 
-Block bench on the schematic (benches/pulser.spice), with the bias cell supplying IB and VMID.
+Block bench on the schematic (benches/pulser.spice), with the bias cell supplying IB.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| τpul at PW = 0 / 8 / 15 (ns) | 0.686 / 1.040 / 1.335 | 0.493 / 0.849 / 1.133 | 0.801 / 1.153 / 1.448 |
-| step per code, min / max (ps) | 41.7 / 46.2 | 39.6 / 46.7 | 41.8 / 45.2 |
-| REF_A to PULSE start (ps) | 370 | 527 | 272 |
-| margin to the REF_A falling edge (ns) | 3.30 | 3.34 | 3.28 |
-| pulse area with SS_EN low (ps) | 2.8 | 4.2 | 1.9 |
-| VDDA current (µA) | 151 | 169 | 140 |
+| τpul at PW = 0 / 8 / 15 (ns) | 0.689 / 1.036 / 1.332 | 0.634 / 1.044 / 1.380 | 0.738 / 1.020 / 1.265 |
+| step per code, min / max (ps) | 41.4 / 44.5 | 47.4 / 53.4 | 34.3 / 36.2 |
+| REF_A to PULSE start (ps) | 370 | 525 | 274 |
+| margin to the REF_A falling edge (ns) | 3.30 | 3.09 | 3.46 |
+| pulse area with SS_EN low (ps) | 2.8 | 4.4 | 1.9 |
+| VDDA current, with IB (µA) | 172 | 193 | 158 |
 
-τpul falls with temperature by design. At tt, τpul at PW = 8 is 0.70 times its 27 °C value at 125 °C, against 0.75 for an exact 1/T. The start delay is later than the 0.3 ns aim, most of all at slow.
+The ramp is compared with a threshold made by a copy of IB in an rppd resistor, so ramp current and threshold follow the same PTAT current and τpul tracks R·C. The width is meant to stay flat over temperature, because the sampler slope does not rise with temperature while Kvco/f falls with it. At tt, τpul at PW = 8 is 1.215 ns at −40 °C and 0.898 ns at 125 °C (+17 % and −13 % on 27 °C), and the cause of this residue is not known. VREF is no longer connected inside the cell and may stay on VMID. The start delay is later than the 0.3 ns aim, most of all at slow.
 
 ### sspd
 
@@ -436,13 +450,17 @@ Block bench on the schematic (benches/gm_cp.spice), OUT held at 1.3 V, 1 ns puls
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| gm (µS) | 94.0 | 77.5 | 109.0 |
-| charge gain (fC/V) | 100.0 | 90.0 | 112.4 |
+| gm (µS) | 171.8 | 138.2 | 200.1 |
+| charge gain (fC/V) | 178.9 | 156.7 | 200.3 |
+| gain at ±0.3 V against small signal (%) | 71 | 80 | 64 |
+| static input offset, systematic (mV) | 1.5 | 1.5 | 1.6 |
 | charge at zero input (fC) | −1.10 | −0.73 | −1.43 |
 | OUT compliance for 10 % change (V) | 0.32 to 2.08 | 0.38 to 1.86 | 0.28 to 2.26 |
 | leakage with PULSE low, OUT 0.9 to 1.7 V (pA) | 0.001 | 6.9 | 0.006 |
 | disturbance of the hold nodes (mV) | 0.26 | 0.27 | 0.26 |
 | VDDA current (µA) | 168 | 167 | 169 |
+
+The degeneration resistor R1 is rppd 1 µm × 10 µm. Compliance and the hold-node disturbance were measured with the earlier 40 µm R1 and have not been rerun.
 
 ### loop_filter
 
@@ -465,25 +483,25 @@ These apply to decks that include `pll_top`.
 - The ring rests at its balance point after the operating point and does not start by itself. A short differential current pulse across the divider tap or a phase pair starts it (the benches use 0.5 mA for 40 ps). An `.ic` on the ring stage nodes made the operating point end in NaN at 125 °C.
 - The bias cell needs up to 300 Newton iterations from the all-zero start, so `.option itl1=400` lets it converge directly. A deck with the whole of `pll_top` on transistors has ended in NaN at its operating point, and the cause inside the cells has not been found.
 - The divider latches can lose the time step when a simulation starts at their balanced point with steps above 10 ps. Cap the step or preset the master latch.
-- The pulser prints "dynamic gmin stepping failed" and then converges, and its first pulse is about 66 ps short at PW = 0.
+- The pulser prints "dynamic gmin stepping failed" and then converges, and its first pulse after the operating point is short while the bottom plates of the unused capacitor units settle.
 
 ## Known limitations
 
 - Kvco/f at VMID is 69 %/V in band 0 against 16 to 17 %/V in bands 8 and 15 at tt, and it is about 3 times larger at the 1.6 GHz channel than at 3.0 GHz, because the DAC steps are linear in current while the ring is steep at low current. τpul spans only about 2:1 over the PW codes, so the PW table can absorb at most that much of it.
-- The band that holds 3.0 GHz moves with process, so Kvco/f at 3.0 GHz is about 10 %/V at slow and 27 to 40 %/V at fast. With the measured sampler slope, which does not rise with temperature, the estimated loop gain at 3.0 GHz spans about 0.27 (slow) to 1.7 (fast) of the design value, against the 0.57 to 1.70 that keeps the bandwidth within 3 to 8 MHz.
-- The sampler slope is 0.47 V/rad at tt behind the real div2, about a third of the first estimate. gm_cp was raised to 94 µS to keep βcp near 4.7 µA/rad. The expected rise of the slope at lower channels has not been simulated.
+- The band that holds 3.0 GHz moves with process, so Kvco/f at 3.0 GHz is about 10 %/V at slow and 27 to 40 %/V at fast. On the core_gain bench the product βcp·Kvco/f at 3.0 GHz spans 0.60 (slow) to 1.74 (fast) of its tt value, and the loop had not settled within 80 reference cycles at slow.
+- The sampler slope is 0.47 V/rad at tt behind the real div2, about a third of the first estimate. gm_cp was raised to 172 µS for loop gain, but in the chain its output is still settling during the pulse, so βcp is 3.26 µA/rad at tt. The expected rise of the slope at lower channels has not been simulated.
 - The phase swing is 0.25 V at fast, below the 0.3 V floor of the CML levels. The div2 output swings 0.29 to 0.47 V over the crossings.
 - At ff, bcs, 125 °C and 2.375 V, band 0 starts at 1.49 GHz, which covers 1.6 GHz with less than the 10 % margin.
 - level_up falls 0.3 to 0.46 ns later than it rises, so every UP and DN pulse is widened by that much (both sides use the same cell, so they match). A 0.25 ns pulse is mostly lost at slow.
 - fll_cp delivers 80 to 150 fC per pulse beyond current times width, so its charge is not proportional to width below about 1 ns. Up and down currents differ by 5.8 % at fast.
-- gm_cp gives −1.1 fC per pulse at zero input, which moves the lock point by about 23 mrad of divide-by-2 phase. Its charge gain is 5 to 15 % above gm × 1 ns.
+- gm_cp gives −1.1 fC per pulse at zero input, which moves the lock point by about 13 mrad of divide-by-2 phase. Its charge gain is 0 to 13 % above gm × 1 ns.
 - The REF_A edge is 80 ps at slow and 65 ps at fast, 125 °C and low supply, against 60 ps. REF_A lags REF_D by 0.40 to 0.83 ns over the corners, so the divider path must match the REF_A delay of the same corner.
 - The window_comp windows spread by +23 % at slow and −23 % at fast, and by +31 % at slow and −40 °C. The dead zone moves the same way, so it stays between 0.84 and 0.90 of the WIN = 4 window.
 - LEAD is an arbiter for errors under about 0.1 ns. window_comp has no reset, and its outputs are unknown until the first edge pair has passed.
 - The prescaler's MC timing was measured up to 2.35, 1.85 and 2.9 GHz at tt, slow and fast. That covers the ring's top frequency halved (2.23, 1.75 and 2.87 GHz) but not the 10 % margin above it. The counter bench ran at 1.45 GHz at fast, only 1 % above the ring's top divided by 4.
 - swallow_counter supports P = 4 to 7 only.
 - VTH_HI is an unbuffered node and may only drive gates.
-- The τpul temperature slope was meant to cancel a PTAT rise of the sampler slope, which the sampler does not show. About 0.2 ns of τpul is fixed gate delay.
+- τpul at PW = 8 still moves by +17 % and −13 % between −40 and 125 °C at tt, although its R·C law should hold it flat. About 0.2 ns of τpul is fixed gate delay. The crossing corners have not been rerun with this law.
 - Only the phase spacing bench draws mismatch. Offsets of gm_cp, vtune_monitor and bias are systematic only.
 - Band search, start-up sequencer, loss-of-lock detection and PW calibration are not built. STATUS lock is the FLD decision alone.
 - Nothing is drawn or extracted, and random jitter and phase noise are not estimated.
