@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - About 1,000 PSP and 130 VBIC devices at 50 steps a cycle put the loop run at the 30-minute rule, and a 2-core CI could pass 120 minutes.
      - major
      - Time a 20 ns slice first, shorten the run with FLD_M = 16, set minutes on the loop bench, aim faults at short benches and hold CI within 200 core-minutes.
-     - Slice timing (doc/loop_timing.md) and the CI wall time in the README.
+     - Slice timing (doc/loop_timing.md): 48 ms a step, 130 minutes projected for the whole transistor deck, so the loop bench uses the two-run form at every corner. CI wall time in the README: 2,710 s on 8 cores, over the 30-minute aim, and too long for a 2-core machine until the settling run is shortened.
 
 Second review
 -------------

@@ -52,7 +52,7 @@ The tuning curves of every band at tt (ring bench) are in doc/tuning_curves.png,
 
 ![lock transient](doc/lock_transient.png)
 
-CI_WALL_TIME
+The CI run of this commit (a clean clone, `CI=true bash .ci/run`, empty HOME) took 2,710 s of wall time on 8 cores, against the specification's aim of 30 minutes. The three loop corners set it: each settling run takes about 40 minutes, and they run side by side. On a 2-core machine the same run would take roughly three times as long and pass CI's 120-minute limit, so the settling run must get shorter before CI moves to such a machine (doc/loop_timing.md).
 
 The verdict of the CI run is SIGNOFF OPEN: every row or part that is not met stands in signoff/pending with its reason. The model, the rest of the logic, the OpenROAD flow of pll_ctrl, the drawn ring and the four planted faults are not built yet.
 

@@ -40,3 +40,7 @@ The run starts near lock, not in it. At the fit's VTUNE of 1.391 V the ring runs
 ## Ring fit offset
 
 At the same VTUNE the ring in the transistor run is 0.9 % faster than the fit says. The offset lies in the ring fit and not in the loop deck. VMID is 1.302 V in both decks. The fit deck alone, held at a constant VTUNE of 1.391 V, runs at 3.019 GHz from 2 to 6 ns and is still rising at 24 ns (3.022 GHz). The fit steps VTUNE upward every 8 ns and measures the second half of each step, so it reads the ring about 0.025 GHz low, which is 50 mV of VTUNE at band 6. A fit with longer windows, or one more point held at the found VTUNE, should remove most of it. The slow rise itself, with a time constant of some tens of nanoseconds, was not traced to its node.
+
+## CI
+
+In the CI run of the whole configuration on 8 cores the three corners ran side by side with the ring, ring_drift and spacing benches, and the whole of `signoff run` took 2,695 s (2,710 s with `make test`). The settling runs set the pace at about 40 minutes each. On 2 cores the six loop processes would share two cores, which puts CI near three times that, beyond its 120-minute limit. The settling run's cost is mostly its MOS count (level shifters, bridge buffers, the kit flip-flops of pfd and window_comp), so hand-made flip-flops and fewer bridge buffers are the first things to try.
