@@ -293,4 +293,3 @@ C {capa.sym} 300 1800 0 0 {name=CW5 value=10f}
 C {lab_pin.sym} 300 1770 0 1 {name=p186 lab=LA}
 C {lab_pin.sym} 300 1830 0 1 {name=p187 lab=VSS}
 T {wire estimate} 330 1730 0 0 0.2 0.2 {}
-T {Written by circuits/draw/bias.py} -400 -950 0 0 0.3 0.3 {}

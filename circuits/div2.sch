@@ -200,4 +200,3 @@ C {capa.sym} 1800 1400 0 0 {name=C8 m=1 value=10f}
 C {lab_pin.sym} 1800 1370 0 0 {name=l115 lab=OUT_N}
 C {lab_pin.sym} 1800 1430 0 0 {name=l116 lab=VSS}
 T {wire estimate} 1740 1445 0 0 0.2 0.2 {}
-T {Written by circuits/draw/div2.py} -200 -550 0 0 0.3 0.3 {}

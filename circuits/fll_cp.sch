@@ -192,4 +192,3 @@ C {capa.sym} 0 1200 0 0 {name=C9 value=10f}
 C {lab_pin.sym} 0 1170 0 0 {name=l120 lab=dn_on}
 C {lab_pin.sym} 0 1230 0 0 {name=l121 lab=VSS}
 T {wire estimate} 40 1240 0 0 0.2 0.2 {}
-T {Written by circuits/draw/fll_cp.py} -400 -630 0 0 0.3 0.3 {}

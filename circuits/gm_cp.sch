@@ -188,4 +188,3 @@ C {capa.sym} 1040 1000 0 0 {name=C6 value=5f}
 C {lab_pin.sym} 1040 970 0 0 {name=l118 lab=fold_n}
 C {lab_pin.sym} 1040 1030 0 0 {name=l119 lab=VSS}
 T {wire estimate} 1080 1040 0 0 0.2 0.2 {}
-T {Written by circuits/draw/gm_cp.py} -400 -630 0 0 0.3 0.3 {}

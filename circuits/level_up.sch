@@ -78,4 +78,3 @@ C {capa.sym} 900 300 0 0 {name=CW2 value=2f}
 C {lab_pin.sym} 900 270 0 1 {name=p47 lab=XB}
 C {lab_pin.sym} 900 330 0 1 {name=p48 lab=VSS}
 T {wire estimate} 930 230 0 0 0.2 0.2 {}
-T {Written by circuits/draw/level_up.py} -400 -950 0 0 0.3 0.3 {}

@@ -26,4 +26,3 @@ C {capa.sym} 600 200 0 0 {name=C4 value=10f}
 C {lab_pin.sym} 600 170 0 0 {name=l11 lab=zero}
 C {lab_pin.sym} 600 230 0 0 {name=l12 lab=VSS}
 T {wire estimate} 640 240 0 0 0.2 0.2 {}
-T {Written by circuits/draw/loop_filter.py} -400 -550 0 0 0.3 0.3 {}

@@ -137,4 +137,3 @@ C {capa.sym} 0 1250 0 0 {name=C16 value=2f}
 C {lab_pin.sym} 0 1220 0 0 {name=l81 lab=DN}
 C {lab_pin.sym} 0 1280 0 0 {name=l82 lab=VSS}
 T {wire estimate} -60 1160 0 0 0.2 0.2 {}
-T {Written by circuits/draw/pfd.py} -600 -950 0 0 0.3 0.3 {}

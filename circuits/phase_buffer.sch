@@ -81,4 +81,3 @@ C {lab_pin.sym} 600 170 0 0 {name=l54 lab=OUT_N}
 C {lab_pin.sym} 600 230 0 0 {name=l55 lab=VSS}
 T {wire estimate} 630 240 0 0 0.2 0.2 {}
 T {MOS junction areas come from the kit subcircuit, which computes them from w and ng.} 0 400 0 0 0.2 0.2 {}
-T {Written by circuits/draw/ring_core.py} -1200 -1150 0 0 0.3 0.3 {}

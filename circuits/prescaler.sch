@@ -451,4 +451,3 @@ C {capa.sym} 840 3320 0 0 {name=C14 m=1 value=5f}
 C {lab_pin.sym} 840 3290 0 0 {name=l275 lab=CLKO}
 C {lab_pin.sym} 840 3350 0 0 {name=l276 lab=VSS}
 T {wire estimate} 780 3365 0 0 0.2 0.2 {}
-T {Written by circuits/draw/prescaler.py} -200 -550 0 0 0.3 0.3 {}

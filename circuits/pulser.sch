@@ -204,4 +204,3 @@ C {lab_pin.sym} 600 1230 0 1 {name=p128 lab=VSS}
 T {holds VTH against the comparator kick} 630 1130 0 0 0.2 0.2 {}
 T {VREF is left unconnected. A VMID threshold made tau_pul fall as 1/T, which the core loop gain does not want,
 and the port stays for the fixed interface.} -400 -760 0 0 0.3 0.3 {}
-T {Written by circuits/draw/pulser.py} -400 -950 0 0 0.3 0.3 {}

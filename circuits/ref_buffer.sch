@@ -135,4 +135,3 @@ C {capa.sym} 1500 600 0 0 {name=CW4 value=3f}
 C {lab_pin.sym} 1500 570 0 1 {name=p84 lab=Y2}
 C {lab_pin.sym} 1500 630 0 1 {name=p85 lab=VSS}
 T {wire estimate} 1530 530 0 0 0.2 0.2 {}
-T {Written by circuits/draw/ref_buffer.py} -400 -950 0 0 0.3 0.3 {}

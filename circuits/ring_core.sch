@@ -358,4 +358,3 @@ C {lab_pin.sym} 3100 670 0 0 {name=l262 lab=DUMMY3_N}
 C {lab_pin.sym} 3100 730 0 0 {name=l263 lab=VSS}
 T {Every stage sees two phase buffers and either the tap or a biased dummy tap.} -800 900 0 0 0.2 0.2 {}
 T {MOS junction areas come from the kit subcircuit, which computes them from w and ng.} -800 930 0 0 0.2 0.2 {}
-T {Written by circuits/draw/ring_core.py} -1200 -1150 0 0 0.3 0.3 {}

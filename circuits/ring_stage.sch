@@ -122,4 +122,3 @@ C {lab_pin.sym} 420 230 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 420 200 0 1 {name=l88 lab=VSS}
 T {x5 of the ITUNE_L diode} 430 240 0 0 0.2 0.2 {}
 T {MOS junction areas come from the kit subcircuit, which computes them from w and ng.} 0 400 0 0 0.2 0.2 {}
-T {Written by circuits/draw/ring_core.py} -1200 -1150 0 0 0.3 0.3 {}

@@ -76,4 +76,3 @@ C {capa.sym} 1040 400 0 0 {name=C7 value=5f}
 C {lab_pin.sym} 1040 370 0 0 {name=l44 lab=clk_b}
 C {lab_pin.sym} 1040 430 0 0 {name=l45 lab=VSS}
 T {wire estimate} 1080 440 0 0 0.2 0.2 {}
-T {Written by circuits/draw/sspd.py} -400 -630 0 0 0.3 0.3 {}

@@ -133,4 +133,3 @@ C {capa.sym} 800 1000 0 0 {name=C17 value=3f}
 C {lab_pin.sym} 800 970 0 0 {name=l82 lab=MC}
 C {lab_pin.sym} 800 1030 0 0 {name=l83 lab=VSS}
 T {wire estimate} 740 910 0 0 0.2 0.2 {}
-T {Written by circuits/draw/swallow_counter.py} -600 -950 0 0 0.3 0.3 {}

@@ -222,4 +222,3 @@ C {lab_pin.sym} 380 1200 0 0 {name=l164 lab=VT_HOLD}
 C {lab_pin.sym} 420 1230 0 1 {name=l165 lab=VSS}
 C {lab_pin.sym} 420 1200 0 1 {name=l166 lab=VSS}
 T {MOS junction areas come from the kit subcircuit, which computes them from w and ng.} 0 1400 0 0 0.2 0.2 {}
-T {Written by circuits/draw/vco_tune.py} -1200 -1150 0 0 0.3 0.3 {}

@@ -172,4 +172,3 @@ C {capa.sym} 600 900 0 0 {name=CW2 value=3f}
 C {lab_pin.sym} 600 870 0 1 {name=p111 lab=LO}
 C {lab_pin.sym} 600 930 0 1 {name=p112 lab=VSS}
 T {wire estimate} 630 830 0 0 0.2 0.2 {}
-T {Written by circuits/draw/vtune_monitor.py} -400 -950 0 0 0.3 0.3 {}

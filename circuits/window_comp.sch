@@ -148,4 +148,3 @@ C {capa.sym} 800 1250 0 0 {name=C17 value=3f}
 C {lab_pin.sym} 800 1220 0 0 {name=l88 lab=LEAD}
 C {lab_pin.sym} 800 1280 0 0 {name=l89 lab=VSS}
 T {wire estimate} 740 1160 0 0 0.2 0.2 {}
-T {Written by circuits/draw/window_comp.py} -600 -950 0 0 0.3 0.3 {}

@@ -67,13 +67,13 @@ On a fresh machine these two commands do all the set-up (Python packages from re
 | `make lock` | the main job: the closed loop at k = 15 on the typical corner (`signoff sim signoff/pll.toml loop --corner tt`) and its plot, doc/lock_transient.png |
 | `make test` | the tests: pytest over tests/ (measurement code, loop model, bench reports, schematic writers, cocotb cases of the FLD and registers) |
 
-`.ci/run` runs `make test` and then `signoff run signoff/pll.toml` whole, and prints signoff/pending. Other targets: `make netlists`, `make rtl` (Yosys and Icarus read the logic), `make cosim` (the co-simulation image of pll_ctrl), `make cosim-check`, `make schematics` (rewrite every schematic from circuits/draw/), `make signoff`.
+`.ci/run` runs `make test` and then `signoff run signoff/pll.toml` whole, and prints signoff/pending. Other targets: `make netlists`, `make rtl` (Yosys and Icarus read the logic), `make cosim` (the co-simulation image of pll_ctrl), `make cosim-check`, `make signoff`.
 
 ## Layout
 
 | folder | contents |
 |---|---|
-| circuits/ | xschem leaf cells, one block a file, and circuits/draw/, the scripts that write them |
+| circuits/ | xschem leaf cells, one block a file, each the source of its netlist |
 | spice/ | pll_analog.spice and pll_top.spice above the leaves, and the behavioural stand-ins of the settling run |
 | benches/ | one plain ngspice deck for each block, the sign-off benches (ring, ring_drift, spacing, loop) and the co-simulation wrapper |
 | rtl/ | pll_ctrl and its FLD |
