@@ -1,23 +1,22 @@
-* ring bench: band curves of ring_core driven by vco_tune
+* ring bench: band curves of ring_core driven by vco_tune and the bias cell
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include build/netlist/bias.spice
 .include build/netlist/vco_tune.spice
 .include build/netlist/ring_core.spice
 .param vdd=2.5 vddd=1.2
 .param band_bit0=0 band_bit1=0 band_bit2=0 band_bit3=0 vtune_set=1.3
 
 * SUPPLY AND BIAS
-* IB stands in for the bias cell: 20 uA PTAT sourced from VDDA, VMID through 1 kohm
+* The bias cell feeds IB_RING, IB_VT and VMID as in the loop. Its other outputs sink into VSS.
 vdda vdda 0 {vdd}
-bibt vdda ibt i = 20u*(temper+273.15)/300.15
-bibr vdda ibr i = 20u*(temper+273.15)/300.15
-vmid vmid_src 0 1.3
-rmid vmid_src vmid 1k
+vpd pd 0 0
+xbias vdda 0 pd ib_ring ib_vt 0 0 0 0 0 0 vmid vth_hi vth_lo bias
 
 * CONTROLS
-* BAND bits at VDDA or 0 V through 1 kohm
+* BAND bits at VDDA or 0 V through 1 kohm, VT_HOLD low, VTUNE through 1 kohm
 vb0 b0 0 {band_bit0*vdd}
 vb1 b1 0 {band_bit1*vdd}
 vb2 b2 0 {band_bit2*vdd}
@@ -30,8 +29,8 @@ vhold vt_hold 0 0
 vtune vtune_src 0 {vtune_set}
 rtune vtune_src vtune 1k
 
-xtune vdda 0 vtune band0 band1 band2 band3 vt_hold vmid ibt itune_a itune_l vco_tune
-xring vdda 0 itune_a itune_l ibr
+xtune vdda 0 vtune band0 band1 band2 band3 vt_hold vmid ib_vt itune_a itune_l vco_tune
+xring vdda 0 itune_a itune_l ib_ring
 + ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
 + ph4_p ph4_n ph5_p ph5_n ph6_p ph6_n ph7_p ph7_n div_p div_n ring_core
 
@@ -61,20 +60,23 @@ cdivn div_n 0 30f
 * the tap output reaches stage 0 through the tap's collector-base capacitance and starts it.
 ikick div_p div_n pulse(0 0.5m 10p 10p 10p 40p 1)
 
-* A 1 Tohm conductance on every node helps the operating point converge at the hot corners.
-.option method=trap rshunt=1e12
+.option method=trap
 .control
-let fest = 1.2e9
-let vtune_lo = 0.9
-let vtune_hi = 1.7
-let flo = vector(16)
-let fhi = vector(16)
+let vm = 0
+let fest = 1.0e9
+let f_set = vector(8)
+op
+let vm = v(vmid)
+echo "vmid_v = $&vm"
+destroy all
 
-* BAND EDGES
-* Each run settles for 1.5 ns and two periods, then times three periods of PH0 at about 50 steps a period.
-* The estimate for the next run is the last result, so it follows the band curves.
-* A run that finds no period is repeated twice with the estimate halved.
-* Band and VTUNE are parameters, which take effect at each reset.
+* RUNS
+* Every band runs at VTUNE VMID - 0.1 V, 0.9 V, VMID + 0.1 V and 1.7 V. Bands 0, 8 and 15 also run at
+* 0 and 2.5 V for the monotonic check, because vco_tune is clamped beyond about 0.55 V from VMID. Each run
+* starts from the kick and times two periods of PH0 after the first whole one, which still runs about
+* 3 % fast. The step comes from a neighbouring setting's result, scaled down by more than the largest
+* change between the two, so every run has at least 50 steps a period. A run that finds no period is
+* repeated twice with the estimate halved. Band and VTUNE are parameters, which take effect at each reset.
 foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let code = $band
   let bit3 = floor(code/8)
@@ -85,91 +87,108 @@ foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alterparam band_bit1 = $&bit1
   alterparam band_bit2 = $&bit2
   alterparam band_bit3 = $&bit3
-  foreach edge 0 1
-    if $edge = 0
-      alterparam vtune_set = $&vtune_lo
-    else
-      alterparam vtune_set = $&vtune_hi
-    end
-    let f = 0
-    let tries = 0
-    while f = 0 & tries < 3
-      let tstep = 1/(50*fest)
-      let tfrom = 1.5n + 2/fest
-      let tstop = tfrom + 6/fest
-      reset
-      tran $&tstep $&tstop
-      let d0 = v(ph0_p)-v(ph0_n)
-      let t1 = -1
-      let t2 = -1
-      meas tran t1 when d0=0 rise=1 from=$&tfrom
-      meas tran t2 when d0=0 rise=4 from=$&tfrom
-      if t1 > 0 & t2 > t1
-        let f = 3/(t2-t1)
-        let fest = f
-      else
-        let fest = fest/2
-      end
-      let tries = tries + 1
-      destroy all
-    end
-    if $edge = 0
-      let flo[code] = f
-      echo "fband_lo_$band = $&f"
-    else
-      let fhi[code] = f
-      echo "fband_hi_$band = $&f"
-    end
+  let sweep = 0
+  if code = 0 | code = 8 | code = 15
+    let sweep = 1
   end
-end
+  foreach setting 2 1 0 3 4 7
+    let k = $setting
+    let run = 1
+    if sweep = 0 & (k = 0 | k = 7)
+      let run = 0
+    end
+    if run = 1
+      if k = 2
+        let vt = vm - 0.1
+        let guess = 0.93*fest
+      end
+      if k = 1
+        let vt = 0.9
+        let guess = 0.9*f_set[2]
+      end
+      if k = 0
+        let vt = 0
+        let guess = 0.9*f_set[1]
+      end
+      if k = 3
+        let vt = vm + 0.1
+        let guess = 0.93*f_set[2]
+      end
+      if k = 4
+        let vt = 1.7
+        let guess = 0.93*f_set[3]
+      end
+      if k = 7
+        let vt = 2.5
+        let guess = 0.93*f_set[4]
+      end
+      if guess = 0
+        let guess = 0.5e9
+      end
+      alterparam vtune_set = $&vt
+      let f = 0
+      let tries = 0
+      while f = 0 & tries < 3
+        let tstep = 1/(50*guess)
+        let tfrom = 0.3n
+        let tstop = tfrom + 4.3/guess
+        reset
+        tran $&tstep $&tstop
+        let d0 = v(ph0_p)-v(ph0_n)
+        let t1 = -1
+        let t3 = -1
+        meas tran t1 when d0=0 rise=2 from=$&tfrom
+        meas tran t3 when d0=0 rise=4 from=$&tfrom
+        if t1 > 0 & t3 > t1
+          let f = 2/(t3-t1)
+        else
+          let guess = guess/2
+        end
+        let tries = tries + 1
 
-* VTUNE SWEEP
-* Rail to rail in 0.1 V steps at the lowest, a middle and the highest band. The 0 V point is run twice
-* and only the second is printed, so that every printed point is timed from a neighbour's result.
-foreach band 00 08 15
-  let code = $band
-  let bit3 = floor(code/8)
-  let bit2 = floor((code - 8*bit3)/4)
-  let bit1 = floor((code - 8*bit3 - 4*bit2)/2)
-  let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
-  alterparam band_bit0 = $&bit0
-  alterparam band_bit1 = $&bit1
-  alterparam band_bit2 = $&bit2
-  alterparam band_bit3 = $&bit3
-  let fest = 0.92*flo[code]
-  if fest = 0
-    let fest = 0.8e9
-  end
-  let warmup = 1
-  foreach point 000 000 010 020 030 040 050 060 070 080 090 100 110 120 130 140 150 160 170 180 190 200 210 220 230 240 250
-    let vt = $point/100
-    alterparam vtune_set = $&vt
-    let f = 0
-    let tries = 0
-    while f = 0 & tries < 3
-      let tstep = 1/(50*fest)
-      let tfrom = 1.5n + 2/fest
-      let tstop = tfrom + 6/fest
-      reset
-      tran $&tstep $&tstop
-      let d0 = v(ph0_p)-v(ph0_n)
-      let t1 = -1
-      let t2 = -1
-      meas tran t1 when d0=0 rise=1 from=$&tfrom
-      meas tran t2 when d0=0 rise=4 from=$&tfrom
-      if t1 > 0 & t2 > t1
-        let f = 3/(t2-t1)
-        let fest = f
-      else
-        let fest = fest/2
+* SWING
+* Peak to peak of every phase output and of the tap over the two timed periods, band runs only
+        if f > 0 & k > 0 & k < 5
+          let phmin = 10
+          let phmax = 0
+          foreach node ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n ph5_p ph5_n ph6_p ph6_n ph7_p ph7_n
+            let pp = -1
+            meas tran pp pp v($node) from=$&t1 to=$&t3
+            if pp < phmin
+              let phmin = pp
+            end
+            if pp > phmax
+              let phmax = pp
+            end
+          end
+          let tapmin = 10
+          let tapmax = 0
+          foreach node div_p div_n
+            let pp = -1
+            meas tran pp pp v($node) from=$&t1 to=$&t3
+            if pp < tapmin
+              let tapmin = pp
+            end
+            if pp > tapmax
+              let tapmax = pp
+            end
+          end
+          echo "swing_ph_min_{$band}_$setting = $&phmin"
+          echo "swing_ph_max_{$band}_$setting = $&phmax"
+          echo "swing_tap_min_{$band}_$setting = $&tapmin"
+          echo "swing_tap_max_{$band}_$setting = $&tapmax"
+        end
+        destroy all
       end
-      let tries = tries + 1
-      destroy all
+      let f_set[k] = f
+      echo "vtune_{$band}_$setting = $&vt"
+      echo "f_{$band}_$setting = $&f"
     end
-    if warmup = 0
-      echo "fsweep_{$band}_$point = $&f"
-    end
-    let warmup = 0
+  end
+
+* The next band starts from this band's VMID - 0.1 V point.
+  if f_set[2] > 0
+    let fest = f_set[2]
   end
 end
 .endc

@@ -1,23 +1,22 @@
-* ring_drift bench: band frequency against temperature at fixed VTUNE
+* ring_drift bench: band frequency and Kvco/f at VMID against temperature
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include build/netlist/bias.spice
 .include build/netlist/vco_tune.spice
 .include build/netlist/ring_core.spice
 .param vdd=2.5 vddd=1.2
 .param band_bit0=0 band_bit1=0 band_bit2=0 band_bit3=0
 
 * SUPPLY AND BIAS
-* IB stands in for the bias cell: 20 uA PTAT sourced from VDDA, VMID through 1 kohm
+* The bias cell feeds IB_RING, IB_VT and VMID as in the loop. Its other outputs sink into VSS.
 vdda vdda 0 {vdd}
-bibt vdda ibt i = 20u*(temper+273.15)/300.15
-bibr vdda ibr i = 20u*(temper+273.15)/300.15
-vmid vmid_src 0 1.3
-rmid vmid_src vmid 1k
+vpd pd 0 0
+xbias vdda 0 pd ib_ring ib_vt 0 0 0 0 0 0 vmid vth_hi vth_lo bias
 
 * CONTROLS
-* BAND bits at VDDA or 0 V through 1 kohm, VT_HOLD low, VTUNE held at 1.3 V by the bench
+* BAND bits at VDDA or 0 V through 1 kohm, VT_HOLD low, VTUNE through 1 kohm
 vb0 b0 0 {band_bit0*vdd}
 vb1 b1 0 {band_bit1*vdd}
 vb2 b2 0 {band_bit2*vdd}
@@ -27,11 +26,11 @@ rb1 b1 band1 1k
 rb2 b2 band2 1k
 rb3 b3 band3 1k
 vhold vt_hold 0 0
-vtune vtune_src 0 1.3
+vtune vtune_src 0 dc 1.3
 rtune vtune_src vtune 1k
 
-xtune vdda 0 vtune band0 band1 band2 band3 vt_hold vmid ibt itune_a itune_l vco_tune
-xring vdda 0 itune_a itune_l ibr
+xtune vdda 0 vtune band0 band1 band2 band3 vt_hold vmid ib_vt itune_a itune_l vco_tune
+xring vdda 0 itune_a itune_l ib_ring
 + ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
 + ph4_p ph4_n ph5_p ph5_n ph6_p ph6_n ph7_p ph7_n div_p div_n ring_core
 
@@ -61,14 +60,19 @@ cdivn div_n 0 30f
 * across the tap output starts it.
 ikick div_p div_n pulse(0 0.5m 10p 10p 10p 40p 1)
 
-.option method=trap rshunt=1e12
+.option method=trap
 .control
-let worst = 0
+let vm = 0
+let fest = 1.0e9
+let f_point = vector(3)
 
 * BANDS 0, 8 AND 15
-* The first guess is below the band frequency at every corner, so the first run is long enough.
-* That 27 C run only finds the frequency. It is rerun with its result as guess unless it was
-* within 10 % of its own guess, so that every printed run has close to 50 steps a period.
+* Each band runs at -40, 27 and 125 C, and at each temperature at VTUNE = VMID - 0.1 V, VMID and VMID + 0.1 V,
+* with VMID read from the bias cell at that temperature. Temperature and VTUNE change without a reset, which
+* would restore the corner's own temperature. Each run starts from the kick and times two periods of PH0
+* after the first whole one, which still runs about 3 % fast. The step comes from the neighbouring run,
+* scaled down by more than the largest change between the two, so every run has at least 50 steps a
+* period. A run that finds no period is repeated twice with the estimate halved.
 foreach band 00 08 15
   let code = $band
   let bit3 = floor(code/8)
@@ -80,94 +84,58 @@ foreach band 00 08 15
   alterparam band_bit2 = $&bit2
   alterparam band_bit3 = $&bit3
   reset
-  let fest = 0.8e9 + 0.15e9*code
-  let f27 = 0
-  let drift = 0
-
-* TEMPERATURES
-  let pass = 0
-  foreach celsius 27 27 -40 125
-    let celsius = $celsius
-    let pass = pass + 1
-    let skip = 0
-    if pass = 2 & f27 > 0
-      if abs(f27/fest - 1) < 0.1
-        let skip = 1
+  foreach celsius 27 -40 125
+    let tc = $celsius
+    option temp=$celsius
+    op
+    let vm = v(vmid)
+    destroy all
+    foreach point 1 0 2
+      let p = $point
+      let vt = vm + 0.1*(p - 1)
+      alter vtune dc = vt
+      let guess = 0.85*fest
+      if p = 0
+        let guess = 0.9*f_point[1]
       end
-      let fest = f27
-    end
-    if skip = 0
-      option temp=$&celsius
-
-* PERIOD
-* Five periods settle after the kick, then six are timed from the zero crossings of PH0, interpolated
-* between time points. This avoids .meas, which keeps an old value when it fails. A run with fewer
-* than seven rising crossings is repeated twice, each time twice as long.
+      if p = 2
+        let guess = 0.93*f_point[1]
+      end
       let f = 0
       let tries = 0
       while f = 0 & tries < 3
-        let tstep = 1/(50*fest)
-        let tfrom = 5*(2^tries)/fest
-        let tstop = 13*(2^tries)/fest
+        let tstep = 1/(50*guess)
+        let tstop = 0.3n + 4.3/guess
         tran $&tstep $&tstop
         let d0 = v(ph0_p)-v(ph0_n)
-        let tv = time
-        let points = length(d0)
-        let rises = 0
-        let tfirst = 0
-        let tlast = 0
-        let k = 1
-        while k < points & rises < 7
-          if tv[k] > tfrom & d0[k-1] le 0 & d0[k] > 0
-            let tcross = tv[k-1] - d0[k-1]*(tv[k]-tv[k-1])/(d0[k]-d0[k-1])
-            let rises = rises + 1
-            if rises = 1
-              let tfirst = tcross
-            end
-            let tlast = tcross
-          end
-          let k = k + 1
-        end
-        if rises = 7
-          let f = 6/(tlast-tfirst)
+        let t1 = -1
+        let t3 = -1
+        meas tran t1 when d0=0 rise=2 from=0.3n
+        meas tran t3 when d0=0 rise=4 from=0.3n
+        if t1 > 0 & t3 > t1
+          let f = 2/(t3-t1)
+        else
+          let guess = guess/2
         end
         let tries = tries + 1
         destroy all
       end
-
-      if celsius = 27
-        let f27 = f
+      let f_point[p] = f
+      if f > 0
+        let fest = f
+      end
+      if tc < 0
+        echo "vtune_b{$band}_m40_$point = $&vt"
+        echo "f_b{$band}_m40_$point = $&f"
       else
-        let f_ghz = f/1e9
-        if celsius < 0
-          echo "f_b{$band}_m40_ghz = $&f_ghz"
-        else
-          echo "f_b{$band}_125_ghz = $&f_ghz"
-        end
-
-* A ring that stopped, or no 27 C reference, counts as full drift.
-        if f27 > 0 & f > 0
-          let dev = 100*abs(f/f27 - 1)
-        else
-          let dev = 100
-        end
-        if dev > drift
-          let drift = dev
-        end
+        echo "vtune_b{$band}_{$celsius}_$point = $&vt"
+        echo "f_b{$band}_{$celsius}_$point = $&f"
       end
     end
-    if pass = 2
-      let f_ghz = f27/1e9
-      echo "f_b{$band}_27_ghz = $&f_ghz"
-    end
-  end
 
-  echo "drift_b{$band}_pct = $&drift"
-  if drift > worst
-    let worst = drift
+* The next temperature starts from this one's VMID point.
+    let fest = f_point[1]
   end
 end
-
-echo "drift_pct = $&worst"
 .endc
 .end

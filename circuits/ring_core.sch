@@ -39,12 +39,12 @@ C {lab_pin.sym} -620 -600 0 0 {name=l29 lab=ITUNE_L}
 C {lab_pin.sym} -580 -570 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} -580 -600 0 1 {name=l31 lab=VSS}
 T {ITUNE_L diode, stage latch tails run at x5} -570 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 -600 0 0 {name=M3 model=sg13_hv_nmos spiceprefix=X w=5u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 -600 0 0 {name=M3 model=sg13_hv_nmos spiceprefix=X w=5u l=0.5u ng=1 m=1}
 C {lab_pin.sym} -380 -630 0 1 {name=l32 lab=IB}
 C {lab_pin.sym} -420 -600 0 0 {name=l33 lab=IB}
 C {lab_pin.sym} -380 -570 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} -380 -600 0 1 {name=l35 lab=VSS}
-T {IB diode, 20 uA PTAT} -370 -560 0 0 0.2 0.2 {}
+T {IB diode, 20 uA PTAT from the bias cell and 37 uA Vbe/R from MP2, so the buffer and tap tails hold I.R} -370 -560 0 0 0.2 0.2 {}
 C {circuits/ring_stage.sym} 0 -300 0 0 {name=xstage0}
 C {lab_pin.sym} -80 -370 0 0 {name=l36 lab=VDDA}
 C {lab_pin.sym} -80 -350 0 0 {name=l37 lab=VSS}
@@ -199,19 +199,19 @@ C {lab_pin.sym} 320 470 0 1 {name=l152 lab=DIV_P}
 C {lab_pin.sym} 280 500 0 0 {name=l153 lab=S0_N}
 C {lab_pin.sym} 320 530 0 1 {name=l154 lab=TAP0}
 C {lab_pin.sym} 320 500 0 1 {name=l155 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=1e-6 l=2.52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l156 lab=VDDA}
 C {lab_pin.sym} 0 330 0 0 {name=l157 lab=DIV_P}
-T {about 580 ohm, 0.35 V swing into div2} 30 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=R2 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {720 ohm rppd, 0.36 V swing into div2} 30 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=R2 w=1e-6 l=2.52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 270 0 0 {name=l158 lab=VDDA}
 C {lab_pin.sym} 100 330 0 0 {name=l159 lab=DIV_N}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=M4 model=sg13_hv_nmos spiceprefix=X w=5u l=1u ng=1 m=25}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=M4 model=sg13_hv_nmos spiceprefix=X w=5u l=0.5u ng=1 m=8}
 C {lab_pin.sym} 20 670 0 1 {name=l160 lab=TAP0}
 C {lab_pin.sym} -20 700 0 0 {name=l161 lab=IB}
 C {lab_pin.sym} 20 730 0 1 {name=l162 lab=VSS}
 C {lab_pin.sym} 20 700 0 1 {name=l163 lab=VSS}
-T {x25 of IB, 0.5 mA} 30 740 0 0 0.2 0.2 {}
+T {x8 of the IB diode, 0.5 mA} 30 740 0 0 0.2 0.2 {}
 C {capa.sym} 400 700 0 0 {name=C9 value=10f}
 C {lab_pin.sym} 400 670 0 0 {name=l164 lab=DIV_P}
 C {lab_pin.sym} 400 730 0 0 {name=l165 lab=VSS}
@@ -240,13 +240,13 @@ C {lab_pin.sym} 1120 470 0 1 {name=l180 lab=DUMMY1_P}
 C {lab_pin.sym} 1080 500 0 0 {name=l181 lab=S1_N}
 C {lab_pin.sym} 1120 530 0 1 {name=l182 lab=TAP1}
 C {lab_pin.sym} 1120 500 0 1 {name=l183 lab=VSS}
-C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R3 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R3 w=1e-6 l=2.52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 270 0 0 {name=l184 lab=VDDA}
 C {lab_pin.sym} 800 330 0 0 {name=l185 lab=DUMMY1_P}
-C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=R4 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=R4 w=1e-6 l=2.52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 270 0 0 {name=l186 lab=VDDA}
 C {lab_pin.sym} 900 330 0 0 {name=l187 lab=DUMMY1_N}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 700 0 0 {name=M5 model=sg13_hv_nmos spiceprefix=X w=5u l=1u ng=1 m=25}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 700 0 0 {name=M5 model=sg13_hv_nmos spiceprefix=X w=5u l=0.5u ng=1 m=8}
 C {lab_pin.sym} 820 670 0 1 {name=l188 lab=TAP1}
 C {lab_pin.sym} 780 700 0 0 {name=l189 lab=IB}
 C {lab_pin.sym} 820 730 0 1 {name=l190 lab=VSS}
@@ -286,13 +286,13 @@ C {lab_pin.sym} 1920 470 0 1 {name=l212 lab=DUMMY2_P}
 C {lab_pin.sym} 1880 500 0 0 {name=l213 lab=S2_N}
 C {lab_pin.sym} 1920 530 0 1 {name=l214 lab=TAP2}
 C {lab_pin.sym} 1920 500 0 1 {name=l215 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=R5 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=R5 w=1e-6 l=2.52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 270 0 0 {name=l216 lab=VDDA}
 C {lab_pin.sym} 1600 330 0 0 {name=l217 lab=DUMMY2_P}
-C {sg13g2_pr/rppd.sym} 1700 300 0 0 {name=R6 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 300 0 0 {name=R6 w=1e-6 l=2.52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 270 0 0 {name=l218 lab=VDDA}
 C {lab_pin.sym} 1700 330 0 0 {name=l219 lab=DUMMY2_N}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 700 0 0 {name=M6 model=sg13_hv_nmos spiceprefix=X w=5u l=1u ng=1 m=25}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 700 0 0 {name=M6 model=sg13_hv_nmos spiceprefix=X w=5u l=0.5u ng=1 m=8}
 C {lab_pin.sym} 1620 670 0 1 {name=l220 lab=TAP2}
 C {lab_pin.sym} 1580 700 0 0 {name=l221 lab=IB}
 C {lab_pin.sym} 1620 730 0 1 {name=l222 lab=VSS}
@@ -331,13 +331,13 @@ C {lab_pin.sym} 2720 470 0 1 {name=l244 lab=DUMMY3_P}
 C {lab_pin.sym} 2680 500 0 0 {name=l245 lab=S3_N}
 C {lab_pin.sym} 2720 530 0 1 {name=l246 lab=TAP3}
 C {lab_pin.sym} 2720 500 0 1 {name=l247 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=R7 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=R7 w=1e-6 l=2.52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 270 0 0 {name=l248 lab=VDDA}
 C {lab_pin.sym} 2400 330 0 0 {name=l249 lab=DUMMY3_P}
-C {sg13g2_pr/rppd.sym} 2500 300 0 0 {name=R8 w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 300 0 0 {name=R8 w=1e-6 l=2.52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 270 0 0 {name=l250 lab=VDDA}
 C {lab_pin.sym} 2500 330 0 0 {name=l251 lab=DUMMY3_N}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 700 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=5u l=1u ng=1 m=25}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 700 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=5u l=0.5u ng=1 m=8}
 C {lab_pin.sym} 2420 670 0 1 {name=l252 lab=TAP3}
 C {lab_pin.sym} 2380 700 0 0 {name=l253 lab=IB}
 C {lab_pin.sym} 2420 730 0 1 {name=l254 lab=VSS}
@@ -356,5 +356,45 @@ C {lab_pin.sym} 3000 730 0 0 {name=l261 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 3100 700 0 0 {name=C22 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3100 670 0 0 {name=l262 lab=DUMMY3_N}
 C {lab_pin.sym} 3100 730 0 0 {name=l263 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -800 -300 0 0 {name=Q17 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -780 -330 0 1 {name=l300 lab=VQ}
+C {lab_pin.sym} -820 -300 0 0 {name=l301 lab=VBR}
+C {lab_pin.sym} -780 -270 0 1 {name=l302 lab=VSS}
+C {lab_pin.sym} -780 -300 0 1 {name=l303 lab=VSS}
+T {Vbe sets the replica current} -770 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -600 -300 0 0 {name=Q18 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -580 -330 0 1 {name=l304 lab=VO}
+C {lab_pin.sym} -620 -300 0 0 {name=l305 lab=VC}
+C {lab_pin.sym} -580 -270 0 1 {name=l306 lab=VBR}
+C {lab_pin.sym} -580 -300 0 1 {name=l307 lab=VSS}
+T {follower closes the Vbe loop} -570 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -800 -100 0 0 {name=R9 w=0.5e-6 l=76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -800 -130 0 0 {name=l308 lab=VBR}
+C {lab_pin.sym} -800 -70 0 0 {name=l309 lab=VSS}
+T {39 kohm replica in the load's rppd, Vbe/R is 18.5 uA} -770 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -600 -100 0 0 {name=R10 w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -600 -130 0 0 {name=l310 lab=VDDA}
+C {lab_pin.sym} -600 -70 0 0 {name=l311 lab=VC}
+T {118 kohm pull-up, about 9 uA into Q17, and the loop starts on its own} -570 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -400 -100 0 0 {name=C23 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -400 -130 0 0 {name=l312 lab=VC}
+C {lab_pin.sym} -400 -70 0 0 {name=l313 lab=VSS}
+T {dominant pole of the Vbe loop} -370 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -200 -100 0 0 {name=R11 w=0.5e-6 l=17e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 -130 0 0 {name=l322 lab=VC}
+C {lab_pin.sym} -200 -70 0 0 {name=l323 lab=VQ}
+T {50 kohm drops 0.45 V, so Q17 stays below 1.6 V Vce when cold at 2.625 V} -170 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -800 100 0 0 {name=MP1 model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=1}
+C {lab_pin.sym} -780 130 0 1 {name=l314 lab=VO}
+C {lab_pin.sym} -820 100 0 0 {name=l315 lab=VO}
+C {lab_pin.sym} -780 70 0 1 {name=l316 lab=VDDA}
+C {lab_pin.sym} -780 100 0 1 {name=l317 lab=VDDA}
+T {wide, so VO stays above VC and Q18 out of saturation when cold} -770 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 100 0 0 {name=MP2 model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=2}
+C {lab_pin.sym} -580 130 0 1 {name=l318 lab=IB}
+C {lab_pin.sym} -620 100 0 0 {name=l319 lab=VO}
+C {lab_pin.sym} -580 70 0 1 {name=l320 lab=VDDA}
+C {lab_pin.sym} -580 100 0 1 {name=l321 lab=VDDA}
+T {x2, 37 uA, the CTAT share of the buffer tails is 65 % so the swing is flat from -40 to 125 C} -570 140 0 0 0.2 0.2 {}
 T {Every stage sees two phase buffers and either the tap or a biased dummy tap.} -800 900 0 0 0.2 0.2 {}
 T {MOS junction areas come from the kit subcircuit, which computes them from w and ng.} -800 930 0 0 0.2 0.2 {}

@@ -16,209 +16,518 @@ C {ipin.sym} -1200 -840 0 0 {name=p9 lab=VMID}
 C {ipin.sym} -1200 -820 0 0 {name=p10 lab=IB}
 C {opin.sym} -1200 -800 0 0 {name=p11 lab=ITUNE_A}
 C {opin.sym} -1200 -780 0 0 {name=p12 lab=ITUNE_L}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -600 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=6}
-C {lab_pin.sym} 20 -630 0 1 {name=l13 lab=IB}
-C {lab_pin.sym} -20 -600 0 0 {name=l14 lab=IB}
-C {lab_pin.sym} 20 -570 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 20 -600 0 1 {name=l16 lab=VSS}
-T {IB diode, one unit sink carries IB/6} 30 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -600 0 0 {name=M2 model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=11}
-C {lab_pin.sym} 220 -630 0 1 {name=l17 lab=SUM_A}
-C {lab_pin.sym} 180 -600 0 0 {name=l18 lab=IB}
-C {lab_pin.sym} 220 -570 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 220 -600 0 1 {name=l20 lab=VSS}
-T {11 units always to the amplifier tails, sets band 0} 230 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=M3 model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=4}
-C {lab_pin.sym} 20 -330 0 1 {name=l21 lab=BIT_A0}
-C {lab_pin.sym} -20 -300 0 0 {name=l22 lab=IB}
-C {lab_pin.sym} 20 -270 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 20 -300 0 1 {name=l24 lab=VSS}
-T {4 units a step added to the amplifier tails} 30 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 20 -130 0 1 {name=l25 lab=SUM_A}
-C {lab_pin.sym} -20 -100 0 0 {name=l26 lab=BAND0}
-C {lab_pin.sym} 20 -70 0 1 {name=l27 lab=BIT_A0}
-C {lab_pin.sym} 20 -100 0 1 {name=l28 lab=VSS}
-T {switch} 30 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -300 0 0 {name=M11 model=sg13_hv_nmos spiceprefix=X w=1.5u l=2u ng=1 m=1}
-C {lab_pin.sym} 220 -330 0 1 {name=l29 lab=BIT_L0}
-C {lab_pin.sym} 180 -300 0 0 {name=l30 lab=IB}
-C {lab_pin.sym} 220 -270 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 220 -300 0 1 {name=l32 lab=VSS}
-T {0.75 unit a step taken from the latch tails} 230 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=M15 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 220 -130 0 1 {name=l33 lab=SUM_L}
-C {lab_pin.sym} 180 -100 0 0 {name=l34 lab=BAND0_B}
-C {lab_pin.sym} 220 -70 0 1 {name=l35 lab=BIT_L0}
-C {lab_pin.sym} 220 -100 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=M19 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 420 -70 0 1 {name=l37 lab=BAND0_B}
-C {lab_pin.sym} 380 -100 0 0 {name=l38 lab=BAND0}
-C {lab_pin.sym} 420 -130 0 1 {name=l39 lab=VDDA}
-C {lab_pin.sym} 420 -100 0 1 {name=l40 lab=VDDA}
-T {inverter} 430 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=M23 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 420 70 0 1 {name=l41 lab=BAND0_B}
-C {lab_pin.sym} 380 100 0 0 {name=l42 lab=BAND0}
-C {lab_pin.sym} 420 130 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 420 100 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -300 0 0 {name=M4 model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=8}
-C {lab_pin.sym} 1020 -330 0 1 {name=l45 lab=BIT_A1}
-C {lab_pin.sym} 980 -300 0 0 {name=l46 lab=IB}
-C {lab_pin.sym} 1020 -270 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 1020 -300 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -100 0 0 {name=M8 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 1020 -130 0 1 {name=l49 lab=SUM_A}
-C {lab_pin.sym} 980 -100 0 0 {name=l50 lab=BAND1}
-C {lab_pin.sym} 1020 -70 0 1 {name=l51 lab=BIT_A1}
-C {lab_pin.sym} 1020 -100 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -300 0 0 {name=M12 model=sg13_hv_nmos spiceprefix=X w=1.5u l=2u ng=1 m=2}
-C {lab_pin.sym} 1220 -330 0 1 {name=l53 lab=BIT_L1}
-C {lab_pin.sym} 1180 -300 0 0 {name=l54 lab=IB}
-C {lab_pin.sym} 1220 -270 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 1220 -300 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -100 0 0 {name=M16 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 1220 -130 0 1 {name=l57 lab=SUM_L}
-C {lab_pin.sym} 1180 -100 0 0 {name=l58 lab=BAND1_B}
-C {lab_pin.sym} 1220 -70 0 1 {name=l59 lab=BIT_L1}
-C {lab_pin.sym} 1220 -100 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -100 0 0 {name=M20 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 1420 -70 0 1 {name=l61 lab=BAND1_B}
-C {lab_pin.sym} 1380 -100 0 0 {name=l62 lab=BAND1}
-C {lab_pin.sym} 1420 -130 0 1 {name=l63 lab=VDDA}
-C {lab_pin.sym} 1420 -100 0 1 {name=l64 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 100 0 0 {name=M24 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 1420 70 0 1 {name=l65 lab=BAND1_B}
-C {lab_pin.sym} 1380 100 0 0 {name=l66 lab=BAND1}
-C {lab_pin.sym} 1420 130 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 1420 100 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -300 0 0 {name=M5 model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=16}
-C {lab_pin.sym} 2020 -330 0 1 {name=l69 lab=BIT_A2}
-C {lab_pin.sym} 1980 -300 0 0 {name=l70 lab=IB}
-C {lab_pin.sym} 2020 -270 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 2020 -300 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -100 0 0 {name=M9 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 2020 -130 0 1 {name=l73 lab=SUM_A}
-C {lab_pin.sym} 1980 -100 0 0 {name=l74 lab=BAND2}
-C {lab_pin.sym} 2020 -70 0 1 {name=l75 lab=BIT_A2}
-C {lab_pin.sym} 2020 -100 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -300 0 0 {name=M13 model=sg13_hv_nmos spiceprefix=X w=1.5u l=2u ng=1 m=4}
-C {lab_pin.sym} 2220 -330 0 1 {name=l77 lab=BIT_L2}
-C {lab_pin.sym} 2180 -300 0 0 {name=l78 lab=IB}
-C {lab_pin.sym} 2220 -270 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 2220 -300 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -100 0 0 {name=M17 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 2220 -130 0 1 {name=l81 lab=SUM_L}
-C {lab_pin.sym} 2180 -100 0 0 {name=l82 lab=BAND2_B}
-C {lab_pin.sym} 2220 -70 0 1 {name=l83 lab=BIT_L2}
-C {lab_pin.sym} 2220 -100 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -100 0 0 {name=M21 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 2420 -70 0 1 {name=l85 lab=BAND2_B}
-C {lab_pin.sym} 2380 -100 0 0 {name=l86 lab=BAND2}
-C {lab_pin.sym} 2420 -130 0 1 {name=l87 lab=VDDA}
-C {lab_pin.sym} 2420 -100 0 1 {name=l88 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 100 0 0 {name=M25 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 2420 70 0 1 {name=l89 lab=BAND2_B}
-C {lab_pin.sym} 2380 100 0 0 {name=l90 lab=BAND2}
-C {lab_pin.sym} 2420 130 0 1 {name=l91 lab=VSS}
-C {lab_pin.sym} 2420 100 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -300 0 0 {name=M6 model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=32}
-C {lab_pin.sym} 3020 -330 0 1 {name=l93 lab=BIT_A3}
-C {lab_pin.sym} 2980 -300 0 0 {name=l94 lab=IB}
-C {lab_pin.sym} 3020 -270 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 3020 -300 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -100 0 0 {name=M10 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 3020 -130 0 1 {name=l97 lab=SUM_A}
-C {lab_pin.sym} 2980 -100 0 0 {name=l98 lab=BAND3}
-C {lab_pin.sym} 3020 -70 0 1 {name=l99 lab=BIT_A3}
-C {lab_pin.sym} 3020 -100 0 1 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -300 0 0 {name=M14 model=sg13_hv_nmos spiceprefix=X w=1.5u l=2u ng=1 m=8}
-C {lab_pin.sym} 3220 -330 0 1 {name=l101 lab=BIT_L3}
-C {lab_pin.sym} 3180 -300 0 0 {name=l102 lab=IB}
-C {lab_pin.sym} 3220 -270 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 3220 -300 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -100 0 0 {name=M18 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 3220 -130 0 1 {name=l105 lab=SUM_L}
-C {lab_pin.sym} 3180 -100 0 0 {name=l106 lab=BAND3_B}
-C {lab_pin.sym} 3220 -70 0 1 {name=l107 lab=BIT_L3}
-C {lab_pin.sym} 3220 -100 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -100 0 0 {name=M22 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 3420 -70 0 1 {name=l109 lab=BAND3_B}
-C {lab_pin.sym} 3380 -100 0 0 {name=l110 lab=BAND3}
-C {lab_pin.sym} 3420 -130 0 1 {name=l111 lab=VDDA}
-C {lab_pin.sym} 3420 -100 0 1 {name=l112 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3400 100 0 0 {name=M26 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 3420 70 0 1 {name=l113 lab=BAND3_B}
-C {lab_pin.sym} 3380 100 0 0 {name=l114 lab=BAND3}
-C {lab_pin.sym} 3420 130 0 1 {name=l115 lab=VSS}
-C {lab_pin.sym} 3420 100 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M27 model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=4}
-C {lab_pin.sym} 20 370 0 1 {name=l117 lab=FINE_A}
-C {lab_pin.sym} -20 400 0 0 {name=l118 lab=IB}
-C {lab_pin.sym} 20 430 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 20 400 0 1 {name=l120 lab=VSS}
-T {split tail, 4 units a side} 30 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=M28 model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=4}
-C {lab_pin.sym} 220 370 0 1 {name=l121 lab=FINE_L}
-C {lab_pin.sym} 180 400 0 0 {name=l122 lab=IB}
-C {lab_pin.sym} 220 430 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 220 400 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M29 model=sg13_hv_nmos spiceprefix=X w=20u l=1u ng=1 m=1}
-C {lab_pin.sym} 20 170 0 1 {name=l125 lab=SUM_A}
-C {lab_pin.sym} -20 200 0 0 {name=l126 lab=VTUNE}
-C {lab_pin.sym} 20 230 0 1 {name=l127 lab=FINE_A}
-C {lab_pin.sym} 20 200 0 1 {name=l128 lab=VSS}
-T {VTUNE side feeds the amplifier, so raising VTUNE raises f} 30 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M30 model=sg13_hv_nmos spiceprefix=X w=20u l=1u ng=1 m=1}
-C {lab_pin.sym} 220 170 0 1 {name=l129 lab=SUM_L}
-C {lab_pin.sym} 180 200 0 0 {name=l130 lab=VMID}
-C {lab_pin.sym} 220 230 0 1 {name=l131 lab=FINE_L}
-C {lab_pin.sym} 220 200 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R1 w=0.5e-6 l=39e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 270 0 0 {name=l133 lab=FINE_A}
-C {lab_pin.sym} 400 330 0 0 {name=l134 lab=FINE_L}
-T {20 kohm, fully steered and so clamped beyond about 0.6 V from VMID} 430 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=M31 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=4}
-C {lab_pin.sym} 20 730 0 1 {name=l135 lab=SUM_A}
-C {lab_pin.sym} -20 700 0 0 {name=l136 lab=SUM_A}
-C {lab_pin.sym} 20 670 0 1 {name=l137 lab=VDDA}
-C {lab_pin.sym} 20 700 0 1 {name=l138 lab=VDDA}
-T {amplifier share, up to 270 uA} 30 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 700 0 0 {name=M32 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=4}
-C {lab_pin.sym} 220 730 0 1 {name=l139 lab=ITUNE_A}
-C {lab_pin.sym} 180 700 0 0 {name=l140 lab=SUM_A}
-C {lab_pin.sym} 220 670 0 1 {name=l141 lab=VDDA}
-C {lab_pin.sym} 220 700 0 1 {name=l142 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 700 0 0 {name=M33 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=4}
-C {lab_pin.sym} 420 730 0 1 {name=l143 lab=SUM_L}
-C {lab_pin.sym} 380 700 0 0 {name=l144 lab=SUM_L}
-C {lab_pin.sym} 420 670 0 1 {name=l145 lab=VDDA}
-C {lab_pin.sym} 420 700 0 1 {name=l146 lab=VDDA}
-T {latch share} 430 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 700 0 0 {name=M34 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=4}
-C {lab_pin.sym} 620 730 0 1 {name=l147 lab=ITUNE_L}
-C {lab_pin.sym} 580 700 0 0 {name=l148 lab=SUM_L}
-C {lab_pin.sym} 620 670 0 1 {name=l149 lab=VDDA}
-C {lab_pin.sym} 620 700 0 1 {name=l150 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=M35 model=sg13_hv_nmos spiceprefix=X w=10u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 20 970 0 1 {name=l151 lab=VTUNE}
-C {lab_pin.sym} -20 1000 0 0 {name=l152 lab=VT_HOLD}
-C {lab_pin.sym} 20 1030 0 1 {name=l153 lab=VMID}
-C {lab_pin.sym} 20 1000 0 1 {name=l154 lab=VSS}
-T {transmission gate of about 0.7 kohm presets the loop filter to VMID} 30 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1000 0 0 {name=M36 model=sg13_hv_pmos spiceprefix=X w=20u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 220 1030 0 1 {name=l155 lab=VTUNE}
-C {lab_pin.sym} 180 1000 0 0 {name=l156 lab=VT_HOLD_B}
-C {lab_pin.sym} 220 970 0 1 {name=l157 lab=VMID}
-C {lab_pin.sym} 220 1000 0 1 {name=l158 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1000 0 0 {name=M37 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 420 1030 0 1 {name=l159 lab=VT_HOLD_B}
-C {lab_pin.sym} 380 1000 0 0 {name=l160 lab=VT_HOLD}
-C {lab_pin.sym} 420 970 0 1 {name=l161 lab=VDDA}
-C {lab_pin.sym} 420 1000 0 1 {name=l162 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=M38 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 420 1170 0 1 {name=l163 lab=VT_HOLD_B}
-C {lab_pin.sym} 380 1200 0 0 {name=l164 lab=VT_HOLD}
-C {lab_pin.sym} 420 1230 0 1 {name=l165 lab=VSS}
-C {lab_pin.sym} 420 1200 0 1 {name=l166 lab=VSS}
-T {MOS junction areas come from the kit subcircuit, which computes them from w and ng.} 0 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -600 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=2}
+C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=IB}
+C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=IB}
+C {lab_pin.sym} 20 -570 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=VSS}
+T {IB diode, 1 uA per um of width in every NMOS mirror here} 30 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -600 0 0 {name=M2 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 420 -630 0 1 {name=l5 lab=VDDA}
+C {lab_pin.sym} 380 -600 0 0 {name=l6 lab=BAND0}
+C {lab_pin.sym} 420 -570 0 1 {name=l7 lab=BAND0_B}
+C {lab_pin.sym} 420 -600 0 1 {name=l8 lab=VDDA}
+T {inverter} 430 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -400 0 0 {name=M3 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 420 -430 0 1 {name=l9 lab=BAND0_B}
+C {lab_pin.sym} 380 -400 0 0 {name=l10 lab=BAND0}
+C {lab_pin.sym} 420 -370 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 420 -400 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -600 0 0 {name=M4 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 720 -630 0 1 {name=l13 lab=VDDA}
+C {lab_pin.sym} 680 -600 0 0 {name=l14 lab=BAND1}
+C {lab_pin.sym} 720 -570 0 1 {name=l15 lab=BAND1_B}
+C {lab_pin.sym} 720 -600 0 1 {name=l16 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -400 0 0 {name=M5 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 720 -430 0 1 {name=l17 lab=BAND1_B}
+C {lab_pin.sym} 680 -400 0 0 {name=l18 lab=BAND1}
+C {lab_pin.sym} 720 -370 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 720 -400 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -600 0 0 {name=M6 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 1020 -630 0 1 {name=l21 lab=VDDA}
+C {lab_pin.sym} 980 -600 0 0 {name=l22 lab=BAND2}
+C {lab_pin.sym} 1020 -570 0 1 {name=l23 lab=BAND2_B}
+C {lab_pin.sym} 1020 -600 0 1 {name=l24 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -400 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 1020 -430 0 1 {name=l25 lab=BAND2_B}
+C {lab_pin.sym} 980 -400 0 0 {name=l26 lab=BAND2}
+C {lab_pin.sym} 1020 -370 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 1020 -400 0 1 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -600 0 0 {name=M8 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 1320 -630 0 1 {name=l29 lab=VDDA}
+C {lab_pin.sym} 1280 -600 0 0 {name=l30 lab=BAND3}
+C {lab_pin.sym} 1320 -570 0 1 {name=l31 lab=BAND3_B}
+C {lab_pin.sym} 1320 -600 0 1 {name=l32 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -400 0 0 {name=M9 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 1320 -430 0 1 {name=l33 lab=BAND3_B}
+C {lab_pin.sym} 1280 -400 0 0 {name=l34 lab=BAND3}
+C {lab_pin.sym} 1320 -370 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 1320 -400 0 1 {name=l36 lab=VSS}
+T {BAND SINKS: one sink a band, each sized on its own so that the bands step evenly in log frequency} 0 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M10 model=sg13_hv_nmos spiceprefix=X w=33.95u l=1u ng=1 m=1}
+C {lab_pin.sym} 20 -30 0 1 {name=l37 lab=T4_0}
+C {lab_pin.sym} -20 0 0 0 {name=l38 lab=IB}
+C {lab_pin.sym} 20 30 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=l40 lab=VSS}
+T {band 0, 33.95 uA} 30 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M11 model=sg13_hv_nmos spiceprefix=X w=36.6u l=1u ng=1 m=1}
+C {lab_pin.sym} 320 -30 0 1 {name=l41 lab=T4_1}
+C {lab_pin.sym} 280 0 0 0 {name=l42 lab=IB}
+C {lab_pin.sym} 320 30 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 320 0 0 1 {name=l44 lab=VSS}
+T {band 1, 36.6 uA} 330 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M12 model=sg13_hv_nmos spiceprefix=X w=40.55u l=1u ng=1 m=1}
+C {lab_pin.sym} 620 -30 0 1 {name=l45 lab=T4_2}
+C {lab_pin.sym} 580 0 0 0 {name=l46 lab=IB}
+C {lab_pin.sym} 620 30 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 620 0 0 1 {name=l48 lab=VSS}
+T {band 2, 40.55 uA} 630 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M13 model=sg13_hv_nmos spiceprefix=X w=43.95u l=1u ng=1 m=1}
+C {lab_pin.sym} 920 -30 0 1 {name=l49 lab=T4_3}
+C {lab_pin.sym} 880 0 0 0 {name=l50 lab=IB}
+C {lab_pin.sym} 920 30 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 920 0 0 1 {name=l52 lab=VSS}
+T {band 3, 43.95 uA} 930 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M14 model=sg13_hv_nmos spiceprefix=X w=48.85u l=1u ng=1 m=1}
+C {lab_pin.sym} 1220 -30 0 1 {name=l53 lab=T4_4}
+C {lab_pin.sym} 1180 0 0 0 {name=l54 lab=IB}
+C {lab_pin.sym} 1220 30 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 1220 0 0 1 {name=l56 lab=VSS}
+T {band 4, 48.85 uA} 1230 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=M15 model=sg13_hv_nmos spiceprefix=X w=53.25u l=1u ng=1 m=1}
+C {lab_pin.sym} 1520 -30 0 1 {name=l57 lab=T4_5}
+C {lab_pin.sym} 1480 0 0 0 {name=l58 lab=IB}
+C {lab_pin.sym} 1520 30 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 1520 0 0 1 {name=l60 lab=VSS}
+T {band 5, 53.25 uA} 1530 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=M16 model=sg13_hv_nmos spiceprefix=X w=59.55u l=1u ng=1 m=1}
+C {lab_pin.sym} 1820 -30 0 1 {name=l61 lab=T4_6}
+C {lab_pin.sym} 1780 0 0 0 {name=l62 lab=IB}
+C {lab_pin.sym} 1820 30 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 1820 0 0 1 {name=l64 lab=VSS}
+T {band 6, 59.55 uA} 1830 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=M17 model=sg13_hv_nmos spiceprefix=X w=65.4u l=1u ng=1 m=1}
+C {lab_pin.sym} 2120 -30 0 1 {name=l65 lab=T4_7}
+C {lab_pin.sym} 2080 0 0 0 {name=l66 lab=IB}
+C {lab_pin.sym} 2120 30 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 2120 0 0 1 {name=l68 lab=VSS}
+T {band 7, 65.4 uA} 2130 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=M18 model=sg13_hv_nmos spiceprefix=X w=70.75u l=1u ng=1 m=1}
+C {lab_pin.sym} 2420 -30 0 1 {name=l69 lab=T4_8}
+C {lab_pin.sym} 2380 0 0 0 {name=l70 lab=IB}
+C {lab_pin.sym} 2420 30 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 2420 0 0 1 {name=l72 lab=VSS}
+T {band 8, 70.75 uA} 2430 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 0 0 0 {name=M19 model=sg13_hv_nmos spiceprefix=X w=78.7u l=1u ng=1 m=1}
+C {lab_pin.sym} 2720 -30 0 1 {name=l73 lab=T4_9}
+C {lab_pin.sym} 2680 0 0 0 {name=l74 lab=IB}
+C {lab_pin.sym} 2720 30 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 2720 0 0 1 {name=l76 lab=VSS}
+T {band 9, 78.7 uA} 2730 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 0 0 0 {name=M20 model=sg13_hv_nmos spiceprefix=X w=90u l=1u ng=1 m=1}
+C {lab_pin.sym} 3020 -30 0 1 {name=l77 lab=T4_10}
+C {lab_pin.sym} 2980 0 0 0 {name=l78 lab=IB}
+C {lab_pin.sym} 3020 30 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 3020 0 0 1 {name=l80 lab=VSS}
+T {band 10, 90 uA} 3030 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 0 0 0 {name=M21 model=sg13_hv_nmos spiceprefix=X w=101.6u l=1u ng=1 m=1}
+C {lab_pin.sym} 3320 -30 0 1 {name=l81 lab=T4_11}
+C {lab_pin.sym} 3280 0 0 0 {name=l82 lab=IB}
+C {lab_pin.sym} 3320 30 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 3320 0 0 1 {name=l84 lab=VSS}
+T {band 11, 101.6 uA} 3330 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 0 0 0 {name=M22 model=sg13_hv_nmos spiceprefix=X w=118.55u l=1u ng=1 m=1}
+C {lab_pin.sym} 3620 -30 0 1 {name=l85 lab=T4_12}
+C {lab_pin.sym} 3580 0 0 0 {name=l86 lab=IB}
+C {lab_pin.sym} 3620 30 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 3620 0 0 1 {name=l88 lab=VSS}
+T {band 12, 118.55 uA} 3630 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 0 0 0 {name=M23 model=sg13_hv_nmos spiceprefix=X w=136.8u l=1u ng=1 m=1}
+C {lab_pin.sym} 3920 -30 0 1 {name=l89 lab=T4_13}
+C {lab_pin.sym} 3880 0 0 0 {name=l90 lab=IB}
+C {lab_pin.sym} 3920 30 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 3920 0 0 1 {name=l92 lab=VSS}
+T {band 13, 136.8 uA} 3930 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 0 0 0 {name=M24 model=sg13_hv_nmos spiceprefix=X w=165.25u l=1u ng=1 m=1}
+C {lab_pin.sym} 4220 -30 0 1 {name=l93 lab=T4_14}
+C {lab_pin.sym} 4180 0 0 0 {name=l94 lab=IB}
+C {lab_pin.sym} 4220 30 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 4220 0 0 1 {name=l96 lab=VSS}
+T {band 14, 165.25 uA} 4230 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4500 0 0 0 {name=M25 model=sg13_hv_nmos spiceprefix=X w=198.85u l=1u ng=1 m=1}
+C {lab_pin.sym} 4520 -30 0 1 {name=l97 lab=T4_15}
+C {lab_pin.sym} 4480 0 0 0 {name=l98 lab=IB}
+C {lab_pin.sym} 4520 30 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 4520 0 0 1 {name=l100 lab=VSS}
+T {band 15, 198.85 uA} 4530 40 0 0 0.2 0.2 {}
+T {ONE-HOT TREE: BAND3 at the top, BAND0 at the sinks, so exactly one sink reaches DA} 0 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1050 400 0 0 {name=M26 model=sg13_hv_nmos spiceprefix=X w=10u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 1070 370 0 1 {name=l101 lab=DA}
+C {lab_pin.sym} 1030 400 0 0 {name=l102 lab=BAND3_B}
+C {lab_pin.sym} 1070 430 0 1 {name=l103 lab=T1_0}
+C {lab_pin.sym} 1070 400 0 1 {name=l104 lab=VSS}
+T {carries up to 200 uA, 10 um keeps the four switches under 0.6 V} 1080 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3450 400 0 0 {name=M27 model=sg13_hv_nmos spiceprefix=X w=10u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 3470 370 0 1 {name=l105 lab=DA}
+C {lab_pin.sym} 3430 400 0 0 {name=l106 lab=BAND3}
+C {lab_pin.sym} 3470 430 0 1 {name=l107 lab=T1_1}
+C {lab_pin.sym} 3470 400 0 1 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 600 0 0 {name=M28 model=sg13_hv_nmos spiceprefix=X w=10u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 470 570 0 1 {name=l109 lab=T1_0}
+C {lab_pin.sym} 430 600 0 0 {name=l110 lab=BAND2_B}
+C {lab_pin.sym} 470 630 0 1 {name=l111 lab=T2_0}
+C {lab_pin.sym} 470 600 0 1 {name=l112 lab=VSS}
+T {as level 1} 480 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1650 600 0 0 {name=M29 model=sg13_hv_nmos spiceprefix=X w=10u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 1670 570 0 1 {name=l113 lab=T1_0}
+C {lab_pin.sym} 1630 600 0 0 {name=l114 lab=BAND2}
+C {lab_pin.sym} 1670 630 0 1 {name=l115 lab=T2_1}
+C {lab_pin.sym} 1670 600 0 1 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2850 600 0 0 {name=M30 model=sg13_hv_nmos spiceprefix=X w=10u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 2870 570 0 1 {name=l117 lab=T1_1}
+C {lab_pin.sym} 2830 600 0 0 {name=l118 lab=BAND2_B}
+C {lab_pin.sym} 2870 630 0 1 {name=l119 lab=T2_2}
+C {lab_pin.sym} 2870 600 0 1 {name=l120 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4050 600 0 0 {name=M31 model=sg13_hv_nmos spiceprefix=X w=10u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 4070 570 0 1 {name=l121 lab=T1_1}
+C {lab_pin.sym} 4030 600 0 0 {name=l122 lab=BAND2}
+C {lab_pin.sym} 4070 630 0 1 {name=l123 lab=T2_3}
+C {lab_pin.sym} 4070 600 0 1 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 800 0 0 {name=M32 model=sg13_hv_nmos spiceprefix=X w=6u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 170 770 0 1 {name=l125 lab=T2_0}
+C {lab_pin.sym} 130 800 0 0 {name=l126 lab=BAND1_B}
+C {lab_pin.sym} 170 830 0 1 {name=l127 lab=T3_0}
+C {lab_pin.sym} 170 800 0 1 {name=l128 lab=VSS}
+T {smaller current} 180 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 800 0 0 {name=M33 model=sg13_hv_nmos spiceprefix=X w=6u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 770 770 0 1 {name=l129 lab=T2_0}
+C {lab_pin.sym} 730 800 0 0 {name=l130 lab=BAND1}
+C {lab_pin.sym} 770 830 0 1 {name=l131 lab=T3_1}
+C {lab_pin.sym} 770 800 0 1 {name=l132 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1350 800 0 0 {name=M34 model=sg13_hv_nmos spiceprefix=X w=6u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 1370 770 0 1 {name=l133 lab=T2_1}
+C {lab_pin.sym} 1330 800 0 0 {name=l134 lab=BAND1_B}
+C {lab_pin.sym} 1370 830 0 1 {name=l135 lab=T3_2}
+C {lab_pin.sym} 1370 800 0 1 {name=l136 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1950 800 0 0 {name=M35 model=sg13_hv_nmos spiceprefix=X w=6u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 1970 770 0 1 {name=l137 lab=T2_1}
+C {lab_pin.sym} 1930 800 0 0 {name=l138 lab=BAND1}
+C {lab_pin.sym} 1970 830 0 1 {name=l139 lab=T3_3}
+C {lab_pin.sym} 1970 800 0 1 {name=l140 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2550 800 0 0 {name=M36 model=sg13_hv_nmos spiceprefix=X w=6u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 2570 770 0 1 {name=l141 lab=T2_2}
+C {lab_pin.sym} 2530 800 0 0 {name=l142 lab=BAND1_B}
+C {lab_pin.sym} 2570 830 0 1 {name=l143 lab=T3_4}
+C {lab_pin.sym} 2570 800 0 1 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3150 800 0 0 {name=M37 model=sg13_hv_nmos spiceprefix=X w=6u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 3170 770 0 1 {name=l145 lab=T2_2}
+C {lab_pin.sym} 3130 800 0 0 {name=l146 lab=BAND1}
+C {lab_pin.sym} 3170 830 0 1 {name=l147 lab=T3_5}
+C {lab_pin.sym} 3170 800 0 1 {name=l148 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3750 800 0 0 {name=M38 model=sg13_hv_nmos spiceprefix=X w=6u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 3770 770 0 1 {name=l149 lab=T2_3}
+C {lab_pin.sym} 3730 800 0 0 {name=l150 lab=BAND1_B}
+C {lab_pin.sym} 3770 830 0 1 {name=l151 lab=T3_6}
+C {lab_pin.sym} 3770 800 0 1 {name=l152 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4350 800 0 0 {name=M39 model=sg13_hv_nmos spiceprefix=X w=6u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 4370 770 0 1 {name=l153 lab=T2_3}
+C {lab_pin.sym} 4330 800 0 0 {name=l154 lab=BAND1}
+C {lab_pin.sym} 4370 830 0 1 {name=l155 lab=T3_7}
+C {lab_pin.sym} 4370 800 0 1 {name=l156 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=M40 model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 20 970 0 1 {name=l157 lab=T3_0}
+C {lab_pin.sym} -20 1000 0 0 {name=l158 lab=BAND0_B}
+C {lab_pin.sym} 20 1030 0 1 {name=l159 lab=T4_0}
+C {lab_pin.sym} 20 1000 0 1 {name=l160 lab=VSS}
+T {one band's current} 30 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 0 {name=M41 model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 320 970 0 1 {name=l161 lab=T3_0}
+C {lab_pin.sym} 280 1000 0 0 {name=l162 lab=BAND0}
+C {lab_pin.sym} 320 1030 0 1 {name=l163 lab=T4_1}
+C {lab_pin.sym} 320 1000 0 1 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=M42 model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 620 970 0 1 {name=l165 lab=T3_1}
+C {lab_pin.sym} 580 1000 0 0 {name=l166 lab=BAND0_B}
+C {lab_pin.sym} 620 1030 0 1 {name=l167 lab=T4_2}
+C {lab_pin.sym} 620 1000 0 1 {name=l168 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1000 0 0 {name=M43 model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 920 970 0 1 {name=l169 lab=T3_1}
+C {lab_pin.sym} 880 1000 0 0 {name=l170 lab=BAND0}
+C {lab_pin.sym} 920 1030 0 1 {name=l171 lab=T4_3}
+C {lab_pin.sym} 920 1000 0 1 {name=l172 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=M44 model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 1220 970 0 1 {name=l173 lab=T3_2}
+C {lab_pin.sym} 1180 1000 0 0 {name=l174 lab=BAND0_B}
+C {lab_pin.sym} 1220 1030 0 1 {name=l175 lab=T4_4}
+C {lab_pin.sym} 1220 1000 0 1 {name=l176 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1000 0 0 {name=M45 model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 1520 970 0 1 {name=l177 lab=T3_2}
+C {lab_pin.sym} 1480 1000 0 0 {name=l178 lab=BAND0}
+C {lab_pin.sym} 1520 1030 0 1 {name=l179 lab=T4_5}
+C {lab_pin.sym} 1520 1000 0 1 {name=l180 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1000 0 0 {name=M46 model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 1820 970 0 1 {name=l181 lab=T3_3}
+C {lab_pin.sym} 1780 1000 0 0 {name=l182 lab=BAND0_B}
+C {lab_pin.sym} 1820 1030 0 1 {name=l183 lab=T4_6}
+C {lab_pin.sym} 1820 1000 0 1 {name=l184 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1000 0 0 {name=M47 model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 2120 970 0 1 {name=l185 lab=T3_3}
+C {lab_pin.sym} 2080 1000 0 0 {name=l186 lab=BAND0}
+C {lab_pin.sym} 2120 1030 0 1 {name=l187 lab=T4_7}
+C {lab_pin.sym} 2120 1000 0 1 {name=l188 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1000 0 0 {name=M48 model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 2420 970 0 1 {name=l189 lab=T3_4}
+C {lab_pin.sym} 2380 1000 0 0 {name=l190 lab=BAND0_B}
+C {lab_pin.sym} 2420 1030 0 1 {name=l191 lab=T4_8}
+C {lab_pin.sym} 2420 1000 0 1 {name=l192 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1000 0 0 {name=M49 model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 2720 970 0 1 {name=l193 lab=T3_4}
+C {lab_pin.sym} 2680 1000 0 0 {name=l194 lab=BAND0}
+C {lab_pin.sym} 2720 1030 0 1 {name=l195 lab=T4_9}
+C {lab_pin.sym} 2720 1000 0 1 {name=l196 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1000 0 0 {name=M50 model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 3020 970 0 1 {name=l197 lab=T3_5}
+C {lab_pin.sym} 2980 1000 0 0 {name=l198 lab=BAND0_B}
+C {lab_pin.sym} 3020 1030 0 1 {name=l199 lab=T4_10}
+C {lab_pin.sym} 3020 1000 0 1 {name=l200 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1000 0 0 {name=M51 model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 3320 970 0 1 {name=l201 lab=T3_5}
+C {lab_pin.sym} 3280 1000 0 0 {name=l202 lab=BAND0}
+C {lab_pin.sym} 3320 1030 0 1 {name=l203 lab=T4_11}
+C {lab_pin.sym} 3320 1000 0 1 {name=l204 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1000 0 0 {name=M52 model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 3620 970 0 1 {name=l205 lab=T3_6}
+C {lab_pin.sym} 3580 1000 0 0 {name=l206 lab=BAND0_B}
+C {lab_pin.sym} 3620 1030 0 1 {name=l207 lab=T4_12}
+C {lab_pin.sym} 3620 1000 0 1 {name=l208 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 1000 0 0 {name=M53 model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 3920 970 0 1 {name=l209 lab=T3_6}
+C {lab_pin.sym} 3880 1000 0 0 {name=l210 lab=BAND0}
+C {lab_pin.sym} 3920 1030 0 1 {name=l211 lab=T4_13}
+C {lab_pin.sym} 3920 1000 0 1 {name=l212 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1000 0 0 {name=M54 model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 4220 970 0 1 {name=l213 lab=T3_7}
+C {lab_pin.sym} 4180 1000 0 0 {name=l214 lab=BAND0_B}
+C {lab_pin.sym} 4220 1030 0 1 {name=l215 lab=T4_14}
+C {lab_pin.sym} 4220 1000 0 1 {name=l216 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4500 1000 0 0 {name=M55 model=sg13_hv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 4520 970 0 1 {name=l217 lab=T3_7}
+C {lab_pin.sym} 4480 1000 0 0 {name=l218 lab=BAND0}
+C {lab_pin.sym} 4520 1030 0 1 {name=l219 lab=T4_15}
+C {lab_pin.sym} 4520 1000 0 1 {name=l220 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=M56 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=4}
+C {lab_pin.sym} 20 1270 0 1 {name=l221 lab=VDDA}
+C {lab_pin.sym} -20 1300 0 0 {name=l222 lab=DA}
+C {lab_pin.sym} 20 1330 0 1 {name=l223 lab=DA}
+C {lab_pin.sym} 20 1300 0 1 {name=l224 lab=VDDA}
+T {DA diode, 36 to 201 uA} 30 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1300 0 0 {name=M57 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=4}
+C {lab_pin.sym} 320 1270 0 1 {name=l225 lab=VDDA}
+C {lab_pin.sym} 280 1300 0 0 {name=l226 lab=DA}
+C {lab_pin.sym} 320 1330 0 1 {name=l227 lab=ITUNE_A}
+C {lab_pin.sym} 320 1300 0 1 {name=l228 lab=VDDA}
+T {band current to the amplifier tails, 1:1} 330 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1300 0 0 {name=M58 model=sg13_hv_pmos spiceprefix=X w=10.15u l=1u ng=1 m=1}
+C {lab_pin.sym} 620 1270 0 1 {name=l229 lab=VDDA}
+C {lab_pin.sym} 580 1300 0 0 {name=l230 lab=DA}
+C {lab_pin.sym} 620 1330 0 1 {name=l231 lab=TGD}
+C {lab_pin.sym} 620 1300 0 1 {name=l232 lab=VDDA}
+T {0.253 of the band current for the gain-cell tail, sets Kvco/f} 630 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1300 0 0 {name=M59 model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=2}
+C {lab_pin.sym} 920 1270 0 1 {name=l233 lab=TGD}
+C {lab_pin.sym} 880 1300 0 0 {name=l234 lab=TGD}
+C {lab_pin.sym} 920 1330 0 1 {name=l235 lab=VSS}
+C {lab_pin.sym} 920 1300 0 1 {name=l236 lab=VSS}
+T {tail mirror diode} 930 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=M60 model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=2}
+C {lab_pin.sym} 1220 1270 0 1 {name=l237 lab=EOUT}
+C {lab_pin.sym} 1180 1300 0 0 {name=l238 lab=TGD}
+C {lab_pin.sym} 1220 1330 0 1 {name=l239 lab=VSS}
+C {lab_pin.sym} 1220 1300 0 1 {name=l240 lab=VSS}
+T {gain-cell tail, follows the band, so the steered share is a fixed fraction of it} 1230 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=M61 model=sg13_hv_nmos spiceprefix=X w=1.55u l=1u ng=1 m=1}
+C {lab_pin.sym} 20 1570 0 1 {name=l241 lab=SUM_L}
+C {lab_pin.sym} -20 1600 0 0 {name=l242 lab=IB}
+C {lab_pin.sym} 20 1630 0 1 {name=l243 lab=VSS}
+C {lab_pin.sym} 20 1600 0 1 {name=l244 lab=VSS}
+T {latch base, 1.55 uA} 30 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1600 0 0 {name=M62 model=sg13_hv_nmos spiceprefix=X w=2.05u l=1u ng=1 m=1}
+C {lab_pin.sym} 320 1570 0 1 {name=l245 lab=BL0}
+C {lab_pin.sym} 280 1600 0 0 {name=l246 lab=IB}
+C {lab_pin.sym} 320 1630 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 320 1600 0 1 {name=l248 lab=VSS}
+T {2.05 uA of latch while BAND0 is low} 330 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1600 0 0 {name=M63 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 620 1570 0 1 {name=l249 lab=SUM_L}
+C {lab_pin.sym} 580 1600 0 0 {name=l250 lab=BAND0_B}
+C {lab_pin.sym} 620 1630 0 1 {name=l251 lab=BL0}
+C {lab_pin.sym} 620 1600 0 1 {name=l252 lab=VSS}
+T {switch} 630 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1600 0 0 {name=M64 model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1}
+C {lab_pin.sym} 920 1570 0 1 {name=l253 lab=BL1}
+C {lab_pin.sym} 880 1600 0 0 {name=l254 lab=IB}
+C {lab_pin.sym} 920 1630 0 1 {name=l255 lab=VSS}
+C {lab_pin.sym} 920 1600 0 1 {name=l256 lab=VSS}
+T {2 uA of latch while BAND1 is low} 930 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1600 0 0 {name=M65 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 1220 1570 0 1 {name=l257 lab=SUM_L}
+C {lab_pin.sym} 1180 1600 0 0 {name=l258 lab=BAND1_B}
+C {lab_pin.sym} 1220 1630 0 1 {name=l259 lab=BL1}
+C {lab_pin.sym} 1220 1600 0 1 {name=l260 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1600 0 0 {name=M66 model=sg13_hv_nmos spiceprefix=X w=4.6u l=1u ng=1 m=1}
+C {lab_pin.sym} 1520 1570 0 1 {name=l261 lab=BL2}
+C {lab_pin.sym} 1480 1600 0 0 {name=l262 lab=IB}
+C {lab_pin.sym} 1520 1630 0 1 {name=l263 lab=VSS}
+C {lab_pin.sym} 1520 1600 0 1 {name=l264 lab=VSS}
+T {4.6 uA of latch while BAND2 is low} 1530 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1600 0 0 {name=M67 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 1820 1570 0 1 {name=l265 lab=SUM_L}
+C {lab_pin.sym} 1780 1600 0 0 {name=l266 lab=BAND2_B}
+C {lab_pin.sym} 1820 1630 0 1 {name=l267 lab=BL2}
+C {lab_pin.sym} 1820 1600 0 1 {name=l268 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1600 0 0 {name=M68 model=sg13_hv_nmos spiceprefix=X w=14.75u l=1u ng=1 m=1}
+C {lab_pin.sym} 2120 1570 0 1 {name=l269 lab=BL3}
+C {lab_pin.sym} 2080 1600 0 0 {name=l270 lab=IB}
+C {lab_pin.sym} 2120 1630 0 1 {name=l271 lab=VSS}
+C {lab_pin.sym} 2120 1600 0 1 {name=l272 lab=VSS}
+T {14.75 uA of latch while BAND3 is low, the low bands run slow with a high latch share} 2130 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1600 0 0 {name=M69 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 2420 1570 0 1 {name=l273 lab=SUM_L}
+C {lab_pin.sym} 2380 1600 0 0 {name=l274 lab=BAND3_B}
+C {lab_pin.sym} 2420 1630 0 1 {name=l275 lab=BL3}
+C {lab_pin.sym} 2420 1600 0 1 {name=l276 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2200 0 0 {name=M70 model=sg13_hv_nmos spiceprefix=X w=9.65u l=1u ng=1 m=1}
+C {lab_pin.sym} 20 2170 0 1 {name=l277 lab=FINE_A}
+C {lab_pin.sym} -20 2200 0 0 {name=l278 lab=IB}
+C {lab_pin.sym} 20 2230 0 1 {name=l279 lab=VSS}
+C {lab_pin.sym} 20 2200 0 1 {name=l280 lab=VSS}
+T {split tail, 9.65 uA a side, sets the clamp} 30 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2200 0 0 {name=M71 model=sg13_hv_nmos spiceprefix=X w=9.65u l=1u ng=1 m=1}
+C {lab_pin.sym} 320 2170 0 1 {name=l281 lab=FINE_L}
+C {lab_pin.sym} 280 2200 0 0 {name=l282 lab=IB}
+C {lab_pin.sym} 320 2230 0 1 {name=l283 lab=VSS}
+C {lab_pin.sym} 320 2200 0 1 {name=l284 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1900 0 0 {name=M72 model=sg13_hv_nmos spiceprefix=X w=20u l=1u ng=1 m=1}
+C {lab_pin.sym} 20 1870 0 1 {name=l285 lab=FA}
+C {lab_pin.sym} -20 1900 0 0 {name=l286 lab=VTUNE}
+C {lab_pin.sym} 20 1930 0 1 {name=l287 lab=FINE_A}
+C {lab_pin.sym} 20 1900 0 1 {name=l288 lab=VSS}
+T {wide, so the sources stay near 0.45 V and the tails saturated} 30 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1900 0 0 {name=M73 model=sg13_hv_nmos spiceprefix=X w=20u l=1u ng=1 m=1}
+C {lab_pin.sym} 320 1870 0 1 {name=l289 lab=FL}
+C {lab_pin.sym} 280 1900 0 0 {name=l290 lab=VMID}
+C {lab_pin.sym} 320 1930 0 1 {name=l291 lab=FINE_L}
+C {lab_pin.sym} 320 1900 0 1 {name=l292 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 600 2050 0 0 {name=R1 w=0.5e-6 l=9.55e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 2020 0 0 {name=l293 lab=FINE_A}
+C {lab_pin.sym} 600 2080 0 0 {name=l294 lab=FINE_L}
+T {30 kohm rhigh, falls when hot so the steered share rises with the PTAT tails; full steering beyond about 0.55 V} 630 2090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1900 0 0 {name=M74 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+C {lab_pin.sym} 920 1870 0 1 {name=l295 lab=FA}
+C {lab_pin.sym} 880 1900 0 0 {name=l296 lab=IB}
+C {lab_pin.sym} 920 1930 0 1 {name=l297 lab=VSS}
+C {lab_pin.sym} 920 1900 0 1 {name=l298 lab=VSS}
+T {1 uA keeps the gain-cell diodes conducting when the pair is fully steered, for a clean operating point} 930 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1900 0 0 {name=M75 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+C {lab_pin.sym} 1220 1870 0 1 {name=l299 lab=FL}
+C {lab_pin.sym} 1180 1900 0 0 {name=l300 lab=IB}
+C {lab_pin.sym} 1220 1930 0 1 {name=l301 lab=VSS}
+C {lab_pin.sym} 1220 1900 0 1 {name=l302 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1900 0 0 {name=M76 model=sg13_hv_pmos spiceprefix=X w=4u l=1u ng=1 m=1}
+C {lab_pin.sym} 1520 1870 0 1 {name=l303 lab=VDDA}
+C {lab_pin.sym} 1480 1900 0 0 {name=l304 lab=FA}
+C {lab_pin.sym} 1520 1930 0 1 {name=l305 lab=FA}
+C {lab_pin.sym} 1520 1900 0 1 {name=l306 lab=VDDA}
+T {fine current mirrors, 1:1, small for a fast VTUNE path} 1530 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1900 0 0 {name=M77 model=sg13_hv_pmos spiceprefix=X w=4u l=1u ng=1 m=1}
+C {lab_pin.sym} 1820 1870 0 1 {name=l307 lab=VDDA}
+C {lab_pin.sym} 1780 1900 0 0 {name=l308 lab=FA}
+C {lab_pin.sym} 1820 1930 0 1 {name=l309 lab=B1}
+C {lab_pin.sym} 1820 1900 0 1 {name=l310 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1900 0 0 {name=M78 model=sg13_hv_pmos spiceprefix=X w=4u l=1u ng=1 m=1}
+C {lab_pin.sym} 2120 1870 0 1 {name=l311 lab=VDDA}
+C {lab_pin.sym} 2080 1900 0 0 {name=l312 lab=FL}
+C {lab_pin.sym} 2120 1930 0 1 {name=l313 lab=FL}
+C {lab_pin.sym} 2120 1900 0 1 {name=l314 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1900 0 0 {name=M79 model=sg13_hv_pmos spiceprefix=X w=4u l=1u ng=1 m=1}
+C {lab_pin.sym} 2420 1870 0 1 {name=l315 lab=VDDA}
+C {lab_pin.sym} 2380 1900 0 0 {name=l316 lab=FL}
+C {lab_pin.sym} 2420 1930 0 1 {name=l317 lab=B2}
+C {lab_pin.sym} 2420 1900 0 1 {name=l318 lab=VDDA}
+C {sg13g2_pr/npn13G2.sym} 0 2400 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 2370 0 1 {name=l319 lab=B1}
+C {lab_pin.sym} -20 2400 0 0 {name=l320 lab=B1}
+C {lab_pin.sym} 20 2430 0 1 {name=l321 lab=EIN}
+C {lab_pin.sym} 20 2400 0 1 {name=l322 lab=VSS}
+T {input diodes} 30 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 2400 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 2370 0 1 {name=l323 lab=B2}
+C {lab_pin.sym} 280 2400 0 0 {name=l324 lab=B2}
+C {lab_pin.sym} 320 2430 0 1 {name=l325 lab=EIN}
+C {lab_pin.sym} 320 2400 0 1 {name=l326 lab=VSS}
+C {sg13g2_pr/rppd.sym} 600 2550 0 0 {name=R2 w=0.5e-6 l=48e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 2520 0 0 {name=l327 lab=EIN}
+C {lab_pin.sym} 600 2580 0 0 {name=l328 lab=VSS}
+T {25 kohm lifts EIN near 0.45 V for the tail's headroom} 630 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 900 2400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 920 2370 0 1 {name=l329 lab=SUM_A}
+C {lab_pin.sym} 880 2400 0 0 {name=l330 lab=B1}
+C {lab_pin.sym} 920 2430 0 1 {name=l331 lab=EOUT}
+C {lab_pin.sym} 920 2400 0 1 {name=l332 lab=VSS}
+T {translinear, so the split is (tail)(FA)/(FA+FL) with no VT in it} 930 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 2400 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 2370 0 1 {name=l333 lab=SUM_L}
+C {lab_pin.sym} 1180 2400 0 0 {name=l334 lab=B2}
+C {lab_pin.sym} 1220 2430 0 1 {name=l335 lab=EOUT}
+C {lab_pin.sym} 1220 2400 0 1 {name=l336 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2800 0 0 {name=M80 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=2}
+C {lab_pin.sym} 20 2770 0 1 {name=l337 lab=VDDA}
+C {lab_pin.sym} -20 2800 0 0 {name=l338 lab=SUM_A}
+C {lab_pin.sym} 20 2830 0 1 {name=l339 lab=SUM_A}
+C {lab_pin.sym} 20 2800 0 1 {name=l340 lab=VDDA}
+T {steered share to the amplifier} 30 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2800 0 0 {name=M81 model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1}
+C {lab_pin.sym} 1220 2770 0 1 {name=l341 lab=SUM_A}
+C {lab_pin.sym} 1180 2800 0 0 {name=l342 lab=IB}
+C {lab_pin.sym} 1220 2830 0 1 {name=l343 lab=VSS}
+C {lab_pin.sym} 1220 2800 0 1 {name=l344 lab=VSS}
+T {2 uA keeps SUM_A from starving when fully steered to the latch, so the operating point converges} 1230 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2800 0 0 {name=M82 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=2}
+C {lab_pin.sym} 320 2770 0 1 {name=l345 lab=VDDA}
+C {lab_pin.sym} 280 2800 0 0 {name=l346 lab=SUM_A}
+C {lab_pin.sym} 320 2830 0 1 {name=l347 lab=ITUNE_A}
+C {lab_pin.sym} 320 2800 0 1 {name=l348 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2800 0 0 {name=M83 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=2}
+C {lab_pin.sym} 620 2770 0 1 {name=l349 lab=VDDA}
+C {lab_pin.sym} 580 2800 0 0 {name=l350 lab=SUM_L}
+C {lab_pin.sym} 620 2830 0 1 {name=l351 lab=SUM_L}
+C {lab_pin.sym} 620 2800 0 1 {name=l352 lab=VDDA}
+T {latch current and its steered share} 630 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2800 0 0 {name=M84 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=2}
+C {lab_pin.sym} 920 2770 0 1 {name=l353 lab=VDDA}
+C {lab_pin.sym} 880 2800 0 0 {name=l354 lab=SUM_L}
+C {lab_pin.sym} 920 2830 0 1 {name=l355 lab=ITUNE_L}
+C {lab_pin.sym} 920 2800 0 1 {name=l356 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3100 0 0 {name=M85 model=sg13_hv_nmos spiceprefix=X w=10u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 20 3070 0 1 {name=l357 lab=VTUNE}
+C {lab_pin.sym} -20 3100 0 0 {name=l358 lab=VT_HOLD}
+C {lab_pin.sym} 20 3130 0 1 {name=l359 lab=VMID}
+C {lab_pin.sym} 20 3100 0 1 {name=l360 lab=VSS}
+T {transmission gate of about 0.7 kohm presets the loop filter to VMID} 30 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 3100 0 0 {name=M86 model=sg13_hv_pmos spiceprefix=X w=20u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 320 3070 0 1 {name=l361 lab=VMID}
+C {lab_pin.sym} 280 3100 0 0 {name=l362 lab=VT_HOLD_B}
+C {lab_pin.sym} 320 3130 0 1 {name=l363 lab=VTUNE}
+C {lab_pin.sym} 320 3100 0 1 {name=l364 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 3100 0 0 {name=M87 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 620 3070 0 1 {name=l365 lab=VDDA}
+C {lab_pin.sym} 580 3100 0 0 {name=l366 lab=VT_HOLD}
+C {lab_pin.sym} 620 3130 0 1 {name=l367 lab=VT_HOLD_B}
+C {lab_pin.sym} 620 3100 0 1 {name=l368 lab=VDDA}
+T {inverter} 630 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 3100 0 0 {name=M88 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
+C {lab_pin.sym} 920 3070 0 1 {name=l369 lab=VT_HOLD_B}
+C {lab_pin.sym} 880 3100 0 0 {name=l370 lab=VT_HOLD}
+C {lab_pin.sym} 920 3130 0 1 {name=l371 lab=VSS}
+C {lab_pin.sym} 920 3100 0 1 {name=l372 lab=VSS}
+T {MOS junction areas come from the kit subcircuit, which computes them from w and ng.} 0 3400 0 0 0.2 0.2 {}

@@ -249,6 +249,84 @@ def monotonic(vtune, f):
     return float(np.diff(f).min())
 
 
+def kvco_per_volt(vtune, f):
+    """Kvco/f in %/V at the middle of two VTUNE points, from the slope of ln f between them."""
+    vtune = _series("vtune", vtune, 2)
+    f = _series("frequency", f, 2)
+    if vtune.size != 2 or f.size != 2:
+        raise ValueError(f"two VTUNE points and two frequencies are needed, got {vtune.size} and {f.size}")
+    if vtune[1] == vtune[0]:
+        raise ValueError("the two VTUNE points are equal")
+    if np.any(f <= 0):
+        raise ValueError("a frequency is not positive")
+    return float(100 * np.log(f[1] / f[0]) / (vtune[1] - vtune[0]))
+
+
+class BandSteps(NamedTuple):
+    steps: np.ndarray      # ln(f[b+1] / f[b]) for b = 0 to 14
+    mean: float            # mean step in ln f
+    spread_pct: float      # largest deviation of a step from the mean, % of the mean
+    worst_step: int        # lower band of that step
+
+
+def band_steps(f_mid, bands=BANDS):
+    """Band steps in log frequency from each band's frequency at VMID."""
+    f = _series("band frequencies at VMID", f_mid)
+    if f.size != bands:
+        raise ValueError(f"expected {bands} bands, got {f.size}")
+    dead = np.flatnonzero(f <= 0)
+    if dead.size:
+        raise ValueError(f"band {dead[0]} has no positive frequency at VMID")
+    steps = np.diff(np.log(f))
+    mean = float(steps.mean())
+    if mean <= 0:
+        raise ValueError("the bands do not rise on average, so there is no mean step")
+    deviation = np.abs(steps / mean - 1)
+    worst = int(np.argmax(deviation))
+    return BandSteps(steps, mean, float(100 * deviation[worst]), worst)
+
+
+class Spread(NamedTuple):
+    ratio: float     # largest over smallest
+    lowest: int      # index of the smallest
+    highest: int     # index of the largest
+
+
+def spread(values, name="values"):
+    """Largest over smallest of positive values, with where each lies."""
+    values = _series(name, values, 2)
+    bad = np.flatnonzero(values <= 0)
+    if bad.size:
+        raise ValueError(f"{name}: entry {bad[0]} is {values[bad[0]]:g}, not positive")
+    lowest, highest = int(np.argmin(values)), int(np.argmax(values))
+    return Spread(float(values[highest] / values[lowest]), lowest, highest)
+
+
+def deviation_pct(values, reference):
+    """Largest deviation of values from a positive reference, in % of it."""
+    values = _series("values", values)
+    reference = _positive("reference", reference)
+    return float(100 * np.abs(values / reference - 1).max())
+
+
+class Swing(NamedTuple):
+    low: float     # V, smallest of the minima
+    high: float    # V, largest of the maxima
+
+
+def swing_extremes(minima, maxima):
+    """Smallest and largest single-ended swing over runs that each report their own minimum and maximum."""
+    low = _series("swing minima", minima)
+    high = _series("swing maxima", maxima)
+    if low.size != high.size:
+        raise ValueError(f"{low.size} minima but {high.size} maxima")
+    if np.any(low <= 0):
+        raise ValueError("a swing minimum is not positive, so an output did not switch")
+    if np.any(high < low):
+        raise ValueError("a swing maximum lies below its minimum")
+    return Swing(float(low.min()), float(high.max()))
+
+
 # PHASE SPACING
 
 class PhaseSpacing(NamedTuple):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.measure import (band_overlap, crossings, drift_ps, frequency, monotonic, phase_spacing,
-                           power_mw, spur_dbc, spur_dbc_waveform)
+from model.measure import (band_overlap, band_steps, crossings, deviation_pct, drift_ps, frequency, kvco_per_volt,
+                           monotonic, phase_spacing, power_mw, spread, spur_dbc, spur_dbc_waveform, swing_extremes)
 
 F_REF = 100e6
 T_REF = 1 / F_REF
@@ -297,6 +297,95 @@ def test_monotonic_rejects_bad_input():
     with pytest.raises(ValueError, match="3 VTUNE points"):
         monotonic([0.0, 0.1, 0.2], [1, 2])
 
+
+
+# BAND LAW
+
+def test_kvco_of_a_known_slope():
+    # 20 %/V in ln f, so f rises by exp(0.04) over 0.2 V
+    assert kvco_per_volt([1.2, 1.4], [2e9, 2e9 * np.exp(0.04)]) == pytest.approx(20.0, rel=1e-9)
+    assert kvco_per_volt([1.4, 1.2], [2e9 * np.exp(0.04), 2e9]) == pytest.approx(20.0, rel=1e-9)
+    assert kvco_per_volt([1.2, 1.4], [2e9 * np.exp(0.04), 2e9]) == pytest.approx(-20.0, rel=1e-9)
+
+
+def test_kvco_rejects_bad_input():
+    with pytest.raises(ValueError, match="two VTUNE points"):
+        kvco_per_volt([1.2, 1.3, 1.4], [1e9, 1.1e9, 1.2e9])
+    with pytest.raises(ValueError, match="equal"):
+        kvco_per_volt([1.3, 1.3], [1e9, 1.1e9])
+    with pytest.raises(ValueError, match="not positive"):
+        kvco_per_volt([1.2, 1.4], [0, 1.1e9])
+    with pytest.raises(ValueError, match="missing"):
+        kvco_per_volt([1.2, 1.4], None)
+
+
+def test_even_band_steps():
+    result = band_steps(1.2e9 * 1.08 ** np.arange(16))
+    assert result.mean == pytest.approx(np.log(1.08), rel=1e-12)
+    assert result.spread_pct == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("band, factor", [(3, 1.5), (11, 0.6)])
+def test_band_steps_find_the_worst_step_either_way(band, factor):
+    # one step 1.5 times or 0.6 times the others, the rest unchanged
+    steps = np.full(15, np.log(1.08))
+    steps[band] *= factor
+    f = 1.2e9 * np.exp(np.concatenate([[0], np.cumsum(steps)]))
+    result = band_steps(f)
+    mean = steps.mean()
+    assert result.worst_step == band
+    assert result.spread_pct == pytest.approx(100 * abs(steps[band] / mean - 1), rel=1e-9)
+
+
+def test_band_steps_reject_bad_input():
+    f = 1.2e9 * 1.08 ** np.arange(16)
+    with pytest.raises(ValueError, match="16 bands"):
+        band_steps(f[:15])
+    with pytest.raises(ValueError, match="band 4 has no positive"):
+        band_steps(np.where(np.arange(16) == 4, 0, f))
+    with pytest.raises(ValueError, match="do not rise"):
+        band_steps(f[::-1])
+    with pytest.raises(ValueError, match="NaN"):
+        band_steps(np.where(np.arange(16) == 2, np.nan, f))
+
+
+def test_spread_in_both_orders():
+    assert spread([20, 25, 16, 22]) == (pytest.approx(25 / 16), 2, 1)
+    assert spread([22, 16, 25, 20]) == (pytest.approx(25 / 16), 1, 2)
+    assert spread([18, 18]).ratio == 1.0
+
+
+def test_spread_rejects_bad_input():
+    with pytest.raises(ValueError, match="entry 1 is -3"):
+        spread([20, -3, 22], "Kvco/f")
+    with pytest.raises(ValueError, match="at least 2"):
+        spread([20])
+    with pytest.raises(ValueError, match="not numeric"):
+        spread(["a", "b"])
+
+
+def test_deviation_in_both_directions():
+    assert deviation_pct([21.0, 17.0], 20.0) == pytest.approx(15.0)
+    assert deviation_pct([17.0, 21.0], 20.0) == pytest.approx(15.0)
+    assert deviation_pct([23.0, 19.0], 20.0) == pytest.approx(15.0)
+    with pytest.raises(ValueError, match="positive"):
+        deviation_pct([1.0], 0)
+    with pytest.raises(ValueError, match="missing"):
+        deviation_pct(None, 1.0)
+
+
+def test_swing_extremes():
+    assert swing_extremes([0.35, 0.31, 0.36], [0.38, 0.33, 0.41]) == (0.31, 0.41)
+    assert swing_extremes([0.36, 0.31, 0.35], [0.41, 0.33, 0.38]) == (0.31, 0.41)
+
+
+def test_swing_extremes_reject_bad_input():
+    with pytest.raises(ValueError, match="did not switch"):
+        swing_extremes([0.35, -1], [0.38, 0.4])
+    with pytest.raises(ValueError, match="below its minimum"):
+        swing_extremes([0.35, 0.4], [0.38, 0.39])
+    with pytest.raises(ValueError, match="2 minima but 1 maxima"):
+        swing_extremes([0.35, 0.36], [0.38])
 
 # PHASE SPACING
 

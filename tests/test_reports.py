@@ -34,66 +34,111 @@ def signoff_dir(tmp_path, case, edit=None):
 
 
 # RING REPORT
-# The case has sixteen bands 8% apart and 22% wide from 1.15 GHz, and linear
-# sweeps of bands 0 and 15 from 0 to 2.5 V.
+# The log is written here from a known law: band b runs at 1.25 GHz x 1.08^b x exp(0.2/V (VTUNE - VMID))
+# with VMID = 1.3 V, clamped beyond 0.55 V from VMID, so Kvco/f is exactly 20 %/V and every step 8 %.
+
+VMID, F0, RATIO, SLOPE, CLAMP = 1.3, 1.25e9, 1.08, 0.2, 0.55
+SETTINGS = {0: 0.0, 1: 0.9, 2: VMID - 0.1, 3: VMID + 0.1, 4: 1.7, 7: 2.5}
+
+
+def law(band, vtune):
+    return F0 * RATIO**band * np.exp(SLOPE * np.clip(vtune - VMID, -CLAMP, CLAMP))
+
+
+def ring_log(folder, edit=None):
+    lines = ["Circuit: * ring bench", "", f"vmid_v = {VMID}"]
+    for band in range(16):
+        for setting, vtune in SETTINGS.items():
+            if setting in (0, 7) and band not in (0, 8, 15):
+                continue
+            if setting in (1, 2, 3, 4):
+                low = 0.33 if (band, setting) == (3, 1) else 0.35
+                high = 0.39 if (band, setting) == (12, 4) else 0.36
+                lines += [f"swing_ph_min_{band:02d}_{setting} = {low}", f"swing_ph_max_{band:02d}_{setting} = {high}",
+                          f"swing_tap_min_{band:02d}_{setting} = {low - 0.01:.2f}", f"swing_tap_max_{band:02d}_{setting} = {high + 0.01:.2f}"]
+            lines += [f"vtune_{band:02d}_{setting} = {vtune}", f"f_{band:02d}_{setting} = {law(band, vtune):.9e}"]
+    text = "\n".join(lines) + "\n"
+    (folder / "run.log").write_text(edit(text) if edit else text)
+    return folder
+
 
 def test_ring_report_figures_and_table(tmp_path):
-    result = run(["-m", "model.ring_report"], signoff_dir(tmp_path, "ring_run.log"))
+    result = run(["-m", "model.ring_report"], ring_log(tmp_path))
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert values["f_low_ghz"] == pytest.approx(1.15, abs=1e-4)
-    assert values["f_high_ghz"] == pytest.approx(1.15 * 1.08**15 * 1.22, abs=1e-4)
-    assert values["overlap_pct"] == pytest.approx(100 * 0.14 / (0.22 * 1.08), abs=0.01)
-    assert values["sweep_min_step_mhz"] == pytest.approx(0.1 / 0.8 * 0.22 * 1150, abs=0.01)
+    edge = np.exp(SLOPE * 0.4)
+    assert values["f_low_ghz"] == pytest.approx(F0 / edge / 1e9, abs=1e-4)
+    assert values["f_high_ghz"] == pytest.approx(F0 * RATIO**15 * edge / 1e9, abs=1e-4)
+    assert values["overlap_pct"] == pytest.approx(100 * (edge - RATIO / edge) / (RATIO * (edge - 1 / edge)), abs=0.01)
     assert values["band_order_errors"] == 0
+    assert values["kvco_b07_pct_per_v"] == pytest.approx(20.0, abs=0.01)
+    assert values["kvco_spread"] == pytest.approx(1.0, abs=1e-3)
+    assert values["band_step_mean_pct"] == pytest.approx(8.0, abs=0.01)
+    assert values["band_step_spread_pct"] == pytest.approx(0.0, abs=0.01)
+    assert values["sweep_min_step_mhz"] == pytest.approx(F0 * (np.exp(-0.08) - np.exp(-0.11)) / 1e6, abs=0.01)
+    assert (values["ph_swing_low"], values["ph_swing_high"]) == (0.33, 0.39)
+    assert (values["tap_swing_low"], values["tap_swing_high"]) == (0.32, 0.40)
+    assert (values["k08_band_first"], values["k08_band_last"]) == (3, 4)
+    assert values["k15_bands"] == 2
 
     with open(tmp_path / "bands.csv", newline="") as table:
         rows = list(csv.DictReader(table))
-    assert len(rows) == 32 + 2 * 26
+    assert len(rows) == 16 * 4 + 3 * 2
     assert {row["band"] for row in rows} == {str(band) for band in range(16)}
-    first = [row for row in rows if row["band"] == "0" and row["source"] == "band"]
-    assert [float(row["vtune_v"]) for row in first] == [0.9, 1.7]
-    assert float(first[1]["f_hz"]) == pytest.approx(1.403e9)
-    sweep = [row for row in rows if row["band"] == "15" and row["source"] == "sweep"]
-    assert [float(row["vtune_v"]) for row in sweep] == pytest.approx(np.arange(26) / 10)
+    swept = [row for row in rows if row["band"] == "15"]
+    assert [float(row["vtune_v"]) for row in swept] == pytest.approx([0.0, 0.9, 1.2, 1.4, 1.7, 2.5])
+
+
+def test_ring_report_picks_the_worst_band_either_way(tmp_path):
+    # band 5 tuned twice as steeply, then band 11 half as steeply
+    def steeper(text):
+        return text.replace(f"f_05_3 = {law(5, VMID + 0.1):.9e}", f"f_05_3 = {law(5, VMID + 0.1) * np.exp(0.02):.9e}")
+
+    def flatter(text):
+        return text.replace(f"f_11_3 = {law(11, VMID + 0.1):.9e}", f"f_11_3 = {law(11, VMID + 0.1) * np.exp(-0.01):.9e}")
+
+    values = figures(run(["-m", "model.ring_report"], ring_log(tmp_path, steeper)).stdout)
+    assert values["kvco_b05_pct_per_v"] == pytest.approx(30.0, abs=0.01)
+    assert values["kvco_spread"] == pytest.approx(1.5, abs=1e-3)
+    values = figures(run(["-m", "model.ring_report"], ring_log(tmp_path, flatter)).stdout)
+    assert values["kvco_b11_pct_per_v"] == pytest.approx(15.0, abs=0.01)
+    assert values["kvco_spread"] == pytest.approx(20 / 15, abs=1e-3)
 
 
 def test_ring_report_sees_a_falling_sweep(tmp_path):
-    folder = signoff_dir(tmp_path, "ring_run.log",
-                         lambda text: text.replace("fsweep_15_200 = 4.751513e+09", "fsweep_15_200 = 4.9e+09"))
-    result = run(["-m", "model.ring_report"], folder)
+    falling = f"f_08_7 = {law(8, 1.7) * 0.99:.9e}"
+    result = run(["-m", "model.ring_report"], ring_log(tmp_path, lambda text: text.replace(f"f_08_7 = {law(8, 2.5):.9e}", falling)))
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["sweep_min_step_mhz"] == pytest.approx(-48.167, abs=0.001)
+    assert figures(result.stdout)["sweep_min_step_mhz"] == pytest.approx(-0.01 * law(8, 1.7) / 1e6, abs=0.01)
 
 
 def test_ring_report_flags_band_order(tmp_path):
     def swap(text):
         lines = text.splitlines()
         for index, line in enumerate(lines):
-            if line.startswith("fband_"):
+            if line.startswith(("f_04_", "f_09_", "vtune_04_", "vtune_09_")):
                 name = line.split()[0]
-                band = int(name[-2:])
-                other = {4: 9, 9: 4}.get(band, band)
-                lines[index] = line.replace(name, f"{name[:-2]}{other:02d}")
+                lines[index] = line.replace(name, name.replace("_04_", "_xx_").replace("_09_", "_04_").replace("_xx_", "_09_"))
         return "\n".join(lines)
 
-    result = run(["-m", "model.ring_report"], signoff_dir(tmp_path, "ring_run.log", swap))
+    result = run(["-m", "model.ring_report"], ring_log(tmp_path, swap))
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["band_order_errors"] == 2
     assert "band 5 is not above band 4" in result.stderr
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("fband_hi_07", "fband_xx_07"), "fband_hi_07"),
-    (lambda text: text.replace("fband_lo_12 = 2", "fband_lo_12 = x2"), "not a number"),
-    (lambda text: text.replace("fband_lo_03 = 1.448669e+09", "fband_lo_03 = nan"), "not finite"),
-    (lambda text: text.replace("fband_lo_00 = 1.150000e+09", "fband_lo_00 = 1.150000e+09 targ= 1e-9"),
-     "extra text"),
-    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("fsweep")),
-     "no fsweep"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("f_07_4")), "band 7 lacks"),
+    (lambda text: text.replace("vtune_12_2", "vtune_x_2"), "vtune_12_2"),
+    (lambda text: text.replace("f_03_1 = ", "f_03_1 = x"), "not a number"),
+    (lambda text: text.replace(f"f_03_1 = {law(3, 0.9):.9e}", "f_03_1 = nan"), "not finite"),
+    (lambda text: text.replace(f"f_08_0 = {law(8, 0.0):.9e}", "f_08_0 = 0"), "found no period"),
+    (lambda text: text.replace("swing_ph_min_06_2 = 0.35", "swing_ph_min_06_2 = -1"), "did not switch"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("swing_tap_max")), "tap swing"),
+    (lambda text: text.replace("vmid_v = 1.3", ""), "vmid_v"),
 ])
 def test_ring_report_fails_on_a_bad_log(tmp_path, edit, message):
-    result = run(["-m", "model.ring_report"], signoff_dir(tmp_path, "ring_run.log", edit))
+    result = run(["-m", "model.ring_report"], ring_log(tmp_path, edit))
     assert result.returncode != 0
     assert message in result.stderr
     assert result.stdout == ""
@@ -106,6 +151,66 @@ def test_ring_report_fails_without_a_log(tmp_path):
     result = run(["-m", "model.ring_report"])
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# DRIFT REPORT
+# Band b runs at 27 C like the ring law; at -40 C it is 2 % fast with 10 % more Kvco/f, and at 125 C
+# 3 % slow with 12 % less, except where a test changes it.
+
+DRIFT = {"m40": (1.02, 1.10), "27": (1.0, 1.0), "125": (0.97, 0.88)}
+
+
+def drift_log(folder, edit=None):
+    lines = []
+    for band in (0, 8, 15):
+        for temperature, (scale, gain) in DRIFT.items():
+            for point in (0, 1, 2):
+                vtune = VMID + 0.1 * (point - 1)
+                f = F0 * RATIO**band * scale * np.exp(SLOPE * gain * (vtune - VMID))
+                lines += [f"vtune_b{band:02d}_{temperature}_{point} = {vtune}", f"f_b{band:02d}_{temperature}_{point} = {f:.9e}"]
+    text = "\n".join(lines) + "\n"
+    (folder / "run.log").write_text(edit(text) if edit else text)
+    return folder
+
+
+def test_drift_report_figures(tmp_path):
+    result = run(["-m", "model.drift_report"], drift_log(tmp_path))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["drift_pct"] == pytest.approx(3.0, abs=0.01)
+    assert values["kvco_drift_pct"] == pytest.approx(12.0, abs=0.01)
+    assert values["kvco_b08_m40_pct_per_v"] == pytest.approx(22.0, abs=0.01)
+    assert values["f_b15_125_ghz"] == pytest.approx(F0 * RATIO**15 * 0.97 / 1e9, abs=1e-4)
+
+
+def test_drift_report_picks_the_worst_band_either_way(tmp_path):
+    # band 8 at -40 C tunes 20 % steeper, then band 0 at 125 C runs 5 % slow
+    key = f"f_b08_m40_2 = {F0 * RATIO**8 * 1.02 * np.exp(SLOPE * 1.10 * 0.1):.9e}"
+    steeper = f"f_b08_m40_2 = {F0 * RATIO**8 * 1.02 * np.exp(SLOPE * 1.30 * 0.1):.9e}"
+    values = figures(run(["-m", "model.drift_report"], drift_log(tmp_path, lambda text: text.replace(key, steeper))).stdout)
+    assert values["kvco_drift_pct"] == pytest.approx(20.0, abs=0.01)
+    assert values["kvco_drift_b08_pct"] == pytest.approx(20.0, abs=0.01)
+
+    def slow(text):
+        for point in (0, 1, 2):
+            old = F0 * 0.97 * np.exp(SLOPE * 0.88 * 0.1 * (point - 1))
+            text = text.replace(f"f_b00_125_{point} = {old:.9e}", f"f_b00_125_{point} = {old / 0.97 * 0.95:.9e}")
+        return text
+
+    values = figures(run(["-m", "model.drift_report"], drift_log(tmp_path, slow)).stdout)
+    assert values["drift_pct"] == pytest.approx(5.0, abs=0.01)
+    assert values["drift_b00_pct"] == pytest.approx(5.0, abs=0.01)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("f_b15_125_1", "f_b15_125_9"), "f_b15_125_1"),
+    (lambda text: text.replace("f_b08_27_0 = ", "f_b08_27_0 = 1.2.3"), "not a number"),
+    (lambda text: text.replace(f"f_b00_m40_1 = {F0 * 1.02:.9e}", "f_b00_m40_1 = 0"), "no period"),
+])
+def test_drift_report_fails_on_a_bad_log(tmp_path, edit, message):
+    result = run(["-m", "model.drift_report"], drift_log(tmp_path, edit))
+    assert result.returncode != 0
+    assert message in result.stderr
 
 
 # SPACING REPORT
@@ -134,7 +239,7 @@ def test_spacing_report_fails_on_a_bad_log(tmp_path, edit, message):
 # PLOTS
 
 def test_tuning_plot(tmp_path):
-    assert run(["-m", "model.ring_report"], signoff_dir(tmp_path, "ring_run.log")).returncode == 0
+    assert run(["-m", "model.ring_report"], ring_log(tmp_path)).returncode == 0
     output = tmp_path / "tuning.png"
     result = run(["doc/plots.py", "tuning", str(tmp_path / "bands.csv"), str(output)])
     assert result.returncode == 0, result.stderr
