@@ -7,7 +7,6 @@
 .include build/netlist/vco_tune.spice
 .include build/netlist/ring_core.spice
 .param vdd=2.5 vddd=1.2
-.param band_bit0=0 band_bit1=0 band_bit2=0 band_bit3=0 vtune_set=1.3
 
 * SUPPLY AND BIAS
 * The bias cell feeds IB_RING, IB_VT and VMID as in the loop. Its other outputs sink into VSS.
@@ -17,16 +16,16 @@ xbias vdda 0 pd ib_ring ib_vt 0 0 0 0 0 0 vmid vth_hi vth_lo bias
 
 * CONTROLS
 * BAND bits at VDDA or 0 V through 1 kohm, VT_HOLD low, VTUNE through 1 kohm
-vb0 b0 0 {band_bit0*vdd}
-vb1 b1 0 {band_bit1*vdd}
-vb2 b2 0 {band_bit2*vdd}
-vb3 b3 0 {band_bit3*vdd}
+vb0 b0 0 dc 0
+vb1 b1 0 dc 0
+vb2 b2 0 dc 0
+vb3 b3 0 dc 0
 rb0 b0 band0 1k
 rb1 b1 band1 1k
 rb2 b2 band2 1k
 rb3 b3 band3 1k
 vhold vt_hold 0 0
-vtune vtune_src 0 {vtune_set}
+vtune vtune_src 0 dc 1.3
 rtune vtune_src vtune 1k
 
 xtune vdda 0 vtune band0 band1 band2 band3 vt_hold vmid ib_vt itune_a itune_l vco_tune
@@ -60,33 +59,42 @@ cdivn div_n 0 30f
 * the tap output reaches stage 0 through the tap's collector-base capacitance and starts it.
 ikick div_p div_n pulse(0 0.5m 10p 10p 10p 40p 1)
 
-.option method=trap
+* KLU lost the operating point of band 15 at the slow corner after earlier runs in the same deck, while
+* Sparse 1.3 converged at every setting, so this deck selects Sparse.
+.option method=trap sparse
 .control
 let vm = 0
+let vsup = 0
 let fest = 1.0e9
 let f_set = vector(8)
 op
 let vm = v(vmid)
+let vsup = v(vdda)
 echo "vmid_v = $&vm"
 destroy all
 
 * RUNS
 * Every band runs at VTUNE VMID - 0.1 V, 0.9 V, VMID + 0.1 V and 1.7 V. Bands 0, 8 and 15 also run at
 * 0 and 2.5 V for the monotonic check, because vco_tune is clamped beyond about 0.55 V from VMID. Each run
-* starts from the kick and times two periods of PH0 after the first whole one, which still runs about
-* 3 % fast. The step comes from a neighbouring setting's result, scaled down by more than the largest
-* change between the two, so every run has at least 50 steps a period. A run that finds no period is
-* repeated twice with the estimate halved. Band and VTUNE are parameters, which take effect at each reset.
+* starts from the kick and times the period after the first whole one, which still runs about 3 % fast.
+* The step comes from a neighbouring setting's result, scaled down by more than the largest change between
+* the two, so every run has at least 50 steps a period. A run that finds no period is repeated twice with
+* the estimate halved. BAND and VTUNE are source values changed with alter, so the deck is not parsed
+* again for each run.
 foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let code = $band
   let bit3 = floor(code/8)
   let bit2 = floor((code - 8*bit3)/4)
   let bit1 = floor((code - 8*bit3 - 4*bit2)/2)
   let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
-  alterparam band_bit0 = $&bit0
-  alterparam band_bit1 = $&bit1
-  alterparam band_bit2 = $&bit2
-  alterparam band_bit3 = $&bit3
+  let level = bit0*vsup
+  alter vb0 dc = level
+  let level = bit1*vsup
+  alter vb1 dc = level
+  let level = bit2*vsup
+  alter vb2 dc = level
+  let level = bit3*vsup
+  alter vb3 dc = level
   let sweep = 0
   if code = 0 | code = 8 | code = 15
     let sweep = 1
@@ -125,35 +133,34 @@ foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
       if guess = 0
         let guess = 0.5e9
       end
-      alterparam vtune_set = $&vt
+      alter vtune dc = vt
       let f = 0
       let tries = 0
       while f = 0 & tries < 3
         let tstep = 1/(50*guess)
         let tfrom = 0.3n
-        let tstop = tfrom + 4.3/guess
-        reset
+        let tstop = tfrom + 3.3/guess
         tran $&tstep $&tstop
         let d0 = v(ph0_p)-v(ph0_n)
         let t1 = -1
-        let t3 = -1
+        let t2 = -1
         meas tran t1 when d0=0 rise=2 from=$&tfrom
-        meas tran t3 when d0=0 rise=4 from=$&tfrom
-        if t1 > 0 & t3 > t1
-          let f = 2/(t3-t1)
+        meas tran t2 when d0=0 rise=3 from=$&tfrom
+        if t1 > 0 & t2 > t1
+          let f = 1/(t2-t1)
         else
           let guess = guess/2
         end
         let tries = tries + 1
 
 * SWING
-* Peak to peak of every phase output and of the tap over the two timed periods, band runs only
+* Peak to peak of every phase output and of the tap over the timed period, band runs only
         if f > 0 & k > 0 & k < 5
           let phmin = 10
           let phmax = 0
           foreach node ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n ph5_p ph5_n ph6_p ph6_n ph7_p ph7_n
             let pp = -1
-            meas tran pp pp v($node) from=$&t1 to=$&t3
+            meas tran pp pp v($node) from=$&t1 to=$&t2
             if pp < phmin
               let phmin = pp
             end
@@ -165,7 +172,7 @@ foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
           let tapmax = 0
           foreach node div_p div_n
             let pp = -1
-            meas tran pp pp v($node) from=$&t1 to=$&t3
+            meas tran pp pp v($node) from=$&t1 to=$&t2
             if pp < tapmin
               let tapmin = pp
             end

@@ -7,7 +7,6 @@
 .include build/netlist/vco_tune.spice
 .include build/netlist/ring_core.spice
 .param vdd=2.5 vddd=1.2
-.param band_bit0=0 band_bit1=0 band_bit2=0 band_bit3=0
 
 * SUPPLY AND BIAS
 * The bias cell feeds IB_RING, IB_VT and VMID as in the loop. Its other outputs sink into VSS.
@@ -17,10 +16,10 @@ xbias vdda 0 pd ib_ring ib_vt 0 0 0 0 0 0 vmid vth_hi vth_lo bias
 
 * CONTROLS
 * BAND bits at VDDA or 0 V through 1 kohm, VT_HOLD low, VTUNE through 1 kohm
-vb0 b0 0 {band_bit0*vdd}
-vb1 b1 0 {band_bit1*vdd}
-vb2 b2 0 {band_bit2*vdd}
-vb3 b3 0 {band_bit3*vdd}
+vb0 b0 0 dc 0
+vb1 b1 0 dc 0
+vb2 b2 0 dc 0
+vb3 b3 0 dc 0
 rb0 b0 band0 1k
 rb1 b1 band1 1k
 rb2 b2 band2 1k
@@ -60,18 +59,23 @@ cdivn div_n 0 30f
 * across the tap output starts it.
 ikick div_p div_n pulse(0 0.5m 10p 10p 10p 40p 1)
 
-.option method=trap
+* Sparse 1.3 as in the ring bench, where KLU lost operating points after earlier runs
+.option method=trap sparse
 .control
 let vm = 0
+let vsup = 0
 let fest = 1.0e9
 let f_point = vector(3)
+op
+let vsup = v(vdda)
+destroy all
 
 * BANDS 0, 8 AND 15
 * Each band runs at -40, 27 and 125 C, and at each temperature at VTUNE = VMID - 0.1 V, VMID and VMID + 0.1 V,
-* with VMID read from the bias cell at that temperature. Temperature and VTUNE change without a reset, which
-* would restore the corner's own temperature. Each run starts from the kick and times two periods of PH0
-* after the first whole one, which still runs about 3 % fast. The step comes from the neighbouring run,
-* scaled down by more than the largest change between the two, so every run has at least 50 steps a
+* with VMID read from the bias cell at that temperature. BAND, VTUNE and the temperature change without a
+* reset, which would restore the corner's own temperature. Each run starts from the kick and times the
+* period after the first whole one, which still runs about 3 % fast. The step comes from the neighbouring
+* run, scaled down by more than the largest change between the two, so every run has at least 50 steps a
 * period. A run that finds no period is repeated twice with the estimate halved.
 foreach band 00 08 15
   let code = $band
@@ -79,16 +83,20 @@ foreach band 00 08 15
   let bit2 = floor((code - 8*bit3)/4)
   let bit1 = floor((code - 8*bit3 - 4*bit2)/2)
   let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
-  alterparam band_bit0 = $&bit0
-  alterparam band_bit1 = $&bit1
-  alterparam band_bit2 = $&bit2
-  alterparam band_bit3 = $&bit3
-  reset
+  let level = bit0*vsup
+  alter vb0 dc = level
+  let level = bit1*vsup
+  alter vb1 dc = level
+  let level = bit2*vsup
+  alter vb2 dc = level
+  let level = bit3*vsup
+  alter vb3 dc = level
   foreach celsius 27 -40 125
     let tc = $celsius
     option temp=$celsius
     op
     let vm = v(vmid)
+    let vsup = v(vdda)
     destroy all
     foreach point 1 0 2
       let p = $point
@@ -105,15 +113,15 @@ foreach band 00 08 15
       let tries = 0
       while f = 0 & tries < 3
         let tstep = 1/(50*guess)
-        let tstop = 0.3n + 4.3/guess
+        let tstop = 0.3n + 3.3/guess
         tran $&tstep $&tstop
         let d0 = v(ph0_p)-v(ph0_n)
         let t1 = -1
-        let t3 = -1
+        let t2 = -1
         meas tran t1 when d0=0 rise=2 from=0.3n
-        meas tran t3 when d0=0 rise=4 from=0.3n
-        if t1 > 0 & t3 > t1
-          let f = 2/(t3-t1)
+        meas tran t2 when d0=0 rise=3 from=0.3n
+        if t1 > 0 & t2 > t1
+          let f = 1/(t2-t1)
         else
           let guess = guess/2
         end

@@ -3,23 +3,22 @@
 .lib cornerHBT.lib hbt_typ_mismatch
 .lib cornerRES.lib res_typ_mismatch
 .lib cornerCAP.lib cap_typ_mismatch
+.include build/netlist/bias.spice
 .include build/netlist/vco_tune.spice
 .include build/netlist/ring_core.spice
 .param vdd=2.5 vddd=1.2
 
 * SUPPLY AND BIAS
-* IB stands in for the bias cell: 20 uA PTAT sourced from VDDA, VMID through 1 kohm
+* The bias cell feeds IB_RING, IB_VT and VMID as in the loop. Its other outputs sink into VSS.
 vdda vdda 0 {vdd}
-bibt vdda ibt i = 20u*(temper+273.15)/300.15
-bibr vdda ibr i = 20u*(temper+273.15)/300.15
-vmid vmid_src 0 1.3
-rmid vmid_src vmid 1k
+vpd pd 0 0
+xbias vdda 0 pd ibr ibt 0 0 0 0 0 0 vmid vth_hi vth_lo bias
 
 * CONTROLS
-* band 11, which reaches 3.0 GHz at the slow corner near VMID; BAND bits follow VDDA through 1 kohm
-vsel0 sel0 0 1
+* band 14, which reaches 3.0 GHz at the slow corner near VMID; BAND bits follow VDDA through 1 kohm
+vsel0 sel0 0 0
 vsel1 sel1 0 1
-vsel2 sel2 0 0
+vsel2 sel2 0 1
 vsel3 sel3 0 1
 bb0 b0 0 v = v(vdda)*v(sel0)
 bb1 b1 0 v = v(vdda)*v(sel1)
@@ -64,8 +63,8 @@ cdivn div_n 0 30f
 * the tap output reaches stage 0 through the tap's collector-base capacitance and starts it.
 ikick div_p div_n pulse(0 0.5m 10p 10p 10p 40p 1)
 
-* A 1 Tohm conductance on every node helps the operating point converge at the hot corners.
-.option method=trap rshunt=1e12
+* Sparse 1.3 as in the ring bench, where KLU lost operating points after earlier runs
+.option method=trap sparse
 .control
 let ftarget = 3e9
 

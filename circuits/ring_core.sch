@@ -39,12 +39,12 @@ C {lab_pin.sym} -620 -600 0 0 {name=l29 lab=ITUNE_L}
 C {lab_pin.sym} -580 -570 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} -580 -600 0 1 {name=l31 lab=VSS}
 T {ITUNE_L diode, stage latch tails run at x5} -570 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 -600 0 0 {name=M3 model=sg13_hv_nmos spiceprefix=X w=5u l=0.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 -600 0 0 {name=M3 model=sg13_hv_nmos spiceprefix=X w=3.35u l=0.5u ng=1 m=1}
 C {lab_pin.sym} -380 -630 0 1 {name=l32 lab=IB}
 C {lab_pin.sym} -420 -600 0 0 {name=l33 lab=IB}
 C {lab_pin.sym} -380 -570 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} -380 -600 0 1 {name=l35 lab=VSS}
-T {IB diode, 20 uA PTAT from the bias cell and 37 uA Vbe/R from MP2, so the buffer and tap tails hold I.R} -370 -560 0 0 0.2 0.2 {}
+T {IB diode, 20 uA PTAT from the bias cell and 18.5 uA Vbe/R from MP2, so the buffer and tap swing stays within 0.3 to 0.45 V while the buffers load the stages alike over temperature} -370 -560 0 0 0.2 0.2 {}
 C {circuits/ring_stage.sym} 0 -300 0 0 {name=xstage0}
 C {lab_pin.sym} -80 -370 0 0 {name=l36 lab=VDDA}
 C {lab_pin.sym} -80 -350 0 0 {name=l37 lab=VSS}
@@ -199,11 +199,11 @@ C {lab_pin.sym} 320 470 0 1 {name=l152 lab=DIV_P}
 C {lab_pin.sym} 280 500 0 0 {name=l153 lab=S0_N}
 C {lab_pin.sym} 320 530 0 1 {name=l154 lab=TAP0}
 C {lab_pin.sym} 320 500 0 1 {name=l155 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=1e-6 l=2.52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=1e-6 l=2.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l156 lab=VDDA}
 C {lab_pin.sym} 0 330 0 0 {name=l157 lab=DIV_P}
-T {720 ohm rppd, 0.36 V swing into div2} 30 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=R2 w=1e-6 l=2.52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {830 ohm rppd, 0.37 V swing into div2 at the low bands, a little less at the top of the fast corner} 30 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=R2 w=1e-6 l=2.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 270 0 0 {name=l158 lab=VDDA}
 C {lab_pin.sym} 100 330 0 0 {name=l159 lab=DIV_N}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=M4 model=sg13_hv_nmos spiceprefix=X w=5u l=0.5u ng=1 m=8}
@@ -240,10 +240,10 @@ C {lab_pin.sym} 1120 470 0 1 {name=l180 lab=DUMMY1_P}
 C {lab_pin.sym} 1080 500 0 0 {name=l181 lab=S1_N}
 C {lab_pin.sym} 1120 530 0 1 {name=l182 lab=TAP1}
 C {lab_pin.sym} 1120 500 0 1 {name=l183 lab=VSS}
-C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R3 w=1e-6 l=2.52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R3 w=1e-6 l=2.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 270 0 0 {name=l184 lab=VDDA}
 C {lab_pin.sym} 800 330 0 0 {name=l185 lab=DUMMY1_P}
-C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=R4 w=1e-6 l=2.52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=R4 w=1e-6 l=2.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 270 0 0 {name=l186 lab=VDDA}
 C {lab_pin.sym} 900 330 0 0 {name=l187 lab=DUMMY1_N}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 700 0 0 {name=M5 model=sg13_hv_nmos spiceprefix=X w=5u l=0.5u ng=1 m=8}
@@ -286,10 +286,10 @@ C {lab_pin.sym} 1920 470 0 1 {name=l212 lab=DUMMY2_P}
 C {lab_pin.sym} 1880 500 0 0 {name=l213 lab=S2_N}
 C {lab_pin.sym} 1920 530 0 1 {name=l214 lab=TAP2}
 C {lab_pin.sym} 1920 500 0 1 {name=l215 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=R5 w=1e-6 l=2.52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=R5 w=1e-6 l=2.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 270 0 0 {name=l216 lab=VDDA}
 C {lab_pin.sym} 1600 330 0 0 {name=l217 lab=DUMMY2_P}
-C {sg13g2_pr/rppd.sym} 1700 300 0 0 {name=R6 w=1e-6 l=2.52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 300 0 0 {name=R6 w=1e-6 l=2.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 270 0 0 {name=l218 lab=VDDA}
 C {lab_pin.sym} 1700 330 0 0 {name=l219 lab=DUMMY2_N}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 700 0 0 {name=M6 model=sg13_hv_nmos spiceprefix=X w=5u l=0.5u ng=1 m=8}
@@ -331,10 +331,10 @@ C {lab_pin.sym} 2720 470 0 1 {name=l244 lab=DUMMY3_P}
 C {lab_pin.sym} 2680 500 0 0 {name=l245 lab=S3_N}
 C {lab_pin.sym} 2720 530 0 1 {name=l246 lab=TAP3}
 C {lab_pin.sym} 2720 500 0 1 {name=l247 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=R7 w=1e-6 l=2.52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=R7 w=1e-6 l=2.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 270 0 0 {name=l248 lab=VDDA}
 C {lab_pin.sym} 2400 330 0 0 {name=l249 lab=DUMMY3_P}
-C {sg13g2_pr/rppd.sym} 2500 300 0 0 {name=R8 w=1e-6 l=2.52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 300 0 0 {name=R8 w=1e-6 l=2.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 270 0 0 {name=l250 lab=VDDA}
 C {lab_pin.sym} 2500 330 0 0 {name=l251 lab=DUMMY3_N}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 700 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=5u l=0.5u ng=1 m=8}
@@ -390,11 +390,11 @@ C {lab_pin.sym} -820 100 0 0 {name=l315 lab=VO}
 C {lab_pin.sym} -780 70 0 1 {name=l316 lab=VDDA}
 C {lab_pin.sym} -780 100 0 1 {name=l317 lab=VDDA}
 T {wide, so VO stays above VC and Q18 out of saturation when cold} -770 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -600 100 0 0 {name=MP2 model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=2}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 100 0 0 {name=MP2 model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=1 m=1}
 C {lab_pin.sym} -580 130 0 1 {name=l318 lab=IB}
 C {lab_pin.sym} -620 100 0 0 {name=l319 lab=VO}
 C {lab_pin.sym} -580 70 0 1 {name=l320 lab=VDDA}
 C {lab_pin.sym} -580 100 0 1 {name=l321 lab=VDDA}
-T {x2, 37 uA, the CTAT share of the buffer tails is 65 % so the swing is flat from -40 to 125 C} -570 140 0 0 0.2 0.2 {}
+T {18.5 uA, about half the tail current. A larger CTAT share flattens the swing further but makes the ring 7 % slower when cold, through the buffers' input capacitance} -570 140 0 0 0.2 0.2 {}
 T {Every stage sees two phase buffers and either the tap or a biased dummy tap.} -800 900 0 0 0.2 0.2 {}
 T {MOS junction areas come from the kit subcircuit, which computes them from w and ng.} -800 930 0 0 0.2 0.2 {}

@@ -64,102 +64,102 @@ C {lab_pin.sym} 1280 -400 0 0 {name=l34 lab=BAND3}
 C {lab_pin.sym} 1320 -370 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1320 -400 0 1 {name=l36 lab=VSS}
 T {BAND SINKS: one sink a band, each sized on its own so that the bands step evenly in log frequency} 0 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M10 model=sg13_hv_nmos spiceprefix=X w=33.95u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M10 model=sg13_hv_nmos spiceprefix=X w=30.55u l=1u ng=1 m=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l37 lab=T4_0}
 C {lab_pin.sym} -20 0 0 0 {name=l38 lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l40 lab=VSS}
-T {band 0, 33.95 uA} 30 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M11 model=sg13_hv_nmos spiceprefix=X w=36.6u l=1u ng=1 m=1}
+T {band 0, 30.55 uA} 30 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M11 model=sg13_hv_nmos spiceprefix=X w=33.2u l=1u ng=1 m=1}
 C {lab_pin.sym} 320 -30 0 1 {name=l41 lab=T4_1}
 C {lab_pin.sym} 280 0 0 0 {name=l42 lab=IB}
 C {lab_pin.sym} 320 30 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 320 0 0 1 {name=l44 lab=VSS}
-T {band 1, 36.6 uA} 330 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M12 model=sg13_hv_nmos spiceprefix=X w=40.55u l=1u ng=1 m=1}
+T {band 1, 33.2 uA} 330 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M12 model=sg13_hv_nmos spiceprefix=X w=37.15u l=1u ng=1 m=1}
 C {lab_pin.sym} 620 -30 0 1 {name=l45 lab=T4_2}
 C {lab_pin.sym} 580 0 0 0 {name=l46 lab=IB}
 C {lab_pin.sym} 620 30 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l48 lab=VSS}
-T {band 2, 40.55 uA} 630 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M13 model=sg13_hv_nmos spiceprefix=X w=43.95u l=1u ng=1 m=1}
+T {band 2, 37.15 uA} 630 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M13 model=sg13_hv_nmos spiceprefix=X w=40.5u l=1u ng=1 m=1}
 C {lab_pin.sym} 920 -30 0 1 {name=l49 lab=T4_3}
 C {lab_pin.sym} 880 0 0 0 {name=l50 lab=IB}
 C {lab_pin.sym} 920 30 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l52 lab=VSS}
-T {band 3, 43.95 uA} 930 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M14 model=sg13_hv_nmos spiceprefix=X w=48.85u l=1u ng=1 m=1}
+T {band 3, 40.5 uA} 930 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M14 model=sg13_hv_nmos spiceprefix=X w=45.85u l=1u ng=1 m=1}
 C {lab_pin.sym} 1220 -30 0 1 {name=l53 lab=T4_4}
 C {lab_pin.sym} 1180 0 0 0 {name=l54 lab=IB}
 C {lab_pin.sym} 1220 30 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l56 lab=VSS}
-T {band 4, 48.85 uA} 1230 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=M15 model=sg13_hv_nmos spiceprefix=X w=53.25u l=1u ng=1 m=1}
+T {band 4, 45.85 uA} 1230 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=M15 model=sg13_hv_nmos spiceprefix=X w=50.25u l=1u ng=1 m=1}
 C {lab_pin.sym} 1520 -30 0 1 {name=l57 lab=T4_5}
 C {lab_pin.sym} 1480 0 0 0 {name=l58 lab=IB}
 C {lab_pin.sym} 1520 30 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l60 lab=VSS}
-T {band 5, 53.25 uA} 1530 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=M16 model=sg13_hv_nmos spiceprefix=X w=59.55u l=1u ng=1 m=1}
+T {band 5, 50.25 uA} 1530 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=M16 model=sg13_hv_nmos spiceprefix=X w=56.5u l=1u ng=1 m=1}
 C {lab_pin.sym} 1820 -30 0 1 {name=l61 lab=T4_6}
 C {lab_pin.sym} 1780 0 0 0 {name=l62 lab=IB}
 C {lab_pin.sym} 1820 30 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l64 lab=VSS}
-T {band 6, 59.55 uA} 1830 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=M17 model=sg13_hv_nmos spiceprefix=X w=65.4u l=1u ng=1 m=1}
+T {band 6, 56.5 uA} 1830 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=M17 model=sg13_hv_nmos spiceprefix=X w=62.2u l=1u ng=1 m=1}
 C {lab_pin.sym} 2120 -30 0 1 {name=l65 lab=T4_7}
 C {lab_pin.sym} 2080 0 0 0 {name=l66 lab=IB}
 C {lab_pin.sym} 2120 30 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 2120 0 0 1 {name=l68 lab=VSS}
-T {band 7, 65.4 uA} 2130 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=M18 model=sg13_hv_nmos spiceprefix=X w=70.75u l=1u ng=1 m=1}
+T {band 7, 62.2 uA} 2130 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=M18 model=sg13_hv_nmos spiceprefix=X w=66.45u l=1u ng=1 m=1}
 C {lab_pin.sym} 2420 -30 0 1 {name=l69 lab=T4_8}
 C {lab_pin.sym} 2380 0 0 0 {name=l70 lab=IB}
 C {lab_pin.sym} 2420 30 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 2420 0 0 1 {name=l72 lab=VSS}
-T {band 8, 70.75 uA} 2430 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 0 0 0 {name=M19 model=sg13_hv_nmos spiceprefix=X w=78.7u l=1u ng=1 m=1}
+T {band 8, 66.45 uA} 2430 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 0 0 0 {name=M19 model=sg13_hv_nmos spiceprefix=X w=74.5u l=1u ng=1 m=1}
 C {lab_pin.sym} 2720 -30 0 1 {name=l73 lab=T4_9}
 C {lab_pin.sym} 2680 0 0 0 {name=l74 lab=IB}
 C {lab_pin.sym} 2720 30 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 2720 0 0 1 {name=l76 lab=VSS}
-T {band 9, 78.7 uA} 2730 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 0 0 0 {name=M20 model=sg13_hv_nmos spiceprefix=X w=90u l=1u ng=1 m=1}
+T {band 9, 74.5 uA} 2730 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 0 0 0 {name=M20 model=sg13_hv_nmos spiceprefix=X w=86.1u l=1u ng=1 m=1}
 C {lab_pin.sym} 3020 -30 0 1 {name=l77 lab=T4_10}
 C {lab_pin.sym} 2980 0 0 0 {name=l78 lab=IB}
 C {lab_pin.sym} 3020 30 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 3020 0 0 1 {name=l80 lab=VSS}
-T {band 10, 90 uA} 3030 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 0 0 0 {name=M21 model=sg13_hv_nmos spiceprefix=X w=101.6u l=1u ng=1 m=1}
+T {band 10, 86.1 uA} 3030 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 0 0 0 {name=M21 model=sg13_hv_nmos spiceprefix=X w=97.65u l=1u ng=1 m=1}
 C {lab_pin.sym} 3320 -30 0 1 {name=l81 lab=T4_11}
 C {lab_pin.sym} 3280 0 0 0 {name=l82 lab=IB}
 C {lab_pin.sym} 3320 30 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 3320 0 0 1 {name=l84 lab=VSS}
-T {band 11, 101.6 uA} 3330 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 0 0 0 {name=M22 model=sg13_hv_nmos spiceprefix=X w=118.55u l=1u ng=1 m=1}
+T {band 11, 97.65 uA} 3330 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 0 0 0 {name=M22 model=sg13_hv_nmos spiceprefix=X w=116.45u l=1u ng=1 m=1}
 C {lab_pin.sym} 3620 -30 0 1 {name=l85 lab=T4_12}
 C {lab_pin.sym} 3580 0 0 0 {name=l86 lab=IB}
 C {lab_pin.sym} 3620 30 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 3620 0 0 1 {name=l88 lab=VSS}
-T {band 12, 118.55 uA} 3630 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 0 0 0 {name=M23 model=sg13_hv_nmos spiceprefix=X w=136.8u l=1u ng=1 m=1}
+T {band 12, 116.45 uA} 3630 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 0 0 0 {name=M23 model=sg13_hv_nmos spiceprefix=X w=135.85u l=1u ng=1 m=1}
 C {lab_pin.sym} 3920 -30 0 1 {name=l89 lab=T4_13}
 C {lab_pin.sym} 3880 0 0 0 {name=l90 lab=IB}
 C {lab_pin.sym} 3920 30 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 3920 0 0 1 {name=l92 lab=VSS}
-T {band 13, 136.8 uA} 3930 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 0 0 0 {name=M24 model=sg13_hv_nmos spiceprefix=X w=165.25u l=1u ng=1 m=1}
+T {band 13, 135.85 uA} 3930 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 0 0 0 {name=M24 model=sg13_hv_nmos spiceprefix=X w=167.35u l=1u ng=1 m=1}
 C {lab_pin.sym} 4220 -30 0 1 {name=l93 lab=T4_14}
 C {lab_pin.sym} 4180 0 0 0 {name=l94 lab=IB}
 C {lab_pin.sym} 4220 30 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 4220 0 0 1 {name=l96 lab=VSS}
-T {band 14, 165.25 uA} 4230 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4500 0 0 0 {name=M25 model=sg13_hv_nmos spiceprefix=X w=198.85u l=1u ng=1 m=1}
+T {band 14, 167.35 uA} 4230 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4500 0 0 0 {name=M25 model=sg13_hv_nmos spiceprefix=X w=206.25u l=1u ng=1 m=1}
 C {lab_pin.sym} 4520 -30 0 1 {name=l97 lab=T4_15}
 C {lab_pin.sym} 4480 0 0 0 {name=l98 lab=IB}
 C {lab_pin.sym} 4520 30 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 4520 0 0 1 {name=l100 lab=VSS}
-T {band 15, 198.85 uA} 4530 40 0 0 0.2 0.2 {}
+T {band 15, 206.25 uA} 4530 40 0 0 0.2 0.2 {}
 T {ONE-HOT TREE: BAND3 at the top, BAND0 at the sinks, so exactly one sink reaches DA} 0 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1050 400 0 0 {name=M26 model=sg13_hv_nmos spiceprefix=X w=10u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 1070 370 0 1 {name=l101 lab=DA}
@@ -327,12 +327,12 @@ C {lab_pin.sym} 280 1300 0 0 {name=l226 lab=DA}
 C {lab_pin.sym} 320 1330 0 1 {name=l227 lab=ITUNE_A}
 C {lab_pin.sym} 320 1300 0 1 {name=l228 lab=VDDA}
 T {band current to the amplifier tails, 1:1} 330 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1300 0 0 {name=M58 model=sg13_hv_pmos spiceprefix=X w=10.15u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1300 0 0 {name=M58 model=sg13_hv_pmos spiceprefix=X w=11.1u l=1u ng=1 m=1}
 C {lab_pin.sym} 620 1270 0 1 {name=l229 lab=VDDA}
 C {lab_pin.sym} 580 1300 0 0 {name=l230 lab=DA}
 C {lab_pin.sym} 620 1330 0 1 {name=l231 lab=TGD}
 C {lab_pin.sym} 620 1300 0 1 {name=l232 lab=VDDA}
-T {0.253 of the band current for the gain-cell tail, sets Kvco/f} 630 1340 0 0 0.2 0.2 {}
+T {0.277 of the band current for the gain-cell tail, sets Kvco/f} 630 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1300 0 0 {name=M59 model=sg13_hv_nmos spiceprefix=X w=10u l=1u ng=1 m=2}
 C {lab_pin.sym} 920 1270 0 1 {name=l233 lab=TGD}
 C {lab_pin.sym} 880 1300 0 0 {name=l234 lab=TGD}
@@ -345,64 +345,64 @@ C {lab_pin.sym} 1180 1300 0 0 {name=l238 lab=TGD}
 C {lab_pin.sym} 1220 1330 0 1 {name=l239 lab=VSS}
 C {lab_pin.sym} 1220 1300 0 1 {name=l240 lab=VSS}
 T {gain-cell tail, follows the band, so the steered share is a fixed fraction of it} 1230 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=M61 model=sg13_hv_nmos spiceprefix=X w=1.55u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=M61 model=sg13_hv_nmos spiceprefix=X w=1.15u l=1u ng=1 m=1}
 C {lab_pin.sym} 20 1570 0 1 {name=l241 lab=SUM_L}
 C {lab_pin.sym} -20 1600 0 0 {name=l242 lab=IB}
 C {lab_pin.sym} 20 1630 0 1 {name=l243 lab=VSS}
 C {lab_pin.sym} 20 1600 0 1 {name=l244 lab=VSS}
-T {latch base, 1.55 uA} 30 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1600 0 0 {name=M62 model=sg13_hv_nmos spiceprefix=X w=2.05u l=1u ng=1 m=1}
+T {latch base, 1.15 uA} 30 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1600 0 0 {name=M62 model=sg13_hv_nmos spiceprefix=X w=2.4u l=1u ng=1 m=1}
 C {lab_pin.sym} 320 1570 0 1 {name=l245 lab=BL0}
 C {lab_pin.sym} 280 1600 0 0 {name=l246 lab=IB}
 C {lab_pin.sym} 320 1630 0 1 {name=l247 lab=VSS}
 C {lab_pin.sym} 320 1600 0 1 {name=l248 lab=VSS}
-T {2.05 uA of latch while BAND0 is low} 330 1640 0 0 0.2 0.2 {}
+T {2.4 uA of latch while BAND0 is low} 330 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1600 0 0 {name=M63 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 620 1570 0 1 {name=l249 lab=SUM_L}
 C {lab_pin.sym} 580 1600 0 0 {name=l250 lab=BAND0_B}
 C {lab_pin.sym} 620 1630 0 1 {name=l251 lab=BL0}
 C {lab_pin.sym} 620 1600 0 1 {name=l252 lab=VSS}
 T {switch} 630 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1600 0 0 {name=M64 model=sg13_hv_nmos spiceprefix=X w=2u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1600 0 0 {name=M64 model=sg13_hv_nmos spiceprefix=X w=2.4u l=1u ng=1 m=1}
 C {lab_pin.sym} 920 1570 0 1 {name=l253 lab=BL1}
 C {lab_pin.sym} 880 1600 0 0 {name=l254 lab=IB}
 C {lab_pin.sym} 920 1630 0 1 {name=l255 lab=VSS}
 C {lab_pin.sym} 920 1600 0 1 {name=l256 lab=VSS}
-T {2 uA of latch while BAND1 is low} 930 1640 0 0 0.2 0.2 {}
+T {2.4 uA of latch while BAND1 is low} 930 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1600 0 0 {name=M65 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 1220 1570 0 1 {name=l257 lab=SUM_L}
 C {lab_pin.sym} 1180 1600 0 0 {name=l258 lab=BAND1_B}
 C {lab_pin.sym} 1220 1630 0 1 {name=l259 lab=BL1}
 C {lab_pin.sym} 1220 1600 0 1 {name=l260 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1600 0 0 {name=M66 model=sg13_hv_nmos spiceprefix=X w=4.6u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1600 0 0 {name=M66 model=sg13_hv_nmos spiceprefix=X w=4.3u l=1u ng=1 m=1}
 C {lab_pin.sym} 1520 1570 0 1 {name=l261 lab=BL2}
 C {lab_pin.sym} 1480 1600 0 0 {name=l262 lab=IB}
 C {lab_pin.sym} 1520 1630 0 1 {name=l263 lab=VSS}
 C {lab_pin.sym} 1520 1600 0 1 {name=l264 lab=VSS}
-T {4.6 uA of latch while BAND2 is low} 1530 1640 0 0 0.2 0.2 {}
+T {4.3 uA of latch while BAND2 is low} 1530 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1600 0 0 {name=M67 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 1820 1570 0 1 {name=l265 lab=SUM_L}
 C {lab_pin.sym} 1780 1600 0 0 {name=l266 lab=BAND2_B}
 C {lab_pin.sym} 1820 1630 0 1 {name=l267 lab=BL2}
 C {lab_pin.sym} 1820 1600 0 1 {name=l268 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1600 0 0 {name=M68 model=sg13_hv_nmos spiceprefix=X w=14.75u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1600 0 0 {name=M68 model=sg13_hv_nmos spiceprefix=X w=16.65u l=1u ng=1 m=1}
 C {lab_pin.sym} 2120 1570 0 1 {name=l269 lab=BL3}
 C {lab_pin.sym} 2080 1600 0 0 {name=l270 lab=IB}
 C {lab_pin.sym} 2120 1630 0 1 {name=l271 lab=VSS}
 C {lab_pin.sym} 2120 1600 0 1 {name=l272 lab=VSS}
-T {14.75 uA of latch while BAND3 is low, the low bands run slow with a high latch share} 2130 1640 0 0 0.2 0.2 {}
+T {16.65 uA of latch while BAND3 is low, the low bands run slow with a high latch share} 2130 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1600 0 0 {name=M69 model=sg13_hv_nmos spiceprefix=X w=2u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 2420 1570 0 1 {name=l273 lab=SUM_L}
 C {lab_pin.sym} 2380 1600 0 0 {name=l274 lab=BAND3_B}
 C {lab_pin.sym} 2420 1630 0 1 {name=l275 lab=BL3}
 C {lab_pin.sym} 2420 1600 0 1 {name=l276 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2200 0 0 {name=M70 model=sg13_hv_nmos spiceprefix=X w=9.65u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2200 0 0 {name=M70 model=sg13_hv_nmos spiceprefix=X w=10.0u l=1u ng=1 m=1}
 C {lab_pin.sym} 20 2170 0 1 {name=l277 lab=FINE_A}
 C {lab_pin.sym} -20 2200 0 0 {name=l278 lab=IB}
 C {lab_pin.sym} 20 2230 0 1 {name=l279 lab=VSS}
 C {lab_pin.sym} 20 2200 0 1 {name=l280 lab=VSS}
-T {split tail, 9.65 uA a side, sets the clamp} 30 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 2200 0 0 {name=M71 model=sg13_hv_nmos spiceprefix=X w=9.65u l=1u ng=1 m=1}
+T {split tail, 10.0 uA a side, sets the clamp} 30 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2200 0 0 {name=M71 model=sg13_hv_nmos spiceprefix=X w=10.0u l=1u ng=1 m=1}
 C {lab_pin.sym} 320 2170 0 1 {name=l281 lab=FINE_L}
 C {lab_pin.sym} 280 2200 0 0 {name=l282 lab=IB}
 C {lab_pin.sym} 320 2230 0 1 {name=l283 lab=VSS}
@@ -418,7 +418,7 @@ C {lab_pin.sym} 320 1870 0 1 {name=l289 lab=FL}
 C {lab_pin.sym} 280 1900 0 0 {name=l290 lab=VMID}
 C {lab_pin.sym} 320 1930 0 1 {name=l291 lab=FINE_L}
 C {lab_pin.sym} 320 1900 0 1 {name=l292 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 600 2050 0 0 {name=R1 w=0.5e-6 l=9.55e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 2050 0 0 {name=R1 w=0.5e-6 l=10.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 2020 0 0 {name=l293 lab=FINE_A}
 C {lab_pin.sym} 600 2080 0 0 {name=l294 lab=FINE_L}
 T {30 kohm rhigh, falls when hot so the steered share rises with the PTAT tails; full steering beyond about 0.55 V} 630 2090 0 0 0.2 0.2 {}
