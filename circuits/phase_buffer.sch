@@ -11,11 +11,11 @@ C {ipin.sym} -1200 -940 0 0 {name=p4 lab=IN_N}
 C {ipin.sym} -1200 -920 0 0 {name=p5 lab=VGB}
 C {opin.sym} -1200 -900 0 0 {name=p6 lab=OUT_P}
 C {opin.sym} -1200 -880 0 0 {name=p7 lab=OUT_N}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=6e-6 l=9.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=6e-6 l=13.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 0 {name=l9 lab=VDDA}
 C {lab_pin.sym} 0 -370 0 0 {name=l10 lab=OUT_P}
-T {410 ohm rppd like the replica in ring_core, so I.R holds about 0.37 V. 6 um wide for matching} 30 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R2 w=6e-6 l=9.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {600 ohm rppd like the replica in ring_core, so I.R holds about 0.35 V. The roll-off into the 40 fF lane at the top of the fast corner offsets the tail ripple, so the swing stays flat over the bands. 6 um wide for matching} 30 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R2 w=6e-6 l=13.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -430 0 0 {name=l11 lab=VDDA}
 C {lab_pin.sym} 200 -370 0 0 {name=l12 lab=OUT_N}
 C {sg13g2_pr/npn13G2.sym} 0 -200 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
@@ -59,12 +59,12 @@ C {lab_pin.sym} 1620 -230 0 1 {name=l44 lab=OUT_P}
 C {lab_pin.sym} 1580 -200 0 0 {name=l45 lab=IN_N}
 C {lab_pin.sym} 1620 -170 0 1 {name=l46 lab=TAIL}
 C {lab_pin.sym} 1620 -200 0 1 {name=l47 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=5u l=0.5u ng=1 m=15}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=3.35u l=0.5u ng=1 m=15}
 C {lab_pin.sym} 20 170 0 1 {name=l48 lab=TAIL}
 C {lab_pin.sym} -20 200 0 0 {name=l49 lab=VGB}
 C {lab_pin.sym} 20 230 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l51 lab=VSS}
-T {x15 of the VGB diode, 0.9 mA. Short, so the tail ripple draws little current from its drain} 30 240 0 0 0.2 0.2 {}
+T {x15 of the VGB diode, 0.58 mA, fingers as wide as the diode so the ratio holds at every corner. Short, so the tail ripple draws little current from its drain} 30 240 0 0 0.2 0.2 {}
 C {capa.sym} 400 200 0 0 {name=C1 value=10f}
 C {lab_pin.sym} 400 170 0 0 {name=l52 lab=OUT_P}
 C {lab_pin.sym} 400 230 0 0 {name=l53 lab=VSS}

@@ -199,19 +199,19 @@ C {lab_pin.sym} 320 470 0 1 {name=l152 lab=DIV_P}
 C {lab_pin.sym} 280 500 0 0 {name=l153 lab=S0_N}
 C {lab_pin.sym} 320 530 0 1 {name=l154 lab=TAP0}
 C {lab_pin.sym} 320 500 0 1 {name=l155 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=1e-6 l=2.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=1e-6 l=2.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l156 lab=VDDA}
 C {lab_pin.sym} 0 330 0 0 {name=l157 lab=DIV_P}
-T {830 ohm rppd, 0.37 V swing into div2 at the low bands, a little less at the top of the fast corner} 30 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=R2 w=1e-6 l=2.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {790 ohm rppd, 0.36 V swing into div2} 30 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=R2 w=1e-6 l=2.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 270 0 0 {name=l158 lab=VDDA}
 C {lab_pin.sym} 100 330 0 0 {name=l159 lab=DIV_N}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=M4 model=sg13_hv_nmos spiceprefix=X w=5u l=0.5u ng=1 m=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=M4 model=sg13_hv_nmos spiceprefix=X w=3.35u l=0.5u ng=1 m=12}
 C {lab_pin.sym} 20 670 0 1 {name=l160 lab=TAP0}
 C {lab_pin.sym} -20 700 0 0 {name=l161 lab=IB}
 C {lab_pin.sym} 20 730 0 1 {name=l162 lab=VSS}
 C {lab_pin.sym} 20 700 0 1 {name=l163 lab=VSS}
-T {x8 of the IB diode, 0.5 mA} 30 740 0 0 0.2 0.2 {}
+T {x12 of the IB diode, 0.46 mA, fingers as wide as the diode} 30 740 0 0 0.2 0.2 {}
 C {capa.sym} 400 700 0 0 {name=C9 value=10f}
 C {lab_pin.sym} 400 670 0 0 {name=l164 lab=DIV_P}
 C {lab_pin.sym} 400 730 0 0 {name=l165 lab=VSS}
@@ -240,13 +240,13 @@ C {lab_pin.sym} 1120 470 0 1 {name=l180 lab=DUMMY1_P}
 C {lab_pin.sym} 1080 500 0 0 {name=l181 lab=S1_N}
 C {lab_pin.sym} 1120 530 0 1 {name=l182 lab=TAP1}
 C {lab_pin.sym} 1120 500 0 1 {name=l183 lab=VSS}
-C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R3 w=1e-6 l=2.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R3 w=1e-6 l=2.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 270 0 0 {name=l184 lab=VDDA}
 C {lab_pin.sym} 800 330 0 0 {name=l185 lab=DUMMY1_P}
-C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=R4 w=1e-6 l=2.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=R4 w=1e-6 l=2.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 270 0 0 {name=l186 lab=VDDA}
 C {lab_pin.sym} 900 330 0 0 {name=l187 lab=DUMMY1_N}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 700 0 0 {name=M5 model=sg13_hv_nmos spiceprefix=X w=5u l=0.5u ng=1 m=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 700 0 0 {name=M5 model=sg13_hv_nmos spiceprefix=X w=3.35u l=0.5u ng=1 m=12}
 C {lab_pin.sym} 820 670 0 1 {name=l188 lab=TAP1}
 C {lab_pin.sym} 780 700 0 0 {name=l189 lab=IB}
 C {lab_pin.sym} 820 730 0 1 {name=l190 lab=VSS}
@@ -286,13 +286,13 @@ C {lab_pin.sym} 1920 470 0 1 {name=l212 lab=DUMMY2_P}
 C {lab_pin.sym} 1880 500 0 0 {name=l213 lab=S2_N}
 C {lab_pin.sym} 1920 530 0 1 {name=l214 lab=TAP2}
 C {lab_pin.sym} 1920 500 0 1 {name=l215 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=R5 w=1e-6 l=2.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=R5 w=1e-6 l=2.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 270 0 0 {name=l216 lab=VDDA}
 C {lab_pin.sym} 1600 330 0 0 {name=l217 lab=DUMMY2_P}
-C {sg13g2_pr/rppd.sym} 1700 300 0 0 {name=R6 w=1e-6 l=2.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 300 0 0 {name=R6 w=1e-6 l=2.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 270 0 0 {name=l218 lab=VDDA}
 C {lab_pin.sym} 1700 330 0 0 {name=l219 lab=DUMMY2_N}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 700 0 0 {name=M6 model=sg13_hv_nmos spiceprefix=X w=5u l=0.5u ng=1 m=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 700 0 0 {name=M6 model=sg13_hv_nmos spiceprefix=X w=3.35u l=0.5u ng=1 m=12}
 C {lab_pin.sym} 1620 670 0 1 {name=l220 lab=TAP2}
 C {lab_pin.sym} 1580 700 0 0 {name=l221 lab=IB}
 C {lab_pin.sym} 1620 730 0 1 {name=l222 lab=VSS}
@@ -331,13 +331,13 @@ C {lab_pin.sym} 2720 470 0 1 {name=l244 lab=DUMMY3_P}
 C {lab_pin.sym} 2680 500 0 0 {name=l245 lab=S3_N}
 C {lab_pin.sym} 2720 530 0 1 {name=l246 lab=TAP3}
 C {lab_pin.sym} 2720 500 0 1 {name=l247 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=R7 w=1e-6 l=2.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=R7 w=1e-6 l=2.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 270 0 0 {name=l248 lab=VDDA}
 C {lab_pin.sym} 2400 330 0 0 {name=l249 lab=DUMMY3_P}
-C {sg13g2_pr/rppd.sym} 2500 300 0 0 {name=R8 w=1e-6 l=2.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 300 0 0 {name=R8 w=1e-6 l=2.79e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 270 0 0 {name=l250 lab=VDDA}
 C {lab_pin.sym} 2500 330 0 0 {name=l251 lab=DUMMY3_N}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 700 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=5u l=0.5u ng=1 m=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 700 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=3.35u l=0.5u ng=1 m=12}
 C {lab_pin.sym} 2420 670 0 1 {name=l252 lab=TAP3}
 C {lab_pin.sym} 2380 700 0 0 {name=l253 lab=IB}
 C {lab_pin.sym} 2420 730 0 1 {name=l254 lab=VSS}
