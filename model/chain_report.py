@@ -1,0 +1,158 @@
+import re
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from .runlog import read_figures, run_log
+
+NAMES = r"(e|q|wide|lead)_\d\d"
+PUMP_FC = 20.0            # a step with less charge than this has not pumped
+FIT_SPAN_NS = 1.0         # errors beyond the first pumping step used for the line
+LEAD_GUARD_NS = 0.15      # LEAD is not judged closer to zero error than this
+MIN_CYCLES = 8
+
+
+class Cycle(NamedTuple):
+    error_ns: float       # FB edge minus REF edge at the pfd inputs
+    charge_fc: float      # charge into VTUNE over the cycle
+    wide: int             # 0 low, 2 high, 1 changed between the two reads
+    lead: int
+
+
+class Pump(NamedTuple):
+    dead_zone_ns: float
+    current_ua: float     # charge per ns of error beyond the dead zone
+    rms_fc: float
+    dropouts: int         # steps beyond the first pumping one that did not pump
+
+
+class Window(NamedTuple):
+    edge_ns: float
+    errors: int
+
+
+def cycles(figures):
+    """The cycles of a run, in order, from its e_NN, q_NN, wide_NN and lead_NN lines."""
+    numbers = sorted({int(name.split("_")[1]) for name in figures if re.fullmatch(NAMES, name)})
+    if len(numbers) < MIN_CYCLES:
+        raise ValueError(f"{figures.path}: {len(numbers)} cycles, at least {MIN_CYCLES} needed")
+    if numbers != list(range(len(numbers))):
+        raise ValueError(f"{figures.path}: cycle numbers are not 00 to {len(numbers) - 1:02d}")
+    result = []
+    for number in numbers:
+        error, charge, wide, lead = figures.require(
+            [f"{kind}_{number:02d}" for kind in ("e", "q", "wide", "lead")])
+        for name, flag in (("wide", wide), ("lead", lead)):
+            if flag not in (0, 1, 2):
+                raise ValueError(f"{figures.path}: {name}_{number:02d} = {flag} is not 0, 1 or 2")
+        result.append(Cycle(error, charge, int(wide), int(lead)))
+    return result
+
+
+def pump_fit(error_ns, charge_fc):
+    """Dead zone D and current I of charge = I * (error - D) beyond the dead zone.
+
+    Both arrays hold one sign of error as positive numbers. The line is fitted to the
+    steps that pump within FIT_SPAN_NS of the first one, and D is held between the last
+    step that did not pump and the first that did, so lost short pulses widen it.
+    """
+    x = np.asarray(error_ns, dtype=float)
+    y = np.asarray(charge_fc, dtype=float)
+    if x.size != y.size:
+        raise ValueError("error and charge differ in length")
+    if np.any(x <= 0):
+        raise ValueError("errors must be positive")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    pumping = y >= PUMP_FC
+    if np.count_nonzero(pumping) < 3:
+        raise ValueError("fewer than three steps deliver charge")
+    first = x[np.argmax(pumping)]
+    quiet = x[(x < first) & ~pumping]
+    dropouts = int(np.count_nonzero(~pumping[x > first]))
+
+    span = pumping & (x <= first + FIT_SPAN_NS)
+    if np.count_nonzero(span) < 2:
+        raise ValueError("fewer than two pumping steps to fit")
+    slope, offset = np.polyfit(x[span], y[span], 1)
+    if slope <= 0:
+        raise ValueError("charge does not grow with the error")
+    dead = float(np.clip(-offset / slope, quiet.max() if quiet.size else 0.0, first))
+    residual = y[span] - slope * (x[span] - dead)
+    return Pump(dead, float(slope), float(np.sqrt(np.mean(residual ** 2))), dropouts)
+
+
+def window_edge(error_ns, wide):
+    """Midpoint between the last narrow and the first wide step, with the steps that disagree.
+
+    error_ns holds one sign of error as positive numbers. A step whose flag changed
+    between the two reads counts as an error.
+    """
+    order = np.argsort(error_ns)
+    x = np.asarray(error_ns, dtype=float)[order]
+    flag = np.asarray(wide)[order]
+    if not np.any(flag == 2):
+        raise ValueError(f"WIDE never set up to {x.max():.3f} ns")
+    if not np.any(flag == 0):
+        raise ValueError(f"WIDE set already at {x.min():.3f} ns")
+
+    # the edge that leaves the fewest steps on the wrong side
+    best = None
+    for index in range(1, x.size):
+        wrong = int(np.count_nonzero(flag[:index] != 0) + np.count_nonzero(flag[index:] != 2))
+        if best is None or wrong < best[1]:
+            best = (index, wrong)
+    index, wrong = best
+    return Window(float((x[index - 1] + x[index]) / 2), wrong)
+
+
+def lead_errors(run):
+    return sum(1 for cycle in run if abs(cycle.error_ns) > LEAD_GUARD_NS
+               and cycle.lead != (2 if cycle.error_ns > 0 else 0))
+
+
+def stalls(run):
+    """Cycles with WIDE set in which the pump delivered no charge."""
+    return sum(1 for cycle in run if cycle.wide != 0 and abs(cycle.charge_fc) < PUMP_FC)
+
+
+def report(run):
+    figures = {}
+    pumps, windows = {}, {}
+    for side, sign in (("up", 1), ("dn", -1)):
+        chosen = [cycle for cycle in run if sign * cycle.error_ns > 0]
+        if len(chosen) < MIN_CYCLES // 2:
+            raise ValueError(f"{len(chosen)} cycles with {side} errors")
+        error = [sign * cycle.error_ns for cycle in chosen]
+        try:
+            pumps[side] = pump_fit(error, [sign * cycle.charge_fc for cycle in chosen])
+            windows[side] = window_edge(error, [cycle.wide for cycle in chosen])
+        except ValueError as problem:
+            raise ValueError(f"{side}: {problem}") from None
+        figures[f"dz_{side}_ns"] = pumps[side].dead_zone_ns
+        figures[f"i_{side}_ua"] = pumps[side].current_ua
+        figures[f"win_{side}_ns"] = windows[side].edge_ns
+
+    figures["dead_zone_low_ns"] = min(pump.dead_zone_ns for pump in pumps.values())
+    figures["dead_zone_ratio"] = (max(pump.dead_zone_ns for pump in pumps.values())
+                                  / min(window.edge_ns for window in windows.values()))
+    figures["fit_rms_fc"] = max(pump.rms_fc for pump in pumps.values())
+    figures["flag_errors"] = (sum(window.errors for window in windows.values()) + lead_errors(run)
+                              + sum(pump.dropouts for pump in pumps.values()) + stalls(run))
+    return figures
+
+
+def main(arguments):
+    try:
+        path = Path(arguments[0]) if arguments else run_log()
+        figures = report(cycles(read_figures(path, NAMES)))
+    except (ValueError, OSError) as error:
+        sys.exit(f"chain_report: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
