@@ -10,71 +10,79 @@ C {iopin.sym} -400 -540 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -510 0 0 {name=p3 lab=A}
 C {opin.sym} -400 -480 0 0 {name=p4 lab=Y}
 T {MOS junction areas come from the kit subcircuit (as, ad, ps, pd computed from w and ng).} -400 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIP model=sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=p5 lab=VDDD}
-C {lab_pin.sym} -20 0 0 0 {name=p6 lab=A}
-C {lab_pin.sym} 20 30 0 1 {name=p7 lab=AB}
-C {lab_pin.sym} 20 0 0 1 {name=p8 lab=VDDD}
-T {complement for the right side} 30 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MIN model=sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=p9 lab=AB}
-C {lab_pin.sym} 280 0 0 0 {name=p10 lab=A}
-C {lab_pin.sym} 320 30 0 1 {name=p11 lab=VSS}
-C {lab_pin.sym} 320 0 0 1 {name=p12 lab=VSS}
-T {complement for the right side} 330 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MN1 model=sg13_hv_nmos w=12.0u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=p13 lab=X}
-C {lab_pin.sym} 580 0 0 0 {name=p14 lab=A}
-C {lab_pin.sym} 620 30 0 1 {name=p15 lab=VSS}
-C {lab_pin.sym} 620 0 0 1 {name=p16 lab=VSS}
-T {12u: only 1.14 V of gate drive at slow} 630 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MN2 model=sg13_hv_nmos w=12.0u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=p17 lab=XB}
-C {lab_pin.sym} 880 0 0 0 {name=p18 lab=AB}
-C {lab_pin.sym} 920 30 0 1 {name=p19 lab=VSS}
-C {lab_pin.sym} 920 0 0 1 {name=p20 lab=VSS}
-T {same as MN1} 930 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MS1 model=sg13_hv_pmos w=6.0u l=0.4u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=p21 lab=VDDA}
-C {lab_pin.sym} 1180 0 0 0 {name=p22 lab=A}
-C {lab_pin.sym} 1220 30 0 1 {name=p23 lab=U}
-C {lab_pin.sym} 1220 0 0 1 {name=p24 lab=VDDA}
-T {gated by the 1.2 V input: weak while MN1 pulls down} 1230 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MS2 model=sg13_hv_pmos w=6.0u l=0.4u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=p25 lab=VDDA}
-C {lab_pin.sym} 1480 0 0 0 {name=p26 lab=AB}
-C {lab_pin.sym} 1520 30 0 1 {name=p27 lab=UB}
-C {lab_pin.sym} 1520 0 0 1 {name=p28 lab=VDDA}
-T {same as MS1} 1530 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MP1 model=sg13_hv_pmos w=3.0u l=0.4u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 1 {name=p29 lab=U}
-C {lab_pin.sym} 1780 0 0 0 {name=p30 lab=XB}
-C {lab_pin.sym} 1820 30 0 1 {name=p31 lab=X}
-C {lab_pin.sym} 1820 0 0 1 {name=p32 lab=VDDA}
-T {latch, half of MS1 in series} 1830 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MP2 model=sg13_hv_pmos w=3.0u l=0.4u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 1 {name=p33 lab=UB}
-C {lab_pin.sym} 2080 0 0 0 {name=p34 lab=X}
-C {lab_pin.sym} 2120 30 0 1 {name=p35 lab=XB}
-C {lab_pin.sym} 2120 0 0 1 {name=p36 lab=VDDA}
-T {latch, half of MS1 in series} 2130 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MOP model=sg13_hv_pmos w=2.0u l=0.4u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=p37 lab=VDDA}
-C {lab_pin.sym} -20 300 0 0 {name=p38 lab=X}
-C {lab_pin.sym} 20 330 0 1 {name=p39 lab=Y}
-C {lab_pin.sym} 20 300 0 1 {name=p40 lab=VDDA}
-T {small, keeps X light} 30 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=MON model=sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 270 0 1 {name=p41 lab=Y}
-C {lab_pin.sym} 280 300 0 0 {name=p42 lab=X}
-C {lab_pin.sym} 320 330 0 1 {name=p43 lab=VSS}
-C {lab_pin.sym} 320 300 0 1 {name=p44 lab=VSS}
-T {small, keeps X light} 330 230 0 0 0.2 0.2 {}
-C {capa.sym} 600 300 0 0 {name=CW1 value=2f}
-C {lab_pin.sym} 600 270 0 1 {name=p45 lab=X}
-C {lab_pin.sym} 600 330 0 1 {name=p46 lab=VSS}
-T {wire estimate} 630 230 0 0 0.2 0.2 {}
-C {capa.sym} 900 300 0 0 {name=CW2 value=2f}
-C {lab_pin.sym} 900 270 0 1 {name=p47 lab=XB}
-C {lab_pin.sym} 900 330 0 1 {name=p48 lab=VSS}
-T {wire estimate} 930 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MIP model=sg13_lv_pmos w=10u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 280 0 1 {name=l11 lab=AB}
+C {lab_pin.sym} -20 250 0 0 {name=l12 lab=A}
+C {lab_pin.sym} 20 220 0 1 {name=l13 lab=VDDD}
+C {lab_pin.sym} 20 250 0 1 {name=l14 lab=VDDD}
+T {AB is the source of MN1 and carries its current} -60 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MIN model=sg13_lv_nmos w=13u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 220 0 1 {name=l15 lab=AB}
+C {lab_pin.sym} 380 250 0 0 {name=l16 lab=A}
+C {lab_pin.sym} 420 280 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 420 250 0 1 {name=l18 lab=VSS}
+T {holds AB under 0.2 V while MN1 pulls X down} 340 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=MIP2 model=sg13_lv_pmos w=6u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 820 280 0 1 {name=l19 lab=AA}
+C {lab_pin.sym} 780 250 0 0 {name=l20 lab=AB}
+C {lab_pin.sym} 820 220 0 1 {name=l21 lab=VDDD}
+C {lab_pin.sym} 820 250 0 1 {name=l22 lab=VDDD}
+T {AA lifts Y to about VDDD through MN2 at a rising edge} 740 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MIN2 model=sg13_lv_nmos w=8u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1220 220 0 1 {name=l23 lab=AA}
+C {lab_pin.sym} 1180 250 0 0 {name=l24 lab=AB}
+C {lab_pin.sym} 1220 280 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 1220 250 0 1 {name=l26 lab=VSS}
+T {sinks MN2 while Y falls} 1140 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 250 0 0 {name=MB model=sg13_hv_nmos w=1.25u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 220 0 1 {name=l27 lab=B}
+C {lab_pin.sym} 1580 250 0 0 {name=l28 lab=B}
+C {lab_pin.sym} 1620 280 0 1 {name=l29 lab=VDDD}
+C {lab_pin.sym} 1620 250 0 1 {name=l30 lab=VSS}
+T {B one threshold above VDDD: MN1, MN2 just off with sources at VDDD} 1540 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MPB model=sg13_hv_pmos w=0.3u l=4u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 530 0 1 {name=l31 lab=B}
+C {lab_pin.sym} -20 500 0 0 {name=l32 lab=VDDD}
+C {lab_pin.sym} 20 470 0 1 {name=l33 lab=VDDA}
+C {lab_pin.sym} 20 500 0 1 {name=l34 lab=VDDA}
+T {about 1 uA into MB} -60 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=CB model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 470 0 0 {name=l35 lab=B}
+C {lab_pin.sym} 400 530 0 0 {name=l36 lab=VDDD}
+T {50 fF holds B against the switching of MN1 and MN2} 340 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 500 0 0 {name=MN1 model=sg13_hv_nmos w=7u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 820 470 0 1 {name=l37 lab=X}
+C {lab_pin.sym} 780 500 0 0 {name=l38 lab=B}
+C {lab_pin.sym} 820 530 0 1 {name=l39 lab=AB}
+C {lab_pin.sym} 820 500 0 1 {name=l40 lab=VSS}
+T {source-switched: about 1.9 V of gate drive, not 1.14 V} 740 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 500 0 0 {name=MN2 model=sg13_hv_nmos w=5u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=l41 lab=Y}
+C {lab_pin.sym} 1180 500 0 0 {name=l42 lab=B}
+C {lab_pin.sym} 1220 530 0 1 {name=l43 lab=AA}
+C {lab_pin.sym} 1220 500 0 1 {name=l44 lab=VSS}
+T {pulls Y down, sized with MP2 for equal rise and fall delays} 1140 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 500 0 0 {name=MP1 model=sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 530 0 1 {name=l45 lab=X}
+C {lab_pin.sym} 1580 500 0 0 {name=l46 lab=Y}
+C {lab_pin.sym} 1620 470 0 1 {name=l47 lab=VDDA}
+C {lab_pin.sym} 1620 500 0 1 {name=l48 lab=VDDA}
+T {weak: MN1 has already lifted X to VDDD} 1540 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MP2 model=sg13_hv_pmos w=3.8u l=0.4u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 780 0 1 {name=l49 lab=Y}
+C {lab_pin.sym} -20 750 0 0 {name=l50 lab=X}
+C {lab_pin.sym} 20 720 0 1 {name=l51 lab=VDDA}
+C {lab_pin.sym} 20 750 0 1 {name=l52 lab=VDDA}
+T {pulls Y up once X falls, sized with MN2} -60 660 0 0 0.2 0.2 {}
+C {capa.sym} 400 750 0 0 {name=CW1 value=1f}
+C {lab_pin.sym} 400 720 0 0 {name=l53 lab=X}
+C {lab_pin.sym} 400 780 0 0 {name=l54 lab=VSS}
+T {wire estimate} 340 660 0 0 0.2 0.2 {}
+C {capa.sym} 800 750 0 0 {name=CW2 value=1f}
+C {lab_pin.sym} 800 720 0 0 {name=l55 lab=AB}
+C {lab_pin.sym} 800 780 0 0 {name=l56 lab=VSS}
+T {wire estimate} 740 660 0 0 0.2 0.2 {}
+C {capa.sym} 1200 750 0 0 {name=CW3 value=1f}
+C {lab_pin.sym} 1200 720 0 0 {name=l57 lab=AA}
+C {lab_pin.sym} 1200 780 0 0 {name=l58 lab=VSS}
+T {wire estimate} 1140 660 0 0 0.2 0.2 {}

@@ -8,7 +8,8 @@ import numpy as np
 from .runlog import read_figures, run_log
 
 NAMES = r"(e|q|wide|lead)_\d\d"
-PUMP_FC = 20.0            # a step with less charge than this has not pumped
+PUMP_FC = 20.0            # a step with this much charge has pumped
+QUIET_FC = 2.0            # and one with less than this has not
 FIT_SPAN_NS = 1.0         # errors beyond the first pumping step used for the line
 LEAD_GUARD_NS = 0.15      # LEAD is not judged closer to zero error than this
 MIN_CYCLES = 8
@@ -56,7 +57,7 @@ def pump_fit(error_ns, charge_fc):
 
     Both arrays hold one sign of error as positive numbers. The line is fitted to the
     steps that pump within FIT_SPAN_NS of the first one, and D is held between the last
-    step that did not pump and the first that did, so lost short pulses widen it.
+    quiet step and the first that pumped, so lost short pulses widen it.
     """
     x = np.asarray(error_ns, dtype=float)
     y = np.asarray(charge_fc, dtype=float)
@@ -70,7 +71,7 @@ def pump_fit(error_ns, charge_fc):
     if np.count_nonzero(pumping) < 3:
         raise ValueError("fewer than three steps deliver charge")
     first = x[np.argmax(pumping)]
-    quiet = x[(x < first) & ~pumping]
+    quiet = x[(x < first) & (y < QUIET_FC)]
     dropouts = int(np.count_nonzero(~pumping[x > first]))
 
     span = pumping & (x <= first + FIT_SPAN_NS)
