@@ -13,8 +13,8 @@
 .param vdd=2.5 vddd=1.2
 .param vmid=1.3
 * default WIN_L code of pll_ctrl
-.param win_l=5
-.param e_first=0.4n e_step=0.1n
+.param win_l=7
+.param e_first=0.6n e_step=0.1n
 
 * SUPPLIES
 * VDDD ramps up from 0 V so that the flip-flops start from the all-zero operating point.
@@ -23,11 +23,10 @@ vddd vddd 0 pwl(0 0 2n {vddd})
 vlogic vlogic 0 pwl(0 0 2n {vddd})
 
 * REFERENCE
-* 100 MHz, rising edges at 20 ns + k * 10 ns, through a 100 ohm source and the same gates as FB
+* 100 MHz, rising edges at 20 ns + k * 10 ns, through a 100 ohm source into a kit buffer
 vref ref_src 0 pulse(0 {vddd} 19.95n 100p 100p 4.9n 10n)
 rref ref_src ref_in 100
-xrefor ref_or ref_in 0 vlogic 0 sg13g2_or2_1
-xbref ref ref_or vlogic 0 sg13g2_buf_2
+xbref ref ref_in vlogic 0 sg13g2_buf_2
 
 * DIVIDER EDGES
 * Even cycles get FB late by e_first + j * e_step (REF leads, UP), odd cycles get FB early by the same amount
@@ -52,7 +51,8 @@ rwin0 win0_src win0 1k
 rwin1 win1_src win1 1k
 rwin2 win2_src win2 1k
 rwin3 win3_src win3 1k
-ven en_src 0 {vdd}
+* FLL_EN rises with the end of SYNC, as at the start of acquisition, so the pump is off while VDDD ramps up.
+ven en_src 0 pwl(0 0 12n 0 12.1n {vdd})
 ren en_src en 1k
 * fll_cp bias current as the bias cell delivers it
 ibias vdda ib 20u
@@ -65,9 +65,10 @@ xdnls vdda vddd 0 dn dn_a level_up
 xfcp vdda 0 up_a dn_a en ib pump fll_cp
 vpump pump vtune 0
 xfilt vtune 0 loop_filter
-* The 10 Mohm keeps VTUNE at VMID in the operating point and is too weak to move it within the run.
+* The 100 kohm sets VTUNE to VMID in the operating point, which found no solution at fast with the pump alone
+* on the node, and is slow against the run. Its current is not part of the measured charge.
 vhold hold 0 {vmid}
-rhold hold vtune 10meg
+rhold hold vtune 100k
 
 * WIRE ESTIMATES
 cw_up up_a 0 5f
@@ -77,15 +78,16 @@ cw_lead lead 0 5f
 
 .option method=trap
 .control
-let pairs = 23
+let pairs = 20
 let cycles = 2 * pairs
 let t_stop = 20n + cycles * 10n + 2n
 tran 50p $&t_stop
 
-* One line a cycle: error, charge into VTUNE, WIDE and LEAD.
+* One line a cycle: error, charge into VTUNE, width of the level_up output pulse, WIDE and LEAD.
 * WIDE and LEAD are read 1.5 ns and 2.2 ns after the REF falling edge, when the output latches have opened and
 * before the next pair starts, because a pair with FB leading moves LEAD before its own REF edge.
 meas tran vs find v(vddd) at=10n
+meas tran vdda_level find v(vdda) at=10n
 let half = vs / 2
 let k = 0
 while k lt cycles
@@ -97,22 +99,27 @@ while k lt cycles
   let t_read = tref + 6.5n
   let t_after = tref + 7.2n
   meas tran qcycle integ i(vpump) from=$&t_from to=$&t_to
+  meas tran aup integ v(up_a) from=$&t_from to=$&t_to
+  meas tran adn integ v(dn_a) from=$&t_from to=$&t_to
   meas tran w1 find v(wide) at=$&t_read
   meas tran w2 find v(wide) at=$&t_after
   meas tran l1 find v(lead) at=$&t_read
   meas tran l2 find v(lead) at=$&t_after
   let e_ns = (tfb - tref) * 1e9
   let q_fc = qcycle * 1e15
+  let p_ns = (aup - adn) / vdda_level * 1e9
   let wide_bit = (w1 gt half) + (w2 gt half)
   let lead_bit = (l1 gt half) + (l2 gt half)
   if k lt 10
     echo "e_0$&k = $&e_ns"
     echo "q_0$&k = $&q_fc"
+    echo "p_0$&k = $&p_ns"
     echo "wide_0$&k = $&wide_bit"
     echo "lead_0$&k = $&lead_bit"
   else
     echo "e_$&k = $&e_ns"
     echo "q_$&k = $&q_fc"
+    echo "p_$&k = $&p_ns"
     echo "wide_$&k = $&wide_bit"
     echo "lead_$&k = $&lead_bit"
   end

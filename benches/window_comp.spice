@@ -8,30 +8,38 @@
 .include build/netlist/pfd.spice
 .include build/netlist/window_comp.spice
 .param vdd=2.5 vddd=1.2
+.csparam logic_supply={vddd}
 
 * SUPPLY
-* The supplies ramp up from 0 V because the operating point of the latches failed to converge at slow -40 C.
+* The supplies ramp up from 0 V so that the flip-flops start from the all-zero operating point.
 vddd vddd 0 pwl(0 0 2n {vddd})
 vlogic vlogic 0 pwl(0 0 2n {vddd})
 
 * STIMULUS
-* FB runs 0.1 ns a cycle slower than REF, so e steps from -4.0 ns to +4.0 ns over 81 cycles.
-vref ref_src 0 pulse(0 {vddd} 20n 100p 100p 4.9n 10n)
-vfb fb_src 0 pulse(0 {vddd} 16n 100p 100p 0.9n 10.1n)
-xbref ref ref_src vlogic 0 sg13g2_buf_1
-xbfb fb fb_src vlogic 0 sg13g2_buf_1
+* REF at 100 MHz. FB alternates between late (REF leads) and early (FB leads) by the same error, which grows
+* by 50 ps every two cycles; each code sets where the error starts.
+vref ref_src 0 pulse(0 {vddd} 19.95n 100p 100p 4.9n 10n)
+rref ref_src ref_in 100
+xrefor ref_or ref_in 0 vlogic 0 sg13g2_or2_1
+xbref ref ref_or vlogic 0 sg13g2_buf_2
+vlag lag_src 0 pulse(0 {vddd} 20.25n 100p 100p 0.9n 20.05n)
+vlead lead_src 0 pulse(0 {vddd} 29.65n 100p 100p 0.9n 19.95n)
+rlag lag_src lag_in 100
+rlead lead_src lead_in 100
+xfbor fb_in lag_in lead_in vlogic 0 sg13g2_or2_1
+xbfb fb fb_in vlogic 0 sg13g2_buf_2
 vsync sync_src 0 pwl(0 {vddd} 12n {vddd} 12.1n 0)
 rsync sync_src sync 1k
 rdz vlogic dz_en 1k
 vwin0 win0 0 0
 vwin1 win1 0 0
-vwin2 win2 0 {vddd}
+vwin2 win2 0 0
 vwin3 win3 0 0
 
 * PFD AS THE SOURCE OF UP_RAW AND DN_RAW
 xpfd vlogic 0 ref fb sync dz_en up dn up_raw dn_raw pfd
-cup up 0 5f
-cdn dn 0 5f
+cup up 0 25f
+cdn dn 0 25f
 
 * DUT AND LOADS
 xdut vddd 0 up_raw dn_raw ref win0 win1 win2 win3 wide lead window_comp
@@ -41,86 +49,109 @@ clead lead 0 5f
 
 .option method=trap
 .control
-foreach code 4 10
-  if $code = 10
-    alter vwin1 dc=1.2
-    alter vwin2 dc=0
-    alter vwin3 dc=1.2
-  end
-  tran 50p 840n
+* Each code is swept from 0.6 to 1.45 times its typical window 0.5 ns + 0.2 ns * code, padded by 0.1 ns.
+* WIDE and LEAD are read 1.5 ns and 2.2 ns after the REF falling edge, before the next pair starts.
+let codes = 16
+let code = 0
+let lead_errors = 0
+while code lt codes
+  let b0 = code - 2 * floor(code / 2)
+  let b1 = floor(code / 2) - 2 * floor(code / 4)
+  let b2 = floor(code / 4) - 2 * floor(code / 8)
+  let b3 = floor(code / 8)
+  let v0 = b0 * logic_supply
+  let v1 = b1 * logic_supply
+  let v2 = b2 * logic_supply
+  let v3 = b3 * logic_supply
+  alter vwin0 dc = $&v0
+  alter vwin1 dc = $&v1
+  alter vwin2 dc = $&v2
+  alter vwin3 dc = $&v3
+  let nominal = 0.5n + 0.2n * code
+  let e_first = 0.6 * nominal - 0.1n
+  let pairs = floor((0.85 * nominal + 0.2n) / 0.05n) + 1
+  let lag_at = 19.95n + e_first
+  let lead_at = 29.95n - e_first
+  alter @vlag[pulse] = [ 0 $&logic_supply $&lag_at 100p 100p 0.9n 20.05n ]
+  alter @vlead[pulse] = [ 0 $&logic_supply $&lead_at 100p 100p 0.9n 19.95n ]
+  let cycles = 2 * pairs
+  let t_stop = 20n + cycles * 10n + 2n
+  tran 50p $&t_stop
 
-  * outputs read just before and just after the REF edge that follows each pair
   meas tran vs find v(vddd) at=10n
-  let e = vector(81)*0.1 - 4
-  let wide_bit = vector(81)*0
-  let lead_bit = vector(81)*0
-  let unstable = 0
-  let j = 0
-  while j lt 81
-    let t1 = 29.6n + j*10n
-    let t2 = t1 + 0.8n
-    meas tran w1 find v(wide) at=$&t1
-    meas tran w2 find v(wide) at=$&t2
-    meas tran l1 find v(lead) at=$&t1
-    meas tran l2 find v(lead) at=$&t2
-    let wide_bit[j] = w1 gt vs/2
-    let lead_bit[j] = l1 gt vs/2
-    if (w1 gt vs/2) ne (w2 gt vs/2)
-      let unstable = unstable + 1
+  let half = vs / 2
+  let up_narrow = 0
+  let up_wide = 100
+  let dn_narrow = 0
+  let dn_wide = 100
+  let wide_errors = 0
+  let k = 0
+  while k lt cycles
+    let n = k + 1
+    meas tran tref when v(ref)=$&half rise=$&n
+    meas tran tfb when v(fb)=$&half rise=$&n
+    let t_read = tref + 6.5n
+    let t_after = tref + 7.2n
+    meas tran w1 find v(wide) at=$&t_read
+    meas tran w2 find v(wide) at=$&t_after
+    meas tran l1 find v(lead) at=$&t_read
+    meas tran l2 find v(lead) at=$&t_after
+    let e_ns = (tfb - tref) * 1e9
+    if (w1 gt half) ne (w2 gt half)
+      let wide_errors = wide_errors + 1
     end
-    if (l1 gt vs/2) ne (l2 gt vs/2)
-      let unstable = unstable + 1
+    if ((l1 gt half) ne (l2 gt half)) or ((l1 gt half) ne (e_ns gt 0))
+      let lead_errors = lead_errors + 1
     end
-    let j = j + 1
-  end
-  print e wide_bit lead_bit
-
-  * window edges as midpoints between the last narrow and first wide step on each side
-  let k = 40
-  while k lt 80
-    if wide_bit[k+1] = 1
-      break
+    if e_ns gt 0
+      if w1 gt half
+        if e_ns lt up_wide
+          let up_wide = e_ns
+        end
+      else
+        if e_ns gt up_narrow
+          let up_narrow = e_ns
+        end
+      end
+    else
+      if w1 gt half
+        if -e_ns lt dn_wide
+          let dn_wide = -e_ns
+        end
+      else
+        if -e_ns gt dn_narrow
+          let dn_narrow = -e_ns
+        end
+      end
     end
     let k = k + 1
   end
-  let win_pos_ns = e[k] + 0.05
-  let k = 40
-  while k gt 0
-    if wide_bit[k-1] = 1
-      break
-    end
-    let k = k - 1
+
+  * window edges as midpoints; a wide step below a narrow one counts as an error
+  let win_up = (up_narrow + up_wide) / 2
+  let win_dn = (dn_narrow + dn_wide) / 2
+  if up_wide lt up_narrow
+    let wide_errors = wide_errors + 1
   end
-  let win_neg_ns = -e[k] + 0.05
-  let wide_errors = 0
-  let lead_errors = 0
-  let j = 0
-  while j lt 81
-    if wide_bit[j] ne ((e[j] gt win_pos_ns) or (e[j] lt -win_neg_ns))
-      let wide_errors = wide_errors + 1
-    end
-    if (abs(e[j]) gt 0.15) and (lead_bit[j] ne (e[j] gt 0))
-      let lead_errors = lead_errors + 1
-    end
-    let j = j + 1
+  if dn_wide lt dn_narrow
+    let wide_errors = wide_errors + 1
   end
-  meas tran iavg avg i(vddd) from=20n to=830n
-  let i_vddd_ua = -iavg*1e6
-  if $code = 4
-    let win4_pos_ns = win_pos_ns
-    let win4_neg_ns = win_neg_ns
-    let win4_wide_errors = wide_errors
-    let win4_lead_errors = lead_errors
-    let win4_unstable = unstable
-    print win4_pos_ns win4_neg_ns win4_wide_errors win4_lead_errors win4_unstable i_vddd_ua
+  if code lt 10
+    echo "win_up_0$&code = $&win_up"
+    echo "win_dn_0$&code = $&win_dn"
+    echo "wide_errors_0$&code = $&wide_errors"
   else
-    let win10_pos_ns = win_pos_ns
-    let win10_neg_ns = win_neg_ns
-    let win10_wide_errors = wide_errors
-    let win10_lead_errors = lead_errors
-    let win10_unstable = unstable
-    print win10_pos_ns win10_neg_ns win10_wide_errors win10_lead_errors win10_unstable
+    echo "win_up_$&code = $&win_up"
+    echo "win_dn_$&code = $&win_dn"
+    echo "wide_errors_$&code = $&wide_errors"
   end
+  if code = 4
+    meas tran iavg avg i(vddd) from=20n to=$&t_stop
+    let i_vddd_ua = -iavg * 1e6
+    print i_vddd_ua
+  end
+  let code = code + 1
 end
+print lead_errors
 .endc
 .end

@@ -173,10 +173,10 @@ C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=R1 w=0.5e-6 l=20e-6 model=rppd body=VS
 C {lab_pin.sym} 400 1470 0 0 {name=l113 lab=ramp_up}
 C {lab_pin.sym} 400 1530 0 0 {name=l114 lab=tail_up}
 T {R1 C1 set the dead zone} 340 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1500 0 0 {name=C1 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1500 0 0 {name=C1 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1470 0 0 {name=l115 lab=ramp_up}
 C {lab_pin.sym} 800 1530 0 0 {name=l116 lab=VSS}
-T {8.1u square gives DZ 1.05 ns at tt} 740 1410 0 0 0.2 0.2 {}
+T {8.2u square gives DZ 1.07 ns at tt} 740 1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=P42 model=sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1220 1530 0 1 {name=l117 lab=gup1}
 C {lab_pin.sym} 1180 1500 0 0 {name=l118 lab=up_n}
@@ -245,7 +245,7 @@ C {sg13g2_pr/rppd.sym} 1600 2000 0 0 {name=R2 w=0.5e-6 l=20e-6 model=rppd body=V
 C {lab_pin.sym} 1600 1970 0 0 {name=l159 lab=ramp_dn}
 C {lab_pin.sym} 1600 2030 0 0 {name=l160 lab=tail_dn}
 T {matches R1} 1540 1910 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2250 0 0 {name=C2 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2250 0 0 {name=C2 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2220 0 0 {name=l161 lab=ramp_dn}
 C {lab_pin.sym} 0 2280 0 0 {name=l162 lab=VSS}
 T {matches C1} -60 2160 0 0 0.2 0.2 {}

@@ -14,6 +14,7 @@ CASES = ROOT / "tests" / "cases"
 # FB leading by 0.32 + 0.1 j ns. The pump gives 550 fC/ns beyond a 1.0 ns dead zone
 # with REF leading and 500 fC/ns beyond 0.9 ns with FB leading. WIDE is set from
 # 1.5 ns (REF leading) and 1.42 ns (FB leading), so the windows are 1.45 and 1.37 ns.
+# The level_up output pulses are as wide as the error beyond each dead zone.
 
 
 def report(tmp_path, edit=None):
@@ -44,8 +45,10 @@ def test_known_case(tmp_path):
     assert values["i_dn_ua"] == pytest.approx(500, rel=1e-3)
     assert values["win_up_ns"] == pytest.approx(1.45, abs=1e-3)
     assert values["win_dn_ns"] == pytest.approx(1.37, abs=1e-3)
+    assert values["onset_up_ns"] == pytest.approx(1.1, abs=1e-3)
+    assert values["onset_dn_ns"] == pytest.approx(1.02, abs=1e-3)
     assert values["dead_zone_low_ns"] == pytest.approx(0.9, abs=1e-3)
-    assert values["dead_zone_ratio"] == pytest.approx(1.0 / 1.37, abs=1e-3)
+    assert values["dead_zone_ratio"] == pytest.approx(1.1 / 1.37, abs=1e-3)
     assert values["flag_errors"] == 0
 
 
@@ -54,24 +57,40 @@ def test_worst_taken_in_both_orders():
         cycles = []
         for j in range(24):
             up, dn = 0.3 + 0.1 * j, 0.32 + 0.1 * j
-            cycles.append(chain_report.Cycle(up, 500 * max(0.0, up - dead_up), 2 * (up > window_up), 2))
-            cycles.append(chain_report.Cycle(-dn, -500 * max(0.0, dn - dead_dn), 2 * (dn > window_dn), 0))
+            cycles.append(chain_report.Cycle(up, 500 * max(0.0, up - dead_up), max(0.0, up - dead_up),
+                                             2 * (up > window_up), 2))
+            cycles.append(chain_report.Cycle(-dn, -500 * max(0.0, dn - dead_dn), -max(0.0, dn - dead_dn),
+                                             2 * (dn > window_dn), 0))
         return chain_report.report(cycles)
 
     first = run(1.0, 0.9, 1.45, 1.67)
     second = run(0.9, 1.0, 1.67, 1.45)
     for values in (first, second):
         assert values["dead_zone_low_ns"] == pytest.approx(0.9, abs=2e-3)
-    assert first["dead_zone_ratio"] == pytest.approx(1.0 / 1.45, abs=2e-3)
-    assert second["dead_zone_ratio"] == pytest.approx(1.0 / 1.47, abs=2e-3)
+    # first steps that pump: 1.1 ns (REF leading) and 1.02 ns (FB leading) in the first run,
+    # 1.0 ns and 1.12 ns in the second
+    assert first["dead_zone_ratio"] == pytest.approx(1.1 / 1.45, abs=2e-3)
+    assert second["dead_zone_ratio"] == pytest.approx(1.12 / 1.47, abs=2e-3)
 
 
 def test_lost_short_pulses_widen_the_dead_zone():
-    # nothing below 1.3 ns, then the charge of a 1.0 ns dead zone
+    # output pulses from 1.0 ns on, but no charge below 1.3 ns
     error = [0.3 + 0.1 * j for j in range(24)]
+    width = [max(0.0, e - 1.0) for e in error]
     charge = [0.0 if e < 1.25 else 550 * (e - 1.0) for e in error]
-    pump = chain_report.pump_fit(error, charge)
+    pump = chain_report.pump_fit(error, charge, width)
     assert pump.dead_zone_ns == pytest.approx(1.2, abs=1e-3)
+    assert pump.current_ua == pytest.approx(550, rel=1e-3)
+
+
+def test_charge_step_at_the_dead_zone():
+    # the first pulse past 1.0 ns already brings the charge of 0.3 ns
+    error = [0.35 + 0.1 * j for j in range(24)]
+    width = [max(0.0, e - 1.0) for e in error]
+    charge = [0.0 if e < 1.0 else 550 * (e - 0.7) for e in error]
+    pump = chain_report.pump_fit(error, charge, width)
+    assert pump.dead_zone_ns == pytest.approx(1.0, abs=1e-3)
+    assert pump.onset_fc == pytest.approx(165, rel=1e-3)
     assert pump.current_ua == pytest.approx(550, rel=1e-3)
 
 
@@ -98,6 +117,7 @@ def test_unstable_flag_counts(tmp_path):
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: re.sub(r"^q_05 = .*\n", "", text, flags=re.M), "missing q_05"),
+    (lambda text: re.sub(r"^p_07 = .*\n", "", text, flags=re.M), "missing p_07"),
     (set_figure("q_05", "nan"), "not finite"),
     (set_figure("q_05", "abc"), "not a number"),
     (set_figure("wide_05", 3), "not 0, 1 or 2"),
