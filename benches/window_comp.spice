@@ -17,13 +17,13 @@ vlogic vlogic 0 pwl(0 0 2n {vddd})
 
 * STIMULUS
 * REF at 100 MHz. FB alternates between late (REF leads) and early (FB leads) by the same error, which grows
-* by 50 ps every two cycles; each code sets where the error starts.
+* by 100 ps every two cycles; each code sets where the error starts.
 vref ref_src 0 pulse(0 {vddd} 19.95n 100p 100p 4.9n 10n)
 rref ref_src ref_in 100
 xrefor ref_or ref_in 0 vlogic 0 sg13g2_or2_1
 xbref ref ref_or vlogic 0 sg13g2_buf_2
-vlag lag_src 0 pulse(0 {vddd} 20.25n 100p 100p 0.9n 20.05n)
-vlead lead_src 0 pulse(0 {vddd} 29.65n 100p 100p 0.9n 19.95n)
+vlag lag_src 0 pulse(0 {vddd} 20.25n 100p 100p 0.9n 20.1n)
+vlead lead_src 0 pulse(0 {vddd} 29.65n 100p 100p 0.9n 19.9n)
 rlag lag_src lag_in 100
 rlead lead_src lead_in 100
 xfbor fb_in lag_in lead_in vlogic 0 sg13g2_or2_1
@@ -49,7 +49,8 @@ clead lead 0 5f
 
 .option method=trap
 .control
-* Each code is swept from 0.6 to 1.45 times its typical window 0.5 ns + 0.2 ns * code, padded by 0.1 ns.
+* Each code is swept from 0.6 to 1.45 times its typical window 0.5 ns + 0.2 ns * code, padded by 0.1 ns,
+* and never past 4.4 ns, because an FB edge nearer to half a period pairs with the other REF edge.
 * WIDE and LEAD are read 1.5 ns and 2.2 ns after the REF falling edge, before the next pair starts.
 let codes = 16
 let code = 0
@@ -69,13 +70,17 @@ while code lt codes
   alter vwin3 dc = $&v3
   let nominal = 0.5n + 0.2n * code
   let e_first = 0.6 * nominal - 0.1n
-  let pairs = floor((0.85 * nominal + 0.2n) / 0.05n) + 1
+  let e_last = 1.45 * nominal + 0.1n
+  if e_last gt 4.4n
+    let e_last = 4.4n
+  end
+  let pairs = floor((e_last - e_first) / 0.1n) + 1
   let lag_at = 19.95n + e_first
   let lead_at = 29.95n - e_first
-  alter @vlag[pulse] = [ 0 $&logic_supply $&lag_at 100p 100p 0.9n 20.05n ]
-  alter @vlead[pulse] = [ 0 $&logic_supply $&lead_at 100p 100p 0.9n 19.95n ]
+  alter @vlag[pulse] = [ 0 $&logic_supply $&lag_at 100p 100p 0.9n 20.1n ]
+  alter @vlead[pulse] = [ 0 $&logic_supply $&lead_at 100p 100p 0.9n 19.9n ]
   let cycles = 2 * pairs
-  let t_stop = 20n + cycles * 10n + 2n
+  let t_stop = 20n + cycles * 10n + 5n
   tran 50p $&t_stop
 
   meas tran vs find v(vddd) at=10n
