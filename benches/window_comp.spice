@@ -51,7 +51,8 @@ clead lead 0 5f
 .control
 * Each code is swept from 0.6 to 1.45 times its typical window 0.5 ns + 0.2 ns * code, padded by 0.1 ns,
 * and never past 4.4 ns, because an FB edge nearer to half a period pairs with the other REF edge.
-* WIDE and LEAD are read 1.5 ns and 2.2 ns after the REF falling edge, before the next pair starts.
+* WIDE and LEAD are read 0.5 ns and 0.7 ns after the REF falling edge, when the output latches have opened
+* and before an FB edge 4.4 ns ahead of the next REF edge can reach LEAD.
 let codes = 16
 let code = 0
 let lead_errors = 0
@@ -95,8 +96,8 @@ while code lt codes
     let n = k + 1
     meas tran tref when v(ref)=$&half rise=$&n
     meas tran tfb when v(fb)=$&half rise=$&n
-    let t_read = tref + 6.5n
-    let t_after = tref + 7.2n
+    let t_read = tref + 5.5n
+    let t_after = tref + 5.7n
     meas tran w1 find v(wide) at=$&t_read
     meas tran w2 find v(wide) at=$&t_after
     meas tran l1 find v(lead) at=$&t_read
