@@ -16,14 +16,15 @@ vddd vddd 0 pwl(0 0 2n {vddd})
 vlogic vlogic 0 pwl(0 0 2n {vddd})
 
 * STIMULUS
-* REF at 100 MHz. FB alternates between late (REF leads) and early (FB leads) by the same error, which grows
-* by 100 ps every two cycles; each code sets where the error starts.
+* REF at 100 MHz. In each run FB is either late (REF leads) or early (FB leads) in every cycle, by an error that
+* grows by 100 ps a cycle from where the code starts it. Errors of one sign in a row leave the ramp its full
+* recharge time, as in the loop.
 vref ref_src 0 pulse(0 {vddd} 19.95n 100p 100p 4.9n 10n)
 rref ref_src ref_in 100
 xrefor ref_or ref_in 0 vlogic 0 sg13g2_or2_1
 xbref ref ref_or vlogic 0 sg13g2_buf_2
-vlag lag_src 0 pulse(0 {vddd} 20.25n 100p 100p 0.9n 20.1n)
-vlead lead_src 0 pulse(0 {vddd} 29.65n 100p 100p 0.9n 19.9n)
+vlag lag_src 0 pulse(0 0 20.25n 100p 100p 0.9n 10.1n)
+vlead lead_src 0 pulse(0 0 19.65n 100p 100p 0.9n 9.9n)
 rlag lag_src lag_in 100
 rlead lead_src lead_in 100
 xfbor fb_in lag_in lead_in vlogic 0 sg13g2_or2_1
@@ -50,9 +51,9 @@ clead lead 0 5f
 .option method=trap
 .control
 * Each code is swept from 0.6 to 1.45 times its typical window 0.5 ns + 0.2 ns * code, padded by 0.1 ns,
-* and never past 4.4 ns, because an FB edge nearer to half a period pairs with the other REF edge.
+* and never past 4.2 ns, because an FB edge nearer to half a period pairs with the other REF edge.
 * WIDE and LEAD are read 0.5 ns and 0.7 ns after the REF falling edge, when the output latches have opened
-* and before an FB edge 4.4 ns ahead of the next REF edge can reach LEAD.
+* and before an early FB edge of the next cycle can reach LEAD.
 let codes = 16
 let code = 0
 let lead_errors = 0
@@ -72,89 +73,81 @@ while code lt codes
   let nominal = 0.5n + 0.2n * code
   let e_first = 0.6 * nominal - 0.1n
   let e_last = 1.45 * nominal + 0.1n
-  if e_last gt 4.4n
-    let e_last = 4.4n
+  if e_last gt 4.2n
+    let e_last = 4.2n
   end
-  let pairs = floor((e_last - e_first) / 0.1n) + 1
-  let lag_at = 19.95n + e_first
-  let lead_at = 29.95n - e_first
-  alter @vlag[pulse] = [ 0 $&logic_supply $&lag_at 100p 100p 0.9n 20.1n ]
-  alter @vlead[pulse] = [ 0 $&logic_supply $&lead_at 100p 100p 0.9n 19.9n ]
-  let cycles = 2 * pairs
+  let cycles = floor((e_last - e_first) / 0.1n) + 1
   let t_stop = 20n + cycles * 10n + 5n
-  tran 50p $&t_stop
-
-  meas tran vs find v(vddd) at=10n
-  let half = vs / 2
-  let up_narrow = 0
-  let up_wide = 100
-  let dn_narrow = 0
-  let dn_wide = 100
   let wide_errors = 0
-  let k = 0
-  while k lt cycles
-    let n = k + 1
-    meas tran tref when v(ref)=$&half rise=$&n
-    meas tran tfb when v(fb)=$&half rise=$&n
-    let t_read = tref + 5.5n
-    let t_after = tref + 5.7n
-    meas tran w1 find v(wide) at=$&t_read
-    meas tran w2 find v(wide) at=$&t_after
-    meas tran l1 find v(lead) at=$&t_read
-    meas tran l2 find v(lead) at=$&t_after
-    let e_ns = (tfb - tref) * 1e9
-    if (w1 gt half) ne (w2 gt half)
+
+  foreach side up dn
+    if $side = up
+      let lag_at = 19.95n + e_first
+      alter @vlag[pulse] = [ 0 $&logic_supply $&lag_at 100p 100p 0.9n 10.1n ]
+      alter @vlead[pulse] = [ 0 0 19.65n 100p 100p 0.9n 9.9n ]
+    else
+      let lead_at = 19.95n - e_first
+      alter @vlag[pulse] = [ 0 0 20.25n 100p 100p 0.9n 10.1n ]
+      alter @vlead[pulse] = [ 0 $&logic_supply $&lead_at 100p 100p 0.9n 9.9n ]
+    end
+    tran 50p $&t_stop
+
+    meas tran vs find v(vddd) at=10n
+    let half = vs / 2
+    let narrow_at = 0
+    let wide_at = 100
+    let k = 0
+    while k lt cycles
+      let n = k + 1
+      meas tran tref when v(ref)=$&half rise=$&n
+      meas tran tfb when v(fb)=$&half rise=$&n
+      let t_read = tref + 5.5n
+      let t_after = tref + 5.7n
+      meas tran w1 find v(wide) at=$&t_read
+      meas tran w2 find v(wide) at=$&t_after
+      meas tran l1 find v(lead) at=$&t_read
+      meas tran l2 find v(lead) at=$&t_after
+      let error_ns = abs(tfb - tref) * 1e9
+      if (w1 gt half) ne (w2 gt half)
+        let wide_errors = wide_errors + 1
+      end
+      if ((l1 gt half) ne (l2 gt half)) or ((l1 gt half) ne (tfb gt tref))
+        let lead_errors = lead_errors + 1
+      end
+      if w1 gt half
+        if error_ns lt wide_at
+          let wide_at = error_ns
+        end
+      else
+        if error_ns gt narrow_at
+          let narrow_at = error_ns
+        end
+      end
+      let k = k + 1
+    end
+
+    * window edge as the midpoint; a wide step below a narrow one counts as an error
+    let window = (narrow_at + wide_at) / 2
+    if wide_at lt narrow_at
       let wide_errors = wide_errors + 1
     end
-    if ((l1 gt half) ne (l2 gt half)) or ((l1 gt half) ne (e_ns gt 0))
-      let lead_errors = lead_errors + 1
-    end
-    if e_ns gt 0
-      if w1 gt half
-        if e_ns lt up_wide
-          let up_wide = e_ns
-        end
-      else
-        if e_ns gt up_narrow
-          let up_narrow = e_ns
-        end
-      end
+    if code lt 10
+      echo "win_{$side}_0$&code = $&window"
     else
-      if w1 gt half
-        if -e_ns lt dn_wide
-          let dn_wide = -e_ns
-        end
-      else
-        if -e_ns gt dn_narrow
-          let dn_narrow = -e_ns
-        end
+      echo "win_{$side}_$&code = $&window"
+    end
+    if code = 4
+      if $side = up
+        meas tran iavg avg i(vddd) from=20n to=$&t_stop
+        let i_vddd_ua = -iavg * 1e6
+        print i_vddd_ua
       end
     end
-    let k = k + 1
-  end
-
-  * window edges as midpoints; a wide step below a narrow one counts as an error
-  let win_up = (up_narrow + up_wide) / 2
-  let win_dn = (dn_narrow + dn_wide) / 2
-  if up_wide lt up_narrow
-    let wide_errors = wide_errors + 1
-  end
-  if dn_wide lt dn_narrow
-    let wide_errors = wide_errors + 1
   end
   if code lt 10
-    echo "win_up_0$&code = $&win_up"
-    echo "win_dn_0$&code = $&win_dn"
     echo "wide_errors_0$&code = $&wide_errors"
   else
-    echo "win_up_$&code = $&win_up"
-    echo "win_dn_$&code = $&win_dn"
     echo "wide_errors_$&code = $&wide_errors"
-  end
-  if code = 4
-    meas tran iavg avg i(vddd) from=20n to=$&t_stop
-    let i_vddd_ua = -iavg * 1e6
-    print i_vddd_ua
   end
   let code = code + 1
 end
