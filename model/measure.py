@@ -264,3 +264,72 @@ def phase_spacing(crossing_times, period):
     period = _positive("period", period)
     spacing = (np.roll(times, -1) - times) % period * 360 / period
     return PhaseSpacing(spacing, float(np.abs(spacing - 360 / PHASES).max()))
+
+
+# LOCK TIME
+
+LOCK_PHASE_RAD = 0.1   # divide-by-2 phase error that counts as locked, about 10 ps at 1.5 GHz
+LOCK_HOLD_CYCLES = 100
+
+
+def lock_time_us(time, fll_en, phase_error, start, hold=LOCK_HOLD_CYCLES, bound=LOCK_PHASE_RAD,
+                 missing="raise"):
+    """Time from start to the REF edge from which the loop stays locked to the end of the record, in us.
+
+    Locked means FLL_EN low and the divide-by-2 phase error at the sampling edge
+    within bound. The record must end with at least hold locked edges, or the
+    loop is taken as not locked: that raises, or returns missing if it is not "raise".
+    """
+    time = _increasing("time", _series("time", time, 2))
+    enable = _series("fll_en", fll_en, 2)
+    error = _series("phase error", phase_error, 2)
+    if not (time.size == enable.size == error.size):
+        raise ValueError(f"time, fll_en and phase error differ in length: {time.size}, {enable.size}, "
+                         f"{error.size}")
+    if not np.all((enable == 0) | (enable == 1)):
+        raise ValueError("fll_en must hold 0 and 1 only")
+    if np.any(np.abs(error) > np.pi + 1e-9):
+        raise ValueError("phase error must be wrapped to (-pi, pi]")
+    if int(hold) < 1:
+        raise ValueError("hold must be at least one edge")
+    if not np.isfinite(float(start)) or start > time[0]:
+        raise ValueError("start must be a time at or before the first edge")
+
+    locked = (enable == 0) & (np.abs(error) <= bound)
+    unlocked = np.flatnonzero(~locked)
+    first = 0 if unlocked.size == 0 else unlocked[-1] + 1
+    if time.size - first < int(hold):
+        if missing == "raise":
+            raise ValueError(f"not locked for the last {int(hold)} edges of the record")
+        return missing
+    return float((time[first] - start) * 1e6)
+
+
+def relock_events(fll_en, sync):
+    """Times FLL_EN rose again after a handoff without a restart (SYNC) in that or the previous cycle."""
+    enable = _series("fll_en", fll_en, 2)
+    restart = _series("sync", sync, 2)
+    if enable.size != restart.size:
+        raise ValueError("fll_en and sync differ in length")
+    rises = np.flatnonzero((enable[1:] == 1) & (enable[:-1] == 0)) + 1
+    handed_off = np.flatnonzero((enable[1:] == 0) & (enable[:-1] == 1))
+    if handed_off.size == 0:
+        return 0
+    rises = rises[rises > handed_off[0]]
+    return int(sum(1 for index in rises if not (restart[index] or restart[index - 1])))
+
+
+def worst_lock_time_us(lock_times, limit_us):
+    """Largest lock time of a set of starts; a start that never locked counts as limit_us."""
+    if lock_times is None or len(lock_times) == 0:
+        raise ValueError("no lock times given")
+    values = []
+    for value in lock_times:
+        if value is None:
+            values.append(float(limit_us))
+            continue
+        value = float(value)
+        if not np.isfinite(value) or value < 0:
+            raise ValueError(f"lock time {value} is not a time")
+        values.append(value)
+    return max(values)
