@@ -1,0 +1,440 @@
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .runlog import read_figures
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "fit"
+CELLS = ["bias", "vco_tune", "ring_core", "div2", "prescaler", "swallow_counter", "ref_buffer", "pfd",
+         "window_comp", "fll_cp", "vtune_monitor", "pulser", "sspd", "gm_cp", "loop_filter", "level_up"]
+
+CORNER_LIBS = {
+    "tt": ("mos_tt", "hbt_typ", "res_typ", "cap_typ"),
+    "slow": ("mos_ss", "hbt_wcs", "res_wcs", "cap_wcs"),
+    "fast": ("mos_ff", "hbt_bcs", "res_bcs", "cap_bcs"),
+}
+CORNER_SUPPLY = {"tt": (2.5, 1.2, 27), "slow": (2.375, 1.14, 125), "fast": (2.625, 1.26, -40)}
+
+
+class FitError(Exception):
+    pass
+
+
+# RUNNING A FIT DECK
+
+def _header(corner, folder):
+    """The header file that signoff gives a command bench, or one made alike for a local run."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        return path
+    mos, hbt, res, cap = CORNER_LIBS[corner]
+    vdd, vddd, temp = CORNER_SUPPLY[corner]
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    lines = [f".lib {models}/cornerMOSlv.lib {mos}", f".lib {models}/cornerMOShv.lib {mos}",
+             f".lib {models}/cornerHBT.lib {hbt}", f".lib {models}/cornerRES.lib {res}",
+             f".lib {models}/cornerCAP.lib {cap}", ".option method=trap klu", f".temp {temp}",
+             f".param vdd={vdd}", f".param vddd={vddd}"]
+    header = folder / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    return str(header)
+
+
+def _netlist(folder):
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return path
+    missing = [cell for cell in CELLS if not (ROOT / f"build/netlist/{cell}.spice").is_file()]
+    if missing:
+        raise FitError(f"no netlist for {', '.join(missing)}; run make netlists")
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in CELLS))
+    return str(netlist)
+
+
+def _spiceinit(folder):
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return os.environ["SPICE_USERINIT_DIR"]
+    osdi = sorted((Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
+                                       + "".join(f"osdi {path}\n" for path in osdi))
+    return str(folder)
+
+
+def run_deck(name, folder, corner="tt", settings=None):
+    """Run benches/fit/NAME.spice in folder with its .param settings replaced, and return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (DECKS / f"{name}.spice").read_text()
+    for key, value in (settings or {}).items():
+        text, count = re.subn(rf"(^\.param\b.*?\b{key}=)\S+", rf"\g<1>{value}", text, count=1, flags=re.M)
+        if not count:
+            raise FitError(f"{name}.spice has no .param {key}")
+    deck = folder / f"{name}.spice"
+    deck.write_text(text)
+
+    env = dict(os.environ, SIGNOFF_HEADER=_header(corner, folder), SIGNOFF_NETLIST=_netlist(folder),
+               SPICE_USERINIT_DIR=_spiceinit(folder))
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    log = folder / f"{name}.log"
+    start = time.time()
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                env=env)
+    text = log.read_text(errors="replace")
+    # A measure that finds no crossing is retried inside the deck, and its figures are checked here.
+    errors = [line for line in text.splitlines() if re.match(r"Error\b", line) and "measure" not in line]
+    if result.returncode or errors or re.search(r"simulation\(s\) aborted|timestep too small", text, re.I):
+        raise FitError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    print(f"fit deck {name}: {time.time() - start:.0f} s", flush=True, file=_stderr())
+    return log
+
+
+def _stderr():
+    import sys
+    return sys.stderr
+
+
+# RING AND TUNING
+
+@dataclass(frozen=True)
+class RingFit:
+    """f = sum of c[i, j] a^i l^j, with a and l the amplifier and latch tail currents in mA."""
+    coefficients: np.ndarray
+    amp_a: np.ndarray        # points of the fit
+    latch_a: np.ndarray
+    f_hz: np.ndarray         # as simulated
+    residual: float          # largest relative error of the fit at its points
+
+    def __call__(self, amp_a, latch_a):
+        return 1e9 * np.polynomial.polynomial.polyval2d(np.asarray(amp_a) * 1e3, np.asarray(latch_a) * 1e3,
+                                                        self.coefficients)
+
+    def at_share(self, share, total_a):
+        """Frequency against the latch share at one tail total."""
+        share = np.asarray(share, dtype=float)
+        return self(total_a * (1 - share), total_a * share)
+
+
+RING_DEGREE = 2          # in each current
+RING_RESIDUAL = 0.015    # largest relative fit error accepted
+RING_SLOTS = 16          # points the ring deck can take
+RING_BANDS = (0, 5, 10, 15)
+RING_VTUNE = (0.3, 1.3, 2.3)
+
+
+def ring_points(tune_fit):
+    """Tail currents at which the ring deck is run: a few bands at a few VTUNE points, slowest first."""
+    points = []
+    for band in RING_BANDS:
+        for vtune in RING_VTUNE:
+            points.append((float(np.interp(vtune, tune_fit.vtune, tune_fit.amp_a[band])),
+                           float(np.interp(vtune, tune_fit.vtune, tune_fit.latch_a[band]))))
+    settings = {"count": len(points)}
+    for index, (amp, latch) in enumerate(points):
+        settings[f"amp_{index}"] = f"{amp:.6e}"
+        settings[f"latch_{index}"] = f"{latch:.6e}"
+    return settings
+
+
+def ring(log):
+    """Ring frequency over its tail currents, fitted to the ring deck's points."""
+    figures = read_figures(log, r"ring_(points|amp_\d+|latch_\d+|f_\d+)")
+    (count,) = figures.require(["ring_points"])
+    points = range(int(count))
+    amp = np.array(figures.require([f"ring_amp_{i}" for i in points]))
+    latch = np.array(figures.require([f"ring_latch_{i}" for i in points]))
+    f = np.array(figures.require([f"ring_f_{i}" for i in points]))
+    if count < (RING_DEGREE + 1) ** 2:
+        raise FitError(f"{log}: {int(count)} ring points, at least {(RING_DEGREE + 1) ** 2} needed")
+    dead = np.flatnonzero(f <= 0)
+    if dead.size:
+        raise FitError(f"{log}: the ring did not run with tails of {amp[dead[0]] * 1e6:.1f} and "
+                       f"{latch[dead[0]] * 1e6:.1f} uA")
+
+    design = np.polynomial.polynomial.polyvander2d(amp * 1e3, latch * 1e3, [RING_DEGREE, RING_DEGREE])
+    solution, *_ = np.linalg.lstsq(design, f / 1e9, rcond=None)
+    residual = float(np.max(np.abs(design @ solution * 1e9 / f - 1)))
+    if residual > RING_RESIDUAL:
+        raise FitError(f"{log}: the ring fit misses a point by {100 * residual:.2f} %")
+    return RingFit(solution.reshape(RING_DEGREE + 1, RING_DEGREE + 1), amp, latch, f, residual)
+
+
+@dataclass(frozen=True)
+class TuneFit:
+    vtune: np.ndarray        # V
+    amp_a: np.ndarray        # amp_a[band, vtune], amplifier tail current into ring_core
+    latch_a: np.ndarray
+    vmid_v: float
+
+
+def vco_tune(log, bands=16):
+    """vco_tune's two tail currents over every band and VTUNE, from the vco_tune deck's output."""
+    figures = read_figures(log, r"vmid_v|tune_[al]_\d+")
+    (vmid,) = figures.require(["vmid_v"])
+    index = sorted({int(name.split("_")[2]) for name in figures if name.startswith("tune_a_")})
+    millivolts = sorted({i % 10000 for i in index})
+    if len(millivolts) < 2:
+        raise FitError(f"{log}: no VTUNE sweep")
+    names = [[f"tune_{{}}_{band * 10000 + mv}" for mv in millivolts] for band in range(bands)]
+    amp = np.array([figures.require([name.format("a") for name in row]) for row in names])
+    latch = np.array([figures.require([name.format("l") for name in row]) for row in names])
+
+    # ngspice gives the current through each sense source from ITUNE into ring_core
+    if np.any(amp <= 0) or np.any(latch < 0):
+        raise FitError(f"{log}: a tail current flows the wrong way")
+    return TuneFit(np.array(millivolts) / 1000, amp, latch, vmid)
+
+
+def band_curves(ring_fit, tune_fit):
+    """Every band's frequency over VTUNE, from the tail currents and the ring's grid."""
+    return ring_fit(tune_fit.amp_a, tune_fit.latch_a)
+
+
+# DIVIDE-BY-2 AND SAMPLER
+
+@dataclass(frozen=True)
+class Div2Fit:
+    half_hz: float
+    swing_v: float           # single-ended
+    slope_v_per_s: float     # differential, at the rising zero crossing
+    edge_s: float            # time constant of an edge with that slope, swing / slope
+
+
+def div2(log):
+    """The divide-by-2 output's swing and edge, from the sampler deck's output."""
+    figures = read_figures(log, r"div2_(swing_v|slope_v_per_s)|sampler_fhalf_hz")
+    swing, slope, half_hz = figures.require(["div2_swing_v", "div2_slope_v_per_s", "sampler_fhalf_hz"])
+    if not 0.05 < swing < 1.0:
+        raise FitError(f"{log}: the divide-by-2 swing of {swing:.3f} V means it did not divide")
+    if slope <= 0:
+        raise FitError(f"{log}: the divide-by-2 edge does not rise at its rising crossing")
+    return Div2Fit(half_hz, swing, slope, swing / slope)
+
+
+def _falling_zero(values):
+    """Index i and fraction x where a periodic sequence falls through zero between i and i + 1."""
+    count = len(values)
+    found = [i for i in range(count) if values[i] >= 0 > values[(i + 1) % count]]
+    if len(found) != 1:
+        raise FitError(f"the curve falls through zero {len(found)} times in a cycle, not once")
+    i = found[0]
+    return i, values[i] / (values[i] - values[(i + 1) % count])
+
+
+def _slope_at(values, i, x):
+    """Derivative per sample step of the cubic through samples i - 1 to i + 2, at i + x."""
+    count = len(values)
+    before, here, after, far = (values[(i + k) % count] for k in (-1, 0, 1, 2))
+    return (-before * (3 * x * x - 6 * x + 2) / 6 + here * (3 * x * x - 4 * x - 1) / 2
+            - after * (3 * x * x - 2 * x - 2) / 2 + far * (3 * x * x - 1) / 6)
+
+
+def _at(values, i, x):
+    count = len(values)
+    return values[i] + x * (values[(i + 1) % count] - values[i])
+
+
+@dataclass(frozen=True)
+class SamplerFit:
+    half_hz: float
+    slope_v_per_s: float     # held difference per second of sampling-edge shift at the lock zero
+    peak_v: float            # half the peak-to-peak held difference
+    linear_rad: float        # phase either side of the lock zero within 10 % of the tangent
+
+
+def sampler(log):
+    """The S-curve behind the real div2, from the sampler deck's output."""
+    figures = read_figures(log, r"sampler_(points|fhalf_hz|hold_\d+)")
+    count, half_hz = figures.require(["sampler_points", "sampler_fhalf_hz"])
+    held = np.array(figures.require([f"sampler_hold_{i}" for i in range(int(count))]))
+    if count < 8:
+        raise FitError(f"{log}: {int(count)} points of the S-curve, at least 8 needed")
+    step = 2 * np.pi / count
+    i, x = _falling_zero(held)
+    slope = -_slope_at(held, i, x) / step
+    if slope <= 0:
+        raise FitError(f"{log}: the S-curve does not fall at its lock zero")
+
+    # linear range: the nearest sample off the tangent by more than 10 %
+    phase = (np.arange(int(count)) - i - x) * step
+    phase = (phase + np.pi) % (2 * np.pi) - np.pi
+    tangent = -slope * phase
+    off = (np.abs(held - tangent) > 0.1 * np.abs(tangent)) & (np.abs(phase) > 1e-9)
+    linear = float(np.min(np.abs(phase[off]))) if off.any() else np.pi
+    return SamplerFit(half_hz, slope * 2 * np.pi * half_hz, float(held.max() - held.min()) / 2, linear)
+
+
+# GM/CP AND PULSER
+
+@dataclass(frozen=True)
+class GmFit:
+    half_hz: float
+    width_s: float           # pulse width of the run
+    charge_per_rad: float    # C per rad of divide-by-2 phase at the falling zero of the charge
+    held_per_rad: float      # V per rad of the sampled held difference there
+    gain_c_per_v: float      # their ratio
+    limit_v: float           # held difference where the charge bends over (tanh)
+    offset_c: float          # charge where the held difference is zero
+    pulse_delay_s: float
+
+
+def gm(log, half_hz=1.5e9):
+    """Charge per cycle against the sampling phase, from the gm deck's output."""
+    figures = read_figures(log, r"gm_(cycles|pulse_delay_s|charge_\d+|width_\d+|hold_\d+)")
+    count, delay = figures.require(["gm_cycles", "gm_pulse_delay_s"])
+    samples = range(int(count))
+    charge = np.array(figures.require([f"gm_charge_{i}" for i in samples]))
+    width = np.array(figures.require([f"gm_width_{i}" for i in samples]))
+    held = np.array(figures.require([f"gm_hold_{i}" for i in samples]))
+    if count < 8:
+        raise FitError(f"{log}: {int(count)} cycles, at least 8 needed")
+    if np.ptp(width) > 0.05 * width.mean() or width.mean() <= 0:
+        raise FitError(f"{log}: the pulse width moves from cycle to cycle or is missing")
+
+    step = 2 * np.pi / count
+    i, x = _falling_zero(charge)
+    charge_slope = -_slope_at(charge, i, x) / step
+    held_slope = -_slope_at(held, i, x) / step
+    if charge_slope <= 0 or held_slope <= 0:
+        raise FitError(f"{log}: charge or held difference does not fall at the lock zero")
+    gain = charge_slope / held_slope
+
+    j, y = _falling_zero(held)
+    offset = _at(charge, j, y)
+
+    # The largest charge sets where the tanh bends, and a straight curve gives a large limit.
+    peak = np.argmax(np.abs(held))
+    ratio = (charge[peak] - offset) / (gain * held[peak])
+    limit = 10.0
+    if ratio < 0.999:
+        low, high = 1e-3, 10.0
+        for _ in range(60):
+            limit = (low + high) / 2
+            if limit * np.tanh(held[peak] / limit) / held[peak] < ratio:
+                low = limit
+            else:
+                high = limit
+    return GmFit(half_hz, float(width.mean()), charge_slope, held_slope, gain, float(limit), float(offset),
+                 delay)
+
+
+@dataclass(frozen=True)
+class PulserFit:
+    widths_s: tuple          # PW = 0 to 15
+    delay_s: float           # REF_A to PULSE
+    sample_lag_s: float      # REF_D to REF_A
+
+
+def pulser(log, codes=16):
+    """Pulse width for every PW code, straight between the codes run, from the pulser deck's output."""
+    figures = read_figures(log, r"pulser_(codes|delay_s|sample_lag_s|code_\d+|width_\d+)")
+    count, delay, lag = figures.require(["pulser_codes", "pulser_delay_s", "pulser_sample_lag_s"])
+    run = np.array(figures.require([f"pulser_code_{i}" for i in range(int(count))]))
+    width = np.array(figures.require([f"pulser_width_{i}" for i in range(int(count))]))
+    if count < 2 or run[0] != 0 or run[-1] != codes - 1:
+        raise FitError(f"{log}: the codes run must span 0 to {codes - 1}")
+    if np.any(np.diff(width) <= 0):
+        raise FitError(f"{log}: the pulse does not widen with PW")
+    if delay <= 0 or lag <= 0:
+        raise FitError(f"{log}: a delay is not positive")
+    return PulserFit(tuple(float(w) for w in np.interp(np.arange(codes), run, width)), delay, lag)
+
+
+# FREQUENCY LOOP
+
+@dataclass(frozen=True)
+class FrequencyFit:
+    up_a: float
+    down_a: float
+    extra_c: float           # pulse charge beyond current times the width past the dead zone
+    dead_zone_s: float
+    window_lead_s: tuple     # (base, step) against WIN
+    window_lag_s: tuple
+
+
+PUMPED_C = 20e-15            # a pair that moves more charge than this has pumped
+
+
+def _bracket(below, above, what):
+    if not below.size or not above.size or below.max() >= above.min():
+        raise FitError(f"the run does not bracket the {what}")
+    return (below.max() + above.min()) / 2
+
+
+def frequency(log):
+    """Pump current, dead zone at the pump and the WIN windows, from the frequency deck's output."""
+    figures = read_figures(log, r"freq_(pairs|error_\d+|win_\d+|charge_\d+|wide_\d+|lead_\d+)")
+    (count,) = figures.require(["freq_pairs"])
+    pairs = range(int(count))
+    error = np.array(figures.require([f"freq_error_{i}" for i in pairs]))
+    code = np.array(figures.require([f"freq_win_{i}" for i in pairs]))
+    charge = np.array(figures.require([f"freq_charge_{i}" for i in pairs]))
+    wide = np.array(figures.require([f"freq_wide_{i}" for i in pairs]))
+    lead = np.array(figures.require([f"freq_lead_{i}" for i in pairs]))
+    if np.any(lead != (error > 0)):
+        raise FitError(f"{log}: LEAD is wrong at an error of {error[lead != (error > 0)][0] * 1e9:.2f} ns")
+    if np.any(np.sign(charge[np.abs(charge) > PUMPED_C]) != np.sign(error[np.abs(charge) > PUMPED_C])):
+        raise FitError(f"{log}: the pump moves charge the wrong way")
+
+    # pump line and dead zone, each side
+    sides = []
+    for sign in (1, -1):
+        size, moved = sign * error, sign * charge
+        side = size > 0
+        pumped = side & (moved > PUMPED_C)
+        dead_zone = _bracket(size[side & ~pumped], size[pumped], "dead zone")
+        if np.count_nonzero(pumped) < 3:
+            raise FitError(f"{log}: fewer than three pumped pairs on one side")
+        current, intercept = np.polyfit(size[pumped], moved[pumped], 1)
+        sides.append((current, dead_zone, intercept + current * dead_zone))
+    (up, zone_up, extra_up), (down, zone_down, extra_down) = sides
+
+    # windows at each WIN code, each side
+    codes = np.unique(code)
+    if codes.size != 2:
+        raise FitError(f"{log}: the run needs exactly two WIN codes")
+    laws = []
+    for sign in (1, -1):
+        edges = []
+        for value in codes:
+            side = (code == value) & (sign * error > 0)
+            size = sign * error[side]
+            edges.append(_bracket(size[wide[side] == 0], size[wide[side] == 1], f"WIN = {value:g} window"))
+        step = (edges[1] - edges[0]) / (codes[1] - codes[0])
+        laws.append((float(edges[0] - step * codes[0]), float(step)))
+    return FrequencyFit(float(up), float(down), float((extra_up + extra_down) / 2),
+                        float((zone_up + zone_down) / 2), laws[0], laws[1])
+
+
+# VTUNE
+
+@dataclass(frozen=True)
+class VtuneFit:
+    vmid_v: float
+    hold_time_s: float
+    vt_high_v: float
+    vt_low_v: float
+    r1_ohm: float
+    c1_f: float
+    c2_f: float
+
+
+def vtune(log):
+    """VMID, the VT_HOLD preset, vtune_monitor's trip points and R1, C1, C2, from the vtune deck's output."""
+    names = ["vtune_vmid_v", "vtune_end_v", "vtune_hold_time_s", "monitor_high_on_v", "monitor_low_on_v",
+             "filter_r1_ohm", "filter_c1_f", "filter_c2_f"]
+    figures = read_figures(log, "|".join(names))
+    vmid, end, hold, high, low, r1, c1, c2 = figures.require(names)
+    if abs(end - vmid) > 0.01:
+        raise FitError(f"{log}: VT_HOLD leaves VTUNE at {end:.3f} V against VMID {vmid:.3f} V")
+    if not low < vmid < high:
+        raise FitError(f"{log}: the monitor thresholds {low:.3f} and {high:.3f} V do not straddle VMID")
+    if min(hold, r1, c1, c2) <= 0:
+        raise FitError(f"{log}: a time constant or filter element is not positive")
+    return VtuneFit(vmid, hold, high, low, r1, c1, c2)
