@@ -510,6 +510,10 @@ def single_form(run_dir, corner, vdd, vddd, options):
 
 
 def main():
+    if sys.argv[1:2] == ["model"]:
+        from model import bench
+        return bench.main(sys.argv[2:])
+
     parser = argparse.ArgumentParser()
     parser.add_argument("--single", action="store_true", help="one run of the whole loop")
     parser.add_argument("--slice", action="store_true", help="time a single run only")

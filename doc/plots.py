@@ -99,6 +99,47 @@ def plot_lock(data, output, columns):
     figure.savefig(output, dpi=DPI)
 
 
+# LOOP DYNAMICS
+
+CHANNELS = list(range(8, 16))
+
+
+def read_dynamics(path):
+    """Bandwidth and phase margin of each channel, in the order the model bench prints them."""
+    figures = {"bandwidth_mhz": [], "phase_margin_deg": []}
+    with open(path) as log:
+        for line in log:
+            name, _, value = line.partition(" = ")
+            if name in figures:
+                figures[name].append(float(value))
+    for name, values in figures.items():
+        if len(values) != len(CHANNELS):
+            raise ValueError(f"{path}: {len(values)} values of {name}, one for each of {len(CHANNELS)} channels needed")
+    return figures
+
+
+def plot_dynamics(logs, corners, output):
+    if len(logs) != len(corners):
+        raise ValueError("give one corner name for each log")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for log, corner in zip(logs, corners):
+        figures = read_dynamics(log)
+        top.plot(CHANNELS, figures["bandwidth_mhz"], "o-", label=corner)
+        bottom.plot(CHANNELS, figures["phase_margin_deg"], "o-", label=corner)
+    for limit in (3, 8):
+        top.axhline(limit, color="grey", lw=0.8, ls="--")
+    bottom.axhline(45, color="grey", lw=0.8, ls="--")
+    top.set_ylabel("bandwidth (MHz)")
+    bottom.set_ylabel("phase margin (deg)")
+    bottom.set_xlabel("channel k (ring at 2k x 100 MHz)")
+    top.set_title("Core loop, model bench")
+    top.legend()
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description="Plots for the datasheet.")
     commands = parser.add_subparsers(dest="plot", required=True)
@@ -110,11 +151,17 @@ def main(arguments):
     lock.add_argument("output")
     lock.add_argument("--columns", default="time,vtune,time,fll_en",
                       help="column names where the file has no header line")
+    dynamics = commands.add_parser("dynamics", help="bandwidth and phase margin against channel, from model bench logs")
+    dynamics.add_argument("output")
+    dynamics.add_argument("logs", nargs="+", help="the command.log of the model bench at each corner")
+    dynamics.add_argument("--corners", default="tt,slow,fast")
     options = parser.parse_args(arguments)
 
     try:
         if options.plot == "tuning":
             plot_tuning(options.bands_csv, options.output)
+        elif options.plot == "dynamics":
+            plot_dynamics(options.logs, options.corners.split(","), options.output)
         else:
             plot_lock(options.data, options.output, options.columns.split(","))
     except (ValueError, OSError, KeyError) as error:

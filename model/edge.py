@@ -120,6 +120,7 @@ class Loop:
         self.up = self.down = False
         self.up_since = self.down_since = 0.0
         self.reset_at = None
+        self.pending_fb = []
         self.bin = 0.0
         self.status = Status(False, False, False, False)
 
@@ -176,6 +177,7 @@ class Loop:
         restart = False
         if controls.sync or controls.pd:
             self.next_fb = None
+            self.pending_fb = []
             self.up = self.down = False
             self.reset_at = None
         elif self.next_fb is None or (previous is not None and previous.pd):
@@ -286,6 +288,8 @@ class Loop:
             ends = self._dead_zone_ends()
             if ends is not None and now < ends < limit:
                 limit = ends
+            if self.pending_fb and now < self.pending_fb[0] < limit:
+                limit = self.pending_fb[0]
 
             current = self._pump_current(now) + self.gm_current
             longest = SHORT_STEP if current else LONG_STEP
@@ -293,9 +297,14 @@ class Loop:
             crossed = self._advance(now, dt, current)
             now = crossed if crossed is not None else now + dt
 
+            # The FB edge follows the counted divide-by-2 edge by the divider's delay.
             if crossed is not None:
-                self._end_pump_pulse()
-                self._feedback_edge(now)
+                self.pending_fb.append(now + self.params.fb_lag_s)
+            if self.pending_fb and now >= self.pending_fb[0] - 1e-18:
+                self.pending_fb.pop(0)
+                if self.next_fb is not None:
+                    self._end_pump_pulse()
+                    self._feedback_edge(now)
             if self.reset_at is not None and now >= self.reset_at - 1e-18:
                 self.up = self.down = False
                 self.reset_at = None
@@ -320,7 +329,7 @@ class Loop:
         advance = (f_middle * dt + kvco * (area - middle * dt)) / 2
 
         crossing = None
-        fb = None if self.next_fb is None else self.next_fb + self.params.fb_lag_s * f_middle / 2
+        fb = self.next_fb
         if fb is not None and running and self.phase + advance >= fb > self.phase:
             fraction = self._crossing(fb - self.phase, advance, dt, current, middle, f_middle, kvco)
             dt = fraction
@@ -368,12 +377,13 @@ def phase_step(params, channel, start_deg, cycles, band=None, pw=8, fld_m=8, win
 
     # The counted edge nearest the first REF_D edge gives the first FB edge. If
     # it came before that REF_D edge, DN is already high.
-    lag = params.fb_lag_s * f / 2
-    edge = round(loop.phase - lag - 0.5) + 0.5
-    if edge + lag <= loop.phase:
-        loop.down, loop.down_since = True, (edge + lag - loop.phase) / (f / 2)
-        edge += channel
-    loop.next_fb = edge
+    edge = round(loop.phase - params.fb_lag_s * f / 2 - 0.5) + 0.5
+    fb_time = (edge - loop.phase) / (f / 2) + params.fb_lag_s
+    if fb_time <= 0:
+        loop.down, loop.down_since = True, fb_time
+    elif edge <= loop.phase:
+        loop.pending_fb = [fb_time]
+    loop.next_fb = edge + channel if edge <= loop.phase else edge
 
     errors, quiet = [], 0
     for _ in range(cycles):

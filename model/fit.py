@@ -83,10 +83,11 @@ def run_deck(name, folder, corner="tt", settings=None):
     env.setdefault("PDK_ROOT", "/opt/pdk")
     log = folder / f"{name}.log"
     start = time.time()
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                env=env)
-    text = log.read_text(errors="replace")
+    # ngspice's warnings go to stderr, which would break lines of the figures if both shared a file.
+    errors_log = folder / f"{name}.err"
+    with open(log, "w") as output, open(errors_log, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=errors, env=env)
+    text = log.read_text(errors="replace") + errors_log.read_text(errors="replace")
     # A measure that finds no crossing is retried inside the deck, and its figures are checked here.
     errors = [line for line in text.splitlines() if re.match(r"Error\b", line) and "measure" not in line]
     if result.returncode or errors or re.search(r"simulation\(s\) aborted|timestep too small", text, re.I):
@@ -438,3 +439,104 @@ def vtune(log):
     if min(hold, r1, c1, c2) <= 0:
         raise FitError(f"{log}: a time constant or filter element is not positive")
     return VtuneFit(vmid, hold, high, low, r1, c1, c2)
+
+
+# A PARAMETER SET FROM EVERY FIT
+
+SAMPLER_CHANNELS = (8, 15)
+FREQUENCY_SCALE = {"tt": 1.0, "slow": 1.25, "fast": 0.8}   # the frequency deck's errors follow R.C
+FB_LAG_S = 0.227e-9     # not fitted: the counter's CLK-to-FB delay at tt from the swallow_counter bench
+PFD_RESET_S = 0.5e-9    # not fitted: about the reset pulse of the pfd bench at tt
+
+
+def parameters(corner, folder, report=None):
+    """Run every fit deck at a corner in folder, and return the Parameters they give."""
+    from .params import Parameters
+
+    folder = Path(folder)
+    report = report or (lambda name, value: None)
+
+    tune = vco_tune(run_deck("vco_tune", folder, corner))
+    ring_fit = ring(run_deck("ring", folder, corner, ring_points(tune)))
+    curves = band_curves(ring_fit, tune)
+    if np.any(np.diff(curves, axis=1) < 0):
+        raise FitError("a fitted band curve falls as VTUNE rises")
+    report("fit_ring_residual_pct", 100 * ring_fit.residual)
+
+    samplers, divider = [], None
+    for channel in SAMPLER_CHANNELS:
+        log = run_deck("sampler", folder / f"k{channel}", corner, {"channel": channel})
+        samplers.append(sampler(log))
+        divider = div2(log)
+    report("fit_div2_swing_v", divider.swing_v)
+    report("fit_div2_edge_ps", divider.edge_s * 1e12)
+
+    gm_fit = gm(run_deck("gm", folder, corner, {"fhalf": divider.half_hz, "swing": f"{divider.swing_v:.6g}",
+                                                "slope": f"{divider.slope_v_per_s:.6g}"}), divider.half_hz)
+    pulse = pulser(run_deck("pulser", folder, corner))
+    loop_fll = frequency(run_deck("frequency", folder, corner, {"scale": FREQUENCY_SCALE.get(corner, 1.0)}))
+    filt = vtune(run_deck("vtune", folder, corner))
+
+    # The tracked S-curve gives the slope's change from channel to channel, and the gm deck's
+    # sampled curve gives its value, which the sampling aperture makes about a fifth lower.
+    aperture = gm_fit.held_per_rad * 2 * np.pi * divider.half_hz / samplers[-1].slope_v_per_s
+    report("fit_sampler_slope_v_per_rad", gm_fit.held_per_rad)
+    report("fit_sampler_aperture", aperture)
+    report("fit_beta_cp_ua_per_rad", gm_fit.charge_per_rad / 1e-8 * 1e6)
+    report("fit_dead_zone_ns", loop_fll.dead_zone_s * 1e9)
+
+    vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_SUPPLY.get(corner, CORNER_SUPPLY["tt"])[0]))
+    return Parameters(
+        corner=corner,
+        vtune_points=tuple(float(v) for v in tune.vtune),
+        band_hz=tuple(tuple(float(f) for f in row) for row in curves),
+        div2_swing_v=divider.swing_v,
+        div2_edge_s=divider.edge_s,
+        sampler_half_hz=tuple(float(s.half_hz) for s in samplers),
+        sampler_slope_v_per_s=tuple(float(s.slope_v_per_s * aperture) for s in samplers),
+        sampler_peak_v=tuple(float(s.peak_v) for s in samplers),
+        pulse_width_s=pulse.widths_s,
+        pulse_delay_s=pulse.delay_s,
+        gm_charge_a_per_v=float(gm_fit.gain_c_per_v / gm_fit.width_s),
+        gm_settle_s=0.0,
+        gm_limit_v=gm_fit.limit_v,
+        fll_up_a=loop_fll.up_a,
+        fll_down_a=loop_fll.down_a,
+        fll_extra_c=loop_fll.extra_c,
+        dead_zone_s=loop_fll.dead_zone_s,
+        pfd_reset_s=PFD_RESET_S,
+        window_lead_s=loop_fll.window_lead_s,
+        window_lag_s=loop_fll.window_lag_s,
+        vmid_v=filt.vmid_v,
+        vt_high_v=filt.vt_high_v,
+        vt_low_v=filt.vt_low_v,
+        hold_time_s=filt.hold_time_s,
+        vdda_v=vdd,
+        r1_ohm=filt.r1_ohm,
+        c1_f=filt.c1_f,
+        c2_f=filt.c2_f,
+        sample_lag_s=pulse.sample_lag_s,
+        fb_lag_s=FB_LAG_S,
+    )
+
+
+def source(params, name, note):
+    """Python text of a parameter set, for typing into model/corners.py."""
+    lines = [f"# {line}" if line else "#" for line in note.splitlines()]
+    lines.append(f"{name} = Parameters(")
+    for key, value in params.__dict__.items():
+        if key.startswith("_"):
+            continue
+        if key == "band_hz":
+            rows = ",\n".join("        (" + ", ".join(f"{f / 1e9:.4f}" for f in row) + ")" for row in value)
+            lines.append(f"    band_hz=_ghz((\n{rows},\n    )),")
+        elif key == "vtune_points":
+            lines.append("    vtune_points=VTUNE_POINTS,")
+        elif isinstance(value, tuple):
+            lines.append(f"    {key}=({', '.join(f'{v:.5g}' for v in value)},),")
+        elif isinstance(value, str):
+            lines.append(f"    {key}={value!r},")
+        else:
+            lines.append(f"    {key}={value:.5g},")
+    lines.append(")")
+    return "\n".join(lines) + "\n"

@@ -81,3 +81,95 @@ def bandwidth_mhz(loop):
 
 def phase_margin_deg(loop):
     return float(_margins(loop)[1])
+
+
+# LOOP OF A FITTED PARAMETER SET
+
+def core_loop(params, channel, pw, band=None):
+    """Sampled open loop of one channel, in the band the search settles on, from a parameter set."""
+    from .params import T_REF, channel_hz
+
+    band = params.band_for(channel) if band is None else band
+    f = channel_hz(channel)
+    kvco = 2 * np.pi * params.kvco_hz_per_v(band, params.lock_vtune(band, f))
+    loop_filter = Filter(params.r1_ohm, params.c1_f, params.c2_f)
+    delay = params.pulse_delay_s + params.pulse_width(pw) / 2
+    return open_loop(params.beta_cp(channel, pw) * kvco, loop_filter, tref=T_REF, delay=delay)
+
+
+def loop_gain(params, channel, pw, band=None):
+    """beta_cp Kvco in A/(V s), with Kvco in rad/s per volt of the ring."""
+    from .params import channel_hz
+
+    band = params.band_for(channel) if band is None else band
+    f = channel_hz(channel)
+    return params.beta_cp(channel, pw) * 2 * np.pi * params.kvco_hz_per_v(band, params.lock_vtune(band, f))
+
+
+def dynamics(params, channel, table):
+    """Bandwidth (MHz) and phase margin (deg) of a channel, with PW from the band's table entry."""
+    band = params.band_for(channel)
+    loop = core_loop(params, channel, table[band], band)
+    return bandwidth_mhz(loop), phase_margin_deg(loop)
+
+
+# PW TABLE
+# Each band gets the code that brings its loop gain nearest a common target, and the
+# target is set so that the largest and smallest gain over every corner and channel sit
+# evenly (in ratio) about the gain the filter was sized for.
+
+def _band_gain(params, band, pw):
+    from .params import F_REF
+
+    f = params.ring_hz(band, params.vmid_v)
+    half_hz = f / 2
+    active = max(params.pulse_width(pw) - params.gm_settle_s, 0.0)
+    beta = params.gm_charge_a_per_v * active * params.sampler_slope_v_per_rad(half_hz) / (1 / F_REF)
+    return beta * 2 * np.pi * params.kvco_hz_per_v(band, params.vmid_v)
+
+
+def table_for(typical, target):
+    """PW code of every band that puts its typical loop gain nearest target."""
+    from .params import BANDS, PW_CODES
+
+    table = []
+    for band in range(BANDS):
+        gains = np.array([_band_gain(typical, band, pw) for pw in range(PW_CODES)])
+        table.append(int(np.argmin(np.abs(np.log(gains / target)))))
+    return table
+
+
+def gain_spread(sets, table, nominal):
+    """Smallest and largest loop gain over every parameter set and channel, as ratios to nominal."""
+    from .params import CHANNELS
+
+    ratios = [loop_gain(params, channel, table[params.band_for(channel)]) / nominal
+              for params in sets for channel in CHANNELS]
+    return min(ratios), max(ratios)
+
+
+def centred_table(typical, sets, nominal, steps=200):
+    """The PW table whose gain spread over sets is best centred on nominal, and that spread."""
+    best = None
+    for target in nominal * np.geomspace(0.3, 3, steps):
+        table = table_for(typical, target)
+        low, high = gain_spread(sets, table, nominal)
+        off = abs(np.log(low * high))
+        if best is None or off < best[0] - 1e-12:
+            best = (off, table, low, high)
+    return best[1], best[2], best[3]
+
+
+# FLD CAPTURE RULE
+
+def lock_in_relative(params, channel, pw):
+    """Core loop's lock-in range, about 2 zeta wn, as a share of the divide-by-2 frequency."""
+    gain = loop_gain(params, channel, pw)
+    wn = np.sqrt(gain / (2 * params.c1_f))
+    zeta = params.r1_ohm / 2 * np.sqrt(gain * params.c1_f / 2)
+    return 2 * zeta * wn / (2 * np.pi) / (channel * 1e8)
+
+
+def fld_m_for(params, channel, pw, window_s, tref=1e-8):
+    """Least M for which the error left at handoff, 2 eps_L/((M - 1) Tref), lies inside the lock-in range."""
+    return int(np.ceil(1 + 2 * window_s / (tref * lock_in_relative(params, channel, pw))))

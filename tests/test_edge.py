@@ -133,14 +133,18 @@ def test_vtune_monitor(params, vtune, high, low):
 
 # FREQUENCY LOOP
 
-@pytest.mark.parametrize("offset", [-0.03, 0.03])
+@pytest.mark.parametrize("offset", [-0.1, -0.03, 0.03, 0.1])
 def test_fll_alone_pulls_the_ring_to_the_channel(params, offset):
+    """The mean frequency over the last 100 cycles, from the phase, since VTUNE ripples within a cycle."""
     band = 12
     loop = Loop(params, 15, vtune=params.lock_vtune(band, channel_hz(15) * (1 + offset)))
     controls = free_running(params, 15, band, fll_en=True, dz_en=False)
-    for _ in range(400):
+    for _ in range(700):
         loop.step(controls)
-    assert abs(loop.frequency_error) < 1e-3
+    start = loop.phase
+    for _ in range(100):
+        loop.step(controls)
+    assert 2 * (loop.phase - start) / (100 * T_REF) == pytest.approx(channel_hz(15), rel=1e-4)
 
 
 # CORE LOOP

@@ -108,3 +108,60 @@ def test_size_filter_rejects_bad_targets(arguments):
 def test_open_loop_rejects_a_delay_past_the_next_edge(design):
     with pytest.raises(ValueError, match="delay"):
         open_loop(*design, tref=TREF, delay=TREF)
+
+
+# LOOP OF A FITTED PARAMETER SET
+
+from model.loop import (centred_table, core_loop, dynamics, fld_m_for, gain_spread, lock_in_relative,  # noqa: E402
+                        loop_gain, table_for)
+from model.params import CHANNELS, channel_hz  # noqa: E402
+from tests.test_edge import synthetic  # noqa: E402
+
+
+def test_loop_gain_is_beta_times_kvco():
+    params = synthetic()
+    band = params.band_for(15)
+    kvco = 2 * np.pi * params.kvco_hz_per_v(band, params.lock_vtune(band, channel_hz(15)))
+    assert loop_gain(params, 15, 8) == pytest.approx(params.beta_cp(15, 8) * kvco)
+    assert bandwidth_mhz(core_loop(params, 15, 8)) == dynamics(params, 15, [8] * 16)[0]
+
+
+def test_longer_pulse_raises_the_bandwidth():
+    params = synthetic()
+    assert dynamics(params, 12, [15] * 16)[0] > dynamics(params, 12, [0] * 16)[0] * 1.5
+
+
+def test_table_evens_out_bands_of_unequal_gain():
+    """With Kvco/f of 20 %/V in even bands and 10 %/V in odd ones, odd bands need the longer pulse."""
+    import math
+    points = synthetic().vtune_points
+    bands = tuple(tuple(1.3e9 * 1.075**band * math.exp((0.2 if band % 2 == 0 else 0.1) * (min(max(v, 0.6), 2.0) - 1.3))
+                        for v in points) for band in range(16))
+    params = synthetic(band_hz=bands)
+    table = table_for(params, loop_gain(params, 12, 4))
+    assert all(table[band] > table[band - 1] + 4 for band in range(1, 16, 2))
+
+
+def test_centred_table_puts_the_spread_evenly_about_nominal():
+    params = synthetic()
+    weak = synthetic(gm_charge_a_per_v=params.gm_charge_a_per_v / 1.6)
+    strong = synthetic(gm_charge_a_per_v=params.gm_charge_a_per_v * 1.6)
+    nominal = loop_gain(params, 12, 4)
+    table, low, high = centred_table(params, [weak, params, strong], nominal)
+    assert low * high == pytest.approx(1, abs=0.15)
+    assert (low, high) == gain_spread([weak, params, strong], table, nominal)
+
+
+def test_fld_m_from_the_capture_rule():
+    params = synthetic()
+    lock_in = lock_in_relative(params, 15, 8)
+    m = fld_m_for(params, 15, 8, 1.65e-9)
+    assert 2 * 1.65e-9 / ((m - 1) * 1e-8) <= lock_in < 2 * 1.65e-9 / ((m - 2) * 1e-8)
+    assert fld_m_for(params, 15, 8, 3.3e-9) > 1.9 * (m - 1)
+
+
+def test_every_channel_has_dynamics():
+    params = synthetic()
+    for channel in CHANNELS:
+        bandwidth, margin = dynamics(params, channel, [8] * 16)
+        assert 0.5 < bandwidth < 20 and 20 < margin < 90

@@ -1,0 +1,97 @@
+import argparse
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+from . import fit, loop, measure
+from .closure import BAND_OVR, CHANNEL, COLD_CYCLES, cold_starts
+from .params import BANDS, CHANNELS, T_REF
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Eight starting phases of the divider, spread by the golden ratio so that the
+# divide-by-2 phase at the first SYNC differs at every channel, k = 8 and 16 alike.
+DIVIDER_PHASES = tuple(round((index * 0.6180339887) % 1, 4) for index in range(8))
+
+
+def pw_table(path=ROOT / "rtl" / "pll_ctrl.sv"):
+    """Reset values of PW_TABLE as pll_ctrl holds them."""
+    text = Path(path).read_text()
+    match = re.search(r"localparam\b[^;]*\bPW_TABLE\b[^=]*=\s*'?\{([^}]*)\}", text)
+    if match:
+        values = [int(word.split("'d")[-1].split("'h")[-1], 16 if "'h" in word else 10)
+                  for word in match.group(1).replace("\n", " ").split(",")]
+    else:
+        match = re.search(r"pw_table\[i\]\s*<=\s*4'd(\d+)", text)
+        if not match:
+            raise ValueError(f"{path}: no PW_TABLE reset values found")
+        values = [int(match.group(1))] * BANDS
+    if len(values) != BANDS or not all(0 <= value < 16 for value in values):
+        raise ValueError(f"{path}: PW_TABLE must hold {BANDS} codes of 0 to 15")
+    return values
+
+
+def figure(name, value, note=""):
+    print(f"{name} = {value:.5g}", flush=True)
+    if note:
+        print(f"{name}: {note}", file=sys.stderr)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="loop.py model")
+    parser.add_argument("--band-override", action="store_true",
+                        help="write BAND_OVR with the band of the fit, for a pll_ctrl without band search")
+    parser.add_argument("--channels", default=",".join(str(k) for k in CHANNELS))
+    options = parser.parse_args(arguments)
+    channels = [int(k) for k in options.channels.split(",")]
+
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run" / "model" / corner))
+    started = time.time()
+    try:
+        params = fit.parameters(corner, folder / "fit", figure)
+        print(f"fits: {time.time() - started:.0f} s", file=sys.stderr)
+        (folder / "parameters.json").write_text(params.to_json())
+        table = pw_table()
+
+        # LOOP DYNAMICS
+        for channel in channels:
+            bandwidth, margin = loop.dynamics(params, channel, table)
+            band = params.band_for(channel)
+            note = f"k = {channel}, band {band}, PW {table[band]}"
+            figure("bandwidth_mhz", bandwidth, note)
+            figure("phase_margin_deg", margin, note)
+
+        # COLD STARTS
+        cases = []
+        for channel in channels:
+            writes = [(CHANNEL, channel)]
+            if options.band_override:
+                writes.insert(0, (BAND_OVR, 0x80 | params.band_for(channel)))
+            cases += [dict(channel=channel, divider_phase=phase, writes=writes) for phase in DIVIDER_PHASES]
+        results = cold_starts(params, cases, folder / "cold_start")
+        print(f"fits and cold starts: {time.time() - started:.0f} s", file=sys.stderr)
+    except (fit.FitError, ValueError, OSError, RuntimeError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    limit = COLD_CYCLES * T_REF * 1e6
+    relocks = 0
+    for channel in channels:
+        starts = [result for result in results if result["case"]["channel"] == channel]
+        times = [result["lock_time_us"] for result in starts]
+        unlocked = sum(value is None for value in times)
+        relocks += sum(result["relocks"] for result in starts)
+        note = f"k = {channel}, worst of {len(times)} divider phases"
+        if unlocked:
+            note += f", {unlocked} not locked within {limit:g} us (counted as {limit:g})"
+        figure("lock_time_us", measure.worst_lock_time_us(times, limit), note)
+    figure("relock_events", relocks, "FLL_EN rising again after a handoff, over every cold start")
+    print(f"model bench: {time.time() - started:.0f} s at {corner}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
