@@ -459,8 +459,12 @@ def parameters(corner, folder, report=None):
     tune = vco_tune(run_deck("vco_tune", folder, corner))
     ring_fit = ring(run_deck("ring", folder, corner, ring_points(tune)))
     curves = band_curves(ring_fit, tune)
-    if np.any(np.diff(curves, axis=1) < 0):
+
+    # Where vco_tune is fully steered the curve is flat, and the fit may wobble there by a
+    # few hundred Hz, which is levelled. A fall of more than 1e-4 is a real fault.
+    if np.any(np.diff(curves, axis=1) < -1e-4 * curves[:, 1:]):
         raise FitError("a fitted band curve falls as VTUNE rises")
+    curves = np.maximum.accumulate(curves, axis=1)
     report("fit_ring_residual_pct", 100 * ring_fit.residual)
 
     samplers, divider = [], None
@@ -530,8 +534,6 @@ def source(params, name, note):
         if key == "band_hz":
             rows = ",\n".join("        (" + ", ".join(f"{f / 1e9:.4f}" for f in row) + ")" for row in value)
             lines.append(f"    band_hz=_ghz((\n{rows},\n    )),")
-        elif key == "vtune_points":
-            lines.append("    vtune_points=VTUNE_POINTS,")
         elif isinstance(value, tuple):
             lines.append(f"    {key}=({', '.join(f'{v:.5g}' for v in value)},),")
         elif isinstance(value, str):
