@@ -173,3 +173,32 @@ def lock_in_relative(params, channel, pw):
 def fld_m_for(params, channel, pw, window_s, tref=1e-8):
     """Least M for which the error left at handoff, 2 eps_L/((M - 1) Tref), lies inside the lock-in range."""
     return int(np.ceil(1 + 2 * window_s / (tref * lock_in_relative(params, channel, pw))))
+
+
+# DESIGN FIGURES
+
+def main():
+    """PW_TABLE, the loop-gain spread and FLD_M from the parameter sets typed into model/corners.py."""
+    from .corners import FAST, SLOW, TYPICAL
+    from .params import CHANNELS
+
+    sets = [TYPICAL, SLOW, FAST]
+    nominal = beta_kvco_for(2 * np.pi * 5e6, 0.9, TYPICAL.c1_f)
+    table, low, high = centred_table(TYPICAL, sets, nominal)
+    print(f"nominal loop gain = {nominal:.4g} A/(V s), the filter's 5 MHz and zeta = 0.9")
+    print("PW_TABLE, band 0 first = " + ", ".join(str(code) for code in table))
+    print(f"loop gain spread = {low:.3f} to {high:.3f} of nominal, {high / low:.2f} to 1 (window 0.57 to 1.70)")
+    for params in sets:
+        rows = [dynamics(params, channel, table) for channel in CHANNELS]
+        print(f"{params.corner}: bandwidth_mhz " + " ".join(f"{row[0]:.2f}" for row in rows)
+              + "  phase_margin_deg " + " ".join(f"{row[1]:.1f}" for row in rows))
+
+    band = SLOW.band_for(15)
+    for lead in (True, False):
+        window = SLOW.window_s(4, lead)
+        print(f"FLD_M at k = 15, slow, WIN_L = 4 ({'REF first' if lead else 'FB first'}, {window * 1e9:.2f} ns) "
+              f"= {fld_m_for(SLOW, 15, table[band], window)}")
+
+
+if __name__ == "__main__":
+    main()
