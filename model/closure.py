@@ -139,12 +139,12 @@ async def cold_start_cases(dut):
     Path(os.environ[RESULTS]).write_text(json.dumps(results))
 
 
-def cold_starts(params, cases, folder):
+def cold_starts(params, cases, folder, sources=None):
     """Run cold starts of pll_ctrl around the model in one Icarus run, and return one result a case.
 
     Each case is a dict with channel, divider_phase and optionally vtune,
     ring_offset, cycles and writes (register address and value pairs written
-    after reset).
+    after reset). sources replaces the RTL files of pll_ctrl.
     """
     from cocotb_tools.runner import get_results, get_runner
 
@@ -156,7 +156,8 @@ def cold_starts(params, cases, folder):
     output = folder / "results.json"
 
     runner = get_runner("icarus")
-    runner.build(sources=[ROOT / path for path in RTL], hdl_toplevel="pll_ctrl", build_dir=folder,
+    sources = sources or [ROOT / path for path in RTL]
+    runner.build(sources=sources, hdl_toplevel="pll_ctrl", build_dir=folder,
                  build_args=["-g2012"], timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
     # The runner exits when a cocotb test fails, so that is turned back into an error.
     failure = RuntimeError(f"the cold-start simulation failed, see {folder / 'sim.log'}")

@@ -124,10 +124,10 @@ class Loop:
         self.bin = 0.0
         self.status = Status(False, False, False, False)
 
-        # pulses and record
+        # pulses
         self.pump_pulse = 0
         self.gm_current = 0.0
-        self.edges = []
+        self.held_charge = 0.0
 
     # OBSERVED STATE
 
@@ -220,7 +220,6 @@ class Loop:
         half_hz = self.ring_hz / 2 or self.channel * 1e8
         self.phase_error = self._wrapped(self.phase)
         self.held_charge = self.params.charge_c(self.params.held_v(self.phase_error, half_hz), controls.pw)
-        self.edges.append((self.time, self.phase_error))
 
     def _decide(self, controls):
         """Window comparator result for the PFD cycle around this REF_D edge."""
