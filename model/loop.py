@@ -149,15 +149,23 @@ def gain_spread(sets, table, nominal):
 
 
 def centred_table(typical, sets, nominal, steps=200):
-    """The PW table whose gain spread over sets is best centred on nominal, and that spread."""
-    best = None
-    for target in nominal * np.geomspace(0.3, 3, steps):
+    """The PW table with the least gain spread over sets, and of those the one best centred on nominal.
+
+    Returns the table and the smallest and largest gain as ratios to nominal.
+    """
+    tables = []
+    for target in nominal * np.geomspace(0.1, 10, steps):
         table = table_for(typical, target)
         low, high = gain_spread(sets, table, nominal)
-        off = abs(np.log(low * high))
-        if best is None or off < best[0] - 1e-12:
-            best = (off, table, low, high)
-    return best[1], best[2], best[3]
+        tables.append((high / low, abs(np.log(low * high)), table, low, high))
+    least = min(spread for spread, *_ in tables)
+    _, _, table, low, high = min((entry for entry in tables if entry[0] <= least * 1.01), key=lambda entry: entry[1])
+    return table, low, high
+
+
+def centred_filter(nominal, low, high, crossover_hz=5e6, zeta=0.9):
+    """Filter sized by equation (7) for the geometric middle of a gain spread."""
+    return size_filter(2 * np.pi * crossover_hz, zeta, nominal * np.sqrt(low * high))
 
 
 # FLD CAPTURE RULE
@@ -188,6 +196,9 @@ def main():
     print(f"nominal loop gain = {nominal:.4g} A/(V s), the filter's 5 MHz and zeta = 0.9")
     print("PW_TABLE, band 0 first = " + ", ".join(str(code) for code in table))
     print(f"loop gain spread = {low:.3f} to {high:.3f} of nominal, {high / low:.2f} to 1 (window 0.57 to 1.70)")
+    centre = centred_filter(nominal, low, high)
+    print(f"filter for the middle of the spread: R1 = {centre.r1:.4g} ohm, C1 = {centre.c1 * 1e12:.4g} pF, "
+          f"C2 = {centre.c2 * 1e12:.4g} pF")
     for params in sets:
         rows = [dynamics(params, channel, table) for channel in CHANNELS]
         print(f"{params.corner}: bandwidth_mhz " + " ".join(f"{row[0]:.2f}" for row in rows)
