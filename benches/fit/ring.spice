@@ -106,19 +106,24 @@ while point < count
   alter iamp dc = $&amp
   alter ilatch dc = $&latch
 
-  * Each run settles for 1.5 ns and then times three ring periods at about 50 steps a period.
-  * A run that finds no period is repeated with the estimate halved.
+  * Each run settles for 1.5 periods of the estimate, at least 0.75 ns, and then times three
+  * ring periods at about 50 steps a period. A run that finds no period is repeated with the
+  * estimate halved.
   let f = 0
   let tries = 0
   while f = 0 & tries < 3
     let tstep = 1/(50*fest)
-    let tstop = 1.5n + 4.5/fest
+    let settle = 1.5/fest
+    if settle < 0.75n
+      let settle = 0.75n
+    end
+    let tstop = settle + 4.5/fest
     tran $&tstep $&tstop 0 $&tstep
     let d0 = v(ph0_p) - v(ph0_n)
     let t1 = -1
     let t2 = -1
-    meas tran t1 when d0=0 rise=1 from=1.5n
-    meas tran t2 when d0=0 rise=4 from=1.5n
+    meas tran t1 when d0=0 rise=1 from=$&settle
+    meas tran t2 when d0=0 rise=4 from=$&settle
     if t1 > 0 & t2 > t1
       let f = 3/(t2 - t1)
       let fest = f

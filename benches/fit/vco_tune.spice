@@ -2,7 +2,6 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param vtune_step=0.1
-.param band_bit0=0 band_bit1=0 band_bit2=0 band_bit3=0
 .csparam vtune_step={vtune_step}
 .csparam vdda_v={vdd}
 
@@ -18,10 +17,10 @@ vgm ib_gm 0 1.0
 vmon ib_mon 0 1.0
 
 * CONTROLS, BAND at VDDA or 0 V through 1 kohm
-vb0 b0 0 {band_bit0*vdd}
-vb1 b1 0 {band_bit1*vdd}
-vb2 b2 0 {band_bit2*vdd}
-vb3 b3 0 {band_bit3*vdd}
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
 rb0 b0 band0 1k
 rb1 b1 band1 1k
 rb2 b2 band2 1k
@@ -49,11 +48,14 @@ foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let bit2 = floor((code - 8*bit3)/4)
   let bit1 = floor((code - 8*bit3 - 4*bit2)/2)
   let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
-  alterparam band_bit0 = $&bit0
-  alterparam band_bit1 = $&bit1
-  alterparam band_bit2 = $&bit2
-  alterparam band_bit3 = $&bit3
-  reset
+  let level0 = bit0*vdda_v
+  let level1 = bit1*vdda_v
+  let level2 = bit2*vdda_v
+  let level3 = bit3*vdda_v
+  alter vb0 dc = $&level0
+  alter vb1 dc = $&level1
+  alter vb2 dc = $&level2
+  alter vb3 dc = $&level3
   dc vtune 0 $&vdda_v $&vtune_step
   let ia = i(vsense_a)
   let il = i(vsense_l)
