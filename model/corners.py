@@ -6,11 +6,10 @@ GHZ = 1e9
 def _ghz(rows):
     return tuple(tuple(f * GHZ for f in row) for row in rows)
 
-
 # TYPICAL
-# From `signoff sim signoff/pll.toml model --corner tt` with the fit code of the commit
-# that types this set in (the ring and circuits of main at 8510788). fb_lag_s and pfd_reset_s
-# are typed into the fit, not simulated.
+# From `signoff sim signoff/pll.toml model --corner tt` at commit 094550a (the ring and
+# circuits of main at 8510788 with the resized loop filter). fb_lag_s and pfd_reset_s are
+# typed into the fit, not simulated.
 TYPICAL = Parameters(
     corner='tt',
     vtune_points=(0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 2, 2.1, 2.2, 2.3, 2.4, 2.5,),
@@ -49,23 +48,22 @@ TYPICAL = Parameters(
     pfd_reset_s=5e-10,
     window_lead_s=(3.6667e-10, 2.3333e-10,),
     window_lag_s=(6.3333e-10, 1.6667e-10,),
-    vmid_v=1.3021,
+    vmid_v=1.3022,
     vt_high_v=1.7694,
     vt_low_v=0.84422,
-    hold_time_s=6.0358e-08,
+    hold_time_s=1.9169e-08,
     vdda_v=2.5,
-    r1_ohm=2586.5,
-    c1_f=4.0069e-11,
-    c2_f=2.536e-12,
+    r1_ohm=3884.2,
+    c1_f=2.6235e-11,
+    c2_f=1.6724e-12,
     sample_lag_s=5.3792e-10,
     fb_lag_s=2.27e-10,
 )
 
-
 # SLOW
-# From `signoff sim signoff/pll.toml model --corner slow` with the fit code of the commit
-# that types this set in (the ring and circuits of main at 8510788). fb_lag_s and pfd_reset_s
-# are typed into the fit, not simulated.
+# From `signoff sim signoff/pll.toml model --corner slow` at commit 094550a (the ring and
+# circuits of main at 8510788 with the resized loop filter). fb_lag_s and pfd_reset_s are
+# typed into the fit, not simulated.
 SLOW = Parameters(
     corner='slow',
     vtune_points=(0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 2, 2.1, 2.2, 2.3,),
@@ -104,23 +102,22 @@ SLOW = Parameters(
     pfd_reset_s=5e-10,
     window_lead_s=(4.5833e-10, 2.9167e-10,),
     window_lag_s=(7.9167e-10, 2.0833e-10,),
-    vmid_v=1.317,
+    vmid_v=1.3175,
     vt_high_v=1.7878,
     vt_low_v=0.85364,
-    hold_time_s=4.6883e-08,
+    hold_time_s=1.6365e-08,
     vdda_v=2.375,
-    r1_ohm=2893,
-    c1_f=4.4081e-11,
-    c2_f=2.7867e-12,
+    r1_ohm=4349.8,
+    c1_f=2.8859e-11,
+    c2_f=1.8364e-12,
     sample_lag_s=8.0502e-10,
     fb_lag_s=2.27e-10,
 )
 
-
 # FAST
-# From `signoff sim signoff/pll.toml model --corner fast` with the fit code of the commit
-# that types this set in (the ring and circuits of main at 8510788). fb_lag_s and pfd_reset_s
-# are typed into the fit, not simulated.
+# From `signoff sim signoff/pll.toml model --corner fast` at commit 094550a (the ring and
+# circuits of main at 8510788 with the resized loop filter). fb_lag_s and pfd_reset_s are
+# typed into the fit, not simulated.
 FAST = Parameters(
     corner='fast',
     vtune_points=(0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 2, 2.1, 2.2, 2.3, 2.4, 2.5, 2.6,),
@@ -159,14 +156,14 @@ FAST = Parameters(
     pfd_reset_s=5e-10,
     window_lead_s=(2.9333e-10, 1.8667e-10,),
     window_lag_s=(2.4e-10, 1.6e-10,),
-    vmid_v=1.2829,
+    vmid_v=1.283,
     vt_high_v=1.7448,
-    vt_low_v=0.83013,
-    hold_time_s=7.8327e-08,
+    vt_low_v=0.8337,
+    hold_time_s=2.8694e-08,
     vdda_v=2.625,
-    r1_ohm=2313.3,
-    c1_f=3.6065e-11,
-    c2_f=2.2858e-12,
+    r1_ohm=3470,
+    c1_f=2.3616e-11,
+    c2_f=1.5087e-12,
     sample_lag_s=3.8286e-10,
     fb_lag_s=2.27e-10,
 )
