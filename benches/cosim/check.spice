@@ -122,15 +122,26 @@ let sync_end_ns = -1
 meas tran sync_end when v(sync)=0.6 fall=1
 let sync_end_ns = sync_end * 1e9
 
+* ACQUISITION ENABLES
+meas tran level find v(fll_en) at=$&t_load
+let fll_en_code = (level gt 0.6)
+meas tran level find v(ss_en) at=$&t_load
+let ss_en_code = (level gt 0.6)
+meas tran level find v(vt_hold) at=$&t_load
+let vt_hold_code = (level gt 0.6)
+
 * SUPPLY
 let i_vddd_ua = 0
 meas tran i_vddd_avg avg i(vvddd) from=120n to=500n
 let i_vddd_ua = -i_vddd_avg * 1e6
 
 * VERDICT
-let errors = (handoff_cycle ne 16) + (win_before ne 4) + (win_after ne 10)
+let errors = (handoff_cycle ne 8) + (win_before ne 4) + (win_after ne 10)
 let errors = errors + (fll_delay_ns lt 0) + (fll_delay_ns gt 1) + (t_first lt 0)
 let errors = errors + (p_code ne 7) + (s_code ne 1) + (band_code ne 11) + (pw_code ne 5)
+let errors = errors + (fll_en_code ne 1) + (ss_en_code ne 1) + (vt_hold_code ne 0)
+* five writes after reset with the PW override, so SYNC ends after the REF edge at 75 ns
+let errors = errors + (sync_end_ns lt 75) + (sync_end_ns gt 76)
 echo "handoff_cycle = $&handoff_cycle"
 echo "fll_delay_ns = $&fll_delay_ns"
 echo "win_before = $&win_before"
@@ -140,6 +151,9 @@ echo "s_code = $&s_code"
 echo "band_code = $&band_code"
 echo "pw_code = $&pw_code"
 echo "sync_end_ns = $&sync_end_ns"
+echo "fll_en_code = $&fll_en_code"
+echo "ss_en_code = $&ss_en_code"
+echo "vt_hold_code = $&vt_hold_code"
 echo "i_vddd_ua = $&i_vddd_ua"
 echo "errors = $&errors"
 .endc

@@ -5,7 +5,7 @@ module loop_ctrl #(
     parameter int CHANNEL = 15,
     parameter int BAND    = 8,
     parameter int PW      = 8,
-    parameter int FLD_M   = 16
+    parameter int FLD_M   = 8
 ) (
     input  logic ref_d,
     input  logic wide,
@@ -38,72 +38,86 @@ module loop_ctrl #(
 
     // SETTINGS
     // Plusargs are read in lower case because ngspice folds the case of sim_args.
-    int channel_code;
-    int band_code;
-    int pw_code;
-    int fld_m_code;
+    int   channel_code;
+    int   band_code;
+    int   pw_code;
+    int   fld_m_code;
+    logic pw_given;
 
     initial begin
         if (!$value$plusargs("channel=%d", channel_code)) channel_code = CHANNEL;
         if (!$value$plusargs("band=%d", band_code))       band_code    = BAND;
-        if (!$value$plusargs("pw=%d", pw_code))           pw_code      = PW;
         if (!$value$plusargs("fld_m=%d", fld_m_code))     fld_m_code   = FLD_M;
+        pw_given = $value$plusargs("pw=%d", pw_code);
+        if (!pw_given) pw_code = PW;
     end
 
     // RESET AND REGISTER LOAD
     // The co-simulation passes on output changes only, and Icarus raises no event for a
-    // value set at time zero. Reset and the SYNC hold are therefore asserted 1 ps later.
+    // value set at time zero, so reset is asserted 1 ps later.
     logic       start      = 1'b0;
     logic       released   = 1'b0;
     logic       loaded     = 1'b0;
+    logic       pw_write   = 1'b0;
     logic [3:0] edge_count = 4'd0;
     logic [4:0] addr       = 5'h00;
     logic [7:0] wdata      = 8'h00;
     logic       we         = 1'b0;
+    logic [7:0] rdata;
     logic       rst_n;
-    logic       loading;
 
     initial begin
         #1 start = 1'b1;
+        addr = 5'h10 | 5'(band_code & 15);
         #1999 released = 1'b1;
     end
 
-    assign rst_n   = !start || released;
-    assign loading = start && !loaded;
+    assign rst_n = !start || released;
 
     // Reset is released at 2 ns, before the first REF edge, so the synchroniser is through
-    // by edge 1 and the first write is sampled on edge 2. CHANNEL goes last because its
-    // write restarts the dividers and the FLD, and SYNC stays high from reset to that
-    // restart. The PW override is skipped at code 8, the reset value, to end SYNC at 55 ns.
-    logic pw_write;
+    // by edge 1 and the first write is sampled on edge 2. Edge 0 reads the PW table entry of
+    // the band, which is still at its reset value, and the PW override is skipped when it
+    // already holds the code asked for. START = 0 ends the start wait, and CHANNEL goes last
+    // because its write restarts the dividers and the FLD in the override band. SYNC stays
+    // high from reset to the cycle after that write.
+    logic [7:0] fld_m_data;
+    logic [7:0] band_data;
+    logic [7:0] pw_data;
+    logic [7:0] channel_data;
 
-    assign pw_write = (pw_code != 8);
+    assign fld_m_data   = 8'(fld_m_code);
+    assign band_data    = 8'h80 | 8'(band_code & 15);
+    assign pw_data      = 8'h80 | 8'(pw_code & 15);
+    assign channel_data = 8'(channel_code);
 
     always_ff @(posedge ref_d) begin
         if (edge_count != 4'd15) edge_count <= edge_count + 4'd1;
         we <= 1'b0;
-        case (edge_count)
-            4'd1: begin addr <= 5'h06; wdata <= 8'(fld_m_code);              we <= 1'b1; end
-            4'd2: begin addr <= 5'h02; wdata <= 8'h80 | 8'(band_code & 15); we <= 1'b1; end
-            4'd3: begin
-                if (pw_write) begin addr <= 5'h03; wdata <= 8'h80 | 8'(pw_code & 15); end
-                else          begin addr <= 5'h01; wdata <= 8'(channel_code);          end
-                we <= 1'b1;
-            end
-            4'd4: if (pw_write) begin addr <= 5'h01; wdata <= 8'(channel_code); we <= 1'b1; end
-            4'd5: if (!pw_write) loaded <= 1'b1;
-            4'd6: loaded <= 1'b1;
-            default: ;
-        endcase
+        if (edge_count == 4'd0) pw_write <= pw_given && rdata[3:0] != 4'(pw_code & 15);
+        else if (!loaded) begin
+            we <= 1'b1;
+            case (edge_count)
+                4'd1: begin addr <= 5'h06; wdata <= fld_m_data; end
+                4'd2: begin addr <= 5'h02; wdata <= band_data;  end
+                4'd3: begin
+                    if (pw_write) begin addr <= 5'h03; wdata <= pw_data; end
+                    else          begin addr <= 5'h0b; wdata <= 8'h00;   end
+                end
+                4'd4: begin
+                    if (pw_write) begin addr <= 5'h0b; wdata <= 8'h00;        end
+                    else          begin addr <= 5'h01; wdata <= channel_data; end
+                    loaded <= !pw_write;
+                end
+                default: begin addr <= 5'h01; wdata <= channel_data; loaded <= 1'b1; end
+            endcase
+        end
     end
 
     // CONTROLLER
-    logic [7:0] rdata;
     logic [3:0] band;
     logic [3:0] pw;
     logic [3:0] win;
     logic [2:0] p;
-    logic       ctrl_sync;
 
     pll_ctrl ctrl (
         .ref_d   (ref_d),
@@ -121,7 +135,7 @@ module loop_ctrl #(
         .win     (win),
         .p       (p),
         .s       (s),
-        .sync    (ctrl_sync),
+        .sync    (sync),
         .fll_en  (fll_en),
         .ss_en   (ss_en),
         .dz_en   (dz_en),
@@ -134,6 +148,5 @@ module loop_ctrl #(
     assign {pw3, pw2, pw1, pw0}         = pw;
     assign {win3, win2, win1, win0}     = win;
     assign {p2, p1, p0}                 = p;
-    assign sync                         = ctrl_sync || loading;
 
 endmodule
