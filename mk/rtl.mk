@@ -1,13 +1,13 @@
 RTL_SOURCES := rtl/pll_fld.sv rtl/pll_ctrl.sv
 COSIM_VVP := build/cosim/loop_ctrl.vvp
 
-.PHONY: rtl cosim cosim-check rtl-test
+.PHONY: rtl cosim cosim-check rtl-test logic
 
 rtl: build/rtl/synth.log build/rtl/pll_ctrl.vvp
 
 build/rtl/synth.log: $(RTL_SOURCES)
 	@mkdir -p $(dir $@)
-	yosys -q -l $@ -p "read_slang $(RTL_SOURCES); synth -top pll_ctrl; check -assert"
+	yosys -q -l $@ -p "read_slang $(RTL_SOURCES); synth -top pll_ctrl; check -assert; tee -o build/rtl/stat.txt stat"
 
 build/rtl/pll_ctrl.vvp: $(RTL_SOURCES)
 	@mkdir -p $(dir $@)
@@ -27,4 +27,8 @@ cosim-check: $(COSIM_VVP) $(SPICEINIT)
 	@grep -q '^errors = 0$$' build/run/rtl/check.log
 
 rtl-test:
-	$(PYTHON) -m pytest -q tests/test_rtl_fld.py
+	$(PYTHON) -m pytest -q tests/test_rtl_fld.py tests/test_logic_bench.py
+
+# closed-loop cases and reset test, as the logic bench runs them
+logic:
+	$(PYTHON) benches/logic.py
