@@ -385,6 +385,33 @@ async def rail_steps_band_after_32_cycles(dut):
 
 
 @cocotb.test()
+async def band_override_holds_the_band(dut):
+    await start(dut, start_cycles=0)
+    await write(dut, BAND_OVR, 0x80 | 15)
+    await write(dut, CTRL, 0x80)
+    dut.vt_high.value = 1
+    for _ in range(400):
+        await cycle(dut, 1, 1)
+    assert bit(dut, "band") == 15
+    assert (await read(dut, STATUS)) & 0x04 == 0
+    assert enables(dut) == (1, 1, 1, 0, 0)
+
+
+@cocotb.test()
+async def fll_only_steps_on_rail_but_not_on_timer(dut):
+    await searched(dut, centre=5.2)
+    await write(dut, CTRL, 0x01)
+    for _ in range(400):
+        assert await cycle(dut, 1, 1) == 1
+    assert bit(dut, "band") == 5
+    dut.vt_low.value = 1
+    for _ in range(2 + 32):
+        await FallingEdge(dut.ref_d)
+    assert bit(dut, "band") == 4
+    assert enables(dut) == (1, 0, 0, 0, 0)
+
+
+@cocotb.test()
 async def short_rail_does_not_step(dut):
     await searched(dut, centre=5.2)
     for _ in range(3):
