@@ -26,7 +26,7 @@ module pll_ctrl (
     // RESET VALUES
     localparam logic [3:0] WIN_L_RESET = 4'd4;    // provisional, until the chain bench gives the εL code
     localparam logic [3:0] WIN_U_RESET = 4'd10;   // provisional, about 2.5 ns on the window_comp bench
-    localparam logic [7:0] FLD_M_RESET = 8'd200;  // provisional, capture rule at k = 15 and slow (M ≥ 166)
+    localparam logic [7:0] FLD_M_RESET = 8'd200;  // provisional, capture rule at k = 15 and slow (M ≥ 166) until the model bench runs it
     localparam logic [3:0] FLD_K_RESET = 4'd8;
     localparam logic [7:0] START_RESET = 8'd100;  // 1 µs for the bias and ring to start
 
