@@ -1,11 +1,9 @@
 import json
-import math
 import os
-from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, Timer
 
 from model import corners, measure
 from model.closure import close_loop, drive_status
@@ -43,7 +41,6 @@ class Checks:
             self.failed.append(f"{name} ({detail})")
             cocotb.log.warning(f"{self.case}: {name} failed: {detail}")
         return passed
-
 
 
 def finish(*cases):
@@ -286,21 +283,21 @@ async def unreachable_channel(dut):
         cases.append(checks)
         bench = Bench(dut, params, channel, divider_phase=0.2, ring_offset=ring_offset)
         await bench.reset()
-        failed = []
+        entered = []
 
-        def reported(bench):
-            if bench.record["fll_en"][-1] and not bench.record["ss_en"][-1] and bench.record["band"][-1] == edge_band \
-                    and not bench.record["vt_hold"][-1] and not bench.record["dz_en"][-1]:
-                failed.append(bench.edges())
-                return True
-            return False
+        def fll_only_at_edge(bench):
+            record = bench.record
+            if (record["fll_en"][-1] and not record["ss_en"][-1] and not record["dz_en"][-1]
+                    and not record["vt_hold"][-1] and record["band"][-1] == edge_band):
+                entered.append(bench.edges())
+            return bool(entered)
 
-        task = bench.start(START_CYCLES, reported)
+        task = bench.start(START_CYCLES, fll_only_at_edge)
         for _ in range(2):
             await FallingEdge(dut.ref_d)
         await bench.write(CHANNEL, channel)
         await task
-        checks("FLL-only entered at the edge band", failed, f"band {bench.record['band'][-1]}")
+        checks("FLL-only entered at the edge band", entered, f"band {bench.record['band'][-1]}")
         status = await bench.read(STATUS)
         checks("STATUS shows the search failure", status & 0x04, f"STATUS = {status:#04x}")
         held_from = bench.edges()
