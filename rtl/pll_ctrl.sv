@@ -24,14 +24,16 @@ module pll_ctrl (
 );
 
     // RESET VALUES
-    localparam logic [3:0] WIN_L_RESET = 4'd4;    // provisional, until the chain bench gives the εL code
-    localparam logic [3:0] WIN_U_RESET = 4'd10;   // provisional, about 2.5 ns on the window_comp bench
-    localparam logic [7:0] FLD_M_RESET = 8'd200;  // provisional, capture rule at k = 15 and slow (M ≥ 166) until the model bench runs it
-    localparam logic [3:0] FLD_K_RESET = 4'd8;
-    localparam logic [7:0] START_RESET = 8'd100;  // 1 µs for the bias and ring to start
+    localparam logic [3:0] WIN_L = 4'd4;    // provisional, until the chain bench gives the εL code
+    localparam logic [3:0] WIN_U = 4'd10;   // provisional, about 2.5 ns on the window_comp bench
+    localparam logic [7:0] FLD_M = 8'd200;  // provisional, capture rule at k = 15 and slow (M ≥ 166) until the model bench runs it
+    localparam logic [3:0] FLD_K = 4'd8;
+    localparam logic [7:0] START = 8'd100;  // 1 µs for the bias and ring to start
 
-    // Provisional, until the model bench gives the typical fit. Entry i is PW for band i.
-    localparam logic [63:0] PW_TABLE_RESET = {16{4'd8}};
+    // Provisional, until the model bench gives the typical fit. Listed from band 0, so band 0 is
+    // the top nibble.
+    localparam logic [63:0] PW_TABLE = {4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8,
+                                        4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8};
 
     // SEQUENCE TIMING
     localparam int SETTLE_CYCLES  = 3;    // SYNC edge to the first LEAD that belongs to the new band
@@ -62,7 +64,7 @@ module pll_ctrl (
 
     typedef enum logic [2:0] {
         DOWN,    // power-down
-        START,   // bias and ring start
+        STARTUP, // bias and ring start
         SEARCH,  // band search
         RUN,     // acquisition while the FLD holds FLL_EN, track after the handoff
         FAIL     // no band reaches the channel, FLL-only held
@@ -117,12 +119,12 @@ module pll_ctrl (
             channel      <= 3'd0;
             band_ovr     <= 8'h00;
             pw_ovr       <= 8'h00;
-            win_l        <= WIN_L_RESET;
-            win_u        <= WIN_U_RESET;
-            fld_m        <= FLD_M_RESET;
-            fld_k        <= FLD_K_RESET;
-            start_cycles <= START_RESET;
-            for (int i = 0; i < 16; i++) pw_table[i] <= PW_TABLE_RESET[4*i +: 4];
+            win_l        <= WIN_L;
+            win_u        <= WIN_U;
+            fld_m        <= FLD_M;
+            fld_k        <= FLD_K;
+            start_cycles <= START;
+            for (int i = 0; i < 16; i++) pw_table[i] <= PW_TABLE[60 - 4*i +: 4];
         end else if (we) begin
             if (addr[4]) pw_table[addr[3:0]] <= wdata[3:0];
             else begin
@@ -246,13 +248,13 @@ module pll_ctrl (
             count_next = 9'd0;
             sync_next  = 1'b1;
         end else if (state == DOWN) begin
-            state_next = START;
+            state_next = STARTUP;
             count_next = 9'd0;
             sync_next  = 1'b1;
-        end else if (state == START && count + 9'd1 < {1'b0, start_next}) begin
+        end else if (state == STARTUP && count + 9'd1 < {1'b0, start_next}) begin
             count_next = count + 9'd1;
             sync_next  = 1'b1;
-        end else if (state == START || restart) begin
+        end else if (state == STARTUP || restart) begin
             // Each start of a search decision or an acquisition raises SYNC for one cycle.
             count_next       = 9'd0;
             tally_next       = 7'd0;
@@ -330,7 +332,7 @@ module pll_ctrl (
 
     always_ff @(posedge ref_d or negedge reset_n) begin
         if (!reset_n) begin
-            state       <= START;
+            state       <= STARTUP;
             count       <= 9'd0;
             tally       <= 7'd0;
             band_work   <= 4'd8;
@@ -412,7 +414,7 @@ module pll_ctrl (
 
     assign normal  = (mode == MODE_NORMAL);
     assign pd      = (state == DOWN);
-    assign vt_hold = (state == START || state == SEARCH);
+    assign vt_hold = (state == STARTUP || state == SEARCH);
     assign fll_en  = (state == RUN && fld_fll_en) || state == FAIL;
     assign ss_en   = state == RUN && normal;
     assign dz_en   = normal && state != DOWN && state != FAIL;

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
@@ -32,6 +35,14 @@ OUTPUTS = ["rdata", "band", "pw", "win", "p", "s", "sync", "fll_en", "ss_en", "d
 DECISION = 66
 SEARCH_LONGEST = 5 * DECISION
 TREF = 10e-9
+
+
+def listed_pw_table():
+    """PW_TABLE reset codes in the order pll_ctrl.sv lists them, band 0 first."""
+    text = (Path(__file__).resolve().parents[2] / "rtl" / "pll_ctrl.sv").read_text()
+    match = re.search(r"localparam logic \[63:0\] PW_TABLE = \{([^}]*)\}", text)
+    assert match, "PW_TABLE reset values not found"
+    return [int(word.split("'d")[1]) for word in match.group(1).split(",")]
 
 
 def unknown_outputs(dut):
@@ -206,12 +217,14 @@ async def reset_values(dut):
     await start(dut)
     for address, value in RESET_VALUES.items():
         assert await read(dut, address) == value, f"register {address:#04x}"
+    table = listed_pw_table()
+    assert len(table) == 16
     for index in range(16):
-        assert await read(dut, PW_TABLE + index) == 8
+        assert await read(dut, PW_TABLE + index) == table[index]
     for address in range(0x0C, 0x10):
         assert await read(dut, address) == 0
     assert bit(dut, "band") == 8
-    assert bit(dut, "pw") == 8
+    assert bit(dut, "pw") == table[8]
     assert bit(dut, "win") == 4
     assert (bit(dut, "p"), bit(dut, "s")) == (4, 0)
     assert enables(dut) == (0, 0, 1, 1, 0)
