@@ -52,7 +52,7 @@ def finish(*cases):
 
 def parameters(name, checks):
     params = getattr(corners, name, None)
-    checks(f"parameters {name} exist in model.corners", params is not None, "missing")
+    checks(f"parameters {name} exist in model.corners", params is not None, "" if params else "missing")
     return params
 
 
