@@ -21,7 +21,7 @@ CTRL, CHANNEL, BAND_OVR, PW_OVR = 0x00, 0x01, 0x02, 0x03
 FLD_M, STATUS, LOL_COUNT = 0x06, 0x08, 0x0A
 
 COLD_CYCLES = 2500   # 25 us, past the 15 us limit
-SETTLED_CYCLES = 200 # a start ends early once locked this long
+SETTLED_CYCLES = 200  # a start ends early once locked this long
 
 CONTROL_PORTS = ["band", "pw", "win", "p", "s", "sync", "fll_en", "ss_en", "dz_en", "vt_hold", "pd"]
 

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -92,13 +93,8 @@ def run_deck(name, folder, corner="tt", settings=None):
     errors = [line for line in text.splitlines() if re.match(r"Error\b", line) and "measure" not in line]
     if result.returncode or errors or re.search(r"simulation\(s\) aborted|timestep too small", text, re.I):
         raise FitError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    print(f"fit deck {name}: {time.time() - start:.0f} s", flush=True, file=_stderr())
+    print(f"fit deck {name}: {time.time() - start:.0f} s", flush=True, file=sys.stderr)
     return log
-
-
-def _stderr():
-    import sys
-    return sys.stderr
 
 
 # RING AND TUNING
@@ -193,7 +189,7 @@ def vco_tune(log, bands=16):
 
 
 def band_curves(ring_fit, tune_fit):
-    """Every band's frequency over VTUNE, from the tail currents and the ring's grid."""
+    """Every band's frequency over VTUNE, from vco_tune's tail currents and the ring fit."""
     return ring_fit(tune_fit.amp_a, tune_fit.latch_a)
 
 
@@ -532,10 +528,16 @@ def source(params, name, note):
         if key.startswith("_"):
             continue
         if key == "band_hz":
-            rows = ",\n".join("        (" + ", ".join(f"{f / 1e9:.4f}" for f in row) + ")" for row in value)
-            lines.append(f"    band_hz=_ghz((\n{rows},\n    )),")
+            rows = []
+            for row in value:
+                numbers = [f"{f / 1e9:.4f}" for f in row]
+                chunks = [", ".join(numbers[i:i + 14]) for i in range(0, len(numbers), 14)]
+                rows.append("        (" + ",\n         ".join(chunks) + "),")
+            lines.append("    band_hz=_ghz((\n" + "\n".join(rows) + "\n    )),")
         elif isinstance(value, tuple):
-            lines.append(f"    {key}=({', '.join(f'{v:.5g}' for v in value)},),")
+            numbers = [f"{v:.5g}" for v in value]
+            chunks = [", ".join(numbers[i:i + 12]) for i in range(0, len(numbers), 12)]
+            lines.append(f"    {key}=(" + (",\n" + " " * (len(key) + 6)).join(chunks) + ",),")
         elif isinstance(value, str):
             lines.append(f"    {key}={value!r},")
         else:
