@@ -536,7 +536,7 @@ def source(params, name, note):
             lines.append("    band_hz=_ghz((\n" + "\n".join(rows) + "\n    )),")
         elif isinstance(value, tuple):
             numbers = [f"{v:.5g}" for v in value]
-            chunks = [", ".join(numbers[i:i + 12]) for i in range(0, len(numbers), 12)]
+            chunks = [", ".join(numbers[i:i + 8]) for i in range(0, len(numbers), 8)]
             lines.append(f"    {key}=(" + (",\n" + " " * (len(key) + 6)).join(chunks) + ",),")
         elif isinstance(value, str):
             lines.append(f"    {key}={value!r},")
