@@ -356,6 +356,7 @@ class FrequencyFit:
 
 
 PUMPED_C = 20e-15            # a pair that moves more charge than this has pumped
+PUMP_CLEAR_S = 0.25e-9
 
 
 def _bracket(below, above, what):
@@ -386,9 +387,13 @@ def frequency(log):
         side = size > 0
         pumped = side & (moved > PUMPED_C)
         dead_zone = _bracket(size[side & ~pumped], size[pumped], "dead zone")
-        if np.count_nonzero(pumped) < 3:
-            raise FitError(f"{log}: fewer than three pumped pairs on one side")
-        current, intercept = np.polyfit(size[pumped], moved[pumped], 1)
+
+        # Pulses just past the dead zone come through level_up cut short, so the line is
+        # drawn through the pairs that clear it by a quarter of a nanosecond.
+        clear = pumped & (size > dead_zone + PUMP_CLEAR_S)
+        if np.count_nonzero(clear) < 3:
+            raise FitError(f"{log}: fewer than three pairs clear of the dead zone on one side")
+        current, intercept = np.polyfit(size[clear], moved[clear], 1)
         sides.append((current, dead_zone, intercept + current * dead_zone))
     (up, zone_up, extra_up), (down, zone_down, extra_down) = sides
 
