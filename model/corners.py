@@ -7,7 +7,7 @@ def _ghz(rows):
     return tuple(tuple(f * GHZ for f in row) for row in rows)
 
 # TYPICAL
-# From `signoff sim signoff/pll.toml model --corner tt` at commit 604f80f (the ring and
+# From `signoff sim signoff/pll.toml model --corner tt` at commit 67e2190 (the ring and
 # circuits of main at 8510788 with the resized loop filter). fb_lag_s and pfd_reset_s are
 # typed into the fit, not simulated.
 TYPICAL = Parameters(
@@ -61,9 +61,9 @@ TYPICAL = Parameters(
     gm_charge_a_per_v=6.662e-05,
     gm_settle_s=0,
     gm_limit_v=0.21002,
-    fll_up_a=0.00059551,
-    fll_down_a=0.0005365,
-    fll_extra_c=3.9778e-13,
+    fll_up_a=0.00061857,
+    fll_down_a=0.00053672,
+    fll_extra_c=3.8474e-13,
     dead_zone_s=1.4e-09,
     pfd_reset_s=5e-10,
     window_lead_s=(3.6667e-10, 2.3333e-10,),
@@ -81,7 +81,7 @@ TYPICAL = Parameters(
 )
 
 # SLOW
-# From `signoff sim signoff/pll.toml model --corner slow` at commit 604f80f (the ring and
+# From `signoff sim signoff/pll.toml model --corner slow` at commit 67e2190 (the ring and
 # circuits of main at 8510788 with the resized loop filter). fb_lag_s and pfd_reset_s are
 # typed into the fit, not simulated.
 SLOW = Parameters(
@@ -134,9 +134,9 @@ SLOW = Parameters(
     gm_charge_a_per_v=5.4847e-05,
     gm_settle_s=0,
     gm_limit_v=0.36424,
-    fll_up_a=0.00053914,
-    fll_down_a=0.00085604,
-    fll_extra_c=4.122e-13,
+    fll_up_a=0.00040952,
+    fll_down_a=0.00066174,
+    fll_extra_c=6.534e-13,
     dead_zone_s=1.75e-09,
     pfd_reset_s=5e-10,
     window_lead_s=(4.5833e-10, 2.9167e-10,),
@@ -154,7 +154,7 @@ SLOW = Parameters(
 )
 
 # FAST
-# From `signoff sim signoff/pll.toml model --corner fast` at commit 604f80f (the ring and
+# From `signoff sim signoff/pll.toml model --corner fast` at commit 67e2190 (the ring and
 # circuits of main at 8510788 with the resized loop filter). fb_lag_s and pfd_reset_s are
 # typed into the fit, not simulated.
 FAST = Parameters(
@@ -208,9 +208,9 @@ FAST = Parameters(
     gm_charge_a_per_v=6.6873e-05,
     gm_settle_s=0,
     gm_limit_v=0.15069,
-    fll_up_a=0.00051105,
-    fll_down_a=0.00047443,
-    fll_extra_c=2.1772e-13,
+    fll_up_a=0.00053247,
+    fll_down_a=0.0004628,
+    fll_extra_c=2.1144e-13,
     dead_zone_s=9.6e-10,
     pfd_reset_s=5e-10,
     window_lead_s=(2.9333e-10, 1.8667e-10,),
