@@ -85,12 +85,12 @@ C {lab_pin.sym} 1780 440 0 0 {name=l46 lab=IN_P}
 C {lab_pin.sym} 1820 470 0 1 {name=l47 lab=CKT_P}
 C {lab_pin.sym} 1820 440 0 1 {name=l48 lab=VSS}
 T {shifts clock one Vbe down} 1740 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 680 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 200 680 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 220 650 0 1 {name=l49 lab=VDDA}
 C {lab_pin.sym} 180 680 0 0 {name=l50 lab=IN_N}
 C {lab_pin.sym} 220 710 0 1 {name=l51 lab=CKT_N}
 C {lab_pin.sym} 220 680 0 1 {name=l52 lab=VSS}
-T {shifts clock one Vbe down} 140 725 0 0 0.2 0.2 {}
+T {Nx=4: CKT_N sits Vt ln4 above CKT_P when the input is balanced, so the operating point finds the latches in one clock phase} 140 725 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 680 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 650 0 1 {name=l53 lab=AMT}
 C {lab_pin.sym} 500 680 0 0 {name=l54 lab=CKT_N}
