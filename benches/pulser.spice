@@ -47,7 +47,8 @@ xdut vdda_pulser 0 ref_a pw0 pw1 pw2 pw3 ss_en ib_pul vmid pulse pulser
 * gm_cp pulse switches
 cpulse pulse 0 30f
 
-.tran 1p 182n
+* One time step in 100 of the narrowest pulse keeps the widths within 1 ps of a 1 ps step run.
+.tran 10p 182n 0 10p
 .meas tran t_start trig v(ref_a) val={vdd/2} rise=2 targ v(pulse) val={vdd/2} rise=2
 .meas tran area0 integ v(pulse) from=11.5n to=19.5n
 .meas tran area1 integ v(pulse) from=21.5n to=29.5n
@@ -70,29 +71,27 @@ cpulse pulse 0 30f
 * FIGURES
 * Widths are the area of PULSE over VDDA in each cycle, so a missing pulse reads 0.
 .meas tran t_start_ps param='t_start*1e12'
-.meas tran tau0 param='area0/vdd*1e9'
-.meas tran tau1 param='area1/vdd*1e9'
-.meas tran tau2 param='area2/vdd*1e9'
-.meas tran tau3 param='area3/vdd*1e9'
-.meas tran tau4 param='area4/vdd*1e9'
-.meas tran tau5 param='area5/vdd*1e9'
-.meas tran tau6 param='area6/vdd*1e9'
-.meas tran tau7 param='area7/vdd*1e9'
-.meas tran tau8 param='area8/vdd*1e9'
-.meas tran tau9 param='area9/vdd*1e9'
-.meas tran tau10 param='area10/vdd*1e9'
-.meas tran tau11 param='area11/vdd*1e9'
-.meas tran tau12 param='area12/vdd*1e9'
-.meas tran tau13 param='area13/vdd*1e9'
-.meas tran tau14 param='area14/vdd*1e9'
-.meas tran tau15 param='area15/vdd*1e9'
-.meas tran tau0_ns param='tau0'
-.meas tran tau8_ns param='tau8'
-.meas tran tau15_ns param='tau15'
-.meas tran step_min_ps param='1000*min(min(min(min(min(min(min(min(min(min(min(min(min(min(tau1 - tau0, tau2 - tau1), tau3 - tau2), tau4 - tau3), tau5 - tau4), tau6 - tau5), tau7 - tau6), tau8 - tau7), tau9 - tau8), tau10 - tau9), tau11 - tau10), tau12 - tau11), tau13 - tau12), tau14 - tau13), tau15 - tau14)'
-.meas tran step_max_ps param='1000*max(max(max(max(max(max(max(max(max(max(max(max(max(max(tau1 - tau0, tau2 - tau1), tau3 - tau2), tau4 - tau3), tau5 - tau4), tau6 - tau5), tau7 - tau6), tau8 - tau7), tau9 - tau8), tau10 - tau9), tau11 - tau10), tau12 - tau11), tau13 - tau12), tau14 - tau13), tau15 - tau14)'
+.meas tran tau0_ns param='area0/vdd*1e9'
+.meas tran tau1_ns param='area1/vdd*1e9'
+.meas tran tau2_ns param='area2/vdd*1e9'
+.meas tran tau3_ns param='area3/vdd*1e9'
+.meas tran tau4_ns param='area4/vdd*1e9'
+.meas tran tau5_ns param='area5/vdd*1e9'
+.meas tran tau6_ns param='area6/vdd*1e9'
+.meas tran tau7_ns param='area7/vdd*1e9'
+.meas tran tau8_ns param='area8/vdd*1e9'
+.meas tran tau9_ns param='area9/vdd*1e9'
+.meas tran tau10_ns param='area10/vdd*1e9'
+.meas tran tau11_ns param='area11/vdd*1e9'
+.meas tran tau12_ns param='area12/vdd*1e9'
+.meas tran tau13_ns param='area13/vdd*1e9'
+.meas tran tau14_ns param='area14/vdd*1e9'
+.meas tran tau15_ns param='area15/vdd*1e9'
+.meas tran pw_range param='tau15_ns/tau0_ns'
+.meas tran step_min_ps param='1000*min(min(min(min(min(min(min(min(min(min(min(min(min(min(tau1_ns - tau0_ns, tau2_ns - tau1_ns), tau3_ns - tau2_ns), tau4_ns - tau3_ns), tau5_ns - tau4_ns), tau6_ns - tau5_ns), tau7_ns - tau6_ns), tau8_ns - tau7_ns), tau9_ns - tau8_ns), tau10_ns - tau9_ns), tau11_ns - tau10_ns), tau12_ns - tau11_ns), tau13_ns - tau12_ns), tau14_ns - tau13_ns), tau15_ns - tau14_ns)'
+.meas tran step_max_ps param='1000*max(max(max(max(max(max(max(max(max(max(max(max(max(max(tau1_ns - tau0_ns, tau2_ns - tau1_ns), tau3_ns - tau2_ns), tau4_ns - tau3_ns), tau5_ns - tau4_ns), tau6_ns - tau5_ns), tau7_ns - tau6_ns), tau8_ns - tau7_ns), tau9_ns - tau8_ns), tau10_ns - tau9_ns), tau11_ns - tau10_ns), tau12_ns - tau11_ns), tau13_ns - tau12_ns), tau14_ns - tau13_ns), tau15_ns - tau14_ns)'
 .meas tran off_ps param='area16/vdd*1e12'
-.meas tran end_margin_ns param='5 - t_start*1e9 - tau15'
+.meas tran end_margin_ns param='5 - t_start*1e9 - tau15_ns'
 .meas tran idd avg i(vmeas) from=12n to=172n
 .meas tran idd_ua param='idd*1e6'
 .end

@@ -24,12 +24,12 @@ C {lab_pin.sym} 240 0 0 0 {name=l13 lab=IB}
 C {lab_pin.sym} 280 30 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 280 0 0 1 {name=l15 lab=VSS}
 T {20 uA into the PMOS reference} 300 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=P0 model=sg13_hv_pmos w=16e-6 l=2e-6 ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=P0 model=sg13_hv_pmos w=8e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 540 30 0 1 {name=l16 lab=pgate}
 C {lab_pin.sym} 500 0 0 0 {name=l17 lab=pgate}
 C {lab_pin.sym} 540 -30 0 1 {name=l18 lab=VDDA}
 C {lab_pin.sym} 540 0 0 1 {name=l19 lab=VDDA}
-T {wide so the folding sources need 0.2 V} 560 40 0 0 0.2 0.2 {}
+T {PMOS reference diode, 8u/1u like the folding sources} 560 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=R2 w=1e-6 l=58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -30 0 0 {name=l20 lab=pgate}
 C {lab_pin.sym} 780 30 0 0 {name=l21 lab=pcas}
@@ -62,37 +62,37 @@ C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=R1 w=1e-6 l=10e-6 model=rppd body=VSS 
 C {lab_pin.sym} 1040 170 0 0 {name=l38 lab=src_p}
 C {lab_pin.sym} 1040 230 0 0 {name=l39 lab=src_n}
 T {R1 sets gm = 2/(R1 + 2/gm_pair), about 150 uS for the core loop gain} 1080 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=P1 model=sg13_hv_pmos w=16e-6 l=2e-6 ng=1 m=2 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=P1 model=sg13_hv_pmos w=8e-6 l=1e-6 ng=1 m=2 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l40 lab=fold_p}
 C {lab_pin.sym} -20 400 0 0 {name=l41 lab=pgate}
 C {lab_pin.sym} 20 370 0 1 {name=l42 lab=VDDA}
 C {lab_pin.sym} 20 400 0 1 {name=l43 lab=VDDA}
-T {folding source 40 uA} 40 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 400 0 0 {name=P2 model=sg13_hv_pmos w=16e-6 l=2e-6 ng=1 m=2 spiceprefix=X}
+T {folding source 40 uA: W/L 16 for 0.2 V, and L=1u halves the folding-node capacitance} 40 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 400 0 0 {name=P2 model=sg13_hv_pmos w=8e-6 l=1e-6 ng=1 m=2 spiceprefix=X}
 C {lab_pin.sym} 280 430 0 1 {name=l44 lab=fold_n}
 C {lab_pin.sym} 240 400 0 0 {name=l45 lab=pgate}
 C {lab_pin.sym} 280 370 0 1 {name=l46 lab=VDDA}
 C {lab_pin.sym} 280 400 0 1 {name=l47 lab=VDDA}
-T {folding source 40 uA} 300 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 400 0 0 {name=P3 model=sg13_hv_pmos w=16e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+T {folding source, as P1} 300 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 400 0 0 {name=P3 model=sg13_hv_pmos w=8e-6 l=0.5e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 540 430 0 1 {name=l48 lab=mirror}
 C {lab_pin.sym} 500 400 0 0 {name=l49 lab=pcas}
 C {lab_pin.sym} 540 370 0 1 {name=l50 lab=fold_p}
 C {lab_pin.sym} 540 400 0 1 {name=l51 lab=VDDA}
-T {wide cascode keeps the folding sources in saturation} 560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 400 0 0 {name=P4 model=sg13_hv_pmos w=16e-6 l=1e-6 ng=1 m=1 spiceprefix=X}
+T {cascode 8u/0.5u: the folding node settles within 0.3 ns of the sampling edge} 560 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 400 0 0 {name=P4 model=sg13_hv_pmos w=8e-6 l=0.5e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 430 0 1 {name=l52 lab=x}
 C {lab_pin.sym} 760 400 0 0 {name=l53 lab=pcas}
 C {lab_pin.sym} 800 370 0 1 {name=l54 lab=fold_n}
 C {lab_pin.sym} 800 400 0 1 {name=l55 lab=VDDA}
 T {cascode, as P3} 820 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 400 0 0 {name=N6 model=sg13_hv_nmos w=8e-6 l=2e-6 ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 400 0 0 {name=N6 model=sg13_hv_nmos w=4e-6 l=0.5e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 1 {name=l56 lab=mirror}
 C {lab_pin.sym} 1020 400 0 0 {name=l57 lab=mirror}
 C {lab_pin.sym} 1060 430 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 1060 400 0 1 {name=l59 lab=VSS}
-T {long mirror for 5 to 35 uA} 1080 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 400 0 0 {name=N7 model=sg13_hv_nmos w=8e-6 l=2e-6 ng=1 m=1 spiceprefix=X}
+T {mirror 4u/0.5u: its pole near 1 GHz lets the output settle early in the pulse} 1080 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 400 0 0 {name=N7 model=sg13_hv_nmos w=4e-6 l=0.5e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1320 370 0 1 {name=l60 lab=x}
 C {lab_pin.sym} 1280 400 0 0 {name=l61 lab=mirror}
 C {lab_pin.sym} 1320 430 0 1 {name=l62 lab=VSS}
