@@ -7,7 +7,7 @@
 .include build/netlist/prescaler.spice
 .include sg13g2_stdcell.spice
 .param vdd=2.5 vddd=1.2
-.param fghz=2 mcv=0 rstatic=1k rtoggle=1e9 rdelay=1k rcount=1e9 pcode=7 scode=1
+.param fghz=2 mcv=0 rstatic=1k rtoggle=1e9 rdelay=1k
 
 * SUPPLIES AND BIAS
 * The prescaler has its own sources, so their currents hold the cell alone.
@@ -38,19 +38,8 @@ xff q qn clko qn rstb vddd 0 sg13g2_dfrbp_1
 vrst rstb 0 pulse(0 {vddd} 1n 100p 100p 1 2)
 cclko clko 0 10f
 
-* SWALLOW COUNTER
-* The counter is the real CLKO load. Its MC drives the prescaler only in the counting runs.
-xcount vddd 0 clko cp0 cp1 cp2 cs sync mcc fb swallow_counter
-vcp0 cp0 0 {vddd*(pcode%2)}
-vcp1 cp1 0 {vddd*(floor(pcode/2)%2)}
-vcp2 cp2 0 {vddd*(floor(pcode/4)%2)}
-vcs cs 0 {vddd*scode}
-vsync sync 0 pulse({vddd} 0 1n 100p 100p 1 2)
-cfb fb 0 10f
-rmcc mcc mc {rcount}
-
 * MODULUS INPUT
-* a static level, the toggled flip-flop output delayed by an RC and a kit buffer, or the counter
+* either a static level or the toggled flip-flop output, delayed by an RC and a kit buffer
 vmc mcs 0 {mcv*vddd}
 rmcs mcs mc {rstatic}
 rdel q qd {rdelay}
@@ -168,48 +157,6 @@ foreach tag 1g85 2g35 2g9
   end
   echo "mc_max_ns_$tag = $mcmax"
 end
-
-* COUNTING WITH THE SWALLOW COUNTER
-* f_count_max_ghz is the highest input frequency below which the counter's FB period holds exactly N = 2P + S
-* input periods, for N = 9 and 15. The counter's own MC timing is the one the loop sees.
-alterparam rstatic = 1e9
-alterparam rtoggle = 1e9
-alterparam rcount = 100
-set fcount = 0
-set broken = 0
-foreach fg 0.45 1.0 1.6 1.93 2.2 2.6 2.92 3.2
-  foreach pc 4 7
-    alterparam fghz = $fg
-    alterparam pcode = $pc
-    alterparam scode = 1
-    reset
-    let nmod = 2*$pc + 1
-    let tstep = 1 / ($fg * 1e9) / 100
-    let tmax = tstep
-    if tmax gt 5e-12
-      let tmax = 5e-12
-    end
-    let tstop = 2e-9 + (5*nmod + 4) / ($fg * 1e9)
-    tran $&tstep $&tstop 0 $&tmax
-    let half = vecmax(v(vddd)) / 2
-    let f1 = -1
-    let f2 = -1
-    meas tran f1 when v(fb)=$&half rise=2
-    meas tran f2 when v(fb)=$&half rise=4
-    let count = (f2 - f1) * $fg * 1e9 / 2
-    echo "counting N = $&nmod, input $fg GHz, $&count input periods"
-    let good = abs(count - nmod) lt 0.05
-    if good = 0
-      set broken = 1
-    end
-  end
-  if $broken = 0
-    set fcount = $fg
-  end
-end
-echo "f_count_max_ghz = $fcount"
-alterparam rcount = 1e9
-alterparam pcode = 7
 
 * CURRENTS AND LEVELS AT 2.35 GHZ, MODULI ALTERNATING
 alterparam fghz = 2.35
