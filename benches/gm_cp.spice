@@ -50,7 +50,7 @@ xdut vdda_gm 0 hold_p hold_n pulse ib out gm_cp
 * The sampler holds its inputs from the REF_A rising edge and the pulser starts PULSE about 0.3 ns later, as in
 * the loop. The divide-by-2 stand-in runs walk degrees of its period per reference cycle faster than 1.5 GHz,
 * so the held difference walks through the falling zero, crossing it in cycle ncyc/2.
-.param ncyc=12 walk=3.3
+.param ncyc=12 walk=2.5
 .param fin={1.5e9*(1 + walk/360/15)}
 .param tin={1/fin}
 .param tzero={5n + ncyc/2*10n - tin/2 - 25p}
