@@ -8,4 +8,4 @@ We made the clock followers unequal: Q1 stays Nx=1 and Q2 is Nx=4, so CKT_N sits
 - prescaler and counter alone, and bias, div2, prescaler and counter together, converge by dynamic gmin stepping at tt, slow and fast;
 - the transistor and settling decks of the loop bench converge on their first setting (method=trap, KLU, rshunt 1e12) at every corner, in 9 to 15 s for the transistor deck.
 
-The offset costs some modulus timing: at 2.35 GHz and tt the latest MC change after CLKO rising that still takes effect in the next cycle fell from 0.46 to 0.38 ns (the bench steps this delay by about 0.08 ns), and at 2.9 GHz and fast from 0.31 to 0.29 ns, both well above the swallow counter's own CLK to MC delay (0.23 and 0.16 ns).
+The offset costs some modulus timing: at 2.35 GHz and tt the latest MC change after CLKO rising that still takes effect in the next cycle fell from 0.46 to 0.40 ns, and at 2.9 GHz and fast from 0.31 to 0.29 ns, both well above the swallow counter's own CLK to MC delay (0.23 and 0.16 ns).
