@@ -79,7 +79,7 @@ C {lab_pin.sym} 540 430 0 1 {name=l48 lab=mirror}
 C {lab_pin.sym} 500 400 0 0 {name=l49 lab=pcas}
 C {lab_pin.sym} 540 370 0 1 {name=l50 lab=fold_p}
 C {lab_pin.sym} 540 400 0 1 {name=l51 lab=VDDA}
-T {cascode 8u/0.5u: the folding node settles within 0.3 ns of the sampling edge} 560 440 0 0 0.2 0.2 {}
+T {cascode 8u/0.5u: less capacitance on the folding node, which settles early in the pulse} 560 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 400 0 0 {name=P4 model=sg13_hv_pmos w=8e-6 l=0.5e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 430 0 1 {name=l52 lab=x}
 C {lab_pin.sym} 760 400 0 0 {name=l53 lab=pcas}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1060 370 0 1 {name=l56 lab=mirror}
 C {lab_pin.sym} 1020 400 0 0 {name=l57 lab=mirror}
 C {lab_pin.sym} 1060 430 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 1060 400 0 1 {name=l59 lab=VSS}
-T {mirror 4u/0.5u: its pole near 1 GHz lets the output settle early in the pulse} 1080 440 0 0 0.2 0.2 {}
+T {mirror 4u/0.5u: small gate area, so the output current settles early in the pulse} 1080 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 400 0 0 {name=N7 model=sg13_hv_nmos w=4e-6 l=0.5e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1320 370 0 1 {name=l60 lab=x}
 C {lab_pin.sym} 1280 400 0 0 {name=l61 lab=mirror}
