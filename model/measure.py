@@ -264,3 +264,52 @@ def phase_spacing(crossing_times, period):
     period = _positive("period", period)
     spacing = (np.roll(times, -1) - times) % period * 360 / period
     return PhaseSpacing(spacing, float(np.abs(spacing - 360 / PHASES).max()))
+
+
+# PHASE STEP
+
+def edges_from_phase(time, cycles):
+    """Times at which a rising phase, in cycles, passes each whole number."""
+    time = _increasing("time", _series("time", time, 2), strict=False)
+    phase = _series("phase", cycles, 2)
+    if phase.size != time.size:
+        raise ValueError(f"time has {time.size} samples but the phase has {phase.size}")
+    if np.any(np.diff(phase) <= 0):
+        raise ValueError("the phase must rise at every sample")
+    whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    return np.interp(whole, phase, time)
+
+
+def phase_error_deg(reference_edges, output_edges, settled=20):
+    """Phase of the output at each reference edge against its settled phase, in degrees of its period.
+
+    The phase at a reference edge is the time since the output edge before it over that output
+    cycle, so a positive error means that the output leads. The settled phase is the circular
+    mean over the last settled reference edges.
+    """
+    settled = int(settled)
+    if settled < 1:
+        raise ValueError("at least one settled reference edge is needed")
+    reference = _increasing("reference edges", _series("reference edges", reference_edges, settled + 1))
+    output = _increasing("output edges", _series("output edges", output_edges, 2))
+    before = np.searchsorted(output, reference, side="right") - 1
+    if before[0] < 0:
+        raise ValueError("a reference edge comes before the first output edge")
+    if before[-1] + 1 >= output.size:
+        raise ValueError("no output edge follows the last reference edge")
+
+    phase = (reference - output[before]) / (output[before + 1] - output[before])
+    centre = np.angle(np.mean(np.exp(2j * np.pi * phase[-settled:]))) / (2 * np.pi)
+    return ((phase - centre + 0.5) % 1 - 0.5) * 360
+
+
+def model_error_pct(measured_deg, model_deg, step_deg):
+    """Largest difference between two per-cycle phase-error series, as a share of the step."""
+    measured = _series("measured phase error", measured_deg, 2)
+    model = _series("model phase error", model_deg, 2)
+    if measured.size != model.size:
+        raise ValueError(f"the measured series has {measured.size} cycles and the model {model.size}")
+    step = float(step_deg)
+    if not np.isfinite(step) or step == 0:
+        raise ValueError(f"the step must be a nonzero number, got {step}")
+    return float(100 * np.abs(measured - model).max() / abs(step))

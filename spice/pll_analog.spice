@@ -12,15 +12,13 @@ xbias VDDA VSS PD ib_ring ib_vt ib_div ib_pre ib_fcp ib_pul ib_gm ib_mon vmid vt
 
 * OSCILLATOR
 xtune VDDA VSS VTUNE BAND0 BAND1 BAND2 BAND3 VT_HOLD vmid ib_vt itune_a itune_l vco_tune
-xring VDDA VSS itune_a itune_l ib_ring PH0_P PH0_N PH1_P PH1_N PH2_P PH2_N PH3_P PH3_N
-+ PH4_P PH4_N PH5_P PH5_N PH6_P PH6_N PH7_P PH7_N tap_p tap_n ring_core
 
-* DIVIDERS
-* The divide-by-2 drives both the sampler and the prescaler, so the sampling
-* path and the divider path share its delay.
-xdiv2 VDDA VSS tap_p tap_n half_p half_n ib_div div2
-xpre VDDA VDDD VSS half_p half_n mc pre_clk ib_pre prescaler
-xcount VDDD VSS pre_clk P0 P1 P2 S SYNC mc fb swallow_counter
+* RING AND DIVIDERS
+* pll_clock holds ring_core, div2, prescaler and swallow_counter, so that the settling
+* run can put its stand-in in their place.
+xclock VDDA VDDD VSS itune_a itune_l ib_ring ib_div ib_pre P0 P1 P2 S SYNC
++ PH0_P PH0_N PH1_P PH1_N PH2_P PH2_N PH3_P PH3_N
++ PH4_P PH4_N PH5_P PH5_N PH6_P PH6_N PH7_P PH7_N half_p half_n fb pll_clock
 
 * REFERENCE
 xref VDDA VDDD VSS REF REF_D ref_a ref_buffer

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from model.measure import (band_overlap, crossings, drift_ps, frequency, monotonic, phase_spacing,
+from model.measure import (band_overlap, crossings, drift_ps, edges_from_phase, frequency, model_error_pct,
+                           monotonic, phase_error_deg, phase_spacing,
                            power_mw, spur_dbc, spur_dbc_waveform)
 
 F_REF = 100e6
@@ -358,3 +359,97 @@ def test_phase_spacing_rejects_bad_input():
         phase_spacing(np.where(np.arange(8) == 4, np.nan, phases(np.zeros(8))), PERIOD)
     with pytest.raises(ValueError, match="period"):
         phase_spacing(phases(np.zeros(8)), 0)
+
+
+# PHASE STEP
+# The divide-by-2 output of a loop at 3.0 GHz starts 20 deg ahead of its lock point and settles
+# with a time constant of 80 ns, so its error at the reference edge at t is 20 exp(-t/80 ns).
+
+F_HALF = 1.5e9
+
+
+def settling_phase(start_deg=20.0, tau=80e-9, cycles=65, points=40):
+    time = np.linspace(0, cycles * T_REF, cycles * int(T_REF * F_HALF) * points + 1)
+    return time, F_HALF * time + start_deg / 360 * np.exp(-time / tau) + 0.3
+
+
+def reference_edges(cycles=65):
+    return 2.5e-9 + np.arange(cycles - 1) * T_REF
+
+
+def test_edges_from_phase():
+    time = np.linspace(0, 2e-9, 201)
+    edges = edges_from_phase(time, 3e9 * time + 0.25)
+    assert edges == pytest.approx((np.arange(1, 7) - 0.25) / 3e9, abs=1e-16)
+
+
+def test_edges_from_phase_reject_a_phase_that_stops():
+    with pytest.raises(ValueError, match="rise"):
+        edges_from_phase([0, 1, 2], [0.1, 0.5, 0.5])
+    with pytest.raises(ValueError, match="samples"):
+        edges_from_phase([0, 1, 2], [0.1, 0.5])
+
+
+def test_phase_error_of_a_settling_step():
+    time, phase = settling_phase()
+    error = phase_error_deg(reference_edges(), edges_from_phase(time, phase))
+    expected = 20 * np.exp(-reference_edges() / 80e-9)
+    assert error[0] == pytest.approx(20 * np.exp(-2.5 / 80), abs=0.1)
+    assert error == pytest.approx(expected - expected[-20:].mean(), abs=0.1)
+
+
+def test_phase_error_sign_follows_the_output():
+    time, phase = settling_phase(start_deg=-20.0)
+    error = phase_error_deg(reference_edges(), edges_from_phase(time, phase))
+    assert error[0] == pytest.approx(-20 * np.exp(-2.5 / 80), abs=0.1)
+
+
+def test_phase_error_wraps_near_the_edge():
+    # settled phase just before an output edge, so the raw phase wraps from 0.02 to 0.995
+    time, phase = settling_phase(start_deg=10.0)
+    edges = edges_from_phase(time, phase - 0.3 - 0.005 - F_HALF * 2.5e-9 % 1)
+    error = phase_error_deg(reference_edges(), edges)
+    assert np.abs(error).max() < 10.1
+    assert error[0] == pytest.approx(10 * np.exp(-2.5 / 80), abs=0.1)
+
+
+@pytest.mark.parametrize("reference, output, message", [
+    (None, [0, 1e-9], "missing"),
+    (reference_edges(), [5e-9, 6e-9], "before the first"),
+    (reference_edges(), np.arange(10) * 1e-9, "follows the last"),
+    (reference_edges()[:10], np.arange(1000) * 1e-9, "at least 21"),
+    ([0, 2e-9] * 20, np.arange(100) * 1e-9, "increasing"),
+])
+def test_phase_error_rejects_bad_edges(reference, output, message):
+    with pytest.raises(ValueError, match=message):
+        phase_error_deg(reference, output)
+
+
+def test_model_error_of_a_known_difference():
+    measured = 20 * np.exp(-np.arange(65) / 8)
+    assert model_error_pct(measured, measured, 20) == 0
+    assert model_error_pct(measured, measured * 0.9, 20) == pytest.approx(10)
+    assert model_error_pct(measured, measured * 2, 20) == pytest.approx(100)
+    assert model_error_pct(measured, -measured, 20) == pytest.approx(200)
+
+
+@pytest.mark.parametrize("worst", [0, 64])
+def test_model_error_picks_the_worst_cycle_in_either_order(worst):
+    measured = np.zeros(65)
+    model = np.full(65, 0.5)
+    model[worst] = 3.0
+    assert model_error_pct(measured, model, 20) == pytest.approx(15)
+    assert model_error_pct(model, measured, 20) == pytest.approx(15)
+    assert model_error_pct(measured, model, -20) == pytest.approx(15)
+
+
+@pytest.mark.parametrize("measured, model, step, message", [
+    (np.zeros(65), np.zeros(64), 20, "64"),
+    (np.zeros(65), None, 20, "missing"),
+    (np.zeros(65), [np.nan] * 65, 20, "NaN"),
+    (np.zeros(65), np.zeros(65), 0, "nonzero"),
+    (np.zeros(65), np.zeros(65), float("nan"), "nonzero"),
+])
+def test_model_error_rejects_bad_series(measured, model, step, message):
+    with pytest.raises(ValueError, match=message):
+        model_error_pct(measured, model, step)

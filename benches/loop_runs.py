@@ -1,0 +1,558 @@
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+
+CELLS = ["bias", "vco_tune", "ring_core", "div2", "prescaler", "swallow_counter", "ref_buffer", "pfd",
+         "window_comp", "fll_cp", "vtune_monitor", "pulser", "sspd", "gm_cp", "loop_filter", "level_up"]
+RTL = ["benches/cosim/loop_ctrl.sv", "rtl/pll_fld.sv", "rtl/pll_ctrl.sv"]
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+
+CORNER_LIBS = {
+    "tt": ("mos_tt", "hbt_typ", "res_typ", "cap_typ"),
+    "slow": ("mos_ss", "hbt_wcs", "res_wcs", "cap_wcs"),
+    "fast": ("mos_ff", "hbt_bcs", "res_bcs", "cap_bcs"),
+}
+CORNER_SUPPLY = {"tt": (2.5, 1.2, 27), "slow": (2.375, 1.14, 125), "fast": (2.625, 1.26, -40)}
+
+F_REF = 100e6
+T_REF = 1 / F_REF
+CHANNEL = 15
+F_TARGET = 2 * CHANNEL * F_REF
+HALF_HZ = F_TARGET / 2
+
+# SETTLING RUN
+SETTLING_CYCLES = 65
+LOCKED_CYCLES = 20
+HANDOFF_CYCLES = 15
+STEP_DEG = 20.0
+FLD_M = 8
+DIVIDED_STEP = 1 / HALF_HZ / 50      # 50 steps a divide-by-2 cycle
+
+# TRANSISTOR RUN
+TRANSISTOR_CYCLES = 10
+FREE_RUN = 40e-9                     # ring free with SS_EN low, see doc/loop_timing.md
+RING_STEP = 1 / F_TARGET / 50
+EARLY_EDGES = np.array([5.0, 12.133, 19.267, 26.4, 33.533]) * 1e-9
+HOLD_READ = 2.5e-9                   # after a REF edge, while the sampler holds
+FREQUENCY_TOLERANCE = 1e-3
+LINEAR_SLOPE = 0.8                   # the S-curve is linear where its slope is within 80 % of the zero's
+CORRECTION_FLOOR = 2e-3              # V of held difference below which a correction's sign is not judged
+WIN_U = 10
+PW = 8
+
+
+class LoopError(Exception):
+    pass
+
+
+# DECKS
+
+def header_path(run_dir, corner):
+    """signoff's corner header, or one made alike for a run by hand."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        return Path(path)
+    mos, hbt, res, cap = CORNER_LIBS[corner]
+    vdd, vddd, temp = CORNER_SUPPLY[corner]
+    header = run_dir / "header.spice"
+    header.write_text("\n".join([
+        f".lib {MODELS}/cornerMOSlv.lib {mos}", f".lib {MODELS}/cornerMOShv.lib {mos}",
+        f".lib {MODELS}/cornerHBT.lib {hbt}", f".lib {MODELS}/cornerRES.lib {res}",
+        f".lib {MODELS}/cornerCAP.lib {cap}", ".option method=trap klu", f".temp {temp}",
+        f".param vdd={vdd}", f".param vddd={vddd}", ""]))
+    return header
+
+
+def netlist_path(run_dir):
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path)
+    missing = [cell for cell in CELLS if not (ROOT / f"build/netlist/{cell}.spice").is_file()]
+    if missing:
+        raise LoopError(f"no netlist for {', '.join(missing)}; run make netlists")
+    netlist = run_dir / "cells.spice"
+    netlist.write_text("\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in CELLS))
+    return netlist
+
+
+def top_deck(run_dir, name, title, includes, params, lines=()):
+    """A deck of includes and .param settings around one plain deck file."""
+    parameters = [f".param {key}={value:.9g}" if isinstance(value, float) else f".param {key}={value}"
+                  for key, value in params.items()]
+    text = [f"* {title}"] + [f".include {Path(path).resolve()}" for path in includes[:-1]] + parameters + list(lines)
+    text += [f".include {Path(includes[-1]).resolve()}", ".end", ""]
+    deck = run_dir / f"{name}.spice"
+    deck.write_text("\n".join(text))
+    return deck
+
+
+def run_spice(run_dir, deck):
+    env = dict(os.environ)
+    env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build/spiceinit"))
+    log_path = run_dir / f"{deck.stem}.log"
+    start = time.time()
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT,
+                                env=env)
+    wall = time.time() - start
+    text = log_path.read_text(errors="replace")
+    if result.returncode or re.search(r"^Error\b|simulation\(s\) aborted|timestep too small", text, re.M | re.I):
+        raise LoopError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log_path}")
+    points = re.findall(r"^\s*(?:No\. of Data Rows|Transient timepoints)\s*:?\s*(\d+)", text, re.M)
+    print(f"{deck.stem}: {wall:.0f} s wall", file=sys.stderr, flush=True)
+    return wall, int(points[-1]) if points else 0
+
+
+def read_run(path):
+    if not path.is_file():
+        raise LoopError(f"{path} was not written")
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise LoopError(f"{path} is empty or garbled")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def build_cosim(run_dir):
+    target = run_dir / "build/cosim/loop_ctrl.vvp"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    command = ["iverilog", "-g2012", "-Wno-timescale", "-o", str(target), "-s", "loop_ctrl"]
+    result = subprocess.run(command + [str(ROOT / f) for f in RTL], capture_output=True, text=True)
+    if result.returncode:
+        raise LoopError(f"iverilog failed: {result.stderr.strip()}")
+
+
+def bits(name, code, width=4):
+    return {f"{name}_bit{bit}": (code >> bit) & 1 for bit in range(width)}
+
+
+# CELL COUNTS
+
+def subckt_bodies(paths):
+    bodies = {}
+    for path in paths:
+        text = re.sub(r"\n\+", " ", Path(path).read_text(errors="replace"))
+        for match in re.finditer(r"^\.subckt\s+(\S+).*?$(.*?)^\.ends", text, re.M | re.S | re.I):
+            bodies.setdefault(match.group(1).lower(), match.group(2))
+    return bodies
+
+
+def cell_counts(paths, top="pll_top"):
+    """MOS, HBT and behavioural elements under top, kit standard cells included."""
+    bodies = subckt_bodies(list(paths) + [STDCELLS])
+    if top not in bodies:
+        raise LoopError(f"no subcircuit {top} in the deck")
+
+    def count(name, seen):
+        totals = np.zeros(3, dtype=int)
+        for line in bodies[name].splitlines():
+            words = line.split()
+            if not words or words[0][0] in "*.":
+                continue
+            kind = words[0][0].lower()
+            if kind in "ab":
+                totals[2] += 1
+                continue
+            if kind != "x":
+                continue
+            model = [word for word in words[1:] if "=" not in word][-1].lower()
+            if model.startswith(("sg13_lv_", "sg13_hv_")):
+                totals[0] += 1
+            elif model.startswith("npn13g2"):
+                totals[1] += 1
+            elif model.endswith("_behav"):
+                totals[2] += 1
+            elif model in bodies and model not in seen:
+                totals += count(model, seen | {model})
+        return totals
+
+    return tuple(int(value) for value in count(top, {top}))
+
+
+# FITS
+
+@dataclass
+class StandIn:
+    band: int
+    ring_coefficients: tuple     # GHz against the latch share, cubic
+    vtune_lock: float            # V, 3.0 GHz in the band
+    kvco_hz_v: float             # ring Hz per V at vtune_lock
+    div2_swing: float            # V, single ended
+    div2_sharp: float            # tanh sharpness of the divide-by-2 edge
+
+
+def sharpness(edge_s, half_hz=HALF_HZ):
+    """tanh sharpness A whose differential slope at the crossing is swing/edge: A/tanh(A) = 1/(2 pi f edge)."""
+    target = 1 / (2 * np.pi * half_hz * edge_s)
+    if target <= 1:
+        raise LoopError(f"a divide-by-2 edge of {edge_s * 1e12:.1f} ps is slower than a sine")
+    low, high = 1e-3, 50.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if middle / np.tanh(middle) < target else (low, middle)
+    return (low + high) / 2
+
+
+# SETTLING RUN
+
+def settling_deck(run_dir, corner, stand_in, vtune, phase_start, cycles, name="settling"):
+    includes = [header_path(run_dir, corner), netlist_path(run_dir), STDCELLS, ROOT / "spice/behavioural.spice",
+                ROOT / "spice/pll_analog.spice", ROOT / "spice/pll_top.spice", ROOT / "benches/loop_settling.spice"]
+    c0, c1, c2, c3 = stand_in.ring_coefficients
+    params = {"ring_c0": c0, "ring_c1": c1, "ring_c2": c2, "ring_c3": c3,
+              "div2_swing": stand_in.div2_swing, "div2_sharp": stand_in.div2_sharp, "half_hz": HALF_HZ,
+              "phase_start": phase_start, "vtune_start": vtune, "ref_delay": 5e-9, "ref_cycles": cycles,
+              "max_step": DIVIDED_STEP}
+    plusargs = " ".join(f'"+{key}={value}"' for key, value in
+                        [("band", stand_in.band), ("pw", PW), ("fld_m", FLD_M), ("channel", CHANNEL)])
+    model = f'.model ctrl d_cosim simulation="ivlng" sim_args=["build/cosim/loop_ctrl.vvp" {plusargs}] delay=100p'
+    deck = top_deck(run_dir, name, f"loop bench, settling run at k = {CHANNEL}, {corner} corner", includes, params,
+                    [model])
+    return deck, includes
+
+
+def settling_phase(run, phase_start):
+    """Divide-by-2 phase of the stand-in in cycles, rising through each whole number at an output edge."""
+    return HALF_HZ * run["time"] + run["v(xpll.xcore.xclock.xb.phase)"] + phase_start
+
+
+def settling_figures(run, vddd, phase_start):
+    t = run["time"]
+    reference = measure.crossings(t, run["v(ref)"], level=vddd / 2)
+    phase = settling_phase(run, phase_start)
+    half = measure.edges_from_phase(t, phase)
+    ring = measure.edges_from_phase(t, 2 * phase)
+
+    # the core loop starts at the first REF edge with SS_EN high
+    enable = measure.crossings(t, run["v(ss_en)"], level=vddd / 2)
+    start = enable[0] if enable.size else (t[0] if run["v(ss_en)"][0] > vddd / 2 else None)
+    if start is None:
+        raise LoopError("SS_EN never rose, so the core loop did not start")
+    live = reference[reference > start + 0.5e-9]
+    if live.size < LOCKED_CYCLES + HANDOFF_CYCLES:
+        raise LoopError(f"the settling run holds {live.size} live reference cycles")
+
+    handoff = measure.crossings(t, run["v(fll_en)"], level=vddd / 2, edge="fall")
+    handoff = handoff[handoff > live[0]]
+    if not handoff.size:
+        raise LoopError("FLL_EN never fell, so the detector did not hand off")
+    handoff = handoff[0]
+    handoff_cycles = (handoff - live[0]) / T_REF
+    if handoff_cycles > HANDOFF_CYCLES:
+        raise LoopError(f"the handoff came {handoff_cycles:.1f} cycles after the start, not within {HANDOFF_CYCLES}")
+
+    error = measure.phase_error_deg(live, half, settled=LOCKED_CYCLES)
+    window = (ring >= live[-LOCKED_CYCLES]) & (ring <= live[-1])
+    vtune = run["v(vtune)"]
+    before = (t > handoff - T_REF) & (t <= handoff)
+    after = (t > handoff) & (t <= handoff + T_REF)
+    figures = {
+        "drift_ps": measure.drift_ps(live, ring, cycles=LOCKED_CYCLES),
+        "spur_dbc": measure.spur_dbc(ring[window], F_REF),
+        "handoff_ns": handoff * 1e9,
+        "handoff_cycles": handoff_cycles,
+        "vtune_step_mv": (vtune[after].mean() - vtune[before].mean()) * 1e3,
+        "step_deg": error[0],
+        "settled_vtune_v": vtune[t >= live[-LOCKED_CYCLES]].mean(),
+    }
+    return figures, live, error
+
+
+# TRANSISTOR RUN
+
+def transistor_deck(run_dir, corner, band, vtune_free, vtune_lock, ref_delay, stop, name):
+    includes = [header_path(run_dir, corner), netlist_path(run_dir), STDCELLS, ROOT / "spice/pll_clock.spice",
+                ROOT / "spice/pll_analog.spice", ROOT / "spice/pll_top.spice", ROOT / "benches/loop_transistor.spice"]
+    params = {**bits("band", band), **bits("pw", PW), **bits("win", WIN_U), "free_run": FREE_RUN,
+              "vtune_free": vtune_free, "vtune_lock": vtune_lock, "ref_delay": ref_delay, "stop": stop,
+              "max_step": RING_STEP}
+    deck = top_deck(run_dir, name, f"loop bench, transistor run at k = {CHANNEL}, {corner} corner", includes, params)
+    return deck, includes
+
+
+def half_phase(t, half_edges):
+    """Divide-by-2 phase at each time in t, in cycles after the rising edge before it."""
+    before = np.searchsorted(half_edges, t, side="right") - 1
+    if before.min() < 0 or before.max() + 1 >= half_edges.size:
+        raise LoopError("a sampling edge lies outside the divide-by-2 edges")
+    return (t - half_edges[before]) / (half_edges[before + 1] - half_edges[before])
+
+
+def s_curve(phases, held):
+    """Zero of the S-curve with falling slope (the stable one) and its fundamental, from spread samples.
+
+    A positive held difference raises VTUNE, so the loop settles where the held difference falls
+    through zero as the divide-by-2 phase grows.
+    """
+    angle = 2 * np.pi * np.asarray(phases)
+    design = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
+    (a, b, offset), *_ = np.linalg.lstsq(design, np.asarray(held), rcond=None)
+    amplitude = np.hypot(a, b)
+    if amplitude < 4 * abs(offset) or amplitude < 1e-3:
+        raise LoopError(f"the S-curve samples do not resolve a zero (amplitude {amplitude * 1e3:.1f} mV, "
+                        f"offset {offset * 1e3:.1f} mV)")
+    # a sin x + b cos x = R sin(x + psi) falls through -offset/R near x + psi = pi
+    psi = np.arctan2(b, a)
+    zero = (np.pi - np.arcsin(-offset / amplitude) - psi) / (2 * np.pi)
+    return zero % 1, amplitude
+
+
+def slice_figures(run):
+    t = run["time"]
+    ring = measure.crossings(t, run["v(ph0_p,ph0_n)"])
+    half = measure.crossings(t, run["v(xpll.xcore.half_p,xpll.xcore.half_n)"])
+    end = t[-1]
+    late = ring[ring > end - 10e-9]
+    early = ring[(ring > end - 20e-9) & (ring <= end - 10e-9)]
+    if late.size < 10 or early.size < 10:
+        raise LoopError("the ring does not run in the first slice")
+    hold = run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"]
+    held = np.interp(EARLY_EDGES + HOLD_READ, t, hold)
+    zero, amplitude = s_curve(half_phase(EARLY_EDGES, half), held)
+    return {
+        "f_hz": measure.frequency(late),
+        "drift_hz_per_s": (measure.frequency(late) - measure.frequency(early)) / 10e-9,
+        "last_half_edge": half[-1],
+        "zero_cycles": zero,
+        "s_curve_v": amplitude,
+        "vtune_v": run["v(vtune)"][-1],
+        "ib_ring_v": run["v(xpll.xcore.ib_ring)"][-1],
+    }
+
+
+def reference_delay(last_half_edge, zero_cycles, earliest):
+    """Time of the first live REF edge at or after earliest at which the divide-by-2 sits on the zero."""
+    period = 1 / HALF_HZ
+    phase = (earliest - last_half_edge) / period
+    return earliest + ((zero_cycles - phase) % 1) * period
+
+
+def correction_signs(t, hold, vtune, edges):
+    """Held difference at each live edge and whether the pulse moved VTUNE its way."""
+    held = np.interp(edges + HOLD_READ, t, hold)
+    step = np.interp(edges + 4.5e-9, t, vtune) - np.interp(edges, t, vtune)
+    judged = np.abs(held) > CORRECTION_FLOOR
+    return held, step, judged, np.sign(step[judged]) == np.sign(held[judged])
+
+
+def transistor_figures(run, vdd, vddd, zero_cycles, linear_cycles):
+    t = run["time"]
+    reference = measure.crossings(t, run["v(ref)"], level=vddd / 2)
+    live = reference[reference > FREE_RUN + 1e-9]
+    if live.size < TRANSISTOR_CYCLES:
+        raise LoopError(f"the transistor run shows {live.size} live reference edges")
+    live = live[:TRANSISTOR_CYCLES]
+    window = (live[0], live[-1] + T_REF)
+    ring = measure.crossings(t, run["v(ph0_p,ph0_n)"])
+    half = measure.crossings(t, run["v(xpll.xcore.half_p,xpll.xcore.half_n)"])
+    divided = measure.crossings(t, run["v(xpll.xcore.fb)"], level=vddd / 2)
+    divided = divided[(divided >= window[0] - T_REF) & (divided <= window[1])]
+    if divided.size < TRANSISTOR_CYCLES:
+        raise LoopError(f"the divider gave {divided.size} edges in {TRANSISTOR_CYCLES} reference cycles")
+
+    counts = [np.count_nonzero((half >= a) & (half < b)) for a, b in zip(divided[:-1], divided[1:])]
+    edges = ring[(ring >= window[0]) & (ring <= window[1])]
+    f = measure.frequency(edges)
+    error = (half_phase(live, half) - zero_cycles + 0.5) % 1 - 0.5
+    held, _, judged, agree = correction_signs(t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"], run["v(vtune)"],
+                                              live)
+    figures = {
+        "transistor_f_ghz": f / 1e9,
+        "divider_count_min": float(min(counts)),
+        "divider_count_max": float(max(counts)),
+        "correction_judged": float(np.count_nonzero(judged)),
+        "correction_agree_pct": 100 * float(np.mean(agree)) if agree.size else 0.0,
+        "transistor_error_max_deg": float(np.abs(error).max() * 360),
+        "transistor_spur_dbc": measure.spur_dbc(edges, F_REF),
+        "power_mw": measure.power_mw(t, [(vdd, -run["i(vdda)"]), (vddd, -run["i(vddd)"])], *window),
+    }
+
+    # self-checks
+    problems = []
+    if abs(f / F_TARGET - 1) > FREQUENCY_TOLERANCE:
+        problems.append(f"the ring ran at {f / 1e9:.4f} GHz, more than 0.1 % off {F_TARGET / 1e9:.1f} GHz")
+    outside = np.flatnonzero(np.abs(error) > linear_cycles)
+    if outside.size:
+        problems.append(f"the sampled error left the S-curve's linear range (±{linear_cycles * 360:.0f} deg) "
+                        f"at cycle {outside[0]}: {error[outside[0]] * 360:.1f} deg")
+    if any(count != CHANNEL for count in counts):
+        problems.append(f"the divider counted {counts}, not {CHANNEL} in every period")
+    if not agree.size:
+        problems.append("no held difference was large enough to judge a correction's sign")
+    elif not agree.all():
+        problems.append(f"{np.count_nonzero(~agree)} of {agree.size} corrections had the wrong sign")
+    return figures, problems, held, error
+
+
+# FORMS OF THE RUN
+
+def transistor_run(run_dir, corner, vdd, vddd, stand_in):
+    """First slice, then the whole run from the same deck with the REF delay and VTUNE it gives."""
+    vtune_free = stand_in.vtune_lock
+    slice_stop = FREE_RUN - 1e-9
+    deck, includes = transistor_deck(run_dir, corner, stand_in.band, vtune_free, vtune_free, FREE_RUN + 20e-9,
+                                     slice_stop, "transistor_slice")
+    slice_wall, slice_points = run_spice(run_dir, deck)
+    first = slice_figures(read_run(run_dir / "transistor_run.txt"))
+    (run_dir / "transistor_run.txt").rename(run_dir / "transistor_slice.txt")
+
+    vtune_lock = vtune_free + (F_TARGET - first["f_hz"]) / stand_in.kvco_hz_v
+    # the ring runs at about 3.0 GHz from the VTUNE step on
+    ref_delay = reference_delay(first["last_half_edge"], first["zero_cycles"], FREE_RUN + 2e-9)
+    stop = ref_delay + TRANSISTOR_CYCLES * T_REF + 3e-9
+    deck, includes = transistor_deck(run_dir, corner, stand_in.band, vtune_free, vtune_lock, ref_delay, stop,
+                                     "transistor")
+    mos, hbt, behavioural = cell_counts(includes[1:-1])
+    print(f"transistor run: {mos} MOS, {hbt} HBT, {behavioural} behavioural elements", file=sys.stderr)
+    wall, points = run_spice(run_dir, deck)
+    linear = np.arccos(LINEAR_SLOPE) / (2 * np.pi)
+    figures, problems, held, error = transistor_figures(read_run(run_dir / "transistor_run.txt"), vdd, vddd,
+                                                        first["zero_cycles"], linear)
+    print(f"transistor run: held {np.round(held * 1e3, 1)} mV, error {np.round(error * 360, 1)} deg",
+          file=sys.stderr)
+    figures.update({
+        "stand_in_cells": float(behavioural),
+        "free_run_f_ghz": first["f_hz"] / 1e9,
+        "free_run_drift_mhz_per_10ns": first["drift_hz_per_s"] * 10e-9 / 1e6,
+        "transistor_vtune_v": vtune_lock,
+        "transistor_slice_s": slice_wall,
+        "transistor_wall_s": wall,
+        "transistor_points": float(points),
+    })
+    return figures, problems, first
+
+
+def settling_run(run_dir, corner, vddd, stand_in, zero_cycles):
+    phase_start = (zero_cycles + STEP_DEG / 360 - HALF_HZ * 5e-9) % 1
+    deck, includes = settling_deck(run_dir, corner, stand_in, stand_in.vtune_lock, phase_start, SETTLING_CYCLES)
+    mos, hbt, behavioural = cell_counts(includes[1:-1])
+    print(f"settling run: {mos} MOS, {hbt} HBT, {behavioural} behavioural elements", file=sys.stderr)
+    wall, points = run_spice(run_dir, deck)
+    figures, live, error = settling_figures(read_run(run_dir / "settling_run.txt"), vddd, phase_start)
+    figures.update({"settling_wall_s": wall, "settling_points": float(points)})
+    return figures, live, error
+
+
+# INTERIM RING FIT
+# VTUNE points of the ring fit, each held for one window
+
+FIT_VTUNE = [0.9, 1.1, 1.3, 1.5, 1.7]
+FIT_WINDOW = 8e-9
+
+
+def fit_deck(run_dir, corner, band):
+    points = []
+    for index, level in enumerate(FIT_VTUNE):
+        start = index * FIT_WINDOW
+        points += [f"{start + 50e-12 if index else 0:.4g} {level}", f"{start + FIT_WINDOW:.4g} {level}"]
+    loads = "\n".join(f"cl{k}{side} ph{k}_{side} 0 40f" for k in range(8) for side in "pn")
+    phases = " ".join(f"ph{k}_p ph{k}_n" for k in range(8))
+    bits_text = "\n".join(f"vband{bit} band{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(4))
+    body = f"""
+vdda vdda 0 {{vdd}}
+vpd pd 0 0
+vhold hold 0 0
+{bits_text}
+vtune vtune 0 pwl({' '.join(points)})
+xbias vdda 0 pd ib_ring ib_vt ib_div ib_pre ib_fcp ib_pul ib_gm ib_mon vmid vth_hi vth_lo bias
+vsink1 ib_pre 0 0.9
+vsink2 ib_fcp 0 0.9
+vsink3 ib_pul 0 0.9
+vsink4 ib_gm 0 0.9
+vsink5 ib_mon 0 0.9
+xtune vdda 0 vtune band0 band1 band2 band3 hold vmid ib_vt itune_a itune_l vco_tune
+vsense_a itune_a ring_a 0
+vsense_l itune_l ring_l 0
+xring vdda 0 ring_a ring_l ib_ring {phases} tap_p tap_n ring_core
+xdiv vdda 0 tap_p tap_n half_p half_n ib_div div2
+{loads}
+chp half_p 0 50f
+chn half_n 0 50f
+ikick tap_p tap_n pulse(0 0.5m 10p 10p 10p 40p 1)
+.option rshunt=1e12
+.tran 6.6p {len(FIT_VTUNE) * FIT_WINDOW:.4g} 0 6.6p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata fit_run.txt v(ph0_p,ph0_n) i(vsense_a) i(vsense_l) v(half_p,half_n)
+.endc
+"""
+    body_path = run_dir / "fit_body.spice"
+    body_path.write_text(body)
+    return top_deck(run_dir, "fit", f"ring fit, band {band}, {corner} corner",
+                    [header_path(run_dir, corner), netlist_path(run_dir), body_path], {})
+
+
+def interim_stand_in(run_dir, corner, band):
+    run_spice(run_dir, fit_deck(run_dir, corner, band))
+    run = read_run(run_dir / "fit_run.txt")
+    t = run["time"]
+    edges = measure.crossings(t, run["v(ph0_p,ph0_n)"])
+    share, frequency, swing = [], [], []
+    for index in range(len(FIT_VTUNE)):
+        start, stop = index * FIT_WINDOW + FIT_WINDOW / 2, (index + 1) * FIT_WINDOW
+        window = edges[(edges > start) & (edges < stop)]
+        inside = (t > start) & (t < stop)
+        amplifier, latch = run["i(vsense_a)"][inside].mean(), run["i(vsense_l)"][inside].mean()
+        share.append(latch / (amplifier + latch))
+        frequency.append(measure.frequency(window))
+        swing.append(np.ptp(run["v(half_p,half_n)"][inside]) / 2)
+    share, frequency = np.array(share), np.array(frequency)
+    print(f"interim ring fit band {band}: {np.round(frequency / 1e9, 4)} GHz", file=sys.stderr)
+    curve = np.polyfit(share, frequency / 1e9, 3)[::-1]
+    vtune = float(np.interp(F_TARGET, frequency, FIT_VTUNE))
+    kvco = float(np.interp(vtune, FIT_VTUNE[:-1], np.diff(frequency) / np.diff(FIT_VTUNE)))
+    return StandIn(band, tuple(curve), vtune, kvco, float(np.mean(swing)), sharpness(35e-12))
+
+
+# BENCH
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/run/loop/run"))
+    run_dir.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_SUPPLY[corner][0]))
+    vddd = float(os.environ.get("SIGNOFF_VDDD", CORNER_SUPPLY[corner][1]))
+    start = time.time()
+    try:
+        build_cosim(run_dir)
+        stand_in = interim_stand_in(run_dir, corner, int(os.environ.get("LOOP_BAND", "6")))
+        print(f"stand-in: {stand_in}", file=sys.stderr)
+        fits_wall = time.time() - start
+
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            locked = pool.submit(transistor_run, run_dir, corner, vdd, vddd, stand_in)
+            # the settling run waits only for the slice's S-curve zero
+            while not (run_dir / "transistor_slice.txt").is_file() and not locked.done():
+                time.sleep(2)
+            zero = slice_figures(read_run(run_dir / "transistor_slice.txt"))["zero_cycles"] \
+                if (run_dir / "transistor_slice.txt").is_file() else None
+            settling = pool.submit(settling_run, run_dir, corner, vddd, stand_in, zero) if zero is not None else None
+            transistor, problems, _ = locked.result()
+            figures, live, error = settling.result() if settling else ({}, None, None)
+    except (LoopError, ValueError, OSError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+    results = {**figures, **transistor, "fits_wall_s": fits_wall, "bench_wall_s": time.time() - start}
+    for name, value in results.items():
+        print(f"{name} = {value:.5g}")
+    np.savetxt(run_dir / "phase_step.txt", np.column_stack([live, error]), header="reference_edge_s error_deg")
+    for problem in problems:
+        print(f"transistor run: {problem}", file=sys.stderr)
+    return 1 if problems else 0
