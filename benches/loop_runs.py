@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -274,71 +275,50 @@ def settling_figures(run, vddd, phase_start):
 
 # TRANSISTOR RUN
 
-def transistor_deck(run_dir, corner, band, vtune_free, vtune_lock, ref_delay, stop, name):
+def transistor_deck(run_dir, corner, band, vtune_free, stop, name="transistor"):
     includes = [header_path(run_dir, corner), netlist_path(run_dir), STDCELLS, ROOT / "spice/pll_clock.spice",
                 ROOT / "spice/pll_analog.spice", ROOT / "spice/pll_top.spice", ROOT / "benches/loop_transistor.spice"]
     params = {**bits("band", band), **bits("pw", PW), **bits("win", WIN_U), "free_run": FREE_RUN,
-              "vtune_free": vtune_free, "vtune_lock": vtune_lock, "ref_delay": ref_delay, "stop": stop,
-              "max_step": RING_STEP}
+              "vtune_free": vtune_free, "stop": stop, "max_step": RING_STEP}
     deck = top_deck(run_dir, name, f"loop bench, transistor run at k = {CHANNEL}, {corner} corner", includes, params)
     return deck, includes
 
 
-def half_phase(t, half_edges):
-    """Divide-by-2 phase at each time in t, in cycles after the rising edge before it."""
-    before = np.searchsorted(half_edges, t, side="right") - 1
-    if before.min() < 0 or before.max() + 1 >= half_edges.size:
-        raise LoopError("a sampling edge lies outside the divide-by-2 edges")
-    return (t - half_edges[before]) / (half_edges[before + 1] - half_edges[before])
-
-
-def s_curve(phases, held):
-    """Zero of the S-curve with falling slope (the stable one) and its fundamental, from spread samples.
-
-    A positive held difference raises VTUNE, so the loop settles where the held difference falls
-    through zero as the divide-by-2 phase grows.
-    """
-    angle = 2 * np.pi * np.asarray(phases)
-    design = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
-    (a, b, offset), *_ = np.linalg.lstsq(design, np.asarray(held), rcond=None)
-    amplitude = np.hypot(a, b)
-    if amplitude < 4 * abs(offset) or amplitude < 1e-3:
-        raise LoopError(f"the S-curve samples do not resolve a zero (amplitude {amplitude * 1e3:.1f} mV, "
-                        f"offset {offset * 1e3:.1f} mV)")
-    # a sin x + b cos x = R sin(x + psi) falls through -offset/R near x + psi = pi
-    psi = np.arctan2(b, a)
-    zero = (np.pi - np.arcsin(-offset / amplitude) - psi) / (2 * np.pi)
-    return zero % 1, amplitude
-
-
 def slice_figures(run):
+    """Frequency windows, sampler delay and zero phase from the free run."""
     t = run["time"]
     ring = measure.crossings(t, run["v(ph0_p,ph0_n)"])
-    half = measure.crossings(t, run["v(xpll.xcore.half_p,xpll.xcore.half_n)"])
+    wave = run["v(xpll.xcore.half_p,xpll.xcore.half_n)"]
+    half = measure.crossings(t, wave)
     end = t[-1]
-    late = ring[ring > end - 10e-9]
-    early = ring[(ring > end - 20e-9) & (ring <= end - 10e-9)]
-    if late.size < 10 or early.size < 10:
-        raise LoopError("the ring does not run in the first slice")
-    hold = run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"]
-    held = np.interp(EARLY_EDGES + HOLD_READ, t, hold)
-    zero, amplitude = s_curve(half_phase(EARLY_EDGES, half), held)
+    centres, f = [], []
+    for stop in (end - 20e-9, end - 10e-9, end):
+        window = ring[(ring > stop - 10e-9) & (ring <= stop)]
+        if window.size < 10:
+            raise LoopError("the ring does not run in the free run")
+        centres.append(stop - 5e-9)
+        f.append(measure.frequency(window))
+
+    held = np.interp(EARLY_EDGES + HOLD_READ, t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"])
+    period = 1 / measure.frequency(half[half > end - 10e-9])
+    sampler = measure.sampling_delay(t, wave, EARLY_EDGES, held, (-period, period))
+    level = -sampler.offset / sampler.gain
+    late = t > end - 10e-9
+    falling = measure.falling_phase(t[late], wave[late], level)
     return {
-        "f_hz": measure.frequency(late),
-        "drift_hz_per_s": (measure.frequency(late) - measure.frequency(early)) / 10e-9,
+        "window_centres": np.array(centres),
+        "window_hz": np.array(f),
         "last_half_edge": half[-1],
-        "zero_cycles": zero,
-        "s_curve_v": amplitude,
-        "vtune_v": run["v(vtune)"][-1],
+        "sampler": sampler,
+        "zero_cycles": (falling - sampler.delay / period) % 1,
         "ib_ring_v": run["v(xpll.xcore.ib_ring)"][-1],
     }
 
 
-def reference_delay(last_half_edge, zero_cycles, earliest):
-    """Time of the first live REF edge at or after earliest at which the divide-by-2 sits on the zero."""
-    period = 1 / HALF_HZ
-    phase = (earliest - last_half_edge) / period
-    return earliest + ((zero_cycles - phase) % 1) * period
+def reference_delay(last_half_edge, half_hz, zero_cycles, earliest):
+    """Time of the first REF edge at or after earliest at which the divide-by-2 sits on the zero."""
+    phase = (earliest - last_half_edge) * half_hz
+    return earliest + ((zero_cycles - phase) % 1) / half_hz
 
 
 def correction_signs(t, hold, vtune, edges):
@@ -367,7 +347,7 @@ def transistor_figures(run, vdd, vddd, zero_cycles, linear_cycles):
     counts = [np.count_nonzero((half >= a) & (half < b)) for a, b in zip(divided[:-1], divided[1:])]
     edges = ring[(ring >= window[0]) & (ring <= window[1])]
     f = measure.frequency(edges)
-    error = (half_phase(live, half) - zero_cycles + 0.5) % 1 - 0.5
+    error = (measure.phase_at(live, half) - zero_cycles + 0.5) % 1 - 0.5
     held, _, judged, agree = correction_signs(t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"], run["v(vtune)"],
                                               live)
     figures = {
@@ -400,25 +380,81 @@ def transistor_figures(run, vdd, vddd, zero_cycles, linear_cycles):
 
 # FORMS OF THE RUN
 
-def transistor_run(run_dir, corner, vdd, vddd, stand_in):
-    """First slice, then the whole run from the same deck with the REF delay and VTUNE it gives."""
-    vtune_free = stand_in.vtune_lock
-    slice_stop = FREE_RUN - 1e-9
-    deck, includes = transistor_deck(run_dir, corner, stand_in.band, vtune_free, vtune_free, FREE_RUN + 20e-9,
-                                     slice_stop, "transistor_slice")
-    slice_wall, slice_points = run_spice(run_dir, deck)
-    first = slice_figures(read_run(run_dir / "transistor_run.txt"))
-    (run_dir / "transistor_run.txt").rename(run_dir / "transistor_slice.txt")
+TRANSISTOR_VECTORS = ("v(ref) v(ph0_p,ph0_n) v(xpll.xcore.half_p,xpll.xcore.half_n) v(xpll.xcore.fb) "
+                      "v(xpll.xcore.hold_p,xpll.xcore.hold_n) v(vtune) i(vdda) i(vddd) v(xpll.xcore.ib_ring)")
 
-    vtune_lock = vtune_free + (F_TARGET - first["f_hz"]) / stand_in.kvco_hz_v
-    # the ring runs at about 3.0 GHz from the VTUNE step on
-    ref_delay = reference_delay(first["last_half_edge"], first["zero_cycles"], FREE_RUN + 2e-9)
-    stop = ref_delay + TRANSISTOR_CYCLES * T_REF + 3e-9
-    deck, includes = transistor_deck(run_dir, corner, stand_in.band, vtune_free, vtune_lock, ref_delay, stop,
-                                     "transistor")
+
+class PipeRun:
+    """ngspice in pipe mode, fed one command at a time, with a marker echoed after each step."""
+
+    def __init__(self, run_dir, deck):
+        env = dict(os.environ)
+        env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build/spiceinit"))
+        self.log_path = run_dir / f"{deck.stem}.log"
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=run_dir, stdin=subprocess.PIPE,
+                                        stdout=self.log, stderr=subprocess.STDOUT, text=True, env=env)
+        self.steps = 0
+
+    def step(self, commands):
+        self.steps += 1
+        marker = f"loop-step-{self.steps}-done"
+        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        while True:
+            text = self.log_path.read_text(errors="replace")
+            if re.search(r"^Error\b|simulation\(s\) aborted|timestep too small", text, re.M | re.I):
+                self.close()
+                raise LoopError(f"ngspice failed, see {self.log_path}")
+            if re.search(rf"^{marker}$", text, re.M):
+                return
+            if self.process.poll() is not None:
+                raise LoopError(f"ngspice ended (exit {self.process.returncode}), see {self.log_path}")
+            time.sleep(1)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+        self.log.close()
+        return self.process.returncode
+
+
+def transistor_run(run_dir, corner, vdd, vddd, stand_in, started=None):
+    """Free run, then ten reference cycles in lock, in one ngspice process stopped once between them."""
+    stop = FREE_RUN + 15e-9 + TRANSISTOR_CYCLES * T_REF
+    deck, includes = transistor_deck(run_dir, corner, stand_in.band, stand_in.vtune_lock, stop)
     mos, hbt, behavioural = cell_counts(includes[1:-1])
     print(f"transistor run: {mos} MOS, {hbt} HBT, {behavioural} behavioural elements", file=sys.stderr)
-    wall, points = run_spice(run_dir, deck)
+
+    start = time.time()
+    spice = PipeRun(run_dir, deck)
+    try:
+        spice.step(["set wr_singlescale", "set wr_vecnames", f"stop when time > {FREE_RUN - 1e-9:.6g}", "run",
+                    f"wrdata transistor_slice.txt {TRANSISTOR_VECTORS}"])
+        slice_wall = time.time() - start
+        first = slice_figures(read_run(run_dir / "transistor_slice.txt"))
+        if started is not None:
+            started(first)
+
+        # VTUNE for 3.0 GHz over the ten live cycles, from the frequency still settling in the free run
+        live = (FREE_RUN + 2e-9, FREE_RUN + 2e-9 + TRANSISTOR_CYCLES * T_REF)
+        predicted = measure.settling_mean(first["window_centres"], first["window_hz"], *live)
+        correction = F_TARGET - predicted
+        vtune_lock = stand_in.vtune_lock + correction / stand_in.kvco_hz_v
+        ref_delay = reference_delay(first["last_half_edge"], (first["window_hz"][-1] + correction) / 2,
+                                    first["zero_cycles"], live[0])
+        end = ref_delay + TRANSISTOR_CYCLES * T_REF + 3e-9
+        spice.step([f"alter vpre dc = {vtune_lock:.6f}",
+                    f"alter vref_live pulse = [ 0 {vddd:.6g} {ref_delay:.6e} 100p 100p 4.9n 10n ]",
+                    "delete all", f"stop when time > {end:.6e}", "resume",
+                    f"wrdata transistor_run.txt {TRANSISTOR_VECTORS}"])
+    finally:
+        spice.close()
+    wall = time.time() - start
+    print(f"transistor: {wall:.0f} s wall", file=sys.stderr, flush=True)
+
     linear = np.arccos(LINEAR_SLOPE) / (2 * np.pi)
     figures, problems, held, error = transistor_figures(read_run(run_dir / "transistor_run.txt"), vdd, vddd,
                                                         first["zero_cycles"], linear)
@@ -426,25 +462,51 @@ def transistor_run(run_dir, corner, vdd, vddd, stand_in):
           file=sys.stderr)
     figures.update({
         "stand_in_cells": float(behavioural),
-        "free_run_f_ghz": first["f_hz"] / 1e9,
-        "free_run_drift_mhz_per_10ns": first["drift_hz_per_s"] * 10e-9 / 1e6,
+        "free_run_f_ghz": first["window_hz"][-1] / 1e9,
+        "free_run_drift_mhz_per_10ns": (first["window_hz"][2] - first["window_hz"][1]) / 1e6,
+        "predicted_f_ghz": predicted / 1e9,
+        "sampler_delay_ps": first["sampler"].delay * 1e12,
         "transistor_vtune_v": vtune_lock,
         "transistor_slice_s": slice_wall,
         "transistor_wall_s": wall,
-        "transistor_points": float(points),
     })
     return figures, problems, first
 
 
-def settling_run(run_dir, corner, vddd, stand_in, zero_cycles):
-    phase_start = (zero_cycles + STEP_DEG / 360 - HALF_HZ * 5e-9) % 1
+def settling_run(run_dir, corner, vddd, stand_in, sampler):
+    """The phase step: the stand-in starts STEP_DEG ahead of the zero of the transistor sampler."""
+    level = -sampler.offset / sampler.gain
+    sharp = stand_in.div2_sharp
+    falling = 0.5 - np.arcsin(np.arctanh(level * np.tanh(sharp) / stand_in.div2_swing) / sharp) / (2 * np.pi)
+    zero = (falling - sampler.delay * HALF_HZ) % 1
+    phase_start = (zero + STEP_DEG / 360 - HALF_HZ * 5e-9) % 1
     deck, includes = settling_deck(run_dir, corner, stand_in, stand_in.vtune_lock, phase_start, SETTLING_CYCLES)
-    mos, hbt, behavioural = cell_counts(includes[1:-1])
+    mos, hbt, behavioural = cell_counts(includes[1:])
     print(f"settling run: {mos} MOS, {hbt} HBT, {behavioural} behavioural elements", file=sys.stderr)
     wall, points = run_spice(run_dir, deck)
     figures, live, error = settling_figures(read_run(run_dir / "settling_run.txt"), vddd, phase_start)
     figures.update({"settling_wall_s": wall, "settling_points": float(points)})
     return figures, live, error
+
+
+# COMPARISON
+
+def model_step(corner, stand_in, start_deg, cycles):
+    """The same start on the edge-by-edge model at the corner, one phase error a reference cycle."""
+    try:
+        from model.corners import FAST, SLOW, TYPICAL
+        from model.edge import phase_step
+    except ImportError as error:
+        raise LoopError(f"the edge-by-edge model is missing ({error})") from None
+    params = {"tt": TYPICAL, "slow": SLOW, "fast": FAST}[corner]
+    return np.asarray(phase_step(params, CHANNEL, start_deg, cycles, band=stand_in.band, pw=PW, fld_m=FLD_M))
+
+
+def write_step(path, live, transistor, model):
+    rows = ["cycle,reference_edge_s,transistor_deg,model_deg"]
+    rows += [f"{cycle},{edge:.6e},{measured:.4f},{modelled:.4f}"
+             for cycle, (edge, measured, modelled) in enumerate(zip(live, transistor, model))]
+    path.write_text("\n".join(rows) + "\n")
 
 
 # INTERIM RING FIT
@@ -529,30 +591,53 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_SUPPLY[corner][0]))
     vddd = float(os.environ.get("SIGNOFF_VDDD", CORNER_SUPPLY[corner][1]))
     start = time.time()
+    results, problems = {}, []
     try:
         build_cosim(run_dir)
         stand_in = interim_stand_in(run_dir, corner, int(os.environ.get("LOOP_BAND", "6")))
         print(f"stand-in: {stand_in}", file=sys.stderr)
-        fits_wall = time.time() - start
+        results["fits_wall_s"] = time.time() - start
+
+        # The settling run starts once the transistor run has measured its sampler in the free run.
+        ready = threading.Event()
+        measured = {}
+
+        def started(first):
+            measured.update(first)
+            ready.set()
 
         with ThreadPoolExecutor(max_workers=2) as pool:
-            locked = pool.submit(transistor_run, run_dir, corner, vdd, vddd, stand_in)
-            # the settling run waits only for the slice's S-curve zero
-            while not (run_dir / "transistor_slice.txt").is_file() and not locked.done():
-                time.sleep(2)
-            zero = slice_figures(read_run(run_dir / "transistor_slice.txt"))["zero_cycles"] \
-                if (run_dir / "transistor_slice.txt").is_file() else None
-            settling = pool.submit(settling_run, run_dir, corner, vddd, stand_in, zero) if zero is not None else None
-            transistor, problems, _ = locked.result()
-            figures, live, error = settling.result() if settling else ({}, None, None)
+            locked = pool.submit(transistor_run, run_dir, corner, vdd, vddd, stand_in, started)
+            while not ready.wait(2) and not locked.done():
+                pass
+            settling = pool.submit(settling_run, run_dir, corner, vddd, stand_in, measured["sampler"]) \
+                if ready.is_set() else None
+            for name, future in [("transistor", locked), ("settling", settling)]:
+                if future is None:
+                    continue
+                try:
+                    outcome = future.result()
+                except (LoopError, ValueError) as error:
+                    problems.append(f"{name} run: {error}")
+                    continue
+                results.update(outcome[0])
+                if name == "transistor":
+                    problems += [f"transistor run: {problem}" for problem in outcome[1]]
+                else:
+                    live, error = outcome[1:]
+                    model = np.full(error.size, np.nan)
+                    try:
+                        model = model_step(corner, stand_in, error[0], error.size)
+                        results["model_error_pct"] = measure.model_error_pct(error, model, error[0])
+                    except (LoopError, ValueError) as error_text:
+                        problems.append(f"comparison: {error_text}")
+                    write_step(run_dir / "phase_step.csv", live, error, model)
     except (LoopError, ValueError, OSError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
+        problems.append(str(error))
 
-    results = {**figures, **transistor, "fits_wall_s": fits_wall, "bench_wall_s": time.time() - start}
+    results["bench_wall_s"] = time.time() - start
     for name, value in results.items():
         print(f"{name} = {value:.5g}")
-    np.savetxt(run_dir / "phase_step.txt", np.column_stack([live, error]), header="reference_edge_s error_deg")
     for problem in problems:
-        print(f"transistor run: {problem}", file=sys.stderr)
+        print(f"loop: {problem}", file=sys.stderr)
     return 1 if problems else 0

@@ -103,6 +103,8 @@ spre vtune vpre vpctl 0 sw_preset
 
 * RUN
 .option rshunt=1e12
+.save v(ref) v(vtune) v(fll_en) v(ss_en) v(sync) v(wide) v(xpll.xcore.xclock.xb.phase)
+.save v(xpll.xcore.hold_p) v(xpll.xcore.hold_n) v(xpll.xcore.xclock.xb.share)
 .tran {max_step} {ref_delay+ref_cycles*10n} 0 {max_step}
 .control
 set wr_singlescale

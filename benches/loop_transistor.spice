@@ -1,6 +1,8 @@
 * loop bench, transistor run: every block on transistors, control bus held in its locked state
 * The bench's top deck includes the corner, the cells, pll_clock, pll_analog and pll_top, sets the
-* parameters named below, and then includes this file.
+* parameters named below, and then includes this file. The bench runs it through ngspice's pipe:
+* it stops the run at the end of the free run, sets vpre and vref_live from what it measured there,
+* and resumes.
 
 * The operating point of the loop decks fails with KLU, and its first Newton iteration ends in NaN
 * at a thermal node, so the sparse solver starts from gmin stepping.
@@ -13,13 +15,13 @@ vddd vddd 0 {vddd}
 
 * REFERENCE
 * Five early edges at uneven spacing sample the free-running divide-by-2 at spread phases, which
-* gives the S-curve's zero. The live train starts at ref_delay, after free_run.
+* gives the sampler's delay. The live train starts after free_run, where the bench sets it.
 vref_early ref_early 0 pwl(0 0 5n 0 5.1n {vddd} 8n {vddd} 8.1n 0
 + 12.133n 0 12.233n {vddd} 15.133n {vddd} 15.233n 0
 + 19.267n 0 19.367n {vddd} 22.267n {vddd} 22.367n 0
 + 26.4n 0 26.5n {vddd} 29.4n {vddd} 29.5n 0
 + 33.533n 0 33.633n {vddd} 36.533n {vddd} 36.633n 0)
-vref_live ref_src ref_early pulse(0 {vddd} {ref_delay} 100p 100p 4.9n 10n)
+vref_live ref_src ref_early pulse(0 {vddd} {free_run+20n} 100p 100p 4.9n 10n)
 rref ref_src ref 50
 
 * PLL
@@ -106,19 +108,15 @@ cin_vt_high vt_high 0 3f
 cin_vt_low vt_low 0 3f
 
 * VTUNE PRESET
-* A switch holds VTUNE at vtune_free while the ring runs free, steps it to vtune_lock at the end of
-* the first slice, and opens at free_run. It stands in for .ic, which the loop decks do not take.
-vpre vpre 0 pwl(0 {vtune_free} {free_run-1n} {vtune_free} {free_run-0.9n} {vtune_lock})
+* A switch holds VTUNE at vpre while the ring runs free and opens at free_run. It stands in for .ic,
+* which the loop decks do not take.
+vpre vpre 0 dc {vtune_free}
 vpctl vpctl 0 pwl(0 1 {free_run} 1 {free_run+50p} 0)
 spre vtune vpre vpctl 0 sw_preset
 .model sw_preset sw(vt=0.5 vh=0 ron=10 roff=1e13)
 
 * RUN
 .option rshunt=1e12
+.save v(ref) v(ph0_p) v(ph0_n) v(xpll.xcore.half_p) v(xpll.xcore.half_n) v(xpll.xcore.fb)
+.save v(xpll.xcore.hold_p) v(xpll.xcore.hold_n) v(vtune) i(vdda) i(vddd) v(xpll.xcore.ib_ring)
 .tran {max_step} {stop} 0 {max_step}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata transistor_run.txt v(ref) v(ph0_p,ph0_n) v(xpll.xcore.half_p,xpll.xcore.half_n) v(xpll.xcore.fb) v(xpll.xcore.hold_p,xpll.xcore.hold_n) v(vtune) i(vdda) i(vddd) v(xpll.xcore.ib_ring)
-.endc

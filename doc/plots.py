@@ -80,21 +80,55 @@ def trace(names, rows, wanted):
     raise ValueError(f"no column named like {wanted!r} among {' '.join(names)}")
 
 
-def plot_lock(data, output, columns):
+def read_step(path):
+    """Cycle, transistor and model phase error (deg) from the loop bench's phase_step.csv."""
+    with open(path, newline="") as table:
+        rows = list(csv.DictReader(table))
+    if not rows:
+        raise ValueError(f"{path} holds no cycles")
+    columns = {name: np.array([float(row[name]) for row in rows]) for name in rows[0]}
+    for name in ("cycle", "reference_edge_s", "transistor_deg", "model_deg"):
+        if name not in columns:
+            raise ValueError(f"{path} has no column {name}")
+    return columns
+
+
+def plot_lock(data, step_csv, output, columns):
     names, rows = read_wrdata(data, columns)
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
-                                         gridspec_kw={"height_ratios": [3, 1]})
+    step = read_step(step_csv)
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=SIZE, sharex=True,
+                                                 gridspec_kw={"height_ratios": [2, 2, 1]})
     time, vtune = trace(names, rows, "vtune")
-    top.plot(time * 1e6, vtune, lw=1)
+    top.plot(time * 1e9, vtune, lw=1)
     top.set_ylabel("VTUNE (V)")
-    top.set_title("Lock transient")
+    top.set_title("Lock transient, settling run")
     top.grid(alpha=0.3)
 
+    middle.plot(step["reference_edge_s"] * 1e9, step["transistor_deg"], "o-", ms=2.5, lw=1)
+    middle.axhline(0, color="grey", lw=0.8)
+    middle.set_ylabel("phase error (deg)")
+    middle.grid(alpha=0.3)
+
     time, enable = trace(names, rows, "fll_en")
-    bottom.plot(time * 1e6, enable, color="tab:red", lw=1)
+    bottom.plot(time * 1e9, enable, color="tab:red", lw=1)
     bottom.set_ylabel("FLL_EN (V)")
-    bottom.set_xlabel("time (us)")
+    bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+
+
+def plot_step(step_csv, output):
+    step = read_step(step_csv)
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(step["cycle"], step["transistor_deg"], "o-", ms=3, lw=1, label="transistors (settling run)")
+    axes.plot(step["cycle"], step["model_deg"], "s--", ms=3, lw=1, label="edge-by-edge model")
+    axes.axhline(0, color="grey", lw=0.8)
+    axes.set_xlabel("reference cycle after the start")
+    axes.set_ylabel("divide-by-2 phase error (deg)")
+    axes.set_title("Response to a reference phase step")
+    axes.legend()
+    axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output, dpi=DPI)
 
@@ -105,18 +139,24 @@ def main(arguments):
     tuning = commands.add_parser("tuning", help="tuning curves from a ring bench bands.csv")
     tuning.add_argument("bands_csv")
     tuning.add_argument("output")
-    lock = commands.add_parser("lock", help="VTUNE and FLL_EN from an ngspice wrdata file")
-    lock.add_argument("data")
+    lock = commands.add_parser("lock", help="VTUNE, phase error and FLL_EN of a settling run")
+    lock.add_argument("data", help="the settling run's wrdata file")
+    lock.add_argument("step_csv", help="the loop bench's phase_step.csv")
     lock.add_argument("output")
     lock.add_argument("--columns", default="time,vtune,time,fll_en",
                       help="column names where the file has no header line")
+    step = commands.add_parser("step", help="phase step of the transistors and the model")
+    step.add_argument("step_csv")
+    step.add_argument("output")
     options = parser.parse_args(arguments)
 
     try:
         if options.plot == "tuning":
             plot_tuning(options.bands_csv, options.output)
+        elif options.plot == "lock":
+            plot_lock(options.data, options.step_csv, options.output, options.columns.split(","))
         else:
-            plot_lock(options.data, options.output, options.columns.split(","))
+            plot_step(options.step_csv, options.output)
     except (ValueError, OSError, KeyError) as error:
         sys.exit(f"plots: {error}")
 

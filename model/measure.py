@@ -313,3 +313,89 @@ def model_error_pct(measured_deg, model_deg, step_deg):
     if not np.isfinite(step) or step == 0:
         raise ValueError(f"the step must be a nonzero number, got {step}")
     return float(100 * np.abs(measured - model).max() / abs(step))
+
+
+# START IN LOCK
+
+def phase_at(times, edges):
+    """Phase in cycles at each time, counted from the rising edge before it over that edge's cycle."""
+    times = _series("times", times)
+    edges = _increasing("edges", _series("edges", edges, 2))
+    before = np.searchsorted(edges, times, side="right") - 1
+    if before.min() < 0 or before.max() + 1 >= edges.size:
+        raise ValueError("a time lies outside the edges")
+    return (times - edges[before]) / (edges[before + 1] - edges[before])
+
+
+class SamplingFit(NamedTuple):
+    delay: float       # s, from the sampling edge to the instant the held value follows
+    gain: float        # held difference per volt of the input
+    offset: float      # V, held difference at zero input
+    residual: float    # V rms
+
+
+def sampling_delay(time, wave, edges, held, span):
+    """Delay, gain and offset that map a waveform to the values a sampler held at its edges.
+
+    Each held value is taken as gain * wave(edge + delay) + offset. Every delay in span (a pair of
+    times, in steps of 0.5 ps) is tried with the best gain and offset for it, and the one with the
+    smallest residual and a positive gain stands.
+    """
+    time = _increasing("time", _series("time", time, 2), strict=False)
+    wave = _series("wave", wave, 2)
+    if wave.size != time.size:
+        raise ValueError(f"time has {time.size} samples but the wave has {wave.size}")
+    edges = _series("edges", edges, 3)
+    held = _series("held values", held, 3)
+    if held.size != edges.size:
+        raise ValueError(f"{edges.size} edges but {held.size} held values")
+    low, high = (float(value) for value in span)
+    if not high > low or edges.min() + low < time[0] or edges.max() + high > time[-1]:
+        raise ValueError("the delay span reaches outside the waveform")
+
+    best = None
+    for delay in np.arange(low, high, 0.5e-12):
+        seen = np.interp(edges + delay, time, wave)
+        design = np.column_stack([seen, np.ones_like(seen)])
+        (gain, offset), *_ = np.linalg.lstsq(design, held, rcond=None)
+        residual = float(np.sqrt(np.mean((design @ [gain, offset] - held) ** 2)))
+        if gain > 0 and (best is None or residual < best.residual):
+            best = SamplingFit(float(delay), float(gain), float(offset), residual)
+    if best is None or best.residual > 0.1 * np.ptp(held):
+        raise ValueError("no delay maps the waveform to the held values")
+    return best
+
+
+def falling_phase(time, wave, level=0.0):
+    """Mean phase, in cycles after each rising zero crossing, at which the wave falls through level."""
+    rising = crossings(time, wave)
+    falling = crossings(time, wave, level=level, edge="fall")
+    falling = falling[(falling > rising[0]) & (falling < rising[-1])] if rising.size >= 2 else falling[:0]
+    if falling.size < 2:
+        raise ValueError("the wave holds too few whole cycles")
+    return float(np.mean(phase_at(falling, rising)))
+
+
+def settling_mean(centres, values, start, stop):
+    """Mean over [start, stop] of a quantity settling exponentially, from three equally spaced window means.
+
+    The ratio of the two successive changes gives the time constant. Where the changes do not
+    shrink with one sign, the last window's value stands.
+    """
+    centres = _increasing("window centres", _series("window centres", centres, 3))
+    values = _series("window values", values, 3)
+    if centres.size != 3 or values.size != 3:
+        raise ValueError("exactly three windows are needed")
+    spacing = centres[1] - centres[0]
+    if not np.isclose(centres[2] - centres[1], spacing, rtol=1e-6, atol=0):
+        raise ValueError("the windows must be equally spaced")
+    if not stop > start:
+        raise ValueError("the span must end after it starts")
+    first, second = values[1] - values[0], values[2] - values[1]
+    ratio = second / first if first else 0.0
+    if not 0 < ratio < 0.95:
+        return float(values[2])
+    tau = spacing / -np.log(ratio)
+    remaining = second * ratio / (1 - ratio)
+    decay = np.exp(-(start - centres[2]) / tau) - np.exp(-(stop - centres[2]) / tau)
+    return float(values[2] + remaining - remaining * tau / (stop - start) * decay)

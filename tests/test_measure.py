@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from model.measure import (band_overlap, crossings, drift_ps, edges_from_phase, frequency, model_error_pct,
-                           monotonic, phase_error_deg, phase_spacing,
-                           power_mw, spur_dbc, spur_dbc_waveform)
+                           monotonic, falling_phase, phase_at, phase_error_deg, phase_spacing, power_mw,
+                           sampling_delay, settling_mean, spur_dbc, spur_dbc_waveform)
 
 F_REF = 100e6
 T_REF = 1 / F_REF
@@ -453,3 +453,93 @@ def test_model_error_picks_the_worst_cycle_in_either_order(worst):
 def test_model_error_rejects_bad_series(measured, model, step, message):
     with pytest.raises(ValueError, match=message):
         model_error_pct(measured, model, step)
+
+
+# START IN LOCK
+
+def test_phase_at_counts_from_the_edge_before():
+    edges = np.arange(10) / 1.5e9
+    assert phase_at([0.5 / 1.5e9, 3.25 / 1.5e9], edges) == pytest.approx([0.5, 0.25])
+
+
+def test_phase_at_rejects_times_outside_the_edges():
+    with pytest.raises(ValueError, match="outside"):
+        phase_at([20 / 1.5e9], np.arange(10) / 1.5e9)
+
+
+# A sampler behind a divide-by-2 at 1.5 GHz with a squarish edge holds 0.8 of the input 37 ps after
+# each edge, plus 10 mV, so its zero is where the input falls through -12.5 mV.
+
+def divided_wave(points=20000):
+    time = np.linspace(0, 40e-9, points + 1)
+    return time, 0.2 * np.tanh(3 * np.sin(2 * np.pi * 1.5e9 * time + 0.4)) / np.tanh(3)
+
+
+SAMPLING_EDGES = np.array([5.0, 12.133, 19.267, 26.4, 33.533]) * 1e-9
+
+
+def test_sampling_delay_of_a_known_sampler():
+    time, wave = divided_wave()
+    held = 0.8 * np.interp(SAMPLING_EDGES + 37e-12, time, wave) + 0.01
+    fit = sampling_delay(time, wave, SAMPLING_EDGES, held, (-0.7e-9, 0.7e-9))
+    assert fit.delay == pytest.approx(37e-12, abs=1e-12)
+    assert fit.gain == pytest.approx(0.8, rel=1e-3)
+    assert fit.offset == pytest.approx(0.01, abs=1e-4)
+
+
+def test_sampling_delay_sign_follows_the_sampler():
+    time, wave = divided_wave()
+    held = 0.8 * np.interp(SAMPLING_EDGES - 37e-12, time, wave)
+    assert sampling_delay(time, wave, SAMPLING_EDGES, held, (-0.3e-9, 0.3e-9)).delay == pytest.approx(-37e-12,
+                                                                                                       abs=1e-12)
+
+
+@pytest.mark.parametrize("edges, held, span, message", [
+    (SAMPLING_EDGES, np.zeros(4), (-0.3e-9, 0.3e-9), "held"),
+    (SAMPLING_EDGES, np.zeros(5), (-6e-9, 0.3e-9), "outside"),
+    (SAMPLING_EDGES, [0.1, -0.1, 0.1, -0.1, 0.3], (-0.3e-9, 0.3e-9), "no delay"),
+])
+def test_sampling_delay_rejects_bad_input(edges, held, span, message):
+    time, wave = divided_wave()
+    with pytest.raises(ValueError, match=message):
+        sampling_delay(time, wave, edges, held, span)
+
+
+def test_falling_phase_of_a_shifted_level():
+    time, wave = divided_wave()
+    assert falling_phase(time, wave) == pytest.approx(0.5, abs=1e-4)
+    expected = 0.5 + np.arcsin(np.arctanh(0.0125 / 0.2 * np.tanh(3)) / 3) / (2 * np.pi)
+    assert falling_phase(time, wave, level=-0.0125) == pytest.approx(expected, abs=1e-4)
+    assert falling_phase(time, -wave + 0.0) == pytest.approx(0.5, abs=1e-4)
+
+
+def test_falling_phase_needs_whole_cycles():
+    time, wave = divided_wave()
+    with pytest.raises(ValueError, match="whole cycles"):
+        falling_phase(time[:300], wave[:300])
+
+
+def test_settling_mean_of_an_exponential():
+    tau, final, start = 65e-9, 3.032e9, 15e6
+    centres = np.array([15e-9, 25e-9, 35e-9])
+    level = lambda t: final - start * np.exp(-t / tau)    # noqa: E731
+    window = lambda c: np.mean(level(np.linspace(c - 5e-9, c + 5e-9, 1001)))    # noqa: E731
+    exact = np.mean(level(np.linspace(42e-9, 142e-9, 10001)))
+    assert settling_mean(centres, [window(c) for c in centres], 42e-9, 142e-9) == pytest.approx(exact, abs=0.05e6)
+
+
+def test_settling_mean_keeps_the_last_window_without_a_decay():
+    centres = [15e-9, 25e-9, 35e-9]
+    assert settling_mean(centres, [3.0e9, 3.0e9, 3.0e9], 42e-9, 142e-9) == 3.0e9
+    assert settling_mean(centres, [3.00e9, 3.01e9, 3.02e9], 42e-9, 142e-9) == 3.02e9
+    assert settling_mean(centres, [3.00e9, 3.01e9, 3.00e9], 42e-9, 142e-9) == 3.00e9
+
+
+@pytest.mark.parametrize("centres, values, message", [
+    ([15e-9, 25e-9], [1, 2], "at least 3"),
+    ([15e-9, 25e-9, 45e-9], [1, 2, 3], "equally"),
+    ([25e-9, 15e-9, 35e-9], [1, 2, 3], "increasing"),
+])
+def test_settling_mean_rejects_bad_windows(centres, values, message):
+    with pytest.raises(ValueError, match=message):
+        settling_mean(centres, values, 42e-9, 142e-9)

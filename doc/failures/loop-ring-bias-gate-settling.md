@@ -1,0 +1,9 @@
+# loop: ring frequency crept up for 100 ns at constant VTUNE
+
+In the transistor run and in the old ring fit, the ring kept speeding up long after the operating point with VTUNE held by a source. At tt in band 6 and VTUNE = 1.39 V it ran at 3.017 GHz 2 ns after the kick, 3.025 GHz at 40 ns, 3.029 GHz at 100 ns and 3.031 GHz at 140 ns, while the VDDA current fell from 17.35 to 17.00 mA. vco_tune's two tail currents into ring_core did not move in the fifth digit, the bias outputs were still, and the HBT thermal nodes of the ring stages settled within about 40 ns (the kit's rth·cth is about 5 ns).
+
+The slow node is IB inside ring_core, the gate of the tail mirrors of the eight phase buffers and the four tap pairs. One 5u/1u diode at 20 µA holds 500 unit devices of the same size (50 in each buffer tail, 25 in each tap tail). When the ring starts, the tail drains swing at twice the ring frequency and pull the gate about 5 mV up through their gate-drain capacitance. The diode then discharges it with a time constant of 65 ns (fit of v(ib_ring) from 5 to 60 ns, final value equal to the operating point, 0.8939 V). While the gate is high, the buffers draw more current and load the ring stages with more base charge, so the ring runs slow.
+
+With IB held at its operating-point value by a bench source, the same deck ran at 3.0322 GHz from 20 ns on and moved by less than 0.1 MHz up to 60 ns, which confirms the node.
+
+The transistor run lets the ring run free for 40 ns with SS_EN low, measures the frequency in three 10 ns windows at the end of its first slice, and sets VTUNE for the middle of the ten live cycles from an exponential fitted to them. A faster IB node in ring_core (a larger reference current with a smaller mirror ratio, or a follower on the mirror gate) would let the free run end after the thermal settling, at about 20 ns.
