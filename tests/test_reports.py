@@ -143,21 +143,43 @@ def test_tuning_plot(tmp_path):
 
 @pytest.mark.parametrize("header", [True, False])
 def test_lock_plot(tmp_path, header):
-    time = np.linspace(0, 2e-6, 400)
-    vtune = 1.3 + 0.4 * np.exp(-time / 0.3e-6) * np.cos(2 * np.pi * 3e6 * time)
-    enable = np.where(time < 1e-6, 1.2, 0.0)
+    time = np.linspace(0, 650e-9, 400)
+    vtune = 1.3 + 0.04 * np.exp(-time / 0.15e-6) * np.cos(2 * np.pi * 3e6 * time)
+    enable = np.where(time < 90e-9, 1.2, 0.0)
     data = tmp_path / "lock.txt"
     np.savetxt(data, np.column_stack([time, vtune, time, enable]),
                header=" time v(vtune) time v(fll_en)" if header else "", comments="")
     output = tmp_path / "lock.png"
-    result = run(["doc/plots.py", "lock", str(data), str(output)])
+    result = run(["doc/plots.py", "lock", str(data), str(step_table(tmp_path)), str(output)])
     assert result.returncode == 0, result.stderr
-    assert 5_000 < output.stat().st_size < 100_000
+    assert 5_000 < output.stat().st_size < 150_000
+
+
+def step_table(folder, columns="cycle,reference_edge_s,transistor_deg,model_deg"):
+    path = folder / "phase_step.csv"
+    cycles = np.arange(65)
+    rows = [f"{k},{5.05e-9 + k * 1e-8:.4e},{20 * np.exp(-k / 8):.3f},{21 * np.exp(-k / 8.5):.3f}" for k in cycles]
+    path.write_text("\n".join([columns] + rows) + "\n")
+    return path
 
 
 def test_lock_plot_needs_its_columns(tmp_path):
     data = tmp_path / "lock.txt"
     np.savetxt(data, np.ones((10, 4)), header="time v(vtune) time v(other)", comments="")
-    result = run(["doc/plots.py", "lock", str(data), str(tmp_path / "lock.png")])
+    result = run(["doc/plots.py", "lock", str(data), str(step_table(tmp_path)), str(tmp_path / "lock.png")])
     assert result.returncode != 0
     assert "fll_en" in result.stderr
+
+
+def test_step_plot(tmp_path):
+    output = tmp_path / "step.png"
+    result = run(["doc/plots.py", "step", str(step_table(tmp_path)), str(output)])
+    assert result.returncode == 0, result.stderr
+    assert 5_000 < output.stat().st_size < 150_000
+
+
+def test_step_plot_needs_the_model_column(tmp_path):
+    table = step_table(tmp_path, columns="cycle,reference_edge_s,transistor_deg,other")
+    result = run(["doc/plots.py", "step", str(table), str(tmp_path / "step.png")])
+    assert result.returncode != 0
+    assert "model_deg" in result.stderr
