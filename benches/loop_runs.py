@@ -49,7 +49,6 @@ RING_STEP = 1 / F_TARGET / 50
 EARLY_EDGES = np.array([5.0, 12.133, 19.267, 26.4, 33.533]) * 1e-9
 HOLD_READ = 2.5e-9                   # after a REF edge, while the sampler holds
 FREQUENCY_TOLERANCE = 1e-3
-LINEAR_SLOPE = 0.8                   # the S-curve is linear where its slope is within 80 % of the zero's
 CORRECTION_FLOOR = 2e-3              # V of held difference below which a correction's sign is not judged
 WIN_U = 10
 PW = 8
@@ -189,11 +188,12 @@ def cell_counts(paths, top="pll_top"):
 @dataclass
 class StandIn:
     band: int
-    ring_coefficients: tuple     # GHz against the latch share, cubic
+    ring: np.ndarray             # GHz polynomial of the two tail currents in mA, RingFit.coefficients
     vtune_lock: float            # V, 3.0 GHz in the band
     kvco_hz_v: float             # ring Hz per V at vtune_lock
     div2_swing: float            # V, single ended
     div2_sharp: float            # tanh sharpness of the divide-by-2 edge
+    linear_rad: float            # sampler's linear range either side of its zero
 
 
 def sharpness(edge_s, half_hz=HALF_HZ):
@@ -213,9 +213,8 @@ def sharpness(edge_s, half_hz=HALF_HZ):
 def settling_deck(run_dir, corner, stand_in, vtune, phase_start, cycles, name="settling"):
     includes = [header_path(run_dir, corner), netlist_path(run_dir), STDCELLS, ROOT / "spice/behavioural.spice",
                 ROOT / "spice/pll_analog.spice", ROOT / "spice/pll_top.spice", ROOT / "benches/loop_settling.spice"]
-    c0, c1, c2, c3 = stand_in.ring_coefficients
-    params = {"ring_c0": c0, "ring_c1": c1, "ring_c2": c2, "ring_c3": c3,
-              "div2_swing": stand_in.div2_swing, "div2_sharp": stand_in.div2_sharp, "half_hz": HALF_HZ,
+    ring = {f"ring_c{i}{j}": float(stand_in.ring[i, j]) for i in range(3) for j in range(3)}
+    params = {**ring, "div2_swing": stand_in.div2_swing, "div2_sharp": stand_in.div2_sharp, "half_hz": HALF_HZ,
               "phase_start": phase_start, "vtune_start": vtune, "ref_delay": 5e-9, "ref_cycles": cycles,
               "max_step": DIVIDED_STEP}
     plusargs = " ".join(f'"+{key}={value}"' for key, value in
@@ -238,12 +237,11 @@ def settling_figures(run, vddd, phase_start):
     half = measure.edges_from_phase(t, phase)
     ring = measure.edges_from_phase(t, 2 * phase)
 
-    # the core loop starts at the first REF edge with SS_EN high
-    enable = measure.crossings(t, run["v(ss_en)"], level=vddd / 2)
-    start = enable[0] if enable.size else (t[0] if run["v(ss_en)"][0] > vddd / 2 else None)
-    if start is None:
-        raise LoopError("SS_EN never rose, so the core loop did not start")
-    live = reference[reference > start + 0.5e-9]
+    # the core loop starts at the first REF edge with SS_EN high and SYNC low
+    enable = measure.crossings(t, run["v(loop_live)"], level=0.5)
+    if not enable.size:
+        raise LoopError("SS_EN never rose after SYNC, so the core loop did not start")
+    live = reference[reference > enable[0]]
     if live.size < LOCKED_CYCLES + HANDOFF_CYCLES:
         raise LoopError(f"the settling run holds {live.size} live reference cycles")
 
@@ -455,7 +453,7 @@ def transistor_run(run_dir, corner, vdd, vddd, stand_in, started=None):
     wall = time.time() - start
     print(f"transistor: {wall:.0f} s wall", file=sys.stderr, flush=True)
 
-    linear = np.arccos(LINEAR_SLOPE) / (2 * np.pi)
+    linear = stand_in.linear_rad / (2 * np.pi)
     figures, problems, held, error = transistor_figures(read_run(run_dir / "transistor_run.txt"), vdd, vddd,
                                                         first["zero_cycles"], linear)
     print(f"transistor run: held {np.round(held * 1e3, 1)} mV, error {np.round(error * 360, 1)} deg",
@@ -509,77 +507,46 @@ def write_step(path, live, transistor, model):
     path.write_text("\n".join(rows) + "\n")
 
 
-# INTERIM RING FIT
-# VTUNE points of the ring fit, each held for one window
+# FITS
 
-FIT_VTUNE = [0.9, 1.1, 1.3, 1.5, 1.7]
-FIT_WINDOW = 8e-9
-
-
-def fit_deck(run_dir, corner, band):
-    points = []
-    for index, level in enumerate(FIT_VTUNE):
-        start = index * FIT_WINDOW
-        points += [f"{start + 50e-12 if index else 0:.4g} {level}", f"{start + FIT_WINDOW:.4g} {level}"]
-    loads = "\n".join(f"cl{k}{side} ph{k}_{side} 0 40f" for k in range(8) for side in "pn")
-    phases = " ".join(f"ph{k}_p ph{k}_n" for k in range(8))
-    bits_text = "\n".join(f"vband{bit} band{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(4))
-    body = f"""
-vdda vdda 0 {{vdd}}
-vpd pd 0 0
-vhold hold 0 0
-{bits_text}
-vtune vtune 0 pwl({' '.join(points)})
-xbias vdda 0 pd ib_ring ib_vt ib_div ib_pre ib_fcp ib_pul ib_gm ib_mon vmid vth_hi vth_lo bias
-vsink1 ib_pre 0 0.9
-vsink2 ib_fcp 0 0.9
-vsink3 ib_pul 0 0.9
-vsink4 ib_gm 0 0.9
-vsink5 ib_mon 0 0.9
-xtune vdda 0 vtune band0 band1 band2 band3 hold vmid ib_vt itune_a itune_l vco_tune
-vsense_a itune_a ring_a 0
-vsense_l itune_l ring_l 0
-xring vdda 0 ring_a ring_l ib_ring {phases} tap_p tap_n ring_core
-xdiv vdda 0 tap_p tap_n half_p half_n ib_div div2
-{loads}
-chp half_p 0 50f
-chn half_n 0 50f
-ikick tap_p tap_n pulse(0 0.5m 10p 10p 10p 40p 1)
-.option rshunt=1e12
-.tran 6.6p {len(FIT_VTUNE) * FIT_WINDOW:.4g} 0 6.6p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata fit_run.txt v(ph0_p,ph0_n) i(vsense_a) i(vsense_l) v(half_p,half_n)
-.endc
-"""
-    body_path = run_dir / "fit_body.spice"
-    body_path.write_text(body)
-    return top_deck(run_dir, "fit", f"ring fit, band {band}, {corner} corner",
-                    [header_path(run_dir, corner), netlist_path(run_dir), body_path], {})
+def choose_band(curves, vtune, vmid):
+    """The band that reaches the channel nearest VMID, its VTUNE there and its gain."""
+    best = None
+    for band, f in enumerate(curves):
+        rising = np.all(np.diff(f) >= 0)
+        if not rising or not f[0] <= F_TARGET <= f[-1]:
+            continue
+        level = float(np.interp(F_TARGET, f, vtune))
+        if best is None or abs(level - vmid) < abs(best[1] - vmid):
+            best = (band, level)
+    if best is None:
+        raise LoopError(f"no band reaches {F_TARGET / 1e9:.1f} GHz")
+    band, level = best
+    gain = float(np.interp(level, vtune[:-1] + np.diff(vtune) / 2, np.diff(curves[band]) / np.diff(vtune)))
+    return band, level, gain
 
 
-def interim_stand_in(run_dir, corner, band):
-    run_spice(run_dir, fit_deck(run_dir, corner, band))
-    run = read_run(run_dir / "fit_run.txt")
-    t = run["time"]
-    edges = measure.crossings(t, run["v(ph0_p,ph0_n)"])
-    share, frequency, swing = [], [], []
-    for index in range(len(FIT_VTUNE)):
-        start, stop = index * FIT_WINDOW + FIT_WINDOW / 2, (index + 1) * FIT_WINDOW
-        window = edges[(edges > start) & (edges < stop)]
-        inside = (t > start) & (t < stop)
-        amplifier, latch = run["i(vsense_a)"][inside].mean(), run["i(vsense_l)"][inside].mean()
-        share.append(latch / (amplifier + latch))
-        frequency.append(measure.frequency(window))
-        swing.append(np.ptp(run["v(half_p,half_n)"][inside]) / 2)
-    share, frequency = np.array(share), np.array(frequency)
-    print(f"interim ring fit band {band}: {np.round(frequency / 1e9, 4)} GHz", file=sys.stderr)
-    curve = np.polyfit(share, frequency / 1e9, 3)[::-1]
-    vtune = float(np.interp(F_TARGET, frequency, FIT_VTUNE))
-    kvco = float(np.interp(vtune, FIT_VTUNE[:-1], np.diff(frequency) / np.diff(FIT_VTUNE)))
-    return StandIn(band, tuple(curve), vtune, kvco, float(np.mean(swing)), sharpness(35e-12))
+def fit_stand_in(run_dir, corner):
+    """The ring, tuning, divide-by-2 and sampler fits of model/fit.py, run here at the corner."""
+    from model import fit
+
+    folder = run_dir / "fits"
+    try:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            sampler_log = pool.submit(fit.run_deck, "sampler", folder / "sampler", corner, {"channel": CHANNEL})
+            tune = fit.vco_tune(fit.run_deck("vco_tune", folder / "vco_tune", corner))
+            ring = fit.ring(fit.run_deck("ring", folder / "ring", corner, fit.ring_points(tune)))
+            divider = fit.div2(sampler_log.result())
+            sampler = fit.sampler(sampler_log.result())
+    except fit.FitError as error:
+        raise LoopError(f"fit: {error}") from None
+
+    band, vtune, gain = choose_band(fit.band_curves(ring, tune), tune.vtune, tune.vmid_v)
+    print(f"fits: band {band}, {F_TARGET / 1e9:.1f} GHz at VTUNE {vtune:.3f} V, Kvco {gain / 1e9:.3f} GHz/V, "
+          f"ring residual {ring.residual * 100:.2f} %, divide-by-2 swing {divider.swing_v:.3f} V, "
+          f"edge {divider.edge_s * 1e12:.1f} ps", file=sys.stderr)
+    return StandIn(band, ring.coefficients, vtune, gain, divider.swing_v, sharpness(divider.edge_s),
+                   sampler.linear_rad)
 
 
 # BENCH
@@ -594,8 +561,7 @@ def main():
     results, problems = {}, []
     try:
         build_cosim(run_dir)
-        stand_in = interim_stand_in(run_dir, corner, int(os.environ.get("LOOP_BAND", "6")))
-        print(f"stand-in: {stand_in}", file=sys.stderr)
+        stand_in = fit_stand_in(run_dir, corner)
         results["fits_wall_s"] = time.time() - start
 
         # The settling run starts once the transistor run has measured its sampler in the free run.

@@ -93,22 +93,23 @@ ro_dz dz_en_b dz_en 2k
 ro_hold vt_hold_b vt_hold 2k
 ro_pd pd_b pd 2k
 
-* VTUNE PRESET
-* A switch holds VTUNE at its preset until SS_EN rises and the core loop starts. It stands in
-* for .ic, which crashes this ngspice build in a deck with code models.
+* START
+* The core loop starts at the first REF edge with SS_EN high and SYNC low. Until then a switch holds
+* VTUNE at its preset, in place of .ic, which crashes this ngspice build in a deck with code models.
+blive loop_live 0 V=0.25*(1+tanh((v(ss_en)-{vddd/2})/0.02))*(1-tanh((v(sync)-{vddd/2})/0.02))
 vpre vpre 0 {vtune_start}
-bpctl vpctl 0 V={vddd}-v(ss_en)
-spre vtune vpre vpctl 0 sw_preset
-.model sw_preset sw(vt={vddd/2} vh=0 ron=10 roff=1e13)
+bpreset preset 0 V=1-v(loop_live)
+spre vtune vpre preset 0 sw_preset
+.model sw_preset sw(vt=0.5 vh=0 ron=10 roff=1e13)
 
 * RUN
 .option rshunt=1e12
-.save v(ref) v(vtune) v(fll_en) v(ss_en) v(sync) v(wide) v(xpll.xcore.xclock.xb.phase)
-.save v(xpll.xcore.hold_p) v(xpll.xcore.hold_n) v(xpll.xcore.xclock.xb.share)
+.save v(ref) v(vtune) v(fll_en) v(ss_en) v(sync) v(wide) v(loop_live) v(xpll.xcore.xclock.xb.phase)
+.save v(xpll.xcore.hold_p) v(xpll.xcore.hold_n) v(xpll.xcore.xclock.xb.ring)
 .tran {max_step} {ref_delay+ref_cycles*10n} 0 {max_step}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata settling_run.txt v(ref) v(vtune) v(fll_en) v(ss_en) v(sync) v(wide) v(xpll.xcore.xclock.xb.phase) v(xpll.xcore.hold_p,xpll.xcore.hold_n) v(xpll.xcore.xclock.xb.share)
+wrdata settling_run.txt v(ref) v(vtune) v(fll_en) v(ss_en) v(sync) v(wide) v(loop_live) v(xpll.xcore.xclock.xb.phase) v(xpll.xcore.hold_p,xpll.xcore.hold_n) v(xpll.xcore.xclock.xb.ring)
 .endc

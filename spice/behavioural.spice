@@ -13,12 +13,19 @@
 .model bh_or d_or(rise_delay=10e-12 fall_delay=10e-12 input_load=1e-15)
 
 * FITTED FIGURES
-* The bench sets these from its own fits at the corner: the ring frequency against the latch share
-* x as a cubic (GHz), the divide-by-2 swing (V) and the tanh sharpness of its edge, the nominal
-* divide-by-2 frequency (Hz) and the starting phase (cycles).
-.param ring_c0=3 ring_c1=0 ring_c2=0 ring_c3=0
+* The bench sets these from its own fits at the corner: the ring frequency (GHz) as a polynomial of
+* the amplifier and latch tail currents a and l (mA), the divide-by-2 swing (V) and the tanh
+* sharpness of its edge, the channel's divide-by-2 frequency (Hz) and the starting phase (cycles).
+.param ring_c00=3 ring_c01=0 ring_c02=0 ring_c10=0 ring_c11=0 ring_c12=0 ring_c20=0 ring_c21=0 ring_c22=0
 .param div2_swing=0.4 div2_sharp=3 half_hz=1.5e9 phase_start=0
-.func ring_ghz(x) {ring_c0+x*(ring_c1+x*(ring_c2+x*ring_c3))}
+.func ring_ghz(a, l) {ring_c00+l*(ring_c01+l*ring_c02)+a*(ring_c10+l*(ring_c11+l*ring_c12))
++ +a*a*(ring_c20+l*(ring_c21+l*ring_c22))}
+
+* The bench raises loop_live when the core loop starts. Until then the stand-in's phase stands
+* still and its frequency is tracked, so the run starts exactly on the channel and on phase_start,
+* as the model's phase step does. From then on the fitted curve moves the frequency away from the
+* channel by f - f(at the start).
+.global loop_live
 
 .subckt clock_behav VDDA VDDD VSS ITUNE_A ITUNE_L IB_RING IB_DIV IB_PRE P0 P1 P2 S SYNC
 + PH0_P PH0_N PH1_P PH1_N PH2_P PH2_N PH3_P PH3_N
@@ -36,9 +43,11 @@ XMP IB_PRE IB_PRE VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 
 * PHASE
 * Node phase holds the divide-by-2 phase in cycles less its nominal run half_hz*time, so it stays
-* small and keeps its precision over the whole run. It starts to integrate 1 ps after time zero.
-Bshare share VSS V=i(vl)/max(i(va)+i(vl),1e-6)
-Bphase VSS phase I=1e-9*(0.5e9*ring_ghz(v(share))-half_hz)*min(time*1e12,1)
+* small and keeps its precision over the whole run.
+Bring ring VSS V=ring_ghz(1e3*i(va),1e3*i(vl))
+Bstart VSS ring_start I=1e-3*(v(ring)-v(ring_start))*(1-v(loop_live))
+Cstart ring_start VSS 1p
+Bphase VSS phase I=0.5*(v(ring)-v(ring_start))*v(loop_live)
 Cphase phase VSS 1n
 Rphase phase VSS 1e12
 

@@ -1,0 +1,79 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop_runs  # noqa: E402
+
+
+def test_sharpness_gives_the_fitted_edge_slope():
+    edge = 35e-12
+    sharp = loop_runs.sharpness(edge)
+    # slope of tanh(A sin(2 pi f t))/tanh(A) at its crossing, per unit swing
+    assert 2 * np.pi * 1.5e9 * sharp / np.tanh(sharp) == pytest.approx(1 / edge, rel=1e-6)
+    assert loop_runs.sharpness(20e-12) > sharp
+
+
+def test_sharpness_rejects_an_edge_slower_than_a_sine():
+    with pytest.raises(loop_runs.LoopError, match="slower than a sine"):
+        loop_runs.sharpness(200e-12)
+
+
+VTUNE = np.linspace(0, 2.5, 26)
+
+
+def band(centre, gain=0.5e9):
+    return centre + gain * (VTUNE - 1.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_band_takes_the_one_nearest_vmid(order):
+    curves = np.array([band(2.95e9), band(3.1e9)][::order])
+    chosen, vtune, gain = loop_runs.choose_band(curves, VTUNE, 1.3)
+    assert chosen == (0 if order == 1 else 1)
+    assert vtune == pytest.approx(1.4, abs=1e-9)
+    assert gain == pytest.approx(0.5e9, rel=1e-9)
+
+
+def test_choose_band_skips_a_band_that_falls():
+    curves = np.array([band(2.99e9, gain=-0.5e9), band(2.8e9)])
+    chosen, vtune, _ = loop_runs.choose_band(curves, VTUNE, 1.3)
+    assert chosen == 1
+    assert vtune == pytest.approx(1.7, abs=1e-9)
+
+
+def test_choose_band_fails_when_no_band_reaches_the_channel():
+    with pytest.raises(loop_runs.LoopError, match="no band"):
+        loop_runs.choose_band(np.array([band(1.0e9), band(1.2e9)]), VTUNE, 1.3)
+
+
+def test_reference_delay_lands_on_the_zero():
+    half_hz = 1.5e9
+    last_edge = 38.55e-9
+    delay = loop_runs.reference_delay(last_edge, half_hz, 0.4, 42e-9)
+    assert 42e-9 <= delay < 42e-9 + 1 / half_hz
+    assert ((delay - last_edge) * half_hz) % 1 == pytest.approx(0.4, abs=1e-9)
+
+
+def test_cell_counts_find_behavioural_elements(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("""* cells
+.subckt inner a b
+xm1 a b 0 0 sg13_lv_nmos w=1u l=0.13u
+xq1 a b 0 0 npn13G2 Nx=1
+.ends
+.subckt stand a b
+bsrc a 0 V=v(b)
+.ends
+.subckt pll_top a b
+x1 a b inner
+x2 a b inner
+x3 a b stand
+.ends
+""")
+    assert loop_runs.cell_counts([netlist]) == (2, 2, 1)
+    with pytest.raises(loop_runs.LoopError, match="no subcircuit"):
+        loop_runs.cell_counts([netlist], top="missing")
