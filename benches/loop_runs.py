@@ -2,7 +2,6 @@ import os
 import re
 import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -41,6 +40,9 @@ HANDOFF_CYCLES = 15
 STEP_DEG = 20.0
 FLD_M = 8
 DIVIDED_STEP = 1 / HALF_HZ / 50      # 50 steps a divide-by-2 cycle
+SWEEP_STEP = 0.2                     # cycles, stand-in phase step between S-curve samples
+SWEEP_EDGES = 5e-9 + np.arange(5) * T_REF
+SWEEP_CYCLES = 4.8
 
 # TRANSISTOR RUN
 TRANSISTOR_CYCLES = 10
@@ -99,9 +101,19 @@ def top_deck(run_dir, name, title, includes, params, lines=()):
     return deck
 
 
-def run_spice(run_dir, deck):
+def spice_env(run_dir):
+    """The environment of an ngspice run: signoff's start-up file, or one made alike."""
     env = dict(os.environ)
-    env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build/spiceinit"))
+    if not env.get("SPICE_USERINIT_DIR"):
+        osdi = sorted((Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+        (run_dir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
+                                            + "".join(f"osdi {path}\n" for path in osdi))
+        env["SPICE_USERINIT_DIR"] = str(run_dir)
+    return env
+
+
+def run_spice(run_dir, deck):
+    env = spice_env(run_dir)
     log_path = run_dir / f"{deck.stem}.log"
     start = time.time()
     with open(log_path, "w") as log:
@@ -210,12 +222,13 @@ def sharpness(edge_s, half_hz=HALF_HZ):
 
 # SETTLING RUN
 
-def settling_deck(run_dir, corner, stand_in, vtune, phase_start, cycles, name="settling"):
+def settling_deck(run_dir, corner, stand_in, vtune, phase_start, cycles, name="settling", sweep=0.0):
     includes = [header_path(run_dir, corner), netlist_path(run_dir), STDCELLS, ROOT / "spice/behavioural.spice",
                 ROOT / "spice/pll_analog.spice", ROOT / "spice/pll_top.spice", ROOT / "benches/loop_settling.spice"]
     ring = {f"ring_c{i}{j}": float(stand_in.ring[i, j]) for i in range(3) for j in range(3)}
     params = {**ring, "div2_swing": stand_in.div2_swing, "div2_sharp": stand_in.div2_sharp, "half_hz": HALF_HZ,
               "phase_start": phase_start, "vtune_start": vtune, "ref_delay": 5e-9, "ref_cycles": cycles,
+              "sweep_step": sweep,
               "max_step": DIVIDED_STEP}
     plusargs = " ".join(f'"+{key}={value}"' for key, value in
                         [("band", stand_in.band), ("pw", PW), ("fld_m", FLD_M), ("channel", CHANNEL)])
@@ -386,8 +399,7 @@ class PipeRun:
     """ngspice in pipe mode, fed one command at a time, with a marker echoed after each step."""
 
     def __init__(self, run_dir, deck):
-        env = dict(os.environ)
-        env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "build/spiceinit"))
+        env = spice_env(run_dir)
         self.log_path = run_dir / f"{deck.stem}.log"
         self.log = open(self.log_path, "w")
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=run_dir, stdin=subprocess.PIPE,
@@ -419,39 +431,49 @@ class PipeRun:
         return self.process.returncode
 
 
-def transistor_run(run_dir, corner, vdd, vddd, stand_in, started=None):
-    """Free run, then ten reference cycles in lock, in one ngspice process stopped once between them."""
+def free_run(run_dir, corner, stand_in, vtune, name):
+    """The transistor deck at a VTUNE preset, from its operating point to the end of the free run."""
     stop = FREE_RUN + 15e-9 + TRANSISTOR_CYCLES * T_REF
-    deck, includes = transistor_deck(run_dir, corner, stand_in.band, stand_in.vtune_lock, stop)
-    mos, hbt, behavioural = cell_counts(includes[1:-1])
-    print(f"transistor run: {mos} MOS, {hbt} HBT, {behavioural} behavioural elements", file=sys.stderr)
-
+    deck, includes = transistor_deck(run_dir, corner, stand_in.band, vtune, stop, name)
     start = time.time()
     spice = PipeRun(run_dir, deck)
-    try:
-        spice.step(["set wr_singlescale", "set wr_vecnames", f"stop when time > {FREE_RUN - 1e-9:.6g}", "run",
-                    f"wrdata transistor_slice.txt {TRANSISTOR_VECTORS}"])
-        slice_wall = time.time() - start
-        first = slice_figures(read_run(run_dir / "transistor_slice.txt"))
-        if started is not None:
-            started(first)
+    spice.step(["set wr_singlescale", "set wr_vecnames", f"stop when time > {FREE_RUN - 1e-9:.6g}", "run",
+                f"wrdata {name}_free.txt {TRANSISTOR_VECTORS}"])
+    first = slice_figures(read_run(run_dir / f"{name}_free.txt"))
+    return spice, first, time.time() - start, includes
 
-        # VTUNE for 3.0 GHz over the ten live cycles, from the frequency still settling in the free run
-        live = (FREE_RUN + 2e-9, FREE_RUN + 2e-9 + TRANSISTOR_CYCLES * T_REF)
-        predicted = measure.settling_mean(first["window_centres"], first["window_hz"], *live)
-        correction = F_TARGET - predicted
-        vtune_lock = stand_in.vtune_lock + correction / stand_in.kvco_hz_v
-        ref_delay = reference_delay(first["last_half_edge"], (first["window_hz"][-1] + correction) / 2,
-                                    first["zero_cycles"], live[0])
+
+def transistor_run(run_dir, corner, vdd, vddd, stand_in):
+    """A first slice of the deck fits VTUNE, and a second run of it from its operating point at that VTUNE
+    gives the REF delay from its own free run and goes on for ten reference cycles in lock.
+
+    VTUNE can't be stepped at the end of a free run, because C1 behind R1 keeps the old level and
+    pulls VTUNE back when the preset switch opens, so the second run starts again from its
+    operating point.
+    """
+    spice, fitted, fit_wall, includes = free_run(run_dir, corner, stand_in, stand_in.vtune_lock, "transistor_fit")
+    spice.close()
+
+    # VTUNE for 3.0 GHz over the ten live cycles, from the frequency still settling in the free run
+    live = (FREE_RUN + 2e-9, FREE_RUN + 2e-9 + TRANSISTOR_CYCLES * T_REF)
+    predicted = measure.settling_mean(fitted["window_centres"], fitted["window_hz"], *live)
+    vtune = stand_in.vtune_lock + (F_TARGET - predicted) / stand_in.kvco_hz_v
+
+    mos, hbt, behavioural = cell_counts(includes[1:-1])
+    print(f"transistor run: {mos} MOS, {hbt} HBT, {behavioural} behavioural elements", file=sys.stderr)
+    start = time.time()
+    spice, first, _, _ = free_run(run_dir, corner, stand_in, vtune, "transistor")
+    try:
+        ref_delay = reference_delay(first["last_half_edge"], first["window_hz"][-1] / 2, first["zero_cycles"],
+                                    live[0])
         end = ref_delay + TRANSISTOR_CYCLES * T_REF + 3e-9
-        spice.step([f"alter vpre dc = {vtune_lock:.6f}",
-                    f"alter vref_live pulse = [ 0 {vddd:.6g} {ref_delay:.6e} 100p 100p 4.9n 10n ]",
+        spice.step([f"alter vref_live pulse = [ 0 {vddd:.6g} {ref_delay:.6e} 100p 100p 4.9n 10n ]",
                     "delete all", f"stop when time > {end:.6e}", "resume",
                     f"wrdata transistor_run.txt {TRANSISTOR_VECTORS}"])
     finally:
         spice.close()
     wall = time.time() - start
-    print(f"transistor: {wall:.0f} s wall", file=sys.stderr, flush=True)
+    print(f"transistor: fit slice {fit_wall:.0f} s, run {wall:.0f} s wall", file=sys.stderr, flush=True)
 
     linear = stand_in.linear_rad / (2 * np.pi)
     figures, problems, held, error = transistor_figures(read_run(run_dir / "transistor_run.txt"), vdd, vddd,
@@ -460,30 +482,48 @@ def transistor_run(run_dir, corner, vdd, vddd, stand_in, started=None):
           file=sys.stderr)
     figures.update({
         "stand_in_cells": float(behavioural),
+        "fit_free_run_f_ghz": fitted["window_hz"][-1] / 1e9,
         "free_run_f_ghz": first["window_hz"][-1] / 1e9,
         "free_run_drift_mhz_per_10ns": (first["window_hz"][2] - first["window_hz"][1]) / 1e6,
         "predicted_f_ghz": predicted / 1e9,
-        "sampler_delay_ps": first["sampler"].delay * 1e12,
-        "transistor_vtune_v": vtune_lock,
-        "transistor_slice_s": slice_wall,
+        "sampler_delay_ps": first["sampler"].delay % (2 / F_TARGET) * 1e12,
+        "transistor_vtune_v": vtune,
+        "transistor_fit_s": fit_wall,
         "transistor_wall_s": wall,
     })
     return figures, problems, first
 
 
-def settling_run(run_dir, corner, vddd, stand_in, sampler):
-    """The phase step: the stand-in starts STEP_DEG ahead of the zero of the transistor sampler."""
-    level = -sampler.offset / sampler.gain
-    sharp = stand_in.div2_sharp
-    falling = 0.5 - np.arcsin(np.arctanh(level * np.tanh(sharp) / stand_in.div2_swing) / sharp) / (2 * np.pi)
-    zero = (falling - sampler.delay * HALF_HZ) % 1
+def settling_zero(run):
+    """Phase of the stand-in at a REF edge that puts the sampler on its zero, from the S-curve samples."""
+    t = run["time"]
+    wave = run["v(xpll.xcore.half_p,xpll.xcore.half_n)"]
+    held = np.interp(SWEEP_EDGES + HOLD_READ, t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"])
+    period = 1 / HALF_HZ
+    sampler = measure.sampling_delay(t, wave, SWEEP_EDGES, held, (-period, period))
+    steady = (t > SWEEP_EDGES[-1] - 7e-9) & (t < SWEEP_EDGES[-1] + 1e-9)
+    falling = measure.falling_phase(t[steady], wave[steady], -sampler.offset / sampler.gain)
+    return (falling - sampler.delay * HALF_HZ) % 1, sampler
+
+
+def settling_run(run_dir, corner, vddd, stand_in):
+    """The phase step: a first slice samples the S-curve, and the run starts STEP_DEG ahead of its zero."""
+    deck, _ = settling_deck(run_dir, corner, stand_in, stand_in.vtune_lock, 0.0, SWEEP_CYCLES, "settling_slice",
+                            sweep=SWEEP_STEP)
+    slice_wall, _ = run_spice(run_dir, deck)
+    zero, sampler = settling_zero(read_run(run_dir / "settling_run.txt"))
+    (run_dir / "settling_run.txt").rename(run_dir / "settling_slice.txt")
+
     phase_start = (zero + STEP_DEG / 360 - HALF_HZ * 5e-9) % 1
     deck, includes = settling_deck(run_dir, corner, stand_in, stand_in.vtune_lock, phase_start, SETTLING_CYCLES)
-    mos, hbt, behavioural = cell_counts(includes[1:])
-    print(f"settling run: {mos} MOS, {hbt} HBT, {behavioural} behavioural elements", file=sys.stderr)
+    mos, hbt, _ = cell_counts(includes[1:-1])
+    print(f"settling run: {mos} MOS, {hbt} HBT besides the stand-in", file=sys.stderr)
     wall, points = run_spice(run_dir, deck)
     figures, live, error = settling_figures(read_run(run_dir / "settling_run.txt"), vddd, phase_start)
-    figures.update({"settling_wall_s": wall, "settling_points": float(points)})
+    if live[0] < SWEEP_EDGES[-1] + T_REF:
+        raise LoopError(f"the core loop started at {live[0] * 1e9:.1f} ns, inside the S-curve samples")
+    figures.update({"settling_slice_s": slice_wall, "settling_wall_s": wall, "settling_points": float(points),
+                    "settling_sampler_delay_ps": sampler.delay % (1 / HALF_HZ) * 1e12})
     return figures, live, error
 
 
@@ -545,8 +585,9 @@ def fit_stand_in(run_dir, corner):
     print(f"fits: band {band}, {F_TARGET / 1e9:.1f} GHz at VTUNE {vtune:.3f} V, Kvco {gain / 1e9:.3f} GHz/V, "
           f"ring residual {ring.residual * 100:.2f} %, divide-by-2 swing {divider.swing_v:.3f} V, "
           f"edge {divider.edge_s * 1e12:.1f} ps", file=sys.stderr)
-    return StandIn(band, ring.coefficients, vtune, gain, divider.swing_v, sharpness(divider.edge_s),
-                   sampler.linear_rad)
+    # A sine with the sampler's peak and zero slope leaves its tangent by 10 % at 0.786 rad of its own.
+    linear = 0.786 * sampler.peak_v / (sampler.slope_v_per_s / (2 * np.pi * sampler.half_hz))
+    return StandIn(band, ring.coefficients, vtune, gain, divider.swing_v, sharpness(divider.edge_s), linear)
 
 
 # BENCH
@@ -564,23 +605,10 @@ def main():
         stand_in = fit_stand_in(run_dir, corner)
         results["fits_wall_s"] = time.time() - start
 
-        # The settling run starts once the transistor run has measured its sampler in the free run.
-        ready = threading.Event()
-        measured = {}
-
-        def started(first):
-            measured.update(first)
-            ready.set()
-
         with ThreadPoolExecutor(max_workers=2) as pool:
-            locked = pool.submit(transistor_run, run_dir, corner, vdd, vddd, stand_in, started)
-            while not ready.wait(2) and not locked.done():
-                pass
-            settling = pool.submit(settling_run, run_dir, corner, vddd, stand_in, measured["sampler"]) \
-                if ready.is_set() else None
+            locked = pool.submit(transistor_run, run_dir, corner, vdd, vddd, stand_in)
+            settling = pool.submit(settling_run, run_dir, corner, vddd, stand_in)
             for name, future in [("transistor", locked), ("settling", settling)]:
-                if future is None:
-                    continue
                 try:
                     outcome = future.result()
                 except (LoopError, ValueError) as error:
@@ -590,14 +618,14 @@ def main():
                 if name == "transistor":
                     problems += [f"transistor run: {problem}" for problem in outcome[1]]
                 else:
-                    live, error = outcome[1:]
-                    model = np.full(error.size, np.nan)
+                    live, measured = outcome[1:]
+                    model = np.full(measured.size, np.nan)
                     try:
-                        model = model_step(corner, stand_in, error[0], error.size)
-                        results["model_error_pct"] = measure.model_error_pct(error, model, error[0])
-                    except (LoopError, ValueError) as error_text:
-                        problems.append(f"comparison: {error_text}")
-                    write_step(run_dir / "phase_step.csv", live, error, model)
+                        model = model_step(corner, stand_in, measured[0], measured.size)
+                        results["model_error_pct"] = measure.model_error_pct(measured, model, measured[0])
+                    except (LoopError, ValueError) as error:
+                        problems.append(f"comparison: {error}")
+                    write_step(run_dir / "phase_step.csv", live, measured, model)
     except (LoopError, ValueError, OSError) as error:
         problems.append(str(error))
 

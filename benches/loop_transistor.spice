@@ -1,8 +1,8 @@
 * loop bench, transistor run: every block on transistors, control bus held in its locked state
 * The bench's top deck includes the corner, the cells, pll_clock, pll_analog and pll_top, sets the
 * parameters named below, and then includes this file. The bench runs it through ngspice's pipe:
-* it stops the run at the end of the free run, sets vpre and vref_live from what it measured there,
-* and resumes.
+* it stops the run at the end of the free run, sets vref_live from what it measured there, and
+* resumes.
 
 * The operating point of the loop decks fails with KLU, and its first Newton iteration ends in NaN
 * at a thermal node, so the sparse solver starts from gmin stepping.

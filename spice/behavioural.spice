@@ -24,8 +24,9 @@
 * The bench raises loop_live when the core loop starts. Until then the stand-in's phase stands
 * still and its frequency is tracked, so the run starts exactly on the channel and on phase_start,
 * as the model's phase step does. From then on the fitted curve moves the frequency away from the
-* channel by f - f(at the start).
-.global loop_live
+* channel by f - f(at the start). Before the start the bench may also shift the phase by loop_sweep
+* (cycles) to sample the S-curve at spread phases.
+.global loop_live loop_sweep
 
 .subckt clock_behav VDDA VDDD VSS ITUNE_A ITUNE_L IB_RING IB_DIV IB_PRE P0 P1 P2 S SYNC
 + PH0_P PH0_N PH1_P PH1_N PH2_P PH2_N PH3_P PH3_N
@@ -53,7 +54,8 @@ Rphase phase VSS 1e12
 
 * DIVIDE-BY-2 OUTPUT
 * The differential output rises through zero where the phase passes a whole cycle.
-Bwave wave VSS V=tanh(div2_sharp*sin(6.283185307*(half_hz*time+v(phase)+phase_start)))/tanh(div2_sharp)
+Bwave wave VSS V=tanh(div2_sharp*sin(6.283185307*(half_hz*time+v(phase)+v(loop_sweep)+phase_start)))
++ /tanh(div2_sharp)
 Bhalf_p HALF_P VSS V=v(VDDA,VSS)-0.5*div2_swing*(1-v(wave))
 Bhalf_n HALF_N VSS V=v(VDDA,VSS)-0.5*div2_swing*(1+v(wave))
 

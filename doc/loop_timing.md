@@ -1,46 +1,30 @@
-# Loop run timing
+# Loop bench timing
 
-The closed loop at k = 15 was timed on 20 ns slices of its decks before the form of the loop bench was fixed. Each slice starts from the operating point with the bench as it runs in the loop bench (reference, lane loads, pll_ctrl in d_cosim behind kit buffers, trap integration with a 6.6 ps step limit, which is 50 steps a cycle at 3.0 GHz). Wall times are for one ngspice thread on this machine while other simulations shared its eight cores (load about 5).
+The closed loop at k = 15 on transistors alone takes 150 time points a nanosecond and about 50 ms a point on this machine, so a single run long enough to settle from a phase error would take well over an hour a corner. The loop bench therefore uses the specification's two-run form at every corner. Both runs are driven by benches/loop_runs.py through the thin benches/loop.py, from the plain decks benches/loop_settling.spice and benches/loop_transistor.spice, which a small top deck of includes and .param lines wraps for each run.
 
-## Slices
+## Form of the bench
 
-| deck | MOS | HBT | time points | wall (s) | ms per step |
-|---|---|---|---|---|---|
-| whole loop on transistors | 946 | 196 | 3067 | 148 | 48.2 |
-| settling deck (behavioural ring_core, div2, prescaler, swallow_counter) | 678 | 4 | 3772 | 77 | 20.5 |
+A corner runs in this order:
 
-The MOS counts include the 108 transistors of the 27 sg13g2_buf_1 around the d_cosim bridges. In the whole-loop slice fll_cp was still behavioural, because its netlist did not exist yet. The ring alone holds 144 of the 196 HBTs.
+1. The block fits of model/fit.py (vco_tune over every band, ring_core over its tail currents, div2 and sspd behind the real ring tap), on two cores. They give the band that reaches 3.0 GHz nearest VMID, its VTUNE and gain, the ring's frequency polynomial, the divide-by-2 swing and edge, and the sampler's linear range.
+2. The transistor run starts. Its ring runs free with SS_EN low for 40 ns after the operating point, at the fitted VTUNE. Five early REF edges at uneven spacing sample the free-running divide-by-2, which gives the sampler's delay and so the phase of its zero.
+3. At 39 ns the bench stops that ngspice process through its pipe, reads the first slice, and sets VTUNE and the delay of the live REF train. VTUNE comes from the frequency in three 10 ns windows at the end of the slice, extrapolated to the middle of the ten live cycles (see the failure note on the ring's bias gate). The REF delay puts the first live sampling edge on the sampler's zero. The same process then resumes, so the slice is never run twice.
+4. The settling run starts as soon as the sampler's zero is known, on the second core, and runs beside the rest of the transistor run.
 
-## Projection
+| run | cells on transistors | length | step limit | solver |
+|---|---|---|---|---|
+| fits | bias, vco_tune, ring_core, div2, sspd (each deck alone) | DC sweep, short transients | 50 steps a ring cycle | KLU |
+| settling run | all but pll_clock (ring_core, div2, prescaler, swallow_counter), 579 MOS and 4 HBT, pll_ctrl in d_cosim | 65 reference cycles | 13.3 ps, 50 steps a divide-by-2 cycle | sparse, from gmin stepping |
+| transistor run | all, 869 MOS and 196 HBT | 40 ns free, then 10 reference cycles | 6.67 ps, 50 steps a ring cycle | sparse, from gmin stepping |
 
-The whole loop takes about 150 time points a nanosecond. A run of 1.1 us is then about 165,000 steps, which at 48 ms a step projects to about 130 minutes a corner. That is far over the 30 minutes a corner that the single run may take, so the loop bench uses the two-run form at every corner.
+## Settling run
 
-## Two-run form
+The stand-in for pll_clock is one phase integrator. Its divide-by-2 output is a tanh of the sine of that phase, with the fitted swing and edge, and its prescaler and counter are event-driven logic clocked by the divide-by-2 crossings. It has no latch and makes no 3 GHz waveform, and the ring's edge times for drift_ps and spur_dbc are computed from the phase itself. Its phase stands still until SS_EN is high and SYNC is low, so the run starts exactly on the channel, with VTUNE at its preset, 20° ahead of the sampler's zero, and with FLL_EN high and FLD_M = 8 written through the registers. The FB edge then sits inside the PFD's dead zone and the FLL is silent, so the response is the core loop's phase-step response, the same start as the model's phase_step. The FLD must hand off within 15 cycles of the start, and drift_ps and spur_dbc come from the last 20 cycles.
 
-The ring fit runs first. The settling run and the transistor run then start together on two cores, because the transistor run takes its VTUNE preset from the fit and not from the settling run. The wall time of a corner is the fit plus the longer of the other two.
+The controller's bridges have no kit buffers around them any more. Each input of pll_ctrl is loaded by 3 fF, and each output drives its net through 2 kΩ.
 
-| run | cells on transistors | length | step limit | solver | measured at tt |
-|---|---|---|---|---|---|
-| ring fit | bias, vco_tune, ring_core, div2 | 40 ns, one band | 6.6 ps (50 a ring cycle) | KLU | 26 s |
-| settling run | all but ring_core, div2, prescaler, swallow_counter (687 MOS, 4 HBT) | 80 reference cycles | 13.3 ps (50 a divide-by-2 cycle) | KLU | 2086 s, 105,043 time points |
-| transistor run | all (889 MOS, 196 HBT) | 10 reference cycles | 6.7 ps | sparse | 475 s, operating point on the second try |
+## Cost
 
-The whole bench took 35 minutes of wall time at tt, with the settling run setting the pace. At 26 s a reference cycle it is about 30 % cheaper a cycle than with the 6.6 ps step limit.
+Most of the cost is device evaluation: in a 30 ns slice of the settling deck, 22 of 27 s went to loading the matrix, at about 3.5 Newton iterations a time point. A 40 ps step limit saved 17 %, and looser reltol, vntol or abstol saved nothing, so the step limit stays at 50 steps a cycle. The settling deck's cost is set by its MOS count (pfd and window_comp 246, level shifters 140), and the transistor deck's by the ring's 144 HBTs and the same MOS.
 
-The settling run releases SYNC at 55 ns, and the FLD needs 16 quiet cycles after that, so the handoff cannot come before about 215 ns. At tt it came at 215.5 ns and the PH0 delay after each REF edge settled to within 1 ps by about 550 ns. The last 20 of its 80 cycles are the lock window. Most of its cost is the MOS count, because the behavioural ring and dividers cost little per step. The level shifters (140 MOS) and the bridge buffers (108 MOS) are over a third of it.
-
-The transistor run uses the default sparse solver because its operating point fails with KLU (see the failure note on KLU). Each failed operating point attempt costs about 15 s on this deck.
-
-## Transistor run
-
-With every cell on transistors, including the prescaler, the run at tt converges with `noopiter` and runs its 10 cycles in 475 s, about 32 ms a step. FB holds exactly 15 divide-by-2 cycles in every period, and every sampler pulse moves VTUNE the way the held difference says.
-
-The run starts near lock, not in it. At the fit's VTUNE of 1.391 V the ring runs at 3.026 GHz, 0.9 % above the channel, so the divide-by-2 phase slips about 80 ps a reference cycle and the held difference beats between -0.29 and +0.30 V. Its sidebands are therefore those of this beat and not of lock, so the bench prints them as transistor_spur_dbc, a figure with no limit. The reference spur (spur_dbc) comes from the last 20 cycles of the settling run, where the loop is locked and the pumps, sampler and filter that make the spur are on transistors, and the ring is the behavioural one fitted at the corner. power_mw does not depend on lock.
-
-## Ring fit offset
-
-At the same VTUNE the ring in the transistor run is 0.9 % faster than the fit says. The offset lies in the ring fit and not in the loop deck. VMID is 1.302 V in both decks. The fit deck alone, held at a constant VTUNE of 1.391 V, runs at 3.019 GHz from 2 to 6 ns and is still rising at 24 ns (3.022 GHz). The fit steps VTUNE upward every 8 ns and measures the second half of each step, so it reads the ring about 0.025 GHz low, which is 50 mV of VTUNE at band 6. A fit with longer windows, or one more point held at the found VTUNE, should remove most of it. The slow rise itself, with a time constant of some tens of nanoseconds, was not traced to its node.
-
-## CI
-
-In the CI run of the whole configuration on 8 cores the three corners ran side by side with the ring, ring_drift and spacing benches, and the whole of `signoff run` took 2,695 s (2,710 s with `make test`). The settling runs set the pace at about 40 minutes each. On 2 cores the six loop processes would share two cores, which puts CI near three times that, beyond its 120-minute limit. The settling run's cost is mostly its MOS count (level shifters, bridge buffers, the kit flip-flops of pfd and window_comp), so hand-made flip-flops and fewer bridge buffers are the first things to try.
+## Measured times
