@@ -594,7 +594,7 @@ def fit_stand_in(run_dir, corner):
 
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/run/loop/run"))
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/run/loop/run")).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_SUPPLY[corner][0]))
     vddd = float(os.environ.get("SIGNOFF_VDDD", CORNER_SUPPLY[corner][1]))
