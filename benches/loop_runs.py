@@ -43,6 +43,7 @@ DIVIDED_STEP = 1 / HALF_HZ / 50      # 50 steps a divide-by-2 cycle
 SWEEP_STEP = 0.2                     # cycles, stand-in phase step between S-curve samples
 SWEEP_EDGES = 5e-9 + np.arange(5) * T_REF
 SWEEP_CYCLES = 4.8
+LIVE_AFTER = 100e-9                  # vco_tune settles for about 60 ns after the band is written
 
 # TRANSISTOR RUN
 TRANSISTOR_CYCLES = 10
@@ -50,8 +51,9 @@ FREE_RUN = 40e-9                     # ring free with SS_EN low, see doc/loop_ti
 RING_STEP = 1 / F_TARGET / 50
 EARLY_EDGES = np.array([5.0, 12.133, 19.267, 26.4, 33.533]) * 1e-9
 HOLD_READ = 2.5e-9                   # after a REF edge, while the sampler holds
+WINDOW = 6.5e-9                      # frequency windows at the end of the free run, past the HBTs' thermal settling
 FREQUENCY_TOLERANCE = 1e-3
-CORRECTION_FLOOR = 2e-3              # V of held difference below which a correction's sign is not judged
+CORRECTION_FLOOR = 10e-3             # V from gm_cp's offset, below which a correction's sign is not judged
 WIN_U = 10
 PW = 8
 
@@ -228,7 +230,7 @@ def settling_deck(run_dir, corner, stand_in, vtune, phase_start, cycles, name="s
     ring = {f"ring_c{i}{j}": float(stand_in.ring[i, j]) for i in range(3) for j in range(3)}
     params = {**ring, "div2_swing": stand_in.div2_swing, "div2_sharp": stand_in.div2_sharp, "half_hz": HALF_HZ,
               "phase_start": phase_start, "vtune_start": vtune, "ref_delay": 5e-9, "ref_cycles": cycles,
-              "sweep_step": sweep,
+              "sweep_step": sweep, "live_after": LIVE_AFTER,
               "max_step": DIVIDED_STEP}
     plusargs = " ".join(f'"+{key}={value}"' for key, value in
                         [("band", stand_in.band), ("pw", PW), ("fld_m", FLD_M), ("channel", CHANNEL)])
@@ -303,16 +305,20 @@ def slice_figures(run):
     half = measure.crossings(t, wave)
     end = t[-1]
     centres, f = [], []
-    for stop in (end - 20e-9, end - 10e-9, end):
-        window = ring[(ring > stop - 10e-9) & (ring <= stop)]
+    for stop in end - np.arange(2, -1, -1) * WINDOW:
+        window = ring[(ring > stop - WINDOW) & (ring <= stop)]
         if window.size < 10:
             raise LoopError("the ring does not run in the free run")
-        centres.append(stop - 5e-9)
+        centres.append(stop - WINDOW / 2)
         f.append(measure.frequency(window))
 
-    held = np.interp(EARLY_EDGES + HOLD_READ, t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"])
+    # REF edges are timed where they cross VDDD/2, in the slice and in the live cycles alike
+    early = measure.crossings(t, run["v(ref)"], level=run["vddd"] / 2)
+    if early.size != EARLY_EDGES.size:
+        raise LoopError(f"the free run shows {early.size} REF edges, not {EARLY_EDGES.size}")
+    held = np.interp(early + HOLD_READ, t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"])
     period = 1 / measure.frequency(half[half > end - 10e-9])
-    sampler = measure.sampling_delay(t, wave, EARLY_EDGES, held, (-period, period))
+    sampler = measure.sampling_delay(t, wave, early, held, (-period, period))
     level = -sampler.offset / sampler.gain
     late = t > end - 10e-9
     falling = measure.falling_phase(t[late], wave[late], level)
@@ -322,6 +328,7 @@ def slice_figures(run):
         "last_half_edge": half[-1],
         "sampler": sampler,
         "zero_cycles": (falling - sampler.delay / period) % 1,
+        "edge_lag": float(np.mean(early - EARLY_EDGES)),
         "ib_ring_v": run["v(xpll.xcore.ib_ring)"][-1],
     }
 
@@ -333,11 +340,20 @@ def reference_delay(last_half_edge, half_hz, zero_cycles, earliest):
 
 
 def correction_signs(t, hold, vtune, edges):
-    """Held difference at each live edge and whether the pulse moved VTUNE its way."""
+    """Held difference at each live edge, and the VTUNE step of its pulse less the drift just before it.
+
+    gm_cp delivers some charge at zero input, so the steps are fitted with a gain and the held
+    difference at which they vanish, and each correction is judged against that offset.
+    """
     held = np.interp(edges + HOLD_READ, t, hold)
-    step = np.interp(edges + 4.5e-9, t, vtune) - np.interp(edges, t, vtune)
-    judged = np.abs(held) > CORRECTION_FLOOR
-    return held, step, judged, np.sign(step[judged]) == np.sign(held[judged])
+    pulse = np.interp(edges + 2.2e-9, t, vtune) - np.interp(edges + 0.2e-9, t, vtune)
+    drift = np.interp(edges - 0.2e-9, t, vtune) - np.interp(edges - 2.2e-9, t, vtune)
+    step = pulse - drift
+    gain, intercept = np.polyfit(held, step, 1)
+    offset = -intercept / gain if gain else 0.0
+    judged = np.abs(held - offset) > CORRECTION_FLOOR
+    agree = np.sign(step[judged]) == np.sign(held[judged] - offset)
+    return held, gain, offset, agree
 
 
 def transistor_figures(run, vdd, vddd, zero_cycles, linear_cycles):
@@ -359,13 +375,15 @@ def transistor_figures(run, vdd, vddd, zero_cycles, linear_cycles):
     edges = ring[(ring >= window[0]) & (ring <= window[1])]
     f = measure.frequency(edges)
     error = (measure.phase_at(live, half) - zero_cycles + 0.5) % 1 - 0.5
-    held, _, judged, agree = correction_signs(t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"], run["v(vtune)"],
-                                              live)
+    held, gain, offset, agree = correction_signs(t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"], run["v(vtune)"],
+                                                 live)
     figures = {
         "transistor_f_ghz": f / 1e9,
         "divider_count_min": float(min(counts)),
         "divider_count_max": float(max(counts)),
-        "correction_judged": float(np.count_nonzero(judged)),
+        "correction_gain_mv_per_v": gain * 1e3,
+        "correction_offset_mv": offset * 1e3,
+        "correction_judged": float(agree.size),
         "correction_agree_pct": 100 * float(np.mean(agree)) if agree.size else 0.0,
         "transistor_error_max_deg": float(np.abs(error).max() * 360),
         "transistor_spur_dbc": measure.spur_dbc(edges, F_REF),
@@ -382,8 +400,10 @@ def transistor_figures(run, vdd, vddd, zero_cycles, linear_cycles):
                         f"at cycle {outside[0]}: {error[outside[0]] * 360:.1f} deg")
     if any(count != CHANNEL for count in counts):
         problems.append(f"the divider counted {counts}, not {CHANNEL} in every period")
+    if gain <= 0:
+        problems.append(f"VTUNE moved against the held difference ({gain * 1e3:.2f} mV/V)")
     if not agree.size:
-        problems.append("no held difference was large enough to judge a correction's sign")
+        problems.append("no held difference was far enough from gm_cp's offset to judge a correction's sign")
     elif not agree.all():
         problems.append(f"{np.count_nonzero(~agree)} of {agree.size} corrections had the wrong sign")
     return figures, problems, held, error
@@ -431,7 +451,7 @@ class PipeRun:
         return self.process.returncode
 
 
-def free_run(run_dir, corner, stand_in, vtune, name):
+def free_run(run_dir, corner, vddd, stand_in, vtune, name):
     """The transistor deck at a VTUNE preset, from its operating point to the end of the free run."""
     stop = FREE_RUN + 15e-9 + TRANSISTOR_CYCLES * T_REF
     deck, includes = transistor_deck(run_dir, corner, stand_in.band, vtune, stop, name)
@@ -439,7 +459,7 @@ def free_run(run_dir, corner, stand_in, vtune, name):
     spice = PipeRun(run_dir, deck)
     spice.step(["set wr_singlescale", "set wr_vecnames", f"stop when time > {FREE_RUN - 1e-9:.6g}", "run",
                 f"wrdata {name}_free.txt {TRANSISTOR_VECTORS}"])
-    first = slice_figures(read_run(run_dir / f"{name}_free.txt"))
+    first = slice_figures({**read_run(run_dir / f"{name}_free.txt"), "vddd": vddd})
     return spice, first, time.time() - start, includes
 
 
@@ -451,7 +471,7 @@ def transistor_run(run_dir, corner, vdd, vddd, stand_in):
     pulls VTUNE back when the preset switch opens, so the second run starts again from its
     operating point.
     """
-    spice, fitted, fit_wall, includes = free_run(run_dir, corner, stand_in, stand_in.vtune_lock, "transistor_fit")
+    spice, fitted, fit_wall, includes = free_run(run_dir, corner, vddd, stand_in, stand_in.vtune_lock, "transistor_fit")
     spice.close()
 
     # VTUNE for 3.0 GHz over the ten live cycles, from the frequency still settling in the free run
@@ -462,10 +482,10 @@ def transistor_run(run_dir, corner, vdd, vddd, stand_in):
     mos, hbt, behavioural = cell_counts(includes[1:-1])
     print(f"transistor run: {mos} MOS, {hbt} HBT, {behavioural} behavioural elements", file=sys.stderr)
     start = time.time()
-    spice, first, _, _ = free_run(run_dir, corner, stand_in, vtune, "transistor")
+    spice, first, _, _ = free_run(run_dir, corner, vddd, stand_in, vtune, "transistor")
     try:
         ref_delay = reference_delay(first["last_half_edge"], first["window_hz"][-1] / 2, first["zero_cycles"],
-                                    live[0])
+                                    live[0]) - first["edge_lag"]
         end = ref_delay + TRANSISTOR_CYCLES * T_REF + 3e-9
         spice.step([f"alter vref_live pulse = [ 0 {vddd:.6g} {ref_delay:.6e} 100p 100p 4.9n 10n ]",
                     "delete all", f"stop when time > {end:.6e}", "resume",
@@ -529,15 +549,15 @@ def settling_run(run_dir, corner, vddd, stand_in):
 
 # COMPARISON
 
-def model_step(corner, stand_in, start_deg, cycles):
+def model_step(corner, stand_in, start_deg, cycles, handoff):
     """The same start on the edge-by-edge model at the corner, one phase error a reference cycle."""
     try:
-        from model.corners import FAST, SLOW, TYPICAL
+        from model import corners
         from model.edge import phase_step
-    except ImportError as error:
-        raise LoopError(f"the edge-by-edge model is missing ({error})") from None
-    params = {"tt": TYPICAL, "slow": SLOW, "fast": FAST}[corner]
-    return np.asarray(phase_step(params, CHANNEL, start_deg, cycles, band=stand_in.band, pw=PW, fld_m=FLD_M))
+        params = getattr(corners, {"tt": "TYPICAL", "slow": "SLOW", "fast": "FAST"}[corner])
+    except (ImportError, AttributeError) as error:
+        raise LoopError(f"the edge-by-edge model has no parameters at {corner} ({error})") from None
+    return np.asarray(phase_step(params, CHANNEL, start_deg, cycles, band=stand_in.band, pw=PW, fld_m=handoff))
 
 
 def write_step(path, live, transistor, model):
@@ -621,7 +641,8 @@ def main():
                     live, measured = outcome[1:]
                     model = np.full(measured.size, np.nan)
                     try:
-                        model = model_step(corner, stand_in, measured[0], measured.size)
+                        handoff = max(1, int(round(outcome[0]["handoff_cycles"])))
+                        model = model_step(corner, stand_in, measured[0], measured.size, handoff)
                         results["model_error_pct"] = measure.model_error_pct(measured, model, measured[0])
                     except (LoopError, ValueError) as error:
                         problems.append(f"comparison: {error}")

@@ -1,7 +1,7 @@
 * loop bench, settling run: pll_clock behavioural, pll_ctrl in co-simulation
 * The bench's top deck includes the corner, the cells, spice/behavioural.spice, pll_analog and
-* pll_top, sets ref_delay, vtune_start, sweep_step, ref_cycles, max_step and the ctrl model, and then
-* includes this file.
+* pll_top, sets ref_delay, vtune_start, sweep_step, live_after, ref_cycles, max_step and the ctrl
+* model, and then includes this file.
 
 
 * The operating point of the loop decks fails with KLU, and its first Newton iteration ends in NaN
@@ -94,9 +94,11 @@ ro_hold vt_hold_b vt_hold 2k
 ro_pd pd_b pd 2k
 
 * START
-* The core loop starts at the first REF edge with SS_EN high and SYNC low. Until then a switch holds
-* VTUNE at its preset, in place of .ic, which crashes this ngspice build in a deck with code models.
-blive loop_live 0 V=0.25*(1+tanh((v(ss_en)-{vddd/2})/0.02))*(1-tanh((v(sync)-{vddd/2})/0.02))
+* The core loop starts at the first REF edge after live_after with SS_EN high and SYNC low. The
+* wait lets vco_tune settle after the band is written. Until then a switch holds VTUNE at its
+* preset, in place of .ic, which crashes this ngspice build in a deck with code models.
+blive loop_live 0 V=0.125*(1+tanh((v(ss_en)-{vddd/2})/0.02))*(1-tanh((v(sync)-{vddd/2})/0.02))
++ *(1+tanh((time-{live_after})/10p))
 bpreset preset 0 V=1-v(loop_live)
 vpre vpre 0 {vtune_start}
 spre vtune vpre preset 0 sw_preset

@@ -77,3 +77,33 @@ x3 a b stand
     assert loop_runs.cell_counts([netlist]) == (2, 2, 1)
     with pytest.raises(loop_runs.LoopError, match="no subcircuit"):
         loop_runs.cell_counts([netlist], top="missing")
+
+
+# A VTUNE record with a leak of 26 mV/us and, 0.4 ns after each REF edge, a pulse of 25 mV per volt
+# of held difference measured from -35 mV.
+
+def pulsed_vtune(held, gain=25e-3, offset=-35e-3):
+    edges = 42e-9 + np.arange(held.size) * 10e-9
+    t = np.linspace(30e-9, edges[-1] + 10e-9, 20001)
+    vtune = 1.34 + 26e3 * (t - t[0])
+    for edge, value in zip(edges, held):
+        vtune += gain * (value - offset) * np.clip((t - edge - 0.4e-9) / 1e-9, 0, 1)
+    hold = held[np.clip(np.searchsorted(edges + 1e-9, t, side="right") - 1, 0, None)]
+    return t, hold, vtune, edges
+
+
+def test_correction_signs_against_the_offset():
+    held = np.array([-20, -15, -22, -40, -60, -90, -110, -135, -155, -175]) * 1e-3
+    t, hold, vtune, edges = pulsed_vtune(held)
+    found, gain, offset, agree = loop_runs.correction_signs(t, hold, vtune, edges)
+    assert found == pytest.approx(held)
+    assert gain == pytest.approx(25e-3, rel=0.01)
+    assert offset == pytest.approx(-35e-3, abs=1e-3)
+    assert agree.size == 9 and agree.all()
+
+
+def test_correction_signs_catch_a_pump_of_the_wrong_sign():
+    held = np.array([-20, -15, -22, -40, -60, -90, -110, -135, -155, -175]) * 1e-3
+    t, hold, vtune, edges = pulsed_vtune(held, gain=-25e-3)
+    _, gain, _, _ = loop_runs.correction_signs(t, hold, vtune, edges)
+    assert gain == pytest.approx(-25e-3, rel=0.01)

@@ -8,3 +8,5 @@ There were three causes:
 - The stand-in's phase ran from time zero, so the frequency error of the first 55 ns (register load) moved the starting phase by far more than the 20° step.
 
 The stand-in now holds its phase still and tracks its latch share until the bench raises loop_live (SS_EN high and SYNC low). From then on its frequency is the channel plus the fitted curve's change from the share at that instant, so every run starts exactly on the channel and 20° ahead of the sampler's zero, which is the start that the model's phase step takes. The preset switch opens at the same instant. The controller now keeps SS_EN low until the override band's acquisition starts, after START, BAND_OVR, FLD_M and CHANNEL have been written.
+
+With the ring fit of model/fit.py, whose frequency depends on both tail currents and not only on their ratio, the next run slipped a cycle again. The band is written through the registers about 35 ns after reset, and vco_tune's outputs then settled with a time constant of about 12 ns, so the stand-in still sped up by 2.5 MHz in the 40 ns after the start. The core loop now starts at the first REF edge after 100 ns with SS_EN high and SYNC low.
