@@ -586,6 +586,33 @@ def choose_band(curves, vtune, vmid):
     return band, level, gain
 
 
+def run_fit(name, folder, corner, settings=None):
+    """One deck of benches/fit with its .param settings, the figures in its log and ngspice's warnings apart.
+
+    A warning printed in the middle of an echo line garbles that figure, so stderr goes to its own file.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (ROOT / f"benches/fit/{name}.spice").read_text()
+    for key, value in (settings or {}).items():
+        text, count = re.subn(rf"(^\.param\b.*?\b{key}=)\S+", rf"\g<1>{value}", text, count=1, flags=re.M)
+        if not count:
+            raise LoopError(f"{name}.spice has no .param {key}")
+    deck = folder / f"{name}.spice"
+    deck.write_text(text)
+    env = spice_env(folder)
+    env["SIGNOFF_HEADER"] = str(header_path(folder, corner))
+    env["SIGNOFF_NETLIST"] = str(netlist_path(folder))
+    log = folder / f"{name}.log"
+    start = time.time()
+    with open(log, "w") as output, open(folder / f"{name}.err", "w") as errors:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=errors, env=env)
+    text = log.read_text(errors="replace") + (folder / f"{name}.err").read_text(errors="replace")
+    if result.returncode or re.search(r"^Error\b|simulation\(s\) aborted|timestep too small", text, re.M | re.I):
+        raise LoopError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    print(f"fit deck {name}: {time.time() - start:.0f} s", file=sys.stderr, flush=True)
+    return log
+
+
 def fit_stand_in(run_dir, corner):
     """The ring, tuning, divide-by-2 and sampler fits of model/fit.py, run here at the corner."""
     from model import fit
@@ -593,9 +620,9 @@ def fit_stand_in(run_dir, corner):
     folder = run_dir / "fits"
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            sampler_log = pool.submit(fit.run_deck, "sampler", folder / "sampler", corner, {"channel": CHANNEL})
-            tune = fit.vco_tune(fit.run_deck("vco_tune", folder / "vco_tune", corner))
-            ring = fit.ring(fit.run_deck("ring", folder / "ring", corner, fit.ring_points(tune)))
+            sampler_log = pool.submit(run_fit, "sampler", folder / "sampler", corner, {"channel": CHANNEL})
+            tune = fit.vco_tune(run_fit("vco_tune", folder / "vco_tune", corner))
+            ring = fit.ring(run_fit("ring", folder / "ring", corner, fit.ring_points(tune)))
             divider = fit.div2(sampler_log.result())
             sampler = fit.sampler(sampler_log.result())
     except fit.FitError as error:
