@@ -7,9 +7,9 @@ The closed loop at k = 15 on transistors alone takes 150 time points a nanosecon
 A corner runs in this order:
 
 1. The block fits of model/fit.py (vco_tune over every band, ring_core over its tail currents, div2 and sspd behind the real ring tap), on two cores. They give the band that reaches 3.0 GHz nearest VMID, its VTUNE and gain, the ring's frequency polynomial, the divide-by-2 swing and edge, and the sampler's linear range.
-2. The transistor run starts. Its ring runs free with SS_EN low for 40 ns after the operating point, at the fitted VTUNE. Five early REF edges at uneven spacing sample the free-running divide-by-2, which gives the sampler's delay and so the phase of its zero.
-3. At 39 ns the bench stops that ngspice process through its pipe, reads the first slice, and sets VTUNE and the delay of the live REF train. VTUNE comes from the frequency in three 10 ns windows at the end of the slice, extrapolated to the middle of the ten live cycles (see the failure note on the ring's bias gate). The REF delay puts the first live sampling edge on the sampler's zero. The same process then resumes, so the slice is never run twice.
-4. The settling run starts as soon as the sampler's zero is known, on the second core, and runs beside the rest of the transistor run.
+2. On one core, the transistor deck runs its first slice: the ring runs free with SS_EN low for 39 ns after the operating point at the fitted VTUNE. The frequency in three 6.5 ns windows at its end, extrapolated to the middle of the ten live cycles, corrects VTUNE (see the failure note on the ring's bias gate).
+3. The same deck then runs again from its operating point at the corrected VTUNE, because a VTUNE step at the end of a free run does not hold (see the failure note on the VTUNE step). At 39 ns the bench stops that ngspice process through its pipe and reads its free run. Five early REF edges at uneven spacing have sampled the free-running divide-by-2, which gives the sampler's delay and so the phase of its zero. The bench sets the delay of the live REF train so that the first live sampling edge falls on that zero, and the same process resumes for ten reference cycles.
+4. On the other core, the settling deck runs a first slice of 53 ns in which the stand-in's phase steps by 0.2 cycles after each REF edge, so that five edges sample the S-curve behind the stand-in. The settling run then starts 20° ahead of that zero.
 
 | run | cells on transistors | length | step limit | solver |
 |---|---|---|---|---|
