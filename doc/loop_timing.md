@@ -28,3 +28,16 @@ The controller's bridges have no kit buffers around them any more. Each input of
 Most of the cost is device evaluation: in a 30 ns slice of the settling deck, 22 of 27 s went to loading the matrix, at about 3.5 Newton iterations a time point. A 40 ps step limit saved 17 %, and looser reltol, vntol or abstol saved nothing, so the step limit stays at 50 steps a cycle. The settling deck's cost is set by its MOS count (pfd and window_comp 246, level shifters 140), and the transistor deck's by the ring's 144 HBTs and the same MOS.
 
 ## Measured times
+
+Wall times at tt, one ngspice thread a run, while the other parts' simulations kept the machine's eight cores at a load of 8 to 19. The development run was `python3 benches/loop.py loop` with SIGNOFF_CORNER=tt, before the REF edges were timed at VDDD/2 in the transistor run and before the settling run waited for vco_tune.
+
+| step | development run (s) | time points |
+|---|---|---|
+| fits (sampler beside vco_tune, then ring) | 87 | |
+| settling slice, 53 ns | 144 | |
+| settling run, 65 cycles | 1561 | 50,809 |
+| transistor first slice, 39 ns | 438 | |
+| transistor run, 39 ns free and 10 cycles | 1458 | |
+| whole bench | 1983 | |
+
+The settling run costs about 31 ms a time point and the transistor run about 60 ms, both at 50 steps a cycle of their fastest waveform. Neither meets its aim of 12 and 15 minutes on this machine under this load, and the loop bench's minutes are set to 60 so that the bench is not stopped by signoff's time-out. The ways left to cut it are fewer MOS in pfd, window_comp, swallow_counter and the level shifters (the settling deck's cost is set by its 579 MOS), a ring_core whose bias gate settles within the HBTs' thermal time so that the transistor run's free run can end near 20 ns, and a machine that is not shared.
