@@ -121,7 +121,7 @@ def plot_lock(data, step_csv, output, columns):
 def plot_step(step_csv, output):
     step = read_step(step_csv)
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(step["cycle"], step["transistor_deg"], "o-", ms=3, lw=1, label="transistors (settling run)")
+    axes.plot(step["cycle"], step["transistor_deg"], "o-", ms=3, lw=1, label="settling run (ring and dividers behavioural, the rest on transistors)")
     axes.plot(step["cycle"], step["model_deg"], "s--", ms=3, lw=1, label="edge-by-edge model")
     axes.axhline(0, color="grey", lw=0.8)
     axes.set_xlabel("reference cycle after the start")

@@ -14,30 +14,58 @@ A corner runs in this order:
 | run | cells on transistors | length | step limit | solver |
 |---|---|---|---|---|
 | fits | bias, vco_tune, ring_core, div2, sspd (each deck alone) | DC sweep, short transients | 50 steps a ring cycle | KLU |
-| settling run | all but pll_clock (ring_core, div2, prescaler, swallow_counter), 579 MOS and 4 HBT, pll_ctrl in d_cosim | 65 reference cycles | 13.3 ps, 50 steps a divide-by-2 cycle | sparse, from gmin stepping |
+| settling run | all but pll_clock (ring_core, div2, prescaler, swallow_counter), 579 MOS and 4 HBT, pll_ctrl in d_cosim | 70 reference cycles, the first 10 before the start | 13.3 ps, 50 steps a divide-by-2 cycle | sparse, from gmin stepping |
 | transistor run | all, 869 MOS and 196 HBT | 40 ns free, then 10 reference cycles | 6.67 ps, 50 steps a ring cycle | sparse, from gmin stepping |
 
 ## Settling run
 
-The stand-in for pll_clock is one phase integrator. Its divide-by-2 output is a tanh of the sine of that phase, with the fitted swing and edge, and its prescaler and counter are event-driven logic clocked by the divide-by-2 crossings. It has no latch and makes no 3 GHz waveform, and the ring's edge times for drift_ps and spur_dbc are computed from the phase itself. Its phase stands still until SS_EN is high and SYNC is low, so the run starts exactly on the channel, with VTUNE at its preset, 20° ahead of the sampler's zero, and with FLL_EN high and FLD_M = 8 written through the registers. The FB edge then sits inside the PFD's dead zone and the FLL is silent, so the response is the core loop's phase-step response, the same start as the model's phase_step. The FLD must hand off within 15 cycles of the start, and drift_ps and spur_dbc come from the last 20 cycles.
+The stand-in for pll_clock is one phase integrator. Its divide-by-2 output is a tanh of the sine of that phase, with the fitted swing and edge, and its prescaler and counter are event-driven logic clocked by the divide-by-2 crossings. It has no latch and makes no 3 GHz waveform, and the ring's edge times for drift_ps and spur_dbc are computed from the phase itself. Its phase stands still until the first REF edge after 100 ns with SS_EN high and SYNC low, so the run starts exactly on the channel, with VTUNE at its preset, 20° ahead of the sampler's zero, and with FLL_EN high and FLD_M = 8 written through the registers. The FB edge then sits inside the PFD's dead zone and the FLL is silent, so the response is the core loop's phase-step response, the same start as the model's phase_step. The FLD must hand off within 15 cycles of the start, and drift_ps and spur_dbc come from the last 20 cycles.
 
 The controller's bridges have no kit buffers around them any more. Each input of pll_ctrl is loaded by 3 fF, and each output drives its net through 2 kΩ.
 
-## Cost
+## Transistor run
 
-Most of the cost is device evaluation: in a 30 ns slice of the settling deck, 22 of 27 s went to loading the matrix, at about 3.5 Newton iterations a time point. A 40 ps step limit saved 17 %, and looser reltol, vntol or abstol saved nothing, so the step limit stays at 50 steps a cycle. The settling deck's cost is set by its MOS count (pfd and window_comp 246, level shifters 140), and the transistor deck's by the ring's 144 HBTs and the same MOS.
+The transistor run holds the control bus in its locked state (band of the fit, PW 8, WIN_U, P = 7, S = 1, SYNC and FLL_EN low, DZ_EN high) and raises SS_EN at 40 ns. It fails itself when the ring's mean frequency over the ten live cycles is more than 0.1 % off 3.0 GHz, when a sampled error leaves the S-curve's linear range, when a divider period holds other than 15 divide-by-2 cycles, or when a correction has the wrong sign. The linear range is where a sine with the sampler fit's peak and zero slope stays within 10 % of its tangent. gm_cp delivers charge at zero input, so each pulse's VTUNE step (less the drift just before it) is fitted against the held difference, and a correction is judged against the held difference at which the steps vanish.
+
+The slow rise of the ring at constant VTUNE was traced to IB inside ring_core, the gate of the 500 unit tail devices of the phase buffers and taps, which settles with a time constant of 65 ns after the ring starts (see the failure note on the ring's bias gate). The HBTs' thermal nodes settle in about 5 ns. stand_in_cells counts XSPICE and B elements and behavioural subcircuits under pll_top in the transistor deck.
+
+## Results at tt
+
+From `signoff sim signoff/pll.toml loop --corner tt` on the schematic netlists, band 6.
+
+| figure | value | run |
+|---|---|---|
+| handoff after the start | 4.0 cycles (145.4 ns) | settling |
+| step at the start, from the settled phase | 15.0° | settling |
+| drift_ps, last 20 cycles | 2.05 | settling (65 cycles) |
+| spur_dbc | −67.0 | settling |
+| model_error_pct | 11.3 | settling against the model's typical parameters |
+| ring frequency, ten live cycles | 3.0018 GHz | transistor |
+| divider count | 15 in every period | transistor |
+| corrections of the right sign | 9 of 9 judged | transistor |
+| largest sampled error | 27.1° (linear range ±28.4°) | transistor |
+| transistor_spur_dbc | −51.4 | transistor |
+| power_mw | 48.1 | transistor |
+| stand_in_cells | 0 | transistor |
+
+The settling run starts 20° ahead of the sampler's zero, and gm_cp's charge at zero input holds the lock point about 5° ahead of that zero, so the step measured from the settled phase is 15°. The model is started at that measured step.
 
 ## Measured times
 
-Wall times at tt, one ngspice thread a run, while the other parts' simulations kept the machine's eight cores at a load of 8 to 19. The development run was `python3 benches/loop.py loop` with SIGNOFF_CORNER=tt, before the REF edges were timed at VDDD/2 in the transistor run and before the settling run waited for vco_tune.
+Wall times at tt, one ngspice thread a run, while the other parts' simulations kept the machine's eight cores at a load of 6 to 19. The run is `signoff sim signoff/pll.toml loop --corner tt` with 65 reference cycles in the settling run, on the schematic netlists.
 
-| step | development run (s) | time points |
+| step | wall (s) | time points |
 |---|---|---|
-| fits (sampler beside vco_tune, then ring) | 87 | |
-| settling slice, 53 ns | 144 | |
-| settling run, 65 cycles | 1561 | 50,809 |
-| transistor first slice, 39 ns | 438 | |
-| transistor run, 39 ns free and 10 cycles | 1458 | |
-| whole bench | 1983 | |
+| fits (sampler beside vco_tune, then ring) | 63 | |
+| settling slice, 53 ns | 103 | |
+| settling run, 65 cycles | 1382 | 50,766 |
+| transistor first slice, 39 ns | 368 | |
+| transistor run, 39 ns free and 10 cycles | 1395 | about 23,000 |
+| whole bench | 1827 | |
 
-The settling run costs about 31 ms a time point and the transistor run about 60 ms, both at 50 steps a cycle of their fastest waveform. Neither meets its aim of 12 and 15 minutes on this machine under this load, and the loop bench's minutes are set to 60 so that the bench is not stopped by signoff's time-out. The ways left to cut it are fewer MOS in pfd, window_comp, swallow_counter and the level shifters (the settling deck's cost is set by its 579 MOS), a ring_core whose bias gate settles within the HBTs' thermal time so that the transistor run's free run can end near 20 ns, and a machine that is not shared.
+The settling run costs about 27 ms a time point and the transistor run about 60 ms, both at 50 steps a cycle of their fastest waveform. In a 30 ns slice of the settling deck, 22 of 27 s went to loading the matrix, at about 3.5 Newton iterations a time point. A 40 ps step limit saved 17 %, and looser reltol, vntol or abstol saved nothing, so the step limit stays at 50 steps a cycle.
+
+Neither run meets its aim of 12 and 15 minutes on this machine under this load, and the bench's minutes are set to 60 so that signoff's time-out does not stop it. The corner takes about 30 minutes of wall time and 55 core-minutes, against 29 in the CPU budget. The settling deck's cost is set by its 579 MOS (pfd and window_comp 246, level shifters 140), and the transistor deck's by the ring's 144 HBTs and the same MOS plus swallow_counter's 236. What is left to cut:
+- fewer MOS in pfd, window_comp, swallow_counter and the level shifters
+- a ring_core whose bias gate settles within the HBTs' thermal time, so that both free runs of the transistor run can end near 20 ns
+- a machine that is not shared while CI runs
