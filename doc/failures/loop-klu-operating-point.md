@@ -2,4 +2,4 @@
 
 With `klu` in the option lines, the transistor run at tt failed its operating point under every retry (`itl1=400`, `noopiter`, the defaults, `gmin=1e-13`), both with every cell on transistors and with the prescaler behavioural. The log showed the same NaN from the first Newton iteration as in the note on the loop operating point, then failed gmin and source stepping. The settling deck converged with KLU and `itl1=400`.
 
-The same transistor decks with the default sparse solver and `noopiter` converged in about 12 s, including the deck with the transistor prescaler. The loop script therefore removes `klu` from every option line of the transistor run, the corner header included, and keeps it in the ring fit and the settling run.
+The same transistor decks with the default sparse solver and `noopiter` converged in about 12 s, including the deck with the transistor prescaler. Both loop decks now end their options with `.option sparse noopiter`, which overrides the `klu` of the corner header, and the fit decks keep KLU.
