@@ -3,5 +3,16 @@ import sys
 
 import loop_runs
 
+
+def main():
+    if sys.argv[1:2] == ["model"]:
+        from model import bench
+        return bench.main(sys.argv[2:])
+    if sys.argv[1:2] == ["loop"]:
+        return loop_runs.main()
+    print("usage: loop.py model [options] | loop", file=sys.stderr)
+    return 2
+
+
 if __name__ == "__main__":
-    sys.exit(loop_runs.main())
+    sys.exit(main())

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -83,21 +84,17 @@ def run_deck(name, folder, corner="tt", settings=None):
     env.setdefault("PDK_ROOT", "/opt/pdk")
     log = folder / f"{name}.log"
     start = time.time()
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                env=env)
-    text = log.read_text(errors="replace")
+    # ngspice's warnings go to stderr, which would break lines of the figures if both shared a file.
+    errors_log = folder / f"{name}.err"
+    with open(log, "w") as output, open(errors_log, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=errors, env=env)
+    text = log.read_text(errors="replace") + errors_log.read_text(errors="replace")
     # A measure that finds no crossing is retried inside the deck, and its figures are checked here.
     errors = [line for line in text.splitlines() if re.match(r"Error\b", line) and "measure" not in line]
     if result.returncode or errors or re.search(r"simulation\(s\) aborted|timestep too small", text, re.I):
         raise FitError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    print(f"fit deck {name}: {time.time() - start:.0f} s", flush=True, file=_stderr())
+    print(f"fit deck {name}: {time.time() - start:.0f} s", flush=True, file=sys.stderr)
     return log
-
-
-def _stderr():
-    import sys
-    return sys.stderr
 
 
 # RING AND TUNING
@@ -192,7 +189,7 @@ def vco_tune(log, bands=16):
 
 
 def band_curves(ring_fit, tune_fit):
-    """Every band's frequency over VTUNE, from the tail currents and the ring's grid."""
+    """Every band's frequency over VTUNE, from vco_tune's tail currents and the ring fit."""
     return ring_fit(tune_fit.amp_a, tune_fit.latch_a)
 
 
@@ -359,6 +356,7 @@ class FrequencyFit:
 
 
 PUMPED_C = 20e-15            # a pair that moves more charge than this has pumped
+PUMP_CLEAR_S = 0.25e-9
 
 
 def _bracket(below, above, what):
@@ -389,9 +387,13 @@ def frequency(log):
         side = size > 0
         pumped = side & (moved > PUMPED_C)
         dead_zone = _bracket(size[side & ~pumped], size[pumped], "dead zone")
-        if np.count_nonzero(pumped) < 3:
-            raise FitError(f"{log}: fewer than three pumped pairs on one side")
-        current, intercept = np.polyfit(size[pumped], moved[pumped], 1)
+
+        # Pulses just past the dead zone come through level_up cut short, so the line is
+        # drawn through the pairs that clear it by a quarter of a nanosecond.
+        clear = pumped & (size > dead_zone + PUMP_CLEAR_S)
+        if np.count_nonzero(clear) < 3:
+            raise FitError(f"{log}: fewer than three pairs clear of the dead zone on one side")
+        current, intercept = np.polyfit(size[clear], moved[clear], 1)
         sides.append((current, dead_zone, intercept + current * dead_zone))
     (up, zone_up, extra_up), (down, zone_down, extra_down) = sides
 
@@ -438,3 +440,112 @@ def vtune(log):
     if min(hold, r1, c1, c2) <= 0:
         raise FitError(f"{log}: a time constant or filter element is not positive")
     return VtuneFit(vmid, hold, high, low, r1, c1, c2)
+
+
+# A PARAMETER SET FROM EVERY FIT
+
+SAMPLER_CHANNELS = (8, 15)
+FREQUENCY_SCALE = {"tt": 1.0, "slow": 1.25, "fast": 0.8}   # the frequency deck's errors follow R.C
+FB_LAG_S = 0.227e-9     # not fitted: the counter's CLK-to-FB delay at tt from the swallow_counter bench
+PFD_RESET_S = 0.5e-9    # not fitted: about the reset pulse of the pfd bench at tt
+
+
+def parameters(corner, folder, report=None):
+    """Run every fit deck at a corner in folder, and return the Parameters they give."""
+    from .params import Parameters
+
+    folder = Path(folder)
+    report = report or (lambda name, value: None)
+
+    tune = vco_tune(run_deck("vco_tune", folder, corner))
+    ring_fit = ring(run_deck("ring", folder, corner, ring_points(tune)))
+    curves = band_curves(ring_fit, tune)
+
+    # Where vco_tune is fully steered the curve is flat, and the fit may wobble there by a
+    # few hundred Hz, which is levelled. A fall of more than 1e-4 is a real fault.
+    if np.any(np.diff(curves, axis=1) < -1e-4 * curves[:, 1:]):
+        raise FitError("a fitted band curve falls as VTUNE rises")
+    curves = np.maximum.accumulate(curves, axis=1)
+    report("fit_ring_residual_pct", 100 * ring_fit.residual)
+
+    samplers, divider = [], None
+    for channel in SAMPLER_CHANNELS:
+        log = run_deck("sampler", folder / f"k{channel}", corner, {"channel": channel})
+        samplers.append(sampler(log))
+        divider = div2(log)
+    report("fit_div2_swing_v", divider.swing_v)
+    report("fit_div2_edge_ps", divider.edge_s * 1e12)
+
+    gm_fit = gm(run_deck("gm", folder, corner, {"fhalf": divider.half_hz, "swing": f"{divider.swing_v:.6g}",
+                                                "slope": f"{divider.slope_v_per_s:.6g}"}), divider.half_hz)
+    pulse = pulser(run_deck("pulser", folder, corner))
+    loop_fll = frequency(run_deck("frequency", folder, corner, {"scale": FREQUENCY_SCALE.get(corner, 1.0)}))
+    filt = vtune(run_deck("vtune", folder, corner))
+
+    # The tracked S-curve gives the slope's change from channel to channel, and the gm deck's
+    # sampled curve gives its value, which the sampling aperture makes about a fifth lower.
+    aperture = gm_fit.held_per_rad * 2 * np.pi * divider.half_hz / samplers[-1].slope_v_per_s
+    report("fit_sampler_slope_v_per_rad", gm_fit.held_per_rad)
+    report("fit_sampler_aperture", aperture)
+    report("fit_beta_cp_ua_per_rad", gm_fit.charge_per_rad / 1e-8 * 1e6)
+    report("fit_dead_zone_ns", loop_fll.dead_zone_s * 1e9)
+
+    vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_SUPPLY.get(corner, CORNER_SUPPLY["tt"])[0]))
+    return Parameters(
+        corner=corner,
+        vtune_points=tuple(float(v) for v in tune.vtune),
+        band_hz=tuple(tuple(float(f) for f in row) for row in curves),
+        div2_swing_v=divider.swing_v,
+        div2_edge_s=divider.edge_s,
+        sampler_half_hz=tuple(float(s.half_hz) for s in samplers),
+        sampler_slope_v_per_s=tuple(float(s.slope_v_per_s * aperture) for s in samplers),
+        sampler_peak_v=tuple(float(s.peak_v) for s in samplers),
+        pulse_width_s=pulse.widths_s,
+        pulse_delay_s=pulse.delay_s,
+        gm_charge_a_per_v=float(gm_fit.gain_c_per_v / gm_fit.width_s),
+        gm_settle_s=0.0,
+        gm_limit_v=gm_fit.limit_v,
+        fll_up_a=loop_fll.up_a,
+        fll_down_a=loop_fll.down_a,
+        fll_extra_c=loop_fll.extra_c,
+        dead_zone_s=loop_fll.dead_zone_s,
+        pfd_reset_s=PFD_RESET_S,
+        window_lead_s=loop_fll.window_lead_s,
+        window_lag_s=loop_fll.window_lag_s,
+        vmid_v=filt.vmid_v,
+        vt_high_v=filt.vt_high_v,
+        vt_low_v=filt.vt_low_v,
+        hold_time_s=filt.hold_time_s,
+        vdda_v=vdd,
+        r1_ohm=filt.r1_ohm,
+        c1_f=filt.c1_f,
+        c2_f=filt.c2_f,
+        sample_lag_s=pulse.sample_lag_s,
+        fb_lag_s=FB_LAG_S,
+    )
+
+
+def source(params, name, note):
+    """Python text of a parameter set, for typing into model/corners.py."""
+    lines = [f"# {line}" if line else "#" for line in note.splitlines()]
+    lines.append(f"{name} = Parameters(")
+    for key, value in params.__dict__.items():
+        if key.startswith("_"):
+            continue
+        if key == "band_hz":
+            rows = []
+            for row in value:
+                numbers = [f"{f / 1e9:.4f}" for f in row]
+                chunks = [", ".join(numbers[i:i + 14]) for i in range(0, len(numbers), 14)]
+                rows.append("        (" + ",\n         ".join(chunks) + "),")
+            lines.append("    band_hz=_ghz((\n" + "\n".join(rows) + "\n    )),")
+        elif isinstance(value, tuple):
+            numbers = [f"{v:.5g}" for v in value]
+            chunks = [", ".join(numbers[i:i + 8]) for i in range(0, len(numbers), 8)]
+            lines.append(f"    {key}=(" + (",\n" + " " * (len(key) + 6)).join(chunks) + ",),")
+        elif isinstance(value, str):
+            lines.append(f"    {key}={value!r},")
+        else:
+            lines.append(f"    {key}={value:.5g},")
+    lines.append(")")
+    return "\n".join(lines) + "\n"
