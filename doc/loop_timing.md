@@ -31,41 +31,41 @@ The slow rise of the ring at constant VTUNE was traced to IB inside ring_core, t
 
 ## Results at tt
 
-From `signoff sim signoff/pll.toml loop --corner tt` on the schematic netlists, band 6.
+From `signoff sim signoff/pll.toml loop --corner tt` on the schematic netlists, band 6, with the loop filter of the model's centred loop gain.
 
 | figure | value | run |
 |---|---|---|
 | handoff after the start | 4.0 cycles (145.4 ns) | settling |
 | step at the start, from the settled phase | 15.0° | settling |
-| drift_ps, last 20 cycles | 2.05 | settling (65 cycles) |
-| spur_dbc | −67.0 | settling |
-| model_error_pct | 11.3 | settling against the model's typical parameters |
-| ring frequency, ten live cycles | 3.0018 GHz | transistor |
+| drift_ps, last 20 cycles | 0.076 | settling |
+| spur_dbc | −64.9 | settling |
+| model_error_pct | 7.9 | settling against the model's typical parameters |
+| ring frequency, ten live cycles | 3.0016 GHz | transistor |
 | divider count | 15 in every period | transistor |
-| corrections of the right sign | 9 of 9 judged | transistor |
-| largest sampled error | 27.1° (linear range ±28.4°) | transistor |
-| transistor_spur_dbc | −51.4 | transistor |
+| corrections of the right sign | 9 of 9 judged, 36 mV of VTUNE a volt, zero at −36 mV | transistor |
+| largest sampled error | 25.0° (linear range ±28.4°) | transistor |
+| transistor_spur_dbc | −49.3 | transistor |
 | power_mw | 48.1 | transistor |
 | stand_in_cells | 0 | transistor |
 
-The settling run starts 20° ahead of the sampler's zero, and gm_cp's charge at zero input holds the lock point about 5° ahead of that zero, so the step measured from the settled phase is 15°. The model is started at that measured step.
+The settling run starts 20° ahead of the sampler's zero, and gm_cp's charge at zero input holds the lock point about 5° ahead of that zero, so the step measured from the settled phase is 15°. The model is started at that measured step. In the transistor run the ring is still speeding up by about 0.9 MHz in 10 ns when the live cycles start, so the sampled error moves from 0.4° to 25° over the ten cycles while the corrections grow with it.
 
 ## Measured times
 
-Wall times at tt, one ngspice thread a run, while the other parts' simulations kept the machine's eight cores at a load of 6 to 19. The run is `signoff sim signoff/pll.toml loop --corner tt` with 65 reference cycles in the settling run, on the schematic netlists.
+Wall times at tt, one ngspice thread a run, while the other parts' simulations kept the machine's eight cores at a load of 6 to 19. The run is the one above.
 
 | step | wall (s) | time points |
 |---|---|---|
-| fits (sampler beside vco_tune, then ring) | 63 | |
-| settling slice, 53 ns | 103 | |
-| settling run, 65 cycles | 1382 | 50,766 |
-| transistor first slice, 39 ns | 368 | |
-| transistor run, 39 ns free and 10 cycles | 1395 | about 23,000 |
-| whole bench | 1827 | |
+| fits (sampler beside vco_tune, then ring) | 75 | |
+| settling slice, 53 ns | 140 | |
+| settling run, 70 cycles | 1642 | 54,643 |
+| transistor first slice, 39 ns | 415 | |
+| transistor run, 39 ns free and 10 cycles | 1486 | about 23,000 |
+| whole bench | 1976 | |
 
-The settling run costs about 27 ms a time point and the transistor run about 60 ms, both at 50 steps a cycle of their fastest waveform. In a 30 ns slice of the settling deck, 22 of 27 s went to loading the matrix, at about 3.5 Newton iterations a time point. A 40 ps step limit saved 17 %, and looser reltol, vntol or abstol saved nothing, so the step limit stays at 50 steps a cycle.
+The settling run costs about 30 ms a time point and the transistor run about 65 ms, both at 50 steps a cycle of their fastest waveform. In a 30 ns slice of the settling deck, 22 of 27 s went to loading the matrix, at about 3.5 Newton iterations a time point. A 40 ps step limit saved 17 %, and looser reltol, vntol or abstol saved nothing, so the step limit stays at 50 steps a cycle.
 
-Neither run meets its aim of 12 and 15 minutes on this machine under this load, and the bench's minutes are set to 60 so that signoff's time-out does not stop it. The corner takes about 30 minutes of wall time and 55 core-minutes, against 29 in the CPU budget. The settling deck's cost is set by its 579 MOS (pfd and window_comp 246, level shifters 140), and the transistor deck's by the ring's 144 HBTs and the same MOS plus swallow_counter's 236. What is left to cut:
+Neither run meets its aim of 12 and 15 minutes on this machine under this load, and the bench's minutes are set to 60 so that signoff's time-out does not stop it. The corner takes about 33 minutes of wall time and 60 core-minutes, against 29 in the CPU budget. The settling deck's cost is set by its 579 MOS (pfd and window_comp 246, level shifters 140), and the transistor deck's by the ring's 144 HBTs and the same MOS plus swallow_counter's 236. What is left to cut:
 - fewer MOS in pfd, window_comp, swallow_counter and the level shifters
 - a ring_core whose bias gate settles within the HBTs' thermal time, so that both free runs of the transistor run can end near 20 ns
 - a machine that is not shared while CI runs
