@@ -6,4 +6,4 @@ The slow node is IB inside ring_core, the gate of the tail mirrors of the eight 
 
 With IB held at its operating-point value by a bench source, the same deck ran at 3.0322 GHz from 20 ns on and moved by less than 0.1 MHz up to 60 ns, which confirms the node.
 
-The transistor run lets the ring run free for 40 ns with SS_EN low, measures the frequency in three 10 ns windows at the end of its first slice, and sets VTUNE for the middle of the ten live cycles from an exponential fitted to them. A faster IB node in ring_core (a larger reference current with a smaller mirror ratio, or a follower on the mirror gate) would let the free run end after the thermal settling, at about 20 ns.
+The transistor run lets the ring run free for 40 ns with SS_EN low, measures the frequency in three 6.5 ns windows at the end of its first slice, and sets VTUNE for the middle of the ten live cycles from an exponential fitted to them. At tt the ring then ran 0.05 % fast over the live cycles, and the sampled error grew from 0.4° to 25° of the ±28° linear range, so there is little margin. The fix belongs in ring_core: a faster IB node (a larger reference current with a smaller mirror ratio, or a follower on the mirror gate) would remove the drift and let the free run end after the thermal settling, at about 20 ns.
