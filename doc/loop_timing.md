@@ -50,6 +50,12 @@ From `signoff sim signoff/pll.toml loop --corner tt` on the schematic netlists, 
 
 The settling run starts 20° ahead of the sampler's zero, and gm_cp's charge at zero input holds the lock point about 5° ahead of that zero, so the step measured from the settled phase is 15°. The model is started at that measured step. In the transistor run the ring is still speeding up by about 0.9 MHz in 10 ns when the live cycles start, so the sampled error moves from 0.4° to 25° over the ten cycles while the corrections grow with it.
 
+## Slow and fast
+
+At fast (band 3, Kvco 1.10 GHz/V from the fits) the settling run of `signoff sim signoff/pll.toml loop --corner fast` handed off 4.0 cycles after the start, with a step of 16.5°, a drift of 0.011 ps over the last 20 cycles, a reference spur of −60.8 dBc and a model error of 14.3 % against the model's fast parameters, in 1693 s. Its transistor run had not finished when this note was written.
+
+At slow (band 12, Kvco 0.34 GHz/V) neither loop deck finds an operating point, so the bench gives no figures there (see the failure note on the slow operating point).
+
 ## Measured times
 
 Wall times at tt, one ngspice thread a run, while the other parts' simulations kept the machine's eight cores at a load of 6 to 19. The run is the one above.
