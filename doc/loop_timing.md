@@ -52,7 +52,7 @@ The settling run starts 20° ahead of the sampler's zero, and gm_cp's charge at 
 
 ## Slow and fast
 
-At fast (band 3, Kvco 1.10 GHz/V from the fits) the settling run of `signoff sim signoff/pll.toml loop --corner fast` handed off 4.0 cycles after the start, with a step of 16.5°, a drift of 0.011 ps over the last 20 cycles, a reference spur of −60.8 dBc and a model error of 14.3 % against the model's fast parameters, in 1693 s. Its transistor run had not finished when this note was written.
+At fast (band 3, Kvco 1.10 GHz/V from the fits) the settling run of `signoff sim signoff/pll.toml loop --corner fast` handed off 4.0 cycles after the start, with a step of 16.5°, a drift of 0.011 ps over the last 20 cycles, a reference spur of −60.8 dBc and a model error of 14.3 % against the model's fast parameters, in 1693 s. Its transistor run failed its own check: the ring ran within 0.1 % and the divider counted 15 in every period, but the sampled error grew from 0.4° to 29.6° and left the ±25° linear range at cycle 8, because the ring was still speeding up as at tt. The bench exits non-zero at fast for that reason.
 
 At slow (band 12, Kvco 0.34 GHz/V) neither loop deck finds an operating point, so the bench gives no figures there (see the failure note on the slow operating point).
 
