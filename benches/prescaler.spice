@@ -63,7 +63,7 @@ let mcv_3 = 1
 foreach n 2 3
   set fmax = 0
   set broken = 0
-  foreach fg 0.8 1.6 2.35 2.9 3.6
+  foreach fg 0.4 0.8 1.6 2.35 2.9 3.6
     let m = mcv_$n
     alterparam fghz = $fg
     alterparam mcv = $&m

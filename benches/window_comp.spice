@@ -8,30 +8,39 @@
 .include build/netlist/pfd.spice
 .include build/netlist/window_comp.spice
 .param vdd=2.5 vddd=1.2
+.csparam logic_supply={vddd}
 
 * SUPPLY
-* The supplies ramp up from 0 V because the operating point of the latches failed to converge at slow -40 C.
+* The supplies ramp up from 0 V so that the flip-flops start from the all-zero operating point.
 vddd vddd 0 pwl(0 0 2n {vddd})
 vlogic vlogic 0 pwl(0 0 2n {vddd})
 
 * STIMULUS
-* FB runs 0.1 ns a cycle slower than REF, so e steps from -4.0 ns to +4.0 ns over 81 cycles.
-vref ref_src 0 pulse(0 {vddd} 20n 100p 100p 4.9n 10n)
-vfb fb_src 0 pulse(0 {vddd} 16n 100p 100p 0.9n 10.1n)
-xbref ref ref_src vlogic 0 sg13g2_buf_1
-xbfb fb fb_src vlogic 0 sg13g2_buf_1
+* REF at 100 MHz. In each run FB is either late (REF leads) or early (FB leads) in every cycle, by an error that
+* grows by 100 ps a cycle from where the code starts it. Errors of one sign in a row leave the ramp its full
+* recharge time, as in the loop.
+vref ref_src 0 pulse(0 {vddd} 19.95n 100p 100p 4.9n 10n)
+rref ref_src ref_in 100
+xrefor ref_or ref_in 0 vlogic 0 sg13g2_or2_1
+xbref ref ref_or vlogic 0 sg13g2_buf_2
+vlag lag_src 0 pulse(0 0 20.25n 100p 100p 0.9n 10.1n)
+vlead lead_src 0 pulse(0 0 19.65n 100p 100p 0.9n 9.9n)
+rlag lag_src lag_in 100
+rlead lead_src lead_in 100
+xfbor fb_in lag_in lead_in vlogic 0 sg13g2_or2_1
+xbfb fb fb_in vlogic 0 sg13g2_buf_2
 vsync sync_src 0 pwl(0 {vddd} 12n {vddd} 12.1n 0)
 rsync sync_src sync 1k
 rdz vlogic dz_en 1k
 vwin0 win0 0 0
 vwin1 win1 0 0
-vwin2 win2 0 {vddd}
+vwin2 win2 0 0
 vwin3 win3 0 0
 
 * PFD AS THE SOURCE OF UP_RAW AND DN_RAW
 xpfd vlogic 0 ref fb sync dz_en up dn up_raw dn_raw pfd
-cup up 0 5f
-cdn dn 0 5f
+cup up 0 25f
+cdn dn 0 25f
 
 * DUT AND LOADS
 xdut vddd 0 up_raw dn_raw ref win0 win1 win2 win3 wide lead window_comp
@@ -41,86 +50,107 @@ clead lead 0 5f
 
 .option method=trap
 .control
-foreach code 4 10
-  if $code = 10
-    alter vwin1 dc=1.2
-    alter vwin2 dc=0
-    alter vwin3 dc=1.2
+* Each code is swept from 0.6 to 1.45 times its typical window 0.5 ns + 0.2 ns * code, padded by 0.1 ns,
+* and never past 4.2 ns, because an FB edge nearer to half a period pairs with the other REF edge.
+* WIDE and LEAD are read 0.5 ns and 0.7 ns after the REF falling edge, when the output latches have opened
+* and before an early FB edge of the next cycle can reach LEAD.
+let codes = 16
+let code = 0
+let lead_errors = 0
+while code lt codes
+  let b0 = code - 2 * floor(code / 2)
+  let b1 = floor(code / 2) - 2 * floor(code / 4)
+  let b2 = floor(code / 4) - 2 * floor(code / 8)
+  let b3 = floor(code / 8)
+  let v0 = b0 * logic_supply
+  let v1 = b1 * logic_supply
+  let v2 = b2 * logic_supply
+  let v3 = b3 * logic_supply
+  alter vwin0 dc = $&v0
+  alter vwin1 dc = $&v1
+  alter vwin2 dc = $&v2
+  alter vwin3 dc = $&v3
+  let nominal = 0.5n + 0.2n * code
+  let e_first = 0.6 * nominal - 0.1n
+  let e_last = 1.45 * nominal + 0.1n
+  if e_last gt 4.2n
+    let e_last = 4.2n
   end
-  tran 50p 840n
-
-  * outputs read just before and just after the REF edge that follows each pair
-  meas tran vs find v(vddd) at=10n
-  let e = vector(81)*0.1 - 4
-  let wide_bit = vector(81)*0
-  let lead_bit = vector(81)*0
-  let unstable = 0
-  let j = 0
-  while j lt 81
-    let t1 = 29.6n + j*10n
-    let t2 = t1 + 0.8n
-    meas tran w1 find v(wide) at=$&t1
-    meas tran w2 find v(wide) at=$&t2
-    meas tran l1 find v(lead) at=$&t1
-    meas tran l2 find v(lead) at=$&t2
-    let wide_bit[j] = w1 gt vs/2
-    let lead_bit[j] = l1 gt vs/2
-    if (w1 gt vs/2) ne (w2 gt vs/2)
-      let unstable = unstable + 1
-    end
-    if (l1 gt vs/2) ne (l2 gt vs/2)
-      let unstable = unstable + 1
-    end
-    let j = j + 1
-  end
-  print e wide_bit lead_bit
-
-  * window edges as midpoints between the last narrow and first wide step on each side
-  let k = 40
-  while k lt 80
-    if wide_bit[k+1] = 1
-      break
-    end
-    let k = k + 1
-  end
-  let win_pos_ns = e[k] + 0.05
-  let k = 40
-  while k gt 0
-    if wide_bit[k-1] = 1
-      break
-    end
-    let k = k - 1
-  end
-  let win_neg_ns = -e[k] + 0.05
+  let cycles = floor((e_last - e_first) / 0.1n) + 1
+  let t_stop = 20n + cycles * 10n + 5n
   let wide_errors = 0
-  let lead_errors = 0
-  let j = 0
-  while j lt 81
-    if wide_bit[j] ne ((e[j] gt win_pos_ns) or (e[j] lt -win_neg_ns))
+
+  foreach side up dn
+    if $side = up
+      let lag_at = 19.95n + e_first
+      alter @vlag[pulse] = [ 0 $&logic_supply $&lag_at 100p 100p 0.9n 10.1n ]
+      alter @vlead[pulse] = [ 0 0 19.65n 100p 100p 0.9n 9.9n ]
+    else
+      let lead_at = 19.95n - e_first
+      alter @vlag[pulse] = [ 0 0 20.25n 100p 100p 0.9n 10.1n ]
+      alter @vlead[pulse] = [ 0 $&logic_supply $&lead_at 100p 100p 0.9n 9.9n ]
+    end
+    tran 50p $&t_stop
+
+    meas tran vs find v(vddd) at=10n
+    let half = vs / 2
+    let narrow_at = 0
+    let wide_at = 100
+    let k = 0
+    while k lt cycles
+      let n = k + 1
+      meas tran tref when v(ref)=$&half rise=$&n
+      meas tran tfb when v(fb)=$&half rise=$&n
+      let t_read = tref + 5.5n
+      let t_after = tref + 5.7n
+      meas tran w1 find v(wide) at=$&t_read
+      meas tran w2 find v(wide) at=$&t_after
+      meas tran l1 find v(lead) at=$&t_read
+      meas tran l2 find v(lead) at=$&t_after
+      let error_ns = abs(tfb - tref) * 1e9
+      if (w1 gt half) ne (w2 gt half)
+        let wide_errors = wide_errors + 1
+      end
+      if ((l1 gt half) ne (l2 gt half)) or ((l1 gt half) ne (tfb gt tref))
+        let lead_errors = lead_errors + 1
+      end
+      if w1 gt half
+        if error_ns lt wide_at
+          let wide_at = error_ns
+        end
+      else
+        if error_ns gt narrow_at
+          let narrow_at = error_ns
+        end
+      end
+      let k = k + 1
+    end
+
+    * window edge as the midpoint; a wide step below a narrow one counts as an error
+    let window = (narrow_at + wide_at) / 2
+    if wide_at lt narrow_at
       let wide_errors = wide_errors + 1
     end
-    if (abs(e[j]) gt 0.15) and (lead_bit[j] ne (e[j] gt 0))
-      let lead_errors = lead_errors + 1
+    if code lt 10
+      echo "win_{$side}_0$&code = $&window"
+    else
+      echo "win_{$side}_$&code = $&window"
     end
-    let j = j + 1
+    if code = 4
+      if $side = up
+        meas tran iavg avg i(vddd) from=20n to=$&t_stop
+        let i_vddd_ua = -iavg * 1e6
+        print i_vddd_ua
+      end
+    end
   end
-  meas tran iavg avg i(vddd) from=20n to=830n
-  let i_vddd_ua = -iavg*1e6
-  if $code = 4
-    let win4_pos_ns = win_pos_ns
-    let win4_neg_ns = win_neg_ns
-    let win4_wide_errors = wide_errors
-    let win4_lead_errors = lead_errors
-    let win4_unstable = unstable
-    print win4_pos_ns win4_neg_ns win4_wide_errors win4_lead_errors win4_unstable i_vddd_ua
+  if code lt 10
+    echo "wide_errors_0$&code = $&wide_errors"
   else
-    let win10_pos_ns = win_pos_ns
-    let win10_neg_ns = win_neg_ns
-    let win10_wide_errors = wide_errors
-    let win10_lead_errors = lead_errors
-    let win10_unstable = unstable
-    print win10_pos_ns win10_neg_ns win10_wide_errors win10_lead_errors win10_unstable
+    echo "wide_errors_$&code = $&wide_errors"
   end
+  let code = code + 1
 end
+print lead_errors
 .endc
 .end

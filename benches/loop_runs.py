@@ -1,0 +1,685 @@
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+
+CELLS = ["bias", "vco_tune", "ring_core", "div2", "prescaler", "swallow_counter", "ref_buffer", "pfd",
+         "window_comp", "fll_cp", "vtune_monitor", "pulser", "sspd", "gm_cp", "loop_filter", "level_up"]
+RTL = ["benches/cosim/loop_ctrl.sv", "rtl/pll_fld.sv", "rtl/pll_ctrl.sv"]
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+
+CORNER_LIBS = {
+    "tt": ("mos_tt", "hbt_typ", "res_typ", "cap_typ"),
+    "slow": ("mos_ss", "hbt_wcs", "res_wcs", "cap_wcs"),
+    "fast": ("mos_ff", "hbt_bcs", "res_bcs", "cap_bcs"),
+}
+CORNER_SUPPLY = {"tt": (2.5, 1.2, 27), "slow": (2.375, 1.14, 125), "fast": (2.625, 1.26, -40)}
+
+F_REF = 100e6
+T_REF = 1 / F_REF
+CHANNEL = 15
+F_TARGET = 2 * CHANNEL * F_REF
+HALF_HZ = F_TARGET / 2
+
+# SETTLING RUN
+SETTLING_CYCLES = 70
+LOCKED_CYCLES = 20
+HANDOFF_CYCLES = 15
+STEP_DEG = 20.0
+FLD_M = 8
+DIVIDED_STEP = 1 / HALF_HZ / 50      # 50 steps a divide-by-2 cycle
+SWEEP_STEP = 0.2                     # cycles, stand-in phase step between S-curve samples
+SWEEP_EDGES = 5e-9 + np.arange(5) * T_REF
+SWEEP_CYCLES = 4.8
+LIVE_AFTER = 100e-9                  # vco_tune settles for about 60 ns after the band is written
+
+# TRANSISTOR RUN
+TRANSISTOR_CYCLES = 10
+FREE_RUN = 40e-9                     # ring free with SS_EN low, see doc/loop_timing.md
+RING_STEP = 1 / F_TARGET / 50
+EARLY_EDGES = np.array([5.0, 12.133, 19.267, 26.4, 33.533]) * 1e-9
+HOLD_READ = 2.5e-9                   # after a REF edge, while the sampler holds
+WINDOW = 6.5e-9                      # frequency windows at the end of the free run, past the HBTs' thermal settling
+FREQUENCY_TOLERANCE = 1e-3
+CORRECTION_FLOOR = 10e-3             # V from gm_cp's offset, below which a correction's sign is not judged
+WIN_U = 10
+PW = 8
+
+
+class LoopError(Exception):
+    pass
+
+
+# DECKS
+
+def header_path(run_dir, corner):
+    """signoff's corner header, or one made alike for a run by hand."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        return Path(path)
+    mos, hbt, res, cap = CORNER_LIBS[corner]
+    vdd, vddd, temp = CORNER_SUPPLY[corner]
+    header = run_dir / "header.spice"
+    header.write_text("\n".join([
+        f".lib {MODELS}/cornerMOSlv.lib {mos}", f".lib {MODELS}/cornerMOShv.lib {mos}",
+        f".lib {MODELS}/cornerHBT.lib {hbt}", f".lib {MODELS}/cornerRES.lib {res}",
+        f".lib {MODELS}/cornerCAP.lib {cap}", ".option method=trap klu", f".temp {temp}",
+        f".param vdd={vdd}", f".param vddd={vddd}", ""]))
+    return header
+
+
+def netlist_path(run_dir):
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path)
+    missing = [cell for cell in CELLS if not (ROOT / f"build/netlist/{cell}.spice").is_file()]
+    if missing:
+        raise LoopError(f"no netlist for {', '.join(missing)}; run make netlists")
+    netlist = run_dir / "cells.spice"
+    netlist.write_text("\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in CELLS))
+    return netlist
+
+
+def top_deck(run_dir, name, title, includes, params, lines=()):
+    """A deck of includes and .param settings around one plain deck file."""
+    parameters = [f".param {key}={value:.9g}" if isinstance(value, float) else f".param {key}={value}"
+                  for key, value in params.items()]
+    text = [f"* {title}"] + [f".include {Path(path).resolve()}" for path in includes[:-1]] + parameters + list(lines)
+    text += [f".include {Path(includes[-1]).resolve()}", ".end", ""]
+    deck = run_dir / f"{name}.spice"
+    deck.write_text("\n".join(text))
+    return deck
+
+
+def spice_env(run_dir):
+    """The environment of an ngspice run: signoff's start-up file, or one made alike."""
+    env = dict(os.environ)
+    if not env.get("SPICE_USERINIT_DIR"):
+        osdi = sorted((Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+        (run_dir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
+                                            + "".join(f"osdi {path}\n" for path in osdi))
+        env["SPICE_USERINIT_DIR"] = str(run_dir)
+    return env
+
+
+def run_spice(run_dir, deck):
+    env = spice_env(run_dir)
+    log_path = run_dir / f"{deck.stem}.log"
+    start = time.time()
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT,
+                                env=env)
+    wall = time.time() - start
+    text = log_path.read_text(errors="replace")
+    if result.returncode or re.search(r"^Error\b|simulation\(s\) aborted|timestep too small", text, re.M | re.I):
+        raise LoopError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log_path}")
+    points = re.findall(r"^\s*(?:No\. of Data Rows|Transient timepoints)\s*:?\s*(\d+)", text, re.M)
+    print(f"{deck.stem}: {wall:.0f} s wall", file=sys.stderr, flush=True)
+    return wall, int(points[-1]) if points else 0
+
+
+def read_run(path):
+    if not path.is_file():
+        raise LoopError(f"{path} was not written")
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise LoopError(f"{path} is empty or garbled")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def build_cosim(run_dir):
+    target = run_dir / "build/cosim/loop_ctrl.vvp"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    command = ["iverilog", "-g2012", "-Wno-timescale", "-o", str(target), "-s", "loop_ctrl"]
+    result = subprocess.run(command + [str(ROOT / f) for f in RTL], capture_output=True, text=True)
+    if result.returncode:
+        raise LoopError(f"iverilog failed: {result.stderr.strip()}")
+
+
+def bits(name, code, width=4):
+    return {f"{name}_bit{bit}": (code >> bit) & 1 for bit in range(width)}
+
+
+# CELL COUNTS
+
+def subckt_bodies(paths):
+    bodies = {}
+    for path in paths:
+        text = re.sub(r"\n\+", " ", Path(path).read_text(errors="replace"))
+        for match in re.finditer(r"^\.subckt\s+(\S+).*?$(.*?)^\.ends", text, re.M | re.S | re.I):
+            bodies.setdefault(match.group(1).lower(), match.group(2))
+    return bodies
+
+
+def cell_counts(paths, top="pll_top"):
+    """MOS, HBT and behavioural elements under top, kit standard cells included."""
+    bodies = subckt_bodies(list(paths) + [STDCELLS])
+    if top not in bodies:
+        raise LoopError(f"no subcircuit {top} in the deck")
+
+    def count(name, seen):
+        totals = np.zeros(3, dtype=int)
+        for line in bodies[name].splitlines():
+            words = line.split()
+            if not words or words[0][0] in "*.":
+                continue
+            kind = words[0][0].lower()
+            if kind in "ab":
+                totals[2] += 1
+                continue
+            if kind != "x":
+                continue
+            model = [word for word in words[1:] if "=" not in word][-1].lower()
+            if model.startswith(("sg13_lv_", "sg13_hv_")):
+                totals[0] += 1
+            elif model.startswith("npn13g2"):
+                totals[1] += 1
+            elif model.endswith("_behav"):
+                totals[2] += 1
+            elif model in bodies and model not in seen:
+                totals += count(model, seen | {model})
+        return totals
+
+    return tuple(int(value) for value in count(top, {top}))
+
+
+# FITS
+
+@dataclass
+class StandIn:
+    band: int
+    ring: np.ndarray             # GHz polynomial of the two tail currents in mA, RingFit.coefficients
+    vtune_lock: float            # V, 3.0 GHz in the band
+    kvco_hz_v: float             # ring Hz per V at vtune_lock
+    div2_swing: float            # V, single ended
+    div2_sharp: float            # tanh sharpness of the divide-by-2 edge
+    linear_rad: float            # sampler's linear range either side of its zero
+
+
+def sharpness(edge_s, half_hz=HALF_HZ):
+    """tanh sharpness A whose differential slope at the crossing is swing/edge: A/tanh(A) = 1/(2 pi f edge)."""
+    target = 1 / (2 * np.pi * half_hz * edge_s)
+    if target <= 1:
+        raise LoopError(f"a divide-by-2 edge of {edge_s * 1e12:.1f} ps is slower than a sine")
+    low, high = 1e-3, 50.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if middle / np.tanh(middle) < target else (low, middle)
+    return (low + high) / 2
+
+
+# SETTLING RUN
+
+def settling_deck(run_dir, corner, stand_in, vtune, phase_start, cycles, name="settling", sweep=0.0):
+    includes = [header_path(run_dir, corner), netlist_path(run_dir), STDCELLS, ROOT / "spice/behavioural.spice",
+                ROOT / "spice/pll_analog.spice", ROOT / "spice/pll_top.spice", ROOT / "benches/loop_settling.spice"]
+    ring = {f"ring_c{i}{j}": float(stand_in.ring[i, j]) for i in range(3) for j in range(3)}
+    params = {**ring, "div2_swing": stand_in.div2_swing, "div2_sharp": stand_in.div2_sharp, "half_hz": HALF_HZ,
+              "phase_start": phase_start, "vtune_start": vtune, "ref_delay": 5e-9, "ref_cycles": cycles,
+              "sweep_step": sweep, "live_after": LIVE_AFTER,
+              "max_step": DIVIDED_STEP}
+    plusargs = " ".join(f'"+{key}={value}"' for key, value in
+                        [("band", stand_in.band), ("pw", PW), ("fld_m", FLD_M), ("channel", CHANNEL)])
+    model = f'.model ctrl d_cosim simulation="ivlng" sim_args=["build/cosim/loop_ctrl.vvp" {plusargs}] delay=100p'
+    deck = top_deck(run_dir, name, f"loop bench, settling run at k = {CHANNEL}, {corner} corner", includes, params,
+                    [model])
+    return deck, includes
+
+
+def settling_phase(run, phase_start):
+    """Divide-by-2 phase of the stand-in in cycles, rising through each whole number at an output edge."""
+    return HALF_HZ * run["time"] + run["v(xpll.xcore.xclock.xb.phase)"] + phase_start
+
+
+def settling_figures(run, vddd, phase_start):
+    t = run["time"]
+    reference = measure.crossings(t, run["v(ref)"], level=vddd / 2)
+    phase = settling_phase(run, phase_start)
+    half = measure.edges_from_phase(t, phase)
+    ring = measure.edges_from_phase(t, 2 * phase)
+
+    # the core loop starts at the first REF edge with SS_EN high and SYNC low
+    enable = measure.crossings(t, run["v(loop_live)"], level=0.5)
+    if not enable.size:
+        raise LoopError("SS_EN never rose after SYNC, so the core loop did not start")
+    live = reference[reference > enable[0]]
+    if live.size < LOCKED_CYCLES + HANDOFF_CYCLES:
+        raise LoopError(f"the settling run holds {live.size} live reference cycles")
+
+    handoff = measure.crossings(t, run["v(fll_en)"], level=vddd / 2, edge="fall")
+    handoff = handoff[handoff > live[0]]
+    if not handoff.size:
+        raise LoopError("FLL_EN never fell, so the detector did not hand off")
+    handoff = handoff[0]
+    handoff_cycles = (handoff - live[0]) / T_REF
+    if handoff_cycles > HANDOFF_CYCLES:
+        raise LoopError(f"the handoff came {handoff_cycles:.1f} cycles after the start, not within {HANDOFF_CYCLES}")
+
+    error = measure.phase_error_deg(live, half, settled=LOCKED_CYCLES)
+    window = (ring >= live[-LOCKED_CYCLES]) & (ring <= live[-1])
+    vtune = run["v(vtune)"]
+    before = (t > handoff - T_REF) & (t <= handoff)
+    after = (t > handoff) & (t <= handoff + T_REF)
+    figures = {
+        "drift_ps": measure.drift_ps(live, ring, cycles=LOCKED_CYCLES),
+        "spur_dbc": measure.spur_dbc(ring[window], F_REF),
+        "handoff_ns": handoff * 1e9,
+        "handoff_cycles": handoff_cycles,
+        "vtune_step_mv": (vtune[after].mean() - vtune[before].mean()) * 1e3,
+        "step_deg": error[0],
+        "settled_vtune_v": vtune[t >= live[-LOCKED_CYCLES]].mean(),
+    }
+    return figures, live, error
+
+
+# TRANSISTOR RUN
+
+def transistor_deck(run_dir, corner, band, vtune_free, stop, name="transistor"):
+    includes = [header_path(run_dir, corner), netlist_path(run_dir), STDCELLS, ROOT / "spice/pll_clock.spice",
+                ROOT / "spice/pll_analog.spice", ROOT / "spice/pll_top.spice", ROOT / "benches/loop_transistor.spice"]
+    params = {**bits("band", band), **bits("pw", PW), **bits("win", WIN_U), "free_run": FREE_RUN,
+              "vtune_free": vtune_free, "stop": stop, "max_step": RING_STEP}
+    deck = top_deck(run_dir, name, f"loop bench, transistor run at k = {CHANNEL}, {corner} corner", includes, params)
+    return deck, includes
+
+
+def slice_figures(run):
+    """Frequency windows, sampler delay and zero phase from the free run."""
+    t = run["time"]
+    ring = measure.crossings(t, run["v(ph0_p,ph0_n)"])
+    wave = run["v(xpll.xcore.half_p,xpll.xcore.half_n)"]
+    half = measure.crossings(t, wave)
+    end = t[-1]
+    centres, f = [], []
+    for stop in end - np.arange(2, -1, -1) * WINDOW:
+        window = ring[(ring > stop - WINDOW) & (ring <= stop)]
+        if window.size < 10:
+            raise LoopError("the ring does not run in the free run")
+        centres.append(stop - WINDOW / 2)
+        f.append(measure.frequency(window))
+
+    # REF edges are timed where they cross VDDD/2, in the slice and in the live cycles alike
+    early = measure.crossings(t, run["v(ref)"], level=run["vddd"] / 2)
+    if early.size != EARLY_EDGES.size:
+        raise LoopError(f"the free run shows {early.size} REF edges, not {EARLY_EDGES.size}")
+    held = np.interp(early + HOLD_READ, t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"])
+    period = 1 / measure.frequency(half[half > end - 10e-9])
+    sampler = measure.sampling_delay(t, wave, early, held, (-period, period))
+    level = -sampler.offset / sampler.gain
+    late = t > end - 10e-9
+    falling = measure.falling_phase(t[late], wave[late], level)
+    return {
+        "window_centres": np.array(centres),
+        "window_hz": np.array(f),
+        "last_half_edge": half[-1],
+        "sampler": sampler,
+        "zero_cycles": (falling - sampler.delay / period) % 1,
+        "edge_lag": float(np.mean(early - EARLY_EDGES)),
+        "ib_ring_v": run["v(xpll.xcore.ib_ring)"][-1],
+    }
+
+
+def reference_delay(last_half_edge, half_hz, zero_cycles, earliest):
+    """Time of the first REF edge at or after earliest at which the divide-by-2 sits on the zero."""
+    phase = (earliest - last_half_edge) * half_hz
+    return earliest + ((zero_cycles - phase) % 1) / half_hz
+
+
+def correction_signs(t, hold, vtune, edges):
+    """Held difference at each live edge, and the VTUNE step of its pulse less the drift just before it.
+
+    gm_cp delivers some charge at zero input, so the steps are fitted with a gain and the held
+    difference at which they vanish, and each correction is judged against that offset.
+    """
+    held = np.interp(edges + HOLD_READ, t, hold)
+    pulse = np.interp(edges + 2.2e-9, t, vtune) - np.interp(edges + 0.2e-9, t, vtune)
+    drift = np.interp(edges - 0.2e-9, t, vtune) - np.interp(edges - 2.2e-9, t, vtune)
+    step = pulse - drift
+    gain, intercept = np.polyfit(held, step, 1)
+    offset = -intercept / gain if gain else 0.0
+    judged = np.abs(held - offset) > CORRECTION_FLOOR
+    agree = np.sign(step[judged]) == np.sign(held[judged] - offset)
+    return held, gain, offset, agree
+
+
+def transistor_figures(run, vdd, vddd, zero_cycles, linear_cycles):
+    t = run["time"]
+    reference = measure.crossings(t, run["v(ref)"], level=vddd / 2)
+    live = reference[reference > FREE_RUN + 1e-9]
+    if live.size < TRANSISTOR_CYCLES:
+        raise LoopError(f"the transistor run shows {live.size} live reference edges")
+    live = live[:TRANSISTOR_CYCLES]
+    window = (live[0], live[-1] + T_REF)
+    ring = measure.crossings(t, run["v(ph0_p,ph0_n)"])
+    half = measure.crossings(t, run["v(xpll.xcore.half_p,xpll.xcore.half_n)"])
+    divided = measure.crossings(t, run["v(xpll.xcore.fb)"], level=vddd / 2)
+    divided = divided[(divided >= window[0] - T_REF) & (divided <= window[1])]
+    if divided.size < TRANSISTOR_CYCLES:
+        raise LoopError(f"the divider gave {divided.size} edges in {TRANSISTOR_CYCLES} reference cycles")
+
+    counts = [np.count_nonzero((half >= a) & (half < b)) for a, b in zip(divided[:-1], divided[1:])]
+    edges = ring[(ring >= window[0]) & (ring <= window[1])]
+    f = measure.frequency(edges)
+    error = (measure.phase_at(live, half) - zero_cycles + 0.5) % 1 - 0.5
+    held, gain, offset, agree = correction_signs(t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"], run["v(vtune)"],
+                                                 live)
+    figures = {
+        "transistor_f_ghz": f / 1e9,
+        "divider_count_min": float(min(counts)),
+        "divider_count_max": float(max(counts)),
+        "correction_gain_mv_per_v": gain * 1e3,
+        "correction_offset_mv": offset * 1e3,
+        "correction_judged": float(agree.size),
+        "correction_agree_pct": 100 * float(np.mean(agree)) if agree.size else 0.0,
+        "transistor_error_max_deg": float(np.abs(error).max() * 360),
+        "transistor_spur_dbc": measure.spur_dbc(edges, F_REF),
+        "power_mw": measure.power_mw(t, [(vdd, -run["i(vdda)"]), (vddd, -run["i(vddd)"])], *window),
+    }
+
+    # self-checks
+    problems = []
+    if abs(f / F_TARGET - 1) > FREQUENCY_TOLERANCE:
+        problems.append(f"the ring ran at {f / 1e9:.4f} GHz, more than 0.1 % off {F_TARGET / 1e9:.1f} GHz")
+    outside = np.flatnonzero(np.abs(error) > linear_cycles)
+    if outside.size:
+        problems.append(f"the sampled error left the S-curve's linear range (±{linear_cycles * 360:.0f} deg) "
+                        f"at cycle {outside[0]}: {error[outside[0]] * 360:.1f} deg")
+    if any(count != CHANNEL for count in counts):
+        problems.append(f"the divider counted {counts}, not {CHANNEL} in every period")
+    if gain <= 0:
+        problems.append(f"VTUNE moved against the held difference ({gain * 1e3:.2f} mV/V)")
+    if not agree.size:
+        problems.append("no held difference was far enough from gm_cp's offset to judge a correction's sign")
+    elif not agree.all():
+        problems.append(f"{np.count_nonzero(~agree)} of {agree.size} corrections had the wrong sign")
+    return figures, problems, held, error
+
+
+# FORMS OF THE RUN
+
+TRANSISTOR_VECTORS = ("v(ref) v(ph0_p,ph0_n) v(xpll.xcore.half_p,xpll.xcore.half_n) v(xpll.xcore.fb) "
+                      "v(xpll.xcore.hold_p,xpll.xcore.hold_n) v(vtune) i(vdda) i(vddd) v(xpll.xcore.ib_ring)")
+
+
+class PipeRun:
+    """ngspice in pipe mode, fed one command at a time, with a marker echoed after each step."""
+
+    def __init__(self, run_dir, deck):
+        env = spice_env(run_dir)
+        self.log_path = run_dir / f"{deck.stem}.log"
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=run_dir, stdin=subprocess.PIPE,
+                                        stdout=self.log, stderr=subprocess.STDOUT, text=True, env=env)
+        self.steps = 0
+
+    def step(self, commands):
+        self.steps += 1
+        marker = f"loop-step-{self.steps}-done"
+        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        while True:
+            text = self.log_path.read_text(errors="replace")
+            if re.search(r"^Error\b|simulation\(s\) aborted|timestep too small", text, re.M | re.I):
+                self.close()
+                raise LoopError(f"ngspice failed, see {self.log_path}")
+            if re.search(rf"^{marker}$", text, re.M):
+                return
+            if self.process.poll() is not None:
+                raise LoopError(f"ngspice ended (exit {self.process.returncode}), see {self.log_path}")
+            time.sleep(1)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+        self.log.close()
+        return self.process.returncode
+
+
+def free_run(run_dir, corner, vddd, stand_in, vtune, name):
+    """The transistor deck at a VTUNE preset, from its operating point to the end of the free run."""
+    stop = FREE_RUN + 15e-9 + TRANSISTOR_CYCLES * T_REF
+    deck, includes = transistor_deck(run_dir, corner, stand_in.band, vtune, stop, name)
+    start = time.time()
+    spice = PipeRun(run_dir, deck)
+    spice.step(["set wr_singlescale", "set wr_vecnames", f"stop when time > {FREE_RUN - 1e-9:.6g}", "run",
+                f"wrdata {name}_free.txt {TRANSISTOR_VECTORS}"])
+    first = slice_figures({**read_run(run_dir / f"{name}_free.txt"), "vddd": vddd})
+    return spice, first, time.time() - start, includes
+
+
+def transistor_run(run_dir, corner, vdd, vddd, stand_in):
+    """A first slice of the deck fits VTUNE, and a second run of it from its operating point at that VTUNE
+    gives the REF delay from its own free run and goes on for ten reference cycles in lock.
+
+    VTUNE can't be stepped at the end of a free run, because C1 behind R1 keeps the old level and
+    pulls VTUNE back when the preset switch opens, so the second run starts again from its
+    operating point.
+    """
+    spice, fitted, fit_wall, includes = free_run(run_dir, corner, vddd, stand_in, stand_in.vtune_lock, "transistor_fit")
+    spice.close()
+
+    # VTUNE for 3.0 GHz over the ten live cycles, from the frequency still settling in the free run
+    live = (FREE_RUN + 2e-9, FREE_RUN + 2e-9 + TRANSISTOR_CYCLES * T_REF)
+    predicted = measure.settling_mean(fitted["window_centres"], fitted["window_hz"], *live)
+    vtune = stand_in.vtune_lock + (F_TARGET - predicted) / stand_in.kvco_hz_v
+
+    mos, hbt, behavioural = cell_counts(includes[1:-1])
+    print(f"transistor run: {mos} MOS, {hbt} HBT, {behavioural} behavioural elements", file=sys.stderr)
+    start = time.time()
+    spice, first, _, _ = free_run(run_dir, corner, vddd, stand_in, vtune, "transistor")
+    try:
+        ref_delay = reference_delay(first["last_half_edge"], first["window_hz"][-1] / 2, first["zero_cycles"],
+                                    live[0]) - first["edge_lag"]
+        end = ref_delay + TRANSISTOR_CYCLES * T_REF + 3e-9
+        spice.step([f"alter vref_live pulse = [ 0 {vddd:.6g} {ref_delay:.6e} 100p 100p 4.9n 10n ]",
+                    "delete all", f"stop when time > {end:.6e}", "resume",
+                    f"wrdata transistor_run.txt {TRANSISTOR_VECTORS}"])
+    finally:
+        spice.close()
+    wall = time.time() - start
+    print(f"transistor: fit slice {fit_wall:.0f} s, run {wall:.0f} s wall", file=sys.stderr, flush=True)
+
+    linear = stand_in.linear_rad / (2 * np.pi)
+    figures, problems, held, error = transistor_figures(read_run(run_dir / "transistor_run.txt"), vdd, vddd,
+                                                        first["zero_cycles"], linear)
+    print(f"transistor run: held {np.round(held * 1e3, 1)} mV, error {np.round(error * 360, 1)} deg",
+          file=sys.stderr)
+    figures.update({
+        "stand_in_cells": float(behavioural),
+        "fit_free_run_f_ghz": fitted["window_hz"][-1] / 1e9,
+        "free_run_f_ghz": first["window_hz"][-1] / 1e9,
+        "free_run_drift_mhz_per_10ns": (first["window_hz"][2] - first["window_hz"][1]) / 1e6,
+        "predicted_f_ghz": predicted / 1e9,
+        "sampler_delay_ps": first["sampler"].delay % (2 / F_TARGET) * 1e12,
+        "transistor_vtune_v": vtune,
+        "transistor_fit_s": fit_wall,
+        "transistor_wall_s": wall,
+    })
+    return figures, problems, first
+
+
+def settling_zero(run):
+    """Phase of the stand-in at a REF edge that puts the sampler on its zero, from the S-curve samples."""
+    t = run["time"]
+    wave = run["v(xpll.xcore.half_p,xpll.xcore.half_n)"]
+    held = np.interp(SWEEP_EDGES + HOLD_READ, t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"])
+    period = 1 / HALF_HZ
+    sampler = measure.sampling_delay(t, wave, SWEEP_EDGES, held, (-period, period))
+    steady = (t > SWEEP_EDGES[-1] - 7e-9) & (t < SWEEP_EDGES[-1] + 1e-9)
+    falling = measure.falling_phase(t[steady], wave[steady], -sampler.offset / sampler.gain)
+    return (falling - sampler.delay * HALF_HZ) % 1, sampler
+
+
+def settling_run(run_dir, corner, vddd, stand_in):
+    """The phase step: a first slice samples the S-curve, and the run starts STEP_DEG ahead of its zero."""
+    deck, _ = settling_deck(run_dir, corner, stand_in, stand_in.vtune_lock, 0.0, SWEEP_CYCLES, "settling_slice",
+                            sweep=SWEEP_STEP)
+    slice_wall, _ = run_spice(run_dir, deck)
+    zero, sampler = settling_zero(read_run(run_dir / "settling_run.txt"))
+    (run_dir / "settling_run.txt").rename(run_dir / "settling_slice.txt")
+
+    phase_start = (zero + STEP_DEG / 360 - HALF_HZ * 5e-9) % 1
+    deck, includes = settling_deck(run_dir, corner, stand_in, stand_in.vtune_lock, phase_start, SETTLING_CYCLES)
+    mos, hbt, _ = cell_counts(includes[1:-1])
+    print(f"settling run: {mos} MOS, {hbt} HBT besides the stand-in", file=sys.stderr)
+    wall, points = run_spice(run_dir, deck)
+    figures, live, error = settling_figures(read_run(run_dir / "settling_run.txt"), vddd, phase_start)
+    if live[0] < SWEEP_EDGES[-1] + T_REF:
+        raise LoopError(f"the core loop started at {live[0] * 1e9:.1f} ns, inside the S-curve samples")
+    figures.update({"settling_slice_s": slice_wall, "settling_wall_s": wall, "settling_points": float(points),
+                    "settling_sampler_delay_ps": sampler.delay % (1 / HALF_HZ) * 1e12})
+    return figures, live, error
+
+
+# COMPARISON
+
+def model_step(corner, stand_in, start_deg, cycles, handoff):
+    """The same start on the edge-by-edge model at the corner, one phase error a reference cycle."""
+    try:
+        from model import corners
+        from model.edge import phase_step
+        params = getattr(corners, {"tt": "TYPICAL", "slow": "SLOW", "fast": "FAST"}[corner])
+    except (ImportError, AttributeError) as error:
+        raise LoopError(f"the edge-by-edge model has no parameters at {corner} ({error})") from None
+    return np.asarray(phase_step(params, CHANNEL, start_deg, cycles, band=stand_in.band, pw=PW, fld_m=handoff))
+
+
+def write_step(path, live, transistor, model):
+    rows = ["cycle,reference_edge_s,transistor_deg,model_deg"]
+    rows += [f"{cycle},{edge:.6e},{measured:.4f},{modelled:.4f}"
+             for cycle, (edge, measured, modelled) in enumerate(zip(live, transistor, model))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+# FITS
+
+def choose_band(curves, vtune, vmid):
+    """The band that reaches the channel nearest VMID, its VTUNE there and its gain."""
+    best = None
+    for band, f in enumerate(curves):
+        rising = np.all(np.diff(f) >= 0)
+        if not rising or not f[0] <= F_TARGET <= f[-1]:
+            continue
+        level = float(np.interp(F_TARGET, f, vtune))
+        if best is None or abs(level - vmid) < abs(best[1] - vmid):
+            best = (band, level)
+    if best is None:
+        raise LoopError(f"no band reaches {F_TARGET / 1e9:.1f} GHz")
+    band, level = best
+    gain = float(np.interp(level, vtune[:-1] + np.diff(vtune) / 2, np.diff(curves[band]) / np.diff(vtune)))
+    return band, level, gain
+
+
+def run_fit(name, folder, corner, settings=None):
+    """One deck of benches/fit with its .param settings, the figures in its log and ngspice's warnings apart.
+
+    A warning printed in the middle of an echo line garbles that figure, so stderr goes to its own file.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (ROOT / f"benches/fit/{name}.spice").read_text()
+    for key, value in (settings or {}).items():
+        text, count = re.subn(rf"(^\.param\b.*?\b{key}=)\S+", rf"\g<1>{value}", text, count=1, flags=re.M)
+        if not count:
+            raise LoopError(f"{name}.spice has no .param {key}")
+    deck = folder / f"{name}.spice"
+    deck.write_text(text)
+    env = spice_env(folder)
+    env["SIGNOFF_HEADER"] = str(header_path(folder, corner))
+    env["SIGNOFF_NETLIST"] = str(netlist_path(folder))
+    log = folder / f"{name}.log"
+    start = time.time()
+    with open(log, "w") as output, open(folder / f"{name}.err", "w") as errors:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=errors, env=env)
+    text = log.read_text(errors="replace") + (folder / f"{name}.err").read_text(errors="replace")
+    if result.returncode or re.search(r"^Error\b|simulation\(s\) aborted|timestep too small", text, re.M | re.I):
+        raise LoopError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    print(f"fit deck {name}: {time.time() - start:.0f} s", file=sys.stderr, flush=True)
+    return log
+
+
+def fit_stand_in(run_dir, corner):
+    """The ring, tuning, divide-by-2 and sampler fits of model/fit.py, run here at the corner."""
+    from model import fit
+
+    folder = run_dir / "fits"
+    try:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            sampler_log = pool.submit(run_fit, "sampler", folder / "sampler", corner, {"channel": CHANNEL})
+            tune = fit.vco_tune(run_fit("vco_tune", folder / "vco_tune", corner))
+            ring = fit.ring(run_fit("ring", folder / "ring", corner, fit.ring_points(tune)))
+            divider = fit.div2(sampler_log.result())
+            sampler = fit.sampler(sampler_log.result())
+    except fit.FitError as error:
+        raise LoopError(f"fit: {error}") from None
+
+    band, vtune, gain = choose_band(fit.band_curves(ring, tune), tune.vtune, tune.vmid_v)
+    print(f"fits: band {band}, {F_TARGET / 1e9:.1f} GHz at VTUNE {vtune:.3f} V, Kvco {gain / 1e9:.3f} GHz/V, "
+          f"ring residual {ring.residual * 100:.2f} %, divide-by-2 swing {divider.swing_v:.3f} V, "
+          f"edge {divider.edge_s * 1e12:.1f} ps", file=sys.stderr)
+    # A sine with the sampler's peak and zero slope leaves its tangent by 10 % at 0.786 rad of its own.
+    linear = 0.786 * sampler.peak_v / (sampler.slope_v_per_s / (2 * np.pi * sampler.half_hz))
+    return StandIn(band, ring.coefficients, vtune, gain, divider.swing_v, sharpness(divider.edge_s), linear)
+
+
+# BENCH
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/run/loop/run")).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_SUPPLY[corner][0]))
+    vddd = float(os.environ.get("SIGNOFF_VDDD", CORNER_SUPPLY[corner][1]))
+    start = time.time()
+    results, problems = {}, []
+    try:
+        build_cosim(run_dir)
+        stand_in = fit_stand_in(run_dir, corner)
+        results["fits_wall_s"] = time.time() - start
+
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            locked = pool.submit(transistor_run, run_dir, corner, vdd, vddd, stand_in)
+            settling = pool.submit(settling_run, run_dir, corner, vddd, stand_in)
+            for name, future in [("transistor", locked), ("settling", settling)]:
+                try:
+                    outcome = future.result()
+                except (LoopError, ValueError) as error:
+                    problems.append(f"{name} run: {error}")
+                    continue
+                results.update(outcome[0])
+                if name == "transistor":
+                    problems += [f"transistor run: {problem}" for problem in outcome[1]]
+                else:
+                    live, measured = outcome[1:]
+                    model = np.full(measured.size, np.nan)
+                    try:
+                        handoff = max(1, int(round(outcome[0]["handoff_cycles"])))
+                        model = model_step(corner, stand_in, measured[0], measured.size, handoff)
+                        results["model_error_pct"] = measure.model_error_pct(measured, model, measured[0])
+                    except (LoopError, ValueError) as error:
+                        problems.append(f"comparison: {error}")
+                    write_step(run_dir / "phase_step.csv", live, measured, model)
+    except (LoopError, ValueError, OSError) as error:
+        problems.append(str(error))
+
+    results["bench_wall_s"] = time.time() - start
+    for name, value in results.items():
+        print(f"{name} = {value:.5g}")
+    for problem in problems:
+        print(f"loop: {problem}", file=sys.stderr)
+    return 1 if problems else 0
