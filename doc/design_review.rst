@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, with only the requirements and the plan in hand. They worked concrete cases through it by reading and arithmetic and reported the faults they could show. A second review of the plan added three cases. The table keeps each finding, its fix and the test or run that covers it. "Not built yet" means the covering test comes with a later part, and the part is on the pending list (signoff/pending).
+The plan was reviewed before design work by reviewers who had no part in it, with only the requirements and the plan in hand. They worked concrete cases through it by reading and arithmetic and reported the faults they could show. A second review of the plan added three cases. The table keeps each finding, its fix and the test or run that covers it. Where a covering row is still missed, it stands on the pending list (signoff/pending) with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - k = 15 with the band centre 2.7 % slow: without a common start, LEAD reads "fast" for up to 37 cycles, the 64-cycle vote ends one band low and VTUNE rails with nothing to recover.
      - major
      - SYNC restarts the counter and clears the PFD before each decision. A final comparison keeps whichever of the last band and its neighbour reaches WIDE later. Acquisition steps BAND when vtune_monitor trips or on the timeout.
-     - Not built yet (band search and its cocotb cases at 2 % and 2.7 % off a band centre over eight starting phases). SYNC clearing the PFD and restarting the counter is in the pfd and swallow_counter cells now.
+     - Logic bench case band_centre_offsets (k = 15 with the ring 2 % and 2.7 % off a band centre, eight starting phases). SYNC clearing the PFD and restarting the counter is in the pfd and swallow_counter cells.
    * - 2
      - k = 8: the search tests bands 8, 4, 2, 1 and ends in band 0 untested, and the old rule reported a false failure. At fast, band 0 at VMID was above 1.6 GHz while the channel was reachable.
      - critical
      - The final comparison tests bands 0 and 15 too. Failure is declared only when acquisition at band 0 or 15 rails VTUNE or times out.
-     - Not built yet (cocotb case with an unreachable channel, model cold start at k = 8, fast).
+     - Logic bench cases unreachable_channel (search failure reported, FLL-only held) and fast_corner_band_0 (k = 8 with the fast corner's band 0). Model bench cold starts at k = 8, fast.
    * - 3
      - k = 8 locked on harmonic 7: WIDE never holds for K = 8 cycles in a row, so STATUS keeps "lock".
      - major
      - Loss of lock counts K WIDE cycles within any 2K cycles, restores FLL_EN, sets a sticky flag and counts the event.
-     - Not built yet (cocotb cases with the model forced to 1.4 and 1.8 GHz at k = 8 and 15 % slow at k = 15).
+     - Logic bench case wrong_harmonic (the core loop on harmonic 7 and 9 at k = 8, and 15 % slow at k = 15), and the fault lol_consecutive, which counts WIDE on consecutive cycles only and turns logic_bench from pass to fail.
    * - 4
      - The kit moves R.C by x1.26 (slow) and x0.79 (fast), so the first plan's 1.3 to 3.7 GHz missed both range ends at the corners.
      - major
@@ -36,17 +36,17 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - A slope-limited divide-by-2 edge makes the sampled gain fall as 1/k, so k = 8 had 1.88 times the gain of k = 15.
      - major
      - Bands evenly spaced in log frequency with Kvco proportional to f. The model fits S per channel.
-     - Not built yet (model bench, bandwidth and phase_margin rows at every channel and corner).
+     - Model bench rows bandwidth and phase_margin at every channel and corner, with S fitted per channel.
    * - 6
      - The loop-gain spread compounded to x1.82 and /2.04, and a correlated slow case crossed at 2.96 MHz.
      - major
      - Every current from one dVbe/R reference and the pulser threshold from a temperature-stable voltage, so gm, S, tau_pul and the V-to-I gain track. A start-up gain calibration is the fallback.
-     - Not built yet (bandwidth row at every corner and channel).
+     - Model bench row bandwidth at every corner and channel. The ring_drift bench row kvco_drift.
    * - 7
      - With the FLL silent in its dead zone, an error up to 0.84 % passes epsilon_L for M = 32 cycles, far outside the core loop's pull-in range.
      - major
      - M = 64 by default, with 2 epsilon_L / ((M - 1) Tref) inside the capture range at the lowest loop gain.
-     - Not built yet (model cold starts over eight phases, lock_time row). The transistor loop run hands off with M = 16 from near lock.
+     - Model bench cold starts over eight starting phases at every channel and corner (row lock_time). The default M was later raised by finding R3.
    * - 8
      - A 5 ns FLL pulse at 0.54 mA moves VTUNE by 0.8 V, so the blocks leave their window in the first cycles, and a ring that slows at a railed tail would latch the loop.
      - major
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - About 1,000 PSP and 130 VBIC devices at 50 steps a cycle put the loop run at the 30-minute rule, and a 2-core CI could pass 120 minutes.
      - major
      - Time a 20 ns slice first, shorten the run with FLD_M = 16, set minutes on the loop bench, aim faults at short benches and hold CI within 200 core-minutes.
-     - Slice timing (doc/loop_timing.md): 48 ms a step, 130 minutes projected for the whole transistor deck, so the loop bench uses the two-run form at every corner. CI wall time in the README: 2,710 s on 8 cores, over the 30-minute aim, and too long for a 2-core machine until the settling run is shortened.
+     - Slice timing (doc/loop_timing.md): 48 ms a step, 130 minutes projected for the whole transistor deck, so the loop bench uses the two-run form at every corner. The CI run's CPU minutes per bench are in the README (finding L7).
 
 Second review
 -------------
@@ -84,7 +84,7 @@ Second review
      - Slow corner, 3.0 GHz, FLD_M = 128: acquisition takes 2.0 us and the FLD 1.28 us more, so the 3 us timer expires with VTUNE near 1.3 V. At band 15 that is reported as a search failure, and in a middle band the step "toward the rail" has no direction because neither VT flag is high.
      - major
      - The timer is held while the FLD counts quiet cycles. On a timeout with neither VT flag high the step direction comes from LEAD. Failure is reported only when the step would leave bands 0 to 15. The rule is in the datasheet (Operation, Start-up and acquisition).
-     - Not built yet (acquisition logic and a cocotb case with FLD_M = 128 at slow).
+     - Logic bench case slow_corner_long_fld (FLD_M = 128 with the slow parameter set).
    * - S2
      - Lock at -40 C and warm to 125 C with BAND fixed. A band DAC fed only by the PTAT current moves every band by up to 71 %, far beyond the about 7 % of tuning left after the search.
      - major
@@ -94,4 +94,102 @@ Second review
      - The sampler slope S was taken as I/C and so proportional to absolute temperature, with nothing to cancel it, so S.gm.tau_pul would move from 0.78 to 1.33 of its 27 C value and the worst loop gain would leave 0.57 to 1.70.
      - major
      - Built as suggested first (pulse width falling as 1/T), then measured on the real chain: the slope is set by the sampler's tracking bandwidth and stays at 0.44 to 0.51 V/rad from -40 to 125 C, so the 1/T pulse made the spread worse (0.52 to 1.30 over temperature at tt). The pulser's threshold is now a copy of IB through an rppd resistor, so the width tracks R.C, and beta_cp.Kvco spans 0.70 to 1.03 over temperature at tt. Over the corners it spans 0.60 to 1.74, set mostly by Kvco/f of the band that holds 3.0 GHz.
-     - core_gain bench (beta_cp over corners and temperature); bandwidth row at every corner and channel, not built yet (model bench).
+     - core_gain bench (beta_cp over corners and temperature). Model bench row bandwidth at every corner and channel.
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop was read at a design review from its netlists, benches, datasheet, failure notes and the waveforms of a clean-clone CI run. Figures of the fixes are in the README under Results, each with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Bands bunched at the top and Kvco/f varied 4:1 across bands (69 %/V in band 0, 16 %/V in band 8 at tt), so k = 8 at fast had about 5 times the loop gain of k = 15 at slow.
+     - critical
+     - vco_tune has a one-hot band DAC that steps the tail current in even ratios and a translinear fine-tuning cell that sets Kvco in proportion to the band current, so the bands are evenly spaced in log frequency and Kvco/f at VMID is nearly the same in every band.
+     - Ring bench rows band_step_spread (at most 30 %), kvco_spread (at most 1.5), range_low_margin (at most 1.44 GHz), range_high_margin (at least 3.3 GHz) and band_overlap at every corner. Model bench rows bandwidth and phase_margin at every channel and corner.
+   * - L2
+     - Kvco/f of one band fell with temperature (20.8, 16.4 and 12.6 %/V at −40, 27 and 125 °C), so the loop gain at 3.0 GHz spread 0.60 to 1.74 over the corners and lock_corners was missed.
+     - major
+     - The latch share of the stage tail is referenced above PTAT and 12 % of each stage load is rhigh, so the V-to-I gain rises with temperature. The pulser's τpul spans about 4:1 over PW, and the PW table centres the loop gain per band.
+     - ring_drift bench row kvco_drift (bands 0, 8 and 15, at most ±15 %) and band_drift at every corner. Pulser bench row pw_range (at least 3:1). Loop bench row lock_corners at slow and fast.
+   * - L3
+     - The ten-cycle transistor run started 0.9 % off the channel and its held difference beat between −0.29 and +0.30 V, so it was near lock and not in it.
+     - major
+     - The ring runs free with SS_EN low until its drift has settled, VTUNE is fitted over the same time in the same deck, and the REF delay comes from the ÷2 phase of a short first slice of that deck.
+     - Loop bench, transistor run: it fails when the ring is more than 0.1 % off 3.0 GHz or a sampled error leaves the S-curve's linear range.
+   * - L4
+     - The transistor run swapped in a behavioural prescaler when the whole deck found no operating point.
+     - major
+     - The prescaler's latches no longer sit half-clocked at the operating point, so every corner has one operating point. The retry is gone.
+     - Loop bench project row stand_in_cells (at most 0) at every corner.
+   * - L5
+     - The settling run's ÷2 stand-in took its swing and edge as numbers typed in from an earlier div2 bench.
+     - major
+     - The loop bench fits the ÷2 in its own run at the corner from the sampler fit deck, as it fits the ring.
+     - Loop bench at every corner; pytest case of the settling deck's parameters following the fit.
+   * - L6
+     - Phase swing 0.25 V at fast, below the CML floor, because the buffer tails were PTAT and the loads were not.
+     - major
+     - Buffer and tap tails mirror a mix of PTAT and Vbe/R current from a replica in the loads' rppd, so I.R holds the swing.
+     - Ring bench rows ph_swing_low, ph_swing_high, tap_swing_low and tap_swing_high (0.3 to 0.45 V) at every corner.
+   * - L7
+     - CI took 45 minutes on 8 cores and about 300 core-minutes, mostly in the loop bench's settling run.
+     - major
+     - The settling run starts inside the dead zone with FLD_M = 8 and holds only the nets the loop reads, the pfd and window_comp lost 114 MOS of kit flip-flops, the bridge buffers went, and every bench has a CPU line.
+     - The README's table of CPU minutes per bench from the CI run.
+   * - L8
+     - The loop decks ended in NaN at the bias core and the bench cycled through four solver settings until one converged.
+     - major
+     - The NaN line was traced to the HBT thermal limiter during the dynamic gmin steps and is harmless. The bias cell starts from a supply ramp, and every loop deck converges on its first and only setting.
+     - bias_start bench row bias_start at every corner; the loop bench, which has no retry.
+   * - L9
+     - Schematics were written by scripts, with a test keeping each .sch equal to its script's output.
+     - minor
+     - The .sch files are the sources and are edited themselves. circuits/draw/, its make target and its test are removed, and each device keeps its reason as a text beside it.
+     - Nothing to run.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A settling run with a phase step after lock needs 110 to 125 reference cycles, 48 to 54 minutes a corner.
+     - critical
+     - The run starts inside the dead zone with a 20° reference phase error and FLD_M = 8, so the response from the start is the phase-step response that the fitted model repeats.
+     - Loop bench rows model_agreement and its CPU minutes in the README.
+   * - R2
+     - At slow, level_up lost pulses under about 0.25 ns, so fll_cp pumped nothing until the error passed 1.65 ns while the WIN = 4 window was 1.55 ns, and acquisition could stall.
+     - major
+     - level_up is symmetric and passes 0.1 ns pulses, and the default WIN codes (WIN_L = 7, WIN_U = 11) come from the chain bench.
+     - pfd_chain bench rows dead_zone_low (at least 0.83 ns), dead_zone_ratio (at most 0.9 of the εL window) and chain_flags at every corner. Model bench cold starts.
+   * - R3
+     - With M = 64 the frequency error left at handoff at slow could be 0.52 %, outside the core loop's lock-in range, so loss of lock would restore FLL_EN.
+     - major
+     - The default FLD_M comes from the capture rule at k = 15 and slow, with the lock-time budget to match.
+     - Model bench cold starts over eight phases at every channel and corner (no loss-of-lock event) and the lock_time row.
+   * - R4
+     - Leaving out the pfd's reset delay does not move its dead zone, so that planted fault would catch nothing.
+     - major
+     - The planted fault draws the dead-zone ramp's resistor half as long.
+     - Fault pfd_short_ramp, which turns the chain bench's dead_zone_low row from pass to fail.
+   * - R5
+     - The transistor run's start set the frequency but not the phase, and the ring still drifted 0.3 % after start at constant VTUNE.
+     - major
+     - As L3. The drift was traced to the IB node of ring_core, which sets the buffer and tap tails and settled with a 65 ns time constant.
+     - Loop bench, transistor run (frequency within 0.1 % and every sampled error inside the linear range).
