@@ -33,6 +33,14 @@ def pw_table(path=ROOT / "rtl" / "pll_ctrl.sv"):
     return values
 
 
+def reset_code(name, path=ROOT / "rtl" / "pll_ctrl.sv"):
+    """A register's reset value as a localparam of pll_ctrl."""
+    match = re.search(rf"localparam\s+logic\s*\[\d+:0\]\s*{name}\s*=\s*\d+'d(\d+)\s*;", Path(path).read_text())
+    if not match:
+        raise ValueError(f"{path}: no reset value of {name} found")
+    return int(match.group(1))
+
+
 def figure(name, value, note=""):
     print(f"{name} = {value:.5g}", flush=True)
     if note:
@@ -51,7 +59,8 @@ def main(arguments=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run" / "model" / corner))
     started = time.time()
     try:
-        params = fit.parameters(corner, folder / "fit", figure)
+        windows = (reset_code("WIN_L"), reset_code("WIN_U"))
+        params = fit.parameters(corner, folder / "fit", figure, windows)
         print(f"fits: {time.time() - started:.0f} s", file=sys.stderr)
         (folder / "parameters.json").write_text(params.to_json())
         table = pw_table()

@@ -450,8 +450,11 @@ FB_LAG_S = 0.227e-9     # not fitted: the counter's CLK-to-FB delay at tt from t
 PFD_RESET_S = 0.5e-9    # not fitted: about the reset pulse of the pfd bench at tt
 
 
-def parameters(corner, folder, report=None):
-    """Run every fit deck at a corner in folder, and return the Parameters they give."""
+def parameters(corner, folder, report=None, windows=(7, 11)):
+    """Run every fit deck at a corner in folder, and return the Parameters they give.
+
+    windows holds the WIN_L and WIN_U codes at which the frequency deck measures the windows.
+    """
     from .params import Parameters
 
     folder = Path(folder)
@@ -479,7 +482,9 @@ def parameters(corner, folder, report=None):
     gm_fit = gm(run_deck("gm", folder, corner, {"fhalf": divider.half_hz, "swing": f"{divider.swing_v:.6g}",
                                                 "slope": f"{divider.slope_v_per_s:.6g}"}), divider.half_hz)
     pulse = pulser(run_deck("pulser", folder, corner))
-    loop_fll = frequency(run_deck("frequency", folder, corner, {"scale": FREQUENCY_SCALE.get(corner, 1.0)}))
+    win_l, win_u = windows
+    loop_fll = frequency(run_deck("frequency", folder, corner, {"scale": FREQUENCY_SCALE.get(corner, 1.0),
+                                                                "win_l": win_l, "win_u": win_u}))
     filt = vtune(run_deck("vtune", folder, corner))
 
     # The tracked S-curve gives the slope's change from channel to channel, and the gm deck's

@@ -114,9 +114,9 @@ def dynamics(params, channel, table):
 
 
 # PW TABLE
-# Each band gets the code that brings its loop gain nearest a common target, and the
-# target is set so that the largest and smallest gain over every corner and channel sit
-# evenly (in ratio) about the gain the filter was sized for.
+# Each band gets the code that brings its typical loop gain nearest a common target. The
+# target is chosen near the gain the filter was sized for, so that the largest and
+# smallest gain over every corner and channel sit as evenly as they can about it.
 
 def _band_gain(params, band, pw):
     from .params import F_REF
@@ -148,18 +148,20 @@ def gain_spread(sets, table, nominal):
     return min(ratios), max(ratios)
 
 
-def centred_table(typical, sets, nominal, steps=200):
-    """The PW table with the least gain spread over sets, and of those the one best centred on nominal.
+def centred_table(typical, sets, nominal, reach=1.3, steps=105):
+    """The PW table whose gains over sets stray least from nominal, in ratio either way.
 
-    Returns the table and the smallest and largest gain as ratios to nominal.
+    Targets are tried within reach of nominal. Returns the table and the smallest
+    and largest gain as ratios to nominal.
     """
-    tables = []
-    for target in nominal * np.geomspace(0.1, 10, steps):
+    best = None
+    for target in nominal * np.geomspace(1 / reach, reach, steps):
         table = table_for(typical, target)
         low, high = gain_spread(sets, table, nominal)
-        tables.append((high / low, abs(np.log(low * high)), table, low, high))
-    least = min(spread for spread, *_ in tables)
-    _, _, table, low, high = min((entry for entry in tables if entry[0] <= least * 1.01), key=lambda entry: entry[1])
+        worst = max(high, 1 / low)
+        if best is None or worst < best[0] - 1e-9:
+            best = (worst, table, low, high)
+    _, table, low, high = best
     return table, low, high
 
 
@@ -185,30 +187,60 @@ def fld_m_for(params, channel, pw, window_s, tref=1e-8):
 
 # DESIGN FIGURES
 
-def main():
-    """PW_TABLE, the loop-gain spread and FLD_M from the parameter sets typed into model/corners.py."""
-    from .corners import FAST, SLOW, TYPICAL
-    from .params import CHANNELS
+CROSSOVER_HZ = 5e6
+ZETA = 0.9
 
-    sets = [TYPICAL, SLOW, FAST]
-    nominal = beta_kvco_for(2 * np.pi * 5e6, 0.9, TYPICAL.c1_f)
-    table, low, high = centred_table(TYPICAL, sets, nominal)
-    print(f"nominal loop gain = {nominal:.4g} A/(V s), the filter's 5 MHz and zeta = 0.9")
+
+def design(typical, sets, crossover_hz=CROSSOVER_HZ, zeta=ZETA):
+    """Nominal gain of the drawn C1, the PW table centred on it, the spread left and R1 from equation (7)."""
+    wc = 2 * np.pi * crossover_hz
+    nominal = beta_kvco_for(wc, zeta, typical.c1_f)
+    table, low, high = centred_table(typical, sets, nominal)
+    return nominal, table, low, high, size_filter(wc, zeta, nominal, typical.c2_f / typical.c1_f)
+
+
+def main(arguments=None):
+    """PW_TABLE, the loop-gain spread, the filter and FLD_M from parameter sets.
+
+    With no arguments the sets typed into model/corners.py are used; otherwise the
+    parameters.json of the model bench at tt, slow and fast, in that order.
+    """
+    import sys
+
+    from .params import CHANNELS, Parameters
+
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments:
+        if len(arguments) != 3:
+            raise SystemExit("usage: python3 -m model.loop [tt.json slow.json fast.json]")
+        sets = [Parameters.from_json(open(path).read()) for path in arguments]
+    else:
+        from .corners import FAST, SLOW, TYPICAL
+        sets = [TYPICAL, SLOW, FAST]
+    typical, slow = sets[0], sets[1]
+
+    nominal, table, low, high, sized = design(typical, sets)
+    print(f"nominal loop gain = {nominal:.4g} A/(V s), from C1 = {typical.c1_f * 1e12:.4g} pF at "
+          f"{CROSSOVER_HZ / 1e6:g} MHz and zeta = {ZETA}")
+    print(f"R1 from equation (7) = {sized.r1:.4g} ohm, drawn {typical.r1_ohm:.4g} ohm")
     print("PW_TABLE, band 0 first = " + ", ".join(str(code) for code in table))
     print(f"loop gain spread = {low:.3f} to {high:.3f} of nominal, {high / low:.2f} to 1 (window 0.57 to 1.70)")
-    centre = centred_filter(nominal, low, high)
-    print(f"filter for the middle of the spread: R1 = {centre.r1:.4g} ohm, C1 = {centre.c1 * 1e12:.4g} pF, "
-          f"C2 = {centre.c2 * 1e12:.4g} pF")
     for params in sets:
         rows = [dynamics(params, channel, table) for channel in CHANNELS]
         print(f"{params.corner}: bandwidth_mhz " + " ".join(f"{row[0]:.2f}" for row in rows)
               + "  phase_margin_deg " + " ".join(f"{row[1]:.1f}" for row in rows))
 
-    band = SLOW.band_for(15)
+    from .bench import reset_code
+    win_l = reset_code("WIN_L")
+    band = slow.band_for(15)
     for lead in (True, False):
-        window = SLOW.window_s(4, lead)
-        print(f"FLD_M at k = 15, slow, WIN_L = 4 ({'REF first' if lead else 'FB first'}, {window * 1e9:.2f} ns) "
-              f"= {fld_m_for(SLOW, 15, table[band], window)}")
+        window = slow.window_s(win_l, lead)
+        print(f"FLD_M at k = 15, slow, WIN_L = {win_l} ({'REF first' if lead else 'FB first'}, {window * 1e9:.2f} ns) "
+              f"= {fld_m_for(slow, 15, table[band], window)}")
+    worst = max((fld_m_for(params, channel, table[params.band_for(channel)],
+                           max(params.window_s(win_l, True), params.window_s(win_l, False))), params.corner, channel)
+                for params in sets for channel in CHANNELS)
+    print(f"largest FLD_M over every corner and channel = {worst[0]} ({worst[1]}, k = {worst[2]})")
 
 
 if __name__ == "__main__":

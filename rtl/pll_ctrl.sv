@@ -24,16 +24,15 @@ module pll_ctrl (
 );
 
     // RESET VALUES
-    localparam logic [3:0] WIN_L = 4'd4;    // provisional, until the chain bench gives the εL code
-    localparam logic [3:0] WIN_U = 4'd10;   // provisional, about 2.5 ns on the window_comp bench
-    localparam logic [7:0] FLD_M = 8'd200;  // provisional, capture rule at k = 15 and slow (M ≥ 166) until the model bench runs it
+    localparam logic [3:0] WIN_L = 4'd7;    // εL code, pfd_chain bench at commit b4938bd
+    localparam logic [3:0] WIN_U = 4'd11;   // εU code, pfd_chain bench at commit b4938bd
+    localparam logic [7:0] FLD_M = 8'd160;  // capture rule at k = 15 and slow asks 124, model bench on this commit's parent
     localparam logic [3:0] FLD_K = 4'd8;
     localparam logic [7:0] START = 8'd100;  // 1 µs for the bias and ring to start
 
-    // Provisional, until the model bench gives the typical fit. Listed from band 0, so band 0 is
-    // the top nibble.
-    localparam logic [63:0] PW_TABLE = {4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8,
-                                        4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8, 4'd8};
+    // From the typical fit, one code a band. Listed from band 0, so band 0 is the top nibble.
+    localparam logic [63:0] PW_TABLE = {4'd3, 4'd3, 4'd3, 4'd3, 4'd4, 4'd4, 4'd4, 4'd4,
+                                        4'd4, 4'd4, 4'd4, 4'd5, 4'd5, 4'd5, 4'd5, 4'd3};
 
     // SEQUENCE TIMING
     localparam int SETTLE_CYCLES  = 3;    // SYNC edge to the first LEAD that belongs to the new band

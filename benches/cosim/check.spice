@@ -136,7 +136,7 @@ meas tran i_vddd_avg avg i(vvddd) from=120n to=500n
 let i_vddd_ua = -i_vddd_avg * 1e6
 
 * VERDICT
-let errors = (handoff_cycle ne 8) + (win_before ne 4) + (win_after ne 10)
+let errors = (handoff_cycle ne 8) + (win_before ne 7) + (win_after ne 11)
 let errors = errors + (fll_delay_ns lt 0) + (fll_delay_ns gt 1) + (t_first lt 0)
 let errors = errors + (p_code ne 7) + (s_code ne 1) + (band_code ne 11) + (pw_code ne 5)
 let errors = errors + (fll_en_code ne 1) + (ss_en_code ne 1) + (vt_hold_code ne 0)
