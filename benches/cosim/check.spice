@@ -29,7 +29,7 @@ aadc [ref_d wide lead vt_high vt_low] [ref_d_d wide_d lead_d vt_high_d vt_low_d]
 actrl [ref_d_d wide_d lead_d vt_high_d vt_low_d]
 + [band0_d band1_d band2_d band3_d pw0_d pw1_d pw2_d pw3_d win0_d win1_d win2_d win3_d
 +  p0_d p1_d p2_d s_d sync_d fll_en_d ss_en_d dz_en_d vt_hold_d pd_d] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["build/cosim/loop_ctrl.vvp" "+band=11" "+pw=5"] delay=100p
+.model ctrl d_cosim simulation="ivlng" sim_args=["build/cosim/loop_ctrl.vvp" "+band=11" "+pw=9"] delay=100p
 adac [band0_d band1_d band2_d band3_d pw0_d pw1_d pw2_d pw3_d win0_d win1_d win2_d win3_d
 +  p0_d p1_d p2_d s_d sync_d fll_en_d ss_en_d dz_en_d vt_hold_d pd_d]
 + [band0_a band1_a band2_a band3_a pw0_a pw1_a pw2_a pw3_a win0_a win1_a win2_a win3_a
@@ -138,7 +138,7 @@ let i_vddd_ua = -i_vddd_avg * 1e6
 * VERDICT
 let errors = (handoff_cycle ne 8) + (win_before ne 7) + (win_after ne 11)
 let errors = errors + (fll_delay_ns lt 0) + (fll_delay_ns gt 1) + (t_first lt 0)
-let errors = errors + (p_code ne 7) + (s_code ne 1) + (band_code ne 11) + (pw_code ne 5)
+let errors = errors + (p_code ne 7) + (s_code ne 1) + (band_code ne 11) + (pw_code ne 9)
 let errors = errors + (fll_en_code ne 1) + (ss_en_code ne 1) + (vt_hold_code ne 0)
 * five writes after reset with the PW override, so SYNC ends after the REF edge at 75 ns
 let errors = errors + (sync_end_ns lt 75) + (sync_end_ns gt 76)
