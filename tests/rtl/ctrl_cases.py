@@ -225,7 +225,7 @@ async def reset_values(dut):
         assert await read(dut, address) == 0
     assert bit(dut, "band") == 8
     assert bit(dut, "pw") == table[8]
-    assert bit(dut, "win") == 4
+    assert bit(dut, "win") == RESET_VALUES[WIN_L]
     assert (bit(dut, "p"), bit(dut, "s")) == (4, 0)
     assert enables(dut) == (0, 0, 1, 1, 0)
     assert bit(dut, "sync") == 1
