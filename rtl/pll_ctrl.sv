@@ -26,11 +26,14 @@ module pll_ctrl (
     // RESET VALUES
     localparam logic [3:0] WIN_L = 4'd7;    // εL code, pfd_chain bench at commit b4938bd
     localparam logic [3:0] WIN_U = 4'd11;   // εU code, pfd_chain bench at commit b4938bd
-    localparam logic [7:0] FLD_M = 8'd160;  // capture rule at k = 15 and slow asks 124, model bench on this commit's parent
+    // The capture rule at k = 15 and slow asks FLD_M of at least 132 (`python3 -m model.loop` on
+    // the model bench sets typed in from 6b53ba3 on). 160 covers the step of the window fit.
+    localparam logic [7:0] FLD_M = 8'd160;
     localparam logic [3:0] FLD_K = 4'd8;
     localparam logic [7:0] START = 8'd100;  // 1 µs for the bias and ring to start
 
-    // From the typical fit, one code a band. Listed from band 0, so band 0 is the top nibble.
+    // One code a band from `python3 -m model.loop` on the typical fit of the model bench at
+    // commit 6b53ba3. Listed from band 0, so band 0 is the top nibble.
     localparam logic [63:0] PW_TABLE = {4'd3, 4'd3, 4'd3, 4'd3, 4'd4, 4'd4, 4'd4, 4'd4,
                                         4'd4, 4'd4, 4'd4, 4'd5, 4'd5, 4'd5, 4'd5, 4'd3};
 
