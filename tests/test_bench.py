@@ -29,6 +29,23 @@ def test_pw_table_rejects_a_short_or_missing_table(tmp_path, text):
         bench.pw_table(path)
 
 
+def test_reset_code_reads_each_localparam(tmp_path):
+    path = tmp_path / "pll_ctrl.sv"
+    path.write_text("    localparam logic [3:0] WIN_L = 4'd7;    // note\n"
+                    "    localparam logic [3:0] WIN_U = 4'd11;\n"
+                    "    localparam logic [7:0] FLD_M = 8'd160;\n")
+    assert [bench.reset_code(name, path) for name in ("WIN_L", "WIN_U", "FLD_M")] == [7, 11, 160]
+
+
+@pytest.mark.parametrize("text", ["localparam logic [3:0] WIN_LOW = 4'd7;", "localparam logic [3:0] WIN_L = 4'hA;",
+                                  "// WIN_L = 4'd7;"])
+def test_reset_code_rejects_a_missing_or_garbled_value(tmp_path, text):
+    path = tmp_path / "pll_ctrl.sv"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="WIN_L"):
+        bench.reset_code("WIN_L", path)
+
+
 def test_divider_phases_differ_at_every_channel():
     """The divide-by-2 phase at the start is divider_phase times k, so every channel must see eight."""
     for channel in range(8, 16):

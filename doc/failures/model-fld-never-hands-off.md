@@ -7,3 +7,5 @@ The fit of the frequency loop (pfd, level_up, fll_cp and window_comp together) p
 With the sequencer of the logic part (band search, acquisition timer) in place of the band override, the same cause showed at slow and k = 9: the FLL and the core loop pulled against each other in band 3 until the 3 us timer stepped to band 2, and lock took 22.9 us.
 
 This is the stall of the design review's finding R2. The bound it needs, a dead zone at the pump of at most 0.9 of the εL window at every corner, belongs to the pfd chain and its chain bench. The model bench shows the fix once every channel locks at every corner.
+
+On the blocks of the band law the stall came back with WIN_L = 4: every start at k = 8 and 9 at tt, and at k = 8 at slow, stayed unlocked for 25 us, where the dead zone at the pump (1.30 ns at tt) equals the WIN = 4 window. With the chain bench's WIN_L = 7 (1.63 ns at tt with FB first) every channel locks at every corner and no start shows a loss-of-lock event.
