@@ -361,13 +361,18 @@ class Loop:
 
 # PHASE STEP
 
-def phase_step(params, channel, start_deg, cycles, band=None, pw=8, fld_m=8, win=4):
+def phase_step(params, channel, start_deg, cycles, band=None, pw=8, fld_m=8, win=None, win_track=None):
     """Divide-by-2 phase error (deg) at each sampling edge after a start with a phase error.
 
     The start matches the loop bench's settling run: the ring sits in its band
     exactly on the channel, FLL_EN is high with the FB edge inside the dead zone,
-    and the detector hands off after fld_m cycles without WIDE.
+    and the detector hands off after fld_m cycles without WIDE. WIN is win until
+    the handoff and win_track after it, by default pll_ctrl's WIN_L and WIN_U.
     """
+    if win is None or win_track is None:
+        from .bench import reset_code
+        win = reset_code("WIN_L") if win is None else win
+        win_track = reset_code("WIN_U") if win_track is None else win_track
     controls = locked_controls(params, channel, band=band, pw=pw, fll_en=True)
     controls = Controls(**{**controls.__dict__, "win": win})
     f = channel_hz(channel)
@@ -390,5 +395,5 @@ def phase_step(params, channel, start_deg, cycles, band=None, pw=8, fld_m=8, win
         errors.append(math.degrees(loop.phase_error))
         quiet = 0 if status.wide else quiet + 1
         if controls.fll_en and quiet >= fld_m:
-            controls = Controls(**{**controls.__dict__, "fll_en": False, "win": 10})
+            controls = Controls(**{**controls.__dict__, "fll_en": False, "win": win_track})
     return np.array(errors)
