@@ -11,8 +11,8 @@ STATUS, BAND, LOL_COUNT, START = 0x08, 0x09, 0x0A, 0x0B
 PW_TABLE = 0x10
 
 RESET_VALUES = {
-    CTRL: 0x00, CHANNEL: 0x08, BAND_OVR: 0x00, PW_OVR: 0x00, WIN_L: 0x04, WIN_U: 0x0A,
-    FLD_M: 200, FLD_K: 8, STATUS: 0x00, BAND: 0x08, LOL_COUNT: 0x00, START: 100,
+    CTRL: 0x00, CHANNEL: 0x08, BAND_OVR: 0x00, PW_OVR: 0x00, WIN_L: 0x07, WIN_U: 0x0B,
+    FLD_M: 160, FLD_K: 8, STATUS: 0x00, BAND: 0x08, LOL_COUNT: 0x00, START: 100,
 }
 
 # written value, read-back value
@@ -225,7 +225,7 @@ async def reset_values(dut):
         assert await read(dut, address) == 0
     assert bit(dut, "band") == 8
     assert bit(dut, "pw") == table[8]
-    assert bit(dut, "win") == 4
+    assert bit(dut, "win") == RESET_VALUES[WIN_L]
     assert (bit(dut, "p"), bit(dut, "s")) == (4, 0)
     assert enables(dut) == (0, 0, 1, 1, 0)
     assert bit(dut, "sync") == 1
