@@ -165,3 +165,14 @@ def test_every_channel_has_dynamics():
     for channel in CHANNELS:
         bandwidth, margin = dynamics(params, channel, [8] * 16)
         assert 0.5 < bandwidth < 20 and 20 < margin < 90
+
+
+def test_design_sizes_r1_for_the_gain_that_c1_asks():
+    from model.loop import CROSSOVER_HZ, ZETA, design
+    params = synthetic()
+    nominal, table, low, high, sized = design(params, [params])
+    assert nominal == pytest.approx(beta_kvco_for(2 * np.pi * CROSSOVER_HZ, ZETA, params.c1_f))
+    assert sized.r1 == pytest.approx(2 * 2 * np.pi * CROSSOVER_HZ / nominal)
+    assert sized.c1 == pytest.approx(params.c1_f)
+    assert max(high, 1 / low) < 1.06
+    assert len(table) == 16
