@@ -398,3 +398,28 @@ C {lab_pin.sym} -580 100 0 1 {name=l321 lab=VDDA}
 T {18.5 uA, about half the tail current. A larger CTAT share flattens the swing further but makes the ring 7 % slower when cold, through the buffers' input capacitance} -570 140 0 0 0.2 0.2 {}
 T {Every stage sees two phase buffers and either the tap or a biased dummy tap.} -800 900 0 0 0.2 0.2 {}
 T {MOS junction areas come from the kit subcircuit, which computes them from w and ng.} -800 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 1200 0 0 {name=R12 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l401 lab=PH0_N}
+C {lab_pin.sym} 0 1230 0 0 {name=l402 lab=PH4_P}
+C {sg13g2_pr/rsil.sym} 200 1200 0 0 {name=R13 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1170 0 0 {name=l403 lab=PH0_P}
+C {lab_pin.sym} 200 1230 0 0 {name=l404 lab=PH4_N}
+C {sg13g2_pr/rsil.sym} 400 1200 0 0 {name=R14 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1170 0 0 {name=l405 lab=PH1_N}
+C {lab_pin.sym} 400 1230 0 0 {name=l406 lab=PH5_P}
+C {sg13g2_pr/rsil.sym} 600 1200 0 0 {name=R15 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1170 0 0 {name=l407 lab=PH1_P}
+C {lab_pin.sym} 600 1230 0 0 {name=l408 lab=PH5_N}
+C {sg13g2_pr/rsil.sym} 800 1200 0 0 {name=R16 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 1170 0 0 {name=l409 lab=PH2_N}
+C {lab_pin.sym} 800 1230 0 0 {name=l410 lab=PH6_P}
+C {sg13g2_pr/rsil.sym} 1000 1200 0 0 {name=R17 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1170 0 0 {name=l411 lab=PH2_P}
+C {lab_pin.sym} 1000 1230 0 0 {name=l412 lab=PH6_N}
+C {sg13g2_pr/rsil.sym} 1200 1200 0 0 {name=R18 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1170 0 0 {name=l413 lab=PH3_N}
+C {lab_pin.sym} 1200 1230 0 0 {name=l414 lab=PH7_P}
+C {sg13g2_pr/rsil.sym} 1400 1200 0 0 {name=R19 w=2e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 1170 0 0 {name=l415 lab=PH3_P}
+C {lab_pin.sym} 1400 1230 0 0 {name=l416 lab=PH7_N}
+T {About 6 ohm straps tie each phase to its complement, so buffers k and k+4 drive one node pair and their HBT offsets average. The kit draws every HBT instance with its own 10 % area spread, and the buffer offsets set most of the spacing error. A strap stands in for the wire because two pins of one cell cannot share a net in the netlist} 0 1260 0 0 0.2 0.2 {}
