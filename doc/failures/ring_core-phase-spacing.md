@@ -11,6 +11,7 @@ We reran the bench with one kind of mismatch drawn at a time and the other libra
 | HBT in the phase buffers only | 2.40 | 1.56 | 0.55 |
 | resistors only | 0.44 | 0.29 | 0.12 |
 | MOS only | 0.20 | 0.10 | 0.05 |
+| capacitors only | 0.05 | 0.04 | 0.00 |
 | none | 0.04 | | |
 
 The kit draws the area of every npn13G2 instance with its own 10 % spread, whatever its Nx, and the phase buffers set nearly all of the error. Timing the stage outputs as well as the phases in two samples showed a larger spread in the buffer delays (0.71 and 0.85 ps rms) than in the stage crossings (0.66 and 0.39 ps rms). At 125 °C a four-instance pair has an offset near 2.4 mV, and the area spread also makes the collector capacitance on the two 600 ohm outputs unequal.
