@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
    * - 10
      - Single-instance HBT pairs give a spacing sigma of 1.5 ps against the 2.8 ps limit, and ten samples of eight spacings pass with about 0.6 % probability.
      - major
-     - Every switching pair in the stages and buffers is at least four separate instances, and every stage sees the same load.
+     - Every switching pair in the stages and buffers is at least four separate instances, and every stage sees the same load. After the band law lightened the phase buffers, their HBT area spread set the error (3.31° at slow), so each phase output is now strapped to its complement and two buffers drive every node pair.
      - Spacing bench (row phase_spacing, 10 samples at slow), schematic for now, and ring.toml once drawn.
    * - 11
      - About 1,000 PSP and 130 VBIC devices at 50 steps a cycle put the loop run at the 30-minute rule, and a 2-core CI could pass 120 minutes.
