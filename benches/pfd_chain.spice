@@ -84,8 +84,7 @@ let t_stop = 20n + cycles * 10n + 2n
 tran 50p $&t_stop
 
 * One line a cycle: error, charge into VTUNE, width of the level_up output pulse, WIDE and LEAD.
-* WIDE and LEAD are read 1.5 ns and 2.2 ns after the REF falling edge, when the output latches have opened and
-* before the next pair starts, because a pair with FB leading moves LEAD before its own REF edge.
+* WIDE and LEAD are read 1.5 ns and 2.2 ns after the REF falling edge, when the output latches have opened.
 meas tran vs find v(vddd) at=10n
 meas tran vdda_level find v(vdda) at=10n
 let half = vs / 2

@@ -16,9 +16,9 @@ vddd vddd 0 pwl(0 0 2n {vddd})
 vlogic vlogic 0 pwl(0 0 2n {vddd})
 
 * STIMULUS
-* REF at 100 MHz. In each run FB is either late (REF leads) or early (FB leads) in every cycle, by an error that
-* grows by 100 ps a cycle from where the code starts it. Errors of one sign in a row leave the ramp its full
-* recharge time, as in the loop.
+* REF at 100 MHz. In each window sweep FB is either late (REF leads) or early (FB leads) in every cycle, by an
+* error that grows by 100 ps a cycle from where the code starts it. Errors of one sign in a row leave the ramp
+* its full recharge time, as in the loop. The last run alternates the sign.
 vref ref_src 0 pulse(0 {vddd} 19.95n 100p 100p 4.9n 10n)
 rref ref_src ref_in 100
 xrefor ref_or ref_in 0 vlogic 0 sg13g2_or2_1
@@ -50,13 +50,17 @@ clead lead 0 5f
 
 .option method=trap
 .control
+set wr_singlescale
+set wr_vecnames
+
+* WINDOW SWEEPS
 * Each code is swept from 0.6 to 1.45 times its typical window 0.5 ns + 0.2 ns * code, padded by 0.1 ns,
 * and never past 4.2 ns, because an FB edge nearer to half a period pairs with the other REF edge.
-* WIDE and LEAD are read 0.5 ns and 0.7 ns after the REF falling edge, when the output latches have opened
-* and before an early FB edge of the next cycle can reach LEAD.
+* WIDE and LEAD are read 0.5 ns and 0.7 ns after the REF falling edge, when the output latches have opened.
 let codes = 16
 let code = 0
 let lead_errors = 0
+let timing_runs = 0
 while code lt codes
   let b0 = code - 2 * floor(code / 2)
   let b1 = floor(code / 2) - 2 * floor(code / 4)
@@ -80,17 +84,25 @@ while code lt codes
   let t_stop = 20n + cycles * 10n + 5n
   let wide_errors = 0
 
-  foreach side up dn
-    if $side = up
+  foreach sign 1 -1
+    if $sign gt 0
+      set side = up
       let lag_at = 19.95n + e_first
       alter @vlag[pulse] = [ 0 $&logic_supply $&lag_at 100p 100p 0.9n 10.1n ]
       alter @vlead[pulse] = [ 0 0 19.65n 100p 100p 0.9n 9.9n ]
     else
+      set side = dn
       let lead_at = 19.95n - e_first
       alter @vlag[pulse] = [ 0 0 20.25n 100p 100p 0.9n 10.1n ]
       alter @vlead[pulse] = [ 0 $&logic_supply $&lead_at 100p 100p 0.9n 9.9n ]
     end
     tran 50p $&t_stop
+    if code lt 10
+      wrdata timing_{$side}_0{$&code}.txt v(vddd) v(ref) v(lead) v(wide)
+    else
+      wrdata timing_{$side}_{$&code}.txt v(vddd) v(ref) v(lead) v(wide)
+    end
+    let timing_runs = timing_runs + 1
 
     meas tran vs find v(vddd) at=10n
     let half = vs / 2
@@ -137,7 +149,7 @@ while code lt codes
       echo "win_{$side}_$&code = $&window"
     end
     if code = 4
-      if $side = up
+      if $sign gt 0
         meas tran iavg avg i(vddd) from=20n to=$&t_stop
         let i_vddd_ua = -iavg * 1e6
         print i_vddd_ua
@@ -151,6 +163,50 @@ while code lt codes
   end
   let code = code + 1
 end
+
+* ALTERNATING SIGNS
+* At code 0 the error alternates in sign every cycle and grows by 50 ps a pair from 50 ps, so LEAD toggles
+* with the smallest errors. LEAD is judged from 0.15 ns of error, because closer to zero the order of the
+* edges decides within the gate delays of the master.
+alter vwin0 dc = 0
+alter vwin1 dc = 0
+alter vwin2 dc = 0
+alter vwin3 dc = 0
+let pairs = 20
+let e_first = 0.05n
+let e_step = 0.05n
+let lag_at = 19.95n + e_first
+let lag_period = 20n + e_step
+let lead_at = 29.95n - e_first
+let lead_period = 20n - e_step
+alter @vlag[pulse] = [ 0 $&logic_supply $&lag_at 100p 100p 0.9n $&lag_period ]
+alter @vlead[pulse] = [ 0 $&logic_supply $&lead_at 100p 100p 0.9n $&lead_period ]
+let cycles = 2 * pairs
+let t_stop = 20n + cycles * 10n + 5n
+tran 50p $&t_stop
+wrdata timing_alternating.txt v(vddd) v(ref) v(lead) v(wide)
+let timing_runs = timing_runs + 1
+
+meas tran vs find v(vddd) at=10n
+let half = vs / 2
+let k = 0
+while k lt cycles
+  let n = k + 1
+  meas tran tref when v(ref)=$&half rise=$&n
+  meas tran tfb when v(fb)=$&half rise=$&n
+  let t_read = tref + 5.5n
+  let t_after = tref + 5.7n
+  meas tran l1 find v(lead) at=$&t_read
+  meas tran l2 find v(lead) at=$&t_after
+  if abs(tfb - tref) gt 0.15n
+    if ((l1 gt half) ne (l2 gt half)) or ((l1 gt half) ne (tfb gt tref))
+      let lead_errors = lead_errors + 1
+    end
+  end
+  let k = k + 1
+end
+
 print lead_errors
+print timing_runs
 .endc
 .end

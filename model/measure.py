@@ -51,8 +51,8 @@ def _positive(name, value):
 
 def crossings(time, signal, negative=None, level=0.0, edge="rise"):
     """Times where signal (or signal - negative) crosses level, by linear interpolation."""
-    if edge not in ("rise", "fall"):
-        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    if edge not in ("rise", "fall", "both"):
+        raise ValueError(f"edge must be 'rise', 'fall' or 'both', got {edge!r}")
     # wrdata prints eight digits, so close time points of a long run can come out
     # equal. Equal times are accepted for that reason.
     time = _increasing("time", _series("time", time, 2), strict=False)
@@ -66,10 +66,9 @@ def crossings(time, signal, negative=None, level=0.0, edge="rise"):
         raise ValueError(f"time has {time.size} samples but the signal has {value.size}")
 
     offset = value - float(level)
-    if edge == "rise":
-        hit = (offset[:-1] < 0) & (offset[1:] >= 0)
-    else:
-        hit = (offset[:-1] > 0) & (offset[1:] <= 0)
+    rising = (offset[:-1] < 0) & (offset[1:] >= 0)
+    falling = (offset[:-1] > 0) & (offset[1:] <= 0)
+    hit = {"rise": rising, "fall": falling, "both": rising | falling}[edge]
     index = np.flatnonzero(hit)
     fraction = offset[index] / (offset[index] - offset[index + 1])
     return time[index] + fraction * (time[index + 1] - time[index])

@@ -131,6 +131,44 @@ def test_vtune_monitor(params, vtune, high, low):
     assert (status.vt_high, status.vt_low) == (high, low)
 
 
+# WINDOW COMPARATOR TIMING
+# window_comp hands WIDE and LEAD out together while REF is low, so both come from
+# the pair around the REF edge that starts a step and are sampled at the next.
+
+class RecordedLoop(Loop):
+    def __init__(self, *arguments, **options):
+        super().__init__(*arguments, **options)
+        self.fb_edges = []
+
+    def _feedback_edge(self, at):
+        self.fb_edges.append(at)
+        super()._feedback_edge(at)
+
+
+def test_wide_and_lead_come_from_the_pair_that_starts_the_step(params):
+    """FB starts 3 ns late and moves 150 ps earlier every cycle, to 4 ns early."""
+    controls = free_running(params, 15, 12, win=0)
+    n = 2 * controls.p + controls.s
+    loop = RecordedLoop(params, 15, divider_phase=0.7, vtune=1.3)
+    loop.force_ring_hz = 2 * n / (T_REF - 0.15e-9)
+    steps = []
+    for _ in range(48):
+        start = loop.time
+        steps.append((start, loop.step(controls)))
+
+    fb_edges = np.array(loop.fb_edges)
+    checked = []
+    for start, status in steps:
+        error = fb_edges[np.argmin(np.abs(fb_edges - start))] - start
+        if abs(error) > 4.1e-9 or abs(error) < 0.03e-9 or abs(abs(error) - 0.5e-9) < 0.03e-9:
+            continue
+        assert status.lead == (error > 0), error
+        assert status.wide == (abs(error) > 0.5e-9), error
+        checked.append(error)
+    assert min(checked) < -3.9e-9 and max(checked) > 2.9e-9
+    assert any(-0.2e-9 < error < 0 for error in checked) and any(0 < error < 0.2e-9 for error in checked)
+
+
 # FREQUENCY LOOP
 
 @pytest.mark.parametrize("offset", [-0.1, -0.03, 0.03, 0.1])

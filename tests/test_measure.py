@@ -24,6 +24,14 @@ def test_rising_and_falling_crossings():
     assert falling == pytest.approx(0.623e-9 + np.arange(5) * 1e-9, abs=1e-15)
 
 
+def test_crossings_in_both_directions():
+    time, value = sine()
+    expected = np.sort(np.r_[0.123e-9 + np.arange(5) * 1e-9, 0.623e-9 + np.arange(5) * 1e-9])
+    assert crossings(time, value, edge="both") == pytest.approx(expected, abs=1e-15)
+    ramp = np.array([0.0, 1.2, 1.2, 0.0])
+    assert crossings([0, 1, 2, 3], ramp, level=0.3, edge="both") == pytest.approx([0.25, 2.75])
+
+
 def test_crossing_level():
     time = np.linspace(0, 1e-9, 11)
     ramp = np.linspace(0, 2.5, 11)
