@@ -205,7 +205,7 @@ C {lab_pin.sym} 1220 1780 0 1 {name=l130 lab=lm}
 C {lab_pin.sym} 1180 1750 0 0 {name=l131 lab=both}
 C {lab_pin.sym} 1220 1720 0 1 {name=l132 lab=lm_p}
 C {lab_pin.sym} 1220 1750 0 1 {name=l133 lab=VDDD}
-T {in series, same width, shut until both falls} 1140 1660 0 0 0.2 0.2 {}
+T {in series, same width, shut while both is high} 1140 1660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1750 0 0 {name=N30 model=sg13_lv_nmos w=0.42e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1620 1720 0 1 {name=l134 lab=lm}
 C {lab_pin.sym} 1580 1750 0 0 {name=l135 lab=dn_n}
