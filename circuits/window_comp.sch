@@ -91,13 +91,13 @@ C {lab_pin.sym} 1620 780 0 1 {name=l54 lab=both}
 C {lab_pin.sym} 1580 750 0 0 {name=l55 lab=both_n}
 C {lab_pin.sym} 1620 720 0 1 {name=l56 lab=VDDD}
 C {lab_pin.sym} 1620 750 0 1 {name=l57 lab=VDDD}
-T {both clocks the WIDE and LEAD slaves} 1540 660 0 0 0.2 0.2 {}
+T {both clocks the WIDE flip-flop and reopens the LEAD master} 1540 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=N10 model=sg13_lv_nmos w=0.42e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l58 lab=both}
 C {lab_pin.sym} -20 1000 0 0 {name=l59 lab=both_n}
 C {lab_pin.sym} 20 1030 0 1 {name=l60 lab=VSS}
 C {lab_pin.sym} 20 1000 0 1 {name=l61 lab=VSS}
-T {minimum, four gates to drive} -60 910 0 0 0.2 0.2 {}
+T {minimum, three gates to drive} -60 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=P11 model=sg13_lv_pmos w=0.84e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 1030 0 1 {name=l62 lab=dn_n}
 C {lab_pin.sym} 380 1000 0 0 {name=l63 lab=DN_RAW}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 820 970 0 1 {name=l66 lab=dn_n}
 C {lab_pin.sym} 780 1000 0 0 {name=l67 lab=DN_RAW}
 C {lab_pin.sym} 820 1030 0 1 {name=l68 lab=VSS}
 C {lab_pin.sym} 820 1000 0 1 {name=l69 lab=VSS}
-T {minimum, one gate to drive} 740 910 0 0 0.2 0.2 {}
+T {minimum, two gates to drive} 740 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=P12 model=sg13_lv_pmos w=0.84e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1220 1030 0 1 {name=l70 lab=ref_n}
 C {lab_pin.sym} 1180 1000 0 0 {name=l71 lab=REF}
@@ -223,19 +223,19 @@ C {lab_pin.sym} 420 2030 0 1 {name=l142 lab=lead_edge_p}
 C {lab_pin.sym} 380 2000 0 0 {name=l143 lab=lm}
 C {lab_pin.sym} 420 1970 0 1 {name=l144 lab=VDDD}
 C {lab_pin.sym} 420 2000 0 1 {name=l145 lab=VDDD}
-T {slave takes it at the both edge} 340 1910 0 0 0.2 0.2 {}
+T {slave takes it once both edges are in} 340 1910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=P33 model=sg13_lv_pmos w=0.84e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 2030 0 1 {name=l146 lab=lead_edge}
-C {lab_pin.sym} 780 2000 0 0 {name=l147 lab=both_n}
+C {lab_pin.sym} 780 2000 0 0 {name=l147 lab=dn_n}
 C {lab_pin.sym} 820 1970 0 1 {name=l148 lab=lead_edge_p}
 C {lab_pin.sym} 820 2000 0 1 {name=l149 lab=VDDD}
-T {in series, same width} 740 1910 0 0 0.2 0.2 {}
+T {in series, same width, DN_RAW is the later edge whenever lm is low} 740 1910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=N32 model=sg13_lv_nmos w=0.42e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1220 1970 0 1 {name=l150 lab=lead_edge}
-C {lab_pin.sym} 1180 2000 0 0 {name=l151 lab=both}
+C {lab_pin.sym} 1180 2000 0 0 {name=l151 lab=UP_RAW}
 C {lab_pin.sym} 1220 2030 0 1 {name=l152 lab=lead_edge_n}
 C {lab_pin.sym} 1220 2000 0 1 {name=l153 lab=VSS}
-T {open while both is high} 1140 1910 0 0 0.2 0.2 {}
+T {open once UP_RAW and DN_RAW are both high, off both and both_n to keep their load} 1140 1910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=N33 model=sg13_lv_nmos w=0.42e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1620 1970 0 1 {name=l154 lab=lead_edge_m}
 C {lab_pin.sym} 1580 2000 0 0 {name=l155 lab=lm}
