@@ -235,7 +235,7 @@ C {lab_pin.sym} 1220 1970 0 1 {name=l150 lab=lead_edge}
 C {lab_pin.sym} 1180 2000 0 0 {name=l151 lab=UP_RAW}
 C {lab_pin.sym} 1220 2030 0 1 {name=l152 lab=lead_edge_n}
 C {lab_pin.sym} 1220 2000 0 1 {name=l153 lab=VSS}
-T {open once UP_RAW and DN_RAW are both high, off both and both_n to keep their load} 1140 1910 0 0 0.2 0.2 {}
+T {with N36, open while UP_RAW and DN_RAW are high, kept off both to hold the WIDE windows} 1140 1910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=N33 model=sg13_lv_nmos w=0.42e-6 l=0.13e-6 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1620 1970 0 1 {name=l154 lab=lead_edge_m}
 C {lab_pin.sym} 1580 2000 0 0 {name=l155 lab=lm}
