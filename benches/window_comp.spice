@@ -10,43 +10,7 @@
 .param vdd=2.5 vddd=1.2
 .csparam logic_supply={vddd}
 
-* SUPPLY
-* The supplies ramp up from 0 V so that the flip-flops start from the all-zero operating point.
-vddd vddd 0 pwl(0 0 2n {vddd})
-vlogic vlogic 0 pwl(0 0 2n {vddd})
-
-* STIMULUS
-* REF at 100 MHz. In each window sweep FB is either late (REF leads) or early (FB leads) in every cycle, by an
-* error that grows by 100 ps a cycle from where the code starts it. Errors of one sign in a row leave the ramp
-* its full recharge time, as in the loop. The last run alternates the sign.
-vref ref_src 0 pulse(0 {vddd} 19.95n 100p 100p 4.9n 10n)
-rref ref_src ref_in 100
-xrefor ref_or ref_in 0 vlogic 0 sg13g2_or2_1
-xbref ref ref_or vlogic 0 sg13g2_buf_2
-vlag lag_src 0 pulse(0 0 20.25n 100p 100p 0.9n 10.1n)
-vlead lead_src 0 pulse(0 0 19.65n 100p 100p 0.9n 9.9n)
-rlag lag_src lag_in 100
-rlead lead_src lead_in 100
-xfbor fb_in lag_in lead_in vlogic 0 sg13g2_or2_1
-xbfb fb fb_in vlogic 0 sg13g2_buf_2
-vsync sync_src 0 pwl(0 {vddd} 12n {vddd} 12.1n 0)
-rsync sync_src sync 1k
-rdz vlogic dz_en 1k
-vwin0 win0 0 0
-vwin1 win1 0 0
-vwin2 win2 0 0
-vwin3 win3 0 0
-
-* PFD AS THE SOURCE OF UP_RAW AND DN_RAW
-xpfd vlogic 0 ref fb sync dz_en up dn up_raw dn_raw pfd
-cup up 0 25f
-cdn dn 0 25f
-
-* DUT AND LOADS
-xdut vddd 0 up_raw dn_raw ref win0 win1 win2 win3 wide lead window_comp
-* pll_ctrl input pins behind a kit buffer
-cwide wide 0 5f
-clead lead 0 5f
+.include benches/window_comp_circuit.spice
 
 .option method=trap
 .control
@@ -164,49 +128,8 @@ while code lt codes
   let code = code + 1
 end
 
-* ALTERNATING SIGNS
-* At code 0 the error alternates in sign every cycle and grows by 50 ps a pair from 50 ps, so LEAD toggles
-* with the smallest errors. LEAD is judged from 0.15 ns of error, because closer to zero the order of the
-* edges decides within the gate delays of the master.
-alter vwin0 dc = 0
-alter vwin1 dc = 0
-alter vwin2 dc = 0
-alter vwin3 dc = 0
-let pairs = 20
-let e_first = 0.05n
-let e_step = 0.05n
-let lag_at = 19.95n + e_first
-let lag_period = 20n + e_step
-let lead_at = 29.95n - e_first
-let lead_period = 20n - e_step
-alter @vlag[pulse] = [ 0 $&logic_supply $&lag_at 100p 100p 0.9n $&lag_period ]
-alter @vlead[pulse] = [ 0 $&logic_supply $&lead_at 100p 100p 0.9n $&lead_period ]
-let cycles = 2 * pairs
-let t_stop = 20n + cycles * 10n + 5n
-tran 50p $&t_stop
-wrdata timing_alternating.txt v(vddd) v(ref) v(lead) v(wide)
-let timing_runs = timing_runs + 1
-
-meas tran vs find v(vddd) at=10n
-let half = vs / 2
-let k = 0
-while k lt cycles
-  let n = k + 1
-  meas tran tref when v(ref)=$&half rise=$&n
-  meas tran tfb when v(fb)=$&half rise=$&n
-  let t_read = tref + 5.5n
-  let t_after = tref + 5.7n
-  meas tran l1 find v(lead) at=$&t_read
-  meas tran l2 find v(lead) at=$&t_after
-  if abs(tfb - tref) gt 0.15n
-    if ((l1 gt half) ne (l2 gt half)) or ((l1 gt half) ne (tfb gt tref))
-      let lead_errors = lead_errors + 1
-    end
-  end
-  let k = k + 1
-end
-
 print lead_errors
 print timing_runs
 .endc
 .end
+
