@@ -10,53 +10,21 @@
 .param vdd=2.5 vddd=1.2
 .csparam logic_supply={vddd}
 
-* SUPPLY
-* The supplies ramp up from 0 V so that the flip-flops start from the all-zero operating point.
-vddd vddd 0 pwl(0 0 2n {vddd})
-vlogic vlogic 0 pwl(0 0 2n {vddd})
-
-* STIMULUS
-* REF at 100 MHz. In each run FB is either late (REF leads) or early (FB leads) in every cycle, by an error that
-* grows by 100 ps a cycle from where the code starts it. Errors of one sign in a row leave the ramp its full
-* recharge time, as in the loop.
-vref ref_src 0 pulse(0 {vddd} 19.95n 100p 100p 4.9n 10n)
-rref ref_src ref_in 100
-xrefor ref_or ref_in 0 vlogic 0 sg13g2_or2_1
-xbref ref ref_or vlogic 0 sg13g2_buf_2
-vlag lag_src 0 pulse(0 0 20.25n 100p 100p 0.9n 10.1n)
-vlead lead_src 0 pulse(0 0 19.65n 100p 100p 0.9n 9.9n)
-rlag lag_src lag_in 100
-rlead lead_src lead_in 100
-xfbor fb_in lag_in lead_in vlogic 0 sg13g2_or2_1
-xbfb fb fb_in vlogic 0 sg13g2_buf_2
-vsync sync_src 0 pwl(0 {vddd} 12n {vddd} 12.1n 0)
-rsync sync_src sync 1k
-rdz vlogic dz_en 1k
-vwin0 win0 0 0
-vwin1 win1 0 0
-vwin2 win2 0 0
-vwin3 win3 0 0
-
-* PFD AS THE SOURCE OF UP_RAW AND DN_RAW
-xpfd vlogic 0 ref fb sync dz_en up dn up_raw dn_raw pfd
-cup up 0 25f
-cdn dn 0 25f
-
-* DUT AND LOADS
-xdut vddd 0 up_raw dn_raw ref win0 win1 win2 win3 wide lead window_comp
-* pll_ctrl input pins behind a kit buffer
-cwide wide 0 5f
-clead lead 0 5f
+.include benches/window_comp_circuit.spice
 
 .option method=trap
 .control
+set wr_singlescale
+set wr_vecnames
+
+* WINDOW SWEEPS
 * Each code is swept from 0.6 to 1.45 times its typical window 0.5 ns + 0.2 ns * code, padded by 0.1 ns,
 * and never past 4.2 ns, because an FB edge nearer to half a period pairs with the other REF edge.
-* WIDE and LEAD are read 0.5 ns and 0.7 ns after the REF falling edge, when the output latches have opened
-* and before an early FB edge of the next cycle can reach LEAD.
+* WIDE and LEAD are read 0.5 ns and 0.7 ns after the REF falling edge, when the output latches have opened.
 let codes = 16
 let code = 0
 let lead_errors = 0
+let timing_runs = 0
 while code lt codes
   let b0 = code - 2 * floor(code / 2)
   let b1 = floor(code / 2) - 2 * floor(code / 4)
@@ -80,17 +48,25 @@ while code lt codes
   let t_stop = 20n + cycles * 10n + 5n
   let wide_errors = 0
 
-  foreach side up dn
-    if $side = up
+  foreach sign 1 -1
+    if $sign gt 0
+      set side = up
       let lag_at = 19.95n + e_first
       alter @vlag[pulse] = [ 0 $&logic_supply $&lag_at 100p 100p 0.9n 10.1n ]
       alter @vlead[pulse] = [ 0 0 19.65n 100p 100p 0.9n 9.9n ]
     else
+      set side = dn
       let lead_at = 19.95n - e_first
       alter @vlag[pulse] = [ 0 0 20.25n 100p 100p 0.9n 10.1n ]
       alter @vlead[pulse] = [ 0 $&logic_supply $&lead_at 100p 100p 0.9n 9.9n ]
     end
     tran 50p $&t_stop
+    if code lt 10
+      wrdata timing_{$side}_0{$&code}.txt v(vddd) v(ref) v(lead) v(wide)
+    else
+      wrdata timing_{$side}_{$&code}.txt v(vddd) v(ref) v(lead) v(wide)
+    end
+    let timing_runs = timing_runs + 1
 
     meas tran vs find v(vddd) at=10n
     let half = vs / 2
@@ -137,7 +113,7 @@ while code lt codes
       echo "win_{$side}_$&code = $&window"
     end
     if code = 4
-      if $side = up
+      if $sign gt 0
         meas tran iavg avg i(vddd) from=20n to=$&t_stop
         let i_vddd_ua = -iavg * 1e6
         print i_vddd_ua
@@ -151,6 +127,9 @@ while code lt codes
   end
   let code = code + 1
 end
+
 print lead_errors
+print timing_runs
 .endc
 .end
+
