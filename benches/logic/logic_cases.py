@@ -6,7 +6,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
 from model import corners, measure
-from model.closure import close_loop, drive_status
+from model.closure import close_loop, drive_status, write_register
 from model.edge import Loop, Status
 from model.params import T_REF, VTUNE_WINDOW, channel_hz
 
@@ -110,14 +110,7 @@ class Bench:
         return cocotb.start_soon(self.run(cycles, stop))
 
     async def write(self, address, value):
-        dut = self.dut
-        await FallingEdge(dut.ref_d)
-        dut.addr.value = address
-        dut.wdata.value = value
-        dut.we.value = 1
-        await FallingEdge(dut.ref_d)
-        dut.we.value = 0
-        dut.addr.value = STATUS
+        await write_register(self.dut, address, value)
 
     async def read(self, address):
         dut = self.dut
