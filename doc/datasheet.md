@@ -87,7 +87,7 @@ All registers are 8 bits wide on the bus. A write takes effect at the REF_D risi
 
 FLD_K is 4 bits wide, so K runs from 1 to 15. The specification's FLD description and the first register map had an 8-bit FLD_K. We cut it to 4 bits because the loss-of-lock detector keeps the last 2K WIDE samples, and K up to 15 keeps that history at 30 flip-flops. The default K = 8 is unchanged.
 
-The reset values of FLD_M and PW_TABLE are provisional in pll_ctrl. FLD_M = 200 comes from the capture rule at k = 15 and the slow corner (M ≥ 166 in the architecture, 207 from the current slow parameter set), and every PW_TABLE entry is 8 until the table is computed from the typical fit (refit pending). WIN_L = 4 and WIN_U = 10 are the codes that the chain and window_comp benches were run with.
+The reset values of FLD_M and PW_TABLE are provisional in pll_ctrl. FLD_M = 200 comes from the capture rule at k = 15 and the slow corner (M ≥ 166 in the architecture, 207 from the current slow parameter set), and every PW_TABLE entry is 8 until the table is computed from the typical fit (refit pending). WIN_L = 4 is provisional as well. The pfd_chain bench holds its dead-zone rows with WIN_L = 7, and at that code the dead zone at the pump stays below 0.9 of the εL window at every corner (see pfd and level_up). WIN_U = 10 gives about 2.5 ns at tt on the window_comp bench.
 
 | STATUS bit | meaning |
 |---|---|
@@ -156,7 +156,7 @@ Each band step raises SYNC for one cycle and starts acquisition again in the new
 
 A search failure is reported only when a step would leave bands 0 to 15, that is a step down from band 0 or up from band 15. pll_ctrl then sets STATUS bit 2 and holds the FLL-only fallback at the edge band, with FLL_EN high and SS_EN and DZ_EN low, until the next restart.
 
-Because the FLD hands off only after M quiet cycles inside ±εL, the relative frequency error left at the handoff is at most 2εL / ((M − 1) · Tref). With the WIN = 4 window at slow (about 1.6 ns) and M = 200 this is 0.16 %, which must lie inside the core loop's lock-in range at the lowest loop gain. The model's cold starts check this rule for every channel and corner, and their figures come with the refit of the parameter sets (refit pending).
+Because the FLD hands off only after M quiet cycles inside ±εL, the relative frequency error left at the handoff is at most 2εL / ((M − 1) · Tref). This must lie inside the core loop's lock-in range at the lowest loop gain. With M = 200 it is 0.16 % for a 1.6 ns window (WIN = 4 at slow) and 0.22 % for the 2.24 ns that the pfd_chain bench reads for WIN = 7 at slow. The model's cold starts check this rule for every channel and corner, and their figures come with the refit of the parameter sets (refit pending).
 
 The steps of a cold start add up as follows, in reference cycles of 10 ns.
 
@@ -219,9 +219,22 @@ The sampler (sspd) tracks the divide-by-2 output while REF_A is low and holds fr
 
 The loop filter is R1 in series with C1, with C2 in parallel, from VTUNE to VSS. It was sized by equation (7) of the phase-domain analysis of a sub-sampling PLL with an FLD-qualified handoff (IDEC Journal of Integrated Circuits and Systems, October 2026, Section III) for a crossover of 5 MHz and ζ = 0.9 at the geometric middle of the loop-gain spread that the model found over the corners and channels, with C2 = C1/16. The schematic holds R1 = 3.89 kΩ, C1 = 26.5 pF (16 units of the C2 cap_cmim) and C2 = 1.66 pF (refit pending). C1 is made of the same unit as C2, so fp/fz holds at every corner.
 
+The loop_filter bench reads the filter's impedance from 1 kHz to 10 GHz: C1 + C2 at the low end, C2 at the high end and R1 from the real part of the admittance at 300 MHz.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| R1 (kΩ) | 3.883 | 4.349 | 3.470 |
+| C1 (pF) | 26.24 | 28.86 | 23.62 |
+| C2 (pF) | 1.672 | 1.836 | 1.509 |
+| fz / fp (MHz) | 1.56 / 26.1 | 1.27 / 21.2 | 1.94 / 32.3 |
+| impedance at 5 MHz (kΩ) | 3.77 | 4.12 | 3.47 |
+| largest phase of the impedance, and where (°, MHz) | −27.5 at 6.3 | −27.5 at 5.1 | −27.5 at 7.9 |
+
+These are block benches on the schematic at commit adeba1c (`signoff sim signoff/pll.toml loop_filter`).
+
 The loop gain βcp·Kvco sets the bandwidth. Kvco/f is held within 1.15:1 over the sixteen bands and within 12 % over temperature by vco_tune (see Oscillator), so the band that holds a channel at a given corner no longer moves the loop gain much. The sampler's gain per radian falls as 1/k at a fixed slope of the divide-by-2 edge, and Kvco rises as f, so the two cancel across the channels. The PW table trims what is left, one code for each band, and the pulser spans about 4:1 over the codes. Its reset values come from the typical fit and are not yet computed for the present ring (refit pending).
 
-gm_cp's charge per held volt is measured with the hold nodes stepped through the real sampler at each sampling edge, because the output is still settling during the pulse and a static hold input reads about 20 % high.
+gm_cp's charge per held volt is measured with the hold nodes stepped through the real sampler at each sampling edge, because the output is still settling during the pulse and a static hold input reads about 20 % high. At PW = 8 this gives 240 fC/V at tt, 254 at slow and 230 at fast (gm_cp table below). At tt the charge per held volt rises 6.1 times from PW = 0 to 15 while τpul rises 4.6 times, because the output is still settling in the first part of each pulse and the short codes lose the largest share. The sampler slope behind the real div2 and βcp at each channel are fitted by the model bench and come with the refit (refit pending).
 
 ## Blocks
 
@@ -302,6 +315,91 @@ The stepped-hold figures drive the holds through the real sampler and pulser fro
 | VDDA current, without IB (µA) | 149 | 176 | 131 |
 
 The static offset rose to about 11 mV when the mirror was shortened for settling, but with stepped holds the charge at zero held difference is below 1.4 fC (a few millivolts). At slow the stepped fit used only 4 cycles inside ±0.12 V, against 7 at tt and 10 at fast.
+
+### prescaler
+
+The prescaler is a CML divide-by-2/3 of four latches with a CML to CMOS converter on its output (CLKO) and a modulus input (MC) from the swallow counter. Its clock followers are unequal (Nx = 1 and 4), so that a balanced input at the operating point leaves the latches in one clock phase. The bench drives it from pulse sources at the div2 output levels through the div2 load resistance. The modulus timing is the latest MC change after a CLKO rising edge for which the next cycle already takes the new modulus, at the input frequency given.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| divides by 2 and by 3, input (GHz) | 0.4 to 3.6 | 0.4 to 3.6 | 0.4 to 3.6 |
+| latest MC change after CLKO rising at 1.85 GHz (ns) | 0.62 | 0.59 | 0.59 |
+| same at 2.35 GHz (ns) | 0.40 | fails | 0.44 |
+| same at 2.9 GHz (ns) | fails | fails | 0.29 |
+| CLKO rise / fall, 10 to 90 % (ps) | 92 / 89 | 98 / 116 | 88 / 80 |
+| VDDA / VDDD current (mA) | 1.46 / 0.26 | 1.68 / 0.26 | 1.33 / 0.28 |
+| highest HBT Vce (V) | 1.16 | 1.20 | 1.22 |
+
+3.6 GHz is the top of the sweep. The swallow counter changes MC 0.16 to 0.32 ns after its clock (see swallow_counter), inside every figure above at the frequency that the ring can reach at that corner, except at fast: the ring's top (5.976 GHz) puts the prescaler input at 2.99 GHz, above the 2.9 GHz of the timing run.
+
+The prescaler_count bench runs the prescaler with the real swallow counter at k = 15 and finds the highest input frequency below which every FB period holds exactly 15 input periods. At tt (`signoff sim signoff/pll.toml prescaler_count --corner tt`, commit adeba1c) that is 2.92 GHz, above the ring's top halved plus 10 % (2.52 GHz).
+
+### pfd and level_up
+
+The pfd is a tri-state PFD with hand-drawn flip-flops and a reset delay. UP_RAW and DN_RAW are the flip-flop outputs, which window_comp reads. UP and DN carry only the difference between them, and with DZ_EN high each waits for a ramp (rppd discharging a cap_cmim) started by its own flip-flop, so the dead zone acts on |T_UP − T_DN| and not on the pulse widths. The two NOR3 outputs each drive a buf_2, so the level_up load does not narrow the pulses.
+
+level_up carries UP, DN and the control bits from VDDD to VDDA. Its hv NMOS are switched at their sources by 1.2 V inverters while their gates sit one threshold above VDDD, so they get about 1.9 V of gate drive even at slow, and both output edges start on the same device.
+
+The pfd_chain bench runs pfd, level_up and fll_cp together with window_comp at WIN_L = 7, with FB late in even cycles and early in odd cycles by an error that grows in 0.1 ns steps, and reads the charge that fll_cp delivers in each cycle. The dead zone is where the level_up output pulse extrapolates to zero width, and the onset is the first step that pumped. Its three figures are project rows.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| dead_zone_low, smaller dead zone at the pump (ns) | 1.246 | 1.580 | 0.943 | at least 0.83 |
+| dead zone at the pump, REF first / FB first (ns) | 1.264 / 1.246 | 1.580 / 1.627 | 0.943 / 0.960 | |
+| first step that pumped, REF first / FB first (ns) | 1.364 / 1.346 | 1.680 / 1.727 | 1.043 / 1.061 | |
+| WIN_L = 7 window, REF first / FB first (ns) | 1.815 / 1.696 | 2.235 / 2.076 | 1.395 / 1.311 | |
+| dead_zone_ratio, later onset over the smaller window | 0.804 | 0.832 | 0.809 | at most 0.9 |
+| pump current past the dead zone, up / down (µA) | 439 / 449 | 481 / 525 | 442 / 412 | |
+| charge at the onset of pumping, up / down (fC) | 197 / 136 | 175 / 134 | 166 / 134 | |
+| chain_flags, cycles with a wrong WIDE or LEAD, a lost pulse or WIDE without pumping | 0 | 0 | 0 | 0 |
+
+The pfd bench steps the error from −4.75 to +4.75 ns in 0.25 ns steps, with the level_up input on UP and DN and the window_comp inputs on UP_RAW and DN_RAW.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| dead zone, UP / DN (ns) | 1.065 / 1.064 | 1.347 / 1.346 | 0.824 / 0.825 |
+| UP width at 0.25 / 0.5 / 1 ns lead, DZ_EN low (ns) | 0.292 / 0.542 / 1.043 | 0.303 / 0.560 / 1.060 | 0.286 / 0.535 / 1.036 |
+| UP width at 3 ns lead with the dead zone (ns) | 1.935 | 1.653 | 2.177 |
+| UP_RAW width at zero error, the reset pulse (ns) | 0.473 | 0.661 | 0.343 |
+| output inside the dead zone or of the wrong sign (ns) | 0 | 0 | 0 |
+| VDDD current (µA) | 41.5 | 39.6 | 43.8 |
+
+The pfd's own dead zone at fast (0.824 ns) lies below 0.83 ns. The bound applies at the pump, where the pfd_chain bench reads 0.943 ns.
+
+The level_up bench drives A from 200 Ω with 40 ps edges and loads Y with the UP input of fll_cp, enabled and biased, with its output held at VMID. Pulse widths are read as areas over the supply, so a swallowed pulse reads as a width error equal to the input width.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| delay, rising / falling (ps) | 90.5 / 95.9 | 124.7 / 132.5 | 69.0 / 73.4 |
+| output width less input width, 80 / 100 / 300 ps pulses (ps) | −3.9 / −0.4 / +3.0 | −14.3 / −6.4 / +4.6 | +0.5 / +1.7 / +3.2 |
+| static current from VDDA into VDDD (µA) | 3.2 | 2.2 | 4.8 |
+
+### window_comp
+
+window_comp times |T_UP − T_DN| from UP_RAW and DN_RAW with an RC ramp (rppd into a binary cap_cmim DAC that WIN[3:0] switches in) started by the first edge, and registers WIDE and LEAD once per reference cycle. The ramp is of the same kind as the pfd's dead-zone ramp, so window and dead zone move together over the corners. Every latch takes its data on gates only, and only the slaves have keepers.
+
+The window_comp bench drives the cell from the real pfd, with FB either late (REF first) or early (FB first) in every cycle by an error that grows 0.1 ns a cycle, and reads each window as the midpoint between the last narrow and the first wide step. It covers every WIN code.
+
+| WIN | tt, REF first (ns) | tt, FB first (ns) | slow, REF first (ns) | slow, FB first (ns) |
+|---|---|---|---|---|
+| 0 | 0.47 | 0.47 | 0.57 | 0.57 |
+| 1 | 0.66 | 0.69 | 0.76 | 0.79 |
+| 2 | 0.78 | 0.81 | 1.08 | 1.02 |
+| 3 | 1.01 | 1.03 | 1.30 | 1.33 |
+| 4 | 1.23 | 1.25 | 1.52 | 1.55 |
+| 5 | 1.45 | 1.37 | 1.74 | 1.77 |
+| 6 | 1.56 | 1.59 | 1.96 | 1.99 |
+| 7 | 1.78 | 1.81 | 2.28 | 2.21 |
+| 8 | 2.00 | 1.93 | 2.50 | 2.53 |
+| 9 | 2.12 | 2.15 | 2.72 | 2.75 |
+| 10 | 2.34 | 2.37 | 2.94 | 2.97 |
+| 11 | 2.56 | 2.49 | 3.16 | 3.19 |
+| 12 | 2.68 | 2.71 | 3.38 | 3.41 |
+| 13 | 2.90 | 2.93 | 3.60 | 3.63 |
+| 14 | 3.02 | 3.05 | 3.82 | 3.85 |
+| 15 | 3.24 | 3.27 | 4.04 | 4.07 |
+
+No cycle had WIDE out of order or LEAD wrong at either corner. The windows step by about 0.2 ns a code at tt and 0.22 ns at slow. These runs are `signoff sim signoff/pll.toml window_comp --corner tt` and `--corner slow` at commit adeba1c. Both exit non-zero, because ngspice warns once that the vector `up` does not exist, where the bench compares its loop variable with the word up before the first transient, and signoff fails a run on that warning. Every figure was printed, and the windows above are read from their logs. VDDD current at WIN = 4 is 16.7 µA at tt and 15.9 µA at slow. The fast corner was not run. The pfd_chain table gives the WIN = 7 windows at all three corners.
 
 ## Model
 
