@@ -87,7 +87,7 @@ All registers are 8 bits wide on the bus. A write takes effect at the REF_D risi
 
 FLD_K is 4 bits wide, so K runs from 1 to 15. The specification's FLD description and the first register map had an 8-bit FLD_K. We cut it to 4 bits because the loss-of-lock detector keeps the last 2K WIDE samples, and K up to 15 keeps that history at 30 flip-flops. The default K = 8 is unchanged.
 
-The reset values of FLD_M and PW_TABLE are provisional in pll_ctrl. FLD_M = 200 comes from the capture rule at k = 15 and the slow corner (M ≥ 166 in the architecture, 207 from the current slow parameter set), and every PW_TABLE entry is 8 until the table is computed from the typical fit (refit pending). WIN_L = 4 is provisional as well. The pfd_chain bench holds its dead-zone rows with WIN_L = 7, and at that code the dead zone at the pump stays below 0.9 of the εL window at every corner (see pfd and level_up). WIN_U = 10 gives about 2.5 ns at tt on the window_comp bench.
+The reset values of FLD_M and PW_TABLE are provisional in pll_ctrl. FLD_M = 200 comes from the capture rule at k = 15 and the slow corner (M ≥ 166 by the architecture's estimate, 207 from the present slow parameter set at WIN = 4), and every PW_TABLE entry is 8 until the table is computed from the typical fit (refit pending). WIN_L = 4 is provisional as well. The pfd_chain bench holds its dead-zone rows with WIN_L = 7, and at that code the dead zone at the pump stays below 0.9 of the εL window at every corner (see pfd and level_up). WIN_U = 10 gives about 2.5 ns at tt on the window_comp bench.
 
 | STATUS bit | meaning |
 |---|---|
@@ -101,7 +101,7 @@ The reset values of FLD_M and PW_TABLE are provisional in pll_ctrl. FLD_M = 200 
 
 Note that STATUS bit 0 is the FLD decision. It is not a phase-lock detector.
 
-The register map was checked by the `every_register` case of the logic bench (benches/logic/logic_cases.py), which writes and reads back every register, checks that STATUS, BAND, LOL_COUNT and 0x0C to 0x0F ignore writes, fills all sixteen PW_TABLE entries, and checks that PW follows PW_TABLE[BAND] and that PW_OVR takes precedence.
+The logic bench (`signoff sim signoff/pll.toml logic` at commit adeba1c) ran its 271 checks with no failure and no unknown output in the reset test. Its `every_register` case writes and reads back every register, checks that STATUS, BAND, LOL_COUNT and 0x0C to 0x0F ignore writes, fills all sixteen PW_TABLE entries, and checks that PW follows PW_TABLE[BAND] and that PW_OVR takes precedence. Its other cases close pll_ctrl around the edge-by-edge model with the parameter sets now in model/corners.py: a cold start at every channel, k = 15 with the band centre 2.7 % slow and 2 % fast over eight divider phases, k = 8 at fast where only band 0 holds the channel, FLD_M = 128 at slow, an unreachable channel at each end, three wrong-harmonic locks, a channel change, power-down and FLL-only mode.
 
 ## Operation
 
@@ -156,7 +156,7 @@ Each band step raises SYNC for one cycle and starts acquisition again in the new
 
 A search failure is reported only when a step would leave bands 0 to 15, that is a step down from band 0 or up from band 15. pll_ctrl then sets STATUS bit 2 and holds the FLL-only fallback at the edge band, with FLL_EN high and SS_EN and DZ_EN low, until the next restart.
 
-Because the FLD hands off only after M quiet cycles inside ±εL, the relative frequency error left at the handoff is at most 2εL / ((M − 1) · Tref). This must lie inside the core loop's lock-in range at the lowest loop gain. With M = 200 it is 0.16 % for a 1.6 ns window (WIN = 4 at slow) and 0.22 % for the 2.24 ns that the pfd_chain bench reads for WIN = 7 at slow. The model's cold starts check this rule for every channel and corner, and their figures come with the refit of the parameter sets (refit pending).
+Because the FLD hands off only after M quiet cycles inside ±εL, the relative frequency error left at the handoff is at most 2εL / ((M − 1) · Tref). This must lie inside the core loop's lock-in range at the lowest loop gain. With M = 200 it is 0.16 % for the 1.55 ns of WIN = 4 at slow and 0.22 % for the 2.24 ns that the pfd_chain bench reads for WIN = 7 at slow. The model's cold starts check this rule for every channel and corner, and their figures come with the refit of the parameter sets (refit pending).
 
 The steps of a cold start add up as follows, in reference cycles of 10 ns.
 
@@ -174,11 +174,11 @@ The lock time of each channel and corner comes from the model's cold starts, whi
 
 In track the core loop alone holds the ring, FLL_EN is low and the window is εU. The FLD restores FLL_EN after K consecutive cycles with WIDE.
 
-Loss of lock is detected separately, on K cycles with WIDE within any 2K cycles since the handoff. This catches a core loop that has locked on a wrong harmonic, where the divider edges walk through the window and WIDE is seldom set in K consecutive cycles. On loss of lock, pll_ctrl restores FLL_EN at the next edge, sets the sticky STATUS bit 3, adds one to LOL_COUNT and starts the acquisition timer again in the same band, without SYNC. K consecutive wide cycles are also K within 2K, so every return of FLL_EN after a handoff is counted. The history is cleared at each handoff, at each event and by a write to FLD_K.
+Loss of lock is detected separately, on K cycles with WIDE within any 2K cycles since the handoff. This catches a core loop that has locked on a wrong harmonic, where the divider edges walk through the window and WIDE is seldom set in K consecutive cycles. On loss of lock, pll_ctrl restores FLL_EN at the edge that samples the K-th wide cycle, sets the sticky STATUS bit 3, adds one to LOL_COUNT and starts the acquisition timer again in the same band, without SYNC. K consecutive wide cycles are also K within 2K, so every return of FLL_EN after a handoff is counted. The history is cleared at each handoff, at each event and by a write to FLD_K.
 
 ### Frequency loop and windows
 
-The PFD compares REF_D with FB. Its UP and DN outputs carry only the difference between the two flip-flop outputs, and with DZ_EN high they are shortened by a dead zone that acts on |T_UP − T_DN|. The dead zone that matters is the one at the pump, after level_up and fll_cp. It must be at least 0.83 ns (half a divide-by-2 period at k = 8 plus 0.2 ns left between the divider and sampler paths) and at most 0.9 of the εL window at every corner, or the frequency loop stops pumping while the FLD still sees WIDE. The pfd_chain bench holds both bounds as project rows (see pfd and level_up below). fll_cp pumps about 0.55 mA while EN (FLL_EN) is high, and it is off and at high impedance while EN is low.
+The PFD compares REF_D with FB. Its UP and DN outputs carry only the difference between the two flip-flop outputs, and with DZ_EN high they are shortened by a dead zone that acts on |T_UP − T_DN|. The dead zone that matters is the one at the pump, after level_up and fll_cp. It must be at least 0.83 ns (half a divide-by-2 period at k = 8 plus 0.2 ns left between the divider and sampler paths) and at most 0.9 of the εL window at every corner, or the frequency loop stops pumping while the FLD still sees WIDE. The pfd_chain bench holds both bounds as project rows (see pfd and level_up below). fll_cp pumps about 0.5 mA while EN (FLL_EN) is high, and it is off and at high impedance while EN is low.
 
 The window comparator reports WIDE when |T_UP − T_DN| exceeds the window set by WIN, and LEAD when the reference edge came first. Both are registered once per reference cycle. WIN follows WIN_L while FLL_EN is high and WIN_U while it is low. The windows for each code are in the window_comp table below. The timing of LEAD against the REF_D edge that samples it, when FB comes first, is being reworked in window_comp (lead timing pending).
 
@@ -200,7 +200,7 @@ The figures below come from the ring bench (`signoff sim signoff/pll.toml ring`)
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| range, band 0 at 0.9 V to band 15 at 1.7 V (GHz) | 1.180 to 4.578 | 0.969 to 3.529 | 1.380 to 5.976 | 1.6 to 3.0, with 10 % margin (at most 1.44 and at least 3.3) |
+| range, band 0 at 0.9 V to band 15 at 1.7 V (GHz) | 1.180 to 4.578 | 0.969 to 3.529 | 1.380 to 5.976 | 1.6 to 3.0 with 10 % margin (at most 1.44, at least 3.3) |
 | smallest overlap of neighbouring bands (%) | 49.4 | 41.4 | 52.4 | at least 20 |
 | largest band step from the mean step in log frequency (%) | 7.2 | 14.8 | 7.9 | at most 30 |
 | Kvco/f at VMID, largest over smallest of the 16 bands | 1.121 | 1.116 | 1.148 | at most 1.5 |
@@ -211,7 +211,36 @@ The figures below come from the ring bench (`signoff sim signoff/pll.toml ring`)
 
 The swing ranges cover every band at the four VTUNE points. The tuning curves of every band at tt are in doc/tuning_curves.png (ring bench at tt with the band law).
 
-Phase spacing was last measured on the spacing bench on the schematic (benches/spacing.spice) at the slow corner and 3.0 GHz, with the kit's mismatch drawn in 10 seeded samples, before the band law and the I·R buffers. The largest error of an adjacent spacing from 45° was 2.39° in the CI run of that ring, against the 3° of the specification (Phase spacing), which applies to the extracted ring. Every switching pair is built from four separate HBT instances, and every stage sees the same load. The spacing bench has not been rerun on the present ring_core.
+Band edges and Kvco/f at tt, from a rerun of the ring bench at commit adeba1c (`signoff sim signoff/pll.toml ring --corner tt`), which gave the same range, overlap, spread and swing figures as the table above. The mean band step at VMID is 8.04 %, Kvco/f at VMID averages 22.37 %/V over the bands, and the smallest step of the rail-to-rail sweeps is +36.0 MHz.
+
+| band | 0.9 V (GHz) | 1.7 V (GHz) | Kvco/f at VMID (%/V) |
+|---|---|---|---|
+| 0 | 1.180 | 1.401 | 22.3 |
+| 1 | 1.276 | 1.514 | 22.1 |
+| 2 | 1.380 | 1.640 | 22.4 |
+| 3 | 1.492 | 1.774 | 22.3 |
+| 4 | 1.616 | 1.921 | 22.1 |
+| 5 | 1.748 | 2.077 | 22.4 |
+| 6 | 1.892 | 2.246 | 22.2 |
+| 7 | 2.049 | 2.428 | 22.0 |
+| 8 | 2.213 | 2.628 | 22.0 |
+| 9 | 2.403 | 2.859 | 22.1 |
+| 10 | 2.605 | 3.091 | 21.7 |
+| 11 | 2.817 | 3.364 | 22.2 |
+| 12 | 3.043 | 3.619 | 21.8 |
+| 13 | 3.276 | 3.936 | 22.8 |
+| 14 | 3.520 | 4.233 | 23.2 |
+| 15 | 3.773 | 4.578 | 24.3 |
+
+Bands that hold each channel inside the VTUNE window at tt, from the same run:
+
+| k | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|
+| bands | 2, 3 | 4, 5 | 5, 6 | 6, 7 | 7, 8 | 8, 9 | 9, 10 | 10, 11 |
+
+Every channel has two bands at tt, and the channels use bands 2 to 11. The other corners move the bands by R·C, so the search result moves with them.
+
+Phase spacing was last measured on the spacing bench on the schematic (benches/spacing.spice) at the slow corner and 3.0 GHz, with the kit's mismatch drawn in 10 seeded samples, before the band law and the I·R buffers. The largest error of an adjacent spacing from 45° was 2.39° in the CI run that the README gives under Results, against the 3° of the specification (Phase spacing), which applies to the extracted ring. Every switching pair is built from four separate HBT instances, and every stage sees the same load. The spacing bench has not been rerun on the present ring_core.
 
 ## Core loop
 
@@ -228,9 +257,9 @@ The loop_filter bench reads the filter's impedance from 1 kHz to 10 GHz: C1 + C2
 | C2 (pF) | 1.672 | 1.836 | 1.509 |
 | fz / fp (MHz) | 1.56 / 26.1 | 1.27 / 21.2 | 1.94 / 32.3 |
 | impedance at 5 MHz (kΩ) | 3.77 | 4.12 | 3.47 |
-| largest phase of the impedance, and where (°, MHz) | −27.5 at 6.3 | −27.5 at 5.1 | −27.5 at 7.9 |
+| phase of the impedance at its peak (°), at (MHz) | −27.5 at 6.3 | −27.5 at 5.1 | −27.5 at 7.9 |
 
-These are block benches on the schematic at commit adeba1c (`signoff sim signoff/pll.toml loop_filter`).
+This is the loop_filter block bench on the schematic at commit adeba1c.
 
 The loop gain βcp·Kvco sets the bandwidth. Kvco/f is held within 1.15:1 over the sixteen bands and within 12 % over temperature by vco_tune (see Oscillator), so the band that holds a channel at a given corner no longer moves the loop gain much. The sampler's gain per radian falls as 1/k at a fixed slope of the divide-by-2 edge, and Kvco rises as f, so the two cancel across the channels. The PW table trims what is left, one code for each band, and the pulser spans about 4:1 over the codes. Its reset values come from the typical fit and are not yet computed for the present ring (refit pending).
 
@@ -266,7 +295,7 @@ The bias_start bench ramps VDDA from 0 V in 0.1, 0.3, 1, 3 and 10 µs and measur
 
 ### vco_tune
 
-vco_tune turns BAND and VTUNE into the two tail currents of the ring (see Oscillator). The bench loads ITUNE_A and ITUNE_L with the ring_core diodes, feeds IB from a PTAT source and sweeps VTUNE from 0 to 2.5 V in bands 0, 8 and 15. The steered current rises with VTUNE at every point of the sweeps at every corner.
+vco_tune turns BAND and VTUNE into the two tail currents of the ring (see Oscillator). The bench loads ITUNE_A and ITUNE_L with the ring_core diodes, feeds IB from a PTAT source and sweeps VTUNE from 0 to 2.5 V in bands 0, 8 and 15. ITUNE_A − ITUNE_L never falls as VTUNE rises over the sweeps at any corner (the smallest step is above −0.1 fA).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -293,7 +322,7 @@ The pulser charges a binary capacitor DAC (unit 2.5 µm × 2.5 µm, about 10 fF,
 | pulse area with SS_EN low (ps) | below 0.02 | below 0.02 | below 0.02 | |
 | VDDA current, with IB (µA) | 226 | 256 | 210 | |
 
-The pulse area is the integral of PULSE over VDDA. At PW = 8 and tt the failure note of the pulser range gives τpul as 1.789, 1.626 and 1.592 ns at −40, 27 and 125 °C (+10 % and −2 %), and at least 3.36:1 of range at the crossing corners, the lowest at fast, 125 °C and 2.375 V. The residue over temperature is the comparator delay, which follows the PTAT tail as 1/T.
+The pulse area is the integral of PULSE over VDDA. At PW = 8 and tt the pulser failure note (PW spanned only 2:1) gives τpul as 1.789, 1.626 and 1.592 ns at −40, 27 and 125 °C (+10 % and −2 %), and at least 3.36:1 of range at the crossing corners, the lowest at fast, 125 °C and 2.375 V. The residue over temperature is the comparator delay, which follows the PTAT tail as 1/T.
 
 ### gm_cp
 
@@ -316,6 +345,22 @@ The stepped-hold figures drive the holds through the real sampler and pulser fro
 
 The static offset rose to about 11 mV when the mirror was shortened for settling, but with stepped holds the charge at zero held difference is below 1.4 fC (a few millivolts). At slow the stepped fit used only 4 cycles inside ±0.12 V, against 7 at tt and 10 at fast.
 
+### ring_core
+
+ring_core holds the four stages, the eight phase buffers, the divide-by-2 tap and three dummy taps (see Oscillator). The bench runs band 8 with VTUNE at VMID through the real vco_tune, with IB from a PTAT source, 40 fF on every phase node and 30 fF on each tap node, and starts the ring with a 0.5 mA, 40 ps pulse across the tap. The drift runs hold band 8 and VMID and change only the temperature.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| frequency, band 8 at VMID (GHz) | 2.416 | 2.048 | 2.767 |
+| PH swing, single-ended (V) | 0.356 | 0.411 | 0.328 |
+| divide-by-2 tap swing, single-ended (V) | 0.366 | 0.418 | 0.341 |
+| stage swing, single-ended (V) | 0.121 | 0.171 | 0.089 |
+| frequency at −40 / 125 °C against 27 °C (%) | −4.2 / +0.4 | −4.1 / 0.0 | −4.5 / +0.9 |
+| VDDA current with vco_tune (mA) | 9.67 | 10.47 | 9.61 |
+| highest HBT Vce, stage / buffer / tap (V) | 0.83 / 0.83 / 0.84 | 0.77 / 0.77 / 0.79 | 0.87 / 0.87 / 0.88 |
+
+At fast the bench runs at −40 °C, so its frequency is the cold one. The drift here is with an ideal PTAT IB, and the ring_drift bench, which has the bias cell, gives the drift row in the Oscillator table.
+
 ### prescaler
 
 The prescaler is a CML divide-by-2/3 of four latches with a CML to CMOS converter on its output (CLKO) and a modulus input (MC) from the swallow counter. Its clock followers are unequal (Nx = 1 and 4), so that a balanced input at the operating point leaves the latches in one clock phase. The bench drives it from pulse sources at the div2 output levels through the div2 load resistance. The modulus timing is the latest MC change after a CLKO rising edge for which the next cycle already takes the new modulus, at the input frequency given.
@@ -330,7 +375,7 @@ The prescaler is a CML divide-by-2/3 of four latches with a CML to CMOS converte
 | VDDA / VDDD current (mA) | 1.46 / 0.26 | 1.68 / 0.26 | 1.33 / 0.28 |
 | highest HBT Vce (V) | 1.16 | 1.20 | 1.22 |
 
-3.6 GHz is the top of the sweep. The swallow counter changes MC 0.16 to 0.32 ns after its clock (see swallow_counter), inside every figure above at the frequency that the ring can reach at that corner, except at fast: the ring's top (5.976 GHz) puts the prescaler input at 2.99 GHz, above the 2.9 GHz of the timing run.
+3.6 GHz is the top of the sweep. The swallow counter's own delay from CLK to MC (swallow_counter table) lies inside these figures at the top frequency that the ring reaches at tt (2.29 GHz at the prescaler input) and at slow (1.76 GHz). At fast the ring's top of 5.976 GHz puts the prescaler input at 2.99 GHz, above the 2.9 GHz of the timing run.
 
 The prescaler_count bench runs the prescaler with the real swallow counter at k = 15 and finds the highest input frequency below which every FB period holds exactly 15 input periods. At tt (`signoff sim signoff/pll.toml prescaler_count --corner tt`, commit adeba1c) that is 2.92 GHz, above the ring's top halved plus 10 % (2.52 GHz).
 
@@ -400,6 +445,35 @@ The window_comp bench drives the cell from the real pfd, with FB either late (RE
 | 15 | 3.24 | 3.27 | 4.04 | 4.07 |
 
 No cycle had WIDE out of order or LEAD wrong at either corner. The windows step by about 0.2 ns a code at tt and 0.22 ns at slow. These runs are `signoff sim signoff/pll.toml window_comp --corner tt` and `--corner slow` at commit adeba1c. Both exit non-zero, because ngspice warns once that the vector `up` does not exist, where the bench compares its loop variable with the word up before the first transient, and signoff fails a run on that warning. Every figure was printed, and the windows above are read from their logs. VDDD current at WIN = 4 is 16.7 µA at tt and 15.9 µA at slow. The fast corner was not run. The pfd_chain table gives the WIN = 7 windows at all three corners.
+
+### fll_cp
+
+fll_cp is the frequency pump, sized for about 0.55 mA in each direction (64 up and 67 down units of its mirrors). With EN low its source switches are off and OUT is at high impedance, and EN switches without a charge step. The bench holds OUT at 1.3 V and drives UP, DN and EN through 50 Ω with 50 ps edges.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| up / down current (mA) | 0.545 / 0.535 | 0.544 / 0.552 | 0.546 / 0.515 |
+| up−down mismatch (%) | 1.7 | −1.4 | 5.8 |
+| charge of a 0.3 / 1 / 5 ns UP pulse (fC) | 274 / 685 / 2857 | 136 / 695 / 2868 | 288 / 680 / 2854 |
+| charge of a 0.3 / 1 / 5 ns DN pulse (fC) | 242 / 642 / 2773 | 176 / 665 / 2866 | 243 / 614 / 2660 |
+| charge beyond current times width, up / down (fC) | 134 / 96 | 147 / 107 | 123 / 83 |
+| charge step on EN, and charge with EN low (fC) | below 0.001 | below 0.001 | below 0.001 |
+| OUT compliance for a 10 % current change (V) | 0.24 to 2.30 | 0.26 to 2.14 | 0.24 to 2.44 |
+| leakage with EN low, OUT 0.9 to 1.7 V (nA) | 0.003 | 2.6 | below 0.001 |
+| VDDA current, idle (µA) | 40.7 | 40.4 | 41.2 |
+
+The charge beyond current times width means that the pump's charge is not proportional to the pulse width below about 1 ns. The model takes it as a fixed charge per pulse.
+
+### vtune_monitor
+
+vtune_monitor holds two comparators on VTUNE against VTH_HI and VTH_LO from the bias cell, with about 20 mV of hysteresis, and brings VT_HIGH and VT_LOW down to VDDD. The cell has an IB port after VT_LOW, fed from the bias output IB_MON.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| VT_HIGH on / off (V) | 1.753 / 1.731 | 1.753 / 1.728 | 1.753 / 1.732 |
+| VT_LOW on / off (V) | 0.848 / 0.870 | 0.848 / 0.872 | 0.849 / 0.868 |
+| decision time at 100 mV overdrive, high / low (ns) | 5.7 / 3.9 | 6.2 / 4.8 | 5.4 / 3.2 |
+| VDDA current (µA) | 88 | 87 | 90 |
 
 ## Model
 
@@ -472,7 +546,7 @@ The counter's delay from its clock to FB (0.227 ns) and the PFD reset pulse (0.5
 These apply to decks that include `pll_top` or its leaves.
 
 - The ring rests at its balance point after the operating point and does not start by itself. A short differential current pulse across the divider tap or a phase pair starts it (the benches use 0.5 mA for 40 ps). An `.ic` on the ring stage nodes made the operating point end in NaN at 125 °C, and `.ic` or `.nodeset` crashed ngspice 45 in decks with XSPICE code models.
-- Every deck prints "The temperature limiting function received NaN" once, from the HBT thermal node in the first Newton iteration. ngspice then goes on with gmin stepping, which converges wherever every cell has one well-posed operating point, so the message can be ignored.
+- Decks with HBTs print "The temperature limiting function received NaN" once, from an HBT thermal node in the first Newton iteration. ngspice then goes on with gmin stepping, which converges wherever every cell has one well-posed operating point, so the message can be ignored.
 - The prescaler's clock followers are unequal (Nx = 1 and 4), so that a balanced divide-by-2 input at the operating point leaves its latches in one clock phase. Decks that hold the prescaler and swallow_counter converge by dynamic gmin stepping at every corner.
 - The bias cell needs up to 300 Newton iterations from the all-zero start, so `.option itl1=400` lets it converge directly.
 - Decks with the kit's or the hand-drawn flip-flops (pfd, window_comp, swallow_counter) ramp VDDD from 0 V over 2 ns, so the operating point is the trivial one and SYNC or the first edge pair sets the state.
@@ -483,7 +557,8 @@ These apply to decks that include `pll_top` or its leaves.
 ## Known limitations
 
 - The parameter sets of the model were fitted before the band law, the I·R buffers and the present pulser and gm_cp, so the model's lock time, bandwidth and phase margin for the present circuits are not given here (refit pending). The PW_TABLE and FLD_M reset values are provisional for the same reason.
-- The filter sizes are those sized from the earlier parameter sets (refit pending).
+- The loop filter was sized from the earlier parameter sets (refit pending).
+- WIN_L resets to code 4, while the pfd_chain bench holds the dead-zone bound at code 7. At code 4 the window is 1.23 ns at tt on the window_comp bench, below the 1.36 ns at which the pump starts, so the bound of 0.9 would not hold.
 - The timing of LEAD when FB comes first is being reworked in window_comp (lead timing pending).
 - Phase spacing has not been rerun on the present ring_core, and nothing is drawn or extracted. Random jitter and phase noise are not estimated.
 - The ring and ring_drift benches ran at the three corners only. The crossing corners (slow process cold, fast process hot at low supply, and passives against transistors) have not been rerun on the present ring.
@@ -492,3 +567,7 @@ These apply to decks that include `pll_top` or its leaves.
 - swallow_counter supports P = 4 to 7 only.
 - VTH_HI is an unbuffered node and may only drive gates.
 - window_comp has no reset, and its outputs are unknown until the first edge pair has passed. LEAD is an arbiter for errors under about 0.1 ns.
+- The prescaler's modulus timing was not run above 2.9 GHz at its input, and at fast the ring reaches 2.99 GHz there. The count with the real swallow counter was run at tt only (2.92 GHz).
+- The pfd's own dead zone is 0.824 ns at fast, below 0.83 ns. Only the dead zone at the pump is bound, and it is 0.943 ns there.
+- The window_comp bench exits non-zero under signoff because of an ngspice warning on a vector name, although it prints every figure.
+- The closed loop on transistors is run by the loop bench, which is being reworked (loop bench pending). Its last figures are in the README under Results.
