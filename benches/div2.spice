@@ -18,14 +18,13 @@ xrr rr 0 0 rppd w=1u l=10u m=1 b=0
 bib vdda ib i = 20u*(temper+273.15)/300.15 * (-i(vrr)) * 2662
 
 * RING TAP, sine at the CML common mode through 50 ohm
-* The sines start at their peak and the master is preset 20 mV off balance, because trap loses the time step when the first flip starts from the balanced point.
+* The sines start at their peak. The master is not preset, because an .ic on it made the operating point fail with the prescaler load, and the 5 ps step cap keeps the first flip from losing the time step.
 vinp srcp 0 dc {vdd-0.2} sin({vdd-0.2} {amp} {fghz*1e9} 0 0 90)
 vinn srcn 0 dc {vdd-0.2} sin({vdd-0.2} {amp} {fghz*1e9} 0 0 270)
 rinp srcp inp 50
 rinn srcn inn 50
 
 xdut vdda 0 inp inn outp outn ib div2
-.ic v(xdut.m_p)={vdd-0.15} v(xdut.m_n)={vdd-0.17}
 
 * LOADS
 * sspd input, two PMOS switches and wiring, about 50 fF a side
