@@ -308,43 +308,6 @@ vco_tune turns BAND and VTUNE into the two tail currents of the ring (see Oscill
 
 The preset load of 45 pF is larger than the present filter (about 28 pF), so the preset of the filter is faster than the table shows.
 
-### pulser
-
-The pulser charges a binary capacitor DAC (unit 2.5 µm × 2.5 µm, about 10 fF, no fixed capacitor) from five times IB and compares the ramp with VTH = IB × RTH, made by a copy of IB in an rppd resistor. Ramp current and threshold follow the same PTAT current, so τpul = C·RTH/5 follows the R·C corner and stays nearly flat over temperature. PULSE rises at the sampling edge through a NAND of REF_A and SS_EN and ends when the comparator trips. With SS_EN low the ramp stays reset and no pulse starts.
-
-| figure | tt | slow | fast | limit |
-|---|---|---|---|---|
-| τpul at PW = 0 / 8 / 15 (ns) | 0.541 / 1.626 / 2.500 | 0.722 / 1.926 / 2.920 | 0.569 / 1.495 / 2.226 | |
-| pw_range, τpul at PW = 15 over PW = 0 | 4.62 | 4.05 | 3.91 | at least 3 |
-| step per code, smallest / largest (ps) | 122 / 142 | 140 / 155 | 102 / 123 | |
-| REF_A to PULSE start (ps) | 257 | 372 | 186 | |
-| longest pulse ends before REF_A falls by (ns) | 2.24 | 1.71 | 2.59 | |
-| pulse area with SS_EN low (ps) | below 0.02 | below 0.02 | below 0.02 | |
-| VDDA current, with IB (µA) | 226 | 256 | 210 | |
-
-The pulse area is the integral of PULSE over VDDA. At PW = 8 and tt the pulser failure note (PW spanned only 2:1) gives τpul as 1.789, 1.626 and 1.592 ns at −40, 27 and 125 °C (+10 % and −2 %), and at least 3.36:1 of range at the crossing corners, the lowest at fast, 125 °C and 2.375 V. The residue over temperature is the comparator delay, which follows the PTAT tail as 1/T.
-
-### gm_cp
-
-gm_cp is a degenerated differential pair (10u/0.5u, so each hold node sees about 13 fF) folded into a single-ended output. During PULSE the output current goes onto VTUNE through a transmission gate, and between pulses it is parked on a dump node that a 50 µA follower holds at V(VTUNE). The degeneration R1 is rppd 1 µm × 10 µm, and the mirror, cascodes and folding sources are short so that the output settles early in the pulse.
-
-The stepped-hold figures drive the holds through the real sampler and pulser from a walking divide-by-2 stand-in, and fit the charge per reference cycle against the held difference 0.6 ns after the sampling edge, over the cycles within ±0.12 V. The static figures hold the inputs and PULSE from sources.
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| charge per held volt, stepped holds, PW = 0 / 8 / 15 (fC/V) | 63 / 240 / 386 | 84 / 254 / 400 | 68 / 230 / 361 |
-| same at PW = 8 with VTUNE at 0.9 / 1.7 V (fC/V) | 239 / 259 | 234 / 264 | 228 / 245 |
-| charge at zero held difference, PW = 8 (fC) | 0.67 | 1.32 | −0.56 |
-| pulse width at PW = 8 in this bench (ns) | 1.67 | 1.97 | 1.52 |
-| static gm (µS) | 172 | 151 | 189 |
-| static gain at +0.3 / −0.3 V against small signal (%) | 75 / 70 | 86 / 82 | 62 / 58 |
-| static input offset, systematic (mV) | 11.1 | 9.9 | 12.8 |
-| OUT compliance for a 10 % current change at ±0.2 V (V) | 0.64 to 1.90 | 0.62 to 1.74 | 0.72 to 1.88 |
-| leakage with PULSE low, OUT 0.9 to 1.7 V (pA) | 0.001 | 6.9 | 0.006 |
-| VDDA current, without IB (µA) | 149 | 176 | 131 |
-
-The static offset rose to about 11 mV when the mirror was shortened for settling, but with stepped holds the charge at zero held difference is below 1.4 fC (a few millivolts). At slow the stepped fit used only 4 cycles inside ±0.12 V, against 7 at tt and 10 at fast.
-
 ### ring_core
 
 ring_core holds the four stages, the eight phase buffers, the divide-by-2 tap and three dummy taps (see Oscillator). The bench runs band 8 with VTUNE at VMID through the real vco_tune, with IB from a PTAT source, 40 fF on every phase node and 30 fF on each tap node, and starts the ring with a 0.5 mA, 40 ps pulse across the tap. The drift runs hold band 8 and VMID and change only the temperature.
@@ -360,6 +323,21 @@ ring_core holds the four stages, the eight phase buffers, the divide-by-2 tap an
 | highest HBT Vce, stage / buffer / tap (V) | 0.83 / 0.83 / 0.84 | 0.77 / 0.77 / 0.79 | 0.87 / 0.87 / 0.88 |
 
 At fast the bench runs at −40 °C, so its frequency is the cold one. The drift here is with an ideal PTAT IB, and the ring_drift bench, which has the bias cell, gives the drift row in the Oscillator table.
+
+### div2
+
+div2 is a CML master-slave divide-by-2 between the ring's tap and the sampler and prescaler. The bench drives it with sines at the CML common mode through 50 Ω, loads it with the sampler estimate (50 fF a side) and the real prescaler dividing by 2, and sweeps the input up to 8 GHz. These runs are at commit 0cfffc5, which removed the bench's preset of the master latch (see the div2 failure note, bench operating point lost with the master preset).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| divides correctly, input (GHz) | up to 8 | up to 8 | up to 8 |
+| output swing, single-ended (V) | 0.373 | 0.460 | 0.319 |
+| zero-crossing slope at 1.5 GHz out, rise / fall (V/ps) | 0.0111 / 0.0113 | 0.0124 / 0.0127 | 0.0103 / 0.0104 |
+| VDDA current (mA) | 2.13 | 2.46 | 1.93 |
+| highest HBT Vce / Vbc of the hold pairs (V) | 1.16 / 0.27 | 1.09 / 0.33 | 1.21 / 0.23 |
+| self-oscillation with no input, input-equivalent (GHz) | 13.1 | 10.4 | 16.3 |
+
+8 GHz is the top of the sweep. The swing is 0.460 V at slow, above the 0.45 V of the CML levels.
 
 ### prescaler
 
@@ -378,6 +356,35 @@ The prescaler is a CML divide-by-2/3 of four latches with a CML to CMOS converte
 3.6 GHz is the top of the sweep. The swallow counter's own delay from CLK to MC (swallow_counter table) lies inside these figures at the top frequency that the ring reaches at tt (2.29 GHz at the prescaler input) and at slow (1.76 GHz). At fast the ring's top of 5.976 GHz puts the prescaler input at 2.99 GHz, above the 2.9 GHz of the timing run.
 
 The prescaler_count bench runs the prescaler with the real swallow counter at k = 15 and finds the highest input frequency below which every FB period holds exactly 15 input periods. At tt (`signoff sim signoff/pll.toml prescaler_count --corner tt`, commit adeba1c) that is 2.92 GHz, above the ring's top halved plus 10 % (2.52 GHz).
+
+### swallow_counter
+
+swallow_counter holds the program and swallow counters in kit cells and gives one FB pulse every N = 2P + S divide-by-2 cycles, with MC to the prescaler. SYNC holds it in its restart state. The bench runs every channel from k = 8 to 15 in turn with a behavioural divide-by-2/3 that reads MC as the CML prescaler does, at the corner's highest clock rate.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| clock rate in the bench (GHz) | 1.20 | 0.95 | 1.45 |
+| FB period errors over k = 8 to 15 | 0 | 0 | 0 |
+| first FB after SYNC not N cycles later | 0 | 0 | 0 |
+| CLK to FB / CLK to MC rising / falling (ns) | 0.227 / 0.232 / 0.206 | 0.315 / 0.319 / 0.291 | 0.161 / 0.163 / 0.150 |
+| SYNC fall to the first counted CLK edge, missed / counted (ns) | 0.047 / 0.288 | 0.155 / 0.398 | 0.058 / 0.164 |
+| VDDD current (µA) | 203 | 149 | 266 |
+
+A CLK edge within about 0.05 to 0.16 ns after SYNC falls is not counted, and counting then starts at the next edge. The bench counts that case apart, and it does not change N.
+
+### ref_buffer
+
+ref_buffer receives REF on one lv inverter and makes REF_D at VDDD for the logic and the PFD and REF_A at VDDA for the sampler and the pulser. The bench drives REF from 50 Ω and loads REF_D with the PFD input and the logic clock and REF_A with the sampler switches and the pulser input.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| REF to REF_D delay, rising / falling (ps) | 151 / 154 | 204 / 205 | 118 / 116 |
+| REF to REF_A delay, rising / falling (ps) | 706 / 853 | 1033 / 1251 | 515 / 608 |
+| REF_A edge 20 to 80 %, rising / falling (ps) | 57 / 51 | 80 / 72 | 43 / 40 |
+| REF_A high time (ns) | 5.15 | 5.22 | 5.09 |
+| VDDA / VDDD current (µA) | 121 / 24 | 111 / 22 | 135 / 26 |
+
+REF_A lags REF_D by 0.40 to 0.83 ns over the corners, so the sampling edge follows the REF_D edge at which pll_ctrl acts by that much. The REF_A edge misses its 60 ps aim at slow (80 ps).
 
 ### pfd and level_up
 
@@ -475,6 +482,58 @@ vtune_monitor holds two comparators on VTUNE against VTH_HI and VTH_LO from the 
 | decision time at 100 mV overdrive, high / low (ns) | 5.7 / 3.9 | 6.2 / 4.8 | 5.4 / 3.2 |
 | VDDA current (µA) | 88 | 87 | 90 |
 
+### pulser
+
+The pulser charges a binary capacitor DAC (unit 2.5 µm × 2.5 µm, about 10 fF, no fixed capacitor) from five times IB and compares the ramp with VTH = IB × RTH, made by a copy of IB in an rppd resistor. Ramp current and threshold follow the same PTAT current, so τpul = C·RTH/5 follows the R·C corner and stays nearly flat over temperature. PULSE rises at the sampling edge through a NAND of REF_A and SS_EN and ends when the comparator trips. With SS_EN low the ramp stays reset and no pulse starts.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| τpul at PW = 0 / 8 / 15 (ns) | 0.541 / 1.626 / 2.500 | 0.722 / 1.926 / 2.920 | 0.569 / 1.495 / 2.226 | |
+| pw_range, τpul at PW = 15 over PW = 0 | 4.62 | 4.05 | 3.91 | at least 3 |
+| step per code, smallest / largest (ps) | 122 / 142 | 140 / 155 | 102 / 123 | |
+| REF_A to PULSE start (ps) | 257 | 372 | 186 | |
+| longest pulse ends before REF_A falls by (ns) | 2.24 | 1.71 | 2.59 | |
+| pulse area with SS_EN low (ps) | below 0.02 | below 0.02 | below 0.02 | |
+| VDDA current, with IB (µA) | 226 | 256 | 210 | |
+
+The pulse area is the integral of PULSE over VDDA. At PW = 8 and tt the pulser failure note (PW spanned only 2:1) gives τpul as 1.789, 1.626 and 1.592 ns at −40, 27 and 125 °C (+10 % and −2 %), and at least 3.36:1 of range at the crossing corners, the lowest at fast, 125 °C and 2.375 V. The residue over temperature is the comparator delay, which follows the PTAT tail as 1/T.
+
+### sspd
+
+sspd is a track-and-hold on each side of the divide-by-2 output, with 8 µm PMOS switches, 10 fF cap_cmim holds and half-size dummy switches. It tracks while REF_A is low and holds from the REF_A rising edge, and the switches are driven straight from REF_A so that the sampling instant follows that edge. The bench drives it from a CML pair with rppd loads at 1.5 GHz plus 1/64 of a cycle per reference period, so 64 samples walk once through the divide-by-2 period, with REF_A from 50 Ω and the gm_cp input and wiring as load.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| S-curve slope at the locking zero (V/rad) | 0.55 | 0.49 | 0.67 |
+| held differential, peak to peak (mV) | 672 | 739 | 594 |
+| input swing, single-ended (mV) | 383 | 423 | 344 |
+| common-mode / differential pedestal (mV) | −33.7 / −18.6 | −20.6 / −13.1 | −53.5 / −23.9 |
+| common-mode / differential kick on the input (mV) | 125 / 39.6 | 107 / 32.3 | 144 / 48.7 |
+| differential droop over 9.6 ns (mV) | below 0.01 | below 0.01 | below 0.01 |
+
+The slope is set by the tracking time constant of the divider's source resistance, the switch and the hold node, not by the input edge. Behind the real div2 it is lower, and the model's sampler fit takes it from the real divider at each corner.
+
+### gm_cp
+
+gm_cp is a degenerated differential pair (10u/0.5u, so each hold node sees about 13 fF) folded into a single-ended output. During PULSE the output current goes onto VTUNE through a transmission gate, and between pulses it is parked on a dump node that a 50 µA follower holds at V(VTUNE). The degeneration R1 is rppd 1 µm × 10 µm, and the mirror, cascodes and folding sources are short so that the output settles early in the pulse.
+
+The stepped-hold figures drive the holds through the real sampler and pulser from a walking divide-by-2 stand-in, and fit the charge per reference cycle against the held difference 0.6 ns after the sampling edge, over the cycles within ±0.12 V. The static figures hold the inputs and PULSE from sources.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| charge per held volt, stepped holds, PW = 0 / 8 / 15 (fC/V) | 63 / 240 / 386 | 84 / 254 / 400 | 68 / 230 / 361 |
+| same at PW = 8 with VTUNE at 0.9 / 1.7 V (fC/V) | 239 / 259 | 234 / 264 | 228 / 245 |
+| charge at zero held difference, PW = 8 (fC) | 0.67 | 1.32 | −0.56 |
+| pulse width at PW = 8 in this bench (ns) | 1.67 | 1.97 | 1.52 |
+| static gm (µS) | 172 | 151 | 189 |
+| static gain at +0.3 / −0.3 V against small signal (%) | 75 / 70 | 86 / 82 | 62 / 58 |
+| static input offset, systematic (mV) | 11.1 | 9.9 | 12.8 |
+| OUT compliance for a 10 % current change at ±0.2 V (V) | 0.64 to 1.90 | 0.62 to 1.74 | 0.72 to 1.88 |
+| leakage with PULSE low, OUT 0.9 to 1.7 V (pA) | 0.001 | 6.9 | 0.006 |
+| VDDA current, without IB (µA) | 149 | 176 | 131 |
+
+The static offset rose to about 11 mV when the mirror was shortened for settling, but with stepped holds the charge at zero held difference is below 1.4 fC (a few millivolts). At slow the stepped fit used only 4 cycles inside ±0.12 V, against 7 at tt and 10 at fast.
+
 ## Model
 
 model/ is a Python package (numpy, scipy, python-control, cocotb) that ships with the IP. It has two models of the loop, the fits that give them their parameters from block simulations, and a cocotb closure that runs pll_ctrl around the time-domain model. Its figures are estimates of the schematic's behaviour and are labelled as model figures wherever they are quoted.
@@ -541,6 +600,16 @@ The counter's delay from its clock to FB (0.227 ns) and the PFD reset pulse (0.5
 
 `model.closure.close_loop(dut, loop, cycles, on_edge=None)` drives wide, lead, vt_high and vt_low of pll_ctrl from `loop.step` at every ref_d rising edge, 1 ns after the edge, and calls `on_edge(loop, dut)` after each step. `cold_start(params, channel, divider_phase)` runs one cold start of pll_ctrl in Icarus (through cocotb_tools.runner, in a folder of its own under build/cold_start/) with the loop filter discharged, and returns the lock time in µs (None if it never locked) with a record of every edge. Register writes after reset can be passed as `writes=[(address, value), ...]`. The lock time is measured from the release of reset to the REF edge from which FLL_EN stays low and the divide-by-2 phase error stays within 0.1 rad, and the start must hold that for 200 edges. The model bench takes the worst of eight starting phases of the divider at each channel, and the logic bench builds its cases on `close_loop`.
 
+One cold start at k = 12 runs as follows (it takes a few seconds), and prints the lock time in µs, the number of FLL_EN rises after the handoff and LOL_COUNT.
+
+```python
+from model.closure import CHANNEL, cold_start
+from model.corners import TYPICAL
+
+result = cold_start(TYPICAL, channel=12, divider_phase=0.25, writes=[(CHANNEL, 12)])
+print(result["lock_time_us"], result["relocks"], result["lol_count"])
+```
+
 ## Simulation notes
 
 These apply to decks that include `pll_top` or its leaves.
@@ -567,7 +636,7 @@ These apply to decks that include `pll_top` or its leaves.
 - swallow_counter supports P = 4 to 7 only.
 - VTH_HI is an unbuffered node and may only drive gates.
 - window_comp has no reset, and its outputs are unknown until the first edge pair has passed. LEAD is an arbiter for errors under about 0.1 ns.
-- The prescaler's modulus timing was not run above 2.9 GHz at its input, and at fast the ring reaches 2.99 GHz there. The count with the real swallow counter was run at tt only (2.92 GHz).
+- The prescaler's modulus timing was not run above 2.9 GHz at its input, and at fast the ring reaches 2.99 GHz there. The count with the real swallow counter was run at tt only (2.92 GHz). The swallow_counter bench ran at 1.45 GHz at fast, 3 % below the ring's top divided by 4.
 - The pfd's own dead zone is 0.824 ns at fast, below 0.83 ns. Only the dead zone at the pump is bound, and it is 0.943 ns there.
 - The window_comp bench exits non-zero under signoff because of an ngspice warning on a vector name, although it prints every figure.
 - The closed loop on transistors is run by the loop bench, which is being reworked (loop bench pending). Its last figures are in the README under Results.
