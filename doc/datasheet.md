@@ -637,6 +637,7 @@ These apply to decks that include `pll_top` or its leaves.
 - VTH_HI is an unbuffered node and may only drive gates.
 - window_comp has no reset, and its outputs are unknown until the first edge pair has passed. LEAD is an arbiter for errors under about 0.1 ns.
 - The prescaler's modulus timing was not run above 2.9 GHz at its input, and at fast the ring reaches 2.99 GHz there. The count with the real swallow counter was run at tt only (2.92 GHz). The swallow_counter bench ran at 1.45 GHz at fast, 3 % below the ring's top divided by 4.
+- The div2 output swings 0.460 V at slow, above the 0.45 V of the CML levels, and the REF_A edge is 80 ps at slow against its 60 ps aim.
 - The pfd's own dead zone is 0.824 ns at fast, below 0.83 ns. Only the dead zone at the pump is bound, and it is 0.943 ns there.
 - The window_comp bench exits non-zero under signoff because of an ngspice warning on a vector name, although it prints every figure.
 - The closed loop on transistors is run by the loop bench, which is being reworked (loop bench pending). Its last figures are in the README under Results.
