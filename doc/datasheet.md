@@ -355,7 +355,7 @@ The prescaler is a CML divide-by-2/3 of four latches with a CML to CMOS converte
 
 3.6 GHz is the top of the sweep. The swallow counter's own delay from CLK to MC (swallow_counter table) lies inside these figures at the top frequency that the ring reaches at tt (2.29 GHz at the prescaler input) and at slow (1.76 GHz). At fast the ring's top of 5.976 GHz puts the prescaler input at 2.99 GHz, above the 2.9 GHz of the timing run.
 
-The prescaler_count bench runs the prescaler with the real swallow counter at k = 15 and finds the highest input frequency below which every FB period holds exactly 15 input periods. At tt (`signoff sim signoff/pll.toml prescaler_count --corner tt`, commit adeba1c) that is 2.92 GHz, above the ring's top halved plus 10 % (2.52 GHz). At fast it counts correctly up to 3.2 GHz, the top of the sweep, which covers the ring's top halved (2.99 GHz) but not the 10 % above it (3.29 GHz).
+The prescaler_count bench runs the prescaler with the real swallow counter at k = 15 and finds the highest input frequency below which every FB period holds exactly 15 input periods. At tt (`signoff sim signoff/pll.toml prescaler_count --corner tt`, commit adeba1c) that is 2.92 GHz, above the ring's top halved plus 10 % (2.52 GHz). At fast it counts correctly up to 3.2 GHz, the top of the sweep, which covers the ring's top halved (2.99 GHz) but not the 10 % above it (3.29 GHz). At slow it counts up to 2.2 GHz, above the ring's top halved plus 10 % (1.94 GHz). The slow run exits non-zero under signoff, because FB no longer toggles at 2.6 GHz and the measure of its period finds nothing, although the bench prints its figure.
 
 ### swallow_counter
 
@@ -639,5 +639,5 @@ These apply to decks that include `pll_top` or its leaves.
 - The prescaler's modulus timing was not run above 2.9 GHz at its input, and at fast the ring reaches 2.99 GHz there. With the real swallow counter the prescaler counts up to 3.2 GHz at fast, the top of that sweep, short of the ring's top halved plus 10 % (3.29 GHz). The swallow_counter bench ran at 1.45 GHz at fast, 3 % below the ring's top divided by 4.
 - The div2 output swings 0.460 V at slow, above the 0.45 V of the CML levels, and the REF_A edge is 80 ps at slow against its 60 ps aim.
 - The pfd's own dead zone is 0.824 ns at fast, below 0.83 ns. Only the dead zone at the pump is bound, and it is 0.943 ns there.
-- The window_comp bench exits non-zero under signoff because of an ngspice warning on a vector name, although it prints every figure.
+- The window_comp bench exits non-zero under signoff because of an ngspice warning on a vector name, and the prescaler_count bench at slow because of a measure above its counting limit, although both print every figure.
 - The closed loop on transistors is run by the loop bench, which is being reworked (loop bench pending). Its last figures are in the README under Results.
