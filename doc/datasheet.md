@@ -37,7 +37,7 @@ The IP is two parts that are connected at the integration level. The analog part
 | VDDD | pll_top | supply | 1.2 V ±5 % | logic supply (reference input, counter, PFD, window comparator, pll_ctrl) |
 | VSS | both | ground | 0 V | single ground |
 | REF | pll_top | in | 1.2 V CMOS, 100 MHz | reference, one lv inverter input (about 8 fF) |
-| PH0_P ... PH7_N | pll_top | out | CML, high level VDDA | eight phases, PHk+1 lags PHk by 45° and PHk+4 is PHk inverted. Each node is specified for a 40 fF lane load. |
+| PH0_P ... PH7_N | pll_top | out | CML, high level VDDA | eight phases, PHk+1 lags PHk by 45° and PHk+4 is PHk inverted. PHk+4_P and PHk_N share a node through a 6 Ω strap inside ring_core, and so do PHk+4_N and PHk_P. Each pin is specified for a 40 fF lane load. |
 | REF_D | pll_top | out | 1.2 V CMOS | buffered reference, the clock of `pll_ctrl` and of the register bus |
 | VTUNE | pll_top | analog | 0.9 to 1.7 V in lock | loop filter node, for observation only |
 | rst_n | pll_ctrl | in | 1.2 V | asynchronous active-low reset, released at the second REF_D rising edge after rst_n rises |
@@ -75,19 +75,19 @@ All registers are 8 bits wide on the bus. A write takes effect at the REF_D risi
 | 0x01 | CHANNEL | RW | [2:0] | k = 8 | channel k. It is written and read as k (8 to 15). Only bits 2:0 are stored, so a write of 0 to 7 also selects k = 8 to 15. A write restarts. |
 | 0x02 | BAND_OVR | RW | [7] enable, [3:0] band | 0x00 | band override. With bit 7 set there is no band search and no band step. |
 | 0x03 | PW_OVR | RW | [7] enable, [3:0] code | 0x00 | pulser width override. Without it PW = PW_TABLE[BAND]. |
-| 0x04 | WIN_L | RW | [3:0] | 4 | εL code, the window while FLL_EN is high |
-| 0x05 | WIN_U | RW | [3:0] | 10 | εU code, the window while FLL_EN is low |
-| 0x06 | FLD_M | RW | [7:0] | 200 (refit pending) | M, quiet cycles before the handoff. 0 acts as 1. |
+| 0x04 | WIN_L | RW | [3:0] | 7 | εL code, the window while FLL_EN is high |
+| 0x05 | WIN_U | RW | [3:0] | 11 | εU code, the window while FLL_EN is low |
+| 0x06 | FLD_M | RW | [7:0] | 160 | M, quiet cycles before the handoff. 0 acts as 1. |
 | 0x07 | FLD_K | RW | [3:0] | 8 | K, wide cycles before the frequency loop is restored, and the loss-of-lock count. 0 acts as 1. A write clears the loss-of-lock history. |
 | 0x08 | STATUS | RO | see below | 0x00 | |
 | 0x09 | BAND | RO | [3:0] | 8 | band in use, which is the override band while BAND_OVR bit 7 is set |
 | 0x0A | LOL_COUNT | RO | [7:0] | 0 | loss-of-lock events since the last restart. It stops at 255. |
 | 0x0B | START | RW | [7:0] | 100 | start wait in reference cycles (1 µs at reset), counted after reset and after power-down ends |
-| 0x10 to 0x1F | PW_TABLE[0..15] | RW | [3:0] | 8 each (refit pending) | pulser width code for each band, entry 0 at 0x10 |
+| 0x10 to 0x1F | PW_TABLE[0..15] | RW | [3:0] | 3, 3, 3, 3, 4, 4, 4, 4, 4, 4, 4, 5, 5, 5, 5, 3 (band 0 first) | pulser width code for each band, entry 0 at 0x10 |
 
 FLD_K is 4 bits wide, so K runs from 1 to 15. The specification's FLD description and the first register map had an 8-bit FLD_K. We cut it to 4 bits because the loss-of-lock detector keeps the last 2K WIDE samples, and K up to 15 keeps that history at 30 flip-flops. The default K = 8 is unchanged.
 
-The reset values of FLD_M and PW_TABLE are provisional in pll_ctrl. FLD_M = 200 comes from the capture rule at k = 15 and the slow corner (M ≥ 166 by the architecture's estimate, 207 from the present slow parameter set at WIN = 4), and every PW_TABLE entry is 8 until the table is computed from the typical fit (refit pending). WIN_L = 4 is provisional as well. The pfd_chain bench holds its dead-zone rows with WIN_L = 7, and at that code the dead zone at the pump stays below 0.9 of the εL window at every corner (see pfd and level_up). WIN_U = 10 gives about 2.5 ns at tt on the window_comp bench.
+The reset values come from these runs on the schematic. WIN_L = 7 and WIN_U = 11 are the codes at which the pfd_chain bench holds the dead zone at the pump between 0.83 ns and 0.9 of the εL window at every corner (commit b4938bd). FLD_M = 160 comes from the capture rule at k = 15 and the slow corner, which asks for at least 132 with the slow parameter set (εL = 2.41 ns with REF first), and leaves about 20 % for the window fit's step. PW_TABLE is the typical fit's table (model bench at tt, commit 6b53ba3), one code a band, chosen so that the loop gain stays within 0.90 to 1.09 of nominal over every channel and corner. Band 15 is not used by any channel at any corner.
 
 | STATUS bit | meaning |
 |---|---|
@@ -156,7 +156,7 @@ Each band step raises SYNC for one cycle and starts acquisition again in the new
 
 A search failure is reported only when a step would leave bands 0 to 15, that is a step down from band 0 or up from band 15. pll_ctrl then sets STATUS bit 2 and holds the FLL-only fallback at the edge band, with FLL_EN high and SS_EN and DZ_EN low, until the next restart.
 
-Because the FLD hands off only after M quiet cycles inside ±εL, the relative frequency error left at the handoff is at most 2εL / ((M − 1) · Tref). This must lie inside the core loop's lock-in range at the lowest loop gain. With M = 200 it is 0.16 % for the 1.55 ns of WIN = 4 at slow and 0.22 % for the 2.24 ns that the pfd_chain bench reads for WIN = 7 at slow. The model's cold starts check this rule for every channel and corner, and their figures come with the refit of the parameter sets (refit pending).
+Because the FLD hands off only after M quiet cycles inside ±εL, the relative frequency error left at the handoff is at most 2εL / ((M − 1) · Tref). This must lie inside the core loop's lock-in range at the lowest loop gain. With M = 160 and the 2.41 ns of WIN = 7 at slow it is 0.30 %, inside the 0.37 % lock-in range at that corner's loop gain. The model's cold starts check the rule at every channel and corner: 64 starts a corner (eight divider phases at each channel) gave no loss-of-lock event and no band step during acquisition (model bench, schematic fits, `make model` at commit b4c746f).
 
 The steps of a cold start add up as follows, in reference cycles of 10 ns.
 
@@ -168,7 +168,16 @@ The steps of a cold start add up as follows, in reference cycles of 10 ns.
 | acquisition | until the handoff, with a band step after 32 cycles at a VTUNE rail or 300 cycles with WIDE |
 | handoff | M quiet cycles in a row, 200 at reset |
 
-The lock time of each channel and corner comes from the model's cold starts, which also cover the acquisition and the core loop's settling (refit pending).
+The lock time of each channel and corner comes from the model's cold starts, which also cover the acquisition and the core loop's settling. The budget below gives the bound of each step from the design and the worst figure of the cold starts (model bench, schematic fits, commit b4c746f).
+
+| step | bound (µs) | model worst (µs) |
+|---|---|---|
+| start wait, START = 100, after the reset synchroniser | 1.0 | 1.03 |
+| band search, five decisions of up to 66 cycles | 3.3 | 3.29 (fast, k = 9) |
+| FLL acquisition to the first quiet cycle | 3 µs timer per band step | 0.17 |
+| FLD, M = 160, restarted by a WIDE cycle | 1.6 | 2.26 (fast, k = 9, one restart) |
+| core loop settling to 0.1 rad | | 0.37 |
+| total, limit 15 | | 5.93 |
 
 ### Track and loss of lock
 
@@ -180,7 +189,7 @@ Loss of lock is detected separately, on K cycles with WIDE within any 2K cycles 
 
 The PFD compares REF_D with FB. Its UP and DN outputs carry only the difference between the two flip-flop outputs, and with DZ_EN high they are shortened by a dead zone that acts on |T_UP − T_DN|. The dead zone that matters is the one at the pump, after level_up and fll_cp. It must be at least 0.83 ns (half a divide-by-2 period at k = 8 plus 0.2 ns left between the divider and sampler paths) and at most 0.9 of the εL window at every corner, or the frequency loop stops pumping while the FLD still sees WIDE. The pfd_chain bench holds both bounds as project rows (see pfd and level_up below). fll_cp pumps about 0.5 mA while EN (FLL_EN) is high, and it is off and at high impedance while EN is low.
 
-The window comparator reports WIDE when |T_UP − T_DN| exceeds the window set by WIN, and LEAD when the reference edge came first. Both are registered once per reference cycle. WIN follows WIN_L while FLL_EN is high and WIN_U while it is low. The windows for each code are in the window_comp table below. The timing of LEAD against the REF_D edge that samples it, when FB comes first, is being reworked in window_comp (lead timing pending).
+The window comparator reports WIDE when |T_UP − T_DN| exceeds the window set by WIN, and LEAD when the reference edge came first. Both are registered once per reference cycle. WIN follows WIN_L while FLL_EN is high and WIN_U while it is low. The windows for each code are in the window_comp table below. Both come from the same pair of edges around one REF_D rising edge. They change only while REF_D is low and are sampled at the next REF_D rising edge, at least 4.6 ns after they change at every corner (window_timing bench, row lead_setup: 4.75, 4.68 and 4.82 ns at tt, slow and fast, schematic).
 
 ## Oscillator
 
@@ -240,13 +249,13 @@ Bands that hold each channel inside the VTUNE window at tt, from the same run:
 
 Every channel has two bands at tt, and the channels use bands 2 to 11. The other corners move the bands by R·C, so the search result moves with them.
 
-Phase spacing was last measured on the spacing bench on the schematic (benches/spacing.spice) at the slow corner and 3.0 GHz, with the kit's mismatch drawn in 10 seeded samples, before the band law and the I·R buffers. The largest error of an adjacent spacing from 45° was 2.39° in the CI run that the README gives under Results, against the 3° of the specification (Phase spacing), which applies to the extracted ring. Every switching pair is built from four separate HBT instances, and every stage sees the same load. The spacing bench has not been rerun on the present ring_core.
+Phase spacing is measured on the spacing bench (benches/spacing.spice) on the schematic at the slow corner and 3.0 GHz, with the kit's mismatch drawn in 10 seeded samples. The largest error of an adjacent spacing from 45° was 0.58 to 2.17° over the samples (worst at sample 2, `signoff sim signoff/pll.toml spacing --corner slow` at commit 0730b84), against the 3° of the specification (Phase spacing), which applies to the extracted ring. Every switching pair is built from four separate HBT instances, and every stage sees the same load. Each phase output is tied to its complement by a short rsil strap (PH0_N to PH4_P and so on), so two buffers drive every node pair and their offsets average. Before the straps the HBT area spread of the phase buffers gave 3.31°.
 
 ## Core loop
 
 The sampler (sspd) tracks the divide-by-2 output while REF_A is low and holds from the REF_A rising edge on 10 fF cap_cmim holds, with half-size dummy switches. The pulser starts PULSE a few hundred picoseconds after the sampling edge and ends it after τpul, which the PW code sets. During PULSE, gm_cp drives a current proportional to the held difference onto VTUNE, and between pulses its output is parked on a dump node that a follower holds at V(VTUNE). The phase of the loop is that of the divide-by-2 output.
 
-The loop filter is R1 in series with C1, with C2 in parallel, from VTUNE to VSS. It was sized by equation (7) of the phase-domain analysis of a sub-sampling PLL with an FLD-qualified handoff (IDEC Journal of Integrated Circuits and Systems, October 2026, Section III) for a crossover of 5 MHz and ζ = 0.9 at the geometric middle of the loop-gain spread that the model found over the corners and channels, with C2 = C1/16. The schematic holds R1 = 3.89 kΩ, C1 = 26.5 pF (16 units of the C2 cap_cmim) and C2 = 1.66 pF (refit pending). C1 is made of the same unit as C2, so fp/fz holds at every corner.
+The loop filter is R1 in series with C1, with C2 in parallel, from VTUNE to VSS. It was sized by equation (7) of the phase-domain analysis of a sub-sampling PLL with an FLD-qualified handoff (IDEC Journal of Integrated Circuits and Systems, October 2026, Section III) for a crossover of 5 MHz and ζ = 0.9 at the geometric middle of the loop-gain spread that the model found over the corners and channels, with C2 = C1/16. The schematic holds R1 = 2.06 kΩ (rppd, two segments of 15.70 µm), C1 = 50.8 pF (31 units of the C2 cap_cmim) and C2 = 3.3 pF (2 units). C1 was chosen so that the PW table sits near the geometric middle of the pulser's range (codes 3 to 5, about 1.16 ns), which leaves about a factor of 2 to trim a band either way. C1 is made of the same unit as C2, so fp/fz holds at every corner.
 
 The loop_filter bench reads the filter's impedance from 1 kHz to 10 GHz: C1 + C2 at the low end, C2 at the high end and R1 from the real part of the admittance at 300 MHz.
 
@@ -261,9 +270,35 @@ The loop_filter bench reads the filter's impedance from 1 kHz to 10 GHz: C1 + C2
 
 This is the loop_filter block bench on the schematic at commit adeba1c.
 
-The loop gain βcp·Kvco sets the bandwidth. Kvco/f is held within 1.15:1 over the sixteen bands and within 12 % over temperature by vco_tune (see Oscillator), so the band that holds a channel at a given corner no longer moves the loop gain much. The sampler's gain per radian falls as 1/k at a fixed slope of the divide-by-2 edge, and Kvco rises as f, so the two cancel across the channels. The PW table trims what is left, one code for each band, and the pulser spans about 4:1 over the codes. Its reset values come from the typical fit and are not yet computed for the present ring (refit pending).
+The loop gain βcp·Kvco sets the bandwidth. Kvco/f is held within 1.15:1 over the sixteen bands and within 12 % over temperature by vco_tune (see Oscillator), so the band that holds a channel at a given corner no longer moves the loop gain much. The sampler's gain per radian falls as 1/k at a fixed slope of the divide-by-2 edge, and Kvco rises as f, so the two cancel across the channels. The PW table trims what is left, one code for each band, and the pulser spans about 4:1 over the codes. Its reset values come from the typical fit (see Registers). With them the loop gain spans 0.899 to 1.087 of its nominal 3.10·10⁴ A/(V·s) over every channel and corner, a spread of 1.21:1.
 
-gm_cp's charge per held volt is measured with the hold nodes stepped through the real sampler at each sampling edge, because the output is still settling during the pulse and a static hold input reads about 20 % high. At PW = 8 this gives 240 fC/V at tt, 254 at slow and 230 at fast (gm_cp table below). At tt the charge per held volt rises 6.1 times from PW = 0 to 15 while τpul rises 4.6 times, because the output is still settling in the first part of each pulse and the short codes lose the largest share. The sampler slope behind the real div2 and βcp at each channel are fitted by the model bench and come with the refit (refit pending).
+gm_cp's charge per held volt is measured with the hold nodes stepped through the real sampler at each sampling edge, because the output is still settling during the pulse and a static hold input reads about 20 % high. At PW = 8 this gives 240 fC/V at tt, 254 at slow and 230 at fast (gm_cp table below). At tt the charge per held volt rises 6.1 times from PW = 0 to 15 while τpul rises 4.6 times, because the output is still settling in the first part of each pulse and the short codes lose the largest share. The model bench fits the sampler slope behind the real div2 and βcp at each corner (schematic, commits 6b53ba3, 831b0e8 and 78e6c1c):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| Kvco/f at VMID, bands 0 to 14 (%/V) | 20.8 to 23.7 | 17.1 to 20.1 | 26.6 to 28.9 |
+| τpul at PW 3 / 4 / 5 (ns) | 0.958 / 1.097 / 1.235 | 1.192 / 1.346 / 1.499 | 0.923 / 1.042 / 1.161 |
+| βcp at k = 15, PW 3 / 4 / 5 (µA/rad) | 6.06 / 6.94 / 7.81 | 7.39 / 8.33 / 9.28 | 5.41 / 6.10 / 6.80 |
+| S-curve slope at a divide-by-2 of 0.8 / 1.5 GHz (V/rad) | 0.97 / 0.429 | 0.851 / 0.475 | 0.823 / 0.377 |
+| dead zone at the pump (ns) | 1.30 | 1.625 | 0.96 |
+| WIN 7 window, REF / FB first (ns) | 1.925 / 1.625 | 2.41 / 2.03 | 1.54 / 1.30 |
+| WIN 11 window, REF / FB first (ns) | 2.60 / 2.20 | 3.25 / 3.00 | 2.08 / 1.76 |
+
+The model bench then gives, for every channel (schematic fits, `make model` at commit b4c746f):
+
+| k | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|
+| bandwidth, tt (MHz) | 5.12 | 5.30 | 5.18 | 5.13 | 5.33 | 5.21 | 4.87 | 5.20 |
+| bandwidth, slow (MHz) | 4.85 | 4.92 | 5.20 | 5.13 | 5.48 | 4.99 | 5.16 | 5.20 |
+| bandwidth, fast (MHz) | 4.98 | 4.77 | 4.63 | 4.78 | 4.83 | 4.54 | 4.61 | 4.79 |
+| phase margin, tt (°) | 59.2 | 59.1 | 59.1 | 59.1 | 59.1 | 59.1 | 59.0 | 59.0 |
+| phase margin, slow (°) | 59.6 | 59.6 | 59.4 | 59.4 | 59.1 | 59.4 | 59.3 | 59.3 |
+| phase margin, fast (°) | 57.3 | 57.0 | 56.8 | 57.0 | 57.1 | 56.5 | 56.7 | 57.0 |
+| lock time, tt (µs) | 5.70 | 5.46 | 5.51 | 5.64 | 5.78 | 5.33 | 5.42 | 5.47 |
+| lock time, slow (µs) | 5.42 | 5.33 | 5.46 | 5.35 | 5.79 | 5.44 | 5.38 | 5.34 |
+| lock time, fast (µs) | 5.85 | 5.93 | 5.63 | 5.72 | 5.69 | 5.70 | 5.62 | 5.38 |
+
+![bandwidth and phase margin against channel](loop_dynamics.png)
 
 ## Blocks
 
@@ -548,7 +583,7 @@ model/ is a Python package (numpy, scipy, python-control, cocotb) that ships wit
 | model/closure.py | `close_loop` and `cold_start`, which close pll_ctrl in Icarus around a `Loop` |
 | model/measure.py | the measurements of the benches (lock time, drift, spur, band overlap, phase spacing, model error) |
 
-The parameter sets in model/corners.py come from `signoff sim signoff/pll.toml model` at each corner at commit 67e2190, which still had the ring and vco_tune from before the band law. They are being refitted to the present circuits (refit pending), and the figures of the model bench (lock time, bandwidth and phase margin for every channel and corner) come with that refit.
+The parameter sets in model/corners.py (TYPICAL, SLOW and FAST) come from `signoff sim signoff/pll.toml model` at tt, slow and fast at commits 6b53ba3, 831b0e8 and 78e6c1c, whose circuits and model code are the same as the present ones. The model's figures for every channel and corner are in Core loop.
 
 ### Phase-domain model
 
@@ -625,11 +660,9 @@ These apply to decks that include `pll_top` or its leaves.
 
 ## Known limitations
 
-- The parameter sets of the model were fitted before the band law, the I·R buffers and the present pulser and gm_cp, so the model's lock time, bandwidth and phase margin for the present circuits are not given here (refit pending). The PW_TABLE and FLD_M reset values are provisional for the same reason.
-- The loop filter was sized from the earlier parameter sets (refit pending).
-- WIN_L resets to code 4, while the pfd_chain bench holds the dead-zone bound at code 7. At code 4 the window is 1.23 ns at tt on the window_comp bench, below the 1.36 ns at which the pump starts, so the bound of 0.9 would not hold.
-- The timing of LEAD when FB comes first is being reworked in window_comp (lead timing pending).
-- Phase spacing has not been rerun on the present ring_core, and nothing is drawn or extracted. Random jitter and phase noise are not estimated.
+- WIN_L must not be written below 7. At code 4 the window is 1.23 ns at tt on the window_comp bench, below the 1.36 ns at which the pump starts, so the dead-zone bound of 0.9 would not hold and acquisition could stall.
+- window_comp has no reset and holds its last result while SYNC holds the PFD, so the first LEAD that pll_ctrl samples after SYNC falls comes from before SYNC. The edge-by-edge model reports LEAD low there.
+- Phase spacing is measured on the schematic only (0.58 to 2.17° over ten samples at slow, spacing bench), and nothing is drawn or extracted. Random jitter and phase noise are not estimated.
 - The ring and ring_drift benches ran at the three corners only. The crossing corners (slow process cold, fast process hot at low supply, and passives against transistors) have not been rerun on the present ring.
 - Only the spacing bench draws mismatch. Offsets of gm_cp, vtune_monitor and bias are systematic only.
 - The band sinks of vco_tune are single wide devices mirrored from a diode of two 10 µm fingers. Splitting the sinks moved the band edges by 1 to 3 % at slow and fast, so a layout must keep the finger width of the diode and the sinks alike.
