@@ -549,14 +549,9 @@ def settling_run(run_dir, corner, vddd, stand_in):
 
 # COMPARISON
 
-def model_step(corner, stand_in, start_deg, cycles, handoff):
-    """The same start on the edge-by-edge model at the corner, one phase error a reference cycle."""
-    try:
-        from model import corners
-        from model.edge import phase_step
-        params = getattr(corners, {"tt": "TYPICAL", "slow": "SLOW", "fast": "FAST"}[corner])
-    except (ImportError, AttributeError) as error:
-        raise LoopError(f"the edge-by-edge model has no parameters at {corner} ({error})") from None
+def model_step(params, stand_in, start_deg, cycles, handoff):
+    """The same start on the edge-by-edge model fitted in this run, one phase error a reference cycle."""
+    from model.edge import phase_step
     return np.asarray(phase_step(params, CHANNEL, start_deg, cycles, band=stand_in.band, pw=PW, fld_m=handoff))
 
 
@@ -586,55 +581,34 @@ def choose_band(curves, vtune, vmid):
     return band, level, gain
 
 
-def run_fit(name, folder, corner, settings=None):
-    """One deck of benches/fit with its .param settings, the figures in its log and ngspice's warnings apart.
+def fit_blocks(run_dir, corner, report):
+    """Every block fit of the model at the corner, and the stand-in's figures from the same runs.
 
-    A warning printed in the middle of an echo line garbles that figure, so stderr goes to its own file.
+    The ring, tuning and sampler logs that model.fit.parameters leaves in its folder are read again
+    for the stand-in, so no fit deck runs twice.
     """
-    folder.mkdir(parents=True, exist_ok=True)
-    text = (ROOT / f"benches/fit/{name}.spice").read_text()
-    for key, value in (settings or {}).items():
-        text, count = re.subn(rf"(^\.param\b.*?\b{key}=)\S+", rf"\g<1>{value}", text, count=1, flags=re.M)
-        if not count:
-            raise LoopError(f"{name}.spice has no .param {key}")
-    deck = folder / f"{name}.spice"
-    deck.write_text(text)
-    env = spice_env(folder)
-    env["SIGNOFF_HEADER"] = str(header_path(folder, corner))
-    env["SIGNOFF_NETLIST"] = str(netlist_path(folder))
-    log = folder / f"{name}.log"
-    start = time.time()
-    with open(log, "w") as output, open(folder / f"{name}.err", "w") as errors:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=errors, env=env)
-    text = log.read_text(errors="replace") + (folder / f"{name}.err").read_text(errors="replace")
-    if result.returncode or re.search(r"^Error\b|simulation\(s\) aborted|timestep too small", text, re.M | re.I):
-        raise LoopError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    print(f"fit deck {name}: {time.time() - start:.0f} s", file=sys.stderr, flush=True)
-    return log
-
-
-def fit_stand_in(run_dir, corner):
-    """The ring, tuning, divide-by-2 and sampler fits of model/fit.py, run here at the corner."""
     from model import fit
 
     folder = run_dir / "fits"
     try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            sampler_log = pool.submit(run_fit, "sampler", folder / "sampler", corner, {"channel": CHANNEL})
-            tune = fit.vco_tune(run_fit("vco_tune", folder / "vco_tune", corner))
-            ring = fit.ring(run_fit("ring", folder / "ring", corner, fit.ring_points(tune)))
-            divider = fit.div2(sampler_log.result())
-            sampler = fit.sampler(sampler_log.result())
-    except fit.FitError as error:
+        params = fit.parameters(corner, folder, report)
+        tune = fit.vco_tune(folder / "vco_tune.log")
+        ring = fit.ring(folder / "ring.log")
+        log = folder / f"k{CHANNEL}" / "sampler.log"
+        divider, sampler = fit.div2(log), fit.sampler(log)
+    except (fit.FitError, ValueError) as error:
         raise LoopError(f"fit: {error}") from None
 
     band, vtune, gain = choose_band(fit.band_curves(ring, tune), tune.vtune, tune.vmid_v)
     print(f"fits: band {band}, {F_TARGET / 1e9:.1f} GHz at VTUNE {vtune:.3f} V, Kvco {gain / 1e9:.3f} GHz/V, "
           f"ring residual {ring.residual * 100:.2f} %, divide-by-2 swing {divider.swing_v:.3f} V, "
           f"edge {divider.edge_s * 1e12:.1f} ps", file=sys.stderr)
+    report("sampler_linear_deg", np.degrees(sampler.linear_rad))
+
     # A sine with the sampler's peak and zero slope leaves its tangent by 10 % at 0.786 rad of its own.
     linear = 0.786 * sampler.peak_v / (sampler.slope_v_per_s / (2 * np.pi * sampler.half_hz))
-    return StandIn(band, ring.coefficients, vtune, gain, divider.swing_v, sharpness(divider.edge_s), linear)
+    stand_in = StandIn(band, ring.coefficients, vtune, gain, divider.swing_v, sharpness(divider.edge_s), linear)
+    return stand_in, params
 
 
 # BENCH
@@ -649,7 +623,8 @@ def main():
     results, problems = {}, []
     try:
         build_cosim(run_dir)
-        stand_in = fit_stand_in(run_dir, corner)
+        stand_in, params = fit_blocks(run_dir, corner, results.__setitem__)
+        (run_dir / "parameters.json").write_text(params.to_json())
         results["fits_wall_s"] = time.time() - start
 
         with ThreadPoolExecutor(max_workers=2) as pool:
@@ -669,7 +644,7 @@ def main():
                     model = np.full(measured.size, np.nan)
                     try:
                         handoff = max(1, int(round(outcome[0]["handoff_cycles"])))
-                        model = model_step(corner, stand_in, measured[0], measured.size, handoff)
+                        model = model_step(params, stand_in, measured[0], measured.size, handoff)
                         results["model_error_pct"] = measure.model_error_pct(measured, model, measured[0])
                     except (LoopError, ValueError) as error:
                         problems.append(f"comparison: {error}")

@@ -65,13 +65,13 @@ T {pulls Y down, sized with MP2 for equal rise and fall delays} 1140 410 0 0 0.2
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 500 0 0 {name=MP1 model=sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1620 530 0 1 {name=l45 lab=X}
 C {lab_pin.sym} 1580 500 0 0 {name=l46 lab=Y}
-C {lab_pin.sym} 1620 470 0 1 {name=l47 lab=VDDA}
+C {lab_pin.sym} 1620 470 0 1 {name=l47 lab=SH}
 C {lab_pin.sym} 1620 500 0 1 {name=l48 lab=VDDA}
 T {weak: MN1 has already lifted X to VDDD} 1540 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MP2 model=sg13_hv_pmos w=3.8u l=0.4u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 780 0 1 {name=l49 lab=Y}
 C {lab_pin.sym} -20 750 0 0 {name=l50 lab=X}
-C {lab_pin.sym} 20 720 0 1 {name=l51 lab=VDDA}
+C {lab_pin.sym} 20 720 0 1 {name=l51 lab=SH}
 C {lab_pin.sym} 20 750 0 1 {name=l52 lab=VDDA}
 T {pulls Y up once X falls, sized with MN2} -60 660 0 0 0.2 0.2 {}
 C {capa.sym} 400 750 0 0 {name=CW1 value=1f}
@@ -86,3 +86,25 @@ C {capa.sym} 1200 750 0 0 {name=CW3 value=1f}
 C {lab_pin.sym} 1200 720 0 0 {name=l57 lab=AA}
 C {lab_pin.sym} 1200 780 0 0 {name=l58 lab=VSS}
 T {wire estimate} 1140 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 750 0 0 {name=MHI model=sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 780 0 1 {name=l59 lab=HG}
+C {lab_pin.sym} 1580 750 0 0 {name=l60 lab=B}
+C {lab_pin.sym} 1620 720 0 1 {name=l61 lab=VDDA}
+C {lab_pin.sym} 1620 750 0 1 {name=l62 lab=VDDA}
+T {HG is high until B is up} 1540 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MHN model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l63 lab=HG}
+C {lab_pin.sym} -20 1000 0 0 {name=l64 lab=B}
+C {lab_pin.sym} 20 1030 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 20 1000 0 1 {name=l66 lab=VSS}
+T {with MHI, an inverter on B} -60 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1000 0 0 {name=MHP model=sg13_hv_pmos w=40u l=0.4u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 1030 0 1 {name=l67 lab=SH}
+C {lab_pin.sym} 380 1000 0 0 {name=l68 lab=HG}
+C {lab_pin.sym} 420 970 0 1 {name=l69 lab=VDDA}
+C {lab_pin.sym} 420 1000 0 1 {name=l70 lab=VDDA}
+T {latch header, off while B is down: without it X and Y float up before B turns MN1 and MN2 on, every output reads high, and the loop decks find no operating point. 40u keeps its drop well under MP2's} 340 910 0 0 0.2 0.2 {}
+C {capa.sym} 800 1000 0 0 {name=CW4 value=1f}
+C {lab_pin.sym} 800 970 0 0 {name=l71 lab=SH}
+C {lab_pin.sym} 800 1030 0 0 {name=l72 lab=VSS}
+T {wire estimate} 740 910 0 0 0.2 0.2 {}

@@ -258,13 +258,33 @@ def sampler(log):
     if slope <= 0:
         raise FitError(f"{log}: the S-curve does not fall at its lock zero")
 
-    # linear range: the nearest sample off the tangent by more than 10 %
-    phase = (np.arange(int(count)) - i - x) * step
-    phase = (phase + np.pi) % (2 * np.pi) - np.pi
-    tangent = -slope * phase
-    off = (np.abs(held - tangent) > 0.1 * np.abs(tangent)) & (np.abs(phase) > 1e-9)
-    linear = float(np.min(np.abs(phase[off]))) if off.any() else np.pi
+    linear = min(_linear_side(held, i, x, slope, step, side) for side in (1, -1))
     return SamplerFit(half_hz, slope * 2 * np.pi * half_hz, float(held.max() - held.min()) / 2, linear)
+
+
+LINEAR_TOLERANCE = 0.1
+
+
+def _linear_side(held, i, x, slope, step, side):
+    """Phase from the zero, on one side, at which the curve leaves its tangent by LINEAR_TOLERANCE.
+
+    Samples within half a step of the zero are skipped: there the tangent is so small that the
+    error of the interpolated zero, not the bend of the curve, sets their ratio. Between samples
+    the ratio of curve to tangent is taken as straight.
+    """
+    count = len(held)
+    last_phase, last_ratio = 0.0, 1.0
+    for n in range(1, count // 2 + 1):
+        index = i + n if side > 0 else i + 1 - n
+        phase = ((index - i - x) * step + np.pi) % (2 * np.pi) - np.pi
+        if abs(phase) < step / 2:
+            continue
+        ratio = held[index % count] / (-slope * phase)
+        if abs(ratio - 1) > LINEAR_TOLERANCE:
+            limit = 1 + LINEAR_TOLERANCE * np.sign(ratio - 1)
+            return float(last_phase + (abs(phase) - last_phase) * (limit - last_ratio) / (ratio - last_ratio))
+        last_phase, last_ratio = abs(phase), ratio
+    return float(last_phase)
 
 
 # GM/CP AND PULSER

@@ -45,7 +45,9 @@ XMP IB_PRE IB_PRE VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 * PHASE
 * Node phase holds the divide-by-2 phase in cycles less its nominal run half_hz*time, so it stays
 * small and keeps its precision over the whole run.
-Bring ring VSS V=ring_ghz(1e3*i(va),1e3*i(vl))
+* The tail currents are clamped to the fit's range, because gmin stepping in the operating point
+* passes through currents whose polynomial overflows.
+Bring ring VSS V=ring_ghz(max(0,min(2,1e3*i(va))),max(0,min(2,1e3*i(vl))))
 Bstart VSS ring_start I=1e-3*(v(ring)-v(ring_start))*(1-v(loop_live))
 Cstart ring_start VSS 1p
 Bphase VSS phase I=0.5*(v(ring)-v(ring_start))*v(loop_live)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from model import fit
+from model.runlog import read_figures
 
 CASES = fit.ROOT / "tests" / "cases" / "fit"
 
@@ -101,6 +102,39 @@ def test_sampler_slope_and_peak(tmp_path):
     assert result.slope_v_per_s / (2 * np.pi * 1.5e9) == pytest.approx(0.6, rel=0.01)
     assert result.peak_v == pytest.approx(0.3 * np.tanh(2), rel=0.01)
     assert 0.1 < result.linear_rad < 0.5
+
+
+def sine_log(tmp_path, offset, bend=(1.0, 1.0)):
+    """A held curve of -0.3 sin(theta), with a sample offset rad past the zero. Each side's phase is
+    scaled by its bend factor, which moves where that side leaves the tangent."""
+    count = 32
+    theta = 2 * np.pi * np.arange(count) / count - (np.pi - offset)
+    theta = (theta + np.pi) % (2 * np.pi) - np.pi
+    scaled = np.where(theta > 0, theta * bend[0], theta * bend[1])
+    held = -0.3 * np.sin(scaled) / np.where(theta > 0, bend[0], bend[1])
+    figures = {"sampler_points": count, "sampler_fhalf_hz": 1.5e9}
+    figures.update({f"sampler_hold_{i}": value for i, value in enumerate(held)})
+    return write(tmp_path, "sampler", figures)
+
+
+def test_sampler_linear_range_of_a_sine(tmp_path):
+    """sin(x)/x falls to 0.9 at 0.786 rad, whether or not a sample sits right at the zero."""
+    for offset in (1e-3, 0.05, 0.1):
+        result = fit.sampler(sine_log(tmp_path, offset))
+        assert result.linear_rad == pytest.approx(0.786, rel=0.03)
+
+
+def test_sampler_linear_range_takes_the_narrower_side(tmp_path):
+    """A side bent twice as hard leaves its tangent at half the phase, on either side."""
+    after = fit.sampler(sine_log(tmp_path, 0.05, bend=(2.0, 1.0)))
+    before = fit.sampler(sine_log(tmp_path, 0.05, bend=(1.0, 2.0)))
+    assert after.linear_rad == pytest.approx(0.393, rel=0.1)
+    assert before.linear_rad == pytest.approx(0.393, rel=0.1)
+
+
+def test_sampler_linear_range_near_a_sample(tmp_path):
+    """The typical run has a sample 0.03 rad from the zero, whose ratio to the tangent is not the bend."""
+    assert 0.1 < fit.sampler(CASES / "sampler.log").linear_rad < 0.3
 
 
 def test_sampler_rejects_a_rising_curve_read_as_falling(tmp_path):
@@ -273,3 +307,17 @@ def test_vtune_rejects_a_preset_that_misses_vmid(tmp_path):
 def test_run_deck_rejects_an_unknown_setting(tmp_path):
     with pytest.raises(fit.FitError, match="no .param"):
         fit.run_deck("pulser", tmp_path, "tt", {"nosuch": 1})
+
+
+def test_run_deck_keeps_warnings_out_of_the_figures(tmp_path, monkeypatch):
+    """ngspice writes warnings to stderr, which must not share the log that figures are read from."""
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "warns.spice").write_text("\n".join([
+        "* fit deck that warns", ".subckt pair a b", "r1 a b 1k", ".ends", ".subckt pair a b", "r1 a b 2k", ".ends",
+        "x1 n1 0 pair", "v1 n1 0 1", ".param level=1", ".control", "op", "echo fit_value = 1.5", ".endc", ".end", ""]))
+    monkeypatch.setattr(fit, "DECKS", decks)
+    log = fit.run_deck("warns", tmp_path / "run", "tt")
+    assert "Warning" not in log.read_text()
+    assert "redefinition" in log.with_suffix(".err").read_text()
+    assert read_figures(log, "fit_value")["fit_value"] == 1.5
