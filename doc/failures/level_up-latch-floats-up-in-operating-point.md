@@ -13,4 +13,10 @@ The header adds series resistance to the pull-ups. From `signoff sim signoff/pll
 | tt | 93.3 | 96.0 | −4.7 | 90.5, 95.9, −0.4 |
 | slow | 128.8 | 132.5 | −11.8 | 124.7, 132.5, −6.4 |
 
-The chain bench still meets its three rows at slow with a 20u header (dead zone 1.58 ns, ratio 0.83, no flag errors).
+The chain bench (`signoff sim signoff/pll.toml pfd_chain`) gives the same rows with and without the header:
+
+| corner | dead_zone_low (ns) | dead_zone_ratio | flag_errors |
+|---|---|---|---|
+| tt | 1.2456 | 0.8044 | 0 |
+| slow | 1.5798 | 0.8328 (0.8320 before) | 0 |
+| fast | 0.9432 | 0.8090 (0.8088 before) | 0 |
