@@ -47,11 +47,13 @@ LIVE_AFTER = 100e-9                  # vco_tune settles for about 60 ns after th
 
 # TRANSISTOR RUN
 TRANSISTOR_CYCLES = 10
-FREE_RUN = 40e-9                     # ring free with SS_EN low, see doc/loop_timing.md
+FREE_RUN = 20e-9                     # ring free with SS_EN low, see doc/loop_timing.md
 RING_STEP = 1 / F_TARGET / 50
-EARLY_EDGES = np.array([5.0, 12.133, 19.267, 26.4, 33.533]) * 1e-9
+EARLY_EDGES = 3e-9 + np.arange(5) * 3.1333e-9   # 4.7 divide-by-2 cycles apart, so five spread phases
+EARLY_HIGH = 1.5e-9
 HOLD_READ = 2.5e-9                   # after a REF edge, while the sampler holds
-WINDOW = 6.5e-9                      # frequency windows at the end of the free run, past the HBTs' thermal settling
+EARLY_READ = 1.2e-9                  # the same for the early edges, which hold for EARLY_HIGH only
+WINDOW = 4e-9                        # frequency windows at the end of the free run, past the HBTs' thermal settling
 FREQUENCY_TOLERANCE = 1e-3
 CORRECTION_FLOOR = 10e-3             # V from gm_cp's offset, below which a correction's sign is not judged
 WIN_U = 10
@@ -291,8 +293,9 @@ def settling_figures(run, vddd, phase_start):
 def transistor_deck(run_dir, corner, band, vtune_free, stop, name="transistor"):
     includes = [header_path(run_dir, corner), netlist_path(run_dir), STDCELLS, ROOT / "spice/pll_clock.spice",
                 ROOT / "spice/pll_analog.spice", ROOT / "spice/pll_top.spice", ROOT / "benches/loop_transistor.spice"]
+    early = {f"early{index}": float(edge) for index, edge in enumerate(EARLY_EDGES)}
     params = {**bits("band", band), **bits("pw", PW), **bits("win", WIN_U), "free_run": FREE_RUN,
-              "vtune_free": vtune_free, "stop": stop, "max_step": RING_STEP}
+              "vtune_free": vtune_free, "stop": stop, "max_step": RING_STEP, **early, "early_high": EARLY_HIGH}
     deck = top_deck(run_dir, name, f"loop bench, transistor run at k = {CHANNEL}, {corner} corner", includes, params)
     return deck, includes
 
@@ -316,7 +319,7 @@ def slice_figures(run):
     early = measure.crossings(t, run["v(ref)"], level=run["vddd"] / 2)
     if early.size != EARLY_EDGES.size:
         raise LoopError(f"the free run shows {early.size} REF edges, not {EARLY_EDGES.size}")
-    held = np.interp(early + HOLD_READ, t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"])
+    held = np.interp(early + EARLY_READ, t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"])
     period = 1 / measure.frequency(half[half > end - 10e-9])
     sampler = measure.sampling_delay(t, wave, early, held, (-period, period))
     level = -sampler.offset / sampler.gain

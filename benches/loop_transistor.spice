@@ -16,11 +16,11 @@ vddd vddd 0 {vddd}
 * REFERENCE
 * Five early edges at uneven spacing sample the free-running divide-by-2 at spread phases, which
 * gives the sampler's delay. The live train starts after free_run, where the bench sets it.
-vref_early ref_early 0 pwl(0 0 5n 0 5.1n {vddd} 8n {vddd} 8.1n 0
-+ 12.133n 0 12.233n {vddd} 15.133n {vddd} 15.233n 0
-+ 19.267n 0 19.367n {vddd} 22.267n {vddd} 22.367n 0
-+ 26.4n 0 26.5n {vddd} 29.4n {vddd} 29.5n 0
-+ 33.533n 0 33.633n {vddd} 36.533n {vddd} 36.633n 0)
+vref_early ref_early 0 pwl(0 0 {early0} 0 {early0+0.1n} {vddd} {early0+early_high} {vddd} {early0+early_high+0.1n} 0
++ {early1} 0 {early1+0.1n} {vddd} {early1+early_high} {vddd} {early1+early_high+0.1n} 0
++ {early2} 0 {early2+0.1n} {vddd} {early2+early_high} {vddd} {early2+early_high+0.1n} 0
++ {early3} 0 {early3+0.1n} {vddd} {early3+early_high} {vddd} {early3+early_high+0.1n} 0
++ {early4} 0 {early4+0.1n} {vddd} {early4+early_high} {vddd} {early4+early_high+0.1n} 0)
 vref_live ref_src ref_early pulse(0 {vddd} {free_run+20n} 100p 100p 4.9n 10n)
 rref ref_src ref 50
 
