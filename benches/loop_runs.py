@@ -40,7 +40,7 @@ HANDOFF_CYCLES = 15
 STEP_DEG = 20.0
 FLD_M = 8
 DIVIDED_STEP = 1 / HALF_HZ / 50      # 50 steps a divide-by-2 cycle
-SWEEP_STEP = 0.2                     # cycles, stand-in phase step between S-curve samples
+SWEEP_STEP = 0.2                     # cycles, stand-in phase step between S-curve samples, five to a cycle
 SWEEP_EDGES = 5e-9 + np.arange(5) * T_REF
 SWEEP_CYCLES = 4.8
 LIVE_AFTER = 100e-9                  # vco_tune settles for about 60 ns after the band is written
@@ -48,11 +48,15 @@ LIVE_AFTER = 100e-9                  # vco_tune settles for about 60 ns after th
 # TRANSISTOR RUN
 TRANSISTOR_CYCLES = 10
 FREE_RUN = 20e-9                     # ring free with SS_EN low, see doc/loop_timing.md
-RING_STEP = 1 / F_TARGET / 50
+# With the band-law ring a 6.67 ps step (50 a ring cycle) lost the time step at 2.9 and 9.3 ns
+# at tt, in the latches of the dividers, and 5 ps ran through.
+RING_STEP = 5e-12
 EARLY_EDGES = 3e-9 + np.arange(5) * 3.1333e-9   # 4.7 divide-by-2 cycles apart, so five spread phases
 EARLY_HIGH = 1.5e-9
 HOLD_READ = 2.5e-9                   # after a REF edge, while the sampler holds
 EARLY_READ = 1.2e-9                  # the same for the early edges, which hold for EARLY_HIGH only
+START_FINE = 2e-9                    # time steps of START_STEP at most until the dividers run
+START_STEP = 2e-12
 WINDOW = 4e-9                        # frequency windows at the end of the free run, past the HBTs' thermal settling
 FREQUENCY_TOLERANCE = 1e-3
 CORRECTION_FLOOR = 10e-3             # V from gm_cp's offset, below which a correction's sign is not judged
@@ -226,12 +230,12 @@ def sharpness(edge_s, half_hz=HALF_HZ):
 
 # SETTLING RUN
 
-def settling_deck(run_dir, corner, stand_in, vtune, phase_start, cycles, name="settling", sweep=0.0):
+def settling_deck(run_dir, corner, stand_in, vtune, cycles, name="settling", sweep=SWEEP_STEP):
     includes = [header_path(run_dir, corner), netlist_path(run_dir), STDCELLS, ROOT / "spice/behavioural.spice",
                 ROOT / "spice/pll_analog.spice", ROOT / "spice/pll_top.spice", ROOT / "benches/loop_settling.spice"]
     ring = {f"ring_c{i}{j}": float(stand_in.ring[i, j]) for i in range(3) for j in range(3)}
     params = {**ring, "div2_swing": stand_in.div2_swing, "div2_sharp": stand_in.div2_sharp, "half_hz": HALF_HZ,
-              "phase_start": phase_start, "vtune_start": vtune, "ref_delay": 5e-9, "ref_cycles": cycles,
+              "vtune_start": vtune, "ref_delay": 5e-9, "ref_cycles": cycles,
               "sweep_step": sweep, "live_after": LIVE_AFTER,
               "max_step": DIVIDED_STEP}
     plusargs = " ".join(f'"+{key}={value}"' for key, value in
@@ -242,15 +246,15 @@ def settling_deck(run_dir, corner, stand_in, vtune, phase_start, cycles, name="s
     return deck, includes
 
 
-def settling_phase(run, phase_start):
+def settling_phase(run):
     """Divide-by-2 phase of the stand-in in cycles, rising through each whole number at an output edge."""
-    return HALF_HZ * run["time"] + run["v(xpll.xcore.xclock.xb.phase)"] + phase_start
+    return HALF_HZ * run["time"] + run["v(xpll.xcore.xclock.xb.phase)"] + run["v(loop_sweep)"]
 
 
-def settling_figures(run, vddd, phase_start):
+def settling_figures(run, vddd):
     t = run["time"]
     reference = measure.crossings(t, run["v(ref)"], level=vddd / 2)
-    phase = settling_phase(run, phase_start)
+    phase = settling_phase(run)
     half = measure.edges_from_phase(t, phase)
     ring = measure.edges_from_phase(t, 2 * phase)
 
@@ -296,8 +300,17 @@ def transistor_deck(run_dir, corner, band, vtune_free, stop, name="transistor"):
     early = {f"early{index}": float(edge) for index, edge in enumerate(EARLY_EDGES)}
     params = {**bits("band", band), **bits("pw", PW), **bits("win", WIN_U), "free_run": FREE_RUN,
               "vtune_free": vtune_free, "stop": stop, "max_step": RING_STEP, **early, "early_high": EARLY_HIGH}
-    deck = top_deck(run_dir, name, f"loop bench, transistor run at k = {CHANNEL}, {corner} corner", includes, params)
+    deck = top_deck(run_dir, name, f"loop bench, transistor run at k = {CHANNEL}, {corner} corner", includes, params,
+                    start_steps())
     return deck, includes
+
+
+def start_steps(until=START_FINE, step=START_STEP):
+    """A source whose breakpoints hold the time step to step until the divide-by-2 latches have left
+    their balanced operating point, which they leave within one step of their regeneration time."""
+    times = np.arange(0, until + step / 2, step)
+    points = " ".join(f"{value * 1e12:.0f}p 0" for value in times)
+    return [f"vstart_steps start_steps 0 pwl({points})", "rstart_steps start_steps 0 1k"]
 
 
 def slice_figures(run):
@@ -529,23 +542,39 @@ def settling_zero(run):
     return (falling - sampler.delay * HALF_HZ) % 1, sampler
 
 
-def settling_run(run_dir, corner, vddd, stand_in):
-    """The phase step: a first slice samples the S-curve, and the run starts STEP_DEG ahead of its zero."""
-    deck, _ = settling_deck(run_dir, corner, stand_in, stand_in.vtune_lock, 0.0, SWEEP_CYCLES, "settling_slice",
-                            sweep=SWEEP_STEP)
-    slice_wall, _ = run_spice(run_dir, deck)
-    zero, sampler = settling_zero(read_run(run_dir / "settling_run.txt"))
-    (run_dir / "settling_run.txt").rename(run_dir / "settling_slice.txt")
+SETTLING_VECTORS = ("v(ref) v(vtune) v(fll_en) v(ss_en) v(sync) v(wide) v(loop_live) v(loop_sweep) "
+                    "v(xpll.xcore.xclock.xb.phase) v(xpll.xcore.hold_p,xpll.xcore.hold_n) "
+                    "v(xpll.xcore.xclock.xb.ring) v(xpll.xcore.half_p,xpll.xcore.half_n)")
+SWEEP_END = 49e-9                    # after the sweep returns at 47 ns, while REF holds
 
-    phase_start = (zero + STEP_DEG / 360 - HALF_HZ * 5e-9) % 1
-    deck, includes = settling_deck(run_dir, corner, stand_in, stand_in.vtune_lock, phase_start, SETTLING_CYCLES)
+
+def settling_run(run_dir, corner, vddd, stand_in):
+    """The phase step. Its first edges sample the S-curve behind the stand-in, and the bench then
+    shifts the stand-in's phase to start STEP_DEG ahead of that zero before the core loop starts."""
+    deck, includes = settling_deck(run_dir, corner, stand_in, stand_in.vtune_lock, SETTLING_CYCLES)
     mos, hbt, _ = cell_counts(includes[1:-1])
     print(f"settling run: {mos} MOS, {hbt} HBT besides the stand-in", file=sys.stderr)
-    wall, points = run_spice(run_dir, deck)
-    figures, live, error = settling_figures(read_run(run_dir / "settling_run.txt"), vddd, phase_start)
-    if live[0] < SWEEP_EDGES[-1] + T_REF:
+    start = time.time()
+    spice = PipeRun(run_dir, deck)
+    try:
+        spice.step(["set wr_singlescale", "set wr_vecnames", f"stop when time > {SWEEP_END:.6g}", "run",
+                    f"wrdata settling_slice.txt {SETTLING_VECTORS}"])
+        zero, sampler = settling_zero(read_run(run_dir / "settling_slice.txt"))
+        shift = (zero + STEP_DEG / 360 - HALF_HZ * 5e-9) % 1
+        spice.step([f"alter vshift dc = {shift:.9f}", "delete all", "resume",
+                    f"wrdata settling_run.txt {SETTLING_VECTORS}"])
+    finally:
+        spice.close()
+    wall = time.time() - start
+    print(f"settling: {wall:.0f} s wall", file=sys.stderr, flush=True)
+
+    run = read_run(run_dir / "settling_run.txt")
+    if abs(run["v(loop_sweep)"][-1] - 1 - shift) > 1e-6:
+        raise LoopError("the starting phase was not set before the core loop started")
+    figures, live, error = settling_figures(run, vddd)
+    if live[0] < SWEEP_END + T_REF:
         raise LoopError(f"the core loop started at {live[0] * 1e9:.1f} ns, inside the S-curve samples")
-    figures.update({"settling_slice_s": slice_wall, "settling_wall_s": wall, "settling_points": float(points),
+    figures.update({"settling_wall_s": wall, "settling_points": float(run["time"].size),
                     "settling_sampler_delay_ps": sampler.delay % (1 / HALF_HZ) * 1e12})
     return figures, live, error
 

@@ -1,7 +1,8 @@
 * loop bench, settling run: pll_clock behavioural, pll_ctrl in co-simulation
 * The bench's top deck includes the corner, the cells, spice/behavioural.spice, pll_analog and
 * pll_top, sets ref_delay, vtune_start, sweep_step, live_after, ref_cycles, max_step and the ctrl
-* model, and then includes this file.
+* model, and then includes this file. The bench runs it through ngspice's pipe: it stops the run
+* after the S-curve samples, sets vshift from them, and resumes.
 
 
 * The operating point of the loop decks fails with KLU, and its first Newton iteration ends in NaN
@@ -105,21 +106,17 @@ spre vtune vpre preset 0 sw_preset
 .model sw_preset sw(vt=0.5 vh=0 ron=10 roff=1e13)
 
 * S-CURVE SAMPLES
-* In the bench's first slice the stand-in's phase moves by sweep_step after each of the first REF
-* edges, while the sampler holds, so the five edges from 5 to 45 ns sample the S-curve at spread
-* phases. The phase is back at phase_start by 47 ns, before the core loop starts.
-vsweep loop_sweep 0 pwl(0 0 7n 0 7.05n {sweep_step} 17n {sweep_step} 17.05n {2*sweep_step}
-+ 27n {2*sweep_step} 27.05n {3*sweep_step} 37n {3*sweep_step} 37.05n {4*sweep_step} 47n {4*sweep_step} 47.05n 0)
+* The stand-in's phase moves by sweep_step after each of the first REF edges, while the sampler
+* holds, so the five edges from 5 to 45 ns sample the S-curve at spread phases. The sweep ends at
+* 47 ns a whole cycle on, so the phase never runs backwards, and the bench then sets vshift to put
+* the start STEP_DEG ahead of the zero those samples show, before the core loop starts.
+vsweep loop_sweep sweep_base pwl(0 0 7n 0 7.05n {sweep_step} 17n {sweep_step} 17.05n {2*sweep_step}
++ 27n {2*sweep_step} 27.05n {3*sweep_step} 37n {3*sweep_step} 37.05n {4*sweep_step} 47n {4*sweep_step} 47.05n 1)
+vshift sweep_base 0 dc 0
 
 * RUN
 .option rshunt=1e12
-.save v(ref) v(vtune) v(fll_en) v(ss_en) v(sync) v(wide) v(loop_live) v(xpll.xcore.xclock.xb.phase)
-.save v(xpll.xcore.half_p) v(xpll.xcore.half_n)
+.save v(ref) v(vtune) v(fll_en) v(ss_en) v(sync) v(wide) v(loop_live) v(loop_sweep)
+.save v(xpll.xcore.xclock.xb.phase) v(xpll.xcore.half_p) v(xpll.xcore.half_n)
 .save v(xpll.xcore.hold_p) v(xpll.xcore.hold_n) v(xpll.xcore.xclock.xb.ring)
 .tran {max_step} {ref_delay+ref_cycles*10n} 0 {max_step}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata settling_run.txt v(ref) v(vtune) v(fll_en) v(ss_en) v(sync) v(wide) v(loop_live) v(xpll.xcore.xclock.xb.phase) v(xpll.xcore.hold_p,xpll.xcore.hold_n) v(xpll.xcore.xclock.xb.ring) v(xpll.xcore.half_p,xpll.xcore.half_n)
-.endc

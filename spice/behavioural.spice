@@ -15,17 +15,17 @@
 * FITTED FIGURES
 * The bench sets these from its own fits at the corner: the ring frequency (GHz) as a polynomial of
 * the amplifier and latch tail currents a and l (mA), the divide-by-2 swing (V) and the tanh
-* sharpness of its edge, the channel's divide-by-2 frequency (Hz) and the starting phase (cycles).
+* sharpness of its edge, and the channel's divide-by-2 frequency (Hz).
 .param ring_c00=3 ring_c01=0 ring_c02=0 ring_c10=0 ring_c11=0 ring_c12=0 ring_c20=0 ring_c21=0 ring_c22=0
-.param div2_swing=0.4 div2_sharp=3 half_hz=1.5e9 phase_start=0
+.param div2_swing=0.4 div2_sharp=3 half_hz=1.5e9
 .func ring_ghz(a, l) {ring_c00+l*(ring_c01+l*ring_c02)+a*(ring_c10+l*(ring_c11+l*ring_c12))
 + +a*a*(ring_c20+l*(ring_c21+l*ring_c22))}
 
 * The bench raises loop_live when the core loop starts. Until then the stand-in's phase stands
-* still and its frequency is tracked, so the run starts exactly on the channel and on phase_start,
-* as the model's phase step does. From then on the fitted curve moves the frequency away from the
-* channel by f - f(at the start). Before the start the bench may also shift the phase by loop_sweep
-* (cycles) to sample the S-curve at spread phases.
+* still and its frequency is tracked, so the run starts exactly on the channel and on the phase the
+* bench set, as the model's phase step does. From then on the fitted curve moves the frequency away
+* from the channel by f - f(at the start). Before the start the bench shifts the phase by loop_sweep
+* (cycles), first to sample the S-curve at spread phases and then to set the starting phase.
 .global loop_live loop_sweep
 
 .subckt clock_behav VDDA VDDD VSS ITUNE_A ITUNE_L IB_RING IB_DIV IB_PRE P0 P1 P2 S SYNC
@@ -56,7 +56,7 @@ Rphase phase VSS 1e12
 
 * DIVIDE-BY-2 OUTPUT
 * The differential output rises through zero where the phase passes a whole cycle.
-Bwave wave VSS V=tanh(div2_sharp*sin(6.283185307*(half_hz*time+v(phase)+v(loop_sweep)+phase_start)))
+Bwave wave VSS V=tanh(div2_sharp*sin(6.283185307*(half_hz*time+v(phase)+v(loop_sweep))))
 + /tanh(div2_sharp)
 Bhalf_p HALF_P VSS V=v(VDDA,VSS)-0.5*div2_swing*(1-v(wave))
 Bhalf_n HALF_N VSS V=v(VDDA,VSS)-0.5*div2_swing*(1+v(wave))
