@@ -55,8 +55,6 @@ EARLY_EDGES = 3e-9 + np.arange(5) * 3.1333e-9   # 4.7 divide-by-2 cycles apart, 
 EARLY_HIGH = 1.5e-9
 HOLD_READ = 2.5e-9                   # after a REF edge, while the sampler holds
 EARLY_READ = 1.2e-9                  # the same for the early edges, which hold for EARLY_HIGH only
-START_FINE = 2e-9                    # time steps of START_STEP at most until the dividers run
-START_STEP = 2e-12
 WINDOW = 4e-9                        # frequency windows at the end of the free run, past the HBTs' thermal settling
 FREQUENCY_TOLERANCE = 1e-3
 CORRECTION_FLOOR = 10e-3             # V from gm_cp's offset, below which a correction's sign is not judged
@@ -300,17 +298,8 @@ def transistor_deck(run_dir, corner, band, vtune_free, stop, name="transistor"):
     early = {f"early{index}": float(edge) for index, edge in enumerate(EARLY_EDGES)}
     params = {**bits("band", band), **bits("pw", PW), **bits("win", WIN_U), "free_run": FREE_RUN,
               "vtune_free": vtune_free, "stop": stop, "max_step": RING_STEP, **early, "early_high": EARLY_HIGH}
-    deck = top_deck(run_dir, name, f"loop bench, transistor run at k = {CHANNEL}, {corner} corner", includes, params,
-                    start_steps())
+    deck = top_deck(run_dir, name, f"loop bench, transistor run at k = {CHANNEL}, {corner} corner", includes, params)
     return deck, includes
-
-
-def start_steps(until=START_FINE, step=START_STEP):
-    """A source whose breakpoints hold the time step to step until the divide-by-2 latches have left
-    their balanced operating point, which they leave within one step of their regeneration time."""
-    times = np.arange(0, until + step / 2, step)
-    points = " ".join(f"{value * 1e12:.0f}p 0" for value in times)
-    return [f"vstart_steps start_steps 0 pwl({points})", "rstart_steps start_steps 0 1k"]
 
 
 def slice_figures(run):
