@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
+from model.bench import pw_table, reset_code  # noqa: E402
 
 CELLS = ["bias", "vco_tune", "ring_core", "div2", "prescaler", "swallow_counter", "ref_buffer", "pfd",
          "window_comp", "fll_cp", "vtune_monitor", "pulser", "sspd", "gm_cp", "loop_filter", "level_up"]
@@ -58,8 +59,6 @@ EARLY_READ = 1.2e-9                  # the same for the early edges, which hold 
 WINDOW = 4e-9                        # frequency windows at the end of the free run, past the HBTs' thermal settling
 FREQUENCY_TOLERANCE = 1e-3
 CORRECTION_FLOOR = 10e-3             # V from gm_cp's offset, below which a correction's sign is not judged
-WIN_U = 10
-PW = 8
 
 
 class LoopError(Exception):
@@ -206,6 +205,7 @@ def cell_counts(paths, top="pll_top"):
 @dataclass
 class StandIn:
     band: int
+    pw: int                      # pll_ctrl's PW_TABLE entry of the band
     ring: np.ndarray             # GHz polynomial of the two tail currents in mA, RingFit.coefficients
     vtune_lock: float            # V, 3.0 GHz in the band
     kvco_hz_v: float             # ring Hz per V at vtune_lock
@@ -237,7 +237,7 @@ def settling_deck(run_dir, corner, stand_in, vtune, cycles, name="settling", swe
               "sweep_step": sweep, "live_after": LIVE_AFTER,
               "max_step": DIVIDED_STEP}
     plusargs = " ".join(f'"+{key}={value}"' for key, value in
-                        [("band", stand_in.band), ("pw", PW), ("fld_m", FLD_M), ("channel", CHANNEL)])
+                        [("band", stand_in.band), ("fld_m", FLD_M), ("channel", CHANNEL)])
     model = f'.model ctrl d_cosim simulation="ivlng" sim_args=["build/cosim/loop_ctrl.vvp" {plusargs}] delay=100p'
     deck = top_deck(run_dir, name, f"loop bench, settling run at k = {CHANNEL}, {corner} corner", includes, params,
                     [model])
@@ -292,11 +292,11 @@ def settling_figures(run, vddd):
 
 # TRANSISTOR RUN
 
-def transistor_deck(run_dir, corner, band, vtune_free, stop, name="transistor"):
+def transistor_deck(run_dir, corner, band, pw, vtune_free, stop, name="transistor"):
     includes = [header_path(run_dir, corner), netlist_path(run_dir), STDCELLS, ROOT / "spice/pll_clock.spice",
                 ROOT / "spice/pll_analog.spice", ROOT / "spice/pll_top.spice", ROOT / "benches/loop_transistor.spice"]
     early = {f"early{index}": float(edge) for index, edge in enumerate(EARLY_EDGES)}
-    params = {**bits("band", band), **bits("pw", PW), **bits("win", WIN_U), "free_run": FREE_RUN,
+    params = {**bits("band", band), **bits("pw", pw), **bits("win", reset_code("WIN_U")), "free_run": FREE_RUN,
               "vtune_free": vtune_free, "stop": stop, "max_step": RING_STEP, **early, "early_high": EARLY_HIGH}
     deck = top_deck(run_dir, name, f"loop bench, transistor run at k = {CHANNEL}, {corner} corner", includes, params)
     return deck, includes
@@ -459,7 +459,7 @@ class PipeRun:
 def free_run(run_dir, corner, vddd, stand_in, vtune, name):
     """The transistor deck at a VTUNE preset, from its operating point to the end of the free run."""
     stop = FREE_RUN + 15e-9 + TRANSISTOR_CYCLES * T_REF
-    deck, includes = transistor_deck(run_dir, corner, stand_in.band, vtune, stop, name)
+    deck, includes = transistor_deck(run_dir, corner, stand_in.band, stand_in.pw, vtune, stop, name)
     start = time.time()
     spice = PipeRun(run_dir, deck)
     spice.step(["set wr_singlescale", "set wr_vecnames", f"stop when time > {FREE_RUN - 1e-9:.6g}", "run",
@@ -573,7 +573,8 @@ def settling_run(run_dir, corner, vddd, stand_in):
 def model_step(params, stand_in, start_deg, cycles, handoff):
     """The same start on the edge-by-edge model fitted in this run, one phase error a reference cycle."""
     from model.edge import phase_step
-    return np.asarray(phase_step(params, CHANNEL, start_deg, cycles, band=stand_in.band, pw=PW, fld_m=handoff))
+    return np.asarray(phase_step(params, CHANNEL, start_deg, cycles, band=stand_in.band, pw=stand_in.pw,
+                                 fld_m=handoff))
 
 
 def write_step(path, live, transistor, model):
@@ -612,7 +613,7 @@ def fit_blocks(run_dir, corner, report):
 
     folder = run_dir / "fits"
     try:
-        params = fit.parameters(corner, folder, report)
+        params = fit.parameters(corner, folder, report, windows=(reset_code("WIN_L"), reset_code("WIN_U")))
         tune = fit.vco_tune(folder / "vco_tune.log")
         ring = fit.ring(folder / "ring.log")
         log = folder / f"k{CHANNEL}" / "sampler.log"
@@ -625,10 +626,13 @@ def fit_blocks(run_dir, corner, report):
           f"ring residual {ring.residual * 100:.2f} %, divide-by-2 swing {divider.swing_v:.3f} V, "
           f"edge {divider.edge_s * 1e12:.1f} ps", file=sys.stderr)
     report("sampler_linear_deg", np.degrees(sampler.linear_rad))
+    report("band", band)
+    report("pw_code", pw_table()[band])
 
     # A sine with the sampler's peak and zero slope leaves its tangent by 10 % at 0.786 rad of its own.
     linear = 0.786 * sampler.peak_v / (sampler.slope_v_per_s / (2 * np.pi * sampler.half_hz))
-    stand_in = StandIn(band, ring.coefficients, vtune, gain, divider.swing_v, sharpness(divider.edge_s), linear)
+    stand_in = StandIn(band, pw_table()[band], ring.coefficients, vtune, gain, divider.swing_v,
+                       sharpness(divider.edge_s), linear)
     return stand_in, params
 
 
