@@ -141,6 +141,9 @@ def read_run(path):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[0] < 10 or data.shape[1] != len(names):
         raise LoopError(f"{path} is empty or garbled")
+
+    # ngspice writes some breakpoints twice, at the same time
+    data = data[np.concatenate([[True], np.diff(data[:, 0]) > 0])]
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

@@ -107,3 +107,21 @@ def test_correction_signs_catch_a_pump_of_the_wrong_sign():
     t, hold, vtune, edges = pulsed_vtune(held, gain=-25e-3)
     _, gain, _, _ = loop_runs.correction_signs(t, hold, vtune, edges)
     assert gain == pytest.approx(-25e-3, rel=0.01)
+
+
+def test_read_run_drops_repeated_time_points(tmp_path):
+    """A breakpoint that ngspice writes twice must not stop a phase from rising at every sample."""
+    rows = ["time v(a)"] + [f"{t:.3e} {v}" for t, v in [(0, 0), (1e-9, 1), (1e-9, 1), (2e-9, 2)] + [
+        (k * 1e-9, k) for k in range(3, 12)]]
+    path = tmp_path / "run.txt"
+    path.write_text("\n".join(rows) + "\n")
+    run = loop_runs.read_run(path)
+    assert np.all(np.diff(run["time"]) > 0)
+    assert list(run["v(a)"][:3]) == [0, 1, 2]
+
+
+def test_read_run_rejects_a_short_file(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(a)\n0 0\n1e-9 1\n")
+    with pytest.raises(loop_runs.LoopError, match="empty or garbled"):
+        loop_runs.read_run(path)
