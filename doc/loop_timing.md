@@ -1,77 +1,52 @@
 # Loop bench timing
 
-The closed loop at k = 15 on transistors alone takes 150 time points a nanosecond and about 50 ms a point on this machine, so a single run long enough to settle from a phase error would take well over an hour a corner. The loop bench therefore uses the specification's two-run form at every corner. Both runs are driven by benches/loop_runs.py through the thin benches/loop.py, from the plain decks benches/loop_settling.spice and benches/loop_transistor.spice, which a small top deck of includes and .param lines wraps for each run.
+The closed loop at k = 15 on transistors alone takes 200 time points a nanosecond at the 5 ps step it needs and 45 to 65 ms a point on this machine, so a single run long enough to settle from a phase error would take well over an hour a corner. The loop bench therefore uses the specification's two-run form at every corner. Both runs are driven by benches/loop_runs.py through the thin benches/loop.py, from the plain decks benches/loop_settling.spice and benches/loop_transistor.spice, which a small top deck of includes and .param lines wraps for each run.
 
 ## Form of the bench
 
 A corner runs in this order:
 
-1. The block fits of model/fit.py (vco_tune over every band, ring_core over its tail currents, div2 and sspd behind the real ring tap), on two cores. They give the band that reaches 3.0 GHz nearest VMID, its VTUNE and gain, the ring's frequency polynomial, the divide-by-2 swing and edge, and the sampler's linear range.
-2. On one core, the transistor deck runs its first slice: the ring runs free with SS_EN low for 39 ns after the operating point at the fitted VTUNE. The frequency in three 6.5 ns windows at its end, extrapolated to the middle of the ten live cycles, corrects VTUNE (see the failure note on the ring's bias gate).
-3. The same deck then runs again from its operating point at the corrected VTUNE, because a VTUNE step at the end of a free run does not hold (see the failure note on the VTUNE step). At 39 ns the bench stops that ngspice process through its pipe and reads its free run. Five early REF edges at uneven spacing have sampled the free-running divide-by-2, which gives the sampler's delay and so the phase of its zero. The bench sets the delay of the live REF train so that the first live sampling edge falls on that zero, and the same process resumes for ten reference cycles.
-4. On the other core, the settling deck runs a first slice of 53 ns in which the stand-in's phase steps by 0.2 cycles after each REF edge, so that five edges sample the S-curve behind the stand-in. The settling run then starts 20° ahead of that zero.
+1. Every block fit of the model (model.fit.parameters, the same decks and functions as the model bench), one deck after another on one core. They give the model's parameter set at the corner, and the ring, tuning and sampler logs they leave give the stand-in: the band that reaches 3.0 GHz nearest VMID, its VTUNE and gain, the ring's frequency polynomial, and the divide-by-2 swing and edge. The band's PW code and the window codes are pll_ctrl's reset values.
+2. On one core, the transistor deck runs its first slice: the ring runs free with SS_EN low for 19 ns after the operating point at the fitted VTUNE. The frequency in three 4 ns windows at its end, extrapolated to the middle of the ten live cycles, corrects VTUNE.
+3. The same deck then runs again from its operating point at the corrected VTUNE, because a VTUNE step at the end of a free run does not hold (see the failure note on the VTUNE step). At 19 ns the bench stops that ngspice process through its pipe and reads its free run. Five early REF edges 3.13 ns apart have sampled the free-running divide-by-2 at spread phases, which gives the sampler's delay and so the phase of its zero. The bench sets the delay of the live REF train so that the first live sampling edge falls on that zero, and the same process resumes for ten reference cycles.
+4. On the other core, the settling deck runs through its pipe too. In its first 49 ns the stand-in's phase steps by 0.2 cycles after each REF edge, so that five edges sample the S-curve behind the stand-in. The bench stops there, shifts the stand-in's phase so that the run starts 20° ahead of that zero, and resumes. The core loop starts later, at the first REF edge after 100 ns with SS_EN high and SYNC low.
+5. The fitted model runs the same phase step from the step the settling run measured at its start, and model_error_pct is the largest difference between the two per-cycle series as a share of that step.
 
 | run | cells on transistors | length | step limit | solver |
 |---|---|---|---|---|
-| fits | bias, vco_tune, ring_core, div2, sspd (each deck alone) | DC sweep, short transients | 50 steps a ring cycle | KLU |
-| settling run | all but pll_clock (ring_core, div2, prescaler, swallow_counter), 579 MOS and 4 HBT, pll_ctrl in d_cosim | 70 reference cycles, the first 10 before the start | 13.3 ps, 50 steps a divide-by-2 cycle | sparse, from gmin stepping |
-| transistor run | all, 869 MOS and 196 HBT | 40 ns free, then 10 reference cycles | 6.67 ps, 50 steps a ring cycle | sparse, from gmin stepping |
+| fits | each fit deck's own cells | DC sweeps and short transients | each deck's own | KLU |
+| settling run | all but pll_clock (ring_core, div2, prescaler, swallow_counter), 553 MOS and 8 HBT, pll_ctrl in d_cosim | 70 reference cycles, the first 10 before the start | 13.3 ps, 50 steps a divide-by-2 cycle | sparse, from gmin stepping |
+| transistor run | all, 845 MOS and 202 HBT | 20 ns free, then 10 reference cycles | 5 ps, 67 steps a ring cycle | sparse, from gmin stepping |
 
 ## Settling run
 
-The stand-in for pll_clock is one phase integrator. Its divide-by-2 output is a tanh of the sine of that phase, with the fitted swing and edge, and its prescaler and counter are event-driven logic clocked by the divide-by-2 crossings. It has no latch and makes no 3 GHz waveform, and the ring's edge times for drift_ps and spur_dbc are computed from the phase itself. Its phase stands still until the first REF edge after 100 ns with SS_EN high and SYNC low, so the run starts exactly on the channel, with VTUNE at its preset, 20° ahead of the sampler's zero, and with FLL_EN high and FLD_M = 8 written through the registers. The FB edge then sits inside the PFD's dead zone and the FLL is silent, so the response is the core loop's phase-step response, the same start as the model's phase_step. The FLD must hand off within 15 cycles of the start, and drift_ps and spur_dbc come from the last 20 cycles.
+The stand-in for pll_clock is one phase integrator. Its divide-by-2 output is a tanh of the sine of that phase, with the fitted swing and edge, and its prescaler and counter are event-driven logic clocked by the divide-by-2 crossings. It has no latch and makes no 3 GHz waveform, and the ring's edge times for drift_ps and spur_dbc are computed from the phase itself. Its phase stands still until the core loop starts, so the run starts exactly on the channel, with VTUNE at its preset, 20° ahead of the sampler's zero, and with FLL_EN high and FLD_M = 8 written through the registers. The FB edge then sits inside the PFD's dead zone and the FLL is silent, so the response is the core loop's phase-step response, the same start as the model's phase_step. The FLD must hand off within 15 cycles of the start, and drift_ps and spur_dbc come from the last 20 cycles.
 
-The controller's bridges have no kit buffers around them any more. Each input of pll_ctrl is loaded by 3 fF, and each output drives its net through 2 kΩ.
+The phase shift that sets the start is made before SYNC last falls (at about 65 ns), so the counter is restarted on the shifted phase. Each input of pll_ctrl is loaded by 3 fF, and each output drives its net through 2 kΩ.
 
 ## Transistor run
 
-The transistor run holds the control bus in its locked state (band of the fit, PW 8, WIN_U, P = 7, S = 1, SYNC and FLL_EN low, DZ_EN high) and raises SS_EN at 40 ns. It fails itself when the ring's mean frequency over the ten live cycles is more than 0.1 % off 3.0 GHz, when a sampled error leaves the S-curve's linear range, when a divider period holds other than 15 divide-by-2 cycles, or when a correction has the wrong sign. The linear range is where a sine with the sampler fit's peak and zero slope stays within 10 % of its tangent. gm_cp delivers charge at zero input, so each pulse's VTUNE step (less the drift just before it) is fitted against the held difference, and a correction is judged against the held difference at which the steps vanish.
+The transistor run holds the control bus in its locked state (band of the fit, that band's PW_TABLE code, WIN_U, P = 7, S = 1, SYNC and FLL_EN low, DZ_EN high) and raises SS_EN at 20 ns. It fails itself when the ring's mean frequency over the ten live cycles is more than 0.1 % off 3.0 GHz, when a sampled error leaves the S-curve's linear range, when a divider period holds other than 15 divide-by-2 cycles, or when a correction has the wrong sign. The linear range is where a sine with the sampler fit's peak and zero slope stays within 10 % of its tangent. The fitted S-curve itself, which is sharper than a sine near its zero, stays within 10 % of its tangent over a smaller range, printed as sampler_linear_deg. gm_cp delivers charge at zero input, so each pulse's VTUNE step (less the drift just before it) is fitted against the held difference, and a correction is judged against the held difference at which the steps vanish.
 
-The slow rise of the ring at constant VTUNE was traced to IB inside ring_core, the gate of the 500 unit tail devices of the phase buffers and taps, which settles with a time constant of 65 ns after the ring starts (see the failure note on the ring's bias gate). The HBTs' thermal nodes settle in about 5 ns. stand_in_cells counts XSPICE and B elements and behavioural subcircuits under pll_top in the transistor deck.
+With the band-law ring_core the ring's bias gate IB settles in about 4 ns after the ring starts, and the frequency in about 6 ns with the HBTs' thermal nodes, so 20 ns of free run leave about 0.02 % to the three-window fit (see the failure note on the ring's bias gate). stand_in_cells counts XSPICE and B elements and behavioural subcircuits under pll_top in the transistor deck.
 
-## Results at tt
+## Results
 
-From `signoff sim signoff/pll.toml loop --corner tt` on the schematic netlists, band 6, with the loop filter of the model's centred loop gain.
-
-| figure | value | run |
-|---|---|---|
-| handoff after the start | 4.0 cycles (145.4 ns) | settling |
-| step at the start, from the settled phase | 15.0° | settling |
-| drift_ps, last 20 cycles | 0.076 | settling |
-| spur_dbc | −64.9 | settling |
-| model_error_pct | 7.9 | settling against the model's typical parameters |
-| ring frequency, ten live cycles | 3.0016 GHz | transistor |
-| divider count | 15 in every period | transistor |
-| corrections of the right sign | 9 of 9 judged, 36 mV of VTUNE a volt, zero at −36 mV | transistor |
-| largest sampled error | 25.0° (linear range ±28.4°) | transistor |
-| transistor_spur_dbc | −49.3 | transistor |
-| power_mw | 48.1 | transistor |
-| stand_in_cells | 0 | transistor |
-
-The settling run starts 20° ahead of the sampler's zero, and gm_cp's charge at zero input holds the lock point about 5° ahead of that zero, so the step measured from the settled phase is 15°. The model is started at that measured step. In the transistor run the ring is still speeding up by about 0.9 MHz in 10 ns when the live cycles start, so the sampled error moves from 0.4° to 25° over the ten cycles while the corrections grow with it.
-
-## Slow and fast
-
-At fast (band 3, Kvco 1.10 GHz/V from the fits) the settling run of `signoff sim signoff/pll.toml loop --corner fast` handed off 4.0 cycles after the start, with a step of 16.5°, a drift of 0.011 ps over the last 20 cycles, a reference spur of −60.8 dBc and a model error of 14.3 % against the model's fast parameters, in 1693 s. Its transistor run failed its own check: the ring ran within 0.1 % and the divider counted 15 in every period, but the sampled error grew from 0.4° to 29.6° and left the ±25° linear range at cycle 8, because the ring was still speeding up as at tt. The bench exits non-zero at fast for that reason.
-
-At slow (band 12, Kvco 0.34 GHz/V) neither loop deck finds an operating point, so the bench gives no figures there (see the failure note on the slow operating point).
+RESULTS
 
 ## Measured times
 
-Wall times at tt, one ngspice thread a run, while the other parts' simulations kept the machine's eight cores at a load of 6 to 19. The run is the one above.
+TIMES
 
-| step | wall (s) | time points |
-|---|---|---|
-| fits (sampler beside vco_tune, then ring) | 75 | |
-| settling slice, 53 ns | 140 | |
-| settling run, 70 cycles | 1642 | 54,643 |
-| transistor first slice, 39 ns | 415 | |
-| transistor run, 39 ns free and 10 cycles | 1486 | about 23,000 |
-| whole bench | 1976 | |
+## Cost cuts
 
-The settling run costs about 30 ms a time point and the transistor run about 65 ms, both at 50 steps a cycle of their fastest waveform. In a 30 ns slice of the settling deck, 22 of 27 s went to loading the matrix, at about 3.5 Newton iterations a time point. A 40 ps step limit saved 17 %, and looser reltol, vntol or abstol saved nothing, so the step limit stays at 50 steps a cycle.
+Each of these was measured at tt, on short runs where a whole run was not needed.
 
-Neither run meets its aim of 12 and 15 minutes on this machine under this load, and the bench's minutes are set to 60 so that signoff's time-out does not stop it. The corner takes about 33 minutes of wall time and 60 core-minutes, against 29 in the CPU budget. The settling deck's cost is set by its 579 MOS (pfd and window_comp 246, level shifters 140), and the transistor deck's by the ring's 144 HBTs and the same MOS plus swallow_counter's 236. What is left to cut:
-- fewer MOS in pfd, window_comp, swallow_counter and the level shifters
-- a ring_core whose bias gate settles within the HBTs' thermal time, so that both free runs of the transistor run can end near 20 ns
-- a machine that is not shared while CI runs
+- The settling run's S-curve slice is now the first 49 ns of the run itself, through the pipe. That saves the slice's own operating point and 49 ns of run, 100 s at tt.
+- The transistor run's free runs end at 19 ns instead of 39 ns, which the faster IB gate of the band-law ring_core allows. That saves about 8,000 time points over the two free runs.
+- The transistor run needs a 5 ps step with the band-law ring (see the failure note on its time step), a third more points than the 6.67 ps it had. A breakpoint source that held the step to 2 ps only at the start cost 5.8 times the points of its first 4 ns and was dropped.
+- The lighter pfd and window_comp brought the settling deck from about 30 to 14 ms a time point, measured in a 35 ns slice at tt with the machine lightly loaded. Under the load of the runs below it took 24 to 25 ms a point.
+- KLU still finds no operating point for the transistor deck after the level_up fix, so both loop decks stay on the sparse solver.
+- Fewer reference cycles: on the refitted model the drift over the last 20 of 50 live cycles would be 0.38, 0.60 and 0.12 ps at tt, slow and fast, against 2 ps. Cutting the run from 70 to 60 cycles would save 14 % of it, and the bench keeps 70 until a transistor run at every corner shows the same margin.
+- Holding the stand-in's divide-by-2 still while the sampler holds was not tried. The stand-in's divider counts the crossings of that waveform at every time point, so it would first have to be rebuilt on the integrated phase, and the step would still have to resolve the FB edge near each REF edge.
+- Looser reltol, vntol or abstol saved nothing on the settling deck in the previous measurement, and a 40 ps step limit saved 17 %, so the step limit stays at 50 steps a cycle.
