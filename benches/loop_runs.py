@@ -35,7 +35,7 @@ F_TARGET = 2 * CHANNEL * F_REF
 HALF_HZ = F_TARGET / 2
 
 # SETTLING RUN
-SETTLING_CYCLES = 70
+SETTLING_CYCLES = 80
 LOCKED_CYCLES = 20
 HANDOFF_CYCLES = 15
 STEP_DEG = 20.0
@@ -44,7 +44,7 @@ DIVIDED_STEP = 1 / HALF_HZ / 50      # 50 steps a divide-by-2 cycle
 SWEEP_STEP = 0.2                     # cycles, stand-in phase step between S-curve samples, five to a cycle
 SWEEP_EDGES = 5e-9 + np.arange(5) * T_REF
 SWEEP_CYCLES = 4.8
-LIVE_AFTER = 100e-9                  # vco_tune settles for about 60 ns after the band is written
+LIVE_AFTER = 200e-9                  # the band-law vco_tune settles with about 25 ns after the band is written
 
 # TRANSISTOR RUN
 TRANSISTOR_CYCLES = 10
