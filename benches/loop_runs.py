@@ -58,6 +58,7 @@ HOLD_READ = 2.5e-9                   # after a REF edge, while the sampler holds
 EARLY_READ = 1.2e-9                  # the same for the early edges, which hold for EARLY_HIGH only
 WINDOW = 4e-9                        # frequency windows at the end of the free run, past the HBTs' thermal settling
 FREQUENCY_TOLERANCE = 1e-3
+FREQUENCY_AIM = 3e-4                 # of a free run's prediction, before the live cycles
 CORRECTION_FLOOR = 10e-3             # V from gm_cp's offset, below which a correction's sign is not judged
 
 
@@ -491,6 +492,20 @@ def transistor_run(run_dir, corner, vdd, vddd, stand_in):
     print(f"transistor run: {mos} MOS, {hbt} HBT, {behavioural} behavioural elements", file=sys.stderr)
     start = time.time()
     spice, first, _, _ = free_run(run_dir, corner, vddd, stand_in, vtune, "transistor")
+
+    # The deck's own gain can differ from the fit's by about 10 %, which a large first correction
+    # carries into the live cycles, so a free run that still misses gets one secant step.
+    reached = measure.settling_mean(first["window_centres"], first["window_hz"], *live)
+    secant_runs = 0
+    if abs(reached / F_TARGET - 1) > FREQUENCY_AIM:
+        spice.close()
+        moved = vtune - stand_in.vtune_lock
+        slope = (reached - predicted) / moved if moved else stand_in.kvco_hz_v
+        if slope <= 0:
+            raise LoopError(f"the ring slowed as VTUNE rose from {stand_in.vtune_lock:.3f} to {vtune:.3f} V")
+        vtune += (F_TARGET - reached) / slope
+        secant_runs = 1
+        spice, first, _, _ = free_run(run_dir, corner, vddd, stand_in, vtune, "transistor")
     try:
         ref_delay = reference_delay(first["last_half_edge"], first["window_hz"][-1] / 2, first["zero_cycles"],
                                     live[0]) - first["edge_lag"]
@@ -516,6 +531,7 @@ def transistor_run(run_dir, corner, vdd, vddd, stand_in):
         "predicted_f_ghz": predicted / 1e9,
         "sampler_delay_ps": first["sampler"].delay % (2 / F_TARGET) * 1e12,
         "transistor_vtune_v": vtune,
+        "transistor_secant_runs": float(secant_runs),
         "transistor_fit_s": fit_wall,
         "transistor_wall_s": wall,
     })
