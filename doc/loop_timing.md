@@ -8,14 +8,14 @@ A corner runs in this order:
 
 1. Every block fit of the model (model.fit.parameters, the same decks and functions as the model bench), one deck after another on one core. They give the model's parameter set at the corner, and the ring, tuning and sampler logs they leave give the stand-in: the band that reaches 3.0 GHz nearest VMID, its VTUNE and gain, the ring's frequency polynomial, and the divide-by-2 swing and edge. The band's PW code and the window codes are pll_ctrl's reset values.
 2. On one core, the transistor deck runs its first slice: the ring runs free with SS_EN low for 19 ns after the operating point at the fitted VTUNE. The frequency in three 4 ns windows at its end, extrapolated to the middle of the ten live cycles, corrects VTUNE.
-3. The same deck then runs again from its operating point at the corrected VTUNE, because a VTUNE step at the end of a free run does not hold (see the failure note on the VTUNE step). At 19 ns the bench stops that ngspice process through its pipe and reads its free run. Five early REF edges 3.13 ns apart have sampled the free-running divide-by-2 at spread phases, which gives the sampler's delay and so the phase of its zero. The bench sets the delay of the live REF train so that the first live sampling edge falls on that zero, and the same process resumes for ten reference cycles.
-4. On the other core, the settling deck runs through its pipe too. In its first 49 ns the stand-in's phase steps by 0.2 cycles after each REF edge, so that five edges sample the S-curve behind the stand-in. The bench stops there, shifts the stand-in's phase so that the run starts 20° ahead of that zero, and resumes. The core loop starts later, at the first REF edge after 100 ns with SS_EN high and SYNC low.
+3. The same deck then runs again from its operating point at the corrected VTUNE, because a VTUNE step at the end of a free run does not hold (see the failure note on the VTUNE step). At 19 ns the bench stops that ngspice process through its pipe and reads its free run. Five early REF edges 3.13 ns apart have sampled the free-running divide-by-2 at spread phases, which gives the sampler's delay and so the phase of its zero. The bench sets the delay of the live REF train so that the first live sampling edge falls on that zero, and the same process resumes for ten reference cycles. If that free run still misses 3.0 GHz by more than 0.03 %, the bench first takes one secant step on VTUNE from the two free runs and runs the deck once more from its operating point (see the failure note on the VTUNE gain).
+4. On the other core, the settling deck runs through its pipe too. In its first 49 ns the stand-in's phase steps by 0.2 cycles after each REF edge, so that five edges sample the S-curve behind the stand-in. The bench stops there, shifts the stand-in's phase so that the run starts 20° ahead of that zero, and resumes. The core loop starts later, at the first REF edge after 200 ns with SS_EN high and SYNC low, because vco_tune settles with about 25 ns after the band is written (see the failure note on the settling start).
 5. The fitted model runs the same phase step from the step the settling run measured at its start, and model_error_pct is the largest difference between the two per-cycle series as a share of that step.
 
 | run | cells on transistors | length | step limit | solver |
 |---|---|---|---|---|
 | fits | each fit deck's own cells | DC sweeps and short transients | each deck's own | KLU |
-| settling run | all but pll_clock (ring_core, div2, prescaler, swallow_counter), 553 MOS and 8 HBT, pll_ctrl in d_cosim | 70 reference cycles, the first 10 before the start | 13.3 ps, 50 steps a divide-by-2 cycle | sparse, from gmin stepping |
+| settling run | all but pll_clock (ring_core, div2, prescaler, swallow_counter), 553 MOS and 8 HBT, pll_ctrl in d_cosim | 80 reference cycles, the first 20 before the start | 13.3 ps, 50 steps a divide-by-2 cycle | sparse, from gmin stepping |
 | transistor run | all, 845 MOS and 202 HBT | 20 ns free, then 10 reference cycles | 5 ps, 67 steps a ring cycle | sparse, from gmin stepping |
 
 ## Settling run
@@ -47,6 +47,6 @@ Each of these was measured at tt, on short runs where a whole run was not needed
 - The transistor run needs a 5 ps step with the band-law ring (see the failure note on its time step), a third more points than the 6.67 ps it had. A breakpoint source that held the step to 2 ps only at the start cost 5.8 times the points of its first 4 ns and was dropped.
 - The lighter pfd and window_comp brought the settling deck from about 30 to 14 ms a time point, measured in a 35 ns slice at tt with the machine lightly loaded. Under the load of the runs below it took 24 to 25 ms a point.
 - KLU still finds no operating point for the transistor deck after the level_up fix, so both loop decks stay on the sparse solver.
-- Fewer reference cycles: on the refitted model the drift over the last 20 of 50 live cycles would be 0.38, 0.60 and 0.12 ps at tt, slow and fast, against 2 ps. Cutting the run from 70 to 60 cycles would save 14 % of it, and the bench keeps 70 until a transistor run at every corner shows the same margin.
+- Fewer reference cycles: on the refitted model the drift over the last 20 of 50 live cycles would be 0.38, 0.60 and 0.12 ps at tt, slow and fast, against 2 ps. Cutting the live part from 60 to 50 cycles would save an eighth of the run, and the bench keeps 60 until a transistor-level settling run at every corner shows the same margin. The later start that the band-law vco_tune needs added 10 cycles.
 - Holding the stand-in's divide-by-2 still while the sampler holds was not tried. The stand-in's divider counts the crossings of that waveform at every time point, so it would first have to be rebuilt on the integrated phase, and the step would still have to resolve the FB edge near each REF edge.
 - Looser reltol, vntol or abstol saved nothing on the settling deck in the previous measurement, and a 40 ps step limit saved 17 %, so the step limit stays at 50 steps a cycle.
