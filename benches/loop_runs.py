@@ -268,12 +268,20 @@ def settling_figures(run, vddd):
     if live.size < LOCKED_CYCLES + HANDOFF_CYCLES:
         raise LoopError(f"the settling run holds {live.size} live reference cycles")
 
-    handoff = measure.crossings(t, run["v(fll_en)"], level=vddd / 2, edge="fall")
-    handoff = handoff[handoff > live[0]]
-    if not handoff.size:
-        raise LoopError("FLL_EN never fell, so the detector did not hand off")
-    handoff = handoff[0]
-    handoff_cycles = (handoff - live[0]) / T_REF
+    # The detector counts from SYNC, so it may hand off before the core loop starts. The FB edge
+    # sits inside the dead zone either way, where the pump is silent.
+    falls = measure.crossings(t, run["v(fll_en)"], level=vddd / 2, edge="fall")
+    if np.interp(live[0], t, run["v(fll_en)"]) > vddd / 2:
+        falls = falls[falls > live[0]]
+        if not falls.size:
+            raise LoopError("FLL_EN never fell, so the detector did not hand off")
+        handoff = falls[0]
+    else:
+        falls = falls[falls <= live[0]]
+        if not falls.size:
+            raise LoopError("FLL_EN was never high before the core loop started")
+        handoff = falls[-1]
+    handoff_cycles = max(0.0, (handoff - live[0]) / T_REF)
     if handoff_cycles > HANDOFF_CYCLES:
         raise LoopError(f"the handoff came {handoff_cycles:.1f} cycles after the start, not within {HANDOFF_CYCLES}")
 
@@ -687,7 +695,7 @@ def main():
                     live, measured = outcome[1:]
                     model = np.full(measured.size, np.nan)
                     try:
-                        handoff = max(1, int(round(outcome[0]["handoff_cycles"])))
+                        handoff = int(round(outcome[0]["handoff_cycles"]))
                         model = model_step(params, stand_in, measured[0], measured.size, handoff)
                         results["model_error_pct"] = measure.model_error_pct(measured, model, measured[0])
                     except (LoopError, ValueError) as error:
