@@ -32,11 +32,48 @@ With the band-law ring_core the ring's bias gate IB settles in about 4 ns after 
 
 ## Results
 
-RESULTS
+The final runs were made with `signoff sim signoff/pll.toml loop --corner X` for tt, slow and fast at commit 928aaaf, on the schematic netlists of main with the band law and the refit. The transistor-run figures below are the bench's own output. Those runs stopped on the settling run's handoff check, because with the later start the detector had already handed off 5 cycles before the core loop started, which the check did not yet allow. The settling figures below were therefore computed from each run's own settling_run.txt and parameters.json, after the run, with the bench's figure functions as committed next (settling_figures, the fitted model's phase_step and model_error_pct). No signoff run of the committed bench has been made since.
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| band, PW code | 11, 5 | 13, 5 | 8, 4 | fits |
+| FLL_EN fell (ns), before the start at 205 ns | 155.4 | 155.4 | 155.3 | settling |
+| step at the start, from the settled phase (deg) | 20.1 | 23.1 | 20.5 | settling |
+| drift_ps, last 20 cycles | 0.111 | 0.317 | 0.014 | settling |
+| spur_dbc | −72.8 | −72.2 | −72.2 | settling |
+| model_error_pct, model fitted in the same run | 9.3 | 13.2 | 6.9 | settling and model |
+| ring frequency over the ten live cycles (GHz) | 2.9995 | 3.0005 | 3.0000 | transistor |
+| divider count in every period | 15 | 15 | 15 | transistor |
+| corrections of the right sign | 8 of 8 | 7 of 7 | 7 of 7 | transistor |
+| largest sampled error (deg) | 8.0 | 11.0 | 1.0 | transistor |
+| linear range of the sine check (deg) | ±28.6 | ±35.0 | ±24.6 | fits |
+| fitted S-curve within 10 % of its tangent (deg) | 8.8 | 11.6 | 5.4 | fits |
+| transistor_spur_dbc | −66.4 | −49.7 | −69.6 | transistor |
+| power_mw | 37.7 | 40.4 | 38.0 | transistor |
+| stand_in_cells | 0 | 0 | 0 | transistor |
+| secant runs | 1 | 1 | 1 | transistor |
+
+Every transistor run needed its secant step. The first slice ran 1.1, 2.6 and 0.7 % below 3.0 GHz at the fitted VTUNE at tt, slow and fast, and after the secant step the free run predicted the live cycles within 0.05 %. The largest sampled error stays inside the sine check's range at every corner, and inside the fitted S-curve's own 10 % range at tt and slow, while the fast run's errors stayed within 1°.
 
 ## Measured times
 
-TIMES
+Wall times of each single-threaded ngspice run in the final runs above, with the three corners running side by side (six ngspice processes of this bench, and the other parts' runs, on 8 cores). Wall and CPU time of a run are about equal here, since each run had a core of its own most of the time.
+
+| step | tt | slow | fast |
+|---|---|---|---|
+| fits (s) | 135 | 136 | 165 |
+| settling run (s) | 1476 | 1487 | 1513 |
+| settling run, time points | 62,405 | 61,848 | 63,318 |
+| transistor first slice (s) | 212 | 225 | 231 |
+| transistor run with its secant free run (s) | 1547 | 1591 | 1652 |
+| whole bench, wall (s) | 1894 | 1952 | 2048 |
+| whole bench, CPU (core-minutes) | 56 | 57 | 59 |
+
+The settling run took about 24 ms a time point and the transistor run about 50 ms. Neither run meets its aim of 12 and 15 minutes on this machine under this load, and the bench spends about 57 core-minutes a corner against 29 in the CPU budget, so the bench's minutes are set to 75. The settling run's 62,000 points at 50 steps a divide-by-2 cycle and the transistor run's 30,000 points at 5 ps set the cost. What is left to cut:
+- the 20 reference cycles before the start, which a band written before reset, or a faster vco_tune after a band write, would shorten
+- the secant run, which a ring fit that matched the loop deck within 0.1 % would remove (about 4 minutes a corner)
+- the settling run's live cycles, 60 where the model asks for about 50
+- a machine that is not shared while CI runs
 
 ## Cost cuts
 
