@@ -53,7 +53,7 @@ The final runs were made with `signoff sim signoff/pll.toml loop --corner X` for
 | stand_in_cells | 0 | 0 | 0 | transistor |
 | secant runs | 1 | 1 | 1 | transistor |
 
-Every transistor run needed its secant step. The first slice ran 1.1, 2.6 and 0.7 % below 3.0 GHz at the fitted VTUNE at tt, slow and fast, and after the secant step the free run predicted the live cycles within 0.05 %. The largest sampled error stays inside the sine check's range at every corner, and inside the fitted S-curve's own 10 % range at tt and slow, while the fast run's errors stayed within 1°.
+Every transistor run needed its secant step. The first slice ran 1.1, 2.6 and 0.7 % below 3.0 GHz at the fitted VTUNE at tt, slow and fast, and after the secant step the ten live cycles ran within 0.02 % of it. The largest sampled error stays inside the sine check's range at every corner, and inside the fitted S-curve's own 10 % range at tt and slow, while the fast run's errors stayed within 1°.
 
 ## Measured times
 
