@@ -44,7 +44,7 @@ DIVIDED_STEP = 1 / HALF_HZ / 50      # 50 steps a divide-by-2 cycle
 SWEEP_STEP = 0.2                     # cycles, stand-in phase step between S-curve samples, five to a cycle
 SWEEP_EDGES = 5e-9 + np.arange(5) * T_REF
 SWEEP_CYCLES = 4.8
-LIVE_AFTER = 200e-9                  # the band-law vco_tune settles with about 25 ns after the band is written
+LIVE_AFTER = 200e-9                  # vco_tune settles with about 25 ns a time constant after the band is written
 
 # TRANSISTOR RUN
 TRANSISTOR_CYCLES = 10

@@ -9,7 +9,7 @@ A corner runs in this order:
 1. Every block fit of the model (model.fit.parameters, the same decks and functions as the model bench), one deck after another on one core. They give the model's parameter set at the corner, and the ring, tuning and sampler logs they leave give the stand-in: the band that reaches 3.0 GHz nearest VMID, its VTUNE and gain, the ring's frequency polynomial, and the divide-by-2 swing and edge. The band's PW code and the window codes are pll_ctrl's reset values.
 2. On one core, the transistor deck runs its first slice: the ring runs free with SS_EN low for 19 ns after the operating point at the fitted VTUNE. The frequency in three 4 ns windows at its end, extrapolated to the middle of the ten live cycles, corrects VTUNE.
 3. The same deck then runs again from its operating point at the corrected VTUNE, because a VTUNE step at the end of a free run does not hold (see the failure note on the VTUNE step). At 19 ns the bench stops that ngspice process through its pipe and reads its free run. Five early REF edges 3.13 ns apart have sampled the free-running divide-by-2 at spread phases, which gives the sampler's delay and so the phase of its zero. The bench sets the delay of the live REF train so that the first live sampling edge falls on that zero, and the same process resumes for ten reference cycles. If that free run still misses 3.0 GHz by more than 0.03 %, the bench first takes one secant step on VTUNE from the two free runs and runs the deck once more from its operating point (see the failure note on the VTUNE gain).
-4. On the other core, the settling deck runs through its pipe too. In its first 49 ns the stand-in's phase steps by 0.2 cycles after each REF edge, so that five edges sample the S-curve behind the stand-in. The bench stops there, shifts the stand-in's phase so that the run starts 20° ahead of that zero, and resumes. The core loop starts later, at the first REF edge after 200 ns with SS_EN high and SYNC low, because vco_tune settles with about 25 ns after the band is written (see the failure note on the settling start).
+4. On the other core, the settling deck runs through its pipe too. In its first 49 ns the stand-in's phase steps by 0.2 cycles after each REF edge, so that five edges sample the S-curve behind the stand-in. The bench stops there, shifts the stand-in's phase so that the run starts 20° ahead of that zero, and resumes. The core loop starts later, at the first REF edge after 200 ns with SS_EN high and SYNC low, because vco_tune settles with a time constant of about 25 ns after the band is written (see the failure note on the settling start).
 5. The fitted model runs the same phase step from the step the settling run measured at its start, and model_error_pct is the largest difference between the two per-cycle series as a share of that step.
 
 | run | cells on transistors | length | step limit | solver |
@@ -20,7 +20,7 @@ A corner runs in this order:
 
 ## Settling run
 
-The stand-in for pll_clock is one phase integrator. Its divide-by-2 output is a tanh of the sine of that phase, with the fitted swing and edge, and its prescaler and counter are event-driven logic clocked by the divide-by-2 crossings. It has no latch and makes no 3 GHz waveform, and the ring's edge times for drift_ps and spur_dbc are computed from the phase itself. Its phase stands still until the core loop starts, so the run starts exactly on the channel, with VTUNE at its preset, 20° ahead of the sampler's zero, and with FLL_EN high and FLD_M = 8 written through the registers. The FB edge then sits inside the PFD's dead zone and the FLL is silent, so the response is the core loop's phase-step response, the same start as the model's phase_step. The FLD must hand off within 15 cycles of the start, and drift_ps and spur_dbc come from the last 20 cycles.
+The stand-in for pll_clock is one phase integrator. Its divide-by-2 output is a tanh of the sine of that phase, with the fitted swing and edge, and its prescaler and counter are event-driven logic clocked by the divide-by-2 crossings. It has no latch and makes no 3 GHz waveform, and the ring's edge times for drift_ps and spur_dbc are computed from the phase itself. Its phase stands still until the core loop starts, so the run starts exactly on the channel, with VTUNE at its preset and 20° ahead of the sampler's zero. FLD_M = 8 is written through the registers, so the detector counts from SYNC and hands off at about 155 ns, some 5 cycles before the start. The FB edge sits inside the PFD's dead zone and the FLL is silent either way, so the response is the core loop's phase-step response, the same start as the model's phase_step. The FLD must hand off no later than 15 cycles after the start, and drift_ps and spur_dbc come from the last 20 cycles.
 
 The phase shift that sets the start is made before SYNC last falls (at about 65 ns), so the counter is restarted on the shifted phase. Each input of pll_ctrl is loaded by 3 fF, and each output drives its net through 2 kΩ.
 
