@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
+from model.bench import pw_table, reset_code  # noqa: E402
 
 CELLS = ["bias", "vco_tune", "ring_core", "div2", "prescaler", "swallow_counter", "ref_buffer", "pfd",
          "window_comp", "fll_cp", "vtune_monitor", "pulser", "sspd", "gm_cp", "loop_filter", "level_up"]
@@ -34,28 +35,31 @@ F_TARGET = 2 * CHANNEL * F_REF
 HALF_HZ = F_TARGET / 2
 
 # SETTLING RUN
-SETTLING_CYCLES = 70
+SETTLING_CYCLES = 80
 LOCKED_CYCLES = 20
 HANDOFF_CYCLES = 15
 STEP_DEG = 20.0
 FLD_M = 8
 DIVIDED_STEP = 1 / HALF_HZ / 50      # 50 steps a divide-by-2 cycle
-SWEEP_STEP = 0.2                     # cycles, stand-in phase step between S-curve samples
+SWEEP_STEP = 0.2                     # cycles, stand-in phase step between S-curve samples, five to a cycle
 SWEEP_EDGES = 5e-9 + np.arange(5) * T_REF
 SWEEP_CYCLES = 4.8
-LIVE_AFTER = 100e-9                  # vco_tune settles for about 60 ns after the band is written
+LIVE_AFTER = 200e-9                  # vco_tune settles with about 25 ns a time constant after the band is written
 
 # TRANSISTOR RUN
 TRANSISTOR_CYCLES = 10
-FREE_RUN = 40e-9                     # ring free with SS_EN low, see doc/loop_timing.md
-RING_STEP = 1 / F_TARGET / 50
-EARLY_EDGES = np.array([5.0, 12.133, 19.267, 26.4, 33.533]) * 1e-9
+FREE_RUN = 20e-9                     # ring free with SS_EN low, see doc/loop_timing.md
+# With the band-law ring a 6.67 ps step (50 a ring cycle) lost the time step at 2.9 and 9.3 ns
+# at tt, in the latches of the dividers, and 5 ps ran through.
+RING_STEP = 5e-12
+EARLY_EDGES = 3e-9 + np.arange(5) * 3.1333e-9   # 4.7 divide-by-2 cycles apart, so five spread phases
+EARLY_HIGH = 1.5e-9
 HOLD_READ = 2.5e-9                   # after a REF edge, while the sampler holds
-WINDOW = 6.5e-9                      # frequency windows at the end of the free run, past the HBTs' thermal settling
+EARLY_READ = 1.2e-9                  # the same for the early edges, which hold for EARLY_HIGH only
+WINDOW = 4e-9                        # frequency windows at the end of the free run, past the HBTs' thermal settling
 FREQUENCY_TOLERANCE = 1e-3
+FREQUENCY_AIM = 3e-4                 # of a free run's prediction, before the live cycles
 CORRECTION_FLOOR = 10e-3             # V from gm_cp's offset, below which a correction's sign is not judged
-WIN_U = 10
-PW = 8
 
 
 class LoopError(Exception):
@@ -138,6 +142,9 @@ def read_run(path):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[0] < 10 or data.shape[1] != len(names):
         raise LoopError(f"{path} is empty or garbled")
+
+    # ngspice writes some breakpoints twice, at the same time
+    data = data[np.concatenate([[True], np.diff(data[:, 0]) > 0])]
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
@@ -202,6 +209,7 @@ def cell_counts(paths, top="pll_top"):
 @dataclass
 class StandIn:
     band: int
+    pw: int                      # pll_ctrl's PW_TABLE entry of the band
     ring: np.ndarray             # GHz polynomial of the two tail currents in mA, RingFit.coefficients
     vtune_lock: float            # V, 3.0 GHz in the band
     kvco_hz_v: float             # ring Hz per V at vtune_lock
@@ -224,31 +232,31 @@ def sharpness(edge_s, half_hz=HALF_HZ):
 
 # SETTLING RUN
 
-def settling_deck(run_dir, corner, stand_in, vtune, phase_start, cycles, name="settling", sweep=0.0):
+def settling_deck(run_dir, corner, stand_in, vtune, cycles, name="settling", sweep=SWEEP_STEP):
     includes = [header_path(run_dir, corner), netlist_path(run_dir), STDCELLS, ROOT / "spice/behavioural.spice",
                 ROOT / "spice/pll_analog.spice", ROOT / "spice/pll_top.spice", ROOT / "benches/loop_settling.spice"]
     ring = {f"ring_c{i}{j}": float(stand_in.ring[i, j]) for i in range(3) for j in range(3)}
     params = {**ring, "div2_swing": stand_in.div2_swing, "div2_sharp": stand_in.div2_sharp, "half_hz": HALF_HZ,
-              "phase_start": phase_start, "vtune_start": vtune, "ref_delay": 5e-9, "ref_cycles": cycles,
+              "vtune_start": vtune, "ref_delay": 5e-9, "ref_cycles": cycles,
               "sweep_step": sweep, "live_after": LIVE_AFTER,
               "max_step": DIVIDED_STEP}
     plusargs = " ".join(f'"+{key}={value}"' for key, value in
-                        [("band", stand_in.band), ("pw", PW), ("fld_m", FLD_M), ("channel", CHANNEL)])
+                        [("band", stand_in.band), ("fld_m", FLD_M), ("channel", CHANNEL)])
     model = f'.model ctrl d_cosim simulation="ivlng" sim_args=["build/cosim/loop_ctrl.vvp" {plusargs}] delay=100p'
     deck = top_deck(run_dir, name, f"loop bench, settling run at k = {CHANNEL}, {corner} corner", includes, params,
                     [model])
     return deck, includes
 
 
-def settling_phase(run, phase_start):
+def settling_phase(run):
     """Divide-by-2 phase of the stand-in in cycles, rising through each whole number at an output edge."""
-    return HALF_HZ * run["time"] + run["v(xpll.xcore.xclock.xb.phase)"] + phase_start
+    return HALF_HZ * run["time"] + run["v(xpll.xcore.xclock.xb.phase)"] + run["v(loop_sweep)"]
 
 
-def settling_figures(run, vddd, phase_start):
+def settling_figures(run, vddd):
     t = run["time"]
     reference = measure.crossings(t, run["v(ref)"], level=vddd / 2)
-    phase = settling_phase(run, phase_start)
+    phase = settling_phase(run)
     half = measure.edges_from_phase(t, phase)
     ring = measure.edges_from_phase(t, 2 * phase)
 
@@ -260,12 +268,20 @@ def settling_figures(run, vddd, phase_start):
     if live.size < LOCKED_CYCLES + HANDOFF_CYCLES:
         raise LoopError(f"the settling run holds {live.size} live reference cycles")
 
-    handoff = measure.crossings(t, run["v(fll_en)"], level=vddd / 2, edge="fall")
-    handoff = handoff[handoff > live[0]]
-    if not handoff.size:
-        raise LoopError("FLL_EN never fell, so the detector did not hand off")
-    handoff = handoff[0]
-    handoff_cycles = (handoff - live[0]) / T_REF
+    # The detector counts from SYNC, so it may hand off before the core loop starts. The FB edge
+    # sits inside the dead zone either way, where the pump is silent.
+    falls = measure.crossings(t, run["v(fll_en)"], level=vddd / 2, edge="fall")
+    if np.interp(live[0], t, run["v(fll_en)"]) > vddd / 2:
+        falls = falls[falls > live[0]]
+        if not falls.size:
+            raise LoopError("FLL_EN never fell, so the detector did not hand off")
+        handoff = falls[0]
+    else:
+        falls = falls[falls <= live[0]]
+        if not falls.size:
+            raise LoopError("FLL_EN was never high before the core loop started")
+        handoff = falls[-1]
+    handoff_cycles = max(0.0, (handoff - live[0]) / T_REF)
     if handoff_cycles > HANDOFF_CYCLES:
         raise LoopError(f"the handoff came {handoff_cycles:.1f} cycles after the start, not within {HANDOFF_CYCLES}")
 
@@ -288,11 +304,12 @@ def settling_figures(run, vddd, phase_start):
 
 # TRANSISTOR RUN
 
-def transistor_deck(run_dir, corner, band, vtune_free, stop, name="transistor"):
+def transistor_deck(run_dir, corner, band, pw, vtune_free, stop, name="transistor"):
     includes = [header_path(run_dir, corner), netlist_path(run_dir), STDCELLS, ROOT / "spice/pll_clock.spice",
                 ROOT / "spice/pll_analog.spice", ROOT / "spice/pll_top.spice", ROOT / "benches/loop_transistor.spice"]
-    params = {**bits("band", band), **bits("pw", PW), **bits("win", WIN_U), "free_run": FREE_RUN,
-              "vtune_free": vtune_free, "stop": stop, "max_step": RING_STEP}
+    early = {f"early{index}": float(edge) for index, edge in enumerate(EARLY_EDGES)}
+    params = {**bits("band", band), **bits("pw", pw), **bits("win", reset_code("WIN_U")), "free_run": FREE_RUN,
+              "vtune_free": vtune_free, "stop": stop, "max_step": RING_STEP, **early, "early_high": EARLY_HIGH}
     deck = top_deck(run_dir, name, f"loop bench, transistor run at k = {CHANNEL}, {corner} corner", includes, params)
     return deck, includes
 
@@ -316,7 +333,7 @@ def slice_figures(run):
     early = measure.crossings(t, run["v(ref)"], level=run["vddd"] / 2)
     if early.size != EARLY_EDGES.size:
         raise LoopError(f"the free run shows {early.size} REF edges, not {EARLY_EDGES.size}")
-    held = np.interp(early + HOLD_READ, t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"])
+    held = np.interp(early + EARLY_READ, t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"])
     period = 1 / measure.frequency(half[half > end - 10e-9])
     sampler = measure.sampling_delay(t, wave, early, held, (-period, period))
     level = -sampler.offset / sampler.gain
@@ -454,7 +471,7 @@ class PipeRun:
 def free_run(run_dir, corner, vddd, stand_in, vtune, name):
     """The transistor deck at a VTUNE preset, from its operating point to the end of the free run."""
     stop = FREE_RUN + 15e-9 + TRANSISTOR_CYCLES * T_REF
-    deck, includes = transistor_deck(run_dir, corner, stand_in.band, vtune, stop, name)
+    deck, includes = transistor_deck(run_dir, corner, stand_in.band, stand_in.pw, vtune, stop, name)
     start = time.time()
     spice = PipeRun(run_dir, deck)
     spice.step(["set wr_singlescale", "set wr_vecnames", f"stop when time > {FREE_RUN - 1e-9:.6g}", "run",
@@ -483,6 +500,20 @@ def transistor_run(run_dir, corner, vdd, vddd, stand_in):
     print(f"transistor run: {mos} MOS, {hbt} HBT, {behavioural} behavioural elements", file=sys.stderr)
     start = time.time()
     spice, first, _, _ = free_run(run_dir, corner, vddd, stand_in, vtune, "transistor")
+
+    # The deck's own gain can differ from the fit's by about 10 %, which a large first correction
+    # carries into the live cycles, so a free run that still misses gets one secant step.
+    reached = measure.settling_mean(first["window_centres"], first["window_hz"], *live)
+    secant_runs = 0
+    if abs(reached / F_TARGET - 1) > FREQUENCY_AIM:
+        spice.close()
+        moved = vtune - stand_in.vtune_lock
+        slope = (reached - predicted) / moved if moved else stand_in.kvco_hz_v
+        if slope <= 0:
+            raise LoopError(f"the ring slowed as VTUNE rose from {stand_in.vtune_lock:.3f} to {vtune:.3f} V")
+        vtune += (F_TARGET - reached) / slope
+        secant_runs = 1
+        spice, first, _, _ = free_run(run_dir, corner, vddd, stand_in, vtune, "transistor")
     try:
         ref_delay = reference_delay(first["last_half_edge"], first["window_hz"][-1] / 2, first["zero_cycles"],
                                     live[0]) - first["edge_lag"]
@@ -508,6 +539,7 @@ def transistor_run(run_dir, corner, vdd, vddd, stand_in):
         "predicted_f_ghz": predicted / 1e9,
         "sampler_delay_ps": first["sampler"].delay % (2 / F_TARGET) * 1e12,
         "transistor_vtune_v": vtune,
+        "transistor_secant_runs": float(secant_runs),
         "transistor_fit_s": fit_wall,
         "transistor_wall_s": wall,
     })
@@ -526,38 +558,50 @@ def settling_zero(run):
     return (falling - sampler.delay * HALF_HZ) % 1, sampler
 
 
-def settling_run(run_dir, corner, vddd, stand_in):
-    """The phase step: a first slice samples the S-curve, and the run starts STEP_DEG ahead of its zero."""
-    deck, _ = settling_deck(run_dir, corner, stand_in, stand_in.vtune_lock, 0.0, SWEEP_CYCLES, "settling_slice",
-                            sweep=SWEEP_STEP)
-    slice_wall, _ = run_spice(run_dir, deck)
-    zero, sampler = settling_zero(read_run(run_dir / "settling_run.txt"))
-    (run_dir / "settling_run.txt").rename(run_dir / "settling_slice.txt")
+SETTLING_VECTORS = ("v(ref) v(vtune) v(fll_en) v(ss_en) v(sync) v(wide) v(loop_live) v(loop_sweep) "
+                    "v(xpll.xcore.xclock.xb.phase) v(xpll.xcore.hold_p,xpll.xcore.hold_n) "
+                    "v(xpll.xcore.xclock.xb.ring) v(xpll.xcore.half_p,xpll.xcore.half_n)")
+SWEEP_END = 49e-9                    # after the sweep returns at 47 ns, while REF holds
 
-    phase_start = (zero + STEP_DEG / 360 - HALF_HZ * 5e-9) % 1
-    deck, includes = settling_deck(run_dir, corner, stand_in, stand_in.vtune_lock, phase_start, SETTLING_CYCLES)
+
+def settling_run(run_dir, corner, vddd, stand_in):
+    """The phase step. Its first edges sample the S-curve behind the stand-in, and the bench then
+    shifts the stand-in's phase to start STEP_DEG ahead of that zero before the core loop starts."""
+    deck, includes = settling_deck(run_dir, corner, stand_in, stand_in.vtune_lock, SETTLING_CYCLES)
     mos, hbt, _ = cell_counts(includes[1:-1])
     print(f"settling run: {mos} MOS, {hbt} HBT besides the stand-in", file=sys.stderr)
-    wall, points = run_spice(run_dir, deck)
-    figures, live, error = settling_figures(read_run(run_dir / "settling_run.txt"), vddd, phase_start)
-    if live[0] < SWEEP_EDGES[-1] + T_REF:
+    start = time.time()
+    spice = PipeRun(run_dir, deck)
+    try:
+        spice.step(["set wr_singlescale", "set wr_vecnames", f"stop when time > {SWEEP_END:.6g}", "run",
+                    f"wrdata settling_slice.txt {SETTLING_VECTORS}"])
+        zero, sampler = settling_zero(read_run(run_dir / "settling_slice.txt"))
+        shift = (zero + STEP_DEG / 360 - HALF_HZ * 5e-9) % 1
+        spice.step([f"alter vshift dc = {shift:.9f}", "delete all", "resume",
+                    f"wrdata settling_run.txt {SETTLING_VECTORS}"])
+    finally:
+        spice.close()
+    wall = time.time() - start
+    print(f"settling: {wall:.0f} s wall", file=sys.stderr, flush=True)
+
+    run = read_run(run_dir / "settling_run.txt")
+    if abs(run["v(loop_sweep)"][-1] - 1 - shift) > 1e-6:
+        raise LoopError("the starting phase was not set before the core loop started")
+    figures, live, error = settling_figures(run, vddd)
+    if live[0] < SWEEP_END + T_REF:
         raise LoopError(f"the core loop started at {live[0] * 1e9:.1f} ns, inside the S-curve samples")
-    figures.update({"settling_slice_s": slice_wall, "settling_wall_s": wall, "settling_points": float(points),
+    figures.update({"settling_wall_s": wall, "settling_points": float(run["time"].size),
                     "settling_sampler_delay_ps": sampler.delay % (1 / HALF_HZ) * 1e12})
     return figures, live, error
 
 
 # COMPARISON
 
-def model_step(corner, stand_in, start_deg, cycles, handoff):
-    """The same start on the edge-by-edge model at the corner, one phase error a reference cycle."""
-    try:
-        from model import corners
-        from model.edge import phase_step
-        params = getattr(corners, {"tt": "TYPICAL", "slow": "SLOW", "fast": "FAST"}[corner])
-    except (ImportError, AttributeError) as error:
-        raise LoopError(f"the edge-by-edge model has no parameters at {corner} ({error})") from None
-    return np.asarray(phase_step(params, CHANNEL, start_deg, cycles, band=stand_in.band, pw=PW, fld_m=handoff))
+def model_step(params, stand_in, start_deg, cycles, handoff):
+    """The same start on the edge-by-edge model fitted in this run, one phase error a reference cycle."""
+    from model.edge import phase_step
+    return np.asarray(phase_step(params, CHANNEL, start_deg, cycles, band=stand_in.band, pw=stand_in.pw,
+                                 fld_m=handoff))
 
 
 def write_step(path, live, transistor, model):
@@ -586,55 +630,37 @@ def choose_band(curves, vtune, vmid):
     return band, level, gain
 
 
-def run_fit(name, folder, corner, settings=None):
-    """One deck of benches/fit with its .param settings, the figures in its log and ngspice's warnings apart.
+def fit_blocks(run_dir, corner, report):
+    """Every block fit of the model at the corner, and the stand-in's figures from the same runs.
 
-    A warning printed in the middle of an echo line garbles that figure, so stderr goes to its own file.
+    The ring, tuning and sampler logs that model.fit.parameters leaves in its folder are read again
+    for the stand-in, so no fit deck runs twice.
     """
-    folder.mkdir(parents=True, exist_ok=True)
-    text = (ROOT / f"benches/fit/{name}.spice").read_text()
-    for key, value in (settings or {}).items():
-        text, count = re.subn(rf"(^\.param\b.*?\b{key}=)\S+", rf"\g<1>{value}", text, count=1, flags=re.M)
-        if not count:
-            raise LoopError(f"{name}.spice has no .param {key}")
-    deck = folder / f"{name}.spice"
-    deck.write_text(text)
-    env = spice_env(folder)
-    env["SIGNOFF_HEADER"] = str(header_path(folder, corner))
-    env["SIGNOFF_NETLIST"] = str(netlist_path(folder))
-    log = folder / f"{name}.log"
-    start = time.time()
-    with open(log, "w") as output, open(folder / f"{name}.err", "w") as errors:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=errors, env=env)
-    text = log.read_text(errors="replace") + (folder / f"{name}.err").read_text(errors="replace")
-    if result.returncode or re.search(r"^Error\b|simulation\(s\) aborted|timestep too small", text, re.M | re.I):
-        raise LoopError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    print(f"fit deck {name}: {time.time() - start:.0f} s", file=sys.stderr, flush=True)
-    return log
-
-
-def fit_stand_in(run_dir, corner):
-    """The ring, tuning, divide-by-2 and sampler fits of model/fit.py, run here at the corner."""
     from model import fit
 
     folder = run_dir / "fits"
     try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            sampler_log = pool.submit(run_fit, "sampler", folder / "sampler", corner, {"channel": CHANNEL})
-            tune = fit.vco_tune(run_fit("vco_tune", folder / "vco_tune", corner))
-            ring = fit.ring(run_fit("ring", folder / "ring", corner, fit.ring_points(tune)))
-            divider = fit.div2(sampler_log.result())
-            sampler = fit.sampler(sampler_log.result())
-    except fit.FitError as error:
+        params = fit.parameters(corner, folder, report, windows=(reset_code("WIN_L"), reset_code("WIN_U")))
+        tune = fit.vco_tune(folder / "vco_tune.log")
+        ring = fit.ring(folder / "ring.log")
+        log = folder / f"k{CHANNEL}" / "sampler.log"
+        divider, sampler = fit.div2(log), fit.sampler(log)
+    except (fit.FitError, ValueError) as error:
         raise LoopError(f"fit: {error}") from None
 
     band, vtune, gain = choose_band(fit.band_curves(ring, tune), tune.vtune, tune.vmid_v)
     print(f"fits: band {band}, {F_TARGET / 1e9:.1f} GHz at VTUNE {vtune:.3f} V, Kvco {gain / 1e9:.3f} GHz/V, "
           f"ring residual {ring.residual * 100:.2f} %, divide-by-2 swing {divider.swing_v:.3f} V, "
           f"edge {divider.edge_s * 1e12:.1f} ps", file=sys.stderr)
+    report("sampler_linear_deg", np.degrees(sampler.linear_rad))
+    report("band", band)
+    report("pw_code", pw_table()[band])
+
     # A sine with the sampler's peak and zero slope leaves its tangent by 10 % at 0.786 rad of its own.
     linear = 0.786 * sampler.peak_v / (sampler.slope_v_per_s / (2 * np.pi * sampler.half_hz))
-    return StandIn(band, ring.coefficients, vtune, gain, divider.swing_v, sharpness(divider.edge_s), linear)
+    stand_in = StandIn(band, pw_table()[band], ring.coefficients, vtune, gain, divider.swing_v,
+                       sharpness(divider.edge_s), linear)
+    return stand_in, params
 
 
 # BENCH
@@ -649,7 +675,8 @@ def main():
     results, problems = {}, []
     try:
         build_cosim(run_dir)
-        stand_in = fit_stand_in(run_dir, corner)
+        stand_in, params = fit_blocks(run_dir, corner, results.__setitem__)
+        (run_dir / "parameters.json").write_text(params.to_json())
         results["fits_wall_s"] = time.time() - start
 
         with ThreadPoolExecutor(max_workers=2) as pool:
@@ -668,8 +695,8 @@ def main():
                     live, measured = outcome[1:]
                     model = np.full(measured.size, np.nan)
                     try:
-                        handoff = max(1, int(round(outcome[0]["handoff_cycles"])))
-                        model = model_step(corner, stand_in, measured[0], measured.size, handoff)
+                        handoff = int(round(outcome[0]["handoff_cycles"]))
+                        model = model_step(params, stand_in, measured[0], measured.size, handoff)
                         results["model_error_pct"] = measure.model_error_pct(measured, model, measured[0])
                     except (LoopError, ValueError) as error:
                         problems.append(f"comparison: {error}")
