@@ -125,3 +125,27 @@ def test_read_run_rejects_a_short_file(tmp_path):
     path.write_text("time v(a)\n0 0\n1e-9 1\n")
     with pytest.raises(loop_runs.LoopError, match="empty or garbled"):
         loop_runs.read_run(path)
+
+
+def stand_in(swing, sharp):
+    return loop_runs.StandIn(band=11, pw=5, ring=np.arange(9.0).reshape(3, 3), vtune_lock=1.3, kvco_hz_v=0.6e9,
+                             div2_swing=swing, div2_sharp=sharp, linear_rad=0.5)
+
+
+def deck_params(deck):
+    lines = [line.split()[1] for line in deck.read_text().splitlines() if line.startswith(".param ")]
+    return dict(line.split("=", 1) for line in lines)
+
+
+def test_settling_deck_takes_the_divider_from_the_fit(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    params = []
+    for name, figures in (("a", (0.36, 2.5)), ("b", (0.44, 3.1))):
+        deck, _ = loop_runs.settling_deck(tmp_path, "tt", stand_in(*figures), vtune=1.25, cycles=70, name=name)
+        params.append(deck_params(deck))
+    assert float(params[0]["div2_swing"]) == pytest.approx(0.36)
+    assert float(params[1]["div2_swing"]) == pytest.approx(0.44)
+    assert float(params[0]["div2_sharp"]) == pytest.approx(2.5)
+    assert float(params[1]["div2_sharp"]) == pytest.approx(3.1)
+    assert float(params[1]["ring_c12"]) == pytest.approx(5.0)
