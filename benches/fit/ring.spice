@@ -96,7 +96,8 @@ ctn tap_n 0 30f
 * START-UP KICK
 ikick tap_p tap_n pulse(0 0.5m 10p 10p 10p 40p 1)
 
-.option rshunt=1e12
+* Sparse 1.3, because KLU lost the operating point of ring_core with its complement straps at tt
+.option rshunt=1e12 sparse
 .control
 let fest = 0.8e9
 let point = 0

@@ -35,7 +35,8 @@ vsense_l itune_l ring_l 0
 xring vdda 0 ring_a ring_l ib_ring ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
 + ph4_p ph4_n ph5_p ph5_n ph6_p ph6_n ph7_p ph7_n tap_p tap_n ring_core
 
-.option rshunt=1e12
+* Sparse 1.3, because KLU lost the operating point of ring_core with its complement straps at tt
+.option rshunt=1e12 sparse
 .control
 op
 print v(vmid)
