@@ -65,9 +65,9 @@ On a fresh machine these two commands do all the set-up (Python packages from re
 | command | what it does |
 |---|---|
 | `make lock` | the main job: the closed loop at k = 15 on the typical corner (`signoff sim signoff/pll.toml loop --corner tt`) and its plot, doc/lock_transient.png |
-| `make test` | the tests: pytest over tests/ (measurement code, loop model, bench reports, schematic writers, cocotb cases of the FLD and registers) |
+| `make test` | the tests: pytest over tests/ (measurement code, the loop and edge-by-edge models, fits, bench reports, cocotb cases of the FLD, registers and pll_ctrl) |
 
-`.ci/run` runs `make test` and then `signoff run signoff/pll.toml` whole, and prints signoff/pending. Other targets: `make netlists`, `make rtl` (Yosys and Icarus read the logic), `make cosim` (the co-simulation image of pll_ctrl), `make cosim-check`, `make signoff`.
+`.ci/run` runs `make test` and then `signoff run signoff/pll.toml` whole, and prints signoff/pending. Other targets: `make netlists`, `make model` (the model bench at every corner and doc/loop_dynamics.png), `make model-design` (PW table, filter and FLD_M from the parameter sets), `make logic` (the logic bench), `make rtl` (Yosys and Icarus read the logic), `make cosim` (the co-simulation image of pll_ctrl), `make cosim-check`, `make plots`, `make signoff`.
 
 ## Layout
 
@@ -75,9 +75,9 @@ On a fresh machine these two commands do all the set-up (Python packages from re
 |---|---|
 | circuits/ | xschem leaf cells, one block a file, each the source of its netlist |
 | spice/ | pll_analog.spice and pll_top.spice above the leaves, and the behavioural stand-ins of the settling run |
-| benches/ | one plain ngspice deck for each block, the sign-off benches (ring, ring_drift, spacing, loop) and the co-simulation wrapper |
-| rtl/ | pll_ctrl and its FLD |
-| model/ | measurements (drift, spur, frequency, band overlap, phase spacing), bench reports and the phase-domain loop |
+| benches/ | one plain ngspice deck for each block, the chain, timing and sign-off benches (ring, ring_drift, spacing, pfd_chain, window_timing, loop), the fit decks of the model (benches/fit/), the logic bench (benches/logic/) and the co-simulation wrapper |
+| rtl/ | pll_ctrl (sequencer, band search, acquisition, FLD, loss of lock, registers) |
+| model/ | the phase-domain and edge-by-edge models, their fits to block simulations, the typical, slow and fast parameter sets, the cocotb closure, measurements and bench reports |
 | tests/ | pytest and cocotb cases, with tests/cases/ for inputs the project writes |
 | signoff/ | pll.toml, the locked limits and the pending list |
 | doc/ | datasheet, design review table, loop timing, design failure notes (doc/failures/) and plots |
