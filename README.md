@@ -20,41 +20,91 @@ REF ─► ref_buffer ─┬─REF_A─► sspd ◄── div2 ◄── ring_co
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (nothing is drawn yet), from the CI run of `signoff run signoff/pll.toml` on this commit unless the row says otherwise. The closed loop runs in the specification's two-run form at every corner, because a 20 ns slice of the whole transistor deck projected 130 minutes a corner (doc/loop_timing.md). The settling run has a behavioural ring and dividers fitted at the corner and every other block on transistors, with pll_ctrl in co-simulation; the transistor run has every block on transistors for ten reference cycles. Each loop figure names its run.
+Every figure below is from the schematic with estimated wire loads, since nothing is drawn or extracted yet. Unless a row says otherwise it comes from the clean-clone CI run (`CI=true bash .ci/run`, empty HOME) at commit b615ec4. In that run the model and loop benches stopped at tt in their ring fit, because KLU lost the operating point of ring_core with its new complement straps (doc/failures/fit-ring-klu-straps.md). The fit decks now use Sparse 1.3, and the tt figures of those two benches come from `signoff sim signoff/pll.toml model --corner X` (all three corners) and `signoff sim signoff/pll.toml loop --corner tt` at commit 6826a34, which differs from the CI commit in that solver option, a pytest case and documents.
+
+The closed loop runs in the specification's two-run form at every corner, because the whole transistor deck takes 45 to 65 ms a time point (doc/loop_timing.md). The settling run has a behavioural ring and dividers fitted at the corner in the bench's own run and every other block on transistors, with pll_ctrl in co-simulation. The transistor run has every block on transistors for ten reference cycles from a start in lock. Jitter is not estimated yet.
 
 | row (specification) | limit | tt | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| range_low, lowest band's low end | ≤ 1.6 GHz | 1.085 | 0.948 | 1.286 | ring bench | met |
-| range_high, highest band's high end | ≥ 3.0 GHz | 4.455 | 3.505 | 5.749 | ring bench | met |
-| band_overlap | ≥ 20 % | 47.8 | 33.2 | 54.3 | ring bench | met |
-| lock_typical, drift over the last 20 reference cycles | ≤ 2 ps at tt | 0.24 | | | loop, settling run | met |
-| lock_corners | ≤ 2 ps | 0.24 | 24.7 | 2.76 | loop, settling run | missed at slow and fast (pending) |
-| spur, largest reference sideband | ≤ −32 dBc | −68.3 | −52.5 | −76.1 | loop, settling run (ring behavioural) | met |
-| power, both supplies, eight buffers loaded | ≤ 75 mW at tt | 48.3 | | | loop, transistor run | met |
-| phase_spacing, worst of 10 mismatch samples | ≤ 3° at slow | | 2.39 | | spacing bench (schematic, not yet extracted) | met on the schematic |
-| lock_time, bandwidth, phase_margin, jitter | | | | | model bench | not built yet (pending) |
-| model_agreement | ≤ 20 % | | | | loop bench | not built yet (pending) |
-| logic_bench, logic_reset, slack, route violations | | | | | logic and flow benches | not built yet (pending) |
+| range_low, lowest band's low end (GHz) | ≤ 1.6 | 1.181 | 0.969 | 1.381 | ring bench | met |
+| range_high, highest band's high end (GHz) | ≥ 3.0 | 4.580 | 3.530 | 5.979 | ring bench | met |
+| band_overlap (%) | ≥ 20 | 49.4 | 41.4 | 52.5 | ring bench | met |
+| lock_time, worst of 8 starting phases, every channel (µs) | ≤ 15 | 5.72 | 5.47 | 5.91 | model bench (cocotb cold starts of pll_ctrl) | met |
+| bandwidth, every channel (MHz) | 3 to 8 | 4.87 to 5.33 | 4.86 to 5.48 | 4.55 to 4.98 | model bench | met |
+| phase_margin, every channel (°) | ≥ 45 | 59.0 | 59.0 | 56.6 | model bench | met |
+| jitter at 3.0 GHz (ps rms) | ≤ 8 at slow | | | | | not built yet (pending) |
+| spur, largest reference sideband (dBc) | ≤ −32 | −72.8 | −72.2 | −72.2 | loop, settling run | met |
+| power, both supplies, eight buffers loaded (mW) | ≤ 75 at tt | 37.7 | (40.5) | (38.0) | loop, transistor run | met |
+| lock_typical, drift over the last 20 reference cycles (ps) | ≤ 2 at tt | 0.111 | | | loop, settling run | met |
+| lock_corners (ps) | ≤ 2 | 0.111 | 0.317 | 0.015 | loop, settling run | met |
+| model_agreement, phase-step response against the model fitted in the same run (%) | ≤ 20 | 9.3 | 13.2 | 6.9 | loop, settling run and model | met |
+| phase_spacing, worst of 10 mismatch samples (°) | ≤ 3 at slow | | 2.17 | | spacing bench (schematic, not yet extracted) | met on the schematic |
+| logic_bench, failed checks of 271 | 0 | 0 | | | logic bench (cocotb, pll_ctrl around the model) | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench (Icarus reset test) | met |
+| setup_slack, hold_slack, route_violations | | | | | flow | not built yet (pending) |
 
-Rows of the project's own configuration:
+Rows of the project's own configuration, each holding a repair of the design review (doc/design_review.rst):
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| band_drift, band frequency change −40 to 125 °C at VMID | ≤ 7 % | 1.07 | 1.52 | 1.31 | ring_drift bench |
-| tuning_monotonic, smallest step over VTUNE 0 to 2.5 V | ≥ −1 MHz | −0.01 | −0.01 | −0.06 | ring bench |
+| range_low_margin (GHz) | ≤ 1.44 | 1.181 | 0.969 | 1.381 | ring bench |
+| range_high_margin (GHz) | ≥ 3.3 | 4.580 | 3.530 | 5.979 | ring bench |
+| band_step_spread, band step at VMID against the mean step (%) | ≤ 30 | 7.28 | 14.85 | 7.98 | ring bench |
+| kvco_spread, largest over smallest Kvco/f at VMID | ≤ 1.5 | 1.124 | 1.114 | 1.146 | ring bench |
+| ph_swing_low / ph_swing_high (V) | 0.3 to 0.45 | 0.344 / 0.391 | 0.366 / 0.430 | 0.320 / 0.369 | ring bench |
+| tap_swing_low / tap_swing_high (V) | 0.3 to 0.45 | 0.356 / 0.409 | 0.365 / 0.444 | 0.342 / 0.384 | ring bench |
+| tuning_monotonic, smallest step over VTUNE 0 to 2.5 V (MHz) | ≥ −1 | 35.98 | 39.21 | 16.90 | ring bench |
 | band_order, bands out of order | 0 | 0 | 0 | 0 | ring bench |
+| band_drift, band frequency −40 to 125 °C at VMID (%) | ≤ 7 | 4.38 | 5.13 | 3.79 | ring_drift bench |
+| kvco_drift, Kvco/f at VMID against 27 °C (%) | ≤ 15 | 11.45 | 10.54 | 11.56 | ring_drift bench |
+| pw_range, τpul at PW 15 over PW 0 | ≥ 3 | 4.62 | 4.05 | 3.91 | pulser bench |
+| bias_start, supply ramp to settled bias (µs) | ≤ 1 | 0.661 | 0.585 | 0.605 | bias_start bench |
+| dead_zone_low, dead zone at the pump (ns) | ≥ 0.83 | 1.246 | 1.580 | 0.944 | pfd_chain bench |
+| dead_zone_ratio, dead zone over the εL window | ≤ 0.9 | 0.805 | 0.833 | 0.809 | pfd_chain bench |
+| chain_flags, wrong WIDE or LEAD | 0 | 0 | 0 | 0 | pfd_chain bench |
+| lead_setup, LEAD change to the next REF edge (ns) | ≥ 1 | 4.75 | 4.68 | 4.82 | window_timing bench (`signoff sim`, commit acb1681; the CI run stopped the row on a configuration error, since mended) |
+| stand_in_cells, behavioural cells in the transistor run | 0 | 0 | 0 | 0 | loop, transistor run |
 
-Other loop figures at tt: the FLD handed off at 215.5 ns with a VTUNE step of −0.06 mV (settling run). In the transistor run the divider counted 15 in every period and every sampler correction had the right sign, but that run starts 0.9 % above the channel, because the ring fit reads the ring slightly slow, so it is near lock and not in it (doc/loop_timing.md). At slow the transistor run needed the behavioural prescaler, because the all-transistor deck found no operating point.
+In the transistor run the ring ran at 2.9996, 3.0005 and 3.0000 GHz over the ten live cycles (tt, slow, fast), the divider counted 15 in every period, every judged correction had the right sign, and the largest sampled error was 8.0, 11.0 and 0.7° against linear ranges of ±28.6, ±35.0 and ±24.6°. Power at slow and fast is given for information. The FLD handed off at about 155 ns in every settling run.
 
-The tuning curves of every band at tt (ring bench) are in doc/tuning_curves.png, and the lock transient of the tt settling run is in doc/lock_transient.png.
+Planted faults, each a patch that signoff applies to a copy and whose first lines say that it is a deliberate test bug:
+
+| fault | must fail | result in the CI run |
+|---|---|---|
+| lol_consecutive, loss of lock counted on consecutive cycles only | logic_bench | caught, 8 failed checks |
+| pfd_short_ramp, the pfd's dead-zone ramp resistor drawn half as long | dead_zone_low | caught, 0.481 ns at fast |
+| r1_tenth, R1 of loop_filter drawn a tenth as long | phase_margin | not judged in the CI run, because phase_margin had no tt figure there. On a scratch copy the model bench at tt gave 10.0 to 10.5° with the patch (59° without) |
+
+The tuning curves of every band at tt (ring bench), bandwidth and phase margin against channel at each corner (model bench), the lock transient of the tt settling run and the phase step of model and transistors are in doc/.
 
 ![tuning curves](doc/tuning_curves.png)
 
+![bandwidth and phase margin](doc/loop_dynamics.png)
+
 ![lock transient](doc/lock_transient.png)
 
-The CI run of this commit (a clean clone, `CI=true bash .ci/run`, empty HOME) took 2,710 s of wall time on 8 cores, against the specification's aim of 30 minutes. The three loop corners set it: each settling run takes about 40 minutes, and they run side by side. On a 2-core machine the same run would take roughly three times as long and pass CI's 120-minute limit, so the settling run must get shorter before CI moves to such a machine (doc/loop_timing.md).
+![phase step](doc/phase_step.png)
 
-The verdict of the CI run is SIGNOFF OPEN: every row or part that is not met stands in signoff/pending with its reason. The model, the rest of the logic, the OpenROAD flow of pll_ctrl, the drawn ring and the four planted faults are not built yet.
+The verdict of that CI run was SIGNOFF FAIL. It came from the ring fit at tt and the lead_setup configuration error described above, and from the r1_tenth fault, which could not be judged without a tt phase margin. Both causes are mended at the present commit, which has not had a whole CI run of its own.
+
+### CPU
+
+The CI run took 3,172 s of wall time on 8 cores and 212 core-minutes of user time, and that run did not include the loop bench's tt corner or the model bench's tt cold starts. With them CI spends about 270 to 280 core-minutes, past the 180 the project allows, so on a 2-core machine it would pass CI's 120 minutes. The loop bench is the cause (doc/loop_timing.md). The table gives each bench's time in the CI run as the wall time of its single-threaded runs, summed over corners. The machine was shared with other runs during CI, so these overstate CPU time by about a third.
+
+| bench | corners | minutes in the CI run | budget (architecture, CPU budget) |
+|---|---|---|---|
+| make test | | 1 | 5 |
+| ring | 3 | 27.8 | 25 with ring_drift, pfd_chain and pulser |
+| ring_drift | 3 | 14.5 | |
+| pfd_chain | 3 | 7.3 | |
+| pulser | 3 | 3.0 | |
+| bias_start | 3 | 0.6 | |
+| window_timing | 3 | 2.5 (measured with `signoff sim`) | |
+| spacing, 10 samples | slow | 22.7 | 15 |
+| model | 3 | 11.8, with tt stopped after 2.2 (about 14.5 whole) | 15 |
+| loop | 3 | about 73 a corner at slow and fast (fits 4, settling run 34, transistor run 35), tt stopped after 2.2. Alone at tt by `signoff sim`: 60 core-minutes of user time | 87 |
+| logic | | 0.6 | 12 with the flow |
+| faults | | 5.7 (two of three) | 20 |
 
 ## Set-up and use
 

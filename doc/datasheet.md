@@ -425,7 +425,7 @@ REF_A lags REF_D by 0.40 to 0.83 ns over the corners, so the sampling edge follo
 
 The pfd is a tri-state PFD with hand-drawn flip-flops and a reset delay. UP_RAW and DN_RAW are the flip-flop outputs, which window_comp reads. UP and DN carry only the difference between them, and with DZ_EN high each waits for a ramp (rppd discharging a cap_cmim) started by its own flip-flop, so the dead zone acts on |T_UP − T_DN| and not on the pulse widths. The two NOR3 outputs each drive a buf_2, so the level_up load does not narrow the pulses.
 
-level_up carries UP, DN and the control bits from VDDD to VDDA. Its hv NMOS are switched at their sources by 1.2 V inverters while their gates sit one threshold above VDDD, so they get about 1.9 V of gate drive even at slow, and both output edges start on the same device.
+level_up carries UP, DN and the control bits from VDDD to VDDA. Its hv NMOS are switched at their sources by 1.2 V inverters while their gates sit one threshold above VDDD, so they get about 1.9 V of gate drive even at slow, and both output edges start on the same device. A 40 µm hv PMOS header on the latch is off until the bias node is up, so every output stays low at power-up and while the operating point is found (doc/failures/level_up-latch-floats-up-in-operating-point.md). With the header the rise delay is 93 ps at tt and 129 ps at slow, and a 100 ps pulse comes out 4.7 ps short at tt and 11.8 ps short at slow (level_up bench). The chain rows below are from the CI run at commit b615ec4 and agree with the runs before the header within 1 ps.
 
 The pfd_chain bench runs pfd, level_up and fll_cp together with window_comp at WIN_L = 7, with FB late in even cycles and early in odd cycles by an error that grows in 0.1 ns steps, and reads the charge that fll_cp delivers in each cycle. The dead zone is where the level_up output pulse extrapolates to zero width, and the onset is the first step that pumped. Its three figures are project rows.
 
@@ -673,4 +673,4 @@ These apply to decks that include `pll_top` or its leaves.
 - The div2 output swings 0.460 V at slow, above the 0.45 V of the CML levels, and the REF_A edge is 80 ps at slow against its 60 ps aim.
 - The pfd's own dead zone is 0.824 ns at fast, below 0.83 ns. Only the dead zone at the pump is bound, and it is 0.943 ns there.
 - The window_comp bench exits non-zero under signoff because of an ngspice warning on a vector name, and the prescaler_count bench at slow because of a measure above its counting limit, although both print every figure.
-- The closed loop on transistors is run by the loop bench, which is being reworked (loop bench pending). Its last figures are in the README under Results.
+- The closed loop on transistors is shown in the specification's two-run form (doc/loop_timing.md), and the loop bench spends about 73 core-minutes a corner, far past its budget of 29. Its figures at every corner are in the README under Results.
