@@ -35,12 +35,14 @@ F_TARGET = 2 * CHANNEL * F_REF
 HALF_HZ = F_TARGET / 2
 
 # SETTLING RUN
-SETTLING_CYCLES = 80
+SETTLING_CYCLES = 70                 # 20 before the start, 50 live
 LOCKED_CYCLES = 20
 HANDOFF_CYCLES = 15
 STEP_DEG = 20.0
 FLD_M = 8
-DIVIDED_STEP = 1 / HALF_HZ / 50      # 50 steps a divide-by-2 cycle
+# The stand-in's output is a smooth function of its phase, so 25 steps a divide-by-2 cycle give the
+# same sampled errors as 50 within 0.2 deg, with half the time points (see doc/loop_timing.md).
+DIVIDED_STEP = 1 / HALF_HZ / 25
 SWEEP_STEP = 0.2                     # cycles, stand-in phase step between S-curve samples, five to a cycle
 SWEEP_EDGES = 5e-9 + np.arange(5) * T_REF
 SWEEP_CYCLES = 4.8
@@ -49,8 +51,8 @@ LIVE_AFTER = 200e-9                  # vco_tune settles with about 25 ns a time 
 # TRANSISTOR RUN
 TRANSISTOR_CYCLES = 10
 FREE_RUN = 20e-9                     # ring free with SS_EN low, see doc/loop_timing.md
-# With the band-law ring a 6.67 ps step (50 a ring cycle) lost the time step at 2.9 and 9.3 ns
-# at tt, in the latches of the dividers, and 5 ps ran through.
+# A 6.67 ps step (50 a ring cycle) lost the time step at tt, in the dividers' latches with the
+# sparse solver and in the bias core with KLU, and 5 ps runs through with both.
 RING_STEP = 5e-12
 EARLY_EDGES = 3e-9 + np.arange(5) * 3.1333e-9   # 4.7 divide-by-2 cycles apart, so five spread phases
 EARLY_HIGH = 1.5e-9

@@ -5,9 +5,10 @@
 * after the S-curve samples, sets vshift from them, and resumes.
 
 
-* The operating point of the loop decks fails with KLU, and its first Newton iteration ends in NaN
-* at a thermal node, so the sparse solver starts from gmin stepping.
-.option sparse noopiter
+* The first Newton iteration of the operating point ends in NaN at a thermal node, so the run
+* starts from gmin stepping. KLU holds that operating point and takes about a quarter less time a
+* step than the sparse solver.
+.option klu noopiter
 
 * STAND-IN
 .subckt pll_clock VDDA VDDD VSS ITUNE_A ITUNE_L IB_RING IB_DIV IB_PRE P0 P1 P2 S SYNC

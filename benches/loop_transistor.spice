@@ -4,9 +4,10 @@
 * it stops the run at the end of the free run, sets vref_live from what it measured there, and
 * resumes.
 
-* The operating point of the loop decks fails with KLU, and its first Newton iteration ends in NaN
-* at a thermal node, so the sparse solver starts from gmin stepping.
-.option sparse noopiter
+* The first Newton iteration of the operating point ends in NaN at a thermal node, so the run
+* starts from gmin stepping. KLU holds that operating point and takes about a quarter less time a
+* step than the sparse solver.
+.option klu noopiter
 
 * SUPPLIES
 * The bus sources have their own supply so that power_mw holds only the IP.

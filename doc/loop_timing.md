@@ -15,8 +15,8 @@ A corner runs in this order:
 | run | cells on transistors | length | step limit | solver |
 |---|---|---|---|---|
 | fits | each fit deck's own cells | DC sweeps and short transients | each deck's own | KLU |
-| settling run | all but pll_clock (ring_core, div2, prescaler, swallow_counter), 553 MOS and 8 HBT, pll_ctrl in d_cosim | 80 reference cycles, the first 20 before the start | 13.3 ps, 50 steps a divide-by-2 cycle | sparse, from gmin stepping |
-| transistor run | all, 845 MOS and 202 HBT | 20 ns free, then 10 reference cycles | 5 ps, 67 steps a ring cycle | sparse, from gmin stepping |
+| settling run | all but pll_clock (ring_core, div2, prescaler, swallow_counter), 554 MOS and 8 HBT, pll_ctrl in d_cosim | 70 reference cycles, the first 20 before the start | 26.7 ps, 25 steps a divide-by-2 cycle | KLU, from gmin stepping |
+| transistor run | all, 846 MOS and 202 HBT | 20 ns free, then 10 reference cycles | 5 ps, 67 steps a ring cycle | KLU, from gmin stepping |
 
 ## Settling run
 
@@ -32,58 +32,59 @@ With the band-law ring_core the ring's bias gate IB settles in about 4 ns after 
 
 ## Results
 
-The final runs were made with `signoff sim signoff/pll.toml loop --corner X` for tt, slow and fast at commit 928aaaf, on the schematic netlists of main with the band law and the refit. The transistor-run figures below are the bench's own output. Those runs stopped on the settling run's handoff check, because with the later start the detector had already handed off 5 cycles before the core loop started, which the check did not yet allow. The settling figures below were therefore computed from each run's own settling_run.txt and parameters.json, after the run, with the bench's figure functions as committed next (settling_figures, the fitted model's phase_step and model_error_pct). No signoff run of the committed bench has been made since.
+The runs below were made with `signoff sim signoff/pll.toml loop --corner X` for tt, slow and fast side by side, on the schematic netlists of the commit that brought the settling run to 25 steps a divide-by-2 cycle and 50 live cycles and both decks to KLU. In those runs the fit decks of the ring also carried `noopiter`, which was then dropped because it saved nothing there and leaves their figures unchanged.
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
 | band, PW code | 11, 5 | 13, 5 | 8, 4 | fits |
-| FLL_EN fell (ns), before the start at 205 ns | 155.4 | 155.4 | 155.3 | settling |
-| step at the start, from the settled phase (deg) | 20.1 | 23.1 | 20.5 | settling |
-| drift_ps, last 20 cycles | 0.111 | 0.317 | 0.014 | settling |
-| spur_dbc | −72.8 | −72.2 | −72.2 | settling |
-| model_error_pct, model fitted in the same run | 9.3 | 13.2 | 6.9 | settling and model |
-| ring frequency over the ten live cycles (GHz) | 2.9995 | 3.0005 | 3.0000 | transistor |
+| FLL_EN fell (ns), before the start at 205 ns | 155.4 | 155.4 | 155.4 | settling |
+| step at the start, from the settled phase (deg) | 21.8 | 23.1 | 20.2 | settling |
+| drift_ps, last 20 of 50 live cycles | 0.528 | 0.695 | 0.145 | settling |
+| spur_dbc | −73.6 | −73.9 | −72.4 | settling |
+| model_error_pct, model fitted in the same run | 10.0 | 13.5 | 7.0 | settling and model |
+| ring frequency over the ten live cycles (GHz) | 2.9996 | 3.0005 | 3.0000 | transistor |
 | divider count in every period | 15 | 15 | 15 | transistor |
-| corrections of the right sign | 8 of 8 | 7 of 7 | 7 of 7 | transistor |
-| largest sampled error (deg) | 8.0 | 11.0 | 1.0 | transistor |
-| linear range of the sine check (deg) | ±28.6 | ±35.0 | ±24.6 | fits |
+| corrections of the right sign | 8 of 8 | 7 of 7 | 5 of 5 | transistor |
+| largest sampled error (deg) | 8.0 | 11.0 | 0.7 | transistor |
 | fitted S-curve within 10 % of its tangent (deg) | 8.8 | 11.6 | 5.4 | fits |
-| transistor_spur_dbc | −66.4 | −49.7 | −69.6 | transistor |
-| power_mw | 37.7 | 40.4 | 38.0 | transistor |
+| transistor_spur_dbc | −66.3 | −50.5 | −69.7 | transistor |
+| power_mw | 37.7 | 40.5 | 38.0 | transistor |
 | stand_in_cells | 0 | 0 | 0 | transistor |
 | secant runs | 1 | 1 | 1 | transistor |
 
-Every transistor run needed its secant step. The first slice ran 1.1, 2.6 and 0.7 % below 3.0 GHz at the fitted VTUNE at tt, slow and fast, and after the secant step the ten live cycles ran within 0.02 % of it. The largest sampled error stays inside the sine check's range at every corner, and inside the fitted S-curve's own 10 % range at tt and slow, while the fast run's errors stayed within 1°.
+Every transistor run needed its secant step. The first slice ran 1.1, 2.7 and 0.7 % below 3.0 GHz at the fitted VTUNE at tt, slow and fast, and after the secant step the ten live cycles ran within 0.02 % of it. The transistor figures equal those of the earlier runs with the sparse solver to the digits printed. The drift is larger than with 60 live cycles (0.111, 0.317 and 0.015 ps), because the last 20 cycles now sit closer to the start, and stays below a third of the 2 ps limit.
 
 ## Measured times
 
-Wall times of each single-threaded ngspice run in the final runs above, with the three corners running side by side (six ngspice processes of this bench, and the other parts' runs, on 8 cores). Wall and CPU time of a run are about equal here, since each run had a core of its own most of the time.
+Times of the runs above, with the three corners side by side (six ngspice processes of this bench and up to two others on 8 cores, so each run was slowed by the load). The CPU time is the user time of the whole `signoff sim` command.
 
 | step | tt | slow | fast |
 |---|---|---|---|
-| fits (s) | 135 | 136 | 165 |
-| settling run (s) | 1476 | 1487 | 1513 |
-| settling run, time points | 62,405 | 61,848 | 63,318 |
-| transistor first slice (s) | 212 | 225 | 231 |
-| transistor run with its secant free run (s) | 1547 | 1591 | 1652 |
-| whole bench, wall (s) | 1894 | 1952 | 2048 |
-| whole bench, CPU (core-minutes) | 56 | 57 | 59 |
+| fits (s) | 246 | 233 | 250 |
+| settling run (s) | 1202 | 1145 | 1216 |
+| settling run, time points | 30,917 | 29,414 | 32,736 |
+| transistor first slice (s) | 334 | 334 | 374 |
+| transistor run with its secant free run (s) | 1502 | 1449 | 1704 |
+| whole bench, wall (s) | 2083 | 2016 | 2328 |
+| whole bench, CPU (core-minutes) | 51 | 49 | 55 |
 
-The settling run took about 24 ms a time point and the transistor run about 50 ms. Neither run meets its aim of 12 and 15 minutes on this machine under this load, and the bench spends about 57 core-minutes a corner against 29 in the CPU budget, so the bench's minutes are set to 75. The settling run's 62,000 points at 50 steps a divide-by-2 cycle and the transistor run's 30,000 points at 5 ps set the cost. What is left to cut:
+Under this load the settling run took about 38 ms a time point and the transistor run about 70 ms, against 24 and 50 ms on a lightly loaded machine. The bench spends about 50 core-minutes a corner against 29 in the CPU budget. The transistor run's 30,000 points at 5 ps are now the larger part, and the ten live cycles alone are 20,600 of them. What is left to cut:
+- the secant run, which a ring fit that matched the loop deck within 0.1 % would remove (about 4,000 points a corner)
+- the first slice, which could run on a deck of the ring, its bias and tuning and the dividers alone at about half the cost a point
 - the 20 reference cycles before the start, which a band written before reset, or a faster vco_tune after a band write, would shorten
-- the secant run, which a ring fit that matched the loop deck within 0.1 % would remove (about 4 minutes a corner)
-- the settling run's live cycles, 60 where the model asks for about 50
-- a machine that is not shared while CI runs
 
 ## Cost cuts
 
-Each of these was measured at tt, on short runs where a whole run was not needed.
+Each of these was measured at tt unless it names another corner, on short runs where a whole run was not needed.
 
 - The settling run's S-curve slice is now the first 49 ns of the run itself, through the pipe. That saves the slice's own operating point and 49 ns of run, 100 s at tt.
 - The transistor run's free runs end at 19 ns instead of 39 ns, which the faster IB gate of the band-law ring_core allows. That saves about 8,000 time points over the two free runs.
 - The transistor run needs a 5 ps step with the band-law ring (see the failure note on its time step), a third more points than the 6.67 ps it had. A breakpoint source that held the step to 2 ps only at the start cost 5.8 times the points of its first 4 ns and was dropped.
 - The lighter pfd and window_comp brought the settling deck from about 30 to 14 ms a time point, measured in a 35 ns slice at tt with the machine lightly loaded. Under the load of the runs below it took 24 to 25 ms a point.
-- KLU still finds no operating point for the transistor deck after the level_up fix, so both loop decks stay on the sparse solver.
-- Fewer reference cycles: on the refitted model the drift over the last 20 of 50 live cycles would be 0.38, 0.60 and 0.12 ps at tt, slow and fast, against 2 ps. Cutting the live part from 60 to 50 cycles would save an eighth of the run, and the bench keeps 60 until a transistor-level settling run at every corner shows the same margin. The later start that the band-law vco_tune needs added 10 cycles.
 - Holding the stand-in's divide-by-2 still while the sampler holds was not tried. The stand-in's divider counts the crossings of that waveform at every time point, so it would first have to be rebuilt on the integrated phase, and the step would still have to resolve the FB edge near each REF edge.
-- Looser reltol, vntol or abstol saved nothing on the settling deck in the previous measurement, and a 40 ps step limit saved 17 %, so the step limit stays at 50 steps a cycle.
+- Looser reltol, vntol or abstol saved nothing on the settling deck in an earlier measurement.
+- The settling run now steps at 25 steps a divide-by-2 cycle (26.7 ps). The stand-in's output is a smooth function of its phase, and at slow the per-cycle errors of a whole run stayed within 0.15° of the run at 50 steps, with drift 0.52 against 0.32 ps, model_error_pct 13.3 against 13.2 % and 33,564 against 61,848 time points. At 12.5 steps a cycle the starting step moved by 1.1° and the points fell only to 25,397, because the truncation error then sets the step.
+- The settling run keeps 50 live cycles instead of 60 (70 in all), as the model's drift over the last 20 of 50 cycles asked.
+- With `noopiter` KLU now finds the operating point of both loop decks at every corner, and it gives the same figures as the sparse solver. It saved about a quarter of the transistor run's time a point (220 against 286 s for the first slice at slow, side by side) and little on the settling run.
+- A 6.67 ps step in the transistor run lost the time step at tt with KLU too, at 1.5 ns in the bias core, and with Gear integration at 18.8 ns, while its first slice ran through at slow and fast. Gear at 6.67 ps ran a whole run through at slow, but ran the ring 0.5 % slower than the trapezoidal rule at 5 ps. The transistor run keeps 5 ps and the trapezoidal rule (see the failure note on its time step).
+- KLU on the ring bench lost the operating point at tt even with `noopiter`, and `noopiter` alone saved about 2 % there, so the ring decks keep Sparse 1.3 without it.
