@@ -143,8 +143,8 @@ The first closed loop was read at a design review from its netlists, benches, da
    * - L7
      - CI took 45 minutes on 8 cores and about 300 core-minutes, mostly in the loop bench's settling run.
      - major
-     - The settling run starts inside the dead zone with FLD_M = 8 and holds only the nets the loop reads, the pfd and window_comp lost 114 MOS of kit flip-flops, the bridge buffers went, and every bench has a CPU line.
-     - The README's table of CPU minutes per bench from the CI run.
+     - The settling run starts inside the dead zone with FLD_M = 8 and holds only the nets the loop reads, the pfd and window_comp lost 114 MOS of kit flip-flops, the bridge buffers went, and every bench has a CPU line. The settling run steps at 25 steps a divide-by-2 cycle with 50 live cycles, and both loop decks run on KLU.
+     - The README's table of CPU minutes per bench from the CI run: 240 core-minutes in all, still over the 180 of the budget and on the pending list (cpu_budget).
    * - L8
      - The loop decks ended in NaN at the bias core and the bench cycled through four solver settings until one converged.
      - major

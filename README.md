@@ -20,7 +20,7 @@ REF ─► ref_buffer ─┬─REF_A─► sspd ◄── div2 ◄── ring_co
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, since nothing is drawn or extracted yet. Unless a row says otherwise it comes from the clean-clone CI run (`CI=true bash .ci/run`, empty HOME) at commit b615ec4. In that run the model and loop benches stopped at tt in their ring fit, because KLU lost the operating point of ring_core with its new complement straps (doc/failures/fit-ring-klu-straps.md). The fit decks now use Sparse 1.3, and the tt figures of those two benches come from `signoff sim signoff/pll.toml model --corner X` (all three corners) and `signoff sim signoff/pll.toml loop --corner tt` at commit 6826a34, which differs from the CI commit in that solver option, a pytest case and documents.
+Every figure below is from the schematic with estimated wire loads, since nothing drawn is in the loop yet. Every figure comes from the clean-clone CI run (`CI=true bash .ci/run`, empty HOME) at commit a5d5756, which ended SIGNOFF OPEN: every row and fault that failed is on the pending list (signoff/pending).
 
 The closed loop runs in the specification's two-run form at every corner, because the whole transistor deck takes 45 to 65 ms a time point (doc/loop_timing.md). The settling run has a behavioural ring and dividers fitted at the corner in the bench's own run and every other block on transistors, with pll_ctrl in co-simulation. The transistor run has every block on transistors for ten reference cycles from a start in lock. Jitter is not estimated yet.
 
@@ -33,11 +33,11 @@ The closed loop runs in the specification's two-run form at every corner, becaus
 | bandwidth, every channel (MHz) | 3 to 8 | 4.87 to 5.33 | 4.86 to 5.48 | 4.55 to 4.98 | model bench | met |
 | phase_margin, every channel (°) | ≥ 45 | 59.0 | 59.0 | 56.6 | model bench | met |
 | jitter at 3.0 GHz (ps rms) | ≤ 8 at slow | | | | | not built yet (pending) |
-| spur, largest reference sideband (dBc) | ≤ −32 | −72.8 | −72.2 | −72.2 | loop, settling run | met |
+| spur, largest reference sideband (dBc) | ≤ −32 | −73.6 | −73.9 | −72.4 | loop, settling run | met |
 | power, both supplies, eight buffers loaded (mW) | ≤ 75 at tt | 37.7 | (40.5) | (38.0) | loop, transistor run | met |
-| lock_typical, drift over the last 20 reference cycles (ps) | ≤ 2 at tt | 0.111 | | | loop, settling run | met |
-| lock_corners (ps) | ≤ 2 | 0.111 | 0.317 | 0.015 | loop, settling run | met |
-| model_agreement, phase-step response against the model fitted in the same run (%) | ≤ 20 | 9.3 | 13.2 | 6.9 | loop, settling run and model | met |
+| lock_typical, drift over the last 20 reference cycles (ps) | ≤ 2 at tt | 0.528 | | | loop, settling run | met |
+| lock_corners (ps) | ≤ 2 | 0.528 | 0.695 | 0.145 | loop, settling run | met |
+| model_agreement, phase-step response against the model fitted in the same run (%) | ≤ 20 | 10.0 | 13.5 | 7.0 | loop, settling run and model | met |
 | phase_spacing, worst of 10 mismatch samples (°) | ≤ 3 at slow | | 2.17 | | spacing bench (schematic, not yet extracted) | met on the schematic |
 | logic_bench, failed checks of 271 | 0 | 0 | | | logic bench (cocotb, pll_ctrl around the model) | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench (Icarus reset test) | met |
@@ -62,7 +62,7 @@ Rows of the project's own configuration, each holding a repair of the design rev
 | dead_zone_low, dead zone at the pump (ns) | ≥ 0.83 | 1.246 | 1.580 | 0.944 | pfd_chain bench |
 | dead_zone_ratio, dead zone over the εL window | ≤ 0.9 | 0.805 | 0.833 | 0.809 | pfd_chain bench |
 | chain_flags, wrong WIDE or LEAD | 0 | 0 | 0 | 0 | pfd_chain bench |
-| lead_setup, LEAD change to the next REF edge (ns) | ≥ 1 | 4.75 | 4.68 | 4.82 | window_timing bench (`signoff sim`, commit acb1681; the CI run stopped the row on a configuration error, since mended) |
+| lead_setup, LEAD change to the next REF edge (ns) | ≥ 1 | 4.75 | 4.68 | 4.82 | window_timing bench |
 | stand_in_cells, behavioural cells in the transistor run | 0 | 0 | 0 | 0 | loop, transistor run |
 
 In the transistor run the ring ran at 2.9996, 3.0005 and 3.0000 GHz over the ten live cycles (tt, slow, fast), the divider counted 15 in every period, every judged correction had the right sign, and the largest sampled error was 8.0, 11.0 and 0.7° against linear ranges of ±28.6, ±35.0 and ±24.6°. Power at slow and fast is given for information. The FLD handed off at about 155 ns in every settling run.
@@ -73,9 +73,9 @@ Planted faults, each a patch that signoff applies to a copy and whose first line
 |---|---|---|
 | lol_consecutive, loss of lock counted on consecutive cycles only | logic_bench | caught, 8 failed checks |
 | pfd_short_ramp, the pfd's dead-zone ramp resistor drawn half as long | dead_zone_low | caught, 0.481 ns at fast |
-| r1_tenth, R1 of loop_filter drawn a tenth as long | phase_margin | not judged in the CI run, because phase_margin had no tt figure there. On a scratch copy the model bench at tt gave 10.0 to 10.5° with the patch (59° without) |
+| r1_tenth, R1 of loop_filter drawn a tenth as long | phase_margin | caught, 8.7 to 11.5° over every channel and corner (56.6 to 59.6° without) |
 
-The tuning curves of every band at tt (ring bench), bandwidth and phase margin against channel at each corner (model bench), the lock transient of the tt settling run and the phase step of model and transistors are in doc/.
+The tuning curves of every band at tt (ring bench), bandwidth and phase margin against channel at each corner (model bench), the lock transient of the tt settling run and the phase step of model and transistors are in doc/. The last two were drawn from `signoff sim signoff/pll.toml loop --corner tt` on the code of commit a5d5756, whose tt figures equal those of the CI run.
 
 ![tuning curves](doc/tuning_curves.png)
 
@@ -85,26 +85,24 @@ The tuning curves of every band at tt (ring bench), bandwidth and phase margin a
 
 ![phase step](doc/phase_step.png)
 
-The verdict of that CI run was SIGNOFF FAIL. It came from the ring fit at tt and the lead_setup configuration error described above, and from the r1_tenth fault, which could not be judged without a tt phase margin. Both causes are mended at the present commit, which has not had a whole CI run of its own.
-
 ### CPU
 
-The CI run took 3,172 s of wall time on 8 cores and 212 core-minutes of user time, and that run did not include the loop bench's tt corner or the model bench's tt cold starts. With them CI spends about 270 to 280 core-minutes, past the 180 the project allows, so on a 2-core machine it would pass CI's 120 minutes. The loop bench is the cause (doc/loop_timing.md). The table gives each bench's time in the CI run as the wall time of its single-threaded runs, summed over corners. The machine was shared with other runs during CI, so these overstate CPU time by about a third.
+The CI run took 3,341 s of wall time on 8 cores and 240 core-minutes of user time (all of CI, `/usr/bin/time` around `.ci/run`), against the 180 that the project allows so that CI finishes within 120 minutes on a 2-core machine. The last quarter of an hour of that run shared the machine with five other ngspice runs. The loop bench is the cause (doc/loop_timing.md), and the miss is on the pending list. The table gives each bench's time in the CI run as the wall time of its single-threaded runs, summed over corners, which overstates CPU time by about a tenth on this loaded machine.
 
 | bench | corners | minutes in the CI run | budget (architecture, CPU budget) |
 |---|---|---|---|
 | make test | | 1 | 5 |
-| ring | 3 | 27.8 | 25 with ring_drift, pfd_chain and pulser |
-| ring_drift | 3 | 14.5 | |
-| pfd_chain | 3 | 7.3 | |
-| pulser | 3 | 3.0 | |
-| bias_start | 3 | 0.6 | |
-| window_timing | 3 | 2.5 (measured with `signoff sim`) | |
-| spacing, 10 samples | slow | 22.7 | 15 |
-| model | 3 | 11.8, with tt stopped after 2.2 (about 14.5 whole) | 15 |
-| loop | 3 | about 73 a corner at slow and fast (fits 4, settling run 34, transistor run 35), tt stopped after 2.2. Alone at tt by `signoff sim`: 60 core-minutes of user time | 87 |
-| logic | | 0.6 | 12 with the flow |
-| faults | | 5.7 (two of three) | 20 |
+| ring | 3 | 21.3 | 25 with ring_drift, pfd_chain and pulser |
+| ring_drift | 3 | 13.1 | |
+| pfd_chain | 3 | 6.2 | |
+| pulser | 3 | 2.2 | |
+| bias_start | 3 | 0.5 | |
+| window_timing | 3 | 3.6 | |
+| spacing, 10 samples | slow | 17.6 | 15 |
+| model | 3 | 15.2 | 15 |
+| loop | 3 | 166.6: fits 12.2, settling runs 61.2, transistor runs 93.2 (first slices 13.1, the runs with their secant free runs 80.1) | 87 |
+| logic | | 0.5 | 12 with the flow |
+| faults | | 22.0: r1_tenth 16.7 (model bench at three corners), pfd_short_ramp 4.8, lol_consecutive 0.6 | 20 |
 
 ## Set-up and use
 

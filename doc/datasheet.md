@@ -673,4 +673,4 @@ These apply to decks that include `pll_top` or its leaves.
 - The div2 output swings 0.460 V at slow, above the 0.45 V of the CML levels, and the REF_A edge is 80 ps at slow against its 60 ps aim.
 - The pfd's own dead zone is 0.824 ns at fast, below 0.83 ns. Only the dead zone at the pump is bound, and it is 0.943 ns there.
 - The window_comp bench exits non-zero under signoff because of an ngspice warning on a vector name, and the prescaler_count bench at slow because of a measure above its counting limit, although both print every figure.
-- The closed loop on transistors is shown in the specification's two-run form (doc/loop_timing.md), and the loop bench spends about 73 core-minutes a corner, far past its budget of 29. Its figures at every corner are in the README under Results.
+- The closed loop on transistors is shown in the specification's two-run form (doc/loop_timing.md), and the loop bench spent 52 to 60 core-minutes a corner in the CI run at a5d5756, far past its budget of 29. Its figures at every corner are in the README under Results.
