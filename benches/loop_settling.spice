@@ -6,8 +6,7 @@
 
 
 * The first Newton iteration of the operating point ends in NaN at a thermal node, so the run
-* starts from gmin stepping. KLU holds that operating point and takes about a quarter less time a
-* step than the sparse solver.
+* starts from gmin stepping, where KLU holds the operating point as the transistor deck does.
 .option klu noopiter
 
 * STAND-IN
