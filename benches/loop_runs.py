@@ -40,8 +40,8 @@ LOCKED_CYCLES = 20
 HANDOFF_CYCLES = 15
 STEP_DEG = 20.0
 FLD_M = 8
-# The stand-in's output is a smooth function of its phase, so 25 steps a divide-by-2 cycle give the
-# same sampled errors as 50 within 0.2 deg, with half the time points (see doc/loop_timing.md).
+# The stand-in's output is a smooth function of its phase, so 25 steps a divide-by-2 cycle sample
+# it as well as 50 (doc/loop_timing.md, Cost cuts).
 DIVIDED_STEP = 1 / HALF_HZ / 25
 SWEEP_STEP = 0.2                     # cycles, stand-in phase step between S-curve samples, five to a cycle
 SWEEP_EDGES = 5e-9 + np.arange(5) * T_REF
@@ -51,8 +51,7 @@ LIVE_AFTER = 200e-9                  # vco_tune settles with about 25 ns a time 
 # TRANSISTOR RUN
 TRANSISTOR_CYCLES = 10
 FREE_RUN = 20e-9                     # ring free with SS_EN low, see doc/loop_timing.md
-# A 6.67 ps step (50 a ring cycle) lost the time step at tt, in the dividers' latches with the
-# sparse solver and in the bias core with KLU, and 5 ps runs through with both.
+# 6.67 ps (50 a ring cycle) loses the time step at tt, see doc/failures/loop-transistor-time-step.md
 RING_STEP = 5e-12
 EARLY_EDGES = 3e-9 + np.arange(5) * 3.1333e-9   # 4.7 divide-by-2 cycles apart, so five spread phases
 EARLY_HIGH = 1.5e-9

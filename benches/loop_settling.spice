@@ -6,7 +6,7 @@
 
 
 * The first Newton iteration of the operating point ends in NaN at a thermal node, so the run
-* starts from gmin stepping, where KLU holds the operating point as the transistor deck does.
+* starts from gmin stepping, where KLU holds the operating point (doc/failures/loop-klu-operating-point.md).
 .option klu noopiter
 
 * STAND-IN

@@ -5,8 +5,7 @@
 * resumes.
 
 * The first Newton iteration of the operating point ends in NaN at a thermal node, so the run
-* starts from gmin stepping. KLU holds that operating point and takes about a quarter less time a
-* step than the sparse solver.
+* starts from gmin stepping, where KLU holds the operating point (doc/failures/loop-klu-operating-point.md).
 .option klu noopiter
 
 * SUPPLIES

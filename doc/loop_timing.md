@@ -68,7 +68,7 @@ Times of the runs above, with the three corners side by side (six ngspice proces
 | whole bench, wall (s) | 2083 | 2016 | 2328 |
 | whole bench, CPU (core-minutes) | 51 | 49 | 55 |
 
-Under this load the settling run took about 38 ms a time point and the transistor run about 70 ms, against 24 and 50 ms on a lightly loaded machine. The bench spends about 50 core-minutes a corner against 29 in the CPU budget. The transistor run's 30,000 points at 5 ps are now the larger part, and the ten live cycles alone are 20,600 of them. What is left to cut:
+Under this load the settling run took about 39 ms a time point and the transistor run about 56 ms, against 24 and 50 ms on a lightly loaded machine. The bench spends about 50 core-minutes a corner against 29 in the CPU budget. The transistor run's 33,000 points at 5 ps (three free runs and the live cycles) are now the larger part, and the ten live cycles alone are about 20,600 of them. What is left to cut:
 - the secant run, which a ring fit that matched the loop deck within 0.1 % would remove (about 4,000 points a corner)
 - the first slice, which could run on a deck of the ring, its bias and tuning and the dividers alone at about half the cost a point
 - the 20 reference cycles before the start, which a band written before reset, or a faster vco_tune after a band write, would shorten
@@ -79,12 +79,11 @@ Each of these was measured at tt unless it names another corner, on short runs w
 
 - The settling run's S-curve slice is now the first 49 ns of the run itself, through the pipe. That saves the slice's own operating point and 49 ns of run, 100 s at tt.
 - The transistor run's free runs end at 19 ns instead of 39 ns, which the faster IB gate of the band-law ring_core allows. That saves about 8,000 time points over the two free runs.
-- The transistor run needs a 5 ps step with the band-law ring (see the failure note on its time step), a third more points than the 6.67 ps it had. A breakpoint source that held the step to 2 ps only at the start cost 5.8 times the points of its first 4 ns and was dropped.
+- The transistor run needs a 5 ps step with the band-law ring (see the failure note on its time step), a third more points than the 6.67 ps it had. A breakpoint source that held the step to 2 ps only at the start cost 5.8 times the points of its first 4 ns and was dropped, and 6.67 ps with KLU or with Gear integration lost the time step at tt too.
 - The lighter pfd and window_comp brought the settling deck from about 30 to 14 ms a time point, measured in a 35 ns slice at tt with the machine lightly loaded. Under the load of the runs below it took 24 to 25 ms a point.
 - Holding the stand-in's divide-by-2 still while the sampler holds was not tried. The stand-in's divider counts the crossings of that waveform at every time point, so it would first have to be rebuilt on the integrated phase, and the step would still have to resolve the FB edge near each REF edge.
 - Looser reltol, vntol or abstol saved nothing on the settling deck in an earlier measurement.
 - The settling run now steps at 25 steps a divide-by-2 cycle (26.7 ps). The stand-in's output is a smooth function of its phase, and at slow the per-cycle errors of a whole run stayed within 0.15° of the run at 50 steps, with drift 0.52 against 0.32 ps, model_error_pct 13.3 against 13.2 % and 33,564 against 61,848 time points. At 12.5 steps a cycle the starting step moved by 1.1° and the points fell only to 25,397, because the truncation error then sets the step.
 - The settling run keeps 50 live cycles instead of 60 (70 in all), as the model's drift over the last 20 of 50 cycles asked.
 - With `noopiter` KLU now finds the operating point of both loop decks at every corner, and it gives the same figures as the sparse solver. It saved about a quarter of the transistor run's time a point (220 against 286 s for the first slice at slow, side by side) and little on the settling run.
-- A 6.67 ps step in the transistor run lost the time step at tt with KLU too, at 1.5 ns in the bias core, and with Gear integration at 18.8 ns, while its first slice ran through at slow and fast. Gear at 6.67 ps ran a whole run through at slow, but ran the ring 0.5 % slower than the trapezoidal rule at 5 ps. The transistor run keeps 5 ps and the trapezoidal rule (see the failure note on its time step).
 - KLU on the ring bench lost the operating point at tt even with `noopiter`, and `noopiter` alone saved about 2 % there, so the ring decks keep Sparse 1.3 without it.

@@ -4,4 +4,4 @@ With `klu` in the option lines, the transistor run at tt failed its operating po
 
 The same transistor decks with the default sparse solver and `noopiter` converged in about 12 s, including the deck with the transistor prescaler. Both loop decks now end their options with `.option sparse noopiter`, which overrides the `klu` of the corner header, and the fit decks keep KLU.
 
-After the level_up latch header fix (see the note on level_up's operating point), KLU with `noopiter` found the operating point of both loop decks at tt, slow and fast, and its transient gave the same figures as the sparse solver, about a quarter faster a time point in the transistor run. Both loop decks now end their options with `.option klu noopiter`. The ring decks keep Sparse 1.3, because KLU with `noopiter` still lost the ring bench's operating point at tt.
+In later runs of the same decks, after the level_up latch header was added, KLU with `noopiter` found the operating point of both loop decks at tt, slow and fast. What changed it was not traced, since the header had not cured it at first. Its transient gave the same figures as the sparse solver, about a quarter faster a time point in the transistor run. Both loop decks now end their options with `.option klu noopiter`. The ring decks keep Sparse 1.3, because KLU with `noopiter` still lost the ring bench's operating point at tt.
