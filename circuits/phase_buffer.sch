@@ -65,12 +65,4 @@ C {lab_pin.sym} -20 200 0 0 {name=l49 lab=VGB}
 C {lab_pin.sym} 20 230 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l51 lab=VSS}
 T {x15 of the VGB diode, 0.58 mA, fingers as wide as the diode so the ratio holds at every corner. Short, so the tail ripple draws little current from its drain} 30 240 0 0 0.2 0.2 {}
-C {capa.sym} 400 200 0 0 {name=C1 value=10f}
-C {lab_pin.sym} 400 170 0 0 {name=l52 lab=OUT_P}
-C {lab_pin.sym} 400 230 0 0 {name=l53 lab=VSS}
-T {wire estimate} 430 240 0 0 0.2 0.2 {}
-C {capa.sym} 600 200 0 0 {name=C2 value=10f}
-C {lab_pin.sym} 600 170 0 0 {name=l54 lab=OUT_N}
-C {lab_pin.sym} 600 230 0 0 {name=l55 lab=VSS}
-T {wire estimate} 630 240 0 0 0.2 0.2 {}
 T {MOS junction areas come from the kit subcircuit, which computes them from w and ng.} 0 400 0 0 0.2 0.2 {}

@@ -55,14 +55,6 @@ C {lab_pin.sym} -80 -270 0 0 {name=l41 lab=ITUNE_L}
 C {lab_pin.sym} 80 -370 0 1 {name=l42 lab=S0_P}
 C {lab_pin.sym} 80 -350 0 1 {name=l43 lab=S0_N}
 T {the ring closes through the crossed input of stage 0} 30 -260 0 0 0.2 0.2 {}
-C {capa.sym} 0 -100 0 0 {name=C1 value=20f}
-C {lab_pin.sym} 0 -130 0 0 {name=l44 lab=S0_P}
-C {lab_pin.sym} 0 -70 0 0 {name=l45 lab=VSS}
-T {wire estimate} 30 -60 0 0 0.2 0.2 {}
-C {capa.sym} 100 -100 0 0 {name=C2 value=20f}
-C {lab_pin.sym} 100 -130 0 0 {name=l46 lab=S0_N}
-C {lab_pin.sym} 100 -70 0 0 {name=l47 lab=VSS}
-T {wire estimate} 130 -60 0 0 0.2 0.2 {}
 C {circuits/ring_stage.sym} 400 -300 0 0 {name=xstage1}
 C {lab_pin.sym} 320 -370 0 0 {name=l48 lab=VDDA}
 C {lab_pin.sym} 320 -350 0 0 {name=l49 lab=VSS}
@@ -72,14 +64,6 @@ C {lab_pin.sym} 320 -290 0 0 {name=l52 lab=ITUNE_A}
 C {lab_pin.sym} 320 -270 0 0 {name=l53 lab=ITUNE_L}
 C {lab_pin.sym} 480 -370 0 1 {name=l54 lab=S1_P}
 C {lab_pin.sym} 480 -350 0 1 {name=l55 lab=S1_N}
-C {capa.sym} 400 -100 0 0 {name=C3 value=20f}
-C {lab_pin.sym} 400 -130 0 0 {name=l56 lab=S1_P}
-C {lab_pin.sym} 400 -70 0 0 {name=l57 lab=VSS}
-T {wire estimate} 430 -60 0 0 0.2 0.2 {}
-C {capa.sym} 500 -100 0 0 {name=C4 value=20f}
-C {lab_pin.sym} 500 -130 0 0 {name=l58 lab=S1_N}
-C {lab_pin.sym} 500 -70 0 0 {name=l59 lab=VSS}
-T {wire estimate} 530 -60 0 0 0.2 0.2 {}
 C {circuits/ring_stage.sym} 800 -300 0 0 {name=xstage2}
 C {lab_pin.sym} 720 -370 0 0 {name=l60 lab=VDDA}
 C {lab_pin.sym} 720 -350 0 0 {name=l61 lab=VSS}
@@ -89,14 +73,6 @@ C {lab_pin.sym} 720 -290 0 0 {name=l64 lab=ITUNE_A}
 C {lab_pin.sym} 720 -270 0 0 {name=l65 lab=ITUNE_L}
 C {lab_pin.sym} 880 -370 0 1 {name=l66 lab=S2_P}
 C {lab_pin.sym} 880 -350 0 1 {name=l67 lab=S2_N}
-C {capa.sym} 800 -100 0 0 {name=C5 value=20f}
-C {lab_pin.sym} 800 -130 0 0 {name=l68 lab=S2_P}
-C {lab_pin.sym} 800 -70 0 0 {name=l69 lab=VSS}
-T {wire estimate} 830 -60 0 0 0.2 0.2 {}
-C {capa.sym} 900 -100 0 0 {name=C6 value=20f}
-C {lab_pin.sym} 900 -130 0 0 {name=l70 lab=S2_N}
-C {lab_pin.sym} 900 -70 0 0 {name=l71 lab=VSS}
-T {wire estimate} 930 -60 0 0 0.2 0.2 {}
 C {circuits/ring_stage.sym} 1200 -300 0 0 {name=xstage3}
 C {lab_pin.sym} 1120 -370 0 0 {name=l72 lab=VDDA}
 C {lab_pin.sym} 1120 -350 0 0 {name=l73 lab=VSS}
@@ -106,14 +82,6 @@ C {lab_pin.sym} 1120 -290 0 0 {name=l76 lab=ITUNE_A}
 C {lab_pin.sym} 1120 -270 0 0 {name=l77 lab=ITUNE_L}
 C {lab_pin.sym} 1280 -370 0 1 {name=l78 lab=S3_P}
 C {lab_pin.sym} 1280 -350 0 1 {name=l79 lab=S3_N}
-C {capa.sym} 1200 -100 0 0 {name=C7 value=20f}
-C {lab_pin.sym} 1200 -130 0 0 {name=l80 lab=S3_P}
-C {lab_pin.sym} 1200 -70 0 0 {name=l81 lab=VSS}
-T {wire estimate} 1230 -60 0 0 0.2 0.2 {}
-C {capa.sym} 1300 -100 0 0 {name=C8 value=20f}
-C {lab_pin.sym} 1300 -130 0 0 {name=l82 lab=S3_N}
-C {lab_pin.sym} 1300 -70 0 0 {name=l83 lab=VSS}
-T {wire estimate} 1330 -60 0 0 0.2 0.2 {}
 C {circuits/phase_buffer.sym} 0 100 0 0 {name=xbuf0}
 C {lab_pin.sym} -80 40 0 0 {name=l84 lab=VDDA}
 C {lab_pin.sym} -80 60 0 0 {name=l85 lab=VSS}
@@ -212,14 +180,6 @@ C {lab_pin.sym} -20 700 0 0 {name=l161 lab=IB}
 C {lab_pin.sym} 20 730 0 1 {name=l162 lab=VSS}
 C {lab_pin.sym} 20 700 0 1 {name=l163 lab=VSS}
 T {x12 of the IB diode, 0.46 mA, fingers as wide as the diode} 30 740 0 0 0.2 0.2 {}
-C {capa.sym} 400 700 0 0 {name=C9 value=10f}
-C {lab_pin.sym} 400 670 0 0 {name=l164 lab=DIV_P}
-C {lab_pin.sym} 400 730 0 0 {name=l165 lab=VSS}
-T {wire estimate} 430 740 0 0 0.2 0.2 {}
-C {capa.sym} 500 700 0 0 {name=C10 value=10f}
-C {lab_pin.sym} 500 670 0 0 {name=l166 lab=DIV_N}
-C {lab_pin.sym} 500 730 0 0 {name=l167 lab=VSS}
-T {wire estimate} 530 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 800 500 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 820 470 0 1 {name=l168 lab=DUMMY1_N}
 C {lab_pin.sym} 780 500 0 0 {name=l169 lab=S1_P}
@@ -251,14 +211,6 @@ C {lab_pin.sym} 820 670 0 1 {name=l188 lab=TAP1}
 C {lab_pin.sym} 780 700 0 0 {name=l189 lab=IB}
 C {lab_pin.sym} 820 730 0 1 {name=l190 lab=VSS}
 C {lab_pin.sym} 820 700 0 1 {name=l191 lab=VSS}
-C {capa.sym} 1200 700 0 0 {name=C11 value=10f}
-C {lab_pin.sym} 1200 670 0 0 {name=l192 lab=DUMMY1_P}
-C {lab_pin.sym} 1200 730 0 0 {name=l193 lab=VSS}
-T {wire estimate} 1230 740 0 0 0.2 0.2 {}
-C {capa.sym} 1300 700 0 0 {name=C12 value=10f}
-C {lab_pin.sym} 1300 670 0 0 {name=l194 lab=DUMMY1_N}
-C {lab_pin.sym} 1300 730 0 0 {name=l195 lab=VSS}
-T {wire estimate} 1330 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 700 0 0 {name=C17 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 670 0 0 {name=l196 lab=DUMMY1_P}
 C {lab_pin.sym} 1400 730 0 0 {name=l197 lab=VSS}
@@ -297,14 +249,6 @@ C {lab_pin.sym} 1620 670 0 1 {name=l220 lab=TAP2}
 C {lab_pin.sym} 1580 700 0 0 {name=l221 lab=IB}
 C {lab_pin.sym} 1620 730 0 1 {name=l222 lab=VSS}
 C {lab_pin.sym} 1620 700 0 1 {name=l223 lab=VSS}
-C {capa.sym} 2000 700 0 0 {name=C13 value=10f}
-C {lab_pin.sym} 2000 670 0 0 {name=l224 lab=DUMMY2_P}
-C {lab_pin.sym} 2000 730 0 0 {name=l225 lab=VSS}
-T {wire estimate} 2030 740 0 0 0.2 0.2 {}
-C {capa.sym} 2100 700 0 0 {name=C14 value=10f}
-C {lab_pin.sym} 2100 670 0 0 {name=l226 lab=DUMMY2_N}
-C {lab_pin.sym} 2100 730 0 0 {name=l227 lab=VSS}
-T {wire estimate} 2130 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 700 0 0 {name=C19 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 670 0 0 {name=l228 lab=DUMMY2_P}
 C {lab_pin.sym} 2200 730 0 0 {name=l229 lab=VSS}
@@ -342,14 +286,6 @@ C {lab_pin.sym} 2420 670 0 1 {name=l252 lab=TAP3}
 C {lab_pin.sym} 2380 700 0 0 {name=l253 lab=IB}
 C {lab_pin.sym} 2420 730 0 1 {name=l254 lab=VSS}
 C {lab_pin.sym} 2420 700 0 1 {name=l255 lab=VSS}
-C {capa.sym} 2800 700 0 0 {name=C15 value=10f}
-C {lab_pin.sym} 2800 670 0 0 {name=l256 lab=DUMMY3_P}
-C {lab_pin.sym} 2800 730 0 0 {name=l257 lab=VSS}
-T {wire estimate} 2830 740 0 0 0.2 0.2 {}
-C {capa.sym} 2900 700 0 0 {name=C16 value=10f}
-C {lab_pin.sym} 2900 670 0 0 {name=l258 lab=DUMMY3_N}
-C {lab_pin.sym} 2900 730 0 0 {name=l259 lab=VSS}
-T {wire estimate} 2930 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 700 0 0 {name=C21 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 670 0 0 {name=l260 lab=DUMMY3_P}
 C {lab_pin.sym} 3000 730 0 0 {name=l261 lab=VSS}

@@ -1,0 +1,520 @@
+# Run with: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ring_core.tcl
+# Writes build/layout/ring_core.gds. Coordinates are in um.
+
+drc off
+random seed 1
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/ring_core.gds"}]
+
+# The npn13G2 comes from the kit's cell, because Magic's own generator gives GDS that the kit's DRC deck refuses
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+
+# DRAWING HELPERS
+proc um {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via {type x y {w 0.3} {h 0.3}} {
+    rect $type [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+}
+
+proc hwire {layer y x1 x2 {w 0.4}} { rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}] }
+proc vwire {layer x y1 y2 {w 0.4}} { rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2 }
+
+# metal2 at (x, y) up to a metal4 pad 0.6 um to the left
+proc up24 {x y} {
+    via via2 $x $y
+    hwire metal3 $y [expr {$x - 0.6}] $x 0.3
+    via via3 [expr {$x - 0.6}] $y
+    rect metal4 [expr {$x - 0.8}] [expr {$y - 0.2}] [expr {$x - 0.4}] [expr {$y + 0.2}]
+}
+
+# metal2 at (x, y) down to a metal3 track at y_track through a metal4 drop 0.6 um to the right
+proc drop24 {x y y_track} {
+    via via2 $x $y
+    hwire metal3 $y $x [expr {$x + 0.6}] 0.3
+    via via3 [expr {$x + 0.6}] $y
+    vwire metal4 [expr {$x + 0.6}] $y_track $y 0.3
+    via via3 [expr {$x + 0.6}] $y_track
+}
+
+proc place {cell x y {orient ""}} {
+    box 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [um $x] [um $y]
+    }
+}
+
+# DEVICES
+# Each size is made once by the kit's generator in a scratch cell and placed by name.
+cellname rename (UNNAMED) scratch
+proc device {name generator args} {
+    load scratch -quiet
+    box 0 0 0 0
+    magic::gencell $generator $name {*}$args
+    set cell [lindex [cellname list children scratch] end]
+    select cell $name
+    delete
+    return $cell
+}
+
+set tail_amp   [device tail_amp sg13g2::sg13_hv_nmos w 5 l 1 nf 20 m 1 guard 0 botc 0]
+set tail_buf   [device tail_buf sg13g2::sg13_hv_nmos w 3.35 l 0.5 nf 15 m 1 guard 0 botc 0]
+set tail_tap   [device tail_tap sg13g2::sg13_hv_nmos w 3.35 l 0.5 nf 12 m 1 guard 0 botc 0]
+set diode_tune [device diode_tune sg13g2::sg13_hv_nmos w 5 l 1 nf 4 m 1 guard 0 botc 0]
+set diode_ib   [device diode_ib sg13g2::sg13_hv_nmos w 3.35 l 0.5 nf 1 m 1 guard 0 botc 0]
+set mirror_p   [device mirror_p sg13g2::sg13_hv_pmos w 5 l 1 nf 4 m 1 guard 1]
+set load_ppd   [device load_ppd sg13g2::rppd w 4 l 5.04 m 1 nx 1 bar 0 guard 0]
+set load_high  [device load_high sg13g2::rhigh w 4 l 7.16 m 1 nx 1 bar 0 guard 0]
+set load_buf   [device load_buf sg13g2::rppd w 6 l 13.6 m 1 nx 1 bar 0 guard 0]
+set load_tap   [device load_tap sg13g2::rppd w 1 l 2.7 m 1 nx 1 bar 0 guard 0]
+set strap      [device strap sg13g2::rsil w 2 l 0.5 m 1 nx 1 bar 0 guard 0]
+set replica    [device replica sg13g2::rppd w 0.5 l 38 m 1 nx 1 bar 0 guard 0]
+set pullup     [device pullup sg13g2::rhigh w 0.5 l 40 m 1 nx 1 bar 0 guard 0]
+set drop       [device drop sg13g2::rhigh w 0.5 l 17 m 1 nx 1 bar 0 guard 0]
+set cap_tap    [device cap_tap sg13g2::cap_cmim w 4.4 l 4.4]
+set cap_pole   [device cap_pole sg13g2::cap_cmim w 8 l 8]
+
+# npn13G2 at (x, y) with its three pins taken on metal2 to metal3 tracks at the given heights.
+# With flip the collector faces down. The kit's cell already carries the emitter on a metal2 pad
+# 1.85 um wide, so the collector and base vias sit 0.23 um clear of it, and a base whose track
+# lies on the collector side passes the pad 1.35 um off centre.
+set pitch 6.3
+proc hbt {x y flip c b e} {
+    set s [expr {$flip ? -1 : 1}]
+    place npn13G2 $x $y [expr {$flip ? "v" : ""}]
+
+    set cy [expr {$y + $s * 1.15}]
+    via via1 $x $cy
+    vwire metal2 $x $cy $c 0.3
+    via via2 $x $c
+
+    set by [expr {$y - $s * 1.165}]
+    via via1 [expr {$x - 0.6}] $by
+    if {($b - $y) * $s < 0} {
+        vwire metal2 [expr {$x - 0.6}] $by $b 0.3
+        via via2 [expr {$x - 0.6}] $b
+    } else {
+        hwire metal2 $by [expr {$x - 1.5}] [expr {$x - 0.45}] 0.3
+        vwire metal2 [expr {$x - 1.35}] $by $b 0.3
+        via via2 [expr {$x - 1.35}] $b
+    }
+
+    vwire metal2 [expr {$x + 0.6}] $y $e 0.3
+    via via2 [expr {$x + 0.6}] $e
+}
+
+# Multi-finger NMOS centred at (x, y): drains on even strips joined by metal3 on the near side
+# (towards -dir), sources on odd strips joined by the far-side plate, gates joined by a metal2 bar
+# beyond the far-side contacts. Returns the y of the gate bar.
+proc nmos {cell x y dir fingers spacing reach near_end far_end bar_x} {
+    place $cell $x $y [expr {$dir < 0 ? "v" : ""}]
+    set first [expr {$x - $fingers * $spacing / 2.0}]
+    set half [expr {$fingers * $spacing / 2.0 + 0.2}]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set sx [expr {$first + $i * $spacing}]
+        if {$i % 2 == 0} {
+            via via2 $sx [expr {$y - $dir * $reach}]
+        } else {
+            via via2 $sx [expr {$y + $dir * $reach}]
+        }
+    }
+    rect metal3 [expr {$x - $half}] $near_end [expr {$x + $half}] [expr {$y - $dir * ($reach - 0.5)}]
+    rect metal3 [expr {$x - $half}] [expr {$y + $dir * ($reach - 0.5)}] [expr {$x + $half}] $far_end
+    return
+}
+
+# Substrate tie under a metal3 rail: ptap, then via1 and via2 stepped away from the devices
+proc substrate {x1 x2 y dir} {
+    rect ptap [expr {$x1 - 0.2}] [expr {$y - $dir * 0.2}] [expr {$x2 + 0.2}] [expr {$y + $dir * 0.6}]
+    rect ptapc $x1 $y $x2 [expr {$y + $dir * 0.4}]
+    rect metal1 $x1 [expr {$y - $dir * 0.1}] $x2 [expr {$y + $dir * 1.1}]
+    via via1 [expr {($x1 + $x2) / 2}] [expr {$y + $dir * 0.85}] [expr {$x2 - $x1}] 0.3
+    rect metal2 $x1 [expr {$y + $dir * 0.6}] $x2 [expr {$y + $dir * 1.7}]
+    via via2 [expr {($x1 + $x2) / 2}] [expr {$y + $dir * 1.45}] [expr {$x2 - $x1}] 0.3
+}
+
+set slice 66.0
+
+# RING STAGE
+# Amplifier row above, latch row below, both in ABBAABBA order around the collector channel.
+# Collector channel: OUT_N at +0.9 and -0.9 (joined at the row end), OUT_P at 0.
+load stage_cell -quiet
+set order {a b b a a b b a}
+for {set i 0} {$i < 8} {incr i} {
+    set x [expr {3.15 + $pitch * $i}]
+    if {[lindex $order $i] eq "a"} {
+        hbt $x 3.33 1 0.9 7.2 9.0
+        hbt $x -3.33 0 -0.9 0 -7.2
+    } else {
+        hbt $x 3.33 1 0 8.1 9.0
+        hbt $x -3.33 0 0 -0.9 -7.2
+    }
+}
+hwire metal3 0.9 0 53.2
+hwire metal3 0 0 53.2
+hwire metal3 -0.9 0 51.2
+via via3 51.0 0.9
+via via3 51.0 -0.9
+vwire metal4 51.0 -1.05 1.05 0.3
+foreach y {7.2 8.1 9.0} { hwire metal3 $y 0 50.4 }
+hwire metal3 -7.2 0 50.4
+
+# tails
+nmos $tail_amp 25.2 12.4 1 20 1.38 1.5 8.8 17.0 0
+rect metal2 0.5 15.1 38.7 15.4
+up24 0.8 15.25
+nmos $tail_amp 25.2 -10.6 -1 20 1.38 1.5 -7.0 -16.6 0
+rect metal2 0.5 -13.6 38.7 -13.3
+up24 0.8 -13.45
+
+# loads, turned so that one end meets the output and the other the VDDA bar
+set xl 53.0
+foreach {cell offset y} [list $load_ppd 2.76 8.1 $load_high 3.82 3.2 $load_high 3.82 -3.2 $load_ppd 2.76 -8.1] {
+    place $cell [expr {$xl + $offset}] $y 90
+    via via2 $xl $y 0.3 3.0
+    via via2 [expr {$xl + 2 * $offset}] $y 0.3 3.0
+    hwire metal3 $y [expr {$xl + 2 * $offset}] 62.2
+}
+vwire metal3 $xl 0.7 8.1
+vwire metal3 $xl -8.1 0.2
+vwire metal3 62.0 -10.5 10.5
+via via3 62.0 10.2
+vwire metal4 62.0 10.2 20.5
+
+# substrate and VSS rails
+substrate 1.0 49.0 16.9 1
+substrate 1.0 49.0 -16.9 -1
+rect metal3 0 16.6 $slice 18.6
+rect metal3 0 -18.6 $slice -16.6
+
+# PHASE BUFFER
+# One row in ABBAABBA order, outputs above, inputs and tail below
+load buffer_cell -quiet
+for {set i 0} {$i < 8} {incr i} {
+    set x [expr {3.15 + $pitch * $i}]
+    if {[lindex $order $i] eq "a"} {
+        hbt $x 0 0 5.3 -3.9 -5.7
+    } else {
+        hbt $x 0 0 4.4 -4.8 -5.7
+    }
+}
+hwire metal3 4.4 0 54.6
+hwire metal3 5.3 0 62.0
+foreach y {-3.9 -4.8} { hwire metal3 $y 0 51.0 }
+hwire metal3 -5.7 0 50.4
+nmos $tail_buf 25.2 -8.5 -1 15 0.88 0.9 -5.5 -11.4 0
+rect metal2 0.5 -10.68 31.6 -10.38
+up24 0.8 -10.53
+place $load_buf 54.6 11.44
+place $load_buf 62.0 11.44
+via via2 54.6 4.4 4.0 0.3
+via via2 62.0 4.4 4.0 0.3
+vwire metal3 62.0 4.2 5.5
+rect metal3 0 18.0 $slice 19.0
+via via2 54.6 18.48 4.0 0.3
+via via2 62.0 18.48 4.0 0.3
+substrate 1.0 49.0 -12.8 -1
+rect metal3 0 -14.6 $slice -11.4
+
+# TAP
+# The divide-by-2 tap and the three dummy taps are the same cell, so every stage sees one load
+load tap_cell -quiet
+set tap_order {a b b a}
+for {set i 0} {$i < 4} {incr i} {
+    set x [expr {3.15 + $pitch * $i}]
+    if {[lindex $tap_order $i] eq "a"} {
+        hbt $x 0 0 5.3 -3.9 -5.7
+    } else {
+        hbt $x 0 0 4.4 -4.8 -5.7
+    }
+}
+hwire metal3 4.4 0 27.5
+hwire metal3 5.3 0 29.5
+foreach y {-3.9 -4.8} { hwire metal3 $y 0 51.0 }
+hwire metal3 -5.7 0 25.2
+nmos $tail_tap 12.6 -8.5 -1 12 0.88 0.9 -5.5 -11.4 0
+rect metal2 0.5 -10.68 17.8 -10.38
+up24 0.8 -10.53
+place $load_tap 27.5 5.99
+place $load_tap 29.5 5.99
+via via2 27.5 4.4
+via via2 29.5 4.4
+vwire metal3 29.5 4.2 5.5
+rect metal3 0 7.3 32.0 8.3
+via via2 27.5 7.58
+via via2 29.5 7.58
+substrate 1.0 24.0 -12.8 -1
+rect metal3 0 -14.6 $slice -11.4
+
+# RING CORE
+load ring_core -quiet
+
+# floorplan, top to bottom: stages, ring channel, buffers 0-3, buffers 4-7, taps, bias
+set y_stage 0.0
+set y_channel -20.0
+set y_buf0 -48.0
+set y_buf4 -84.5
+set y_tap -108.5
+
+# Stage k drives ring node k. Every node runs the full width of the channel, and every drop crosses
+# the whole channel, so each phase sees the same wire whatever its place.
+set track_pitch 0.9
+proc track {name} {
+    global y_channel track_pitch
+    set index [lsearch {VSS S0_P S0_N VSS S1_P S1_N VSS S2_P S2_N VSS S3_P S3_N VSS} $name]
+    return [expr {$y_channel - $index * $track_pitch}]
+}
+set channel_bottom [expr {$y_channel - 12 * $track_pitch}]
+foreach index {0 3 6 9 12} {
+    hwire metal3 [expr {$y_channel - $index * $track_pitch}] -6.0 [expr {4 * $slice + 2.0}]
+}
+foreach k {0 1 2 3} {
+    hwire metal3 [track S${k}_P] 0.5 [expr {4 * $slice - 0.5}]
+    hwire metal3 [track S${k}_N] 0.5 [expr {4 * $slice - 0.5}]
+}
+
+foreach k {0 1 2 3} {
+    set x [expr {$k * $slice}]
+    set previous [expr {($k + 3) % 4}]
+
+    place stage_cell $x $y_stage
+    place buffer_cell $x $y_buf0
+    place buffer_cell $x $y_buf4
+    place tap_cell $x $y_tap
+
+    # ring node k, out of the stage and down to its buffers and tap
+    set xp [expr {$x + 49.3}]
+    set xn [expr {$x + 50.2}]
+    vwire metal4 $xp [expr {$y_tap - 4.8}] [expr {$y_stage + 0.15}]
+    vwire metal4 $xn [expr {$y_tap - 4.8}] [expr {$y_stage + 1.05}]
+    via via3 $xp $y_stage
+    via via3 $xn [expr {$y_stage + 0.9}]
+    via via3 $xp [track S${k}_P]
+    via via3 $xn [track S${k}_N]
+    via via3 $xp [expr {$y_buf0 - 3.9}]
+    via via3 $xn [expr {$y_buf0 - 4.8}]
+    via via3 $xn [expr {$y_buf4 - 3.9}]
+    via via3 $xp [expr {$y_buf4 - 4.8}]
+    via via3 $xp [expr {$y_tap - 3.9}]
+    via via3 $xn [expr {$y_tap - 4.8}]
+
+    # stage input from the previous node, crossed at stage 0 to close the ring
+    set xip [expr {$x + 47.5}]
+    set xin [expr {$x + 48.4}]
+    vwire metal4 $xip [expr {$channel_bottom - 0.15}] [expr {$y_stage + 7.35}]
+    vwire metal4 $xin [expr {$channel_bottom - 0.15}] [expr {$y_stage + 8.25}]
+    via via3 $xip [expr {$y_stage + 7.2}]
+    via via3 $xin [expr {$y_stage + 8.1}]
+    if {$k == 0} {
+        via via3 $xip [track S3_N]
+        via via3 $xin [track S3_P]
+    } else {
+        via via3 $xip [track S${previous}_P]
+        via via3 $xin [track S${previous}_N]
+    }
+
+    # straps: PHk_N to PH(k+4)_P and PHk_P to PH(k+4)_N, each through an rsil between the buffer rows
+    set ygap [expr {$y_buf0 - 16.0}]
+    foreach {xs top bottom} {2.5 5.3 4.4 6.5 4.4 5.3} {
+        set sx [expr {$x + $xs}]
+        place $strap $sx $ygap
+        via via2 $sx [expr {$ygap + 0.45}] 0.6 0.29
+        via via2 $sx [expr {$ygap - 0.45}] 0.6 0.29
+        hwire metal3 [expr {$ygap + 0.45}] [expr {$sx - 0.3}] [expr {$sx + 0.3}] 0.29
+        hwire metal3 [expr {$ygap - 0.45}] [expr {$sx - 0.3}] [expr {$sx + 0.3}] 0.29
+        via via3 $sx [expr {$ygap + 0.45}] 0.3 0.29
+        via via3 $sx [expr {$ygap - 0.45}] 0.3 0.29
+        vwire metal4 $sx [expr {$ygap + 0.3}] [expr {$y_buf0 + $top + 0.15}]
+        vwire metal4 $sx [expr {$y_buf4 + $bottom - 0.15}] [expr {$ygap - 0.3}]
+        via via3 $sx [expr {$y_buf0 + $top}]
+        via via3 $sx [expr {$y_buf4 + $bottom}]
+    }
+}
+
+# BIAS LINES AND SUPPLIES
+# Tail gates take their bias from metal5 lines along each row, fed down the left edge.
+set right [expr {4 * $slice}]
+set x_vdda -4.0
+set x_vss -2.0
+set x_itune_a -6.0
+set x_itune_l -7.0
+set x_ib -8.0
+set y_itune_a [expr {$y_stage + 15.25}]
+set y_itune_l [expr {$y_stage - 13.45}]
+set y_vdda_line [expr {$y_stage + 20.2}]
+set ib_rows [list [expr {$y_buf0 - 10.53}] [expr {$y_buf4 - 10.53}] [expr {$y_tap - 10.53}]]
+
+foreach {y x_feed} [list $y_itune_a $x_itune_a $y_itune_l $x_itune_l] {
+    hwire metal5 $y [expr {$x_feed - 0.3}] $right
+    via via4 $x_feed $y
+    foreach k {0 1 2 3} { via via4 [expr {$k * $slice + 0.2}] $y }
+}
+foreach y $ib_rows {
+    hwire metal5 $y [expr {$x_ib - 0.3}] $right
+    via via4 $x_ib $y
+    foreach k {0 1 2 3} { via via4 [expr {$k * $slice + 0.2}] $y }
+}
+hwire metal5 $y_vdda_line [expr {$x_vdda - 0.3}] $right
+via via4 $x_vdda $y_vdda_line
+foreach k {0 1 2 3} { via via4 [expr {$k * $slice + 62.0}] $y_vdda_line }
+
+# rails carried to the left edge
+set vss_rails [list [expr {$y_stage + 17.6}] [expr {$y_stage - 17.6}] \
+    [expr {$y_buf0 - 13.0}] [expr {$y_buf4 - 13.0}] [expr {$y_tap - 13.0}]]
+foreach index {0 3 6 9 12} { lappend vss_rails [expr {$y_channel - $index * $track_pitch}] }
+foreach y $vss_rails {
+    hwire metal3 $y [expr {$x_vss - 0.4}] 0.5
+    via via3 $x_vss $y
+}
+foreach y [list [expr {$y_buf0 + 18.5}] [expr {$y_buf4 + 18.5}] [expr {$y_tap + 7.8}]] {
+    hwire metal3 $y [expr {$x_vdda - 0.4}] 0.5 1.0
+    via via3 $x_vdda $y
+}
+rect metal3 0 [expr {$y_tap + 7.3}] $right [expr {$y_tap + 8.3}]
+
+# BIAS
+# Diodes, the Vbe/R replica and its PMOS mirror along one row, every pin taken down to a track below it
+set y_bias [expr {$y_tap - 23.0}]
+set bias_nets {VDDA VC VBR VQ VO IB ITUNE_L ITUNE_A VSS}
+proc bias_track {name} {
+    global y_bias bias_nets
+    return [expr {$y_bias - 4.6 - 0.9 * [lsearch $bias_nets $name]}]
+}
+foreach name $bias_nets { hwire metal3 [bias_track $name] -9.0 236.0 }
+foreach {name x} [list VDDA $x_vdda VSS $x_vss ITUNE_A $x_itune_a ITUNE_L $x_itune_l IB $x_ib] {
+    via via3 $x [bias_track $name]
+}
+vwire metal4 $x_vdda [bias_track VDDA] [expr {$y_vdda_line + 0.3}]
+vwire metal4 $x_vss [bias_track VSS] [expr {$y_stage + 18.6}]
+vwire metal4 $x_itune_a [bias_track ITUNE_A] [expr {$y_itune_a + 0.3}]
+vwire metal4 $x_itune_l [bias_track ITUNE_L] [expr {$y_itune_l + 0.3}]
+vwire metal4 $x_ib [bias_track IB] [expr {[lindex $ib_rows 0] + 0.3}]
+
+# strips of a multi-finger device down to the drain and source tracks
+proc strips {x fingers spacing bottom drain source} {
+    set first [expr {$x - $fingers * $spacing / 2.0}]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set sx [expr {$first + $i * $spacing}]
+        set net [expr {$i % 2 == 0 ? $drain : $source}]
+        vwire metal2 $sx [bias_track $net] $bottom 0.2
+        via via2 $sx [bias_track $net]
+    }
+}
+
+foreach {x net} {4.0 ITUNE_A 14.0 ITUNE_L} {
+    place $diode_tune $x $y_bias
+    strips $x 4 1.38 [expr {$y_bias - 2.4}] $net VSS
+    rect metal2 [expr {$x - 2.46}] [expr {$y_bias + 2.7}] [expr {$x + 3.6}] [expr {$y_bias + 3.0}]
+    drop24 [expr {$x + 3.4}] [expr {$y_bias + 2.85}] [bias_track $net]
+}
+place $diode_ib 22.0 $y_bias
+strips 22.0 1 0.88 [expr {$y_bias - 1.6}] IB VSS
+rect metal2 21.86 [expr {$y_bias + 1.88}] 23.6 [expr {$y_bias + 2.18}]
+drop24 23.4 [expr {$y_bias + 2.03}] [bias_track IB]
+
+# PMOS mirror, bodies tied to VDDA through their guard rings. Gate contacts on both ends keep
+# the pSD enclosure of the gate, so drains and sources leave on metal3 plates and metal4 drops.
+foreach {x drain} {32.0 VO 44.0 IB} {
+    place $mirror_p $x $y_bias
+    for {set i 0} {$i <= 4} {incr i} {
+        via via2 [expr {$x - 2.76 + 1.38 * $i}] [expr {$y_bias + ($i % 2 ? 1.5 : -1.5)}]
+    }
+    rect metal3 [expr {$x - 2.96}] [expr {$y_bias - 1.0}] [expr {$x + 2.96}] [expr {$y_bias - 2.3}]
+    rect metal3 [expr {$x - 2.96}] [expr {$y_bias + 1.0}] [expr {$x + 2.96}] [expr {$y_bias + 2.3}]
+    foreach {dx dy net} [list -2.0 -1.65 $drain 2.0 1.65 VDDA] {
+        via via3 [expr {$x + $dx}] [expr {$y_bias + $dy}]
+        vwire metal4 [expr {$x + $dx}] [bias_track $net] [expr {$y_bias + $dy}] 0.3
+        via via3 [expr {$x + $dx}] [bias_track $net]
+    }
+    rect metal2 [expr {$x - 2.46}] [expr {$y_bias + 2.8}] [expr {$x + 4.8}] [expr {$y_bias + 3.1}]
+    drop24 [expr {$x + 4.6}] [expr {$y_bias + 2.95}] [bias_track VO]
+    via via1 [expr {$x - 3.27}] [expr {$y_bias - 2.0}]
+    vwire metal2 [expr {$x - 3.27}] [bias_track VDDA] [expr {$y_bias - 2.0}] 0.3
+    via via2 [expr {$x - 3.27}] [bias_track VDDA]
+}
+
+# replica loop: Q17 sets the current through R9, Q18 follows
+hbt 56.0 $y_bias 1 [bias_track VQ] [bias_track VBR] [bias_track VSS]
+hbt 64.0 $y_bias 1 [bias_track VO] [bias_track VC] [bias_track VBR]
+
+# resistors turned along the row, each end taken down to its track
+proc resistor {cell x head left right} {
+    global y_bias
+    place $cell $x $y_bias 90
+    foreach {hx net} [list [expr {$x - $head}] $left [expr {$x + $head}] $right] {
+        if {$net eq ""} { continue }
+        vwire metal2 $hx [bias_track $net] $y_bias 0.37
+        via via2 $hx [bias_track $net]
+    }
+}
+resistor $replica 92.0 19.24 VBR ""
+resistor $replica 132.6 19.24 "" VSS
+rect metal2 111.1 [expr {$y_bias - 0.15}] 113.5 [expr {$y_bias + 0.15}]
+resistor $pullup 175.0 20.24 VDDA VC
+set drop_length 8.74
+resistor $drop 206.5 $drop_length VC VQ
+
+# pole capacitor: top plate VC through TopVia1, bottom plate to VSS
+proc cap {cell x y half bottom_y} {
+    place $cell $x $y
+    rect metal6 [expr {$x - 0.82}] [expr {$y + $half - 0.8}] [expr {$x + 0.82}] [expr {$y + $half + 3.7}]
+    rect metal5 [expr {$x - 0.7}] [expr {$y + $half + 2.2}] [expr {$x + 0.7}] [expr {$y + $half + 4.6}]
+    via via5 $x [expr {$y + $half + 2.9}] 0.62 0.62
+    via via4 $x [expr {$y + $half + 4.1}]
+    rect metal5 [expr {$x - 1.0}] [expr {$y - $half - 1.4}] [expr {$x + 1.0}] [expr {$y - $half}]
+    via via4 $x [expr {$y - $half - 0.8}]
+    vwire metal4 $x $bottom_y [expr {$y - $half - 0.65}] 0.3
+    via via3 $x $bottom_y
+}
+cap $cap_pole 224.0 [expr {$y_bias + 2.0}] 3.8 [bias_track VSS]
+vwire metal4 224.0 [bias_track VC] [expr {$y_bias + 2.0 + 3.8 + 4.1}] 0.3
+via via3 224.0 [bias_track VC]
+
+substrate 0.0 200.0 [expr {[bias_track VSS] - 2.6}] 1
+rect metal3 0.0 [expr {[bias_track VSS] - 1.4}] 200.0 [bias_track VSS]
+
+# DUMMY TAP LOADS
+# 30 fF cap_cmim on each output of the three dummy taps, in place of the div2 input
+foreach k {1 2 3} {
+    set x [expr {$k * $slice}]
+    set y $y_tap
+    cap $cap_tap [expr {$x + 37.0}] $y 2.0 [expr {$y - 12.0}]
+    cap $cap_tap [expr {$x + 45.0}] $y 2.0 [expr {$y - 12.0}]
+    via via3 [expr {$x + 26.5}] [expr {$y + 4.4}]
+    hwire metal4 [expr {$y + 4.4}] [expr {$x + 26.35}] [expr {$x + 37.15}] 0.3
+    vwire metal4 [expr {$x + 37.0}] [expr {$y + 4.25}] [expr {$y + 6.1}] 0.3
+    hwire metal3 [expr {$y + 5.3}] [expr {$x + 29.5}] [expr {$x + 45.2}]
+    via via3 [expr {$x + 45.0}] [expr {$y + 5.3}]
+    vwire metal4 [expr {$x + 45.0}] [expr {$y + 5.15}] [expr {$y + 6.1}] 0.3
+}
+
+# PORTS
+# Every port is labelled on its own metal in this cell
+proc port_label {name layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+port_label VDDA metal4 $x_vdda [expr {$y_stage + 10.0}]
+port_label VSS metal4 $x_vss [expr {$y_stage + 10.0}]
+port_label ITUNE_A metal4 $x_itune_a [expr {$y_stage + 10.0}]
+port_label ITUNE_L metal4 $x_itune_l [expr {$y_stage - 20.0}]
+port_label IB metal4 $x_ib [expr {$y_buf4}]
+foreach k {0 1 2 3} {
+    set x [expr {$k * $slice + 10.0}]
+    port_label PH${k}_P metal3 $x [expr {$y_buf0 + 4.4}]
+    port_label PH${k}_N metal3 $x [expr {$y_buf0 + 5.3}]
+    port_label PH[expr {$k + 4}]_P metal3 $x [expr {$y_buf4 + 4.4}]
+    port_label PH[expr {$k + 4}]_N metal3 $x [expr {$y_buf4 + 5.3}]
+}
+port_label DIV_P metal3 10.0 [expr {$y_tap + 4.4}]
+port_label DIV_N metal3 10.0 [expr {$y_tap + 5.3}]
+
+gds write $out
+quit -noprompt
