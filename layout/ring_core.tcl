@@ -84,7 +84,7 @@ set cap_pole   [device cap_pole sg13g2::cap_cmim w 8 l 8]
 # With flip the collector faces down. The kit's cell already carries the emitter on a metal2 pad
 # 1.85 um wide, so the collector and base vias sit 0.23 um clear of it, and a base whose track
 # lies on the collector side passes the pad 1.35 um off centre.
-set pitch 6.3
+set pitch 6.7
 proc hbt {x y flip c b e} {
     set s [expr {$flip ? -1 : 1}]
     place npn13G2 $x $y [expr {$flip ? "v" : ""}]
@@ -139,87 +139,89 @@ proc substrate {x1 x2 y dir} {
     via via2 [expr {($x1 + $x2) / 2}] [expr {$y + $dir * 1.45}] [expr {$x2 - $x1}] 0.3
 }
 
-set slice 66.0
+set slice 70.0
 
 # RING STAGE
 # Amplifier row above, latch row below, both in ABBAABBA order around the collector channel.
 # Collector channel: OUT_N at +0.9 and -0.9 (joined at the row end), OUT_P at 0.
+# The rows stand 0.24 um apart and the HBTs 6.7 um apart, so that no two guard rings touch,
+# because Magic takes a base that overlaps its guard ring to be joined to every ring it abuts.
 load stage_cell -quiet
 set order {a b b a a b b a}
 for {set i 0} {$i < 8} {incr i} {
-    set x [expr {3.15 + $pitch * $i}]
+    set x [expr {3.35 + $pitch * $i}]
     if {[lindex $order $i] eq "a"} {
-        hbt $x 3.33 1 0.9 7.2 9.0
-        hbt $x -3.33 0 -0.9 0 -7.2
+        hbt $x 3.7 1 0.9 7.6 9.4
+        hbt $x -3.7 0 -0.9 0 -7.6
     } else {
-        hbt $x 3.33 1 0 8.1 9.0
-        hbt $x -3.33 0 0 -0.9 -7.2
+        hbt $x 3.7 1 0 8.5 9.4
+        hbt $x -3.7 0 0 -0.9 -7.6
     }
 }
-hwire metal3 0.9 0 53.2
-hwire metal3 0 0 53.2
-hwire metal3 -0.9 0 51.2
-via via3 51.0 0.9
-via via3 51.0 -0.9
-vwire metal4 51.0 -1.05 1.05 0.3
-foreach y {7.2 8.1 9.0} { hwire metal3 $y 0 50.4 }
-hwire metal3 -7.2 0 50.4
+hwire metal3 0.9 0 56.6
+hwire metal3 0 0 56.6
+hwire metal3 -0.9 0 54.6
+via via3 54.4 0.9
+via via3 54.4 -0.9
+vwire metal4 54.4 -1.05 1.05 0.3
+foreach y {7.6 8.5 9.4} { hwire metal3 $y 0 53.6 }
+hwire metal3 -7.6 0 53.6
 
 # tails
-nmos $tail_amp 25.2 12.4 1 20 1.38 1.5 8.8 17.0 0
-rect metal2 0.5 15.1 38.7 15.4
-up24 0.8 15.25
-nmos $tail_amp 25.2 -10.6 -1 20 1.38 1.5 -7.0 -16.6 0
-rect metal2 0.5 -13.6 38.7 -13.3
-up24 0.8 -13.45
+nmos $tail_amp 26.8 12.8 1 20 1.38 1.5 9.2 17.4 0
+rect metal2 0.5 15.5 40.3 15.8
+up24 0.8 15.65
+nmos $tail_amp 26.8 -11.0 -1 20 1.38 1.5 -7.4 -17.0 0
+rect metal2 0.5 -14.0 40.3 -13.7
+up24 0.8 -13.85
 
 # loads, turned so that one end meets the output and the other the VDDA bar
-set xl 53.0
+set xl 56.4
 foreach {cell offset y} [list $load_ppd 2.76 8.1 $load_high 3.82 3.2 $load_high 3.82 -3.2 $load_ppd 2.76 -8.1] {
     place $cell [expr {$xl + $offset}] $y 90
     via via2 $xl $y 0.3 3.0
     via via2 [expr {$xl + 2 * $offset}] $y 0.3 3.0
-    hwire metal3 $y [expr {$xl + 2 * $offset}] 62.2
+    hwire metal3 $y [expr {$xl + 2 * $offset}] 65.6
 }
 vwire metal3 $xl 0.7 8.1
 vwire metal3 $xl -8.1 0.2
-vwire metal3 62.0 -10.5 10.5
-via via3 62.0 10.2
-vwire metal4 62.0 10.2 20.5
+vwire metal3 65.4 -10.5 10.5
+via via3 65.4 10.2
+vwire metal4 65.4 10.2 20.9
 
 # substrate and VSS rails
-substrate 1.0 49.0 16.9 1
-substrate 1.0 49.0 -16.9 -1
-rect metal3 0 16.6 $slice 18.6
-rect metal3 0 -18.6 $slice -16.6
+substrate 1.0 52.0 17.3 1
+substrate 1.0 52.0 -17.3 -1
+rect metal3 0 17.0 $slice 19.0
+rect metal3 0 -19.0 $slice -17.0
 
 # PHASE BUFFER
 # One row in ABBAABBA order, outputs above, inputs and tail below
 load buffer_cell -quiet
 for {set i 0} {$i < 8} {incr i} {
-    set x [expr {3.15 + $pitch * $i}]
+    set x [expr {3.35 + $pitch * $i}]
     if {[lindex $order $i] eq "a"} {
         hbt $x 0 0 5.3 -3.9 -5.7
     } else {
         hbt $x 0 0 4.4 -4.8 -5.7
     }
 }
-hwire metal3 4.4 0 54.6
-hwire metal3 5.3 0 62.0
+hwire metal3 4.4 0 57.8
+hwire metal3 5.3 0 65.2
 foreach y {-3.9 -4.8} { hwire metal3 $y 0 51.0 }
-hwire metal3 -5.7 0 50.4
-nmos $tail_buf 25.2 -8.5 -1 15 0.88 0.9 -5.5 -11.4 0
-rect metal2 0.5 -10.68 31.6 -10.38
+hwire metal3 -5.7 0 53.6
+nmos $tail_buf 26.8 -8.5 -1 15 0.88 0.9 -5.5 -11.4 0
+rect metal2 0.5 -10.68 33.2 -10.38
 up24 0.8 -10.53
-place $load_buf 54.6 11.44
-place $load_buf 62.0 11.44
-via via2 54.6 4.4 4.0 0.3
-via via2 62.0 4.4 4.0 0.3
-vwire metal3 62.0 4.2 5.5
+place $load_buf 57.8 11.44
+place $load_buf 65.2 11.44
+via via2 57.8 4.4 4.0 0.3
+via via2 65.2 4.4 4.0 0.3
+vwire metal3 65.2 4.2 5.5
 rect metal3 0 18.0 $slice 19.0
-via via2 54.6 18.48 4.0 0.3
-via via2 62.0 18.48 4.0 0.3
-substrate 1.0 49.0 -12.8 -1
+via via2 57.8 18.48 4.0 0.3
+via via2 65.2 18.48 4.0 0.3
+substrate 1.0 52.0 -12.8 -1
 rect metal3 0 -14.6 $slice -11.4
 
 # TAP
@@ -227,29 +229,29 @@ rect metal3 0 -14.6 $slice -11.4
 load tap_cell -quiet
 set tap_order {a b b a}
 for {set i 0} {$i < 4} {incr i} {
-    set x [expr {3.15 + $pitch * $i}]
+    set x [expr {3.35 + $pitch * $i}]
     if {[lindex $tap_order $i] eq "a"} {
         hbt $x 0 0 5.3 -3.9 -5.7
     } else {
         hbt $x 0 0 4.4 -4.8 -5.7
     }
 }
-hwire metal3 4.4 0 27.5
-hwire metal3 5.3 0 29.5
+hwire metal3 4.4 0 29.5
+hwire metal3 5.3 0 31.5
 foreach y {-3.9 -4.8} { hwire metal3 $y 0 51.0 }
-hwire metal3 -5.7 0 25.2
-nmos $tail_tap 12.6 -8.5 -1 12 0.88 0.9 -5.5 -11.4 0
-rect metal2 0.5 -10.68 17.8 -10.38
+hwire metal3 -5.7 0 26.8
+nmos $tail_tap 13.4 -8.5 -1 12 0.88 0.9 -5.5 -11.4 0
+rect metal2 0.5 -10.68 18.6 -10.38
 up24 0.8 -10.53
-place $load_tap 27.5 5.99
 place $load_tap 29.5 5.99
-via via2 27.5 4.4
+place $load_tap 31.5 5.99
 via via2 29.5 4.4
-vwire metal3 29.5 4.2 5.5
-rect metal3 0 7.3 32.0 8.3
-via via2 27.5 7.58
+via via2 31.5 4.4
+vwire metal3 31.5 4.2 5.5
+rect metal3 0 7.3 34.0 8.3
 via via2 29.5 7.58
-substrate 1.0 24.0 -12.8 -1
+via via2 31.5 7.58
+substrate 1.0 26.0 -12.8 -1
 rect metal3 0 -14.6 $slice -11.4
 
 # RING CORE
@@ -258,9 +260,9 @@ load ring_core -quiet
 # floorplan, top to bottom: stages, ring channel, buffers 0-3, buffers 4-7, taps, bias
 set y_stage 0.0
 set y_channel -20.0
-set y_buf0 -48.0
-set y_buf4 -84.5
-set y_tap -108.5
+set y_buf0 -51.0
+set y_buf4 -88.0
+set y_tap -112.0
 
 # Stage k drives ring node k. Every node runs the full width of the channel, and every drop crosses
 # the whole channel, so each phase sees the same wire whatever its place.
@@ -291,7 +293,7 @@ foreach k {0 1 2 3} {
     # ring node k, out of the stage and down to its buffers and tap
     set xp [expr {$x + 49.3}]
     set xn [expr {$x + 50.2}]
-    vwire metal4 $xp [expr {$y_tap - 4.8}] [expr {$y_stage + 0.15}]
+    vwire metal4 $xp [expr {$y_tap - 4.95}] [expr {$y_stage + 0.15}]
     vwire metal4 $xn [expr {$y_tap - 4.8}] [expr {$y_stage + 1.05}]
     via via3 $xp $y_stage
     via via3 $xn [expr {$y_stage + 0.9}]
@@ -307,10 +309,10 @@ foreach k {0 1 2 3} {
     # stage input from the previous node, crossed at stage 0 to close the ring
     set xip [expr {$x + 47.5}]
     set xin [expr {$x + 48.4}]
-    vwire metal4 $xip [expr {$channel_bottom - 0.15}] [expr {$y_stage + 7.35}]
-    vwire metal4 $xin [expr {$channel_bottom - 0.15}] [expr {$y_stage + 8.25}]
-    via via3 $xip [expr {$y_stage + 7.2}]
-    via via3 $xin [expr {$y_stage + 8.1}]
+    vwire metal4 $xip [expr {$channel_bottom - 0.15}] [expr {$y_stage + 7.75}]
+    vwire metal4 $xin [expr {$channel_bottom - 0.15}] [expr {$y_stage + 8.65}]
+    via via3 $xip [expr {$y_stage + 7.6}]
+    via via3 $xin [expr {$y_stage + 8.5}]
     if {$k == 0} {
         via via3 $xip [track S3_N]
         via via3 $xin [track S3_P]
@@ -345,9 +347,9 @@ set x_vss -2.0
 set x_itune_a -6.0
 set x_itune_l -7.0
 set x_ib -8.0
-set y_itune_a [expr {$y_stage + 15.25}]
-set y_itune_l [expr {$y_stage - 13.45}]
-set y_vdda_line [expr {$y_stage + 20.2}]
+set y_itune_a [expr {$y_stage + 15.65}]
+set y_itune_l [expr {$y_stage - 13.85}]
+set y_vdda_line [expr {$y_stage + 20.6}]
 set ib_rows [list [expr {$y_buf0 - 10.53}] [expr {$y_buf4 - 10.53}] [expr {$y_tap - 10.53}]]
 
 foreach {y x_feed} [list $y_itune_a $x_itune_a $y_itune_l $x_itune_l] {
@@ -362,10 +364,10 @@ foreach y $ib_rows {
 }
 hwire metal5 $y_vdda_line [expr {$x_vdda - 0.3}] $right
 via via4 $x_vdda $y_vdda_line
-foreach k {0 1 2 3} { via via4 [expr {$k * $slice + 62.0}] $y_vdda_line }
+foreach k {0 1 2 3} { via via4 [expr {$k * $slice + 65.4}] $y_vdda_line }
 
 # rails carried to the left edge
-set vss_rails [list [expr {$y_stage + 17.6}] [expr {$y_stage - 17.6}] \
+set vss_rails [list [expr {$y_stage + 18.0}] [expr {$y_stage - 18.0}] \
     [expr {$y_buf0 - 13.0}] [expr {$y_buf4 - 13.0}] [expr {$y_tap - 13.0}]]
 foreach index {0 3 6 9 12} { lappend vss_rails [expr {$y_channel - $index * $track_pitch}] }
 foreach y $vss_rails {
@@ -391,7 +393,7 @@ foreach {name x} [list VDDA $x_vdda VSS $x_vss ITUNE_A $x_itune_a ITUNE_L $x_itu
     via via3 $x [bias_track $name]
 }
 vwire metal4 $x_vdda [bias_track VDDA] [expr {$y_vdda_line + 0.3}]
-vwire metal4 $x_vss [bias_track VSS] [expr {$y_stage + 18.6}]
+vwire metal4 $x_vss [bias_track VSS] [expr {$y_stage + 19.0}]
 vwire metal4 $x_itune_a [bias_track ITUNE_A] [expr {$y_itune_a + 0.3}]
 vwire metal4 $x_itune_l [bias_track ITUNE_L] [expr {$y_itune_l + 0.3}]
 vwire metal4 $x_ib [bias_track IB] [expr {[lindex $ib_rows 0] + 0.3}]
@@ -473,8 +475,10 @@ proc cap {cell x y half bottom_y} {
     via via3 $x $bottom_y
 }
 cap $cap_pole 224.0 [expr {$y_bias + 2.0}] 3.8 [bias_track VSS]
-vwire metal4 224.0 [bias_track VC] [expr {$y_bias + 2.0 + 3.8 + 4.1}] 0.3
-via via3 224.0 [bias_track VC]
+set y_top [expr {$y_bias + 2.0 + 3.8 + 4.1}]
+hwire metal4 $y_top 223.85 230.15 0.3
+vwire metal4 230.0 [bias_track VC] $y_top 0.3
+via via3 230.0 [bias_track VC]
 
 substrate 0.0 200.0 [expr {[bias_track VSS] - 2.6}] 1
 rect metal3 0.0 [expr {[bias_track VSS] - 1.4}] 200.0 [bias_track VSS]
@@ -484,14 +488,14 @@ rect metal3 0.0 [expr {[bias_track VSS] - 1.4}] 200.0 [bias_track VSS]
 foreach k {1 2 3} {
     set x [expr {$k * $slice}]
     set y $y_tap
-    cap $cap_tap [expr {$x + 37.0}] $y 2.0 [expr {$y - 12.0}]
-    cap $cap_tap [expr {$x + 45.0}] $y 2.0 [expr {$y - 12.0}]
-    via via3 [expr {$x + 26.5}] [expr {$y + 4.4}]
-    hwire metal4 [expr {$y + 4.4}] [expr {$x + 26.35}] [expr {$x + 37.15}] 0.3
-    vwire metal4 [expr {$x + 37.0}] [expr {$y + 4.25}] [expr {$y + 6.1}] 0.3
-    hwire metal3 [expr {$y + 5.3}] [expr {$x + 29.5}] [expr {$x + 45.2}]
-    via via3 [expr {$x + 45.0}] [expr {$y + 5.3}]
-    vwire metal4 [expr {$x + 45.0}] [expr {$y + 5.15}] [expr {$y + 6.1}] 0.3
+    cap $cap_tap [expr {$x + 39.0}] $y 2.0 [expr {$y - 12.0}]
+    cap $cap_tap [expr {$x + 47.0}] $y 2.0 [expr {$y - 12.0}]
+    via via3 [expr {$x + 28.5}] [expr {$y + 4.4}]
+    hwire metal4 [expr {$y + 4.4}] [expr {$x + 28.35}] [expr {$x + 39.15}] 0.3
+    vwire metal4 [expr {$x + 39.0}] [expr {$y + 4.25}] [expr {$y + 6.1}] 0.3
+    hwire metal3 [expr {$y + 5.3}] [expr {$x + 31.5}] [expr {$x + 47.2}]
+    via via3 [expr {$x + 47.0}] [expr {$y + 5.3}]
+    vwire metal4 [expr {$x + 47.0}] [expr {$y + 5.15}] [expr {$y + 6.1}] 0.3
 }
 
 # PORTS
