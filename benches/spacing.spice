@@ -15,7 +15,8 @@ vpd pd 0 0
 xbias vdda 0 pd ibr ibt 0 0 0 0 0 0 vmid vth_hi vth_lo bias
 
 * CONTROLS
-* band 14, which reaches 3.0 GHz at the slow corner near VMID; BAND bits follow VDDA through 1 kohm
+* band 14 to start, which reaches 3.0 GHz at the slow corner near VMID on the schematic; BAND bits
+* follow VDDA through 1 kohm
 vsel0 sel0 0 0
 vsel1 sel1 0 1
 vsel2 sel2 0 1
@@ -67,77 +68,100 @@ ikick div_p div_n pulse(0 0.5m 10p 10p 10p 40p 1)
 .option method=trap sparse
 .control
 let ftarget = 3e9
+let window = 0.01
+let found = 0
+let vt = 1.3
 
 * TUNING
-* Two short runs at VTUNE 1.2 and 1.5 V, then one secant step to 3.0 GHz within the mismatch of this sample.
+* Band 14 first, and band 15 where band 14 does not reach 3.0 GHz inside the VTUNE window of 0.9 to
+* 1.7 V. Two short runs at VTUNE 1.2 and 1.5 V give one secant step to 3.0 GHz within the mismatch of
+* this sample. Each period is timed over three cycles, so a ring down to 0.9 GHz is still measured.
 let vt_a = 1.2
 let vt_b = 1.5
-let f_a = 0
-let f_b = 0
-foreach point 0 1
-  if $point = 0
-    alter vtune = vt_a
-  else
-    alter vtune = vt_b
-  end
-  tran 6p 5n
-  let d0 = v(ph0_p)-v(ph0_n)
-  let t1 = -1
-  let t2 = -1
-  meas tran t1 when d0=0 rise=1 from=1.5n
-  meas tran t2 when d0=0 rise=7 from=1.5n
-  if t1 > 0 & t2 > t1
-    if $point = 0
-      let f_a = 6/(t2-t1)
-    else
-      let f_b = 6/(t2-t1)
+foreach band 14 15
+  if found = 0
+    if $band = 15
+      alter vsel0 = 1
+    end
+    let f_a = 0
+    let f_b = 0
+    foreach point 0 1
+      if $point = 0
+        alter vtune = vt_a
+      else
+        alter vtune = vt_b
+      end
+      tran 6p 5n
+      let d0 = v(ph0_p)-v(ph0_n)
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when d0=0 rise=1 from=1.5n
+      meas tran t2 when d0=0 rise=4 from=1.5n
+      if t1 > 0 & t2 > t1
+        if $point = 0
+          let f_a = 3/(t2-t1)
+        else
+          let f_b = 3/(t2-t1)
+        end
+      end
+      destroy all
+    end
+    let fa_ghz = f_a*1e-9
+    let fb_ghz = f_b*1e-9
+    echo "f_band$band""_vt1p2_ghz = $&fa_ghz"
+    echo "f_band$band""_vt1p5_ghz = $&fb_ghz"
+    if f_a > 0 & f_b > f_a
+      let vt = vt_a + (vt_b-vt_a)*(ftarget-f_a)/(f_b-f_a)
+      if vt >= 0.9 & vt <= 1.7
+        let found = $band
+      end
     end
   end
-  destroy all
 end
-if f_a > 0 & f_b > f_a
-  let vt = vt_a + (vt_b-vt_a)*(ftarget-f_a)/(f_b-f_a)
-else
-  let vt = 1.3
-end
-if vt < 0.5
-  let vt = 0.5
-end
-if vt > 2.1
-  let vt = 2.1
-end
-alter vtune = vt
 print vt
+echo "band = $&found"
 
 * CROSSINGS
-* 200 steps a period; every phase is timed from the first PH0 rise after 3 ns.
-tran 1.5p 4.6n
-let d0 = v(ph0_p)-v(ph0_n)
-let d1 = v(ph1_p)-v(ph1_n)
-let d2 = v(ph2_p)-v(ph2_n)
-let d3 = v(ph3_p)-v(ph3_n)
-let d4 = v(ph4_p)-v(ph4_n)
-let d5 = v(ph5_p)-v(ph5_n)
-let d6 = v(ph6_p)-v(ph6_n)
-let d7 = v(ph7_p)-v(ph7_n)
-let tc0 = -1
-let tc0_next = -1
-meas tran tc0 when d0=0 rise=1 from=3n
-meas tran tc0_next when d0=0 rise=2 from=3n
+* 200 steps a period; every phase is timed from the first PH0 rise after 3 ns. A run that lands more
+* than 1 % off 3.0 GHz takes one more secant step from its own period. One that is still off, or a
+* ring that no band brings to 3.0 GHz, prints no crossings, so the report fails.
 let valid = 0
-if tc0 > 0 & tc0_next > tc0
-  let valid = 1
-  let tperiod = tc0_next-tc0
-  let tstart = tc0
-  let tcross = vector(8)
-  let tcross[0] = tc0
-  foreach k 1 2 3 4 5 6 7
-    let tck = -1
-    meas tran tck when d$k=0 rise=1 from=$&tstart
-    if tck > tc0
-      let tcross[$k] = tck
+let attempt = 0
+while found > 0 & valid = 0 & attempt < 2
+  let attempt = attempt + 1
+  alter vtune = vt
+  tran 1.5p 4.6n
+  let d0 = v(ph0_p)-v(ph0_n)
+  let d1 = v(ph1_p)-v(ph1_n)
+  let d2 = v(ph2_p)-v(ph2_n)
+  let d3 = v(ph3_p)-v(ph3_n)
+  let d4 = v(ph4_p)-v(ph4_n)
+  let d5 = v(ph5_p)-v(ph5_n)
+  let d6 = v(ph6_p)-v(ph6_n)
+  let d7 = v(ph7_p)-v(ph7_n)
+  let tc0 = -1
+  let tc0_next = -1
+  meas tran tc0 when d0=0 rise=1 from=3n
+  meas tran tc0_next when d0=0 rise=2 from=3n
+  if tc0 > 0 & tc0_next > tc0
+    let tperiod = tc0_next-tc0
+    let f_c = 1/tperiod
+    if abs(f_c/ftarget - 1) <= window
+      let valid = 1
+      let tcross = vector(8)
+      let tcross[0] = tc0
+      foreach k 1 2 3 4 5 6 7
+        let tck = -1
+        meas tran tck when d$k=0 rise=1 from=$&tc0
+        if tck > tc0
+          let tcross[$k] = tck
+        else
+          let valid = 0
+        end
+      end
     else
-      let valid = 0
+      echo "spacing: $&f_c Hz at VTUNE $&vt V, one more secant step"
+      let vt = vt_b + (vt-vt_b)*(ftarget-f_b)/(f_c-f_b)
     end
   end
 end
@@ -164,7 +188,7 @@ if valid = 1
   print f_ghz
   print error_deg_est
 else
-  echo "spacing: a crossing was not found, no figures"
+  echo "spacing: no band at 3.0 GHz within 1 %, or a crossing was not found, no figures"
 end
 .endc
 .end

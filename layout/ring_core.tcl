@@ -84,13 +84,14 @@ set cap_pole   [device cap_pole sg13g2::cap_cmim w 8 l 8]
 # With flip the collector faces down. The kit's cell already carries the emitter on a metal2 pad
 # 1.85 um wide, so the collector and base vias sit 0.23 um clear of it, and a base whose track
 # lies on the collector side passes the pad 1.35 um off centre.
-set pitch 6.7
+set pitch 6.3
 proc hbt {x y flip c b e} {
     set s [expr {$flip ? -1 : 1}]
     place npn13G2 $x $y [expr {$flip ? "v" : ""}]
 
     set cy [expr {$y + $s * 1.15}]
     via via1 $x $cy
+    rect metal2 [expr {$x - 0.15}] $cy [expr {$x + 0.15}] [expr {$cy + $s * 0.35}]
     vwire metal2 $x $cy $c 0.3
     via via2 $x $c
 
@@ -139,150 +140,162 @@ proc substrate {x1 x2 y dir} {
     via via2 [expr {($x1 + $x2) / 2}] [expr {$y + $dir * 1.45}] [expr {$x2 - $x1}] 0.3
 }
 
-set slice 70.0
+set slice 66.0
 
 # RING STAGE
 # Amplifier row above, latch row below, both in ABBAABBA order around the collector channel.
-# Collector channel: OUT_N at +0.9 and -0.9 (joined at the row end), OUT_P at 0.
-# The rows stand 0.24 um apart and the HBTs 6.7 um apart, so that no two guard rings touch,
-# because Magic takes a base that overlaps its guard ring to be joined to every ring it abuts.
+# Collector channel, top to bottom: OUT_P, OUT_N, OUT_N, OUT_P, each pair joined at the row end,
+# so that both outputs carry the same wire. Tracks of the two outputs stand 1.1 um apart, because
+# coupling between them counts twice in a differential stage.
+# Neighbouring HBTs abut their guard rings, and the two rows share one band of them.
 load stage_cell -quiet
 set order {a b b a a b b a}
 for {set i 0} {$i < 8} {incr i} {
-    set x [expr {3.35 + $pitch * $i}]
+    set x [expr {$pitch / 2 + $pitch * $i}]
     if {[lindex $order $i] eq "a"} {
-        hbt $x 3.7 1 0.9 7.6 9.4
-        hbt $x -3.7 0 -0.9 0 -7.6
+        hbt $x 3.33 1 0.7 7.6 11.1
+        hbt $x -3.33 0 -0.7 -2.1 -7.6
     } else {
-        hbt $x 3.7 1 0 8.5 9.4
-        hbt $x -3.7 0 0 -0.9 -7.6
+        hbt $x 3.33 1 2.1 9.1 11.1
+        hbt $x -3.33 0 -2.1 -0.7 -7.6
     }
 }
-hwire metal3 0.9 0 56.6
-hwire metal3 0 0 56.6
-hwire metal3 -0.9 0 54.6
-via via3 54.4 0.9
-via via3 54.4 -0.9
-vwire metal4 54.4 -1.05 1.05 0.3
-foreach y {7.6 8.5 9.4} { hwire metal3 $y 0 53.6 }
-hwire metal3 -7.6 0 53.6
+set xl 53.2
+hwire metal3 2.1 0 [expr {$xl + 0.2}] 0.3
+hwire metal3 0.7 0 51.4 0.3
+hwire metal3 -0.7 0 [expr {$xl + 0.2}] 0.3
+hwire metal3 -2.1 0 52.3 0.3
+via via3 51.2 0.7
+via via3 51.2 -0.7
+vwire metal4 51.2 -0.85 0.85 0.3
+via via3 52.0 2.1
+via via3 52.0 -2.1
+vwire metal4 52.0 -2.25 2.25 0.3
+foreach y {7.6 9.1} { hwire metal3 $y 0 50.4 0.3 }
+hwire metal3 11.1 0 50.4
+hwire metal3 -7.6 0 50.4
 
 # tails
-nmos $tail_amp 26.8 12.8 1 20 1.38 1.5 9.2 17.4 0
-rect metal2 0.5 15.5 40.3 15.8
-up24 0.8 15.65
-nmos $tail_amp 26.8 -11.0 -1 20 1.38 1.5 -7.4 -17.0 0
-rect metal2 0.5 -14.0 40.3 -13.7
+nmos $tail_amp 25.2 14.5 1 20 1.38 1.5 11.0 19.1 0
+rect metal2 0.5 17.2 38.7 17.5
+up24 0.8 17.35
+nmos $tail_amp 25.2 -11.0 -1 20 1.38 1.5 -7.5 -17.0 0
+rect metal2 0.5 -14.0 38.7 -13.7
 up24 0.8 -13.85
 
-# loads, turned so that one end meets the output and the other the VDDA bar
-set xl 56.4
+# loads, turned so that one end meets the output and the other the VDDA bar: OUT_P above, OUT_N below
 foreach {cell offset y} [list $load_ppd 2.76 8.1 $load_high 3.82 3.2 $load_high 3.82 -3.2 $load_ppd 2.76 -8.1] {
     place $cell [expr {$xl + $offset}] $y 90
     via via2 $xl $y 0.3 3.0
     via via2 [expr {$xl + 2 * $offset}] $y 0.3 3.0
-    hwire metal3 $y [expr {$xl + 2 * $offset}] 65.6
+    hwire metal3 $y [expr {$xl + 2 * $offset}] [expr {$xl + 9.2}]
 }
-vwire metal3 $xl 0.7 8.1
-vwire metal3 $xl -8.1 0.2
-vwire metal3 65.4 -10.5 10.5
-via via3 65.4 10.2
-vwire metal4 65.4 10.2 20.9
+vwire metal3 $xl 1.95 8.1
+vwire metal3 $xl -8.1 -0.55
+vwire metal3 [expr {$xl + 9.0}] -10.5 10.5
+via via3 [expr {$xl + 9.0}] 10.2
+vwire metal4 [expr {$xl + 9.0}] 10.2 22.2
 
 # substrate and VSS rails
-substrate 1.0 52.0 17.3 1
-substrate 1.0 52.0 -17.3 -1
-rect metal3 0 17.0 $slice 19.0
+substrate 1.0 49.0 19.0 1
+substrate 1.0 49.0 -17.3 -1
+rect metal3 0 19.0 $slice 21.0
 rect metal3 0 -19.0 $slice -17.0
 
 # PHASE BUFFER
 # One row in ABBAABBA order, outputs above, inputs and tail below
 load buffer_cell -quiet
 for {set i 0} {$i < 8} {incr i} {
-    set x [expr {3.35 + $pitch * $i}]
+    set x [expr {$pitch / 2 + $pitch * $i}]
     if {[lindex $order $i] eq "a"} {
-        hbt $x 0 0 5.3 -3.9 -5.7
+        hbt $x 0 0 5.9 -3.9 -7.4
     } else {
-        hbt $x 0 0 4.4 -4.8 -5.7
+        hbt $x 0 0 4.4 -5.4 -7.4
     }
 }
-hwire metal3 4.4 0 57.8
-hwire metal3 5.3 0 65.2
-foreach y {-3.9 -4.8} { hwire metal3 $y 0 51.0 }
-hwire metal3 -5.7 0 53.6
-nmos $tail_buf 26.8 -8.5 -1 15 0.88 0.9 -5.5 -11.4 0
-rect metal2 0.5 -10.68 33.2 -10.38
-up24 0.8 -10.53
-place $load_buf 57.8 11.44
-place $load_buf 65.2 11.44
-via via2 57.8 4.4 4.0 0.3
-via via2 65.2 4.4 4.0 0.3
-vwire metal3 65.2 4.2 5.5
+hwire metal3 4.4 0 54.6 0.3
+hwire metal3 5.9 0 62.0 0.3
+foreach y {-3.9 -5.4} { hwire metal3 $y 0 51.0 0.3 }
+hwire metal3 -7.4 0 50.4
+nmos $tail_buf 25.2 -10.1 -1 15 0.88 0.9 -7.3 -13.0 0
+rect metal2 0.5 -12.28 31.6 -11.98
+up24 0.8 -12.13
+place $load_buf 54.6 11.44
+place $load_buf 62.0 11.44
+via via2 54.6 4.4 4.0 0.3
+via via2 62.0 4.4 4.0 0.3
+vwire metal3 62.0 4.25 6.05 0.3
 rect metal3 0 18.0 $slice 19.0
-via via2 57.8 18.48 4.0 0.3
-via via2 65.2 18.48 4.0 0.3
-substrate 1.0 52.0 -12.8 -1
-rect metal3 0 -14.6 $slice -11.4
+via via2 54.6 18.48 4.0 0.3
+via via2 62.0 18.48 4.0 0.3
+substrate 1.0 49.0 -14.4 -1
+rect metal3 0 -16.2 $slice -13.0
 
 # TAP
 # The divide-by-2 tap and the three dummy taps are the same cell, so every stage sees one load
 load tap_cell -quiet
 set tap_order {a b b a}
 for {set i 0} {$i < 4} {incr i} {
-    set x [expr {3.35 + $pitch * $i}]
+    set x [expr {$pitch / 2 + $pitch * $i}]
     if {[lindex $tap_order $i] eq "a"} {
-        hbt $x 0 0 5.3 -3.9 -5.7
+        hbt $x 0 0 5.9 -3.9 -7.4
     } else {
-        hbt $x 0 0 4.4 -4.8 -5.7
+        hbt $x 0 0 4.4 -5.4 -7.4
     }
 }
-hwire metal3 4.4 0 29.5
-hwire metal3 5.3 0 31.5
-foreach y {-3.9 -4.8} { hwire metal3 $y 0 51.0 }
-hwire metal3 -5.7 0 26.8
-nmos $tail_tap 13.4 -8.5 -1 12 0.88 0.9 -5.5 -11.4 0
-rect metal2 0.5 -10.68 18.6 -10.38
-up24 0.8 -10.53
+hwire metal3 4.4 0 27.5 0.3
+hwire metal3 5.9 0 29.5 0.3
+foreach y {-3.9 -5.4} { hwire metal3 $y 0 51.0 0.3 }
+hwire metal3 -7.4 0 25.2
+nmos $tail_tap 12.6 -10.1 -1 12 0.88 0.9 -7.3 -13.0 0
+rect metal2 0.5 -12.28 17.8 -11.98
+up24 0.8 -12.13
+place $load_tap 27.5 5.99
 place $load_tap 29.5 5.99
-place $load_tap 31.5 5.99
+via via2 27.5 4.4
 via via2 29.5 4.4
-via via2 31.5 4.4
-vwire metal3 31.5 4.2 5.5
-rect metal3 0 7.3 34.0 8.3
+vwire metal3 29.5 4.25 6.05 0.3
+rect metal3 0 7.3 32.0 8.3
+via via2 27.5 7.58
 via via2 29.5 7.58
-via via2 31.5 7.58
-substrate 1.0 26.0 -12.8 -1
-rect metal3 0 -14.6 $slice -11.4
+substrate 1.0 24.0 -14.4 -1
+rect metal3 0 -16.2 $slice -13.0
 
 # RING CORE
 load ring_core -quiet
 
-# floorplan, top to bottom: stages, ring channel, buffers 0-3, buffers 4-7, taps, bias
+# Floorplan, top to bottom: stages, ring channel, buffers 0-3, buffers 4-7, taps, bias.
+# The slices stand in the order 0, 3, 1, 2, so every ring node reaches the next stage within two
+# slices. Each node track spans exactly two slices (a node whose stages are neighbours carries a
+# stub), and every drop is the same in every slice, so each phase sees the same wire.
+set position {0 2 3 1}
 set y_stage 0.0
-set y_channel -20.0
-set y_buf0 -51.0
-set y_buf4 -88.0
-set y_tap -112.0
+set y_channel -21.5
+set y_buf0 -59.5
+set y_buf4 -97.5
+set y_tap -123.0
 
-# Stage k drives ring node k. Every node runs the full width of the channel, and every drop crosses
-# the whole channel, so each phase sees the same wire whatever its place.
-set track_pitch 0.9
+set track_pitch 2.0
+set track_order {VSS S0_P S1_P S2_P S3_P S0_N S1_N S2_N S3_N VSS}
 proc track {name} {
-    global y_channel track_pitch
-    set index [lsearch {VSS S0_P S0_N VSS S1_P S1_N VSS S2_P S2_N VSS S3_P S3_N VSS} $name]
-    return [expr {$y_channel - $index * $track_pitch}]
+    global y_channel track_pitch track_order
+    return [expr {$y_channel - [lsearch $track_order $name] * $track_pitch}]
 }
-set channel_bottom [expr {$y_channel - 12 * $track_pitch}]
-foreach index {0 3 6 9 12} {
-    hwire metal3 [expr {$y_channel - $index * $track_pitch}] -6.0 [expr {4 * $slice + 2.0}]
+set channel_bottom [expr {$y_channel - 9 * $track_pitch}]
+foreach y [list $y_channel $channel_bottom] {
+    hwire metal3 $y -6.0 [expr {4 * $slice + 2.0}] 0.3
 }
+set span_left {0 1 1 0}
 foreach k {0 1 2 3} {
-    hwire metal3 [track S${k}_P] 0.5 [expr {4 * $slice - 0.5}]
-    hwire metal3 [track S${k}_N] 0.5 [expr {4 * $slice - 0.5}]
+    set left [lindex $span_left $k]
+    set x1 [expr {$left * $slice + 43.5}]
+    set x2 [expr {($left + 2) * $slice + 50.5}]
+    hwire metal3 [track S${k}_P] $x1 $x2 0.3
+    hwire metal3 [track S${k}_N] $x1 $x2 0.3
 }
 
 foreach k {0 1 2 3} {
-    set x [expr {$k * $slice}]
+    set x [expr {[lindex $position $k] * $slice}]
     set previous [expr {($k + 3) % 4}]
 
     place stage_cell $x $y_stage
@@ -291,28 +304,28 @@ foreach k {0 1 2 3} {
     place tap_cell $x $y_tap
 
     # ring node k, out of the stage and down to its buffers and tap
-    set xp [expr {$x + 49.3}]
-    set xn [expr {$x + 50.2}]
-    vwire metal4 $xp [expr {$y_tap - 4.95}] [expr {$y_stage + 0.15}]
-    vwire metal4 $xn [expr {$y_tap - 4.8}] [expr {$y_stage + 1.05}]
-    via via3 $xp $y_stage
-    via via3 $xn [expr {$y_stage + 0.9}]
+    set xp [expr {$x + 46.0}]
+    set xn [expr {$x + 50.0}]
+    vwire metal4 $xp [expr {$y_tap - 5.55}] [expr {$y_stage + 2.25}]
+    vwire metal4 $xn [expr {$y_tap - 5.55}] [expr {$y_stage + 0.85}]
+    via via3 $xp [expr {$y_stage + 2.1}]
+    via via3 $xn [expr {$y_stage + 0.7}]
     via via3 $xp [track S${k}_P]
     via via3 $xn [track S${k}_N]
     via via3 $xp [expr {$y_buf0 - 3.9}]
-    via via3 $xn [expr {$y_buf0 - 4.8}]
+    via via3 $xn [expr {$y_buf0 - 5.4}]
     via via3 $xn [expr {$y_buf4 - 3.9}]
-    via via3 $xp [expr {$y_buf4 - 4.8}]
+    via via3 $xp [expr {$y_buf4 - 5.4}]
     via via3 $xp [expr {$y_tap - 3.9}]
-    via via3 $xn [expr {$y_tap - 4.8}]
+    via via3 $xn [expr {$y_tap - 5.4}]
 
     # stage input from the previous node, crossed at stage 0 to close the ring
-    set xip [expr {$x + 47.5}]
-    set xin [expr {$x + 48.4}]
+    set xip [expr {$x + 44.0}]
+    set xin [expr {$x + 48.0}]
     vwire metal4 $xip [expr {$channel_bottom - 0.15}] [expr {$y_stage + 7.75}]
-    vwire metal4 $xin [expr {$channel_bottom - 0.15}] [expr {$y_stage + 8.65}]
+    vwire metal4 $xin [expr {$channel_bottom - 0.15}] [expr {$y_stage + 9.25}]
     via via3 $xip [expr {$y_stage + 7.6}]
-    via via3 $xin [expr {$y_stage + 8.5}]
+    via via3 $xin [expr {$y_stage + 9.1}]
     if {$k == 0} {
         via via3 $xip [track S3_N]
         via via3 $xin [track S3_P]
@@ -322,8 +335,8 @@ foreach k {0 1 2 3} {
     }
 
     # straps: PHk_N to PH(k+4)_P and PHk_P to PH(k+4)_N, each through an rsil between the buffer rows
-    set ygap [expr {$y_buf0 - 16.0}]
-    foreach {xs top bottom} {2.5 5.3 4.4 6.5 4.4 5.3} {
+    set ygap [expr {$y_buf0 - 17.5}]
+    foreach {xs top bottom} {2.5 5.9 4.4 6.5 4.4 5.9} {
         set sx [expr {$x + $xs}]
         place $strap $sx $ygap
         via via2 $sx [expr {$ygap + 0.45}] 0.6 0.29
@@ -347,10 +360,10 @@ set x_vss -2.0
 set x_itune_a -6.0
 set x_itune_l -7.0
 set x_ib -8.0
-set y_itune_a [expr {$y_stage + 15.65}]
+set y_itune_a [expr {$y_stage + 17.35}]
 set y_itune_l [expr {$y_stage - 13.85}]
-set y_vdda_line [expr {$y_stage + 20.6}]
-set ib_rows [list [expr {$y_buf0 - 10.53}] [expr {$y_buf4 - 10.53}] [expr {$y_tap - 10.53}]]
+set y_vdda_line [expr {$y_stage + 21.9}]
+set ib_rows [list [expr {$y_buf0 - 12.13}] [expr {$y_buf4 - 12.13}] [expr {$y_tap - 12.13}]]
 
 foreach {y x_feed} [list $y_itune_a $x_itune_a $y_itune_l $x_itune_l] {
     hwire metal5 $y [expr {$x_feed - 0.3}] $right
@@ -364,12 +377,11 @@ foreach y $ib_rows {
 }
 hwire metal5 $y_vdda_line [expr {$x_vdda - 0.3}] $right
 via via4 $x_vdda $y_vdda_line
-foreach k {0 1 2 3} { via via4 [expr {$k * $slice + 65.4}] $y_vdda_line }
+foreach k {0 1 2 3} { via via4 [expr {$k * $slice + 62.2}] $y_vdda_line }
 
 # rails carried to the left edge
-set vss_rails [list [expr {$y_stage + 18.0}] [expr {$y_stage - 18.0}] \
-    [expr {$y_buf0 - 13.0}] [expr {$y_buf4 - 13.0}] [expr {$y_tap - 13.0}]]
-foreach index {0 3 6 9 12} { lappend vss_rails [expr {$y_channel - $index * $track_pitch}] }
+set vss_rails [list [expr {$y_stage + 20.0}] [expr {$y_stage - 18.0}] $y_channel $channel_bottom \
+    [expr {$y_buf0 - 14.6}] [expr {$y_buf4 - 14.6}] [expr {$y_tap - 14.6}]]
 foreach y $vss_rails {
     hwire metal3 $y [expr {$x_vss - 0.4}] 0.5
     via via3 $x_vss $y
@@ -382,7 +394,7 @@ rect metal3 0 [expr {$y_tap + 7.3}] $right [expr {$y_tap + 8.3}]
 
 # BIAS
 # Diodes, the Vbe/R replica and its PMOS mirror along one row, every pin taken down to a track below it
-set y_bias [expr {$y_tap - 23.0}]
+set y_bias [expr {$y_tap - 25.0}]
 set bias_nets {VDDA VC VBR VQ VO IB ITUNE_L ITUNE_A VSS}
 proc bias_track {name} {
     global y_bias bias_nets
@@ -393,7 +405,7 @@ foreach {name x} [list VDDA $x_vdda VSS $x_vss ITUNE_A $x_itune_a ITUNE_L $x_itu
     via via3 $x [bias_track $name]
 }
 vwire metal4 $x_vdda [bias_track VDDA] [expr {$y_vdda_line + 0.3}]
-vwire metal4 $x_vss [bias_track VSS] [expr {$y_stage + 19.0}]
+vwire metal4 $x_vss [bias_track VSS] [expr {$y_stage + 21.0}]
 vwire metal4 $x_itune_a [bias_track ITUNE_A] [expr {$y_itune_a + 0.3}]
 vwire metal4 $x_itune_l [bias_track ITUNE_L] [expr {$y_itune_l + 0.3}]
 vwire metal4 $x_ib [bias_track IB] [expr {[lindex $ib_rows 0] + 0.3}]
@@ -486,16 +498,16 @@ rect metal3 0.0 [expr {[bias_track VSS] - 1.4}] 200.0 [bias_track VSS]
 # DUMMY TAP LOADS
 # 30 fF cap_cmim on each output of the three dummy taps, in place of the div2 input
 foreach k {1 2 3} {
-    set x [expr {$k * $slice}]
+    set x [expr {[lindex $position $k] * $slice}]
     set y $y_tap
-    cap $cap_tap [expr {$x + 39.0}] $y 2.0 [expr {$y - 12.0}]
-    cap $cap_tap [expr {$x + 47.0}] $y 2.0 [expr {$y - 12.0}]
-    via via3 [expr {$x + 28.5}] [expr {$y + 4.4}]
-    hwire metal4 [expr {$y + 4.4}] [expr {$x + 28.35}] [expr {$x + 39.15}] 0.3
-    vwire metal4 [expr {$x + 39.0}] [expr {$y + 4.25}] [expr {$y + 6.1}] 0.3
-    hwire metal3 [expr {$y + 5.3}] [expr {$x + 31.5}] [expr {$x + 47.2}]
-    via via3 [expr {$x + 47.0}] [expr {$y + 5.3}]
-    vwire metal4 [expr {$x + 47.0}] [expr {$y + 5.15}] [expr {$y + 6.1}] 0.3
+    cap $cap_tap [expr {$x + 35.5}] $y 2.0 [expr {$y - 14.6}]
+    cap $cap_tap [expr {$x + 41.7}] $y 2.0 [expr {$y - 14.6}]
+    via via3 [expr {$x + 26.5}] [expr {$y + 4.4}]
+    hwire metal4 [expr {$y + 4.4}] [expr {$x + 26.35}] [expr {$x + 35.65}] 0.3
+    vwire metal4 [expr {$x + 35.5}] [expr {$y + 4.25}] [expr {$y + 6.1}] 0.3
+    hwire metal3 [expr {$y + 5.9}] [expr {$x + 29.5}] [expr {$x + 41.85}] 0.3
+    via via3 [expr {$x + 41.7}] [expr {$y + 5.9}]
+    vwire metal4 [expr {$x + 41.7}] [expr {$y + 5.75}] [expr {$y + 6.1}] 0.3
 }
 
 # PORTS
@@ -511,14 +523,14 @@ port_label ITUNE_A metal4 $x_itune_a [expr {$y_stage + 10.0}]
 port_label ITUNE_L metal4 $x_itune_l [expr {$y_stage - 20.0}]
 port_label IB metal4 $x_ib [expr {$y_buf4}]
 foreach k {0 1 2 3} {
-    set x [expr {$k * $slice + 10.0}]
+    set x [expr {[lindex $position $k] * $slice + 10.0}]
     port_label PH${k}_P metal3 $x [expr {$y_buf0 + 4.4}]
-    port_label PH${k}_N metal3 $x [expr {$y_buf0 + 5.3}]
+    port_label PH${k}_N metal3 $x [expr {$y_buf0 + 5.9}]
     port_label PH[expr {$k + 4}]_P metal3 $x [expr {$y_buf4 + 4.4}]
-    port_label PH[expr {$k + 4}]_N metal3 $x [expr {$y_buf4 + 5.3}]
+    port_label PH[expr {$k + 4}]_N metal3 $x [expr {$y_buf4 + 5.9}]
 }
 port_label DIV_P metal3 10.0 [expr {$y_tap + 4.4}]
-port_label DIV_N metal3 10.0 [expr {$y_tap + 5.3}]
+port_label DIV_N metal3 10.0 [expr {$y_tap + 5.9}]
 
 gds write $out
 quit -noprompt
