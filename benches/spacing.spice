@@ -69,53 +69,74 @@ ikick div_p div_n pulse(0 0.5m 10p 10p 10p 40p 1)
 .control
 let ftarget = 3e9
 let window = 0.01
-let found = 0
+let found = -1
 let vt = 1.3
 
 * TUNING
-* Band 14 first, and band 15 where band 14 does not reach 3.0 GHz inside the VTUNE window of 0.9 to
-* 1.7 V. Two short runs at VTUNE 1.2 and 1.5 V give one secant step to 3.0 GHz within the mismatch of
-* this sample. Each period is timed over three cycles, so a ring down to 0.9 GHz is still measured.
+* Band 14 first, then one band down or up at a time until a band reaches 3.0 GHz inside the VTUNE
+* window of 0.9 to 1.7 V. Two short runs at VTUNE 1.2 and 1.5 V give one secant step to 3.0 GHz within
+* the mismatch of this sample. Each period is timed over three cycles, so a ring down to 0.9 GHz is
+* still measured.
 let vt_a = 1.2
 let vt_b = 1.5
-foreach band 14 15
-  if found = 0
-    if $band = 15
-      alter vsel0 = 1
+let band = 14
+let step = 0
+let trials = 0
+while found < 0 & trials < 6
+  let trials = trials + 1
+  let bit0 = band - 2*floor(band/2)
+  let bit1 = floor(band/2) - 2*floor(band/4)
+  let bit2 = floor(band/4) - 2*floor(band/8)
+  let bit3 = floor(band/8)
+  alter vsel0 = bit0
+  alter vsel1 = bit1
+  alter vsel2 = bit2
+  alter vsel3 = bit3
+  let f_a = 0
+  let f_b = 0
+  foreach point 0 1
+    if $point = 0
+      alter vtune = vt_a
+    else
+      alter vtune = vt_b
     end
-    let f_a = 0
-    let f_b = 0
-    foreach point 0 1
+    tran 6p 5n
+    let d0 = v(ph0_p)-v(ph0_n)
+    let t1 = -1
+    let t2 = -1
+    meas tran t1 when d0=0 rise=1 from=1.5n
+    meas tran t2 when d0=0 rise=4 from=1.5n
+    if t1 > 0 & t2 > t1
       if $point = 0
-        alter vtune = vt_a
+        let f_a = 3/(t2-t1)
       else
-        alter vtune = vt_b
-      end
-      tran 6p 5n
-      let d0 = v(ph0_p)-v(ph0_n)
-      let t1 = -1
-      let t2 = -1
-      meas tran t1 when d0=0 rise=1 from=1.5n
-      meas tran t2 when d0=0 rise=4 from=1.5n
-      if t1 > 0 & t2 > t1
-        if $point = 0
-          let f_a = 3/(t2-t1)
-        else
-          let f_b = 3/(t2-t1)
-        end
-      end
-      destroy all
-    end
-    let fa_ghz = f_a*1e-9
-    let fb_ghz = f_b*1e-9
-    echo "f_band$band""_vt1p2_ghz = $&fa_ghz"
-    echo "f_band$band""_vt1p5_ghz = $&fb_ghz"
-    if f_a > 0 & f_b > f_a
-      let vt = vt_a + (vt_b-vt_a)*(ftarget-f_a)/(f_b-f_a)
-      if vt >= 0.9 & vt <= 1.7
-        let found = $band
+        let f_b = 3/(t2-t1)
       end
     end
+    destroy all
+  end
+  let fa_ghz = f_a*1e-9
+  let fb_ghz = f_b*1e-9
+  echo "f_vt1p2_ghz_band$&band = $&fa_ghz"
+  echo "f_vt1p5_ghz_band$&band = $&fb_ghz"
+  let move = 0
+  if f_a > 0 & f_b > f_a
+    let vt = vt_a + (vt_b-vt_a)*(ftarget-f_a)/(f_b-f_a)
+    if vt < 0.9
+      let move = -1
+    end
+    if vt > 1.7
+      let move = 1
+    end
+    if move = 0
+      let found = band
+    end
+  end
+  if move = 0 | move = -step | band + move < 0 | band + move > 15
+    let trials = 6
+  else
+    let step = move
+    let band = band + move
   end
 end
 print vt
@@ -127,7 +148,7 @@ echo "band = $&found"
 * ring that no band brings to 3.0 GHz, prints no crossings, so the report fails.
 let valid = 0
 let attempt = 0
-while found > 0 & valid = 0 & attempt < 2
+while found >= 0 & valid = 0 & attempt < 2
   let attempt = attempt + 1
   alter vtune = vt
   tran 1.5p 4.6n
