@@ -6,6 +6,6 @@ Two things set most of it:
 - The outputs of a node ran side by side everywhere, 0.5 um apart: in the ring channel, on the Metal4 drops, on the buffer and tap inputs and in the stage's collector channel. The coupling between S0_P and S0_N alone was 67.5 fF, and in a differential stage it counts twice.
 - Every node ran the full width of the four slices in the ring channel (280 um), between grounded shield tracks 0.5 um away.
 
-We spread every pair of the same node to at least 1.1 um, made the stage's collector channel OUT_P, OUT_N, OUT_N, OUT_P so that both outputs carry the same wire, placed the slices in the order 0, 3, 1, 2 so that each node track spans two slices instead of four, and dropped the shields between the tracks. The wiring on a ring node fell to 66.6 to 70.4 fF, with 14.5 fF between its two outputs.
+We spread every pair of the same node to at least 1.1 um, made the stage's collector channel OUT_P, OUT_N, OUT_N, OUT_P so that both outputs carry the same wire, placed the slices in the order 0, 3, 1, 2 so that each node track spans two slices instead of four, and dropped the shields between the tracks. The wiring on a ring node fell to 66.6 to 70.4 fF, with 14.4 to 14.5 fF between its two outputs (extraction of the layout at commit 5501f2d, `signoff extract signoff/ring.toml ring_core`).
 
-With this layout band 14 runs at 2.15 to 2.31 GHz and band 15 at 2.34 to 2.47 GHz at VTUNE 1.2 to 1.5 V at slow, about 0.72 of the schematic. No band reaches 3.0 GHz inside the VTUNE window, so the phase_spacing row of the drawn ring cannot be measured until the ring and vco_tune are tuned again for the extracted load.
+With this layout band 14 runs at 2.16 to 2.34 GHz and band 15 at 2.29 to 2.50 GHz at VTUNE 1.2 to 1.5 V at slow (two mismatch samples, `signoff sim signoff/ring.toml spacing --corner slow --samples 2`), about 0.66 of the schematic, which without its wire estimates runs band 14 at 3.30 to 3.52 GHz there. No band reaches 3.0 GHz inside the VTUNE window, so the phase_spacing row of the drawn ring cannot be measured until the ring and vco_tune are tuned again for the extracted load.
