@@ -12,7 +12,10 @@ def main(arguments):
     if len(arguments) != 2:
         sys.exit("usage: resistor_markers.py IN.gds OUT.gds")
     layout = db.Layout()
-    layout.read(arguments[0])
+    try:
+        layout.read(arguments[0])
+    except RuntimeError as error:
+        sys.exit(f"resistor_markers: {error}")
     layer = {pair: layout.layer(*pair) for pair in (PSD, SALICIDE_BLOCK, NSD, EXTBLOCK)}
 
     # Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, which the kit's decks need

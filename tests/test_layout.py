@@ -1,0 +1,76 @@
+import klayout.db as db
+import pytest
+
+from layout import resistor_markers
+
+PSD, SALICIDE_BLOCK, NSD, EXTBLOCK, METAL1 = (14, 0), (28, 0), (7, 0), (111, 0), (8, 0)
+
+
+def write(path, cells):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    for name, shapes in cells.items():
+        cell = layout.create_cell(name)
+        for pair, box in shapes:
+            cell.shapes(layout.layer(*pair)).insert(db.Box(*box))
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    layout.write(str(path))
+
+
+def region(path, name, pair):
+    layout = db.Layout()
+    layout.read(str(path))
+    return db.Region(layout.cell(name).shapes(layout.layer(*pair)))
+
+
+def test_rppd_gets_extblock_over_implant_and_salicide_block(tmp_path):
+    source, result = tmp_path / "in.gds", tmp_path / "out.gds"
+    write(source, {"rppd_A": [(PSD, (-180, -610, 680, 1110)), (SALICIDE_BLOCK, (-200, 0, 700, 500))]})
+    resistor_markers.main([str(source), str(result)])
+    expected = db.Region(db.Box(-180, -610, 680, 1110)) + db.Region(db.Box(-200, 0, 700, 500))
+    assert (region(result, "rppd_A", EXTBLOCK) ^ expected).is_empty()
+    assert region(result, "rppd_A", NSD).is_empty()
+
+
+def test_rhigh_gets_nsd_as_well(tmp_path):
+    source, result = tmp_path / "in.gds", tmp_path / "out.gds"
+    write(source, {"rhigh_B": [(PSD, (0, 0, 500, 2000))], "rppd_A": [(PSD, (0, 0, 500, 900))]})
+    resistor_markers.main([str(source), str(result)])
+    assert region(result, "rhigh_B", NSD).area() == 500 * 2000
+    assert region(result, "rhigh_B", EXTBLOCK).area() == 500 * 2000
+    assert region(result, "rppd_A", NSD).is_empty()
+
+
+def test_other_cells_are_left_alone(tmp_path):
+    source, result = tmp_path / "in.gds", tmp_path / "out.gds"
+    write(source, {"rppd_A": [(PSD, (0, 0, 500, 900))], "npn13G2": [(PSD, (0, 0, 700, 700))]})
+    resistor_markers.main([str(source), str(result)])
+    assert region(result, "npn13G2", EXTBLOCK).is_empty()
+
+
+def test_resistor_without_implant_fails(tmp_path):
+    source = tmp_path / "in.gds"
+    write(source, {"rppd_A": [(METAL1, (0, 0, 500, 900))]})
+    with pytest.raises(SystemExit) as failure:
+        resistor_markers.main([str(source), str(tmp_path / "out.gds")])
+    assert "no pSD" in str(failure.value)
+
+
+def test_layout_without_resistors_fails(tmp_path):
+    source = tmp_path / "in.gds"
+    write(source, {"npn13G2": [(PSD, (0, 0, 700, 700))]})
+    with pytest.raises(SystemExit):
+        resistor_markers.main([str(source), str(tmp_path / "out.gds")])
+
+
+def test_garbled_stream_fails(tmp_path):
+    source = tmp_path / "in.gds"
+    source.write_bytes(b"not a stream file")
+    with pytest.raises(SystemExit):
+        resistor_markers.main([str(source), str(tmp_path / "out.gds")])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        resistor_markers.main([str(tmp_path / "none.gds"), str(tmp_path / "out.gds")])
