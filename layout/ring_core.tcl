@@ -1,7 +1,5 @@
-# Run with: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ring_core.tcl
-# Writes build/layout/ring_core.gds. Coordinates are in um.
-
 drc off
+# fixed seed, so the generated cell names repeat from run to run
 random seed 1
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/ring_core.gds"}]
 
@@ -9,7 +7,7 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
-# DRAWING HELPERS
+# DRAWING HELPERS (um)
 proc um {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -112,7 +110,7 @@ proc hbt {x y flip c b e} {
 
 # Multi-finger NMOS centred at (x, y): drains on even strips joined by metal3 on the near side
 # (towards -dir), sources on odd strips joined by the far-side plate, gates joined by a metal2 bar
-# beyond the far-side contacts. Returns the y of the gate bar.
+# beyond the far-side contacts.
 proc nmos {cell x y dir fingers spacing reach near_end far_end bar_x} {
     place $cell $x $y [expr {$dir < 0 ? "v" : ""}]
     set first [expr {$x - $fingers * $spacing / 2.0}]
@@ -127,7 +125,6 @@ proc nmos {cell x y dir fingers spacing reach near_end far_end bar_x} {
     }
     rect metal3 [expr {$x - $half}] $near_end [expr {$x + $half}] [expr {$y - $dir * ($reach - 0.5)}]
     rect metal3 [expr {$x - $half}] [expr {$y + $dir * ($reach - 0.5)}] [expr {$x + $half}] $far_end
-    return
 }
 
 # Substrate tie under a metal3 rail: ptap, then via1 and via2 stepped away from the devices
