@@ -15,8 +15,8 @@ vpd pd 0 0
 xbias vdda 0 pd ibr ibt 0 0 0 0 0 0 vmid vth_hi vth_lo bias
 
 * CONTROLS
-* band 14 to start, which reaches 3.0 GHz at the slow corner near VMID on the schematic; BAND bits
-* follow VDDA through 1 kohm
+* band 14 to start, moved by the tuning below to the band that holds 3.0 GHz; BAND bits follow VDDA
+* through 1 kohm
 vsel0 sel0 0 0
 vsel1 sel1 0 1
 vsel2 sel2 0 1
