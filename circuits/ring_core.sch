@@ -167,11 +167,11 @@ C {lab_pin.sym} 320 470 0 1 {name=l152 lab=DIV_P}
 C {lab_pin.sym} 280 500 0 0 {name=l153 lab=S0_N}
 C {lab_pin.sym} 320 530 0 1 {name=l154 lab=TAP0}
 C {lab_pin.sym} 320 500 0 1 {name=l155 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=1e-6 l=2.70e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=1e-6 l=2.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l156 lab=VDDA}
 C {lab_pin.sym} 0 330 0 0 {name=l157 lab=DIV_P}
-T {770 ohm rppd, 0.35 V swing into div2, 3 % under the phase swing so that slow stays under 0.45 V} 30 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=R2 w=1e-6 l=2.70e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {715 ohm rppd, about 0.33 V swing into div2. Under the phase swing, because at slow the tap is switched fully by the top bands and must stay under 0.45 V} 30 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=R2 w=1e-6 l=2.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 270 0 0 {name=l158 lab=VDDA}
 C {lab_pin.sym} 100 330 0 0 {name=l159 lab=DIV_N}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=M4 model=sg13_hv_nmos spiceprefix=X w=3.35u l=0.5u ng=1 m=12}
@@ -200,10 +200,10 @@ C {lab_pin.sym} 1120 470 0 1 {name=l180 lab=DUMMY1_P}
 C {lab_pin.sym} 1080 500 0 0 {name=l181 lab=S1_N}
 C {lab_pin.sym} 1120 530 0 1 {name=l182 lab=TAP1}
 C {lab_pin.sym} 1120 500 0 1 {name=l183 lab=VSS}
-C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R3 w=1e-6 l=2.70e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R3 w=1e-6 l=2.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 270 0 0 {name=l184 lab=VDDA}
 C {lab_pin.sym} 800 330 0 0 {name=l185 lab=DUMMY1_P}
-C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=R4 w=1e-6 l=2.70e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=R4 w=1e-6 l=2.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 270 0 0 {name=l186 lab=VDDA}
 C {lab_pin.sym} 900 330 0 0 {name=l187 lab=DUMMY1_N}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 700 0 0 {name=M5 model=sg13_hv_nmos spiceprefix=X w=3.35u l=0.5u ng=1 m=12}
@@ -238,10 +238,10 @@ C {lab_pin.sym} 1920 470 0 1 {name=l212 lab=DUMMY2_P}
 C {lab_pin.sym} 1880 500 0 0 {name=l213 lab=S2_N}
 C {lab_pin.sym} 1920 530 0 1 {name=l214 lab=TAP2}
 C {lab_pin.sym} 1920 500 0 1 {name=l215 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=R5 w=1e-6 l=2.70e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=R5 w=1e-6 l=2.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 270 0 0 {name=l216 lab=VDDA}
 C {lab_pin.sym} 1600 330 0 0 {name=l217 lab=DUMMY2_P}
-C {sg13g2_pr/rppd.sym} 1700 300 0 0 {name=R6 w=1e-6 l=2.70e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 300 0 0 {name=R6 w=1e-6 l=2.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 270 0 0 {name=l218 lab=VDDA}
 C {lab_pin.sym} 1700 330 0 0 {name=l219 lab=DUMMY2_N}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 700 0 0 {name=M6 model=sg13_hv_nmos spiceprefix=X w=3.35u l=0.5u ng=1 m=12}
@@ -275,10 +275,10 @@ C {lab_pin.sym} 2720 470 0 1 {name=l244 lab=DUMMY3_P}
 C {lab_pin.sym} 2680 500 0 0 {name=l245 lab=S3_N}
 C {lab_pin.sym} 2720 530 0 1 {name=l246 lab=TAP3}
 C {lab_pin.sym} 2720 500 0 1 {name=l247 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=R7 w=1e-6 l=2.70e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=R7 w=1e-6 l=2.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 270 0 0 {name=l248 lab=VDDA}
 C {lab_pin.sym} 2400 330 0 0 {name=l249 lab=DUMMY3_P}
-C {sg13g2_pr/rppd.sym} 2500 300 0 0 {name=R8 w=1e-6 l=2.70e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 300 0 0 {name=R8 w=1e-6 l=2.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 270 0 0 {name=l250 lab=VDDA}
 C {lab_pin.sym} 2500 330 0 0 {name=l251 lab=DUMMY3_N}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 700 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=3.35u l=0.5u ng=1 m=12}

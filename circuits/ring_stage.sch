@@ -12,18 +12,18 @@ C {ipin.sym} -1200 -920 0 0 {name=p5 lab=VGA}
 C {ipin.sym} -1200 -900 0 0 {name=p6 lab=VGL}
 C {opin.sym} -1200 -880 0 0 {name=p7 lab=OUT_P}
 C {opin.sym} -1200 -860 0 0 {name=p8 lab=OUT_N}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=4e-6 l=5.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=4e-6 l=3.68e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 0 {name=l9 lab=VDDA}
 C {lab_pin.sym} 0 -370 0 0 {name=l10 lab=OUT_P}
-T {345 ohm rppd parallel to 2.5 kohm rhigh gives 303 ohm, 0.36 V swing at 1.2 mA} 30 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R2 w=4e-6 l=5.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {256 ohm rppd parallel to 1.85 kohm rhigh gives 225 ohm, 0.36 V swing at 1.6 mA. The drawn ring carries about 70 fF of wire on each node, so the loads are lower and the tails larger than the R.C of the devices alone would need} 30 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R2 w=4e-6 l=3.68e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -430 0 0 {name=l11 lab=VDDA}
 C {lab_pin.sym} 200 -370 0 0 {name=l12 lab=OUT_N}
-C {sg13g2_pr/rhigh.sym} 400 -400 0 0 {name=R3 w=4e-6 l=7.16e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 -400 0 0 {name=R3 w=4e-6 l=5.23e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l13 lab=VDDA}
 C {lab_pin.sym} 400 -370 0 0 {name=l14 lab=OUT_P}
 T {rhigh share of 12 % falls with temperature. With the buffers' tail mix and the latch reference in vco_tune it keeps each band within a few percent from -40 to 125 C} 430 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 -400 0 0 {name=R4 w=4e-6 l=7.16e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 -400 0 0 {name=R4 w=4e-6 l=5.23e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -430 0 0 {name=l15 lab=VDDA}
 C {lab_pin.sym} 600 -370 0 0 {name=l16 lab=OUT_N}
 T {Loads are wide because their mismatch moves the crossings.} 0 -480 0 0 0.2 0.2 {}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l81 lab=TAIL_A}
 C {lab_pin.sym} -20 200 0 0 {name=l82 lab=VGA}
 C {lab_pin.sym} 20 230 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l84 lab=VSS}
-T {x5 of the ITUNE_A diode, 1.3 mA peak, long for matching} 30 240 0 0 0.2 0.2 {}
+T {x5 of the ITUNE_A diode, 1.9 mA peak, long for matching} 30 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M2 model=sg13_hv_nmos spiceprefix=X w=5u l=1u ng=1 m=20}
 C {lab_pin.sym} 420 170 0 1 {name=l85 lab=TAIL_L}
 C {lab_pin.sym} 380 200 0 0 {name=l86 lab=VGL}

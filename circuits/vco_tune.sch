@@ -321,12 +321,12 @@ C {lab_pin.sym} -20 1300 0 0 {name=l222 lab=DA}
 C {lab_pin.sym} 20 1330 0 1 {name=l223 lab=DA}
 C {lab_pin.sym} 20 1300 0 1 {name=l224 lab=VDDA}
 T {DA diode, 36 to 201 uA} 30 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1300 0 0 {name=M57 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1300 0 0 {name=M57 model=sg13_hv_pmos spiceprefix=X w=13.7u l=1u ng=1 m=4}
 C {lab_pin.sym} 320 1270 0 1 {name=l225 lab=VDDA}
 C {lab_pin.sym} 280 1300 0 0 {name=l226 lab=DA}
 C {lab_pin.sym} 320 1330 0 1 {name=l227 lab=ITUNE_A}
 C {lab_pin.sym} 320 1300 0 1 {name=l228 lab=VDDA}
-T {band current to the amplifier tails, 1:1} 330 1340 0 0 0.2 0.2 {}
+T {band current to the amplifier tails, 1:1.37, so ring_core runs its lower loads at the same swing} 330 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1300 0 0 {name=M58 model=sg13_hv_pmos spiceprefix=X w=11.4u l=1u ng=1 m=1}
 C {lab_pin.sym} 620 1270 0 1 {name=l229 lab=VDDA}
 C {lab_pin.sym} 580 1300 0 0 {name=l230 lab=DA}
@@ -524,22 +524,24 @@ C {lab_pin.sym} 1180 2800 0 0 {name=l362 lab=IB}
 C {lab_pin.sym} 1220 2830 0 1 {name=l363 lab=VSS}
 C {lab_pin.sym} 1220 2800 0 1 {name=l364 lab=VSS}
 T {2 uA keeps SUM_A from starving when fully steered to the latch, so the operating point converges} 1230 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 2800 0 0 {name=M86 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2800 0 0 {name=M86 model=sg13_hv_pmos spiceprefix=X w=13.7u l=1u ng=1 m=2}
 C {lab_pin.sym} 320 2770 0 1 {name=l365 lab=VDDA}
 C {lab_pin.sym} 280 2800 0 0 {name=l366 lab=SUM_A}
 C {lab_pin.sym} 320 2830 0 1 {name=l367 lab=ITUNE_A}
 C {lab_pin.sym} 320 2800 0 1 {name=l368 lab=VDDA}
+T {1:1.37 like M57} 330 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 2800 0 0 {name=M87 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=2}
 C {lab_pin.sym} 620 2770 0 1 {name=l369 lab=VDDA}
 C {lab_pin.sym} 580 2800 0 0 {name=l370 lab=SUM_L}
 C {lab_pin.sym} 620 2830 0 1 {name=l371 lab=SUM_L}
 C {lab_pin.sym} 620 2800 0 1 {name=l372 lab=VDDA}
 T {latch current and its steered share} 630 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 2800 0 0 {name=M88 model=sg13_hv_pmos spiceprefix=X w=10u l=1u ng=1 m=2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2800 0 0 {name=M88 model=sg13_hv_pmos spiceprefix=X w=14.5u l=1u ng=1 m=2}
 C {lab_pin.sym} 920 2770 0 1 {name=l373 lab=VDDA}
 C {lab_pin.sym} 880 2800 0 0 {name=l374 lab=SUM_L}
 C {lab_pin.sym} 920 2830 0 1 {name=l375 lab=ITUNE_L}
 C {lab_pin.sym} 920 2800 0 1 {name=l376 lab=VDDA}
+T {1:1.45, a little above the amplifier mirrors, so the low bands run slower and band 0 stays under 1.44 GHz at fast. More latch gain than this makes the binary latch DAC steps uneven} 930 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3100 0 0 {name=M89 model=sg13_hv_nmos spiceprefix=X w=10u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 20 3070 0 1 {name=l377 lab=VTUNE}
 C {lab_pin.sym} -20 3100 0 0 {name=l378 lab=VT_HOLD}

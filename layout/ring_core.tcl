@@ -67,10 +67,10 @@ set tail_tap   [device tail_tap sg13g2::sg13_hv_nmos w 3.35 l 0.5 nf 12 m 1 guar
 set diode_tune [device diode_tune sg13g2::sg13_hv_nmos w 5 l 1 nf 4 m 1 guard 0 botc 0]
 set diode_ib   [device diode_ib sg13g2::sg13_hv_nmos w 3.35 l 0.5 nf 1 m 1 guard 0 botc 0]
 set mirror_p   [device mirror_p sg13g2::sg13_hv_pmos w 5 l 1 nf 4 m 1 guard 1]
-set load_ppd   [device load_ppd sg13g2::rppd w 4 l 5.04 m 1 nx 1 bar 0 guard 0]
-set load_high  [device load_high sg13g2::rhigh w 4 l 7.16 m 1 nx 1 bar 0 guard 0]
+set load_ppd   [device load_ppd sg13g2::rppd w 4 l 3.68 m 1 nx 1 bar 0 guard 0]
+set load_high  [device load_high sg13g2::rhigh w 4 l 5.23 m 1 nx 1 bar 0 guard 0]
 set load_buf   [device load_buf sg13g2::rppd w 6 l 13.6 m 1 nx 1 bar 0 guard 0]
-set load_tap   [device load_tap sg13g2::rppd w 1 l 2.7 m 1 nx 1 bar 0 guard 0]
+set load_tap   [device load_tap sg13g2::rppd w 1 l 2.51 m 1 nx 1 bar 0 guard 0]
 set strap      [device strap sg13g2::rsil w 2 l 0.5 m 1 nx 1 bar 0 guard 0]
 set replica    [device replica sg13g2::rppd w 0.5 l 38 m 1 nx 1 bar 0 guard 0]
 set pullup     [device pullup sg13g2::rhigh w 0.5 l 40 m 1 nx 1 bar 0 guard 0]
@@ -181,7 +181,8 @@ rect metal2 0.5 -14.0 38.7 -13.7
 up24 0.8 -13.85
 
 # loads, turned so that one end meets the output and the other the VDDA bar: OUT_P above, OUT_N below
-foreach {cell offset y} [list $load_ppd 2.76 8.1 $load_high 3.82 3.2 $load_high 3.82 -3.2 $load_ppd 2.76 -8.1] {
+# a resistor head stands 0.24 um beyond half its length
+foreach {cell offset y} [list $load_ppd 2.08 8.1 $load_high 2.855 3.2 $load_high 2.855 -3.2 $load_ppd 2.08 -8.1] {
     place $cell [expr {$xl + $offset}] $y 90
     via via2 $xl $y 0.3 3.0
     via via2 [expr {$xl + 2 * $offset}] $y 0.3 3.0
@@ -247,14 +248,14 @@ hwire metal3 -7.4 0 25.2
 nmos $tail_tap 12.6 -10.1 -1 12 0.88 0.9 -7.3 -13.0 0
 rect metal2 0.5 -12.28 17.8 -11.98
 up24 0.8 -12.13
-place $load_tap 27.5 5.99
-place $load_tap 29.5 5.99
+place $load_tap 27.5 5.895
+place $load_tap 29.5 5.895
 via via2 27.5 4.4
 via via2 29.5 4.4
 vwire metal3 29.5 4.25 6.05 0.3
-rect metal3 0 7.3 32.0 8.3
-via via2 27.5 7.58
-via via2 29.5 7.58
+rect metal3 0 7.2 32.0 8.3
+via via2 27.5 7.39
+via via2 29.5 7.39
 substrate 1.0 24.0 -14.4 -1
 rect metal3 0 -16.2 $slice -13.0
 
