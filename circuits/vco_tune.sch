@@ -63,97 +63,97 @@ C {lab_pin.sym} 1320 -430 0 1 {name=l33 lab=BAND3_B}
 C {lab_pin.sym} 1280 -400 0 0 {name=l34 lab=BAND3}
 C {lab_pin.sym} 1320 -370 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1320 -400 0 1 {name=l36 lab=VSS}
-T {BAND SINKS: one sink a band, each sized on its own so that the bands step evenly in log frequency. Bands 1 to 14 are placed on the extracted ring, from its band frequencies averaged in log over tt, slow and fast} 0 -160 0 0 0.2 0.2 {}
+T {BAND SINKS: one sink a band, each sized on its own so that the bands step evenly in log frequency} 0 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M10 model=sg13_hv_nmos spiceprefix=X w=31.3u l=1u ng=1 m=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l37 lab=T4_0}
 C {lab_pin.sym} -20 0 0 0 {name=l38 lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l40 lab=VSS}
 T {band 0, 31.3 uA} 30 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M11 model=sg13_hv_nmos spiceprefix=X w=33.52u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M11 model=sg13_hv_nmos spiceprefix=X w=33.95u l=1u ng=1 m=1}
 C {lab_pin.sym} 320 -30 0 1 {name=l41 lab=T4_1}
 C {lab_pin.sym} 280 0 0 0 {name=l42 lab=IB}
 C {lab_pin.sym} 320 30 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 320 0 0 1 {name=l44 lab=VSS}
-T {band 1, 33.52 uA} 330 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M12 model=sg13_hv_nmos spiceprefix=X w=37.35u l=1u ng=1 m=1}
+T {band 1, 33.95 uA} 330 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M12 model=sg13_hv_nmos spiceprefix=X w=37.9u l=1u ng=1 m=1}
 C {lab_pin.sym} 620 -30 0 1 {name=l45 lab=T4_2}
 C {lab_pin.sym} 580 0 0 0 {name=l46 lab=IB}
 C {lab_pin.sym} 620 30 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l48 lab=VSS}
-T {band 2, 37.35 uA} 630 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M13 model=sg13_hv_nmos spiceprefix=X w=40.19u l=1u ng=1 m=1}
+T {band 2, 37.9 uA} 630 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M13 model=sg13_hv_nmos spiceprefix=X w=41.3u l=1u ng=1 m=1}
 C {lab_pin.sym} 920 -30 0 1 {name=l49 lab=T4_3}
 C {lab_pin.sym} 880 0 0 0 {name=l50 lab=IB}
 C {lab_pin.sym} 920 30 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l52 lab=VSS}
-T {band 3, 40.19 uA} 930 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M14 model=sg13_hv_nmos spiceprefix=X w=45.52u l=1u ng=1 m=1}
+T {band 3, 41.3 uA} 930 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M14 model=sg13_hv_nmos spiceprefix=X w=46.7u l=1u ng=1 m=1}
 C {lab_pin.sym} 1220 -30 0 1 {name=l53 lab=T4_4}
 C {lab_pin.sym} 1180 0 0 0 {name=l54 lab=IB}
 C {lab_pin.sym} 1220 30 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l56 lab=VSS}
-T {band 4, 45.52 uA} 1230 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=M15 model=sg13_hv_nmos spiceprefix=X w=49.23u l=1u ng=1 m=1}
+T {band 4, 46.7 uA} 1230 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=M15 model=sg13_hv_nmos spiceprefix=X w=51.15u l=1u ng=1 m=1}
 C {lab_pin.sym} 1520 -30 0 1 {name=l57 lab=T4_5}
 C {lab_pin.sym} 1480 0 0 0 {name=l58 lab=IB}
 C {lab_pin.sym} 1520 30 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l60 lab=VSS}
-T {band 5, 49.23 uA} 1530 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=M16 model=sg13_hv_nmos spiceprefix=X w=55.3u l=1u ng=1 m=1}
+T {band 5, 51.15 uA} 1530 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=M16 model=sg13_hv_nmos spiceprefix=X w=57.5u l=1u ng=1 m=1}
 C {lab_pin.sym} 1820 -30 0 1 {name=l61 lab=T4_6}
 C {lab_pin.sym} 1780 0 0 0 {name=l62 lab=IB}
 C {lab_pin.sym} 1820 30 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l64 lab=VSS}
-T {band 6, 55.3 uA} 1830 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=M17 model=sg13_hv_nmos spiceprefix=X w=60.33u l=1u ng=1 m=1}
+T {band 6, 57.5 uA} 1830 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=M17 model=sg13_hv_nmos spiceprefix=X w=63.5u l=1u ng=1 m=1}
 C {lab_pin.sym} 2120 -30 0 1 {name=l65 lab=T4_7}
 C {lab_pin.sym} 2080 0 0 0 {name=l66 lab=IB}
 C {lab_pin.sym} 2120 30 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 2120 0 0 1 {name=l68 lab=VSS}
-T {band 7, 60.33 uA} 2130 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=M18 model=sg13_hv_nmos spiceprefix=X w=63.44u l=1u ng=1 m=1}
+T {band 7, 63.5 uA} 2130 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=M18 model=sg13_hv_nmos spiceprefix=X w=68.3u l=1u ng=1 m=1}
 C {lab_pin.sym} 2420 -30 0 1 {name=l69 lab=T4_8}
 C {lab_pin.sym} 2380 0 0 0 {name=l70 lab=IB}
 C {lab_pin.sym} 2420 30 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 2420 0 0 1 {name=l72 lab=VSS}
-T {band 8, 63.44 uA} 2430 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 0 0 0 {name=M19 model=sg13_hv_nmos spiceprefix=X w=70.23u l=1u ng=1 m=1}
+T {band 8, 68.3 uA} 2430 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 0 0 0 {name=M19 model=sg13_hv_nmos spiceprefix=X w=76.65u l=1u ng=1 m=1}
 C {lab_pin.sym} 2720 -30 0 1 {name=l73 lab=T4_9}
 C {lab_pin.sym} 2680 0 0 0 {name=l74 lab=IB}
 C {lab_pin.sym} 2720 30 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 2720 0 0 1 {name=l76 lab=VSS}
-T {band 9, 70.23 uA} 2730 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 0 0 0 {name=M20 model=sg13_hv_nmos spiceprefix=X w=81.31u l=1u ng=1 m=1}
+T {band 9, 76.65 uA} 2730 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 0 0 0 {name=M20 model=sg13_hv_nmos spiceprefix=X w=88.7u l=1u ng=1 m=1}
 C {lab_pin.sym} 3020 -30 0 1 {name=l77 lab=T4_10}
 C {lab_pin.sym} 2980 0 0 0 {name=l78 lab=IB}
 C {lab_pin.sym} 3020 30 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 3020 0 0 1 {name=l80 lab=VSS}
-T {band 10, 81.31 uA} 3030 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 0 0 0 {name=M21 model=sg13_hv_nmos spiceprefix=X w=92.1u l=1u ng=1 m=1}
+T {band 10, 88.7 uA} 3030 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 0 0 0 {name=M21 model=sg13_hv_nmos spiceprefix=X w=101.15u l=1u ng=1 m=1}
 C {lab_pin.sym} 3320 -30 0 1 {name=l81 lab=T4_11}
 C {lab_pin.sym} 3280 0 0 0 {name=l82 lab=IB}
 C {lab_pin.sym} 3320 30 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 3320 0 0 1 {name=l84 lab=VSS}
-T {band 11, 92.1 uA} 3330 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 0 0 0 {name=M22 model=sg13_hv_nmos spiceprefix=X w=111.58u l=1u ng=1 m=1}
+T {band 11, 101.15 uA} 3330 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 0 0 0 {name=M22 model=sg13_hv_nmos spiceprefix=X w=121.3u l=1u ng=1 m=1}
 C {lab_pin.sym} 3620 -30 0 1 {name=l85 lab=T4_12}
 C {lab_pin.sym} 3580 0 0 0 {name=l86 lab=IB}
 C {lab_pin.sym} 3620 30 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 3620 0 0 1 {name=l88 lab=VSS}
-T {band 12, 111.58 uA} 3630 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 0 0 0 {name=M23 model=sg13_hv_nmos spiceprefix=X w=131.57u l=1u ng=1 m=1}
+T {band 12, 121.3 uA} 3630 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 0 0 0 {name=M23 model=sg13_hv_nmos spiceprefix=X w=142.95u l=1u ng=1 m=1}
 C {lab_pin.sym} 3920 -30 0 1 {name=l89 lab=T4_13}
 C {lab_pin.sym} 3880 0 0 0 {name=l90 lab=IB}
 C {lab_pin.sym} 3920 30 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 3920 0 0 1 {name=l92 lab=VSS}
-T {band 13, 131.57 uA} 3930 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 0 0 0 {name=M24 model=sg13_hv_nmos spiceprefix=X w=167.63u l=1u ng=1 m=1}
+T {band 13, 142.95 uA} 3930 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 0 0 0 {name=M24 model=sg13_hv_nmos spiceprefix=X w=178.5u l=1u ng=1 m=1}
 C {lab_pin.sym} 4220 -30 0 1 {name=l93 lab=T4_14}
 C {lab_pin.sym} 4180 0 0 0 {name=l94 lab=IB}
 C {lab_pin.sym} 4220 30 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 4220 0 0 1 {name=l96 lab=VSS}
-T {band 14, 167.63 uA} 4230 40 0 0 0.2 0.2 {}
+T {band 14, 178.5 uA} 4230 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4500 0 0 0 {name=M25 model=sg13_hv_nmos spiceprefix=X w=225.3u l=1u ng=1 m=1}
 C {lab_pin.sym} 4520 -30 0 1 {name=l97 lab=T4_15}
 C {lab_pin.sym} 4480 0 0 0 {name=l98 lab=IB}

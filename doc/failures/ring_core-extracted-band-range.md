@@ -12,4 +12,4 @@ Three trials did not hold:
 - Phase buffers with 0.8 of their loads and 1.25 of their tails lost swing where the stages swing least. The phase swing fell to 0.28 V at band 0 at fast.
 - A latch mirror of 1:1.55 gave 1.35 GHz at fast, with more margin. However, the binary latch DAC then stepped unevenly, and band_step_spread reached 31.5 % at slow (`signoff sim signoff/pll.toml ring`).
 
-With 1:1.45 the ring bench holds every row at tt, slow and fast on the extracted ring (commit 21d6aca), but the band steps bowed. In the lower bands they were about 10 % wider than the mean, and at the top about 25 % narrower, so band_step_spread reached 28.8 % at slow. The sinks of bands 1 to 14 were then resized once from that run. Each band's frequency at VMID was averaged in log over the three corners and moved onto the straight line between bands 0 and 15, using the local slope of log frequency against log sink current. After that the spread is 5.6 to 15.7 % over the corners.
+With 1:1.45 the ring bench holds every row at tt, slow and fast on the extracted ring (commit 21d6aca). The band steps still bow, though. In the lower bands they are about 10 % wider than the mean, and at the top about 25 % narrower, so band_step_spread (28.8 % at slow) has little margin. Resizing the band sinks evened the steps but moved the phase spacing over its limit (see the note on vco_tune's band sinks and the phase spacing), so the sinks keep their earlier sizes.
