@@ -58,7 +58,7 @@ plots: setup netlists
 	signoff sim signoff/pll.toml ring --corner tt
 	$(PYTHON) doc/plots.py tuning build/signoff/pll.sim.ring/spec/ring/tt/bands.csv doc/tuning_curves.png
 
-signoff: setup netlists
+signoff: setup netlists layout
 	signoff run signoff/pll.toml
 
 clean:

@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
-from layout import resistor_markers
+from layout import merge_parallel, resistor_markers
 
 PSD, SALICIDE_BLOCK, NSD, EXTBLOCK, METAL1 = (14, 0), (28, 0), (7, 0), (111, 0), (8, 0)
 
@@ -74,3 +76,23 @@ def test_garbled_stream_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SystemExit):
         resistor_markers.main([str(tmp_path / "none.gds"), str(tmp_path / "out.gds")])
+
+
+# EXTRACTION
+
+def test_parallel_fingers_merge_with_their_mean_junctions():
+    source = Path(__file__).parent / "cases" / "extraction" / "fingers.spice"
+    lines = merge_parallel.merge(source.read_text().splitlines())
+    merged = [line for line in lines if line.startswith("XM")]
+    assert len(merged) == 3
+    tail = next(line for line in merged if line.split()[1:5] == ["TAIL", "IN", "VSS", "VSS"])
+    assert tail.endswith("m=3") and "w=3.35u" in tail and "pre_layout=0" in tail
+    assert "as=7e-13" in tail and "ad=6e-13" in tail
+    assert sum(line.startswith("X5") or line.startswith("X6") for line in lines) == 2
+    assert lines.index(merged[-1]) < lines.index(".ends pair")
+
+
+def test_grouped_finger_is_refused():
+    with pytest.raises(ValueError):
+        merge_parallel.merge([".subckt a D G S B",
+                              "X0 D G S B sg13_lv_nmos w=1u l=0.13u m=2", ".ends a"])
