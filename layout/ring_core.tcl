@@ -200,17 +200,23 @@ substrate 1.0 49.0 -17.3 -1
 rect metal3 0 19.0 $slice 21.0
 rect metal3 0 -19.0 $slice -17.0
 
+# A row of pair instances in the given order: side A on collector track 5.9 and base track -3.9, side B on 4.4 and -5.4
+proc pair_row {order} {
+    global pitch
+    for {set i 0} {$i < [llength $order]} {incr i} {
+        set x [expr {$pitch / 2 + $pitch * $i}]
+        if {[lindex $order $i] eq "a"} {
+            hbt $x 0 0 5.9 -3.9 -7.4
+        } else {
+            hbt $x 0 0 4.4 -5.4 -7.4
+        }
+    }
+}
+
 # PHASE BUFFER
 # One row in ABBAABBA order, outputs above, inputs and tail below
 load buffer_cell -quiet
-for {set i 0} {$i < 8} {incr i} {
-    set x [expr {$pitch / 2 + $pitch * $i}]
-    if {[lindex $order $i] eq "a"} {
-        hbt $x 0 0 5.9 -3.9 -7.4
-    } else {
-        hbt $x 0 0 4.4 -5.4 -7.4
-    }
-}
+pair_row $order
 hwire metal3 4.4 0 54.6 0.3
 hwire metal3 5.9 0 62.0 0.3
 foreach y {-3.9 -5.4} { hwire metal3 $y 0 51.0 0.3 }
@@ -232,15 +238,7 @@ rect metal3 0 -16.2 $slice -13.0
 # TAP
 # The divide-by-2 tap and the three dummy taps are the same cell, so every stage sees one load
 load tap_cell -quiet
-set tap_order {a b b a}
-for {set i 0} {$i < 4} {incr i} {
-    set x [expr {$pitch / 2 + $pitch * $i}]
-    if {[lindex $tap_order $i] eq "a"} {
-        hbt $x 0 0 5.9 -3.9 -7.4
-    } else {
-        hbt $x 0 0 4.4 -5.4 -7.4
-    }
-}
+pair_row {a b b a}
 hwire metal3 4.4 0 27.5 0.3
 hwire metal3 5.9 0 29.5 0.3
 foreach y {-3.9 -5.4} { hwire metal3 $y 0 51.0 0.3 }
