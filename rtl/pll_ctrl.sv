@@ -26,16 +26,16 @@ module pll_ctrl (
     // RESET VALUES
     localparam logic [3:0] WIN_L = 4'd7;    // εL code, pfd_chain bench at commit b4938bd
     localparam logic [3:0] WIN_U = 4'd11;   // εU code, pfd_chain bench at commit b4938bd
-    // The capture rule at k = 15 and slow asks FLD_M of at least 132 (`python3 -m model.loop` on
-    // the model bench sets typed in from 6b53ba3 on). 160 covers the step of the window fit.
+    // The capture rule at k = 15 and slow asks FLD_M of at least 126 (`python3 -m model.loop` on
+    // the model bench sets of the extracted ring at 4096501). 160 covers the step of the window fit.
     localparam logic [7:0] FLD_M = 8'd160;
     localparam logic [3:0] FLD_K = 4'd8;
     localparam logic [7:0] START = 8'd100;  // 1 µs for the bias and ring to start
 
-    // One code a band from `python3 -m model.loop` on the typical fit of the model bench at
-    // commit 6b53ba3. Listed from band 0, so band 0 is the top nibble.
-    localparam logic [63:0] PW_TABLE = {4'd3, 4'd3, 4'd3, 4'd3, 4'd4, 4'd4, 4'd4, 4'd4,
-                                        4'd4, 4'd4, 4'd4, 4'd5, 4'd5, 4'd5, 4'd5, 4'd3};
+    // One code a band from `python3 -m model.loop` on the model bench sets of the extracted ring
+    // at commit 4096501. Listed from band 0, so band 0 is the top nibble.
+    localparam logic [63:0] PW_TABLE = {4'd3, 4'd3, 4'd3, 4'd3, 4'd3, 4'd3, 4'd4, 4'd4,
+                                        4'd4, 4'd4, 4'd5, 4'd5, 4'd6, 4'd7, 4'd7, 4'd5};
 
     // SEQUENCE TIMING
     localparam int SETTLE_CYCLES  = 3;    // SYNC edge to the first LEAD that belongs to the new band
