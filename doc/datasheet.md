@@ -83,11 +83,11 @@ All registers are 8 bits wide on the bus. A write takes effect at the REF_D risi
 | 0x09 | BAND | RO | [3:0] | 8 | band in use, which is the override band while BAND_OVR bit 7 is set |
 | 0x0A | LOL_COUNT | RO | [7:0] | 0 | loss-of-lock events since the last restart. It stops at 255. |
 | 0x0B | START | RW | [7:0] | 100 | start wait in reference cycles (1 µs at reset), counted after reset and after power-down ends |
-| 0x10 to 0x1F | PW_TABLE[0..15] | RW | [3:0] | 3, 3, 3, 3, 4, 4, 4, 4, 4, 4, 4, 5, 5, 5, 5, 3 (band 0 first) | pulser width code for each band, entry 0 at 0x10 |
+| 0x10 to 0x1F | PW_TABLE[0..15] | RW | [3:0] | 3, 3, 3, 3, 3, 3, 4, 4, 4, 4, 5, 5, 6, 7, 7, 5 (band 0 first) | pulser width code for each band, entry 0 at 0x10 |
 
 FLD_K is 4 bits wide, so K runs from 1 to 15. The specification's FLD description and the first register map had an 8-bit FLD_K. We cut it to 4 bits because the loss-of-lock detector keeps the last 2K WIDE samples, and K up to 15 keeps that history at 30 flip-flops. The default K = 8 is unchanged.
 
-The reset values come from these runs on the schematic. WIN_L = 7 and WIN_U = 11 are the codes at which the pfd_chain bench holds the dead zone at the pump between 0.83 ns and 0.9 of the εL window at every corner (commit b4938bd). FLD_M = 160 comes from the capture rule at k = 15 and the slow corner, which asks for at least 132 with the slow parameter set (εL = 2.41 ns with REF first), and leaves about 20 % for the window fit's step. PW_TABLE is the typical fit's table (model bench at tt, commit 6b53ba3), one code a band, chosen so that the loop gain stays within 0.90 to 1.09 of nominal over every channel and corner. Band 15 is not used by any channel at any corner.
+The reset values come from these runs on the schematic. WIN_L = 7 and WIN_U = 11 are the codes at which the pfd_chain bench holds the dead zone at the pump between 0.83 ns and 0.9 of the εL window at every corner (commit b4938bd). FLD_M = 160 comes from the capture rule at k = 15 and the slow corner, which asks for at least 126 with the slow parameter set of the extracted ring (εL = 2.41 ns with REF first), and leaves about 20 % for the window fit's step. PW_TABLE holds one code a band from `python3 -m model.loop` on the model bench's sets of the extracted ring at tt, slow and fast (commit 4096501), chosen so that the loop gain stays within 0.89 to 1.16 of nominal over every channel and corner. Band 15 is not used by any channel at any corner.
 
 | STATUS bit | meaning |
 |---|---|
@@ -156,7 +156,7 @@ Each band step raises SYNC for one cycle and starts acquisition again in the new
 
 A search failure is reported only when a step would leave bands 0 to 15, that is a step down from band 0 or up from band 15. pll_ctrl then sets STATUS bit 2 and holds the FLL-only fallback at the edge band, with FLL_EN high and SS_EN and DZ_EN low, until the next restart.
 
-Because the FLD hands off only after M quiet cycles inside ±εL, the relative frequency error left at the handoff is at most 2εL / ((M − 1) · Tref). This must lie inside the core loop's lock-in range at the lowest loop gain. With M = 160 and the 2.41 ns of WIN = 7 at slow it is 0.30 %, inside the 0.37 % lock-in range at that corner's loop gain. The model's cold starts check the rule at every channel and corner: 64 starts a corner (eight divider phases at each channel) gave no loss-of-lock event and no band step during acquisition (model bench, schematic fits, `make model` at commit b4c746f).
+Because the FLD hands off only after M quiet cycles inside ±εL, the relative frequency error left at the handoff is at most 2εL / ((M − 1) · Tref). This must lie inside the core loop's lock-in range at the lowest loop gain. With M = 160 and the 2.41 ns of WIN = 7 at slow it is 0.30 %, inside the 0.39 % lock-in range at that corner's loop gain (band 13, PW 7, extracted ring). The model's cold starts check the rule at every channel and corner: 64 starts a corner (eight divider phases at each channel) gave no loss-of-lock event and no band step during acquisition (model bench, schematic fits, `make model` at commit b4c746f).
 
 The steps of a cold start add up as follows, in reference cycles of 10 ns.
 
@@ -270,13 +270,13 @@ The loop_filter bench reads the filter's impedance from 1 kHz to 10 GHz: C1 + C2
 
 This is the loop_filter block bench on the schematic at commit adeba1c.
 
-The loop gain βcp·Kvco sets the bandwidth. Kvco/f is held within 1.15:1 over the sixteen bands and within 12 % over temperature by vco_tune (see Oscillator), so the band that holds a channel at a given corner no longer moves the loop gain much. The sampler's gain per radian falls as 1/k at a fixed slope of the divide-by-2 edge, and Kvco rises as f, so the two cancel across the channels. The PW table trims what is left, one code for each band, and the pulser spans about 4:1 over the codes. Its reset values come from the typical fit (see Registers). With them the loop gain spans 0.899 to 1.087 of its nominal 3.10·10⁴ A/(V·s) over every channel and corner, a spread of 1.21:1.
+The loop gain βcp·Kvco sets the bandwidth. Kvco/f is held within 1.15:1 over the sixteen bands and within 12 % over temperature by vco_tune (see Oscillator), so the band that holds a channel at a given corner no longer moves the loop gain much. The sampler's gain per radian falls as 1/k at a fixed slope of the divide-by-2 edge, and Kvco rises as f, so the two cancel across the channels. The PW table trims what is left, one code for each band, and the pulser spans about 4:1 over the codes. Its reset values come from the typical fit (see Registers). With them the loop gain spans 0.893 to 1.162 of its nominal 3.10·10⁴ A/(V·s) over every channel and corner on the extracted ring, a spread of 1.30:1.
 
 gm_cp's charge per held volt is measured with the hold nodes stepped through the real sampler at each sampling edge, because the output is still settling during the pulse and a static hold input reads about 20 % high. At PW = 8 this gives 240 fC/V at tt, 254 at slow and 230 at fast (gm_cp table below). At tt the charge per held volt rises 6.1 times from PW = 0 to 15 while τpul rises 4.6 times, because the output is still settling in the first part of each pulse and the short codes lose the largest share. The model bench fits the sampler slope behind the real div2 and βcp at each corner (schematic, commits 6b53ba3, 831b0e8 and 78e6c1c):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| Kvco/f at VMID, bands 0 to 14 (%/V) | 20.8 to 23.7 | 17.1 to 20.1 | 26.6 to 28.9 |
+| Kvco/f at VMID, bands 0 to 14, extracted ring (%/V) | 18.5 to 25.0 | 15.7 to 21.1 | 23.9 to 30.6 |
 | τpul at PW 3 / 4 / 5 (ns) | 0.958 / 1.097 / 1.235 | 1.192 / 1.346 / 1.499 | 0.923 / 1.042 / 1.161 |
 | βcp at k = 15, PW 3 / 4 / 5 (µA/rad) | 6.06 / 6.94 / 7.81 | 7.39 / 8.33 / 9.28 | 5.41 / 6.10 / 6.80 |
 | S-curve slope at a divide-by-2 of 0.8 / 1.5 GHz (V/rad) | 0.97 / 0.429 | 0.851 / 0.475 | 0.823 / 0.377 |
@@ -284,19 +284,22 @@ gm_cp's charge per held volt is measured with the hold nodes stepped through the
 | WIN 7 window, REF / FB first (ns) | 1.925 / 1.625 | 2.41 / 2.03 | 1.54 / 1.30 |
 | WIN 11 window, REF / FB first (ns) | 2.60 / 2.20 | 3.25 / 3.00 | 2.08 / 1.76 |
 
-The model bench then gives, for every channel (schematic fits, `make model` at commit b4c746f):
+The model bench then gives, for every channel (extracted ring_core, `signoff sim signoff/pll.toml model --corner X` at commit 71984aa, run folders build/signoff/sim.model2.X):
 
 | k | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
-| bandwidth, tt (MHz) | 5.12 | 5.30 | 5.18 | 5.13 | 5.33 | 5.21 | 4.87 | 5.20 |
-| bandwidth, slow (MHz) | 4.85 | 4.92 | 5.20 | 5.13 | 5.48 | 4.99 | 5.16 | 5.20 |
-| bandwidth, fast (MHz) | 4.98 | 4.77 | 4.63 | 4.78 | 4.83 | 4.54 | 4.61 | 4.79 |
-| phase margin, tt (°) | 59.2 | 59.1 | 59.1 | 59.1 | 59.1 | 59.1 | 59.0 | 59.0 |
-| phase margin, slow (°) | 59.6 | 59.6 | 59.4 | 59.4 | 59.1 | 59.4 | 59.3 | 59.3 |
-| phase margin, fast (°) | 57.3 | 57.0 | 56.8 | 57.0 | 57.1 | 56.5 | 56.7 | 57.0 |
-| lock time, tt (µs) | 5.70 | 5.46 | 5.51 | 5.64 | 5.78 | 5.33 | 5.42 | 5.47 |
-| lock time, slow (µs) | 5.42 | 5.33 | 5.46 | 5.35 | 5.79 | 5.44 | 5.38 | 5.34 |
-| lock time, fast (µs) | 5.85 | 5.93 | 5.63 | 5.72 | 5.69 | 5.70 | 5.62 | 5.38 |
+| band, tt / slow / fast | 2 / 5 / 0 | 4 / 6 / 2 | 5 / 8 / 3 | 7 / 9 / 4 | 8 / 10 / 6 | 9 / 11 / 7 | 10 / 12 / 7 | 11 / 13 / 8 |
+| bandwidth, tt (MHz) | 5.23 | 5.16 | 5.01 | 5.52 | 5.58 | 5.33 | 5.46 | 5.12 |
+| bandwidth, slow (MHz) | 4.83 | 5.07 | 5.54 | 5.37 | 5.53 | 5.24 | 5.27 | 5.46 |
+| bandwidth, fast (MHz) | 5.00 | 5.16 | 5.10 | 4.69 | 5.28 | 5.19 | 4.82 | 4.90 |
+| phase margin, tt (°) | 59.2 | 59.2 | 59.1 | 59.1 | 59.1 | 59.1 | 59.1 | 59.0 |
+| phase margin, slow (°) | 59.7 | 59.5 | 59.1 | 59.2 | 59.0 | 59.3 | 59.2 | 58.9 |
+| phase margin, fast (°) | 57.4 | 57.5 | 57.5 | 56.9 | 57.6 | 57.5 | 57.0 | 57.2 |
+| lock time, tt (µs) | 5.61 | 5.93 | 5.34 | 5.73 | 5.56 | 5.46 | 5.39 | 5.49 |
+| lock time, slow (µs) | 5.74 | 5.38 | 5.38 | 5.34 | 5.53 | 5.33 | 5.44 | 5.35 |
+| lock time, fast (µs) | 5.82 | 5.64 | 5.58 | 5.72 | 5.71 | 5.67 | 5.65 | 5.37 |
+
+The plot below is drawn by `doc/plots.py dynamics` from the logs of the same three runs.
 
 ![bandwidth and phase margin against channel](loop_dynamics.png)
 
@@ -583,7 +586,7 @@ model/ is a Python package (numpy, scipy, python-control, cocotb) that ships wit
 | model/closure.py | `close_loop` and `cold_start`, which close pll_ctrl in Icarus around a `Loop` |
 | model/measure.py | the measurements of the benches (lock time, drift, spur, band overlap, phase spacing, model error) |
 
-The parameter sets in model/corners.py (TYPICAL, SLOW and FAST) come from `signoff sim signoff/pll.toml model` at tt, slow and fast at commits 6b53ba3, 831b0e8 and 78e6c1c, whose circuits and model code are the same as the present ones. The model's figures for every channel and corner are in Core loop.
+The parameter sets in model/corners.py (TYPICAL, SLOW and FAST) come from `signoff sim signoff/pll.toml model` at tt, slow and fast at commit 71984aa, on the extracted ring_core. The model's figures for every channel and corner are in Core loop.
 
 ### Phase-domain model
 
