@@ -54,6 +54,41 @@ The runs below were made with `signoff sim signoff/pll.toml loop --corner X` for
 
 Every transistor run needed its secant step. The first slice ran 1.1, 2.7 and 0.7 % below 3.0 GHz at the fitted VTUNE at tt, slow and fast, and after the secant step the ten live cycles ran within 0.02 % of it. The transistor figures equal those of the earlier runs with the sparse solver to the digits printed. The drift is larger than with 60 live cycles (0.111, 0.317 and 0.015 ps), because the last 20 cycles now sit closer to the start, and stays below a third of the 2 ps limit.
 
+## Results on the extracted ring
+
+These runs were made with `signoff sim signoff/pll.toml loop --corner X --out build/signoff/sim.loop.X` on the extracted ring_core, with the PW_TABLE rederived from the model bench on that ring. tt and slow ran side by side on the circuits and logic of commit 71984aa, and fast ran after them at commit 22290c8, which changes only the model's typed parameter sets and the datasheet. The machine carried up to six other ngspice processes meanwhile.
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| band, PW code | 11, 5 | 13, 7 | 8, 4 | fits |
+| FLL_EN fell (ns), before the start at 205 ns | 155.4 | 155.4 | 155.4 | settling |
+| step at the start, from the settled phase (deg) | 21.8 | 23.3 | 20.2 | settling |
+| drift_ps, last 20 of 50 live cycles | 0.548 | 0.601 | 0.144 | settling |
+| spur_dbc | −74.6 | −74.5 | −71.8 | settling |
+| model_error_pct, model fitted in the same run | 10.5 | 13.2 | 7.0 | settling and model |
+| first slice at the fitted VTUNE (GHz) | 2.9704 | 2.9096 | 2.9934 | transistor |
+| ring frequency over the ten live cycles (GHz) | 3.0006 | 2.9994 | 3.0001 | transistor |
+| divider count in every period | 15 | 15 | 15 | transistor |
+| corrections of the right sign | 6 of 6 | 9 of 9 | 7 of 7 | transistor |
+| largest sampled error (deg), against the linear range | 11.4 of ±28.6 | 13.5 of ±35.0 | 0.9 of ±24.6 | transistor |
+| fitted S-curve within 10 % of its tangent (deg) | 8.8 | 11.6 | 5.4 | fits |
+| transistor_spur_dbc | −54.6 | −63.5 | −67.0 | transistor |
+| power_mw | 40.2 | 44.2 | 39.8 | transistor |
+| stand_in_cells | 0 | 0 | 0 | transistor |
+| secant runs | 0 | 1 | 0 | transistor |
+
+The ring retuned for its extracted wiring draws about 2.5 mW more at tt than the schematic ring did (40.2 against 37.7 mW). With the parallel fingers merged the transistor deck holds 870 MOS. At slow the first slice still ran 3.0 % low at the fitted VTUNE, so the secant step was taken. At tt and fast the second free run landed within 0.03 % and no secant run was needed.
+
+| step | tt | slow | fast |
+|---|---|---|---|
+| fits (s) | 191 | 191 | 219 |
+| settling run (s) | 1024 | 1022 | 1062 |
+| settling run, time points | 30,923 | 29,439 | 32,732 |
+| transistor first slice (s) | 183 | 201 | 215 |
+| transistor run with any secant free run (s) | 1251 | 1489 | 1359 |
+| whole bench, wall (s) | 1624 | 1881 | 1793 |
+| whole bench, CPU (core-minutes) | 44 | 48 | 48 |
+
 ## Measured times
 
 Times of the runs above, with the three corners side by side (six ngspice processes of this bench and up to two others on 8 cores, so each run was slowed by the load). The CPU time is the user time of the whole `signoff sim` command.
