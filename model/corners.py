@@ -7,7 +7,7 @@ def _ghz(rows):
     return tuple(tuple(f * GHZ for f in row) for row in rows)
 
 # TYPICAL
-# From `signoff sim signoff/pll.toml model --corner tt` at commit 71984aa, on the extracted
+# From `signoff sim signoff/pll.toml model --corner tt` at commit 3cb7a3c, on the extracted
 # ring_core (the loop filter of 50.8 pF and 2.06 kohm, windows fitted at WIN_L = 7 and WIN_U = 11).
 # fb_lag_s and pfd_reset_s are typed into the fit, not simulated.
 TYPICAL = Parameters(
@@ -81,7 +81,7 @@ TYPICAL = Parameters(
 )
 
 # SLOW
-# From `signoff sim signoff/pll.toml model --corner slow` at commit 71984aa, on the extracted
+# From `signoff sim signoff/pll.toml model --corner slow` at commit 3cb7a3c, on the extracted
 # ring_core (the loop filter of 50.8 pF and 2.06 kohm, windows fitted at WIN_L = 7 and WIN_U = 11).
 # fb_lag_s and pfd_reset_s are typed into the fit, not simulated.
 SLOW = Parameters(
@@ -154,7 +154,7 @@ SLOW = Parameters(
 )
 
 # FAST
-# From `signoff sim signoff/pll.toml model --corner fast` at commit 71984aa, on the extracted
+# From `signoff sim signoff/pll.toml model --corner fast` at commit 3cb7a3c, on the extracted
 # ring_core (the loop filter of 50.8 pF and 2.06 kohm, windows fitted at WIN_L = 7 and WIN_U = 11).
 # fb_lag_s and pfd_reset_s are typed into the fit, not simulated.
 FAST = Parameters(

@@ -284,7 +284,7 @@ gm_cp's charge per held volt is measured with the hold nodes stepped through the
 | WIN 7 window, REF / FB first (ns) | 1.925 / 1.625 | 2.41 / 2.03 | 1.54 / 1.30 |
 | WIN 11 window, REF / FB first (ns) | 2.60 / 2.20 | 3.25 / 3.00 | 2.08 / 1.76 |
 
-The model bench then gives, for every channel (extracted ring_core, `signoff sim signoff/pll.toml model --corner X` at commit 71984aa, run folders build/signoff/sim.model2.X):
+The model bench then gives, for every channel (extracted ring_core, `signoff sim signoff/pll.toml model --corner X` at commit 3cb7a3c):
 
 | k | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
@@ -586,7 +586,7 @@ model/ is a Python package (numpy, scipy, python-control, cocotb) that ships wit
 | model/closure.py | `close_loop` and `cold_start`, which close pll_ctrl in Icarus around a `Loop` |
 | model/measure.py | the measurements of the benches (lock time, drift, spur, band overlap, phase spacing, model error) |
 
-The parameter sets in model/corners.py (TYPICAL, SLOW and FAST) come from `signoff sim signoff/pll.toml model` at tt, slow and fast at commit 71984aa, on the extracted ring_core. The model's figures for every channel and corner are in Core loop.
+The parameter sets in model/corners.py (TYPICAL, SLOW and FAST) come from `signoff sim signoff/pll.toml model` at tt, slow and fast at commit 3cb7a3c, on the extracted ring_core. The model's figures for every channel and corner are in Core loop.
 
 ### Phase-domain model
 
