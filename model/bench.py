@@ -5,11 +5,15 @@ import sys
 import time
 from pathlib import Path
 
-from . import fit, loop, measure
+from . import fit, loop, measure, noise
 from .closure import BAND_OVR, CHANNEL, COLD_CYCLES, cold_starts
 from .params import BANDS, CHANNELS, T_REF
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# The specification states jitter at the slow corner alone, and the estimate takes about five minutes
+# of ngspice, so the other corners print no jitter figure.
+JITTER_CORNERS = ("slow",)
 
 # Eight starting phases of the divider, spread by the golden ratio so that the
 # divide-by-2 phase at the first SYNC differs at every channel, k = 8 and 16 alike.
@@ -47,6 +51,17 @@ def figure(name, value, note=""):
         print(f"{name}: {note}", file=sys.stderr)
 
 
+def jitter(params, folder, corner, table):
+    """The jitter estimate at 3.0 GHz, printed with its parts and its CPU time on stderr."""
+    before = os.times()
+    result = noise.estimate(params, folder / "noise", table, folder / "fit", corner)
+    for line in noise.report(result, folder / "noise"):
+        print(f"jitter: {line}", file=sys.stderr)
+    after = os.times()
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    figure("jitter_ps", result.jitter_ps(), f"model estimate, not a measurement; {cpu:.0f} s of ngspice CPU")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="loop.py model")
     parser.add_argument("--band-override", action="store_true",
@@ -82,7 +97,11 @@ def main(arguments=None):
             cases += [dict(channel=channel, divider_phase=phase, writes=writes) for phase in DIVIDER_PHASES]
         results = cold_starts(params, cases, folder / "cold_start")
         print(f"fits and cold starts: {time.time() - started:.0f} s", file=sys.stderr)
-    except (fit.FitError, ValueError, OSError, RuntimeError) as error:
+
+        # JITTER
+        if corner in JITTER_CORNERS:
+            jitter(params, folder, corner, table)
+    except (fit.FitError, noise.NoiseError, ValueError, OSError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

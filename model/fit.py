@@ -67,8 +67,11 @@ def _spiceinit(folder):
     return str(folder)
 
 
-def run_deck(name, folder, corner="tt", settings=None):
-    """Run benches/fit/NAME.spice in folder with its .param settings replaced, and return its log."""
+def run_deck(name, folder, corner="tt", settings=None, netlist=None):
+    """Run benches/fit/NAME.spice in folder with its .param settings replaced, and return its log.
+
+    netlist, when given, stands in for the bench's cell netlist as $SIGNOFF_NETLIST.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = (DECKS / f"{name}.spice").read_text()
@@ -79,7 +82,7 @@ def run_deck(name, folder, corner="tt", settings=None):
     deck = folder / f"{name}.spice"
     deck.write_text(text)
 
-    env = dict(os.environ, SIGNOFF_HEADER=_header(corner, folder), SIGNOFF_NETLIST=_netlist(folder),
+    env = dict(os.environ, SIGNOFF_HEADER=_header(corner, folder), SIGNOFF_NETLIST=str(Path(netlist).resolve()) if netlist else _netlist(folder),
                SPICE_USERINIT_DIR=_spiceinit(folder))
     env.setdefault("PDK_ROOT", "/opt/pdk")
     log = folder / f"{name}.log"
