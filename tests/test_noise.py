@@ -1,0 +1,193 @@
+import control
+import numpy as np
+import pytest
+
+from model import noise
+
+CASES = noise.ROOT / "tests" / "cases" / "noise"
+F0 = 3.0e9
+
+
+# INTEGRATION
+# A flat -100 dBc/Hz from 10 kHz to 50 MHz is 2e-10 rad2/Hz over 49.99 MHz: 0.1 rad, 5.305 ps at 3 GHz.
+
+def test_flat_phase_noise_integrates_to_known_jitter():
+    f = noise.offsets()
+    flat = np.full(f.shape, 2 * 10 ** (-100 / 10))
+    expected = np.sqrt(2e-10 * (50e6 - 10e3)) / (2 * np.pi * F0)
+    assert noise.rms_jitter_s(f, flat, F0) == pytest.approx(expected, rel=1e-9)
+    assert noise.rms_jitter_s(f, flat, F0) * 1e12 == pytest.approx(5.3043, abs=1e-3)
+
+
+def test_one_over_f_squared_integrates_to_known_jitter():
+    f = noise.offsets(2000)
+    level = 1e-2                        # rad2/Hz times Hz2
+    expected = np.sqrt(level * (1 / 10e3 - 1 / 50e6)) / (2 * np.pi * F0)
+    assert noise.rms_jitter_s(f, level / f**2, F0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_jitter_doubles_with_four_times_the_noise():
+    f = noise.offsets()
+    single = noise.rms_jitter_s(f, 1e-12 / f, F0)
+    assert noise.rms_jitter_s(f, 4e-12 / f, F0) == pytest.approx(2 * single, rel=1e-12)
+
+
+# IMPULSE SENSITIVITY
+
+def test_isf_of_a_sine_has_known_rms_and_mean():
+    isf = noise.Isf(np.zeros(1), np.zeros(1), 333e-12, np.array([0.2, 1.0, 0.0, 0.0, 0.5]))
+    assert isf.mean == pytest.approx(0.2)
+    assert isf.rms == pytest.approx(np.sqrt(0.04 + 0.5 + 0.125))
+    assert isf(0.25) == pytest.approx(0.2)
+    assert isf(0.125) == pytest.approx(0.2 + np.sqrt(0.5) + 0.5)
+    gamma = isf.gamma(0.0, 1e-13)
+    assert gamma == pytest.approx(2 * np.pi / 333e-12 * 1e-13 * 1.2)
+
+
+def test_fourier_fit_recovers_its_series():
+    phases = (np.arange(21) * 0.618034) % 1
+    values = 1e-3 * (0.1 + np.cos(2 * np.pi * phases) - 0.3 * np.sin(4 * np.pi * phases))
+    coefficients = noise.fourier_fit(phases, values, harmonics=3)
+    assert coefficients == pytest.approx(1e-3 * np.array([0.1, 1, 0, 0, -0.3, 0, 0]), abs=1e-12)
+
+
+def test_fourier_fit_refuses_too_few_kicks():
+    with pytest.raises(noise.NoiseError):
+        noise.fourier_fit(np.linspace(0, 1, 8, endpoint=False), np.zeros(8), harmonics=5)
+
+
+def synthetic_edges(shifts, kick_times, period, drift):
+    """Rising and falling edges of two signals of a ring whose period drifts, kicked by known advances."""
+    edges = []
+    for offset in (0.0, 0.5, 0.125, 0.625):
+        moments = []
+        for n in range(400):
+            t = 0.5e-9 + (n + offset) * period
+            t += drift * (t / 1e-8) ** 2
+            t -= sum(shift for shift, kick in zip(shifts, kick_times) if t > kick + 1e-12)
+            moments.append(t)
+        edges.append(np.array(moments))
+    return edges
+
+
+def test_kick_shifts_recovers_known_advances_of_either_sign():
+    period = 333e-12
+    kick_times = 2.5e-9 + np.arange(20) * 1.618 * period
+    shifts = 1e-12 * np.sin(2 * np.pi * np.arange(20) * 0.618)
+    for sign in (1, -1):
+        edges = synthetic_edges(sign * shifts, kick_times, period, drift=0.3e-12)
+        found, residual = noise.kick_shifts(edges, kick_times, period)
+        assert found == pytest.approx(sign * shifts, abs=2e-15)
+        assert residual < 1e-14
+
+
+def test_kick_shifts_fails_on_a_missing_edge():
+    period = 333e-12
+    kick_times = 2.5e-9 + np.arange(20) * 1.618 * period
+    edges = synthetic_edges(np.zeros(20), kick_times, period, 0.0)
+    edges[1] = np.delete(edges[1], 200)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(edges, kick_times, period)
+
+
+def test_kick_shifts_fails_when_the_run_ends_at_the_last_kick():
+    period = 333e-12
+    kick_times = 2.5e-9 + np.arange(20) * 1.618 * period
+    edges = [times[times < kick_times[-1]] for times in synthetic_edges(np.zeros(20), kick_times, period, 0.0)]
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(edges, kick_times, period)
+
+
+def test_crossings_find_rising_and_falling_edges():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.sin(2 * np.pi * 3e9 * t)
+    rising = noise.crossings(t, v, True)
+    falling = noise.crossings(t, v, False)
+    assert rising[0] == pytest.approx(1 / 3e9, abs=1e-14)
+    assert falling[0] == pytest.approx(0.5 / 3e9, abs=1e-14)
+
+
+# DEVICE NOISE
+
+def test_held_noise_keeps_whole_devices_and_groups_them():
+    totals = noise.held_noise(CASES / "ring_noise.log")
+    assert totals == {"n.xstage0.xm1.nsg13_hv_nmos": 3e-12, "n.xstage0.xr1.nr1": 2e-12,
+                      "q.xstage0.xq1.qnpn13g2": 1e-12, "q.xstage0.xq9.qnpn13g2": 1e-12,
+                      "r.xstage0.xq9.rsub": 1e-14, "q.xbuf0.xq1.qnpn13g2": 5e-13}
+    groups = {name: noise.held_group(name) for name in totals}
+    assert groups["q.xstage0.xq1.qnpn13g2"] == "ring amplifier pairs"
+    assert groups["q.xstage0.xq9.qnpn13g2"] == "ring latch pairs"
+    assert groups["r.xstage0.xq9.rsub"] == "ring latch pairs"
+    assert groups["n.xstage0.xr1.nr1"] == "ring loads"
+    assert groups["n.xstage0.xm1.nsg13_hv_nmos"] == "ring tails"
+    assert groups["q.xbuf0.xq1.qnpn13g2"] == "next stage and buffers"
+
+
+def test_held_noise_fails_on_a_log_without_noise(tmp_path):
+    log = tmp_path / "ring_noise.log"
+    log.write_text("Error: no such plot named noise1\n")
+    with pytest.raises(noise.NoiseError):
+        noise.held_noise(log)
+
+
+def test_read_raw_gives_each_vector():
+    vectors = noise.read_raw(CASES / "tune_noise.raw")
+    assert vectors["frequency"] == pytest.approx([1e4, 1e5, 1e6])
+    assert vectors["onoise_n.xtune.xm1.nsg13_hv_nmos"] == pytest.approx([3e3, 1.2e3, 600])
+    names = [name[len("onoise_"):] for name in vectors if name.startswith("onoise_")]
+    assert noise.device_totals(names) == ["n.xtune.xm1.nsg13_hv_nmos", "q.xbias.xq1.qnpn13g2", "spectrum"]
+
+
+def test_read_raw_fails_on_a_cut_file(tmp_path):
+    path = tmp_path / "tune_noise.raw"
+    path.write_text((CASES / "tune_noise.raw").read_text().rsplit("\n", 3)[0])
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(path)
+
+
+# SOURCES
+
+def test_white_ring_noise_follows_the_isf_and_the_stages():
+    isf = noise.Isf(np.zeros(1), np.zeros(1), 1 / F0, np.array([0.0, 2e3, 0.0]))   # s/C
+    phases = np.arange(16) / 16
+    density = np.full(16, 1e-11)                                                    # A/sqrt(Hz)
+    f = np.array([1e6])
+    expected = 4 * (2 * np.pi * F0) ** 2 * (2e3**2 / 2) * 1e-22 / (2 * np.pi * 1e6) ** 2
+    assert noise.ring_white(f, isf, phases, density, F0)[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_frequency_noise_becomes_phase_noise_over_f_squared():
+    assert noise.frequency_noise(np.array([1e5]), 100.0)[0] == pytest.approx(1e4 / 1e10)
+
+
+def test_sampled_white_noise_density():
+    assert noise.sampled_white(1e-6, 1e8) == pytest.approx(2e-14)
+
+
+def test_reference_mask_is_scaled_to_the_reference_and_the_ring():
+    level = noise.reference_noise(np.array([10e3]), F0)[0]
+    expected_dbc = -112 + 20 * np.log10(100 / 156.25) + 20 * np.log10(30)
+    assert 10 * np.log10(level / 2) == pytest.approx(expected_dbc, abs=1e-9)
+
+
+def test_r1_noise_at_low_offset_is_divided_by_the_capacitors():
+    f = np.array([1e3])
+    r1, c1, c2, kvco = 1e3, 100e-12, 10e-12, 2 * np.pi * 1e9
+    divider = c1 / (c1 + c2)
+    expected = 4 * noise.BOLTZMANN * 300 * r1 * divider**2 * kvco**2 / (2 * np.pi * 1e3) ** 2
+    assert noise.r1_noise(f, r1, c1, c2, kvco, 300)[0] == pytest.approx(expected, rel=1e-3)
+
+
+# LOOP SHAPING
+# G(z) = k/(z - 1): H = k/(z - 1 + k), and the ring's share is (z - 1)/(z - 1 + k).
+
+def test_shaping_of_a_known_sampled_loop():
+    k, period = 0.3, 1e-8
+    system = control.ss([[1.0]], [[1.0]], [[k]], [[0.0]], period)
+    f = np.array([1e5, 5e6, 2e7])
+    z = np.exp(2j * np.pi * f * period)
+    through, around = noise.shaping(system, f)
+    assert through == pytest.approx(np.abs(k / (z - 1 + k)) ** 2, rel=1e-12)
+    assert around == pytest.approx(np.abs((z - 1) / (z - 1 + k)) ** 2, rel=1e-12)
+    assert through[0] == pytest.approx(1, abs=1e-3)
+    assert around[0] < 1e-3
