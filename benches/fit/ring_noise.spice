@@ -36,8 +36,8 @@ hkick_n kick mid vh0n 0.5
 hkick_p mid 0 vh0p -0.5
 iprobe s0_p s0_n dc 0 ac 1
 
-* ngspice runs no .noise with KLU
-.option sparse
+* ngspice runs no .noise with KLU. Without rshunt one held point in sixteen found no operating point.
+.option sparse rshunt=1e12
 .control
 op
 noise v(kick) iprobe lin 1 $&fnoise $&fnoise 1
