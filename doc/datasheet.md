@@ -4,7 +4,7 @@ scout-phase is a receive-clock PLL for eight-lane serial receivers on IHP SG13G2
 
 The core loop samples the ring's divide-by-2 output with the 100 MHz reference and turns the held voltage into a short current pulse on VTUNE. A sampler of this kind locks at any multiple of the reference, so a frequency loop (divider, PFD and charge pump) first brings the ring close to the channel. The handoff between the two is qualified by a frequency-lock detector (FLD) in the logic. A window comparator measures the time difference between the reference and divider edges in every reference cycle, and the FLD turns the frequency loop off only after M consecutive cycles inside a narrow window (εL). It turns it back on after K consecutive cycles outside a wider window (εU). The PFD also has a dead zone, so near lock the frequency pump stops pumping before the FLD removes it, and the charge pump goes to high impedance without a charge step. Before the frequency loop runs, the logic searches the sixteen oscillator bands for the one that holds the channel.
 
-Every circuit figure in this datasheet comes from a bench on the schematic with estimated wire loads, and each table names its bench. Nothing has been drawn or extracted yet. The loop's dynamics and lock time come from the Python model in model/, which is fitted to block simulations at each corner and ships with the IP (see Model). Random jitter and phase noise have not been estimated. That estimate comes with the drawn ring, so no jitter figure is given here.
+Every circuit figure in this datasheet comes from a bench on the schematic with estimated wire loads, and each table names its bench. Nothing has been drawn or extracted yet. The loop's dynamics and lock time come from the Python model in model/, which is fitted to block simulations at each corner and ships with the IP (see Model). Random jitter and phase noise are a model estimate built from the extracted ring (see Jitter and phase noise).
 
 Three corners are used throughout. Typical (tt) is typical MOS, HBT and passives at VDDA 2.5 V, VDDD 1.2 V and 27 °C. Slow is ss MOS with wcs HBT and passives at 2.375 V, 1.14 V and 125 °C, and fast is ff MOS with bcs HBT and passives at 2.625 V, 1.26 V and −40 °C. Runs at other combinations are named where they are quoted. A block bench run is named as `signoff sim signoff/pll.toml BENCH --corner CORNER` at the commit given in its table. The sign-off results are tabulated in the README under Results.
 
@@ -300,6 +300,51 @@ The model bench then gives, for every channel (schematic fits, `make model` at c
 
 ![bandwidth and phase margin against channel](loop_dynamics.png)
 
+## Jitter and phase noise
+
+The jitter at 3.0 GHz is a model estimate, made by the model bench at the slow corner from the extracted ring's impulse sensitivity function (ISF) and from .noise of the ring's devices and of the loop's blocks. ngspice has no periodic noise analysis and its devices are silent in transient, so no simulated waveform carries random jitter, and the figure is not a measurement.
+
+At k = 15 (band 13, PW 5) the estimate is 5.14 ps rms from 10 kHz to 50 MHz, within the specification's 8 ps and above its 5 ps stretch. It comes from `signoff sim signoff/pll.toml model --corner slow` on the code of commit 0eb4d49, with ring_core from its project extraction, and the jitter part took 182 s of ngspice CPU.
+
+| source | enters as | jitter (ps rms) | share of the jitter power (%) |
+|---|---|---|---|
+| vco_tune (tuning) | frequency noise through the tail currents | 3.69 | 51.6 |
+| bias (tuning) | frequency noise through the tail currents | 2.78 | 29.2 |
+| ring amplifier pairs | current into the ring's nodes, through the ISF | 1.33 | 6.7 |
+| ring loads | current into the ring's nodes, through the ISF | 1.13 | 4.9 |
+| ring tail mirrors (tuning) | frequency noise through the tail currents | 0.99 | 3.7 |
+| ring tails | current into the ring's nodes, through the ISF | 0.70 | 1.9 |
+| reference | phase at the sampler, through the closed loop | 0.52 | 1.0 |
+| ring latch pairs | current into the ring's nodes, through the ISF | 0.41 | 0.6 |
+| next stage and buffers | current into the ring's nodes, through the ISF | 0.24 | 0.2 |
+| ring stage tails (tuning) | frequency noise through the tail currents | 0.22 | 0.2 |
+| R1 | voltage at VTUNE, through the loop's complement | 0.10 | 0.0 |
+| sampler kT/C | phase at the sampler, through the closed loop | 0.08 | 0.0 |
+| gm_cp | charge on VTUNE, through the closed loop | 0.07 | 0.0 |
+| other (tuning) | frequency noise through the tail currents (the bench's BAND resistors and the ring's other devices) | 0.01 | 0.0 |
+
+![phase noise at 3.0 GHz by source, slow corner](phase_noise.png)
+
+The tuning path dominates. vco_tune and the bias cell set the tail currents of every stage at once, so their noise moves the frequency directly, with the ring's measured sensitivity to its tail currents. Above the loop bandwidth nothing suppresses it, and below it the loop does, which leaves the reference in front below about 100 kHz. The ring's own devices come next, and the sampler, gm_cp and R1 are far below.
+
+### How the estimate is built
+
+- ISF. One transient of the bias cell, vco_tune and the extracted ring, loaded as in the ring bench, at the band of k = 15. A 3 ns free run at the fitted VTUNE first moves VTUNE by the fitted Kvco onto 3.0 GHz. Twenty kicks of 1 fC (50 µA for 20 ps) across stage 0, 1.618 periods apart, land at phases spread by the golden ratio. Each kick's time advance is the step it leaves in the edges of all four stages, fitted together with a fifth-degree drift of the free run, and edges within 0.25 ns after a kick are left out. A Fourier series of five harmonics is fitted over the cycle. At slow the advance swings about ±1.2 ps per fC, its rms is 0.789 ps per fC and its mean is nil within 0.01 ps per fC, as a differential ring's should be.
+- Ring devices. Stage 0, its load stage 1 and the two phase buffers on its nodes are held at the extracted ring's node and gate voltages at 16 points of the cycle, and .noise at the oscillation frequency gives each device's noise current into stage 0 along the kick's direction. The phase noise of each group is 4·ω0²·⟨h²·S⟩/(2πf)², with h the advance per charge and S the noise density at the held points, which is the linear time-variant theory of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee) with the held points in place of its noise-modulating function.
+- Tuning path. A .noise deck at the ring's own operating point weights the noise at ITUNE_A and ITUNE_L by each node's conductance and by the ring fit's sensitivity to each tail current, which gives frequency noise, flicker included. Each stage's own tail devices mirror the diodes five times and move a quarter of the ring, so the four of them add a twentieth of the diodes' part.
+- Loop. The sampler's kT/C on its hold capacitance (16.6 fF a side at slow, cap_cmim and the drawn 5 fF) is divided by the fitted sampler slope. gm_cp's output noise comes from .noise with PULSE high and the held pair balanced, its white part times the pulse duty and its slow part times the square of the duty. R1's 4kTR1 reaches VTUNE through C2 against R1 and C1. The sampler, gm_cp and the reference pass through the closed loop, and the ring and R1 through its complement, both from the model's sampled loop of the fitted slow parameter set.
+- Reference. The 100 MHz reference is taken at the phase-noise mask for a 156.25 MHz reference clock in the Versal HBM Series Data Sheet: DC and AC Switching Characteristics (table "GTM Transceiver Reference Clock Oscillator Selection Phase Noise Mask": −112, −128 and −145 dBc/Hz at 10 kHz, 100 kHz and 1 MHz), scaled to 100 MHz and held flat beyond 1 MHz. A crystal oscillator that meets that mask adds no more than this row.
+
+`python3 -m model.noise RUN` repeats the estimate on the run folder of a model bench at slow (its parameters.json, fit/, cells.spice and header.spice) and writes its decks to RUN/noise. `make phase-noise` runs the model bench at slow and redraws doc/phase_noise.png from the phase_noise.csv that it writes.
+
+### Limits of the estimate
+
+- The noise of the phase buffers' outputs and of the lanes is not included. The buffers enter only as loads on the ring's nodes.
+- The held-point deck uses the schematic stage and buffer cells, because the whole extracted ring held at a point of its cycle found no operating point. The extraction adds capacitance alone, so the devices are the same.
+- At a held point HICUM's self-heating sets each device's temperature from its DC power there, not from its mean over the cycle.
+- Ring noise that the sampler aliases from above 50 MHz is not included.
+- The ring's own flicker noise enters through the tail currents only, and the ISF's mean is taken as nil.
+
 ## Blocks
 
 Every table in this section comes from the block's own bench on the schematic, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` at commit adeba1c unless the table says otherwise. Supply currents of the blocks that take a bias input include their own 20 µA, which the bias figure also counts, so the columns must not be summed.
@@ -582,6 +627,7 @@ model/ is a Python package (numpy, scipy, python-control, cocotb) that ships wit
 | model/fit.py | one reader for each fit deck in benches/fit/, and `parameters(corner, folder)` that runs them all |
 | model/closure.py | `close_loop` and `cold_start`, which close pll_ctrl in Icarus around a `Loop` |
 | model/measure.py | the measurements of the benches (lock time, drift, spur, band overlap, phase spacing, model error) |
+| model/noise.py | the jitter estimate: the ring's ISF from charge kicks, device noise at held points of its cycle, tuning noise, the loop's sources and their integration (see Jitter and phase noise) |
 
 The parameter sets in model/corners.py (TYPICAL, SLOW and FAST) come from `signoff sim signoff/pll.toml model` at tt, slow and fast at commits 6b53ba3, 831b0e8 and 78e6c1c, whose circuits and model code are the same as the present ones. The model's figures for every channel and corner are in Core loop.
 
@@ -629,6 +675,15 @@ Each fit deck in benches/fit/ is a plain ngspice deck that includes $SIGNOFF_HEA
 | frequency | `fit.frequency` | pump currents, dead zone at the pump and the windows of two WIN codes, through pfd, level_up, fll_cp and window_comp |
 | vtune | `fit.vtune` | VMID, the VT_HOLD preset, the vtune_monitor thresholds and R1, C1 and C2 |
 
+At the slow corner the model bench also runs four noise decks from benches/fit/ through `model.noise.estimate`.
+
+| deck | figures |
+|---|---|
+| isf | a 3 ns free run that sets VTUNE for 3.0 GHz, then the ring's time advance at 20 charge kicks across stage 0 |
+| ring_noise | each device's noise current into stage 0, with stage 0 and its loads held at one of 16 points of the cycle |
+| tune_noise | the ring's frequency noise from vco_tune, the bias cell and ring_core's tail mirrors |
+| gm_noise | gm_cp's output noise current with PULSE high and the held pair balanced |
+
 The counter's delay from its clock to FB (0.227 ns) and the PFD reset pulse (0.5 ns) are typed into the fit from the tt block benches and are not fitted at each corner.
 
 ### Closing pll_ctrl in cocotb
@@ -662,7 +717,9 @@ These apply to decks that include `pll_top` or its leaves.
 
 - WIN_L must not be written below 7. At code 4 the window is 1.23 ns at tt on the window_comp bench, below the 1.36 ns at which the pump starts, so the dead-zone bound of 0.9 would not hold and acquisition could stall.
 - window_comp has no reset and holds its last result while SYNC holds the PFD, so the first LEAD that pll_ctrl samples after SYNC falls comes from before SYNC. The edge-by-edge model reports LEAD low there.
-- Phase spacing is measured on the schematic only (0.58 to 2.17° over ten samples at slow, spacing bench), and nothing is drawn or extracted. Random jitter and phase noise are not estimated.
+- Phase spacing is measured on the schematic only (0.58 to 2.17° over ten samples at slow, spacing bench), and nothing is drawn or extracted.
+- Jitter and phase noise are model estimates (see Jitter and phase noise), not measurements.
+- At slow the fitted band curves put 3.0 GHz at a VTUNE about 0.18 V below the one at which the ring, with its bias cell and vco_tune, reaches it (2.92 GHz at the fitted 1.42 V in band 13). The jitter estimate corrects VTUNE with a free run, and the model's lock point is not corrected.
 - The ring and ring_drift benches ran at the three corners only. The crossing corners (slow process cold, fast process hot at low supply, and passives against transistors) have not been rerun on the present ring.
 - Only the spacing bench draws mismatch. Offsets of gm_cp, vtune_monitor and bias are systematic only.
 - The band sinks of vco_tune are single wide devices mirrored from a diode of two 10 µm fingers. Splitting the sinks moved the band edges by 1 to 3 % at slow and fast, so a layout must keep the finger width of the diode and the sinks alike.
