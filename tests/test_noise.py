@@ -191,3 +191,67 @@ def test_shaping_of_a_known_sampled_loop():
     assert around == pytest.approx(np.abs((z - 1) / (z - 1 + k)) ** 2, rel=1e-12)
     assert through[0] == pytest.approx(1, abs=1e-3)
     assert around[0] < 1e-3
+
+
+def sine_ring(period, duration=20e-9, step=1.67e-12):
+    """Waveforms of an undisturbed four-stage ring, 45 degrees a stage."""
+    time_s = np.arange(0, duration, step)
+    data = {"time": time_s, "itune_a": np.full(time_s.shape, 1.2), "itune_l": np.full(time_s.shape, 0.75),
+            "ib_ring": np.full(time_s.shape, 0.98)}
+    for stage in range(4):
+        swing = 0.13 * np.sin(2 * np.pi * (time_s / period - stage / 8))
+        data[f"s{stage}_p"], data[f"s{stage}_n"] = 2.2 + swing, 2.2 - swing
+    return data
+
+
+def test_isf_of_an_undisturbed_ring_is_nil_and_its_held_points_follow_the_cycle():
+    period = 1 / 3e9
+    data = sine_ring(period)
+    kick_times = noise.KICK_START_S + np.arange(noise.KICKS) * noise.KICK_SPACING * period
+    isf, residual = noise.isf_from_run(data, kick_times, period)
+    assert isf.period_s == pytest.approx(period, rel=1e-4)
+    assert np.max(np.abs(isf.advance)) * noise.KICK_CHARGE_C < 1e-15
+    phases, points = noise.held_points(data, kick_times[0], isf.period_s)
+    assert phases[4] == pytest.approx(0.25)
+    assert points[4]["s0_p"] - points[4]["s0_n"] == pytest.approx(0.26, abs=2e-3)
+    assert points[0]["s0_p"] - points[0]["s0_n"] == pytest.approx(0, abs=2e-3)
+
+
+def test_isf_run_off_frequency_fails():
+    data = sine_ring(1 / 2.5e9)
+    period = 1 / 3e9
+    kick_times = noise.KICK_START_S + np.arange(noise.KICKS) * noise.KICK_SPACING * period
+    with pytest.raises(noise.NoiseError):
+        noise.isf_from_run(data, kick_times, period)
+
+
+def test_missing_waveforms_fail(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.read_waveforms(tmp_path / "isf.txt")
+
+
+# SAMPLER HOLD CAPACITANCE
+# A 2.6 um square cap_cmim at 1.1 x 1.5 fF/um2 with 40 aF/um of edge, and the drawn 5 fF.
+
+def test_hold_capacitance_of_the_sampler(tmp_path):
+    library = tmp_path / "cornerCAP.lib"
+    library.write_text(".LIB cap_typ\n.param cap_carea = 1.5E-15\n.ENDL cap_typ\n"
+                       ".LIB cap_wcs\n.param cap_carea = 1.1*1.5E-15\n.ENDL cap_wcs\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {library} cap_wcs\n.temp 125\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sspd VDDA VSS IN_P IN_N CLK HOLD_P HOLD_N\n"
+                       "XC1 HOLD_P VSS cap_cmim w=2.6e-6 l=2.6e-6 m=1\n"
+                       "XC2 HOLD_N VSS cap_cmim w=2.6e-6 l=2.6e-6 m=1\n"
+                       "C5 HOLD_P VSS 5f m=1\n.ends\n")
+    density = noise.cmim_density(header)
+    assert density == pytest.approx(1.65e-3)
+    expected = 1.65e-3 * 2.6e-6**2 + 40e-12 * 2 * 5.2e-6 + 5e-15
+    assert noise.hold_capacitance(netlist, density) == pytest.approx(expected)
+
+
+def test_hold_capacitance_fails_without_a_hold_capacitor(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sspd VDDA VSS IN_P IN_N CLK HOLD_P HOLD_N\n.ends\n")
+    with pytest.raises(noise.NoiseError):
+        noise.hold_capacitance(netlist, 1.5e-3)
