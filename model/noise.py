@@ -63,8 +63,9 @@ def kick_shifts(edges, kick_times, period_s, degree=DRIFT_DEGREE):
 
     edges holds one array of crossing times for each signal. Each edge is written as
     t = offset(signal) + n T + drift(t) - sum of the shifts of the kicks before it, with the drift
-    a polynomial in time, and the shifts are found by least squares. Edges just before a kick
-    or within SETTLE_S after it are left out. Returns the shifts (s) and the largest residual (s).
+    a polynomial in time, and the shifts are found by least squares. Edges are counted one cycle
+    apart within each signal, and those just before a kick or within SETTLE_S after it are left
+    out. Returns the shifts (s) and the largest residual (s).
     """
     kick_times = np.asarray(kick_times, dtype=float)
     rows, targets = [], []
@@ -274,14 +275,30 @@ def tune_group(device, diodes):
     return "other"
 
 
+def node_capacitance(netlist, node="s0_p"):
+    """Extracted wiring capacitance of a ring node (F), the sum of ring_core's capacitors on it."""
+    total = 0.0
+    for line in _subcircuit(netlist, "ring_core").splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "Cc" and node in (words[1].lower(), words[2].lower()):
+            total += _spice_number(words[3])
+    if total <= 0:
+        raise NoiseError(f"{netlist}: no capacitance on {node} in ring_core")
+    return total
+
+
+def _subcircuit(netlist, name):
+    text = Path(netlist).read_text(errors="replace")
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", text, re.I | re.M | re.S)
+    if not match:
+        raise NoiseError(f"{netlist}: no {name} subcircuit")
+    return match.group(0)
+
+
 def mirror_diodes(netlist):
     """Instance names (lower case) of ring_core's diode-connected ITUNE_A and ITUNE_L devices."""
-    text = Path(netlist).read_text(errors="replace")
-    match = re.search(r"^\.subckt\s+ring_core\b.*?^\.ends", text, re.I | re.M | re.S)
-    if not match:
-        raise NoiseError(f"{netlist}: no ring_core subcircuit")
     diodes = {}
-    for line in match.group(0).splitlines():
+    for line in _subcircuit(netlist, "ring_core").splitlines():
         words = line.split()
         if len(words) > 5 and words[0][0] in "Xx" and "nmos" in words[5].lower():
             drain, gate, source = (word.lower() for word in words[1:4])
@@ -318,12 +335,8 @@ CMIM_EDGE_F_PER_M = 40e-18 / 1e-6  # the kit's cmim_core CJSW
 
 def hold_capacitance(netlist, density):
     """Capacitance on HOLD_P of the sspd cell: its cap_cmim and drawn capacitors."""
-    text = Path(netlist).read_text(errors="replace")
-    match = re.search(r"^\.subckt\s+sspd\b.*?^\.ends", text, re.I | re.M | re.S)
-    if not match:
-        raise NoiseError(f"{netlist}: no sspd subcircuit")
     total = 0.0
-    for line in match.group(0).splitlines():
+    for line in _subcircuit(netlist, "sspd").splitlines():
         words = line.split()
         if len(words) < 3 or words[1].upper() != "HOLD_P":
             continue
@@ -481,6 +494,11 @@ def estimate(params, folder, table, fit_folder, corner="slow", netlist=None, sta
 
     # WHITE NOISE AT HELD POINTS OF THE CYCLE
     phases, points = held_points(data, kick_times[0], isf.period_s)
+    swing = max(point["s0_p"] for point in points) - min(point["s0_p"] for point in points)
+    q_max = node_capacitance(netlist) * swing / 2
+    gamma = isf.gamma(np.linspace(0, 1, 64, endpoint=False), q_max)
+    notes.append(f"Gamma rms {np.sqrt(np.mean(gamma**2)):.3f} and mean {np.mean(gamma):+.4f} for q_max = "
+                 f"{q_max * 1e15:.1f} fC, the node's wiring capacitance times half its swing")
     groups = {}
     for index, point in enumerate(points):
         hold = {"fnoise": f"{1 / isf.period_s:.6e}", "gate_a": point["itune_a"], "gate_l": point["itune_l"],

@@ -329,7 +329,7 @@ The tuning path dominates. vco_tune and the bias cell set the tail currents of e
 
 ### How the estimate is built
 
-- ISF. One transient of the bias cell, vco_tune and the extracted ring, loaded as in the ring bench, at the band of k = 15. A 3 ns free run at the fitted VTUNE first moves VTUNE by the fitted Kvco onto 3.0 GHz. Twenty kicks of 1 fC (50 µA for 20 ps) across stage 0, 1.618 periods apart, land at phases spread by the golden ratio. Each kick's time advance is the step it leaves in the edges of all four stages, fitted together with a fifth-degree drift of the free run, and edges within 0.25 ns after a kick are left out. A Fourier series of five harmonics is fitted over the cycle. At slow the advance swings about ±1.2 ps per fC, its rms is 0.789 ps per fC and its mean is nil within 0.01 ps per fC, as a differential ring's should be.
+- ISF. One transient of the bias cell, vco_tune and the extracted ring, loaded as in the ring bench, at the band of k = 15. A 3 ns free run at the fitted VTUNE first moves VTUNE by the fitted Kvco onto 3.0 GHz. Twenty kicks of 1 fC (50 µA for 20 ps) across stage 0, 1.618 periods apart, land at phases spread by the golden ratio. Each kick's time advance is the step it leaves in the edges of all four stages, fitted together with a fifth-degree drift of the free run, and edges within 0.25 ns after a kick are left out. A Fourier series of five harmonics is fitted over the cycle. At slow the advance swings about ±1.2 ps per fC, its rms is 0.789 ps per fC and its mean is nil within 0.01 ps per fC, as a differential ring's should be. Normalised by q_max, the node's extracted wiring capacitance of 68.7 fF times half its 0.27 V swing (9.3 fC), the ISF Γ of Hajimiri and Lee has an rms of 0.14.
 - Ring devices. Stage 0, its load stage 1 and the two phase buffers on its nodes are held at the extracted ring's node and gate voltages at 16 points of the cycle, and .noise at the oscillation frequency gives each device's noise current into stage 0 along the kick's direction. The phase noise of each group is 4·ω0²·⟨h²·S⟩/(2πf)², with h the advance per charge and S the noise density at the held points, which is the linear time-variant theory of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee) with the held points in place of its noise-modulating function.
 - Tuning path. A .noise deck at the ring's own operating point weights the noise at ITUNE_A and ITUNE_L by each node's conductance and by the ring fit's sensitivity to each tail current, which gives frequency noise, flicker included. Each stage's own tail devices mirror the diodes five times and move a quarter of the ring, so the four of them add a twentieth of the diodes' part.
 - Loop. The sampler's kT/C on its hold capacitance (16.6 fF a side at slow, cap_cmim and the drawn 5 fF) is divided by the fitted sampler slope. gm_cp's output noise comes from .noise with PULSE high and the held pair balanced, its white part times the pulse duty and its slow part times the square of the duty. R1's 4kTR1 reaches VTUNE through C2 against R1 and C1. The sampler, gm_cp and the reference pass through the closed loop, and the ring and R1 through its complement, both from the model's sampled loop of the fitted slow parameter set.
