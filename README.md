@@ -115,7 +115,7 @@ On a fresh machine these two commands do all the set-up (Python packages from re
 | `make lock` | the main job: the closed loop at k = 15 on the typical corner (`signoff sim signoff/pll.toml loop --corner tt`) and its plot, doc/lock_transient.png |
 | `make test` | the tests: pytest over tests/ (measurement code, the loop and edge-by-edge models, fits, bench reports, cocotb cases of the FLD, registers and pll_ctrl) |
 
-`.ci/run` runs `make test` and then `signoff run signoff/pll.toml` whole, and prints signoff/pending. Other targets: `make netlists`, `make model` (the model bench at every corner and doc/loop_dynamics.png), `make model-design` (PW table, filter and FLD_M from the parameter sets), `make logic` (the logic bench), `make rtl` (Yosys and Icarus read the logic), `make cosim` (the co-simulation image of pll_ctrl), `make cosim-check`, `make plots`, `make signoff`.
+`.ci/run` runs `make test` and then `signoff run signoff/pll.toml` whole, and prints signoff/pending. Other targets: `make netlists`, `make model` (the model bench at every corner and doc/loop_dynamics.png), `make model-design` (PW table, filter and FLD_M from the parameter sets), `make phase-noise` (the model bench at slow and doc/phase_noise.png), `make logic` (the logic bench), `make rtl` (Yosys and Icarus read the logic), `make cosim` (the co-simulation image of pll_ctrl), `make cosim-check`, `make plots`, `make signoff`.
 
 ## Layout
 
