@@ -341,7 +341,7 @@ The tuning path dominates. vco_tune and the bias cell set the tail currents of e
 
 - The noise of the phase buffers' outputs and of the lanes is not included. The buffers enter only as loads on the ring's nodes.
 - The held-point deck uses the schematic stage and buffer cells, because the whole extracted ring held at a point of its cycle found no operating point. The extraction adds capacitance alone, so the devices are the same.
-- At a held point HICUM's self-heating sets each device's temperature from its DC power there, not from its mean over the cycle.
+- At a held point the HBT model's self-heating (VBIC) sets each device's temperature from its DC power there, not from its mean over the cycle.
 - Ring noise that the sampler aliases from above 50 MHz is not included.
 - The ring's own flicker noise enters through the tail currents only, and the ISF's mean is taken as nil.
 
