@@ -335,6 +335,8 @@ The tuning path dominates. vco_tune and the bias cell set the tail currents of e
 - Loop. The sampler's kT/C on its hold capacitance (16.6 fF a side at slow, cap_cmim and the drawn 5 fF) is divided by the fitted sampler slope. gm_cp's output noise comes from .noise with PULSE high and the held pair balanced, its white part times the pulse duty and its slow part times the square of the duty. R1's 4kTR1 reaches VTUNE through C2 against R1 and C1. The sampler, gm_cp and the reference pass through the closed loop, and the ring and R1 through its complement, both from the model's sampled loop of the fitted slow parameter set.
 - Reference. The 100 MHz reference is taken at the phase-noise mask for a 156.25 MHz reference clock in the Versal HBM Series Data Sheet: DC and AC Switching Characteristics (table "GTM Transceiver Reference Clock Oscillator Selection Phase Noise Mask": −112, −128 and −145 dBc/Hz at 10 kHz, 100 kHz and 1 MHz), scaled to 100 MHz and held flat beyond 1 MHz. A crystal oscillator that meets that mask adds no more than this row.
 
+Two checks were run by hand at slow on the same run folder, outside the bench. Kicks of 2 fC gave the same advance per charge within 0.018 ps per fC (rms 0.790 against 0.789 ps per fC), so 1 fC is within the ring's linear range. Holding the ring at 32 points of its cycle in place of 16 moved the ring's white phase noise by 0.05 dB, and 8 points moved it by 0.6 dB.
+
 `python3 -m model.noise RUN` repeats the estimate on the run folder of a model bench at slow (its parameters.json, fit/, cells.spice and header.spice) and writes its decks to RUN/noise. `make phase-noise` runs the model bench at slow and redraws doc/phase_noise.png from the phase_noise.csv that it writes.
 
 ### Limits of the estimate
