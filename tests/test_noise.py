@@ -255,3 +255,25 @@ def test_hold_capacitance_fails_without_a_hold_capacitor(tmp_path):
     netlist.write_text(".subckt sspd VDDA VSS IN_P IN_N CLK HOLD_P HOLD_N\n.ends\n")
     with pytest.raises(noise.NoiseError):
         noise.hold_capacitance(netlist, 1.5e-3)
+
+
+def test_mirror_diodes_are_found_by_their_connection(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring_core VDDA VSS ITUNE_A ITUNE_L IB\n"
+                       "XM6 VSS ITUNE_A ITUNE_A VSS sg13_hv_nmos l=1u w=5u m=2\n"
+                       "XM8 ITUNE_L ITUNE_L VSS VSS sg13_hv_nmos l=1u w=5u m=2\n"
+                       "XM9 xstage0_tail_a ITUNE_A VSS VSS sg13_hv_nmos l=1u w=5u m=20\n"
+                       "Cw1 s0_p VDDA 1.5e-14\nCw2 VSS s0_p 2.5e-14\n.ends\n")
+    assert noise.mirror_diodes(netlist) == {"xm6": "itune_a", "xm8": "itune_l"}
+    assert noise.tune_group("n.xring.xm6.nsg13_hv_nmos", {"xm6": "itune_a"}) == "ring tail mirrors"
+    assert noise.tune_group("n.xring.xm9.nsg13_hv_nmos", {"xm6": "itune_a"}) == "other"
+    assert noise.tune_group("q.xtune.xq1.qnpn13g2", {}) == "vco_tune"
+    assert noise.node_capacitance(netlist) == pytest.approx(4e-14)
+
+
+def test_mirror_diodes_missing_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring_core VDDA VSS ITUNE_A ITUNE_L IB\n"
+                       "XM8 ITUNE_L ITUNE_L VSS VSS sg13_hv_nmos l=1u w=5u m=2\n.ends\n")
+    with pytest.raises(noise.NoiseError):
+        noise.mirror_diodes(netlist)
