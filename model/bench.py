@@ -11,7 +11,7 @@ from .params import BANDS, CHANNELS, T_REF
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The specification states jitter at the slow corner alone, and the estimate takes about five minutes
+# The specification states jitter at the slow corner alone, and the estimate takes three to seven minutes
 # of ngspice, so the other corners print no jitter figure.
 JITTER_CORNERS = ("slow",)
 
