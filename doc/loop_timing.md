@@ -54,9 +54,28 @@ The runs below were made with `signoff sim signoff/pll.toml loop --corner X` for
 
 Every transistor run needed its secant step. The first slice ran 1.1, 2.7 and 0.7 % below 3.0 GHz at the fitted VTUNE at tt, slow and fast, and after the secant step the ten live cycles ran within 0.02 % of it. The transistor figures equal those of the earlier runs with the sparse solver to the digits printed. The drift is larger than with 60 live cycles (0.111, 0.317 and 0.015 ps), because the last 20 cycles now sit closer to the start, and stays below a third of the 2 ps limit.
 
+## Measured times
+
+Times of the runs above, with the three corners side by side (six ngspice processes of this bench and up to two others on 8 cores, so each run was slowed by the load). The CPU time is the user time of the whole `signoff sim` command.
+
+| step | tt | slow | fast |
+|---|---|---|---|
+| fits (s) | 246 | 233 | 250 |
+| settling run (s) | 1202 | 1145 | 1216 |
+| settling run, time points | 30,917 | 29,414 | 32,736 |
+| transistor first slice (s) | 334 | 334 | 374 |
+| transistor run with its secant free run (s) | 1502 | 1449 | 1704 |
+| whole bench, wall (s) | 2083 | 2016 | 2328 |
+| whole bench, CPU (core-minutes) | 51 | 49 | 55 |
+
+Under this load the settling run took about 39 ms a time point and the transistor run about 56 ms, against 24 and 50 ms on a lightly loaded machine. The bench spends about 50 core-minutes a corner against 29 in the CPU budget. The transistor run's 33,000 points at 5 ps (three free runs and the live cycles) are now the larger part, and the ten live cycles alone are about 20,600 of them. What is left to cut:
+- the secant run, which a ring fit that matched the loop deck within 0.1 % would remove (about 4,000 points a corner)
+- the first slice, which could run on a deck of the ring, its bias and tuning and the dividers alone at about half the cost a point
+- the 20 reference cycles before the start, which a band written before reset, or a faster vco_tune after a band write, would shorten
+
 ## Results on the extracted ring
 
-These runs were made with `signoff sim signoff/pll.toml loop --corner X --out build/signoff/sim.loop.X` on the extracted ring_core, with the PW_TABLE rederived from the model bench on that ring. tt and slow ran side by side on the circuits and logic of commit 71984aa, and fast ran after them at commit 22290c8, which changes only the model's typed parameter sets and the datasheet. The machine carried up to six other ngspice processes meanwhile.
+These runs were made with `signoff sim signoff/pll.toml loop --corner X --out build/signoff/sim.loop.X` on the extracted ring_core, with the PW_TABLE rederived from the model bench on that ring. All three ran at commit 3cb7a3c, tt and slow side by side and fast once the tt settling run had ended, with other ngspice processes on the machine. Earlier runs of the same circuits and logic, before the layout script's pair-row change that leaves the GDS as it was, gave the same figures to every digit printed.
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
@@ -81,32 +100,13 @@ The ring retuned for its extracted wiring draws about 2.5 mW more at tt than the
 
 | step | tt | slow | fast |
 |---|---|---|---|
-| fits (s) | 191 | 191 | 219 |
-| settling run (s) | 1024 | 1022 | 1062 |
+| fits (s) | 196 | 308 | 206 |
+| settling run (s) | 1104 | 904 | 1005 |
 | settling run, time points | 30,923 | 29,439 | 32,732 |
-| transistor first slice (s) | 183 | 201 | 215 |
-| transistor run with any secant free run (s) | 1251 | 1489 | 1359 |
-| whole bench, wall (s) | 1624 | 1881 | 1793 |
-| whole bench, CPU (core-minutes) | 44 | 48 | 48 |
-
-## Measured times
-
-Times of the runs above, with the three corners side by side (six ngspice processes of this bench and up to two others on 8 cores, so each run was slowed by the load). The CPU time is the user time of the whole `signoff sim` command.
-
-| step | tt | slow | fast |
-|---|---|---|---|
-| fits (s) | 246 | 233 | 250 |
-| settling run (s) | 1202 | 1145 | 1216 |
-| settling run, time points | 30,917 | 29,414 | 32,736 |
-| transistor first slice (s) | 334 | 334 | 374 |
-| transistor run with its secant free run (s) | 1502 | 1449 | 1704 |
-| whole bench, wall (s) | 2083 | 2016 | 2328 |
-| whole bench, CPU (core-minutes) | 51 | 49 | 55 |
-
-Under this load the settling run took about 39 ms a time point and the transistor run about 56 ms, against 24 and 50 ms on a lightly loaded machine. The bench spends about 50 core-minutes a corner against 29 in the CPU budget. The transistor run's 33,000 points at 5 ps (three free runs and the live cycles) are now the larger part, and the ten live cycles alone are about 20,600 of them. What is left to cut:
-- the secant run, which a ring fit that matched the loop deck within 0.1 % would remove (about 4,000 points a corner)
-- the first slice, which could run on a deck of the ring, its bias and tuning and the dividers alone at about half the cost a point
-- the 20 reference cycles before the start, which a band written before reset, or a faster vco_tune after a band write, would shorten
+| transistor first slice (s) | 237 | 237 | 222 |
+| transistor run with any secant free run (s) | 1203 | 1303 | 1365 |
+| whole bench, wall (s) | 1637 | 1847 | 1793 |
+| whole bench, CPU (core-minutes) | 44 | 45 | 47 |
 
 ## Cost cuts
 
