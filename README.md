@@ -32,7 +32,7 @@ The closed loop runs in the specification's two-run form at every corner, becaus
 | lock_time, worst of 8 starting phases, every channel (µs) | ≤ 15 | 5.72 | 5.47 | 5.91 | model bench (cocotb cold starts of pll_ctrl) | met |
 | bandwidth, every channel (MHz) | 3 to 8 | 4.87 to 5.33 | 4.86 to 5.48 | 4.55 to 4.98 | model bench | met |
 | phase_margin, every channel (°) | ≥ 45 | 59.0 | 59.0 | 56.6 | model bench | met |
-| jitter at 3.0 GHz, model estimate (ps rms) | ≤ 8 at slow (stretch 5) | | 5.14 | | model bench at slow on commit 0eb4d49, extracted ring, not part of the CI run above | met, stretch missed |
+| jitter at 3.0 GHz, model estimate (ps rms) | ≤ 8 at slow (stretch 5) | | 4.65 | | model bench at slow on commit eb9eb1a, extracted ring, not part of the CI run above | met, stretch met |
 | spur, largest reference sideband (dBc) | ≤ −32 | −73.6 | −73.9 | −72.4 | loop, settling run | met |
 | power, both supplies, eight buffers loaded (mW) | ≤ 75 at tt | 37.7 | (40.5) | (38.0) | loop, transistor run | met |
 | lock_typical, drift over the last 20 reference cycles (ps) | ≤ 2 at tt | 0.528 | | | loop, settling run | met |

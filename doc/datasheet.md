@@ -307,22 +307,22 @@ The plot below is drawn by `doc/plots.py dynamics` from the logs of the same thr
 
 The jitter at 3.0 GHz is a model estimate, made by the model bench at the slow corner from the extracted ring's impulse sensitivity function (ISF) and from .noise of the ring's devices and of the loop's blocks. ngspice has no periodic noise analysis and its devices are silent in transient, so no simulated waveform carries random jitter, and the figure is not a measurement.
 
-At k = 15 (band 13, PW 5) the estimate is 5.14 ps rms from 10 kHz to 50 MHz, within the specification's 8 ps and above its 5 ps stretch. It comes from `signoff sim signoff/pll.toml model --corner slow` on the code of commit 0eb4d49, with ring_core from its project extraction, and the jitter part took 182 s of ngspice CPU.
+At k = 15 (band 13, PW 7) the estimate is 4.65 ps rms from 10 kHz to 50 MHz, within the specification's 8 ps and its 5 ps stretch. It comes from `signoff sim signoff/pll.toml model --corner slow` on the code of commit eb9eb1a, with ring_core from its project extraction and the PW_TABLE of the extracted ring, and the jitter part took 199 s of ngspice CPU. With the earlier table's PW 5 in band 13 (commit 0eb4d49) the loop was 4.66 MHz wide at k = 15 against 5.46 MHz now, and the estimate was 5.14 ps.
 
 | source | enters as | jitter (ps rms) | share of the jitter power (%) |
 |---|---|---|---|
-| vco_tune (tuning) | frequency noise through the tail currents | 3.69 | 51.6 |
-| bias (tuning) | frequency noise through the tail currents | 2.78 | 29.2 |
-| ring amplifier pairs | current into the ring's nodes, through the ISF | 1.33 | 6.7 |
-| ring loads | current into the ring's nodes, through the ISF | 1.13 | 4.9 |
-| ring tail mirrors (tuning) | frequency noise through the tail currents | 0.99 | 3.7 |
-| ring tails | current into the ring's nodes, through the ISF | 0.70 | 1.9 |
-| reference | phase at the sampler, through the closed loop | 0.52 | 1.0 |
-| ring latch pairs | current into the ring's nodes, through the ISF | 0.41 | 0.6 |
-| next stage and buffers | current into the ring's nodes, through the ISF | 0.24 | 0.2 |
-| ring stage tails (tuning) | frequency noise through the tail currents | 0.22 | 0.2 |
-| R1 | voltage at VTUNE, through the loop's complement | 0.10 | 0.0 |
-| sampler kT/C | phase at the sampler, through the closed loop | 0.08 | 0.0 |
+| vco_tune (tuning) | frequency noise through the tail currents | 3.37 | 52.6 |
+| bias (tuning) | frequency noise through the tail currents | 2.41 | 26.8 |
+| ring amplifier pairs | current into the ring's nodes, through the ISF | 1.24 | 7.1 |
+| ring loads | current into the ring's nodes, through the ISF | 1.06 | 5.2 |
+| ring tail mirrors (tuning) | frequency noise through the tail currents | 0.91 | 3.8 |
+| ring tails | current into the ring's nodes, through the ISF | 0.66 | 2.0 |
+| reference | phase at the sampler, through the closed loop | 0.53 | 1.3 |
+| ring latch pairs | current into the ring's nodes, through the ISF | 0.38 | 0.7 |
+| next stage and buffers | current into the ring's nodes, through the ISF | 0.22 | 0.2 |
+| ring stage tails (tuning) | frequency noise through the tail currents | 0.20 | 0.2 |
+| R1 | voltage at VTUNE, through the loop's complement | 0.09 | 0.0 |
+| sampler kT/C | phase at the sampler, through the closed loop | 0.09 | 0.0 |
 | gm_cp | charge on VTUNE, through the closed loop | 0.07 | 0.0 |
 | other (tuning) | frequency noise through the tail currents (the bench's BAND resistors and the ring's other devices) | 0.01 | 0.0 |
 
