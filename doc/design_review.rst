@@ -30,8 +30,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
    * - 4
      - The kit moves R.C by x1.26 (slow) and x0.79 (fast), so the first plan's 1.3 to 3.7 GHz missed both range ends at the corners.
      - major
-     - Bands span 1.15 to 4.2 GHz at typical on the schematic with wire estimates, with 10 % margin at slow and fast.
-     - Ring bench (rows range_low, range_high, band_overlap) at every corner in CI.
+     - Bands span 1.15 to 4.2 GHz at typical on the schematic with wire estimates, with 10 % margin at slow and fast. On the extracted ring, whose wiring is about three times the estimate, the stage loads and tails were resized to keep that margin (Drawn ring, below).
+     - Ring bench (rows range_low, range_high, band_overlap and their margin rows) at every corner in CI, on the extracted ring.
    * - 5
      - A slope-limited divide-by-2 edge makes the sampled gain fall as 1/k, so k = 8 had 1.88 times the gain of k = 15.
      - major
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - Single-instance HBT pairs give a spacing sigma of 1.5 ps against the 2.8 ps limit, and ten samples of eight spacings pass with about 0.6 % probability.
      - major
      - Every switching pair in the stages and buffers is at least four separate instances, and every stage sees the same load. After the band law lightened the phase buffers, their HBT area spread set the error (3.31° at slow), so each phase output is now strapped to its complement and two buffers drive every node pair.
-     - Spacing bench (row phase_spacing, 10 samples at slow), schematic for now, and ring.toml once drawn.
+     - Spacing bench (row phase_spacing, 10 samples at slow) on the extracted ring, in signoff/ring.toml and signoff/pll.toml.
    * - 11
      - About 1,000 PSP and 130 VBIC devices at 50 steps a cycle put the loop run at the 30-minute rule, and a 2-core CI could pass 120 minutes.
      - major
@@ -144,7 +144,7 @@ The first closed loop was read at a design review from its netlists, benches, da
      - CI took 45 minutes on 8 cores and about 300 core-minutes, mostly in the loop bench's settling run.
      - major
      - The settling run starts inside the dead zone with FLD_M = 8 and holds only the nets the loop reads, the pfd and window_comp lost 114 MOS of kit flip-flops, the bridge buffers went, and every bench has a CPU line. The settling run steps at 25 steps a divide-by-2 cycle with 50 live cycles, and both loop decks run on KLU.
-     - The README's table of CPU minutes per bench from the CI run: 240 core-minutes in all, still over the 180 of the budget and on the pending list (cpu_budget).
+     - The README's table of CPU minutes per bench from the CI run: 257 core-minutes in all with the drawn ring and its extraction read with merged MOS fingers (240 on the schematic ring at a5d5756), still over the 180 of the budget and on the pending list (cpu_budget).
    * - L8
      - The loop decks ended in NaN at the bias core and the bench cycled through four solver settings until one converged.
      - major
@@ -193,3 +193,60 @@ Review of the revised plan
      - major
      - As L3. The drift was traced to the IB node of ring_core, which sets the buffer and tap tails and settled with a 65 ns time constant.
      - Loop bench, transistor run (frequency within 0.1 % and every sampled error inside the linear range).
+
+Drawn ring
+----------
+
+The drawn ring was put back into every bench of signoff/pll.toml, and the rows that the findings above rest on were read again on its extraction. The table gives the worst corner of each, from the clean-clone CI run at commit 068d269 (extracted ring_core) and at commit a5d5756 (schematic with estimated wire loads). Every row stayed met. The extracted wiring (66.6 to 70.4 fF a ring node against the 20 fF estimate) was recovered by lower stage loads and larger tails, and PW_TABLE was rederived from the model bench on the extracted ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 18 20
+
+   * - Row
+     - Limit
+     - Schematic (a5d5756)
+     - Extracted (068d269)
+     - Findings
+   * - range_low_margin, range_high_margin (GHz)
+     - ≤ 1.44, ≥ 3.3
+     - 1.381 (fast), 3.530 (slow)
+     - 1.387 (fast), 3.427 (slow)
+     - 4, L1
+   * - band_step_spread (%)
+     - ≤ 30
+     - 14.85 (slow)
+     - 28.74 (slow)
+     - L1
+   * - kvco_spread
+     - ≤ 1.5
+     - 1.146 (fast)
+     - 1.181 (slow)
+     - L1
+   * - band_drift, kvco_drift (%)
+     - ≤ 7, ≤ 15
+     - 5.13 (slow), 11.56 (fast)
+     - 3.76 (slow), 10.77 (fast)
+     - S2, L2
+   * - ph_swing_low, ph_swing_high (V)
+     - 0.3 to 0.45
+     - 0.320 (fast), 0.430 (slow)
+     - 0.326 (fast), 0.426 (slow)
+     - L6
+   * - phase_spacing, 10 samples at slow (°)
+     - ≤ 3
+     - 2.17
+     - 2.67
+     - 10
+   * - bandwidth (MHz), phase_margin (°)
+     - 3 to 8, ≥ 45
+     - 4.55 to 5.48, 56.6
+     - 4.69 to 5.58, 56.9
+     - 5, 6
+   * - lock_corners (ps), model_agreement (%)
+     - ≤ 2, ≤ 20
+     - 0.695 (slow), 13.5 (slow)
+     - 0.601 (slow), 13.2 (slow)
+     - L2, L3, R1
+
+band_step_spread and phase_spacing have the least margin on the extracted ring. The band steps bow after the retune, and resizing the band sinks to even them moved the VTUNE at which 3.0 GHz is held at slow and took one spacing sample over 3° (doc/failures, the notes on the extracted ring's band range and on vco_tune's band sinks).

@@ -4,7 +4,7 @@ scout-phase is a receive-clock PLL for eight-lane serial receivers on IHP SG13G2
 
 The core loop samples the ring's divide-by-2 output with the 100 MHz reference and turns the held voltage into a short current pulse on VTUNE. A sampler of this kind locks at any multiple of the reference, so a frequency loop (divider, PFD and charge pump) first brings the ring close to the channel. The handoff between the two is qualified by a frequency-lock detector (FLD) in the logic. A window comparator measures the time difference between the reference and divider edges in every reference cycle, and the FLD turns the frequency loop off only after M consecutive cycles inside a narrow window (εL). It turns it back on after K consecutive cycles outside a wider window (εU). The PFD also has a dead zone, so near lock the frequency pump stops pumping before the FLD removes it, and the charge pump goes to high impedance without a charge step. Before the frequency loop runs, the logic searches the sixteen oscillator bands for the one that holds the channel.
 
-Every circuit figure in this datasheet comes from a bench on the schematic with estimated wire loads, and each table names its bench. Nothing has been drawn or extracted yet. The loop's dynamics and lock time come from the Python model in model/, which is fitted to block simulations at each corner and ships with the IP (see Model). Random jitter and phase noise are a model estimate built from the extracted ring (see Jitter and phase noise).
+ring_core is drawn and extracted (see Drawn ring), and every bench that holds it simulates its extraction. The other blocks are schematics with estimated wire loads. Each table names its bench and says whether the ring in it was the schematic or the extraction. The loop's dynamics and lock time come from the Python model in model/, which is fitted to block simulations at each corner and ships with the IP (see Model). Random jitter and phase noise are a model estimate built from the extracted ring (see Jitter and phase noise).
 
 Three corners are used throughout. Typical (tt) is typical MOS, HBT and passives at VDDA 2.5 V, VDDD 1.2 V and 27 °C. Slow is ss MOS with wcs HBT and passives at 2.375 V, 1.14 V and 125 °C, and fast is ff MOS with bcs HBT and passives at 2.625 V, 1.26 V and −40 °C. Runs at other combinations are named where they are quoted. A block bench run is named as `signoff sim signoff/pll.toml BENCH --corner CORNER` at the commit given in its table. The sign-off results are tabulated in the README under Results.
 
@@ -203,53 +203,78 @@ vco_tune places the bands and sets the tuning gain:
 - The pair is fully steered beyond about 0.55 V either side of VMID, so the tuning current is clamped and the frequency is monotonic for any VTUNE from 0 V to VDDA.
 - VT_HOLD closes a transmission gate of about 0.7 kΩ from VMID to VTUNE.
 
-ring_core holds the phase swing by I·R. Each phase buffer runs 0.58 mA into 600 Ω rppd loads, from a tail that mirrors the 20 µA PTAT input plus 18.5 µA of Vbe/R made by a replica in the same rppd. The stage loads are 345 Ω rppd in parallel with 2.5 kΩ rhigh (12 % of the conductance), which falls when hot and holds each band's frequency over temperature. The divide-by-2 tap has 770 Ω loads, 3 % under the phase loads, so that its swing stays under 0.45 V at slow. Three dummy taps, each with 30 fF in place of the div2 input, give every stage the same load.
+ring_core holds the phase swing by I·R. Each phase buffer runs 0.58 mA into 600 Ω rppd loads, from a tail that mirrors the 20 µA PTAT input plus 18.5 µA of Vbe/R made by a replica in the same rppd. The stage loads are 256 Ω rppd in parallel with 1.85 kΩ rhigh (225 Ω, 12 % of the conductance in rhigh), which falls when hot and holds each band's frequency over temperature. The divide-by-2 tap has 715 Ω loads, so that its swing stays under 0.45 V at slow. Three dummy taps, each with 30 fF in place of the div2 input, give every stage the same load.
 
-The figures below come from the ring bench (`signoff sim signoff/pll.toml ring`) at commit 02c6006 on the schematic. It runs every band at VTUNE = 0.9 V, VMID ± 0.1 V and 1.7 V, and sweeps bands 0, 8 and 15 from 0 to 2.5 V. The drift figures come from the ring_drift bench at the same commit, bands 0, 8 and 15 at VMID from −40 to 125 °C.
+The figures below come from the ring bench and the ring_drift bench on the extracted ring in the clean-clone CI run at commit 068d269, with the schematic's figures (estimated wire loads and the loads before the retune, `signoff sim signoff/pll.toml ring` and `ring_drift` at commit 02c6006) in brackets. The ring bench runs every band at VTUNE = 0.9 V, VMID ± 0.1 V and 1.7 V, and sweeps bands 0, 8 and 15 from 0 to 2.5 V. The ring_drift bench holds bands 0, 8 and 15 at VMID from −40 to 125 °C.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| range, band 0 at 0.9 V to band 15 at 1.7 V (GHz) | 1.180 to 4.578 | 0.969 to 3.529 | 1.380 to 5.976 | 1.6 to 3.0 with 10 % margin (at most 1.44, at least 3.3) |
-| smallest overlap of neighbouring bands (%) | 49.4 | 41.4 | 52.4 | at least 20 |
-| largest band step from the mean step in log frequency (%) | 7.2 | 14.8 | 7.9 | at most 30 |
-| Kvco/f at VMID, largest over smallest of the 16 bands | 1.121 | 1.116 | 1.148 | at most 1.5 |
-| PH swing, single-ended (V) | 0.344 to 0.391 | 0.366 to 0.431 | 0.321 to 0.369 | 0.3 to 0.45 |
-| divide-by-2 tap swing, single-ended (V) | 0.356 to 0.409 | 0.365 to 0.444 | 0.343 to 0.384 | 0.3 to 0.45 |
-| Kvco/f drift at −40 or 125 °C against 27 °C (%) | 11.7 | 10.9 | 11.5 | at most 15 |
-| band frequency drift at VMID, −40 or 125 °C against 27 °C (%) | 4.4 | 5.2 | 3.8 | at most 7 |
+| range, band 0 at 0.9 V to band 15 at 1.7 V (GHz) | 1.217 to 4.281 (1.180 to 4.578) | 1.021 to 3.427 (0.969 to 3.529) | 1.387 to 5.377 (1.380 to 5.976) | 1.6 to 3.0 with 10 % margin (at most 1.44, at least 3.3) |
+| smallest overlap of neighbouring bands (%) | 52.2 (49.4) | 40.8 (41.4) | 56.7 (52.4) | at least 20 |
+| largest band step from the mean step in log frequency (%) | 18.3 (7.2) | 28.7 (14.8) | 19.4 (7.9) | at most 30 |
+| Kvco/f at VMID, largest over smallest of the 16 bands | 1.171 (1.121) | 1.181 (1.116) | 1.146 (1.148) | at most 1.5 |
+| PH swing, single-ended (V) | 0.342 to 0.389 (0.344 to 0.391) | 0.368 to 0.426 (0.366 to 0.431) | 0.326 to 0.368 (0.321 to 0.369) | 0.3 to 0.45 |
+| divide-by-2 tap swing, single-ended (V) | 0.340 to 0.398 (0.356 to 0.409) | 0.349 to 0.426 (0.365 to 0.444) | 0.341 to 0.382 (0.343 to 0.384) | 0.3 to 0.45 |
+| Kvco/f drift at −40 or 125 °C against 27 °C (%) | 9.9 (11.7) | 10.3 (10.9) | 10.8 (11.5) | at most 15 |
+| band frequency drift at VMID, −40 or 125 °C against 27 °C (%) | 3.1 (4.4) | 3.8 (5.2) | 3.7 (3.8) | at most 7 |
 
-The swing ranges cover every band at the four VTUNE points. The tuning curves of every band at tt are in doc/tuning_curves.png (ring bench at tt with the band law).
+The extracted ring's band steps bow, about 10 % wider than the mean in the lower bands and about 25 % narrower at the top, so band_step_spread has little margin at slow (see the note on the extracted ring's band range). The swing ranges cover every band at the four VTUNE points. The tuning curves of every band at tt are in doc/tuning_curves.png (ring bench at tt with the band law).
 
-Band edges and Kvco/f at tt, from a rerun of the ring bench at commit adeba1c (`signoff sim signoff/pll.toml ring --corner tt`), which gave the same range, overlap, spread and swing figures as the table above. The mean band step at VMID is 8.04 %, Kvco/f at VMID averages 22.37 %/V over the bands, and the smallest step of the rail-to-rail sweeps is +36.0 MHz.
+Band edges and Kvco/f at tt on the extracted ring, from `signoff sim signoff/pll.toml ring --corner tt` at commit 4096501, whose circuits and benches are those of the CI run. The mean band step at VMID is 7.38 %, Kvco/f at VMID averages 22.70 %/V over the bands, and the smallest step of the rail-to-rail sweeps is +39.1 MHz.
 
 | band | 0.9 V (GHz) | 1.7 V (GHz) | Kvco/f at VMID (%/V) |
 |---|---|---|---|
-| 0 | 1.180 | 1.401 | 22.3 |
-| 1 | 1.276 | 1.514 | 22.1 |
-| 2 | 1.380 | 1.640 | 22.4 |
-| 3 | 1.492 | 1.774 | 22.3 |
-| 4 | 1.616 | 1.921 | 22.1 |
-| 5 | 1.748 | 2.077 | 22.4 |
-| 6 | 1.892 | 2.246 | 22.2 |
-| 7 | 2.049 | 2.428 | 22.0 |
-| 8 | 2.213 | 2.628 | 22.0 |
-| 9 | 2.403 | 2.859 | 22.1 |
-| 10 | 2.605 | 3.091 | 21.7 |
-| 11 | 2.817 | 3.364 | 22.2 |
-| 12 | 3.043 | 3.619 | 21.8 |
-| 13 | 3.276 | 3.936 | 22.8 |
-| 14 | 3.520 | 4.233 | 23.2 |
-| 15 | 3.773 | 4.578 | 24.3 |
+| 0 | 1.217 | 1.459 | 23.7 |
+| 1 | 1.320 | 1.582 | 23.5 |
+| 2 | 1.418 | 1.704 | 23.8 |
+| 3 | 1.536 | 1.846 | 23.8 |
+| 4 | 1.645 | 1.982 | 24.0 |
+| 5 | 1.781 | 2.144 | 24.0 |
+| 6 | 1.911 | 2.301 | 23.9 |
+| 7 | 2.068 | 2.483 | 23.8 |
+| 8 | 2.252 | 2.695 | 23.2 |
+| 9 | 2.435 | 2.904 | 22.6 |
+| 10 | 2.608 | 3.096 | 22.0 |
+| 11 | 2.803 | 3.322 | 21.5 |
+| 12 | 2.985 | 3.521 | 20.5 |
+| 13 | 3.189 | 3.774 | 20.8 |
+| 14 | 3.385 | 4.006 | 20.7 |
+| 15 | 3.592 | 4.280 | 21.5 |
 
 Bands that hold each channel inside the VTUNE window at tt, from the same run:
 
 | k | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
-| bands | 2, 3 | 4, 5 | 5, 6 | 6, 7 | 7, 8 | 8, 9 | 9, 10 | 10, 11 |
+| bands | 2, 3 | 3, 4, 5 | 5, 6 | 6, 7 | 7, 8 | 8, 9 | 9, 10 | 10, 11, 12 |
 
-Every channel has two bands at tt, and the channels use bands 2 to 11. The other corners move the bands by R·C, so the search result moves with them.
+Every channel has two or three bands at tt, and the channels use bands 2 to 12. The band that the search settles on at each corner is given in Core loop (model bench).
 
-Phase spacing is measured on the spacing bench (benches/spacing.spice) on the schematic at the slow corner and 3.0 GHz, with the kit's mismatch drawn in 10 seeded samples. The largest error of an adjacent spacing from 45° was 0.58 to 2.17° over the samples (worst at sample 2, `signoff sim signoff/pll.toml spacing --corner slow` at commit 0730b84), against the 3° of the specification (Phase spacing), which applies to the extracted ring. Every switching pair is built from four separate HBT instances, and every stage sees the same load. Each phase output is tied to its complement by a short rsil strap (PH0_N to PH4_P and so on), so two buffers drive every node pair and their offsets average. Before the straps the HBT area spread of the phase buffers gave 3.31°.
+Phase spacing is measured on the spacing bench (benches/spacing.spice) on the extracted ring at the slow corner and 3.0 GHz, with the kit's mismatch drawn in 10 seeded samples. The largest error of an adjacent spacing from 45° was 1.04 to 2.67° over the samples (worst at sample 2, `signoff run signoff/ring.toml` in the clean-clone CI run at commit 068d269), against the 3° of the specification (Phase spacing). The schematic with its estimated wire loads gave 0.58 to 2.17° (`signoff sim signoff/pll.toml spacing --corner slow` at commit 0730b84). Every switching pair is built from four separate HBT instances, and every stage sees the same load. Each phase output is tied to its complement by a short rsil strap (PH0_N to PH4_P and so on), so two buffers drive every node pair and their offsets average. Before the straps the HBT area spread of the phase buffers gave 3.31°.
+
+### Drawn ring
+
+ring_core is drawn by layout/ring_core.tcl, a Magic script that `make layout` runs. It measures 275 × 185 µm (50,828 µm² in the sign-off's LVS figure). The HBTs are the kit's npn13G2 cells, read into Magic after `gds readonly true`, and the MOS, resistors and cap_cmim come from the kit's generators. A KLayout step adds the EXTBlock and nSD markers that Magic leaves out of the resistors.
+
+- Rows from top to bottom: the four stages, the ring channel, buffers 0 to 3, buffers 4 to 7, the four taps and the bias.
+- The slices stand in the order 0, 3, 1, 2. Every ring node then reaches the next stage within two slices, each node track spans exactly two slices (a node whose stages are neighbours carries a stub), and every drop is alike, so each phase sees the same wire.
+- Every switching pair has its four instances a side in ABBAABBA order, and the amplifier and latch rows of a stage share one band of guard rings around the collector channel.
+- The divide-by-2 tap and the three dummy taps are one cell. The dummies carry 30 fF cap_cmim on each output in place of the div2 input.
+
+The sign-off extracts capacitance only. The extraction carries 66.6 to 70.4 fF of wire on each ring node, against the 20 fF that the schematic had estimated, and 10.0 to 12.3 fF on each phase output. That load cost the top bands about a quarter of their frequency, so the stage loads went from 345 Ω to 225 Ω and the tails rose by about the same factor (vco_tune mirrors 1:1.37 and 1:1.45) (see the note on the extracted ring's band range). The schematic now carries no wire estimate of its own, and every bench of signoff/pll.toml and signoff/ring.toml simulates the extraction.
+
+The benches read the project's extraction (build/layout/ring_core.spice), which is Magic's flat netlist with each group of parallel MOS fingers written as one instance with m. It gives the same ring period to 1 part in 10^5 and takes about 40 % less time a point. The HBTs stay separate, because the kit draws an HBT's area mismatch once an instance whatever its m, and a merged pair would show twice the spread in the spacing bench.
+
+Pins, all labelled in the top cell, from the lower left corner of the cell (µm):
+
+| pin | metal | x | y |
+|---|---|---|---|
+| ITUNE_A, ITUNE_L, VDDA, VSS | Metal4 | 3.0, 2.0, 5.0, 7.0 | 172.6, 142.6, 172.6, 172.6 |
+| IB | Metal4 | 1.0 | 65.1 |
+| PH0, PH3, PH1, PH2 (P / N) | Metal3 | 19.0, 85.0, 151.0, 217.0 | 107.5 / 109.0 |
+| PH4, PH7, PH5, PH6 (P / N) | Metal3 | 19.0, 85.0, 151.0, 217.0 | 69.5 / 71.0 |
+| DIV_P / DIV_N | Metal3 | 19.0 | 44.0 / 45.5 |
+
+The lanes connect on the Metal3 phase tracks, and the supplies enter at the left edge.
 
 ## Core loop
 
@@ -307,7 +332,7 @@ The plot below is drawn by `doc/plots.py dynamics` from the logs of the same thr
 
 The jitter at 3.0 GHz is a model estimate, made by the model bench at the slow corner from the extracted ring's impulse sensitivity function (ISF) and from .noise of the ring's devices and of the loop's blocks. ngspice has no periodic noise analysis and its devices are silent in transient, so no simulated waveform carries random jitter, and the figure is not a measurement.
 
-At k = 15 (band 13, PW 7) the estimate is 4.65 ps rms from 10 kHz to 50 MHz, within the specification's 8 ps and its 5 ps stretch. It comes from `signoff sim signoff/pll.toml model --corner slow` on the code of commit eb9eb1a, with ring_core from its project extraction and the PW_TABLE of the extracted ring, and the jitter part took 199 s of ngspice CPU. With the earlier table's PW 5 in band 13 (commit 0eb4d49) the loop was 4.66 MHz wide at k = 15 against 5.46 MHz now, and the estimate was 5.14 ps.
+At k = 15 (band 13, PW 7) the estimate is 4.65 ps rms from 10 kHz to 50 MHz, within the specification's 8 ps and its 5 ps stretch. It comes from `signoff sim signoff/pll.toml model --corner slow` on the code of commit eb9eb1a, with ring_core from its project extraction and the PW_TABLE of the extracted ring, and the jitter part took 199 s of ngspice CPU. The clean-clone CI run at commit 068d269 gave the same 4.65 ps and the same shares (196 s of ngspice CPU). With the earlier table's PW 5 in band 13 (commit 0eb4d49) the loop was 4.66 MHz wide at k = 15 against 5.46 MHz now, and the estimate was 5.14 ps.
 
 | source | enters as | jitter (ps rms) | share of the jitter power (%) |
 |---|---|---|---|
@@ -338,7 +363,7 @@ The tuning path dominates. vco_tune and the bias cell set the tail currents of e
 - Loop. The sampler's kT/C on its hold capacitance (16.6 fF a side at slow, cap_cmim and the drawn 5 fF) is divided by the fitted sampler slope. gm_cp's output noise comes from .noise with PULSE high and the held pair balanced, its white part times the pulse duty and its slow part times the square of the duty. R1's 4kTR1 reaches VTUNE through C2 against R1 and C1. The sampler, gm_cp and the reference pass through the closed loop, and the ring and R1 through its complement, both from the model's sampled loop of the fitted slow parameter set.
 - Reference. The 100 MHz reference is taken at the phase-noise mask for a 156.25 MHz reference clock in the Versal HBM Series Data Sheet: DC and AC Switching Characteristics (table "GTM Transceiver Reference Clock Oscillator Selection Phase Noise Mask": −112, −128 and −145 dBc/Hz at 10 kHz, 100 kHz and 1 MHz), scaled to 100 MHz and held flat beyond 1 MHz. A crystal oscillator that meets that mask adds no more than this row.
 
-Two checks were run by hand at slow on the same run folder, outside the bench. Kicks of 2 fC gave the same advance per charge within 0.018 ps per fC (rms 0.790 against 0.789 ps per fC), so 1 fC is within the ring's linear range. Holding the ring at 32 points of its cycle in place of 16 moved the ring's white phase noise by 0.05 dB, and 8 points moved it by 0.6 dB.
+Two checks were run by hand on the run folder of the model bench at slow on commit 0eb4d49, outside the bench. Kicks of 2 fC gave the same advance per charge within 0.018 ps per fC (rms 0.790 against 0.789 ps per fC), so 1 fC is within the ring's linear range. Holding the ring at 32 points of its cycle in place of 16 moved the ring's white phase noise by 0.05 dB, and 8 points moved it by 0.6 dB.
 
 `python3 -m model.noise RUN` repeats the estimate on the run folder of a model bench at slow (its parameters.json, fit/, cells.spice and header.spice) and writes its decks to RUN/noise. `make phase-noise` runs the model bench at slow and redraws doc/phase_noise.png from the phase_noise.csv that it writes.
 
@@ -395,7 +420,7 @@ The preset load of 45 pF is larger than the present filter (about 28 pF), so the
 
 ### ring_core
 
-ring_core holds the four stages, the eight phase buffers, the divide-by-2 tap and three dummy taps (see Oscillator). The bench runs band 8 with VTUNE at VMID through the real vco_tune, with IB from a PTAT source, 40 fF on every phase node and 30 fF on each tap node, and starts the ring with a 0.5 mA, 40 ps pulse across the tap. The drift runs hold band 8 and VMID and change only the temperature.
+ring_core holds the four stages, the eight phase buffers, the divide-by-2 tap and three dummy taps (see Oscillator). The table below is from the schematic with its wire estimates and the loads before the retune for the drawn ring (commit adeba1c), and was not rerun. The extracted ring's figures are under Oscillator. The bench runs band 8 with VTUNE at VMID through the real vco_tune, with IB from a PTAT source, 40 fF on every phase node and 30 fF on each tap node, and starts the ring with a 0.5 mA, 40 ps pulse across the tap. The drift runs hold band 8 and VMID and change only the temperature.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -438,9 +463,9 @@ The prescaler is a CML divide-by-2/3 of four latches with a CML to CMOS converte
 | VDDA / VDDD current (mA) | 1.46 / 0.26 | 1.68 / 0.26 | 1.33 / 0.28 |
 | highest HBT Vce (V) | 1.16 | 1.20 | 1.22 |
 
-3.6 GHz is the top of the sweep. The swallow counter's own delay from CLK to MC (swallow_counter table) lies inside these figures at the top frequency that the ring reaches at tt (2.29 GHz at the prescaler input) and at slow (1.76 GHz). At fast the ring's top of 5.976 GHz puts the prescaler input at 2.99 GHz, above the 2.9 GHz of the timing run.
+3.6 GHz is the top of the sweep. The swallow counter's own delay from CLK to MC (swallow_counter table) lies inside these figures at the top frequency that the extracted ring reaches at tt (2.14 GHz at the prescaler input), at slow (1.71 GHz) and at fast (2.69 GHz).
 
-The prescaler_count bench runs the prescaler with the real swallow counter at k = 15 and finds the highest input frequency below which every FB period holds exactly 15 input periods. At tt (`signoff sim signoff/pll.toml prescaler_count --corner tt`, commit adeba1c) that is 2.92 GHz, above the ring's top halved plus 10 % (2.52 GHz). At fast it counts correctly up to 3.2 GHz, the top of the sweep, which covers the ring's top halved (2.99 GHz) but not the 10 % above it (3.29 GHz). At slow it counts up to 2.2 GHz, above the ring's top halved plus 10 % (1.94 GHz). The slow run exits non-zero under signoff, because FB no longer toggles at 2.6 GHz and the measure of its period finds nothing, although the bench prints its figure.
+The prescaler_count bench runs the prescaler with the real swallow counter at k = 15 and finds the highest input frequency below which every FB period holds exactly 15 input periods. At tt (`signoff sim signoff/pll.toml prescaler_count --corner tt`, commit adeba1c) that is 2.92 GHz, above the extracted ring's top halved plus 10 % (2.35 GHz). At fast it counts correctly up to 3.2 GHz, the top of the sweep, above the 2.96 GHz of the ring's top halved plus 10 %. At slow it counts up to 2.2 GHz, above the ring's top halved plus 10 % (1.89 GHz). The slow run exits non-zero under signoff, because FB no longer toggles at 2.6 GHz and the measure of its period finds nothing, although the bench prints its figure.
 
 ### swallow_counter
 
@@ -722,7 +747,7 @@ These apply to decks that include `pll_top` or its leaves.
 
 - WIN_L must not be written below 7. At code 4 the window is 1.23 ns at tt on the window_comp bench, below the 1.36 ns at which the pump starts, so the dead-zone bound of 0.9 would not hold and acquisition could stall.
 - window_comp has no reset and holds its last result while SYNC holds the PFD, so the first LEAD that pll_ctrl samples after SYNC falls comes from before SYNC. The edge-by-edge model reports LEAD low there.
-- Phase spacing is measured on the schematic only (0.58 to 2.17° over ten samples at slow, spacing bench), and nothing is drawn or extracted.
+- Only ring_core is drawn. div2, sspd and the other blocks are schematics with estimated wire loads, and the wiring between the blocks is not extracted.
 - Jitter and phase noise are model estimates (see Jitter and phase noise), not measurements.
 - At slow the fitted band curves put 3.0 GHz at a VTUNE about 0.18 V below the one at which the ring, with its bias cell and vco_tune, reaches it (2.92 GHz at the fitted 1.42 V in band 13). The jitter estimate corrects VTUNE with a free run, and the model's lock point is not corrected.
 - The ring and ring_drift benches ran at the three corners only. The crossing corners (slow process cold, fast process hot at low supply, and passives against transistors) have not been rerun on the present ring.
@@ -731,8 +756,7 @@ These apply to decks that include `pll_top` or its leaves.
 - swallow_counter supports P = 4 to 7 only.
 - VTH_HI is an unbuffered node and may only drive gates.
 - window_comp has no reset, and its outputs are unknown until the first edge pair has passed. LEAD is an arbiter for errors under about 0.1 ns.
-- The prescaler's modulus timing was not run above 2.9 GHz at its input, and at fast the ring reaches 2.99 GHz there. With the real swallow counter the prescaler counts up to 3.2 GHz at fast, the top of that sweep, short of the ring's top halved plus 10 % (3.29 GHz). The swallow_counter bench ran at 1.45 GHz at fast, 3 % below the ring's top divided by 4.
 - The div2 output swings 0.460 V at slow, above the 0.45 V of the CML levels, and the REF_A edge is 80 ps at slow against its 60 ps aim.
 - The pfd's own dead zone is 0.824 ns at fast, below 0.83 ns. Only the dead zone at the pump is bound, and it is 0.943 ns there.
 - The window_comp bench exits non-zero under signoff because of an ngspice warning on a vector name, and the prescaler_count bench at slow because of a measure above its counting limit, although both print every figure.
-- The closed loop on transistors is shown in the specification's two-run form (doc/loop_timing.md), and the loop bench spent 52 to 60 core-minutes a corner in the CI run at a5d5756, far past its budget of 29. Its figures at every corner are in the README under Results.
+- The closed loop on transistors is shown in the specification's two-run form (doc/loop_timing.md), and the loop bench spent 52 to 56 minutes a corner (wall of its runs summed) in the CI run at 068d269, far past its budget of 29. Its figures at every corner are in the README under Results.
