@@ -334,7 +334,7 @@ CMIM_EDGE_F_PER_M = 40e-18 / 1e-6  # the kit's cmim_core CJSW
 
 
 def hold_capacitance(netlist, density):
-    """Capacitance on HOLD_P of the sspd cell: its cap_cmim and drawn capacitors."""
+    """Capacitance on HOLD_P of the sspd cell: its cap_cmim and wire-estimate capacitors."""
     total = 0.0
     for line in _subcircuit(netlist, "sspd").splitlines():
         words = line.split()

@@ -87,7 +87,7 @@ All registers are 8 bits wide on the bus. A write takes effect at the REF_D risi
 
 FLD_K is 4 bits wide, so K runs from 1 to 15. The specification's FLD description and the first register map had an 8-bit FLD_K. We cut it to 4 bits because the loss-of-lock detector keeps the last 2K WIDE samples, and K up to 15 keeps that history at 30 flip-flops. The default K = 8 is unchanged.
 
-The reset values come from these runs on the schematic. WIN_L = 7 and WIN_U = 11 are the codes at which the pfd_chain bench holds the dead zone at the pump between 0.83 ns and 0.9 of the εL window at every corner (commit b4938bd). FLD_M = 160 comes from the capture rule at k = 15 and the slow corner, which asks for at least 126 with the slow parameter set of the extracted ring (εL = 2.41 ns with REF first), and leaves about 20 % for the window fit's step. PW_TABLE holds one code a band from `python3 -m model.loop` on the model bench's sets of the extracted ring at tt, slow and fast (commit 4096501), chosen so that the loop gain stays within 0.89 to 1.16 of nominal over every channel and corner. Band 15 is not used by any channel at any corner.
+The reset values come from these runs. WIN_L = 7 and WIN_U = 11 are the codes at which the pfd_chain bench holds the dead zone at the pump between 0.83 ns and 0.9 of the εL window at every corner (commit b4938bd). FLD_M = 160 comes from the capture rule at k = 15 and the slow corner, which asks for at least 126 with the slow parameter set of the extracted ring (εL = 2.41 ns with REF first), and leaves about 20 % for the window fit's step. PW_TABLE holds one code a band from `python3 -m model.loop` on the model bench's sets of the extracted ring at tt, slow and fast (commit 4096501), chosen so that the loop gain stays within 0.89 to 1.16 of nominal over every channel and corner. Band 15 is not used by any channel at any corner.
 
 | STATUS bit | meaning |
 |---|---|
@@ -260,7 +260,7 @@ ring_core is drawn by layout/ring_core.tcl, a Magic script that `make layout` ru
 - Every switching pair has its four instances a side in ABBAABBA order, and the amplifier and latch rows of a stage share one band of guard rings around the collector channel.
 - The divide-by-2 tap and the three dummy taps are one cell. The dummies carry 30 fF cap_cmim on each output in place of the div2 input.
 
-The sign-off extracts capacitance only. The extraction carries 66.6 to 70.4 fF of wire on each ring node, against the 20 fF that the schematic had estimated, and 10.0 to 12.3 fF on each phase output. That load cost the top bands about a quarter of their frequency, so the stage loads went from 345 Ω to 225 Ω and the tails rose by about the same factor (vco_tune mirrors 1:1.37 and 1:1.45) (see the note on the extracted ring's band range). The schematic now carries no wire estimate of its own, and every bench of signoff/pll.toml and signoff/ring.toml simulates the extraction.
+The sign-off extracts capacitance only. The extraction carries 66.6 to 70.4 fF of wire on each ring node, against the 20 fF that the schematic had estimated, and 10.0 to 12.3 fF on each phase output. That load cost the top bands about a quarter of their frequency, so the stage loads went from 345 Ω to 225 Ω and the tails rose by about the same factor (vco_tune mirrors 1:1.37 and 1:1.45, see the note on the extracted ring's band range). The schematic now carries no wire estimate of its own, and every bench of signoff/pll.toml and signoff/ring.toml simulates the extraction.
 
 The benches read the project's extraction (build/layout/ring_core.spice), which is Magic's flat netlist with each group of parallel MOS fingers written as one instance with m. It gives the same ring period to 1 part in 10^5 and takes about 40 % less time a point. The HBTs stay separate, because the kit draws an HBT's area mismatch once an instance whatever its m, and a merged pair would show twice the spread in the spacing bench.
 
@@ -295,7 +295,7 @@ The loop_filter bench reads the filter's impedance from 1 kHz to 10 GHz: C1 + C2
 
 This is the loop_filter block bench on the schematic at commit adeba1c.
 
-The loop gain βcp·Kvco sets the bandwidth. Kvco/f is held within 1.15:1 over the sixteen bands and within 12 % over temperature by vco_tune (see Oscillator), so the band that holds a channel at a given corner no longer moves the loop gain much. The sampler's gain per radian falls as 1/k at a fixed slope of the divide-by-2 edge, and Kvco rises as f, so the two cancel across the channels. The PW table trims what is left, one code for each band, and the pulser spans about 4:1 over the codes. Its reset values come from the typical fit (see Registers). With them the loop gain spans 0.893 to 1.162 of its nominal 3.10·10⁴ A/(V·s) over every channel and corner on the extracted ring, a spread of 1.30:1.
+The loop gain βcp·Kvco sets the bandwidth. Kvco/f is held within 1.19:1 over the sixteen bands on the extracted ring and within 12 % over temperature by vco_tune (see Oscillator), so the band that holds a channel at a given corner no longer moves the loop gain much. The sampler's gain per radian falls as 1/k at a fixed slope of the divide-by-2 edge, and Kvco rises as f, so the two cancel across the channels. The PW table trims what is left, one code for each band, and the pulser spans about 4:1 over the codes. Its reset values come from the typical fit (see Registers). With them the loop gain spans 0.893 to 1.162 of its nominal 3.10·10⁴ A/(V·s) over every channel and corner on the extracted ring, a spread of 1.30:1.
 
 gm_cp's charge per held volt is measured with the hold nodes stepped through the real sampler at each sampling edge, because the output is still settling during the pulse and a static hold input reads about 20 % high. At PW = 8 this gives 240 fC/V at tt, 254 at slow and 230 at fast (gm_cp table below). At tt the charge per held volt rises 6.1 times from PW = 0 to 15 while τpul rises 4.6 times, because the output is still settling in the first part of each pulse and the short codes lose the largest share. The model bench fits the sampler slope behind the real div2 and βcp at each corner (schematic, commits 6b53ba3, 831b0e8 and 78e6c1c):
 
@@ -360,7 +360,7 @@ The tuning path dominates. vco_tune and the bias cell set the tail currents of e
 - ISF. One transient of the bias cell, vco_tune and the extracted ring, loaded as in the ring bench, at the band of k = 15. A 3 ns free run at the fitted VTUNE first moves VTUNE by the fitted Kvco onto 3.0 GHz. Twenty kicks of 1 fC (50 µA for 20 ps) across stage 0, 1.618 periods apart, land at phases spread by the golden ratio. Each kick's time advance is the step it leaves in the edges of all four stages, fitted together with a fifth-degree drift of the free run, and edges within 0.25 ns after a kick are left out. A Fourier series of five harmonics is fitted over the cycle. At slow the advance swings about ±1.2 ps per fC, its rms is 0.789 ps per fC and its mean is nil within 0.01 ps per fC, as a differential ring's should be. Normalised by q_max, the node's extracted wiring capacitance of 68.7 fF times half its 0.27 V swing (9.3 fC), the ISF Γ of Hajimiri and Lee has an rms of 0.14.
 - Ring devices. Stage 0, its load stage 1 and the two phase buffers on its nodes are held at the extracted ring's node and gate voltages at 16 points of the cycle, and .noise at the oscillation frequency gives each device's noise current into stage 0 along the kick's direction. The phase noise of each group is 4·ω0²·⟨h²·S⟩/(2πf)², with h the advance per charge and S the noise density at the held points, which is the linear time-variant theory of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee) with the held points in place of its noise-modulating function.
 - Tuning path. A .noise deck at the ring's own operating point weights the noise at ITUNE_A and ITUNE_L by each node's conductance and by the ring fit's sensitivity to each tail current, which gives frequency noise, flicker included. Each stage's own tail devices mirror the diodes five times and move a quarter of the ring, so the four of them add a twentieth of the diodes' part.
-- Loop. The sampler's kT/C on its hold capacitance (16.6 fF a side at slow, cap_cmim and the drawn 5 fF) is divided by the fitted sampler slope. gm_cp's output noise comes from .noise with PULSE high and the held pair balanced, its white part times the pulse duty and its slow part times the square of the duty. R1's 4kTR1 reaches VTUNE through C2 against R1 and C1. The sampler, gm_cp and the reference pass through the closed loop, and the ring and R1 through its complement, both from the model's sampled loop of the fitted slow parameter set.
+- Loop. The sampler's kT/C on its hold capacitance (16.6 fF a side at slow, cap_cmim and its 5 fF wire estimate) is divided by the fitted sampler slope. gm_cp's output noise comes from .noise with PULSE high and the held pair balanced, its white part times the pulse duty and its slow part times the square of the duty. R1's 4kTR1 reaches VTUNE through C2 against R1 and C1. The sampler, gm_cp and the reference pass through the closed loop, and the ring and R1 through its complement, both from the model's sampled loop of the fitted slow parameter set.
 - Reference. The 100 MHz reference is taken at the phase-noise mask for a 156.25 MHz reference clock in the Versal HBM Series Data Sheet: DC and AC Switching Characteristics (table "GTM Transceiver Reference Clock Oscillator Selection Phase Noise Mask": −112, −128 and −145 dBc/Hz at 10 kHz, 100 kHz and 1 MHz), scaled to 100 MHz and held flat beyond 1 MHz. A crystal oscillator that meets that mask adds no more than this row.
 
 Two checks were run by hand on the run folder of the model bench at slow on commit 0eb4d49, outside the bench. Kicks of 2 fC gave the same advance per charge within 0.018 ps per fC (rms 0.790 against 0.789 ps per fC), so 1 fC is within the ring's linear range. Holding the ring at 32 points of its cycle in place of 16 moved the ring's white phase noise by 0.05 dB, and 8 points moved it by 0.6 dB.
