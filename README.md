@@ -94,7 +94,7 @@ The plots in doc/ come from the CI run at 068d269: the tuning curves of every ba
 
 ### CPU
 
-The CI run at 068d269 took 3,309 s of wall time on 8 cores and 257 core-minutes of user time (all of CI, `/usr/bin/time` around `.ci/run`), against the 180 that the project allows so that CI finishes within 120 minutes on a 2-core machine. Its first half hour shared the machine with another model bench run. The loop bench is the main cause (doc/loop_timing.md), the drawn ring added about 17 core-minutes to the schematic's 240 (ring.toml's own spacing run, the extracted ring in the ring, ring_drift and spacing benches, and the jitter estimate), and the miss is on the pending list. The table gives each bench's time in the CI run as the wall time of its single-threaded runs, summed over corners, which overstates CPU time on this loaded machine (the sum is about 320 minutes). The benches read the project's extraction with merged MOS fingers, which takes about 40 % less time a point than Magic's netlist (datasheet, Drawn ring).
+The CI run at 068d269 took 3,309 s of wall time on 8 cores and 257 core-minutes of user time (all of CI, `/usr/bin/time` around `.ci/run`), against the 180 that the project allows so that CI finishes within 120 minutes on a 2-core machine. Its first half hour shared the machine with another model bench run. A second clean-clone run at 5bc6f2c, which changed only documents, gave the same figures in 3,100 s and 249 core-minutes on an otherwise idle machine. The loop bench is the main cause (doc/loop_timing.md), the drawn ring added about 17 core-minutes to the schematic's 240 (ring.toml's own spacing run, the extracted ring in the ring, ring_drift and spacing benches, and the jitter estimate), and the miss is on the pending list. The table gives each bench's time in the CI run as the wall time of its single-threaded runs, summed over corners, which overstates CPU time on this loaded machine (the sum is about 320 minutes). The benches read the project's extraction with merged MOS fingers, which takes about 40 % less time a point than Magic's netlist (datasheet, Drawn ring).
 
 | bench | corners | minutes in the CI run | budget (architecture, CPU budget) |
 |---|---|---|---|
