@@ -130,8 +130,41 @@ def test_held_noise_fails_on_a_log_without_noise(tmp_path):
         noise.held_noise(log)
 
 
-def test_read_raw_gives_each_vector():
-    vectors = noise.read_raw(CASES / "tune_noise.raw")
+# three points of an ASCII .noise raw file, as ngspice's write command lays it out
+TUNE_NOISE_RAW = """Title: * tuning noise case
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 5
+No. Points: 3
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_spectrum\tvoltage-density
+\t2\tonoise_n.xtune.xm1.nsg13_hv_nmos\tvoltage-density
+\t3\tonoise_n.xtune.xm1.nsg13_hv_nmos_flicker\tvoltage-density
+\t4\tonoise_q.xbias.xq1.qnpn13g2\tvoltage-density
+Values:
+ 0\t1.000000e+04
+\t5.000000e+03
+\t3.000000e+03
+\t2.900000e+03
+\t4.000000e+03
+ 1\t1.000000e+05
+\t2.000000e+03
+\t1.200000e+03
+\t1.000000e+03
+\t1.600000e+03
+ 2\t1.000000e+06
+\t1.000000e+03
+\t6.000000e+02
+\t2.000000e+02
+\t8.000000e+02
+"""
+
+
+def test_read_raw_gives_each_vector(tmp_path):
+    path = tmp_path / "tune_noise.raw"
+    path.write_text(TUNE_NOISE_RAW)
+    vectors = noise.read_raw(path)
     assert vectors["frequency"] == pytest.approx([1e4, 1e5, 1e6])
     assert vectors["onoise_n.xtune.xm1.nsg13_hv_nmos"] == pytest.approx([3e3, 1.2e3, 600])
     names = [name[len("onoise_"):] for name in vectors if name.startswith("onoise_")]
@@ -140,7 +173,7 @@ def test_read_raw_gives_each_vector():
 
 def test_read_raw_fails_on_a_cut_file(tmp_path):
     path = tmp_path / "tune_noise.raw"
-    path.write_text((CASES / "tune_noise.raw").read_text().rsplit("\n", 3)[0])
+    path.write_text(TUNE_NOISE_RAW.rsplit("\n", 3)[0])
     with pytest.raises(noise.NoiseError):
         noise.read_raw(path)
 
