@@ -170,7 +170,7 @@ C {lab_pin.sym} 320 500 0 1 {name=l155 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=1e-6 l=2.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l156 lab=VDDA}
 C {lab_pin.sym} 0 330 0 0 {name=l157 lab=DIV_P}
-T {715 ohm rppd, about 0.33 V swing into div2. Under the phase swing, because at slow the tap is switched fully by the top bands and must stay under 0.45 V} 30 340 0 0 0.2 0.2 {}
+T {715 ohm rppd, 0.34 to 0.43 V swing into div2 over the corners (ring bench). Under the phase swing, because at slow the tap is switched fully by the top bands and must stay under 0.45 V} 30 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=R2 w=1e-6 l=2.51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 270 0 0 {name=l158 lab=VDDA}
 C {lab_pin.sym} 100 330 0 0 {name=l159 lab=DIV_N}

@@ -82,7 +82,8 @@ def run_deck(name, folder, corner="tt", settings=None, netlist=None):
     deck = folder / f"{name}.spice"
     deck.write_text(text)
 
-    env = dict(os.environ, SIGNOFF_HEADER=_header(corner, folder), SIGNOFF_NETLIST=str(Path(netlist).resolve()) if netlist else _netlist(folder),
+    cells = str(Path(netlist).resolve()) if netlist else _netlist(folder)
+    env = dict(os.environ, SIGNOFF_HEADER=_header(corner, folder), SIGNOFF_NETLIST=cells,
                SPICE_USERINIT_DIR=_spiceinit(folder))
     env.setdefault("PDK_ROOT", "/opt/pdk")
     log = folder / f"{name}.log"

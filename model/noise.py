@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit
+from . import fit, measure
 from .params import F_REF, T_REF, Parameters, channel_hz
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,14 +49,6 @@ class NoiseError(Exception):
 
 
 # IMPULSE SENSITIVITY
-
-def crossings(time_s, values, rising=True):
-    """Times where values cross zero upwards (or downwards), by linear interpolation."""
-    below = values < 0
-    index = np.flatnonzero(below[:-1] & ~below[1:]) if rising else np.flatnonzero(~below[:-1] & below[1:])
-    step = values[index + 1] - values[index]
-    return time_s[index] - values[index] * (time_s[index + 1] - time_s[index]) / step
-
 
 def kick_shifts(edges, kick_times, period_s, degree=DRIFT_DEGREE):
     """Time advance of the ring at each kick, from every edge of one transient.
@@ -154,7 +146,7 @@ def isf_from_run(data, kick_times, period_s, charge=KICK_CHARGE_C):
     edges = []
     for stage in range(STAGES):
         difference = data[f"s{stage}_p"] - data[f"s{stage}_n"]
-        edges += [crossings(time_s, difference, True), crossings(time_s, difference, False)]
+        edges += [measure.crossings(time_s, difference), measure.crossings(time_s, difference, edge="fall")]
     free = edges[0][(edges[0] > FIT_FROM_S) & (edges[0] < kick_times[0])]
     if free.size < 3:
         raise NoiseError("the ring made fewer than three cycles before the first kick")
@@ -172,7 +164,7 @@ def isf_from_run(data, kick_times, period_s, charge=KICK_CHARGE_C):
 
 def free_period(data, after=FIT_FROM_S):
     """Median period of stage 0 after the ring's start-up."""
-    rising = crossings(data["time"], data["s0_p"] - data["s0_n"], True)
+    rising = measure.crossings(data["time"], data["s0_p"] - data["s0_n"])
     rising = rising[rising > after]
     if rising.size < 4:
         raise NoiseError("the ring made fewer than three cycles in its free run")
@@ -182,7 +174,7 @@ def free_period(data, after=FIT_FROM_S):
 def held_points(data, before_s, period_s, count=HELD_POINTS):
     """Node and gate voltages at count phases of the last free cycle before before_s."""
     time_s = data["time"]
-    rising = crossings(time_s, data["s0_p"] - data["s0_n"], True)
+    rising = measure.crossings(time_s, data["s0_p"] - data["s0_n"])
     start = rising[rising < before_s - period_s]
     if not start.size:
         raise NoiseError("no free cycle of the ring before the first kick")

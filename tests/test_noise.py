@@ -98,15 +98,6 @@ def test_kick_shifts_fails_when_the_run_ends_at_the_last_kick():
         noise.kick_shifts(edges, kick_times, period)
 
 
-def test_crossings_find_rising_and_falling_edges():
-    t = np.linspace(0, 1e-9, 1001)
-    v = np.sin(2 * np.pi * 3e9 * t)
-    rising = noise.crossings(t, v, True)
-    falling = noise.crossings(t, v, False)
-    assert rising[0] == pytest.approx(1 / 3e9, abs=1e-14)
-    assert falling[0] == pytest.approx(0.5 / 3e9, abs=1e-14)
-
-
 # DEVICE NOISE
 
 def test_held_noise_keeps_whole_devices_and_groups_them():

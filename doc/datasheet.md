@@ -260,7 +260,7 @@ ring_core is drawn by layout/ring_core.tcl, a Magic script that `make layout` ru
 - Every switching pair has its four instances a side in ABBAABBA order, and the amplifier and latch rows of a stage share one band of guard rings around the collector channel.
 - The divide-by-2 tap and the three dummy taps are one cell. The dummies carry 30 fF cap_cmim on each output in place of the div2 input.
 
-The sign-off extracts capacitance only. The extraction carries 66.6 to 70.4 fF of wire on each ring node, against the 20 fF that the schematic had estimated, and 10.0 to 12.3 fF on each phase output. That load cost the top bands about a quarter of their frequency, so the stage loads went from 345 Ω to 225 Ω and the tails rose by about the same factor (vco_tune mirrors 1:1.37 and 1:1.45, see the note on the extracted ring's band range). The schematic now carries no wire estimate of its own, and every bench of signoff/pll.toml and signoff/ring.toml simulates the extraction.
+The sign-off extracts capacitance only. The extraction carries 66.6 to 70.4 fF of wire on each ring node, against the 20 fF that the schematic had estimated, and 10.0 to 12.3 fF on each phase output (every capacitor on the node summed, in the extraction of the clean-clone CI run at commit 5bc6f2c). That load cost the top bands about a quarter of their frequency, so the stage loads went from 345 Ω to 225 Ω and the tails rose by about the same factor (vco_tune mirrors 1:1.37 and 1:1.45, see the note on the extracted ring's band range). The schematic now carries no wire estimate of its own, and every bench of signoff/pll.toml and signoff/ring.toml simulates the extraction.
 
 The benches read the project's extraction (build/layout/ring_core.spice), which is Magic's flat netlist with each group of parallel MOS fingers written as one instance with m. It gives the same ring period to 1 part in 10^5 and takes about 40 % less time a point. The HBTs stay separate, because the kit draws an HBT's area mismatch once an instance whatever its m, and a merged pair would show twice the spread in the spacing bench.
 
