@@ -6,8 +6,8 @@ import loop_runs
 
 def main():
     if sys.argv[1:2] == ["model"]:
-        from model import bench
-        return bench.main(sys.argv[2:])
+        import model_bench
+        return model_bench.main(sys.argv[2:])
     if sys.argv[1:2] == ["loop"]:
         return loop_runs.main()
     print("usage: loop.py model [options] | loop", file=sys.stderr)

@@ -4,7 +4,7 @@ MODEL_CORNERS := tt slow fast
 
 # Each signoff sim empties its folder, so every corner's log is copied out before the next.
 # A corner whose rows fail still has its log kept and plotted, and the target fails at the end.
-model: setup netlists
+model: setup netlists layout
 	@mkdir -p build/model
 	status=0; \
 	for corner in $(MODEL_CORNERS); do \

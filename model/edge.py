@@ -370,7 +370,7 @@ def phase_step(params, channel, start_deg, cycles, band=None, pw=8, fld_m=8, win
     the handoff and win_track after it, by default pll_ctrl's WIN_L and WIN_U.
     """
     if win is None or win_track is None:
-        from .bench import reset_code
+        from .registers import reset_code
         win = reset_code("WIN_L") if win is None else win
         win_track = reset_code("WIN_U") if win_track is None else win_track
     controls = locked_controls(params, channel, band=band, pw=pw, fll_en=True)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .runlog import read_figures
+from .figures import read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "fit"

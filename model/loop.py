@@ -230,7 +230,7 @@ def main(arguments=None):
         print(f"{params.corner}: bandwidth_mhz " + " ".join(f"{row[0]:.2f}" for row in rows)
               + "  phase_margin_deg " + " ".join(f"{row[1]:.1f}" for row in rows))
 
-    from .bench import reset_code
+    from .registers import reset_code
     win_l = reset_code("WIN_L")
     band = slow.band_for(15)
     for lead in (True, False):

@@ -602,7 +602,7 @@ def main(arguments=None):
     netlist = options.netlist or run / "cells.spice"
     if (run / "header.spice").is_file():
         os.environ.setdefault("SIGNOFF_HEADER", str(run / "header.spice"))
-    from .bench import pw_table
+    from .registers import pw_table
     started = time.time()
     cpu = os.times()
     try:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from model import chain_report
+from benches import chain_report
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -23,7 +23,7 @@ def report(tmp_path, edit=None):
         text = edit(text)
     path = tmp_path / "run.log"
     path.write_text(text)
-    return subprocess.run([sys.executable, "-m", "model.chain_report", str(path)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "benches.chain_report", str(path)], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
 
 
@@ -132,7 +132,7 @@ def test_garbled_input_fails(tmp_path, edit, message):
 
 
 def test_missing_file_fails(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "model.chain_report", str(tmp_path / "run.log")],
+    result = subprocess.run([sys.executable, "-m", "benches.chain_report", str(tmp_path / "run.log")],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "not found" in result.stderr

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model import fit
-from model.runlog import read_figures
+from model.figures import read_figures
 
 CASES = fit.ROOT / "tests" / "cases" / "fit"
 

@@ -63,7 +63,7 @@ def ring_log(folder, edit=None):
 
 
 def test_ring_report_figures_and_table(tmp_path):
-    result = run(["-m", "model.ring_report"], ring_log(tmp_path))
+    result = run(["-m", "benches.ring_report"], ring_log(tmp_path))
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     edge = np.exp(SLOPE * 0.4)
@@ -97,17 +97,17 @@ def test_ring_report_picks_the_worst_band_either_way(tmp_path):
     def flatter(text):
         return text.replace(f"f_11_3 = {law(11, VMID + 0.1):.9e}", f"f_11_3 = {law(11, VMID + 0.1) * np.exp(-0.01):.9e}")
 
-    values = figures(run(["-m", "model.ring_report"], ring_log(tmp_path, steeper)).stdout)
+    values = figures(run(["-m", "benches.ring_report"], ring_log(tmp_path, steeper)).stdout)
     assert values["kvco_b05_pct_per_v"] == pytest.approx(30.0, abs=0.01)
     assert values["kvco_spread"] == pytest.approx(1.5, abs=1e-3)
-    values = figures(run(["-m", "model.ring_report"], ring_log(tmp_path, flatter)).stdout)
+    values = figures(run(["-m", "benches.ring_report"], ring_log(tmp_path, flatter)).stdout)
     assert values["kvco_b11_pct_per_v"] == pytest.approx(15.0, abs=0.01)
     assert values["kvco_spread"] == pytest.approx(20 / 15, abs=1e-3)
 
 
 def test_ring_report_sees_a_falling_sweep(tmp_path):
     falling = f"f_08_7 = {law(8, 1.7) * 0.99:.9e}"
-    result = run(["-m", "model.ring_report"], ring_log(tmp_path, lambda text: text.replace(f"f_08_7 = {law(8, 2.5):.9e}", falling)))
+    result = run(["-m", "benches.ring_report"], ring_log(tmp_path, lambda text: text.replace(f"f_08_7 = {law(8, 2.5):.9e}", falling)))
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["sweep_min_step_mhz"] == pytest.approx(-0.01 * law(8, 1.7) / 1e6, abs=0.01)
 
@@ -121,7 +121,7 @@ def test_ring_report_flags_band_order(tmp_path):
                 lines[index] = line.replace(name, name.replace("_04_", "_xx_").replace("_09_", "_04_").replace("_xx_", "_09_"))
         return "\n".join(lines)
 
-    result = run(["-m", "model.ring_report"], ring_log(tmp_path, swap))
+    result = run(["-m", "benches.ring_report"], ring_log(tmp_path, swap))
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["band_order_errors"] == 2
     assert "band 5 is not above band 4" in result.stderr
@@ -138,17 +138,17 @@ def test_ring_report_flags_band_order(tmp_path):
     (lambda text: text.replace("vmid_v = 1.3", ""), "vmid_v"),
 ])
 def test_ring_report_fails_on_a_bad_log(tmp_path, edit, message):
-    result = run(["-m", "model.ring_report"], ring_log(tmp_path, edit))
+    result = run(["-m", "benches.ring_report"], ring_log(tmp_path, edit))
     assert result.returncode != 0
     assert message in result.stderr
     assert result.stdout == ""
 
 
 def test_ring_report_fails_without_a_log(tmp_path):
-    result = run(["-m", "model.ring_report"], tmp_path)
+    result = run(["-m", "benches.ring_report"], tmp_path)
     assert result.returncode != 0
     assert "not found" in result.stderr
-    result = run(["-m", "model.ring_report"])
+    result = run(["-m", "benches.ring_report"])
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
 
@@ -174,7 +174,7 @@ def drift_log(folder, edit=None):
 
 
 def test_drift_report_figures(tmp_path):
-    result = run(["-m", "model.drift_report"], drift_log(tmp_path))
+    result = run(["-m", "benches.drift_report"], drift_log(tmp_path))
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["drift_pct"] == pytest.approx(3.0, abs=0.01)
@@ -187,7 +187,7 @@ def test_drift_report_picks_the_worst_band_either_way(tmp_path):
     # band 8 at -40 C tunes 20 % steeper, then band 0 at 125 C runs 5 % slow
     key = f"f_b08_m40_2 = {F0 * RATIO**8 * 1.02 * np.exp(SLOPE * 1.10 * 0.1):.9e}"
     steeper = f"f_b08_m40_2 = {F0 * RATIO**8 * 1.02 * np.exp(SLOPE * 1.30 * 0.1):.9e}"
-    values = figures(run(["-m", "model.drift_report"], drift_log(tmp_path, lambda text: text.replace(key, steeper))).stdout)
+    values = figures(run(["-m", "benches.drift_report"], drift_log(tmp_path, lambda text: text.replace(key, steeper))).stdout)
     assert values["kvco_drift_pct"] == pytest.approx(20.0, abs=0.01)
     assert values["kvco_drift_b08_pct"] == pytest.approx(20.0, abs=0.01)
 
@@ -197,7 +197,7 @@ def test_drift_report_picks_the_worst_band_either_way(tmp_path):
             text = text.replace(f"f_b00_125_{point} = {old:.9e}", f"f_b00_125_{point} = {old / 0.97 * 0.95:.9e}")
         return text
 
-    values = figures(run(["-m", "model.drift_report"], drift_log(tmp_path, slow)).stdout)
+    values = figures(run(["-m", "benches.drift_report"], drift_log(tmp_path, slow)).stdout)
     assert values["drift_pct"] == pytest.approx(5.0, abs=0.01)
     assert values["drift_b00_pct"] == pytest.approx(5.0, abs=0.01)
 
@@ -208,7 +208,7 @@ def test_drift_report_picks_the_worst_band_either_way(tmp_path):
     (lambda text: text.replace(f"f_b00_m40_1 = {F0 * 1.02:.9e}", "f_b00_m40_1 = 0"), "no period"),
 ])
 def test_drift_report_fails_on_a_bad_log(tmp_path, edit, message):
-    result = run(["-m", "model.drift_report"], drift_log(tmp_path, edit))
+    result = run(["-m", "benches.drift_report"], drift_log(tmp_path, edit))
     assert result.returncode != 0
     assert message in result.stderr
 
@@ -219,7 +219,7 @@ def test_drift_report_fails_on_a_bad_log(tmp_path, edit, message):
 # line with trig and targ, which must be passed over.
 
 def test_spacing_report(tmp_path):
-    result = run(["-m", "model.spacing_report"], signoff_dir(tmp_path, "spacing_run.log"))
+    result = run(["-m", "benches.spacing_report"], signoff_dir(tmp_path, "spacing_run.log"))
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"error_deg": pytest.approx(2.6, abs=0.001)}
 
@@ -231,7 +231,7 @@ def test_spacing_report(tmp_path):
     (lambda text: text + "\ntcross_0 = 1.3e-08\n", "twice"),
 ])
 def test_spacing_report_fails_on_a_bad_log(tmp_path, edit, message):
-    result = run(["-m", "model.spacing_report"], signoff_dir(tmp_path, "spacing_run.log", edit))
+    result = run(["-m", "benches.spacing_report"], signoff_dir(tmp_path, "spacing_run.log", edit))
     assert result.returncode != 0
     assert message in result.stderr
 
@@ -239,7 +239,7 @@ def test_spacing_report_fails_on_a_bad_log(tmp_path, edit, message):
 # PLOTS
 
 def test_tuning_plot(tmp_path):
-    assert run(["-m", "model.ring_report"], ring_log(tmp_path)).returncode == 0
+    assert run(["-m", "benches.ring_report"], ring_log(tmp_path)).returncode == 0
     output = tmp_path / "tuning.png"
     result = run(["doc/plots.py", "tuning", str(tmp_path / "bands.csv"), str(output)])
     assert result.returncode == 0, result.stderr

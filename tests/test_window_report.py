@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import window_report
+from benches import window_report
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "window_timing"
@@ -19,7 +19,7 @@ CASE = ROOT / "tests" / "cases" / "window_timing"
 
 
 def run(folder):
-    return subprocess.run([sys.executable, "-m", "model.window_report", str(folder / "run.log")], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "benches.window_report", str(folder / "run.log")], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
 
 

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import deviation_pct, kvco_per_volt
-from .runlog import read_figures, run_log
+from benches.runlog import run_log
+from model.measure import deviation_pct, kvco_per_volt
+from model.figures import read_figures
 
 NAMES = r"(f|vtune)_b\d\d_(m40|27|125)_\d"
 BANDS = (0, 8, 15)

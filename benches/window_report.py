@@ -3,8 +3,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import crossings
-from .runlog import read_figures, run_log
+from benches.runlog import run_log
+from model.measure import crossings
+from model.figures import read_figures
 
 PATTERN = "timing_*.txt"
 COLUMNS = ("v(vddd)", "v(ref)", "v(lead)", "v(wide)")

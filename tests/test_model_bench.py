@@ -2,7 +2,8 @@ import os
 
 import pytest
 
-from model import bench
+from benches import model_bench as bench
+from model import registers
 
 
 def test_pw_table_listed_from_band_0(tmp_path):
@@ -10,13 +11,13 @@ def test_pw_table_listed_from_band_0(tmp_path):
     codes = list(range(15, -1, -1))
     entries = ", ".join(f"4'd{code}" for code in codes)
     path.write_text(f"    localparam logic [63:0] PW_TABLE = {{{entries}}};\n")
-    assert bench.pw_table(path) == codes
+    assert registers.pw_table(path) == codes
 
 
 def test_pw_table_from_a_single_reset_value(tmp_path):
     path = tmp_path / "pll_ctrl.sv"
     path.write_text("for (int i = 0; i < 16; i++) pw_table[i] <= 4'd8;\n")
-    assert bench.pw_table(path) == [8] * 16
+    assert registers.pw_table(path) == [8] * 16
 
 
 @pytest.mark.parametrize("text", ["localparam logic [63:0] PW_TABLE = {4'd8, 4'd8};",
@@ -26,7 +27,7 @@ def test_pw_table_rejects_a_short_or_missing_table(tmp_path, text):
     path = tmp_path / "pll_ctrl.sv"
     path.write_text(text)
     with pytest.raises(ValueError, match="PW_TABLE"):
-        bench.pw_table(path)
+        registers.pw_table(path)
 
 
 def test_reset_code_reads_each_localparam(tmp_path):
@@ -34,7 +35,7 @@ def test_reset_code_reads_each_localparam(tmp_path):
     path.write_text("    localparam logic [3:0] WIN_L = 4'd7;    // note\n"
                     "    localparam logic [3:0] WIN_U = 4'd11;\n"
                     "    localparam logic [7:0] FLD_M = 8'd160;\n")
-    assert [bench.reset_code(name, path) for name in ("WIN_L", "WIN_U", "FLD_M")] == [7, 11, 160]
+    assert [registers.reset_code(name, path) for name in ("WIN_L", "WIN_U", "FLD_M")] == [7, 11, 160]
 
 
 @pytest.mark.parametrize("text", ["localparam logic [3:0] WIN_LOW = 4'd7;", "localparam logic [3:0] WIN_L = 4'hA;",
@@ -43,7 +44,7 @@ def test_reset_code_rejects_a_missing_or_garbled_value(tmp_path, text):
     path = tmp_path / "pll_ctrl.sv"
     path.write_text(text)
     with pytest.raises(ValueError, match="WIN_L"):
-        bench.reset_code("WIN_L", path)
+        registers.reset_code("WIN_L", path)
 
 
 def test_divider_phases_differ_at_every_channel():

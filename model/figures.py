@@ -1,5 +1,4 @@
 import math
-import os
 import re
 from pathlib import Path
 
@@ -24,14 +23,6 @@ class Figures(dict):
                 message += f" (printed with extra text, not as 'name = number': {', '.join(hint)})"
             raise ValueError(message)
         return [self[name] for name in names]
-
-
-def run_log():
-    """The deck's output, run.log in $SIGNOFF_DIR."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ValueError("SIGNOFF_DIR is not set")
-    return Path(folder) / "run.log"
 
 
 def read_figures(path, wanted):

@@ -1,15 +1,16 @@
 import argparse
 import os
-import re
 import sys
 import time
 from pathlib import Path
 
-from . import fit, loop, measure, noise
-from .closure import BAND_OVR, CHANNEL, COLD_CYCLES, cold_starts
-from .params import BANDS, CHANNELS, T_REF
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import fit, loop, measure, noise  # noqa: E402
+from model.closure import BAND_OVR, CHANNEL, COLD_CYCLES, cold_starts  # noqa: E402
+from model.params import CHANNELS, T_REF  # noqa: E402
+from model.registers import pw_table, reset_code  # noqa: E402
 
 # The specification states jitter at the slow corner alone, and the estimate takes three to seven minutes
 # of ngspice, so the other corners print no jitter figure.
@@ -18,31 +19,6 @@ JITTER_CORNERS = ("slow",)
 # Eight starting phases of the divider, spread by the golden ratio so that the
 # divide-by-2 phase at the first SYNC differs at every channel, k = 8 and 16 alike.
 DIVIDER_PHASES = tuple(round((index * 0.6180339887) % 1, 4) for index in range(8))
-
-
-def pw_table(path=ROOT / "rtl" / "pll_ctrl.sv"):
-    """Reset values of PW_TABLE as pll_ctrl holds them."""
-    text = Path(path).read_text()
-    match = re.search(r"localparam\b[^;]*\bPW_TABLE\b[^=]*=\s*'?\{([^}]*)\}", text)
-    if match:
-        values = [int(word.split("'d")[-1].split("'h")[-1], 16 if "'h" in word else 10)
-                  for word in match.group(1).replace("\n", " ").split(",")]
-    else:
-        match = re.search(r"pw_table\[i\]\s*<=\s*4'd(\d+)", text)
-        if not match:
-            raise ValueError(f"{path}: no PW_TABLE reset values found")
-        values = [int(match.group(1))] * BANDS
-    if len(values) != BANDS or not all(0 <= value < 16 for value in values):
-        raise ValueError(f"{path}: PW_TABLE must hold {BANDS} codes of 0 to 15")
-    return values
-
-
-def reset_code(name, path=ROOT / "rtl" / "pll_ctrl.sv"):
-    """A register's reset value as a localparam of pll_ctrl."""
-    match = re.search(rf"localparam\s+logic\s*\[\d+:0\]\s*{name}\s*=\s*\d+'d(\d+)\s*;", Path(path).read_text())
-    if not match:
-        raise ValueError(f"{path}: no reset value of {name} found")
-    return int(match.group(1))
 
 
 def figure(name, value, note=""):

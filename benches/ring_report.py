@@ -5,8 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import BANDS, band_overlap, band_steps, kvco_per_volt, monotonic, spread, swing_extremes
-from .runlog import read_figures, run_log
+from benches.runlog import run_log
+from model.measure import BANDS, band_overlap, band_steps, kvco_per_volt, monotonic, spread, swing_extremes
+from model.figures import read_figures
 
 NAMES = r"vmid_v|(f|vtune)_\d\d_\d|swing_(ph|tap)_(min|max)_\d\d_\d"
 EDGE_LOW, MID_LOW, MID_HIGH, EDGE_HIGH = 1, 2, 3, 4   # settings at 0.9 V, VMID -/+ 0.1 V and 1.7 V

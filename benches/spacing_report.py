@@ -1,8 +1,9 @@
 import sys
 from pathlib import Path
 
-from .measure import PHASES, phase_spacing
-from .runlog import read_figures, run_log
+from benches.runlog import run_log
+from model.measure import PHASES, phase_spacing
+from model.figures import read_figures
 
 
 def main(arguments):

@@ -5,7 +5,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .runlog import read_figures, run_log
+from benches.runlog import run_log
+from model.figures import read_figures
 
 NAMES = r"(e|q|p|wide|lead)_\d\d"
 PUMP_FC = 20.0            # a step with this much charge has pumped
