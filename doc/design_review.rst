@@ -250,3 +250,89 @@ The drawn ring was put back into every bench of signoff/pll.toml, and the rows t
      - L2, L3, R1
 
 band_step_spread and phase_spacing have the least margin on the extracted ring. The band steps bow after the retune, and resizing the band sinks to even them moved the VTUNE at which 3.0 GHz is held at slow and took one spacing sample over 3° (doc/failures, the notes on the extracted ring's band range and on vco_tune's band sinks).
+
+Review of the drawn ring and the corners
+----------------------------------------
+
+The drawn ring's landing was read at a design review from a clean-clone CI run (317 tests passed, SIGNOFF PASS for ring.toml, SIGNOFF OPEN for pll.toml with the flow rows open, 3,241 s and 262 core-minutes on 8 cores), its loop, model, ring and spacing logs, the netlists, the datasheet and the Makefile.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The spur row read the settling run, whose ring, ÷2, prescaler and counter are behavioural (−74.6, −74.5 and −71.8 dBc), while the run on transistors alone gave −54.6, −63.5 and −67.0 dBc.
+     - major
+     - spur_dbc is measured in the transistor run once it starts in lock. The settling run's figure is printed as settling_spur_dbc.
+     - Loop bench, rows spur and spur_stretch at every corner from the transistor run.
+   * - D2
+     - ``make lock`` on a fresh clone stopped at once, because the bench reads the drawn ring's extraction and the target did not build it.
+     - major
+     - Every target that runs a pll.toml or ring.toml bench depends on ``layout``.
+     - tests/test_make_targets.py: ``make -n`` of every such target, found from the Makefile's own recipes, in a copy with no build folder shows the extraction before the bench.
+   * - D3
+     - The ten live cycles on transistors were a pull-in. The five early REF edges tracked for 1.6 ns and were read 1.2 ns after the edge, where at slow the hold node still moved by about 100 mV, so the first live edge sat 10.9°, −6.0° and +1.7° from the S-curve's zero.
+     - major
+     - One probe REF edge shaped like a live edge in the full deck's own free run gives the held difference, and the live REF delay is shifted so that the first live edge lands a known 3° from the pump's null.
+     - Loop bench project row transistor_lock_deg (at most 4° over the last five live cycles) at every corner, with the bench's own checks of count, linear range and correction signs.
+   * - D4
+     - At the fitted VTUNE the transistor deck's first free run ran 1.0, 3.0 and 0.2 % below 3.0 GHz at tt, slow and fast, so a secant run was needed and the shipped model put its bands a third of a band step high at slow.
+     - major
+     - The ring fit times the settled ring in the loop deck's loading. The secant run is gone, and the typed parameter sets come from model bench runs with that fit.
+     - Loop bench project row fit_error_pct (at most 0.3 %) at every corner.
+   * - D5
+     - The datasheet's loop_filter table gave R1 = 3.883 kΩ and C1 = 26.24 pF from an old commit against about 2.06 kΩ and 50.8 pF in the netlist, and the ring_core table predated the retune.
+     - major
+     - One script runs each block bench at the three corners and writes the block tables with the commit that made them. Tables that no bench made are gone.
+     - ``make block-tables`` and the commit named in the generated tables.
+   * - D6
+     - The model that ships imported the bench that drives it, in a circle of five files, and the bench reports lived in the model.
+     - minor
+     - Register reset values and PW_TABLE are read from rtl/pll_ctrl.sv by model/registers.py. The bench driver and the reports are in benches/, which imports the model and never the reverse.
+     - tests/test_layering.py (no import of a bench from the model, no circle among the model's modules).
+   * - D7
+     - CI spent 262 core-minutes against 180, which a 2-core machine would not finish within 120 minutes.
+     - critical
+     - No secant run, the band written before SYNC, a ring bench of one VTUNE ramp per band, short fit decks in the model bench, and a cheaper point where the figures hold.
+     - The README's CPU table from the CI run, and cpu_budget on the pending list while the total misses.
+   * - D8
+     - The lock transient plot showed a phase step with FLL_EN already low, not a lock from power-up.
+     - minor
+     - The plot is the model's cold start at k = 15 and tt (VTUNE, BAND and FLL_EN through the band search, the frequency loop, the handoff and phase lock), drawn from the model bench's run. The phase step of model and transistors has its own plot.
+     - doc/lock_transient.png and doc/phase_step.png with the runs named in the README.
+
+One reviewer then worked these fixes through by reading and arithmetic against the CI run's logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - #
+     - Finding
+     - Fix
+     - Covered by
+   * - E1
+     - The 11° is the early edges' phase estimate, not the pump's null, which lies within 1° of the S-curve's zero. A deck of the ring alone cannot give the phase at all.
+     - The probe edge in the full deck's free run. A deck of the ring alone may correct VTUNE and never sets the phase.
+     - transistor_lock_deg at every corner.
+   * - E2
+     - A free run within 0.01 % leaves about 1.7° over the last five cycles, and one correction left 0.010 to 0.025 % in the CI run, so a 2° row would fail on arithmetic.
+     - The row is 4°, with the start a known 3° from the null.
+     - transistor_lock_deg.
+   * - E3
+     - A start on the null keeps every held difference under the bench's 10 mV judging floor, so no correction's sign is shown and the bench fails itself.
+     - The start is 3° (20 to 25 mV) from the null, inside the linear range at every corner.
+     - The transistor run's correction-sign check at every corner.
+   * - E4
+     - The CPU table did not close: its first column came from another run's shares, 50 settling cycles leave too few for the drift rows, and the model line fell with no cut.
+     - The table is split from one run as an estimate, the settling run keeps at least 45 live cycles, and the remaining gap is named as the cost of a time point.
+     - The README's CPU table and cpu_budget.
+   * - E5
+     - Moving r1_tenth to a loop_filter row would leave no circuit fault that moves a row of the model.
+     - r1_tenth stays on phase_margin, and its cost falls with the model bench's.
+     - The fault r1_tenth in signoff/pll.toml.
