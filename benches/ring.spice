@@ -76,11 +76,19 @@ destroy all
 * RUNS
 * Every band runs at VTUNE VMID - 0.1 V, 0.9 V, VMID + 0.1 V and 1.7 V. Bands 0, 8 and 15 also run at
 * 0 and 2.5 V for the monotonic check, because vco_tune is clamped beyond about 0.55 V from VMID. Each run
-* starts from the kick and times the period after the first whole one, which still runs about 3 % fast.
-* The step comes from a neighbouring setting's result, scaled down by more than the largest change between
-* the two, so every run has at least 50 steps a period. A run that finds no period is repeated twice with
-* the estimate halved. BAND and VTUNE are source values changed with alter, so the deck is not parsed
-* again for each run.
+* starts from the operating point and the kick and times the period after the first whole one, which still
+* runs about 3 % fast. The estimate comes from a neighbouring setting's result, scaled down by more than
+* the largest change between the two, and the step is a fiftieth of its period, which gives the ring 36
+* to 48 steps a period. The period read this early falls slightly with fewer steps (see the note on the
+* drift bench's time step), so the step rule is kept as it is and the figures stay comparable. A run
+* stops 3.05 periods after 0.3 ns at the lowest frequency the setting can have (its lower neighbour, as
+* bands rise with BAND and VTUNE), where three rising crossings have surely passed. A run that still finds
+* no period is repeated with the stop of 3.3 periods at the estimate and then twice with the estimate
+* halved. BAND and VTUNE are source values changed with alter, so the deck is not parsed again for each
+* run.
+* Every setting starts from its own operating point. The ring's frequency follows a VTUNE step with a
+* mean delay of about 6 ns (99 % after 20 ns), so a VTUNE ramp that read a band in one run would need
+* far more time points than these runs to match them (see the note on the VTUNE ramp).
 foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let code = $band
   let bit3 = floor(code/8)
@@ -109,37 +117,48 @@ foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
       if k = 2
         let vt = vm - 0.1
         let guess = 0.93*fest
+        let lowest = fest
+        if code = 0
+          let lowest = guess
+        end
       end
       if k = 1
         let vt = 0.9
         let guess = 0.9*f_set[2]
+        let lowest = guess
       end
       if k = 0
         let vt = 0
         let guess = 0.9*f_set[1]
+        let lowest = guess
       end
       if k = 3
         let vt = vm + 0.1
         let guess = 0.93*f_set[2]
+        let lowest = f_set[2]
       end
       if k = 4
         let vt = 1.7
         let guess = 0.93*f_set[3]
+        let lowest = f_set[3]
       end
       if k = 7
         let vt = 2.5
         let guess = 0.93*f_set[4]
+        let lowest = f_set[4]
       end
       if guess = 0
         let guess = 0.5e9
+        let lowest = guess
       end
       alter vtune dc = vt
       let f = 0
       let tries = 0
-      while f = 0 & tries < 3
+      let tfrom = 0.3n
+      let span = 3.05/lowest
+      while f = 0 & tries < 4
         let tstep = 1/(50*guess)
-        let tfrom = 0.3n
-        let tstop = tfrom + 3.3/guess
+        let tstop = tfrom + span
         tran $&tstep $&tstop
         let d0 = v(ph0_p)-v(ph0_n)
         let t1 = -1
@@ -149,7 +168,10 @@ foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
         if t1 > 0 & t2 > t1
           let f = 1/(t2-t1)
         else
-          let guess = guess/2
+          if tries > 0
+            let guess = guess/2
+          end
+          let span = 3.3/guess
         end
         let tries = tries + 1
 
