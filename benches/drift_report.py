@@ -11,7 +11,7 @@ from model.figures import read_figures
 NAMES = r"(f|vtune)_b\d\d_(m40|27|125)_\d"
 BANDS = (0, 8, 15)
 TEMPERATURES = ("m40", "27", "125")
-BELOW, AT, ABOVE = 0, 1, 2       # VMID - 0.1 V, VMID, VMID + 0.1 V
+BELOW, ABOVE = 0, 2       # VMID - 0.1 V, VMID + 0.1 V
 
 
 def main(arguments):
@@ -22,11 +22,11 @@ def main(arguments):
         for band in BANDS:
             for temperature in TEMPERATURES:
                 key = f"b{band:02d}_{temperature}"
-                below, at, above = figures.require([f"f_{key}_{point}" for point in (BELOW, AT, ABOVE)])
+                below, above = figures.require([f"f_{key}_{point}" for point in (BELOW, ABOVE)])
                 low, high = figures.require([f"vtune_{key}_{point}" for point in (BELOW, ABOVE)])
-                if at <= 0:
-                    raise ValueError(f"band {band} at {temperature} C found no period at VMID")
-                f[band, temperature] = at
+                if min(below, above) <= 0:
+                    raise ValueError(f"band {band} at {temperature} C found no period at VMID -/+ 0.1 V")
+                f[band, temperature] = np.sqrt(below * above)
                 kvco[band, temperature] = kvco_per_volt([low, high], [below, above])
         for band in BANDS:
             if kvco[band, "27"] <= 0:

@@ -62,21 +62,35 @@ ikick div_p div_n pulse(0 0.5m 10p 10p 10p 40p 1)
 * Sparse 1.3 as in the ring bench, where KLU lost operating points after earlier runs
 .option method=trap sparse
 .control
-let vm = 0
 let vsup = 0
 let fest = 1.0e9
-let f_point = vector(3)
-op
-let vsup = v(vdda)
-destroy all
+let vmid_at = vector(3)
+
+* VMID
+* VMID comes from the bias cell alone, so one operating point at each temperature serves every band.
+let index = 0
+foreach celsius 27 -40 125
+  option temp=$celsius
+  op
+  let vmid_at[index] = v(vmid)
+  let vsup = v(vdda)
+  destroy all
+  let index = index + 1
+end
 
 * BANDS 0, 8 AND 15
-* Each band runs at -40, 27 and 125 C, and at each temperature at VTUNE = VMID - 0.1 V, VMID and VMID + 0.1 V,
-* with VMID read from the bias cell at that temperature. BAND, VTUNE and the temperature change without a
-* reset, which would restore the corner's own temperature. Each run starts from the kick and times the
-* period after the first whole one, which still runs about 3 % fast. The step comes from the neighbouring
-* run, scaled down by more than the largest change between the two, so every run has at least 50 steps a
-* period. A run that finds no period is repeated twice with the estimate halved.
+* Each band runs at -40, 27 and 125 C, and at each temperature at VTUNE = VMID - 0.1 V and VMID + 0.1 V,
+* with VMID of the bias cell at that temperature. The report takes the band's frequency at VMID as the
+* geometric mean of the two, as the ring bench does for its band steps. BAND, VTUNE and the temperature
+* change without a reset, which would restore the corner's own temperature. Each run starts from the
+* operating point and the kick and times the period after the first whole one, which still runs about
+* 3 % fast.
+* The period read this early moves by up to 0.4 % with the time step, so every run of a band takes the
+* same step. A first run at 27 C and VMID - 0.1 V, which is not printed, gives the band's frequency f0.
+* The step is then 1/(54 f0), at least 50 steps a period up to 8 % above f0, and each run stops 3.05
+* periods at 0.9 f0 after 0.3 ns, which covers every temperature and point of the band (within about 6 %
+* of f0). A run that finds no period is repeated with 3.3 periods and then twice with the step and the
+* estimate halved.
 foreach band 00 08 15
   let code = $band
   let bit3 = floor(code/8)
@@ -91,29 +105,57 @@ foreach band 00 08 15
   alter vb2 dc = level
   let level = bit3*vsup
   alter vb3 dc = level
+
+* FIRST RUN
+* From the band below: eight or seven bands up, the ring runs at least 1.3 times as fast.
+  if code > 0
+    let fest = 1.3*fest
+  end
+  option temp=27
+  let vt = vmid_at[0] - 0.1
+  alter vtune dc = vt
+  let guess = 0.85*fest
+  let f0 = 0
+  let tries = 0
+  while f0 = 0 & tries < 3
+    let tstep = 1/(50*guess)
+    let tstop = 0.3n + 3.3/guess
+    tran $&tstep $&tstop
+    let d0 = v(ph0_p)-v(ph0_n)
+    let t1 = -1
+    let t2 = -1
+    meas tran t1 when d0=0 rise=2 from=0.3n
+    meas tran t2 when d0=0 rise=3 from=0.3n
+    if t1 > 0 & t2 > t1
+      let f0 = 1/(t2-t1)
+    else
+      let guess = guess/2
+    end
+    let tries = tries + 1
+    destroy all
+  end
+  if f0 > 0
+    let fest = f0
+  end
+
+* PRINTED RUNS
+  let index = 0
   foreach celsius 27 -40 125
     let tc = $celsius
     option temp=$celsius
-    op
-    let vm = v(vmid)
-    let vsup = v(vdda)
-    destroy all
-    foreach point 1 0 2
+    let vm = vmid_at[index]
+    let index = index + 1
+    foreach point 0 2
       let p = $point
       let vt = vm + 0.1*(p - 1)
       alter vtune dc = vt
-      let guess = 0.85*fest
-      if p = 0
-        let guess = 0.9*f_point[1]
-      end
-      if p = 2
-        let guess = 0.93*f_point[1]
-      end
+      let guess = 0.9*fest
+      let tstep = 1/(54*fest)
       let f = 0
       let tries = 0
-      while f = 0 & tries < 3
-        let tstep = 1/(50*guess)
-        let tstop = 0.3n + 3.3/guess
+      let span = 3.05/guess
+      while f0 > 0 & f = 0 & tries < 4
+        let tstop = 0.3n + span
         tran $&tstep $&tstop
         let d0 = v(ph0_p)-v(ph0_n)
         let t1 = -1
@@ -123,14 +165,14 @@ foreach band 00 08 15
         if t1 > 0 & t2 > t1
           let f = 1/(t2-t1)
         else
-          let guess = guess/2
+          if tries > 0
+            let guess = guess/2
+            let tstep = tstep/2
+          end
+          let span = 3.3/guess
         end
         let tries = tries + 1
         destroy all
-      end
-      let f_point[p] = f
-      if f > 0
-        let fest = f
       end
       if tc < 0
         echo "vtune_b{$band}_m40_$point = $&vt"
@@ -140,9 +182,6 @@ foreach band 00 08 15
         echo "f_b{$band}_{$celsius}_$point = $&f"
       end
     end
-
-* The next temperature starts from this one's VMID point.
-    let fest = f_point[1]
   end
 end
 .endc

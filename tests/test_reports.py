@@ -155,7 +155,8 @@ def test_ring_report_fails_without_a_log(tmp_path):
 
 # DRIFT REPORT
 # Band b runs at 27 C like the ring law; at -40 C it is 2 % fast with 10 % more Kvco/f, and at 125 C
-# 3 % slow with 12 % less, except where a test changes it.
+# 3 % slow with 12 % less, except where a test changes it. The frequency at VMID is the geometric mean
+# of the runs at VMID -/+ 0.1 V, which is exact for this law.
 
 DRIFT = {"m40": (1.02, 1.10), "27": (1.0, 1.0), "125": (0.97, 0.88)}
 
@@ -164,7 +165,7 @@ def drift_log(folder, edit=None):
     lines = []
     for band in (0, 8, 15):
         for temperature, (scale, gain) in DRIFT.items():
-            for point in (0, 1, 2):
+            for point in (0, 2):
                 vtune = VMID + 0.1 * (point - 1)
                 f = F0 * RATIO**band * scale * np.exp(SLOPE * gain * (vtune - VMID))
                 lines += [f"vtune_b{band:02d}_{temperature}_{point} = {vtune}", f"f_b{band:02d}_{temperature}_{point} = {f:.9e}"]
@@ -192,7 +193,7 @@ def test_drift_report_picks_the_worst_band_either_way(tmp_path):
     assert values["kvco_drift_b08_pct"] == pytest.approx(20.0, abs=0.01)
 
     def slow(text):
-        for point in (0, 1, 2):
+        for point in (0, 2):
             old = F0 * 0.97 * np.exp(SLOPE * 0.88 * 0.1 * (point - 1))
             text = text.replace(f"f_b00_125_{point} = {old:.9e}", f"f_b00_125_{point} = {old / 0.97 * 0.95:.9e}")
         return text
@@ -202,15 +203,34 @@ def test_drift_report_picks_the_worst_band_either_way(tmp_path):
     assert values["drift_b00_pct"] == pytest.approx(5.0, abs=0.01)
 
 
+def test_drift_report_reads_the_middle_from_both_points(tmp_path):
+    # band 15 at 125 C: VMID + 0.1 V runs 10 % slower, so its middle falls by a factor of sqrt(0.9)
+    key = f"f_b15_125_2 = {F0 * RATIO**15 * 0.97 * np.exp(SLOPE * 0.88 * 0.1):.9e}"
+    slower = f"f_b15_125_2 = {F0 * RATIO**15 * 0.97 * np.exp(SLOPE * 0.88 * 0.1) * 0.9:.9e}"
+    values = figures(run(["-m", "benches.drift_report"], drift_log(tmp_path, lambda text: text.replace(key, slower))).stdout)
+    assert values["f_b15_125_ghz"] == pytest.approx(F0 * RATIO**15 * 0.97 * np.sqrt(0.9) / 1e9, abs=1e-4)
+    assert values["drift_b15_pct"] == pytest.approx(100 * (1 - 0.97 * np.sqrt(0.9)), abs=0.01)
+    assert values["drift_pct"] == pytest.approx(100 * (1 - 0.97 * np.sqrt(0.9)), abs=0.01)
+
+
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("f_b15_125_1", "f_b15_125_9"), "f_b15_125_1"),
+    (lambda text: text.replace("f_b15_125_2", "f_b15_125_9"), "f_b15_125_2"),
+    (lambda text: text.replace("vtune_b08_m40_0", "vtune_b08_m40_1"), "vtune_b08_m40_0"),
     (lambda text: text.replace("f_b08_27_0 = ", "f_b08_27_0 = 1.2.3"), "not a number"),
-    (lambda text: text.replace(f"f_b00_m40_1 = {F0 * 1.02:.9e}", "f_b00_m40_1 = 0"), "no period"),
+    (lambda text: text.replace(f"f_b00_m40_0 = {F0 * 1.02 * np.exp(-SLOPE * 1.10 * 0.1):.9e}", "f_b00_m40_0 = 0"), "no period"),
+    (lambda text: text.replace(f"f_b08_125_2 = ", "f_b08_125_2 = -"), "no period"),
 ])
 def test_drift_report_fails_on_a_bad_log(tmp_path, edit, message):
     result = run(["-m", "benches.drift_report"], drift_log(tmp_path, edit))
     assert result.returncode != 0
     assert message in result.stderr
+    assert result.stdout == ""
+
+
+def test_drift_report_fails_without_a_log(tmp_path):
+    result = run(["-m", "benches.drift_report"], tmp_path)
+    assert result.returncode != 0
+    assert "not found" in result.stderr
 
 
 # SPACING REPORT
