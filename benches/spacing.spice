@@ -75,8 +75,11 @@ let vt = 1.3
 * TUNING
 * Band 14 first, then one band down or up at a time until a band reaches 3.0 GHz inside the VTUNE
 * window of 0.9 to 1.7 V. Two short runs at VTUNE 1.2 and 1.5 V give one secant step to 3.0 GHz within
-* the mismatch of this sample. Each period is timed over three cycles, so a ring down to 0.9 GHz is
+* the mismatch of this sample. Each period is timed over three cycles from 1.5 ns. A run of 3.5 ns holds
+* them down to 2 GHz, and a ring that finds none there runs again for 5 ns, so a ring down to 0.9 GHz is
 * still measured.
+* The search must start at band 14 at slow. Band 13 also reaches 3.0 GHz inside the window there, at
+* about 1.53 V, where the spacing is larger (see the note on the spacing bench's band).
 let vt_a = 1.2
 let vt_b = 1.5
 let band = 14
@@ -100,12 +103,18 @@ while found < 0 & trials < 6
     else
       alter vtune = vt_b
     end
-    tran 6p 5n
-    let d0 = v(ph0_p)-v(ph0_n)
     let t1 = -1
     let t2 = -1
-    meas tran t1 when d0=0 rise=1 from=1.5n
-    meas tran t2 when d0=0 rise=4 from=1.5n
+    foreach length 3.5n 5n
+      if t2 <= t1
+        tran 6p $length
+        let d0 = v(ph0_p)-v(ph0_n)
+        let t1 = -1
+        let t2 = -1
+        meas tran t1 when d0=0 rise=1 from=1.5n
+        meas tran t2 when d0=0 rise=4 from=1.5n
+      end
+    end
     if t1 > 0 & t2 > t1
       if $point = 0
         let f_a = 3/(t2-t1)
@@ -143,15 +152,19 @@ print vt
 echo "band = $&found"
 
 * CROSSINGS
-* 200 steps a period; every phase is timed from the first PH0 rise after 3 ns. A run that lands more
-* than 1 % off 3.0 GHz takes one more secant step from its own period. One that is still off, or a
-* ring that no band brings to 3.0 GHz, prints no crossings, so the report fails.
+* 200 steps a period; every phase is timed from the first PH0 rise after 1.5 ns, and the run ends 2.6
+* periods of 3.0 GHz later, past the next PH0 rise of a ring up to 30 % slow. Later periods give the same
+* spacing within 0.01 deg (datasheet, Oscillator). A run that lands more than 1 % off 3.0 GHz takes one
+* more secant step from its own period. One that is still off, or a ring that no band brings to 3.0 GHz,
+* prints no crossings, so the report fails.
+let settle = 1.5n
+let tstop = settle + 2.6/ftarget
 let valid = 0
 let attempt = 0
 while found >= 0 & valid = 0 & attempt < 2
   let attempt = attempt + 1
   alter vtune = vt
-  tran 1.5p 4.6n
+  tran 1.5p $&tstop
   let d0 = v(ph0_p)-v(ph0_n)
   let d1 = v(ph1_p)-v(ph1_n)
   let d2 = v(ph2_p)-v(ph2_n)
@@ -162,8 +175,8 @@ while found >= 0 & valid = 0 & attempt < 2
   let d7 = v(ph7_p)-v(ph7_n)
   let tc0 = -1
   let tc0_next = -1
-  meas tran tc0 when d0=0 rise=1 from=3n
-  meas tran tc0_next when d0=0 rise=2 from=3n
+  meas tran tc0 when d0=0 rise=1 from=$&settle
+  meas tran tc0_next when d0=0 rise=2 from=$&settle
   if tc0 > 0 & tc0_next > tc0
     let tperiod = tc0_next-tc0
     let f_c = 1/tperiod
