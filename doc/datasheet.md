@@ -205,7 +205,7 @@ vco_tune places the bands and sets the tuning gain:
 
 ring_core holds the phase swing by I·R. Each phase buffer runs 0.58 mA into 600 Ω rppd loads, from a tail that mirrors the 20 µA PTAT input plus 18.5 µA of Vbe/R made by a replica in the same rppd. The stage loads are 256 Ω rppd in parallel with 1.85 kΩ rhigh (225 Ω, 12 % of the conductance in rhigh), which falls when hot and holds each band's frequency over temperature. The divide-by-2 tap has 715 Ω loads, so that its swing stays under 0.45 V at slow. Three dummy taps, each with 30 fF in place of the div2 input, give every stage the same load.
 
-The figures below come from the ring bench and the ring_drift bench on the extracted ring in the clean-clone CI run at commit 068d269, with the schematic's figures (estimated wire loads and the loads before the retune, `signoff sim signoff/pll.toml ring` and `ring_drift` at commit 02c6006) in brackets. The ring bench runs every band at VTUNE = 0.9 V, VMID ± 0.1 V and 1.7 V, and sweeps bands 0, 8 and 15 from 0 to 2.5 V. The ring_drift bench holds bands 0, 8 and 15 at VMID from −40 to 125 °C.
+The figures below come from the ring bench and the ring_drift bench on the extracted ring in the clean-clone CI run at commit 068d269, with the schematic's figures (estimated wire loads and the loads before the retune, `signoff sim signoff/pll.toml ring` and `ring_drift` at commit 02c6006) in brackets. The ring bench runs every band at VTUNE = 0.9 V, VMID ± 0.1 V and 1.7 V, and sweeps bands 0, 8 and 15 from 0 to 2.5 V. Each setting is a run of its own from the operating point, because the ring's frequency follows a VTUNE step with a mean delay of about 6 ns, and a ramp slow enough to read the static curve would cost far more (see the note on the VTUNE ramp). The ring_drift bench runs bands 0, 8 and 15 at VMID ± 0.1 V at −40, 27 and 125 °C, and takes each band's frequency at VMID as the geometric mean of its two runs.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -218,7 +218,7 @@ The figures below come from the ring bench and the ring_drift bench on the extra
 | Kvco/f drift at −40 or 125 °C against 27 °C (%) | 9.9 (11.7) | 10.3 (10.9) | 10.8 (11.5) | at most 15 |
 | band frequency drift at VMID, −40 or 125 °C against 27 °C (%) | 3.1 (4.4) | 3.8 (5.2) | 3.7 (3.8) | at most 7 |
 
-The extracted ring's band steps bow, about 10 % wider than the mean in the lower bands and about 25 % narrower at the top, so band_step_spread has little margin at slow (see the note on the extracted ring's band range). The swing ranges cover every band at the four VTUNE points. The tuning curves of every band at tt are in doc/tuning_curves.png (ring bench at tt with the band law).
+The extracted ring's band steps bow, about 10 % wider than the mean in the lower bands and about 25 % narrower at the top, so band_step_spread has little margin at slow (see the note on the extracted ring's band range). The drift figures in the table come from the earlier ring_drift bench, whose 27 °C reference of bands 8 and 15 ran with a coarser step and read about 0.4 % low (see the note on the drift bench's time step). The present bench gives a band drift of 3.54, 4.16 and 3.74 % and a Kvco/f drift of 10.05, 10.39 and 9.83 % at tt, slow and fast, the worst band being band 8 at tt and slow and band 0 at fast (`signoff sim signoff/pll.toml ring_drift --corner X` with the deck of commit 034a206). The ring bench gave the figures of the table to every digit printed with the deck of commit f1c930d at tt, slow and fast. The swing ranges cover every band at the four VTUNE points. The tuning curves of every band at tt are in doc/tuning_curves.png (ring bench at tt with the band law).
 
 Band edges and Kvco/f at tt on the extracted ring, from `signoff sim signoff/pll.toml ring --corner tt` at commit 4096501, whose circuits and benches are those of the CI run. The mean band step at VMID is 7.38 %, Kvco/f at VMID averages 22.70 %/V over the bands, and the smallest step of the rail-to-rail sweeps is +39.1 MHz.
 
@@ -249,7 +249,7 @@ Bands that hold each channel inside the VTUNE window at tt, from the same run:
 
 Every channel has two or three bands at tt, and the channels use bands 2 to 12. The band that the search settles on at each corner is given in Core loop (model bench).
 
-Phase spacing is measured on the spacing bench (benches/spacing.spice) on the extracted ring at the slow corner and 3.0 GHz, with the kit's mismatch drawn in 10 seeded samples. The largest error of an adjacent spacing from 45° was 1.04 to 2.67° over the samples (worst at sample 2, `signoff run signoff/ring.toml` in the clean-clone CI run at commit 068d269), against the 3° of the specification (Phase spacing). The schematic with its estimated wire loads gave 0.58 to 2.17° (`signoff sim signoff/pll.toml spacing --corner slow` at commit 0730b84). Every switching pair is built from four separate HBT instances, and every stage sees the same load. Each phase output is tied to its complement by a short rsil strap (PH0_N to PH4_P and so on), so two buffers drive every node pair and their offsets average. Before the straps the HBT area spread of the phase buffers gave 3.31°.
+Phase spacing is measured on the spacing bench (benches/spacing.spice) on the extracted ring at the slow corner and 3.0 GHz, with the kit's mismatch drawn in 10 seeded samples. The largest error of an adjacent spacing from 45° was 1.04 to 2.67° over the samples (worst at sample 2, `signoff run signoff/ring.toml` in the clean-clone CI run at commit 068d269), against the 3° of the specification (Phase spacing). The schematic with its estimated wire loads gave 0.58 to 2.17° (`signoff sim signoff/pll.toml spacing --corner slow` at commit 0730b84). The bench starts its search for the band that holds 3.0 GHz inside the VTUNE window at band 14 and times the eight crossings in the period that follows the first PH0 rise after 1.5 ns. The crossings were first timed from 3 ns. Samples 1, 2 and 3 gave 1.754, 2.668 and 1.848° that way (the deck of commit 40dc3d9 with its crossing run set back to 3 ns and extra measures, `signoff sim signoff/pll.toml spacing --corner slow --samples 3 -j 1`), and 1.749, 2.659 and 1.845° from 1.5 ns (`signoff sim signoff/pll.toml spacing --corner slow -j 1` at commit 40dc3d9). In the first run the deck's own estimate of the worst spacing moved by less than 0.01° over the periods that start after 1.0, 1.5, 2.0, 2.5 and 3 ns. The second run gave 1.013 to 2.659° over the ten samples, worst at sample 2. Band 13 also reaches 3.0 GHz inside the window at slow, at about 1.53 V, and there sample 2 gave 3.13° (see the note on the spacing bench's band). Every switching pair is built from four separate HBT instances, and every stage sees the same load. Each phase output is tied to its complement by a short rsil strap (PH0_N to PH4_P and so on), so two buffers drive every node pair and their offsets average. Before the straps the HBT area spread of the phase buffers gave 3.31°.
 
 ### Drawn ring
 

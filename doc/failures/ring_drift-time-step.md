@@ -6,6 +6,6 @@ In the ring_drift bench the first run of band 8 and of band 15 was the 27 °C ru
 
 The ring_drift bench now takes one step for every run of a band. A first run at 27 °C and VMID − 0.1 V, which is not printed, gives the band's frequency f0, and every printed run uses a step of 1/(54 f0), so each has 50 to 57 steps a period. The band's frequency at VMID is the geometric mean of the runs at VMID ± 0.1 V, so the bench needs 21 runs and 3 operating points instead of 27 runs and 9 operating points.
 
-At tt the old runs give a band drift of 3.14 % with the old reference and 3.54 % with the geometric mean of their own VMID ± 0.1 V runs, and the new bench gives 3.54 % (band 8, cold). Kvco/f drift, which always came from the VMID ± 0.1 V runs, went from 9.90 to 10.05 % with the finer step.
+At tt the old runs give a band drift of 3.14 % with the old reference and 3.54 % with the geometric mean of their own VMID ± 0.1 V runs, and the new bench gives 3.54 % (band 8, cold). Kvco/f drift, which always came from the VMID ± 0.1 V runs, went from 9.90 to 10.05 % with the finer step. At slow and fast the new bench gives 4.16 and 3.74 % of band drift and 10.39 and 9.83 % of Kvco/f drift, against 3.76, 3.71, 10.30 and 10.77 % in the clean-clone CI run at commit 068d269. Kvco/f comes from two runs 0.2 V apart, about 4.6 % in frequency, so 0.05 % in one of them moves it by 1 %, and the Kvco/f drift by about a point.
 
 The ring bench keeps its step rule (36 to 48 steps a period) so that its figures stay the same as before. Its band steps and Kvco/f come from runs with nearly equal steps (about 43 to 44 a period), except band 0 at VMID − 0.1 V, whose estimate is a fixed 1 GHz. Giving every run at least 50 steps a period would cost about 15 % more time points.
