@@ -51,7 +51,6 @@ LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt
 
 lock: setup netlists layout
 	signoff sim signoff/pll.toml loop --corner tt
-	$(PYTHON) doc/plots.py lock $(LOOP_RUN)/settling_run.txt $(LOOP_RUN)/phase_step.csv doc/lock_transient.png
 	$(PYTHON) doc/plots.py step $(LOOP_RUN)/phase_step.csv doc/phase_step.png
 
 plots: setup netlists layout

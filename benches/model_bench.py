@@ -1,4 +1,6 @@
 import argparse
+import csv
+import math
 import os
 import sys
 import time
@@ -15,6 +17,10 @@ from model.registers import pw_table, reset_code  # noqa: E402
 # The specification states jitter at the slow corner alone, and the estimate takes three to seven minutes
 # of ngspice, so the other corners print no jitter figure.
 JITTER_CORNERS = ("slow",)
+
+# The lock transient is written for this channel at every corner, and doc/lock_transient.png is drawn from tt.
+TRANSIENT_CHANNEL = 15
+TRANSIENT_COLUMNS = ("time_s", "vtune_v", "band", "fll_en", "vt_hold", "phase_error_deg")
 
 # Eight starting phases of the divider, spread by the golden ratio so that the
 # divide-by-2 phase at the first SYNC differs at every channel, k = 8 and 16 alike.
@@ -38,6 +44,29 @@ def jitter(params, folder, corner, table):
     figure("jitter_ps", result.jitter_ps(), f"model estimate, not a measurement; {cpu:.0f} s of ngspice CPU")
 
 
+def lock_transient(results, channel, path):
+    """Write the slowest cold start of a channel as a table against time from the release of reset.
+
+    A start that never locked counts as the slowest. Returns the divider phase of the start written.
+    """
+    starts = [result for result in results if result["case"]["channel"] == channel]
+    if not starts:
+        raise ValueError(f"no cold start at k = {channel}")
+    slowest = max(starts, key=lambda result: math.inf if result["lock_time_us"] is None else result["lock_time_us"])
+    record = slowest["record"]
+    columns = [record[name] for name in ("time", "vtune", "band", "fll_en", "vt_hold", "phase_error")]
+    if not columns[0] or len({len(column) for column in columns}) != 1:
+        raise ValueError(f"the cold start at k = {channel} left a short or ragged record")
+
+    with open(path, "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(TRANSIENT_COLUMNS)
+        for time_s, vtune, band, enable, hold, error in zip(*columns):
+            writer.writerow([f"{time_s - slowest['release']:.4e}", f"{vtune:.5f}", band, enable, hold,
+                             f"{math.degrees(error):.3f}"])
+    return slowest["case"]["divider_phase"]
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="loop.py model")
     parser.add_argument("--band-override", action="store_true",
@@ -57,12 +86,14 @@ def main(arguments=None):
         table = pw_table()
 
         # LOOP DYNAMICS
+        dynamics_started = time.time()
         for channel in channels:
             bandwidth, margin = loop.dynamics(params, channel, table)
             band = params.band_for(channel)
             note = f"k = {channel}, band {band}, PW {table[band]}"
             figure("bandwidth_mhz", bandwidth, note)
             figure("phase_margin_deg", margin, note)
+        print(f"loop dynamics: {time.time() - dynamics_started:.1f} s", file=sys.stderr)
 
         # COLD STARTS
         cases = []
@@ -71,12 +102,19 @@ def main(arguments=None):
             if options.band_override:
                 writes.insert(0, (BAND_OVR, 0x80 | params.band_for(channel)))
             cases += [dict(channel=channel, divider_phase=phase, writes=writes) for phase in DIVIDER_PHASES]
+        cold_started = time.time()
         results = cold_starts(params, cases, folder / "cold_start")
-        print(f"fits and cold starts: {time.time() - started:.0f} s", file=sys.stderr)
+        print(f"cold starts: {time.time() - cold_started:.0f} s", file=sys.stderr)
+        if TRANSIENT_CHANNEL in channels:
+            phase = lock_transient(results, TRANSIENT_CHANNEL, folder / "lock_transient.csv")
+            print(f"lock transient: k = {TRANSIENT_CHANNEL}, divider phase {phase}, in lock_transient.csv",
+                  file=sys.stderr)
 
         # JITTER
         if corner in JITTER_CORNERS:
+            jitter_started = time.time()
             jitter(params, folder, corner, table)
+            print(f"jitter estimate: {time.time() - jitter_started:.0f} s", file=sys.stderr)
     except (fit.FitError, noise.NoiseError, ValueError, OSError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

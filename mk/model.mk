@@ -4,6 +4,7 @@ MODEL_CORNERS := tt slow fast
 
 # Each signoff sim empties its folder, so every corner's log is copied out before the next.
 # A corner whose rows fail still has its log kept and plotted, and the target fails at the end.
+# doc/lock_transient.png is generated here from the tt corner's cold start at k = 15 and committed with doc/plots.py.
 model: setup netlists layout
 	@mkdir -p build/model
 	status=0; \
@@ -11,9 +12,12 @@ model: setup netlists layout
 	  signoff sim signoff/pll.toml model --corner $$corner || status=1; \
 	  cp build/signoff/pll.sim.model/spec/model/$$corner/command.log build/model/$$corner.log || exit 1; \
 	  cp build/signoff/pll.sim.model/spec/model/$$corner/parameters.json build/model/$$corner.json || exit 1; \
+	  cp build/signoff/pll.sim.model/spec/model/$$corner/lock_transient.csv build/model/$${corner}_lock_transient.csv \
+	    || exit 1; \
 	done; \
 	$(PYTHON) doc/plots.py dynamics doc/loop_dynamics.png $(MODEL_CORNERS:%=build/model/%.log) \
 	  --corners tt,slow,fast || exit 1; \
+	$(PYTHON) doc/plots.py lock build/model/tt_lock_transient.csv doc/lock_transient.png || exit 1; \
 	exit $$status
 
 # doc/phase_noise.png is generated here from the slow corner's phase noise table and committed with doc/plots.py

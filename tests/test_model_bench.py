@@ -61,3 +61,38 @@ def test_bench_fails_when_a_fit_cannot_run(tmp_path, monkeypatch, capsys):
     assert bench.main([]) == 1
     assert "model:" in capsys.readouterr().err
     assert not (tmp_path / "parameters.json").exists() or os.path.getsize(tmp_path / "parameters.json") == 0
+
+
+def cold_start_result(channel, phase, lock_time, edges=4, offset=0.0):
+    record = {"time": [k * 1e-8 for k in range(edges)], "vtune": [1.3 + offset] * edges, "band": [10] * edges,
+              "fll_en": [1, 1, 0, 0][:edges], "vt_hold": [0] * edges,
+              "phase_error": [0.5, -0.25, 0.0, 0.01][:edges]}
+    return {"case": {"channel": channel, "divider_phase": phase}, "release": -5e-9, "record": record,
+            "lock_time_us": lock_time}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_transient_writes_the_slowest_start(tmp_path, order):
+    results = [cold_start_result(15, 0.0, 5.1, offset=0.0), cold_start_result(15, 0.618, 5.9, offset=0.1),
+               cold_start_result(14, 0.236, 9.0, offset=0.2)][::order]
+    path = tmp_path / "lock.csv"
+    assert bench.lock_transient(results, 15, path) == 0.618
+    rows = path.read_text().splitlines()
+    assert rows[0] == ",".join(bench.TRANSIENT_COLUMNS)
+    assert rows[1:3] == ["5.0000e-09,1.40000,10,1,0,28.648", "1.5000e-08,1.40000,10,1,0,-14.324"]
+    assert len(rows) == 5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_transient_takes_a_start_that_never_locked(tmp_path, order):
+    results = [cold_start_result(15, 0.0, 14.0), cold_start_result(15, 0.5, None)][::order]
+    assert bench.lock_transient(results, 15, tmp_path / "lock.csv") == 0.5
+
+
+def test_lock_transient_fails_without_the_channel_or_on_a_ragged_record(tmp_path):
+    with pytest.raises(ValueError, match="k = 15"):
+        bench.lock_transient([cold_start_result(14, 0.0, 5.0)], 15, tmp_path / "lock.csv")
+    ragged = cold_start_result(15, 0.0, 5.0)
+    ragged["record"]["band"].pop()
+    with pytest.raises(ValueError, match="ragged"):
+        bench.lock_transient([ragged], 15, tmp_path / "lock.csv")

@@ -246,18 +246,46 @@ def test_tuning_plot(tmp_path):
     assert 5_000 < output.stat().st_size < 100_000
 
 
-@pytest.mark.parametrize("header", [True, False])
-def test_lock_plot(tmp_path, header):
-    time = np.linspace(0, 650e-9, 400)
-    vtune = 1.3 + 0.04 * np.exp(-time / 0.15e-6) * np.cos(2 * np.pi * 3e6 * time)
-    enable = np.where(time < 90e-9, 1.2, 0.0)
-    data = tmp_path / "lock.txt"
-    np.savetxt(data, np.column_stack([time, vtune, time, enable]),
-               header=" time v(vtune) time v(fll_en)" if header else "", comments="")
+LOCK_COLUMNS = ["time_s", "vtune_v", "band", "fll_en", "vt_hold", "phase_error_deg"]
+
+
+def lock_table(folder, columns=LOCK_COLUMNS, edit=None):
+    """A cold start written like the model bench's: search to 3 us, frequency loop to 5 us, then phase lock."""
+    path = folder / "lock_transient.csv"
+    rows = []
+    for edge in range(600):
+        search = edge < 300
+        values = {"time_s": f"{5e-9 + edge * 1e-8:.4e}",
+                  "vtune_v": f"{1.3 * (1 - np.exp(-edge / 10)) if search else 1.5 - 0.2 * np.exp(-(edge - 300) / 20):.5f}",
+                  "band": "8" if edge < 100 else "10",
+                  "fll_en": str(int(300 <= edge < 500)),
+                  "vt_hold": str(int(search)),
+                  "phase_error_deg": f"{170 * np.sin(edge) if edge < 350 else 90 * np.exp(-(edge - 350) / 10):.3f}"}
+        rows.append(",".join(values[name] for name in columns))
+    text = "\n".join([",".join(columns)] + rows) + "\n"
+    path.write_text(edit(text) if edit else text)
+    return path
+
+
+def test_lock_plot(tmp_path):
     output = tmp_path / "lock.png"
-    result = run(["doc/plots.py", "lock", str(data), str(step_table(tmp_path)), str(output)])
+    result = run(["doc/plots.py", "lock", str(lock_table(tmp_path)), str(output)])
     assert result.returncode == 0, result.stderr
-    assert 5_000 < output.stat().st_size < 150_000
+    assert 5_000 < output.stat().st_size < 60_000
+
+
+@pytest.mark.parametrize("columns, edit, message", [
+    ([name for name in LOCK_COLUMNS if name != "fll_en"], None, "fll_en"),
+    (LOCK_COLUMNS, lambda text: text.replace(",10,", ",ten,", 1), "not a number"),
+    (LOCK_COLUMNS, lambda text: text.split("\n")[0] + "\n", "no reference edges"),
+    (LOCK_COLUMNS, lambda text: text.replace("5.0000e-09", "9.9000e-07", 1), "does not rise"),
+])
+def test_lock_plot_fails_on_a_bad_table(tmp_path, columns, edit, message):
+    output = tmp_path / "lock.png"
+    result = run(["doc/plots.py", "lock", str(lock_table(tmp_path, columns, edit)), str(output)])
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
 
 
 def step_table(folder, columns="cycle,reference_edge_s,transistor_deg,model_deg"):
@@ -266,14 +294,6 @@ def step_table(folder, columns="cycle,reference_edge_s,transistor_deg,model_deg"
     rows = [f"{k},{5.05e-9 + k * 1e-8:.4e},{20 * np.exp(-k / 8):.3f},{21 * np.exp(-k / 8.5):.3f}" for k in cycles]
     path.write_text("\n".join([columns] + rows) + "\n")
     return path
-
-
-def test_lock_plot_needs_its_columns(tmp_path):
-    data = tmp_path / "lock.txt"
-    np.savetxt(data, np.ones((10, 4)), header="time v(vtune) time v(other)", comments="")
-    result = run(["doc/plots.py", "lock", str(data), str(step_table(tmp_path)), str(tmp_path / "lock.png")])
-    assert result.returncode != 0
-    assert "fll_en" in result.stderr
 
 
 def test_step_plot(tmp_path):
