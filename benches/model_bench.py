@@ -27,6 +27,12 @@ TRANSIENT_COLUMNS = ("time_s", "vtune_v", "band", "fll_en", "vt_hold", "phase_er
 DIVIDER_PHASES = tuple(round((index * 0.6180339887) % 1, 4) for index in range(8))
 
 
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def figure(name, value, note=""):
     print(f"{name} = {value:.5g}", flush=True)
     if note:
@@ -102,9 +108,10 @@ def main(arguments=None):
             if options.band_override:
                 writes.insert(0, (BAND_OVR, 0x80 | params.band_for(channel)))
             cases += [dict(channel=channel, divider_phase=phase, writes=writes) for phase in DIVIDER_PHASES]
-        cold_started = time.time()
+        cold_started, cold_cpu = time.time(), cpu_seconds()
         results = cold_starts(params, cases, folder / "cold_start")
-        print(f"cold starts: {time.time() - cold_started:.0f} s", file=sys.stderr)
+        print(f"cold starts: {time.time() - cold_started:.0f} s, {cpu_seconds() - cold_cpu:.0f} s CPU",
+              file=sys.stderr)
         if TRANSIENT_CHANNEL in channels:
             phase = lock_transient(results, TRANSIENT_CHANNEL, folder / "lock_transient.csv")
             print(f"lock transient: k = {TRANSIENT_CHANNEL}, divider phase {phase}, in lock_transient.csv",
@@ -131,7 +138,7 @@ def main(arguments=None):
             note += f", {unlocked} not locked within {limit:g} us (counted as {limit:g})"
         figure("lock_time_us", measure.worst_lock_time_us(times, limit), note)
     figure("relock_events", relocks, "FLL_EN rising again after a handoff, over every cold start")
-    print(f"model bench: {time.time() - started:.0f} s at {corner}", file=sys.stderr)
+    print(f"model bench: {time.time() - started:.0f} s, {cpu_seconds():.0f} s CPU at {corner}", file=sys.stderr)
     return 0
 
 

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -87,7 +88,7 @@ def run_deck(name, folder, corner="tt", settings=None, netlist=None):
                SPICE_USERINIT_DIR=_spiceinit(folder))
     env.setdefault("PDK_ROOT", "/opt/pdk")
     log = folder / f"{name}.log"
-    start = time.time()
+    start, before = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
     # ngspice's warnings go to stderr, which would break lines of the figures if both shared a file.
     errors_log = folder / f"{name}.err"
     with open(log, "w") as output, open(errors_log, "w") as errors:
@@ -97,7 +98,9 @@ def run_deck(name, folder, corner="tt", settings=None, netlist=None):
     errors = [line for line in text.splitlines() if re.match(r"Error\b", line) and "measure" not in line]
     if result.returncode or errors or re.search(r"simulation\(s\) aborted|timestep too small", text, re.I):
         raise FitError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    print(f"fit deck {name}: {time.time() - start:.0f} s", flush=True, file=sys.stderr)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"fit deck {name}: {time.time() - start:.0f} s, {cpu:.0f} s CPU", flush=True, file=sys.stderr)
     return log
 
 

@@ -34,6 +34,7 @@ KICKS = 20
 KICK_SPACING = 1.618               # periods
 KICK_START_S = 2.5e-9
 CHECK_S = 3e-9                     # free run that checks the frequency
+CHECK_STEPS = 100                  # a period in that run, which reads the frequency within 0.03 % of 200
 FIT_FROM_S = 1.0e-9                # edges before this are the ring's start-up
 SETTLE_S = 0.25e-9                 # edges this soon after a kick are left out
 GUARD_S = 20e-12                   # and those this soon before one
@@ -444,6 +445,12 @@ def temperature_k(corner):
     return float(os.environ.get("SIGNOFF_TEMP", fit.CORNER_SUPPLY.get(corner, fit.CORNER_SUPPLY["tt"])[2])) + KELVIN
 
 
+def check_settings(band, vtune, period):
+    """Settings of the ISF deck for the free run without kicks that checks the frequency."""
+    return {"band": band, "vtune": f"{vtune:.4f}", "period": f"{period:.6e}", "kicks": 0, "start": f"{CHECK_S:.4e}",
+            "steps": CHECK_STEPS}
+
+
 def estimate(params, folder, table, fit_folder, corner="slow", netlist=None, stage_netlist=None):
     """Run the noise decks in folder and combine them with the loop of params at channel 15."""
     folder = Path(folder)
@@ -464,8 +471,7 @@ def estimate(params, folder, table, fit_folder, corner="slow", netlist=None, sta
     # FREQUENCY CHECK
     # The fitted band curve can miss the transistors by a few per cent, so a short free run at the
     # fitted VTUNE moves VTUNE by the fitted Kvco onto 3.0 GHz before the kicks.
-    check = {"band": band, "vtune": f"{vtune:.4f}", "period": f"{period:.6e}", "kicks": 0,
-             "start": f"{CHECK_S:.4e}"}
+    check = check_settings(band, vtune, period)
     fit.run_deck("isf", folder / "check", corner, check, netlist)
     running = free_period(read_waveforms(folder / "check" / "isf.txt"))
     vtune += (f0 - 1 / running) / params.kvco_hz_per_v(band, vtune)

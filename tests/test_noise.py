@@ -1,3 +1,6 @@
+import re
+import subprocess
+
 import control
 import numpy as np
 import pytest
@@ -301,3 +304,24 @@ def test_mirror_diodes_missing_fail(tmp_path):
                        "XM8 ITUNE_L ITUNE_L VSS VSS sg13_hv_nmos l=1u w=5u m=2\n.ends\n")
     with pytest.raises(noise.NoiseError):
         noise.mirror_diodes(netlist)
+
+
+# DECK SETTINGS
+
+def written_isf_deck(tmp_path, monkeypatch, settings):
+    """The ISF deck as run_deck writes it, with ngspice left out."""
+    monkeypatch.setattr(noise.fit.subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0))
+    noise.fit.run_deck("isf", tmp_path, "slow", settings, netlist=tmp_path / "cells.spice")
+    return (tmp_path / "isf.spice").read_text()
+
+
+def test_frequency_check_runs_at_its_own_step(tmp_path, monkeypatch):
+    text = written_isf_deck(tmp_path, monkeypatch, noise.check_settings(13, 1.42184, 1 / 3e9))
+    assert ".param band=13 vtune=1.4218" in text
+    assert ".param period=3.333333e-10 kicks=0 spacing=1.618 kick=50u start=3.0000e-09 steps=100" in text
+    assert ".csparam tstep={period/steps}" in text
+
+
+def test_kick_run_keeps_200_points_a_period(tmp_path, monkeypatch):
+    text = written_isf_deck(tmp_path, monkeypatch, {"period": "3.333333e-10", "kicks": 20})
+    assert re.search(r"^\.param period=3\.333333e-10 kicks=20 .* steps=200$", text, re.M)

@@ -5,7 +5,7 @@
 * so the sampler tracks a waveform of the right speed and gm_cp sees its input step from the
 * tracking average to the held value at each sampling edge. The phase at the sampling edge
 * moves 1/nsamp of a cycle a period.
-.param fhalf=1.5e9 swing=0.36 slope=1.25e10 pw=8 nsamp=16 warm=2
+.param fhalf=1.5e9 swing=0.36 slope=1.25e10 pw=8 nsamp=16 warm=1
 .param fsource={fhalf + 100e6/nsamp}
 .param pw_bit0={pw - 2*floor(pw/2)}
 .param pw_bit1={floor(pw/2) - 2*floor(pw/4)}
@@ -58,9 +58,10 @@ vout out 0 1.3
 ehd hdiff 0 hold_p hold_n 1
 
 .control
-* 12 ps steps give about 50 a cycle of the divide-by-2 stand-in.
+* 16 ps steps give about 40 a cycle of the divide-by-2 stand-in. Against 12 ps they move the
+* fitted slopes by about 0.2 %, and 20 ps moved them by 1 %.
 let tstop = 2n + cycles*10n
-tran 12p $&tstop 0 12p
+tran 16p $&tstop 0 16p
 
 * EDGES OF THE FIRST COUNTED CYCLE
 let half_vdda = vdda_v/2

@@ -2,10 +2,10 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param band=13 vtune=1.58
-.param period=333p kicks=20 spacing=1.618 kick=50u start=2.5n
+.param period=333p kicks=20 spacing=1.618 kick=50u start=2.5n steps=200
 .param bit0={band - 2*floor(band/2)} bit1={floor(band/2) - 2*floor(band/4)}
 .param bit2={floor(band/4) - 2*floor(band/8)} bit3={floor(band/8)}
-.csparam tstep={period/200}
+.csparam tstep={period/steps}
 .csparam tstop={start + kicks*spacing*period}
 
 * SUPPLY AND BIAS
@@ -67,6 +67,7 @@ iisf xring.s0_p xring.s0_n pulse(0 {kick} {start} 5p 5p 15p {spacing*period})
 
 * Sparse 1.3, because KLU lost the operating point of ring_core with its complement straps at tt.
 * The step is 200 points a period with trap, because twice that step moved the shifts by up to 0.5 ps.
+* The frequency check before the kicks runs at 100 points a period.
 .option rshunt=1e12 sparse
 .save v(itune_a) v(itune_l) v(ib_ring) v(xring.s0_p) v(xring.s0_n) v(xring.s1_p) v(xring.s1_n) v(xring.s2_p) v(xring.s2_n) v(xring.s3_p) v(xring.s3_n)
 .control

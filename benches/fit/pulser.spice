@@ -43,7 +43,8 @@ xdut vdda 0 ref_a pw0 pw1 pw2 pw3 ss_en ib vmid pulse pulser
 cpulse pulse 0 30f
 
 .control
-tran 10p 52n 0 10p
+* 20 ps steps hold the widths and delays within 1 ps of those at 10 ps.
+tran 20p 52n 0 20p
 let half = vdda_v/2
 let half_d = vddd_v/2
 meas tran t_refd when v(ref_d)=$&half_d rise=2

@@ -47,7 +47,8 @@ vbias vbias 0 {vdd/2}
 
 .control
 * PRESET AND MONITOR
-tran 5n 4.2u 0 5n
+* The thresholds are read to about a step of the ramp, 7 mV at 10 ns.
+tran 10n 4.2u 0 10n
 meas tran vmid_v find v(vmid) at=1.4u
 meas tran v_end find v(vtune) at=1.4u
 let target = v_end*(1 - exp(-1))
