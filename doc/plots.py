@@ -95,7 +95,7 @@ def plot_lock(transient_csv, output, title):
         axes.grid(alpha=0.3)
 
     vtune.plot(time, data["vtune_v"], lw=1)
-    vtune.text(0.01, 0.9, "band search (VT_HOLD) shaded", transform=vtune.transAxes, fontsize=7, va="top")
+    vtune.text(0.2, 0.1, "band search (VT_HOLD) shaded", transform=vtune.transAxes, fontsize=7)
     vtune.set_ylabel("VTUNE (V)")
     vtune.set_title(title)
     band.step(time, data["band"], where="post", color="tab:green", lw=1)
