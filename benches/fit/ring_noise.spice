@@ -37,7 +37,9 @@ hkick_p mid 0 vh0p -0.5
 iprobe s0_p s0_n dc 0 ac 1
 
 * ngspice runs no .noise with KLU. Without rshunt one held point in sixteen found no operating point.
-.option sparse rshunt=1e12
+* noopiter, because the first Newton iteration of one held point at slow ended in NaN and no stepping
+* method recovered from it.
+.option sparse rshunt=1e12 noopiter
 .control
 op
 noise v(kick) iprobe lin 1 $&fnoise $&fnoise 1
