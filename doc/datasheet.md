@@ -709,7 +709,7 @@ At the slow corner the model bench also runs four noise decks from benches/fit/ 
 
 | deck | figures |
 |---|---|
-| isf | a 3 ns free run that sets VTUNE for 3.0 GHz, then the ring's time advance at 20 charge kicks across stage 0 |
+| isf | a 3 ns free run at 100 points a period that sets VTUNE for 3.0 GHz, then the ring's time advance at 20 charge kicks across stage 0 at 200 points a period |
 | ring_noise | each device's noise current into stage 0, with stage 0 and its loads held at one of 16 points of the cycle |
 | tune_noise | the ring's frequency noise from vco_tune, the bias cell and ring_core's tail mirrors |
 | gm_noise | gm_cp's output noise current with PULSE high and the held pair balanced |
@@ -729,6 +729,49 @@ from model.corners import TYPICAL
 result = cold_start(TYPICAL, channel=12, divider_phase=0.25, writes=[(CHANNEL, 12)])
 print(result["lock_time_us"], result["relocks"], result["lol_count"])
 ```
+
+### Model bench
+
+`python3 benches/loop.py model` is the model bench of signoff/pll.toml. It runs on one core at one corner in this order:
+1. every fit deck, one after another (Fits);
+2. bandwidth and phase margin of every channel from the phase-domain model, in the band that the search settles on and with that band's PW_TABLE code;
+3. 64 cold starts in one Icarus run, eight divider phases at each channel from k = 8 to 15, each ending 200 edges after lock or at 25 µs;
+4. at slow alone, the jitter estimate (Jitter and phase noise).
+
+lock_time is the worst of the eight starts at each channel, and relock_events counts FLL_EN rising after a handoff over every start. Each fit deck, the cold starts and the jitter estimate print their wall and CPU time on stderr, which signoff keeps in the run's command.log.
+
+The slowest of the eight starts at k = 15 is written to lock_transient.csv in the run folder at every corner, one row a REF_D edge. `make model` copies it out of each corner's run and draws doc/lock_transient.png from the tt table with `doc/plots.py lock`.
+
+| column | contents |
+|---|---|
+| time_s | time of the edge from the release of reset |
+| vtune_v | VTUNE at the edge |
+| band | BAND |
+| fll_en, vt_hold | FLL_EN and VT_HOLD, 0 or 1 |
+| phase_error_deg | divide-by-2 phase error at the sampling edge |
+
+The plot below comes from the model (the edge-by-edge model around pll_ctrl in Icarus), fitted at tt on the extracted ring_core by `signoff sim signoff/pll.toml model --corner tt` at commit e525ad0. The slowest start at k = 15 began at divider phase 0.090. The band search holds VTUNE at VMID (shaded) and tries bands 8, 12, 10 and 11 before it keeps band 10 at 3.73 µs. The frequency loop then brings VTUNE to 1.53 V, the phase error stays within 0.1 rad from 4.29 µs, and the FLD hands off at 5.49 µs, which is this start's lock time.
+
+![cold start at k = 15, tt](lock_transient.png)
+
+The transient decks of the fits step at the longest step at which their figures hold, which each deck states beside its tran line. The CPU time of each deck that was shortened, run before and after back to back with the same settings (gm, pulser and vtune at tt, the frequency check at slow):
+
+| deck | step before | CPU before (s) | step after | CPU after (s) | largest change of a fitted figure |
+|---|---|---|---|---|---|
+| gm | 12 ps, 2 warm-up cycles | 36.2 | 16 ps, 1 warm-up cycle | 25.4 | 0.17 % (charge per radian) |
+| pulser | 10 ps | 7.7 | 20 ps | 3.9 | 0.6 ps (REF_A to PULSE) |
+| vtune | 5 ns | 11.2 | 10 ns | 5.2 | 5 mV (VT_HIGH threshold) |
+| isf, frequency check | 200 points a period | 29.5 | 100 points a period | 16.0 | 0.025 % (ring frequency) |
+
+A 20 ps step in gm moved its slopes by 1 %, a 250 ps step ceiling in the frequency deck moved its dead zone from 1.3 to 1.2 ns and a lag window by 0.35 ns, and a sampler deck that settled for 1 ns instead of 2 ns moved the divide-by-2 edge by 0.9 %, so those were kept. Caching pll_ctrl's port handles and writing its inputs only when the status changed saved about 6 % of the cold starts' CPU time, and waiting on one timer a cycle instead of an edge and a timer saved no more than the spread between runs, so neither was kept.
+
+The whole bench at each corner, before (commit e3881c4) and after (commit e525ad0 at tt and fast, 2715ab4 at slow), each `signoff sim signoff/pll.toml model --corner X` with 9 to 15 other processes on the 8 cores, two corners side by side. Under that load the CPU time of one deck varied by up to about 30 % from run to run, so the totals are rough.
+
+TIMES_TABLE
+
+| figure | tt before / after | slow before / after | fast before / after |
+|---|---|---|---|
+FIGURES_TABLE
 
 ## Simulation notes
 

@@ -122,3 +122,4 @@ Each of these was measured at tt unless it names another corner, on short runs w
 - The settling run keeps 50 live cycles instead of 60 (70 in all), as the model's drift over the last 20 of 50 cycles asked.
 - With `noopiter` KLU now finds the operating point of both loop decks at every corner, and it gives the same figures as the sparse solver. It saved about a quarter of the transistor run's time a point (220 against 286 s for the first slice at slow, side by side) and little on the settling run.
 - KLU on the ring bench lost the operating point at tt even with `noopiter`, and `noopiter` alone saved about 2 % there, so the ring decks keep Sparse 1.3 without it.
+- The fits are the model bench's own decks, so the shorter gm, pulser and vtune decks (datasheet, Model bench) save about 20 s of CPU a corner here too, measured on the decks alone at tt. The loop bench has not been run with them, so the results above are from the longer decks.
