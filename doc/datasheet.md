@@ -765,13 +765,35 @@ The transient decks of the fits step at the longest step at which their figures 
 
 A 20 ps step in gm moved its slopes by 1 %, a 250 ps step ceiling in the frequency deck moved its dead zone from 1.3 to 1.2 ns and a lag window by 0.35 ns, and a sampler deck that settled for 1 ns instead of 2 ns moved the divide-by-2 edge by 0.9 %, so those were kept. Caching pll_ctrl's port handles and writing its inputs only when the status changed saved about 6 % of the cold starts' CPU time, and waiting on one timer a cycle instead of an edge and a timer saved no more than the spread between runs, so neither was kept.
 
-The whole bench at each corner, before (commit e3881c4) and after (commit e525ad0 at tt and fast, 2715ab4 at slow), each `signoff sim signoff/pll.toml model --corner X` with 9 to 15 other processes on the 8 cores, two corners side by side. Under that load the CPU time of one deck varied by up to about 30 % from run to run, so the totals are rough.
+The whole bench was run before the cuts at commit e3881c4 and after them at commits 33c52f1 (tt), 2715ab4 (slow) and e525ad0 (fast), which hold the same decks, each as `signoff sim signoff/pll.toml model --corner X` with two runs side by side and 9 to 15 other processes on the 8 cores. The tt runs before and after ran side by side with each other. Under that load the same deck took up to 50 % longer from one run to the next, as vco_tune and ring show, so only the CPU totals and the deck table above compare the cuts. The times are the wall times that the bench prints, in seconds.
 
-TIMES_TABLE
+| part | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| vco_tune and ring fits | 137 | 197 | 262 | 184 | 306 | 249 |
+| sampler fits, k = 8 and 15 | 30 | 26 | 26 | 18 | 26 | 28 |
+| gm fit | 47 | 30 | 44 | 19 | 62 | 39 |
+| pulser fit | 12 | 5 | 14 | 6 | 16 | 8 |
+| frequency fit | 70 | 48 | 73 | 44 | 84 | 86 |
+| vtune fit | 17 | 9 | 23 | 11 | 27 | 25 |
+| loop dynamics | below 1 | below 1 | below 1 | below 1 | below 1 | below 1 |
+| 64 cold starts | 61 | 42 | 87 | 44 | 86 | 98 |
+| jitter estimate | | | 372 | 213 | | |
+| whole bench, wall | 374 | 357 | 901 | 539 | 609 | 533 |
+| whole bench, CPU (user time of signoff sim) | 307 | 289 | 576 | 493 | 372 | 338 |
+
+The figures of the same runs hold. lock_time is unchanged at every channel but two at slow and three at fast, which moved by 0.01 µs.
 
 | figure | tt before / after | slow before / after | fast before / after |
 |---|---|---|---|
-FIGURES_TABLE
+| bandwidth, every channel (MHz) | 5.013 to 5.579 / 5.003 to 5.567 | 4.826 to 5.539 / 4.810 to 5.520 | 4.688 to 5.277 / 4.704 to 5.295 |
+| phase_margin, worst channel (°) | 59.03 / 59.03 | 58.90 / 58.92 | 56.86 / 56.89 |
+| lock_time, worst channel (µs) | 5.925 / 5.925 | 5.735 / 5.745 | 5.815 / 5.825 |
+| relock_events | 0 / 0 | 0 / 0 | 0 / 0 |
+| sampler slope at 1.5 GHz (V/rad) | 0.4289 / 0.4283 | 0.4748 / 0.4734 | 0.3775 / 0.3799 |
+| βcp at 1.5 GHz and PW 8 (µA/rad) | 10.49 / 10.48 | 12.19 / 12.16 | 8.83 / 8.87 |
+| jitter, model estimate (ps rms) | | 4.653 / 4.658 | |
+
+With the planted r1_tenth fault applied to a copy of the tree at commit e525ad0, the bench at tt gave a phase margin of 10.20 to 10.75° over the channels, so phase_margin still catches it. Bandwidth (2.75 to 2.93 MHz) and lock_time (up to 25 µs, where a start at k = 15 never locked) missed too, and its cold starts took 79 s of CPU against 42 s without the fault, because most starts ran longer.
 
 ## Simulation notes
 
