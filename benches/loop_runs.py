@@ -643,7 +643,7 @@ def fit_blocks(run_dir, corner, report):
     try:
         params = fit.parameters(corner, folder, report, windows=(reset_code("WIN_L"), reset_code("WIN_U")))
         tune = fit.vco_tune(folder / "vco_tune.log")
-        ring = fit.ring(folder / "ring.log")
+        ring = fit.settled_ring(folder)
         log = folder / f"k{CHANNEL}" / "sampler.log"
         divider, sampler = fit.div2(log), fit.sampler(log)
     except (fit.FitError, ValueError) as error:

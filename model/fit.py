@@ -111,6 +111,7 @@ class RingFit:
     latch_a: np.ndarray
     f_hz: np.ndarray         # as simulated
     residual: float          # largest relative error of the fit at its points
+    scale: float = 1.0       # settled run over the short runs' fit at its point
 
     def __call__(self, amp_a, latch_a):
         return 1e9 * np.polynomial.polynomial.polyval2d(np.asarray(amp_a) * 1e3, np.asarray(latch_a) * 1e3,
@@ -127,6 +128,9 @@ RING_RESIDUAL = 0.015    # largest relative fit error accepted
 RING_SLOTS = 16          # points the ring deck can take
 RING_BANDS = (0, 5, 10, 15)
 RING_VTUNE = (0.3, 1.3, 2.3)
+SETTLED_HZ = 3.0e9       # the top channel, where the loop bench's transistor run locks
+SETTLED_DRIFT = 1e-3     # largest change between the settled run's last two 4 ns windows
+SETTLED_SCALE = 0.05     # largest correction of the short runs' fit
 
 
 def ring_points(tune_fit):
@@ -143,8 +147,11 @@ def ring_points(tune_fit):
     return settings
 
 
-def ring(log):
-    """Ring frequency over its tail currents, fitted to the ring deck's points."""
+def ring(log, settled=None):
+    """Ring frequency over its tail currents, fitted to the ring deck's points.
+
+    settled, the log of the ring_settled deck, scales the fit onto that run at its point.
+    """
     figures = read_figures(log, r"ring_(points|amp_\d+|latch_\d+|f_\d+)")
     (count,) = figures.require(["ring_points"])
     points = range(int(count))
@@ -163,7 +170,44 @@ def ring(log):
     residual = float(np.max(np.abs(design @ solution * 1e9 / f - 1)))
     if residual > RING_RESIDUAL:
         raise FitError(f"{log}: the ring fit misses a point by {100 * residual:.2f} %")
-    return RingFit(solution.reshape(RING_DEGREE + 1, RING_DEGREE + 1), amp, latch, f, residual)
+    fitted = RingFit(solution.reshape(RING_DEGREE + 1, RING_DEGREE + 1), amp, latch, f, residual)
+    if settled is None:
+        return fitted
+
+    names = ["ring_settled_amp", "ring_settled_latch", "ring_settled_f", "ring_settled_drift"]
+    amp, latch, f, drift = read_figures(settled, "|".join(names)).require(names)
+    if f <= 0:
+        raise FitError(f"{settled}: the settled run did not time the ring")
+    if abs(drift) > SETTLED_DRIFT:
+        raise FitError(f"{settled}: the ring still drifts by {100 * drift:.3f} % between its last windows")
+    scale = f / fitted(amp, latch)
+    if abs(scale - 1) > SETTLED_SCALE:
+        raise FitError(f"{settled}: the settled run is {100 * (scale - 1):+.2f} % off the short runs' fit")
+    return RingFit(fitted.coefficients * scale, fitted.amp_a, fitted.latch_a, fitted.f_hz, residual, float(scale))
+
+
+def settled_ring(folder):
+    """The ring fit of a fit folder, scaled onto its settled run."""
+    folder = Path(folder)
+    return ring(folder / "ring.log", folder / "ring_settled.log")
+
+
+def settled_point(ring_fit, tune_fit, f_hz=SETTLED_HZ):
+    """ring_settled settings at the tail currents where the fit puts f_hz, in the band that reaches it nearest VMID."""
+    curves = band_curves(ring_fit, tune_fit)
+    best = None
+    for band, row in enumerate(curves):
+        if np.any(np.diff(row) < 0) or not row[0] <= f_hz <= row[-1]:
+            continue
+        vtune = float(np.interp(f_hz, row, tune_fit.vtune))
+        if best is None or abs(vtune - tune_fit.vmid_v) < abs(best[1] - tune_fit.vmid_v):
+            best = (band, vtune)
+    if best is None:
+        raise FitError(f"no band reaches {f_hz / 1e9:.2f} GHz in the short runs' fit")
+    band, vtune = best
+    amp = float(np.interp(vtune, tune_fit.vtune, tune_fit.amp_a[band]))
+    latch = float(np.interp(vtune, tune_fit.vtune, tune_fit.latch_a[band]))
+    return {"amp": f"{amp:.6e}", "latch": f"{latch:.6e}", "fest": f"{f_hz:.6g}"}
 
 
 @dataclass(frozen=True)
@@ -485,7 +529,9 @@ def parameters(corner, folder, report=None, windows=(7, 11)):
     report = report or (lambda name, value: None)
 
     tune = vco_tune(run_deck("vco_tune", folder, corner))
-    ring_fit = ring(run_deck("ring", folder, corner, ring_points(tune)))
+    short = ring(run_deck("ring", folder, corner, ring_points(tune)))
+    run_deck("ring_settled", folder, corner, settled_point(short, tune))
+    ring_fit = settled_ring(folder)
     curves = band_curves(ring_fit, tune)
 
     # Where vco_tune is fully steered the curve is flat, and the fit may wobble there by a
@@ -494,6 +540,7 @@ def parameters(corner, folder, report=None, windows=(7, 11)):
         raise FitError("a fitted band curve falls as VTUNE rises")
     curves = np.maximum.accumulate(curves, axis=1)
     report("fit_ring_residual_pct", 100 * ring_fit.residual)
+    report("fit_ring_settled_pct", 100 * (ring_fit.scale - 1))
 
     samplers, divider = [], None
     for channel in SAMPLER_CHANNELS:

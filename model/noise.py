@@ -506,7 +506,7 @@ def estimate(params, folder, table, fit_folder, corner="slow", netlist=None, sta
     free = {name: ring_white(f, isf, phases, np.sqrt(power), f0) for name, power in groups.items()}
 
     # TUNING NOISE
-    ring_fit = fit.ring(fit_folder / "ring.log")
+    ring_fit = fit.settled_ring(fit_folder)
     tune = fit.vco_tune(fit_folder / "vco_tune.log")
     amp = float(np.interp(vtune, tune.vtune, tune.amp_a[band]))
     latch = float(np.interp(vtune, tune.vtune, tune.latch_a[band]))
