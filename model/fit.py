@@ -131,6 +131,7 @@ RING_VTUNE = (0.3, 1.3, 2.3)
 SETTLED_HZ = 3.0e9       # the top channel, where the loop bench's transistor run locks
 SETTLED_DRIFT = 1e-3     # largest change between the settled run's last two 4 ns windows
 SETTLED_SCALE = 0.05     # largest correction of the short runs' fit
+SETTLED_MOVE = 0.05      # V of VTUNE that the correction may move the point before it is run again
 
 
 def ring_points(tune_fit):
@@ -207,7 +208,8 @@ def settled_point(ring_fit, tune_fit, f_hz=SETTLED_HZ):
     band, vtune = best
     amp = float(np.interp(vtune, tune_fit.vtune, tune_fit.amp_a[band]))
     latch = float(np.interp(vtune, tune_fit.vtune, tune_fit.latch_a[band]))
-    return {"amp": f"{amp:.6e}", "latch": f"{latch:.6e}", "fest": f"{f_hz:.6g}"}
+    return {"amp": f"{amp:.6e}", "latch": f"{latch:.6e}", "fest": f"{f_hz:.6g}", "band": band,
+            "vtune": f"{vtune:.4f}"}
 
 
 @dataclass(frozen=True)
@@ -530,8 +532,16 @@ def parameters(corner, folder, report=None, windows=(7, 11)):
 
     tune = vco_tune(run_deck("vco_tune", folder, corner))
     short = ring(run_deck("ring", folder, corner, ring_points(tune)))
-    run_deck("ring_settled", folder, corner, settled_point(short, tune))
+    point = settled_point(short, tune)
+    run_deck("ring_settled", folder, corner, point)
     ring_fit = settled_ring(folder)
+
+    # The correction can move 3.0 GHz into another band or along the curve, where the short
+    # runs' fit misses by another share, so the settled run is made once more at the new point.
+    moved = settled_point(ring_fit, tune)
+    if moved["band"] != point["band"] or abs(float(moved["vtune"]) - float(point["vtune"])) > SETTLED_MOVE:
+        run_deck("ring_settled", folder, corner, moved)
+        ring_fit = settled_ring(folder)
     curves = band_curves(ring_fit, tune)
 
     # Where vco_tune is fully steered the curve is flat, and the fit may wobble there by a

@@ -1,11 +1,14 @@
 * ring fit, settled run: ring_core at one pair of tail currents, loaded as in the loop deck
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.param amp=100u latch=50u fest=3e9 run=19n max_step=5p
+* band and vtune name the point for the log only.
+.param amp=100u latch=50u fest=3e9 run=19n max_step=5p band=0 vtune=0
 .csparam amp={amp}
 .csparam latch={latch}
 .csparam fest={fest}
 .csparam run={run}
+.csparam band={band}
+.csparam vtune={vtune}
 
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
@@ -78,6 +81,8 @@ if t1 > 0 & t2 > t1 & t3 > 0 & t4 > t3 & t4 < late
   let f = (periods - 1)/(t2 - t1)
   let drift = (t4 - t3)/(t2 - t1) - 1
 end
+echo "ring_settled_band = $&band"
+echo "ring_settled_vtune = $&vtune"
 echo "ring_settled_amp = $&amp"
 echo "ring_settled_latch = $&latch"
 echo "ring_settled_f = $&f"
