@@ -212,6 +212,11 @@ def settled_point(ring_fit, tune_fit, f_hz=SETTLED_HZ):
             "vtune": f"{vtune:.4f}"}
 
 
+def point_moved(point, moved):
+    """Whether a corrected fit puts the settled point in another band or more than SETTLED_MOVE away."""
+    return moved["band"] != point["band"] or abs(float(moved["vtune"]) - float(point["vtune"])) > SETTLED_MOVE
+
+
 @dataclass(frozen=True)
 class TuneFit:
     vtune: np.ndarray        # V
@@ -539,7 +544,7 @@ def parameters(corner, folder, report=None, windows=(7, 11)):
     # The correction can move 3.0 GHz into another band or along the curve, where the short
     # runs' fit misses by another share, so the settled run is made once more at the new point.
     moved = settled_point(ring_fit, tune)
-    if moved["band"] != point["band"] or abs(float(moved["vtune"]) - float(point["vtune"])) > SETTLED_MOVE:
+    if point_moved(point, moved):
         run_deck("ring_settled", folder, corner, moved)
         ring_fit = settled_ring(folder)
     curves = band_curves(ring_fit, tune)

@@ -65,6 +65,89 @@ def test_ring_fit_rejects_a_missing_point(tmp_path):
         fit.ring(path)
 
 
+# A settled run at one point scales the short runs' fit onto it.
+
+def law_logs(tmp_path, settled_f, drift=2e-4):
+    points = [(a, l) for a in (40e-6, 120e-6, 200e-6, 260e-6) for l in (5e-6, 30e-6, 60e-6)]
+    figures = {"ring_points": len(points)}
+    for i, (a, l) in enumerate(points):
+        figures.update({f"ring_amp_{i}": a, f"ring_latch_{i}": l, f"ring_f_{i}": ring_law(a, l)})
+    settled = {"ring_settled_amp": 150e-6, "ring_settled_latch": 20e-6, "ring_settled_f": settled_f,
+               "ring_settled_drift": drift}
+    return write(tmp_path, "ring", figures), write(tmp_path, "ring_settled", settled)
+
+
+@pytest.mark.parametrize("share", [0.97, 1.02])
+def test_settled_run_scales_the_fit(tmp_path, share):
+    short, settled = law_logs(tmp_path, share * ring_law(150e-6, 20e-6))
+    ring = fit.ring(short, settled)
+    assert ring.scale == pytest.approx(share, rel=1e-9)
+    assert ring(150e-6, 20e-6) == pytest.approx(share * ring_law(150e-6, 20e-6), rel=1e-9)
+    assert ring(60e-6, 50e-6) == pytest.approx(share * ring_law(60e-6, 50e-6), rel=1e-9)
+    assert fit.settled_ring(tmp_path).scale == pytest.approx(share, rel=1e-9)
+
+
+SLOW_SCALE = 0.9643   # settled run of the slow fit in band 14 at 1.243 V
+
+
+def test_settled_run_on_the_slow_run():
+    ring = fit.ring(CASES / "ring_slow.log", CASES / "ring_settled_slow.log")
+    names = ["ring_settled_amp", "ring_settled_latch", "ring_settled_f"]
+    amp, latch, f = read_figures(CASES / "ring_settled_slow.log", "|".join(names)).require(names)
+    assert ring(amp, latch) == pytest.approx(f, rel=1e-9)
+    assert ring.scale == pytest.approx(SLOW_SCALE, abs=1e-4)
+
+
+def test_settled_point_is_where_the_fit_reaches_the_channel():
+    ring = fit.ring(CASES / "ring.log")
+    tune = fit.vco_tune(CASES / "vco_tune.log")
+    settings = fit.settled_point(ring, tune, 3.0e9)
+    amp, latch = float(settings["amp"]), float(settings["latch"])
+    assert ring(amp, latch) == pytest.approx(3.0e9, rel=2e-3)
+    # the band nearest VMID: no other band reaches 3.0 GHz closer to it
+    curves = fit.band_curves(ring, tune)
+    levels = [np.interp(3.0e9, row, tune.vtune) for row in curves if row[0] <= 3.0e9 <= row[-1]]
+    vtune = min(levels, key=lambda level: abs(level - tune.vmid_v))
+    band = [b for b, row in enumerate(curves) if row[0] <= 3.0e9 <= row[-1]][levels.index(vtune)]
+    assert amp == pytest.approx(np.interp(vtune, tune.vtune, tune.amp_a[band]), rel=1e-5)
+
+
+def test_settled_point_needs_a_band_that_reaches_the_channel():
+    ring = fit.ring(CASES / "ring.log")
+    tune = fit.vco_tune(CASES / "vco_tune.log")
+    with pytest.raises(fit.FitError, match="no band reaches"):
+        fit.settled_point(ring, tune, 9.0e9)
+
+
+@pytest.mark.parametrize("band, vtune, moved", [(13, "1.4217", False), (13, "1.3917", False),
+                                                (13, "1.4817", True), (13, "1.3517", True), (14, "1.4217", True)])
+def test_settled_point_is_run_again_when_it_moves(band, vtune, moved):
+    point = {"band": 13, "vtune": "1.4217"}
+    assert fit.point_moved(point, {"band": band, "vtune": vtune}) is moved
+
+
+@pytest.mark.parametrize("settled_f, drift, message", [
+    (0.0, 2e-4, "did not time the ring"),
+    (None, 2e-3, "still drifts"),
+    (None, -2e-3, "still drifts"),
+    ("far", 2e-4, "off the short runs' fit"),
+])
+def test_settled_run_rejects_a_bad_run(tmp_path, settled_f, drift, message):
+    f = {None: ring_law(150e-6, 20e-6), "far": 0.9 * ring_law(150e-6, 20e-6)}.get(settled_f, settled_f)
+    short, settled = law_logs(tmp_path, f, drift)
+    with pytest.raises(fit.FitError, match=message):
+        fit.ring(short, settled)
+
+
+def test_settled_run_rejects_a_missing_figure(tmp_path):
+    short, settled = law_logs(tmp_path, ring_law(150e-6, 20e-6))
+    settled.write_text(settled.read_text().replace("ring_settled_drift", "ring_settled_drfit"))
+    with pytest.raises(ValueError, match="missing ring_settled_drift"):
+        fit.ring(short, settled)
+    with pytest.raises(ValueError, match="not found"):
+        fit.ring(short, tmp_path / "absent.log")
+
+
 def test_vco_tune_reads_every_band(tmp_path):
     tune = fit.vco_tune(CASES / "vco_tune.log")
     assert tune.amp_a.shape == (16, 26)
