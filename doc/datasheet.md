@@ -699,6 +699,7 @@ Each fit deck in benches/fit/ is a plain ngspice deck that includes $SIGNOFF_HEA
 |---|---|---|
 | vco_tune | `fit.vco_tune` | both tail currents into ring_core for every band over VTUNE 0 to 2.5 V |
 | ring | `fit.ring` | ring frequency as a polynomial in the two tail currents, from short transients of ring_core, which with the above gives every band's curve |
+| ring_settled | `fit.settled_ring` | ring_core with div2 on its tap for 19 ns at 5 ps, at the tail currents where the ring fit puts 3.0 GHz, onto which that fit is scaled |
 | sampler | `fit.sampler`, `fit.div2` | S-curve behind the real div2 at k = 8 and 15, divide-by-2 swing and edge |
 | gm | `fit.gm` | charge per held volt with the sampler walked once round the divide-by-2 cycle |
 | pulser | `fit.pulser` | τpul for every PW code, REF_A to PULSE and REF_D to REF_A |
@@ -749,7 +750,7 @@ These apply to decks that include `pll_top` or its leaves.
 - window_comp has no reset and holds its last result while SYNC holds the PFD, so the first LEAD that pll_ctrl samples after SYNC falls comes from before SYNC. The edge-by-edge model reports LEAD low there.
 - Only ring_core is drawn. div2, sspd and the other blocks are schematics with estimated wire loads, and the wiring between the blocks is not extracted.
 - Jitter and phase noise are model estimates (see Jitter and phase noise), not measurements.
-- At slow the fitted band curves put 3.0 GHz at a VTUNE about 0.18 V below the one at which the ring, with its bias cell and vco_tune, reaches it (2.92 GHz at the fitted 1.42 V in band 13). The jitter estimate corrects VTUNE with a free run, and the model's lock point is not corrected.
+- The ring fit is a polynomial in the two tail currents that misses the ring between the bands it is run at by up to 3 % at slow. It is scaled onto a settled run at 3.0 GHz, so it holds there within about 0.1 %, but the bands far from 3.0 GHz carry the polynomial's error and the scale together (band 15 at VTUNE 0.3 V about 3 % low at slow).
 - The ring and ring_drift benches ran at the three corners only. The crossing corners (slow process cold, fast process hot at low supply, and passives against transistors) have not been rerun on the present ring.
 - Only the spacing bench draws mismatch. Offsets of gm_cp, vtune_monitor and bias are systematic only.
 - The band sinks of vco_tune are single wide devices mirrored from a diode of two 10 µm fingers. Splitting the sinks moved the band edges by 1 to 3 % at slow and fast, so a layout must keep the finger width of the diode and the sinks alike.

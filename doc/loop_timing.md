@@ -6,7 +6,7 @@ The closed loop at k = 15 on transistors alone takes 200 time points a nanosecon
 
 A corner runs in this order:
 
-1. Every block fit of the model (model.fit.parameters, the same decks and functions as the model bench), one deck after another on one core. They give the model's parameter set at the corner, and the ring, tuning and sampler logs they leave give the stand-in: the band that reaches 3.0 GHz nearest VMID, its VTUNE and gain, the ring's frequency polynomial, and the divide-by-2 swing and edge. The band's PW code and the window codes are pll_ctrl's reset values.
+1. Every block fit of the model (model.fit.parameters, the same decks and functions as the model bench), one deck after another on one core. They give the model's parameter set at the corner, and the ring, tuning and sampler logs they leave give the stand-in: the band that reaches 3.0 GHz nearest VMID, its VTUNE and gain, the ring's frequency polynomial, and the divide-by-2 swing and edge. The ring's polynomial is scaled onto a settled run of the ring in the loop deck's loading at the point where it puts 3.0 GHz (see Ring fit below). The band's PW code and the window codes are pll_ctrl's reset values.
 2. On one core, the transistor deck runs its first slice: the ring runs free with SS_EN low for 19 ns after the operating point at the fitted VTUNE. The frequency in three 4 ns windows at its end, extrapolated to the middle of the ten live cycles, corrects VTUNE.
 3. The same deck then runs again from its operating point at the corrected VTUNE, because a VTUNE step at the end of a free run does not hold (see the failure note on the VTUNE step). At 19 ns the bench stops that ngspice process through its pipe and reads its free run. Five early REF edges 3.13 ns apart have sampled the free-running divide-by-2 at spread phases, which gives the sampler's delay and so the phase of its zero. The bench sets the delay of the live REF train so that the first live sampling edge falls on that zero, and the same process resumes for ten reference cycles. If that free run still misses 3.0 GHz by more than 0.03 %, the bench first takes one secant step on VTUNE from the two free runs and runs the deck once more from its operating point (see the failure note on the VTUNE gain).
 4. On the other core, the settling deck runs through its pipe too. In its first 49 ns the stand-in's phase steps by 0.2 cycles after each REF edge, so that five edges sample the S-curve behind the stand-in. The bench stops there, shifts the stand-in's phase so that the run starts 20° ahead of that zero, and resumes. The core loop starts later, at the first REF edge after 200 ns with SS_EN high and SYNC low, because vco_tune settles with a time constant of about 25 ns after the band is written (see the failure note on the settling start).
@@ -69,7 +69,7 @@ Times of the runs above, with the three corners side by side (six ngspice proces
 | whole bench, CPU (core-minutes) | 51 | 49 | 55 |
 
 Under this load the settling run took about 39 ms a time point and the transistor run about 56 ms, against 24 and 50 ms on a lightly loaded machine. The bench spends about 50 core-minutes a corner against 29 in the CPU budget. The transistor run's 33,000 points at 5 ps (three free runs and the live cycles) are now the larger part, and the ten live cycles alone are about 20,600 of them. What is left to cut:
-- the secant run, which a ring fit that matched the loop deck within 0.1 % would remove (about 4,000 points a corner)
+- the secant run, which a ring fit that matched the loop deck within 0.1 % would remove (about 4,000 points a corner). The settled ring fit below now lands the first slice within that.
 - the first slice, which could run on a deck of the ring, its bias and tuning and the dividers alone at about half the cost a point
 - the 20 reference cycles before the start, which a band written before reset, or a faster vco_tune after a band write, would shorten
 
@@ -107,6 +107,23 @@ The ring retuned for its extracted wiring draws about 2.5 mW more at tt than the
 | transistor run with any secant free run (s) | 1203 | 1303 | 1365 |
 | whole bench, wall (s) | 1637 | 1847 | 1793 |
 | whole bench, CPU (core-minutes) | 44 | 45 | 47 |
+
+## Ring fit
+
+The ring deck's short runs put 3.0 GHz up to 3 % too high, mostly because the fit's polynomial misses the ring between the bands it is run at (see the failure note on the ring fit off the loop deck). The fit now ends with ring_settled, a run of ring_core with div2 on its tap and the bias cell, 19 ns at 5 ps like the transistor deck's free run, at the tail currents where the short runs put 3.0 GHz. The polynomial is scaled onto it, and the run is repeated once when the scaled fit moves 3.0 GHz into another band or by more than 50 mV.
+
+The runs below were made with a scratch script that calls `fit_blocks` and then `free_run` at the fitted VTUNE, on the extracted ring_core, with the three corners side by side on a loaded machine.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| first slice at the fitted VTUNE, before (GHz), commit 3cb7a3c | 2.9704 | 2.9096 | 2.9934 |
+| first slice at the fitted VTUNE, now (GHz) | 2.99924 | 3.00111 | 2.99962 |
+| commit of the run now | 6415c97 | 4a089b7 | 6415c97 |
+| settled run over the short runs' fit at its point (%), each run | −0.97 | −3.01, then −3.57 | −0.22 |
+| ring deck (s) | 145 | 95 | 168 |
+| ring_settled deck (s) | 114 | 103 and 64 | 123 |
+
+The machine was loaded by other runs, and the slow run started later on a lighter machine, so the times above compare only within a column. Run again side by side at commit c6e2296 from the same vco_tune logs, the ring deck took 88 and 99 s and ring_settled 65 and 66 s at tt and fast, so the ring fit now costs about 1.7 times what it did a corner, and about 2.4 times at slow, where the settled run was made twice because the first scale moved 3.0 GHz from band 13 into band 14.
 
 ## Cost cuts
 
