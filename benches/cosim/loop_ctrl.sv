@@ -77,9 +77,10 @@ module loop_ctrl #(
     // Reset is released at 2 ns, before the first REF edge, so the synchroniser is through
     // by edge 1 and the first write is sampled on edge 2. Edge 0 reads the PW table entry of
     // the band, which is still at its reset value, and the PW override is skipped when it
-    // already holds the code asked for. START = 0 ends the start wait, and CHANNEL goes last
-    // because its write restarts the dividers and the FLD in the override band. SYNC stays
-    // high from reset to the cycle after that write.
+    // already holds the code asked for. The band goes first and START = 0 next, which ends
+    // VT_HOLD, because vco_tune and VMID take the longest to settle after those two. CHANNEL
+    // goes last because its write restarts the dividers and the FLD in the override band. SYNC
+    // stays high from reset to the cycle after that write.
     logic [7:0] fld_m_data;
     logic [7:0] band_data;
     logic [7:0] pw_data;
@@ -97,14 +98,17 @@ module loop_ctrl #(
         else if (!loaded) begin
             we <= 1'b1;
             case (edge_count)
-                4'd1: begin addr <= 5'h06; wdata <= fld_m_data; end
-                4'd2: begin addr <= 5'h02; wdata <= band_data;  end
-                4'd3: begin
+                4'd1: begin addr <= 5'h02; wdata <= band_data; end
+                4'd2: begin
                     if (pw_write) begin addr <= 5'h03; wdata <= pw_data; end
                     else          begin addr <= 5'h0b; wdata <= 8'h00;   end
                 end
+                4'd3: begin
+                    if (pw_write) begin addr <= 5'h0b; wdata <= 8'h00;      end
+                    else          begin addr <= 5'h06; wdata <= fld_m_data; end
+                end
                 4'd4: begin
-                    if (pw_write) begin addr <= 5'h0b; wdata <= 8'h00;        end
+                    if (pw_write) begin addr <= 5'h06; wdata <= fld_m_data;   end
                     else          begin addr <= 5'h01; wdata <= channel_data; end
                     loaded <= !pw_write;
                 end
