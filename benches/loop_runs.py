@@ -35,18 +35,19 @@ F_TARGET = 2 * CHANNEL * F_REF
 HALF_HZ = F_TARGET / 2
 
 # SETTLING RUN
-SETTLING_CYCLES = 70                 # 20 before the start, 50 live
+SETTLING_CYCLES = 63                 # 18 before the start, 45 live
 LOCKED_CYCLES = 20
 HANDOFF_CYCLES = 15
 STEP_DEG = 20.0
 FLD_M = 8
-# The stand-in's output is a smooth function of its phase, so 25 steps a divide-by-2 cycle sample
-# it as well as 50 (doc/loop_timing.md, Cost cuts).
-DIVIDED_STEP = 1 / HALF_HZ / 25
+# The stand-in's output is a smooth function of its phase, so 12.5 steps a divide-by-2 cycle sample
+# it well enough, and the REF edges set their own finer steps (doc/loop_timing.md, Cost cuts).
+DIVIDED_STEP = 1 / HALF_HZ / 12.5
 SWEEP_STEP = 0.2                     # cycles, stand-in phase step between S-curve samples, five to a cycle
 SWEEP_EDGES = 5e-9 + np.arange(5) * T_REF
 SWEEP_CYCLES = 4.8
-LIVE_AFTER = 200e-9                  # vco_tune settles with about 25 ns a time constant after the band is written
+LIVE_AFTER = 180e-9                  # vco_tune settles with about 25 ns a time constant after the band write at 25 ns
+SETTLING_START_DRIFT_MHZ = 0.1       # stand-in's change over the reference cycle before the start
 
 # TRANSISTOR RUN
 TRANSISTOR_CYCLES = 10
@@ -254,6 +255,23 @@ def settling_phase(run):
     return HALF_HZ * run["time"] + run["v(xpll.xcore.xclock.xb.phase)"] + run["v(loop_sweep)"]
 
 
+def settling_start_drift_mhz(t, ring_ghz, start):
+    """Change of the stand-in's mean frequency from the second-last to the last reference cycle before start."""
+    t = np.asarray(t, dtype=float)
+    ring_ghz = np.asarray(ring_ghz, dtype=float)
+    if t.size < 3 or t.size != ring_ghz.size or not np.all(np.isfinite(ring_ghz)):
+        raise LoopError("the stand-in's frequency is missing or garbled")
+    if start - 2 * T_REF < t[0] or start > t[-1]:
+        raise LoopError(f"the run holds no two reference cycles before the start at {start * 1e9:.1f} ns")
+
+    def mean(low, high):
+        inside = (t > low) & (t < high)
+        times = np.concatenate([[low], t[inside], [high]])
+        return np.trapezoid(np.interp(times, t, ring_ghz), times) / (high - low)
+
+    return (mean(start - T_REF, start) - mean(start - 2 * T_REF, start - T_REF)) * 1e3
+
+
 def settling_figures(run, vddd):
     t = run["time"]
     reference = measure.crossings(t, run["v(ref)"], level=vddd / 2)
@@ -268,6 +286,12 @@ def settling_figures(run, vddd):
     live = reference[reference > enable[0]]
     if live.size < LOCKED_CYCLES + HANDOFF_CYCLES:
         raise LoopError(f"the settling run holds {live.size} live reference cycles")
+
+    # vco_tune must have settled after the band write, or the loop meets a frequency step
+    start_drift = settling_start_drift_mhz(t, run["v(xpll.xcore.xclock.xb.ring)"], live[0])
+    if abs(start_drift) > SETTLING_START_DRIFT_MHZ:
+        raise LoopError(f"the stand-in still moved {start_drift:.3f} MHz in the cycle before the start, "
+                        f"so vco_tune had not settled after the band write")
 
     # The detector counts from SYNC, so it may hand off before the core loop starts. The FB edge
     # sits inside the dead zone either way, where the pump is silent.
@@ -299,6 +323,7 @@ def settling_figures(run, vddd):
         "vtune_step_mv": (vtune[after].mean() - vtune[before].mean()) * 1e3,
         "step_deg": error[0],
         "settled_vtune_v": vtune[t >= live[-LOCKED_CYCLES]].mean(),
+        "settling_start_drift_mhz": start_drift,
     }
     return figures, live, error
 

@@ -149,3 +149,32 @@ def test_settling_deck_takes_the_divider_from_the_fit(tmp_path, monkeypatch):
     assert float(params[0]["div2_sharp"]) == pytest.approx(2.5)
     assert float(params[1]["div2_sharp"]) == pytest.approx(3.1)
     assert float(params[1]["ring_c12"]) == pytest.approx(5.0)
+
+
+# SETTLING START
+
+START_TIMES = np.linspace(0, 200e-9, 7001)
+
+
+@pytest.mark.parametrize("slope", [0.5, -0.5])
+def test_start_drift_gives_the_change_over_one_cycle(slope):
+    ring = 3.0 + slope * 1e-3 * START_TIMES / loop_runs.T_REF
+    drift = loop_runs.settling_start_drift_mhz(START_TIMES, ring, 185e-9)
+    assert drift == pytest.approx(slope, rel=1e-3)
+
+
+def test_start_drift_ignores_ripple_at_the_reference_rate():
+    ring = 3.0 + 0.4e-3 * np.sin(2 * np.pi * START_TIMES / loop_runs.T_REF)
+    assert abs(loop_runs.settling_start_drift_mhz(START_TIMES, ring, 185e-9)) < 1e-3
+
+
+def test_start_drift_fails_without_two_cycles_before_the_start():
+    with pytest.raises(loop_runs.LoopError, match="no two reference cycles"):
+        loop_runs.settling_start_drift_mhz(START_TIMES, np.full(START_TIMES.size, 3.0), 15e-9)
+
+
+def test_start_drift_fails_on_a_garbled_frequency():
+    ring = np.full(START_TIMES.size, 3.0)
+    ring[100] = np.nan
+    with pytest.raises(loop_runs.LoopError, match="missing or garbled"):
+        loop_runs.settling_start_drift_mhz(START_TIMES, ring, 185e-9)
