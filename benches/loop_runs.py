@@ -40,9 +40,9 @@ LOCKED_CYCLES = 20
 HANDOFF_CYCLES = 15
 STEP_DEG = 20.0
 FLD_M = 8
-# The stand-in's output is a smooth function of its phase, so 12.5 steps a divide-by-2 cycle sample
-# it well enough, and the REF edges set their own finer steps (doc/loop_timing.md, Cost cuts).
-DIVIDED_STEP = 1 / HALF_HZ / 12.5
+# The stand-in's output is a smooth function of its phase, so 25 steps a divide-by-2 cycle sample
+# it as well as 50 (doc/loop_timing.md, Cost cuts).
+DIVIDED_STEP = 1 / HALF_HZ / 25
 SWEEP_STEP = 0.2                     # cycles, stand-in phase step between S-curve samples, five to a cycle
 SWEEP_EDGES = 5e-9 + np.arange(5) * T_REF
 SWEEP_CYCLES = 4.8
