@@ -77,10 +77,10 @@ module loop_ctrl #(
     // Reset is released at 2 ns, before the first REF edge, so the synchroniser is through
     // by edge 1 and the first write is sampled on edge 2. Edge 0 reads the PW table entry of
     // the band, which is still at its reset value, and the PW override is skipped when it
-    // already holds the code asked for. The band goes first and START = 0 next, which ends
-    // VT_HOLD, because vco_tune and VMID take the longest to settle after those two. CHANNEL
-    // goes last because its write restarts the dividers and the FLD in the override band. SYNC
-    // stays high from reset to the cycle after that write.
+    // already holds the code asked for. The band goes first because vco_tune settles slowest
+    // after a band step, and START = 0 next, which ends VT_HOLD. CHANNEL goes last because its
+    // write restarts the dividers and the FLD in the override band. SYNC stays high from reset
+    // to the cycle after that write.
     logic [7:0] fld_m_data;
     logic [7:0] band_data;
     logic [7:0] pw_data;
