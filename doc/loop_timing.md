@@ -9,18 +9,20 @@ A corner runs in this order:
 1. Every block fit of the model (model.fit.parameters, the same decks and functions as the model bench), one deck after another on one core. They give the model's parameter set at the corner, and the ring, tuning and sampler logs they leave give the stand-in: the band that reaches 3.0 GHz nearest VMID, its VTUNE and gain, the ring's frequency polynomial, and the divide-by-2 swing and edge. The band's PW code and the window codes are pll_ctrl's reset values.
 2. On one core, the transistor deck runs its first slice: the ring runs free with SS_EN low for 19 ns after the operating point at the fitted VTUNE. The frequency in three 4 ns windows at its end, extrapolated to the middle of the ten live cycles, corrects VTUNE.
 3. The same deck then runs again from its operating point at the corrected VTUNE, because a VTUNE step at the end of a free run does not hold (see the failure note on the VTUNE step). At 19 ns the bench stops that ngspice process through its pipe and reads its free run. Five early REF edges 3.13 ns apart have sampled the free-running divide-by-2 at spread phases, which gives the sampler's delay and so the phase of its zero. The bench sets the delay of the live REF train so that the first live sampling edge falls on that zero, and the same process resumes for ten reference cycles. If that free run still misses 3.0 GHz by more than 0.03 %, the bench first takes one secant step on VTUNE from the two free runs and runs the deck once more from its operating point (see the failure note on the VTUNE gain).
-4. On the other core, the settling deck runs through its pipe too. In its first 49 ns the stand-in's phase steps by 0.2 cycles after each REF edge, so that five edges sample the S-curve behind the stand-in. The bench stops there, shifts the stand-in's phase so that the run starts 20° ahead of that zero, and resumes. The core loop starts later, at the first REF edge after 200 ns with SS_EN high and SYNC low, because vco_tune settles with a time constant of about 25 ns after the band is written (see the failure note on the settling start).
+4. On the other core, the settling deck runs through its pipe too. In its first 49 ns the stand-in's phase steps by 0.2 cycles after each REF edge, so that five edges sample the S-curve behind the stand-in. The bench stops there, shifts the stand-in's phase so that the run starts 20° ahead of that zero, and resumes. The core loop starts later, at the first REF edge after 180 ns (185 ns) with SS_EN high and SYNC low, because vco_tune settles with a time constant of about 25 ns after the band is written at 25 ns (see the failure note on the settling start). The bench fails the run when the stand-in's mean frequency still moved by more than 0.1 MHz from the second-last to the last reference cycle before the start.
 5. The fitted model runs the same phase step from the step the settling run measured at its start, and model_error_pct is the largest difference between the two per-cycle series as a share of that step.
 
 | run | cells on transistors | length | step limit | solver |
 |---|---|---|---|---|
 | fits | each fit deck's own cells | DC sweeps and short transients | each deck's own | KLU |
-| settling run | all but pll_clock (ring_core, div2, prescaler, swallow_counter), 554 MOS and 8 HBT, pll_ctrl in d_cosim | 70 reference cycles, the first 20 before the start | 26.7 ps, 25 steps a divide-by-2 cycle | KLU, from gmin stepping |
+| settling run | all but pll_clock (ring_core, div2, prescaler, swallow_counter), 554 MOS and 8 HBT, pll_ctrl in d_cosim | 63 reference cycles, the first 18 before the start | 26.7 ps, 25 steps a divide-by-2 cycle | KLU, from gmin stepping |
 | transistor run | all, 846 MOS and 202 HBT | 20 ns free, then 10 reference cycles | 5 ps, 67 steps a ring cycle | KLU, from gmin stepping |
 
 ## Settling run
 
-The stand-in for pll_clock is one phase integrator. Its divide-by-2 output is a tanh of the sine of that phase, with the fitted swing and edge, and its prescaler and counter are event-driven logic clocked by the divide-by-2 crossings. It has no latch and makes no 3 GHz waveform, and the ring's edge times for drift_ps and spur_dbc are computed from the phase itself. Its phase stands still until the core loop starts, so the run starts exactly on the channel, with VTUNE at its preset and 20° ahead of the sampler's zero. FLD_M = 8 is written through the registers, so the detector counts from SYNC and hands off at about 155 ns, some 5 cycles before the start. The FB edge sits inside the PFD's dead zone and the FLL is silent either way, so the response is the core loop's phase-step response, the same start as the model's phase_step. The FLD must hand off no later than 15 cycles after the start, and drift_ps and spur_dbc come from the last 20 cycles.
+The stand-in for pll_clock is one phase integrator. Its divide-by-2 output is a tanh of the sine of that phase, with the fitted swing and edge, and its prescaler and counter are event-driven logic clocked by the divide-by-2 crossings. It has no latch and makes no 3 GHz waveform, and the ring's edge times for drift_ps and spur_dbc are computed from the phase itself. Its phase stands still until the core loop starts, so the run starts exactly on the channel, with VTUNE at its preset and 20° ahead of the sampler's zero. FLD_M = 8 is written through the registers, so the detector counts from SYNC and hands off at about 155 ns, some 3 cycles before the start. The FB edge sits inside the PFD's dead zone and the FLL is silent either way, so the response is the core loop's phase-step response, the same start as the model's phase_step. The FLD must hand off no later than 15 cycles after the start, and drift_ps and spur_dbc come from the last 20 cycles.
+
+The bench's shell around pll_ctrl releases reset at 2 ns and writes the registers on the REF edges that follow, one a cycle: BAND_OVR at 25 ns, START = 0 at 35 ns (which ends VT_HOLD), FLD_M at 45 ns and CHANNEL at 55 ns. The band goes first because vco_tune is the slowest part to settle. No write can come earlier, since reset is synchronised on REF and the first write is sampled on the second edge after its release.
 
 The phase shift that sets the start is made before SYNC last falls (at about 65 ns), so the counter is restarted on the shifted phase. Each input of pll_ctrl is loaded by 3 fF, and each output drives its net through 2 kΩ.
 
@@ -71,7 +73,7 @@ Times of the runs above, with the three corners side by side (six ngspice proces
 Under this load the settling run took about 39 ms a time point and the transistor run about 56 ms, against 24 and 50 ms on a lightly loaded machine. The bench spends about 50 core-minutes a corner against 29 in the CPU budget. The transistor run's 33,000 points at 5 ps (three free runs and the live cycles) are now the larger part, and the ten live cycles alone are about 20,600 of them. What is left to cut:
 - the secant run, which a ring fit that matched the loop deck within 0.1 % would remove (about 4,000 points a corner)
 - the first slice, which could run on a deck of the ring, its bias and tuning and the dividers alone at about half the cost a point
-- the 20 reference cycles before the start, which a band written before reset, or a faster vco_tune after a band write, would shorten
+- the reference cycles before the start, which only a faster vco_tune after a band write would shorten much further (see Shorter settling run)
 
 ## Results on the extracted ring
 
@@ -108,6 +110,29 @@ The ring retuned for its extracted wiring draws about 2.5 mW more at tt than the
 | whole bench, wall (s) | 1637 | 1847 | 1793 |
 | whole bench, CPU (core-minutes) | 44 | 45 | 47 |
 
+## Shorter settling run
+
+The settling run now writes the band first, starts the core loop at 185 ns and keeps 45 live cycles, 63 reference cycles in all instead of 70. The runs below were made with a driver outside the repository that imports benches/loop_runs.py and runs `fit_blocks`, `settling_run` and the model comparison of `main` for one corner on one core, with the extracted ring_core in the cell netlist as in signoff/pll.toml. The "before" column at tt is that driver at commit e3881c4, and its figures equal those of the clean-clone CI run at 068d269 to every digit printed, so the "before" figures at slow and fast are those of that CI run. Every "after" run used the code of commit 0e67754 (the tt run was made from the same files before they were committed). The machine carried 9 to 14 busy cores from other jobs throughout, so the wall times are long. The CPU time is the user time of the driver, less about 200 s of fits in the run before the change.
+
+| figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| live cycles, start (ns) | 50, 205 | 45, 185 | 50, 205 | 45, 185 | 50, 205 | 45, 185 |
+| FLL_EN fell (ns) | 155.4 | 155.4 | 155.4 | 155.4 | 155.4 | 155.4 |
+| stand-in's change in the cycle before the start (MHz) | −0.017 | −0.045 | | −0.058 | | +0.015 |
+| step at the start, from the settled phase (deg) | 21.8 | 22.1 | 23.3 | 23.4 | 20.2 | 20.2 |
+| drift_ps, last 20 live cycles | 0.548 | 1.044 | 0.601 | 1.375 | 0.144 | 0.506 |
+| spur_dbc | −74.6 | −77.0 | −74.5 | −77.4 | −71.8 | −72.2 |
+| model_error_pct | 10.5 | 9.2 | 13.2 | 12.2 | 7.0 | 8.4 |
+| time points | 30,923 | 27,905 | 29,439 | 26,552 | 32,732 | 29,545 |
+| settling run, wall (s) | 1494 | 1433 | | 986 | | 1060 |
+| settling run, CPU (s) | about 1150 | 970 | | 927 | | 1003 |
+
+The drift grows two to three and a half times because the last 20 cycles now sit five cycles closer to the start, and stays below 1.4 ps. The first 45 cycles of the tt run before the change, cut off there, give 1.016 ps, so the shorter wait itself moves it little. The handoff still comes about 3 cycles before the start. The cost falls by about a tenth, to 15.5 to 16.7 CPU minutes a corner at 34 to 35 ms a point under this load, so the settling run still misses the 12 minutes a corner that the architecture's line for the loop bench leaves it.
+
+Two routes to a larger cut were measured and dropped:
+- The band cannot be written much earlier. vco_tune settles with a time constant of about 25 ns after any band step (see the failure note on the settling start). pll_ctrl's outputs are low in the operating point, so reset steps the band from 0 to 8 as the run begins, and the override follows at 25 ns. A band preset at reset would step it at 0.2 ns instead, which saves one or two cycles more and needs a change to pll_ctrl, so it was not made.
+- At 12.5 steps a divide-by-2 cycle (53.3 ps, commit 1e91908) the tt run took 20,754 time points against 27,905 but 963 s of CPU against 970 s, its starting step moved from 22.1 to 26.1° and the sampler delay seen by the S-curve samples from 41.5 to 34 ps (drift 1.102 ps, spur −78.8 dBc, model_error_pct 9.3 %). At slow it gave drift 1.304 ps, spur −78.0 dBc, model_error_pct 12.5 % and 20,080 points. The truncation error, not the limit, then sets most steps: only 16 % of the steps sit at the limit, the middle of each reference half-cycle runs at about 45 ps and the 1.5 ns after each REF edge at about 21 ps, and the steps do not bunch at the divide-by-2 edges. Each point then cost about a third more CPU time, which we take to be rejected steps and extra Newton iterations (ngspice did not report them), so the step stays at 25 a cycle.
+
 ## Cost cuts
 
 Each of these was measured at tt unless it names another corner, on short runs where a whole run was not needed.
@@ -118,7 +143,7 @@ Each of these was measured at tt unless it names another corner, on short runs w
 - The lighter pfd and window_comp brought the settling deck from about 30 to 14 ms a time point, measured in a 35 ns slice at tt with the machine lightly loaded. Under the load of the runs below it took 24 to 25 ms a point.
 - Holding the stand-in's divide-by-2 still while the sampler holds was not tried. The stand-in's divider counts the crossings of that waveform at every time point, so it would first have to be rebuilt on the integrated phase, and the step would still have to resolve the FB edge near each REF edge.
 - Looser reltol, vntol or abstol saved nothing on the settling deck in an earlier measurement.
-- The settling run now steps at 25 steps a divide-by-2 cycle (26.7 ps). The stand-in's output is a smooth function of its phase, and at slow the per-cycle errors of a whole run stayed within 0.15° of the run at 50 steps, with drift 0.52 against 0.32 ps, model_error_pct 13.3 against 13.2 % and 33,564 against 61,848 time points. At 12.5 steps a cycle the starting step moved by 1.1° and the points fell only to 25,397, because the truncation error then sets the step.
-- The settling run keeps 50 live cycles instead of 60 (70 in all), as the model's drift over the last 20 of 50 cycles asked.
+- The settling run now steps at 25 steps a divide-by-2 cycle (26.7 ps). The stand-in's output is a smooth function of its phase, and at slow the per-cycle errors of a whole run stayed within 0.15° of the run at 50 steps, with drift 0.52 against 0.32 ps, model_error_pct 13.3 against 13.2 % and 33,564 against 61,848 time points. At 12.5 steps a cycle the points fell by a quarter but the CPU time did not (see Shorter settling run).
+- The settling run keeps 45 live cycles (63 in all). With 40 the drift over the last 20 at slow was 2.06 ps, above the 2 ps limit.
 - With `noopiter` KLU now finds the operating point of both loop decks at every corner, and it gives the same figures as the sparse solver. It saved about a quarter of the transistor run's time a point (220 against 286 s for the first slice at slow, side by side) and little on the settling run.
 - KLU on the ring bench lost the operating point at tt even with `noopiter`, and `noopiter` alone saved about 2 % there, so the ring decks keep Sparse 1.3 without it.
