@@ -50,16 +50,22 @@ LIVE_AFTER = 200e-9                  # vco_tune settles with about 25 ns a time 
 
 # TRANSISTOR RUN
 TRANSISTOR_CYCLES = 10
-FREE_RUN = 20e-9                     # ring free with SS_EN low, see doc/loop_timing.md
+LOCK_CYCLES = 5                      # last live cycles judged by transistor_lock_deg
+FREE_RUN = 30e-9                     # ring free with SS_EN low, see doc/loop_timing.md
+FIT_SLICE = 19e-9                    # end of the first slice, at the fitted VTUNE
 # 6.67 ps (50 a ring cycle) loses the time step at tt, see doc/failures/loop-transistor-time-step.md
 RING_STEP = 5e-12
 EARLY_EDGES = 3e-9 + np.arange(5) * 3.1333e-9   # 4.7 divide-by-2 cycles apart, so five spread phases
 EARLY_HIGH = 1.5e-9
 HOLD_READ = 2.5e-9                   # after a REF edge, while the sampler holds
 EARLY_READ = 1.2e-9                  # the same for the early edges, which hold for EARLY_HIGH only
+EARLY_STOP = 17e-9
+# The probe edge follows a live edge's low time after the last early edge and comes a reference
+# period before the first live edge.
+PROBE_EARLIEST = 22.5e-9
+START_DEG = 3.0                      # first live edge from the pump's null, 20 to 25 mV of held difference
 WINDOW = 4e-9                        # frequency windows at the end of the free run, past the HBTs' thermal settling
 FREQUENCY_TOLERANCE = 1e-3
-FREQUENCY_AIM = 3e-4                 # of a free run's prediction, before the live cycles
 CORRECTION_FLOOR = 10e-3             # V from gm_cp's offset, below which a correction's sign is not judged
 
 
@@ -293,7 +299,7 @@ def settling_figures(run, vddd):
     after = (t > handoff) & (t <= handoff + T_REF)
     figures = {
         "drift_ps": measure.drift_ps(live, ring, cycles=LOCKED_CYCLES),
-        "spur_dbc": measure.spur_dbc(ring[window], F_REF),
+        "settling_spur_dbc": measure.spur_dbc(ring[window], F_REF),
         "handoff_ns": handoff * 1e9,
         "handoff_cycles": handoff_cycles,
         "vtune_step_mv": (vtune[after].mean() - vtune[before].mean()) * 1e3,
@@ -315,12 +321,8 @@ def transistor_deck(run_dir, corner, band, pw, vtune_free, stop, name="transisto
     return deck, includes
 
 
-def slice_figures(run):
-    """Frequency windows, sampler delay and zero phase from the free run."""
-    t = run["time"]
-    ring = measure.crossings(t, run["v(ph0_p,ph0_n)"])
-    wave = run["v(xpll.xcore.half_p,xpll.xcore.half_n)"]
-    half = measure.crossings(t, wave)
+def frequency_windows(t, ring):
+    """Centres and frequencies of three WINDOW-long windows at the end of a free run."""
     end = t[-1]
     centres, f = [], []
     for stop in end - np.arange(2, -1, -1) * WINDOW:
@@ -329,6 +331,17 @@ def slice_figures(run):
             raise LoopError("the ring does not run in the free run")
         centres.append(stop - WINDOW / 2)
         f.append(measure.frequency(window))
+    return np.array(centres), np.array(f)
+
+
+def slice_figures(run):
+    """Frequency windows, sampler delay and zero phase from the free run up to the early edges."""
+    t = run["time"]
+    ring = measure.crossings(t, run["v(ph0_p,ph0_n)"])
+    wave = run["v(xpll.xcore.half_p,xpll.xcore.half_n)"]
+    half = measure.crossings(t, wave)
+    end = t[-1]
+    centres, f = frequency_windows(t, ring)
 
     # REF edges are timed where they cross VDDD/2, in the slice and in the live cycles alike
     early = measure.crossings(t, run["v(ref)"], level=run["vddd"] / 2)
@@ -341,13 +354,14 @@ def slice_figures(run):
     late = t > end - 10e-9
     falling = measure.falling_phase(t[late], wave[late], level)
     return {
-        "window_centres": np.array(centres),
-        "window_hz": np.array(f),
+        "window_centres": centres,
+        "window_hz": f,
         "last_half_edge": half[-1],
         "sampler": sampler,
         "zero_cycles": (falling - sampler.delay / period) % 1,
         "edge_lag": float(np.mean(early - EARLY_EDGES)),
         "ib_ring_v": run["v(xpll.xcore.ib_ring)"][-1],
+        "points": t.size,
     }
 
 
@@ -355,6 +369,67 @@ def reference_delay(last_half_edge, half_hz, zero_cycles, earliest):
     """Time of the first REF edge at or after earliest at which the divide-by-2 sits on the zero."""
     phase = (earliest - last_half_edge) * half_hz
     return earliest + ((zero_cycles - phase) % 1) / half_hz
+
+
+def pump_null(gm_fit):
+    """Held difference at which gm_cp's charge vanishes, and the held difference per divide-by-2 cycle there."""
+    if not gm_fit.gain_c_per_v > 0 or not gm_fit.held_per_rad > 0:
+        raise LoopError("the gm fit gives no charge or held difference falling at the lock zero")
+    return -gm_fit.offset_c / gm_fit.gain_c_per_v, gm_fit.held_per_rad * 2 * np.pi
+
+
+def probe_figures(run, null_v, slope_v):
+    """The probe edge's held difference and the divide-by-2 phase of the pump's null, from the free run."""
+    t = run["time"]
+    ring = measure.crossings(t, run["v(ph0_p,ph0_n)"])
+    half = measure.crossings(t, run["v(xpll.xcore.half_p,xpll.xcore.half_n)"])
+    centres, f = frequency_windows(t, ring)
+    edges = measure.crossings(t, run["v(ref)"], level=run["vddd"] / 2)
+    if edges.size != EARLY_EDGES.size + 1:
+        raise LoopError(f"the free run shows {edges.size} REF edges, not {EARLY_EDGES.size} and the probe")
+    probe = edges[-1]
+    if probe + HOLD_READ > t[-1]:
+        raise LoopError("the free run ends before the probe edge's held difference is read")
+    held = float(np.interp(probe + HOLD_READ, t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"]))
+    offset = (held - null_v) / slope_v
+    return {
+        "window_centres": centres,
+        "window_hz": f,
+        "probe_edge": probe,
+        "probe_held_v": held,
+        "probe_offset_cycles": offset,
+        "null_cycles": float(measure.phase_at([probe], half)[0] + offset) % 1,
+    }
+
+
+def live_delay(probe_edge, half_hz, held, null_v, slope_v, start_deg=START_DEG):
+    """Time of the first live REF edge, CHANNEL divide-by-2 cycles after the probe edge and moved so
+    that it samples start_deg before the pump's null, where the held difference stands above it.
+
+    The S-curve falls through the null, so a probe that held above it sampled early and the live
+    edge moves later.
+    """
+    if not slope_v > 0 or not half_hz > 0:
+        raise LoopError("the S-curve slope and the divide-by-2 frequency must be positive")
+    if not np.isfinite([probe_edge, held, null_v, start_deg]).all():
+        raise LoopError("the probe edge, its held difference or the pump's null is missing")
+    shift = ((held - null_v) / slope_v - start_deg / 360 + 0.5) % 1 - 0.5
+    return probe_edge + (CHANNEL + shift) / half_hz
+
+
+def frequency_error_pct(f_hz):
+    """Signed error of a ring frequency against the channel's."""
+    if not np.isfinite(f_hz) or f_hz <= 0:
+        raise LoopError(f"no ring frequency to judge ({f_hz})")
+    return (f_hz / F_TARGET - 1) * 100
+
+
+def lock_deg(error_cycles):
+    """Largest phase error from the pump's null over the last LOCK_CYCLES live edges."""
+    error = np.asarray(error_cycles, dtype=float)
+    if error.size < LOCK_CYCLES or not np.isfinite(error).all():
+        raise LoopError(f"{error.size} live phase errors, at least {LOCK_CYCLES} finite ones needed")
+    return float(np.abs(error[-LOCK_CYCLES:]).max() * 360)
 
 
 def correction_signs(t, hold, vtune, edges):
@@ -374,7 +449,7 @@ def correction_signs(t, hold, vtune, edges):
     return held, gain, offset, agree
 
 
-def transistor_figures(run, vdd, vddd, zero_cycles, linear_cycles):
+def transistor_figures(run, vdd, vddd, null_cycles, linear_cycles):
     t = run["time"]
     reference = measure.crossings(t, run["v(ref)"], level=vddd / 2)
     live = reference[reference > FREE_RUN + 1e-9]
@@ -392,7 +467,7 @@ def transistor_figures(run, vdd, vddd, zero_cycles, linear_cycles):
     counts = [np.count_nonzero((half >= a) & (half < b)) for a, b in zip(divided[:-1], divided[1:])]
     edges = ring[(ring >= window[0]) & (ring <= window[1])]
     f = measure.frequency(edges)
-    error = (measure.phase_at(live, half) - zero_cycles + 0.5) % 1 - 0.5
+    error = (measure.phase_at(live, half) - null_cycles + 0.5) % 1 - 0.5
     held, gain, offset, agree = correction_signs(t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"], run["v(vtune)"],
                                                  live)
     figures = {
@@ -404,7 +479,8 @@ def transistor_figures(run, vdd, vddd, zero_cycles, linear_cycles):
         "correction_judged": float(agree.size),
         "correction_agree_pct": 100 * float(np.mean(agree)) if agree.size else 0.0,
         "transistor_error_max_deg": float(np.abs(error).max() * 360),
-        "transistor_spur_dbc": measure.spur_dbc(edges, F_REF),
+        "transistor_lock_deg": lock_deg(error),
+        "spur_dbc": measure.spur_dbc(edges, F_REF),
         "power_mw": measure.power_mw(t, [(vdd, -run["i(vdda)"]), (vddd, -run["i(vddd)"])], *window),
     }
 
@@ -469,27 +545,61 @@ class PipeRun:
         return self.process.returncode
 
 
-def free_run(run_dir, corner, vddd, stand_in, vtune, name):
-    """The transistor deck at a VTUNE preset, from its operating point to the end of the free run."""
+def fitted_pump(run_dir):
+    """The pump's null and the S-curve slope from the gm fit of this run, which fit_blocks leaves in its folder."""
+    from model import fit
+
+    try:
+        return pump_null(fit.gm(run_dir / "fits" / "gm.log"))
+    except (fit.FitError, ValueError, OSError) as error:
+        raise LoopError(f"gm fit: {error}") from None
+
+
+def free_run(run_dir, corner, vddd, stand_in, vtune, name, pump=None):
+    """The transistor deck at a VTUNE preset, from its operating point to the end of the free run.
+
+    Without pump it is the first slice, which ends at FIT_SLICE. With pump (null and slope) the
+    early edges place the probe edge near the sampler's zero, and the run stops once the probe's
+    held difference has been read.
+    """
     stop = FREE_RUN + 15e-9 + TRANSISTOR_CYCLES * T_REF
     deck, includes = transistor_deck(run_dir, corner, stand_in.band, stand_in.pw, vtune, stop, name)
     start = time.time()
     spice = PipeRun(run_dir, deck)
-    spice.step(["set wr_singlescale", "set wr_vecnames", f"stop when time > {FREE_RUN - 1e-9:.6g}", "run",
-                f"wrdata {name}_free.txt {TRANSISTOR_VECTORS}"])
-    first = slice_figures({**read_run(run_dir / f"{name}_free.txt"), "vddd": vddd})
-    return spice, first, time.time() - start, includes
+    try:
+        end = FIT_SLICE if pump is None else EARLY_STOP
+        spice.step(["set wr_singlescale", "set wr_vecnames", f"stop when time > {end:.6g}", "run",
+                    f"wrdata {name}_free.txt {TRANSISTOR_VECTORS}"])
+        first = slice_figures({**read_run(run_dir / f"{name}_free.txt"), "vddd": vddd})
+        if pump is None:
+            return spice, first, time.time() - start, includes
+
+        lag = first["edge_lag"]
+        probe = reference_delay(first["last_half_edge"], first["window_hz"][-1] / 2, first["zero_cycles"],
+                                PROBE_EARLIEST + lag) - lag
+        end = probe + lag + HOLD_READ + 0.3e-9
+        spice.step([f"alter vref_probe pulse = [ 0 {vddd:.6g} {probe:.6e} 100p 100p 4.9n 1 ]",
+                    "delete all", f"stop when time > {end:.6e}", "resume",
+                    f"wrdata {name}_probe.txt {TRANSISTOR_VECTORS}"])
+        second = probe_figures({**read_run(run_dir / f"{name}_probe.txt"), "vddd": vddd}, *pump)
+    except BaseException:
+        spice.close()
+        raise
+    second.update({"early": first, "edge_lag": second["probe_edge"] - probe})
+    return spice, second, time.time() - start, includes
 
 
 def transistor_run(run_dir, corner, vdd, vddd, stand_in):
     """A first slice of the deck fits VTUNE, and a second run of it from its operating point at that VTUNE
-    gives the REF delay from its own free run and goes on for ten reference cycles in lock.
+    places the live REF train from its own probe edge and goes on for ten reference cycles in lock.
 
     VTUNE can't be stepped at the end of a free run, because C1 behind R1 keeps the old level and
     pulls VTUNE back when the preset switch opens, so the second run starts again from its
     operating point.
     """
-    spice, fitted, fit_wall, includes = free_run(run_dir, corner, vddd, stand_in, stand_in.vtune_lock, "transistor_fit")
+    null_v, slope_v = pump = fitted_pump(run_dir)
+    spice, fitted, fit_wall, includes = free_run(run_dir, corner, vddd, stand_in, stand_in.vtune_lock,
+                                                 "transistor_fit")
     spice.close()
 
     # VTUNE for 3.0 GHz over the ten live cycles, from the frequency still settling in the free run
@@ -500,24 +610,18 @@ def transistor_run(run_dir, corner, vdd, vddd, stand_in):
     mos, hbt, behavioural = cell_counts(includes[1:-1])
     print(f"transistor run: {mos} MOS, {hbt} HBT, {behavioural} behavioural elements", file=sys.stderr)
     start = time.time()
-    spice, first, _, _ = free_run(run_dir, corner, vddd, stand_in, vtune, "transistor")
-
-    # The deck's own gain can differ from the fit's by about 10 %, which a large first correction
-    # carries into the live cycles, so a free run that still misses gets one secant step.
+    spice, first, _, _ = free_run(run_dir, corner, vddd, stand_in, vtune, "transistor", pump)
     reached = measure.settling_mean(first["window_centres"], first["window_hz"], *live)
-    secant_runs = 0
-    if abs(reached / F_TARGET - 1) > FREQUENCY_AIM:
-        spice.close()
-        moved = vtune - stand_in.vtune_lock
-        slope = (reached - predicted) / moved if moved else stand_in.kvco_hz_v
-        if slope <= 0:
-            raise LoopError(f"the ring slowed as VTUNE rose from {stand_in.vtune_lock:.3f} to {vtune:.3f} V")
-        vtune += (F_TARGET - reached) / slope
-        secant_runs = 1
-        spice, first, _, _ = free_run(run_dir, corner, vddd, stand_in, vtune, "transistor")
+    linear = stand_in.linear_rad / (2 * np.pi)
     try:
-        ref_delay = reference_delay(first["last_half_edge"], first["window_hz"][-1] / 2, first["zero_cycles"],
-                                    live[0]) - first["edge_lag"]
+        # the held difference maps to a phase only along the S-curve's tangent
+        if abs(first["probe_offset_cycles"]) > linear:
+            raise LoopError(f"the probe edge sampled {first['probe_offset_cycles'] * 360:.1f} deg from the pump's "
+                            f"null, outside the S-curve's linear range (±{linear * 360:.0f} deg)")
+        half_hz = first["window_hz"][-1] / 2
+        ref_delay = live_delay(first["probe_edge"], half_hz, first["probe_held_v"], null_v, slope_v) - first["edge_lag"]
+        if ref_delay < FREE_RUN + 1.5e-9:
+            raise LoopError(f"the first live edge at {ref_delay * 1e9:.2f} ns comes before SS_EN rises")
         end = ref_delay + TRANSISTOR_CYCLES * T_REF + 3e-9
         spice.step([f"alter vref_live pulse = [ 0 {vddd:.6g} {ref_delay:.6e} 100p 100p 4.9n 10n ]",
                     "delete all", f"stop when time > {end:.6e}", "resume",
@@ -527,22 +631,28 @@ def transistor_run(run_dir, corner, vdd, vddd, stand_in):
     wall = time.time() - start
     print(f"transistor: fit slice {fit_wall:.0f} s, run {wall:.0f} s wall", file=sys.stderr, flush=True)
 
-    linear = stand_in.linear_rad / (2 * np.pi)
-    figures, problems, held, error = transistor_figures(read_run(run_dir / "transistor_run.txt"), vdd, vddd,
-                                                        first["zero_cycles"], linear)
-    print(f"transistor run: held {np.round(held * 1e3, 1)} mV, error {np.round(error * 360, 1)} deg",
-          file=sys.stderr)
+    run = read_run(run_dir / "transistor_run.txt")
+    figures, problems, held, error = transistor_figures(run, vdd, vddd, first["null_cycles"], linear)
+    print(f"transistor run: probe held {first['probe_held_v'] * 1e3:.1f} mV against the null {null_v * 1e3:.1f} mV, "
+          f"held {np.round(held * 1e3, 1)} mV, error {np.round(error * 360, 1)} deg", file=sys.stderr)
     figures.update({
         "stand_in_cells": float(behavioural),
+        "fit_error_pct": abs(frequency_error_pct(fitted["window_hz"][-1])),
         "fit_free_run_f_ghz": fitted["window_hz"][-1] / 1e9,
         "free_run_f_ghz": first["window_hz"][-1] / 1e9,
+        "free_run_error_pct": frequency_error_pct(reached),
         "free_run_drift_mhz_per_10ns": (first["window_hz"][2] - first["window_hz"][1]) / 1e6,
         "predicted_f_ghz": predicted / 1e9,
-        "sampler_delay_ps": first["sampler"].delay % (2 / F_TARGET) * 1e12,
+        "sampler_delay_ps": first["early"]["sampler"].delay % (2 / F_TARGET) * 1e12,
+        "pump_null_mv": null_v * 1e3,
+        "sampler_slope_mv_per_deg": slope_v / 360 * 1e3,
+        "probe_error_deg": first["probe_offset_cycles"] * 360,
+        "start_error_deg": error[0] * 360,
         "transistor_vtune_v": vtune,
-        "transistor_secant_runs": float(secant_runs),
         "transistor_fit_s": fit_wall,
+        "transistor_fit_points": float(fitted["points"]),
         "transistor_wall_s": wall,
+        "transistor_points": float(run["time"].size),
     })
     return figures, problems, first
 

@@ -1,8 +1,8 @@
 * loop bench, transistor run: every block on transistors, control bus held in its locked state
 * The bench's top deck includes the corner, the cells, pll_clock, pll_analog and pll_top, sets the
 * parameters named below, and then includes this file. The bench runs it through ngspice's pipe:
-* it stops the run at the end of the free run, sets vref_live from what it measured there, and
-* resumes.
+* it stops the run after the early edges to set vref_probe, after the probe edge to set vref_live,
+* and resumes each time.
 
 * The first Newton iteration of the operating point ends in NaN at a thermal node, so the run
 * starts from gmin stepping, where KLU holds the operating point (doc/failures/loop-klu-operating-point.md).
@@ -15,13 +15,16 @@ vddd vddd 0 {vddd}
 
 * REFERENCE
 * Five early edges at uneven spacing sample the free-running divide-by-2 at spread phases, which
-* gives the sampler's delay. The live train starts after free_run, where the bench sets it.
+* places the probe edge near the sampler's zero. The probe edge has a live edge's low time before it
+* and its high time, and its held difference sets the live train, which starts after free_run. The
+* bench sets both through the pipe.
 vref_early ref_early 0 pwl(0 0 {early0} 0 {early0+0.1n} {vddd} {early0+early_high} {vddd} {early0+early_high+0.1n} 0
 + {early1} 0 {early1+0.1n} {vddd} {early1+early_high} {vddd} {early1+early_high+0.1n} 0
 + {early2} 0 {early2+0.1n} {vddd} {early2+early_high} {vddd} {early2+early_high+0.1n} 0
 + {early3} 0 {early3+0.1n} {vddd} {early3+early_high} {vddd} {early3+early_high+0.1n} 0
 + {early4} 0 {early4+0.1n} {vddd} {early4+early_high} {vddd} {early4+early_high+0.1n} 0)
-vref_live ref_src ref_early pulse(0 {vddd} {free_run+20n} 100p 100p 4.9n 10n)
+vref_probe ref_probe ref_early pulse(0 {vddd} {stop+10n} 100p 100p 4.9n 1)
+vref_live ref_src ref_probe pulse(0 {vddd} {stop+10n} 100p 100p 4.9n 10n)
 rref ref_src ref 50
 
 * PLL

@@ -149,3 +149,115 @@ def test_settling_deck_takes_the_divider_from_the_fit(tmp_path, monkeypatch):
     assert float(params[0]["div2_sharp"]) == pytest.approx(2.5)
     assert float(params[1]["div2_sharp"]) == pytest.approx(3.1)
     assert float(params[1]["ring_c12"]) == pytest.approx(5.0)
+
+
+# TRANSISTOR RUN START
+
+def gm_fit(offset_c, gain_c_per_v=2.5e-13, held_per_rad=0.43):
+    from model.fit import GmFit
+    return GmFit(half_hz=1.5e9, width_s=1.6e-9, charge_per_rad=gain_c_per_v * held_per_rad, held_per_rad=held_per_rad,
+                 gain_c_per_v=gain_c_per_v, limit_v=0.3, offset_c=offset_c, pulse_delay_s=0.19e-9)
+
+
+@pytest.mark.parametrize("offset_c, null_v", [(1.25e-15, -5e-3), (-2.5e-15, 10e-3)])
+def test_pump_null_from_the_gm_fit(offset_c, null_v):
+    null, slope = loop_runs.pump_null(gm_fit(offset_c))
+    assert null == pytest.approx(null_v, rel=1e-9)
+    assert slope == pytest.approx(0.43 * 2 * np.pi, rel=1e-9)
+
+
+@pytest.mark.parametrize("fields", [{"gain_c_per_v": -2.5e-13}, {"held_per_rad": 0.0}, {"held_per_rad": np.nan}])
+def test_pump_null_rejects_a_garbled_fit(fields):
+    with pytest.raises(loop_runs.LoopError, match="gm fit"):
+        loop_runs.pump_null(gm_fit(1e-15, **fields))
+
+
+def test_fitted_pump_fails_without_the_gm_log(tmp_path):
+    with pytest.raises(loop_runs.LoopError, match="gm fit"):
+        loop_runs.fitted_pump(tmp_path)
+
+
+SLOPE_V = 7.5e-3 * 360     # V of held difference per divide-by-2 cycle
+
+
+@pytest.mark.parametrize("probe_deg, shift_deg", [(8.0, 5.0), (-4.0, -7.0), (0.0, -3.0)])
+def test_live_delay_lands_three_degrees_from_the_null(probe_deg, shift_deg):
+    """A probe that held probe_deg of slope above the null sampled that far early."""
+    null = -5e-3
+    held = null + probe_deg * 7.5e-3
+    edge = loop_runs.live_delay(22.6e-9, 1.5e9, held, null, SLOPE_V)
+    assert edge == pytest.approx(22.6e-9 + (15 + shift_deg / 360) / 1.5e9, abs=1e-16)
+
+
+def test_live_delay_follows_the_measured_frequency():
+    fast = loop_runs.live_delay(22.6e-9, 1.5003e9, 0.0, 0.0, SLOPE_V, start_deg=0.0)
+    assert fast == pytest.approx(22.6e-9 + 15 / 1.5003e9, abs=1e-16)
+    assert fast < 32.6e-9
+
+
+@pytest.mark.parametrize("args", [(22.6e-9, 1.5e9, 0.01, 0.0, 0.0), (22.6e-9, 1.5e9, 0.01, 0.0, -SLOPE_V),
+                                  (22.6e-9, 0.0, 0.01, 0.0, SLOPE_V), (22.6e-9, 1.5e9, np.nan, 0.0, SLOPE_V),
+                                  (np.nan, 1.5e9, 0.01, 0.0, SLOPE_V)])
+def test_live_delay_rejects_missing_inputs(args):
+    with pytest.raises(loop_runs.LoopError):
+        loop_runs.live_delay(*args)
+
+
+def free_run_record(probe=22.6e-9, held=0.03, end=26e-9, edges=None, phase=0.2):
+    """A free run at 3.0 GHz with the five early REF edges and a probe edge that holds held until the end."""
+    t = np.arange(0, end, 2e-12)
+    edges = list(loop_runs.EARLY_EDGES) + [probe] if edges is None else edges
+    ref = np.zeros_like(t)
+    for edge in edges:
+        ref += np.clip((t - edge) / 0.1e-9, 0, 1) - np.clip((t - edge - 1.5e-9) / 0.1e-9, 0, 1)
+    hold = np.where(t >= probe, held, 0.1 * np.sin(2 * np.pi * 1.5e9 * t))
+    return {"time": t, "v(ref)": 1.2 * ref, "vddd": 1.2, "v(ph0_p,ph0_n)": np.sin(2 * np.pi * 3e9 * t),
+            "v(xpll.xcore.half_p,xpll.xcore.half_n)": np.sin(2 * np.pi * (1.5e9 * t + phase)),
+            "v(xpll.xcore.hold_p,xpll.xcore.hold_n)": hold}
+
+
+@pytest.mark.parametrize("held", [0.035, -0.025])
+def test_probe_figures_place_the_null(held):
+    null = -5e-3
+    found = loop_runs.probe_figures(free_run_record(held=held), null, SLOPE_V)
+    edge = 22.6e-9 + 0.05e-9
+    assert found["probe_edge"] == pytest.approx(edge, abs=1e-14)
+    assert found["probe_held_v"] == pytest.approx(held)
+    assert found["probe_offset_cycles"] == pytest.approx((held - null) / SLOPE_V, rel=1e-9)
+    expected = (1.5e9 * edge + 0.2 + (held - null) / SLOPE_V) % 1
+    assert found["null_cycles"] == pytest.approx(expected, abs=2e-4)
+    assert found["window_hz"] == pytest.approx(np.full(3, 3e9), rel=1e-4)
+
+
+def test_probe_figures_need_the_probe_edge():
+    with pytest.raises(loop_runs.LoopError, match="REF edges"):
+        loop_runs.probe_figures(free_run_record(edges=list(loop_runs.EARLY_EDGES)), 0.0, SLOPE_V)
+
+
+def test_probe_figures_need_the_held_difference():
+    with pytest.raises(loop_runs.LoopError, match="before the probe"):
+        loop_runs.probe_figures(free_run_record(end=24e-9), 0.0, SLOPE_V)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_deg_takes_the_worst_of_the_last_five(order):
+    tail = np.array([1.0, -2.5, 0.5, 2.0, -0.2])[::order] / 360
+    error = np.concatenate([[8.0 / 360, -6.0 / 360, 4.0 / 360, 3.0 / 360, 2.0 / 360], tail])
+    assert loop_runs.lock_deg(error) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("error", [np.zeros(4), np.array([0, 0, 0, np.nan, 0, 0]) / 360])
+def test_lock_deg_rejects_short_or_missing_errors(error):
+    with pytest.raises(loop_runs.LoopError, match="live phase errors"):
+        loop_runs.lock_deg(error)
+
+
+@pytest.mark.parametrize("f_hz, error", [(3.0003e9, 0.01), (2.9994e9, -0.02)])
+def test_frequency_error_pct_keeps_its_sign(f_hz, error):
+    assert loop_runs.frequency_error_pct(f_hz) == pytest.approx(error, rel=1e-6)
+
+
+@pytest.mark.parametrize("f_hz", [0.0, np.nan, -3e9])
+def test_frequency_error_pct_rejects_a_missing_frequency(f_hz):
+    with pytest.raises(loop_runs.LoopError, match="no ring frequency"):
+        loop_runs.frequency_error_pct(f_hz)
