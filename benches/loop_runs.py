@@ -378,7 +378,39 @@ def pump_null(gm_fit):
     return -gm_fit.offset_c / gm_fit.gain_c_per_v, gm_fit.held_per_rad * 2 * np.pi
 
 
-def probe_figures(run, null_v, slope_v):
+def held_offset(offset_v, curve, slope_v):
+    """Phase in divide-by-2 cycles by which a sampling edge came before the S-curve's zero, from the held
+    difference offset_v above the zero.
+
+    curve is one cycle of held differences at equal steps of sampling phase, falling through zero once.
+    It is scaled to slope_v (V a cycle) at its zero, and offset_v is read along the falling branch
+    around the zero, which bends away from its tangent within about 10 deg.
+    """
+    curve = np.asarray(curve, dtype=float)
+    count = curve.size
+    if count < 8 or not np.isfinite(curve).all() or not np.isfinite(offset_v) or not slope_v > 0:
+        raise LoopError("no S-curve, held difference or slope to map the probe edge to a phase")
+    falls = [i for i in range(count) if curve[i] >= 0 > curve[(i + 1) % count]]
+    if len(falls) != 1:
+        raise LoopError(f"the S-curve falls through zero {len(falls)} times in a cycle, not once")
+    i = falls[0]
+    scale = slope_v / ((curve[i] - curve[(i + 1) % count]) * count)
+
+    # the falling branch, from its peak before the zero to its trough after it
+    first, last = i, i + 1
+    while first - 1 > i - count // 2 and curve[(first - 1) % count] > curve[first % count]:
+        first -= 1
+    while last + 1 < i + 1 + count // 2 and curve[(last + 1) % count] < curve[last % count]:
+        last += 1
+    index = np.arange(first, last + 1)
+    held = curve[index % count] * scale
+    phase = (index - i - curve[i] / (curve[i] - curve[(i + 1) % count])) / count
+    if not held[-1] <= offset_v <= held[0]:
+        raise LoopError(f"a held difference of {offset_v * 1e3:.1f} mV lies beyond the S-curve's falling branch")
+    return -float(np.interp(-offset_v, -held, phase))
+
+
+def probe_figures(run, null_v, slope_v, curve):
     """The probe edge's held difference and the divide-by-2 phase of the pump's null, from the free run."""
     t = run["time"]
     ring = measure.crossings(t, run["v(ph0_p,ph0_n)"])
@@ -391,7 +423,7 @@ def probe_figures(run, null_v, slope_v):
     if probe + HOLD_READ > t[-1]:
         raise LoopError("the free run ends before the probe edge's held difference is read")
     held = float(np.interp(probe + HOLD_READ, t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"]))
-    offset = (held - null_v) / slope_v
+    offset = held_offset(held - null_v, curve, slope_v)
     return {
         "window_centres": centres,
         "window_hz": f,
@@ -402,18 +434,17 @@ def probe_figures(run, null_v, slope_v):
     }
 
 
-def live_delay(probe_edge, half_hz, held, null_v, slope_v, start_deg=START_DEG):
+def live_delay(probe_edge, half_hz, early_cycles, start_deg=START_DEG):
     """Time of the first live REF edge, CHANNEL divide-by-2 cycles after the probe edge and moved so
     that it samples start_deg before the pump's null, where the held difference stands above it.
 
-    The S-curve falls through the null, so a probe that held above it sampled early and the live
-    edge moves later.
+    A probe edge that came early_cycles before the null moves the live edge later by as much.
     """
-    if not slope_v > 0 or not half_hz > 0:
-        raise LoopError("the S-curve slope and the divide-by-2 frequency must be positive")
-    if not np.isfinite([probe_edge, held, null_v, start_deg]).all():
-        raise LoopError("the probe edge, its held difference or the pump's null is missing")
-    shift = ((held - null_v) / slope_v - start_deg / 360 + 0.5) % 1 - 0.5
+    if not half_hz > 0:
+        raise LoopError("the divide-by-2 frequency must be positive")
+    if not np.isfinite([probe_edge, early_cycles, start_deg]).all():
+        raise LoopError("the probe edge or its phase from the pump's null is missing")
+    shift = (early_cycles - start_deg / 360 + 0.5) % 1 - 0.5
     return probe_edge + (CHANNEL + shift) / half_hz
 
 
@@ -546,19 +577,26 @@ class PipeRun:
 
 
 def fitted_pump(run_dir):
-    """The pump's null and the S-curve slope from the gm fit of this run, which fit_blocks leaves in its folder."""
+    """The pump's null and the S-curve slope from the gm fit of this run, and the S-curve's shape from
+    its sampler fit at the channel, from the logs that fit_blocks leaves in its folder."""
     from model import fit
+    from model.runlog import read_figures
 
     try:
-        return pump_null(fit.gm(run_dir / "fits" / "gm.log"))
+        null_v, slope_v = pump_null(fit.gm(run_dir / "fits" / "gm.log"))
+        log = run_dir / "fits" / f"k{CHANNEL}" / "sampler.log"
+        figures = read_figures(log, r"sampler_(points|hold_\d+)")
+        count, = figures.require(["sampler_points"])
+        curve = np.array(figures.require([f"sampler_hold_{index}" for index in range(int(count))]))
     except (fit.FitError, ValueError, OSError) as error:
-        raise LoopError(f"gm fit: {error}") from None
+        raise LoopError(f"gm or sampler fit: {error}") from None
+    return null_v, slope_v, curve
 
 
 def free_run(run_dir, corner, vddd, stand_in, vtune, name, pump=None):
     """The transistor deck at a VTUNE preset, from its operating point to the end of the free run.
 
-    Without pump it is the first slice, which ends at FIT_SLICE. With pump (null and slope) the
+    Without pump it is the first slice, which ends at FIT_SLICE. With pump (null, slope and S-curve) the
     early edges place the probe edge near the sampler's zero, and the run stops once the probe's
     held difference has been read.
     """
@@ -597,7 +635,7 @@ def transistor_run(run_dir, corner, vdd, vddd, stand_in):
     pulls VTUNE back when the preset switch opens, so the second run starts again from its
     operating point.
     """
-    null_v, slope_v = pump = fitted_pump(run_dir)
+    null_v, slope_v, _ = pump = fitted_pump(run_dir)
     spice, fitted, fit_wall, includes = free_run(run_dir, corner, vddd, stand_in, stand_in.vtune_lock,
                                                  "transistor_fit")
     spice.close()
@@ -605,7 +643,8 @@ def transistor_run(run_dir, corner, vdd, vddd, stand_in):
     # VTUNE for 3.0 GHz over the ten live cycles, from the frequency still settling in the free run
     live = (FREE_RUN + 2e-9, FREE_RUN + 2e-9 + TRANSISTOR_CYCLES * T_REF)
     predicted = measure.settling_mean(fitted["window_centres"], fitted["window_hz"], *live)
-    vtune = stand_in.vtune_lock + (F_TARGET - predicted) / stand_in.kvco_hz_v
+    # A ring fit that misses the deck misses it by a scale factor, which scales the gain as well.
+    vtune = stand_in.vtune_lock + (F_TARGET - predicted) / (stand_in.kvco_hz_v * predicted / F_TARGET)
 
     mos, hbt, behavioural = cell_counts(includes[1:-1])
     print(f"transistor run: {mos} MOS, {hbt} HBT, {behavioural} behavioural elements", file=sys.stderr)
@@ -614,12 +653,12 @@ def transistor_run(run_dir, corner, vdd, vddd, stand_in):
     reached = measure.settling_mean(first["window_centres"], first["window_hz"], *live)
     linear = stand_in.linear_rad / (2 * np.pi)
     try:
-        # the held difference maps to a phase only along the S-curve's tangent
+        # the held difference maps to a phase only on the falling branch near the zero
         if abs(first["probe_offset_cycles"]) > linear:
             raise LoopError(f"the probe edge sampled {first['probe_offset_cycles'] * 360:.1f} deg from the pump's "
                             f"null, outside the S-curve's linear range (±{linear * 360:.0f} deg)")
         half_hz = first["window_hz"][-1] / 2
-        ref_delay = live_delay(first["probe_edge"], half_hz, first["probe_held_v"], null_v, slope_v) - first["edge_lag"]
+        ref_delay = live_delay(first["probe_edge"], half_hz, first["probe_offset_cycles"]) - first["edge_lag"]
         if ref_delay < FREE_RUN + 1.5e-9:
             raise LoopError(f"the first live edge at {ref_delay * 1e9:.2f} ns comes before SS_EN rises")
         end = ref_delay + TRANSISTOR_CYCLES * T_REF + 3e-9

@@ -173,31 +173,54 @@ def test_pump_null_rejects_a_garbled_fit(fields):
 
 
 def test_fitted_pump_fails_without_the_gm_log(tmp_path):
-    with pytest.raises(loop_runs.LoopError, match="gm fit"):
+    with pytest.raises(loop_runs.LoopError, match="gm or sampler fit"):
         loop_runs.fitted_pump(tmp_path)
 
 
 SLOPE_V = 7.5e-3 * 360     # V of held difference per divide-by-2 cycle
 
 
-@pytest.mark.parametrize("probe_deg, shift_deg", [(8.0, 5.0), (-4.0, -7.0), (0.0, -3.0)])
-def test_live_delay_lands_three_degrees_from_the_null(probe_deg, shift_deg):
-    """A probe that held probe_deg of slope above the null sampled that far early."""
-    null = -5e-3
-    held = null + probe_deg * 7.5e-3
-    edge = loop_runs.live_delay(22.6e-9, 1.5e9, held, null, SLOPE_V)
+def sine_curve(count=360, amplitude=SLOPE_V / (2 * np.pi), zero=0.3):
+    """One cycle of a sine S-curve that falls through zero at the sample index zero * count."""
+    return amplitude * np.sin(2 * np.pi * (zero - np.arange(count) / count))
+
+
+@pytest.mark.parametrize("early_deg", [30.0, 8.0, -12.0, -40.0])
+def test_held_offset_follows_the_curve_beyond_its_tangent(early_deg):
+    held = SLOPE_V / (2 * np.pi) * np.sin(np.radians(early_deg))
+    assert loop_runs.held_offset(held, sine_curve(), SLOPE_V) * 360 == pytest.approx(early_deg, abs=0.05)
+
+
+def test_held_offset_scales_the_curve_to_the_slope():
+    held = SLOPE_V / (2 * np.pi) * np.sin(np.radians(10.0))
+    found = loop_runs.held_offset(held, sine_curve(amplitude=1.0), SLOPE_V)
+    assert found * 360 == pytest.approx(10.0, abs=0.05)
+    assert loop_runs.held_offset(held, sine_curve(), 2 * SLOPE_V) * 360 < 5.1
+
+
+@pytest.mark.parametrize("curve, held", [(sine_curve(), 0.5), (sine_curve(count=6), 0.01),
+                                         (np.concatenate([sine_curve(180), sine_curve(180)]), 0.01),
+                                         (np.where(np.arange(360) == 7, np.nan, sine_curve()), 0.01),
+                                         (sine_curve(), np.nan)])
+def test_held_offset_rejects_a_garbled_curve_or_value(curve, held):
+    with pytest.raises(loop_runs.LoopError):
+        loop_runs.held_offset(held, curve, SLOPE_V)
+
+
+@pytest.mark.parametrize("early_deg, shift_deg", [(8.0, 5.0), (-4.0, -7.0), (0.0, -3.0)])
+def test_live_delay_lands_three_degrees_from_the_null(early_deg, shift_deg):
+    edge = loop_runs.live_delay(22.6e-9, 1.5e9, early_deg / 360)
     assert edge == pytest.approx(22.6e-9 + (15 + shift_deg / 360) / 1.5e9, abs=1e-16)
 
 
 def test_live_delay_follows_the_measured_frequency():
-    fast = loop_runs.live_delay(22.6e-9, 1.5003e9, 0.0, 0.0, SLOPE_V, start_deg=0.0)
+    fast = loop_runs.live_delay(22.6e-9, 1.5003e9, 0.0, start_deg=0.0)
     assert fast == pytest.approx(22.6e-9 + 15 / 1.5003e9, abs=1e-16)
     assert fast < 32.6e-9
 
 
-@pytest.mark.parametrize("args", [(22.6e-9, 1.5e9, 0.01, 0.0, 0.0), (22.6e-9, 1.5e9, 0.01, 0.0, -SLOPE_V),
-                                  (22.6e-9, 0.0, 0.01, 0.0, SLOPE_V), (22.6e-9, 1.5e9, np.nan, 0.0, SLOPE_V),
-                                  (np.nan, 1.5e9, 0.01, 0.0, SLOPE_V)])
+@pytest.mark.parametrize("args", [(22.6e-9, 0.0, 0.01), (22.6e-9, -1.5e9, 0.01), (22.6e-9, 1.5e9, np.nan),
+                                  (np.nan, 1.5e9, 0.01)])
 def test_live_delay_rejects_missing_inputs(args):
     with pytest.raises(loop_runs.LoopError):
         loop_runs.live_delay(*args)
@@ -216,27 +239,27 @@ def free_run_record(probe=22.6e-9, held=0.03, end=26e-9, edges=None, phase=0.2):
             "v(xpll.xcore.hold_p,xpll.xcore.hold_n)": hold}
 
 
-@pytest.mark.parametrize("held", [0.035, -0.025])
-def test_probe_figures_place_the_null(held):
-    null = -5e-3
-    found = loop_runs.probe_figures(free_run_record(held=held), null, SLOPE_V)
+@pytest.mark.parametrize("held, early_deg", [(0.1, 14.14), (-0.025, -2.67)])
+def test_probe_figures_place_the_null(held, early_deg):
+    """The held difference is read along a sine S-curve of 7.5 mV a degree, from a null at -5 mV."""
+    found = loop_runs.probe_figures(free_run_record(held=held), -5e-3, SLOPE_V, sine_curve())
     edge = 22.6e-9 + 0.05e-9
     assert found["probe_edge"] == pytest.approx(edge, abs=1e-14)
     assert found["probe_held_v"] == pytest.approx(held)
-    assert found["probe_offset_cycles"] == pytest.approx((held - null) / SLOPE_V, rel=1e-9)
-    expected = (1.5e9 * edge + 0.2 + (held - null) / SLOPE_V) % 1
-    assert found["null_cycles"] == pytest.approx(expected, abs=2e-4)
+    assert found["probe_offset_cycles"] * 360 == pytest.approx(early_deg, abs=0.05)
+    expected = (1.5e9 * edge + 0.2 + early_deg / 360) % 1
+    assert found["null_cycles"] == pytest.approx(expected, abs=3e-4)
     assert found["window_hz"] == pytest.approx(np.full(3, 3e9), rel=1e-4)
 
 
 def test_probe_figures_need_the_probe_edge():
     with pytest.raises(loop_runs.LoopError, match="REF edges"):
-        loop_runs.probe_figures(free_run_record(edges=list(loop_runs.EARLY_EDGES)), 0.0, SLOPE_V)
+        loop_runs.probe_figures(free_run_record(edges=list(loop_runs.EARLY_EDGES)), 0.0, SLOPE_V, sine_curve())
 
 
 def test_probe_figures_need_the_held_difference():
     with pytest.raises(loop_runs.LoopError, match="before the probe"):
-        loop_runs.probe_figures(free_run_record(end=24e-9), 0.0, SLOPE_V)
+        loop_runs.probe_figures(free_run_record(end=24e-9), 0.0, SLOPE_V, sine_curve())
 
 
 @pytest.mark.parametrize("order", [1, -1])
