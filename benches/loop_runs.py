@@ -643,7 +643,9 @@ def transistor_run(run_dir, corner, vdd, vddd, stand_in):
     # VTUNE for 3.0 GHz over the ten live cycles, from the frequency still settling in the free run
     live = (FREE_RUN + 2e-9, FREE_RUN + 2e-9 + TRANSISTOR_CYCLES * T_REF)
     predicted = measure.settling_mean(fitted["window_centres"], fitted["window_hz"], *live)
-    # A ring fit that misses the deck misses it by a scale factor, which scales the gain as well.
+    # The fitted gain is scaled as for a fit that misses the deck by a factor. The deck's gain over the
+    # step was 2 % and 7 % below the fit's at tt and fast and 16 % above it at slow, so a fit within
+    # 0.3 % leaves up to about 0.05 % after this one correction.
     vtune = stand_in.vtune_lock + (F_TARGET - predicted) / (stand_in.kvco_hz_v * predicted / F_TARGET)
 
     mos, hbt, behavioural = cell_counts(includes[1:-1])
