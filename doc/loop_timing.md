@@ -7,8 +7,8 @@ The closed loop at k = 15 on transistors alone takes 200 time points a nanosecon
 A corner runs in this order:
 
 1. Every block fit of the model (model.fit.parameters, the same decks and functions as the model bench), one deck after another on one core. They give the model's parameter set at the corner, and the ring, tuning and sampler logs they leave give the stand-in: the band that reaches 3.0 GHz nearest VMID, its VTUNE and gain, the ring's frequency polynomial, and the divide-by-2 swing and edge. The band's PW code and the window codes are pll_ctrl's reset values.
-2. On one core, the transistor deck runs its first slice: the ring runs free with SS_EN low for 19 ns after the operating point at the fitted VTUNE. The frequency in three 4 ns windows at its end, extrapolated to the middle of the ten live cycles, corrects VTUNE.
-3. The same deck then runs again from its operating point at the corrected VTUNE, because a VTUNE step at the end of a free run does not hold (see the failure note on the VTUNE step). At 19 ns the bench stops that ngspice process through its pipe and reads its free run. Five early REF edges 3.13 ns apart have sampled the free-running divide-by-2 at spread phases, which gives the sampler's delay and so the phase of its zero. The bench sets the delay of the live REF train so that the first live sampling edge falls on that zero, and the same process resumes for ten reference cycles. If that free run still misses 3.0 GHz by more than 0.03 %, the bench first takes one secant step on VTUNE from the two free runs and runs the deck once more from its operating point (see the failure note on the VTUNE gain).
+2. On one core, the transistor deck runs its first slice: the ring runs free with SS_EN low for 19 ns after the operating point at the fitted VTUNE. Its error against 3.0 GHz in the last 4 ns window is fit_error_pct. The frequency in three 4 ns windows at its end, extrapolated to the ten live cycles, corrects VTUNE once. The correction takes the fitted gain scaled by the slice's frequency over 3.0 GHz, since a ring fit that misses the deck by a factor misses its gain by the same factor.
+3. The same deck then runs again from its operating point at the corrected VTUNE, because a VTUNE step at the end of a free run does not hold (see the failure note on the VTUNE step). The bench stops that ngspice process through its pipe twice. At 17 ns five early REF edges 3.13 ns apart have sampled the free-running divide-by-2 at spread phases, which gives a rough phase of the sampler's zero, and the bench places one probe REF edge on it at about 22.5 ns. The probe edge is shaped like a live edge (5.1 ns low before it, 4.9 ns high), and its held difference is read 2.5 ns after it, as in the live cycles. The bench then sets the live REF train one reference period after the probe, moved by the probe's phase from the pump's null and by 3° more, so that the first live edge samples 3° from the null. The null and the S-curve slope at it come from the gm fit of the same corner in step 1. The probe's held difference from the null is read as a phase along the S-curve of the sampler fit at k = 15, scaled to that slope, because the curve leaves its tangent within about 10° and the probe may land 15° from the null. SS_EN rises and the VTUNE preset opens at 30 ns, and the same process resumes for ten reference cycles.
 4. On the other core, the settling deck runs through its pipe too. In its first 49 ns the stand-in's phase steps by 0.2 cycles after each REF edge, so that five edges sample the S-curve behind the stand-in. The bench stops there, shifts the stand-in's phase so that the run starts 20° ahead of that zero, and resumes. The core loop starts later, at the first REF edge after 200 ns with SS_EN high and SYNC low, because vco_tune settles with a time constant of about 25 ns after the band is written (see the failure note on the settling start).
 5. The fitted model runs the same phase step from the step the settling run measured at its start, and model_error_pct is the largest difference between the two per-cycle series as a share of that step.
 
@@ -16,19 +16,23 @@ A corner runs in this order:
 |---|---|---|---|---|
 | fits | each fit deck's own cells | DC sweeps and short transients | each deck's own | KLU |
 | settling run | all but pll_clock (ring_core, div2, prescaler, swallow_counter), 554 MOS and 8 HBT, pll_ctrl in d_cosim | 70 reference cycles, the first 20 before the start | 26.7 ps, 25 steps a divide-by-2 cycle | KLU, from gmin stepping |
-| transistor run | all, 846 MOS and 202 HBT | 20 ns free, then 10 reference cycles | 5 ps, 67 steps a ring cycle | KLU, from gmin stepping |
+| transistor run | all, 870 MOS and 202 HBT | first slice of 19 ns, then 30 ns free and 10 reference cycles | 5 ps, 67 steps a ring cycle | KLU, from gmin stepping |
 
 ## Settling run
 
-The stand-in for pll_clock is one phase integrator. Its divide-by-2 output is a tanh of the sine of that phase, with the fitted swing and edge, and its prescaler and counter are event-driven logic clocked by the divide-by-2 crossings. It has no latch and makes no 3 GHz waveform, and the ring's edge times for drift_ps and spur_dbc are computed from the phase itself. Its phase stands still until the core loop starts, so the run starts exactly on the channel, with VTUNE at its preset and 20° ahead of the sampler's zero. FLD_M = 8 is written through the registers, so the detector counts from SYNC and hands off at about 155 ns, some 5 cycles before the start. The FB edge sits inside the PFD's dead zone and the FLL is silent either way, so the response is the core loop's phase-step response, the same start as the model's phase_step. The FLD must hand off no later than 15 cycles after the start, and drift_ps and spur_dbc come from the last 20 cycles.
+The stand-in for pll_clock is one phase integrator. Its divide-by-2 output is a tanh of the sine of that phase, with the fitted swing and edge, and its prescaler and counter are event-driven logic clocked by the divide-by-2 crossings. It has no latch and makes no 3 GHz waveform, and the ring's edge times for drift_ps and spur_dbc are computed from the phase itself. Its phase stands still until the core loop starts, so the run starts exactly on the channel, with VTUNE at its preset and 20° ahead of the sampler's zero. FLD_M = 8 is written through the registers, so the detector counts from SYNC and hands off at about 155 ns, some 5 cycles before the start. The FB edge sits inside the PFD's dead zone and the FLL is silent either way, so the response is the core loop's phase-step response, the same start as the model's phase_step. The FLD must hand off no later than 15 cycles after the start, and drift_ps and settling_spur_dbc come from the last 20 cycles.
 
 The phase shift that sets the start is made before SYNC last falls (at about 65 ns), so the counter is restarted on the shifted phase. Each input of pll_ctrl is loaded by 3 fF, and each output drives its net through 2 kΩ.
 
 ## Transistor run
 
-The transistor run holds the control bus in its locked state (band of the fit, that band's PW_TABLE code, WIN_U, P = 7, S = 1, SYNC and FLL_EN low, DZ_EN high) and raises SS_EN at 20 ns. It fails itself when the ring's mean frequency over the ten live cycles is more than 0.1 % off 3.0 GHz, when a sampled error leaves the S-curve's linear range, when a divider period holds other than 15 divide-by-2 cycles, or when a correction has the wrong sign. The linear range is where a sine with the sampler fit's peak and zero slope stays within 10 % of its tangent. The fitted S-curve itself, which is sharper than a sine near its zero, stays within 10 % of its tangent over a smaller range, printed as sampler_linear_deg. gm_cp delivers charge at zero input, so each pulse's VTUNE step (less the drift just before it) is fitted against the held difference, and a correction is judged against the held difference at which the steps vanish.
+The transistor run holds the control bus in its locked state (band of the fit, that band's PW_TABLE code, WIN_U, P = 7, S = 1, SYNC and FLL_EN low, DZ_EN high) and raises SS_EN at 30 ns. The sampled error of a live cycle is the divide-by-2 phase at its REF edge against the phase of the pump's null, which the probe edge gives. transistor_lock_deg is the largest such error over the last five of the ten live cycles. The run's spur_dbc (the figure of the specification's spur row) comes from the ring's edges over the ten live cycles.
 
-With the band-law ring_core the ring's bias gate IB settles in about 4 ns after the ring starts, and the frequency in about 6 ns with the HBTs' thermal nodes, so 20 ns of free run leave about 0.02 % to the three-window fit (see the failure note on the ring's bias gate). stand_in_cells counts XSPICE and B elements and behavioural subcircuits under pll_top in the transistor deck.
+The run fails itself when the ring's mean frequency over the ten live cycles is more than 0.1 % off 3.0 GHz, when a sampled error leaves the S-curve's linear range, when a divider period holds other than 15 divide-by-2 cycles, or when a correction has the wrong sign. It stops before the live cycles when the probe edge lands outside the linear range, because its held difference then no longer maps to a phase. The linear range is where a sine with the sampler fit's peak and zero slope stays within 10 % of its tangent. The fitted S-curve itself, which is sharper than a sine near its zero, stays within 10 % of its tangent over a smaller range, printed as sampler_linear_deg. gm_cp delivers charge at zero input, so each pulse's VTUNE step (less the drift just before it) is fitted against the held difference, and a correction is judged against the held difference at which the steps vanish (correction_offset_mv, the pump's null as this run measures it). Corrections within 10 mV of it are not judged, which is why the run starts 3° (20 to 25 mV) from the null and not on it.
+
+The pump's null before the run is the held difference at which the gm fit's charge vanishes, and the slope is that fit's held difference per radian, both printed (pump_null_mv, sampler_slope_mv_per_deg). probe_error_deg is the probe's phase from the null, and start_error_deg the first live edge's. ngspice transients are noiseless, so the free run repeats exactly and the probe edge's phase holds for the live train. The first slice has no probe edge and only corrects VTUNE.
+
+With the band-law ring_core the ring's bias gate IB settles in about 4 ns after the ring starts, and the frequency in about 6 ns with the HBTs' thermal nodes, so 19 ns of free run leave about 0.02 % to the three-window fit (see the failure note on the ring's bias gate). stand_in_cells counts XSPICE and B elements and behavioural subcircuits under pll_top in the transistor deck.
 
 ## Results
 
@@ -107,6 +111,61 @@ The ring retuned for its extracted wiring draws about 2.5 mW more at tt than the
 | transistor run with any secant free run (s) | 1203 | 1303 | 1365 |
 | whole bench, wall (s) | 1637 | 1847 | 1793 |
 | whole bench, CPU (core-minutes) | 44 | 45 | 47 |
+
+## Transistor run from a probe edge
+
+These runs were made on the extracted ring_core by a short driver, not kept in the repository, that calls fit_blocks and then transistor_run of benches/loop_runs.py for one corner, with `SIGNOFF_NETLIST` pointing at the cells with build/layout/ring_core.spice in place of the schematic ring, as signoff/pll.toml has it. Each corner took one core, and the settling run was not run. The machine carried 10 to 14 ngspice processes of other work on 8 cores throughout, so the wall times are long for their points.
+
+The first three runs, at commit ff43529, went side by side (slow started 7 minutes after tt and fast). They read the probe edge along the S-curve's tangent and corrected VTUNE with the fitted gain as it stands.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| fit_error_pct, first slice at the fitted VTUNE (%) | 0.99 | 3.01 | 0.22 |
+| free_run_error_pct, free run before the live cycles (%) | −0.018 | +0.404 | −0.013 |
+| pump_null_mv, gm fit / correction_offset_mv, the run's own (mV) | −1.4 / −6.8 | −4.8 / −12.2 | +2.4 / −0.8 |
+| sampler_slope_mv_per_deg | 7.49 | 8.29 | 6.59 |
+| probe_error_deg, read on the tangent | 14.9 | 6.9 | 5.9 |
+| start_error_deg | −2.9 | −2.6 | −2.9 |
+| sampled error over the ten live cycles (deg) | −2.9 to −5.6 | −2.6 to 101.6 | −2.9 to −1.6 |
+| transistor_lock_deg | 5.42 | 101.6 | 2.68 |
+| ring frequency over the ten live cycles (GHz) | 2.99997 | 3.00589 | 3.00008 |
+| divider count in every period | 15 | 15 | 15 |
+| corrections of the right sign | 10 of 10 | 10 of 10 | 7 of 7 |
+| spur_dbc | −61.2 | −46.9 | −66.2 |
+| power_mw | 40.2 | 44.2 | 39.8 |
+| stand_in_cells | 0 | 0 | 0 |
+
+At slow the first slice ran 3.0 % low, and the one correction with the fitted gain overshot to 0.40 % fast, because the deck's gain over that 196 mV step was 16 % above the fit's. The ring then slipped against the reference, the sampled error left the linear range in the third cycle, and the run failed its own frequency and linear-range checks. Slow needs a ring fit within the 0.3 % of fit_error_pct. At tt the run started where it was aimed by the probe's reading, but the live cycles held about 15 mV less than that reading gave for their phase, and the error then grew to 5.6° with the 0.018 % slow ring before the loop turned it (see the failure note on the transistor run's phase estimate). At fast every figure held, with the error inside 3.5° throughout.
+
+Two more runs, at commit a0287f4, read the probe along the sampler fit's S-curve and scale the fitted gain by the first slice's frequency over 3.0 GHz, as the bench now does. tt and fast went side by side, with the slow run above still going for its first 15 minutes. Slow was not run again, since its 3.0 % fit error fails it either way.
+
+| figure | tt | fast |
+|---|---|---|
+| fit_error_pct (%) | 0.99 | 0.22 |
+| free_run_error_pct (%) | −0.018 | −0.013 |
+| pump_null_mv, gm fit / correction_offset_mv, the run's own (mV) | −1.4 / −4.1 | +2.4 / −0.9 |
+| probe_error_deg, read on the S-curve | 13.3 | 5.2 |
+| held difference at the first live edge, from the probe's reading / found (mV) | 19.6 / 14.6 | 21.2 / 19.0 |
+| sampled error over the ten live cycles (deg) | −2.8, peak −3.8, then −1.0 | −2.9, peak −3.3, then −0.8 |
+| transistor_lock_deg | 2.58 | 1.98 |
+| ring frequency over the ten live cycles (GHz) | 3.00011 | 3.00012 |
+| divider count in every period | 15 | 15 |
+| corrections of the right sign | 7 of 7 | 6 of 6 |
+| spur_dbc | −62.2 | −65.6 |
+| power_mw | 40.2 | 39.8 |
+| stand_in_cells | 0 | 0 |
+| first slice (s, time points) | 313, 3,882 | 313, 3,882 |
+| free run and ten live cycles (s, time points) | 1,600, 27,329 | 1,656, 27,231 |
+
+The scaled gain moved VTUNE by 0.4 mV at tt and left the free run's error as it was within the windows' resolution, so the free runs still miss the 0.01 % aim by about half as much again. Both runs hold transistor_lock_deg within the 4° row, and the loop turns the error back within three cycles. Times of the first three runs:
+
+| step | tt | slow | fast |
+|---|---|---|---|
+| fits (s) | 240 | 625 | 274 |
+| first slice (s, time points) | 258, 3,882 | 480, 3,882 | 334, 3,882 |
+| free run and ten live cycles (s, time points) | 3,198, 27,331 | 2,762, 27,306 | 3,498, 27,232 |
+
+The transistor run now takes a first slice of 3,882 points and one run of about 27,300, where it took a first slice of the same length, a run of about 25,200 points (estimated from its 10 ns shorter free run at 200 points a nanosecond) and, when the second free run missed by more than 0.03 %, a secant free run of about 3,900 more. That is about 31,200 points a corner against 29,100 without the secant run and 33,000 with it, so tt and fast grew by about 7 % and slow, which took the secant run, fell by about 5 %. The earlier runs on the extracted ring took 222 to 237 s for the first slice and 1,203 to 1,365 s for the rest on a less loaded machine.
 
 ## Cost cuts
 
