@@ -7,7 +7,7 @@ The closed loop at k = 15 on transistors alone takes 200 time points a nanosecon
 A corner runs in this order:
 
 1. Every block fit of the model (model.fit.parameters, the same decks and functions as the model bench), one deck after another on one core. They give the model's parameter set at the corner, and the ring, tuning and sampler logs they leave give the stand-in: the band that reaches 3.0 GHz nearest VMID, its VTUNE and gain, the ring's frequency polynomial, and the divide-by-2 swing and edge. The band's PW code and the window codes are pll_ctrl's reset values.
-2. On one core, the transistor deck runs its first slice: the ring runs free with SS_EN low for 19 ns after the operating point at the fitted VTUNE. Its error against 3.0 GHz in the last 4 ns window is fit_error_pct. The frequency in three 4 ns windows at its end, extrapolated to the ten live cycles, corrects VTUNE once. The correction takes the fitted gain scaled by the slice's frequency over 3.0 GHz, since a ring fit that misses the deck by a factor misses its gain by the same factor.
+2. On one core, the transistor deck runs its first slice: the ring runs free with SS_EN low for 19 ns after the operating point at the fitted VTUNE. Its error against 3.0 GHz in the last 4 ns window is fit_error_pct. The frequency in three 4 ns windows at its end, extrapolated to the ten live cycles, corrects VTUNE once. The correction takes the fitted gain scaled by the slice's frequency over 3.0 GHz, as for a ring fit that misses the deck by a factor. The deck's gain over the step was in fact 2 and 7 % below the fit's at tt and fast and 16 % above it at slow, so one correction lands within 0.01 % only from a fit within about 0.1 %.
 3. The same deck then runs again from its operating point at the corrected VTUNE, because a VTUNE step at the end of a free run does not hold (see the failure note on the VTUNE step). The bench stops that ngspice process through its pipe twice. At 17 ns five early REF edges 3.13 ns apart have sampled the free-running divide-by-2 at spread phases, which gives a rough phase of the sampler's zero, and the bench places one probe REF edge on it at about 22.5 ns. The probe edge is shaped like a live edge (5.1 ns low before it, 4.9 ns high), and its held difference is read 2.5 ns after it, as in the live cycles. The bench then sets the live REF train one reference period after the probe, moved by the probe's phase from the pump's null and by 3° more, so that the first live edge samples 3° from the null. The null and the S-curve slope at it come from the gm fit of the same corner in step 1. The probe's held difference from the null is read as a phase along the S-curve of the sampler fit at k = 15, scaled to that slope, because the curve leaves its tangent within about 10° and the probe may land 15° from the null. SS_EN rises and the VTUNE preset opens at 30 ns, and the same process resumes for ten reference cycles.
 4. On the other core, the settling deck runs through its pipe too. In its first 49 ns the stand-in's phase steps by 0.2 cycles after each REF edge, so that five edges sample the S-curve behind the stand-in. The bench stops there, shifts the stand-in's phase so that the run starts 20° ahead of that zero, and resumes. The core loop starts later, at the first REF edge after 200 ns with SS_EN high and SYNC low, because vco_tune settles with a time constant of about 25 ns after the band is written (see the failure note on the settling start).
 5. The fitted model runs the same phase step from the step the settling run measured at its start, and model_error_pct is the largest difference between the two per-cycle series as a share of that step.
