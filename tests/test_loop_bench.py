@@ -178,3 +178,138 @@ def test_start_drift_fails_on_a_garbled_frequency():
     ring[100] = np.nan
     with pytest.raises(loop_runs.LoopError, match="missing or garbled"):
         loop_runs.settling_start_drift_mhz(START_TIMES, ring, 185e-9)
+
+
+# TRANSISTOR RUN START
+
+def gm_fit(offset_c, gain_c_per_v=2.5e-13, held_per_rad=0.43):
+    from model.fit import GmFit
+    return GmFit(half_hz=1.5e9, width_s=1.6e-9, charge_per_rad=gain_c_per_v * held_per_rad, held_per_rad=held_per_rad,
+                 gain_c_per_v=gain_c_per_v, limit_v=0.3, offset_c=offset_c, pulse_delay_s=0.19e-9)
+
+
+@pytest.mark.parametrize("offset_c, null_v", [(1.25e-15, -5e-3), (-2.5e-15, 10e-3)])
+def test_pump_null_from_the_gm_fit(offset_c, null_v):
+    null, slope = loop_runs.pump_null(gm_fit(offset_c))
+    assert null == pytest.approx(null_v, rel=1e-9)
+    assert slope == pytest.approx(0.43 * 2 * np.pi, rel=1e-9)
+
+
+@pytest.mark.parametrize("fields", [{"gain_c_per_v": -2.5e-13}, {"held_per_rad": 0.0}, {"held_per_rad": np.nan}])
+def test_pump_null_rejects_a_garbled_fit(fields):
+    with pytest.raises(loop_runs.LoopError, match="gm fit"):
+        loop_runs.pump_null(gm_fit(1e-15, **fields))
+
+
+def test_fitted_pump_fails_without_the_gm_log(tmp_path):
+    with pytest.raises(loop_runs.LoopError, match="gm or sampler fit"):
+        loop_runs.fitted_pump(tmp_path)
+
+
+SLOPE_V = 7.5e-3 * 360     # V of held difference per divide-by-2 cycle
+
+
+def sine_curve(count=360, amplitude=SLOPE_V / (2 * np.pi), zero=0.3):
+    """One cycle of a sine S-curve that falls through zero at the sample index zero * count."""
+    return amplitude * np.sin(2 * np.pi * (zero - np.arange(count) / count))
+
+
+@pytest.mark.parametrize("early_deg", [30.0, 8.0, -12.0, -40.0])
+def test_held_offset_follows_the_curve_beyond_its_tangent(early_deg):
+    held = SLOPE_V / (2 * np.pi) * np.sin(np.radians(early_deg))
+    assert loop_runs.held_offset(held, sine_curve(), SLOPE_V) * 360 == pytest.approx(early_deg, abs=0.05)
+
+
+def test_held_offset_scales_the_curve_to_the_slope():
+    held = SLOPE_V / (2 * np.pi) * np.sin(np.radians(10.0))
+    found = loop_runs.held_offset(held, sine_curve(amplitude=1.0), SLOPE_V)
+    assert found * 360 == pytest.approx(10.0, abs=0.05)
+    assert loop_runs.held_offset(held, sine_curve(), 2 * SLOPE_V) * 360 < 5.1
+
+
+@pytest.mark.parametrize("curve, held", [(sine_curve(), 0.5), (sine_curve(count=6), 0.01),
+                                         (np.concatenate([sine_curve(180), sine_curve(180)]), 0.01),
+                                         (np.where(np.arange(360) == 7, np.nan, sine_curve()), 0.01),
+                                         (sine_curve(), np.nan)])
+def test_held_offset_rejects_a_garbled_curve_or_value(curve, held):
+    with pytest.raises(loop_runs.LoopError):
+        loop_runs.held_offset(held, curve, SLOPE_V)
+
+
+@pytest.mark.parametrize("early_deg, shift_deg", [(8.0, 5.0), (-4.0, -7.0), (0.0, -3.0)])
+def test_live_delay_lands_three_degrees_from_the_null(early_deg, shift_deg):
+    edge = loop_runs.live_delay(22.6e-9, 1.5e9, early_deg / 360)
+    assert edge == pytest.approx(22.6e-9 + (15 + shift_deg / 360) / 1.5e9, abs=1e-16)
+
+
+def test_live_delay_follows_the_measured_frequency():
+    fast = loop_runs.live_delay(22.6e-9, 1.5003e9, 0.0, start_deg=0.0)
+    assert fast == pytest.approx(22.6e-9 + 15 / 1.5003e9, abs=1e-16)
+    assert fast < 32.6e-9
+
+
+@pytest.mark.parametrize("args", [(22.6e-9, 0.0, 0.01), (22.6e-9, -1.5e9, 0.01), (22.6e-9, 1.5e9, np.nan),
+                                  (np.nan, 1.5e9, 0.01)])
+def test_live_delay_rejects_missing_inputs(args):
+    with pytest.raises(loop_runs.LoopError):
+        loop_runs.live_delay(*args)
+
+
+def free_run_record(probe=22.6e-9, held=0.03, end=26e-9, edges=None, phase=0.2):
+    """A free run at 3.0 GHz with the five early REF edges and a probe edge that holds held until the end."""
+    t = np.arange(0, end, 2e-12)
+    edges = list(loop_runs.EARLY_EDGES) + [probe] if edges is None else edges
+    ref = np.zeros_like(t)
+    for edge in edges:
+        ref += np.clip((t - edge) / 0.1e-9, 0, 1) - np.clip((t - edge - 1.5e-9) / 0.1e-9, 0, 1)
+    hold = np.where(t >= probe, held, 0.1 * np.sin(2 * np.pi * 1.5e9 * t))
+    return {"time": t, "v(ref)": 1.2 * ref, "vddd": 1.2, "v(ph0_p,ph0_n)": np.sin(2 * np.pi * 3e9 * t),
+            "v(xpll.xcore.half_p,xpll.xcore.half_n)": np.sin(2 * np.pi * (1.5e9 * t + phase)),
+            "v(xpll.xcore.hold_p,xpll.xcore.hold_n)": hold}
+
+
+@pytest.mark.parametrize("held, early_deg", [(0.1, 14.14), (-0.025, -2.67)])
+def test_probe_figures_place_the_null(held, early_deg):
+    """The held difference is read along a sine S-curve of 7.5 mV a degree, from a null at -5 mV."""
+    found = loop_runs.probe_figures(free_run_record(held=held), -5e-3, SLOPE_V, sine_curve())
+    edge = 22.6e-9 + 0.05e-9
+    assert found["probe_edge"] == pytest.approx(edge, abs=1e-14)
+    assert found["probe_held_v"] == pytest.approx(held)
+    assert found["probe_offset_cycles"] * 360 == pytest.approx(early_deg, abs=0.05)
+    expected = (1.5e9 * edge + 0.2 + early_deg / 360) % 1
+    assert found["null_cycles"] == pytest.approx(expected, abs=3e-4)
+    assert found["window_hz"] == pytest.approx(np.full(3, 3e9), rel=1e-4)
+
+
+def test_probe_figures_need_the_probe_edge():
+    with pytest.raises(loop_runs.LoopError, match="REF edges"):
+        loop_runs.probe_figures(free_run_record(edges=list(loop_runs.EARLY_EDGES)), 0.0, SLOPE_V, sine_curve())
+
+
+def test_probe_figures_need_the_held_difference():
+    with pytest.raises(loop_runs.LoopError, match="before the probe"):
+        loop_runs.probe_figures(free_run_record(end=24e-9), 0.0, SLOPE_V, sine_curve())
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_deg_takes_the_worst_of_the_last_five(order):
+    tail = np.array([1.0, -2.5, 0.5, 2.0, -0.2])[::order] / 360
+    error = np.concatenate([[8.0 / 360, -6.0 / 360, 4.0 / 360, 3.0 / 360, 2.0 / 360], tail])
+    assert loop_runs.lock_deg(error) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("error", [np.zeros(4), np.array([0, 0, 0, np.nan, 0, 0]) / 360])
+def test_lock_deg_rejects_short_or_missing_errors(error):
+    with pytest.raises(loop_runs.LoopError, match="live phase errors"):
+        loop_runs.lock_deg(error)
+
+
+@pytest.mark.parametrize("f_hz, error", [(3.0003e9, 0.01), (2.9994e9, -0.02)])
+def test_frequency_error_pct_keeps_its_sign(f_hz, error):
+    assert loop_runs.frequency_error_pct(f_hz) == pytest.approx(error, rel=1e-6)
+
+
+@pytest.mark.parametrize("f_hz", [0.0, np.nan, -3e9])
+def test_frequency_error_pct_rejects_a_missing_frequency(f_hz):
+    with pytest.raises(loop_runs.LoopError, match="no ring frequency"):
+        loop_runs.frequency_error_pct(f_hz)
