@@ -121,10 +121,10 @@ On a fresh machine these two commands do all the set-up (Python packages from re
 
 | command | what it does |
 |---|---|
-| `make lock` | the main job: the closed loop at k = 15 on the typical corner (`signoff sim signoff/pll.toml loop --corner tt`) and its plot, doc/lock_transient.png |
+| `make lock` | the main job: the closed loop at k = 15 on the typical corner (`signoff sim signoff/pll.toml loop --corner tt`) and its plot of the phase step of model and transistors, doc/phase_step.png |
 | `make test` | the tests: pytest over tests/ (measurement code, the loop and edge-by-edge models, fits, bench reports, cocotb cases of the FLD, registers and pll_ctrl) |
 
-`.ci/run` runs `make test`, draws and extracts the ring (`make layout`), runs `signoff run signoff/ring.toml` (DRC, LVS and phase spacing of the drawn ring) and `signoff run signoff/pll.toml` whole, and prints signoff/pending. Other targets: `make netlists`, `make layout` (build/layout/ring_core.gds and the project's extraction), `make layout-plot` (doc/ring_core_layout.png), `make model` (the model bench at every corner and doc/loop_dynamics.png), `make model-design` (PW table, filter and FLD_M from the parameter sets), `make phase-noise` (the model bench at slow and doc/phase_noise.png), `make logic` (the logic bench), `make rtl` (Yosys and Icarus read the logic), `make cosim` (the co-simulation image of pll_ctrl), `make cosim-check`, `make plots`, `make signoff`.
+`.ci/run` runs `make test`, draws and extracts the ring (`make layout`), runs `signoff run signoff/ring.toml` (DRC, LVS and phase spacing of the drawn ring) and `signoff run signoff/pll.toml` whole, and prints signoff/pending. Other targets: `make netlists`, `make layout` (build/layout/ring_core.gds and the project's extraction), `make layout-plot` (doc/ring_core_layout.png), `make model` (the model bench at every corner, doc/loop_dynamics.png and the lock transient doc/lock_transient.png; its status comes from the slow corner, because `signoff sim` reports the slow-only jitter rows at tt and fast as not measured), `make model-design` (PW table, filter and FLD_M from the parameter sets), `make phase-noise` (the model bench at slow and doc/phase_noise.png), `make logic` (the logic bench), `make rtl` (Yosys and Icarus read the logic), `make cosim` (the co-simulation image of pll_ctrl), `make cosim-check`, `make plots`, `make signoff`.
 
 ## Layout
 
@@ -132,10 +132,10 @@ On a fresh machine these two commands do all the set-up (Python packages from re
 |---|---|
 | circuits/ | xschem leaf cells, one block a file, each the source of its netlist |
 | spice/ | pll_analog.spice and pll_top.spice above the leaves, and the behavioural stand-ins of the settling run |
-| benches/ | one plain ngspice deck for each block, the chain, timing and sign-off benches (ring, ring_drift, spacing, pfd_chain, window_timing, loop), the fit decks of the model (benches/fit/), the logic bench (benches/logic/) and the co-simulation wrapper |
+| benches/ | one plain ngspice deck for each block, the chain, timing and sign-off benches (ring, ring_drift, spacing, pfd_chain, window_timing, loop), the drivers of the model and loop benches and the reports of the others, the fit decks of the model (benches/fit/), the logic bench (benches/logic/) and the co-simulation wrapper |
 | layout/ | the Magic script of ring_core, the resistor marker step, the extraction step and the layout plot |
 | rtl/ | pll_ctrl (sequencer, band search, acquisition, FLD, loss of lock, registers) |
-| model/ | the phase-domain and edge-by-edge models, their fits to block simulations, the typical, slow and fast parameter sets, the cocotb closure, measurements and bench reports |
+| model/ | the phase-domain and edge-by-edge models, their fits to block simulations, the typical, slow and fast parameter sets, the register reset values read from rtl/, the cocotb closure and the measurements; it never imports a bench |
 | tests/ | pytest and cocotb cases, with tests/cases/ for inputs the project writes |
 | signoff/ | pll.toml, ring.toml, the locked limits and the pending list |
 | doc/ | datasheet, design review table, loop timing, design failure notes (doc/failures/) and plots |
