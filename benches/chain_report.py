@@ -1,11 +1,10 @@
 import re
 import sys
-from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-from benches.runlog import run_log
+from benches import runlog
 from model.figures import read_figures
 
 NAMES = r"(e|q|p|wide|lead)_\d\d"
@@ -167,13 +166,7 @@ def report(run):
 
 
 def main(arguments):
-    try:
-        path = Path(arguments[0]) if arguments else run_log()
-        figures = report(cycles(read_figures(path, NAMES)))
-    except (ValueError, OSError) as error:
-        sys.exit(f"chain_report: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    runlog.report("chain_report", arguments, lambda path: report(cycles(read_figures(path, NAMES))))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.runlog import run_log
+from benches import runlog
 from model.measure import crossings
 from model.figures import read_figures
 
@@ -84,15 +84,13 @@ def report(folder, runs):
     return figures
 
 
+def figures_of(path):
+    (runs,) = read_figures(path, "timing_runs").require(["timing_runs"])
+    return report(path.parent, int(runs))
+
+
 def main(arguments):
-    try:
-        path = Path(arguments[0]) if arguments else run_log()
-        (runs,) = read_figures(path, "timing_runs").require(["timing_runs"])
-        figures = report(path.parent, int(runs))
-    except (ValueError, OSError) as error:
-        sys.exit(f"window_report: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    runlog.report("window_report", arguments, figures_of)
 
 
 if __name__ == "__main__":
