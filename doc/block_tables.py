@@ -133,6 +133,8 @@ def window_comp_figures():
         ("lead_hold_ns", "REF rising edge to the next LEAD change, shortest", "ns"),
         ("wide_setup_ns", "WIDE change to the next REF rising edge, shortest", "ns"),
         ("wide_hold_ns", "REF rising edge to the next WIDE change, shortest", "ns"),
+        ("lead_changes", "LEAD changes in the timing runs", "count"),
+        ("wide_changes", "WIDE changes in the timing runs", "count"),
     ]
 
 
@@ -401,7 +403,7 @@ def read_corner(bench, corner, runs=RUNS):
     record = json.loads(record_path.read_text())
     console_path = ROOT / runs / f"{bench}.{corner}.console"
     console = console_path.read_text(errors="replace") if console_path.is_file() else ""
-    record["source"] = source(console)
+    record["source"] = source(ROOT / runs / f"{bench}.{corner}")
 
     figures, problems, missing = {}, [], []
     paths = run_logs(bench, corner, runs)
@@ -425,10 +427,20 @@ def read_corner(bench, corner, runs=RUNS):
     return figures, "; ".join(problems) or None, record
 
 
-def source(console):
-    """What signoff simulated, from its closing line (schematic or extraction of each cell)."""
-    match = re.search(r"Not a sign-off\. (.*?); runs in", console)
-    return match.group(1) if match else None
+def source(folder):
+    """What signoff simulated, from the netlists it wrote into the run folder."""
+    netlists = Path(folder) / "netlists"
+    schematics = sorted(path.name.removesuffix(".schematic.spice") for path in netlists.glob("*.schematic.spice"))
+    extractions = sorted(path.stem for path in netlists.glob("*.spice") if not path.name.endswith(".schematic.spice"))
+    kit = [name for name in schematics if name.startswith("sg13g2_")]
+    parts = []
+    if extractions:
+        parts.append(f"extraction of {', '.join(extractions)}")
+    if len(schematics) > len(kit):
+        parts.append(f"schematic of {', '.join(name for name in schematics if name not in kit)}")
+    if kit:
+        parts.append("the kit's standard cells")
+    return ", ".join(parts) or None
 
 
 # WRITING

@@ -45,6 +45,9 @@ def test_a_missing_log_fails():
 def fake_run(runs, corner, log, console, exit_status):
     folder = runs / f"loop_filter.{corner}" / "spec" / "loop_filter" / corner
     folder.mkdir(parents=True)
+    netlists = runs / f"loop_filter.{corner}" / "netlists"
+    netlists.mkdir()
+    (netlists / "loop_filter.schematic.spice").write_text("* loop_filter\n")
     if log:
         shutil.copy(CASES / log, folder / "run.log")
     shutil.copy(CASES / console, runs / f"loop_filter.{corner}.console")
@@ -69,7 +72,7 @@ def test_a_passed_run(runs):
     figures, problem, record = tables.read_corner("loop_filter", "tt", runs)
     assert problem is None
     assert figures["c2_pf"] == pytest.approx(3.3095862222)
-    assert record["source"] == "Schematic of loop_filter"
+    assert record["source"] == "schematic of loop_filter"
 
 
 def test_a_run_that_signoff_failed_keeps_its_reason(runs):
@@ -105,7 +108,7 @@ def test_table_marks_failed_runs_and_long_runs(runs):
     assert "| phase of the impedance at its peak | ° | −27.78 | −27.78 | −27.78 |" in text
     assert "- fast: printed no c2_pf" in text
     assert "- fast: 11.7 minutes" in text
-    assert "Simulated: Schematic of loop_filter." in text
+    assert "Simulated: schematic of loop_filter." in text
 
 
 def test_whole_file_names_its_runs(runs, tmp_path):
@@ -168,3 +171,13 @@ def test_a_garbled_figure_fails_the_run_and_the_others_are_kept(runs):
     assert "c1_pf = 5.08147261.51e+01 is not a number" in problem
     assert "c1_pf" not in figures
     assert figures["z_5mhz_kohm"] == pytest.approx(1.9901383019)
+
+
+def test_source_names_extraction_schematics_and_kit_cells(tmp_path):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    for name in ["ring_core.spice", "vco_tune.schematic.spice", "sg13g2_buf_2.schematic.spice"]:
+        (netlists / name).write_text("*\n")
+    (netlists / "kit").mkdir()
+    assert tables.source(tmp_path) == "extraction of ring_core, schematic of vco_tune, the kit's standard cells"
+    assert tables.source(tmp_path / "nothing") is None
