@@ -46,7 +46,7 @@ The IP is two parts that are connected at the integration level. The analog part
 | we | pll_ctrl | in | 1.2 V | write enable, sampled at the REF_D rising edge |
 | rdata[7:0] | pll_ctrl | out | 1.2 V | read data, combinational from addr |
 
-The register bus is synchronous to REF_D, so it only works while the reference is running. Any load on VTUNE adds to C2 (1.66 pF).
+The register bus is synchronous to REF_D, so it only works while the reference is running. Any load on VTUNE adds to C2 (3.3 pF).
 
 The following nets join the two parts. They are all 1.2 V CMOS. Inside `pll_top`, fourteen level_up cells carry BAND, PW, FLL_EN, SS_EN, VT_HOLD and PD (and the PFD outputs UP and DN) to 2.5 V. pll_ctrl samples WIDE, LEAD, VT_HIGH and VT_LOW at the REF_D rising edge, and its outputs change just after that edge.
 
@@ -280,7 +280,7 @@ The lanes connect on the Metal3 phase tracks, and the supplies enter at the left
 
 The sampler (sspd) tracks the divide-by-2 output while REF_A is low and holds from the REF_A rising edge on 10 fF cap_cmim holds, with half-size dummy switches. The pulser starts PULSE a few hundred picoseconds after the sampling edge and ends it after τpul, which the PW code sets. During PULSE, gm_cp drives a current proportional to the held difference onto VTUNE, and between pulses its output is parked on a dump node that a follower holds at V(VTUNE). The phase of the loop is that of the divide-by-2 output.
 
-The loop filter is R1 in series with C1, with C2 in parallel, from VTUNE to VSS. It was sized by equation (7) of the phase-domain analysis of a sub-sampling PLL with an FLD-qualified handoff (IDEC Journal of Integrated Circuits and Systems, October 2026, Section III) for a crossover of 5 MHz and ζ = 0.9 at the geometric middle of the loop-gain spread that the model found over the corners and channels, with C2 = C1/16. The schematic holds R1 = 2.06 kΩ (rppd, two segments of 15.70 µm), C1 = 50.8 pF (31 units of the C2 cap_cmim) and C2 = 3.3 pF (2 units). C1 was chosen so that the PW table sits near the geometric middle of the pulser's range (codes 3 to 5, about 1.16 ns), which leaves about a factor of 2 to trim a band either way. C1 is made of the same unit as C2, so fp/fz holds at every corner.
+The loop filter is R1 in series with C1, with C2 in parallel, from VTUNE to VSS. It was sized by equation (7) of the phase-domain analysis of a sub-sampling PLL with an FLD-qualified handoff (IDEC Journal of Integrated Circuits and Systems, October 2026, Section III) for a crossover of 5 MHz and ζ = 0.9 at the geometric middle of the loop-gain spread that the model found over the corners and channels, with C2 = C1/16. The schematic holds R1 = 2.06 kΩ (one rppd of 2 µm by 15.70 µm), C1 = 50.8 pF (31 units of 33 µm by 33 µm cap_cmim) and C2 = 3.3 pF (2 units of the same), with wire estimates of 10 fF on the node between R1 and C1 and 30 fF on VTUNE. C1 was chosen so that the PW table sits near the geometric middle of the pulser's range (codes 3 to 5, about 1.16 ns), which leaves about a factor of 2 to trim a band either way. C1 is made of the same unit as C2, so fp/fz holds at every corner.
 
 The loop_filter bench reads the filter's impedance from 1 kHz to 10 GHz: C1 + C2 at the low end, C2 at the high end and R1 from the real part of the admittance at 300 MHz.
 
