@@ -180,7 +180,7 @@ FIGURES = {
         ("drift_hot_pct", "frequency at 125 °C against 27 °C", "%"),
     ],
     "div2": [
-        ("f_max_ghz", "highest input below which every point divides by 2", "GHz"),
+        ("f_max_ghz", "highest input below which every point divides by 2 (the sweep ends at 8 GHz)", "GHz"),
         ("slope_rise_vps", "zero-crossing slope at 1.5 GHz out, rising", "V/ps"),
         ("slope_fall_vps", "zero-crossing slope at 1.5 GHz out, falling", "V/ps"),
         ("swing_v", "output swing, single-ended", "V"),
@@ -194,8 +194,8 @@ FIGURES = {
         ("f_self_ghz", "self-oscillation with no input, input-equivalent", "GHz"),
     ],
     "prescaler": [
-        ("f_max_ghz_div2", "highest input below which every point divides by 2", "GHz"),
-        ("f_max_ghz_div3", "highest input below which every point divides by 3", "GHz"),
+        ("f_max_ghz_div2", "highest input below which every point divides by 2 (the sweep ends at 3.6 GHz)", "GHz"),
+        ("f_max_ghz_div3", "highest input below which every point divides by 3 (the sweep ends at 3.6 GHz)", "GHz"),
         ("mc_max_ns_1g85", "latest MC change after CLKO rising at 1.85 GHz (0 where none works)", "ns"),
         ("mc_max_ns_2g35", "latest MC change after CLKO rising at 2.35 GHz (0 where none works)", "ns"),
         ("mc_max_ns_2g9", "latest MC change after CLKO rising at 2.9 GHz (0 where none works)", "ns"),
@@ -365,7 +365,7 @@ FIGURES = {
     ],
     "window_comp": window_comp_figures(),
     "prescaler_count": [
-        ("f_count_max_ghz", "highest input below which every FB period holds 15 input periods, k = 15", "GHz"),
+        ("f_count_max_ghz", "highest input below which every FB period holds 15 input periods, k = 15 (the sweep ends at 3.2 GHz)", "GHz"),
     ],
 }
 
