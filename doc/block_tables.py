@@ -396,7 +396,8 @@ def read_corner(bench, corner, runs=RUNS):
     names = [name for name, _, _ in FIGURES[bench]]
     record_path = ROOT / runs / f"{bench}.{corner}.json"
     if not record_path.is_file():
-        return {}, "not run", None
+        started = (ROOT / runs / f"{bench}.{corner}.console").is_file()
+        return {}, "started, but stopped before it ended" if started else "not run", None
     record = json.loads(record_path.read_text())
     console_path = ROOT / runs / f"{bench}.{corner}.console"
     console = console_path.read_text(errors="replace") if console_path.is_file() else ""

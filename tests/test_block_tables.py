@@ -181,3 +181,8 @@ def test_source_names_extraction_schematics_and_kit_cells(tmp_path):
     (netlists / "kit").mkdir()
     assert tables.source(tmp_path) == "extraction of ring_core, schematic of vco_tune, the kit's standard cells"
     assert tables.source(tmp_path / "nothing") is None
+
+
+def test_a_run_stopped_before_its_end_fails(runs):
+    (runs / "bias.tt.console").write_text("bias tt: started\n")
+    assert tables.read_corner("bias", "tt", runs) == ({}, "started, but stopped before it ended", None)
