@@ -491,7 +491,7 @@ def write_tables(path, benches=None, runs=RUNS):
                for path in sorted((ROOT / runs).glob("*.json"))]
     if not records:
         raise ValueError(f"{runs}: no runs")
-    run_commits = sorted({record["commit"] for record in records})
+    run_commits = list(dict.fromkeys(record["commit"] for record in sorted(records, key=lambda r: r.get("end", r["mtime"]))))
     write_commit = git_commit()
     written = "" if [write_commit] == run_commits else f", and written by the script at commit {write_commit}"
     jobs = max(record.get("jobs", 2) for record in records)
