@@ -6,7 +6,7 @@ The core loop samples the ring's divide-by-2 output with the 100 MHz reference a
 
 ring_core is drawn and extracted (see Drawn ring), and every bench that holds it simulates its extraction. The other blocks are schematics with estimated wire loads. Each table names its bench and says whether the ring in it was the schematic or the extraction. The loop's dynamics and lock time come from the Python model in model/, which is fitted to block simulations at each corner and ships with the IP (see Model). Random jitter and phase noise are a model estimate built from the extracted ring (see Jitter and phase noise).
 
-Three corners are used throughout. Typical (tt) is typical MOS, HBT and passives at VDDA 2.5 V, VDDD 1.2 V and 27 °C. Slow is ss MOS with wcs HBT and passives at 2.375 V, 1.14 V and 125 °C, and fast is ff MOS with bcs HBT and passives at 2.625 V, 1.26 V and −40 °C. Runs at other combinations are named where they are quoted. A block bench run is named as `signoff sim signoff/pll.toml BENCH --corner CORNER` at the commit given in its table. The sign-off results are tabulated in the README under Results.
+Three corners are used throughout. Typical (tt) is typical MOS, HBT and passives at VDDA 2.5 V, VDDD 1.2 V and 27 °C. Slow is ss MOS with wcs HBT and passives at 2.375 V, 1.14 V and 125 °C, and fast is ff MOS with bcs HBT and passives at 2.625 V, 1.26 V and −40 °C. Runs at other combinations are named where they are quoted. A block bench run is named as `signoff sim signoff/pll.toml BENCH --corner CORNER` at the commit given in its table. The sign-off results are tabulated in the README under Results, and the block benches' figures at every corner in the generated Block tables.
 
 ## Block diagram
 
@@ -189,7 +189,7 @@ Loss of lock is detected separately, on K cycles with WIDE within any 2K cycles 
 
 The PFD compares REF_D with FB. Its UP and DN outputs carry only the difference between the two flip-flop outputs, and with DZ_EN high they are shortened by a dead zone that acts on |T_UP − T_DN|. The dead zone that matters is the one at the pump, after level_up and fll_cp. It must be at least 0.83 ns (half a divide-by-2 period at k = 8 plus 0.2 ns left between the divider and sampler paths) and at most 0.9 of the εL window at every corner, or the frequency loop stops pumping while the FLD still sees WIDE. The pfd_chain bench holds both bounds as project rows (see pfd and level_up below). fll_cp pumps about 0.5 mA while EN (FLL_EN) is high, and it is off and at high impedance while EN is low.
 
-The window comparator reports WIDE when |T_UP − T_DN| exceeds the window set by WIN, and LEAD when the reference edge came first. Both are registered once per reference cycle. WIN follows WIN_L while FLL_EN is high and WIN_U while it is low. The windows for each code are in the window_comp table below. Both come from the same pair of edges around one REF_D rising edge. They change only while REF_D is low and are sampled at the next REF_D rising edge, at least 4.6 ns after they change at every corner (window_timing bench, row lead_setup: 4.75, 4.68 and 4.82 ns at tt, slow and fast, schematic).
+The window comparator reports WIDE when |T_UP − T_DN| exceeds the window set by WIN, and LEAD when the reference edge came first. Both are registered once per reference cycle. WIN follows WIN_L while FLL_EN is high and WIN_U while it is low. The windows for each code are in the Block tables (window_comp). Both come from the same pair of edges around one REF_D rising edge. They change only while REF_D is low and are sampled at the next REF_D rising edge, at least 4.6 ns after they change at every corner (window_timing bench, row lead_setup: 4.75, 4.68 and 4.82 ns at tt, slow and fast, schematic).
 
 ## Oscillator
 
@@ -282,22 +282,11 @@ The sampler (sspd) tracks the divide-by-2 output while REF_A is low and holds fr
 
 The loop filter is R1 in series with C1, with C2 in parallel, from VTUNE to VSS. It was sized by equation (7) of the phase-domain analysis of a sub-sampling PLL with an FLD-qualified handoff (IDEC Journal of Integrated Circuits and Systems, October 2026, Section III) for a crossover of 5 MHz and ζ = 0.9 at the geometric middle of the loop-gain spread that the model found over the corners and channels, with C2 = C1/16. The schematic holds R1 = 2.06 kΩ (one rppd of 2 µm by 15.70 µm), C1 = 50.8 pF (31 units of 33 µm by 33 µm cap_cmim) and C2 = 3.3 pF (2 units of the same), with wire estimates of 10 fF on the node between R1 and C1 and 30 fF on VTUNE. C1 was chosen so that the PW table sits near the geometric middle of the pulser's range (codes 3 to 5, about 1.16 ns), which leaves about a factor of 2 to trim a band either way. C1 is made of the same unit as C2, so fp/fz holds at every corner.
 
-The loop_filter bench reads the filter's impedance from 1 kHz to 10 GHz: C1 + C2 at the low end, C2 at the high end and R1 from the real part of the admittance at 300 MHz.
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| R1 (kΩ) | 3.883 | 4.349 | 3.470 |
-| C1 (pF) | 26.24 | 28.86 | 23.62 |
-| C2 (pF) | 1.672 | 1.836 | 1.509 |
-| fz / fp (MHz) | 1.56 / 26.1 | 1.27 / 21.2 | 1.94 / 32.3 |
-| impedance at 5 MHz (kΩ) | 3.77 | 4.12 | 3.47 |
-| phase of the impedance at its peak (°), at (MHz) | −27.5 at 6.3 | −27.5 at 5.1 | −27.5 at 7.9 |
-
-This is the loop_filter block bench on the schematic at commit adeba1c.
+The loop_filter bench reads the filter's impedance from 1 kHz to 10 GHz: C1 + C2 at the low end, C2 at the high end and R1 from the real part of the admittance at 300 MHz. At tt it reads R1 = 2.06 kΩ, C1 = 50.8 pF and C2 = 3.31 pF, which puts the zero at 1.52 MHz and the pole at 24.9 MHz. R1 moves to 2.30 and 1.84 kΩ and C1 to 55.9 and 45.7 pF at slow and fast (Block tables, loop_filter).
 
 The loop gain βcp·Kvco sets the bandwidth. Kvco/f is held within 1.19:1 over the sixteen bands on the extracted ring and within 12 % over temperature by vco_tune (see Oscillator), so the band that holds a channel at a given corner no longer moves the loop gain much. The sampler's gain per radian falls as 1/k at a fixed slope of the divide-by-2 edge, and Kvco rises as f, so the two cancel across the channels. The PW table trims what is left, one code for each band, and the pulser spans about 4:1 over the codes. Its reset values come from the typical fit (see Registers). With them the loop gain spans 0.893 to 1.162 of its nominal 3.10·10⁴ A/(V·s) over every channel and corner on the extracted ring, a spread of 1.30:1.
 
-gm_cp's charge per held volt is measured with the hold nodes stepped through the real sampler at each sampling edge, because the output is still settling during the pulse and a static hold input reads about 20 % high. At PW = 8 this gives 240 fC/V at tt, 254 at slow and 230 at fast (gm_cp table below). At tt the charge per held volt rises 6.1 times from PW = 0 to 15 while τpul rises 4.6 times, because the output is still settling in the first part of each pulse and the short codes lose the largest share. The model bench fits the sampler slope behind the real div2 and βcp at each corner (schematic, commits 6b53ba3, 831b0e8 and 78e6c1c):
+gm_cp's charge per held volt is measured with the hold nodes stepped through the real sampler at each sampling edge, because the output is still settling during the pulse and a static hold input reads about 20 % high. At PW = 8 this gives 240, 254 and 230 fC/V at tt, slow and fast (Block tables, gm_cp). At tt the charge per held volt rises 6.1 times from PW = 0 to 15 while τpul rises 4.6 times, because the output is still settling in the first part of each pulse and the short codes lose the largest share. The model bench fits the sampler slope behind the real div2 and βcp at each corner (schematic, commits 6b53ba3, 831b0e8 and 78e6c1c):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -377,26 +366,15 @@ Two checks were run by hand on the run folder of the model bench at slow on comm
 
 ## Blocks
 
-Every table in this section comes from the block's own bench on the schematic, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` at commit adeba1c unless the table says otherwise. Supply currents of the blocks that take a bias input include their own 20 µA, which the bias figure also counts, so the columns must not be summed.
+Every block has its own bench in benches/, and the figures of each block bench that no row reads are in the generated Block tables, one table a block with a column for tt, slow and fast. `make block-tables` writes those tables from `signoff sim signoff/pll.toml BENCH --corner CORNER` runs outside CI and names the commit of the runs. The figures quoted below come from the runs at commits b8d0901 and 83bd8aa unless the text names another run. The run was stopped once and resumed for the benches it had not reached, and the benches and circuits are the same at each of those commits. In those runs ring_core is the extraction and every other block is its schematic. The tables left in this section belong to the row benches (bias_start, pfd_chain and pulser), which CI runs, and each names its run. Supply currents of the blocks that take a bias input include their own 20 µA, which the bias figure also counts, so the columns must not be summed.
 
 ### bias
 
 The bias cell is a ΔVbe/R reference (npn13G2 1:8) with a start-up circuit, mirrored to eight 20 µA PTAT outputs. It also makes VMID (1.3 V) with a buffer that can preset the loop filter, and the two VTUNE thresholds from a ladder. The core NMOS are 24u/6u so that the current moves little with VDDA. In power-down every mirror and the buffer are off and VMID is pulled to ground.
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| output current at the corner temperature (µA) | 20.04 | 23.97 | 17.30 |
-| output current at −40 / 125 °C (µA) | 15.39 / 26.72 | 13.74 / 23.97 | 17.30 / 29.90 |
-| VMID (V) | 1.302 | 1.318 | 1.283 |
-| VTH_HI / VTH_LO (V) | 1.756 / 0.853 | 1.777 / 0.864 | 1.731 / 0.841 |
-| VMID change over −40 to 125 °C (mV) | 7.6 | 7.5 | 17.6 |
-| output current change over VDDA 2.375 to 2.625 V (%) | 2.06 | 2.05 | 2.32 |
-| VMID change over the same (mV) | 9.3 | 12.9 | 8.0 |
-| VMID preset of 45 pF through 3 kΩ, up / down (ns) | 885 / 859 | 913 / 859 | 880 / 885 |
-| output current in power-down (nA) | 0.27 | 0.49 | 0.20 |
-| VDDA current, with the outputs loaded / own (µA) | 456 / 295 | 535 / 343 | 396 / 258 |
+The bias bench loads four outputs with consumer-like diodes, the thresholds with comparator inputs and VMID with the 45 pF and 3 kΩ of the VTUNE preset path. The output current is 20.04, 23.97 and 17.30 µA at tt, slow and fast, and it moves by 2.06 % at tt over VDDA 2.375 to 2.625 V.
 
-The bias_start bench ramps VDDA from 0 V in 0.1, 0.3, 1, 3 and 10 µs and measures, for the worst ramp, the time from VDDA at 95 % to every output current within 2 % of its final value. This is a project row, held at 1 µs because the lock-time budget gives 1 µs to the start wait.
+The bias_start bench ramps VDDA from 0 V in 0.1, 0.3, 1, 3 and 10 µs and measures, for the worst ramp, the time from VDDA at 95 % to every output current within 2 % of its final value. This is a project row, held at 1 µs because the lock-time budget gives 1 µs to the start wait. The table is from the bias_start bench at commit adeba1c, and the CI run at commit 068d269 gave the same row figures (README, Results).
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -405,96 +383,35 @@ The bias_start bench ramps VDDA from 0 V in 0.1, 0.3, 1, 3 and 10 µs and measur
 
 ### vco_tune
 
-vco_tune turns BAND and VTUNE into the two tail currents of the ring (see Oscillator). The bench loads ITUNE_A and ITUNE_L with the ring_core diodes, feeds IB from a PTAT source and sweeps VTUNE from 0 to 2.5 V in bands 0, 8 and 15. ITUNE_A − ITUNE_L never falls as VTUNE rises over the sweeps at any corner (the smallest step is above −0.1 fA).
+vco_tune turns BAND and VTUNE into the two tail currents of the ring (see Oscillator). The bench loads ITUNE_A and ITUNE_L with the ring_core diodes, feeds IB from a PTAT source and sweeps VTUNE from 0 to 2.5 V in bands 0, 8 and 15. ITUNE_A − ITUNE_L never falls as VTUNE rises over the sweeps at any corner (the smallest step is −0.3 fA, which is numerical noise).
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| ITUNE_A / ITUNE_L at VMID, band 0 (µA) | 39.0 / 30.9 | 50.7 / 40.6 | 31.4 / 27.5 |
-| ITUNE_A / ITUNE_L at VMID, band 8 (µA) | 76.1 / 20.0 | 100.4 / 25.9 | 60.4 / 17.5 |
-| ITUNE_A / ITUNE_L at VMID, band 15 (µA) | 220.4 / 28.1 | 282.2 / 36.3 | 173.5 / 22.3 |
-| ITUNE_A change from VTUNE 0.9 to 1.7 V, band 0 / 8 / 15 (µA) | 5.7 / 11.3 / 32.8 | 6.0 / 12.0 / 33.2 | 5.3 / 10.6 / 31.0 |
-| VDDA current at VMID, band 0 / 8 / 15 (µA) | 233 / 295 / 636 | 304 / 387 / 818 | 194 / 239 / 502 |
-| VT_HOLD preset of 45 pF from 2.5 V to VMID + 10 mV, 1 kΩ VMID source (ns) | 365 | 471 | 301 |
-
-The preset load of 45 pF is larger than the present filter (about 28 pF), so the preset of the filter is faster than the table shows.
+The bench presets 45 pF, and the loop filter holds C1 + C2, about 54 pF, so the preset of the filter takes somewhat longer than the bench's 365 ns at tt.
 
 ### ring_core
 
-ring_core holds the four stages, the eight phase buffers, the divide-by-2 tap and three dummy taps (see Oscillator). The table below is from the schematic with its wire estimates and the loads before the retune for the drawn ring (commit adeba1c), and was not rerun. The extracted ring's figures are under Oscillator. The bench runs band 8 with VTUNE at VMID through the real vco_tune, with IB from a PTAT source, 40 fF on every phase node and 30 fF on each tap node, and starts the ring with a 0.5 mA, 40 ps pulse across the tap. The drift runs hold band 8 and VMID and change only the temperature.
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| frequency, band 8 at VMID (GHz) | 2.416 | 2.048 | 2.767 |
-| PH swing, single-ended (V) | 0.356 | 0.411 | 0.328 |
-| divide-by-2 tap swing, single-ended (V) | 0.366 | 0.418 | 0.341 |
-| stage swing, single-ended (V) | 0.121 | 0.171 | 0.089 |
-| frequency at −40 / 125 °C against 27 °C (%) | −4.2 / +0.4 | −4.1 / 0.0 | −4.5 / +0.9 |
-| VDDA current with vco_tune (mA) | 9.67 | 10.47 | 9.61 |
-| highest HBT Vce, stage / buffer / tap (V) | 0.83 / 0.83 / 0.84 | 0.77 / 0.77 / 0.79 | 0.87 / 0.87 / 0.88 |
+ring_core holds the four stages, the eight phase buffers, the divide-by-2 tap and three dummy taps (see Oscillator). Its bench simulates the extraction. It runs band 8 with VTUNE at VMID through the real vco_tune, with IB from a PTAT source, 40 fF on every phase node and 30 fF on each tap node, and starts the ring with a 0.5 mA, 40 ps pulse across the tap. The drift runs hold band 8 and VMID and change only the temperature. Band 8 runs at 2.476 GHz at tt, 2.142 GHz at slow and 2.796 GHz at fast, and ring_core with vco_tune draws 10.44 mA from VDDA at tt.
 
 At fast the bench runs at −40 °C, so its frequency is the cold one. The drift here is with an ideal PTAT IB, and the ring_drift bench, which has the bias cell, gives the drift row in the Oscillator table.
 
 ### div2
 
-div2 is a CML master-slave divide-by-2 between the ring's tap and the sampler and prescaler. The bench drives it with sines at the CML common mode through 50 Ω, loads it with the sampler estimate (50 fF a side) and the real prescaler dividing by 2, and sweeps the input up to 8 GHz. These runs are at commit 0cfffc5, which removed the bench's preset of the master latch (see the div2 failure note, bench operating point lost with the master preset).
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| divides correctly, input (GHz) | up to 8 | up to 8 | up to 8 |
-| output swing, single-ended (V) | 0.373 | 0.460 | 0.319 |
-| zero-crossing slope at 1.5 GHz out, rise / fall (V/ps) | 0.0111 / 0.0113 | 0.0124 / 0.0127 | 0.0103 / 0.0104 |
-| VDDA current (mA) | 2.13 | 2.46 | 1.93 |
-| highest HBT Vce / Vbc of the hold pairs (V) | 1.16 / 0.27 | 1.09 / 0.33 | 1.21 / 0.23 |
-| self-oscillation with no input, input-equivalent (GHz) | 13.1 | 10.4 | 16.3 |
-
-8 GHz is the top of the sweep. The swing is 0.460 V at slow, above the 0.45 V of the CML levels.
+div2 is a CML master-slave divide-by-2 between the ring's tap and the sampler and prescaler. The bench drives it with sines at the CML common mode through 50 Ω, loads it with the sampler estimate (50 fF a side) and the real prescaler dividing by 2, and sweeps the input up to 8 GHz, the top of the sweep. The master latch is not preset (see the div2 failure note, bench operating point lost with the master preset). It divides correctly up to 8 GHz at every corner. The output swings 0.373, 0.460 and 0.319 V single-ended, above the 0.45 V of the CML levels at slow.
 
 ### prescaler
 
-The prescaler is a CML divide-by-2/3 of four latches with a CML to CMOS converter on its output (CLKO) and a modulus input (MC) from the swallow counter. Its clock followers are unequal (Nx = 1 and 4), so that a balanced input at the operating point leaves the latches in one clock phase. The bench drives it from pulse sources at the div2 output levels through the div2 load resistance. The modulus timing is the latest MC change after a CLKO rising edge for which the next cycle already takes the new modulus, at the input frequency given.
+The prescaler is a CML divide-by-2/3 of four latches with a CML to CMOS converter on its output (CLKO) and a modulus input (MC) from the swallow counter. Its clock followers are unequal (Nx = 1 and 4), so that a balanced input at the operating point leaves the latches in one clock phase. The bench drives it from pulse sources at the div2 output levels through the div2 load resistance and sweeps the input up to 3.6 GHz. The modulus timing is the latest MC change after a CLKO rising edge for which the next cycle already takes the new modulus, at the input frequency given. It divides by 2 and by 3 up to 3.6 GHz, the top of the sweep, at every corner. The latest MC change is 0.62 ns at tt, 0.59 ns at slow and 0.59 ns at fast at 1.85 GHz, 0.40 ns at tt and 0.44 ns at fast at 2.35 GHz (no delay works at slow), and 0.29 ns at fast at 2.9 GHz (no delay works at tt and slow). The swallow counter's own delay from CLK to MC (Block tables, swallow_counter) lies inside these figures at the top frequency that the extracted ring reaches at tt (2.14 GHz at the prescaler input), at slow (1.71 GHz) and at fast (2.69 GHz).
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| divides by 2 and by 3, input (GHz) | 0.4 to 3.6 | 0.4 to 3.6 | 0.4 to 3.6 |
-| latest MC change after CLKO rising at 1.85 GHz (ns) | 0.62 | 0.59 | 0.59 |
-| same at 2.35 GHz (ns) | 0.40 | fails | 0.44 |
-| same at 2.9 GHz (ns) | fails | fails | 0.29 |
-| CLKO rise / fall, 10 to 90 % (ps) | 92 / 89 | 98 / 116 | 88 / 80 |
-| VDDA / VDDD current (mA) | 1.46 / 0.26 | 1.68 / 0.26 | 1.33 / 0.28 |
-| highest HBT Vce (V) | 1.16 | 1.20 | 1.22 |
-
-3.6 GHz is the top of the sweep. The swallow counter's own delay from CLK to MC (swallow_counter table) lies inside these figures at the top frequency that the extracted ring reaches at tt (2.14 GHz at the prescaler input), at slow (1.71 GHz) and at fast (2.69 GHz).
-
-The prescaler_count bench runs the prescaler with the real swallow counter at k = 15 and finds the highest input frequency below which every FB period holds exactly 15 input periods. At tt (`signoff sim signoff/pll.toml prescaler_count --corner tt`, commit adeba1c) that is 2.92 GHz, above the extracted ring's top halved plus 10 % (2.35 GHz). At fast it counts correctly up to 3.2 GHz, the top of the sweep, above the 2.96 GHz of the ring's top halved plus 10 %. At slow it counts up to 2.2 GHz, above the ring's top halved plus 10 % (1.89 GHz). The slow run exits non-zero under signoff, because FB no longer toggles at 2.6 GHz and the measure of its period finds nothing, although the bench prints its figure.
+The prescaler_count bench runs the prescaler with the real swallow counter at k = 15 and finds the highest input frequency below which every FB period holds exactly 15 input periods. Its runs for the Block tables were stopped before they ended, because a corner takes well over ten minutes on a loaded machine (three of its eight sweep points in eight minutes at tt). The runs at commit adeba1c counted correctly up to 2.92 GHz at tt, 2.2 GHz at slow and 3.2 GHz at fast (the top of the sweep), above the extracted ring's top halved plus 10 % (2.35, 1.89 and 2.96 GHz).
 
 ### swallow_counter
 
-swallow_counter holds the program and swallow counters in kit cells and gives one FB pulse every N = 2P + S divide-by-2 cycles, with MC to the prescaler. SYNC holds it in its restart state. The bench runs every channel from k = 8 to 15 in turn with a behavioural divide-by-2/3 that reads MC as the CML prescaler does, at the corner's highest clock rate.
+swallow_counter holds the program and swallow counters in kit cells and gives one FB pulse every N = 2P + S divide-by-2 cycles, with MC to the prescaler. SYNC holds it in its restart state. The bench runs every channel from k = 8 to 15 in turn with a behavioural divide-by-2/3 that reads MC as the CML prescaler does, at the corner's highest clock rate. At 1.20, 0.95 and 1.45 GHz (tt, slow and fast) every FB period and every first FB after SYNC held N cycles, and the delay from CLK to FB is 0.227, 0.315 and 0.161 ns.
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| clock rate in the bench (GHz) | 1.20 | 0.95 | 1.45 |
-| FB period errors over k = 8 to 15 | 0 | 0 | 0 |
-| first FB after SYNC not N cycles later | 0 | 0 | 0 |
-| CLK to FB / CLK to MC rising / falling (ns) | 0.227 / 0.232 / 0.206 | 0.315 / 0.319 / 0.291 | 0.161 / 0.163 / 0.150 |
-| SYNC fall to the first counted CLK edge, missed / counted (ns) | 0.047 / 0.288 | 0.155 / 0.398 | 0.058 / 0.164 |
-| VDDD current (µA) | 203 | 149 | 266 |
-
-A CLK edge within about 0.05 to 0.16 ns after SYNC falls is not counted, and counting then starts at the next edge. The bench counts that case apart, and it does not change N.
+A CLK edge shortly after SYNC falls is not counted, and counting then starts at the next edge. The bench counts that case apart, and it does not change N.
 
 ### ref_buffer
 
-ref_buffer receives REF on one lv inverter and makes REF_D at VDDD for the logic and the PFD and REF_A at VDDA for the sampler and the pulser. The bench drives REF from 50 Ω and loads REF_D with the PFD input and the logic clock and REF_A with the sampler switches and the pulser input.
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| REF to REF_D delay, rising / falling (ps) | 151 / 154 | 204 / 205 | 118 / 116 |
-| REF to REF_A delay, rising / falling (ps) | 706 / 853 | 1033 / 1251 | 515 / 608 |
-| REF_A edge 20 to 80 %, rising / falling (ps) | 57 / 51 | 80 / 72 | 43 / 40 |
-| REF_A high time (ns) | 5.15 | 5.22 | 5.09 |
-| VDDA / VDDD current (µA) | 121 / 24 | 111 / 22 | 135 / 26 |
-
-REF_A lags REF_D by 0.40 to 0.83 ns over the corners, so the sampling edge follows the REF_D edge at which pll_ctrl acts by that much. The REF_A edge misses its 60 ps aim at slow (80 ps).
+ref_buffer receives REF on one lv inverter and makes REF_D at VDDD for the logic and the PFD and REF_A at VDDA for the sampler and the pulser. The bench drives REF from 50 Ω and loads REF_D with the PFD input and the logic clock and REF_A with the sampler switches and the pulser input. The REF_A rising edge lags the REF_D one by 0.40 to 0.83 ns over the corners, so the sampling edge follows the REF_D edge at which pll_ctrl acts by that much. The REF_A edge (20 to 80 %) is 57, 80 and 43 ps at tt, slow and fast, so it misses its 60 ps aim at slow.
 
 ### pfd and level_up
 
@@ -515,86 +432,29 @@ The pfd_chain bench runs pfd, level_up and fll_cp together with window_comp at W
 | charge at the onset of pumping, up / down (fC) | 197 / 136 | 175 / 134 | 166 / 134 | |
 | chain_flags, cycles with a wrong WIDE or LEAD, a lost pulse or WIDE without pumping | 0 | 0 | 0 | 0 |
 
-The pfd bench steps the error from −4.75 to +4.75 ns in 0.25 ns steps, with the level_up input on UP and DN and the window_comp inputs on UP_RAW and DN_RAW.
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| dead zone, UP / DN (ns) | 1.065 / 1.064 | 1.347 / 1.346 | 0.824 / 0.825 |
-| UP width at 0.25 / 0.5 / 1 ns lead, DZ_EN low (ns) | 0.292 / 0.542 / 1.043 | 0.303 / 0.560 / 1.060 | 0.286 / 0.535 / 1.036 |
-| UP width at 3 ns lead with the dead zone (ns) | 1.935 | 1.653 | 2.177 |
-| UP_RAW width at zero error, the reset pulse (ns) | 0.473 | 0.661 | 0.343 |
-| output inside the dead zone or of the wrong sign (ns) | 0 | 0 | 0 |
-| VDDD current (µA) | 41.5 | 39.6 | 43.8 |
-
-The pfd's own dead zone at fast (0.824 ns) lies below 0.83 ns. The bound applies at the pump, where the pfd_chain bench reads 0.943 ns.
+The pfd bench steps the error from −4.75 to +4.75 ns in 0.25 ns steps, with the level_up input on UP and DN and the window_comp inputs on UP_RAW and DN_RAW. The pfd's own dead zone is 1.064, 1.346 and 0.824 ns at tt, slow and fast, and no pulse leaves it inside the dead zone. The fast figure lies below 0.83 ns, but the bound applies at the pump, where the pfd_chain bench reads 0.943 ns.
 
 The level_up bench drives A from 200 Ω with 40 ps edges and loads Y with the UP input of fll_cp, enabled and biased, with its output held at VMID. Pulse widths are read as areas over the supply, so a swallowed pulse reads as a width error equal to the input width.
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| delay, rising / falling (ps) | 90.5 / 95.9 | 124.7 / 132.5 | 69.0 / 73.4 |
-| output width less input width, 80 / 100 / 300 ps pulses (ps) | −3.9 / −0.4 / +3.0 | −14.3 / −6.4 / +4.6 | +0.5 / +1.7 / +3.2 |
-| static current from VDDA into VDDD (µA) | 3.2 | 2.2 | 4.8 |
 
 ### window_comp
 
 window_comp times |T_UP − T_DN| from UP_RAW and DN_RAW with an RC ramp (rppd into a binary cap_cmim DAC that WIN[3:0] switches in) started by the first edge, and registers WIDE and LEAD once per reference cycle. The ramp is of the same kind as the pfd's dead-zone ramp, so window and dead zone move together over the corners. Every latch takes its data on gates only, and only the slaves have keepers.
 
-The window_comp bench drives the cell from the real pfd, with FB either late (REF first) or early (FB first) in every cycle by an error that grows 0.1 ns a cycle, and reads each window as the midpoint between the last narrow and the first wide step. It covers every WIN code.
-
-| WIN | tt, REF first (ns) | tt, FB first (ns) | slow, REF first (ns) | slow, FB first (ns) |
-|---|---|---|---|---|
-| 0 | 0.47 | 0.47 | 0.57 | 0.57 |
-| 1 | 0.66 | 0.69 | 0.76 | 0.79 |
-| 2 | 0.78 | 0.81 | 1.08 | 1.02 |
-| 3 | 1.01 | 1.03 | 1.30 | 1.33 |
-| 4 | 1.23 | 1.25 | 1.52 | 1.55 |
-| 5 | 1.45 | 1.37 | 1.74 | 1.77 |
-| 6 | 1.56 | 1.59 | 1.96 | 1.99 |
-| 7 | 1.78 | 1.81 | 2.28 | 2.21 |
-| 8 | 2.00 | 1.93 | 2.50 | 2.53 |
-| 9 | 2.12 | 2.15 | 2.72 | 2.75 |
-| 10 | 2.34 | 2.37 | 2.94 | 2.97 |
-| 11 | 2.56 | 2.49 | 3.16 | 3.19 |
-| 12 | 2.68 | 2.71 | 3.38 | 3.41 |
-| 13 | 2.90 | 2.93 | 3.60 | 3.63 |
-| 14 | 3.02 | 3.05 | 3.82 | 3.85 |
-| 15 | 3.24 | 3.27 | 4.04 | 4.07 |
-
-No cycle had WIDE out of order or LEAD wrong at either corner. The windows step by about 0.2 ns a code at tt and 0.22 ns at slow. These runs are `signoff sim signoff/pll.toml window_comp --corner tt` and `--corner slow` at commit adeba1c. Both exit non-zero, because ngspice warns once that the vector `up` does not exist, where the bench compares its loop variable with the word up before the first transient, and signoff fails a run on that warning. Every figure was printed, and the windows above are read from their logs. VDDD current at WIN = 4 is 16.7 µA at tt and 15.9 µA at slow. The fast corner was not run. The pfd_chain table gives the WIN = 7 windows at all three corners.
+The window_comp bench drives the cell from the real pfd, with FB either late (REF first) or early (FB first) in every cycle by an error that grows 0.1 ns a cycle, and reads each window as the midpoint between the last narrow and the first wide step. It covers every WIN code. No cycle had WIDE out of order or LEAD wrong at any corner. The windows step by about 0.19 ns a code at tt, 0.23 ns at slow and 0.15 ns at fast, and at WIN = 4 the window with REF first is 1.23, 1.52 and 0.92 ns. Its post script, the same report as the window_timing bench's, finds that LEAD changed at least 4.77, 4.69 and 4.83 ns before the next REF rising edge. A corner took 22 to 26 minutes on a loaded machine, which is why the lead_setup row reads the shorter window_timing bench.
 
 ### fll_cp
 
-fll_cp is the frequency pump, sized for about 0.55 mA in each direction (64 up and 67 down units of its mirrors). With EN low its source switches are off and OUT is at high impedance, and EN switches without a charge step. The bench holds OUT at 1.3 V and drives UP, DN and EN through 50 Ω with 50 ps edges.
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| up / down current (mA) | 0.545 / 0.535 | 0.544 / 0.552 | 0.546 / 0.515 |
-| up−down mismatch (%) | 1.7 | −1.4 | 5.8 |
-| charge of a 0.3 / 1 / 5 ns UP pulse (fC) | 274 / 685 / 2857 | 136 / 695 / 2868 | 288 / 680 / 2854 |
-| charge of a 0.3 / 1 / 5 ns DN pulse (fC) | 242 / 642 / 2773 | 176 / 665 / 2866 | 243 / 614 / 2660 |
-| charge beyond current times width, up / down (fC) | 134 / 96 | 147 / 107 | 123 / 83 |
-| charge step on EN, and charge with EN low (fC) | below 0.001 | below 0.001 | below 0.001 |
-| OUT compliance for a 10 % current change (V) | 0.24 to 2.30 | 0.26 to 2.14 | 0.24 to 2.44 |
-| leakage with EN low, OUT 0.9 to 1.7 V (nA) | 0.003 | 2.6 | below 0.001 |
-| VDDA current, idle (µA) | 40.7 | 40.4 | 41.2 |
+fll_cp is the frequency pump, sized for about 0.55 mA in each direction (64 up and 67 down units of its mirrors). With EN low its source switches are off and OUT is at high impedance, and EN switches without a charge step. The bench holds OUT at 1.3 V and drives UP, DN and EN through 50 Ω with 50 ps edges. It pumps 0.545, 0.544 and 0.546 mA up and 0.535, 0.552 and 0.515 mA down at tt, slow and fast (mismatch 1.7, −1.4 and 5.8 %).
 
 The charge beyond current times width means that the pump's charge is not proportional to the pulse width below about 1 ns. The model takes it as a fixed charge per pulse.
 
 ### vtune_monitor
 
-vtune_monitor holds two comparators on VTUNE against VTH_HI and VTH_LO from the bias cell, with about 20 mV of hysteresis, and brings VT_HIGH and VT_LOW down to VDDD. The cell has an IB port after VT_LOW, fed from the bias output IB_MON.
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| VT_HIGH on / off (V) | 1.753 / 1.731 | 1.753 / 1.728 | 1.753 / 1.732 |
-| VT_LOW on / off (V) | 0.848 / 0.870 | 0.848 / 0.872 | 0.849 / 0.868 |
-| decision time at 100 mV overdrive, high / low (ns) | 5.7 / 3.9 | 6.2 / 4.8 | 5.4 / 3.2 |
-| VDDA current (µA) | 88 | 87 | 90 |
+vtune_monitor holds two comparators on VTUNE against VTH_HI and VTH_LO from the bias cell, with about 20 mV of hysteresis, and brings VT_HIGH and VT_LOW down to VDDD. The cell has an IB port after VT_LOW, fed from the bias output IB_MON. VT_HIGH turns on at 1.753, 1.753 and 1.753 V and VT_LOW at 0.848, 0.848 and 0.849 V (tt, slow and fast), with 20 to 25 mV of hysteresis.
 
 ### pulser
 
-The pulser charges a binary capacitor DAC (unit 2.5 µm × 2.5 µm, about 10 fF, no fixed capacitor) from five times IB and compares the ramp with VTH = IB × RTH, made by a copy of IB in an rppd resistor. Ramp current and threshold follow the same PTAT current, so τpul = C·RTH/5 follows the R·C corner and stays nearly flat over temperature. PULSE rises at the sampling edge through a NAND of REF_A and SS_EN and ends when the comparator trips. With SS_EN low the ramp stays reset and no pulse starts.
+The pulser charges a binary capacitor DAC (unit 2.5 µm × 2.5 µm, about 10 fF, no fixed capacitor) from five times IB and compares the ramp with VTH = IB × RTH, made by a copy of IB in an rppd resistor. Ramp current and threshold follow the same PTAT current, so τpul = C·RTH/5 follows the R·C corner and stays nearly flat over temperature. PULSE rises at the sampling edge through a NAND of REF_A and SS_EN and ends when the comparator trips. With SS_EN low the ramp stays reset and no pulse starts. The table is from the pulser bench at commit adeba1c, and the CI run at commit 068d269 gave the same pw_range figures (README, Results).
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -610,16 +470,7 @@ The pulse area is the integral of PULSE over VDDA. At PW = 8 and tt the pulser f
 
 ### sspd
 
-sspd is a track-and-hold on each side of the divide-by-2 output, with 8 µm PMOS switches, 10 fF cap_cmim holds and half-size dummy switches. It tracks while REF_A is low and holds from the REF_A rising edge, and the switches are driven straight from REF_A so that the sampling instant follows that edge. The bench drives it from a CML pair with rppd loads at 1.5 GHz plus 1/64 of a cycle per reference period, so 64 samples walk once through the divide-by-2 period, with REF_A from 50 Ω and the gm_cp input and wiring as load.
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| S-curve slope at the locking zero (V/rad) | 0.55 | 0.49 | 0.67 |
-| held differential, peak to peak (mV) | 672 | 739 | 594 |
-| input swing, single-ended (mV) | 383 | 423 | 344 |
-| common-mode / differential pedestal (mV) | −33.7 / −18.6 | −20.6 / −13.1 | −53.5 / −23.9 |
-| common-mode / differential kick on the input (mV) | 125 / 39.6 | 107 / 32.3 | 144 / 48.7 |
-| differential droop over 9.6 ns (mV) | below 0.01 | below 0.01 | below 0.01 |
+sspd is a track-and-hold on each side of the divide-by-2 output, with 8 µm PMOS switches, 10 fF cap_cmim holds and half-size dummy switches. It tracks while REF_A is low and holds from the REF_A rising edge, and the switches are driven straight from REF_A so that the sampling instant follows that edge. The bench drives it from a CML pair with rppd loads at 1.5 GHz plus 1/64 of a cycle per reference period, so 64 samples walk once through the divide-by-2 period, with REF_A from 50 Ω and the gm_cp input and wiring as load. The held difference falls through the locking zero at 0.55, 0.49 and 0.67 V/rad at tt, slow and fast.
 
 The slope is set by the tracking time constant of the divider's source resistance, the switch and the hold node, not by the input edge. Behind the real div2 it is lower, and the model's sampler fit takes it from the real divider at each corner.
 
@@ -629,20 +480,7 @@ gm_cp is a degenerated differential pair (10u/0.5u, so each hold node sees about
 
 The stepped-hold figures drive the holds through the real sampler and pulser from a walking divide-by-2 stand-in, and fit the charge per reference cycle against the held difference 0.6 ns after the sampling edge, over the cycles within ±0.12 V. The static figures hold the inputs and PULSE from sources.
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| charge per held volt, stepped holds, PW = 0 / 8 / 15 (fC/V) | 63 / 240 / 386 | 84 / 254 / 400 | 68 / 230 / 361 |
-| same at PW = 8 with VTUNE at 0.9 / 1.7 V (fC/V) | 239 / 259 | 234 / 264 | 228 / 245 |
-| charge at zero held difference, PW = 8 (fC) | 0.67 | 1.32 | −0.56 |
-| pulse width at PW = 8 in this bench (ns) | 1.67 | 1.97 | 1.52 |
-| static gm (µS) | 172 | 151 | 189 |
-| static gain at +0.3 / −0.3 V against small signal (%) | 75 / 70 | 86 / 82 | 62 / 58 |
-| static input offset, systematic (mV) | 11.1 | 9.9 | 12.8 |
-| OUT compliance for a 10 % current change at ±0.2 V (V) | 0.64 to 1.90 | 0.62 to 1.74 | 0.72 to 1.88 |
-| leakage with PULSE low, OUT 0.9 to 1.7 V (pA) | 0.001 | 6.9 | 0.006 |
-| VDDA current, without IB (µA) | 149 | 176 | 131 |
-
-The static offset rose to about 11 mV when the mirror was shortened for settling, but with stepped holds the charge at zero held difference is below 1.4 fC (a few millivolts). At slow the stepped fit used only 4 cycles inside ±0.12 V, against 7 at tt and 10 at fast.
+With stepped holds at PW = 8 the charge per held volt is 240, 254 and 230 fC/V at tt, slow and fast. The static offset rose to 11.1 mV at tt when the mirror was shortened for settling, but with stepped holds the charge at zero held difference is within 1.32 fC (a few millivolts). At slow the stepped fit used only 4 cycles inside ±0.12 V, against 7 at tt and 10 at fast.
 
 ## Model
 
@@ -758,5 +596,5 @@ These apply to decks that include `pll_top` or its leaves.
 - window_comp has no reset, and its outputs are unknown until the first edge pair has passed. LEAD is an arbiter for errors under about 0.1 ns.
 - The div2 output swings 0.460 V at slow, above the 0.45 V of the CML levels, and the REF_A edge is 80 ps at slow against its 60 ps aim.
 - The pfd's own dead zone is 0.824 ns at fast, below 0.83 ns. Only the dead zone at the pump is bound, and it is 0.943 ns there.
-- The window_comp bench exits non-zero under signoff because of an ngspice warning on a vector name, and the prescaler_count bench at slow because of a measure above its counting limit, although both print every figure.
+- The prescaler_count bench takes well over ten minutes a corner, and its runs for the Block tables were stopped before they ended at tt and slow and not started at fast. Its figures here are those of the runs at commit adeba1c (Blocks, prescaler).
 - The closed loop on transistors is shown in the specification's two-run form (doc/loop_timing.md), and the loop bench spent 52 to 56 minutes a corner (wall of its runs summed) in the CI run at 068d269, far past its budget of 29. Its figures at every corner are in the README under Results.
