@@ -6,8 +6,9 @@
 
 
 * The first Newton iteration of the operating point ends in NaN at a thermal node, so the run
-* starts from gmin stepping, where KLU holds the operating point (doc/failures/loop-klu-operating-point.md).
-.option klu noopiter
+* starts from gmin stepping. Sparse 1.3 holds that operating point at every preset VTUNE tried,
+* where KLU lost it at some (doc/failures/loop-settling-klu-operating-point.md).
+.option sparse noopiter
 
 * STAND-IN
 .subckt pll_clock VDDA VDDD VSS ITUNE_A ITUNE_L IB_RING IB_DIV IB_PRE P0 P1 P2 S SYNC
