@@ -20,54 +20,56 @@ REF ─► ref_buffer ─┬─REF_A─► sspd ◄── div2 ◄── ring_co
 
 ## Results
 
-ring_core is drawn in Magic (layout/ring_core.tcl, doc/ring_core_layout.png) and extracted, and every bench below simulates its extraction. The other blocks are schematics with estimated wire loads, so signoff labels these rows "met on the schematic". The figures come from the clean-clone CI run (`CI=true bash .ci/run`, empty HOME) at commit 068d269, which ended SIGNOFF PASS for signoff/ring.toml and SIGNOFF OPEN for signoff/pll.toml, where every row that failed is on the pending list (signoff/pending). The figures in brackets are those of the schematic ring with its wire estimates, from the CI run at commit a5d5756, before the ring was drawn and retuned.
+ring_core is drawn in Magic (layout/ring_core.tcl, doc/ring_core_layout.png) and extracted, and every bench below simulates its extraction. The other blocks are schematics with estimated wire loads, so signoff labels these rows "met on the schematic". The figures come from the clean-clone CI run (`CI=true bash .ci/run`, empty HOME, on 8 cores) at commit feaf87d, which ended SIGNOFF PASS for signoff/ring.toml and SIGNOFF OPEN for signoff/pll.toml (36 of 39 items, the three open ones the flow rows on the pending list) and exited 0. The figures in brackets are those of the CI run at commit 068d269, before the ring fit was scaled onto a settled run of the ring, the transistor run was started from a probe edge and the settling run was shortened.
 
-The closed loop runs in the specification's two-run form at every corner, because the whole transistor deck takes 45 to 65 ms a time point (doc/loop_timing.md). The settling run has a behavioural ring and dividers fitted at the corner in the bench's own run and every other block on transistors, with pll_ctrl in co-simulation. The transistor run has every block on transistors, the extracted ring included, for ten reference cycles from a start in lock. Jitter is a model estimate from the extracted ring's impulse sensitivity and the blocks' .noise (datasheet, Jitter and phase noise), not a measurement.
+The closed loop runs in the specification's two-run form at every corner, because the whole transistor deck takes 45 to 65 ms a time point (doc/loop_timing.md). The settling run has a behavioural ring and dividers fitted at the corner in the bench's own run and every other block on transistors, with pll_ctrl in co-simulation. The transistor run has every block on transistors, the extracted ring included, for ten reference cycles started 3° from the pump's null. Jitter is a model estimate from the extracted ring's impulse sensitivity and the blocks' .noise (datasheet, Jitter and phase noise), not a measurement.
 
 | row (specification) | limit | tt | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| range_low, lowest band's low end (GHz) | ≤ 1.6 | 1.217 (1.181) | 1.021 (0.969) | 1.387 (1.381) | ring bench | met |
-| range_high, highest band's high end (GHz) | ≥ 3.0 | 4.281 (4.580) | 3.427 (3.530) | 5.377 (5.979) | ring bench | met |
-| band_overlap (%) | ≥ 20 | 52.2 (49.4) | 40.8 (41.4) | 56.7 (52.5) | ring bench | met |
-| lock_time, worst of 8 starting phases, every channel (µs) | ≤ 15 | 5.93 (5.72) | 5.74 (5.47) | 5.82 (5.91) | model bench (cocotb cold starts of pll_ctrl) | met |
-| bandwidth, every channel (MHz) | 3 to 8 | 5.01 to 5.58 (4.87 to 5.33) | 4.83 to 5.54 (4.86 to 5.48) | 4.69 to 5.28 (4.55 to 4.98) | model bench | met |
-| phase_margin, every channel (°) | ≥ 45 | 59.0 (59.0) | 58.9 (59.0) | 56.9 (56.6) | model bench | met |
-| jitter at 3.0 GHz, k = 15, model estimate (ps rms, 10 kHz to 50 MHz) | ≤ 8 at slow (stretch 5) | | 4.65 | | model bench at slow | met, stretch met |
-| spur, largest reference sideband (dBc) | ≤ −32 | −74.6 (−73.6) | −74.5 (−73.9) | −71.8 (−72.4) | loop, settling run | met |
-| power, both supplies, eight buffers loaded (mW) | ≤ 75 at tt | 40.2 (37.7) | 44.2 (40.5) | 39.8 (38.0) | loop, transistor run | met |
-| lock_typical, drift over the last 20 reference cycles (ps) | ≤ 2 at tt | 0.548 (0.528) | | | loop, settling run | met |
-| lock_corners (ps) | ≤ 2 | 0.548 (0.528) | 0.601 (0.695) | 0.144 (0.145) | loop, settling run | met |
-| model_agreement, phase-step response against the model fitted in the same run (%) | ≤ 20 | 10.5 (10.0) | 13.2 (13.5) | 7.0 (7.0) | loop, settling run and model | met |
-| phase_spacing, worst of 10 mismatch samples (°) | ≤ 3 at slow | | 2.67 (2.17) | | spacing bench, in ring.toml and pll.toml | met |
+| range_low, lowest band's low end (GHz) | ≤ 1.6 | 1.217 (1.217) | 1.021 (1.021) | 1.387 (1.387) | ring bench | met |
+| range_high, highest band's high end (GHz) | ≥ 3.0 | 4.281 (4.281) | 3.427 (3.427) | 5.377 (5.377) | ring bench | met |
+| band_overlap (%) | ≥ 20 | 52.2 (52.2) | 40.8 (40.8) | 56.7 (56.7) | ring bench | met |
+| lock_time, worst of 8 starting phases, every channel (µs) | ≤ 15 | 5.72 (5.93) | 5.68 (5.74) | 5.84 (5.82) | model bench (cocotb cold starts of pll_ctrl) | met |
+| bandwidth, every channel (MHz) | 3 to 8 | 4.94 to 5.54 (5.01 to 5.58) | 4.69 to 5.66 (4.83 to 5.54) | 4.68 to 5.30 (4.69 to 5.28) | model bench | met |
+| phase_margin, every channel (°) | ≥ 45 | 59.0 (59.0) | 58.7 (58.9) | 56.8 (56.9) | model bench | met |
+| jitter at 3.0 GHz, k = 15, model estimate (ps rms, 10 kHz to 50 MHz) | ≤ 8 at slow (stretch 5) | | 3.45 (4.65) | | model bench at slow | met, stretch met |
+| spur, largest reference sideband (dBc) | ≤ −32 (stretch −35) | −65.8 | −70.4 | −69.7 | loop, transistor run | met, stretch met |
+| power, both supplies, eight buffers loaded (mW) | ≤ 75 at tt | 40.2 (40.2) | 47.3 (44.2) | 39.8 (39.8) | loop, transistor run | met |
+| lock_typical, drift over the last 20 reference cycles (ps) | ≤ 2 at tt | 1.027 (0.548) | | | loop, settling run | met |
+| lock_corners (ps) | ≤ 2 | 1.027 (0.548) | 1.198 (0.601) | 0.509 (0.144) | loop, settling run | met |
+| model_agreement, phase-step response against the model fitted in the same run (%) | ≤ 20 | 9.1 (10.5) | 14.0 (13.2) | 8.4 (7.0) | loop, settling run and model | met |
+| phase_spacing, worst of 10 mismatch samples (°) | ≤ 3 at slow | | 2.66 (2.67) | | spacing bench, in ring.toml and pll.toml | met |
 | logic_bench, failed checks of 271 | 0 | 0 | | | logic bench (cocotb, pll_ctrl around the model) | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench (Icarus reset test) | met |
 | setup_slack, hold_slack, route_violations | | | | | flow | not built yet (pending) |
 
-The power at slow and fast is given for information, since the row binds at tt. The ring retuned for its extracted wiring draws about 2.5 mW more at tt than the schematic ring. signoff/ring.toml judged the drawn ring alone: zero DRC errors in the kit's deck, an LVS match, 50,828 µm² and 1,993 fF of extracted wiring in all, and the same phase_spacing row (1.04 to 2.67° over the ten samples at slow).
+The spur row now reads the transistor run, in lock. The run at 068d269 read it from the settling run (−74.6, −74.5 and −71.8 dBc), whose ring and dividers are behavioural, and that run's ten cycles on transistors were a pull-in that gave −54.6, −63.5 and −67.0 dBc. The settling run's spur is printed as settling_spur_dbc (−78.2, −78.4 and −72.1 dBc). The drift over the last 20 cycles grew because the settling run now keeps 45 live cycles instead of 50, so those cycles sit closer to its start. The power at slow and fast is given for information, since the row binds at tt. At slow the ring now holds 3.0 GHz in band 14, where the transistor deck runs, instead of band 13, and draws about 3 mW more there. signoff/ring.toml judged the drawn ring alone: zero DRC errors in the kit's deck, an LVS match, 50,828 µm² and 1,993 fF of extracted wiring in all, and the same phase_spacing row (1.01 to 2.66° over the ten samples at slow).
 
-Rows of the project's own configuration, each holding a repair of the design review (doc/design_review.rst):
+Rows of the project's own configuration, each holding a repair of a design review (doc/design_review.rst):
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| range_low_margin (GHz) | ≤ 1.44 | 1.217 (1.181) | 1.021 (0.969) | 1.387 (1.381) | ring bench |
-| range_high_margin (GHz) | ≥ 3.3 | 4.281 (4.580) | 3.427 (3.530) | 5.377 (5.979) | ring bench |
-| band_step_spread, band step at VMID against the mean step (%) | ≤ 30 | 18.33 (7.28) | 28.74 (14.85) | 19.43 (7.98) | ring bench |
-| kvco_spread, largest over smallest Kvco/f at VMID | ≤ 1.5 | 1.171 (1.124) | 1.181 (1.114) | 1.146 (1.146) | ring bench |
-| ph_swing_low / ph_swing_high (V) | 0.3 to 0.45 | 0.342 / 0.389 (0.344 / 0.391) | 0.368 / 0.426 (0.366 / 0.430) | 0.326 / 0.368 (0.320 / 0.369) | ring bench |
-| tap_swing_low / tap_swing_high (V) | 0.3 to 0.45 | 0.340 / 0.398 (0.356 / 0.409) | 0.349 / 0.426 (0.365 / 0.444) | 0.341 / 0.382 (0.342 / 0.384) | ring bench |
-| tuning_monotonic, smallest step over VTUNE 0 to 2.5 V (MHz) | ≥ −1 | 39.08 (35.98) | 43.61 (39.21) | 18.15 (16.90) | ring bench |
-| band_order, bands out of order | 0 | 0 (0) | 0 (0) | 0 (0) | ring bench |
-| band_drift, band frequency −40 to 125 °C at VMID (%) | ≤ 7 | 3.14 (4.38) | 3.76 (5.13) | 3.71 (3.79) | ring_drift bench |
-| kvco_drift, Kvco/f at VMID against 27 °C (%) | ≤ 15 | 9.90 (11.45) | 10.30 (10.54) | 10.77 (11.56) | ring_drift bench |
+| transistor_lock_deg, largest sampled error from the pump's null over the last five of ten live cycles (°) | ≤ 4 | 0.56 | 0.94 | 0.86 | loop, transistor run |
+| fit_error_pct, first free run at the fitted VTUNE against 3.0 GHz (%) | ≤ 0.3 | 0.025 (1.0) | 0.037 (3.0) | 0.013 (0.2) | loop, transistor run |
+| stand_in_cells, behavioural cells in the transistor run | 0 | 0 | 0 | 0 | loop, transistor run |
+| range_low_margin (GHz) | ≤ 1.44 | 1.217 | 1.021 | 1.387 | ring bench |
+| range_high_margin (GHz) | ≥ 3.3 | 4.281 | 3.427 | 5.377 | ring bench |
+| band_step_spread, band step at VMID against the mean step (%) | ≤ 30 | 18.33 | 28.74 | 19.43 | ring bench |
+| kvco_spread, largest over smallest Kvco/f at VMID | ≤ 1.5 | 1.171 | 1.181 | 1.146 | ring bench |
+| ph_swing_low / ph_swing_high (V) | 0.3 to 0.45 | 0.342 / 0.389 | 0.368 / 0.426 | 0.326 / 0.368 | ring bench |
+| tap_swing_low / tap_swing_high (V) | 0.3 to 0.45 | 0.340 / 0.398 | 0.349 / 0.426 | 0.341 / 0.382 | ring bench |
+| tuning_monotonic, smallest step over VTUNE 0 to 2.5 V (MHz) | ≥ −1 | 39.08 | 43.61 | 18.15 | ring bench |
+| band_order, bands out of order | 0 | 0 | 0 | 0 | ring bench |
+| band_drift, band frequency −40 to 125 °C at VMID (%) | ≤ 7 | 3.54 (3.14) | 4.16 (3.76) | 3.74 (3.71) | ring_drift bench |
+| kvco_drift, Kvco/f at VMID against 27 °C (%) | ≤ 15 | 10.05 (9.90) | 10.39 (10.30) | 9.83 (10.77) | ring_drift bench |
 | pw_range, τpul at PW 15 over PW 0 | ≥ 3 | 4.62 | 4.05 | 3.91 | pulser bench |
 | bias_start, supply ramp to settled bias (µs) | ≤ 1 | 0.661 | 0.585 | 0.605 | bias_start bench |
 | dead_zone_low, dead zone at the pump (ns) | ≥ 0.83 | 1.245 | 1.580 | 0.944 | pfd_chain bench |
 | dead_zone_ratio, dead zone over the εL window | ≤ 0.9 | 0.805 | 0.833 | 0.809 | pfd_chain bench |
 | chain_flags, wrong WIDE or LEAD | 0 | 0 | 0 | 0 | pfd_chain bench |
 | lead_setup, LEAD change to the next REF edge (ns) | ≥ 1 | 4.75 | 4.68 | 4.82 | window_timing bench |
-| stand_in_cells, behavioural cells in the transistor run | 0 | 0 | 0 | 0 | loop, transistor run |
 
-The pulser, bias_start, pfd_chain and window_timing benches hold no part of the ring, so their figures equal those of the run at a5d5756. In the transistor run the ring ran at 3.0006, 2.9994 and 3.0001 GHz over the ten live cycles (tt, slow, fast), the divider counted 15 in every period, every judged correction had the right sign, and the largest sampled error was 11.4, 13.5 and 0.9°, inside the S-curve's linear range (the bench fails otherwise). The FLD handed off at about 155 ns in every settling run. The extracted ring holds 3.0 GHz in band 11 at tt, 13 at slow and 8 at fast, so PW_TABLE was rederived from the model bench on the extracted ring (datasheet, Registers).
+The ring bench rows are unchanged from the run at 068d269, because the bench now only stops each run earlier. The ring_drift bench now times every run of a band with one step and reads VMID from the VMID ± 0.1 V runs, which corrected a 27 °C reference that the old bench read about 0.4 % low (failure note on the coarse-step reference), so its figures moved. In the transistor run the first free run at the fitted VTUNE ran within 0.04 % of 3.0 GHz, one VTUNE correction brought the free run before the live cycles to −0.002, −0.006 and −0.006 % (tt, slow, fast), and the ring ran at 3.0002, 3.0001 and 3.0002 GHz over the ten live cycles. A probe REF edge shaped like a live edge read the phase 13.4, −2.0 and 5.2° from the pump's null, the first live edge then sampled −2.9, −2.7 and −2.9° from it, the divider counted 15 in every period, and every judged correction had the right sign (4, 10 and 4 judged). The FLD handed off at about 155 ns in every settling run, 3 cycles before its start at 185 ns.
 
 Planted faults, each a patch that signoff applies to a copy and whose first lines say that it is a deliberate test bug:
 
@@ -75,10 +77,10 @@ Planted faults, each a patch that signoff applies to a copy and whose first line
 |---|---|---|
 | lol_consecutive, loss of lock counted on consecutive cycles only | logic_bench | caught, 8 failed checks |
 | pfd_short_ramp, the pfd's dead-zone ramp resistor drawn half as long | dead_zone_low | caught, 0.481 ns at fast |
-| r1_tenth, R1 of loop_filter drawn a tenth as long | phase_margin | caught, 8.9 to 11.7° over every channel and corner (56.9 to 59.7° without) |
+| r1_tenth, R1 of loop_filter drawn a tenth as long | phase_margin | caught, 8.9 to 11.6° over every channel and corner (56.8 to 59.7° without) |
 | buffer_three_instances (ring.toml), one side of every phase buffer's pair drawn with three instances | lvs | caught, emitters 3 in the layout against 4 in the schematic |
 
-The plots in doc/ come from the CI run at 068d269: the tuning curves of every band at tt (ring bench), bandwidth and phase margin against channel at each corner (model bench), the phase noise by source at slow (model bench, an estimate), and the lock transient of the tt settling run with the phase step of model and transistors (loop bench). The tuning curves and the dynamics plot were drawn from `signoff sim` runs of the same code (commits 4096501 and 3cb7a3c), whose figures equal those of the CI run. The layout plot is drawn from the GDS that `make layout` builds.
+The plots in doc/ are drawn by doc/plots.py from the run folders of the CI run at feaf87d: the tuning curves of every band at tt (ring bench), bandwidth and phase margin against channel at each corner (model bench), the phase noise by source at slow (model bench, an estimate), the lock transient of the model's cold start at k = 15 and tt with its slowest starting phase (model bench), and the phase step of model and transistors at tt (loop bench, settling run). The layout plot is drawn from the GDS that `make layout` builds.
 
 ![drawn ring_core](doc/ring_core_layout.png)
 
@@ -94,24 +96,24 @@ The plots in doc/ come from the CI run at 068d269: the tuning curves of every ba
 
 ### CPU
 
-The CI run at 068d269 took 3,309 s of wall time on 8 cores and 257 core-minutes of user time (all of CI, `/usr/bin/time` around `.ci/run`), against the 180 that the project allows so that CI finishes within 120 minutes on a 2-core machine. Its first half hour shared the machine with another model bench run. A second clean-clone run at 5bc6f2c, which changed only documents, gave the same figures in 3,100 s and 249 core-minutes on an otherwise idle machine. The loop bench is the main cause (doc/loop_timing.md), the drawn ring added about 17 core-minutes to the schematic's 240 (ring.toml's own spacing run, the extracted ring in the ring, ring_drift and spacing benches, and the jitter estimate), and the miss is on the pending list. The table gives each bench's time in the CI run as the wall time of its single-threaded runs, summed over corners, which overstates CPU time on this loaded machine (the sum is about 320 minutes). The benches read the project's extraction with merged MOS fingers, which takes about 40 % less time a point than Magic's netlist (datasheet, Drawn ring).
+The CI run at feaf87d took 3,066 s of wall time on 8 cores and 238 core-minutes of user time (all of CI, `/usr/bin/time` around `.ci/run`), against the 180 that the project allows so that CI finishes within 120 minutes on a 2-core machine. The run at 068d269 took 257. The miss is on the pending list (cpu_budget) with its arithmetic. The loop bench is the main cause (doc/loop_timing.md). The table gives each bench's time in the CI run as the wall time of its single-threaded runs summed over corners, read from the run folders and the bench's own printed times, which overstates CPU time on this loaded machine (the sum is about 265 minutes against 238 of user time).
 
-| bench | corners | minutes in the CI run | budget (architecture, CPU budget) |
+| bench | corners | minutes in the CI run (at 068d269) | line (architecture, CPU budget) |
 |---|---|---|---|
-| make test, make layout | | 2 | 5 |
-| ring.toml: DRC, LVS, extraction | | 0.7 | |
-| ring.toml: spacing, 10 samples | slow | 22.2 | 15 |
-| ring | 3 | 40.0 | 25 with ring_drift, pfd_chain and pulser |
-| ring_drift | 3 | 16.8 | |
-| pfd_chain | 3 | 5.0 | |
-| pulser | 3 | 2.4 | |
-| bias_start | 3 | 0.5 | |
-| window_timing | 3 | 3.4 | |
-| spacing, 10 samples | slow | 21.8 | 15 |
-| model | 3 | 28.6, of which the jitter estimate 3.3 at slow | 15 |
-| loop | 3 | 161.7: fits 18.4, settling runs 59.2, transistor runs 84.1 (first slices 15.0, the runs with their secant free runs 69.1) | 87 |
-| logic | | 0.4 | 12 with the flow |
-| faults | | 21.2: r1_tenth 17.1 (model bench at three corners), pfd_short_ramp 3.8, lol_consecutive 0.3 | 20 |
+| make test, make layout | | 2 (2) | 3 with DRC, LVS and extraction |
+| ring.toml: DRC, LVS, extraction | | 0.5 (0.7) | |
+| ring.toml: spacing, 10 samples | slow | 10.8 (22.2) | 36 with the other spacing run |
+| spacing, 10 samples | slow | 13.1 (21.8) | |
+| ring | 3 | 26.0 (40.0) | 30 with ring_drift, pfd_chain, pulser, bias_start and window_timing |
+| ring_drift | 3 | 10.4 (16.8) | |
+| pfd_chain | 3 | 4.8 (5.0) | |
+| pulser | 3 | 1.8 (2.4) | |
+| bias_start | 3 | 0.4 (0.5) | |
+| window_timing | 3 | 2.6 (3.4) | |
+| model | 3 | 19.7 (28.6), of which the jitter estimate 3.2 at slow | 20 |
+| loop | 3 | 152.6 (161.7): fits 15.1, settling runs 52.3, transistor runs 85.2 (first slices 13.2, the probe's free runs and live cycles 72.0) | 75 |
+| logic | | 0.3 (0.4) | 10 with the flow |
+| faults | | 19.6 (21.2): r1_tenth 16.5 (model bench at three corners), pfd_short_ramp 2.8, lol_consecutive 0.3 | 6 |
 
 ## Set-up and use
 

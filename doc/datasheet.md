@@ -298,20 +298,20 @@ gm_cp's charge per held volt is measured with the hold nodes stepped through the
 | WIN 7 window, REF / FB first (ns) | 1.925 / 1.625 | 2.41 / 2.03 | 1.54 / 1.30 |
 | WIN 11 window, REF / FB first (ns) | 2.60 / 2.20 | 3.25 / 3.00 | 2.08 / 1.76 |
 
-The model bench then gives, for every channel (extracted ring_core, `signoff sim signoff/pll.toml model --corner X` at commit 3cb7a3c):
+The model bench then gives, for every channel (extracted ring_core, model bench of the clean-clone CI run at commit feaf87d, with the ring fit scaled onto its settled run):
 
 | k | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
-| band, tt / slow / fast | 2 / 5 / 0 | 4 / 6 / 2 | 5 / 8 / 3 | 7 / 9 / 4 | 8 / 10 / 6 | 9 / 11 / 7 | 10 / 12 / 7 | 11 / 13 / 8 |
-| bandwidth, tt (MHz) | 5.23 | 5.16 | 5.01 | 5.52 | 5.58 | 5.33 | 5.46 | 5.12 |
-| bandwidth, slow (MHz) | 4.83 | 5.07 | 5.54 | 5.37 | 5.53 | 5.24 | 5.27 | 5.46 |
-| bandwidth, fast (MHz) | 5.00 | 5.16 | 5.10 | 4.69 | 5.28 | 5.19 | 4.82 | 4.90 |
+| band, tt / slow / fast | 2 / 5 / 0 | 4 / 7 / 2 | 5 / 8 / 3 | 7 / 9 / 4 | 8 / 11 / 6 | 9 / 12 / 7 | 10 / 13 / 7 | 11 / 14 / 8 |
+| bandwidth, tt (MHz) | 5.16 | 5.12 | 4.94 | 5.51 | 5.54 | 5.29 | 5.42 | 5.09 |
+| bandwidth, slow (MHz) | 4.69 | 5.24 | 5.38 | 5.13 | 5.46 | 5.49 | 5.66 | 5.61 |
+| bandwidth, fast (MHz) | 5.00 | 5.17 | 5.11 | 4.68 | 5.30 | 5.21 | 4.81 | 4.90 |
 | phase margin, tt (°) | 59.2 | 59.2 | 59.1 | 59.1 | 59.1 | 59.1 | 59.1 | 59.0 |
-| phase margin, slow (°) | 59.7 | 59.5 | 59.1 | 59.2 | 59.0 | 59.3 | 59.2 | 58.9 |
-| phase margin, fast (°) | 57.4 | 57.5 | 57.5 | 56.9 | 57.6 | 57.5 | 57.0 | 57.2 |
-| lock time, tt (µs) | 5.61 | 5.93 | 5.34 | 5.73 | 5.56 | 5.46 | 5.39 | 5.49 |
-| lock time, slow (µs) | 5.74 | 5.38 | 5.38 | 5.34 | 5.53 | 5.33 | 5.44 | 5.35 |
-| lock time, fast (µs) | 5.82 | 5.64 | 5.58 | 5.72 | 5.71 | 5.67 | 5.65 | 5.37 |
+| phase margin, slow (°) | 59.7 | 59.3 | 59.2 | 59.4 | 59.1 | 59.0 | 58.7 | 58.7 |
+| phase margin, fast (°) | 57.3 | 57.6 | 57.5 | 56.8 | 57.6 | 57.6 | 57.0 | 57.2 |
+| lock time, tt (µs) | 5.58 | 5.71 | 5.33 | 5.62 | 5.42 | 5.33 | 5.47 | 5.33 |
+| lock time, slow (µs) | 5.39 | 5.33 | 5.63 | 5.34 | 5.66 | 5.53 | 5.34 | 5.67 |
+| lock time, fast (µs) | 5.83 | 5.63 | 5.59 | 5.75 | 5.72 | 5.66 | 5.62 | 5.37 |
 
 The plot below is drawn by `doc/plots.py dynamics` from the logs of the same three runs.
 
@@ -321,22 +321,22 @@ The plot below is drawn by `doc/plots.py dynamics` from the logs of the same thr
 
 The jitter at 3.0 GHz is a model estimate, made by the model bench at the slow corner from the extracted ring's impulse sensitivity function (ISF) and from .noise of the ring's devices and of the loop's blocks. ngspice has no periodic noise analysis and its devices are silent in transient, so no simulated waveform carries random jitter, and the figure is not a measurement.
 
-At k = 15 (band 13, PW 7) the estimate is 4.65 ps rms from 10 kHz to 50 MHz, within the specification's 8 ps and its 5 ps stretch. It comes from `signoff sim signoff/pll.toml model --corner slow` on the code of commit eb9eb1a, with ring_core from its project extraction and the PW_TABLE of the extracted ring, and the jitter part took 199 s of ngspice CPU. The clean-clone CI run at commit 068d269 gave the same 4.65 ps and the same shares (196 s of ngspice CPU). With the earlier table's PW 5 in band 13 (commit 0eb4d49) the loop was 4.66 MHz wide at k = 15 against 5.46 MHz now, and the estimate was 5.14 ps.
+At k = 15 (band 14, PW 7) the estimate is 3.45 ps rms from 10 kHz to 50 MHz, within the specification's 8 ps and its 5 ps stretch. It comes from the model bench at slow in the clean-clone CI run at commit feaf87d, with ring_core from its project extraction, and the jitter part took 191 s of ngspice CPU. The ring fit now puts 3.0 GHz at slow in band 14, where the transistor deck runs, and no longer in band 13 (failure note on the ring fit off the loop deck). The same estimate in band 13, where the earlier fit put 3.0 GHz, was 4.65 ps (CI run at commit 068d269). In band 14 the ring runs at a lower VTUNE (1.27 V) with a Kvco of 473 MHz/V, and the tuning path's share fell from about 83 to 79 % of the jitter power.
 
 | source | enters as | jitter (ps rms) | share of the jitter power (%) |
 |---|---|---|---|
-| vco_tune (tuning) | frequency noise through the tail currents | 3.37 | 52.6 |
-| bias (tuning) | frequency noise through the tail currents | 2.41 | 26.8 |
-| ring amplifier pairs | current into the ring's nodes, through the ISF | 1.24 | 7.1 |
-| ring loads | current into the ring's nodes, through the ISF | 1.06 | 5.2 |
-| ring tail mirrors (tuning) | frequency noise through the tail currents | 0.91 | 3.8 |
-| ring tails | current into the ring's nodes, through the ISF | 0.66 | 2.0 |
-| reference | phase at the sampler, through the closed loop | 0.53 | 1.3 |
-| ring latch pairs | current into the ring's nodes, through the ISF | 0.38 | 0.7 |
-| next stage and buffers | current into the ring's nodes, through the ISF | 0.22 | 0.2 |
-| ring stage tails (tuning) | frequency noise through the tail currents | 0.20 | 0.2 |
-| R1 | voltage at VTUNE, through the loop's complement | 0.09 | 0.0 |
-| sampler kT/C | phase at the sampler, through the closed loop | 0.09 | 0.0 |
+| vco_tune (tuning) | frequency noise through the tail currents | 2.62 | 57.8 |
+| bias (tuning) | frequency noise through the tail currents | 1.41 | 16.7 |
+| ring amplifier pairs | current into the ring's nodes, through the ISF | 0.99 | 8.2 |
+| ring loads | current into the ring's nodes, through the ISF | 0.83 | 5.8 |
+| ring tail mirrors (tuning) | frequency noise through the tail currents | 0.74 | 4.6 |
+| ring tails | current into the ring's nodes, through the ISF | 0.58 | 2.8 |
+| reference | phase at the sampler, through the closed loop | 0.53 | 2.3 |
+| ring latch pairs | current into the ring's nodes, through the ISF | 0.36 | 1.1 |
+| next stage and buffers | current into the ring's nodes, through the ISF | 0.17 | 0.3 |
+| ring stage tails (tuning) | frequency noise through the tail currents | 0.17 | 0.2 |
+| R1 | voltage at VTUNE, through the loop's complement | 0.10 | 0.1 |
+| sampler kT/C | phase at the sampler, through the closed loop | 0.09 | 0.1 |
 | gm_cp | charge on VTUNE, through the closed loop | 0.07 | 0.0 |
 | other (tuning) | frequency noise through the tail currents (the bench's BAND resistors and the ring's other devices) | 0.01 | 0.0 |
 
@@ -346,13 +346,13 @@ The tuning path dominates. vco_tune and the bias cell set the tail currents of e
 
 ### How the estimate is built
 
-- ISF. One transient of the bias cell, vco_tune and the extracted ring, loaded as in the ring bench, at the band of k = 15. A 3 ns free run at the fitted VTUNE first moves VTUNE by the fitted Kvco onto 3.0 GHz. Twenty kicks of 1 fC (50 µA for 20 ps) across stage 0, 1.618 periods apart, land at phases spread by the golden ratio. Each kick's time advance is the step it leaves in the edges of all four stages, fitted together with a fifth-degree drift of the free run, and edges within 0.25 ns after a kick are left out. A Fourier series of five harmonics is fitted over the cycle. At slow the advance swings about ±1.2 ps per fC, its rms is 0.789 ps per fC and its mean is nil within 0.01 ps per fC, as a differential ring's should be. Normalised by q_max, the node's extracted wiring capacitance of 68.7 fF times half its 0.27 V swing (9.3 fC), the ISF Γ of Hajimiri and Lee has an rms of 0.14.
+- ISF. One transient of the bias cell, vco_tune and the extracted ring, loaded as in the ring bench, at the band of k = 15. A 3 ns free run at the fitted VTUNE first moves VTUNE by the fitted Kvco onto 3.0 GHz. Twenty kicks of 1 fC (50 µA for 20 ps) across stage 0, 1.618 periods apart, land at phases spread by the golden ratio. Each kick's time advance is the step it leaves in the edges of all four stages, fitted together with a fifth-degree drift of the free run, and edges within 0.25 ns after a kick are left out. A Fourier series of five harmonics is fitted over the cycle. At slow in band 14 (CI run at commit feaf87d) the advance has an rms of 0.625 ps per fC and a mean of +0.004 ps per fC, nil as a differential ring's should be, with an edge residual of 9.2 fs. Normalised by q_max, the node's extracted wiring capacitance times half its swing (11.8 fC), the ISF Γ of Hajimiri and Lee has an rms of 0.14.
 - Ring devices. Stage 0, its load stage 1 and the two phase buffers on its nodes are held at the extracted ring's node and gate voltages at 16 points of the cycle, and .noise at the oscillation frequency gives each device's noise current into stage 0 along the kick's direction. The phase noise of each group is 4·ω0²·⟨h²·S⟩/(2πf)², with h the advance per charge and S the noise density at the held points, which is the linear time-variant theory of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee) with the held points in place of its noise-modulating function.
 - Tuning path. A .noise deck at the ring's own operating point weights the noise at ITUNE_A and ITUNE_L by each node's conductance and by the ring fit's sensitivity to each tail current, which gives frequency noise, flicker included. Each stage's own tail devices mirror the diodes five times and move a quarter of the ring, so the four of them add a twentieth of the diodes' part.
 - Loop. The sampler's kT/C on its hold capacitance (16.6 fF a side at slow, cap_cmim and its 5 fF wire estimate) is divided by the fitted sampler slope. gm_cp's output noise comes from .noise with PULSE high and the held pair balanced, its white part times the pulse duty and its slow part times the square of the duty. R1's 4kTR1 reaches VTUNE through C2 against R1 and C1. The sampler, gm_cp and the reference pass through the closed loop, and the ring and R1 through its complement, both from the model's sampled loop of the fitted slow parameter set.
 - Reference. The 100 MHz reference is taken at the phase-noise mask for a 156.25 MHz reference clock in the Versal HBM Series Data Sheet: DC and AC Switching Characteristics (table "GTM Transceiver Reference Clock Oscillator Selection Phase Noise Mask": −112, −128 and −145 dBc/Hz at 10 kHz, 100 kHz and 1 MHz), scaled to 100 MHz and held flat beyond 1 MHz. A crystal oscillator that meets that mask adds no more than this row.
 
-Two checks were run by hand on the run folder of the model bench at slow on commit 0eb4d49, outside the bench. Kicks of 2 fC gave the same advance per charge within 0.018 ps per fC (rms 0.790 against 0.789 ps per fC), so 1 fC is within the ring's linear range. Holding the ring at 32 points of its cycle in place of 16 moved the ring's white phase noise by 0.05 dB, and 8 points moved it by 0.6 dB.
+Two checks were run on the run folder of the model bench at slow on commit 0eb4d49, outside the bench. Kicks of 2 fC gave the same advance per charge within 0.018 ps per fC (rms 0.790 against 0.789 ps per fC), so 1 fC is within the ring's linear range. Holding the ring at 32 points of its cycle in place of 16 moved the ring's white phase noise by 0.05 dB, and 8 points moved it by 0.6 dB.
 
 `python3 -m model.noise RUN` repeats the estimate on the run folder of a model bench at slow (its parameters.json, fit/, cells.spice and header.spice) and writes its decks to RUN/noise. `make phase-noise` runs the model bench at slow and redraws doc/phase_noise.png from the phase_noise.csv that it writes.
 
@@ -663,4 +663,4 @@ These apply to decks that include `pll_top` or its leaves.
 - The div2 output swings 0.460 V at slow, above the 0.45 V of the CML levels, and the REF_A edge is 80 ps at slow against its 60 ps aim.
 - The pfd's own dead zone is 0.824 ns at fast, below 0.83 ns. Only the dead zone at the pump is bound, and it is 0.943 ns there.
 - The prescaler_count bench takes well over ten minutes a corner, and its runs for the Block tables were stopped before they ended at tt and slow and not started at fast. Its figures here are those of the runs at commit adeba1c (Blocks, prescaler).
-- The closed loop on transistors is shown in the specification's two-run form (doc/loop_timing.md), and the loop bench spent 52 to 56 minutes a corner (wall of its runs summed) in the CI run at 068d269, far past its budget of 29. Its figures at every corner are in the README under Results.
+- The closed loop on transistors is shown in the specification's two-run form (doc/loop_timing.md), and the loop bench spent 50 to 52 minutes a corner (wall of its single-threaded runs summed) in the clean-clone CI run at commit feaf87d, far past its budget of 25. Its figures at every corner are in the README under Results.

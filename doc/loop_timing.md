@@ -224,3 +224,32 @@ Each of these was measured at tt unless it names another corner, on short runs w
 - With `noopiter` KLU now finds the operating point of both loop decks at every corner, and it gives the same figures as the sparse solver. It saved about a quarter of the transistor run's time a point (220 against 286 s for the first slice at slow, side by side) and little on the settling run.
 - KLU on the ring bench lost the operating point at tt even with `noopiter`, and `noopiter` alone saved about 2 % there, so the ring decks keep Sparse 1.3 without it.
 - The fits are the model bench's own decks, so the shorter gm, pulser and vtune decks (datasheet, Model bench) save about 20 s of CPU a corner here too, measured on the decks alone at tt. The loop bench has not been run with them, so the results above are from the longer decks.
+
+## Clean-clone CI run
+
+The figures below are the loop bench's own at commit feaf87d, in the clean-clone CI run (`CI=true bash .ci/run`, empty HOME, 8 cores), with the ring fit scaled onto its settled run, the settling run of 45 live cycles on Sparse 1.3, and the transistor run started from its probe edge.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band, PW code | 11, 5 | 14, 7 | 8, 4 |
+| fit_error_pct, first slice at the fitted VTUNE (%) | 0.025 | 0.037 | 0.013 |
+| free_run_error_pct, free run before the live cycles (%) | −0.002 | −0.006 | −0.006 |
+| pump's null from the gm fit (mV) | −1.7 | −4.9 | +1.7 |
+| probe edge from the null, read on the S-curve (deg) | 13.4 | −2.0 | 5.2 |
+| first live edge from the null (deg) | −2.9 | −2.7 | −2.9 |
+| transistor_lock_deg, last five live cycles (deg) | 0.56 | 0.94 | 0.86 |
+| ring frequency over the ten live cycles (GHz) | 3.0002 | 3.0001 | 3.0002 |
+| corrections of the right sign | 4 of 4 | 10 of 10 | 4 of 4 |
+| spur_dbc, transistor run | −65.8 | −70.4 | −69.7 |
+| power_mw | 40.2 | 47.3 | 39.8 |
+| drift_ps, last 20 of 45 live cycles | 1.027 | 1.198 | 0.509 |
+| settling_spur_dbc | −78.2 | −78.4 | −72.1 |
+| model_error_pct | 9.1 | 14.0 | 8.4 |
+| step at the start (deg) | 22.2 | 23.2 | 20.2 |
+| fits (s) | 248 | 296 | 362 |
+| settling run (s, time points) | 1055, 27,902 | 1015, 26,539 | 1067, 29,540 |
+| transistor first slice (s) | 248 | 288 | 257 |
+| transistor free run with probe and live cycles (s, time points) | 1423, 27,329 | 1450, 27,201 | 1447, 27,230 |
+| whole bench, wall (s) | 1919 | 2033 | 2066 |
+
+The bench spent 50 to 52 minutes a corner as the wall of its single-threaded runs summed, against 25 a corner in the CPU budget. The transistor run is the larger part, and its ten live cycles alone are about 20,000 points at about 53 ms a point.
