@@ -298,7 +298,7 @@ The drawn ring's landing was read at a design review from a clean-clone CI run (
    * - D7
      - CI spent 262 core-minutes against 180, which a 2-core machine would not finish within 120 minutes.
      - critical
-     - No secant run, the band written before SYNC, a ring bench of one VTUNE ramp per band, short fit decks in the model bench, and a cheaper point where the figures hold.
+     - No secant run, the band written first so that the settling run keeps 45 live cycles of 63, ring, ring_drift and spacing runs that stop once their figures are timed, and shorter fit decks in the model bench. A VTUNE ramp per band lagged the static curve by about 6 ns and was dropped. CI spent 238 core-minutes in the clean-clone run at feaf87d, and the rest must come from the cost of a time point.
      - The README's CPU table from the CI run, and cpu_budget on the pending list while the total misses.
    * - D8
      - The lock transient plot showed a phase step with FLL_EN already low, not a lock from power-up.

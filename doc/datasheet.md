@@ -589,7 +589,7 @@ The slowest of the eight starts at k = 15 is written to lock_transient.csv in th
 | fll_en, vt_hold | FLL_EN and VT_HOLD, 0 or 1 |
 | phase_error_deg | divide-by-2 phase error at the sampling edge |
 
-The plot below comes from the model (the edge-by-edge model around pll_ctrl in Icarus), fitted at tt on the extracted ring_core by `signoff sim signoff/pll.toml model --corner tt` at commit e525ad0. The slowest start at k = 15 began at divider phase 0.090. The band search holds VTUNE at VMID (shaded) and tries bands 8, 12, 10 and 11 before it keeps band 10 at 3.73 µs. The frequency loop then brings VTUNE to 1.53 V, the phase error stays within 0.1 rad from 4.29 µs, and the FLD hands off at 5.49 µs, which is this start's lock time.
+The plot below comes from the model (the edge-by-edge model around pll_ctrl in Icarus), fitted at tt on the extracted ring_core by the model bench of the clean-clone CI run at commit feaf87d, and shows the slowest of the eight starts at k = 15. The band search holds VTUNE at VMID (shaded) and tries bands 8, 12, 10 and 11, compares band 11 with its neighbour 10 and keeps band 11 at 3.72 µs. The frequency loop then brings VTUNE to 1.22 V, the phase error stays within 0.1 rad from 4.67 µs, and the FLD hands off at 5.33 µs, which is this start's lock time.
 
 ![cold start at k = 15, tt](lock_transient.png)
 
