@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import measure  # noqa: E402
+from model import fit, measure  # noqa: E402
 from model.registers import pw_table, reset_code  # noqa: E402
 
 CELLS = ["bias", "vco_tune", "ring_core", "div2", "prescaler", "swallow_counter", "ref_buffer", "pfd",
@@ -415,10 +415,10 @@ def held_offset(offset_v, curve, slope_v):
     count = curve.size
     if count < 8 or not np.isfinite(curve).all() or not np.isfinite(offset_v) or not slope_v > 0:
         raise LoopError("no S-curve, held difference or slope to map the probe edge to a phase")
-    falls = [i for i in range(count) if curve[i] >= 0 > curve[(i + 1) % count]]
-    if len(falls) != 1:
-        raise LoopError(f"the S-curve falls through zero {len(falls)} times in a cycle, not once")
-    i = falls[0]
+    try:
+        i, _ = fit.falling_zero(curve)
+    except fit.FitError as error:
+        raise LoopError(f"S-curve: {error}") from None
     scale = slope_v / ((curve[i] - curve[(i + 1) % count]) * count)
 
     # the falling branch, from its peak before the zero to its trough after it
@@ -604,15 +604,9 @@ class PipeRun:
 def fitted_pump(run_dir):
     """The pump's null and the S-curve slope from the gm fit of this run, and the S-curve's shape from
     its sampler fit at the channel, from the logs that fit_blocks leaves in its folder."""
-    from model import fit
-    from model.figures import read_figures
-
     try:
         null_v, slope_v = pump_null(fit.gm(run_dir / "fits" / "gm.log"))
-        log = run_dir / "fits" / f"k{CHANNEL}" / "sampler.log"
-        figures = read_figures(log, r"sampler_(points|hold_\d+)")
-        count, = figures.require(["sampler_points"])
-        curve = np.array(figures.require([f"sampler_hold_{index}" for index in range(int(count))]))
+        _, curve = fit.sampler_curve(run_dir / "fits" / f"k{CHANNEL}" / "sampler.log")
     except (fit.FitError, ValueError, OSError) as error:
         raise LoopError(f"gm or sampler fit: {error}") from None
     return null_v, slope_v, curve
@@ -813,8 +807,6 @@ def fit_blocks(run_dir, corner, report):
     The ring, tuning and sampler logs that model.fit.parameters leaves in its folder are read again
     for the stand-in, so no fit deck runs twice.
     """
-    from model import fit
-
     folder = run_dir / "fits"
     try:
         params = fit.parameters(corner, folder, report, windows=(reset_code("WIN_L"), reset_code("WIN_U")))

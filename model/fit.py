@@ -272,7 +272,7 @@ def div2(log):
     return Div2Fit(half_hz, swing, slope, swing / slope)
 
 
-def _falling_zero(values):
+def falling_zero(values):
     """Index i and fraction x where a periodic sequence falls through zero between i and i + 1."""
     count = len(values)
     found = [i for i in range(count) if values[i] >= 0 > values[(i + 1) % count]]
@@ -303,15 +303,21 @@ class SamplerFit:
     linear_rad: float        # phase either side of the lock zero within 10 % of the tangent
 
 
-def sampler(log):
-    """The S-curve behind the real div2, from the sampler deck's output."""
+def sampler_curve(log):
+    """The divide-by-2 frequency and one cycle of held differences of the sampler deck's S-curve."""
     figures = read_figures(log, r"sampler_(points|fhalf_hz|hold_\d+)")
     count, half_hz = figures.require(["sampler_points", "sampler_fhalf_hz"])
     held = np.array(figures.require([f"sampler_hold_{i}" for i in range(int(count))]))
     if count < 8:
         raise FitError(f"{log}: {int(count)} points of the S-curve, at least 8 needed")
-    step = 2 * np.pi / count
-    i, x = _falling_zero(held)
+    return half_hz, held
+
+
+def sampler(log):
+    """The S-curve behind the real div2, from the sampler deck's output."""
+    half_hz, held = sampler_curve(log)
+    step = 2 * np.pi / held.size
+    i, x = falling_zero(held)
     slope = -_slope_at(held, i, x) / step
     if slope <= 0:
         raise FitError(f"{log}: the S-curve does not fall at its lock zero")
@@ -373,14 +379,14 @@ def gm(log, half_hz=1.5e9):
         raise FitError(f"{log}: the pulse width moves from cycle to cycle or is missing")
 
     step = 2 * np.pi / count
-    i, x = _falling_zero(charge)
+    i, x = falling_zero(charge)
     charge_slope = -_slope_at(charge, i, x) / step
     held_slope = -_slope_at(held, i, x) / step
     if charge_slope <= 0 or held_slope <= 0:
         raise FitError(f"{log}: charge or held difference does not fall at the lock zero")
     gain = charge_slope / held_slope
 
-    j, y = _falling_zero(held)
+    j, y = falling_zero(held)
     offset = _at(charge, j, y)
 
     # The largest charge sets where the tanh bends, and a straight curve gives a large limit.
