@@ -96,7 +96,7 @@ The plots in doc/ are drawn by doc/plots.py from the run folders of the CI run a
 
 ### CPU
 
-The CI run at feaf87d took 3,066 s of wall time on 8 cores and 238 core-minutes of user time (all of CI, `/usr/bin/time` around `.ci/run`), against the 180 that the project allows so that CI finishes within 120 minutes on a 2-core machine. The run at 068d269 took 257. The miss is on the pending list (cpu_budget) with its arithmetic. The loop bench is the main cause (doc/loop_timing.md). The table gives each bench's time in the CI run as the wall time of its single-threaded runs summed over corners, read from the run folders and the bench's own printed times, which overstates CPU time on this loaded machine (the sum is about 265 minutes against 238 of user time).
+The CI run at feaf87d took 3,066 s of wall time on 8 cores and 238 core-minutes of user time (all of CI, `/usr/bin/time` around `.ci/run`), against the 180 that the project allows so that CI finishes within 120 minutes on a 2-core machine. The run at 068d269 took 257. A second clean-clone run at bda14d1, which changed only how the loop bench reads the sampler fit, gave the same figures in 3,434 s and 265 core-minutes, so the user time of one run varies by about a tenth on this machine. The miss is on the pending list (cpu_budget) with its arithmetic. The loop bench is the main cause (doc/loop_timing.md). The table gives each bench's time in the CI run as the wall time of its single-threaded runs summed over corners, read from the run folders and the bench's own printed times, which overstates CPU time on this loaded machine (the sum is about 265 minutes against 238 of user time).
 
 | bench | corners | minutes in the CI run (at 068d269) | line (architecture, CPU budget) |
 |---|---|---|---|
