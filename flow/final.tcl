@@ -1,4 +1,3 @@
-# Per-corner figures of the routed design, read by flow/report.py.
 set report $::env(REPORTS_DIR)/6_corners.rpt
 close [open $report w]
 

@@ -1,4 +1,4 @@
-# Timing repair after the tree, with the SDC read again so that it sees the built tree.
+# repair with the tree built
 set ::clock_tree_built 1
 source $::env(PLL_SDC)
 estimate_parasitics -placement

@@ -1,4 +1,3 @@
-"""Figures of the routed pll_ctrl, read from the stock flow's final reports."""
 import math
 import re
 import sys

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# pll_ctrl through the kit's stock OpenROAD flow, then its figures on stdout.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
