@@ -33,7 +33,7 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Decap cells left out of the fill, because they broke the routed rules.
+# fill without the decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # FINAL FIGURES

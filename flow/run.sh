@@ -8,7 +8,7 @@ work=$PWD/build/flow
 rm -rf "$work"
 mkdir -p "$work"
 
-# klayout and yosys write under HOME, which CI may leave empty
+# CI may leave HOME empty, and the flow's tools may write under it
 if [ -z "${HOME:-}" ] || [ ! -w "$HOME" ]; then
     export HOME=$work/home
     mkdir -p "$HOME"

@@ -1,6 +1,6 @@
 # pll_ctrl: WIDE and LEAD missed setup in the first flow run
 
-The first run of the stock flow gave a setup slack of −2.16 ns at slow after detailed placement, and timing repair after the tree only brought it to −1.47 ns. The worst path ran from the `wide` port through the vote tally and the band comparison into `tally[4]`, 2.84 ns of logic at slow with the 5 % derate.
+The first run of the stock flow gave a setup slack of −2.16 ns at slow after detailed placement. Timing repair did not close it, and the run was stopped at −1.67 ns during the repair after global routing. The worst path ran from the `wide` port into `tally[4]` of the band search, 2.84 ns of logic at slow with the 5 % derate.
 
 The SDC gave WIDE and LEAD an input delay of 9 ns, because the lead_setup row only held a LEAD change at least 1 ns before the next REF edge. The window_comp output latch passes its slave only while REF is low, so in practice both outputs change just after REF falls. The window_timing bench of the clean-clone CI run at bda14d1 read LEAD 4.68, 4.75 and 4.82 ns and WIDE 4.69, 4.76 and 4.83 ns ahead of the next edge (slow, tt, fast).
 
