@@ -53,7 +53,7 @@ The routed block holds 1,586 cells (fill cells left out) of 26,135 µm² on a di
 
 ## Run time
 
-The run above took 10.2 minutes of wall time and 15.6 core-minutes of user and system time, on the 8-core machine while other jobs kept it loaded (load average near 8.5). Detailed routing took 398 s of that, global routing with its design and timing repair 59 s, and the clock tree with its repair 18 s. The router starts with 665 violations and clears them in five iterations. An identical earlier run took 8.5 minutes and 13.4 core-minutes, and a run at 40 % utilisation took 10.6 minutes and 16.3 core-minutes, so the load on the machine moves the time by about a fifth. The flow bench allows 20 minutes. The CPU budget of the architecture gives the logic and flow benches 10 core-minutes together, so the flow alone is over that line.
+The run above took 10.2 minutes of wall time and 15.6 core-minutes of user and system time, on the 8-core machine while other jobs kept it loaded (load average near 8.5). Detailed routing took 398 s of that, global routing with its design and timing repair 59 s, and the clock tree with its repair 18 s. The router starts with 665 violations and clears them in five iterations. An identical earlier run took 8.5 minutes and 13.4 core-minutes, and a run at 40 % utilisation took 10.6 minutes and 16.3 core-minutes, so the load on the machine moves the time by about a fifth. The script run from a fresh clone of commit 95be47c with an empty HOME and CI=true gave the same figures in 12.4 minutes and 16.4 core-minutes at a load average near 9.3. The flow bench allows 30 minutes, because on a 2-core machine the flow's two threads share the cores with the ngspice benches. The CPU budget of the architecture gives the logic and flow benches 10 core-minutes together, so the flow alone is over that line.
 
 ## Not covered
 
