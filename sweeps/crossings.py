@@ -83,6 +83,204 @@ def run_all(benches, corner_names, jobs, runs=RUNS, resume=False):
         return list(pool.map(lambda pair: run_one(*pair, commit, runs), order))
 
 
+
+# ROWS
+def load_rows(config_path=CONFIG):
+    """Rows of the configuration and of every file it includes, by name."""
+    rows, seen, path = {}, set(), config_path
+    while path and path not in seen:
+        seen.add(path)
+        config = tomllib.loads((ROOT / path).read_text())
+        for row in config.get("spec", []):
+            if "figure" in row and not row.get("stretch"):
+                rows.setdefault(row["name"], row)
+        path = config.get("include")
+    return rows
+
+
+def bench_rows(bench, rows):
+    return {name: row for name, row in rows.items() if row["figure"].split(".")[0] == bench}
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f">= {row['min']:g}"
+    if "max" in row:
+        return f"<= {row['max']:g}"
+    raise ValueError(f"row {row['name']} has no limit")
+
+
+def worst(row, values):
+    """The value of a row that lies furthest on the failing side of its limits."""
+    if not values:
+        raise ValueError(f"row {row['name']}: no value")
+    if "min" in row and "max" in row:
+        middle = (row["min"] + row["max"]) / 2
+        return max(values, key=lambda value: abs(value - middle))
+    return min(values) if "min" in row else max(values)
+
+
+def holds(row, value):
+    return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+
+
+def read_values(path):
+    """Values of each row from a run's spec/values.csv, as signoff judged them."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} not found")
+    reader = csv.DictReader(io.StringIO(path.read_text()))
+    if not reader.fieldnames or not {"row", "value"} <= set(reader.fieldnames):
+        raise ValueError(f"{path}: no row and value columns")
+    values = {}
+    for number, line in enumerate(reader, 2):
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            raise ValueError(f"{path}:{number}: {line['row']} = {line['value']} is not a number") from None
+        if value != value or value in (float("inf"), -float("inf")):
+            raise ValueError(f"{path}:{number}: {line['row']} = {line['value']} is not finite")
+        values.setdefault(line["row"], []).append(value)
+    return values
+
+
+# RUNS READ BACK
+def read_record(bench, corner, runs=RUNS):
+    """The run's record, or None with the reason it has none."""
+    base = ROOT / folder(bench, corner, runs)
+    record_path = base.with_name(base.name + ".json")
+    if not record_path.is_file():
+        started = base.with_name(base.name + ".console").is_file()
+        return None, "started, but stopped before it ended" if started else "not run"
+    return json.loads(record_path.read_text()), None
+
+
+def run_problem(bench, corner, record, runs=RUNS):
+    if record["exit"] == 0:
+        return None
+    base = ROOT / folder(bench, corner, runs)
+    console = base.with_name(base.name + ".console")
+    text = console.read_text(errors="replace") if console.is_file() else ""
+    return tables.failure_reason(text, record["exit"])
+
+
+def corner_lines(bench, corner, rows, runs=RUNS):
+    """CSV lines of one bench at one crossing: each row judged, else each figure printed."""
+    record, reason = read_record(bench, corner, runs)
+    lines = []
+
+    def add(figure, value, unit, limit="", status="no row", row="", note=""):
+        lines.append({"bench": bench, "corner": corner, "figure": figure, "row": row,
+                      "value": "" if value is None else f"{value:.6g}", "unit": unit,
+                      "limit": limit, "status": status, "note": note})
+
+    if record is None:
+        add("run", None, "", status="failed", note=reason)
+        return lines
+    problem = run_problem(bench, corner, record, runs)
+    if problem:
+        add("run", None, "", status="failed", note=problem)
+    spec = ROOT / folder(bench, corner, runs) / "spec"
+
+    judged = bench_rows(bench, rows)
+    if judged:
+        try:
+            values = read_values(spec / "values.csv")
+        except ValueError as error:
+            values, problem = {}, str(error).replace(str(ROOT) + "/", "")
+            add("run", None, "", status="failed", note=problem)
+        for name, row in judged.items():
+            figure = row["figure"].split(".", 1)[1]
+            if name not in values:
+                add(figure, None, row.get("unit", ""), limit_text(row), "failed", name, "not measured")
+                continue
+            value = worst(row, values[name])
+            add(figure, value, row.get("unit", ""), limit_text(row), "met" if holds(row, value) else "missed", name)
+        return lines
+
+    if bench not in tables.FIGURES:
+        raise ValueError(f"no figures listed for the bench {bench}")
+    logs = [path for path in (spec / bench / corner / "run.log", spec / bench / corner / "post.log") if path.is_file()]
+    if not logs:
+        add("run", None, "", status="failed", note="no log")
+        return lines
+    for name, _, unit in tables.FIGURES[bench]:
+        value, note = None, "not printed"
+        for path in logs:
+            try:
+                value = tables.read_run(path, [name])[name]
+                break
+            except ValueError as error:
+                if "missing" not in str(error):
+                    note = str(error).replace(str(ROOT) + "/", "")
+                    break
+        if value is None:
+            add(name, None, unit, status="failed", note=note)
+        else:
+            add(name, value, unit)
+    return lines
+
+
+# WRITING
+FIELDS = ["bench", "corner", "figure", "row", "value", "unit", "limit", "status", "note"]
+
+
+def write_csv(path, lines, header):
+    out = io.StringIO()
+    out.write(f"# {header}\n")
+    writer = csv.DictWriter(out, FIELDS, lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(lines)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(out.getvalue())
+
+
+def read_csv(path):
+    """Lines of a crossing table, with every status one of the known ones and every value a number."""
+    text = Path(path).read_text().splitlines()
+    body = [line for line in text if not line.startswith("#")]
+    reader = csv.DictReader(body)
+    if reader.fieldnames != FIELDS:
+        raise ValueError(f"{path}: columns {reader.fieldnames} are not {FIELDS}")
+    lines = []
+    for number, line in enumerate(reader, 2):
+        if None in line or None in line.values():
+            raise ValueError(f"{path}: line {number} has {len(line)} fields")
+        if line["status"] not in STATUSES:
+            raise ValueError(f"{path}: line {number} has the status {line['status']!r}")
+        if line["value"]:
+            try:
+                float(line["value"])
+            except ValueError:
+                raise ValueError(f"{path}: line {number} has the value {line['value']!r}") from None
+        elif line["status"] != "failed":
+            raise ValueError(f"{path}: line {number} has no value but is not failed")
+        lines.append(line)
+    return lines
+
+
+def write_tables(benches, corner_names, runs=RUNS, output=OUTPUT, ring_output=RING_OUTPUT):
+    rows = load_rows()
+    commits = set()
+    for bench in benches:
+        for corner in corner_names:
+            record, _ = read_record(bench, corner, runs)
+            if record:
+                commits.add(record["commit"])
+    header = (f"Generated by sweeps/crossings.py with `make crossings` from the runs at commit "
+              f"{' and '.join(sorted(commits)) or 'none'}")
+    ring, others = [], []
+    for bench in benches:
+        for corner in corner_names:
+            (ring if bench == "ring" else others).extend(corner_lines(bench, corner, rows, runs))
+    write_csv(ROOT / output, others, header)
+    if "ring" in benches:
+        write_csv(ROOT / ring_output, ring, header)
+    return ring + others
+
+
 # MAIN
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Run each block's shortest bench at the corner crossings and tabulate them.")
@@ -97,6 +295,10 @@ def main(arguments=None):
     corner_names = options.corner or corners()
     if not options.write_only:
         run_all(benches, corner_names, options.jobs, resume=options.resume)
+    lines = write_tables(BENCHES, corners())
+    missed = [line for line in lines if line["status"] in ("missed", "failed")]
+    for line in missed:
+        print(f"{line['bench']} {line['corner']} {line['row'] or line['figure']}: {line['status']} {line['value']} {line['note']}")
 
 
 if __name__ == "__main__":
