@@ -163,6 +163,9 @@ def run_problem(bench, corner, record, runs=RUNS):
     base = ROOT / folder(bench, corner, runs)
     console = base.with_name(base.name + ".console")
     text = console.read_text(errors="replace") if console.is_file() else ""
+    verdict = [line.strip() for line in text.splitlines() if line.startswith(f"{bench} {corner}: ")]
+    if verdict:
+        return f"exit status {record['exit']}, {verdict[-1].removeprefix(f'{bench} {corner}: ')}"
     return tables.failure_reason(text, record["exit"])
 
 
@@ -171,41 +174,47 @@ def corner_lines(bench, corner, rows, runs=RUNS):
     record, reason = read_record(bench, corner, runs)
     lines = []
 
-    def add(figure, value, unit, limit="", status="no row", row="", note=""):
-        lines.append({"bench": bench, "corner": corner, "figure": figure, "row": row,
-                      "value": "" if value is None else f"{value:.6g}", "unit": unit,
-                      "limit": limit, "status": status, "note": note})
+    def line(figure, value, unit, limit="", status="no row", row="", note=""):
+        return {"bench": bench, "corner": corner, "figure": figure, "row": row,
+                "value": "" if value is None else f"{value:.6g}", "unit": unit,
+                "limit": limit, "status": status, "note": note}
+
+    def failed(note):
+        return line("run", None, "", status="failed", note=note)
 
     if record is None:
-        add("run", None, "", status="failed", note=reason)
-        return lines
-    problem = run_problem(bench, corner, record, runs)
-    if problem:
-        add("run", None, "", status="failed", note=problem)
+        return [failed(reason)]
     spec = ROOT / folder(bench, corner, runs) / "spec"
+    problem = run_problem(bench, corner, record, runs)
 
     judged = bench_rows(bench, rows)
     if judged:
         try:
             values = read_values(spec / "values.csv")
         except ValueError as error:
-            values, problem = {}, str(error).replace(str(ROOT) + "/", "")
-            add("run", None, "", status="failed", note=problem)
+            values = {}
+            lines.append(failed(str(error).replace(str(ROOT) + "/", "")))
         for name, row in judged.items():
-            figure = row["figure"].split(".", 1)[1]
+            figure, unit, limit = row["figure"].split(".", 1)[1], row.get("unit", ""), limit_text(row)
             if name not in values:
-                add(figure, None, row.get("unit", ""), limit_text(row), "failed", name, "not measured")
+                lines.append(line(figure, None, unit, limit, "failed", name, "not measured"))
                 continue
             value = worst(row, values[name])
-            add(figure, value, row.get("unit", ""), limit_text(row), "met" if holds(row, value) else "missed", name)
+            lines.append(line(figure, value, unit, limit, "met" if holds(row, value) else "missed", name))
+
+        # signoff sim exits 1 when a row misses, so only an exit that no missed row explains fails the run
+        statuses = {entry["status"] for entry in lines}
+        if problem and statuses != {"met", "missed"} and statuses != {"missed"}:
+            lines.insert(0, failed(problem))
         return lines
 
     if bench not in tables.FIGURES:
         raise ValueError(f"no figures listed for the bench {bench}")
+    if problem:
+        lines.append(failed(problem))
     logs = [path for path in (spec / bench / corner / "run.log", spec / bench / corner / "post.log") if path.is_file()]
     if not logs:
-        add("run", None, "", status="failed", note="no log")
-        return lines
+        return lines + [failed("no log")]
     for name, _, unit in tables.FIGURES[bench]:
         value, note = None, "not printed"
         for path in logs:
@@ -216,10 +225,7 @@ def corner_lines(bench, corner, rows, runs=RUNS):
                 if "missing" not in str(error):
                     note = str(error).replace(str(ROOT) + "/", "")
                     break
-        if value is None:
-            add(name, None, unit, status="failed", note=note)
-        else:
-            add(name, value, unit)
+        lines.append(line(name, None, unit, status="failed", note=note) if value is None else line(name, value, unit))
     return lines
 
 

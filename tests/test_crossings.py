@@ -127,6 +127,23 @@ def test_a_failed_run_keeps_its_reason_and_its_rows_fail(runs):
     assert all(line["status"] == "failed" for line in lines)
 
 
+def test_an_exit_that_a_missed_row_explains_is_not_a_failed_run(runs):
+    fake_run(runs, "ring", "fast_hot_low", 1, values="ring_values_full.csv")
+    lines = by_row(crossings.corner_lines("ring", "fast_hot_low", crossings.load_rows(), runs))
+    assert "run" not in lines
+    assert lines["band_step_spread"]["status"] == "missed"
+    assert lines["band_step_spread"]["value"] == "39.94"
+    assert lines["range_high"]["status"] == "met"
+    assert {line["status"] for line in lines.values()} == {"met", "missed"}
+
+
+def test_an_exit_with_every_row_met_fails_the_run(runs):
+    fake_run(runs, "pulser", "ff_wcs", 1, values="pulser_values.csv")
+    lines = crossings.corner_lines("pulser", "ff_wcs", crossings.load_rows(), runs)
+    assert [line["status"] for line in lines] == ["failed", "met"]
+    assert "timestep too small" in lines[0]["note"]
+
+
 def test_a_block_bench_gives_every_figure_without_a_row(runs):
     lines = by_row(crossings.corner_lines("loop_filter", "slow_cold", crossings.load_rows(), runs))
     assert lines["r1_kohm"]["value"] == "2.05957"
@@ -192,3 +209,13 @@ def test_target_builds_the_extraction_before_the_runs(tmp_path):
     script = result.stdout.find("sweeps/crossings.py")
     extraction = result.stdout.find("signoff extract layout/extract.toml ring_core")
     assert 0 <= extraction < script
+
+
+def test_the_reason_is_signoffs_line_for_the_run(runs):
+    console = runs / "cross.loop_filter.slow_cold.console"
+    console.write_text("loop_filter slow_cold: the measure f2, f1 found nothing, and other figures rest on it\n"
+                       "Not a sign-off. Schematic of loop_filter\n")
+    record = {"exit": 1}
+    assert crossings.run_problem("loop_filter", "slow_cold", record, runs) == \
+        "exit status 1, the measure f2, f1 found nothing, and other figures rest on it"
+    assert crossings.run_problem("loop_filter", "slow_cold", {"exit": 0}, runs) is None
