@@ -1,0 +1,93 @@
+# Corner crossings
+
+The tt, slow and fast corners of the sign-off move transistors, passives, temperature and supplies together. The specification's ranges also allow them to move apart, so each block's shortest bench was run once, outside CI, at four crossings of those ranges. They are defined in sweeps/crossings.toml, which includes signoff/pll.toml and adds only corners, so every row and bench is the sign-off's own.
+
+| crossing | MOS | HBT | res, cap | temperature | VDDA, VDDD |
+|---|---|---|---|---|---|
+| slow_cold | ss | wcs | wcs | −40 °C | 2.375, 1.14 V |
+| fast_hot_low | ff | bcs | bcs | 125 °C | 2.375, 1.14 V |
+| ss_bcs | ss | wcs | bcs | 125 °C | 2.375, 1.14 V |
+| ff_wcs | ff | bcs | wcs | −40 °C | 2.625, 1.26 V |
+
+## Run
+
+`make crossings` runs `python3 sweeps/crossings.py --jobs 2`, which runs `signoff sim sweeps/crossings.toml BENCH --corner NAME -j 1 --out build/signoff/cross.BENCH.NAME` for every bench below at every crossing, two runs at a time, and writes doc/sweeps/crossings.csv and doc/sweeps/ring_crossings.csv. The run of these tables was made at commit 8590fea on 2026-12-21 from 18:32 to 20:01 UTC. That commit changed nothing under circuits/, spice/, benches/ or layout/ against b11ae21, so its circuits are those of the CI run at bda14d1. The 76 runs spanned 88.4 minutes of wall time and took 170.9 core-minutes of CPU time, on a machine shared with other jobs.
+
+The ring bench simulates the extraction of the drawn ring_core with the bias and vco_tune schematics. Every other bench simulates schematics with estimated wire loads.
+
+| block | bench | wall time a crossing (min) |
+|---|---|---|
+| ring_core | ring (the bench of the range, band-law and swing rows) | 7.4 to 8.8 |
+| prescaler | prescaler_count | 13.8 to 19.0 where it ran through, 1.0 where it stopped |
+| gm_cp | gm_cp | 5.4 to 5.7 |
+| swallow_counter | swallow_counter | 4.9 to 5.4 |
+| sspd, pulser and gm_cp in a chain | core_gain | 5.7 and 6.4, 0.1 where it stopped |
+| div2 | div2 | 2.2 to 2.5 |
+| pfd | pfd, and pfd_chain with level_up and fll_cp | 1.6 to 1.7, 1.1 to 1.2 |
+| vco_tune | vco_tune | 0.7 to 1.7 |
+| sspd | sspd | 1.1 to 1.3 |
+| window_comp | window_timing | 0.7 to 0.9 |
+| pulser | pulser | 0.5 to 0.6 |
+| level_up, fll_cp, ref_buffer, vtune_monitor | their own benches | 0.1 to 0.3 |
+| bias | bias and bias_start | 0.1 |
+| loop_filter | loop_filter | under 0.1 |
+
+Not run at the crossings: the model, loop, spacing and ring_drift benches, the logic bench, window_comp's full sweep (window_timing stands for it), the prescaler bench (prescaler_count stands for it) and the ring_core bench (the ring bench stands for it).
+
+## Rows
+
+Every row that these benches feed, judged by signoff at each crossing. The worst value is given.
+
+| row | limit | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| range_low (GHz) | ≤ 1.6 | 1.0051 | 1.3856 | 1.1433 | 1.2435 |
+| range_high (GHz) | ≥ 3 | 3.5094 | 5.2418 | 4.2347 | 4.3216 |
+| band_overlap (%) | ≥ 20 | 54.57 | 41.33 | 42.11 | 53.57 |
+| range_low_margin (GHz) | ≤ 1.44 | 1.0051 | 1.3856 | 1.1433 | 1.2435 |
+| range_high_margin (GHz) | ≥ 3.3 | 3.5094 | 5.2418 | 4.2347 | 4.3216 |
+| band_step_spread (%) | ≤ 30 | 8.04 | **39.94** | **39.34** | 17.26 |
+| kvco_spread | ≤ 1.5 | 1.145 | 1.187 | 1.226 | 1.127 |
+| ph_swing_low (V) | ≥ 0.3 | **0.2964** | 0.3614 | 0.3562 | 0.3327 |
+| ph_swing_high (V) | ≤ 0.45 | 0.3494 | 0.4171 | 0.4132 | 0.3702 |
+| tap_swing_low (V) | ≥ 0.3 | **0.2815** | 0.3731 | 0.3548 | 0.3392 |
+| tap_swing_high (V) | ≤ 0.45 | 0.3525 | 0.4325 | 0.4189 | 0.3825 |
+| tuning_monotonic (MHz) | ≥ −1 | 18.02 | 47.40 | 38.47 | 29.36 |
+| band_order | 0 | 0 | 0 | 0 | 0 |
+| dead_zone_low (ns) | ≥ 0.83 | 1.6766 | 1.0535 | 1.2261 | 1.2428 |
+| dead_zone_ratio | ≤ 0.9 | 0.7694 | 0.8862 | **0.9351** | 0.7121 |
+| chain_flags | 0 | 0 | 0 | 0 | 0 |
+| lead_setup (ns) | ≥ 1 | 4.640 | 4.783 | 4.677 | 4.825 |
+| pw_range | ≥ 3 | 4.546 | 3.359 | 3.511 | 4.361 |
+| bias_start (µs) | ≤ 1 | 0.785 | 0.600 | **not measured** | 0.602 |
+
+## Misses and failed runs
+
+Nothing was mended. Each case below has a note in doc/failures/ with its cause as far as it was traced:
+- band_step_spread at fast_hot_low and ss_bcs, the binary latch DAC of vco_tune with fast passives at 125 °C (note on uneven band steps at 125 °C);
+- ph_swing_low and tap_swing_low at slow_cold, in bands 0 to 4, which lie below the lowest channel at this crossing (note on the phase and tap swing slow and cold);
+- dead_zone_ratio at ss_bcs, where the logic share of the dead zone grows with slow MOS while the window shrinks with fast passives (note on the dead zone against the window);
+- five runs without an operating point or with a lost time step: core_gain at ss_bcs and ff_wcs, gm_cp at ff_wcs (its static gm figures only), prescaler_count at fast_hot_low and bias_start at ss_bcs (note on operating points lost at the crossings).
+
+The prescaler_count bench ends with a failed measure at every corner, also at tt, slow and fast, because its sweep runs past the counting limit and the bench lists no may_fail. It still prints f_count_max_ghz, which the tables keep.
+
+Proposed pending rows, for the pending list of the sign-off:
+
+```
+crossing:slow_cold:ring.ph_swing_low             0.2964 V against >= 0.3 (band 1, VTUNE 1.7 V), extracted ring
+crossing:slow_cold:ring.tap_swing_low            0.2815 V against >= 0.3 (band 1, VTUNE 1.7 V), extracted ring
+crossing:fast_hot_low:ring.band_step_spread_pct  39.94 % against <= 30, band 7 to 8 step 10.5 % against a 7.83 % mean
+crossing:ss_bcs:ring.band_step_spread_pct        39.34 % against <= 30, band 7 to 8 step 10.4 % against a 7.77 % mean
+crossing:ss_bcs:pfd_chain.dead_zone_ratio        0.9351 against <= 0.9 (dead zone 1.38 ns at onset, window 1.48 ns)
+crossing:ss_bcs:bias_start.settle_us             not measured against <= 1 us, time step lost at 258 ns of the 0.3 us ramp
+crossing:ss_bcs:core_gain.beta_cp_ua_per_rad     not measured, no operating point
+crossing:ff_wcs:core_gain.beta_cp_ua_per_rad     not measured, no operating point
+crossing:ff_wcs:gm_cp.gm_us                      not measured, no operating point in the static sweep
+crossing:fast_hot_low:prescaler_count.f_count_max_ghz  not measured, no operating point; the ring reaches 5.24 GHz there
+```
+
+## Figures without a row
+
+The block figures are in doc/sweeps/crossings.csv with the status "no row". Three bear on the loop:
+- prescaler_count counted 15 input periods in every FB period up to 2.2 GHz at slow_cold and ss_bcs (2.6 GHz failed) and up to 3.2 GHz, the end of its sweep, at ff_wcs. The architecture asks every divider to count up to the ring's highest frequency plus 10 %, which is 1.93, 2.33 and 2.38 GHz at the divide-by-2 output at these crossings. At ss_bcs the sweep's steps cannot show whether 2.33 GHz counts.
+- core_gain gave βcp 7.76 µA/rad at slow_cold and 12.22 at fast_hot_low, against 11.20 at tt in the block tables. The loop's bandwidth at slow_cold was not computed, because the model bench was not run at the crossings.
+- div2 divided every point of its sweep up to 8 GHz at all four crossings. Its output swing was 0.292 V at slow_cold and 0.474 V at fast_hot_low.
