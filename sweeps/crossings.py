@@ -22,7 +22,6 @@ CONFIG = "sweeps/crossings.toml"
 RUNS = Path("build/signoff")
 OUTPUT = Path("doc/sweeps/crossings.csv")
 RING_OUTPUT = Path("doc/sweeps/ring_crossings.csv")
-COLUMNS = ["bench", "corner", "figure", "value", "limit", "status"]
 STATUSES = ("met", "missed", "no row", "failed")
 
 # The shortest bench of each block, the ring bench standing for ring_core
