@@ -85,6 +85,10 @@ crossing:ff_wcs:gm_cp.gm_us                      not measured, no operating poin
 crossing:fast_hot_low:prescaler_count.f_count_max_ghz  not measured, no operating point; the ring reaches 5.24 GHz there
 ```
 
+Two more runs, made at commit bb341c6 outside `make crossings`, separate the supply from the rest:
+- `signoff sim sweeps/crossings.toml ring --corner slow_cold --at vdd=2.625` met every ring row, with ph_swing_low 0.3303 V and tap_swing_low 0.3142 V (7.6 minutes of wall time);
+- `signoff sim sweeps/crossings.toml pfd_chain --corner ss_bcs --at vddd=1.26` met every chain row, with dead_zone_ratio 0.8576 (1.0 minute).
+
 ## Figures without a row
 
 The block figures are in doc/sweeps/crossings.csv with the status "no row". Three bear on the loop:
