@@ -56,9 +56,11 @@ Every row that these benches feed, judged by signoff at each crossing. The worst
 | dead_zone_low (ns) | ≥ 0.83 | 1.6766 | 1.0535 | 1.2261 | 1.2428 |
 | dead_zone_ratio | ≤ 0.9 | 0.7694 | 0.8862 | **0.9351** | 0.7121 |
 | chain_flags | 0 | 0 | 0 | 0 | 0 |
-| lead_setup (ns) | ≥ 1 | 4.640 | 4.783 | 4.677 | 4.825 |
+| lead_setup (ns) | ≥ 4 | 4.640 | 4.783 | 4.677 | 4.825 |
 | pw_range | ≥ 3 | 4.546 | 3.359 | 3.511 | 4.361 |
 | bias_start (µs) | ≤ 1 | 0.785 | 0.600 | **not measured** | 0.602 |
+
+The lead_setup row was raised from 1 to 4 ns after these runs, for the input delay that the stock flow's SDC gives WIDE and LEAD. Every crossing's value above also meets the new bound. The CSV keeps the limit of the run (1 ns).
 
 ## Misses and failed runs
 
