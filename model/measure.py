@@ -200,6 +200,37 @@ def power_mw(time, supplies, start=None, stop=None):
     return float(total * 1e3)
 
 
+def mean_current(time, current, start, stop):
+    """Time average of a current over [start, stop], in the unit of the current."""
+    time = _increasing("time", _series("time", time, 2), strict=False)
+    current = _trace("current", current, time.size)
+    start, stop = float(start), float(stop)
+    if not stop > start:
+        raise ValueError(f"the window {start} to {stop} s is empty")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"the window {start} to {stop} s leaves the run ({time[0]} to {time[-1]} s)")
+
+    # the window's ends are interpolated, so a coarse step does not move them
+    inside = (time > start) & (time < stop)
+    span = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(span, time, current)
+    return float(np.trapezoid(values, span) / (stop - start))
+
+
+def charge_swing(time, current, start, stop):
+    """Peak-to-peak charge of a current about its mean over [start, stop], in coulomb for amperes.
+
+    This is the charge that a decoupling capacitor must hold for the supply to see only the mean.
+    """
+    mean = mean_current(time, current, start, stop)
+    time = np.asarray(time, dtype=float)
+    inside = (time > start) & (time < stop)
+    span = np.concatenate([[start], time[inside], [stop]])
+    deviation = np.interp(span, time, np.asarray(current, dtype=float)) - mean
+    charge = np.concatenate([[0.0], np.cumsum((deviation[1:] + deviation[:-1]) / 2 * np.diff(span))])
+    return float(np.ptp(charge))
+
+
 # TUNING RANGE
 
 class BandOverlap(NamedTuple):
