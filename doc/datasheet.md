@@ -48,6 +48,20 @@ The IP is two parts that are connected at the integration level. The analog part
 
 The register bus is synchronous to REF_D, so it only works while the reference is running. Any load on VTUNE adds to C2 (3.3 pF).
 
+### Levels
+
+Every logic pin and every net between the two parts is 1.2 V CMOS on VDDD. The phase outputs are CML on VDDA, and each output's load resistor returns to VDDA, so its high level is VDDA and its low level lies one swing below. The swing is held by I·R in every band (see Oscillator).
+
+| pin or group | supply | levels | run |
+|---|---|---|---|
+| rst_n, addr, wdata, we, rdata | VDDD | 0 V and VDDD, kit standard cells | |
+| REF | VDDD | 0 V to VDDD into one lv inverter, which switches near VDDD/2 | ref_buffer bench (schematic) |
+| REF_D | VDDD | 0 V to VDDD, rising edge 47, 66 and 35 ps (20 to 80 %) at tt, slow and fast into 20 fF | ref_buffer bench, Block tables (schematic) |
+| PH0_P ... PH7_N | VDDA | high level VDDA, single-ended swing 0.342 to 0.389 V at tt, 0.368 to 0.426 V at slow and 0.326 to 0.368 V at fast over every band and VTUNE point, with 40 fF on each pin | ring bench in the clean-clone CI run at commit feaf87d (extracted ring_core) |
+| VTUNE | VDDA | 0.9 to 1.7 V in lock, VT_HIGH above 1.75 V and VT_LOW below 0.85 V | |
+
+The differential swing of a phase pair is twice the single-ended figure. The phase levels measured at 3.0 GHz in the power run of each mode are given in Power.
+
 The following nets join the two parts. They are all 1.2 V CMOS. Inside `pll_top`, fourteen level_up cells carry BAND, PW, FLL_EN, SS_EN, VT_HOLD and PD (and the PFD outputs UP and DN) to 2.5 V. pll_ctrl samples WIDE, LEAD, VT_HIGH and VT_LOW at the REF_D rising edge, and its outputs change just after that edge.
 
 | net | from | to | function |
@@ -130,6 +144,20 @@ pll_ctrl runs one sequence after every restart: start wait, band search, acquisi
 | FLL-only fallback | 0 | 0 | 1 | 0 | 0 | 0 | 2 |
 
 The table is for normal mode (CTRL mode 0). In FLL-only mode (mode 1) SS_EN and DZ_EN stay low throughout and the band search runs as in normal mode. Acquisition then keeps FLL_EN high for good, so the divider loop alone holds the channel without the dead zone and the loop never reaches track. The band still steps on a VTUNE rail, and a search failure can still be reported, but the acquisition timer does not run. Modes 2 and 3 are power-down, which holds PD and SYNC high, turns off the bias cell and with it every block that draws a bias current, and keeps the registers. Writing mode 0 or 1 again runs the start wait and the whole sequence. A channel change is a write to CHANNEL, and it runs the band search and acquisition at the new channel.
+
+Every mode change acts at the REF_D rising edge that stores its write. The times below are in reference cycles of 10 ns. The lock times come from the model (the edge-by-edge model around pll_ctrl in Icarus). The logic bench figures come from `make logic` at commit b11ae21 with the typical parameter set in model/corners.py.
+
+| change | write | what follows | time |
+|---|---|---|---|
+| reset release | rst_n rises | two cycles of the reset synchroniser, the start wait, band search, acquisition and handoff | lock within 5.72, 5.68 and 5.84 µs at tt, slow and fast, the worst of eight starts at every channel (model bench in the clean-clone CI run at commit feaf87d) |
+| power-down | CTRL mode 2 or 3 | PD and SYNC high and every enable low from that edge, registers kept | see Power for the supply currents after the edge |
+| leaving power-down | CTRL mode 0 or 1 | start wait of START cycles, then the whole sequence | lock 4.89 µs after the write at k = 14 with START = 50 (logic bench, power_down case). The bias cell is back within 0.024, 0.040 and 0.015 µs at tt, slow and fast (bias bench, Block tables), well inside the start wait. |
+| channel change | CHANNEL | SYNC at that edge, band search, acquisition and handoff, with no start wait | lock 4.61 µs after the write from k = 12 to k = 9 (logic bench, channel_change case) |
+| restart | CTRL bit 7 | as a channel change, at the same channel | as a channel change |
+| normal to FLL-only | CTRL mode 1 | SS_EN and DZ_EN fall and FLL_EN rises at that edge, in the same band and without SYNC | at the write edge |
+| FLL-only to normal | CTRL mode 0 | SS_EN and DZ_EN rise, and the FLD hands off after FLD_M quiet cycles | at least FLD_M cycles (1.6 µs at reset) |
+
+The logic bench judges each of these cases against the 15 µs of the specification's lock time. Only the cold starts of the model bench are run at every corner.
 
 ### Start wait
 
