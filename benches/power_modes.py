@@ -204,24 +204,25 @@ def git_commit():
     return commit.stdout.strip() + ("-dirty" if dirty else "")
 
 
-def run_mode(mode, corner, runs=RUNS):
+def run_mode(mode, corner, runs=RUNS, stop=None):
     params = PARAMETERS[corner]
     vdd, vddd, _ = loop_runs.CORNER_SUPPLY[corner]
     band = params.band_for(CHANNEL)
     pw = pw_table()[band]
     vtune = params.lock_vtune(band, channel_hz(CHANNEL))
 
+    stop = STOP[mode] if stop is None else stop
     run_dir = ROOT / runs / f"{mode}.{corner}"
     run_dir.mkdir(parents=True, exist_ok=True)
     for stale in run_dir.glob(f"{mode}.txt"):
         stale.unlink()
     os.environ["SIGNOFF_NETLIST"] = str(extracted_netlist(run_dir))
-    deck, _ = loop_runs.transistor_deck(run_dir, corner, band, pw, vtune, STOP[mode], mode)
+    deck, _ = loop_runs.transistor_deck(run_dir, corner, band, pw, vtune, stop, mode)
 
     start = time.time()
     spice = loop_runs.PipeRun(run_dir, deck)
     try:
-        spice.step(mode_commands(mode, vddd, STOP[mode]))
+        spice.step(mode_commands(mode, vddd, stop))
     finally:
         spice.close()
     wall = time.time() - start
@@ -236,11 +237,20 @@ def run_mode(mode, corner, runs=RUNS):
 
 
 def write_table(rows, path):
+    """Rows of this run replace those of the same mode and corner, and every other row is kept."""
     path.parent.mkdir(parents=True, exist_ok=True)
+    kept = []
+    if path.is_file():
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != FIELDS:
+                raise PowerError(f"{path} has other columns than this script writes")
+            new = {(row["mode"], row["corner"]) for row in rows}
+            kept = [row for row in reader if (row["mode"], row["corner"]) not in new]
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=FIELDS)
         writer.writeheader()
-        for row in rows:
+        for row in kept + rows:
             writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
                              for key, value in row.items() if key in FIELDS})
 
@@ -249,6 +259,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="supply currents of each mode on the loop bench's transistor deck")
     parser.add_argument("--modes", nargs="+", default=list(MODES), choices=list(MODES))
     parser.add_argument("--corners", nargs="+", default=["tt", "slow", "fast"], choices=list(PARAMETERS))
+    parser.add_argument("--power-down-ns", type=float, default=STOP["power_down"] * 1e9,
+                        help="length of the power-down run, which ends 0.5 ns after a REF edge")
     parser.add_argument("--out", default=str(OUTPUT))
     args = parser.parse_args(argv)
 
@@ -260,11 +272,12 @@ def main(argv=None):
     for corner in args.corners:
         for mode in args.modes:
             try:
-                row = run_mode(mode, corner)
+                stop = args.power_down_ns * 1e-9 if mode == "power_down" else None
+                row = run_mode(mode, corner, stop=stop)
             except (PowerError, loop_runs.LoopError, ValueError) as error:
                 print(f"{mode} {corner}: {error}", file=sys.stderr)
                 failures.append(f"{mode} {corner}")
-                row = {"mode": mode, "corner": corner, "power_mw": "failed"}
+                row = {"mode": mode, "corner": corner, "power_mw": "failed", "source": f"failed: {error}"}
             rows.append({**row, "commit": commit, "command": command.strip()})
             write_table(rows, ROOT / args.out)
     if failures:

@@ -177,3 +177,23 @@ def test_logic_leakage_refuses_a_cell_without_figure():
         power_modes.cell_counts("no cells here")
     with pytest.raises(power_modes.PowerError):
         power_modes.cell_leakage_pw(LIBERTY.replace("1pW", "1nW"))
+
+
+# TABLE
+
+def test_a_rerun_replaces_only_its_own_rows(tmp_path):
+    path = tmp_path / "power_modes.csv"
+    power_modes.write_table([{"mode": "normal", "corner": "tt", "power_mw": 40.0},
+                             {"mode": "power_down", "corner": "slow", "power_mw": "failed"}], path)
+    power_modes.write_table([{"mode": "power_down", "corner": "slow", "power_mw": 12.5}], path)
+    rows = path.read_text().splitlines()
+    assert len(rows) == 3
+    assert rows[1].startswith("normal,tt,") and ",40," in rows[1]
+    assert rows[2].startswith("power_down,slow,") and ",12.5," in rows[2]
+
+
+def test_a_table_of_other_columns_is_refused(tmp_path):
+    path = tmp_path / "power_modes.csv"
+    path.write_text("mode,corner,watts\nnormal,tt,1\n")
+    with pytest.raises(power_modes.PowerError):
+        power_modes.write_table([{"mode": "normal", "corner": "tt", "power_mw": 40.0}], path)
