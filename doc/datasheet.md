@@ -37,7 +37,7 @@ The IP is two parts that are connected at the integration level. The analog part
 | VDDD | pll_top | supply | 1.2 V ±5 % | logic supply (reference input, counter, PFD, window comparator, pll_ctrl) |
 | VSS | both | ground | 0 V | single ground |
 | REF | pll_top | in | 1.2 V CMOS, 100 MHz | reference, one lv inverter input (about 8 fF) |
-| PH0_P ... PH7_N | pll_top | out | CML, high level VDDA | eight phases, PHk+1 lags PHk by 45° and PHk+4 is PHk inverted. PHk+4_P and PHk_N share a node through a 6 Ω strap inside ring_core, and so do PHk+4_N and PHk_P. Each pin is specified for a 40 fF lane load. |
+| PH0_P ... PH7_N | pll_top | out | CML on VDDA (see Levels) | eight phases, PHk+1 lags PHk by 45° and PHk+4 is PHk inverted. PHk+4_P and PHk_N share a node through a 6 Ω strap inside ring_core, and so do PHk+4_N and PHk_P. Each pin is specified for a 40 fF lane load. |
 | REF_D | pll_top | out | 1.2 V CMOS | buffered reference, the clock of `pll_ctrl` and of the register bus |
 | VTUNE | pll_top | analog | 0.9 to 1.7 V in lock | loop filter node, for observation only |
 | rst_n | pll_ctrl | in | 1.2 V | asynchronous active-low reset, released at the second REF_D rising edge after rst_n rises |
@@ -47,20 +47,6 @@ The IP is two parts that are connected at the integration level. The analog part
 | rdata[7:0] | pll_ctrl | out | 1.2 V | read data, combinational from addr |
 
 The register bus is synchronous to REF_D, so it only works while the reference is running. Any load on VTUNE adds to C2 (3.3 pF).
-
-### Levels
-
-Every logic pin and every net between the two parts is 1.2 V CMOS on VDDD. The phase outputs are CML on VDDA, and each output's load resistor returns to VDDA, so its high level is VDDA and its low level lies one swing below. The swing is held by I·R in every band (see Oscillator).
-
-| pin or group | supply | levels | run |
-|---|---|---|---|
-| rst_n, addr, wdata, we, rdata | VDDD | 0 V and VDDD, kit standard cells | |
-| REF | VDDD | 0 V to VDDD into one lv inverter, which switches near VDDD/2 | ref_buffer bench (schematic) |
-| REF_D | VDDD | 0 V to VDDD, rising edge 47, 66 and 35 ps (20 to 80 %) at tt, slow and fast into 20 fF | ref_buffer bench, Block tables (schematic) |
-| PH0_P ... PH7_N | VDDA | high level VDDA, single-ended swing 0.342 to 0.389 V at tt, 0.368 to 0.426 V at slow and 0.326 to 0.368 V at fast over every band and VTUNE point, with 40 fF on each pin | ring bench in the clean-clone CI run at commit feaf87d (extracted ring_core) |
-| VTUNE | VDDA | 0.9 to 1.7 V in lock, VT_HIGH above 1.75 V and VT_LOW below 0.85 V | |
-
-The differential swing of a phase pair is twice the single-ended figure. The phase levels measured at 3.0 GHz in the power run of each mode are given in Power.
 
 The following nets join the two parts. They are all 1.2 V CMOS. Inside `pll_top`, fourteen level_up cells carry BAND, PW, FLL_EN, SS_EN, VT_HOLD and PD (and the PFD outputs UP and DN) to 2.5 V. pll_ctrl samples WIDE, LEAD, VT_HIGH and VT_LOW at the REF_D rising edge, and its outputs change just after that edge.
 
@@ -78,6 +64,20 @@ The following nets join the two parts. They are all 1.2 V CMOS. Inside `pll_top`
 | PD | pll_ctrl | pll_top | power-down |
 | WIDE, LEAD | pll_top | pll_ctrl | window comparator result, stable around each REF_D rising edge |
 | VT_HIGH, VT_LOW | pll_top | pll_ctrl | VTUNE above 1.75 V or below 0.85 V, free-running |
+
+### Levels
+
+Every logic pin and every net between the two parts is 1.2 V CMOS on VDDD. The phase outputs are CML on VDDA. Each output's load resistor returns to VDDA, so its high level lies just below VDDA and its low level one swing below that. The swing is held by I·R in every band (see Oscillator).
+
+| pin or group | supply | levels | run |
+|---|---|---|---|
+| rst_n, addr, wdata, we, rdata | VDDD | 0 V and VDDD, kit standard cells | |
+| REF | VDDD | 0 V to VDDD into one lv inverter | ref_buffer bench (schematic) |
+| REF_D | VDDD | 0 V to VDDD, rising edge 47, 66 and 35 ps (20 to 80 %) at tt, slow and fast into 20 fF | ref_buffer bench, Block tables (schematic) |
+| PH0_P ... PH7_N | VDDA | high level just below VDDA, single-ended swing 0.342 to 0.389 V at tt, 0.368 to 0.426 V at slow and 0.326 to 0.368 V at fast over every band and VTUNE point, with 40 fF on each pin | ring bench in the clean-clone CI run at commit feaf87d (extracted ring_core) |
+| VTUNE | VDDA | 0.9 to 1.7 V in lock, VT_HIGH above 1.75 V and VT_LOW below 0.85 V | |
+
+The differential swing of a phase pair is twice the single-ended figure. At 3.0 GHz in the power run of normal mode, PH0 swung between the levels given in Power (2.485 and 2.131 V at tt).
 
 ## Registers
 
@@ -143,7 +143,7 @@ pll_ctrl runs one sequence after every restart: start wait, band search, acquisi
 | track | 0 | 0 | 0 | 1 | 1 | 0 | 3 |
 | FLL-only fallback | 0 | 0 | 1 | 0 | 0 | 0 | 2 |
 
-The table is for normal mode (CTRL mode 0). In FLL-only mode (mode 1) SS_EN and DZ_EN stay low throughout and the band search runs as in normal mode. Acquisition then keeps FLL_EN high for good, so the divider loop alone holds the channel without the dead zone and the loop never reaches track. The band still steps on a VTUNE rail, and a search failure can still be reported, but the acquisition timer does not run. Modes 2 and 3 are power-down, which holds PD and SYNC high, turns off the bias cell and with it every block that draws a bias current, and keeps the registers. Writing mode 0 or 1 again runs the start wait and the whole sequence. A channel change is a write to CHANNEL, and it runs the band search and acquisition at the new channel.
+The table is for normal mode (CTRL mode 0). In FLL-only mode (mode 1) SS_EN and DZ_EN stay low throughout and the band search runs as in normal mode. Acquisition then keeps FLL_EN high for good, so the divider loop alone holds the channel without the dead zone and the loop never reaches track. The band still steps on a VTUNE rail, and a search failure can still be reported, but the acquisition timer does not run. Modes 2 and 3 are power-down, which holds PD and SYNC high, turns off the bias cell and with it every block that draws a bias current from it, and keeps the registers. ring_core's phase buffers and taps stay on at about half their current, because its Vbe/R replica has no power-down input (see Power). Writing mode 0 or 1 again runs the start wait and the whole sequence. A channel change is a write to CHANNEL, and it runs the band search and acquisition at the new channel.
 
 Every mode change acts at the REF_D rising edge that stores its write. The times below are in reference cycles of 10 ns. The lock times come from the model (the edge-by-edge model around pll_ctrl in Icarus). The logic bench figures come from `make logic` at commit b11ae21 with the typical parameter set in model/corners.py.
 
@@ -157,7 +157,7 @@ Every mode change acts at the REF_D rising edge that stores its write. The times
 | normal to FLL-only | CTRL mode 1 | SS_EN and DZ_EN fall and FLL_EN rises at that edge, in the same band and without SYNC | at the write edge |
 | FLL-only to normal | CTRL mode 0 | SS_EN and DZ_EN rise, and the FLD hands off after FLD_M quiet cycles | at least FLD_M cycles (1.6 µs at reset) |
 
-The logic bench judges each of these cases against the 15 µs of the specification's lock time. Only the cold starts of the model bench are run at every corner.
+The logic bench judges the channel change and the return from power-down against the 15 µs of the specification's lock time, at the typical parameter set only. The two rows between normal and FLL-only mode are read from pll_ctrl, and no case runs them from track. Only the cold starts of the model bench are run at every corner.
 
 ### Start wait
 
@@ -218,6 +218,55 @@ Loss of lock is detected separately, on K cycles with WIDE within any 2K cycles 
 The PFD compares REF_D with FB. Its UP and DN outputs carry only the difference between the two flip-flop outputs, and with DZ_EN high they are shortened by a dead zone that acts on |T_UP − T_DN|. The dead zone that matters is the one at the pump, after level_up and fll_cp. It must be at least 0.83 ns (half a divide-by-2 period at k = 8 plus 0.2 ns left between the divider and sampler paths) and at most 0.9 of the εL window at every corner, or the frequency loop stops pumping while the FLD still sees WIDE. The pfd_chain bench holds both bounds as project rows (see pfd and level_up below). fll_cp pumps about 0.5 mA while EN (FLL_EN) is high, and it is off and at high impedance while EN is low.
 
 The window comparator reports WIDE when |T_UP − T_DN| exceeds the window set by WIN, and LEAD when the reference edge came first. Both are registered once per reference cycle. WIN follows WIN_L while FLL_EN is high and WIN_U while it is low. The windows for each code are in the Block tables (window_comp). Both come from the same pair of edges around one REF_D rising edge. They change only while REF_D is low and are sampled at the next REF_D rising edge, at least 4.6 ns after they change at every corner (window_timing bench, row lead_setup: 4.75, 4.68 and 4.82 ns at tt, slow and fast, schematic).
+
+## Power
+
+Each mode's power was measured on the loop bench's transistor deck, which holds every block on transistors, the extracted ring_core and 40 fF on each of the sixteen phase pins, at k = 15. The runs were made by `make power-modes` (benches/power_modes.py) at commit 0166420, one ngspice process at a time, and the table with its command and commit is doc/sweeps/power_modes.csv. Each run starts from the deck's operating point in the locked bus state with VTUNE preset for 3.0 GHz in the band of the model's parameter set (band 11, 14 and 8 at tt, slow and fast), steps the bus to the mode's levels at 1 ns and runs a 100 MHz reference from 2 ns. The ring is started by the deck's kick in every mode. The figures are the mean supply currents over the last whole reference period of the run. The preset switch holds VTUNE throughout, and its current is not counted.
+
+pll_ctrl's standard cells are not in the deck, so the logic's own power is not in these figures. Its leakage is estimated in the table from the kit's Liberty files, and its switching power comes with the flow's figures under Control logic implementation.
+
+POWER_TABLE
+
+- Normal mode runs with SS_EN high, FLL_EN low and DZ_EN high, as in track. At tt it gives 40.25 mW, against the 40.2 mW that the loop bench's transistor run measured over its ten live cycles in lock (README, Results), so a free-running ring at the preset VTUNE draws what the locked loop draws.
+- In FLL-only mode the PFD is not aligned with the reference in so short a run, so fll_cp pumps into the preset switch for most of each cycle (pump_up_ma in the table). In lock its pulses shrink to the PFD's reset pulse. The row "without the pump" subtracts VDDA times the mean pump current, which is an estimate of FLL-only power in lock.
+- A channel change runs the band search (FLL_EN and SS_EN low, VTUNE held at VMID) and then acquisition (FLL_EN and SS_EN high) for about 5 µs. Its bus states lie between the two modes above, so its power lies between the normal figure and the normal figure plus VDDA times the pump current of about 0.55 mA (1.4 mW at tt). It was not run as a mode of its own.
+- Power-down holds PD and SYNC high and every enable low from 1 ns, with the reference still running for the register bus. The bias cell turns off, and the ring and the dividers stop within about 50 ns. The currents were still falling at the end of the run (the period before it is given in the table). We take that to be the bias cell's mirror gate PG rising slowly through its 2 µm pull-up, which was not traced. ring_core's Vbe/R replica has no power-down input and keeps its phase buffers and taps at about half their tail current, so the settled VDDA current is estimated at about 3.1 mA at tt from the replica's 18.5 µA and ring_core's mirror ratios (15 for each buffer and 12 for each tap), not from a run (see the note on ring_core's replica in power-down). Power-down is meant to turn every analog block off (scout-phase architecture, Logic), and ring_core does not.
+
+## Integration
+
+The integrator supplies the reference, both supplies and their decoupling, the lane loads, and the wiring between pll_top and pll_ctrl (the nets in Pins). Every figure of this datasheet holds for the conditions below, which are those of the benches. Conditions outside them were not simulated.
+
+### Reference
+
+| item | as simulated | note |
+|---|---|---|
+| frequency | 100 MHz | The channels are 2·k·100 MHz. |
+| levels | 0 V to VDDD | REF drives one lv inverter of ref_buffer (about 8 fF). |
+| source | 50 Ω, edges of 100 ps from 0 to 100 % | every bench that drives REF |
+| duty cycle | 50 % at the middle of the edges (4.9 ns flat top, 100 ps edges) | REF_A stays high 5.15, 5.22 and 5.09 ns at tt, slow and fast (ref_buffer bench). The longest pulser code ends 2.24, 1.71 and 2.59 ns before REF_A falls (pulser bench), so at PW 15 the high time could shrink by no more than that before a pulse is cut. The sampler tracks while REF_A is low, and no bench varied the low time. |
+| phase noise | −115.9, −131.9 and −148.9 dBc/Hz at 10 kHz, 100 kHz and 1 MHz, flat beyond | the reference the jitter estimate assumes (see Jitter and phase noise). It adds 0.53 ps rms of the 3.45 ps estimate at slow. |
+
+The sampling instant follows the REF edge through ref_buffer, so any jitter of the reference edge reaches the ring inside the loop bandwidth. A slower edge than the benches' lets the inverter's own noise move the crossing more, and that was not estimated.
+
+### Supplies and decoupling
+
+pll_top holds no supply decoupling of its own. Both supplies must stay inside their ±5 % with ripple included, because every figure here was simulated at the ends of that range and not beyond. Supply ripple rejection was not simulated. The bias cell's output current moves by 2.06 % over VDDA from 2.375 to 2.625 V at tt (bias bench), and every analog current follows it.
+
+The table gives the mean current of each supply in normal mode and the charge that it swings about that mean within one reference period. A decoupling capacitance of that charge over the allowed ripple keeps the supply pin at its mean current. The column for 1 % ripple (25 mV on VDDA, 12 mV on VDDD) is that quotient, and it must sit close to the pins, because much of the swing comes at the reference edges and at the ring's frequency.
+
+SUPPLY_TABLE
+
+### Lane loads
+
+Each of the sixteen phase pins (PH0_P to PH7_N) is specified for a lane load of 40 fF to VSS, and every bench that holds ring_core puts exactly that on each pin (ring, ring_drift, spacing, loop and the power runs). The wire from ring_core's Metal3 phase tracks to the lane is part of those 40 fF. The phase spacing, swing and power figures hold for equal loads of that size only. The strap between PHk+4_P and PHk_N means that a lane which uses PHk_N and another which uses PHk+4_P load the same node pair.
+
+### Connecting pll_top and pll_ctrl
+
+pll_ctrl is clocked by REF_D and must see the nets of Pins with no more delay than leaves WIDE and LEAD their setup time (at least 4.68 ns before the next REF_D rising edge at every corner, window_timing bench). The ref_buffer bench loads REF_D with 20 fF, so the clock tree of pll_ctrl must be driven from its own buffer. The loop bench drives each control net through 2 kΩ and loads each input of pll_ctrl with 3 fF.
+
+## Control logic implementation
+
+The figures of pll_ctrl through the kit's OpenROAD flow (cells, area, power and slack at slow and fast) are added here from the flow's runs.
 
 ## Oscillator
 
@@ -292,7 +341,7 @@ The sign-off extracts capacitance only. The extraction carries 66.6 to 70.4 fF o
 
 The benches read the project's extraction (build/layout/ring_core.spice), which is Magic's flat netlist with each group of parallel MOS fingers written as one instance with m. It gives the same ring period to 1 part in 10^5 and takes about 40 % less time a point. The HBTs stay separate, because the kit draws an HBT's area mismatch once an instance whatever its m, and a merged pair would show twice the spread in the spacing bench.
 
-Pins, all labelled in the top cell, from the lower left corner of the cell (µm):
+Pins, all labelled in the top cell, from the lower left corner of the cell (µm). The places and the cell's bounding box (275.0 × 184.8 µm) were read from the GDS that `make layout` builds at commit b11ae21.
 
 | pin | metal | x | y |
 |---|---|---|---|
@@ -345,6 +394,15 @@ The plot below is drawn by `doc/plots.py dynamics` from the logs of the same thr
 
 ![bandwidth and phase margin against channel](loop_dynamics.png)
 
+### Reference spur
+
+The reference spur is the largest sideband of the ring at 100 MHz and its next two harmonics. It is fitted by least squares to the ring's edge times in lock as a phase modulation at each harmonic (`model.measure.spur_dbc`). The figure of the specification's spur row comes from the loop bench's transistor run, which has every block on transistors and the extracted ring, over its ten live cycles. The settling run, whose ring and dividers are behavioural, gives it over its last 20 cycles for comparison. Both are from the clean-clone CI run at commit feaf87d.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| spur_dbc, transistor run (dBc) | −65.8 | −70.4 | −69.7 | at most −32 (stretch −35) |
+| settling_spur_dbc, settling run (dBc) | −78.2 | −78.4 | −72.1 | |
+
 ## Jitter and phase noise
 
 The jitter at 3.0 GHz is a model estimate, made by the model bench at the slow corner from the extracted ring's impulse sensitivity function (ISF) and from .noise of the ring's devices and of the loop's blocks. ngspice has no periodic noise analysis and its devices are silent in transient, so no simulated waveform carries random jitter, and the figure is not a measurement.
@@ -391,6 +449,10 @@ Two checks were run on the run folder of the model bench at slow on commit 0eb4d
 - At a held point the HBT model's self-heating (VBIC) sets each device's temperature from its DC power there, not from its mean over the cycle.
 - Ring noise that the sampler aliases from above 50 MHz is not included.
 - The ring's own flicker noise enters through the tail currents only, and the ISF's mean is taken as nil.
+
+## Sweeps and crossings
+
+The figures of the channel sweeps at every corner and of the crossing corners are added here from their runs (doc/sweeps/).
 
 ## Blocks
 
@@ -679,6 +741,7 @@ These apply to decks that include `pll_top` or its leaves.
 
 - WIN_L must not be written below 7. At code 4 the window is 1.23 ns at tt on the window_comp bench, below the 1.36 ns at which the pump starts, so the dead-zone bound of 0.9 would not hold and acquisition could stall.
 - window_comp has no reset and holds its last result while SYNC holds the PFD, so the first LEAD that pll_ctrl samples after SYNC falls comes from before SYNC. The edge-by-edge model reports LEAD low there.
+- In power-down ring_core's Vbe/R replica keeps the phase buffers and taps biased, about 3.1 mA from VDDA at tt by estimate, and the power run ended before the currents had settled (Power).
 - Only ring_core is drawn. div2, sspd and the other blocks are schematics with estimated wire loads, and the wiring between the blocks is not extracted.
 - Jitter and phase noise are model estimates (see Jitter and phase noise), not measurements.
 - The ring fit is a polynomial in the two tail currents that misses the ring between the bands it is run at by up to 3 % at slow. It is scaled onto a settled run at 3.0 GHz, so it holds there within about 0.1 %, but the bands far from 3.0 GHz carry the polynomial's error and the scale together (band 15 at VTUNE 0.3 V about 3 % low at slow).
