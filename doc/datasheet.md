@@ -221,16 +221,32 @@ The window comparator reports WIDE when |T_UP − T_DN| exceeds the window set b
 
 ## Power
 
-Each mode's power was measured on the loop bench's transistor deck, which holds every block on transistors, the extracted ring_core and 40 fF on each of the sixteen phase pins, at k = 15. The runs were made by `make power-modes` (benches/power_modes.py) at commit 0166420, one ngspice process at a time, and the table with its command and commit is doc/sweeps/power_modes.csv. Each run starts from the deck's operating point in the locked bus state with VTUNE preset for 3.0 GHz in the band of the model's parameter set (band 11, 14 and 8 at tt, slow and fast), steps the bus to the mode's levels at 1 ns and runs a 100 MHz reference from 2 ns. The ring is started by the deck's kick in every mode. The figures are the mean supply currents over the last whole reference period of the run. The preset switch holds VTUNE throughout, and its current is not counted.
+Each mode's power was measured on the loop bench's transistor deck, which holds every block on transistors, the extracted ring_core and 40 fF on each of the sixteen phase pins, at k = 15. The runs were made one ngspice process at a time by `make power-modes` (benches/power_modes.py) at commit 0166420, and power-down at slow and fast again by `python3 benches/power_modes.py --modes power_down --corners slow fast --power-down-ns 122.5` at commit 8e47028 (see below). doc/sweeps/power_modes.csv holds every figure with its command and commit. Each run starts from the deck's operating point in the locked bus state with VTUNE preset for 3.0 GHz in the band of the model's parameter set (band 11, 14 and 8 at tt, slow and fast), steps the bus to the mode's levels at 1 ns and runs a 100 MHz reference from 2 ns. The ring is started by the deck's kick in every mode. The figures are the mean supply currents over the last whole reference period of the run. The preset switch holds VTUNE throughout, and its current is not counted.
 
 pll_ctrl's standard cells are not in the deck, so the logic's own power is not in these figures. Its leakage is estimated in the table from the kit's Liberty files, and its switching power comes with the flow's figures under Control logic implementation.
 
-POWER_TABLE
+| mode | figure | tt | slow | fast |
+|---|---|---|---|---|
+| normal | power in lock, loop bench transistor run, clean-clone CI run at commit feaf87d (mW) | 40.2 | 47.3 | 39.8 |
+| normal | power (mW) | 40.25 | 47.33 | 39.83 |
+| normal | VDDA / VDDD current (mA) | 15.88 / 0.450 | 19.72 / 0.424 | 14.96 / 0.453 |
+| normal | ring over the period read (GHz) | 2.999 | 3.001 | 3.000 |
+| normal | PH0 high / low level (V) | 2.485 / 2.131 | 2.367 / 1.968 | 2.609 / 2.267 |
+| FLL-only | power (mW) | 41.42 | 47.34 | 39.95 |
+| FLL-only | VDDA / VDDD current (mA) | 16.35 / 0.451 | 19.72 / 0.445 | 15.00 / 0.454 |
+| FLL-only | mean pump current into VTUNE, pump_up_ma (mA) | 0.485 | 0.055 | 0.059 |
+| FLL-only | power without the pump, estimate (mW) | 40.21 | 47.21 | 39.79 |
+| power-down | period read (ns from the start, PD rises at 1 ns) | 52.0 to 62.0 | 112.0 to 122.0 | 112.0 to 122.0, from the waveform |
+| power-down | VDDA current, last / previous period (mA) | 5.25 / 5.55 | 4.04 / 4.18 | 5.47 / 5.53 |
+| power-down | VDDD current, last / previous period (µA) | 1.4 / 7.0 | 3.9 / 5.0 | −29.0 / −28.0 |
+| power-down | power over the last period (mW) | 13.13 | 9.59 | 14.33 |
+| power-down | settled within 5 % over the last two periods | no | no | yes |
+| power-down | pll_ctrl leakage, estimate from the Liberty files (µW) | 0.24 | 1.05 | 0.53 |
 
 - Normal mode runs with SS_EN high, FLL_EN low and DZ_EN high, as in track. At tt it gives 40.25 mW, against the 40.2 mW that the loop bench's transistor run measured over its ten live cycles in lock (README, Results), so a free-running ring at the preset VTUNE draws what the locked loop draws.
-- In FLL-only mode the PFD is not aligned with the reference in so short a run, so fll_cp pumps into the preset switch for most of each cycle (pump_up_ma in the table). In lock its pulses shrink to the PFD's reset pulse. The row "without the pump" subtracts VDDA times the mean pump current, which is an estimate of FLL-only power in lock.
+- In FLL-only mode the FB edge is not aligned with the reference in so short a run, so fll_cp pumps into the preset switch for part of each cycle, most of it at tt (pump_up_ma in the table). In lock the PFD's outputs, which carry only the difference of its flip-flops, stay nearly idle. The row "without the pump" subtracts VDDA times the mean pump current, which is an estimate of FLL-only power in lock.
 - A channel change runs the band search (FLL_EN and SS_EN low, VTUNE held at VMID) and then acquisition (FLL_EN and SS_EN high) for about 5 µs. Its bus states lie between the two modes above, so its power lies between the normal figure and the normal figure plus VDDA times the pump current of about 0.55 mA (1.4 mW at tt). It was not run as a mode of its own.
-- Power-down holds PD and SYNC high and every enable low from 1 ns, with the reference still running for the register bus. The bias cell turns off, and the ring and the dividers stop within about 50 ns. The currents were still falling at the end of the run (the period before it is given in the table). We take that to be the bias cell's mirror gate PG rising slowly through its 2 µm pull-up, which was not traced. ring_core's Vbe/R replica has no power-down input and keeps its phase buffers and taps at about half their tail current, so the settled VDDA current is estimated at about 3.1 mA at tt from the replica's 18.5 µA and ring_core's mirror ratios (15 for each buffer and 12 for each tap), not from a run (see the note on ring_core's replica in power-down). Power-down is meant to turn every analog block off (scout-phase architecture, Logic), and ring_core does not.
+- Power-down holds PD and SYNC high and every enable low from 1 ns, with the reference still running for the register bus. The bias cell turns off, and at tt the ring and the dividers stop within about 50 ns. At slow the run of 62.5 ns failed its own check, because PH0 still swung 251 mV over its last period as the ring's tail currents wound down, so slow and fast were run again for 122.5 ns. At fast the driver refused its own row, because VDDD delivered negative power: in power-down about 29 µA flows from the VDDA side into the VDDD rail, which was not traced to its path (see the note on that current). The fast figures in the table were read from that run's waveform over the same windows with `model.measure.mean_current`, and the power is VDDA times its current less VDDD times the current that VDDD takes back. At tt and slow the currents were still falling at the end of the run (the period before it is given in the table), and at fast VDDA still fell by 1 % a period. We take that to be the bias cell's mirror gate PG rising slowly through its 2 µm pull-up, which was not traced. ring_core's Vbe/R replica has no power-down input and keeps its phase buffers and taps at about half their tail current, so the settled VDDA current is estimated at about 3.1 mA at tt from the replica's 18.5 µA and ring_core's mirror ratios (15 for each buffer and 12 for each tap), not from a run (see the note on ring_core's replica in power-down). Power-down is meant to turn every analog block off (scout-phase architecture, Logic), and ring_core does not.
 
 ## Integration
 
@@ -254,7 +270,14 @@ pll_top holds no supply decoupling of its own. Both supplies must stay inside th
 
 The table gives the mean current of each supply in normal mode and the charge that it swings about that mean within one reference period. A decoupling capacitance of that charge over the allowed ripple keeps the supply pin at its mean current. The column for 1 % ripple (25 mV on VDDA, 12 mV on VDDD) is that quotient, and it must sit close to the pins, because much of the swing comes at the reference edges and at the ring's frequency.
 
-SUPPLY_TABLE
+| supply | figure | tt | slow | fast |
+|---|---|---|---|---|
+| VDDA | mean current, normal mode (mA) | 15.883 | 19.724 | 14.956 |
+| VDDA | charge swing in one reference period (pC) | 0.84 | 0.74 | 0.98 |
+| VDDA | decoupling for 1 % of the nominal supply (pF) | 33 | 30 | 39 |
+| VDDD | mean current, normal mode (mA) | 0.450 | 0.424 | 0.453 |
+| VDDD | charge swing in one reference period (pC) | 0.64 | 0.23 | 0.84 |
+| VDDD | decoupling for 1 % of the nominal supply (pF) | 53 | 19 | 70 |
 
 ### Lane loads
 
