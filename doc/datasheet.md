@@ -266,7 +266,7 @@ The sampling instant follows the REF edge through ref_buffer, so any jitter of t
 
 ### Supplies and decoupling
 
-pll_top holds no supply decoupling of its own. Both supplies must stay inside their ±5 % with ripple included, because every figure here was simulated at the ends of that range and not beyond. Supply ripple rejection was not simulated. The bias cell's output current moves by 2.06 % over VDDA from 2.375 to 2.625 V at tt (bias bench), and every analog current follows it.
+pll_top holds no supply decoupling of its own. Both supplies must stay inside their ±5 % with ripple included, because every figure here was simulated at the ends of that range and not beyond. In power-down at fast the VDDD pin took back about 29 µA from the VDDA side (see Power), so the VDDD supply must be able to sink that or carry other loads. Supply ripple rejection was not simulated. The bias cell's output current moves by 2.06 % over VDDA from 2.375 to 2.625 V at tt (bias bench), and every analog current follows it.
 
 The table gives the mean current of each supply in normal mode and the charge that it swings about that mean within one reference period. A decoupling capacitance of that charge over the allowed ripple keeps the supply pin at its mean current. The column for 1 % ripple (25 mV on VDDA, 12 mV on VDDD) is that quotient, and it must sit close to the pins, because much of the swing comes at the reference edges and at the ring's frequency.
 
@@ -765,6 +765,7 @@ These apply to decks that include `pll_top` or its leaves.
 - WIN_L must not be written below 7. At code 4 the window is 1.23 ns at tt on the window_comp bench, below the 1.36 ns at which the pump starts, so the dead-zone bound of 0.9 would not hold and acquisition could stall.
 - window_comp has no reset and holds its last result while SYNC holds the PFD, so the first LEAD that pll_ctrl samples after SYNC falls comes from before SYNC. The edge-by-edge model reports LEAD low there.
 - In power-down ring_core's Vbe/R replica keeps the phase buffers and taps biased, about 3.1 mA from VDDA at tt by estimate, and the power run ended before the currents had settled (Power).
+- In power-down at fast about 29 µA flows from the VDDA side into the VDDD rail through a path that was not traced (Power).
 - Only ring_core is drawn. div2, sspd and the other blocks are schematics with estimated wire loads, and the wiring between the blocks is not extracted.
 - Jitter and phase noise are model estimates (see Jitter and phase noise), not measurements.
 - The ring fit is a polynomial in the two tail currents that misses the ring between the bands it is run at by up to 3 % at slow. It is scaled onto a settled run at 3.0 GHz, so it holds there within about 0.1 %, but the bands far from 3.0 GHz carry the polynomial's error and the scale together (band 15 at VTUNE 0.3 V about 3 % low at slow).
