@@ -268,7 +268,7 @@ The sampling instant follows the REF edge through ref_buffer, so any jitter of t
 
 pll_top holds no supply decoupling of its own. Both supplies must stay inside their ±5 % with ripple included, because every figure here was simulated at the ends of that range and not beyond. In power-down at fast the VDDD pin took back about 29 µA from the VDDA side (see Power), so the VDDD supply must be able to sink that or carry other loads. Supply ripple rejection was not simulated. The bias cell's output current moves by 2.06 % over VDDA from 2.375 to 2.625 V at tt (bias bench), and every analog current follows it.
 
-The table gives the mean current of each supply in normal mode and the charge that it swings about that mean within one reference period. A decoupling capacitance of that charge over the allowed ripple keeps the supply pin at its mean current. The column for 1 % ripple (25 mV on VDDA, 12 mV on VDDD) is that quotient, and it must sit close to the pins, because much of the swing comes at the reference edges and at the ring's frequency.
+The table gives the mean current of each supply in normal mode and the charge that it swings about that mean within one reference period. A decoupling capacitance of that charge over the allowed ripple keeps the supply pin at its mean current. The rows for 1 % of the nominal supply (25 mV on VDDA, 12 mV on VDDD) give that quotient from the normal-mode power runs (Power). The capacitance must sit close to the pins, because it supplies the swing within each reference period.
 
 | supply | figure | tt | slow | fast |
 |---|---|---|---|---|
