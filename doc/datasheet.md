@@ -289,7 +289,16 @@ pll_ctrl is clocked by REF_D and must see the nets of Pins with no more delay th
 
 ## Control logic implementation
 
-The figures of pll_ctrl through the kit's OpenROAD flow (cells, area, power and slack at slow and fast) are added here from the flow's runs.
+pll_ctrl is synthesised, placed and routed by the kit's stock OpenROAD flow (`make flow`, or the flow bench of signoff/pll.toml), timed at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a 5 % derate. flow/pll_ctrl.sdc clocks it with REF_D at 100 MHz and sets the port budgets, and doc/flow.md gives the settings and the constraints with their reasons. The figures come from the routed layout with the flow's own extraction, in `signoff sim signoff/pll.toml flow` at commit b614931, and a fresh clone of 95be47c with an empty HOME gave the same figures.
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack (ns) | 0.464 | 1.850 |
+| hold slack (ns) | 0.315 | 0.104 |
+| detailed routing violations | 0 | |
+| power at 100 MHz, OpenSTA's default switching activity, an estimate (mW) | 2.44 | 3.75 |
+
+The block holds 1,586 standard cells (fill cells left out) with 26,135 µm² of cell area, on a die of 241.4 by 241.4 µm at 55 % utilisation. The worst setup path runs from addr[3] through the read multiplexer to rdata[3] at slow, and the worst path from `wide` keeps 0.95 ns there. The SDC gives WIDE and LEAD an input delay of 6 ns, which the lead_setup and wide_setup rows (at least 4 ns from a change to the next REF edge) hold on the window_timing bench. The flow's own LVS fails as installed and was not run, and no DRC deck was run on the flow's GDS.
 
 ## Oscillator
 
