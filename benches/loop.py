@@ -10,7 +10,9 @@ def main():
         return model_bench.main(sys.argv[2:])
     if sys.argv[1:2] == ["loop"]:
         return loop_runs.main()
-    print("usage: loop.py model [options] | loop", file=sys.stderr)
+    if sys.argv[1:2] == ["settling"]:
+        return loop_runs.settling_main(sys.argv[2:])
+    print("usage: loop.py model [options] | loop | settling [--fits FOLDER]", file=sys.stderr)
     return 2
 
 

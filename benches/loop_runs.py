@@ -1,3 +1,5 @@
+import argparse
+import fcntl
 import os
 import re
 import subprocess
@@ -13,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import fit, measure  # noqa: E402
+from model.params import CHANNELS, Parameters  # noqa: E402
 from model.registers import pw_table, reset_code  # noqa: E402
 
 CELLS = ["bias", "vco_tune", "ring_core", "div2", "prescaler", "swallow_counter", "ref_buffer", "pfd",
@@ -240,25 +243,26 @@ def sharpness(edge_s, half_hz=HALF_HZ):
 
 # SETTLING RUN
 
-def settling_deck(run_dir, corner, stand_in, vtune, cycles, name="settling", sweep=SWEEP_STEP):
+def settling_deck(run_dir, corner, stand_in, vtune, cycles, name="settling", sweep=SWEEP_STEP, channel=CHANNEL):
+    half_hz = channel * F_REF
     includes = [header_path(run_dir, corner), netlist_path(run_dir), STDCELLS, ROOT / "spice/behavioural.spice",
                 ROOT / "spice/pll_analog.spice", ROOT / "spice/pll_top.spice", ROOT / "benches/loop_settling.spice"]
     ring = {f"ring_c{i}{j}": float(stand_in.ring[i, j]) for i in range(3) for j in range(3)}
-    params = {**ring, "div2_swing": stand_in.div2_swing, "div2_sharp": stand_in.div2_sharp, "half_hz": HALF_HZ,
+    params = {**ring, "div2_swing": stand_in.div2_swing, "div2_sharp": stand_in.div2_sharp, "half_hz": half_hz,
               "vtune_start": vtune, "ref_delay": 5e-9, "ref_cycles": cycles,
               "sweep_step": sweep, "live_after": LIVE_AFTER,
-              "max_step": DIVIDED_STEP}
+              "max_step": 1 / half_hz / 25}
     plusargs = " ".join(f'"+{key}={value}"' for key, value in
-                        [("band", stand_in.band), ("fld_m", FLD_M), ("channel", CHANNEL)])
+                        [("band", stand_in.band), ("fld_m", FLD_M), ("channel", channel)])
     model = f'.model ctrl d_cosim simulation="ivlng" sim_args=["build/cosim/loop_ctrl.vvp" {plusargs}] delay=100p'
-    deck = top_deck(run_dir, name, f"loop bench, settling run at k = {CHANNEL}, {corner} corner", includes, params,
+    deck = top_deck(run_dir, name, f"loop bench, settling run at k = {channel}, {corner} corner", includes, params,
                     [model])
     return deck, includes
 
 
-def settling_phase(run):
+def settling_phase(run, half_hz=HALF_HZ):
     """Divide-by-2 phase of the stand-in in cycles, rising through each whole number at an output edge."""
-    return HALF_HZ * run["time"] + run["v(xpll.xcore.xclock.xb.phase)"] + run["v(loop_sweep)"]
+    return half_hz * run["time"] + run["v(xpll.xcore.xclock.xb.phase)"] + run["v(loop_sweep)"]
 
 
 def settling_start_drift_mhz(t, ring_ghz, start):
@@ -278,10 +282,10 @@ def settling_start_drift_mhz(t, ring_ghz, start):
     return (mean(start - T_REF, start) - mean(start - 2 * T_REF, start - T_REF)) * 1e3
 
 
-def settling_figures(run, vddd):
+def settling_figures(run, vddd, half_hz=HALF_HZ):
     t = run["time"]
     reference = measure.crossings(t, run["v(ref)"], level=vddd / 2)
-    phase = settling_phase(run)
+    phase = settling_phase(run, half_hz)
     half = measure.edges_from_phase(t, phase)
     ring = measure.edges_from_phase(t, 2 * phase)
 
@@ -717,16 +721,16 @@ def transistor_run(run_dir, corner, vdd, vddd, stand_in):
     return figures, problems, first
 
 
-def settling_zero(run):
+def settling_zero(run, half_hz=HALF_HZ):
     """Phase of the stand-in at a REF edge that puts the sampler on its zero, from the S-curve samples."""
     t = run["time"]
     wave = run["v(xpll.xcore.half_p,xpll.xcore.half_n)"]
     held = np.interp(SWEEP_EDGES + HOLD_READ, t, run["v(xpll.xcore.hold_p,xpll.xcore.hold_n)"])
-    period = 1 / HALF_HZ
+    period = 1 / half_hz
     sampler = measure.sampling_delay(t, wave, SWEEP_EDGES, held, (-period, period))
     steady = (t > SWEEP_EDGES[-1] - 7e-9) & (t < SWEEP_EDGES[-1] + 1e-9)
     falling = measure.falling_phase(t[steady], wave[steady], -sampler.offset / sampler.gain)
-    return (falling - sampler.delay * HALF_HZ) % 1, sampler
+    return (falling - sampler.delay * half_hz) % 1, sampler
 
 
 SETTLING_VECTORS = ("v(ref) v(vtune) v(fll_en) v(ss_en) v(sync) v(wide) v(loop_live) v(loop_sweep) "
@@ -735,10 +739,11 @@ SETTLING_VECTORS = ("v(ref) v(vtune) v(fll_en) v(ss_en) v(sync) v(wide) v(loop_l
 SWEEP_END = 49e-9                    # after the sweep returns at 47 ns, while REF holds
 
 
-def settling_run(run_dir, corner, vddd, stand_in):
+def settling_run(run_dir, corner, vddd, stand_in, channel=CHANNEL):
     """The phase step. Its first edges sample the S-curve behind the stand-in, and the bench then
     shifts the stand-in's phase to start STEP_DEG ahead of that zero before the core loop starts."""
-    deck, includes = settling_deck(run_dir, corner, stand_in, stand_in.vtune_lock, SETTLING_CYCLES)
+    half_hz = channel * F_REF
+    deck, includes = settling_deck(run_dir, corner, stand_in, stand_in.vtune_lock, SETTLING_CYCLES, channel=channel)
     mos, hbt, _ = cell_counts(includes[1:-1])
     print(f"settling run: {mos} MOS, {hbt} HBT besides the stand-in", file=sys.stderr)
     start = time.time()
@@ -746,8 +751,8 @@ def settling_run(run_dir, corner, vddd, stand_in):
     try:
         spice.step(["set wr_singlescale", "set wr_vecnames", f"stop when time > {SWEEP_END:.6g}", "run",
                     f"wrdata settling_slice.txt {SETTLING_VECTORS}"])
-        zero, sampler = settling_zero(read_run(run_dir / "settling_slice.txt"))
-        shift = (zero + STEP_DEG / 360 - HALF_HZ * 5e-9) % 1
+        zero, sampler = settling_zero(read_run(run_dir / "settling_slice.txt"), half_hz)
+        shift = (zero + STEP_DEG / 360 - half_hz * 5e-9) % 1
         spice.step([f"alter vshift dc = {shift:.9f}", "delete all", "resume",
                     f"wrdata settling_run.txt {SETTLING_VECTORS}"])
     finally:
@@ -758,20 +763,20 @@ def settling_run(run_dir, corner, vddd, stand_in):
     run = read_run(run_dir / "settling_run.txt")
     if abs(run["v(loop_sweep)"][-1] - 1 - shift) > 1e-6:
         raise LoopError("the starting phase was not set before the core loop started")
-    figures, live, error = settling_figures(run, vddd)
+    figures, live, error = settling_figures(run, vddd, half_hz)
     if live[0] < SWEEP_END + T_REF:
         raise LoopError(f"the core loop started at {live[0] * 1e9:.1f} ns, inside the S-curve samples")
     figures.update({"settling_wall_s": wall, "settling_points": float(run["time"].size),
-                    "settling_sampler_delay_ps": sampler.delay % (1 / HALF_HZ) * 1e12})
+                    "settling_sampler_delay_ps": sampler.delay % (1 / half_hz) * 1e12})
     return figures, live, error
 
 
 # COMPARISON
 
-def model_step(params, stand_in, start_deg, cycles, handoff):
+def model_step(params, stand_in, start_deg, cycles, handoff, channel=CHANNEL):
     """The same start on the edge-by-edge model fitted in this run, one phase error a reference cycle."""
     from model.edge import phase_step
-    return np.asarray(phase_step(params, CHANNEL, start_deg, cycles, band=stand_in.band, pw=stand_in.pw,
+    return np.asarray(phase_step(params, channel, start_deg, cycles, band=stand_in.band, pw=stand_in.pw,
                                  fld_m=handoff))
 
 
@@ -784,41 +789,50 @@ def write_step(path, live, transistor, model):
 
 # FITS
 
-def choose_band(curves, vtune, vmid):
+def choose_band(curves, vtune, vmid, f_target=F_TARGET):
     """The band that reaches the channel nearest VMID, its VTUNE there and its gain."""
     best = None
     for band, f in enumerate(curves):
         rising = np.all(np.diff(f) >= 0)
-        if not rising or not f[0] <= F_TARGET <= f[-1]:
+        if not rising or not f[0] <= f_target <= f[-1]:
             continue
-        level = float(np.interp(F_TARGET, f, vtune))
+        level = float(np.interp(f_target, f, vtune))
         if best is None or abs(level - vmid) < abs(best[1] - vmid):
             best = (band, level)
     if best is None:
-        raise LoopError(f"no band reaches {F_TARGET / 1e9:.1f} GHz")
+        raise LoopError(f"no band reaches {f_target / 1e9:.1f} GHz")
     band, level = best
     gain = float(np.interp(level, vtune[:-1] + np.diff(vtune) / 2, np.diff(curves[band]) / np.diff(vtune)))
     return band, level, gain
 
 
-def fit_blocks(run_dir, corner, report):
-    """Every block fit of the model at the corner, and the stand-in's figures from the same runs.
-
-    The ring, tuning and sampler logs that model.fit.parameters leaves in its folder are read again
-    for the stand-in, so no fit deck runs twice.
-    """
+def fit_blocks(run_dir, corner, report, channel=CHANNEL):
+    """Every block fit of the model at the corner, and the stand-in's figures from the same runs."""
     folder = run_dir / "fits"
     try:
         params = fit.parameters(corner, folder, report, windows=(reset_code("WIN_L"), reset_code("WIN_U")))
-        tune = fit.vco_tune(folder / "vco_tune.log")
-        ring = fit.settled_ring(folder)
-        log = folder / f"k{CHANNEL}" / "sampler.log"
-        divider, sampler = fit.div2(log), fit.sampler(log)
     except (fit.FitError, ValueError) as error:
         raise LoopError(f"fit: {error}") from None
+    return channel_stand_in(folder, corner, report, channel), params
 
-    band, vtune, gain = choose_band(fit.band_curves(ring, tune), tune.vtune, tune.vmid_v)
-    print(f"fits: band {band}, {F_TARGET / 1e9:.1f} GHz at VTUNE {vtune:.3f} V, Kvco {gain / 1e9:.3f} GHz/V, "
+
+def channel_stand_in(folder, corner, report, channel=CHANNEL):
+    """The stand-in at a channel, from the ring, tuning and sampler logs that model.fit.parameters
+    leaves in folder, so no fit deck runs twice. A channel that the fits leave out gets a sampler
+    deck of its own."""
+    f_target = 2 * channel * F_REF
+    try:
+        tune = fit.vco_tune(folder / "vco_tune.log")
+        ring = fit.settled_ring(folder)
+        log = folder / f"k{channel}" / "sampler.log"
+        if not log.is_file():
+            log = fit.run_deck("sampler", folder / f"k{channel}", corner, {"channel": channel})
+        divider, sampler = fit.div2(log), fit.sampler(log)
+    except (fit.FitError, ValueError, OSError) as error:
+        raise LoopError(f"fit: {error}") from None
+
+    band, vtune, gain = choose_band(fit.band_curves(ring, tune), tune.vtune, tune.vmid_v, f_target)
+    print(f"fits: band {band}, {f_target / 1e9:.1f} GHz at VTUNE {vtune:.3f} V, Kvco {gain / 1e9:.3f} GHz/V, "
           f"ring residual {ring.residual * 100:.2f} %, divide-by-2 swing {divider.swing_v:.3f} V, "
           f"edge {divider.edge_s * 1e12:.1f} ps", file=sys.stderr)
     report("sampler_linear_deg", np.degrees(sampler.linear_rad))
@@ -827,9 +841,22 @@ def fit_blocks(run_dir, corner, report):
 
     # A sine with the sampler's peak and zero slope leaves its tangent by 10 % at 0.786 rad of its own.
     linear = 0.786 * sampler.peak_v / (sampler.slope_v_per_s / (2 * np.pi * sampler.half_hz))
-    stand_in = StandIn(band, pw_table()[band], ring.coefficients, vtune, gain, divider.swing_v,
-                       sharpness(divider.edge_s), linear)
-    return stand_in, params
+    return StandIn(band, pw_table()[band], ring.coefficients, vtune, gain, divider.swing_v,
+                   sharpness(divider.edge_s, channel * F_REF), linear)
+
+
+def compare_with_model(run_dir, params, stand_in, figures, live, measured, channel=CHANNEL):
+    """model_error_pct of the settling run, and phase_step.csv with both series. Returns the figure or
+    the problem that stopped it."""
+    model = np.full(measured.size, np.nan)
+    try:
+        handoff = int(round(figures["handoff_cycles"]))
+        model = model_step(params, stand_in, measured[0], measured.size, handoff, channel)
+        return measure.model_error_pct(measured, model, measured[0]), None
+    except (LoopError, ValueError) as error:
+        return None, f"comparison: {error}"
+    finally:
+        write_step(run_dir / "phase_step.csv", live, measured, model)
 
 
 # BENCH
@@ -861,15 +888,11 @@ def main():
                 if name == "transistor":
                     problems += [f"transistor run: {problem}" for problem in outcome[1]]
                 else:
-                    live, measured = outcome[1:]
-                    model = np.full(measured.size, np.nan)
-                    try:
-                        handoff = int(round(outcome[0]["handoff_cycles"]))
-                        model = model_step(params, stand_in, measured[0], measured.size, handoff)
-                        results["model_error_pct"] = measure.model_error_pct(measured, model, measured[0])
-                    except (LoopError, ValueError) as error:
-                        problems.append(f"comparison: {error}")
-                    write_step(run_dir / "phase_step.csv", live, measured, model)
+                    error_pct, problem = compare_with_model(run_dir, params, stand_in, *outcome)
+                    if problem:
+                        problems.append(problem)
+                    else:
+                        results["model_error_pct"] = error_pct
     except (LoopError, ValueError, OSError) as error:
         problems.append(str(error))
 
@@ -878,4 +901,84 @@ def main():
         print(f"{name} = {value:.5g}")
     for problem in problems:
         print(f"loop: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+# SETTLING SWEEP
+
+def corner_fits(fits_dir, corner, report):
+    """The block fits of a corner, made by the first run of a sweep in fits_dir and read back by the
+    others. The lock holds the runs of one corner back while the first one fits."""
+    folder = Path(fits_dir).resolve() / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    saved = folder / "parameters.json"
+    with open(folder / "fits.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if saved.is_file():
+            return folder / "fits", Parameters.from_json(saved.read_text())
+        try:
+            params = fit.parameters(corner, folder / "fits", report,
+                                    windows=(reset_code("WIN_L"), reset_code("WIN_U")))
+        except (fit.FitError, ValueError) as error:
+            raise LoopError(f"fit: {error}") from None
+        saved.write_text(params.to_json())
+        return folder / "fits", params
+
+
+def sweep_channel(text):
+    """The channel of a sweep run, as signoff passes it (8.0) or as a plain number."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise LoopError(f"no channel in {text!r}") from None
+    if value != int(value) or int(value) not in CHANNELS:
+        raise LoopError(f"channel {text} is not one of k = {CHANNELS[0]} to {CHANNELS[-1]}")
+    return int(value)
+
+
+def settling_main(arguments=()):
+    """The fits and the settling run alone, at the channel of SIGNOFF_CHANNEL (k = 15 without it)."""
+    parser = argparse.ArgumentParser(prog="loop.py settling")
+    parser.add_argument("--fits", help="folder of block fits shared by the runs of a sweep, one a corner")
+    options = parser.parse_args(arguments)
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/run/settling/run")).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    vddd = float(os.environ.get("SIGNOFF_VDDD", CORNER_SUPPLY[corner][1]))
+    start = time.time()
+    results, problems = {}, []
+    try:
+        channel = sweep_channel(os.environ.get("SIGNOFF_CHANNEL", CHANNEL))
+        results["channel"] = channel
+        build_cosim(run_dir)
+        if options.fits:
+            folder, params = corner_fits(options.fits, corner, results.__setitem__)
+        else:
+            folder = run_dir / "fits"
+            try:
+                params = fit.parameters(corner, folder, results.__setitem__,
+                                        windows=(reset_code("WIN_L"), reset_code("WIN_U")))
+            except (fit.FitError, ValueError) as error:
+                raise LoopError(f"fit: {error}") from None
+        stand_in = channel_stand_in(folder, corner, results.__setitem__, channel)
+        (run_dir / "parameters.json").write_text(params.to_json())
+        results["fits_wall_s"] = time.time() - start
+
+        figures, live, measured = settling_run(run_dir, corner, vddd, stand_in, channel)
+        results.update(figures)
+        error_pct, problem = compare_with_model(run_dir, params, stand_in, figures, live, measured, channel)
+        if problem:
+            problems.append(problem)
+        else:
+            results["model_error_pct"] = error_pct
+    except (LoopError, ValueError, OSError) as error:
+        problems.append(str(error))
+
+    times = os.times()
+    results["bench_wall_s"] = time.time() - start
+    results["bench_cpu_s"] = times.user + times.system + times.children_user + times.children_system
+    for name, value in results.items():
+        print(f"{name} = {value:.5g}")
+    for problem in problems:
+        print(f"settling: {problem}", file=sys.stderr)
     return 1 if problems else 0
