@@ -9,6 +9,7 @@ SWEEP_JOBS ?= 4
 # exits 1 when a row failed. The tables are generated here and committed with sweeps/tables.py.
 sweep-model: setup netlists layout
 	rm -rf build/sweeps/model
+	@mkdir -p build/sweeps
 	for corner in $(SWEEP_CORNERS); do \
 	  signoff sim signoff/pll.toml model --corner $$corner --out build/sweeps/model/$$corner \
 	    > build/sweeps/model.$$corner.out 2>&1 & \
