@@ -22,6 +22,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 MODEL_NOTE = re.compile(r"^(bandwidth_mhz|phase_margin_deg|lock_time_us): k = (\d+)(.*)$")
 UNLOCKED = re.compile(r"(\d+) not locked within")
 BAND = re.compile(r", band (\d+), PW (\d+)")
+WALL = re.compile(r"^settling: \d+ s wall$")   # the settling run's own time, not a problem
 
 
 class TableError(Exception):
@@ -154,7 +155,7 @@ def settling_log(text):
         match = FIGURE.match(line)
         if match:
             values[match.group(1)] = number(match.group(2), match.group(1))
-        elif line.startswith("settling: "):
+        elif line.startswith("settling: ") and not WALL.match(line):
             problems.append(line[len("settling: "):].strip())
     return values, problems
 
