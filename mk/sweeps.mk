@@ -21,10 +21,12 @@ sweep-model: setup netlists layout
 SETTLING_RUNS := $(foreach corner,$(SWEEP_CORNERS),$(corner).k15) \
   $(foreach channel,$(filter-out 15,$(SWEEP_CHANNELS)),$(foreach corner,$(SWEEP_CORNERS),$(corner).k$(channel)))
 
+SETTLING_TABLE := $(foreach corner,$(SWEEP_CORNERS),$(SWEEP_CHANNELS:%=build/sweeps/settling/$(corner).k%))
+
 sweep-settling: setup netlists layout
 	rm -rf build/sweeps/settling build/sweeps/settling_fits
 	$(MAKE) -j $(SWEEP_JOBS) sweep-settling-runs
-	$(PYTHON) sweeps/tables.py settling doc/sweeps/settling.csv $(SETTLING_RUNS:%=build/sweeps/settling/%)
+	$(PYTHON) sweeps/tables.py settling doc/sweeps/settling.csv $(SETTLING_TABLE)
 
 sweep-settling-runs: $(SETTLING_RUNS:%=build/sweeps/settling/%.done)
 
