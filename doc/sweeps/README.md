@@ -22,3 +22,35 @@ model.csv was written by `make sweep-model`'s commands at commit b11ae21 on 2026
 | tt | 5.325 to 5.715 | 4.938 to 5.542 | 59.02 to 59.17 | met at every channel |
 | slow | 5.335 to 5.675 | 4.693 to 5.663 | 58.69 to 59.71 | met at every channel |
 | fast | 5.365 to 5.835 | 4.682 to 5.301 | 56.85 to 57.65 | met at every channel |
+
+## Settling sweep
+
+`make sweep-settling` runs the loop bench's settling run at every channel and corner, 24 runs four at a time (SWEEP_JOBS), each as `signoff sim sweeps/channels.toml settling --corner C --at channel=K --out build/sweeps/settling/C.kK`, and reads each run's command.log. sweeps/channels.toml includes signoff/pll.toml and adds the bench `python3 benches/loop.py settling`, which runs the loop bench's block fits and its settling run alone at the channel that signoff passes, then compares the phase step with the model fitted in the same fits. The loop bench itself still runs at k = 15 and writes the same decks as before.
+
+The fits of a corner are made once by its first run and read back by the others from build/sweeps/settling_fits, which the target empties first. A channel other than k = 8 and 15, the two channels whose sampler the model fits, runs one sampler deck of its own for the stand-in's divide-by-2 edge. The stand-in keeps the ring fit that the loop bench scales onto a settled run at 3.0 GHz, because the run holds the stand-in on the channel until the core loop starts and only its slope near that point acts afterwards.
+
+| column | meaning |
+|---|---|
+| band, pw_code | band that holds the channel nearest VMID in the ring fit, and its PW_TABLE code |
+| step_deg | phase error at the first live edge against the settled phase (the start is set 20° ahead of the sampler's zero) |
+| handoff_ns, handoff_cycles | time FLL_EN fell, and cycles after the core loop's start (0 when it fell before) |
+| drift_ps | peak-to-peak drift of the ring's edge against the reference over the last 20 of 45 live cycles |
+| settling_spur_dbc | largest reference sideband over the same 20 cycles, from the stand-in's phase |
+| model_error_pct | largest difference between the run's and the model's phase step, as a share of the step |
+| settled_vtune_v, settling_start_drift_mhz | mean VTUNE over the last 20 cycles, and the stand-in's change in the cycle before the start |
+| settling_points, settling_wall_s, bench_cpu_s | time points and wall time of the settling run, and CPU time of the whole command |
+
+The status compares drift_ps with lock_typical (at tt) and lock_corners, and model_error_pct with model_agreement. The loop bench judges those rows at k = 15 alone, so a miss at another channel is recorded here and misses no row of the specification.
+
+settling.csv was written by `make sweep-settling`'s rules and table command on 2026-12-21, the runs from 18:34 to 20:30 UTC with the bench code of commit f6b39b8 (the later commits of the sweep changed only the table script, the target's order and the documents). The runs were started by their make rule four at a time (for the first eight minutes three, beside the model sweep), on a machine shared with other runs. All 24 ran. Each took 12 to 21 minutes of CPU (bench_cpu_s), 372 minutes in all, and the fits of a corner took 225 to 399 s of wall time in its k = 15 run. The figures come from the settling run, whose ring and dividers are a behavioural stand-in fitted at the corner on the extracted ring and whose other blocks are schematics on transistors.
+
+The runs at k = 15 repeat the loop bench's figures of the clean-clone CI run at feaf87d: drift_ps 1.027, 1.198 and 0.509 ps and model_error_pct 9.07, 13.98 and 8.38 % at tt, slow and fast.
+
+| corner | drift_ps | model_error_pct | settling_spur_dbc | not met |
+|---|---|---|---|---|
+| tt | 0.965 (k = 14) to 3.729 (k = 9) | 9.07 (k = 15) to 21.33 (k = 9) | −82.5 to −76.9 | k = 8, 9 and 10 |
+| slow | 1.198 (k = 15) to 3.606 (k = 8) | 13.98 (k = 15) to 19.92 (k = 8) | −78.4 to −75.0 | k = 8, 9, 10, 12 and 13 |
+| fast, k = 9 to 15 | 0.509 (k = 15) to 1.327 (k = 10) | 5.96 (k = 11) to 11.98 (k = 9) | −81.9 to −72.1 | |
+| fast, k = 8 | 571 (no lock) | 209 | −44.0 | k = 8 |
+
+At tt and slow the low channels settle more slowly than the model and leave more drift in the last 20 cycles (failure note on the settling run at the low channels). At fast and k = 8 the detector had not handed off when the core loop started, and the ring left the channel (failure note on k = 8 at fast). In every other run FLL_EN fell at 155.3 to 155.4 ns, or at 145.4 ns at k = 8 and tt, before the start at 185 ns.
