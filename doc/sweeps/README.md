@@ -2,7 +2,7 @@
 
 Every channel k = 8 to 15 (f = 2·k·100 MHz, 1.6 to 3.0 GHz) is run at the tt, slow and fast corners of the specification by two make targets outside CI (mk/sweeps.mk). Each writes one CSV table here with a row for every channel and corner. A run or channel that failed keeps its row, with its status and the reason in the note column. The CSVs are generated files: they are written by their make target through sweeps/tables.py and committed with it. A target exits 1 when any row is not met.
 
-The status column reads `met` when every figure of the row lies within the specification's limits for the rows that judge the same figure (signoff/pll.limits.toml), `missed` with the rows missed, `failed` when the run stopped or reported a problem of its own, and `not run` when no log was left.
+The status column reads `met` when every figure of the row lies within the specification's limits for the rows that judge the same figure, `missed` with the rows missed, `failed` when the run stopped or reported a problem of its own, and `not run` when no log was left.
 
 ## Model sweep
 
@@ -15,7 +15,7 @@ The status column reads `met` when every figure of the row lies within the speci
 | unlocked_starts | starting phases that did not lock within the cold start |
 | bandwidth_mhz, phase_margin_deg | unity-gain frequency and phase margin of the core loop's open-loop gain |
 
-model.csv was written by `make sweep-model`'s commands at commit b11ae21 on 2026-12-21 (18:32 to 18:40 UTC), with the three corners side by side on a machine shared with other runs. The model bench took 241, 484 and 287 s of CPU at tt, slow and fast (slow includes the jitter estimate). The figures are those of the model fitted at each corner on the extracted ring, not of a closed-loop simulation.
+model.csv was written by the commands of `make sweep-model`, its three signoff sim runs and then its table command, run from the shell at commit b11ae21 on 2026-12-21 (18:32 to 18:40 UTC). The model bench has not changed since. The three corners ran side by side on a machine shared with other runs, and the model bench took 240, 481 and 286 s of CPU at tt, slow and fast (slow includes the jitter estimate). The figures are those of the model fitted at each corner on the extracted ring, not of a closed-loop simulation.
 
 | corner | lock_time_us | bandwidth_mhz | phase_margin_deg | status |
 |---|---|---|---|---|
@@ -42,9 +42,9 @@ The fits of a corner are made once by its first run and read back by the others 
 
 The status compares drift_ps with lock_typical (at tt) and lock_corners, and model_error_pct with model_agreement. The loop bench judges those rows at k = 15 alone, so a miss at another channel is recorded here and misses no row of the specification.
 
-settling.csv was written by `make sweep-settling`'s rules and table command on 2026-12-21, the runs from 18:34 to 20:30 UTC with the bench code of commit f6b39b8 (the later commits of the sweep changed only the table script, the target's order and the documents). The runs were started by their make rule four at a time (for the first eight minutes three, beside the model sweep), on a machine shared with other runs. All 24 ran. Each took 12 to 21 minutes of CPU (bench_cpu_s), 372 minutes in all, and the fits of a corner took 225 to 399 s of wall time in its k = 15 run. The figures come from the settling run, whose ring and dividers are a behavioural stand-in fitted at the corner on the extracted ring and whose other blocks are schematics on transistors.
+settling.csv comes from runs on 2026-12-21, from 18:34 to 20:30 UTC, with the bench code of commit f6b39b8 (the later commits of the sweep changed only the table script, the target's order and the documents). Each run was made by the target's run rule (`make build/sweeps/settling/C.kK.done`), started from the shell at most four at a time, counting the model sweep's runs, on a machine shared with other runs, and the table by the target's table command. All 24 ran. Each took 12 to 21 minutes of CPU (bench_cpu_s), 372 minutes in all, and the fits of a corner took 225 to 399 s of wall time in its k = 15 run. The figures come from the settling run, whose ring and dividers are a behavioural stand-in fitted at the corner on the extracted ring and whose other blocks are schematics on transistors.
 
-The runs at k = 15 repeat the loop bench's figures of the clean-clone CI run at feaf87d: drift_ps 1.027, 1.198 and 0.509 ps and model_error_pct 9.07, 13.98 and 8.38 % at tt, slow and fast.
+The runs at k = 15 repeat the loop bench's figures in the clean-clone CI run at feaf87d to the digits given there: drift_ps 1.027, 1.198 and 0.509 ps and model_error_pct 9.1, 14.0 and 8.4 % at tt, slow and fast.
 
 | corner | drift_ps | model_error_pct | settling_spur_dbc | not met |
 |---|---|---|---|---|
