@@ -484,7 +484,49 @@ Two checks were run on the run folder of the model bench at slow on commit 0eb4d
 
 ## Sweeps and crossings
 
-The figures of the channel sweeps at every corner and of the crossing corners are added here from their runs (doc/sweeps/).
+Every channel is swept at every corner by two make targets outside CI, and every block's shortest bench is run at four crossings of the specification's ranges. The tables are generated into doc/sweeps/ with the run that made them, failures included (doc/sweeps/README.md and doc/sweeps/crossings.md).
+
+### Channels
+
+The model sweep (`make sweep-model`, doc/sweeps/model.csv) is the model bench at tt, slow and fast, run at commit b11ae21: the model fitted at each corner on the extracted ring, not a closed-loop simulation. Every channel meets the lock time, bandwidth and phase margin rows.
+
+| corner | lock time, worst of 8 starting phases (µs) | bandwidth (MHz) | phase margin (°) |
+|---|---|---|---|
+| tt | 5.33 to 5.72 | 4.94 to 5.54 | 59.0 to 59.2 |
+| slow | 5.34 to 5.68 | 4.69 to 5.66 | 58.7 to 59.7 |
+| fast | 5.37 to 5.84 | 4.68 to 5.30 | 56.9 to 57.7 |
+
+The settling sweep (`make sweep-settling`, doc/sweeps/settling.csv) runs the loop bench's settling run, with its ring and dividers a behavioural stand-in fitted at the corner and every other block on transistors, at every channel and corner (bench code of commit f6b39b8). The rows that read its figures are judged at k = 15, where they hold, and the sweep holds every channel to the same limits.
+
+| corner | drift over the last 20 cycles (ps) | model agreement (%) | settling spur (dBc) | channels that miss |
+|---|---|---|---|---|
+| tt | 0.97 to 3.73 | 9.1 to 21.3 | −82.5 to −76.9 | k = 8, 9, 10 |
+| slow | 1.20 to 3.61 | 14.0 to 19.9 | −78.4 to −75.0 | k = 8, 9, 10, 12, 13 |
+| fast, k = 9 to 15 | 0.51 to 1.33 | 6.0 to 12.0 | −81.9 to −72.1 | |
+| fast, k = 8 | 571, no lock | 209 | −44.0 | k = 8 |
+
+At the low channels the settling run corrects more slowly than the model, because the sampler's linear range narrows to about 3° of the divide-by-2 at k = 8 (8.8° at k = 15), and a degree is 1.9 times as many picoseconds at 1.6 GHz. At fast and k = 8 the frequency detector had not handed off when the core loop started, and the ring left the channel. Whether the stand-in's dividers or the circuit put the FB edge outside the εL window there is not yet known. The model's cold starts lock at every channel and corner. Both cases are open on the pending list.
+
+### Crossings
+
+The crossings are run by `make crossings` (sweeps/crossings.toml adds four corners to the sign-off configuration) at commit 8590fea, with the extracted ring and schematics of the other blocks.
+
+| crossing | MOS | HBT | res, cap | temperature | VDDA, VDDD |
+|---|---|---|---|---|---|
+| slow_cold | ss | wcs | wcs | −40 °C | 2.375, 1.14 V |
+| fast_hot_low | ff | bcs | bcs | 125 °C | 2.375, 1.14 V |
+| ss_bcs | ss | wcs | bcs | 125 °C | 2.375, 1.14 V |
+| ff_wcs | ff | bcs | wcs | −40 °C | 2.625, 1.26 V |
+
+Every row of the ring, pfd_chain, window_timing, pulser and bias_start benches holds at every crossing except these:
+
+| row | crossing | value | limit |
+|---|---|---|---|
+| band_step_spread (%) | fast_hot_low, ss_bcs | 39.9, 39.3 | ≤ 30 |
+| ph_swing_low, tap_swing_low (V) | slow_cold | 0.296, 0.282 (band 1, below the lowest channel there) | ≥ 0.3 |
+| dead_zone_ratio | ss_bcs | 0.935 | ≤ 0.9 |
+
+The swings and the dead-zone ratio hold with the supply at its high end (0.330 and 0.314 V, 0.858), so the low supply sets those misses. The uneven band step is vco_tune's binary DAC between bands 7 and 8 with fast passives at 125 °C. The range holds at every crossing (lowest band 1.005 to 1.386 GHz, highest 3.51 to 5.24 GHz). The prescaler counts correctly up to 2.2 GHz at slow_cold and ss_bcs and to 3.2 GHz at ff_wcs, which covers the ring's top plus 10 % at slow_cold (1.93 GHz at the divide-by-2) but leaves 2.33 GHz at ss_bcs unresolved. Five runs found no operating point or lost their time step (core_gain at ss_bcs and ff_wcs, gm_cp at ff_wcs, prescaler_count at fast_hot_low and bias_start at ss_bcs). Each miss and lost run is on the pending list.
 
 ## Blocks
 
