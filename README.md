@@ -126,7 +126,7 @@ On a fresh machine these two commands do all the set-up (Python packages from re
 | `make lock` | the main job: the closed loop at k = 15 on the typical corner (`signoff sim signoff/pll.toml loop --corner tt`) and its plot of the phase step of model and transistors, doc/phase_step.png |
 | `make test` | the tests: pytest over tests/ (measurement code, the loop and edge-by-edge models, fits, bench reports, cocotb cases of the FLD, registers and pll_ctrl) |
 
-`.ci/run` runs `make test`, draws and extracts the ring (`make layout`), runs `signoff run signoff/ring.toml` (DRC, LVS and phase spacing of the drawn ring) and `signoff run signoff/pll.toml` whole, and prints signoff/pending. Other targets: `make netlists`, `make layout` (build/layout/ring_core.gds and the project's extraction), `make layout-plot` (doc/ring_core_layout.png), `make model` (the model bench at every corner, doc/loop_dynamics.png and the lock transient doc/lock_transient.png; its status comes from the slow corner, because `signoff sim` reports the slow-only jitter rows at tt and fast as not measured), `make model-design` (PW table, filter and FLD_M from the parameter sets), `make phase-noise` (the model bench at slow and doc/phase_noise.png), `make block-tables` (every block bench that no row reads, at the three corners, written to doc/block_tables.md), `make power-modes` (the supply currents of normal, FLL-only and power-down on the loop bench's transistor deck at the three corners, outside CI, written to doc/sweeps/power_modes.csv), `make logic` (the logic bench), `make rtl` (Yosys and Icarus read the logic), `make cosim` (the co-simulation image of pll_ctrl), `make cosim-check`, `make plots`, `make signoff`.
+`.ci/run` runs `make test`, draws and extracts the ring (`make layout`), runs `signoff run signoff/ring.toml` (DRC, LVS and phase spacing of the drawn ring) and `signoff run signoff/pll.toml` whole, and prints signoff/pending. Other targets: `make netlists`, `make layout` (build/layout/ring_core.gds and the project's extraction), `make layout-plot` (doc/ring_core_layout.png), `make model` (the model bench at every corner, doc/loop_dynamics.png and the lock transient doc/lock_transient.png; its status comes from the slow corner, because `signoff sim` reports the slow-only jitter rows at tt and fast as not measured), `make model-design` (PW table, filter and FLD_M from the parameter sets), `make phase-noise` (the model bench at slow and doc/phase_noise.png), `make block-tables` (every block bench that no row reads, at the three corners, written to doc/block_tables.md), `make power-modes` (the supply currents of normal, FLL-only and power-down on the loop bench's transistor deck at the three corners, outside CI, written to doc/sweeps/power_modes.csv), `make flow` (pll_ctrl through the kit's stock OpenROAD flow, doc/flow.md), `make sweep-model` and `make sweep-settling` (the model bench and the loop bench's settling run at every channel and corner, outside CI, written to doc/sweeps/model.csv and settling.csv), `make crossings` (each block's shortest bench at the four crossings of the specification's ranges, outside CI, written to doc/sweeps/crossings.csv), `make logic` (the logic bench), `make rtl` (Yosys and Icarus read the logic), `make cosim` (the co-simulation image of pll_ctrl), `make cosim-check`, `make plots`, `make signoff`.
 
 ## Layout
 
