@@ -40,7 +40,8 @@ vsync sync 0 pulse({vddd} 0 1n 100p 100p 1 2)
 * PFD input and wiring
 cfb fb 0 10f
 
-.option method=trap
+* Sparse 1.3, because under KLU gmin and source stepping failed on a singular matrix at fast_hot_low
+.option method=trap sparse
 .control
 * f_count_max_ghz is the highest input frequency below which every FB period measured holds exactly 15 input
 * periods. The counter's own CLK to MC delay is the one that the prescaler sees in the loop.
