@@ -55,7 +55,9 @@ while j < 5
   alterparam tramp = $&tr
   reset
   let tstop = tr + 6e-6
-  tran 2n $&tstop 0 10n uic
+* Steps are capped at 2 ns. With 10 ns the 0.3 us ramp lost the time step at the Vbe multiplier (xq3) at the
+* ss_bcs crossing, after a NaN on its thermal node.
+  tran 2n $&tstop 0 2n uic
   let v95 = 0.95*vecmax(v(vdda))
   meas tran t95 when v(vdda)=$&v95 rise=1
   let tend = tstop - 1u
