@@ -82,9 +82,6 @@ ehd hdiff 0 shold_p shold_n 1
 
 .csparam vdd={vdd}
 
-* Sparse 1.3, because under KLU the first DC sweep found no operating point at the ff_wcs crossing
-.option sparse
-
 .control
 * figures that outlive one analysis live in the constants plot
 setplot const
