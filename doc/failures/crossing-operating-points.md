@@ -7,6 +7,7 @@ Five runs of the crossing set found no operating point or lost the time step, al
 | core_gain | ss_bcs | transient operating point, initial time point at the bias core HBT (xbias.xq2a) |
 | core_gain | ff_wcs | the same |
 | gm_cp | ff_wcs | first DC sweep (static gm), operating point at xbias.xq2a; every later analysis of the run converged |
+| gm_cp | ff_wcs | static sweep and the VOUT sweeps lost, stepped figures as under KLU (294.7 fC/V at PW 8) | 9.1 |
 | prescaler_count | fast_hot_low | transient operating point at every input frequency, at the prescaler's clock follower (xdut.xq1) |
 | bias_start | ss_bcs | the 0.3 µs supply ramp, time step lost at 258 ns at the Vbe multiplier (xq3), after the first ramp had settled in 0.42 µs |
 
@@ -15,3 +16,28 @@ Each run printed the "temperature limiting function received NaN" message first.
 A copy of the prescaler_count deck at fast_hot_low cut down to one operating point at 2 GHz failed the same way in about 20 s. The inputs were not balanced there (0.37 V apart at time zero), so this is not the balanced-clock case of the prescaler note, and when the DC solution failed every node, the IB source fed from the rppd included, was left at NaN.
 
 We did not find out here whether these are cells without a well-posed operating point at these crossings (as the prescaler was with a balanced clock) or the solver alone. The crossings put slow transistors against fast passives or the reverse, which moves the ΔVbe/R currents of bias against the HBT junctions and the prescaler's offset against its tail currents. No fix was made, and the runs are listed as pending.
+
+## Attempt 1
+
+Each failing deck was copied under build/ and cut down to its first operating point, which failed in the same way in 4 to 10 s. The singular-matrix warnings during gmin and source stepping named a different node at each step and in each run: the bias core's TM divider node, the prescaler's latch nodes, the sampler's hold nodes, the internal node of a pulser NMOS, the thermal node of an HBT. Every one of those nodes has a DC path. The bias cell alone, with its outputs on 1.0 V, converged at ss_bcs by dynamic gmin stepping (PG 1.178 V, VMID 1.269 V).
+
+The same cut-down decks with `.option sparse` found the operating point at all four failing points, core_gain and prescaler_count by dynamic gmin stepping and gm_cp by true gmin stepping, with the bias core at the point it takes alone. A `.nodeset` on the bias nodes could not be tried under KLU, because ngspice then stopped with "doAnalyses: out of memory". The cause is therefore KLU's handling of the gmin ladder in these larger decks, not a cell without a well-posed operating point, and it is the case already met in the ring and loop decks (notes "ring bench: operating point lost after earlier runs" and "loop: transistor run found no operating point with KLU"). core_gain and prescaler_count now select Sparse 1.3 in their decks. The solver tolerances of the sign-off are unchanged.
+
+gm_cp is not mended. With Sparse 1.3 its full deck at ff_wcs found the first operating point by true gmin stepping, with the bias core in its ΔVbe state (42 mV across R1 at −40 °C), but the static sweep then lost its second point (VD = −0.29 V) at the bias core HBT (xbias.xq2a), and the compliance and leakage sweeps on VOUT were lost too, which KLU had run. The stepped figures were the same under both solvers (294.7 fC/V at PW 8). The deck therefore went back to KLU. Why a 10 mV step of the hold difference upsets the bias core in this deck was not found. A next attempt could start the static sweep at VD = 0 or give the bias outputs the diode loads of the bias bench in place of 1.0 V sources.
+
+bias_start lost its step for another reason. Its runs start from zero with uic and have no operating point to fall back on, and the 0.3 µs ramp, stepped at up to 10 ns, put a NaN on the thermal node of the Vbe multiplier's HBT (xq3) at 258 ns, where VDDA was 2.04 V. Sparse 1.3 and a changed order of the ramps lost the step at the same time point. With the steps capped at 2 ns all five ramps ran through. The deck now caps its steps at 2 ns, which takes about 22 s a corner instead of 7 s.
+
+Runs of the changed decks, each `signoff sim CONFIG BENCH --corner NAME -j 1 --out build/signoff/xop.BENCH.NAME` with sweeps/crossings.toml at a crossing and signoff/pll.toml at tt, slow and fast, on schematics. The crossing runs of core_gain, gm_cp and prescaler_count were made at commit 7e077e6, their tt runs at 43ae516 (the same core_gain and prescaler_count decks) and the bias_start runs at ce6af13.
+
+| bench | corner | result | wall time (min) |
+|---|---|---|---|
+| core_gain | ss_bcs | βcp 8.40 µA/rad, S-curve slope 0.428 V/rad, 196 fC/V, pulse 1.467 ns | 7.0 |
+| core_gain | ff_wcs | βcp 12.49 µA/rad, S-curve slope 0.375 V/rad, 333 fC/V, pulse 2.130 ns | 7.4 |
+| gm_cp | ff_wcs | static sweep and the VOUT sweeps lost, stepped figures as under KLU (294.7 fC/V at PW 8) | 9.1 |
+| prescaler_count | fast_hot_low | counts up to 3.2 GHz, the end of its sweep | 14.1 |
+| bias_start | ss_bcs | settle_us 0.565 µs (worst ramp 1 µs), VMID 0.581 µs | 0.4 |
+| core_gain | tt | βcp 11.20 µA/rad, 0.448 V/rad, 249.9 fC/V, pulse 1.671 ns, as in the block tables under KLU | 6.1 |
+| prescaler_count | tt | counts up to 2.92 GHz, with no failed measure | 11.4 |
+| bias_start | tt, slow, fast | settle_us 0.641, 0.578 and 0.637 µs (earlier 0.661, 0.585 and 0.605 µs), VMID 0.581, 0.606 and 0.569 µs | 0.3 to 0.4 |
+
+With the 2 ns cap the bias_start figures at tt, slow and fast moved by up to 0.032 µs and the row of 1 µs still holds. The 0.1 µs ramp at ss_bcs settled in 0.151 µs with the cap against 0.423 µs without it, so the 10 ns steps also coarsened the settling times that the bench reads. core_gain and prescaler_count were not rerun at slow or fast with Sparse 1.3.

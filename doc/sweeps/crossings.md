@@ -62,15 +62,23 @@ Every row that these benches feed, judged by signoff at each crossing. The worst
 
 ## Misses and failed runs
 
-Nothing was mended. Each case below has a note in doc/failures/ with its cause as far as it was traced:
+Nothing was mended for the run of the tables. Each case below has a note in doc/failures/ with its cause as far as it was traced:
 - band_step_spread at fast_hot_low and ss_bcs, the binary latch DAC of vco_tune with fast passives at 125 °C (note on uneven band steps at 125 °C);
 - ph_swing_low and tap_swing_low at slow_cold, in bands 0 to 4, which lie below the lowest channel at this crossing (note on the phase and tap swing slow and cold);
 - dead_zone_ratio at ss_bcs, where the logic share of the dead zone grows with slow MOS while the window shrinks with fast passives (note on the dead zone against the window);
 - five runs without an operating point or with a lost time step: core_gain at ss_bcs and ff_wcs, gm_cp at ff_wcs (its static gm figures only), prescaler_count at fast_hot_low and bias_start at ss_bcs (note on operating points lost at the crossings).
 
+Attempt 1 on the five runs without an operating point or time step, at commits 7e077e6, ce6af13 and 43ae516, each run with `signoff sim sweeps/crossings.toml BENCH --corner NAME -j 1 --out build/signoff/xop.BENCH.NAME`, or `signoff/pll.toml` at tt, slow and fast (schematics):
+- core_gain, gm_cp and prescaler_count lost their operating point in KLU's gmin and source stepping, with a singular matrix reported at a different node at each step, each with a DC path. The core_gain and prescaler_count decks now select Sparse 1.3, as the ring decks do, and no solver tolerance was changed. core_gain then gave βcp 8.40 µA/rad at ss_bcs (7.0 minutes) and 12.49 µA/rad at ff_wcs (7.4 minutes), and prescaler_count at fast_hot_low counted up to 3.2 GHz, the end of its sweep (14.1 minutes), above the 2.88 GHz that the ring's 5.24 GHz plus 10 % gives at the divide-by-2 output.
+- gm_cp at ff_wcs was not mended. Under Sparse 1.3 its first operating point converged, but the static sweep lost its second point at the bias core HBT and the sweeps on VOUT were lost as well (9.1 minutes), so the deck stays on KLU and its static gm at ff_wcs is still not measured.
+- bias_start lost its time step at the 10 ns step cap of its uic ramps, after a NaN on the thermal node of the Vbe multiplier's HBT. The deck now caps its steps at 2 ns. At ss_bcs it gave settle_us 0.565 µs against 1 µs at most (0.4 minutes). At tt, slow and fast it gave 0.641, 0.578 and 0.637 µs (earlier 0.661, 0.585 and 0.605 µs), and VMID settled in 0.581, 0.606 and 0.569 µs (earlier 0.571, 0.615 and 0.535 µs), so the row still holds at every corner.
+- With Sparse 1.3 at tt, core_gain gave the figures of the block tables to the digits printed there (βcp 11.20 µA/rad, 249.9 fC/V, pulse 1.671 ns, 4.42 mA, 6.1 minutes), and prescaler_count ran through without a failed measure and counted up to 2.92 GHz (11.4 minutes). Neither bench was rerun at slow or fast.
+
+The tables above and doc/sweeps/crossings.csv still hold the run at 8590fea for these benches. sweeps/crossings.py rewrites every line of the CSV from the runs in its own build folder and cannot merge a single rerun into it. The note on operating points lost at the crossings gives the traces.
+
 The prescaler_count bench ends with a failed measure at every corner, also at tt, slow and fast, because its sweep runs past the counting limit and the bench lists no may_fail. It still prints f_count_max_ghz, which the tables keep.
 
-Proposed pending rows, for the pending list of the sign-off:
+Proposed pending rows, for the pending list of the sign-off, without the four runs that attempt 1 above brought through:
 
 ```
 crossing:slow_cold:ring.ph_swing_low             0.2964 V against >= 0.3 (band 1, VTUNE 1.7 V), extracted ring
@@ -78,11 +86,7 @@ crossing:slow_cold:ring.tap_swing_low            0.2815 V against >= 0.3 (band 1
 crossing:fast_hot_low:ring.band_step_spread_pct  39.94 % against <= 30, band 7 to 8 step 10.5 % against a 7.83 % mean
 crossing:ss_bcs:ring.band_step_spread_pct        39.34 % against <= 30, band 7 to 8 step 10.4 % against a 7.77 % mean
 crossing:ss_bcs:pfd_chain.dead_zone_ratio        0.9351 against <= 0.9 (dead zone 1.38 ns at onset, window 1.48 ns)
-crossing:ss_bcs:bias_start.settle_us             not measured against <= 1 us, time step lost at 258 ns of the 0.3 us ramp
-crossing:ss_bcs:core_gain.beta_cp_ua_per_rad     not measured, no operating point
-crossing:ff_wcs:core_gain.beta_cp_ua_per_rad     not measured, no operating point
 crossing:ff_wcs:gm_cp.gm_us                      not measured, no operating point in the static sweep
-crossing:fast_hot_low:prescaler_count.f_count_max_ghz  not measured, no operating point; the ring reaches 5.24 GHz there
 ```
 
 Two more runs, made at commit bb341c6 outside `make crossings`, separate the supply from the rest:
