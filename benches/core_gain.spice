@@ -31,9 +31,7 @@ vfcp ib_fcp 0 1.0
 vmon ib_mon 0 1.0
 * From the all-zero start the bias cell needs several hundred Newton steps. With fewer, ngspice falls back to
 * gmin and source stepping, which fail at some corners.
-* Under KLU the gmin stepping itself failed on a singular matrix at the ss_bcs and ff_wcs crossings, while
-* Sparse 1.3 found the operating point there by dynamic gmin stepping.
-.option itl1=1000 sparse
+.option itl1=1000
 
 * REFERENCE, 1.2 V square through 50 ohm with 100 ps edges, rising at 2 ns + k x 10 ns
 vref ref_src 0 pulse(0 {vddd} 2n 100p 100p 4.9n 10n)
