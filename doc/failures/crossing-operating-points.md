@@ -21,7 +21,7 @@ We did not find out here whether these are cells without a well-posed operating 
 
 Each failing deck was copied under build/ and cut down to its first operating point, which failed in the same way in 4 to 10 s. The singular-matrix warnings during gmin and source stepping named a different node at each step and in each run: the bias core's TM divider node, the prescaler's latch nodes, the sampler's hold nodes, the internal node of a pulser NMOS, the thermal node of an HBT. Every one of those nodes has a DC path. The bias cell alone, with its outputs on 1.0 V, converged at ss_bcs by dynamic gmin stepping (PG 1.178 V, VMID 1.269 V).
 
-The same cut-down decks with `.option sparse` found the operating point at all four failing points, core_gain and prescaler_count by dynamic gmin stepping and gm_cp by true gmin stepping, with the bias core at the point it takes alone. A `.nodeset` on the bias nodes could not be tried under KLU, because ngspice then stopped with "doAnalyses: out of memory". The cause is therefore KLU's handling of the gmin ladder in these larger decks, not a cell without a well-posed operating point, and it is the case already met in the ring and loop decks (notes "ring bench: operating point lost after earlier runs" and "loop: transistor run found no operating point with KLU"). core_gain and prescaler_count now select Sparse 1.3 in their decks. The solver tolerances of the sign-off are unchanged.
+The same cut-down decks with `.option sparse` found the operating point at all four failing points, core_gain and prescaler_count by dynamic gmin stepping and gm_cp by true gmin stepping, with the bias core at the point it takes alone. A `.nodeset` on the bias nodes could not be tried under KLU, because ngspice then stopped with "doAnalyses: out of memory". The cause is therefore KLU's handling of the gmin ladder in these larger decks, not a cell without a well-posed operating point, and it is the case already met in the ring and loop decks (notes "ring bench: operating point lost after earlier runs" and "loop: transistor run found no operating point with KLU"). prescaler_count now selects Sparse 1.3 in its deck. core_gain did too, but under Sparse 1.3 it lost its transient operating point at the fast corner, where KLU converges, so its deck went back to KLU and its two crossings remain without an operating point. The solver tolerances of the sign-off are unchanged.
 
 gm_cp is not mended. With Sparse 1.3 its full deck at ff_wcs found the first operating point by true gmin stepping, with the bias core in its ΔVbe state (42 mV across R1 at −40 °C), but the static sweep then lost its second point (VD = −0.29 V) at the bias core HBT (xbias.xq2a), and the compliance and leakage sweeps on VOUT were lost too, which KLU had run. The stepped figures were the same under both solvers (294.7 fC/V at PW 8). The deck therefore went back to KLU. Why a 10 mV step of the hold difference upsets the bias core in this deck was not found. A next attempt could start the static sweep at VD = 0 or give the bias outputs the diode loads of the bias bench in place of 1.0 V sources.
 
@@ -37,7 +37,9 @@ Runs of the changed decks, each `signoff sim CONFIG BENCH --corner NAME -j 1 --o
 | prescaler_count | fast_hot_low | counts up to 3.2 GHz, the end of its sweep | 14.1 |
 | bias_start | ss_bcs | settle_us 0.565 µs (worst ramp 1 µs), VMID 0.581 µs | 0.4 |
 | core_gain | tt | βcp 11.20 µA/rad, 0.448 V/rad, 249.9 fC/V, pulse 1.671 ns, as in the block tables under KLU | 6.1 |
+| core_gain | slow | βcp 10.66 µA/rad, as in the block tables under KLU | 5.5 |
+| core_gain | fast | transient operating point lost | 0.3 |
 | prescaler_count | tt | counts up to 2.92 GHz, with no failed measure | 11.4 |
 | bias_start | tt, slow, fast | settle_us 0.641, 0.578 and 0.637 µs (earlier 0.661, 0.585 and 0.605 µs), VMID 0.581, 0.606 and 0.569 µs | 0.3 to 0.4 |
 
-With the 2 ns cap the bias_start figures at tt, slow and fast moved by up to 0.032 µs and the row of 1 µs still holds. The 0.1 µs ramp at ss_bcs settled in 0.151 µs with the cap against 0.423 µs without it, so the 10 ns steps also coarsened the settling times that the bench reads. core_gain and prescaler_count were not rerun at slow or fast with Sparse 1.3.
+With the 2 ns cap the bias_start figures at tt, slow and fast moved by up to 0.032 µs and the row of 1 µs still holds. The 0.1 µs ramp at ss_bcs settled in 0.151 µs with the cap against 0.423 µs without it, so the 10 ns steps also coarsened the settling times that the bench reads. core_gain under Sparse 1.3 at slow (commit 6f1bfd3, 5.5 minutes) gave βcp 10.66 µA/rad, as in the block tables, and at fast it lost the transient operating point in 0.3 minutes. prescaler_count was not rerun at slow or fast with Sparse 1.3.

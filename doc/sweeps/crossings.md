@@ -68,17 +68,18 @@ Nothing was mended for the run of the tables. Each case below has a note in doc/
 - dead_zone_ratio at ss_bcs, where the logic share of the dead zone grows with slow MOS while the window shrinks with fast passives (note on the dead zone against the window);
 - five runs without an operating point or with a lost time step: core_gain at ss_bcs and ff_wcs, gm_cp at ff_wcs (its static gm figures only), prescaler_count at fast_hot_low and bias_start at ss_bcs (note on operating points lost at the crossings).
 
-Attempt 1 on the five runs without an operating point or time step, at commits 7e077e6, ce6af13 and 43ae516, each run with `signoff sim sweeps/crossings.toml BENCH --corner NAME -j 1 --out build/signoff/xop.BENCH.NAME`, or `signoff/pll.toml` at tt, slow and fast (schematics):
-- core_gain, gm_cp and prescaler_count lost their operating point in KLU's gmin and source stepping, with a singular matrix reported at a different node at each step, each with a DC path. The core_gain and prescaler_count decks now select Sparse 1.3, as the ring decks do, and no solver tolerance was changed. core_gain then gave βcp 8.40 µA/rad at ss_bcs (7.0 minutes) and 12.49 µA/rad at ff_wcs (7.4 minutes), and prescaler_count at fast_hot_low counted up to 3.2 GHz, the end of its sweep (14.1 minutes), above the 2.88 GHz that the ring's 5.24 GHz plus 10 % gives at the divide-by-2 output.
+Attempt 1 on the five runs without an operating point or time step, at commits 7e077e6, ce6af13, 43ae516 and 6f1bfd3, each run with `signoff sim sweeps/crossings.toml BENCH --corner NAME -j 1 --out build/signoff/xop.BENCH.NAME`, or `signoff/pll.toml` at tt, slow and fast (schematics):
+- core_gain, gm_cp and prescaler_count lost their operating point in KLU's gmin and source stepping, with a singular matrix reported at a different node at each step, each with a DC path. The core_gain and prescaler_count decks were moved to Sparse 1.3, as the ring decks are, and no solver tolerance was changed. core_gain then gave βcp 8.40 µA/rad at ss_bcs (7.0 minutes) and 12.49 µA/rad at ff_wcs (7.4 minutes), and prescaler_count at fast_hot_low counted up to 3.2 GHz, the end of its sweep (14.1 minutes), above the 2.88 GHz that the ring's 5.24 GHz plus 10 % gives at the divide-by-2 output.
 - gm_cp at ff_wcs was not mended. Under Sparse 1.3 its first operating point converged, but the static sweep lost its second point at the bias core HBT and the sweeps on VOUT were lost as well (9.1 minutes), so the deck stays on KLU and its static gm at ff_wcs is still not measured.
 - bias_start lost its time step at the 10 ns step cap of its uic ramps, after a NaN on the thermal node of the Vbe multiplier's HBT. The deck now caps its steps at 2 ns. At ss_bcs it gave settle_us 0.565 µs against 1 µs at most (0.4 minutes). At tt, slow and fast it gave 0.641, 0.578 and 0.637 µs (earlier 0.661, 0.585 and 0.605 µs), and VMID settled in 0.581, 0.606 and 0.569 µs (earlier 0.571, 0.615 and 0.535 µs), so the row still holds at every corner.
-- With Sparse 1.3 at tt, core_gain gave the figures of the block tables to the digits printed there (βcp 11.20 µA/rad, 249.9 fC/V, pulse 1.671 ns, 4.42 mA, 6.1 minutes), and prescaler_count ran through without a failed measure and counted up to 2.92 GHz (11.4 minutes). Neither bench was rerun at slow or fast.
+- core_gain under Sparse 1.3 met its figures of the block tables at slow (βcp 10.66 µA/rad) but lost its transient operating point at fast, where KLU converges, so the deck went back to KLU and core_gain at ss_bcs and ff_wcs is still without an operating point. prescaler_count stays on Sparse 1.3.
+- With Sparse 1.3 at tt, core_gain gave the figures of the block tables to the digits printed there (βcp 11.20 µA/rad, 249.9 fC/V, pulse 1.671 ns, 4.42 mA, 6.1 minutes), and prescaler_count ran through without a failed measure and counted up to 2.92 GHz (11.4 minutes). prescaler_count was not rerun at slow or fast.
 
 The tables above and doc/sweeps/crossings.csv still hold the run at 8590fea for these benches. sweeps/crossings.py rewrites every line of the CSV from the runs in its own build folder and cannot merge a single rerun into it. The note on operating points lost at the crossings gives the traces.
 
 The prescaler_count bench ends with a failed measure at every corner, also at tt, slow and fast, because its sweep runs past the counting limit and the bench lists no may_fail. It still prints f_count_max_ghz, which the tables keep.
 
-Proposed pending rows, for the pending list of the sign-off, without the four runs that attempt 1 above brought through:
+Proposed pending rows, for the pending list of the sign-off, without the two runs that attempt 1 above brought through:
 
 ```
 crossing:slow_cold:ring.ph_swing_low             0.2964 V against >= 0.3 (band 1, VTUNE 1.7 V), extracted ring
@@ -86,6 +87,8 @@ crossing:slow_cold:ring.tap_swing_low            0.2815 V against >= 0.3 (band 1
 crossing:fast_hot_low:ring.band_step_spread_pct  39.94 % against <= 30, band 7 to 8 step 10.5 % against a 7.83 % mean
 crossing:ss_bcs:ring.band_step_spread_pct        39.34 % against <= 30, band 7 to 8 step 10.4 % against a 7.77 % mean
 crossing:ss_bcs:pfd_chain.dead_zone_ratio        0.9351 against <= 0.9 (dead zone 1.38 ns at onset, window 1.48 ns)
+crossing:ss_bcs:core_gain.beta_cp_ua_per_rad     not measured, no operating point
+crossing:ff_wcs:core_gain.beta_cp_ua_per_rad     not measured, no operating point
 crossing:ff_wcs:gm_cp.gm_us                      not measured, no operating point in the static sweep
 ```
 
