@@ -526,7 +526,7 @@ Every row of the ring, pfd_chain, window_timing, pulser and bias_start benches h
 | ph_swing_low, tap_swing_low (V) | slow_cold | 0.296, 0.282 (band 1, below the lowest channel there) | ≥ 0.3 |
 | dead_zone_ratio | ss_bcs | 0.935 | ≤ 0.9 |
 
-The swings and the dead-zone ratio hold with the supply at its high end (0.330 and 0.314 V, 0.858), so the low supply sets those misses. The uneven band step is vco_tune's binary DAC between bands 7 and 8 with fast passives at 125 °C. The range holds at every crossing (lowest band 1.005 to 1.386 GHz, highest 3.51 to 5.24 GHz). The prescaler counts correctly up to 2.2 GHz at slow_cold and ss_bcs and to 3.2 GHz at ff_wcs, which covers the ring's top plus 10 % at slow_cold (1.93 GHz at the divide-by-2) but leaves 2.33 GHz at ss_bcs unresolved. Five runs found no operating point or lost their time step (core_gain at ss_bcs and ff_wcs, gm_cp at ff_wcs, prescaler_count at fast_hot_low and bias_start at ss_bcs). Each miss and lost run is on the pending list.
+The swings and the dead-zone ratio hold with the supply at its high end (0.330 and 0.314 V, 0.858), so the low supply sets those misses. The uneven band step is vco_tune's binary DAC between bands 7 and 8 with fast passives at 125 °C. The range holds at every crossing (lowest band 1.005 to 1.386 GHz, highest 3.51 to 5.24 GHz). The prescaler counts correctly up to 2.2 GHz at slow_cold and ss_bcs and to 3.2 GHz at ff_wcs, which covers the ring's top plus 10 % at slow_cold (1.93 GHz at the divide-by-2) but leaves 2.33 GHz at ss_bcs unresolved. Five runs found no operating point or lost their time step at first. bias_start at ss_bcs now settles in 0.565 µs with its steps capped at 2 ns, and prescaler_count at fast_hot_low counts to 3.2 GHz, the end of its sweep, on the Sparse solver. core_gain at ss_bcs and ff_wcs gave βcp 8.40 and 12.49 µA/rad on the Sparse solver, which loses core_gain's operating point at fast, so that deck stays on KLU and those two runs, and gm_cp's static sweep at ff_wcs, stay without an operating point. Each miss and lost run is on the pending list.
 
 ## Blocks
 
