@@ -15,7 +15,7 @@ We reran the point from a copy of its settling deck under build/, with the same 
 | run | what | corner | commit | CPU time |
 |---|---|---|---|---|
 | settling deck at k = 8 with the extra saves | stand-in ring and dividers, other blocks on schematics | fast | sweep deck of f6b39b8, includes of 4054c28 (the same files) | 12.9 min (13.0 min wall) |
-| transistor run of the loop bench at k = 15, from its saved waveforms (HALF and FB) | all blocks on schematics, extracted ring | fast | bda14d1, clean-clone CI run | not rerun |
+| transistor run of the loop bench at k = 15, from its saved waveforms (HALF and FB) | all blocks on schematics, extracted ring | fast | bda14d1, run in a clean clone | not rerun |
 
 The edges were taken at 0.63 V for REF, REF_D and FB and at zero for the divide-by-2 difference.
 
