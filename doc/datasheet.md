@@ -820,7 +820,8 @@ These apply to decks that include `pll_top` or its leaves.
 - Only ring_core is drawn. div2, sspd and the other blocks are schematics with estimated wire loads, and the wiring between the blocks is not extracted.
 - Jitter and phase noise are model estimates (see Jitter and phase noise), not measurements.
 - The ring fit is a polynomial in the two tail currents that misses the ring between the bands it is run at by up to 3 % at slow. It is scaled onto a settled run at 3.0 GHz, so it holds there within about 0.1 %, but the bands far from 3.0 GHz carry the polynomial's error and the scale together (band 15 at VTUNE 0.3 V about 3 % low at slow).
-- The ring and ring_drift benches ran at the three corners only. The crossing corners (slow process cold, fast process hot at low supply, and passives against transistors) have not been rerun on the present ring.
+- At the crossings of the specification's ranges (Sweeps and crossings) the band step spread reaches 39.9 % with fast passives at 125 °C, the phase and tap swings fall to 0.296 and 0.282 V in band 1 at slow process, −40 °C and 2.375 V, and the dead zone reaches 0.935 of the εL window with slow MOS and fast passives. ring_drift was not run at the crossings.
+- At k = 8 to 10 the settling run leaves up to 3.7 ps of drift in its last 20 cycles, and at k = 8 and fast it did not lock, because its behavioural dividers put the FB edge 0.16 ns outside εL before the core loop started. With the transistor dividers' delay the edge is estimated to sit inside εL, close to its edge (Sweeps and crossings).
 - Only the spacing bench draws mismatch. Offsets of gm_cp, vtune_monitor and bias are systematic only.
 - The band sinks of vco_tune are single wide devices mirrored from a diode of two 10 µm fingers. Splitting the sinks moved the band edges by 1 to 3 % at slow and fast, so a layout must keep the finger width of the diode and the sinks alike.
 - swallow_counter supports P = 4 to 7 only.
@@ -828,5 +829,5 @@ These apply to decks that include `pll_top` or its leaves.
 - window_comp has no reset, and its outputs are unknown until the first edge pair has passed. LEAD is an arbiter for errors under about 0.1 ns.
 - The div2 output swings 0.460 V at slow, above the 0.45 V of the CML levels, and the REF_A edge is 80 ps at slow against its 60 ps aim.
 - The pfd's own dead zone is 0.824 ns at fast, below 0.83 ns. Only the dead zone at the pump is bound, and it is 0.943 ns there.
-- The prescaler_count bench takes well over ten minutes a corner, and its runs for the Block tables were stopped before they ended at tt and slow and not started at fast. Its figures here are those of the runs at commit adeba1c (Blocks, prescaler).
+- The prescaler_count bench takes well over ten minutes a corner, and its runs for the Block tables were stopped before they ended at tt and slow and not started at fast. Its figures here are those of the runs at commit adeba1c (Blocks, prescaler). On the Sparse solver it now runs through at tt and counts to 2.92 GHz there (crossing note, attempt 1).
 - The closed loop on transistors is shown in the specification's two-run form (doc/loop_timing.md), and the loop bench spent 50 to 52 minutes a corner (wall of its single-threaded runs summed) in the clean-clone CI run at commit feaf87d, far past its budget of 25. Its figures at every corner are in the README under Results.
