@@ -20,7 +20,7 @@ REF ─► ref_buffer ─┬─REF_A─► sspd ◄── div2 ◄── ring_co
 
 ## Results
 
-ring_core is drawn in Magic (layout/ring_core.tcl, doc/ring_core_layout.png) and extracted, and every bench below simulates its extraction. The other blocks are schematics with estimated wire loads, so signoff labels these rows "met on the schematic". The figures come from the clean-clone CI run (`CI=true bash .ci/run`, empty HOME, on 8 cores) at commit feaf87d, which ended SIGNOFF PASS for signoff/ring.toml and SIGNOFF OPEN for signoff/pll.toml (36 of 39 items, the three open ones the flow rows on the pending list) and exited 0. The figures in brackets are those of the CI run at commit 068d269, before the ring fit was scaled onto a settled run of the ring, the transistor run was started from a probe edge and the settling run was shortened.
+ring_core is drawn in Magic (layout/ring_core.tcl, doc/ring_core_layout.png) and extracted, and every bench below simulates its extraction. The other blocks are schematics with estimated wire loads, so signoff labels these rows "met on the schematic". The figures come from the clean-clone CI run (`CI=true bash .ci/run`, empty HOME, on 8 cores) at commit fd33571, which ended SIGNOFF PASS for signoff/ring.toml and SIGNOFF PASS for signoff/pll.toml (40 of 40 rows, three faults caught) and exited 0, with 513 tests passed. The project's own open items are on signoff/pending (Sweeps, crossings and open items, below). The figures in brackets are those of the CI run at commit 068d269, before the ring fit was scaled onto a settled run of the ring, the transistor run was started from a probe edge and the settling run was shortened.
 
 The closed loop runs in the specification's two-run form at every corner, because the whole transistor deck takes 45 to 65 ms a time point (doc/loop_timing.md). The settling run has a behavioural ring and dividers fitted at the corner in the bench's own run and every other block on transistors, with pll_ctrl in co-simulation. The transistor run has every block on transistors, the extracted ring included, for ten reference cycles started 3° from the pump's null. Jitter is a model estimate from the extracted ring's impulse sensitivity and the blocks' .noise (datasheet, Jitter and phase noise), not a measurement.
 
@@ -41,7 +41,9 @@ The closed loop runs in the specification's two-run form at every corner, becaus
 | phase_spacing, worst of 10 mismatch samples (°) | ≤ 3 at slow | | 2.66 (2.67) | | spacing bench, in ring.toml and pll.toml | met |
 | logic_bench, failed checks of 271 | 0 | 0 | | | logic bench (cocotb, pll_ctrl around the model) | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench (Icarus reset test) | met |
-| setup_slack, hold_slack, route_violations | | | | | flow | not built yet (pending) |
+| setup_slack, worst over the flow's slow and fast Liberty corners, 5 % derate (ns) | ≥ 0 | 0.464 | | | flow (stock OpenROAD flow of pll_ctrl) | met |
+| hold_slack (ns) | ≥ 0 | 0.104 | | | flow | met |
+| route_violations, detailed routing | 0 | 0 | | | flow | met |
 
 The spur row now reads the transistor run, in lock. The run at 068d269 read it from the settling run (−74.6, −74.5 and −71.8 dBc), whose ring and dividers are behavioural, and that run's ten cycles on transistors were a pull-in that gave −54.6, −63.5 and −67.0 dBc. The settling run's spur is printed as settling_spur_dbc (−78.2, −78.4 and −72.1 dBc). The drift over the last 20 cycles grew because the settling run now keeps 45 live cycles instead of 50, so those cycles sit closer to its start. The power at slow and fast is given for information, since the row binds at tt. At slow the ring now holds 3.0 GHz in band 14, where the transistor deck runs, instead of band 13, and draws about 3 mW more there. signoff/ring.toml judged the drawn ring alone: zero DRC errors in the kit's deck, an LVS match, 50,828 µm² and 1,993 fF of extracted wiring in all, and the same phase_spacing row (1.01 to 2.66° over the ten samples at slow).
 
@@ -63,13 +65,14 @@ Rows of the project's own configuration, each holding a repair of a design revie
 | band_drift, band frequency −40 to 125 °C at VMID (%) | ≤ 7 | 3.54 (3.14) | 4.16 (3.76) | 3.74 (3.71) | ring_drift bench |
 | kvco_drift, Kvco/f at VMID against 27 °C (%) | ≤ 15 | 10.05 (9.90) | 10.39 (10.30) | 9.83 (10.77) | ring_drift bench |
 | pw_range, τpul at PW 15 over PW 0 | ≥ 3 | 4.62 | 4.05 | 3.91 | pulser bench |
-| bias_start, supply ramp to settled bias (µs) | ≤ 1 | 0.661 | 0.585 | 0.605 | bias_start bench |
+| bias_start, supply ramp to settled bias (µs) | ≤ 1 | 0.641 | 0.578 | 0.637 | bias_start bench |
 | dead_zone_low, dead zone at the pump (ns) | ≥ 0.83 | 1.245 | 1.580 | 0.944 | pfd_chain bench |
 | dead_zone_ratio, dead zone over the εL window | ≤ 0.9 | 0.805 | 0.833 | 0.809 | pfd_chain bench |
 | chain_flags, wrong WIDE or LEAD | 0 | 0 | 0 | 0 | pfd_chain bench |
-| lead_setup, LEAD change to the next REF edge (ns) | ≥ 1 | 4.75 | 4.68 | 4.82 | window_timing bench |
+| lead_setup, LEAD change to the next REF edge (ns) | ≥ 4 | 4.75 | 4.68 | 4.82 | window_timing bench |
+| wide_setup, WIDE change to the next REF edge (ns) | ≥ 4 | 4.76 | 4.69 | 4.83 | window_timing bench |
 
-The ring bench rows are unchanged from the run at 068d269, because the bench now only stops each run earlier. The ring_drift bench now times every run of a band with one step and reads VMID from the VMID ± 0.1 V runs, which corrected a 27 °C reference that the old bench read about 0.4 % low (failure note on the coarse-step reference), so its figures moved. In the transistor run the first free run at the fitted VTUNE ran within 0.04 % of 3.0 GHz, one VTUNE correction brought the free run before the live cycles to −0.002, −0.006 and −0.006 % (tt, slow, fast), and the ring ran at 3.0002, 3.0001 and 3.0002 GHz over the ten live cycles. A probe REF edge shaped like a live edge read the phase 13.4, −2.0 and 5.2° from the pump's null, the first live edge then sampled −2.9, −2.7 and −2.9° from it, the divider counted 15 in every period, and every judged correction had the right sign (4, 10 and 4 judged). The FLD handed off at about 155 ns in every settling run, 3 cycles before its start at 185 ns.
+The bias_start deck now caps its time step at 2 ns, because at one crossing of the corners its ramp lost the time step at the 10 ns cap, and the coarse steps had also moved the settling times it reads. It read 0.661, 0.585 and 0.605 µs before. The ring bench rows are unchanged from the run at 068d269, because the bench now only stops each run earlier. The ring_drift bench now times every run of a band with one step and reads VMID from the VMID ± 0.1 V runs, which corrected a 27 °C reference that the old bench read about 0.4 % low (failure note on the coarse-step reference), so its figures moved. In the transistor run the first free run at the fitted VTUNE ran within 0.04 % of 3.0 GHz, one VTUNE correction brought the free run before the live cycles to −0.002, −0.006 and −0.006 % (tt, slow, fast), and the ring ran at 3.0002, 3.0001 and 3.0002 GHz over the ten live cycles. A probe REF edge shaped like a live edge read the phase 13.4, −2.0 and 5.2° from the pump's null, the first live edge then sampled −2.9, −2.7 and −2.9° from it, the divider counted 15 in every period, and every judged correction had the right sign (4, 10 and 4 judged). The FLD handed off at about 155 ns in every settling run, 3 cycles before its start at 185 ns.
 
 Planted faults, each a patch that signoff applies to a copy and whose first lines say that it is a deliberate test bug:
 
@@ -94,26 +97,41 @@ The plots in doc/ are drawn by doc/plots.py from the run folders of the CI run a
 
 ![phase step](doc/phase_step.png)
 
+### Sweeps, crossings and open items
+
+Every channel is swept at every corner, and every block's shortest bench is run at four crossings of the specification's ranges, by make targets outside CI (doc/sweeps/, and the datasheet under Sweeps and crossings). The model meets lock time, bandwidth and phase margin at every channel and corner. The settling run misses the drift limit at k = 8 to 10 at tt and at k = 8, 9, 10, 12 and 13 at slow, and at k = 8 and fast it did not lock, because its behavioural dividers put the FB edge 0.16 ns outside the εL window before the core loop starts. At the crossings the band step spread, the ring's swing at slow process and −40 °C, and the dead-zone ratio miss their rows, and three block runs found no operating point. Power-down leaves ring_core's replica and its buffers on (datasheet, Power). Each of these is on signoff/pending with its figure and its attempts, beside cpu_budget.
+
+### Release check
+
+`signoff run signoff/pll.toml --release` holds the release bars, under which nothing may be open. It was run at commit 2e305eb, which holds the stock flow and the sweeps, in the project's checkout on 8 cores. Every one of the 40 rows passed, with the figures of the Results table (bias_start then read 0.661, 0.585 and 0.605 µs, before its deck capped the step at 2 ns), and the three faults were caught. Its last line was:
+
+```
+SIGNOFF PASS pll: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+signoff judges its own checks only, and signoff/pending no longer holds any of them. The items that stand in the way of a release are the project's own on that list: the CPU time of CI (cpu_budget), the misses and lost runs at the crossings, the settling sweep's low channels and k = 8 at fast, and power-down.
+
 ### CPU
 
-The CI run at feaf87d took 3,066 s of wall time on 8 cores and 238 core-minutes of user time (all of CI, `/usr/bin/time` around `.ci/run`), against the 180 that the project allows so that CI finishes within 120 minutes on a 2-core machine. The run at 068d269 took 257. A second clean-clone run at bda14d1, which changed only how the loop bench reads the sampler fit, gave the same figures in 3,434 s and 265 core-minutes, so the user time of one run varies by about a tenth on this machine. The miss is on the pending list (cpu_budget) with its arithmetic. The loop bench is the main cause (doc/loop_timing.md). The table gives each bench's time in the CI run as the wall time of its single-threaded runs summed over corners, read from the run folders and the bench's own printed times, which overstates CPU time on this loaded machine (the sum is about 265 minutes against 238 of user time).
+The CI run at fd33571 took 2,545 s of wall time on 8 cores and 209.6 core-minutes of user and system time (208.3 and 1.3, all of CI, `/usr/bin/time` around `.ci/run`), against the 180 that the project allows so that CI finishes within 120 minutes on a 2-core machine. The runs at feaf87d and bda14d1 took 238 and 265 core-minutes of user time, on a machine that other jobs kept loaded, and this one ran alone, so part of the drop is the load. The stock flow adds about 15 core-minutes (doc/flow.md). The miss is on the pending list (cpu_budget) with its arithmetic, and the loop bench is the main cause (doc/loop_timing.md). The table gives each bench's time as the wall time of its single-threaded runs summed over corners, read from the run folders and the bench's own printed times.
 
-| bench | corners | minutes in the CI run (at 068d269) | line (architecture, CPU budget) |
+| bench | corners | minutes in the CI run at fd33571 (at feaf87d) | line (architecture, CPU budget) |
 |---|---|---|---|
 | make test, make layout | | 2 (2) | 3 with DRC, LVS and extraction |
-| ring.toml: DRC, LVS, extraction | | 0.5 (0.7) | |
-| ring.toml: spacing, 10 samples | slow | 10.8 (22.2) | 36 with the other spacing run |
-| spacing, 10 samples | slow | 13.1 (21.8) | |
-| ring | 3 | 26.0 (40.0) | 30 with ring_drift, pfd_chain, pulser, bias_start and window_timing |
-| ring_drift | 3 | 10.4 (16.8) | |
-| pfd_chain | 3 | 4.8 (5.0) | |
-| pulser | 3 | 1.8 (2.4) | |
-| bias_start | 3 | 0.4 (0.5) | |
-| window_timing | 3 | 2.6 (3.4) | |
-| model | 3 | 19.7 (28.6), of which the jitter estimate 3.2 at slow | 20 |
-| loop | 3 | 152.6 (161.7): fits 15.1, settling runs 52.3, transistor runs 85.2 (first slices 13.2, the probe's free runs and live cycles 72.0) | 75 |
-| logic | | 0.3 (0.4) | 10 with the flow |
-| faults | | 19.6 (21.2): r1_tenth 16.5 (model bench at three corners), pfd_short_ramp 2.8, lol_consecutive 0.3 | 6 |
+| ring.toml: DRC, LVS, extraction | | 0.4 (0.5) | |
+| ring.toml: spacing, 10 samples | slow | 8.1 (10.8) | 36 with the other spacing run |
+| spacing, 10 samples | slow | 10.9 (13.1) | |
+| ring | 3 | 21.1 (26.0) | 30 with ring_drift, pfd_chain, pulser, bias_start and window_timing |
+| ring_drift | 3 | 11.3 (10.4) | |
+| pfd_chain | 3 | 4.4 (4.8) | |
+| pulser | 3 | 1.6 (1.8) | |
+| bias_start | 3 | 1.3 (0.4), its step now capped at 2 ns | |
+| window_timing | 3 | 2.6 (2.6) | |
+| model | 3 | 15.3 (19.7), of which the jitter estimate about 3.5 at slow | 20 |
+| loop | 3 | 118.0 (152.6): fits 11.5, settling runs 45.8, transistor runs 60.7; 83.9 of wall, because each corner runs its settling and transistor runs side by side | 75 |
+| logic | | 0.4 (0.3) | 10 with the flow |
+| flow | | 9.3 of wall on 2 threads, about 15 core-minutes | |
+| faults | | 16.6 (19.6): r1_tenth 13.9 (model bench at three corners), pfd_short_ramp 2.4, lol_consecutive 0.3 | 6 |
 
 ## Set-up and use
 

@@ -161,7 +161,7 @@ The logic bench judges the channel change and the return from power-down against
 
 ### Start wait
 
-After reset, and after power-down ends, SYNC and VT_HOLD stay high for START reference cycles (100 at reset, 1 µs) while the bias cell and the ring start and VTUNE is preset to VMID. A START of 0 or 1 gives no wait, and a write of 0 to START during the wait ends it at the edge that stores the write. The bias cell needs at most 0.66 µs after VDDA reaches 95 % (bias_start bench, below).
+After reset, and after power-down ends, SYNC and VT_HOLD stay high for START reference cycles (100 at reset, 1 µs) while the bias cell and the ring start and VTUNE is preset to VMID. A START of 0 or 1 gives no wait, and a write of 0 to START during the wait ends it at the edge that stores the write. The bias cell needs at most 0.64 µs after VDDA reaches 95 % (bias_start bench, below).
 
 ### Band search
 
@@ -538,12 +538,12 @@ The bias cell is a ΔVbe/R reference (npn13G2 1:8) with a start-up circuit, mirr
 
 The bias bench loads four outputs with consumer-like diodes, the thresholds with comparator inputs and VMID with the 45 pF and 3 kΩ of the VTUNE preset path. The output current is 20.04, 23.97 and 17.30 µA at tt, slow and fast, and it moves by 2.06 % at tt over VDDA 2.375 to 2.625 V.
 
-The bias_start bench ramps VDDA from 0 V in 0.1, 0.3, 1, 3 and 10 µs and measures, for the worst ramp, the time from VDDA at 95 % to every output current within 2 % of its final value. This is a project row, held at 1 µs because the lock-time budget gives 1 µs to the start wait. The table is from the bias_start bench at commit adeba1c, and the CI run at commit 068d269 gave the same row figures (README, Results).
+The bias_start bench ramps VDDA from 0 V in 0.1, 0.3, 1, 3 and 10 µs and measures, for the worst ramp, the time from VDDA at 95 % to every output current within 2 % of its final value. This is a project row, held at 1 µs because the lock-time budget gives 1 µs to the start wait. The table is from the bias_start bench in the clean-clone CI run at commit fd33571, with the bench's time step capped at 2 ns. With a 10 ns cap the run at one crossing of the corners lost its time step, and the row read 0.661, 0.585 and 0.605 µs.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| bias_start, output currents settled (µs) | 0.661 | 0.585 | 0.605 | at most 1 |
-| VMID settled (µs) | 0.571 | 0.615 | 0.535 | |
+| bias_start, output currents settled (µs) | 0.641 | 0.578 | 0.637 | at most 1 |
+| VMID settled (µs) | 0.581 | 0.606 | 0.569 | |
 
 ### vco_tune
 

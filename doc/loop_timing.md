@@ -253,3 +253,5 @@ The figures below are the loop bench's own at commit feaf87d, in the clean-clone
 | whole bench, wall (s) | 1919 | 2033 | 2066 |
 
 The bench spent 50 to 52 minutes a corner as the wall of its single-threaded runs summed, against 25 a corner in the CPU budget. The transistor run is the larger part, and its ten live cycles alone are about 20,000 points at about 53 ms a point.
+
+The clean-clone CI run at fd33571, whose loop bench differs only in taking the channel as an argument, repeated every figure above. The machine ran nothing else, and the bench took 184 to 255 s of fits, 900 to 941 s of settling run and 1,176 to 1,254 s of transistor run a corner, 1,594 to 1,720 s of wall a corner (the settling and transistor runs go side by side), so 36 to 41 minutes a corner as the wall of its single-threaded runs summed. The same runs took 50 to 52 minutes at feaf87d on a loaded machine, so the cost of a time point depends on the load by about a quarter, and the bench is still over its 25 minutes a corner.
