@@ -135,7 +135,7 @@ The CI run at fd33571 took 2,545 s of wall time on 8 cores and 209.6 core-minute
 
 ## Set-up and use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with XSPICE and its Icarus co-simulation library, xschem, Magic, Icarus Verilog, Yosys and Python 3.11 (the klayout module comes from requirements.txt). It also needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending).
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with XSPICE and its Icarus co-simulation library, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow, for the flow bench) and Python 3.11 (the klayout module comes from requirements.txt). It also needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending).
 
 On a fresh machine these two commands do all the set-up (Python packages from requirements.txt, netlists from the schematics):
 
