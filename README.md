@@ -99,7 +99,7 @@ The plots in doc/ are drawn by doc/plots.py from the run folders of the CI run a
 
 ### Sweeps, crossings and open items
 
-Every channel is swept at every corner, and every block's shortest bench is run at four crossings of the specification's ranges, by make targets outside CI (doc/sweeps/, and the datasheet under Sweeps and crossings). The model meets lock time, bandwidth and phase margin at every channel and corner. The settling run misses the drift limit at k = 8 to 10 at tt and at k = 8, 9, 10, 12 and 13 at slow, and at k = 8 and fast it did not lock, because its behavioural dividers put the FB edge 0.16 ns outside the εL window before the core loop starts. At the crossings the band step spread, the ring's swing at slow process and −40 °C, and the dead-zone ratio miss their rows, and three block runs found no operating point. Power-down leaves ring_core's replica and its buffers on (datasheet, Power). Each of these is on signoff/pending with its figure and its attempts, beside cpu_budget.
+Every channel is swept at every corner, and every block's shortest bench is run at four crossings of the specification's ranges, by make targets outside CI (doc/sweeps/, and the datasheet under Sweeps and crossings). The model meets lock time, bandwidth and phase margin at every channel and corner. The settling run misses the drift limit at k = 8 to 10 at tt and at k = 8, 9, 10, 12 and 13 at slow, and at k = 8 and fast it did not lock, because its behavioural dividers put the FB edge 0.16 ns outside the εL window before the core loop starts. At the crossings the band step spread, the ring's swing at slow process and −40 °C, and the dead-zone ratio miss their rows, and three block runs found no operating point. Power-down leaves ring_core's replica and its buffers on (datasheet, Power). Each of these is on signoff/pending with its figure, and with its attempt where one was made, beside cpu_budget. Most of them have had no attempt yet.
 
 ### Release check
 
