@@ -113,7 +113,7 @@ signoff judges its own checks only, and signoff/pending no longer holds any of t
 
 ### CPU
 
-The CI run at fd33571 took 2,545 s of wall time on 8 cores and 209.6 core-minutes of user and system time (208.3 and 1.3, all of CI, `/usr/bin/time` around `.ci/run`), against the 180 that the project allows so that CI finishes within 120 minutes on a 2-core machine. The runs at feaf87d and bda14d1 took 238 and 265 core-minutes of user time, on a machine that other jobs kept loaded, and this one ran alone, so part of the drop is the load. The stock flow adds about 15 core-minutes (doc/flow.md). The miss is on the pending list (cpu_budget) with its arithmetic, and the loop bench is the main cause (doc/loop_timing.md). The table gives each bench's time as the wall time of its single-threaded runs summed over corners, read from the run folders and the bench's own printed times.
+The CI run at fd33571 took 2,545 s of wall time on 8 cores and 209.6 core-minutes of user and system time (208.3 and 1.3, all of CI, `/usr/bin/time` around `.ci/run`), against the 180 that the project allows so that CI finishes within 120 minutes on a 2-core machine. The runs at feaf87d and bda14d1 took 238 and 265 core-minutes of user time, on a machine that other jobs kept loaded, and this one ran alone, so part of the drop is the load. A second clean-clone run at 22cf2c9, after which only documents changed, gave the same figures in 2,573 s and 211.6 core-minutes. The stock flow adds about 15 core-minutes (doc/flow.md). The miss is on the pending list (cpu_budget) with its arithmetic, and the loop bench is the main cause (doc/loop_timing.md). The table gives each bench's time as the wall time of its single-threaded runs summed over corners, read from the run folders and the bench's own printed times.
 
 | bench | corners | minutes in the CI run at fd33571 (at feaf87d) | line (architecture, CPU budget) |
 |---|---|---|---|
