@@ -161,7 +161,7 @@ The logic bench judges the channel change and the return from power-down against
 
 ### Start wait
 
-After reset, and after power-down ends, SYNC and VT_HOLD stay high for START reference cycles (100 at reset, 1 µs) while the bias cell and the ring start and VTUNE is preset to VMID. A START of 0 or 1 gives no wait, and a write of 0 to START during the wait ends it at the edge that stores the write. The bias cell needs at most 0.64 µs after VDDA reaches 95 % (bias_start bench, below).
+After reset, and after power-down ends, SYNC and VT_HOLD stay high for START reference cycles (100 at reset, 1 µs) while the bias cell and the ring start and VTUNE is preset to VMID. A START of 0 or 1 gives no wait, and a write of 0 to START during the wait ends it at the edge that stores the write. On the bias_start bench the bias cell settles within 0.64 µs after VDDA reaches 95 % at tt, slow and fast, and within 0.785 µs at slow process and −40 °C, so START should stay at 100 after reset.
 
 ### Band search
 
