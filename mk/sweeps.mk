@@ -37,3 +37,17 @@ build/sweeps/settling/%.done:
 	  --at channel=$(patsubst k%,%,$(word 2,$(subst ., ,$*))) --out build/sweeps/settling/$* \
 	  > build/sweeps/settling/$*.out 2>&1
 	touch $@
+
+# PHASE SPACING IN BANDS 13 AND 14
+# signoff/spacing.toml whole: DRC, LVS and 30 mismatch samples in each band at slow. The table keeps
+# every sample, and the target fails when the run or any sample does.
+SPACING_JOBS ?= 8
+
+.PHONY: spacing-bands
+
+spacing-bands: setup netlists layout
+	@mkdir -p build/sweeps
+	signoff run signoff/spacing.toml -j $(SPACING_JOBS) --out build/sweeps/spacing > build/sweeps/spacing.out 2>&1; \
+	  run=$$?; tail -n 3 build/sweeps/spacing.out; \
+	  $(PYTHON) sweeps/tables.py spacing doc/sweeps/spacing_bands.csv build/sweeps/spacing; \
+	  table=$$?; [ $$run -eq 0 ] && [ $$table -eq 0 ]

@@ -8,8 +8,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.figures import finite_number  # noqa: E402
+from model.figures import finite_number, read_figures  # noqa: E402
+from model.measure import PHASES, phase_spacing  # noqa: E402
 LIMITS = ROOT / "signoff/pll.limits.toml"
+SPACING_LIMITS = ROOT / "signoff/spacing.toml"
 CHANNELS = tuple(range(8, 16))
 
 MODEL_COLUMNS = ("corner", "channel", "band", "pw_code", "lock_time_us", "unlocked_starts", "bandwidth_mhz",
@@ -18,6 +20,7 @@ SETTLING_COLUMNS = ("corner", "channel", "band", "pw_code", "step_deg", "handoff
                     "settling_spur_dbc", "model_error_pct", "settled_vtune_v", "settling_start_drift_mhz",
                     "settling_points", "settling_wall_s", "bench_cpu_s", "status", "note")
 SETTLING_FIGURES = SETTLING_COLUMNS[2:-2]
+SPACING_COLUMNS = ("corner", "band", "sample", "vtune_v", "f_ghz", "error_deg", "worst_pair", "status", "note")
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 MODEL_NOTE = re.compile(r"^(bandwidth_mhz|phase_margin_deg|lock_time_us): k = (\d+)(.*)$")
@@ -191,6 +194,50 @@ def settling_rows(folders, not_run="", limits_path=LIMITS):
     return rows
 
 
+# SPACING IN BANDS
+
+def spacing_name(folder):
+    """Corner, band and sample of a run folder named CORNER_band_B_sample_N."""
+    match = re.fullmatch(r"(\w+?)_band_(\d+)_sample_(\d+)", Path(folder).name)
+    if not match:
+        raise TableError(f"{folder} is not named CORNER_band_B_sample_N")
+    return match.group(1), int(match.group(2)), int(match.group(3))
+
+
+def spacing_run(folder):
+    """VTUNE, frequency, worst spacing error and its phase pair of one spacing_band run."""
+    wanted = r"vtune_v|f_ghz|tcross_\d|tperiod"
+    try:
+        figures = read_figures(Path(folder) / "run.log", wanted)
+        vtune, frequency, *crossing, period = figures.require(
+            ["vtune_v", "f_ghz"] + [f"tcross_{phase}" for phase in range(PHASES)] + ["tperiod"])
+        result = phase_spacing(crossing, period)
+    except ValueError as error:
+        return {}, str(error)
+    worst = int(abs(result.spacing_deg - 360 / PHASES).argmax())
+    return {"vtune_v": vtune, "f_ghz": frequency, "error_deg": result.error_deg,
+            "worst_pair": f"PH{worst}-PH{(worst + 1) % PHASES}"}, ""
+
+
+def spacing_rows(folder, limits_path=SPACING_LIMITS):
+    """One row a band and sample of the spacing_band runs that signoff left under folder."""
+    bounds = limits("spacing_band", limits_path)
+    runs = sorted(Path(folder).glob("spec/spacing_band/*"), key=lambda path: spacing_name(path)[1:])
+    if not runs:
+        raise TableError(f"no spacing_band run under {folder}")
+    rows = []
+    for run in runs:
+        corner, band, sample = spacing_name(run)
+        values, problem = spacing_run(run)
+        row = {"corner": corner, "band": band, "sample": sample, **values}
+        if problem:
+            row.update(status="failed", note=problem)
+        else:
+            row["status"], row["note"] = status(values, corner, bounds)
+        rows.append(row)
+    return rows
+
+
 # TABLE
 
 def cell(value):
@@ -209,7 +256,7 @@ def write_table(path, columns, rows):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="tables.py")
-    parser.add_argument("sweep", choices=("model", "settling"))
+    parser.add_argument("sweep", choices=("model", "settling", "spacing"))
     parser.add_argument("table")
     parser.add_argument("folders", nargs="+")
     parser.add_argument("--not-run", default="", help="reason given for a settling run that left no log")
@@ -217,6 +264,8 @@ def main(arguments=None):
     try:
         if options.sweep == "model":
             rows, columns = model_rows(options.folders), MODEL_COLUMNS
+        elif options.sweep == "spacing":
+            rows, columns = [row for folder in options.folders for row in spacing_rows(folder)], SPACING_COLUMNS
         else:
             rows, columns = settling_rows(options.folders, options.not_run), SETTLING_COLUMNS
     except TableError as error:

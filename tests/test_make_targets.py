@@ -10,7 +10,7 @@ SOURCES = ["Makefile", "mk", "circuits", "layout", "requirements.txt"]
 
 
 def bench_targets(root=ROOT):
-    """Targets whose own recipe runs a signoff bench of pll.toml or ring.toml."""
+    """Targets whose own recipe runs a signoff bench of pll.toml, ring.toml or spacing.toml."""
     targets = set()
     for path in [root / "Makefile", *sorted((root / "mk").glob("*.mk"))]:
         target = None
@@ -18,7 +18,7 @@ def bench_targets(root=ROOT):
             rule = re.match(r"^([A-Za-z][\w.-]*)\s*:(?!=)", line)
             if rule:
                 target = rule.group(1)
-            elif line.startswith("\t") and target and re.search(r"signoff (sim|run) signoff/(pll|ring)\.toml", line):
+            elif line.startswith("\t") and target and re.search(r"signoff (sim|run) signoff/(pll|ring|spacing)\.toml", line):
                 targets.add(target)
     return targets
 
@@ -42,7 +42,7 @@ def fresh_clone(tmp_path_factory):
 
 
 def test_every_bench_target_is_found():
-    assert {"lock", "plots", "model", "phase-noise", "signoff"} <= bench_targets()
+    assert {"lock", "plots", "model", "phase-noise", "signoff", "spacing-bands"} <= bench_targets()
 
 
 @pytest.mark.parametrize("target", sorted(bench_targets()))

@@ -133,3 +133,50 @@ def test_band_for_another_channel():
     assert loop_runs.choose_band(curves, vtune, 1.0, 1.6e9)[:2] == (0, 1.0)
     with pytest.raises(loop_runs.LoopError):
         loop_runs.choose_band(curves, vtune, 1.0, 2.0e9)
+
+
+# SPACING IN BANDS
+
+def spacing_rows():
+    return {(row["band"], row["sample"]): row for row in tables.spacing_rows(CASES / "spacing")}
+
+
+def test_spacing_miss_and_its_pair():
+    row = spacing_rows()[(13, 1)]
+    assert row["error_deg"] == pytest.approx(3.13, abs=1e-3)
+    assert row["worst_pair"] == "PH3-PH4" and row["vtune_v"] == 1.532
+    assert row["status"] == "missed" and row["note"].startswith("phase_spacing_bands 3.1")
+
+
+def test_spacing_worst_below_45():
+    row = spacing_rows()[(13, 2)]
+    assert row["error_deg"] == pytest.approx(2.7, abs=1e-3)
+    assert row["worst_pair"] == "PH6-PH7" and row["status"] == "met"
+
+
+def test_spacing_missing_and_garbled_runs_keep_failed_rows():
+    rows = spacing_rows()
+    assert rows[(14, 1)]["status"] == "failed" and "tcross_5" in rows[(14, 1)]["note"]
+    assert rows[(14, 2)]["status"] == "failed" and "not finite" in rows[(14, 2)]["note"]
+
+
+def test_spacing_rows_in_band_and_sample_order():
+    keys = [(row["band"], row["sample"]) for row in tables.spacing_rows(CASES / "spacing")]
+    assert keys == [(13, 1), (13, 2), (14, 1), (14, 2)]
+
+
+def test_spacing_without_runs_fails(tmp_path):
+    with pytest.raises(tables.TableError):
+        tables.spacing_rows(tmp_path)
+
+
+def test_spacing_folder_name_must_give_band_and_sample(tmp_path):
+    (tmp_path / "spec/spacing_band/slow_sample_3").mkdir(parents=True)
+    with pytest.raises(tables.TableError):
+        tables.spacing_rows(tmp_path)
+
+
+def test_spacing_table_exit_status(tmp_path):
+    table = tmp_path / "spacing.csv"
+    assert tables.main(["spacing", str(table), str(CASES / "spacing")]) == 1
+    assert [row["status"] for row in read_table(table)] == ["missed", "met", "failed", "failed"]

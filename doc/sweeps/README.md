@@ -95,3 +95,13 @@ The channels that missed at tt and slow were run again at commit 5d5b0fd, whose 
 
 With the delay the drift at the low channels moves by −1.0 to +0.3 ps against the sweep at f6b39b8, and k = 10 at tt and k = 10 and 13 at slow now meet it. The model error at k = 8 and tt grew from 20.1 to 23.5 %, and k = 8 at slow now misses by 0.15 points.
 
+
+## Phase spacing in bands 13 and 14
+
+At slow both band 13 and band 14 reach 3.0 GHz inside the VTUNE window of 0.9 to 1.7 V, and the band search may settle in either. `make spacing-bands` runs signoff/spacing.toml whole (DRC, LVS and the row phase_spacing_bands on the drawn ring), outside CI, and writes spacing_bands.csv through sweeps/tables.py with one row for each band and mismatch sample. Its bench (benches/spacing_band.spice) holds the band fixed, tunes VTUNE by secant steps until the ring runs within 0.2 % of 3.0 GHz, and takes the spacing as the mean over the four periods after 3 ns, with the tap driving div2 as in pll_clock. signoff draws the same 30 seeds in each band. A sample whose band needs VTUNE above 1.7 V for 3.0 GHz is still measured there, and its VTUNE is in the table.
+
+| column | meaning |
+|---|---|
+| vtune_v, f_ghz | VTUNE of the measured run and the ring's frequency over its four periods |
+| error_deg | largest deviation of an adjacent spacing from 45° |
+| worst_pair | the two phases of that spacing |
