@@ -336,3 +336,21 @@ One reviewer then worked these fixes through by reading and arithmetic against t
      - Moving r1_tenth to a loop_filter row would leave no circuit fault that moves a row of the model.
      - r1_tenth stays on phase_margin, and its cost falls with the model bench's.
      - The fault r1_tenth in signoff/pll.toml.
+
+Mismatch tail at slow
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Ten spacing samples hid a tail: 4 of 60 samples in bands 13 and 14 exceed 3° at slow.
+     - minor
+     - AC-coupling the buffers met it but broke ring rows in three attempts; none was taken.
+     - phase_spacing_bands in signoff/spacing.toml, on the pending list.

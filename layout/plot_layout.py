@@ -20,12 +20,12 @@ LAYERS = [
 def main(arguments):
     if len(arguments) not in (2, 3):
         sys.exit("usage: plot_layout.py IN.gds OUT.png [CELL]")
-    name = arguments[2] if len(arguments) == 3 else "ring_core"
+    cell = arguments[2] if len(arguments) == 3 else "ring_core"
     view = lay.LayoutView()
     index = view.load_layout(arguments[0], True)
     layout = view.cellview(index).layout()
-    if layout.top_cell() is None or layout.top_cell().name != name:
-        sys.exit(f"plot_layout: {name} is not the top cell")
+    if layout.top_cell() is None or layout.top_cell().name != cell:
+        sys.exit(f"plot_layout: {cell} is not the top cell")
 
     view.clear_layers()
     for (layer, datatype), name, colour in LAYERS:

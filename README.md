@@ -38,7 +38,7 @@ The closed loop runs in the specification's two-run form at every corner, becaus
 | lock_typical, drift over the last 20 reference cycles (ps) | ≤ 2 at tt | 0.930 (1.027) | | | loop, settling run | met |
 | lock_corners (ps) | ≤ 2 | 0.930 (1.027) | 1.284 (1.198) | 0.581 (0.509) | loop, settling run | met |
 | model_agreement, phase-step response against the model fitted in the same run (%) | ≤ 20 | 9.1 (9.1) | 14.0 (14.0) | 8.1 (8.4) | loop, settling run and model | met |
-| phase_spacing, worst of 10 mismatch samples (°) | ≤ 3 at slow | | 2.84 (2.66) | | spacing bench, in ring.toml and pll.toml | met |
+| phase_spacing, worst mismatch sample (°) | ≤ 3 at slow | | 2.84 (2.66) of 10 samples in the band the search keeps; 3.755 of 30 samples in each of bands 13 and 14 | | spacing bench, in ring.toml and pll.toml (10 samples); spacing_band bench, `make spacing-bands` outside CI at c0d7835 (60 samples) | failing: 4 of 60 samples over 3°, on signoff/pending |
 | logic_bench, failed checks of 271 | 0 | 0 | | | logic bench (cocotb, pll_ctrl around the model) | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench (Icarus reset test) | met |
 | setup_slack, worst over the flow's slow and fast Liberty corners, 5 % derate (ns) | ≥ 0 | 0.587 (0.464) | | | flow (stock OpenROAD flow of pll_ctrl) | met |
@@ -101,7 +101,7 @@ The plots in doc/ are drawn by doc/plots.py from the run folders of the CI run a
 
 ### Sweeps, crossings and open items
 
-Every channel is swept at every corner, and every block's shortest bench is run at four crossings of the specification's ranges, by make targets outside CI (doc/sweeps/, and the datasheet under Sweeps and crossings). The model meets lock time, bandwidth and phase margin at every channel and corner. At the crossings every row now holds but tap_swing_low at slow and −40 °C (0.287 V against 0.3, in band 1, below the lowest channel there), after fixes to vco_tune's latch DAC, window_comp's ramp and three bench decks. In the settling sweep k = 8 at fast now locks, since the stand-in's FB takes the dividers' delay, and misses the drift limit by 0.0003 ps. With the architecture's 20° start, k = 8 and 9 at tt and k = 8, 9 and 12 at slow still miss the drift limit (up to 3.12 ps), and k = 8 and 9 at tt and k = 8 at slow the model agreement (up to 23.5 %). ring_core's replica now turns off in power-down, and level_up's reference still returns current through VDDD there. Each open item is on signoff/pending with its best figure and three recorded attempts, beside cpu_budget.
+Every channel is swept at every corner, and every block's shortest bench is run at four crossings of the specification's ranges, by make targets outside CI (doc/sweeps/, and the datasheet under Sweeps and crossings). The model meets lock time, bandwidth and phase margin at every channel and corner. At the crossings every row now holds but tap_swing_low at slow and −40 °C (0.287 V against 0.3, in band 1, below the lowest channel there), after fixes to vco_tune's latch DAC, window_comp's ramp and three bench decks. The phase spacing at slow over 30 mismatch samples in each of bands 13 and 14 (`make spacing-bands`, doc/sweeps/spacing_bands.csv) misses 3° in 4 of 60 samples, at 3.755° worst, from the duty-cycle error that the HBT offsets give each node pair; three attempts that met it moved other ring rows and were not taken (failure note on the duty-cycle error of the node pairs). In the settling sweep k = 8 at fast now locks, since the stand-in's FB takes the dividers' delay, and misses the drift limit by 0.0003 ps. With the architecture's 20° start, k = 8 and 9 at tt and k = 8, 9 and 12 at slow still miss the drift limit (up to 3.12 ps), and k = 8 and 9 at tt and k = 8 at slow the model agreement (up to 23.5 %). ring_core's replica now turns off in power-down, and level_up's reference still returns current through VDDD there. Each open item is on signoff/pending with its best figure and three recorded attempts, beside cpu_budget.
 
 ### Release check
 
@@ -111,7 +111,7 @@ Every channel is swept at every corner, and every block's shortest bench is run 
 SIGNOFF PASS pll: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-It was not run again at this round's commits, because a release run costs as much as CI. signoff judges its own checks only, and signoff/pending holds none of them. The items that stand in the way of a release are the project's own on that list: the CPU time of CI (cpu_budget), tap_swing_low at slow and −40 °C, the settling sweep's low channels and k = 8 at fast, and the power-down current returned through VDDD.
+It was not run again at this round's commits, because a release run costs as much as CI. signoff judges its own checks only, and signoff/pending holds none of them. The items that stand in the way of a release are the project's own on that list: the CPU time of CI (cpu_budget), the phase spacing in bands 13 and 14 at slow (phase_spacing_bands), tap_swing_low at slow and −40 °C, the settling sweep's low channels and k = 8 at fast, and the power-down current returned through VDDD.
 
 ### CPU
 
@@ -148,7 +148,7 @@ On a fresh machine these two commands do all the set-up (Python packages from re
 | `make lock` | the main job: the closed loop at k = 15 on the typical corner (`signoff sim signoff/pll.toml loop --corner tt`) and its plot of the phase step of model and transistors, doc/phase_step.png |
 | `make test` | the tests: pytest over tests/ (measurement code, the loop and edge-by-edge models, fits, bench reports, cocotb cases of the FLD, registers and pll_ctrl) |
 
-`.ci/run` runs `make test`, draws and extracts ring_core, div2 and sspd (`make layout`), runs `signoff run` on signoff/ring.toml (DRC, LVS and phase spacing of the drawn ring), signoff/div2.toml and signoff/sspd.toml (DRC, LVS and one row on each drawn cell) and signoff/pll.toml, each whole, and prints signoff/pending. Other targets: `make netlists`, `make layout` (the GDS of ring_core, div2 and sspd in build/layout and the project's extractions), `make layout-div2` (div2 alone), `make layout-plot` (doc/ring_core_layout.png, doc/div2_layout.png and doc/sspd_layout.png), `make model` (the model bench at every corner, doc/loop_dynamics.png and the lock transient doc/lock_transient.png; its status comes from the slow corner, because `signoff sim` reports the slow-only jitter rows at tt and fast as not measured), `make model-design` (PW table, filter and FLD_M from the parameter sets), `make phase-noise` (the model bench at slow and doc/phase_noise.png), `make block-tables` (every block bench that no row reads, at the three corners, written to doc/block_tables.md), `make power-modes` (the supply currents of normal, FLL-only and power-down on the loop bench's transistor deck at the three corners, outside CI, written to doc/sweeps/power_modes.csv), `make flow` (pll_ctrl through the kit's stock OpenROAD flow, doc/flow.md), `make sweep-model` and `make sweep-settling` (the model bench and the loop bench's settling run at every channel and corner, outside CI, written to doc/sweeps/model.csv and settling.csv), `make crossings` (each block's shortest bench at the four crossings of the specification's ranges, outside CI, written to doc/sweeps/crossings.csv), `make logic` (the logic bench), `make rtl` (Yosys and Icarus read the logic), `make cosim` (the co-simulation image of pll_ctrl), `make cosim-check`, `make plots`, `make signoff`.
+`.ci/run` runs `make test`, draws and extracts ring_core, div2 and sspd (`make layout`), runs `signoff run` on signoff/ring.toml (DRC, LVS and phase spacing of the drawn ring), signoff/div2.toml and signoff/sspd.toml (DRC, LVS and one row on each drawn cell) and signoff/pll.toml, each whole, and prints signoff/pending. Other targets: `make netlists`, `make layout` (the GDS of ring_core, div2 and sspd in build/layout and the project's extractions), `make layout-div2` (div2 alone), `make layout-plot` (doc/ring_core_layout.png, doc/div2_layout.png and doc/sspd_layout.png), `make model` (the model bench at every corner, doc/loop_dynamics.png and the lock transient doc/lock_transient.png; its status comes from the slow corner, because `signoff sim` reports the slow-only jitter rows at tt and fast as not measured), `make model-design` (PW table, filter and FLD_M from the parameter sets), `make phase-noise` (the model bench at slow and doc/phase_noise.png), `make block-tables` (every block bench that no row reads, at the three corners, written to doc/block_tables.md), `make power-modes` (the supply currents of normal, FLL-only and power-down on the loop bench's transistor deck at the three corners, outside CI, written to doc/sweeps/power_modes.csv), `make flow` (pll_ctrl through the kit's stock OpenROAD flow, doc/flow.md), `make sweep-model` and `make sweep-settling` (the model bench and the loop bench's settling run at every channel and corner, outside CI, written to doc/sweeps/model.csv and settling.csv), `make crossings` (each block's shortest bench at the four crossings of the specification's ranges, outside CI, written to doc/sweeps/crossings.csv), `make spacing-bands` (signoff/spacing.toml, the phase spacing of the drawn ring at slow over 30 mismatch samples in each of bands 13 and 14, outside CI, written to doc/sweeps/spacing_bands.csv), `make logic` (the logic bench), `make rtl` (Yosys and Icarus read the logic), `make cosim` (the co-simulation image of pll_ctrl), `make cosim-check`, `make plots`, `make signoff`.
 
 ## Layout
 

@@ -282,7 +282,7 @@ The table gives the mean current of each supply in normal mode and the charge th
 
 ### Lane loads
 
-Each of the sixteen phase pins (PH0_P to PH7_N) is specified for a lane load of 40 fF to VSS, and every bench that holds ring_core puts exactly that on each pin (ring, ring_drift, spacing, loop and the power runs). The wire from ring_core's Metal3 phase tracks to the lane is part of those 40 fF. The phase spacing, swing and power figures hold for equal loads of that size only. The strap between PHk+4_P and PHk_N means that a lane which uses PHk_N and another which uses PHk+4_P load the same node pair.
+Each of the sixteen phase pins (PH0_P to PH7_N) is specified for a lane load of 40 fF to VSS, and every bench that holds ring_core puts exactly that on each pin (ring, ring_drift, spacing, spacing_band, loop and the power runs). The wire from ring_core's Metal3 phase tracks to the lane is part of those 40 fF. The phase spacing, swing and power figures hold for equal loads of that size only. The strap between PHk+4_P and PHk_N means that a lane which uses PHk_N and another which uses PHk+4_P load the same node pair.
 
 ### Connecting pll_top and pll_ctrl
 
@@ -359,7 +359,7 @@ Bands that hold each channel inside the VTUNE window at tt, from the same run:
 
 Every channel has two or three bands at tt, and the channels use bands 2 to 12. The band that the search settles on at each corner is given in Core loop (model bench).
 
-Phase spacing is measured on the spacing bench (benches/spacing.spice) on the extracted ring at the slow corner and 3.0 GHz, with the kit's mismatch drawn in 10 seeded samples. The largest error of an adjacent spacing from 45° was 1.04 to 2.67° over the samples (worst at sample 2, `signoff run signoff/ring.toml` in the clean-clone CI run at commit 068d269), against the 3° of the specification (Phase spacing). The schematic with its estimated wire loads gave 0.58 to 2.17° (`signoff sim signoff/pll.toml spacing --corner slow` at commit 0730b84). The bench starts its search for the band that holds 3.0 GHz inside the VTUNE window at band 14 and times the eight crossings in the period that follows the first PH0 rise after 1.5 ns. The crossings were first timed from 3 ns. Samples 1, 2 and 3 gave 1.754, 2.668 and 1.848° that way (the deck of commit 40dc3d9 with its crossing run set back to 3 ns and extra measures, `signoff sim signoff/pll.toml spacing --corner slow --samples 3 -j 1`), and 1.749, 2.659 and 1.845° from 1.5 ns (`signoff sim signoff/pll.toml spacing --corner slow -j 1` at commit 40dc3d9). In the first run the deck's own estimate of the worst spacing moved by less than 0.01° over the periods that start after 1.0, 1.5, 2.0, 2.5 and 3 ns. The second run gave 1.013 to 2.659° over the ten samples, worst at sample 2. Band 13 also reaches 3.0 GHz inside the window at slow, at about 1.53 V, and there sample 2 gave 3.13° (see the note on the spacing bench's band). Every switching pair is built from four separate HBT instances, and every stage sees the same load. Each phase output is tied to its complement by a short rsil strap (PH0_N to PH4_P and so on), so two buffers drive every node pair and their offsets average. Before the straps the HBT area spread of the phase buffers gave 3.31°.
+Phase spacing is measured on the extracted ring at the slow corner and 3.0 GHz, with the kit's mismatch drawn in seeded samples, on two benches. The spacing bench (benches/spacing.spice, in CI through signoff/ring.toml and signoff/pll.toml) draws 10 samples in the band that its search keeps, starting at band 14, and times the eight crossings in the period that follows the first PH0 rise after 1.5 ns. Its worst sample gave 2.84° from 45° in the clean-clone CI run at commit 347184e, within the 3° of the specification (Phase spacing). At slow both band 13 and band 14 hold 3.0 GHz inside the VTUNE window, and the band search may settle in either. The spacing_band bench (benches/spacing_band.spice, signoff/spacing.toml, `make spacing-bands`, outside CI) holds each band, tunes VTUNE until the ring runs within 0.2 % of 3.0 GHz, drives div2 from the tap as in pll_clock and draws 30 samples in each band. In its run at commit c0d7835 (doc/sweeps/spacing_bands.csv) the worst error was 3.755° in band 13 (sample 17, PH6 to PH7) and 3.082° in band 14 (sample 29, PH3 to PH4), and 4 of the 60 samples exceeded 3°, so the phase spacing fails the specification at slow. The mean of the samples' worst errors was 2.12° in band 13 and 1.77° in band 14. The error is the duty-cycle error of the node pairs: PHk+4 is PHk inverted through the strap, and the HBT offsets of the stages and the buffers shift the crossings of a node pair against the 6.6 to 6.9 mV/ps slope of the stage outputs (scratch decks on the extraction, outside the benches). Every switching pair is built from four separate HBT instances, and every stage sees the same load. Each phase output is tied to its complement by a short rsil strap (PH0_N to PH4_P and so on), so two buffers drive every node pair and their offsets average; before the straps the HBT area spread of the phase buffers gave 3.31° on the 10-sample bench.
 
 ### Drawn ring
 
@@ -840,9 +840,10 @@ These apply to decks that include `pll_top` or its leaves.
 - ring_core, div2 and sspd are drawn, and signoff/pll.toml simulates only ring_core's extraction. div2 and sspd are judged on their own extractions (signoff/div2.toml and signoff/sspd.toml), the loop benches still simulate their schematics with estimated wire loads, and the wiring between the blocks is not extracted.
 - Jitter and phase noise are model estimates (see Jitter and phase noise), not measurements.
 - The ring fit is a polynomial in the two tail currents that misses the ring between the bands it is run at by up to 3 % at slow. It is scaled onto a settled run at 3.0 GHz, so it holds there within about 0.1 %, but the bands far from 3.0 GHz carry the polynomial's error and the scale together (band 15 at VTUNE 0.3 V about 3 % low at slow).
-- At the crossings of the specification's ranges (Sweeps and crossings) the tap swing falls to 0.287 V in band 1 at slow process, −40 °C and 2.375 V, below the lowest channel there, against 0.3 V. Every other row holds at the four crossings after this round's fixes, and the dead-zone ratio at ss_bcs (0.876) and the phase spacing at slow (2.84° of 3) keep little margin.
+- At the crossings of the specification's ranges (Sweeps and crossings) the tap swing falls to 0.287 V in band 1 at slow process, −40 °C and 2.375 V, below the lowest channel there, against 0.3 V. Every other row holds at the four crossings after this round's fixes, and the dead-zone ratio at ss_bcs (0.876) keeps little margin.
+- The phase spacing fails at slow: over 30 mismatch samples in each of bands 13 and 14, 4 of 60 samples exceed 3°, at 3.755° worst (Oscillator, above). The 10 samples of the CI's spacing bench read 2.84° at worst.
 - With the architecture's 20° start, the settling run leaves up to 3.7 ps of drift in its last 20 cycles at k = 8 to 10 at tt and at k = 8 to 13 at slow, against 2 ps, and its model agreement is 20.1 and 21.3 % at k = 8 and 9 at tt. At k = 8 and fast it locks since the stand-in takes the dividers' delay, and misses the drift limit by 0.0003 ps (Sweeps and crossings).
-- Only the spacing bench draws mismatch. Offsets of gm_cp, vtune_monitor and bias are systematic only.
+- Only the spacing and spacing_band benches draw mismatch. Offsets of gm_cp, vtune_monitor and bias are systematic only.
 - The band sinks of vco_tune are single wide devices mirrored from a diode of two 10 µm fingers. Splitting the sinks moved the band edges by 1 to 3 % at slow and fast, so a layout must keep the finger width of the diode and the sinks alike.
 - swallow_counter supports P = 4 to 7 only.
 - VTH_HI is an unbuffered node and may only drive gates.

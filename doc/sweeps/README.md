@@ -105,3 +105,5 @@ At slow both band 13 and band 14 reach 3.0 GHz inside the VTUNE window of 0.9 to
 | vtune_v, f_ghz | VTUNE of the measured run and the ring's frequency over its four periods |
 | error_deg | largest deviation of an adjacent spacing from 45° |
 | worst_pair | the two phases of that spacing |
+
+The run in spacing_bands.csv was made at commit c0d7835 with `make spacing-bands` on 8 cores. Band 13 needed VTUNE 1.495 to 1.802 V (above 1.7 V in 6 samples) and band 14 1.165 to 1.522 V. The worst error was 3.755° in band 13 (sample 17, PH6-PH7, then 3.632° and 3.600° in samples 1 and 29) and 3.082° in band 14 (sample 29, PH3-PH4), with a mean over the samples of 2.12° and 1.77°. Four of the 60 samples miss 3°, so signoff/spacing.toml ends SIGNOFF FAIL and the row phase_spacing_bands stands on signoff/pending (failure note on the duty-cycle error of the node pairs).
