@@ -115,7 +115,7 @@ It was not run again at this round's commits, because a release run costs as muc
 
 ### CPU
 
-The CI run at 347184e took 2,848 s of wall time on 8 cores and 212.1 core-minutes of user and system time (210.6 and 1.5, all of CI, `/usr/bin/time` around `.ci/run`), against the 180 that the project allows so that CI finishes within 120 minutes on a 2-core machine. For the first 4 minutes of it one more ngspice process, a check of the r1_tenth fault at fast, ran beside it. The run at 43d278b, one commit before, took 193.8 core-minutes, but there the r1_tenth fault's run at fast stopped early (Planted faults, above). The runs at fd33571 and 22cf2c9 took 209.6 and 211.6. The cuts of this round (the flow's routing settings, from about 10 to 4.5 core-minutes, and noopiter in the ring decks, 13 to 14 % of theirs) were spent again on what it added: the drawn div2 and sspd configurations, the dividers fit deck of the settling stand-in and three more error pairs in pfd_chain, and the loop bench's transistor runs, which took longer a point in this run. A cache of the fit runs that the model and loop benches and the r1_tenth fault repeat would save about 20 core-minutes, but benches here share no results and write no cache (doc/failures/cpu-budget-fit-cache.md). The miss is on the pending list (cpu_budget) with its attempts, and the loop bench is the main cause (doc/loop_timing.md). The table gives each bench's time as the wall time of its single-threaded runs summed over corners, read from the run folders and the bench's own printed times.
+The CI run at 347184e took 2,848 s of wall time on 8 cores and 212.1 core-minutes of user and system time (210.6 and 1.5, all of CI, `/usr/bin/time` around `.ci/run`), against the 180 that the project allows so that CI finishes within 120 minutes on a 2-core machine. For the first 4 minutes of it one more ngspice process, a check of the r1_tenth fault at fast, ran beside it. The run at 43d278b, one commit before, took 193.8 core-minutes, but there the r1_tenth fault's run at fast stopped early (Planted faults, above). The runs at fd33571 and 22cf2c9 took 209.6 and 211.6. The clean-clone CI run at cdcb87e, whose benches and circuits are those of 347184e, took 3,354 s of wall time and 255.0 core-minutes (253.2 user, 1.8 system) on another 8-core machine, ended SIGNOFF PASS for all four configurations and exited 0 with 564 tests passed; the table below keeps the run at 347184e. The cuts of this round (the flow's routing settings, from about 10 to 4.5 core-minutes, and noopiter in the ring decks, 13 to 14 % of theirs) were spent again on what it added: the drawn div2 and sspd configurations, the dividers fit deck of the settling stand-in and three more error pairs in pfd_chain, and the loop bench's transistor runs, which took longer a point in this run. A cache of the fit runs that the model and loop benches and the r1_tenth fault repeat would save about 20 core-minutes, but benches here share no results and write no cache (doc/failures/cpu-budget-fit-cache.md). The miss is on the pending list (cpu_budget) with its attempts, and the loop bench is the main cause (doc/loop_timing.md). The table gives each bench's time as the wall time of its single-threaded runs summed over corners, read from the run folders and the bench's own printed times.
 
 | bench | corners | minutes in the CI run at 347184e (at fd33571) | line (architecture, CPU budget) |
 |---|---|---|---|
