@@ -38,7 +38,7 @@ The closed loop runs in the specification's two-run form at every corner, becaus
 | lock_typical, drift over the last 20 reference cycles (ps) | ≤ 2 at tt | 0.930 (1.027) | | | loop, settling run | met |
 | lock_corners (ps) | ≤ 2 | 0.930 (1.027) | 1.284 (1.198) | 0.581 (0.509) | loop, settling run | met |
 | model_agreement, phase-step response against the model fitted in the same run (%) | ≤ 20 | 9.1 (9.1) | 14.0 (14.0) | 8.1 (8.4) | loop, settling run and model | met |
-| phase_spacing, worst mismatch sample (°) | ≤ 3 at slow | | 2.84 (2.66) of 10 samples in the band the search keeps; 3.755 of 30 samples in each of bands 13 and 14 | | spacing bench, in ring.toml and pll.toml (10 samples); spacing_band bench, `make spacing-bands` outside CI at c0d7835 (60 samples) | failing: 4 of 60 samples over 3°, on signoff/pending |
+| phase_spacing, worst mismatch sample (°) | ≤ 3 at slow | | 2.84 (2.66) of 10 samples in the band the search keeps, 3.755 of 30 samples in each of bands 13 and 14 | | spacing bench in ring.toml and pll.toml (10 samples), spacing_band bench `make spacing-bands` outside CI at c0d7835 (60 samples) | failing: 4 of 60 samples over 3°, on signoff/pending |
 | logic_bench, failed checks of 271 | 0 | 0 | | | logic bench (cocotb, pll_ctrl around the model) | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench (Icarus reset test) | met |
 | setup_slack, worst over the flow's slow and fast Liberty corners, 5 % derate (ns) | ≥ 0 | 0.587 (0.464) | | | flow (stock OpenROAD flow of pll_ctrl) | met |

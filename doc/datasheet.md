@@ -359,7 +359,7 @@ Bands that hold each channel inside the VTUNE window at tt, from the same run:
 
 Every channel has two or three bands at tt, and the channels use bands 2 to 12. The band that the search settles on at each corner is given in Core loop (model bench).
 
-Phase spacing is measured on the extracted ring at the slow corner and 3.0 GHz, with the kit's mismatch drawn in seeded samples, on two benches. The spacing bench (benches/spacing.spice, in CI through signoff/ring.toml and signoff/pll.toml) draws 10 samples in the band that its search keeps, starting at band 14, and times the eight crossings in the period that follows the first PH0 rise after 1.5 ns. Its worst sample gave 2.84° from 45° in the clean-clone CI run at commit 347184e, within the 3° of the specification (Phase spacing). At slow both band 13 and band 14 hold 3.0 GHz inside the VTUNE window, and the band search may settle in either. The spacing_band bench (benches/spacing_band.spice, signoff/spacing.toml, `make spacing-bands`, outside CI) holds each band, tunes VTUNE until the ring runs within 0.2 % of 3.0 GHz, drives div2 from the tap as in pll_clock and draws 30 samples in each band. In its run at commit c0d7835 (doc/sweeps/spacing_bands.csv) the worst error was 3.755° in band 13 (sample 17, PH6 to PH7) and 3.082° in band 14 (sample 29, PH3 to PH4), and 4 of the 60 samples exceeded 3°, so the phase spacing fails the specification at slow. The mean of the samples' worst errors was 2.12° in band 13 and 1.77° in band 14. The error is the duty-cycle error of the node pairs: PHk+4 is PHk inverted through the strap, and the HBT offsets of the stages and the buffers shift the crossings of a node pair against the 6.6 to 6.9 mV/ps slope of the stage outputs (scratch decks on the extraction, outside the benches). Every switching pair is built from four separate HBT instances, and every stage sees the same load. Each phase output is tied to its complement by a short rsil strap (PH0_N to PH4_P and so on), so two buffers drive every node pair and their offsets average; before the straps the HBT area spread of the phase buffers gave 3.31° on the 10-sample bench.
+Phase spacing is measured on the extracted ring at the slow corner and 3.0 GHz, with the kit's mismatch drawn in seeded samples, on two benches. The spacing bench (benches/spacing.spice, in CI through signoff/ring.toml and signoff/pll.toml) draws 10 samples in the band that its search keeps, starting at band 14, and times the eight crossings in the period that follows the first PH0 rise after 1.5 ns. Its worst sample gave 2.84° from 45° in the clean-clone CI run at commit 347184e, within the 3° of the specification (Phase spacing). At slow both band 13 and band 14 hold 3.0 GHz inside the VTUNE window, and the band search may settle in either. The spacing_band bench (benches/spacing_band.spice, signoff/spacing.toml, `make spacing-bands`, outside CI) holds each band, tunes VTUNE until the ring runs within 0.2 % of 3.0 GHz, drives div2 from the tap as in pll_clock and draws 30 samples in each band. In its run at commit c0d7835 (doc/sweeps/spacing_bands.csv) the worst error was 3.755° in band 13 (sample 17, PH6 to PH7) and 3.082° in band 14 (sample 29, PH3 to PH4), and 4 of the 60 samples exceeded 3°, so the phase spacing fails the specification at slow. The mean of the samples' worst errors was 2.12° in band 13 and 1.77° in band 14. The error is the duty-cycle error of the node pairs: PHk+4 is PHk inverted through the strap, and the HBT offsets of the stages and the buffers shift the crossings of a node pair against the 6.6 to 6.9 mV/ps slope of the stage outputs (scratch decks on the extraction, outside the benches). Every switching pair is built from four separate HBT instances, and every stage sees the same load. Each phase output is tied to its complement by a short rsil strap (PH0_N to PH4_P and so on), so two buffers drive every node pair and their offsets average. Before the straps the HBT area spread of the phase buffers gave 3.31° on the 10-sample bench.
 
 ### Drawn ring
 

@@ -12,7 +12,7 @@ In the failing samples one edge of a node pair is late, which is the duty-cycle 
 
 None was taken. Each met the spacing but moved rows that hold now.
 
-1. The phase buffers AC-coupled: one 12.8 µm cap_cmim (248 fF) from each ring node to the inputs of its two buffers, four 21 kΩ rhigh a node pair to bias them at the node's common mode, and the stage loads 6 % longer to keep the bands. Drawn, with zero DRC errors and an LVS match on signoff/ring.toml. Spacing-bands gave 2.399° at worst in band 13 and 2.185° in band 14, no sample over 3°, and the CI's spacing bench 1.986°. The ring bench on the extraction (`signoff sim signoff/pll.toml ring` at tt, slow and fast, `signoff sim sweeps/crossings.toml ring` at the four crossings) missed range_low_margin at fast (1.449 GHz against at most 1.44, 1.389 before), band_step_spread at slow, fast_hot_low and ss_bcs (31.07, 30.51 and 32.31 % against at most 30; 25.01, 25.71 and 29.09 before) and ph_swing_low at slow_cold and ss_bcs (0.2507 and 0.2997 V against at least 0.3; 0.3029 and 0.3562 before). The buffers' inputs and wire are about 85 fF, so the buffers saw 0.74 of the node's swing at slow and 3.0 GHz, and the series cap lightened the node more in the low bands than in the high ones.
+1. The phase buffers AC-coupled: one 12.8 µm cap_cmim (248 fF) from each ring node to the inputs of its two buffers, four 21 kΩ rhigh a node pair to bias them at the node's common mode, and the stage loads 6 % longer to keep the bands. Drawn, with zero DRC errors and an LVS match on signoff/ring.toml. Spacing-bands gave 2.399° at worst in band 13 and 2.185° in band 14, no sample over 3°, and the CI's spacing bench 1.986°. The ring bench on the extraction (`signoff sim signoff/pll.toml ring` at tt, slow and fast, `signoff sim sweeps/crossings.toml ring` at the four crossings) missed range_low_margin at fast (1.449 GHz against at most 1.44, 1.389 before), band_step_spread at slow, fast_hot_low and ss_bcs (31.07, 30.51 and 32.31 % against at most 30, from 25.01, 25.71 and 29.09) and ph_swing_low at slow_cold and ss_bcs (0.2507 and 0.2997 V against at least 0.3, from 0.3029 and 0.3562). The buffers' inputs and wire are about 85 fF, so the buffers saw 0.74 of the node's swing at slow and 3.0 GHz, and the series cap lightened the node more in the low bands than in the high ones.
 2. The caps of attempt 1 set to 19.1 µm square (about 550 fF) in the extraction and the schematic netlists, not drawn, with the stage loads 3 % longer: range_low_margin at fast 1.3836 GHz and band_step_spread 28.7 and 29.98 % at slow and ss_bcs met, but ph_swing_low at slow_cold gave 0.2771 V (0.2696 V with the loads as before). In band 1 at VTUNE 1.7 V, −40 °C and 2.375 V the node swings only 0.133 V peak to peak differentially, the buffers' inputs 0.106 V (0.80 of it with 550 fF) and PH0 0.550 V, so the buffers are linear there and their output falls with every loss in the divider (a scratch deck of the slow_cold ring run at that point).
 3. As attempt 2, with the phase buffers' loads 14.8 µm long instead of 13.6 µm for more gain: ph_swing_low at slow_cold 0.2963 V and band_step_spread at ss_bcs 30.49 % still missed, and ph_swing_high at slow rose to 0.4386 V of 0.45. The spacing-bands run was not repeated on attempts 2 and 3, which had already missed rows of the ring bench.
 
