@@ -115,27 +115,27 @@ It was not run again at this round's commits, because a release run costs as muc
 
 ### CPU
 
-The CI run at 347184e took 2,848 s of wall time on 8 cores and 212.1 core-minutes of user and system time (210.6 and 1.5, all of CI, `/usr/bin/time` around `.ci/run`), against the 180 that the project allows so that CI finishes within 120 minutes on a 2-core machine. For the first 4 minutes of it one more ngspice process, a check of the r1_tenth fault at fast, ran beside it. The run at 43d278b, one commit before, took 193.8 core-minutes, but there the r1_tenth fault's run at fast stopped early (Planted faults, above). The runs at fd33571 and 22cf2c9 took 209.6 and 211.6. The clean-clone CI run at cdcb87e, whose benches and circuits are those of 347184e, took 3,354 s of wall time and 255.0 core-minutes (253.2 user, 1.8 system) on another 8-core machine, ended SIGNOFF PASS for all four configurations and exited 0 with 564 tests passed; the table below keeps the run at 347184e. The cuts of this round (the flow's routing settings, from about 10 to 4.5 core-minutes, and noopiter in the ring decks, 13 to 14 % of theirs) were spent again on what it added: the drawn div2 and sspd configurations, the dividers fit deck of the settling stand-in and three more error pairs in pfd_chain, and the loop bench's transistor runs, which took longer a point in this run. A cache of the fit runs that the model and loop benches and the r1_tenth fault repeat would save about 20 core-minutes, but benches here share no results and write no cache (doc/failures/cpu-budget-fit-cache.md). The miss is on the pending list (cpu_budget) with its attempts, and the loop bench is the main cause (doc/loop_timing.md). The table gives each bench's time as the wall time of its single-threaded runs summed over corners, read from the run folders and the bench's own printed times.
+The clean-clone CI run at 2ab73cb took 3,374 s of wall time on 8 cores and 247.6 core-minutes of user and system time (245.9 and 1.7, all of CI, `/usr/bin/time` around `.ci/run`), against the 180 that the project allows so that CI finishes within 120 minutes on a 2-core machine. It ended SIGNOFF PASS for signoff/ring.toml, signoff/div2.toml, signoff/sspd.toml and signoff/pll.toml and exited 0, with 564 tests passed. Its benches and circuits are those of the run at 347184e, which took 2,848 s and 212.1 core-minutes on the machine of that round, and most benches took longer on this one, the loop bench 134.8 minutes of single-threaded runs against 124.2. The run at cdcb87e, also on this machine, took 3,354 s and 255.0 core-minutes. A cache of the fit runs that the model and loop benches and the r1_tenth fault repeat would save about 20 core-minutes, but benches here share no results and write no cache (doc/failures/cpu-budget-fit-cache.md). The miss is on the pending list (cpu_budget) with its attempts, and the loop bench is the main cause (doc/loop_timing.md). The table gives each bench's time as the wall time of its single-threaded runs summed over corners, read from the run folders of the CI run (the times of each run log against its command file, and of each corner's folder for the model bench, the faults and the flow) and from the loop bench's own printed times.
 
-| bench | corners | minutes in the CI run at 347184e (at fd33571) | line (architecture, CPU budget) |
+| bench | corners | minutes in the CI run at 2ab73cb (at 347184e) | line (architecture, CPU budget) |
 |---|---|---|---|
-| make test, make layout | | 2 (2) | 3 with DRC, LVS and extraction |
-| ring.toml: DRC, LVS, extraction | | 0.5 (0.4) | |
-| ring.toml: spacing, 10 samples | slow | 10.7 (8.1) | 36 with the other spacing run |
-| spacing, 10 samples | slow | 10.6 (10.9) | |
-| div2.toml: DRC, LVS, extraction and div2_drawn | 3 | 2.1 of its bench, 0.2 of DRC, LVS and extraction | |
-| sspd.toml: DRC, LVS, extraction and sspd_drawn | 3 | 2.5 of its bench, 0.2 of DRC, LVS and extraction | |
-| ring | 3 | 16.9 (21.1) | 30 with ring_drift, pfd_chain, pulser, bias_start and window_timing |
-| ring_drift | 3 | 7.1 (11.3) | |
-| pfd_chain | 3 | 4.6 (4.4) | |
-| pulser | 3 | 1.6 (1.6) | |
-| bias_start | 3 | 1.2 (1.3) | |
-| window_timing | 3 | 2.5 (2.6) | |
-| model | 3 | 17.2 (15.3), of which the jitter estimate about 3.5 at slow | 20 |
-| loop | 3 | 124.2 (118.0): fits 15.6 with the dividers deck, settling runs 40.6, transistor runs 68.0; 83.6 of wall, because each corner runs its settling and transistor runs side by side | 75 |
-| logic | | 0.4 (0.4) | 10 with the flow |
-| flow | | 5.6 of wall on 2 threads, about 4.5 core-minutes (9.3, about 15) | |
-| faults | | 19.2 (16.6): r1_tenth 15.9 (model bench at three corners), pfd_short_ramp 3.1, lol_consecutive 0.3 | 6 |
+| make test, make layout | | 1.5 (2) | 3 with DRC, LVS and extraction |
+| ring.toml: DRC, LVS, extraction | | 0.5 (0.5) | |
+| ring.toml: spacing, 10 samples | slow | 10.4 (10.7) | 36 with the other spacing run |
+| spacing, 10 samples | slow | 13.4 (10.6) | |
+| div2.toml: DRC, LVS, extraction and div2_drawn | 3 | 2.2 of its bench, 0.2 of DRC, LVS and extraction (2.1, 0.2) | |
+| sspd.toml: DRC, LVS, extraction and sspd_drawn | 3 | 2.7 of its bench, 0.2 of DRC, LVS and extraction (2.5, 0.2) | |
+| ring | 3 | 18.7 (16.9) | 30 with ring_drift, pfd_chain, pulser, bias_start and window_timing |
+| ring_drift | 3 | 8.4 (7.1) | |
+| pfd_chain | 3 | 5.1 (4.6) | |
+| pulser | 3 | 2.3 (1.6) | |
+| bias_start | 3 | 1.5 (1.2) | |
+| window_timing | 3 | 3.2 (2.5) | |
+| model | 3 | 19.1 (17.2), of which slow 9.4 with the jitter estimate | 20 |
+| loop | 3 | 134.8 (124.2): fits 17.3 with the dividers deck, settling runs 49.1, transistor runs 68.4; 98.6 of wall, because each corner runs its settling and transistor runs side by side | 75 |
+| logic | | 0.5 (0.4) | 10 with the flow |
+| flow | | 6.3 of wall on 2 threads (5.6) | |
+| faults | | 26.5 (19.2): r1_tenth 19.3 (model bench at three corners), pfd_short_ramp 6.8, lol_consecutive 0.4 | 6 |
 
 ## Set-up and use
 
